@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Corner header and .spiceinit for ngspice runs made outside signoff."""
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "narvo.limits.toml"
+OSDI = "models/osdi/bsimcmg.osdi"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not Path(root, "asap7", OSDI).is_file():
+        sys.exit(f"corner: no ASAP7 kit under {root}")
+    return Path(root, "asap7")
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def header(name, wire_scale=None):
+    table = corners()
+    if name not in table:
+        sys.exit(f"corner: unknown corner {name!r} (have {', '.join(table)})")
+    corner = table[name]
+    params = dict(corner.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    kit = pdk_root()
+    lines = [
+        f"* {name}",
+        f".include {kit}/models/ngspice/7nm_{corner['process'].upper()}.pm",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    return f"set num_threads=1\nosdi {pdk_root()}/{OSDI}\n"
+
+
+def environment(name, wire_scale=None):
+    """The variables signoff sets for a command bench, for runs made by hand."""
+    corner = corners()[name]
+    params = dict(corner.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    env = {
+        "SIGNOFF_CORNER": name,
+        "SIGNOFF_PROCESS": corner["process"],
+        "SIGNOFF_VDD": str(corner["vdd"]),
+        "SIGNOFF_TEMP": str(corner["temp"]),
+    }
+    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
+    return env
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner")
+    parser.add_argument("--dir", required=True, help="run folder for header.spice and .spiceinit")
+    parser.add_argument("--wire-scale", type=float)
+    args = parser.parse_args()
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(args.corner, args.wire_scale))
+    (folder / ".spiceinit").write_text(spiceinit())
+    print(folder / "header.spice")
+
+
+if __name__ == "__main__":
+    main()
