@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
 F_VCO = 4e9
 PREAMBLE = 32
-PAYLOAD = 190
+PAYLOAD = 210
 T_PRESET = 4e-9
 T_STOP = T_PRESET + 232 * UI
 GEAR_UI = 24
@@ -38,7 +38,7 @@ KVCO_ICP_TARGET = 2e9 * 43e-6
 class Corner:
     """Corner settings from signoff's environment, or from the locked corner table."""
 
-    def __init__(self, name, folder, wire_scale=None):
+    def __init__(self, name, folder, wire_scale=None, standins=False):
         if os.environ.get("SIGNOFF_HEADER"):
             self.name = os.environ["SIGNOFF_CORNER"]
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -49,17 +49,20 @@ class Corner:
         else:
             self.name = name
             self.header = corners.header(name, wire_scale)
-            self.netlist = "".join((ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES)
+            if standins:
+                self.netlist = (ROOT / "benches" / "standins.sp").read_text()
+            else:
+                self.netlist = "".join((ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES)
             self.folder = Path(folder)
             self.vdd = corners.corners()[name]["vdd"]
             self.seed = 1
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def prepare(self, step, deck, stimulus):
+    def prepare(self, step, deck, stimulus, parts=("narvo_rx",)):
         """A run folder for one step: header, cells, stimulus, deck and .spiceinit."""
         folder = self.folder / step
         folder.mkdir(parents=True, exist_ok=True)
-        parts = [self.netlist] + [(ROOT / "spice" / f"{name}.sp").read_text() for name in ["narvo_rx"] + BENCH_PARTS]
+        parts = [self.netlist] + [(ROOT / "spice" / f"{name}.sp").read_text() for name in parts]
         (folder / "header.spice").write_text(self.header)
         (folder / "cells.spice").write_text("\n".join(parts) + "\n")
         (folder / "stimulus.spice").write_text(stimulus)
@@ -248,7 +251,7 @@ def lane_run(corner, tuning):
     stimulus += source("cal_short", "cal_short", 0)
     stimulus += f".ic v(xrx.xlf.plate)={tuning['ctrl']:.5f} v(xrx.ctrl)={tuning['ctrl']:.5f}\n"
     stimulus += f".tran 1p {T_STOP:.6e}\n"
-    folder = corner.prepare("lane", "lane.sp", stimulus)
+    folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     columns = 1 + 6 + len(DATA) + len(EDGES)
     data, seconds = run_ngspice(folder, (T_STOP, columns))
     return folder, data, bits, arrival_pads, seconds
@@ -319,9 +322,11 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "lane"))
     parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--standins", action="store_true",
+                        help="behavioural leaf blocks from benches/standins.sp, for bench bring-up")
     args = parser.parse_args()
     try:
-        corner = Corner(args.corner, Path(args.dir) / args.corner, args.wire_scale)
+        corner = Corner(args.corner, Path(args.dir) / args.corner, args.wire_scale, args.standins)
         tuning = tune(corner)
         for key in ("band", "centre", "cp_gain"):
             print(f"{key}_code = {tuning[key]}")

@@ -1,0 +1,81 @@
+Narvo CTLE AC bench: gain, peaking, output common mode and power
+
+.include header.spice
+.include cells.spice
+
+.subckt drive_inverter a y vdd vss
+Ndrive_n y a vss vss nmos_rvt l=20n nfin=3
+Ndrive_p y a vdd vdd pmos_rvt l=20n nfin=3
+.ends drive_inverter
+
+* supplies
+Vsupply vdd 0 {vdd}
+Vsupply_ctle vdd_ctle 0 {vdd}
+Vsupply_low vdd_low 0 {vdd}
+
+* static controls, wake high and cal_short low
+Vwake_source wake_in 0 0
+Xwake_drive wake_in wake vdd 0 drive_inverter
+Vcal_source cal_in 0 {vdd}
+Xcal_drive cal_in cal_short vdd 0 drive_inverter
+
+Xbias wake vbn vdd 0 bias
+
+* line port at the transmitter common mode
+Vport_p port_p 0 dc 0.45 ac 0.5
+Vport_n port_n 0 dc 0.45 ac -0.5
+Rport_p port_p rxp 50
+Rport_n port_n rxn 50
+
+Xfrontend rxp rxn inp inn cal_short vdd 0 rx_frontend
+Xctle inp inn outp outn wake vbn vdd_ctle 0 ctle
+
+* four slicer inputs and their route
+Cslicer_p outp 0 8f
+Cslicer_n outn 0 8f
+Cw_outp outp 0 {2f*cap_scale*wire_scale}
+Cw_outn outn 0 {2f*cap_scale*wire_scale}
+
+* lowest input common mode
+* A second CTLE sits at 0.42 V behind 25 ohm a side, the source impedance of the terminated line.
+Vlow_p low_source_p 0 dc 0.42 ac 0.5
+Vlow_n low_source_n 0 dc 0.42 ac -0.5
+Rlow_p low_source_p low_inp 25
+Rlow_n low_source_n low_inn 25
+Xctle_low low_inp low_inn low_outp low_outn wake vbn vdd_low 0 ctle
+Clow_slicer_p low_outp 0 8f
+Clow_slicer_n low_outn 0 8f
+Cw_low_outp low_outp 0 {2f*cap_scale*wire_scale}
+Cw_low_outn low_outn 0 {2f*cap_scale*wire_scale}
+
+.ac dec 40 1meg 20g
+
+* gain from the CTLE input pins to its outputs
+.meas ac in_dc find vdb(inp,inn) at=1meg
+.meas ac out_dc find vdb(outp,outn) at=1meg
+.meas ac in_1g find vdb(inp,inn) at=1g
+.meas ac out_1g find vdb(outp,outn) at=1g
+.meas ac in_4g find vdb(inp,inn) at=4g
+.meas ac out_4g find vdb(outp,outn) at=4g
+.meas ac gain_dc_db param='out_dc-in_dc'
+.meas ac gain_1g_db param='out_1g-in_1g'
+.meas ac gain_4g_db param='out_4g-in_4g'
+.meas ac peaking_db param='gain_4g_db-gain_dc_db'
+.meas ac out_peak max vdb(outp,outn) from=1meg to=20g
+
+.meas ac low_in_dc find vdb(low_inp,low_inn) at=1meg
+.meas ac low_out_dc find vdb(low_outp,low_outn) at=1meg
+.meas ac low_in_4g find vdb(low_inp,low_inn) at=4g
+.meas ac low_out_4g find vdb(low_outp,low_outn) at=4g
+.meas ac low_gain_dc_db param='low_out_dc-low_in_dc'
+.meas ac low_gain_4g_db param='low_out_4g-low_in_4g'
+.meas ac low_peaking_db param='low_gain_4g_db-low_gain_dc_db'
+
+* operating point
+.tran 2p 1n
+.meas tran in_cm find par('(v(inp)+v(inn))/2') at=1n
+.meas tran out_cm find par('(v(outp)+v(outn))/2') at=1n
+.meas tran low_out_cm find par('(v(low_outp)+v(low_outn))/2') at=1n
+.meas tran power_mw avg par('-i(vsupply_ctle)*v(vdd_ctle)*1e3') from=0.5n to=1n
+
+.end

@@ -1,0 +1,126 @@
+* Current-steering charge pump, two halves, replica-biased UP sources
+.subckt charge_pump up0 dn0 up1 dn1 g0 g1 g2 g3 track preset vbn ctrl vdd vss
+
+* Preset gating
+* Preset steers every current into the dumps instead of stopping the sources,
+* so the bias is settled when the first preamble edge arrives.
+Npreset_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static, four gate loads
+Npreset_n preset_b preset vss vss nmos_lvt l=20n nfin=1 $ as above
+Cw_preset_b preset_b vss {0.15f*cap_scale*wire_scale}
+
+* Gain reference
+Nref_in ref_p vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: 5 uA from the shared bias
+Nref_p ref_p ref_p vdd vdd pmos_lvt l=20n nfin=11 $ 10 fins: 0.5 uA per fin for the code units
+Nunit_base vref ref_p vdd vdd pmos_lvt l=20n nfin=15 $ 15 fins: the 30 uA floor of Icp
+Nunit0 unit0 ref_p vdd vdd pmos_lvt l=20n nfin=1 $ code LSB, 2 uA of Icp
+Nunit1 unit1 ref_p vdd vdd pmos_lvt l=20n nfin=2 $ binary weight
+Nunit2 unit2 ref_p vdd vdd pmos_lvt l=20n nfin=4 $ binary weight
+Nunit3 unit3 ref_p vdd vdd pmos_lvt l=20n nfin=8 $ binary weight
+Nsel0 unit0 g0 vref vss nmos_lvt l=20n nfin=1 $ 1 fin: series drop well under the 0.3 V headroom
+Nsel1 unit1 g1 vref vss nmos_lvt l=20n nfin=1 $ as above
+Nsel2 unit2 g2 vref vss nmos_lvt l=20n nfin=2 $ scaled with its unit
+Nsel3 unit3 g3 vref vss nmos_lvt l=20n nfin=4 $ scaled with its unit
+Ndiode vref vref vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks of 8 fins carry twice the reference
+Ntrack_diode track_d vref vss vss nmos_lvt l=20n nfin=4 $ equal to the diode, halves the sinks
+Ntrack_sel vref track track_d vss nmos_lvt l=20n nfin=2 $ 2 fins: small drop at 15 uA
+Cdecap_vref vref vss {100f*cap_scale}
+Cw_ref_p ref_p vss {0.15f*cap_scale*wire_scale}
+Cw_vref vref vss {0.15f*cap_scale*wire_scale}
+Cw_unit0 unit0 vss {0.15f*cap_scale*wire_scale}
+Cw_unit1 unit1 vss {0.15f*cap_scale*wire_scale}
+Cw_unit2 unit2 vss {0.15f*cap_scale*wire_scale}
+Cw_unit3 unit3 vss {0.15f*cap_scale*wire_scale}
+Cw_track_d track_d vss {0.15f*cap_scale*wire_scale}
+
+* Replica branch
+* The replica is half of one pump half with both switches on. The amplifier
+* moves vbp until the replica output equals ctrl, so the UP source matches the
+* DN sink at the actual control voltage even where the source is in triode.
+Nrep_src rep_p vbp vdd vdd pmos_slvt l=20n nfin=12 $ half of the UP source
+Nrep_psw rep vss rep_p vdd pmos_slvt l=20n nfin=3 $ half of the UP switch, held on
+Nrep_nsw rep vdd rep_n vss nmos_lvt l=20n nfin=1 $ half of the DN switch, held on
+Nrep_sink rep_n vref vss vss nmos_lvt l=20n nfin=4 $ half of the DN sink
+Cw_rep_p rep_p vss {0.15f*cap_scale*wire_scale}
+Cw_rep rep vss {0.15f*cap_scale*wire_scale}
+Cw_rep_n rep_n vss {0.15f*cap_scale*wire_scale}
+
+* Replica amplifier
+Namp_tail amp_s vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: 5 uA, slow on purpose
+Namp_rep amp_d rep amp_s vss nmos_slvt l=20n nfin=2 $ slvt: works with ctrl down to 0.2 V
+Namp_ctrl vbp ctrl amp_s vss nmos_slvt l=20n nfin=2 $ 2 fins: keeps the load on ctrl small
+Namp_load amp_d amp_d vdd vdd pmos_slvt l=20n nfin=2 $ mirror load
+Namp_out vbp amp_d vdd vdd pmos_slvt l=20n nfin=2 $ mirror load
+Ccomp vbp rep {100f*cap_scale}
+Cw_amp_s amp_s vss {0.15f*cap_scale*wire_scale}
+Cw_amp_d amp_d vss {0.15f*cap_scale*wire_scale}
+Cw_vbp vbp vss {0.15f*cap_scale*wire_scale}
+
+* Half 0 drive
+Nup0_nand_pa up0_b up0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: one gate from detector to switch
+Nup0_nand_pb up0_b preset_b vdd vdd pmos_lvt l=20n nfin=2 $ as above
+Nup0_nand_na up0_b up0 up0_x vss nmos_lvt l=20n nfin=2 $ as above
+Nup0_nand_nb up0_x preset_b vss vss nmos_lvt l=20n nfin=2 $ as above
+Nup0_inv_p up0_d up0_b vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives the dump switch only
+Nup0_inv_n up0_d up0_b vss vss nmos_lvt l=20n nfin=1 $ as above
+Ndn0_nand_pa dn0_b dn0 vdd vdd pmos_lvt l=20n nfin=2 $ same as the UP gate
+Ndn0_nand_pb dn0_b preset_b vdd vdd pmos_lvt l=20n nfin=2 $ as above
+Ndn0_nand_na dn0_b dn0 dn0_x vss nmos_lvt l=20n nfin=2 $ as above
+Ndn0_nand_nb dn0_x preset_b vss vss nmos_lvt l=20n nfin=2 $ as above
+Ndn0_inv_p dn0_d dn0_b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the ctrl switch
+Ndn0_inv_n dn0_d dn0_b vss vss nmos_lvt l=20n nfin=2 $ as above
+Cw_up0_b up0_b vss {0.15f*cap_scale*wire_scale}
+Cw_up0_x up0_x vss {0.15f*cap_scale*wire_scale}
+Cw_up0_d up0_d vss {0.15f*cap_scale*wire_scale}
+Cw_dn0_b dn0_b vss {0.15f*cap_scale*wire_scale}
+Cw_dn0_x dn0_x vss {0.15f*cap_scale*wire_scale}
+Cw_dn0_d dn0_d vss {0.15f*cap_scale*wire_scale}
+
+* Half 0 core
+Nsrc0 src0 vbp vdd vdd pmos_slvt l=20n nfin=24 $ 12 fins: Icp/2 with 0.1 V across it at ss
+Nup0_sw ctrl up0_b src0 vdd pmos_slvt l=20n nfin=6 $ 2 fins: least drain capacitance on ctrl
+Nup0_dump dump_up0 up0_d src0 vdd pmos_slvt l=20n nfin=6 $ mirrors the ctrl switch
+Ndump_up0 dump_up0 dump_up0 vss vss nmos_lvt l=20n nfin=6 $ holds the dump near mid-range ctrl
+Nsink0 sink0 vref vss vss nmos_lvt l=20n nfin=8 $ 8 fins: twice the reference diode
+Ndn0_sw ctrl dn0_d sink0 vss nmos_lvt l=20n nfin=2 $ 2 fins: least drain capacitance on ctrl
+Ndn0_dump dump_dn0 dn0_b sink0 vss nmos_lvt l=20n nfin=2 $ mirrors the ctrl switch
+Ndump_dn0 dump_dn0 dump_dn0 vdd vdd pmos_lvt l=20n nfin=6 $ holds the dump near mid-range ctrl
+Cw_src0 src0 vss {0.15f*cap_scale*wire_scale}
+Cw_sink0 sink0 vss {0.15f*cap_scale*wire_scale}
+Cw_dump_up0 dump_up0 vss {0.15f*cap_scale*wire_scale}
+Cw_dump_dn0 dump_dn0 vss {0.15f*cap_scale*wire_scale}
+
+* Half 1 drive
+Nup1_nand_pa up1_b up1 vdd vdd pmos_lvt l=20n nfin=2 $ same as half 0
+Nup1_nand_pb up1_b preset_b vdd vdd pmos_lvt l=20n nfin=2 $ as above
+Nup1_nand_na up1_b up1 up1_x vss nmos_lvt l=20n nfin=2 $ as above
+Nup1_nand_nb up1_x preset_b vss vss nmos_lvt l=20n nfin=2 $ as above
+Nup1_inv_p up1_d up1_b vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nup1_inv_n up1_d up1_b vss vss nmos_lvt l=20n nfin=1 $ as above
+Ndn1_nand_pa dn1_b dn1 vdd vdd pmos_lvt l=20n nfin=2 $ as above
+Ndn1_nand_pb dn1_b preset_b vdd vdd pmos_lvt l=20n nfin=2 $ as above
+Ndn1_nand_na dn1_b dn1 dn1_x vss nmos_lvt l=20n nfin=2 $ as above
+Ndn1_nand_nb dn1_x preset_b vss vss nmos_lvt l=20n nfin=2 $ as above
+Ndn1_inv_p dn1_d dn1_b vdd vdd pmos_lvt l=20n nfin=2 $ as above
+Ndn1_inv_n dn1_d dn1_b vss vss nmos_lvt l=20n nfin=2 $ as above
+Cw_up1_b up1_b vss {0.15f*cap_scale*wire_scale}
+Cw_up1_x up1_x vss {0.15f*cap_scale*wire_scale}
+Cw_up1_d up1_d vss {0.15f*cap_scale*wire_scale}
+Cw_dn1_b dn1_b vss {0.15f*cap_scale*wire_scale}
+Cw_dn1_x dn1_x vss {0.15f*cap_scale*wire_scale}
+Cw_dn1_d dn1_d vss {0.15f*cap_scale*wire_scale}
+
+* Half 1 core
+Nsrc1 src1 vbp vdd vdd pmos_slvt l=20n nfin=24 $ same as half 0
+Nup1_sw ctrl up1_b src1 vdd pmos_slvt l=20n nfin=6 $ as above
+Nup1_dump dump_up1 up1_d src1 vdd pmos_slvt l=20n nfin=6 $ as above
+Ndump_up1 dump_up1 dump_up1 vss vss nmos_lvt l=20n nfin=6 $ as above
+Nsink1 sink1 vref vss vss nmos_lvt l=20n nfin=8 $ as above
+Ndn1_sw ctrl dn1_d sink1 vss nmos_lvt l=20n nfin=2 $ as above
+Ndn1_dump dump_dn1 dn1_b sink1 vss nmos_lvt l=20n nfin=2 $ as above
+Ndump_dn1 dump_dn1 dump_dn1 vdd vdd pmos_lvt l=20n nfin=6 $ as above
+Cw_src1 src1 vss {0.15f*cap_scale*wire_scale}
+Cw_sink1 sink1 vss {0.15f*cap_scale*wire_scale}
+Cw_dump_up1 dump_up1 vss {0.15f*cap_scale*wire_scale}
+Cw_dump_dn1 dump_dn1 vss {0.15f*cap_scale*wire_scale}
+
+.ends charge_pump

@@ -1,0 +1,43 @@
+* ctle: source-degenerated CTLE with split tail and fixed boost
+
+.subckt ctle inp inn outp outn wake vbn vdd vss
+
+* wake inverter
+Nwake_p wake_b wake vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static control, no speed needed
+Nwake_n wake_b wake vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control, no speed needed
+Cw_wake_b wake_b vss {0.15f*cap_scale*wire_scale}
+
+* tail bias gate
+* The tails take vbn through a transmission gate and the filter cap, so kicks on the shared vbn line
+* reach the tails only as common mode and slowly. In sleep the gate is clamped to vss.
+Npass_n vbn wake tail_gate vss nmos_lvt l=20n nfin=2 $ 2 fins: only charges the tail gates
+Npass_p vbn wake_b tail_gate vdd pmos_lvt l=20n nfin=2 $ 2 fins: only charges the tail gates
+Nclamp tail_gate wake_b vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the tails off in sleep
+Cfilter tail_gate vss {200f*cap_scale}
+Cw_tail_gate tail_gate vss {0.15f*cap_scale*wire_scale}
+
+* input pair
+Nin_p outn inp src_p vss nmos_slvt l=20n nfin=64 $ 64 fins: 6 uA a fin keeps gm*RL near 2.2 and Vgs under 0.29 V
+Nin_n outp inn src_n vss nmos_slvt l=20n nfin=64 $ 64 fins: 6 uA a fin keeps gm*RL near 2.2 and Vgs under 0.29 V
+
+* split tail
+* 88 fins mirror 22 times vbn, about 0.4 mA a side with 0.13 V across the tail at a 0.42 V input.
+Ntail_p src_p tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13 V drain
+Ntail_n src_n tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13 V drain
+
+* degeneration
+* Rs sets about 8 dB of boost (1 + gm*Rs/2) and Cs puts the zero near 0.6 GHz, so 4 GHz sits on
+* the flat top at every corner and the peaking stays inside 7 to 9 dB despite the RC spread.
+Rdegen src_p src_n {1000*res_scale}
+Cdegen src_p src_n {250f*cap_scale}
+Cw_src_p src_p vss {0.15f*cap_scale*wire_scale}
+Cw_src_n src_n vss {0.15f*cap_scale*wire_scale}
+
+* loads
+* I*RL is about 0.2 V, so the output common mode stays above 0.45 V at ss.
+Rload_p vdd outp {500*res_scale}
+Rload_n vdd outn {500*res_scale}
+Cw_outp outp vss {0.15f*cap_scale*wire_scale}
+Cw_outn outn vss {0.15f*cap_scale*wire_scale}
+
+.ends ctle

@@ -1,0 +1,47 @@
+* rx_frontend: pads, ESD, 50 ohm termination to vterm and the offset-calibration switches
+
+.subckt rx_frontend rxp rxn outp outn cal_short vdd vss
+
+* pads
+Cpad_p rxp vss {150f*cap_scale}
+Cpad_n rxn vss {150f*cap_scale}
+
+* ESD diodes
+Nesd_np rxp vss vss vss nmos_rvt l=20n nfin=32 $ 32 fins: pre-layout clamp, rvt for low leakage at ss
+Nesd_nn rxn vss vss vss nmos_rvt l=20n nfin=32 $ 32 fins: pre-layout clamp, rvt for low leakage at ss
+Nesd_pp rxp vdd vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: pre-layout clamp, rvt for low leakage at ss
+Nesd_pn rxn vdd vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: pre-layout clamp, rvt for low leakage at ss
+
+* termination
+Rterm_p rxp vterm {50*res_scale}
+Rterm_n rxn vterm {50*res_scale}
+
+* vterm divider
+* The 9:5 ratio gives 0.45 V at 0.7 V and follows the supply, which stays inside +-25 mV over +-5 %.
+Rtop vdd vterm {5k*res_scale}
+Rbottom vterm vss {9k*res_scale}
+Cdecap vterm vss {2p*cap_scale}
+Cw_vterm vterm vss {0.15f*cap_scale*wire_scale}
+
+* cal_short inverter
+Ncal_p cal_b cal_short vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives 48 series-switch gates in about 20 ps
+Ncal_n cal_b cal_short vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives 48 series-switch gates in about 20 ps
+Cw_cal_b cal_b vss {0.15f*cap_scale*wire_scale}
+
+* series switches
+* Open during calibration so the far-end transmitter can't drive the CTLE inputs. Near 0.45 V the
+* pmos carries most of the conduction, so both halves are slvt.
+Nser_np rxp cal_b outp vss nmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
+Nser_pp rxp cal_short outp vdd pmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
+Nser_nn rxn cal_b outn vss nmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
+Nser_pn rxn cal_short outn vdd pmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
+
+* shunt switches
+Nsh_np outp cal_short vterm vss nmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
+Nsh_pp outp cal_b vterm vdd pmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
+Nsh_nn outn cal_short vterm vss nmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
+Nsh_pn outn cal_b vterm vdd pmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
+Cw_outp outp vss {0.15f*cap_scale*wire_scale}
+Cw_outn outn vss {0.15f*cap_scale*wire_scale}
+
+.ends rx_frontend
