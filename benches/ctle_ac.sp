@@ -48,34 +48,26 @@ Clow_slicer_n low_outn 0 8f
 Cw_low_outp low_outp 0 {2f*cap_scale*wire_scale}
 Cw_low_outn low_outn 0 {2f*cap_scale*wire_scale}
 
-.ac dec 40 1meg 20g
+.control
+op
+let in_cm = (v(inp)+v(inn))/2
+let out_cm = (v(outp)+v(outn))/2
+let low_out_cm = (v(low_outp)+v(low_outn))/2
+let power_mw = -i(vsupply_ctle)*v(vdd_ctle)*1e3
+print in_cm out_cm low_out_cm power_mw
 
-* gain from the CTLE input pins to its outputs
-.meas ac in_dc find vdb(inp,inn) at=1meg
-.meas ac out_dc find vdb(outp,outn) at=1meg
-.meas ac in_1g find vdb(inp,inn) at=1g
-.meas ac out_1g find vdb(outp,outn) at=1g
-.meas ac in_4g find vdb(inp,inn) at=4g
-.meas ac out_4g find vdb(outp,outn) at=4g
-.meas ac gain_dc_db param='out_dc-in_dc'
-.meas ac gain_1g_db param='out_1g-in_1g'
-.meas ac gain_4g_db param='out_4g-in_4g'
-.meas ac peaking_db param='gain_4g_db-gain_dc_db'
-.meas ac out_peak max vdb(outp,outn) from=1meg to=20g
-
-.meas ac low_in_dc find vdb(low_inp,low_inn) at=1meg
-.meas ac low_out_dc find vdb(low_outp,low_outn) at=1meg
-.meas ac low_in_4g find vdb(low_inp,low_inn) at=4g
-.meas ac low_out_4g find vdb(low_outp,low_outn) at=4g
-.meas ac low_gain_dc_db param='low_out_dc-low_in_dc'
-.meas ac low_gain_4g_db param='low_out_4g-low_in_4g'
-.meas ac low_peaking_db param='low_gain_4g_db-low_gain_dc_db'
-
-* operating point
-.tran 2p 1n
-.meas tran in_cm find par('(v(inp)+v(inn))/2') at=1n
-.meas tran out_cm find par('(v(outp)+v(outn))/2') at=1n
-.meas tran low_out_cm find par('(v(low_outp)+v(low_outn))/2') at=1n
-.meas tran power_mw avg par('-i(vsupply_ctle)*v(vdd_ctle)*1e3') from=0.5n to=1n
+ac dec 40 1meg 20g
+let gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+let low_gain_db = db((v(low_outp)-v(low_outn))/(v(low_inp)-v(low_inn)))
+meas ac gain_dc_db find gain_db at=1meg
+meas ac gain_1g_db find gain_db at=1g
+meas ac gain_4g_db find gain_db at=4g
+meas ac gain_max_db max gain_db from=1meg to=20g
+let peaking_db = gain_4g_db - gain_dc_db
+meas ac low_gain_dc_db find low_gain_db at=1meg
+meas ac low_gain_4g_db find low_gain_db at=4g
+let low_peaking_db = low_gain_4g_db - low_gain_dc_db
+print peaking_db low_peaking_db
+.endc
 
 .end

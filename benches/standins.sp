@@ -95,8 +95,9 @@ xquarter clk1gb clk2gb clk1g vdd vss standin_dff
 bquarterb clk1gb vss v=v(vdd)-v(clk1g)
 .ends divider
 
-.subckt deser4 din shift_clk cap_clk q0 q1 q2 q3 vdd vss
-xs3 din shift_clk s3 vdd vss standin_dff
+.subckt deser4 din sample_clk shift_clk cap_clk q0 q1 q2 q3 vdd vss
+xsample din sample_clk sampled vdd vss standin_dff
+xs3 sampled shift_clk s3 vdd vss standin_dff
 xs2 s3 shift_clk s2 vdd vss standin_dff
 xs1 s2 shift_clk s1 vdd vss standin_dff
 xs0 s1 shift_clk s0 vdd vss standin_dff

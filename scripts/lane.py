@@ -33,6 +33,7 @@ DATA = [f"data{index}" for index in range(8)]
 EDGES = [f"edge{index}" for index in range(8)]
 CAPTURE_DELAY = 500e-12
 KVCO_ICP_TARGET = 2e9 * 43e-6
+WAVE_COLUMNS = 1 + 6 + len(DATA) + len(EDGES)
 
 
 class Corner:
@@ -252,8 +253,7 @@ def lane_run(corner, tuning):
     stimulus += f".ic v(xrx.xlf.plate)={tuning['ctrl']:.5f} v(xrx.ctrl)={tuning['ctrl']:.5f}\n"
     stimulus += f".tran 1p {T_STOP:.6e}\n"
     folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
-    columns = 1 + 6 + len(DATA) + len(EDGES)
-    data, seconds = run_ngspice(folder, (T_STOP, columns))
+    data, seconds = run_ngspice(folder, (T_STOP, WAVE_COLUMNS))
     return folder, data, bits, arrival_pads, seconds
 
 
@@ -307,6 +307,7 @@ def analyse(data, bits, arrival_pads, vdd):
     if len(reference) != len(signs):
         raise MeasureError("eye: sampling instants run past the sent bits")
     height, width = measure.eye(time, diff, instants, reference, UI)
+    traces = {"instants": instants, "bits": reference, "arrival": arrival_pads}
     results["eye_height_mv"] = height * 1e3
     results["eye_width_ui"] = width
 
@@ -314,7 +315,7 @@ def analyse(data, bits, arrival_pads, vdd):
     count = int((stop - payload_start) / UI)
     results["energy_pj"] = measure.energy_per_bit(time, supply, vdd, payload_start,
                                                   payload_start + count * UI, count) * 1e12
-    return results
+    return results, traces
 
 
 def main():
@@ -334,7 +335,8 @@ def main():
         print(f"tuned_error_mhz = {tuning['tuned_mhz'] - F_VCO / 1e6:.3f}")
         print(f"tune_cpu_s = {tuning['seconds']:.1f}")
         folder, data, bits, arrival, seconds = lane_run(corner, tuning)
-        results = analyse(data, bits, arrival, corner.vdd)
+        results, traces = analyse(data, bits, arrival, corner.vdd)
+        np.savez(folder / "eye.npz", **traces)
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

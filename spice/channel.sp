@@ -8,12 +8,13 @@
 .param ch_rdc=0.068
 .param ch_tan_d=0.015
 
-* Skin resistance per mm at 1 GHz, rising as sqrt(f). It is several times the
-* smooth-copper value because it also carries the roughness loss of the line.
-.param ch_skin=2.119
+* Skin resistance per mm at 1 GHz, rising as sqrt(f), fitted to 8.0 dB at 4 GHz.
+* It is roughly ten times that of a smooth copper line with this DC resistance
+* (about 15 um by 17 um), so treat it as an effective value.
+.param ch_skin=2.034
 
 * Ladder structure
-.param ch_sections=8
+.param ch_sections=12
 .param ch_scale=10
 .param ch_skin_branches=8
 .param ch_skin_f1=2meg
@@ -45,8 +46,9 @@ Xn inn outn channel_line
 * 1/ch_scale of its L and C, and a lossless T line after it carries the rest
 * of the delay. We interleave the T lines rather than put one T line behind
 * the ladder, because a short ladder with the whole series R behaves as a
-* lumped resistor and loses 1.3 dB too much at 1 GHz and 1.5 dB too little
-* at 8 GHz.
+* lumped resistor. Against a distributed line with the same R, L, G and C it
+* loses about 1 dB too much at 1 GHz and 1.3 dB too little at 8 GHz, and the
+* interleaved ladder is within 0.3 dB to 12 GHz.
 .subckt channel_line a b
 
 * input via
@@ -70,7 +72,15 @@ T6 s6 0 t6 0 z0={ch_z0} td={ch_td_rest} rel=10
 Xs7 t6 s7 channel_section
 T7 s7 0 t7 0 z0={ch_z0} td={ch_td_rest} rel=10
 Xs8 t7 s8 channel_section
-T8 s8 0 v2 0 z0={ch_z0} td={ch_td_rest} rel=10
+T8 s8 0 t8 0 z0={ch_z0} td={ch_td_rest} rel=10
+Xs9 t8 s9 channel_section
+T9 s9 0 t9 0 z0={ch_z0} td={ch_td_rest} rel=10
+Xs10 t9 s10 channel_section
+T10 s10 0 t10 0 z0={ch_z0} td={ch_td_rest} rel=10
+Xs11 t10 s11 channel_section
+T11 s11 0 t11 0 z0={ch_z0} td={ch_td_rest} rel=10
+Xs12 t11 s12 channel_section
+T12 s12 0 v2 0 z0={ch_z0} td={ch_td_rest} rel=10
 
 * output via
 Cvia_b1 v2 0 {ch_via_c/2}

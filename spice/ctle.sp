@@ -8,12 +8,11 @@ Nwake_n wake_b wake vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static control, no sp
 Cw_wake_b wake_b vss {0.15f*cap_scale*wire_scale}
 
 * tail bias gate
-* The tails take vbn through a transmission gate and the filter cap, so kicks on the shared vbn line
-* reach the tails only as common mode and slowly. In sleep the gate is clamped to vss.
+* In sleep the gate is cut from vbn and clamped to vss. No filter cap is added here because vbn
+* has only 20 uA to charge it, and a few hundred fF would stretch the wake-up past 4 ns.
 Npass_n vbn wake tail_gate vss nmos_lvt l=20n nfin=2 $ 2 fins: only charges the tail gates
 Npass_p vbn wake_b tail_gate vdd pmos_lvt l=20n nfin=2 $ 2 fins: only charges the tail gates
 Nclamp tail_gate wake_b vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds the tails off in sleep
-Cfilter tail_gate vss {200f*cap_scale}
 Cw_tail_gate tail_gate vss {0.15f*cap_scale*wire_scale}
 
 * input pair
@@ -28,8 +27,8 @@ Ntail_n src_n tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13
 * degeneration
 * Rs sets about 8 dB of boost (1 + gm*Rs/2) and Cs puts the zero near 0.6 GHz, so 4 GHz sits on
 * the flat top at every corner and the peaking stays inside 7 to 9 dB despite the RC spread.
-Rdegen src_p src_n {1000*res_scale}
-Cdegen src_p src_n {250f*cap_scale}
+Rdegen src_p src_n {1100*res_scale}
+Cdegen src_p src_n {300f*cap_scale}
 Cw_src_p src_p vss {0.15f*cap_scale*wire_scale}
 Cw_src_n src_n vss {0.15f*cap_scale*wire_scale}
 
