@@ -29,6 +29,13 @@ let s21_im = imag(s21)
 set wr_singlescale
 set wr_vecnames
 wrdata channel_ac.txt s21_re s21_im
+
+* low band, where the lowest skin and dielectric branches act
+ac dec 10 100k 100meg
+let s21 = v(rxp)-v(rxn)
+let s21_re = real(s21)
+let s21_im = imag(s21)
+wrdata channel_ac_low.txt s21_re s21_im
 echo channel_ac_done
 .endc
 .end

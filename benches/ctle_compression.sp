@@ -29,18 +29,19 @@ Vwake_source wake_in 0 pwl(0 {vdd} 50p {vdd} 75p 0)
 Xwake_drive wake_in wake vdd 0 drive_inverter
 
 * tones
-* The source EMF is twice the wanted swing because the 50 ohm termination halves it. At 4 GHz the
-* pad takes about 1 dB more, so that source is raised to keep 0.5 Vppd at the CTLE pins.
-Vsmall1_p s1p 0 sin(0.45 5m 1g)
-Vsmall1_n s1n 0 sin(0.45 -5m 1g)
-Vlarge1_p l1p 0 sin(0.45 0.25 1g)
-Vlarge1_n l1n 0 sin(0.45 -0.25 1g)
-Vsmall4_p s4p 0 sin(0.45 5m 4g)
-Vsmall4_n s4n 0 sin(0.45 -5m 4g)
-Vlarge4_p l4p 0 sin(0.45 0.28 4g)
-Vlarge4_n l4n 0 sin(0.45 -0.28 4g)
-Vchannel4_p c4p 0 sin(0.45 0.112 4g)
-Vchannel4_n c4n 0 sin(0.45 -0.112 4g)
+* The termination divides the source by (50 + Rterm)/Rterm, so the amplitudes follow res_scale to
+* keep 0.5 Vppd (and 0.2 Vppd, the 4 GHz swing left by the channel) at the CTLE pins.
+.param divide={(1+res_scale)/res_scale}
+Vsmall1_p s1p 0 sin(0.45 {2.5m*divide} 1g)
+Vsmall1_n s1n 0 sin(0.45 {-2.5m*divide} 1g)
+Vlarge1_p l1p 0 sin(0.45 {0.125*divide} 1g)
+Vlarge1_n l1n 0 sin(0.45 {-0.125*divide} 1g)
+Vsmall4_p s4p 0 sin(0.45 {2.5m*divide} 4g)
+Vsmall4_n s4n 0 sin(0.45 {-2.5m*divide} 4g)
+Vlarge4_p l4p 0 sin(0.45 {0.125*divide} 4g)
+Vlarge4_n l4n 0 sin(0.45 {-0.125*divide} 4g)
+Vchannel4_p c4p 0 sin(0.45 {0.05*divide} 4g)
+Vchannel4_n c4n 0 sin(0.45 {-0.05*divide} 4g)
 
 Xsmall1 s1p s1n small1_inp small1_inn small1_outp small1_outn wake vdd 0 tone_path
 Xlarge1 l1p l1n large1_inp large1_inn large1_outp large1_outn wake vdd 0 tone_path

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Channel check: analytic S21 and pulse of spice/channel.sp against ngspice.
-
-The analytic side reads the .param lines of the channel file and cascades
-ABCD matrices of the same lumped network, so the netlist and its parameters
-are checked against each other. The lane script can import this module for
-channel_delay_ps() and pulse_response().
-"""
+"""Channel check: the analytic S21 and pulse of spice/channel.sp against ngspice."""
 import argparse
 import functools
 import math
@@ -35,10 +29,12 @@ PULSE_EDGE = 25e-12
 PULSE_HEIGHT = 0.9
 PULSE_STOP = 6e-9
 
-# Pass bounds. The pulse bound is a fraction of the pulse peak, and the S21
-# bound is a complex difference over 0 to 16 GHz.
-PULSE_BOUND = 0.02
-S21_BOUND = 2e-3
+# Pass bounds. The correct network agrees to about 1e-9 in S21 and 1e-4 of
+# the pulse peak. A factor of 2 in any one element (every section alike)
+# moves S21 by at least 3e-4 somewhere from 100 kHz to 16 GHz, though the
+# lowest skin and dielectric branches move the pulse by under 0.1 %.
+PULSE_BOUND = 0.01
+S21_BOUND = 1e-4
 
 # Analytic time grid: 64 ns, long enough that the skin tail does not wrap
 FFT_STEP = 0.5e-12
@@ -177,14 +173,19 @@ def line_abcd(freq, p):
     return _cascade(*via, ladder, *via)
 
 
+def terminated_s21(abcd, source_r=SOURCE_R, load_r=LOAD_R):
+    """2*Vload/Vemf of a two-port between a source resistance and a load."""
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    return 2 / (a + b / load_r + source_r * (c + d / load_r))
+
+
 def s21(freq, p=None, source_r=SOURCE_R, load_r=LOAD_R, pad_c=PAD_C):
-    """S21 = 2*Vrx/Vemf from the EMF through the pads and channel into the load."""
+    """S21 = 2*Vrx/Vemf from the EMF through both pads and the channel into the load."""
     p = p or read_params()
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     omega = 2j * np.pi * freq
-    total = _cascade(_series(source_r + 0 * omega), _shunt(omega * pad_c),
-                     line_abcd(freq, p), _shunt(omega * pad_c))
-    return 2 / (total[0, 0] + total[0, 1] / load_r)
+    network = _cascade(_shunt(omega * pad_c), line_abcd(freq, p), _shunt(omega * pad_c))
+    return terminated_s21(network, source_r, load_r)
 
 
 def emf_spectrum(freq, start=PULSE_START, ui=PULSE_UI, edge=PULSE_EDGE, height=PULSE_HEIGHT):
@@ -217,13 +218,19 @@ def pulse_response(t, height=PULSE_HEIGHT):
 def channel_delay_ps():
     """Delay from the centre of the EMF pulse to the peak at the receive pad."""
     time, wave = _reference_pulse()
-    return float((time[np.argmax(wave)] - PULSE_EDGE / 2 - PULSE_UI / 2) * 1e12)
+    index = int(np.argmax(wave))
+    left, middle, right = wave[index - 1:index + 2]
+    offset = 0.5 * (left - right) / (left - 2 * middle + right)
+    peak = time[index] + offset * FFT_STEP
+    return float((peak - PULSE_EDGE / 2 - PULSE_UI / 2) * 1e12)
 
 
 # Simulation
 
-def _prepare(corner, folder):
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
+def prepare_folder(corner, folder):
+    here = str(Path(__file__).resolve().parent)
+    if here not in sys.path:
+        sys.path.insert(0, here)
     import corner as corner_header
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER"):
@@ -237,6 +244,8 @@ def run_bench(folder, deck, netlist=NETLIST):
     """Run one bench deck in the folder and return its log text."""
     (folder / "cells.spice").write_text(Path(TRANSMITTER).read_text() + Path(netlist).read_text())
     shutil.copy(BENCHES / deck, folder / deck)
+    for stale in folder.glob(deck.replace(".sp", "*.txt")):
+        stale.unlink()
     log = folder / deck.replace(".sp", ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -281,14 +290,16 @@ def compare(folder, netlist=NETLIST):
     text = run_bench(folder, "channel_ac.sp", netlist)
     for name in ("s21_dc_db", "s21_1g_db", "s21_2g_db", "s21_4g_db", "s21_8g_db"):
         figures[name] = read_measure(text, name)
-    table = read_table(folder / "channel_ac.txt", 3)
-    if table[-1, 0] < 15.9e9:
-        raise ChannelError("AC sweep ended early")
-    simulated = table[:, 1] + 1j * table[:, 2]
-    analytic = s21(table[:, 0], p)
-    figures["s21_4g_db_analytic"] = float(20 * np.log10(abs(s21(4e9, p)[0])))
     figures["s21_dc_db_analytic"] = float(20 * np.log10(abs(s21(0.0, p)[0])))
-    figures["s21_error"] = float(np.max(abs(simulated - analytic)))
+    figures["s21_4g_db_analytic"] = float(20 * np.log10(abs(s21(4e9, p)[0])))
+    error = 0.0
+    for name, last in (("channel_ac.txt", 16e9), ("channel_ac_low.txt", 100e6)):
+        table = read_table(folder / name, 3)
+        if table[-1, 0] < 0.99 * last:
+            raise ChannelError(f"AC sweep in {name} ended early")
+        simulated = table[:, 1] + 1j * table[:, 2]
+        error = max(error, float(np.max(abs(simulated - s21(table[:, 0], p)))))
+    figures["s21_error"] = error
 
     text = run_bench(folder, "channel_pulse.sp", netlist)
     table = read_table(folder / "channel_pulse.txt", 2)
@@ -318,7 +329,7 @@ def main():
         parser.error("--dir is required")
     folder = Path(args.dir) / args.corner
     try:
-        _prepare(args.corner, folder)
+        prepare_folder(args.corner, folder)
         figures = compare(folder, Path(args.netlist))
     except (ChannelError, OSError, subprocess.SubprocessError) as error:
         print(f"channel: {error}", file=sys.stderr)

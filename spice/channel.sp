@@ -45,10 +45,10 @@ Xn inn outn channel_line
 * One side. Each ladder section carries the loss of ch_seg of line but only
 * 1/ch_scale of its L and C, and a lossless T line after it carries the rest
 * of the delay. We interleave the T lines rather than put one T line behind
-* the ladder, because a short ladder with the whole series R behaves as a
-* lumped resistor. Against a distributed line with the same R, L, G and C it
-* loses about 1 dB too much at 1 GHz and 1.3 dB too little at 8 GHz, and the
-* interleaved ladder is within 0.3 dB to 12 GHz.
+* the ladder, because a short ladder carrying the whole series R acts as a
+* lumped resistor. Against the distributed line with the same R, L, G and C,
+* one T line behind 12 sections loses 2.1 dB too little at 8 GHz and 4.2 dB
+* too little at 12 GHz, while the interleaved ladder is within 0.4 dB.
 .subckt channel_line a b
 
 * input via

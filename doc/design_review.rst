@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+requirements and the plan. Each finding below was checked against the plan and
+the plan was fixed. The last column names the test or run that covers the
+finding, or the part that will bring it where that part is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 4-ns preset leaves most of C1's error, because R times C1 is 10 to 14 ns and the DAC adds its own resistance. C1 floating through sleep drifts 50 mV.
+     - high
+     - The centring DAC holds C1 through sleep with ``preset`` high, and ``preset`` falls 4 ns after ``wake``. The DAC settles C1 from 50 mV off to within 1 mV in 200 ns at ss.
+     - Preset bench (centring DAC and loop filter, C1 50 mV off, ss). The lane prints the VCO error at the moment ``preset`` falls.
+   * - 2
+     - A ripple cap of C1/20 puts a pole inside the loop bandwidth, giving 4 to 7 dB of peaking and slow lock.
+     - high
+     - No ripple cap. All capacitance on the control node is at most 30 fF and its R*C counts in the loop delay.
+     - Detector and charge-pump bench prints the control-node capacitance and the detector and pump delay. The model's peaking row will use them.
+   * - 3
+     - With the full loop delay (1.5 to 1.8 UI) no single loop gain meets both 28-UI lock and the +-0.05 UI dither.
+     - high
+     - Gear shift: the acquisition step is 0.026 UI for 24 UI after ``preset`` falls, then ``track`` halves the pump current. C1 is 16 pF.
+     - The transistor lane drives ``track`` 24 UI after ``preset`` falls. The model's lock sweep comes with the model.
+   * - 4
+     - Wire loads only between blocks, and a VCO table without the clock loads, leave the lane's VCO 120 to 250 MHz off the trained frequency.
+     - high
+     - Every leaf carries its own wire loads. The VCO is tuned with its clock buffers, dividers, dummies and the slicers as load.
+     - The lane's tuning step uses the macro's own clock subcircuit and slicers. The lane prints the VCO error at the moment ``preset`` falls, at every corner.
+   * - 5
+     - The margin scan starts from the calibrated code and clips or wraps at the end of a +-150 mV trim range, reporting a short eye.
+     - medium
+     - 8-bit trim with a 1.8-mV LSB and at least +-200 mV at every corner. The scan stops at the ends and sets ``status.scan_clipped``.
+     - Slicer bench prints the trim range at every corner. The clipping case comes with the logic and the model.
+   * - 6
+     - PRBS7 reaches the CTLE at 0.40 to 0.45 Vppd, above a 0.3 Vppd linear range.
+     - medium
+     - Under 1 dB compression at 0.5 Vppd in, and the model's CTLE carries any compression its bench shows.
+     - CTLE compression bench at 0.5 Vppd.
+   * - 7
+     - ``ref_clk`` withdrawn after bring-up stops the sequencer and registers.
+     - medium
+     - ``ref_clk`` is a permanent input and a frequency reference only during bring-up.
+     - Comes with the logic: a bench case with several sleep and wake bursts.
+   * - 8
+     - A 3-bit gain code and short counts leave Kvco*Icp 12 % off target.
+     - medium
+     - 4-bit gain code in 2-uA steps and counts over 2048 reference cycles at +-32 LSB.
+     - The lane's tuning step picks the gain code from Kvco measured at +-32 LSB. The logic case sweeping Kvco comes with the logic.
+   * - 9
+     - ``vterm`` from a divider moves +-22.5 mV with the supply alone.
+     - low
+     - Budget of +-25 mV, and the CTLE works with its input common mode down to 0.42 V.
+     - Front-end bench prints ``vterm`` at ss and ff.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Codes trained at 0.700 V leave the VCO 2 % off at 0.686 V, so a burst after supply or temperature drift never locks.
+     - high
+     - Not fixed yet. Re-centring against ``ref_clk`` during sleep needs the logic.
+     - Pending: a model case with the burst at another supply and temperature than training.
+   * - 2
+     - A pump left on while ``preset`` is high drives a constant current from untrimmed slicers during training, so the next burst starts about 100 MHz off.
+     - high
+     - ``preset`` turns both pump currents off.
+     - Detector and charge-pump bench prints the pump current with ``preset`` high.
+   * - 3
+     - Shunt switches alone leave 64 mV at the CTLE input while the far end drives a static level during offset calibration.
+     - medium
+     - Series switches between the terminated pads and the CTLE inputs open during calibration, with the CTLE inputs tied to ``vterm`` behind them.
+     - Front-end bench with ``cal_short`` high and the transmitter held at 0 and at 1.
+   * - 4
+     - ``preset`` falls on the 32-UI ``ref_clk`` grid, so the preamble may arrive up to 30 UI later, after the gear shift.
+     - high
+     - Not fixed yet. The gear count must start from preamble transitions seen in the data, which needs the logic.
+     - Pending: a model sweep of arrival over a full ``ref_clk`` period.
+   * - 5
+     - The synchroniser delays ``track`` to 32 to 40 UI, and ``track`` can stay high from the last burst.
+     - medium
+     - Not fixed yet. The gear count and ``track`` must clear while ``preset`` is high, with the synchroniser latency counted in ``gear_delay``.
+     - Pending: two consecutive bursts in the logic bench with the RTL's timing.
