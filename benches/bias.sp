@@ -34,9 +34,13 @@ Cw_vbn vbn 0 {2f*cap_scale*wire_scale}
 .meas tran start_time when v(vbn)=0.3 rise=1
 .meas tran start_delay_ps param='(start_time-1.0125n)*1e12'
 .meas tran vbn find v(vbn) at=5.9n
+.meas tran vbn_at_1ns find v(vbn) at=2.0125n
+.meas tran vbn_at_2ns find v(vbn) at=3.0125n
+.meas tran settle_1ns_mv param='(vbn-vbn_at_1ns)*1e3'
+.meas tran settle_2ns_mv param='(vbn-vbn_at_2ns)*1e3'
 .meas tran i_copy_ua find par('-i(vcopy)*1e6') at=5.9n
 .meas tran i_target_ua param='20/res_scale'
-.meas tran i_error_pct param='(i_copy_ua/i_target_ua-1)*100'
+.meas tran i_deviation_pct param='(i_copy_ua/i_target_ua-1)*100'
 .meas tran power_uw avg par('-i(vsupply_bias)*v(vdd_bias)*1e6') from=5n to=6n
 
 .end

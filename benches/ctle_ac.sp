@@ -12,6 +12,7 @@ Ndrive_p y a vdd vdd pmos_rvt l=20n nfin=3
 Vsupply vdd 0 {vdd}
 Vsupply_ctle vdd_ctle 0 {vdd}
 Vsupply_low vdd_low 0 {vdd}
+Vsupply_sleep vdd_sleep 0 {vdd}
 
 * static controls, wake high and cal_short low
 Vwake_source wake_in 0 0
@@ -48,13 +49,19 @@ Clow_slicer_n low_outn 0 8f
 Cw_low_outp low_outp 0 {2f*cap_scale*wire_scale}
 Cw_low_outn low_outn 0 {2f*cap_scale*wire_scale}
 
+* sleep, wake held low
+Vsleep_source sleep_in 0 {vdd}
+Xsleep_drive sleep_in sleep vdd 0 drive_inverter
+Xctle_sleep inp inn sleep_outp sleep_outn sleep vbn vdd_sleep 0 ctle
+
 .control
 op
 let in_cm = (v(inp)+v(inn))/2
 let out_cm = (v(outp)+v(outn))/2
 let low_out_cm = (v(low_outp)+v(low_outn))/2
 let power_mw = -i(vsupply_ctle)*v(vdd_ctle)*1e3
-print in_cm out_cm low_out_cm power_mw
+let sleep_current_na = -i(vsupply_sleep)*1e9
+print in_cm out_cm low_out_cm power_mw sleep_current_na
 
 ac dec 40 1meg 20g
 let gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))

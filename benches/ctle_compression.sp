@@ -51,27 +51,51 @@ Xchannel4 c4p c4n channel4_inp channel4_inn channel4_outp channel4_outn wake vdd
 
 .tran 1p 5n 0 1p
 
-* swings over whole periods once the bias and the degeneration cap have settled
-.meas tran small1_in pp par('v(small1_inp)-v(small1_inn)') from=3n to=5n
-.meas tran small1_out pp par('v(small1_outp)-v(small1_outn)') from=3n to=5n
-.meas tran large1_in pp par('v(large1_inp)-v(large1_inn)') from=3n to=5n
-.meas tran large1_out pp par('v(large1_outp)-v(large1_outn)') from=3n to=5n
-.meas tran small4_in pp par('v(small4_inp)-v(small4_inn)') from=3n to=5n
-.meas tran small4_out pp par('v(small4_outp)-v(small4_outn)') from=3n to=5n
-.meas tran large4_in pp par('v(large4_inp)-v(large4_inn)') from=3n to=5n
-.meas tran large4_out pp par('v(large4_outp)-v(large4_outn)') from=3n to=5n
-.meas tran channel4_in pp par('v(channel4_inp)-v(channel4_inn)') from=3n to=5n
-.meas tran channel4_out pp par('v(channel4_outp)-v(channel4_outn)') from=3n to=5n
+* fundamental amplitudes over whole periods, once the bias and the degeneration cap have settled
+* The sine and cosine integrals give the fundamental, so harmonics from clipping do not count as gain.
+.meas tran small1_in_sin integ par('(v(small1_inp)-v(small1_inn))*sin(6.283185e9*time)') from=3n to=5n
+.meas tran small1_in_cos integ par('(v(small1_inp)-v(small1_inn))*cos(6.283185e9*time)') from=3n to=5n
+.meas tran small1_in param='sqrt(small1_in_sin**2+small1_in_cos**2)'
+.meas tran small1_out_sin integ par('(v(small1_outp)-v(small1_outn))*sin(6.283185e9*time)') from=3n to=5n
+.meas tran small1_out_cos integ par('(v(small1_outp)-v(small1_outn))*cos(6.283185e9*time)') from=3n to=5n
+.meas tran small1_out param='sqrt(small1_out_sin**2+small1_out_cos**2)'
+.meas tran large1_in_sin integ par('(v(large1_inp)-v(large1_inn))*sin(6.283185e9*time)') from=3n to=5n
+.meas tran large1_in_cos integ par('(v(large1_inp)-v(large1_inn))*cos(6.283185e9*time)') from=3n to=5n
+.meas tran large1_in param='sqrt(large1_in_sin**2+large1_in_cos**2)'
+.meas tran large1_out_sin integ par('(v(large1_outp)-v(large1_outn))*sin(6.283185e9*time)') from=3n to=5n
+.meas tran large1_out_cos integ par('(v(large1_outp)-v(large1_outn))*cos(6.283185e9*time)') from=3n to=5n
+.meas tran large1_out param='sqrt(large1_out_sin**2+large1_out_cos**2)'
+.meas tran small4_in_sin integ par('(v(small4_inp)-v(small4_inn))*sin(25.13274e9*time)') from=3n to=5n
+.meas tran small4_in_cos integ par('(v(small4_inp)-v(small4_inn))*cos(25.13274e9*time)') from=3n to=5n
+.meas tran small4_in param='sqrt(small4_in_sin**2+small4_in_cos**2)'
+.meas tran small4_out_sin integ par('(v(small4_outp)-v(small4_outn))*sin(25.13274e9*time)') from=3n to=5n
+.meas tran small4_out_cos integ par('(v(small4_outp)-v(small4_outn))*cos(25.13274e9*time)') from=3n to=5n
+.meas tran small4_out param='sqrt(small4_out_sin**2+small4_out_cos**2)'
+.meas tran large4_in_sin integ par('(v(large4_inp)-v(large4_inn))*sin(25.13274e9*time)') from=3n to=5n
+.meas tran large4_in_cos integ par('(v(large4_inp)-v(large4_inn))*cos(25.13274e9*time)') from=3n to=5n
+.meas tran large4_in param='sqrt(large4_in_sin**2+large4_in_cos**2)'
+.meas tran large4_out_sin integ par('(v(large4_outp)-v(large4_outn))*sin(25.13274e9*time)') from=3n to=5n
+.meas tran large4_out_cos integ par('(v(large4_outp)-v(large4_outn))*cos(25.13274e9*time)') from=3n to=5n
+.meas tran large4_out param='sqrt(large4_out_sin**2+large4_out_cos**2)'
+.meas tran channel4_in_sin integ par('(v(channel4_inp)-v(channel4_inn))*sin(25.13274e9*time)') from=3n to=5n
+.meas tran channel4_in_cos integ par('(v(channel4_inp)-v(channel4_inn))*cos(25.13274e9*time)') from=3n to=5n
+.meas tran channel4_in param='sqrt(channel4_in_sin**2+channel4_in_cos**2)'
+.meas tran channel4_out_sin integ par('(v(channel4_outp)-v(channel4_outn))*sin(25.13274e9*time)') from=3n to=5n
+.meas tran channel4_out_cos integ par('(v(channel4_outp)-v(channel4_outn))*cos(25.13274e9*time)') from=3n to=5n
+.meas tran channel4_out param='sqrt(channel4_out_sin**2+channel4_out_cos**2)'
 
 .meas tran gain_1g_small_db param='20*log10(small1_out/small1_in)'
 .meas tran gain_4g_small_db param='20*log10(small4_out/small4_in)'
-.meas tran input_1g_vppd param='large1_in'
-.meas tran input_4g_vppd param='large4_in'
-.meas tran output_1g_vppd param='large1_out'
-.meas tran output_4g_vppd param='large4_out'
+.meas tran input_1g_vppd param='large1_in/0.5n'
+.meas tran input_4g_vppd param='large4_in/0.5n'
+.meas tran input_channel_vppd param='channel4_in/0.5n'
 .meas tran compression_1g_db param='20*log10((small1_out/small1_in)/(large1_out/large1_in))'
 .meas tran compression_4g_db param='20*log10((small4_out/small4_in)/(large4_out/large4_in))'
-.meas tran input_4g_channel_vppd param='channel4_in'
-.meas tran compression_4g_channel_db param='20*log10((small4_out/small4_in)/(channel4_out/channel4_in))'
+.meas tran channel_compress_db param='20*log10((small4_out/small4_in)/(channel4_out/channel4_in))'
+
+* wake-up of the small-signal path, wake at 75 ps
+.meas tran out_cm_final find par('(v(small1_outp)+v(small1_outn))/2') at=5n
+.meas tran out_cm_at_1ns find par('(v(small1_outp)+v(small1_outn))/2') at=1.075n
+.meas tran out_cm_at_2ns find par('(v(small1_outp)+v(small1_outn))/2') at=2.075n
 
 .end

@@ -44,37 +44,38 @@ Cw_clk270 clk270 0 {2f*cap_scale*wire_scale}
 Cw_clk1g clk1g 0 {2f*cap_scale*wire_scale}
 
 * Slicer outputs, PRBS7 in sampling order
+* Edges land 38 to 63 ps after the slicer clock at tt, which covers 40 to 60 ps at every corner.
 Vsrc_d0 src_d0 0 pwl(0 {vdd}
-+ 889.0p {vdd} 904.0p 0 1149.0p 0 1164.0p {vdd} 1409.0p {vdd} 1424.0p 0 1894.0p 0 1909.0p {vdd}
-+ 2404.0p {vdd} 2419.0p 0 3159.0p 0 3174.0p {vdd} 3389.0p {vdd} 3404.0p 0 3654.0p 0 3669.0p {vdd}
-+ 3899.0p {vdd} 3914.0p 0 4144.0p 0 4159.0p {vdd} 4659.0p {vdd} 4674.0p 0 5889.0p 0 5904.0p {vdd}
-+ 6139.0p {vdd} 6154.0p 0 6399.0p 0 6414.0p {vdd} 7409.0p {vdd} 7424.0p 0 8144.0p 0 8159.0p {vdd}
-+ 8904.0p {vdd} 8919.0p 0 9159.0p 0 9174.0p {vdd} 9639.0p {vdd} 9654.0p 0 9904.0p 0 9919.0p {vdd}
-+ 10399.0p {vdd} 10414.0p 0 10894.0p 0 10909.0p {vdd} 11159.0p {vdd} 11174.0p 0)
++ 887.0p {vdd} 902.0p 0 1149.0p 0 1164.0p {vdd} 1411.0p {vdd} 1426.0p 0 1893.0p 0 1908.0p {vdd}
++ 2405.0p {vdd} 2420.0p 0 3161.0p 0 3176.0p {vdd} 3387.0p {vdd} 3402.0p 0 3655.0p 0 3670.0p {vdd}
++ 3899.0p {vdd} 3914.0p 0 4143.0p 0 4158.0p {vdd} 4661.0p {vdd} 4676.0p 0 5887.0p 0 5902.0p {vdd}
++ 6137.0p {vdd} 6152.0p 0 6399.0p 0 6414.0p {vdd} 7411.0p {vdd} 7426.0p 0 8143.0p 0 8158.0p {vdd}
++ 8905.0p {vdd} 8920.0p 0 9161.0p 0 9176.0p {vdd} 9637.0p {vdd} 9652.0p 0 9905.0p 0 9920.0p {vdd}
++ 10399.0p {vdd} 10414.0p 0 10893.0p 0 10908.0p {vdd} 11161.0p {vdd} 11176.0p 0)
 
 Vsrc_e90 src_e90 0 pwl(0 {vdd}
-+ 951.5p {vdd} 966.5p 0 1201.5p 0 1216.5p {vdd} 1711.5p {vdd} 1726.5p 0 1971.5p 0 1986.5p {vdd}
-+ 2456.5p {vdd} 2471.5p 0 2966.5p 0 2981.5p {vdd} 3221.5p {vdd} 3236.5p 0 3701.5p 0 3716.5p {vdd}
-+ 3966.5p {vdd} 3981.5p 0 4211.5p 0 4226.5p {vdd} 4456.5p {vdd} 4471.5p 0 4971.5p 0 4986.5p {vdd}
-+ 5201.5p {vdd} 5216.5p 0 6201.5p 0 6216.5p {vdd} 6461.5p {vdd} 6476.5p 0 6971.5p 0 6986.5p {vdd}
-+ 7706.5p {vdd} 7721.5p 0 8216.5p 0 8231.5p {vdd} 8471.5p {vdd} 8486.5p 0 8701.5p 0 8716.5p {vdd}
-+ 9216.5p {vdd} 9231.5p 0 9461.5p 0 9476.5p {vdd} 9706.5p {vdd} 9721.5p 0 10471.5p 0 10486.5p {vdd}
-+ 10701.5p {vdd} 10716.5p 0)
++ 949.5p {vdd} 964.5p 0 1199.5p 0 1214.5p {vdd} 1711.5p {vdd} 1726.5p 0 1973.5p 0 1988.5p {vdd}
++ 2455.5p {vdd} 2470.5p 0 2967.5p 0 2982.5p {vdd} 3223.5p {vdd} 3238.5p 0 3699.5p 0 3714.5p {vdd}
++ 3967.5p {vdd} 3982.5p 0 4211.5p 0 4226.5p {vdd} 4455.5p {vdd} 4470.5p 0 4973.5p 0 4988.5p {vdd}
++ 5199.5p {vdd} 5214.5p 0 6199.5p 0 6214.5p {vdd} 6461.5p {vdd} 6476.5p 0 6973.5p 0 6988.5p {vdd}
++ 7705.5p {vdd} 7720.5p 0 8217.5p 0 8232.5p {vdd} 8473.5p {vdd} 8488.5p 0 8699.5p 0 8714.5p {vdd}
++ 9217.5p {vdd} 9232.5p 0 9461.5p 0 9476.5p {vdd} 9705.5p {vdd} 9720.5p 0 10473.5p 0 10488.5p {vdd}
++ 10699.5p {vdd} 10714.5p 0)
 
 Vsrc_d180 src_d180 0 pwl(0 {vdd}
-+ 514.0p {vdd} 529.0p 0 774.0p 0 789.0p {vdd} 1284.0p {vdd} 1299.0p 0 1519.0p 0 1534.0p {vdd}
-+ 1779.0p {vdd} 1794.0p 0 2534.0p 0 2549.0p {vdd} 2764.0p {vdd} 2779.0p 0 3529.0p 0 3544.0p {vdd}
-+ 4024.0p {vdd} 4039.0p 0 4519.0p 0 4534.0p {vdd} 5034.0p {vdd} 5049.0p 0 5264.0p 0 5279.0p {vdd}
-+ 5514.0p {vdd} 5529.0p 0 5774.0p 0 5789.0p {vdd} 6034.0p {vdd} 6049.0p 0 6269.0p 0 6284.0p {vdd}
-+ 6529.0p {vdd} 6544.0p 0 8284.0p 0 8299.0p {vdd} 9764.0p {vdd} 9779.0p 0 10029.0p 0 10044.0p {vdd}
++ 512.0p {vdd} 527.0p 0 774.0p 0 789.0p {vdd} 1286.0p {vdd} 1301.0p 0 1518.0p 0 1533.0p {vdd}
++ 1780.0p {vdd} 1795.0p 0 2536.0p 0 2551.0p {vdd} 2762.0p {vdd} 2777.0p 0 3530.0p 0 3545.0p {vdd}
++ 4024.0p {vdd} 4039.0p 0 4518.0p 0 4533.0p {vdd} 5036.0p {vdd} 5051.0p 0 5262.0p 0 5277.0p {vdd}
++ 5512.0p {vdd} 5527.0p 0 5774.0p 0 5789.0p {vdd} 6036.0p {vdd} 6051.0p 0 6268.0p 0 6283.0p {vdd}
++ 6530.0p {vdd} 6545.0p 0 8286.0p 0 8301.0p {vdd} 9762.0p {vdd} 9777.0p 0 10030.0p 0 10045.0p {vdd}
 + 11274.0p {vdd} 11289.0p 0)
 
 Vsrc_e270 src_e270 0 pwl(0 {vdd}
-+ 1831.5p {vdd} 1846.5p 0 2096.5p 0 2111.5p {vdd} 3326.5p {vdd} 3341.5p 0 3826.5p 0 3841.5p {vdd}
-+ 4836.5p {vdd} 4851.5p 0 5096.5p 0 5111.5p {vdd} 5331.5p {vdd} 5346.5p 0 5591.5p 0 5606.5p {vdd}
-+ 6346.5p {vdd} 6361.5p 0 7326.5p 0 7341.5p {vdd} 7841.5p {vdd} 7856.5p 0 8086.5p 0 8101.5p {vdd}
-+ 8831.5p {vdd} 8846.5p 0 9096.5p 0 9111.5p {vdd} 9326.5p {vdd} 9341.5p 0 9826.5p 0 9841.5p {vdd}
-+ 10336.5p {vdd} 10351.5p 0 11096.5p 0 11111.5p {vdd} 11331.5p {vdd} 11346.5p 0)
++ 1830.5p {vdd} 1845.5p 0 2098.5p 0 2113.5p {vdd} 3324.5p {vdd} 3339.5p 0 3824.5p 0 3839.5p {vdd}
++ 4836.5p {vdd} 4851.5p 0 5098.5p 0 5113.5p {vdd} 5330.5p {vdd} 5345.5p 0 5592.5p 0 5607.5p {vdd}
++ 6348.5p {vdd} 6363.5p 0 7324.5p 0 7339.5p {vdd} 7842.5p {vdd} 7857.5p 0 8086.5p 0 8101.5p {vdd}
++ 8830.5p {vdd} 8845.5p 0 9098.5p 0 9113.5p {vdd} 9324.5p {vdd} 9339.5p 0 9824.5p 0 9839.5p {vdd}
++ 10336.5p {vdd} 10351.5p 0 11098.5p 0 11113.5p {vdd} 11330.5p {vdd} 11345.5p 0)
 
 Xdrv_d0 src_d0 d0 vbench 0 bench_latch_driver
 Xdrv_e90 src_e90 e90 vbench 0 bench_latch_driver

@@ -3,7 +3,9 @@ Narvo lane: bench transmitter, channel and receiver macro
 .include cells.spice
 .include stimulus.spice
 
-vsupply vdd 0 {vdd}
+* Power-up ramp: the run starts from zero state (uic), because a DC operating point of
+* the whole lane, with its latches and ring, does not converge
+vsupply vdd 0 pwl(0 0 200p {vdd})
 
 xtx emfp emfn txp txn bench_tx
 xchannel txp txn rxp rxn channel

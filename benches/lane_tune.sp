@@ -3,7 +3,9 @@ Narvo VCO tuning: centring DAC, clock generation and the slicers as clock load
 .include cells.spice
 .include stimulus.spice
 
-vsupply vdd 0 {vdd}
+* Power-up ramp: the run starts from zero state (uic), because a DC operating point of
+* the whole lane, with its latches and ring, does not converge
+vsupply vdd 0 pwl(0 0 200p {vdd})
 
 * Idle slicer inputs at the CTLE output level and impedance
 vin_p in_p_drive 0 0.50

@@ -69,17 +69,19 @@ spreset dac plate preset vss standin_switch
 bout out vss v=0.2+0.35/255*(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7))/v(vdd)
 .ends centring_dac
 
-* Phase in cycles integrates the frequency; the stage outputs are 45 degrees apart
+* Phase in cycles integrates the frequency; the stage outputs are 45 degrees apart and start
+* 22.5 degrees off a crossing, so no output sits at mid-rail in the operating point
 .subckt vco ctrl b0 b1 b2 b3 wake s1p s1n s2p s2n s3p s3n s4p s4n vdd vss
 bfreq vss phase i=u(v(wake)-v(vdd)/2)*(3.6e9+0.05e9*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3))/v(vdd)+2e9*(v(ctrl)-0.375))*1e-12
 cphase phase vss 1p
-bs1p s1p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase))))
+rphase phase vss 1e12
+bs1p s1p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)+0.3926991)))
 bs1n s1n vss v=v(vdd)-v(s1p)
-bs2p s2p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)-0.7853982)))
+bs2p s2p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)-0.3926991)))
 bs2n s2n vss v=v(vdd)-v(s2p)
-bs3p s3p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)-1.5707963)))
+bs3p s3p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)-1.1780972)))
 bs3n s3n vss v=v(vdd)-v(s3p)
-bs4p s4p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)-2.3561945)))
+bs4p s4p vss v=v(vdd)/2*(1+tanh(8*sin(6.2831853*v(phase)-1.9634954)))
 bs4n s4n vss v=v(vdd)-v(s4p)
 .ends vco
 

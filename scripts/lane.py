@@ -36,10 +36,25 @@ KVCO_ICP_TARGET = 2e9 * 43e-6
 WAVE_COLUMNS = 1 + 6 + len(DATA) + len(EDGES)
 
 
+def standin_netlist(blocks):
+    """The behavioural stand-ins of the named blocks, with their shared models and flop."""
+    if not blocks:
+        return ""
+    text = (ROOT / "benches" / "standins.sp").read_text()
+    pieces = re.findall(r"(?ms)^\.subckt (\S+).*?^\.ends\b[^\n]*\n", text)
+    bodies = re.findall(r"(?ms)^\.subckt \S+.*?^\.ends\b[^\n]*\n", text)
+    unknown = set(blocks) - set(pieces)
+    if unknown:
+        raise MeasureError(f"no stand-in for {', '.join(sorted(unknown))}")
+    keep = [body for name, body in zip(pieces, bodies) if name in blocks or name == "standin_dff"]
+    models = "".join(re.findall(r"(?m)^\.model .*\n", text.split(".subckt")[0]))
+    return models + "".join(keep)
+
+
 class Corner:
     """Corner settings from signoff's environment, or from the locked corner table."""
 
-    def __init__(self, name, folder, wire_scale=None, standins=False):
+    def __init__(self, name, folder, wire_scale=None, standins=()):
         if os.environ.get("SIGNOFF_HEADER"):
             self.name = os.environ["SIGNOFF_CORNER"]
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -50,10 +65,8 @@ class Corner:
         else:
             self.name = name
             self.header = corners.header(name, wire_scale)
-            if standins:
-                self.netlist = (ROOT / "benches" / "standins.sp").read_text()
-            else:
-                self.netlist = "".join((ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES)
+            self.netlist = standin_netlist(standins) + "".join(
+                (ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES if leaf not in standins)
             self.folder = Path(folder)
             self.vdd = corners.corners()[name]["vdd"]
             self.seed = 1
@@ -155,8 +168,8 @@ def tuning_run(corner, name, band_steps, centre_steps, dwell):
     stop = START + dwell * max(len(band_steps), len(centre_steps))
     stimulus = codes(0, 0, 0, {"d0": 0, "d180": 0, "e90": 0, "e270": 0}, corner.vdd,
                      band_steps, centre_steps)
-    stimulus += pwl("wake", "wake", [(0, 0), (50e-12, 0), (70e-12, corner.vdd)])
-    stimulus += f".tran 1p {stop:.6e}\n"
+    stimulus += pwl("wake", "wake", [(0, 0), (300e-12, 0), (320e-12, corner.vdd)])
+    stimulus += f".tran 1p {stop:.6e} uic\n"
     folder = corner.prepare(name, "lane_tune.sp", stimulus)
     data, seconds = run_ngspice(folder, (stop, 4))
     time, clk0, ctrl = data[:, 0], data[:, 1], data[:, 3]
@@ -245,13 +258,13 @@ def lane_run(corner, tuning):
     stimulus = emf
     stimulus += codes(tuning["band"], tuning["centre"], tuning["cp_gain"],
                       {"d0": 0, "d180": 0, "e90": 0, "e270": 0}, vdd)
-    stimulus += pwl("wake", "wake", [(0, 0), (50e-12, 0), (70e-12, vdd)])
+    stimulus += pwl("wake", "wake", [(0, 0), (300e-12, 0), (320e-12, vdd)])
     stimulus += pwl("preset", "preset", [(0, vdd), (T_PRESET - 10e-12, vdd), (T_PRESET + 10e-12, 0)])
     gear = T_PRESET + GEAR_UI * UI
     stimulus += pwl("track", "track", [(0, 0), (gear - 10e-12, 0), (gear + 10e-12, vdd)])
     stimulus += source("cal_short", "cal_short", 0)
     stimulus += f".ic v(xrx.xlf.plate)={tuning['ctrl']:.5f} v(xrx.ctrl)={tuning['ctrl']:.5f}\n"
-    stimulus += f".tran 1p {T_STOP:.6e}\n"
+    stimulus += f".tran 1p {T_STOP:.6e} uic\n"
     folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     data, seconds = run_ngspice(folder, (T_STOP, WAVE_COLUMNS))
     return folder, data, bits, arrival_pads, seconds
@@ -323,11 +336,11 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "lane"))
     parser.add_argument("--wire-scale", type=float)
-    parser.add_argument("--standins", action="store_true",
-                        help="behavioural leaf blocks from benches/standins.sp, for bench bring-up")
+    parser.add_argument("--standin", action="append", default=[], choices=LEAVES,
+                        help="use this block's behavioural stand-in from benches/standins.sp (bring-up only)")
     args = parser.parse_args()
     try:
-        corner = Corner(args.corner, Path(args.dir) / args.corner, args.wire_scale, args.standins)
+        corner = Corner(args.corner, Path(args.dir) / args.corner, args.wire_scale, args.standin)
         tuning = tune(corner)
         for key in ("band", "centre", "cp_gain"):
             print(f"{key}_code = {tuning[key]}")

@@ -10,8 +10,8 @@ Cw_preset_b preset_b vss {0.15f*cap_scale*wire_scale}
 
 * Gain reference
 Nref_in ref_p vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: 5 uA from the shared bias
-Nref_p ref_p ref_p vdd vdd pmos_lvt l=20n nfin=11 $ 10 fins: 0.5 uA per fin for the code units
-Nunit_base vref ref_p vdd vdd pmos_lvt l=20n nfin=15 $ 15 fins: the 30 uA floor of Icp
+Nref_p ref_p ref_p vdd vdd pmos_lvt l=20n nfin=11 $ 11 fins, not 10: the units sit at a larger Vsd and run about 10 % high
+Nunit_base vref ref_p vdd vdd pmos_lvt l=20n nfin=14 $ 14 fins: 30 uA of Icp at code 0
 Nunit0 unit0 ref_p vdd vdd pmos_lvt l=20n nfin=1 $ code LSB, 2 uA of Icp
 Nunit1 unit1 ref_p vdd vdd pmos_lvt l=20n nfin=2 $ binary weight
 Nunit2 unit2 ref_p vdd vdd pmos_lvt l=20n nfin=4 $ binary weight
@@ -21,9 +21,9 @@ Nsel1 unit1 g1 vref vss nmos_lvt l=20n nfin=1 $ as above
 Nsel2 unit2 g2 vref vss nmos_lvt l=20n nfin=2 $ scaled with its unit
 Nsel3 unit3 g3 vref vss nmos_lvt l=20n nfin=4 $ scaled with its unit
 Ndiode vref vref vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks of 8 fins carry twice the reference
-Ntrack_diode track_d vref vss vss nmos_lvt l=20n nfin=4 $ equal to the diode, halves the sinks
-Ntrack_sel vref track track_d vss nmos_lvt l=20n nfin=2 $ 2 fins: small drop at 15 uA
-Cdecap_vref vref vss {100f*cap_scale}
+Ntrack_diode track_d vref vss vss nmos_lvt l=20n nfin=5 $ 5 fins, not 4: the lower vref raises the reference about 7 %
+Ntrack_sel vref track track_d vss nmos_lvt l=20n nfin=4 $ 4 fins: a few mV of drop
+Cdecap_vref vref vss {20f*cap_scale} $ small, so the sinks settle within 2 ns of vbn
 Cw_ref_p ref_p vss {0.15f*cap_scale*wire_scale}
 Cw_vref vref vss {0.15f*cap_scale*wire_scale}
 Cw_unit0 unit0 vss {0.15f*cap_scale*wire_scale}
@@ -36,7 +36,7 @@ Cw_track_d track_d vss {0.15f*cap_scale*wire_scale}
 * The replica is half of one pump half with both switches on. The amplifier
 * moves vbp until the replica output equals ctrl, so the UP source matches the
 * DN sink at the actual control voltage even where the source is in triode.
-Nrep_src rep_p vbp vdd vdd pmos_slvt l=20n nfin=12 $ half of the UP source
+Nrep_src rep_p vbp vdd vdd pmos_slvt l=20n nfin=12 $ half of the UP source, at half the current
 Nrep_psw rep vss rep_p vdd pmos_slvt l=20n nfin=3 $ half of the UP switch, held on
 Nrep_nsw rep vdd rep_n vss nmos_lvt l=20n nfin=1 $ half of the DN switch, held on
 Nrep_sink rep_n vref vss vss nmos_lvt l=20n nfin=4 $ half of the DN sink
@@ -45,18 +45,18 @@ Cw_rep rep vss {0.15f*cap_scale*wire_scale}
 Cw_rep_n rep_n vss {0.15f*cap_scale*wire_scale}
 
 * Replica amplifier
-Namp_tail amp_s vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: 5 uA, slow on purpose
-Namp_rep amp_d rep amp_s vss nmos_slvt l=20n nfin=2 $ slvt: works with ctrl down to 0.2 V
+Namp_tail amp_s vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: 5 uA, more raises the offset at ctrl 0.55 V, ss
+Namp_rep amp_d rep amp_s vss nmos_slvt l=20n nfin=2 $ slvt: leaves the tail headroom at ctrl 0.2 V
 Namp_ctrl vbp ctrl amp_s vss nmos_slvt l=20n nfin=2 $ 2 fins: keeps the load on ctrl small
-Namp_load amp_d amp_d vdd vdd pmos_slvt l=20n nfin=2 $ mirror load
-Namp_out vbp amp_d vdd vdd pmos_slvt l=20n nfin=2 $ mirror load
-Ccomp vbp rep {100f*cap_scale}
+Namp_load amp_d amp_d vdd vdd pmos_slvt l=20n nfin=2 $ slvt: low Vsg keeps the pair out of triode at ctrl 0.55 V
+Namp_out vbp amp_d vdd vdd pmos_slvt l=20n nfin=2 $ as above
+Ccomp vbp rep {25f*cap_scale} $ Miller: no overshoot at any corner, UP settles within 4 ns of vbn at ss
 Cw_amp_s amp_s vss {0.15f*cap_scale*wire_scale}
 Cw_amp_d amp_d vss {0.15f*cap_scale*wire_scale}
 Cw_vbp vbp vss {0.15f*cap_scale*wire_scale}
 
 * Half 0 drive
-Nup0_nand_pa up0_b up0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: one gate from detector to switch
+Nup0_nand_pa up0_b up0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives a 6-fin switch and an inverter
 Nup0_nand_pb up0_b preset_b vdd vdd pmos_lvt l=20n nfin=2 $ as above
 Nup0_nand_na up0_b up0 up0_x vss nmos_lvt l=20n nfin=2 $ as above
 Nup0_nand_nb up0_x preset_b vss vss nmos_lvt l=20n nfin=2 $ as above
@@ -76,8 +76,8 @@ Cw_dn0_x dn0_x vss {0.15f*cap_scale*wire_scale}
 Cw_dn0_d dn0_d vss {0.15f*cap_scale*wire_scale}
 
 * Half 0 core
-Nsrc0 src0 vbp vdd vdd pmos_slvt l=20n nfin=24 $ 12 fins: Icp/2 with 0.1 V across it at ss
-Nup0_sw ctrl up0_b src0 vdd pmos_slvt l=20n nfin=6 $ 2 fins: least drain capacitance on ctrl
+Nsrc0 src0 vbp vdd vdd pmos_slvt l=20n nfin=24 $ 24 fins slvt: 30 uA with vbp above the amplifier floor at ctrl 0.55 V, ss
+Nup0_sw ctrl up0_b src0 vdd pmos_slvt l=20n nfin=6 $ 6 fins: 2 fins dropped 0.1 V of the 0.115 V left at ctrl 0.55 V, ss
 Nup0_dump dump_up0 up0_d src0 vdd pmos_slvt l=20n nfin=6 $ mirrors the ctrl switch
 Ndump_up0 dump_up0 dump_up0 vss vss nmos_lvt l=20n nfin=6 $ holds the dump near mid-range ctrl
 Nsink0 sink0 vref vss vss nmos_lvt l=20n nfin=8 $ 8 fins: twice the reference diode

@@ -25,10 +25,10 @@ Ntail_p src_p tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13
 Ntail_n src_n tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13 V drain
 
 * degeneration
-* Rs sets about 8 dB of boost (1 + gm*Rs/2) and Cs puts the zero near 0.6 GHz, so 4 GHz sits on
-* the flat top at every corner and the peaking stays inside 7 to 9 dB despite the RC spread.
-Rdegen src_p src_n {1100*res_scale}
-Cdegen src_p src_n {300f*cap_scale}
+* Rs sets about 8 dB of boost (1 + gm*Rs/2). Cs puts the zero low, near 0.55 GHz, so 4 GHz sits
+* close to the flat top and the +-20 % RC spread moves the peaking by less than 1 dB.
+Rdegen src_p src_n {1150*res_scale}
+Cdegen src_p src_n {250f*cap_scale}
 Cw_src_p src_p vss {0.15f*cap_scale*wire_scale}
 Cw_src_n src_n vss {0.15f*cap_scale*wire_scale}
 

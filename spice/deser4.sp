@@ -1,18 +1,16 @@
 * 1:4 deserialiser for one slicer output
 *
-* Clocks for the four instances and output timing
+*   instance  din   sample_clk  shift_clk  cap_clk  q3 (newest) is the decision at
+*   d0        d0    clk270      clk180     clk_1g   clk0 edge 500 ps before clk_1g rises
+*   e90       e90   clk0        clk180     clk_1g   clk90 edge 437.5 ps before
+*   d180      d180  clk0        clk180     clk_1g   clk180 edge 375 ps before
+*   e270      e270  clk180      clk180     clk_1g   clk270 edge 562.5 ps before
 *
-*   instance   din    sample_clk  shift_clk  cap_clk  q3 (newest) decided at
-*   d0         d0     clk270      clk180     clk_1g   clk0 edge 500 ps before clk_1g rises
-*   e90        e90    clk0        clk180     clk_1g   clk90 edge 437.5 ps before
-*   d180       d180   clk0        clk180     clk_1g   clk180 edge 375 ps before
-*   e270       e270   clk180      clk180     clk_1g   clk270 edge 562.5 ps before
-*
-* q2, q1 and q0 are the decisions 250, 500 and 750 ps before q3, so the 16 outputs hold
-* 16 consecutive samples (e270 q0 oldest, d180 q3 newest). Outputs settle within
-* 100 ps of clk_1g rising at every corner and then hold for the rest of the 1 ns cycle.
-* The shift register must change near clk180 because every 1 GHz edge sits 10 to 60 ps
-* after clk0, which is why din gets its own sampling clock.
+* q2, q1 and q0 are the decisions 250, 500 and 750 ps before q3, so the 16 outputs are 16
+* consecutive samples from e270 q0 (oldest) to d180 q3. Outputs settle within 140 ps of
+* clk_1g rising and hold for the rest of the cycle.
+* Every 1 GHz edge comes 10 to 60 ps after clk0, so the shift register must run on clk180,
+* and din gets its own sampling clock to stay in the middle of the slicer output.
 
 .subckt deser4 din sample_clk shift_clk cap_clk q0 q1 q2 q3 vdd vss
 

@@ -8,10 +8,10 @@ C1 plate vss {16p*cap_scale}
 * Preset switch
 * The switch sits on the C1 plate rather than on ctrl, so its capacitance adds
 * to C1 and none of it counts in the control-node budget.
-Npreset_inv_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives only the switch gate
+Npreset_inv_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the switch edge is not timed
 Npreset_inv_n preset_b preset vss vss nmos_lvt l=20n nfin=1 $ as above
-Npass_n dac preset plate vss nmos_lvt l=20n nfin=8 $ 8 fins: switch near 300 ohm at ss over 0.2 to 0.55 V
-Npass_p dac preset_b plate vdd pmos_lvt l=20n nfin=8 $ as above
+Npass_n dac preset plate vss nmos_lvt l=20n nfin=32 $ 32 fins: under 450 ohm at ss over 0.2 to 0.55 V, so the DAC sets the settling
+Npass_p dac preset_b plate vdd pmos_lvt l=20n nfin=32 $ as above
 Cw_plate plate vss {0.15f*cap_scale*wire_scale}
 Cw_preset_b preset_b vss {0.15f*cap_scale*wire_scale}
 

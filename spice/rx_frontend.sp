@@ -24,23 +24,23 @@ Cdecap vterm vss {2p*cap_scale}
 Cw_vterm vterm vss {0.15f*cap_scale*wire_scale}
 
 * cal_short inverter
-Ncal_p cal_b cal_short vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives 48 series-switch gates in about 20 ps
-Ncal_n cal_b cal_short vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives 48 series-switch gates in about 20 ps
+Ncal_p cal_b cal_short vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: about 3 fF of switch gates, static during a burst
+Ncal_n cal_b cal_short vss vss nmos_lvt l=20n nfin=2 $ 2 fins: about 3 fF of switch gates, static during a burst
 Cw_cal_b cal_b vss {0.15f*cap_scale*wire_scale}
 
 * series switches
-* Open during calibration so the far-end transmitter can't drive the CTLE inputs. Near 0.45 V the
-* pmos carries most of the conduction, so both halves are slvt.
+* Open during calibration so the far-end transmitter can't drive the CTLE inputs. Both halves are
+* slvt because at 0.45 V the nmos has only 0.25 V of gate drive.
 Nser_np rxp cal_b outp vss nmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
 Nser_pp rxp cal_short outp vdd pmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
 Nser_nn rxn cal_b outn vss nmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
 Nser_pn rxn cal_short outn vdd pmos_slvt l=20n nfin=24 $ 24 fins: 0.4 kohm at ss, 2 ps with the CTLE input
 
 * shunt switches
-Nsh_np outp cal_short vterm vss nmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
-Nsh_pp outp cal_b vterm vdd pmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
-Nsh_nn outn cal_short vterm vss nmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
-Nsh_pn outn cal_b vterm vdd pmos_slvt l=20n nfin=4 $ 4 fins: only gate charge to move
+Nsh_np outp cal_short vterm vss nmos_slvt l=20n nfin=4 $ 4 fins: holds only the CTLE gates, no DC current
+Nsh_pp outp cal_b vterm vdd pmos_slvt l=20n nfin=4 $ 4 fins: holds only the CTLE gates, no DC current
+Nsh_nn outn cal_short vterm vss nmos_slvt l=20n nfin=4 $ 4 fins: holds only the CTLE gates, no DC current
+Nsh_pn outn cal_b vterm vdd pmos_slvt l=20n nfin=4 $ 4 fins: holds only the CTLE gates, no DC current
 Cw_outp outp vss {0.15f*cap_scale*wire_scale}
 Cw_outn outn vss {0.15f*cap_scale*wire_scale}
 

@@ -1,0 +1,26 @@
+* Ring-stage clock buffer, restores full swing
+
+.subckt clock_buffer inp inn outp outn vdd vss
+
+* level restore
+* The ring swings only up to its own supply (about 0.45 V), so the inputs mainly drive NMOS pull-downs and a cross-coupled PMOS pair pulls the other side to vdd. The rvt pull-ups on the inputs hold both sides high while the ring sleeps, which keeps the operating point well defined.
+Ninp abar inp vss vss nmos_slvt l=20n nfin=4   $ slvt: full drive from a 0.4 V high level at ff
+Ninn bbar inn vss vss nmos_slvt l=20n nfin=4
+Ncrossa abar bbar vdd vdd pmos_lvt l=20n nfin=2   $ 2 fins: half the pull-down strength, so the pull-down wins at ss
+Ncrossb bbar abar vdd vdd pmos_lvt l=20n nfin=2
+Npullp abar inp vdd vdd pmos_rvt l=20n nfin=1   $ rvt, 1 fin: little fight when inp is at the ring high level
+Npulln bbar inn vdd vdd pmos_rvt l=20n nfin=1
+
+* output drivers
+Noutpp outp abar vdd vdd pmos_lvt l=20n nfin=4   $ 4 fins: about 20 ps edges into 9 fF
+Noutpn outp abar vss vss nmos_lvt l=20n nfin=4
+Noutnp outn bbar vdd vdd pmos_lvt l=20n nfin=4
+Noutnn outn bbar vss vss nmos_lvt l=20n nfin=4
+
+* wire loads
+Cw_abar abar vss {0.15f*cap_scale*wire_scale}
+Cw_bbar bbar vss {0.15f*cap_scale*wire_scale}
+Cw_outp outp vss {2f*cap_scale*wire_scale}
+Cw_outn outn vss {2f*cap_scale*wire_scale}
+
+.ends clock_buffer

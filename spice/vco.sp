@@ -1,0 +1,135 @@
+* Four-stage differential ring VCO with supply tuning
+
+.subckt vco ctrl b0 b1 b2 b3 wake s1p s1n s2p s2n s3p s3n s4p s4n vdd vss
+
+* wake inverter
+Nwakep wakeb wake vdd vdd pmos_lvt l=20n nfin=1
+Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1
+
+* tuning reference
+* The fixed sink sets most of the reference current, so ctrl only trims it and Kvco stays near 2 GHz/V.
+Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=14   $ 14 fins: finger overdrive near 0.1 V, keeps the fingers in saturation at ss
+Nctrl vg ctrl tail vss nmos_slvt l=20n nfin=2   $ slvt: still conducting at 0.2 V, about 1 fF on ctrl
+Nfixed vg vdd tail vss nmos_lvt l=20n nfin=2   $ 2 fins: sets vg near 0.32 V at tt
+Nfoot tail wake vss vss nmos_lvt l=20n nfin=8   $ 8 fins: small drop, cuts the reference in sleep
+Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1   $ holds the fingers off in sleep
+
+* band switches
+Ninv0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=1
+Ninv0n bb0 b0 vss vss nmos_lvt l=20n nfin=1
+Npass0 g0 bb0 vg vdd pmos_lvt l=20n nfin=1   $ gate node only, no DC current
+Noff0 g0 b0 vdd vdd pmos_lvt l=20n nfin=1
+Ninv1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=1
+Ninv1n bb1 b1 vss vss nmos_lvt l=20n nfin=1
+Npass1 g1 bb1 vg vdd pmos_lvt l=20n nfin=1
+Noff1 g1 b1 vdd vdd pmos_lvt l=20n nfin=1
+Ninv2p bb2 b2 vdd vdd pmos_lvt l=20n nfin=1
+Ninv2n bb2 b2 vss vss nmos_lvt l=20n nfin=1
+Npass2 g2 bb2 vg vdd pmos_lvt l=20n nfin=1
+Noff2 g2 b2 vdd vdd pmos_lvt l=20n nfin=1
+Ninv3p bb3 b3 vdd vdd pmos_lvt l=20n nfin=1
+Ninv3n bb3 b3 vss vss nmos_lvt l=20n nfin=1
+Npass3 g3 bb3 vg vdd pmos_lvt l=20n nfin=1
+Noff3 g3 b3 vdd vdd pmos_lvt l=20n nfin=1
+
+* ring supply fingers
+Nbase vring vg vdd vdd pmos_lvt l=20n nfin=7   $ 7 fins: lowest band still tunes
+Nfloor vring wakeb vdd vdd pmos_lvt l=20n nfin=3   $ fully on, lowers Kvco in the low bands used at ff
+Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=9   $ 9-fin unit: ss reaches 4 GHz below band 15
+Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=18
+Nfinger2 vring g2 vdd vdd pmos_lvt l=20n nfin=36
+Nfinger3 vring g3 vdd vdd pmos_lvt l=20n nfin=72
+Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2   $ drains the ring supply in sleep
+Cdecap vring vss {200f*cap_scale}
+
+* stage 1, crossed input
+Nm1pp s1p s4n vring vring pmos_lvt l=20n nfin=24   $ 24/18 fins: 31 ps per stage with the load below
+Nm1pn s1p s4n vss vss nmos_lvt l=20n nfin=18
+Nm1np s1n s4p vring vring pmos_lvt l=20n nfin=24
+Nm1nn s1n s4p vss vss nmos_lvt l=20n nfin=18
+Nl1pp s1p s1n vring vring pmos_lvt l=20n nfin=8   $ latch a third of the main inverter: holds s1p, s1n complementary
+Nl1pn s1p s1n vss vss nmos_lvt l=20n nfin=6
+Nl1np s1n s1p vring vring pmos_lvt l=20n nfin=8
+Nl1nn s1n s1p vss vss nmos_lvt l=20n nfin=6
+
+* stage 2
+Nm2pp s2p s1p vring vring pmos_lvt l=20n nfin=24
+Nm2pn s2p s1p vss vss nmos_lvt l=20n nfin=18
+Nm2np s2n s1n vring vring pmos_lvt l=20n nfin=24
+Nm2nn s2n s1n vss vss nmos_lvt l=20n nfin=18
+Nl2pp s2p s2n vring vring pmos_lvt l=20n nfin=8
+Nl2pn s2p s2n vss vss nmos_lvt l=20n nfin=6
+Nl2np s2n s2p vring vring pmos_lvt l=20n nfin=8
+Nl2nn s2n s2p vss vss nmos_lvt l=20n nfin=6
+
+* stage 3
+Nm3pp s3p s2p vring vring pmos_lvt l=20n nfin=24
+Nm3pn s3p s2p vss vss nmos_lvt l=20n nfin=18
+Nm3np s3n s2n vring vring pmos_lvt l=20n nfin=24
+Nm3nn s3n s2n vss vss nmos_lvt l=20n nfin=18
+Nl3pp s3p s3n vring vring pmos_lvt l=20n nfin=8
+Nl3pn s3p s3n vss vss nmos_lvt l=20n nfin=6
+Nl3np s3n s3p vring vring pmos_lvt l=20n nfin=8
+Nl3nn s3n s3p vss vss nmos_lvt l=20n nfin=6
+
+* stage 4
+Nm4pp s4p s3p vring vring pmos_lvt l=20n nfin=24
+Nm4pn s4p s3p vss vss nmos_lvt l=20n nfin=18
+Nm4np s4n s3n vring vring pmos_lvt l=20n nfin=24
+Nm4nn s4n s3n vss vss nmos_lvt l=20n nfin=18
+Nl4pp s4p s4n vring vring pmos_lvt l=20n nfin=8
+Nl4pn s4p s4n vss vss nmos_lvt l=20n nfin=6
+Nl4np s4n s4p vring vring pmos_lvt l=20n nfin=8
+Nl4nn s4n s4p vss vss nmos_lvt l=20n nfin=6
+
+* stage loads
+* The ring is loaded with gate capacitance rather than plain capacitors, which spread 20 % each way and would widen the band range the code must cover.
+Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=210   $ about 13 fF, sets 4 GHz near band 7 at tt
+Nload1n vdd s1n vdd vdd pmos_lvt l=20n nfin=210
+Nload2p vdd s2p vdd vdd pmos_lvt l=20n nfin=210
+Nload2n vdd s2n vdd vdd pmos_lvt l=20n nfin=210
+Nload3p vdd s3p vdd vdd pmos_lvt l=20n nfin=210
+Nload3n vdd s3n vdd vdd pmos_lvt l=20n nfin=210
+Nload4p vdd s4p vdd vdd pmos_lvt l=20n nfin=210
+Nload4n vdd s4n vdd vdd pmos_lvt l=20n nfin=210
+
+* sleep clamps and start-up seed
+* A perfectly symmetric ring powers up in its common mode and may never oscillate in simulation. Every ring node is clamped low in sleep, and s1p is released a few picoseconds after the others, so the ring starts from a differential state every time.
+Nlate1p wakem wakeb vdd vdd pmos_lvt l=20n nfin=1
+Nlate1n wakem wakeb vss vss nmos_lvt l=20n nfin=1
+Nlate2p wakel wakem vdd vdd pmos_lvt l=20n nfin=1
+Nlate2n wakel wakem vss vss nmos_lvt l=20n nfin=1
+Nclamp1p s1p wakel vss vss nmos_lvt l=20n nfin=1   $ 1 fin on every node: negligible next to the stage load
+Nclamp1n s1n wakeb vss vss nmos_lvt l=20n nfin=1
+Nclamp2p s2p wakeb vss vss nmos_lvt l=20n nfin=1
+Nclamp2n s2n wakeb vss vss nmos_lvt l=20n nfin=1
+Nclamp3p s3p wakeb vss vss nmos_lvt l=20n nfin=1
+Nclamp3n s3n wakeb vss vss nmos_lvt l=20n nfin=1
+Nclamp4p s4p wakeb vss vss nmos_lvt l=20n nfin=1
+Nclamp4n s4n wakeb vss vss nmos_lvt l=20n nfin=1
+
+* wire loads
+Cw_wakeb wakeb vss {0.15f*cap_scale*wire_scale}
+Cw_wakem wakem vss {0.15f*cap_scale*wire_scale}
+Cw_wakel wakel vss {0.15f*cap_scale*wire_scale}
+Cw_vg vg vss {0.15f*cap_scale*wire_scale}
+Cw_tail tail vss {0.15f*cap_scale*wire_scale}
+Cw_vring vring vss {0.15f*cap_scale*wire_scale}
+Cw_bb0 bb0 vss {0.15f*cap_scale*wire_scale}
+Cw_bb1 bb1 vss {0.15f*cap_scale*wire_scale}
+Cw_bb2 bb2 vss {0.15f*cap_scale*wire_scale}
+Cw_bb3 bb3 vss {0.15f*cap_scale*wire_scale}
+Cw_g0 g0 vss {0.15f*cap_scale*wire_scale}
+Cw_g1 g1 vss {0.15f*cap_scale*wire_scale}
+Cw_g2 g2 vss {0.15f*cap_scale*wire_scale}
+Cw_g3 g3 vss {0.15f*cap_scale*wire_scale}
+Cw_s1p s1p vss {2f*cap_scale*wire_scale}
+Cw_s1n s1n vss {2f*cap_scale*wire_scale}
+Cw_s2p s2p vss {2f*cap_scale*wire_scale}
+Cw_s2n s2n vss {2f*cap_scale*wire_scale}
+Cw_s3p s3p vss {2f*cap_scale*wire_scale}
+Cw_s3n s3n vss {2f*cap_scale*wire_scale}
+Cw_s4p s4p vss {2f*cap_scale*wire_scale}
+Cw_s4n s4n vss {2f*cap_scale*wire_scale}
+
+.ends vco
