@@ -3,9 +3,8 @@ Narvo lane: bench transmitter, channel and receiver macro
 .include cells.spice
 .include stimulus.spice
 
-* Power-up ramp: the run starts from zero state (uic), because a DC operating point of
-* the whole lane, with its latches and ring, does not converge
-vsupply vdd 0 pwl(0 0 200p {vdd})
+* The run starts from zero state (uic) with the static blocks at their operating point
+vsupply vdd 0 {vdd}
 
 xtx emfp emfn txp txn bench_tx
 xchannel txp txn rxp rxn channel

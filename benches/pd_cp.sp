@@ -134,6 +134,8 @@ meas tran t_d180_up when v(d180)=$&vmid fall=1
 let half_up = icp_up/2
 meas tran t_up_half when i(vprobe)=$&half_up rise=1 from=1n
 let delay_up = t_up_half - t_d180_up
+meas tran t_dn0_fall when v(dn0)=$&vmid fall=1 from=1n
+let delay_pd = t_dn0_fall - t_d180_up
 meas tran t_d180_dn when v(d180)=$&vmid fall=2
 let half_dn = icp_dn/2
 meas tran t_dn_half when i(vprobe)=$&half_dn fall=1 from=3n
@@ -149,7 +151,7 @@ let cp_supply = -i(vdd_cp)*v(vdd)
 meas tran p_pd avg pd_supply from=5n to=10.500n
 meas tran p_cp avg cp_supply from=5n to=10.500n
 let p_pd_cp = p_pd + p_cp
-print delay_up delay_dn delay_e90 c_ctrl_pump p_pd_cp
+print delay_pd delay_up delay_dn delay_e90 c_ctrl_pump p_pd_cp
 
 * Static sweeps
 * UP state: d0=1 e90=0 d180=0 e270=1. DN state: d0=1 e90=1 d180=0 e270=0.

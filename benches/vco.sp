@@ -12,19 +12,20 @@
 .param bit3={vdd*floor(band_code/8)}
 
 * supplies, one per block for its own power
-Vvco vdd_vco 0 {vdd}
-Vbuf vdd_buf 0 {vdd}
-Vdiv vdd_div 0 {vdd}
+* The supplies ramp up from zero and the run starts with uic. The device model returns NaN during gmin and source stepping of the divider at ff, so no DC operating point is attempted.
+Vvco vdd_vco 0 pwl(0 0 100p {vdd})
+Vbuf vdd_buf 0 pwl(0 0 100p {vdd})
+Vdiv vdd_div 0 pwl(0 0 100p {vdd})
 
-* wake rises at 100 ps with a 20 ps edge
-Vwake wake_src 0 pwl(0 0 100p 0 120p {vdd})
+* wake rises at 300 ps with a 20 ps edge
+Vwake wake_src 0 pwl(0 0 300p 0 320p {vdd})
 Rwake wake_src wake 1k
 
 * static band code
-Vb0 b0_src 0 {bit0}
-Vb1 b1_src 0 {bit1}
-Vb2 b2_src 0 {bit2}
-Vb3 b3_src 0 {bit3}
+Vb0 b0_src 0 pwl(0 0 100p {bit0})
+Vb1 b1_src 0 pwl(0 0 100p {bit1})
+Vb2 b2_src 0 pwl(0 0 100p {bit2})
+Vb3 b3_src 0 pwl(0 0 100p {bit3})
 Rb0 b0_src b0 1k
 Rb1 b1_src b1 1k
 Rb2 b2_src b2 1k
@@ -75,14 +76,14 @@ Cw_clk2gb clk2gb 0 {2f*cap_scale*wire_scale}
 Cw_clk1g clk1g 0 {2f*cap_scale*wire_scale}
 Cw_clk1gb clk1gb 0 {2f*cap_scale*wire_scale}
 
-.tran 1p 3.8n
+.tran 1p 4.1n uic
 
 * frequency over five periods once the ring supply has settled
-.meas tran t_first when v(clk0)='vdd/2' rise=1 td=1.5n
-.meas tran t_last when v(clk0)='vdd/2' rise=6 td=1.5n
+.meas tran t_first when v(clk0)='vdd/2' rise=1 td=1.8n
+.meas tran t_last when v(clk0)='vdd/2' rise=6 td=1.8n
 .meas tran freq param='5/(t_last-t_first)'
-.meas tran t_div1 when v(clk1g)='vdd/2' rise=1 td=1.5n
-.meas tran t_div2 when v(clk1g)='vdd/2' rise=2 td=1.5n
+.meas tran t_div1 when v(clk1g)='vdd/2' rise=1 td=1.8n
+.meas tran t_div2 when v(clk1g)='vdd/2' rise=2 td=1.8n
 .meas tran freq_div param='1/(t_div2-t_div1)'
 
 * start-up, from wake at half swing to the second clk0 rising edge
@@ -91,9 +92,9 @@ Cw_clk1gb clk1gb 0 {2f*cap_scale*wire_scale}
 .meas tran t_start param='t_clk-t_wake'
 
 * power over 2 ns after start-up
-.meas tran i_vco avg i(Vvco) from=1.5n to=3.5n
-.meas tran i_buf avg i(Vbuf) from=1.5n to=3.5n
-.meas tran i_div avg i(Vdiv) from=1.5n to=3.5n
+.meas tran i_vco avg i(Vvco) from=1.8n to=3.8n
+.meas tran i_buf avg i(Vbuf) from=1.8n to=3.8n
+.meas tran i_div avg i(Vdiv) from=1.8n to=3.8n
 .meas tran p_vco param='-i_vco*vdd'
 .meas tran p_buf param='-i_buf*vdd'
 .meas tran p_div param='-i_div*vdd'

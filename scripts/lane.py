@@ -85,9 +85,8 @@ class Corner:
         return folder
 
 
-def run_ngspice(folder, expect_stop):
-    """Runs deck.sp in folder; fails on any error or on a short transient."""
-    started = clock.process_time()
+def run_deck(folder):
+    """Runs deck.sp in folder and returns its log; fails on any error ngspice reports."""
     log = folder / "deck.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
@@ -96,9 +95,16 @@ def run_ngspice(folder, expect_stop):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode} in {folder}")
     for pattern in (r"(?im)^\s*error", r"(?i)simulation interrupted", r"(?i)timestep too small",
-                    r"(?i)no convergence"):
+                    r"(?i)no convergence", r"(?i)op failed", r"(?i)could not be simulated"):
         if re.search(pattern, text):
             raise MeasureError(f"ngspice reported '{pattern}' in {log}")
+    return text
+
+
+def run_ngspice(folder, expect_stop):
+    """Runs a transient deck; fails on any error or on a short transient."""
+    started = clock.process_time()
+    run_deck(folder)
     data = measure.read_table(folder / "waves.txt", expect_stop[1])
     if data[-1, 0] < expect_stop[0] * 0.999:
         raise MeasureError(f"{folder}: transient stopped at {data[-1, 0]:.4g} s")
@@ -115,10 +121,6 @@ def child_seconds():
     return spent
 
 
-def bits_of(code, width):
-    return [(code >> index) & 1 for index in range(width)]
-
-
 def source(name, node, level):
     """A static code or control level through a source impedance."""
     return f"v{name} {node}_drive 0 {level}\nr{name} {node}_drive {node} 1k\n"
@@ -129,7 +131,8 @@ def pwl(name, node, points):
     return f"v{name} {node}_drive 0 pwl({text})\nr{name} {node}_drive {node} 100\n"
 
 
-def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None):
+def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None,
+          buses=("band", "centre", "cp_gain")):
     """Stimulus lines for the macro's code inputs; steps are (time, code) lists."""
     lines = []
 
@@ -147,70 +150,109 @@ def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None):
             else:
                 lines.append(source(node, node, vdd * ((value >> bit) & 1)))
 
-    bus("band", 4, band, band_steps)
-    bus("centre", 8, centre, centre_steps)
-    bus("cp_gain", 4, gain, None)
+    if "band" in buses:
+        bus("band", 4, band, band_steps)
+    if "centre" in buses:
+        bus("centre", 8, centre, centre_steps)
+    if "cp_gain" in buses:
+        bus("cp_gain", 4, gain, None)
     for slicer, code in trims.items():
         bus(f"trim_{slicer}_", 8, code & 0xFF, None)
     return "".join(lines)
 
 
 START = 1e-9
+DWELL = 1.5e-9
+CLOCK_PIN_FF = {"strongarm": 2.0, "deser4": 0.7}
+CLOCK_LOADS_FF = {
+    "clk0": CLOCK_PIN_FF["strongarm"] + 2 * CLOCK_PIN_FF["deser4"],
+    "clk90": CLOCK_PIN_FF["strongarm"],
+    "clk180": CLOCK_PIN_FF["strongarm"] + 5 * CLOCK_PIN_FF["deser4"],
+    "clk270": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4"],
+}
 
 
 def schedule(values, dwell):
-    """(time, code) steps: the first from time zero, then one every dwell after START."""
+    """(time, value) steps: the first from time zero, then one every dwell after START."""
     return [(START + index * dwell if index else 0.0, value) for index, value in enumerate(values)]
 
 
-def tuning_run(corner, name, band_steps, centre_steps, dwell):
-    """VCO, buffers, dividers, slicers and centring DAC with codes stepped in time."""
-    stop = START + dwell * max(len(band_steps), len(centre_steps))
-    stimulus = codes(0, 0, 0, {"d0": 0, "d180": 0, "e90": 0, "e270": 0}, corner.vdd,
-                     band_steps, centre_steps)
-    stimulus += pwl("wake", "wake", [(0, 0), (300e-12, 0), (320e-12, corner.vdd)])
+def dac_table(corner):
+    """Centring DAC output at every code, from operating points."""
+    lines = [f"vcentre{bit} centre{bit} 0 0\n" for bit in range(8)]
+    lines.append(".control\n")
+    previous = 0
+    for code in range(256):
+        for bit in range(8):
+            if code == 0 or ((code ^ previous) >> bit) & 1:
+                lines.append(f"alter vcentre{bit} = {corner.vdd * ((code >> bit) & 1)}\n")
+        lines.append("op\nprint v(dac)\n")
+        previous = code
+    lines.append(".endc\n")
+    folder = corner.prepare("dac_table", "lane_dac.sp", "".join(lines), ())
+    started = clock.process_time()
+    log = run_deck(folder)
+    values = [float(value) for value in re.findall(r"(?m)^v\(dac\) = (\S+)", log)]
+    if len(values) != 256:
+        raise MeasureError(f"DAC table: {len(values)} operating points of 256 in {folder}")
+    table = np.array(values)
+    if not np.all(np.diff(table) > 0):
+        raise MeasureError("centring DAC is not monotonic")
+    return table, clock.process_time() - started + child_seconds()
+
+
+def vco_sweep(corner, name, band_steps, ctrl_steps):
+    """Ring with its buffers, dividers and clock loads; band and ctrl stepped in time."""
+    stop = START + DWELL * max(len(band_steps), len(ctrl_steps))
+    stimulus = codes(0, 0, 0, {}, corner.vdd, band_steps, None, buses=("band",))
+    points = []
+    for start, level in ctrl_steps:
+        if points:
+            points.append((start, points[-1][1]))
+        points.append((start + 20e-12, level))
+    stimulus += f"vctrl ctrl_drive 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in points)})\n"
+    stimulus += "".join(f"cload_{net} {net} 0 {{{load}f*cap_scale}}\n" for net, load in CLOCK_LOADS_FF.items())
     stimulus += f".tran 1p {stop:.6e} uic\n"
     folder = corner.prepare(name, "lane_tune.sp", stimulus)
-    data, seconds = run_ngspice(folder, (stop, 4))
-    time, clk0, ctrl = data[:, 0], data[:, 1], data[:, 3]
-    result = []
-    for index in range(max(len(band_steps), len(centre_steps))):
-        start = START + index * dwell
-        freq = measure.frequency(time, clk0, corner.vdd / 2, start + 0.4 * dwell, start + dwell - 20e-12)
-        level = float(np.interp(start + dwell - 20e-12, time, ctrl))
-        result.append((freq, level))
-    return result, seconds
+    data, seconds = run_ngspice(folder, (stop, 3))
+    time, clk0 = data[:, 0], data[:, 1]
+    freqs = []
+    for index in range(max(len(band_steps), len(ctrl_steps))):
+        start = START + index * DWELL
+        freqs.append(measure.frequency(time, clk0, corner.vdd / 2, start + DWELL - 1.1e-9,
+                                       start + DWELL - 10e-12, least=2))
+    return np.array(freqs), seconds
 
 
 def tune(corner):
-    """Band, centring code and gain code, as bring-up would choose them."""
-    dwell = 2.5e-9
-    band_table, seconds = tuning_run(corner, "tune_band", schedule(range(16), dwell), [(0.0, 128)], dwell)
-    band = int(np.argmin([abs(freq - F_VCO) for freq, _ in band_table]))
-
-    sweep = [0, 32, 64, 96, 128, 160, 192, 224, 255]
-    centre_table, more = tuning_run(corner, "tune_centre", [(0.0, band)], schedule(sweep, dwell), dwell)
+    """Band, centring code and gain code, chosen as bring-up chooses them."""
+    table, seconds = dac_table(corner)
+    mid = float(table[128])
+    band_freqs, more = vco_sweep(corner, "tune_band", schedule(range(16), DWELL), [(0.0, mid)])
     seconds += more
-    freqs = np.array([freq for freq, _ in centre_table])
-    if not np.all(np.diff(freqs) > 0):
-        raise MeasureError(f"VCO frequency not monotonic in the centring code: {freqs}")
-    guess = int(np.clip(round(np.interp(F_VCO, freqs, sweep)), 2, 253))
+    band = int(np.argmin(np.abs(band_freqs - F_VCO)))
 
-    fine = [guess + offset for offset in (-2, -1, 0, 1, 2)]
-    fine_table, more = tuning_run(corner, "tune_fine", [(0.0, band)], schedule(fine, dwell), dwell)
+    levels = np.linspace(table[0], table[255], 6)
+    sweep, more = vco_sweep(corner, "tune_centre", [(0.0, band)], schedule(levels, DWELL))
     seconds += more
-    pick = int(np.argmin([abs(freq - F_VCO) for freq, _ in fine_table]))
-    centre = fine[pick]
-    freq, level = fine_table[pick]
+    if not np.all(np.diff(sweep) > 0):
+        raise MeasureError(f"VCO frequency not monotonic in ctrl, band {band}: {sweep / 1e6} MHz")
+    target = float(np.interp(F_VCO, sweep, levels))
+    guess = int(np.argmin(np.abs(table - target)))
 
-    volts = np.array([level for _, level in centre_table])
-    kvco = float((np.interp(centre + 32, sweep, freqs) - np.interp(centre - 32, sweep, freqs))
-                 / (np.interp(centre + 32, sweep, volts) - np.interp(centre - 32, sweep, volts)))
-    icp = KVCO_ICP_TARGET / kvco
-    gain = int(np.clip(round((icp - 30e-6) / 2e-6), 0, 15))
+    fine_codes = [int(np.clip(guess + offset, 0, 255)) for offset in (-1, 0, 1)]
+    fine, more = vco_sweep(corner, "tune_fine", [(0.0, band)], schedule(table[fine_codes], DWELL))
+    seconds += more
+    pick = int(np.argmin(np.abs(fine - F_VCO)))
+    centre = fine_codes[pick]
+
+    lsb = (table[255] - table[0]) / 255
+    kvco = float((np.interp(table[centre] + 32 * lsb, levels, sweep)
+                  - np.interp(table[centre] - 32 * lsb, levels, sweep)) / (64 * lsb))
+    gain = int(np.clip(round((KVCO_ICP_TARGET / kvco - 30e-6) / 2e-6), 0, 15))
     return {
-        "band": band, "centre": centre, "cp_gain": gain, "kvco": kvco, "ctrl": level,
-        "tuned_mhz": freq / 1e6, "band_table": band_table, "centre_table": centre_table,
+        "band": band, "centre": centre, "cp_gain": gain, "kvco": kvco, "ctrl": float(table[centre]),
+        "tuned_mhz": fine[pick] / 1e6, "band_mhz": band_freqs / 1e6, "sweep_mhz": sweep / 1e6,
         "seconds": seconds,
     }
 
@@ -249,25 +291,43 @@ def channel_delay():
         raise MeasureError("channel delay unavailable: scripts/channel.py has no channel_delay_ps()")
 
 
+def control_sources(tuning, vdd):
+    """Codes, wake, preset, track and cal_short as the logic drives them in a burst."""
+    lines = codes(tuning["band"], tuning["centre"], tuning["cp_gain"],
+                  {"d0": 0, "d180": 0, "e90": 0, "e270": 0}, vdd)
+    lines += source("wake", "wake", vdd)
+    lines += pwl("preset", "preset", [(0, vdd), (T_PRESET - 10e-12, vdd), (T_PRESET + 10e-12, 0)])
+    gear = T_PRESET + GEAR_UI * UI
+    lines += pwl("track", "track", [(0, 0), (gear - 10e-12, 0), (gear + 10e-12, vdd)])
+    lines += source("cal_short", "cal_short", 0)
+    return lines
+
+
+def initial_state(corner, tuning, idle):
+    """.ic lines for the static blocks, from their operating point with the line idle."""
+    stimulus = idle + control_sources(tuning, corner.vdd)
+    folder = corner.prepare("lane_op", "lane_op.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
+    started = clock.process_time()
+    log = run_deck(folder)
+    values = re.findall(r"(?m)^(xrx\.[\w.]+|rxp|rxn|txp|txn) = (\S+)$", log)
+    if len(values) < 20:
+        raise MeasureError(f"operating point of the static blocks not found in {folder}")
+    lines = "".join(f".ic v({name})={float(value):.6g}\n" for name, value in values)
+    return lines, clock.process_time() - started + child_seconds()
+
+
 def lane_run(corner, tuning):
     rng = np.random.default_rng(corner.seed)
     arrival_pads = T_PRESET + rng.uniform(0, 2) * UI
     arrival = arrival_pads - channel_delay()
     emf, bits = transmitter(corner.seed, arrival)
-    vdd = corner.vdd
-    stimulus = emf
-    stimulus += codes(tuning["band"], tuning["centre"], tuning["cp_gain"],
-                      {"d0": 0, "d180": 0, "e90": 0, "e270": 0}, vdd)
-    stimulus += pwl("wake", "wake", [(0, 0), (300e-12, 0), (320e-12, vdd)])
-    stimulus += pwl("preset", "preset", [(0, vdd), (T_PRESET - 10e-12, vdd), (T_PRESET + 10e-12, 0)])
-    gear = T_PRESET + GEAR_UI * UI
-    stimulus += pwl("track", "track", [(0, 0), (gear - 10e-12, 0), (gear + 10e-12, vdd)])
-    stimulus += source("cal_short", "cal_short", 0)
-    stimulus += f".ic v(xrx.xlf.plate)={tuning['ctrl']:.5f} v(xrx.ctrl)={tuning['ctrl']:.5f}\n"
+    idle = "".join(f"vemf{side} emf{side} 0 {COMMON_MODE}\n" for side in "pn")
+    ic_lines, op_seconds = initial_state(corner, tuning, idle)
+    stimulus = emf + control_sources(tuning, corner.vdd) + ic_lines
     stimulus += f".tran 1p {T_STOP:.6e} uic\n"
     folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     data, seconds = run_ngspice(folder, (T_STOP, WAVE_COLUMNS))
-    return folder, data, bits, arrival_pads, seconds
+    return folder, data, bits, arrival_pads, seconds + op_seconds
 
 
 def analyse(data, bits, arrival_pads, vdd):

@@ -46,12 +46,12 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(time, value, level, start, stop):
+def frequency(time, value, level, start, stop, least=3):
     """Mean frequency from rising crossings inside [start, stop]."""
     edges = crossings(time, value, level)
     edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 3:
-        raise MeasureError(f"fewer than 3 edges between {start:.3g} and {stop:.3g} s")
+    if len(edges) < least:
+        raise MeasureError(f"fewer than {least} edges between {start:.3g} and {stop:.3g} s")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 

@@ -10,7 +10,7 @@
 .subckt alexander_pd d0 d0b e90 e90b d180 d180b e270 e270b up0 dn0 up1 dn1 vdd vss
 
 * up0 = d0 xor e90
-Nup0_pa up0_p d0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 2-high stack, about 12 ps into the pump at ss
+Nup0_pa up0_p d0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the 2-high stack then matches a 1-fin inverter
 Nup0_pb up0_p e90 vdd vdd pmos_lvt l=20n nfin=2 $ as above
 Nup0_pc up0 d0b up0_p vdd pmos_lvt l=20n nfin=2 $ as above
 Nup0_pd up0 e90b up0_p vdd pmos_lvt l=20n nfin=2 $ as above

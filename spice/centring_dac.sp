@@ -91,21 +91,21 @@ Cw_node6 node6 vss {0.15f*cap_scale*wire_scale}
 * reference would.
 Rup vdd node7 {878.4k*res_scale}
 Rdown node7 vss {1182.1k*res_scale}
-Cfilter node7 vss {200f*cap_scale}
+Cfilter node7 vss {200f*cap_scale} $ holds the 250 kohm ladder output against kicks through the input pair
 Cw_node7 node7 vss {0.15f*cap_scale*wire_scale}
 
 * Bias
-Rbias vdd bias {80k*res_scale}
+Rbias vdd bias {80k*res_scale} $ about 5 uA at tt
 Nbias bias bias vss vss nmos_lvt l=20n nfin=4 $ 4 fins: diode for the tail mirror
 Cw_bias bias vss {0.15f*cap_scale*wire_scale}
 
 * Buffer
 Ntail tail bias vss vss nmos_lvt l=20n nfin=44 $ 11 times the diode: about 50 uA, 1/gm near 2 kohm at ss
-Nin_p mirror node7 tail vss nmos_slvt l=20n nfin=64 $ 64 fins: deep subthreshold so the tail keeps 80 mV at a 0.2 V input
+Nin_p mirror node7 tail vss nmos_slvt l=20n nfin=64 $ 64 fins: deep subthreshold, so the tail keeps 50 mV at a 0.2 V input
 Nin_n out out tail vss nmos_slvt l=20n nfin=64 $ as above
 Nload_d mirror mirror vdd vdd pmos_slvt l=20n nfin=32 $ 32 fins: low Vsg keeps the pair out of triode at 0.55 V
 Nload_o out mirror vdd vdd pmos_slvt l=20n nfin=32 $ as above
-Ccomp out vss {500f*cap_scale}
+Ccomp out vss {500f*cap_scale} $ keeps the buffer stable with the preset switch open
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
 Cw_mirror mirror vss {0.15f*cap_scale*wire_scale}
 
