@@ -163,7 +163,9 @@ foreach td 35 10 60
         let sample = floor((t_clk1g + word*1n + 500p)/1p + 0.5)
         let decision = t_clk0 + word*1n - lead_time[index] - (3 - $bit)*250p
         let expected = floor((decision + 150p)/1p + 0.5)
-        if ({$name}[expected] gt vmid) ne (out[sample] gt vmid)
+        let sent = {$name}[expected] gt vmid
+        let received = out[sample] gt vmid
+        if sent ne received
           let errors = errors + 1
         end
         let word = word + 1

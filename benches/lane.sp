@@ -2,6 +2,7 @@ Narvo lane: bench transmitter, channel and receiver macro
 .include header.spice
 .include cells.spice
 .include stimulus.spice
+.option klu
 
 * The run starts from zero state (uic) with the static blocks at their operating point
 vsupply vdd 0 {vdd}

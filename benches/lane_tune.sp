@@ -2,6 +2,7 @@ Narvo VCO tuning: ring, quadrature buffers and dividers with the clock loads of 
 .include header.spice
 .include cells.spice
 .include stimulus.spice
+.option klu
 
 * The run starts from zero state (uic), so the ring needs no start-up kick
 vsupply vdd 0 {vdd}

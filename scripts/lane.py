@@ -22,6 +22,7 @@ PREAMBLE = 32
 PAYLOAD = 210
 T_PRESET = 4e-9
 T_STOP = T_PRESET + 232 * UI
+T_MAX = 2e-12
 GEAR_UI = 24
 EDGE = 25e-12
 SWING = 0.45
@@ -212,7 +213,7 @@ def vco_sweep(corner, name, band_steps, ctrl_steps):
         points.append((start + 20e-12, level))
     stimulus += f"vctrl ctrl_drive 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in points)})\n"
     stimulus += "".join(f"cload_{net} {net} 0 {{{load}f*cap_scale}}\n" for net, load in CLOCK_LOADS_FF.items())
-    stimulus += f".tran 1p {stop:.6e} uic\n"
+    stimulus += f".tran 1p {stop:.6e} 0 {T_MAX} uic\n"
     folder = corner.prepare(name, "lane_tune.sp", stimulus)
     data, seconds = run_ngspice(folder, (stop, 3))
     time, clk0 = data[:, 0], data[:, 1]
@@ -324,7 +325,7 @@ def lane_run(corner, tuning):
     idle = "".join(f"vemf{side} emf{side} 0 {COMMON_MODE}\n" for side in "pn")
     ic_lines, op_seconds = initial_state(corner, tuning, idle)
     stimulus = emf + control_sources(tuning, corner.vdd) + ic_lines
-    stimulus += f".tran 1p {T_STOP:.6e} uic\n"
+    stimulus += f".tran 1p {T_STOP:.6e} 0 {T_MAX} uic\n"
     folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     data, seconds = run_ngspice(folder, (T_STOP, WAVE_COLUMNS))
     return folder, data, bits, arrival_pads, seconds + op_seconds

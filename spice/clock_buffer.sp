@@ -12,10 +12,10 @@ Npullp abar inp vdd vdd pmos_rvt l=20n nfin=1   $ rvt, 1 fin: little fight when 
 Npulln bbar inn vdd vdd pmos_rvt l=20n nfin=1
 
 * output drivers
-Noutpp outp abar vdd vdd pmos_lvt l=20n nfin=4   $ 4 fins: about 20 ps edges into 9 fF
-Noutpn outp abar vss vss nmos_lvt l=20n nfin=4
-Noutnp outn bbar vdd vdd pmos_lvt l=20n nfin=4
-Noutnn outn bbar vss vss nmos_lvt l=20n nfin=4
+Noutpp outp abar vdd vdd pmos_lvt l=20n nfin=7   $ 7 fins: about 20 ps edges into 10 fF
+Noutpn outp abar vss vss nmos_lvt l=20n nfin=7
+Noutnp outn bbar vdd vdd pmos_lvt l=20n nfin=7
+Noutnn outn bbar vss vss nmos_lvt l=20n nfin=7
 
 * wire loads
 Cw_abar abar vss {0.15f*cap_scale*wire_scale}

@@ -1,10 +1,9 @@
 * Static divide-by-two and divide-by-four from clk0
-* Both toggle flops are cleared while wake is low, so clk2g and clk1g start low with a known phase.
 
 .subckt divider clk clk2g clk2gb clk1g clk1gb wake vdd vss
 
 * first toggle, clocked by clk
-* Sleep forces both latches of each flop through NAND gates on wake rather than overpowering a latch, so the sleeping state is the only DC solution and the operating point converges at every corner.
+* Wake is the active-low clear. It forces both latches of each flop through NAND gates rather than overpowering them, so clk2g and clk1g always start low and sleep has a single DC solution.
 Nck1p ckb1 clk vdd vdd pmos_lvt l=20n nfin=2
 Nck1n ckb1 clk vss vss nmos_lvt l=20n nfin=2
 Nin1n m1 ckb1 qb1 vss nmos_lvt l=20n nfin=2   $ 2 fins: settles well inside the 125 ps half period at ss
@@ -59,6 +58,7 @@ Nsh2n s2 ckb2 qb2 vss nmos_lvt l=20n nfin=1
 Nsh2p s2 clk2g qb2 vdd pmos_lvt l=20n nfin=1
 
 * 1 GHz outputs
+* The complements are taken one gate earlier than the true outputs, so clk1gb leads clk1g by about 12 ps at tt (clk2gb by a little less).
 No1p clk1g qb2 vdd vdd pmos_lvt l=20n nfin=3   $ 3 fins: the deserialisers and the 1 GHz port
 No1n clk1g qb2 vss vss nmos_lvt l=20n nfin=3
 No1bp clk1gb q2 vdd vdd pmos_lvt l=20n nfin=3

@@ -17,6 +17,14 @@ cdummy4p dummy4p vss {5f*cap_scale}
 cdummy4n dummy4n vss {5f*cap_scale}
 
 * Clock wires
+cw_s1p s1p vss {2f*cap_scale*wire_scale}
+cw_s1n s1n vss {2f*cap_scale*wire_scale}
+cw_s2p s2p vss {2f*cap_scale*wire_scale}
+cw_s2n s2n vss {2f*cap_scale*wire_scale}
+cw_s3p s3p vss {2f*cap_scale*wire_scale}
+cw_s3n s3n vss {2f*cap_scale*wire_scale}
+cw_s4p s4p vss {2f*cap_scale*wire_scale}
+cw_s4n s4n vss {2f*cap_scale*wire_scale}
 cw_clk0 clk0 vss {2f*cap_scale*wire_scale}
 cw_clk90 clk90 vss {2f*cap_scale*wire_scale}
 cw_clk180 clk180 vss {2f*cap_scale*wire_scale}

@@ -9,8 +9,9 @@ Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1
 * tuning reference
 * The fixed sink sets most of the reference current, so ctrl only trims it and Kvco stays near 2 GHz/V.
 Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=14   $ 14 fins: finger overdrive near 0.1 V, keeps the fingers in saturation at ss
-Nctrl vg ctrl tail vss nmos_slvt l=20n nfin=2   $ slvt: still conducting at 0.2 V, about 1 fF on ctrl
-Nfixed vg vdd tail vss nmos_lvt l=20n nfin=2   $ 2 fins: sets vg near 0.32 V at tt
+Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=2   $ slvt: still conducting at 0.2 V, 0.1 fF on ctrl
+Rdegen degen tail {470*res_scale}   $ lowers Kvco, least at ss where gm is lowest
+Nfixed vg vdd tail vss nmos_lvt l=20n nfin=2   $ 2 fins: sets vg near 0.33 V at tt
 Nfoot tail wake vss vss nmos_lvt l=20n nfin=8   $ 8 fins: small drop, cuts the reference in sleep
 Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1   $ holds the fingers off in sleep
 
@@ -43,48 +44,48 @@ Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2   $ drains the ring supply in s
 Cdecap vring vss {200f*cap_scale}
 
 * stage 1, crossed input
-Nm1pp s1p s4n vring vring pmos_lvt l=20n nfin=24   $ 24/18 fins: 31 ps per stage with the load below
+Nm1pp s1p s4n vring vdd pmos_lvt l=20n nfin=24   $ 24/18 fins: 31 ps per stage with the load below
 Nm1pn s1p s4n vss vss nmos_lvt l=20n nfin=18
-Nm1np s1n s4p vring vring pmos_lvt l=20n nfin=24
+Nm1np s1n s4p vring vdd pmos_lvt l=20n nfin=24
 Nm1nn s1n s4p vss vss nmos_lvt l=20n nfin=18
-Nl1pp s1p s1n vring vring pmos_lvt l=20n nfin=8   $ latch a third of the main inverter: holds s1p, s1n complementary
+Nl1pp s1p s1n vring vdd pmos_lvt l=20n nfin=8   $ latch a third of the main inverter: holds s1p, s1n complementary
 Nl1pn s1p s1n vss vss nmos_lvt l=20n nfin=6
-Nl1np s1n s1p vring vring pmos_lvt l=20n nfin=8
+Nl1np s1n s1p vring vdd pmos_lvt l=20n nfin=8
 Nl1nn s1n s1p vss vss nmos_lvt l=20n nfin=6
 
 * stage 2
-Nm2pp s2p s1p vring vring pmos_lvt l=20n nfin=24
+Nm2pp s2p s1p vring vdd pmos_lvt l=20n nfin=24
 Nm2pn s2p s1p vss vss nmos_lvt l=20n nfin=18
-Nm2np s2n s1n vring vring pmos_lvt l=20n nfin=24
+Nm2np s2n s1n vring vdd pmos_lvt l=20n nfin=24
 Nm2nn s2n s1n vss vss nmos_lvt l=20n nfin=18
-Nl2pp s2p s2n vring vring pmos_lvt l=20n nfin=8
+Nl2pp s2p s2n vring vdd pmos_lvt l=20n nfin=8
 Nl2pn s2p s2n vss vss nmos_lvt l=20n nfin=6
-Nl2np s2n s2p vring vring pmos_lvt l=20n nfin=8
+Nl2np s2n s2p vring vdd pmos_lvt l=20n nfin=8
 Nl2nn s2n s2p vss vss nmos_lvt l=20n nfin=6
 
 * stage 3
-Nm3pp s3p s2p vring vring pmos_lvt l=20n nfin=24
+Nm3pp s3p s2p vring vdd pmos_lvt l=20n nfin=24
 Nm3pn s3p s2p vss vss nmos_lvt l=20n nfin=18
-Nm3np s3n s2n vring vring pmos_lvt l=20n nfin=24
+Nm3np s3n s2n vring vdd pmos_lvt l=20n nfin=24
 Nm3nn s3n s2n vss vss nmos_lvt l=20n nfin=18
-Nl3pp s3p s3n vring vring pmos_lvt l=20n nfin=8
+Nl3pp s3p s3n vring vdd pmos_lvt l=20n nfin=8
 Nl3pn s3p s3n vss vss nmos_lvt l=20n nfin=6
-Nl3np s3n s3p vring vring pmos_lvt l=20n nfin=8
+Nl3np s3n s3p vring vdd pmos_lvt l=20n nfin=8
 Nl3nn s3n s3p vss vss nmos_lvt l=20n nfin=6
 
 * stage 4
-Nm4pp s4p s3p vring vring pmos_lvt l=20n nfin=24
+Nm4pp s4p s3p vring vdd pmos_lvt l=20n nfin=24
 Nm4pn s4p s3p vss vss nmos_lvt l=20n nfin=18
-Nm4np s4n s3n vring vring pmos_lvt l=20n nfin=24
+Nm4np s4n s3n vring vdd pmos_lvt l=20n nfin=24
 Nm4nn s4n s3n vss vss nmos_lvt l=20n nfin=18
-Nl4pp s4p s4n vring vring pmos_lvt l=20n nfin=8
+Nl4pp s4p s4n vring vdd pmos_lvt l=20n nfin=8
 Nl4pn s4p s4n vss vss nmos_lvt l=20n nfin=6
-Nl4np s4n s4p vring vring pmos_lvt l=20n nfin=8
+Nl4np s4n s4p vring vdd pmos_lvt l=20n nfin=8
 Nl4nn s4n s4p vss vss nmos_lvt l=20n nfin=6
 
 * stage loads
 * The ring is loaded with gate capacitance rather than plain capacitors, which spread 20 % each way and would widen the band range the code must cover.
-Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=210   $ about 13 fF, sets 4 GHz near band 7 at tt
+Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=210   $ about 11 fF, puts 4 GHz near band 5 at tt
 Nload1n vdd s1n vdd vdd pmos_lvt l=20n nfin=210
 Nload2p vdd s2p vdd vdd pmos_lvt l=20n nfin=210
 Nload2n vdd s2n vdd vdd pmos_lvt l=20n nfin=210
@@ -114,6 +115,7 @@ Cw_wakem wakem vss {0.15f*cap_scale*wire_scale}
 Cw_wakel wakel vss {0.15f*cap_scale*wire_scale}
 Cw_vg vg vss {0.15f*cap_scale*wire_scale}
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
+Cw_degen degen vss {0.15f*cap_scale*wire_scale}
 Cw_vring vring vss {0.15f*cap_scale*wire_scale}
 Cw_bb0 bb0 vss {0.15f*cap_scale*wire_scale}
 Cw_bb1 bb1 vss {0.15f*cap_scale*wire_scale}
