@@ -13,9 +13,9 @@ test:
 check: test
 	signoff run signoff/narvo.toml
 
-plots:
+plots: lane
 	$(PYTHON) doc/plots/plot_channel.py --dir $(RUNS)/channel
-	$(PYTHON) doc/plots/plot_eye.py --dir $(RUNS)/lane/$(CORNER)/lane
+	$(PYTHON) doc/plots/plot_eye.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)/lane
 
 clean:
 	rm -rf build

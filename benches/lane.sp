@@ -43,5 +43,6 @@ cload_clk1g clk_1g 0 2f
 set wr_singlescale
 run
 wrdata waves.txt v(xrx.ctle_p) v(xrx.ctle_n) v(xrx.clk0) v(xrx.clk180) v(clk_1g) i(vsupply) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7)
+quit
 .endc
 .end

@@ -38,5 +38,6 @@ xrx rxp rxn vdd 0 wake preset track cal_short
 .control
 op
 print all
+quit
 .endc
 .end

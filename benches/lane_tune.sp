@@ -20,5 +20,6 @@ xclk ctrl band0 band1 band2 band3 wake clk0 clk90 clk180 clk270 clk2g clk2gb clk
 set wr_singlescale
 run
 wrdata waves.txt v(clk0) v(clk_1g)
+quit
 .endc
 .end

@@ -19,8 +19,8 @@ Nref vbn vbn 0 0 nmos_lvt l=20n nfin=4
 Vck ck0 0 pulse(0 {vdd} 100p 20p 20p 105p {period})
 Ndrv1p ck1 ck0 vdd vdd pmos_lvt l=20n nfin=2
 Ndrv1n ck1 ck0 0 0 nmos_lvt l=20n nfin=2
-Ndrv2p clk ck1 vdd vdd pmos_lvt l=20n nfin=3
-Ndrv2n clk ck1 0 0 nmos_lvt l=20n nfin=3
+Ndrv2p clk ck1 vdd vdd pmos_lvt l=20n nfin=4
+Ndrv2n clk ck1 0 0 nmos_lvt l=20n nfin=4
 Cw_clk clk 0 {2f*cap_scale*wire_scale}
 Vsense_clk clk clk1 0
 Vsense_clk4 clk clk4 0

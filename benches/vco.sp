@@ -32,7 +32,7 @@ Rb2 b2_src b2 1k
 Rb3 b3_src b3 1k
 
 * control node as the loop filter presents it
-* 2.4 kohm is the loop filter resistor plus the centring DAC, and 20 fF the charge-pump drains, switch and wire.
+* 20 fF stands for the charge-pump drains, the preset switch and the wire.
 Vctrl ctrl_src 0 {ctrl_v}
 Rctrl ctrl_src ctrl 2.4k
 Cctrl ctrl 0 20f

@@ -34,3 +34,9 @@ Lane run time
   sparse solver was the default. With a 2-ps maximum step and KLU the clocking
   runs twice as fast, and the VCO frequency moves by 0.01 % (0.2 MHz at 2.3 GHz).
   The tuning runs and the lane use the same step, so they agree with each other.
+
+Transient run twice
+  Under ``ngspice -b`` a deck whose ``.control`` block runs the transient runs it
+  again in batch mode when the block ends, so the lane and VCO decks spent half
+  their CPU time on a second, unused transient. Every control block now ends in
+  ``quit``.

@@ -189,7 +189,7 @@ def dac_table(corner):
                 lines.append(f"alter vcentre{bit} = {corner.vdd * ((code >> bit) & 1)}\n")
         lines.append("op\nprint v(dac)\n")
         previous = code
-    lines.append(".endc\n")
+    lines.append("quit\n.endc\n")
     folder = corner.prepare("dac_table", "lane_dac.sp", "".join(lines), ())
     started = clock.process_time()
     log = run_deck(folder)

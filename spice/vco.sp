@@ -34,12 +34,12 @@ Npass3 g3 bb3 vg vdd pmos_lvt l=20n nfin=1
 Noff3 g3 b3 vdd vdd pmos_lvt l=20n nfin=1
 
 * ring supply fingers
-Nbase vring vg vdd vdd pmos_lvt l=20n nfin=7   $ 7 fins: lowest band still tunes
+Nbase vring vg vdd vdd pmos_lvt l=20n nfin=24   $ 24 fins: keeps the step of band 0 to 1 within 70 % of a band's tuning range
 Nfloor vring wakeb vdd vdd pmos_lvt l=20n nfin=3   $ fully on, lowers Kvco in the low bands used at ff
-Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=9   $ 9-fin unit: ss reaches 4 GHz below band 15
-Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=18
-Nfinger2 vring g2 vdd vdd pmos_lvt l=20n nfin=36
-Nfinger3 vring g3 vdd vdd pmos_lvt l=20n nfin=72
+Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=6   $ 6-fin unit: ss reaches 4 GHz near band 12
+Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=12
+Nfinger2 vring g2 vdd vdd pmos_lvt l=20n nfin=24
+Nfinger3 vring g3 vdd vdd pmos_lvt l=20n nfin=48
 Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2   $ drains the ring supply in sleep
 Cdecap vring vss {200f*cap_scale}
 

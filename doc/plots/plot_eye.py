@@ -16,9 +16,11 @@ from scripts import lane, measure  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", required=True, help="the lane step's run folder")
-    parser.add_argument("--out", default=str(Path(__file__).with_name("eye_tt.png")))
-    parser.add_argument("--title", default="Eye at the data-slicer inputs, tt, transistor lane (schematic)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out")
     args = parser.parse_args()
+    out = args.out or str(Path(__file__).with_name(f"eye_{args.corner}.png"))
+    title = f"Eye at the data-slicer inputs, {args.corner}, transistor lane (schematic)"
     folder = Path(args.dir)
     data = measure.read_table(folder / "waves.txt", lane.WAVE_COLUMNS)
     traces = np.load(folder / "eye.npz")
@@ -32,11 +34,11 @@ def main():
     axes.axvline(0, color="black", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (UI)")
     axes.set_ylabel("differential input (mV)")
-    axes.set_title(args.title, fontsize=8)
+    axes.set_title(title, fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(args.out)
-    print(args.out)
+    figure.savefig(out)
+    print(out)
 
 
 if __name__ == "__main__":
