@@ -52,8 +52,8 @@ Nbiasref pbias vbn vss vss nmos_lvt l=20n nfin=1
 Nbiasdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=14
 * 1 fin: 0.36 uA into the low diode, half a unit per fin of the rvt sources below
 Nbiaslo bias_lo pbias vdd vdd pmos_lvt l=20n nfin=1
-Ndiodelo bias_lo bias_lo vss vss nmos_rvt l=20n nfin=3
-* 7 fins: 2.5 uA into the high diode
+Ndiodelo bias_lo bias_lo vss vss nmos_rvt l=20n nfin=1
+* 8 fins: 2.9 uA into the high diode
 Nbiashi bias_hi pbias vdd vdd pmos_lvt l=20n nfin=8
 * rvt diode into slvt sources: the mirror gain falls with temperature and Vt, which
 * offsets the input pair's corner spread so the LSB holds within about 15 %
@@ -93,10 +93,10 @@ Rleakn trimn vss {10Meg*res_scale}
 
 * Trim sources into intp
 * Source fins follow the bit weight (half, 1, 2, 4 units on bias_lo, then 8 to 64 on bias_hi)
-Nhalfp intp bias_lo trimp vss nmos_slvt l=20n nfin=1
-Nsrcp0 intp bias_lo srcp0 vss nmos_slvt l=20n nfin=2
-Nsrcp1 intp bias_lo srcp1 vss nmos_slvt l=20n nfin=4
-Nsrcp2 intp bias_lo srcp2 vss nmos_slvt l=20n nfin=8
+Nhalfp intp bias_lo trimp vss nmos_rvt l=20n nfin=1
+Nsrcp0 intp bias_lo srcp0 vss nmos_rvt l=20n nfin=2
+Nsrcp1 intp bias_lo srcp1 vss nmos_rvt l=20n nfin=4
+Nsrcp2 intp bias_lo srcp2 vss nmos_rvt l=20n nfin=8
 Nsrcp3 intp bias_hi srcp3 vss nmos_slvt l=20n nfin=1
 Nsrcp4 intp bias_hi srcp4 vss nmos_slvt l=20n nfin=2
 Nsrcp5 intp bias_hi srcp5 vss nmos_slvt l=20n nfin=4
@@ -118,10 +118,10 @@ Rleaksrcp5 srcp5 vss {10Meg*res_scale}
 Rleaksrcp6 srcp6 vss {10Meg*res_scale}
 
 * Trim sources into intn
-Nhalfn intn bias_lo trimn vss nmos_slvt l=20n nfin=1
-Nsrcn0 intn bias_lo srcn0 vss nmos_slvt l=20n nfin=2
-Nsrcn1 intn bias_lo srcn1 vss nmos_slvt l=20n nfin=4
-Nsrcn2 intn bias_lo srcn2 vss nmos_slvt l=20n nfin=8
+Nhalfn intn bias_lo trimn vss nmos_rvt l=20n nfin=1
+Nsrcn0 intn bias_lo srcn0 vss nmos_rvt l=20n nfin=2
+Nsrcn1 intn bias_lo srcn1 vss nmos_rvt l=20n nfin=4
+Nsrcn2 intn bias_lo srcn2 vss nmos_rvt l=20n nfin=8
 Nsrcn3 intn bias_hi srcn3 vss nmos_slvt l=20n nfin=1
 Nsrcn4 intn bias_hi srcn4 vss nmos_slvt l=20n nfin=2
 Nsrcn5 intn bias_hi srcn5 vss nmos_slvt l=20n nfin=4
