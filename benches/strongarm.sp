@@ -9,7 +9,7 @@ StrongARM slicer: clock to Q, power at 4 GHz, clock pin charge
 * Each slicer gets its own supply source so its current can be read alone.
 Vdd vdd 0 {vdd}
 Vdd1 vdd1 0 {vdd}
-Vdd4 vdd4 0 {vdd}
+Vdd2 vdd2 0 {vdd}
 Iref vdd vbn {20u/res_scale}
 Nref vbn vbn 0 0 nmos_lvt l=20n nfin=4
 
@@ -23,7 +23,7 @@ Ndrv2p clk ck1 vdd vdd pmos_lvt l=20n nfin=4
 Ndrv2n clk ck1 0 0 nmos_lvt l=20n nfin=4
 Cw_clk clk 0 {2f*cap_scale*wire_scale}
 Vsense_clk clk clk1 0
-Vsense_clk4 clk clk4 0
+Vsense_clk2 clk clk2 0
 
 * Data
 * +-20 mV alternating every clock, changing in the middle of the reset phase, through the
@@ -38,8 +38,8 @@ Vdn dn 0 pwl(0 {vcm-vin/2} 290p {vcm-vin/2} 310p {vcm+vin/2} 540p {vcm+vin/2} 56
 + 2040p {vcm+vin/2} 2060p {vcm-vin/2} 2290p {vcm-vin/2} 2310p {vcm+vin/2})
 Rdp dp inp1 350
 Rdn dn inn1 350
-Rdp4 dp inp4 350
-Rdn4 dn inn4 350
+Rdp2 dp inp2 350
+Rdn2 dn inn2 350
 
 * Trim codes
 Vzero zero 0 0
@@ -51,9 +51,9 @@ Cq1 q1 0 2f
 Cqb1 qb1 0 2f
 
 * Same data at code -128, the largest trim current
-X4 inp4 inn4 clk4 q4 qb4 zero zero zero zero zero zero zero one vbn vdd4 0 strongarm
-Cq4 q4 0 2f
-Cqb4 qb4 0 2f
+X2 inp2 inn2 clk2 q2 qb2 zero zero zero zero zero zero zero one vbn vdd2 0 strongarm
+Cq2 q2 0 2f
+Cqb2 qb2 0 2f
 
 .tran 1p 2350p
 
@@ -80,9 +80,14 @@ Cqb4 qb4 0 2f
 .meas tran tcq_q_fall2_ps param='(q_fall2-t6)*1e12'
 .meas tran tcq_worst_ps param='max(max(tcq_q_rise_ps,tcq_qb_fall_ps),max(tcq_q_fall_ps,tcq_qb_rise_ps))'
 
+* q must hold through the reset phase that follows a decision. At code -128 the slicer
+* decides 0 every cycle, so qb must stay high throughout.
+.meas tran q_hold_min_v min v(q1) from=720p to=880p
+.meas tran qb_hold_min_m128_v min v(qb2) from=350p to=2350p
+
 * Power over eight clock periods of alternating data
 .meas tran i_code0 avg i(Vdd1) from=350p to=2350p
-.meas tran i_code_m128 avg i(Vdd4) from=350p to=2350p
+.meas tran i_code_m128 avg i(Vdd2) from=350p to=2350p
 .meas tran power_uw param='-i_code0*vdd*1e6'
 .meas tran power_code_m128_uw param='-i_code_m128*vdd*1e6'
 

@@ -2,37 +2,39 @@
 .subckt strongarm inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 t7 vbn vdd vss
 
 * Clocked tail and input pair
-* 12 fins: clock to Q 32 ps at ss with a 28 ps clock edge
+* 12 fins: clock to Q 32 ps at ss for 20 mV in
 Ntail tail clk vss vss nmos_slvt l=20n nfin=12
-* 4 fins slvt: gm for 35 ps clock to Q at 20 mV, ss, and a linear range past 250 mV
+* 4 fins slvt: strong inversion at a 0.45 V common mode even at ss
 Ninp intp inp tail vss nmos_slvt l=20n nfin=4
 Ninn intn inn tail vss nmos_slvt l=20n nfin=4
 
 * Regenerative latch
-* 3 fins slvt: regeneration about 5 ps per e-fold at ss with the SR latch as load
+* 3 fins slvt: 4 fins gain under 0.5 ps at ss and add load
 Nlatp outn outp intp vss nmos_slvt l=20n nfin=3
 Nlatn outp outn intn vss nmos_slvt l=20n nfin=3
-* 3 fins: matched to the NMOS pair so outp and outn fall and recover symmetrically
+* 3 fins: matched to the NMOS pair
 Nplp outn outp vdd vdd pmos_slvt l=20n nfin=3
 Npln outp outn vdd vdd pmos_slvt l=20n nfin=3
 
 * Reset
-* 5 fins slvt: carries the full-scale trim current while clk is low with a linear droop
+* 5 fins slvt: carries the trim current while clk is low. The small droop it leaves on
+* intp or intn is part of the trim gain, and a weaker device makes the gain rise steeply
+* with code.
 Nrip intp clk vdd vdd pmos_slvt l=20n nfin=5
 Nrin intn clk vdd vdd pmos_slvt l=20n nfin=5
-* 1 fin: outp and outn recover in 30 ps at ss, less load on the regeneration
+* 1 fin: ample for the reset phase, and 2 fins slow the regeneration at ss
 Nrop outp clk vdd vdd pmos_lvt l=20n nfin=1
 Nron outn clk vdd vdd pmos_lvt l=20n nfin=1
 
 * SR latch
 * The latch outputs drive only inverters and PMOS gates that sit in the same state at the
 * end of every reset, so the held q and qb put no memory back onto outp and outn.
-* 2/1 fins: small load on outp and outn, fast rising set_q and reset_q
+* 2/1 fins: light load on outp and outn
 Nsetp set_q outn vdd vdd pmos_slvt l=20n nfin=2
 Nsetn set_q outn vss vss nmos_slvt l=20n nfin=1
 Nrstp reset_q outp vdd vdd pmos_slvt l=20n nfin=2
 Nrstn reset_q outp vss vss nmos_slvt l=20n nfin=1
-* 5 fins: 2 fF of next-stage load plus the keeper in 8 ps at ss
+* 5 fins: 2 fF of next stage against the keeper, 7 fins gain nothing at ss
 Nqup q outn vdd vdd pmos_slvt l=20n nfin=5
 Nqdn q reset_q vss vss nmos_slvt l=20n nfin=5
 Nqbup qb outp vdd vdd pmos_slvt l=20n nfin=5
@@ -56,7 +58,7 @@ Ndiodelo bias_lo bias_lo vss vss nmos_rvt l=20n nfin=1
 * 8 fins: 2.9 uA into the high diode
 Nbiashi bias_hi pbias vdd vdd pmos_lvt l=20n nfin=8
 * rvt diode into slvt sources: the mirror gain falls with temperature and Vt, which
-* offsets the input pair's corner spread so the LSB holds within about 15 %
+* offsets the input pair's corner spread, so the LSB holds within 13 %
 Ndiodehi bias_hi bias_hi vss vss nmos_rvt l=20n nfin=4
 Cbiaslo bias_lo vss {10f*cap_scale}
 Cbiashi bias_hi vss {10f*cap_scale}
@@ -83,11 +85,12 @@ Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1
 * The code is applied as sign and magnitude: a positive code sinks from intp, a negative
 * code sinks the one's complement of t6..t0 from intn, and a half unit always sits on the
 * active side. Code -1 and code 0 then differ by one unit, with no major carry at zero.
-* 8 fins slvt: under 20 mV drop at the full-scale 130 uA
+* 8 fins slvt: as wide as the bit 6 switch it carries
 Nsignp trimp t7b vss vss nmos_slvt l=20n nfin=8
 Nsignn trimn t7 vss vss nmos_slvt l=20n nfin=8
 * The unselected side and every off bit would leave a node with no DC path, and the
-* operating point then fails to converge. 10 Mohm ties each one down for at most 0.03 unit.
+* operating point then fails to converge. 10 Mohm ties each one down and draws only tens
+* of nA.
 Rleakp trimp vss {10Meg*res_scale}
 Rleakn trimn vss {10Meg*res_scale}
 
@@ -101,7 +104,7 @@ Nsrcp3 intp bias_hi srcp3 vss nmos_slvt l=20n nfin=1
 Nsrcp4 intp bias_hi srcp4 vss nmos_slvt l=20n nfin=2
 Nsrcp5 intp bias_hi srcp5 vss nmos_slvt l=20n nfin=4
 Nsrcp6 intp bias_hi srcp6 vss nmos_slvt l=20n nfin=8
-* Switch fins keep each drop under 20 mV at its bit current
+* Switch fins follow the bit current
 Nswp0 srcp0 t0 trimp vss nmos_slvt l=20n nfin=1
 Nswp1 srcp1 t1 trimp vss nmos_slvt l=20n nfin=1
 Nswp2 srcp2 t2 trimp vss nmos_slvt l=20n nfin=1
