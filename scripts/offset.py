@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Offset bench: slicer offset before and after the trim search, fixed-seed mismatch."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import corner as corners  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "strongarm_offset.sp"
+SEEDS = 8
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+def parse(log):
+    """Per-seed residuals and the summary lines of the offset deck's log."""
+    residuals = [float(value) for value in re.findall(r"(?m)^seed \d+ residual_mv = (\S+)$", log)]
+    untrimmed = [float(value) for value in re.findall(r"(?m)^seed \d+ untrimmed_mv = (\S+)$", log)]
+    failures = re.findall(r"(?m)^sim_failures = (\S+)$", log)
+    if len(residuals) != SEEDS or len(untrimmed) != SEEDS:
+        raise OffsetError(f"{len(residuals)} residuals and {len(untrimmed)} offsets of {SEEDS} seeds")
+    if len(failures) != 1 or float(failures[0]) != 0:
+        raise OffsetError(f"failed transients in the bisection: {failures}")
+    worst = max(residuals, key=abs)
+    rms = (sum(value * value for value in untrimmed) / SEEDS) ** 0.5
+    return {"residual_mv": abs(worst), "worst_signed_mv": worst, "untrimmed_rms_mv": rms}
+
+
+def run(folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    (folder / "deck.sp").write_text(DECK.read_text())
+    log = folder / "deck.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", text):
+        raise OffsetError(f"ngspice failed in {folder}")
+    return parse(text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "offset"))
+    args = parser.parse_args()
+    try:
+        if os.environ.get("SIGNOFF_HEADER"):
+            folder = Path(os.environ["SIGNOFF_DIR"]) / "offset"
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            folder = Path(args.dir) / args.corner
+            header = corners.header(args.corner)
+            netlist = (ROOT / "spice" / "strongarm.sp").read_text()
+        results = run(folder, header, netlist)
+    except (OffsetError, OSError, ValueError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    for key, value in results.items():
+        print(f"{key} = {value:.4g}")
+    print(f"seeds = {SEEDS}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
