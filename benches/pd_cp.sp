@@ -355,6 +355,9 @@ let i_preset_up = $i_pre_up_375
 let i_preset_dn = $i_pre_dn_375
 print icp_code0 icp_code7 icp_code15 icp_code0_track icp_code7_track icp_code15_track
 print i_preset_up i_preset_dn
+compose i_preset_all values $i_pre_up_200 $i_pre_up_375 $i_pre_up_550 $i_pre_dn_200 $i_pre_dn_375 $i_pre_dn_550
+let i_preset_worst = vecmax(abs(i_preset_all))
+print i_preset_worst
 let mismatch_200 = 2*($i_up7_200 + $i_dn7_200)/($i_up7_200 - $i_dn7_200)
 let mismatch_375 = 2*($i_up7_375 + $i_dn7_375)/($i_up7_375 - $i_dn7_375)
 let mismatch_550 = 2*($i_up7_550 + $i_dn7_550)/($i_up7_550 - $i_dn7_550)

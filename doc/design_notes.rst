@@ -40,3 +40,138 @@ Transient run twice
   again in batch mode when the block ends, so the lane and VCO decks spent half
   their CPU time on a second, unused transient. Every control block now ends in
   ``quit``.
+
+Channel
+-------
+
+One T line behind the ladder
+  A short ladder carrying the whole series resistance behaves like a lumped
+  resistor, and lost 2.1 dB too little at 8 GHz and 4.2 dB too little at 12 GHz
+  against a distributed line of the same RLGC. A lossless T line now follows each
+  of the 12 sections, which keeps the ladder within 0.4 dB of the distributed line
+  up to 12 GHz.
+
+Pulse check blind to some elements
+  Doubling the lowest skin inductance moved the pulse by only 0.01 %. The check
+  now also compares the complex S21 down to 100 kHz, with a bound of 1e-4, which
+  every doubled element breaks.
+
+Effective skin coefficient
+  Meeting 8 dB at 4 GHz with only 0.15 dB at DC needs a skin coefficient of about
+  ten times that of smooth copper of the same DC resistance. It is an effective
+  value for roughness and return path, and the netlist says so.
+
+Front end, CTLE and bias
+------------------------
+
+Slow CTLE wake-up
+  A 200 fF filter on the tail gate, fed only by the 20 uA of ``vbn``, left the
+  tail at 0.17 V 5 ns after ``wake``. The cap was removed and the output common
+  mode settles within 1.3 mV in 1 ns.
+
+Peaking low at 0.42 V input common mode
+  The tails run with about 0.13 V across them, and their output resistance
+  shunts Rs at DC, so the peaking fell 0.6 dB. The zero moved to 0.55 GHz with
+  Rs raised to 1150 ohm, which gives 7.7 to 8.9 dB over corners and common mode.
+
+Bias spread and sleep current
+  The (vdd - Vgs)/R reference was 6 % low at ss and 8 % high at ff, so it became a
+  self-biased loop with a start-up kick. That loop stayed half on in sleep until
+  the follower's gate was clamped as well, and its compensation cap was cut from
+  60 to 10 fF so it settles within 1 ns of ``wake`` at ss.
+
+CTLE compression at 4 GHz
+  With a full 0.5 Vppd sine at 4 GHz on its inputs the CTLE compresses 1.4 to
+  2.0 dB against the 1-dB budget, because 5 to 6 dB of gain at 4 GHz needs about
+  1 Vppd of output and a 0.45 V output common mode leaves about 0.8 Vppd. A 40-fin
+  input pair met it but lost 2 dB of peaking. On the channel's PRBS7 output the
+  eye height compresses at most 0.18 dB (ss), and the long-run peaks 0.8 dB, so
+  the budget row stays open and the model's CTLE must carry a cubic term.
+
+StrongARM slicer
+----------------
+
+SR latch memory
+  A NAND SR latch loaded the regenerating nodes differently depending on its
+  held state, a hysteresis of over 20 mV. Inverters now isolate the latch, and the
+  output stage drives ``q`` and ``qb`` with a weak keeper.
+
+Trim too weak or non-monotonic
+  Switches on the drain side dumped charge into the integrating nodes, and
+  current that acted only during evaluation lost out to the input pair, giving
+  about +-35 mV. The switches moved to the source side and the sinks stay on, with
+  the reset PMOS carrying their current while ``clk`` is low. A plain two's
+  complement DAC switched 255 units between codes -1 and 0, so the code is applied
+  as sign and magnitude with an always-on half unit.
+
+LSB over corners
+  An lvt mirror tracks only the resistor while the input pair's gm moves with
+  process and temperature, so the LSB spread about +-40 %. The high bits use an
+  rvt diode into slvt sources, giving 1.68 to 2.13 mV averaged over the range.
+
+Residual offset at ss
+  With 15 mV sigma on every device the worst of eight seeds leaves 15.2 mV after
+  the trim search at ss, against 8 mV (5.5 mV at tt, 4.1 mV at ff). The step from
+  the low bits, whose rvt sources run in deep subthreshold, to bit 3 is off by 30
+  to 40 %. Running the trim sources at a higher current density and splitting
+  bits 2 to 6 into parallel units is the next attempt.
+
+Clocking
+--------
+
+No operating point in the clocking
+  At ss and ff the device model returned NaN during gmin and source stepping of
+  the divider, and the sleeping ring and buffers converged badly. Every ring node
+  is clamped in sleep and the divider latches are forced through NAND gates on
+  ``wake``, but the divider still needs a zero-state start, as the lane uses.
+
+Band range and Kvco spread
+  Explicit ring capacitors spread 20 % each way and the tuning fingers ran out of
+  headroom, so ss band 15 reached only 3.3 GHz, and Kvco spread 2x between ss and
+  ff with the fingers in triode. MOS gate loads, stronger fingers, a larger
+  reference diode, an slvt control device and 470 ohm of degeneration give
+  1.72 to 2.41 GHz/V and at least 40 % band overlap.
+
+Slow clock edges
+  4-fin buffer drivers gave 36 ps rise times at tt. 7 fins give 21 ps at tt, and
+  35 ps at ss, which is slower than the 20 ps planned.
+
+Loop blocks
+-----------
+
+UP/DN mismatch
+  Plain mirrors for the UP sources gave 10 to 45 % mismatch at ``ctrl`` 0.55 V
+  with 0.115 V of headroom at ss. A half-size replica of one pump half now holds
+  its output equal to ``ctrl`` through an amplifier that sets the UP gate voltage,
+  with slvt sources, switches and amplifier load, giving 2.4 % at worst.
+
+Track gain and current level
+  The reference rose in track mode, so ``track`` gave 0.54 of the acquisition
+  current, and the current ran 10 to 16 % high. A 5-fin track diode and resized
+  reference and base diodes give 0.48 and 30.7 to 58.5 uA over the codes at tt.
+
+Preset settling at ss
+  An 8-fin preset switch measured 1.2 to 1.7 kohm at ss, leaving 1.7 to 2.3 mV
+  after 200 ns. At 32 fins it is under 0.42 kohm and the error is 0.48 mV.
+
+Centring DAC range at ss
+  The DAC's output follows the supply, so at ss the top code reaches 0.521 V
+  instead of 0.55 V. The lane finds 4 GHz inside the range at every corner.
+
+Deserialiser
+------------
+
+No two-pin clocking
+  Every 1 GHz edge follows a clk0 edge by the divider delay, so with one shift
+  clock per instance the E90 and D180 captures had about 30 ps of margin. Each
+  instance now samples its slicer on a clock of its own, shifts on clk180 and
+  captures on ``clk_1g``.
+
+Error check silently dead
+  The deserialiser bench compared words inside ``if`` with vectors ngspice
+  rejected with only a warning, so it never counted errors. It compares in
+  ``let`` first, and a planted one-cycle misalignment gives 16 errors.
+
+Hold margin at ss
+  The instances sampled 187.5 ps after their own clock have 40 to 50 ps of hold
+  margin at ss, against about 60 ps planned.

@@ -85,12 +85,12 @@ Second review
      - A pump left on while ``preset`` is high drives a constant current from untrimmed slicers during training, so the next burst starts about 100 MHz off.
      - high
      - ``preset`` turns both pump currents off.
-     - Detector and charge-pump bench prints the pump current with ``preset`` high.
+     - Row ``preset_pump_current`` of our own configuration: the pump current into ``ctrl`` with ``preset`` high, at most 100 nA over ``ctrl`` 0.2 to 0.55 V, at every corner.
    * - 3
      - Shunt switches alone leave 64 mV at the CTLE input while the far end drives a static level during offset calibration.
      - medium
      - Series switches between the terminated pads and the CTLE inputs open during calibration, with the CTLE inputs tied to ``vterm`` behind them.
-     - Front-end bench with ``cal_short`` high and the transmitter held at 0 and at 1.
+     - Row ``cal_residual`` of our own configuration: the CTLE input with ``cal_short`` high and the transmitter held at 1 and at 0, at most 1 mV, at every corner.
    * - 4
      - ``preset`` falls on the 32-UI ``ref_clk`` grid, so the preamble may arrive up to 30 UI later, after the gear shift.
      - high

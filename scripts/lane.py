@@ -75,15 +75,21 @@ class Corner:
 
     def prepare(self, step, deck, stimulus, parts=("narvo_rx",)):
         """A run folder for one step: header, cells, stimulus, deck and .spiceinit."""
-        folder = self.folder / step
-        folder.mkdir(parents=True, exist_ok=True)
         parts = [self.netlist] + [(ROOT / "spice" / f"{name}.sp").read_text() for name in parts]
-        (folder / "header.spice").write_text(self.header)
-        (folder / "cells.spice").write_text("\n".join(parts) + "\n")
+        return stage(self.folder / step, ROOT / "benches" / deck, self.header, "\n".join(parts) + "\n",
+                     stimulus)
+
+
+def stage(folder, deck, header, netlist, stimulus=None):
+    """Writes a run folder: the deck, its header, cells, stimulus and .spiceinit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    if stimulus is not None:
         (folder / "stimulus.spice").write_text(stimulus)
-        (folder / ".spiceinit").write_text(corners.spiceinit())
-        (folder / "deck.sp").write_text((ROOT / "benches" / deck).read_text())
-        return folder
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    (folder / "deck.sp").write_text(Path(deck).read_text())
+    return folder
 
 
 def run_deck(folder):
@@ -164,12 +170,14 @@ def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None,
 
 START = 1e-9
 DWELL = 1.5e-9
-CLOCK_PIN_FF = {"strongarm": 2.0, "deser4": 0.7}
+# clock pin loads at tt, from the slicer and deserialiser benches
+CLOCK_PIN_FF = {"strongarm": 1.40, "deser4": 0.12}
 CLOCK_LOADS_FF = {
     "clk0": CLOCK_PIN_FF["strongarm"] + 2 * CLOCK_PIN_FF["deser4"],
     "clk90": CLOCK_PIN_FF["strongarm"],
     "clk180": CLOCK_PIN_FF["strongarm"] + 5 * CLOCK_PIN_FF["deser4"],
     "clk270": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4"],
+    "clk_1g": 4 * CLOCK_PIN_FF["deser4"] + 2.0,
 }
 
 

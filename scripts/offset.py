@@ -3,12 +3,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import corner as corners  # noqa: E402
+from scripts import lane  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "strongarm_offset.sp"
@@ -34,19 +34,7 @@ def parse(log):
 
 
 def run(folder, header, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(netlist)
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    (folder / "deck.sp").write_text(DECK.read_text())
-    log = folder / "deck.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", text):
-        raise OffsetError(f"ngspice failed in {folder}")
-    return parse(text)
+    return parse(lane.run_deck(lane.stage(folder, DECK, header, netlist)))
 
 
 def main():
@@ -64,7 +52,7 @@ def main():
             header = corners.header(args.corner)
             netlist = (ROOT / "spice" / "strongarm.sp").read_text()
         results = run(folder, header, netlist)
-    except (OffsetError, OSError, ValueError) as error:
+    except (OffsetError, lane.MeasureError, OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     for key, value in results.items():

@@ -10,11 +10,11 @@ xbuf3 s3p s3n clk90 clk270 vdd vss clock_buffer
 xbuf4 s4p s4n dummy4p dummy4n vdd vss clock_buffer
 xdiv clk0 clk2g clk2gb clk_1g clk_1gb wake vdd vss divider
 
-* Dummy buffer loads, equal to a slicer and a deserialiser clock pin
-cdummy2p dummy2p vss {5f*cap_scale}
-cdummy2n dummy2n vss {5f*cap_scale}
-cdummy4p dummy4p vss {5f*cap_scale}
-cdummy4n dummy4n vss {5f*cap_scale}
+* Dummy buffer loads, a slicer clock pin and two deserialiser clock pins
+cdummy2p dummy2p vss {1.6f*cap_scale}
+cdummy2n dummy2n vss {1.6f*cap_scale}
+cdummy4p dummy4p vss {1.6f*cap_scale}
+cdummy4n dummy4n vss {1.6f*cap_scale}
 
 * Clock wires
 cw_s1p s1p vss {2f*cap_scale*wire_scale}
