@@ -25,25 +25,42 @@ from a measured Kvco, and the loop runs at twice its tracking gain for the first
 
 ## Results
 
-Figures of the transistor lane (schematic) come from `make lane` at the typical
-corner (`scripts/lane.py --corner tt`, seed 1): a burst of a 32-UI preamble and
-PRBS7 through the bench transmitter, the channel and every block of the macro in
-transistors. ngspice's devices are silent in transient, so the run shows the
-eye and the lock, not a bit error rate.
+Figures of the transistor lane (schematic) come from the lane bench,
+`scripts/lane.py` with seed 1, at each corner: a VCO tuning run, then a burst of
+a 32-UI preamble and PRBS7 through the bench transmitter, the channel and every
+block of the macro in transistors. The tt column is from
+`signoff sim signoff/narvo.toml lane --corner tt`, the ss and ff columns from
+`make lane CORNER=ss` and `CORNER=ff`, all on the same netlists. ngspice's
+devices are silent in transient, so the runs show the eye and the lock over the
+bits compared, not a bit error rate.
 
-| figure | tt | limit | source |
-|---|---|---|---|
-| PRBS7 errors after the preamble | 0 | 0 | schematic, lane |
-| bits compared | 152 | at least 127 | schematic, lane |
-| eye height at the data-slicer inputs | 252 mVppd | at least 60 at ss | schematic, lane |
-| eye width there | 0.85 UI | at least 0.45 at ss | schematic, lane |
-| energy, VCO and clock buffers included | 0.17 pJ/bit | at most 0.9 | schematic, lane |
-| VCO error at the moment `preset` falls | 1.7 MHz | 5 MHz planned | schematic, lane |
-| CPU time of the lane run | 553 s | 6 min planned | lane run |
-| band, centring and gain codes | 4, 146, 8 | | schematic, VCO tuning run |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 errors after the preamble | 0 | 0 | 0 | 0 |
+| bits compared | 158 | 159 | 159 | at least 127 |
+| eye height at the data-slicer inputs (mVppd) | 250 | 281 | 204 | at least 60 at ss |
+| eye width there (UI) | 0.87 | 0.86 | 0.91 | at least 0.45 at ss |
+| energy, VCO and clock buffers included (pJ/bit) | 0.170 | 0.146 | 0.208 | at most 0.9 at tt |
+| VCO error at the moment `preset` falls (MHz) | 2.2 | -0.2 | 4.1 | 5 planned |
+| band, centring and gain codes | 5, 116, 3 | 13, 123, 9 | 1, 162, 4 | |
+| CPU time of the lane transient (s) | 626 | 583 | 655 | 360 planned |
 
-The slow and fast corners, the model and the logic are not done yet, and
-`signoff/pending` lists them.
+The eye is measured on the differential CTLE output at the clock edges that the
+recovered clock put on the data slicers, over the payload, and the width is the
+span of sampling offsets over which that eye stays open. The energy is the
+supply energy over the payload divided by its bits.
+
+Block figures (schematic, from each block's own bench) are in the block files'
+benches under `benches/`. Two rows of our own keep the fixed cases of the second
+plan review: the CTLE input residual during offset calibration with the far end
+driving a static level (98 uV at ss, at most 1 mV) and the pump current into
+`ctrl` while `preset` is high (9.6 nA at ss, at most 100 nA), both from
+`scripts/review_cases.py`.
+
+The residual slicer offset after trim misses its limit at ss (15.2 mV against
+8 mV, eight seeds of 15 mV threshold mismatch on one slicer cell, from
+`scripts/offset.py`). The model and the logic are not built yet.
+`signoff/pending` lists every open item with its reason.
 
 ## Running it
 
@@ -71,7 +88,7 @@ failure is on `signoff/pending`, which lists what is not met or not built yet.
 |---|---|
 | `spice/` | one block a file, the macro `narvo_rx.sp`, the channel and the bench transmitter |
 | `benches/` | ngspice decks of the blocks and of the lane, and the behavioural stand-ins used to bring up the lane bench |
-| `scripts/` | the lane bench, the channel check and the measurements |
+| `scripts/` | the lane bench, the offset and review-case benches, the channel and CTLE compression checks, and the measurements |
 | `tests/` | tests of the measurements and the channel check |
 | `signoff/` | `narvo.toml`, the copy of the locked limits, `pending` |
 | `doc/` | design review, design notes, plots |
