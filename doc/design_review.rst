@@ -101,3 +101,71 @@ Second review
      - medium
      - Not fixed yet. The gear count and ``track`` must clear while ``preset`` is high, with the synchroniser latency counted in ``gear_delay``.
      - Pending: two consecutive bursts in the logic bench with the RTL's timing.
+
+Results of the covering runs
+----------------------------
+
+Every figure below is from the schematic. Block figures come from each block's
+own bench at tt, ss and ff, and lane figures from the lane bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 14 14 14
+
+   * - Finding
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - 1
+     - C1 error 200 ns after ``preset`` rises, starting 50 mV off, worst of codes 0, 128 and 255 (preset bench)
+     - 0.017 mV
+     - 0.48 mV
+     - 0.001 mV
+   * - 1, 4
+     - VCO error at the moment ``preset`` falls (lane)
+     - 2.2 MHz
+     - -0.2 MHz
+     - 4.1 MHz
+   * - 2
+     - Pump capacitance on ``ctrl`` (detector and pump bench); the VCO input adds about 12 fF
+     - 0.23 fF
+     - 0.21 fF
+     - 0.25 fF
+   * - 2, 3
+     - Detector and pump delay, input edge to half the current step (detector and pump bench)
+     - 23 ps
+     - 35 ps
+     - 16 ps
+   * - 3
+     - PRBS7 errors with ``track`` 24 UI after ``preset`` falls, over the bits compared (lane)
+     - 0 of 158
+     - 0 of 159
+     - 0 of 159
+   * - 5
+     - Trim range at codes -128 and +127 (slicer trim bench)
+     - +-241 mV
+     - +-272 mV
+     - -215/+213 mV
+   * - 6
+     - CTLE compression at 0.5 Vppd, 4 GHz sine (CTLE compression bench), over the 1-dB budget
+     - 1.97 dB
+     - 2.02 dB
+     - 1.41 dB
+   * - 6
+     - Eye-height compression on the channel's PRBS7 output at full launch, against the linear prediction (CTLE PRBS bench)
+     - 0.01 dB
+     - 0.18 dB
+     - -0.03 dB
+   * - 9
+     - ``vterm`` with the pads open (front-end bench)
+     - 0.450 V
+     - 0.428 V
+     - 0.473 V
+
+The loop delay at ss adds up from the block benches to about 148 ps (1.18 UI)
+plus the clock buffer's delay, against a 1.5-UI (187 ps) budget: the 0.5-UI wait
+for the next data sample (62.5 ps), the slicer's clock to Q (32 ps), the detector
+and pump (35 ps) and R times the control-node capacitance (about 18 ps). No bench
+measures the clock buffer's delay or the whole loop delay end to end yet, and the
+model will need both.
