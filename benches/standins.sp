@@ -93,7 +93,7 @@ boutn outn vss v=v(vdd)-v(outp)
 .subckt divider clk clk2g clk2gb clk1g clk1gb wake vdd vss
 xhalf clk2gb clk clk2g vdd vss standin_dff
 bhalfb clk2gb vss v=v(vdd)-v(clk2g)
-xquarter clk1gb clk2gb clk1g vdd vss standin_dff
+xquarter clk1gb clk2g clk1g vdd vss standin_dff
 bquarterb clk1gb vss v=v(vdd)-v(clk1g)
 .ends divider
 

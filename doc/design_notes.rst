@@ -175,3 +175,21 @@ Error check silently dead
 Hold margin at ss
   The instances sampled 187.5 ps after their own clock have 40 to 50 ps of hold
   margin at ss, against about 60 ps planned.
+
+Divider delay against the deserialiser's capture
+  The first divider made ``clk_1g`` with a second toggle clocked by ``clk2g``, so
+  ``clk_1g`` rose 90, 138 and 61 ps after clk0 at tt, ss and ff in the lane, while
+  the deserialisers' shift registers move about 145 to 160 ps after clk0 on
+  clk180. At ss the words were captured only about 20 ps before the shift, and the
+  slow corner with doubled wire loads lost 50 bits of 159. Both divided clocks are
+  now made by flops clocked straight from clk0, so every divider output moves 22
+  to 44 ps after a clk0 edge (53 to 56 ps at ss with doubled wires), inside the
+  10 to 60 ps that the deserialiser was designed for.
+
+VCO range at ss with doubled wire loads
+  The stretch run at ss with every wire load doubled tunes to band 15 and the top
+  centring code and still runs at 3.52 GHz, 480 MHz short, so the lane cannot
+  lock and 53 of 132 bits are wrong. At ss with normal wire loads band 15 reaches
+  only about 4.2 GHz at mid-range ``ctrl``, and doubling the 2-fF ring and clock
+  wires takes more than that 5 % of headroom. The band code needs more reach at
+  the top before this stretch row can be met.

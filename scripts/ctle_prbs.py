@@ -183,7 +183,7 @@ def differential(data):
 
 
 def run(corner, folder):
-    emf, bits = lane.transmitter(1, ARRIVAL)
+    emf, bits = lane.transmitter(ARRIVAL)
     full, full_values, full_seconds = simulate(folder / "full", corner, 1.0, emf, bits)
     small, _, small_seconds = simulate(folder / "small", corner, SMALL_LAUNCH, emf, bits)
     results = analyse(differential(full), differential(small), 1 / SMALL_LAUNCH, bits)

@@ -266,7 +266,7 @@ def tune(corner):
     }
 
 
-def transmitter(seed, arrival):
+def transmitter(arrival):
     """EMF waveforms of the bench transmitter: idle, 1010 preamble, PRBS7."""
     preamble = np.array([1, 0] * (PREAMBLE // 2), dtype=np.int8)
     payload = measure.prbs7(PAYLOAD)
@@ -329,7 +329,7 @@ def lane_run(corner, tuning):
     rng = np.random.default_rng(corner.seed)
     arrival_pads = T_PRESET + rng.uniform(0, 2) * UI
     arrival = arrival_pads - channel_delay()
-    emf, bits = transmitter(corner.seed, arrival)
+    emf, bits = transmitter(arrival)
     idle = "".join(f"vemf{side} emf{side} 0 {COMMON_MODE}\n" for side in "pn")
     ic_lines, op_seconds = initial_state(corner, tuning, idle)
     stimulus = emf + control_sources(tuning, corner.vdd) + ic_lines

@@ -11,7 +11,7 @@ STEP = 1e-12
 
 def linear_response(delay=180e-12, tau=40e-12, amplitude=0.25):
     """The transmitter bits through a delay and a single pole, idle at zero before the burst."""
-    _, bits = lane.transmitter(1, ctle_prbs.ARRIVAL)
+    _, bits = lane.transmitter(ctle_prbs.ARRIVAL)
     time = np.arange(0, ctle_prbs.stop_time(bits), STEP)
     index = np.floor((time - ctle_prbs.ARRIVAL - delay) / lane.UI).astype(int)
     valid = (index >= 0) & (index < len(bits))

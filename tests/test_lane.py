@@ -5,13 +5,13 @@ from scripts import lane, measure
 
 
 def test_transmitter_sends_preamble_then_prbs7():
-    _, bits = lane.transmitter(1, 4e-9)
+    _, bits = lane.transmitter(4e-9)
     assert list(bits[:lane.PREAMBLE]) == [1, 0] * (lane.PREAMBLE // 2)
     assert np.array_equal(bits[lane.PREAMBLE:lane.PREAMBLE + 127], measure.prbs7(127))
 
 
 def test_transmitter_levels_and_edges():
-    text, _ = lane.transmitter(1, 4e-9)
+    text, _ = lane.transmitter(4e-9)
     values = [float(token) for token in text.splitlines()[0].split("pwl(")[1].rstrip(")").split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     assert levels.max() == pytest.approx(lane.COMMON_MODE + lane.SWING / 2)
@@ -25,7 +25,7 @@ def test_analyse_fails_without_clock(tmp_path):
     time = np.linspace(0, lane.T_STOP, 2001)
     data = np.zeros((len(time), lane.WAVE_COLUMNS))
     data[:, 0] = time
-    _, bits = lane.transmitter(1, 4e-9)
+    _, bits = lane.transmitter(4e-9)
     with pytest.raises(measure.MeasureError):
         lane.analyse(data, bits, 4e-9, 0.7)
 
