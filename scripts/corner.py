@@ -63,6 +63,15 @@ def environment(name, wire_scale=None):
     return env
 
 
+def bench_setup(name, folder, cells, wire_scale=None):
+    """Run folder, corner header and leaf netlist: signoff's in its runs, else the corner table's."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = "".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+    return Path(folder) / name, header(name, wire_scale), netlist
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")

@@ -56,19 +56,13 @@ class Corner:
     """Corner settings from signoff's environment, or from the locked corner table."""
 
     def __init__(self, name, folder, wire_scale=None, standins=()):
+        leaves = [leaf for leaf in LEAVES if leaf not in standins]
+        self.folder, self.header, self.netlist = corners.bench_setup(name, folder, leaves, wire_scale)
+        self.netlist = standin_netlist(standins) + self.netlist
         if os.environ.get("SIGNOFF_HEADER"):
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         else:
-            self.name = name
-            self.header = corners.header(name, wire_scale)
-            self.netlist = standin_netlist(standins) + "".join(
-                (ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES if leaf not in standins)
-            self.folder = Path(folder)
             self.vdd = corners.corners()[name]["vdd"]
             self.seed = 1
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -409,7 +403,7 @@ def main():
                         help="use this block's behavioural stand-in from benches/standins.sp (bring-up only)")
     args = parser.parse_args()
     try:
-        corner = Corner(args.corner, Path(args.dir) / args.corner, args.wire_scale, args.standin)
+        corner = Corner(args.corner, args.dir, args.wire_scale, args.standin)
         tuning = tune(corner)
         for key in ("band", "centre", "cp_gain"):
             print(f"{key}_code = {tuning[key]}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Offset bench: slicer offset before and after the trim search, fixed-seed mismatch."""
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -43,15 +42,8 @@ def main():
     parser.add_argument("--dir", default=str(ROOT / "build" / "offset"))
     args = parser.parse_args()
     try:
-        if os.environ.get("SIGNOFF_HEADER"):
-            folder = Path(os.environ["SIGNOFF_DIR"]) / "offset"
-            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        else:
-            folder = Path(args.dir) / args.corner
-            header = corners.header(args.corner)
-            netlist = (ROOT / "spice" / "strongarm.sp").read_text()
-        results = run(folder, header, netlist)
+        folder, header, netlist = corners.bench_setup(args.corner, args.dir, ["strongarm"])
+        results = run(folder / "offset", header, netlist)
     except (OffsetError, lane.MeasureError, OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Second-review cases on the front end and the pump: calibration residual, pump current in preset."""
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -51,16 +50,10 @@ def main():
     parser.add_argument("--dir", default=str(ROOT / "build" / "review"))
     args = parser.parse_args()
     try:
-        if os.environ.get("SIGNOFF_HEADER"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist = {deck: Path(os.environ["SIGNOFF_NETLIST"]).read_text() for deck in CELLS}
-        else:
-            folder = Path(args.dir) / args.corner
-            header = corners.header(args.corner)
-            netlist = {deck: "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
-                       for deck, cells in CELLS.items()}
-        logs = {deck: run(deck, folder / deck, header, netlist[deck]) for deck in CELLS}
+        logs = {}
+        for deck, cells in CELLS.items():
+            folder, header, netlist = corners.bench_setup(args.corner, args.dir, cells)
+            logs[deck] = run(deck, folder / deck, header, netlist)
         results = figures(logs["rx_frontend"], logs["pd_cp"])
     except (ReviewError, lane.MeasureError, OSError, ValueError) as error:
         print(f"review: {error}", file=sys.stderr)
