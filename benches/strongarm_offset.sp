@@ -108,10 +108,6 @@ while seed < seeds
   let val = 0.015*sgauss(0)
   alter @n.x1.nbiasdiode[delvtrand] = val
   let val = 0.015*sgauss(0)
-  alter @n.x1.nbiaslo[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ndiodelo[delvtrand] = val
-  let val = 0.015*sgauss(0)
   alter @n.x1.nbiashi[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.ndiodehi[delvtrand] = val
@@ -150,7 +146,11 @@ while seed < seeds
   let val = 0.015*sgauss(0)
   alter @n.x1.nsignp[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffp[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nsignn[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffn[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.nhalfp[delvtrand] = val
   let val = 0.015*sgauss(0)
@@ -170,17 +170,31 @@ while seed < seeds
   let val = 0.015*sgauss(0)
   alter @n.x1.nswp0[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffp0[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswp1[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffp1[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.nswp2[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffp2[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswp3[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffp3[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.nswp4[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffp4[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswp5[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffp5[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswp6[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffp6[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.nhalfn[delvtrand] = val
   let val = 0.015*sgauss(0)
@@ -200,17 +214,31 @@ while seed < seeds
   let val = 0.015*sgauss(0)
   alter @n.x1.nswn0[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffn0[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswn1[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffn1[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.nswn2[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffn2[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswn3[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffn3[delvtrand] = val
   let val = 0.015*sgauss(0)
   alter @n.x1.nswn4[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffn4[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswn5[delvtrand] = val
   let val = 0.015*sgauss(0)
+  alter @n.x1.noffn5[delvtrand] = val
+  let val = 0.015*sgauss(0)
   alter @n.x1.nswn6[delvtrand] = val
+  let val = 0.015*sgauss(0)
+  alter @n.x1.noffn6[delvtrand] = val
 
   * 12 bisection steps at code 0, 8 approximation steps at 0 V, 10 bisection steps at the result
   let lo = -0.2

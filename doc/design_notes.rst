@@ -110,11 +110,30 @@ LSB over corners
   rvt diode into slvt sources, giving 1.68 to 2.13 mV averaged over the range.
 
 Residual offset at ss
-  With 15 mV sigma on every device the worst of eight seeds leaves 15.2 mV after
-  the trim search at ss, against 8 mV (5.5 mV at tt, 4.1 mV at ff). The step from
-  the low bits, whose rvt sources run in deep subthreshold, to bit 3 is off by 30
-  to 40 %. Running the trim sources at a higher current density and splitting
-  bits 2 to 6 into parallel units is the next attempt.
+  With 15 mV sigma on every device, the first trim DAC left 15.2 mV after the trim
+  search at ss on the worst of eight seeds, against 8 mV (5.5 mV at tt, 4.1 mV at
+  ff). Its low and high bits came from two bias chains in deep subthreshold, and
+  each source had no degeneration, so the hand-over to bit 3 was off by 30 to
+  40 %. The second DAC mirrors every bit from one slvt diode and puts about 0.1 V
+  of degeneration under each source, which brings one device's error under 10 %,
+  and switches each bit at its gate so no node floats and no code-dependent
+  capacitance hangs on the integrating nodes. It leaves 4.8, 4.2 and 3.8 mV at
+  tt, ss and ff, for 91 transistors instead of 77.
+
+Trim DAC switches
+  On the drain side, the idle bank's shared node floated to 0.48 V and emptied
+  into the integrating node during evaluation (code 0 came out 50 to 120 mV off).
+  On the source side with leakers, off bits' source nodes dumped charge late in
+  evaluation (code 0 at -38 mV). PMOS gate switches could not hold the idle gates
+  at 0 V. Each bit gate now has an NMOS pass and an NMOS pull-down, and a 4 to
+  18 fF capacitor stops the drain swing from kicking it through Cgd.
+
+Degeneration and the step at zero
+  With 0.25 V across the source resistors the charged source nodes flattened or
+  reversed the small codes. At 0.1 V only the half unit was affected, so it is rvt
+  with a small resistor. The LSB now spreads more over corners than before (1.67,
+  2.15 and 1.47 mV averaged over +-64 codes at tt, ss and ff), and the transfer
+  bends upward above code 64, monotonic throughout.
 
 Clocking
 --------

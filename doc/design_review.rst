@@ -143,10 +143,10 @@ own bench at tt, ss and ff, and lane figures from the lane bench.
      - 0 of 159
      - 0 of 159
    * - 5
-     - Trim range at codes -128 and +127 (slicer trim bench)
+     - Trim range at codes -128 and +127 (slicer trim bench; ss reaches the bench's +-450 mV search limit)
+     - +-356 mV
+     - beyond +-450 mV
      - +-241 mV
-     - +-272 mV
-     - -215/+213 mV
    * - 6
      - CTLE compression at 0.5 Vppd, 4 GHz sine (CTLE compression bench), over the 1-dB budget
      - 1.97 dB

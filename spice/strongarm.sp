@@ -46,22 +46,18 @@ Nkeepbp qb q vdd vdd pmos_rvt l=20n nfin=1
 Nkeepbn qb q vss vss nmos_rvt l=20n nfin=1
 
 * Trim bias
-* vbn sees one static gate. The trim sources get their own diodes and decoupling, so the
-* integrating nodes do not kick the shared reference.
+* vbn sees one static gate. Every trim source mirrors one local diode, so a threshold
+* error in the bias chain scales the whole DAC and leaves its steps alone.
 * 1 fin: 5 uA from the shared reference
 Nbiasref pbias vbn vss vss nmos_lvt l=20n nfin=1
 * 14 fins: 0.36 uA per mirror fin
 Nbiasdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=14
-* 1 fin: 0.36 uA into the low diode, half a unit per fin of the rvt sources below
-Nbiaslo bias_lo pbias vdd vdd pmos_lvt l=20n nfin=1
-Ndiodelo bias_lo bias_lo vss vss nmos_rvt l=20n nfin=1
-* 8 fins: 2.9 uA into the high diode
-Nbiashi bias_hi pbias vdd vdd pmos_lvt l=20n nfin=8
-* rvt diode into slvt sources: the mirror gain falls with temperature and Vt, which
-* offsets the input pair's corner spread, so the LSB holds within 13 %
-Ndiodehi bias_hi bias_hi vss vss nmos_rvt l=20n nfin=4
-Cbiaslo bias_lo vss {10f*cap_scale}
-Cbiashi bias_hi vss {10f*cap_scale}
+* 11 fins: 4 uA into the diode, sets the trim range (about +-240 mV at ff)
+Nbiashi bias pbias vdd vdd pmos_lvt l=20n nfin=11
+* 1 fin slvt with 23 kohm: the type, density and drop of the bit 3 source
+Ndiodehi bias bias diode_src vss nmos_slvt l=20n nfin=1
+Rdiode diode_src vss {23k*res_scale}
+Cbias bias vss {10f*cap_scale}
 
 * Code inverters
 Ninvp0 t0b t0 vdd vdd pmos_lvt l=20n nfin=1
@@ -85,64 +81,111 @@ Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1
 * The code is applied as sign and magnitude: a positive code sinks from intp, a negative
 * code sinks the one's complement of t6..t0 from intn, and a half unit always sits on the
 * active side. Code -1 and code 0 then differ by one unit, with no major carry at zero.
-* 8 fins slvt: as wide as the bit 6 switch it carries
-Nsignp trimp t7b vss vss nmos_slvt l=20n nfin=8
-Nsignn trimn t7 vss vss nmos_slvt l=20n nfin=8
-* The unselected side and every off bit would leave a node with no DC path, and the
-* operating point then fails to converge. 10 Mohm ties each one down and draws only tens
-* of nA.
-Rleakp trimp vss {10Meg*res_scale}
-Rleakn trimn vss {10Meg*res_scale}
+* The idle bank gets its bias pulled to vss, so none of its sources can conduct.
+* 1 fin: the bank bias nodes are static gates
+Nsignp bias_p t7 bias vdd pmos_slvt l=20n nfin=1
+Noffp bias_p t7 vss vss nmos_slvt l=20n nfin=1
+Nsignn bias_n t7b bias vdd pmos_slvt l=20n nfin=1
+Noffn bias_n t7b vss vss nmos_slvt l=20n nfin=1
+Cbiasp bias_p vss {20f*cap_scale}
+Cbiasn bias_n vss {20f*cap_scale}
 
 * Trim sources into intp
-* Source fins follow the bit weight (half, 1, 2, 4 units on bias_lo, then 8 to 64 on bias_hi)
-Nhalfp intp bias_lo trimp vss nmos_rvt l=20n nfin=1
-Nsrcp0 intp bias_lo srcp0 vss nmos_rvt l=20n nfin=2
-Nsrcp1 intp bias_lo srcp1 vss nmos_rvt l=20n nfin=4
-Nsrcp2 intp bias_lo srcp2 vss nmos_rvt l=20n nfin=8
-Nsrcp3 intp bias_hi srcp3 vss nmos_slvt l=20n nfin=1
-Nsrcp4 intp bias_hi srcp4 vss nmos_slvt l=20n nfin=2
-Nsrcp5 intp bias_hi srcp5 vss nmos_slvt l=20n nfin=4
-Nsrcp6 intp bias_hi srcp6 vss nmos_slvt l=20n nfin=8
-* Switch fins follow the bit current
-Nswp0 srcp0 t0 trimp vss nmos_slvt l=20n nfin=1
-Nswp1 srcp1 t1 trimp vss nmos_slvt l=20n nfin=1
-Nswp2 srcp2 t2 trimp vss nmos_slvt l=20n nfin=1
-Nswp3 srcp3 t3 trimp vss nmos_slvt l=20n nfin=1
-Nswp4 srcp4 t4 trimp vss nmos_slvt l=20n nfin=2
-Nswp5 srcp5 t5 trimp vss nmos_slvt l=20n nfin=4
-Nswp6 srcp6 t6 trimp vss nmos_slvt l=20n nfin=8
-Rleaksrcp0 srcp0 vss {10Meg*res_scale}
-Rleaksrcp1 srcp1 vss {10Meg*res_scale}
-Rleaksrcp2 srcp2 vss {10Meg*res_scale}
-Rleaksrcp3 srcp3 vss {10Meg*res_scale}
-Rleaksrcp4 srcp4 vss {10Meg*res_scale}
-Rleaksrcp5 srcp5 vss {10Meg*res_scale}
-Rleaksrcp6 srcp6 vss {10Meg*res_scale}
+* Every source has about 0.1 V across its resistor, so a 15 mV threshold error moves its
+* current by under 10 % instead of the 30 to 40 % of a bare subthreshold source. More drop
+* is worse: the charged source nodes then empty into intp late in evaluation and flatten
+* the steps around code 0.
+* Bits 3 to 6 run 4.5 uA a fin at tt and scale in fins and resistance. Bits 0 to 2 are
+* single slvt fins at a lower density. The half unit is rvt, because a slvt fin would need
+* so much resistance that its charged source node cancels its current, and the step from
+* code -1 to code 0 then disappears. The resistors of the half unit and bits 0 to 2 are
+* set by simulation for binary weight at tt, within 22 % at ss and ff.
+Nhalfp intp bias_p halfp vss nmos_rvt l=20n nfin=1
+Rhalfp halfp vss {320k*res_scale}
+Nsrcp0 intp gatep0 srcp0 vss nmos_slvt l=20n nfin=1
+Rdegp0 srcp0 vss {350k*res_scale}
+Nsrcp1 intp gatep1 srcp1 vss nmos_slvt l=20n nfin=1
+Rdegp1 srcp1 vss {152k*res_scale}
+Nsrcp2 intp gatep2 srcp2 vss nmos_slvt l=20n nfin=1
+Rdegp2 srcp2 vss {63k*res_scale}
+Nsrcp3 intp gatep3 srcp3 vss nmos_slvt l=20n nfin=1
+Rdegp3 srcp3 vss {24k*res_scale}
+Nsrcp4 intp gatep4 srcp4 vss nmos_slvt l=20n nfin=2
+Rdegp4 srcp4 vss {12k*res_scale}
+Nsrcp5 intp gatep5 srcp5 vss nmos_slvt l=20n nfin=4
+Rdegp5 srcp5 vss {6k*res_scale}
+Nsrcp6 intp gatep6 srcp6 vss nmos_slvt l=20n nfin=8
+Rdegp6 srcp6 vss {3k*res_scale}
+
+* Gate switches for intp
+* Each bit is switched at its gate. A switch in the source would leave an off bit's
+* source node floating near the bias, and its charge would reach intp the same way.
+* The gate capacitors hold the bias against the intp swing coupled through Cgd. Without
+* them the on bits lose current during evaluation and the range shrinks by about 13 %.
+* 4 to 18 fF: 2 fF per source fin plus 2 fF for the wire and switch
+* 1 fin: static gates
+Nswp0 gatep0 t0 bias_p vss nmos_slvt l=20n nfin=1
+Noffp0 gatep0 t0b vss vss nmos_slvt l=20n nfin=1
+Cgatep0 gatep0 vss {4f*cap_scale}
+Nswp1 gatep1 t1 bias_p vss nmos_slvt l=20n nfin=1
+Noffp1 gatep1 t1b vss vss nmos_slvt l=20n nfin=1
+Cgatep1 gatep1 vss {4f*cap_scale}
+Nswp2 gatep2 t2 bias_p vss nmos_slvt l=20n nfin=1
+Noffp2 gatep2 t2b vss vss nmos_slvt l=20n nfin=1
+Cgatep2 gatep2 vss {4f*cap_scale}
+Nswp3 gatep3 t3 bias_p vss nmos_slvt l=20n nfin=1
+Noffp3 gatep3 t3b vss vss nmos_slvt l=20n nfin=1
+Cgatep3 gatep3 vss {4f*cap_scale}
+Nswp4 gatep4 t4 bias_p vss nmos_slvt l=20n nfin=1
+Noffp4 gatep4 t4b vss vss nmos_slvt l=20n nfin=1
+Cgatep4 gatep4 vss {6f*cap_scale}
+Nswp5 gatep5 t5 bias_p vss nmos_slvt l=20n nfin=1
+Noffp5 gatep5 t5b vss vss nmos_slvt l=20n nfin=1
+Cgatep5 gatep5 vss {10f*cap_scale}
+Nswp6 gatep6 t6 bias_p vss nmos_slvt l=20n nfin=1
+Noffp6 gatep6 t6b vss vss nmos_slvt l=20n nfin=1
+Cgatep6 gatep6 vss {18f*cap_scale}
 
 * Trim sources into intn
-Nhalfn intn bias_lo trimn vss nmos_rvt l=20n nfin=1
-Nsrcn0 intn bias_lo srcn0 vss nmos_rvt l=20n nfin=2
-Nsrcn1 intn bias_lo srcn1 vss nmos_rvt l=20n nfin=4
-Nsrcn2 intn bias_lo srcn2 vss nmos_rvt l=20n nfin=8
-Nsrcn3 intn bias_hi srcn3 vss nmos_slvt l=20n nfin=1
-Nsrcn4 intn bias_hi srcn4 vss nmos_slvt l=20n nfin=2
-Nsrcn5 intn bias_hi srcn5 vss nmos_slvt l=20n nfin=4
-Nsrcn6 intn bias_hi srcn6 vss nmos_slvt l=20n nfin=8
-Nswn0 srcn0 t0b trimn vss nmos_slvt l=20n nfin=1
-Nswn1 srcn1 t1b trimn vss nmos_slvt l=20n nfin=1
-Nswn2 srcn2 t2b trimn vss nmos_slvt l=20n nfin=1
-Nswn3 srcn3 t3b trimn vss nmos_slvt l=20n nfin=1
-Nswn4 srcn4 t4b trimn vss nmos_slvt l=20n nfin=2
-Nswn5 srcn5 t5b trimn vss nmos_slvt l=20n nfin=4
-Nswn6 srcn6 t6b trimn vss nmos_slvt l=20n nfin=8
-Rleaksrcn0 srcn0 vss {10Meg*res_scale}
-Rleaksrcn1 srcn1 vss {10Meg*res_scale}
-Rleaksrcn2 srcn2 vss {10Meg*res_scale}
-Rleaksrcn3 srcn3 vss {10Meg*res_scale}
-Rleaksrcn4 srcn4 vss {10Meg*res_scale}
-Rleaksrcn5 srcn5 vss {10Meg*res_scale}
-Rleaksrcn6 srcn6 vss {10Meg*res_scale}
+Nhalfn intn bias_n halfn vss nmos_rvt l=20n nfin=1
+Rhalfn halfn vss {320k*res_scale}
+Nsrcn0 intn gaten0 srcn0 vss nmos_slvt l=20n nfin=1
+Rdegn0 srcn0 vss {350k*res_scale}
+Nsrcn1 intn gaten1 srcn1 vss nmos_slvt l=20n nfin=1
+Rdegn1 srcn1 vss {152k*res_scale}
+Nsrcn2 intn gaten2 srcn2 vss nmos_slvt l=20n nfin=1
+Rdegn2 srcn2 vss {63k*res_scale}
+Nsrcn3 intn gaten3 srcn3 vss nmos_slvt l=20n nfin=1
+Rdegn3 srcn3 vss {24k*res_scale}
+Nsrcn4 intn gaten4 srcn4 vss nmos_slvt l=20n nfin=2
+Rdegn4 srcn4 vss {12k*res_scale}
+Nsrcn5 intn gaten5 srcn5 vss nmos_slvt l=20n nfin=4
+Rdegn5 srcn5 vss {6k*res_scale}
+Nsrcn6 intn gaten6 srcn6 vss nmos_slvt l=20n nfin=8
+Rdegn6 srcn6 vss {3k*res_scale}
+
+* Gate switches for intn
+Nswn0 gaten0 t0b bias_n vss nmos_slvt l=20n nfin=1
+Noffn0 gaten0 t0 vss vss nmos_slvt l=20n nfin=1
+Cgaten0 gaten0 vss {4f*cap_scale}
+Nswn1 gaten1 t1b bias_n vss nmos_slvt l=20n nfin=1
+Noffn1 gaten1 t1 vss vss nmos_slvt l=20n nfin=1
+Cgaten1 gaten1 vss {4f*cap_scale}
+Nswn2 gaten2 t2b bias_n vss nmos_slvt l=20n nfin=1
+Noffn2 gaten2 t2 vss vss nmos_slvt l=20n nfin=1
+Cgaten2 gaten2 vss {4f*cap_scale}
+Nswn3 gaten3 t3b bias_n vss nmos_slvt l=20n nfin=1
+Noffn3 gaten3 t3 vss vss nmos_slvt l=20n nfin=1
+Cgaten3 gaten3 vss {4f*cap_scale}
+Nswn4 gaten4 t4b bias_n vss nmos_slvt l=20n nfin=1
+Noffn4 gaten4 t4 vss vss nmos_slvt l=20n nfin=1
+Cgaten4 gaten4 vss {6f*cap_scale}
+Nswn5 gaten5 t5b bias_n vss nmos_slvt l=20n nfin=1
+Noffn5 gaten5 t5 vss vss nmos_slvt l=20n nfin=1
+Cgaten5 gaten5 vss {10f*cap_scale}
+Nswn6 gaten6 t6b bias_n vss nmos_slvt l=20n nfin=1
+Noffn6 gaten6 t6 vss vss nmos_slvt l=20n nfin=1
+Cgaten6 gaten6 vss {18f*cap_scale}
 
 * Wire loads
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
@@ -155,8 +198,10 @@ Cw_reset_q reset_q vss {0.15f*cap_scale*wire_scale}
 Cw_q q vss {0.15f*cap_scale*wire_scale}
 Cw_qb qb vss {0.15f*cap_scale*wire_scale}
 Cw_pbias pbias vss {0.15f*cap_scale*wire_scale}
-Cw_bias_lo bias_lo vss {0.15f*cap_scale*wire_scale}
-Cw_bias_hi bias_hi vss {0.15f*cap_scale*wire_scale}
+Cw_bias bias vss {0.15f*cap_scale*wire_scale}
+Cw_diode_src diode_src vss {0.15f*cap_scale*wire_scale}
+Cw_bias_p bias_p vss {0.15f*cap_scale*wire_scale}
+Cw_bias_n bias_n vss {0.15f*cap_scale*wire_scale}
 Cw_t0b t0b vss {0.15f*cap_scale*wire_scale}
 Cw_t1b t1b vss {0.15f*cap_scale*wire_scale}
 Cw_t2b t2b vss {0.15f*cap_scale*wire_scale}
@@ -165,8 +210,7 @@ Cw_t4b t4b vss {0.15f*cap_scale*wire_scale}
 Cw_t5b t5b vss {0.15f*cap_scale*wire_scale}
 Cw_t6b t6b vss {0.15f*cap_scale*wire_scale}
 Cw_t7b t7b vss {0.15f*cap_scale*wire_scale}
-Cw_trimp trimp vss {0.15f*cap_scale*wire_scale}
-Cw_trimn trimn vss {0.15f*cap_scale*wire_scale}
+Cw_halfp halfp vss {0.15f*cap_scale*wire_scale}
 Cw_srcp0 srcp0 vss {0.15f*cap_scale*wire_scale}
 Cw_srcp1 srcp1 vss {0.15f*cap_scale*wire_scale}
 Cw_srcp2 srcp2 vss {0.15f*cap_scale*wire_scale}
@@ -174,6 +218,14 @@ Cw_srcp3 srcp3 vss {0.15f*cap_scale*wire_scale}
 Cw_srcp4 srcp4 vss {0.15f*cap_scale*wire_scale}
 Cw_srcp5 srcp5 vss {0.15f*cap_scale*wire_scale}
 Cw_srcp6 srcp6 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep0 gatep0 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep1 gatep1 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep2 gatep2 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep3 gatep3 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep4 gatep4 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep5 gatep5 vss {0.15f*cap_scale*wire_scale}
+Cw_gatep6 gatep6 vss {0.15f*cap_scale*wire_scale}
+Cw_halfn halfn vss {0.15f*cap_scale*wire_scale}
 Cw_srcn0 srcn0 vss {0.15f*cap_scale*wire_scale}
 Cw_srcn1 srcn1 vss {0.15f*cap_scale*wire_scale}
 Cw_srcn2 srcn2 vss {0.15f*cap_scale*wire_scale}
@@ -181,5 +233,12 @@ Cw_srcn3 srcn3 vss {0.15f*cap_scale*wire_scale}
 Cw_srcn4 srcn4 vss {0.15f*cap_scale*wire_scale}
 Cw_srcn5 srcn5 vss {0.15f*cap_scale*wire_scale}
 Cw_srcn6 srcn6 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten0 gaten0 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten1 gaten1 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten2 gaten2 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten3 gaten3 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten4 gaten4 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten5 gaten5 vss {0.15f*cap_scale*wire_scale}
+Cw_gaten6 gaten6 vss {0.15f*cap_scale*wire_scale}
 
 .ends strongarm

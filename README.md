@@ -57,10 +57,10 @@ driving a static level (98 uV at ss, at most 1 mV) and the pump current into
 `ctrl` while `preset` is high (9.6 nA at ss, at most 100 nA), both from
 `scripts/review_cases.py`.
 
-The residual slicer offset after trim misses its limit at ss (15.2 mV against
-8 mV, eight seeds of 15 mV threshold mismatch on one slicer cell, from
-`scripts/offset.py`). The model and the logic are not built yet.
-`signoff/pending` lists every open item with its reason.
+The residual slicer offset after trim is at most 4.8 mV over tt, ss and ff
+(eight seeds of 15 mV threshold mismatch on every device of one slicer cell,
+from `scripts/offset.py`), against 8 mV. The model and the logic are not built
+yet. `signoff/pending` lists every open item with its reason.
 
 ## Running it
 
