@@ -37,7 +37,7 @@ First review
      - Wire loads only between blocks, and a VCO table without the clock loads, leave the lane's VCO 120 to 250 MHz off the trained frequency.
      - high
      - Every leaf carries its own wire loads. The VCO is tuned with its clock buffers, dividers, dummies and the slicers as load.
-     - The lane's tuning step uses the macro's own clock subcircuit and slicers. The lane prints the VCO error at the moment ``preset`` falls, at every corner.
+     - The lane's tuning step runs the macro's own clock subcircuit, with its wire loads and the slicers' and deserialisers' clock pins as load. The lane prints the VCO error at the moment ``preset`` falls, at every corner.
    * - 5
      - The margin scan starts from the calibrated code and clips or wraps at the end of a +-150 mV trim range, reporting a short eye.
      - medium
@@ -123,10 +123,10 @@ own bench at tt, ss and ff, and lane figures from the lane bench.
      - 0.48 mV
      - 0.001 mV
    * - 1, 4
-     - VCO error at the moment ``preset`` falls (lane)
-     - 2.2 MHz
-     - -0.2 MHz
-     - 4.1 MHz
+     - VCO error at the moment ``preset`` falls (lane, in CI's sign-off run)
+     - 1.9 MHz
+     - 0.4 MHz
+     - 4.6 MHz
    * - 2
      - Pump capacitance on ``ctrl`` (detector and pump bench); the VCO input adds about 12 fF
      - 0.23 fF
@@ -140,7 +140,7 @@ own bench at tt, ss and ff, and lane figures from the lane bench.
    * - 3
      - PRBS7 errors with ``track`` 24 UI after ``preset`` falls, over the bits compared (lane)
      - 0 of 158
-     - 0 of 159
+     - 0 of 158
      - 0 of 159
    * - 5
      - Trim range at codes -128 and +127 (slicer trim bench; ss reaches the bench's +-450 mV search limit)

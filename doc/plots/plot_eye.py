@@ -8,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from scripts import lane, measure  # noqa: E402
@@ -27,7 +28,7 @@ def main():
     time, diff = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
     offsets = np.linspace(-1.0, 1.0, 161)
 
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
     for instant in traces["instants"]:
         axes.plot(offsets, np.interp(instant + offsets * lane.UI, time, diff), color="tab:blue",
                   alpha=0.25, linewidth=0.7)
@@ -37,7 +38,11 @@ def main():
     axes.set_title(title, fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out)
+    figure.canvas.draw()
+
+    # a 64-colour palette keeps the many translucent traces to a small file
+    image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
+    image.convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(out, optimize=True)
     print(out)
 
 

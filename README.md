@@ -26,41 +26,81 @@ from a measured Kvco, and the loop runs at twice its tracking gain for the first
 ## Results
 
 Figures of the transistor lane (schematic) come from the lane bench,
-`scripts/lane.py` with seed 1, at each corner: a VCO tuning run, then a burst of
-a 32-UI preamble and PRBS7 through the bench transmitter, the channel and every
-block of the macro in transistors. The tt column is from
-`signoff sim signoff/narvo.toml lane --corner tt`, the ss and ff columns from
-`make lane CORNER=ss` and `CORNER=ff`, all on the same netlists. ngspice's
-devices are silent in transient, so the runs show the eye and the lock over the
-bits compared, not a bit error rate.
+`scripts/lane.py` with seed 1, as `signoff run signoff/narvo.toml` ran it from
+`.ci/run` on a fresh clone: at each corner a VCO tuning run, then a burst of a
+32-UI preamble and PRBS7 through the bench transmitter, the channel and every
+block of the macro in transistors. ngspice's devices are silent in transient,
+so the runs show the eye and the lock over the bits compared, not a bit error
+rate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | PRBS7 errors after the preamble | 0 | 0 | 0 | 0 |
-| bits compared | 158 | 159 | 159 | at least 127 |
-| eye height at the data-slicer inputs (mVppd) | 250 | 281 | 204 | at least 60 at ss |
-| eye width there (UI) | 0.87 | 0.86 | 0.91 | at least 0.45 at ss |
-| energy, VCO and clock buffers included (pJ/bit) | 0.170 | 0.146 | 0.208 | at most 0.9 at tt |
-| VCO error at the moment `preset` falls (MHz) | 2.2 | -0.2 | 4.1 | 5 planned |
+| bits compared | 158 | 158 | 159 | at least 127 |
+| eye height at the data-slicer inputs (mVppd) | 250 | 280 | 206 | at least 60 at ss |
+| eye width there (UI) | 0.87 | 0.86 | 0.90 | at least 0.45 at ss |
+| energy, VCO and clock buffers included (pJ/bit) | 0.166 | 0.146 | 0.208 | at most 0.9 at tt |
+| VCO error at the moment `preset` falls (MHz) | 1.9 | 0.4 | 4.6 | 5 planned |
 | band, centring and gain codes | 5, 116, 3 | 13, 123, 9 | 1, 162, 4 | |
-| CPU time of the lane transient (s) | 626 | 583 | 655 | 360 planned |
+| CPU time of the lane run (s) | 598 | 565 | 649 | 360 planned |
+| CPU time of the VCO tuning (s) | 107 | 98 | 120 | 180 planned |
 
 The eye is measured on the differential CTLE output at the clock edges that the
 recovered clock put on the data slicers, over the payload, and the width is the
 span of sampling offsets over which that eye stays open. The energy is the
-supply energy over the payload divided by its bits.
+supply energy over the payload divided by its bits. The whole `signoff run`
+took 771 s on 8 cores, with the four lane runs in parallel.
 
-Block figures (schematic, from each block's own bench) are in the block files'
-benches under `benches/`. Two rows of our own keep the fixed cases of the second
+The stretch run at ss with every wire load doubled fails (53 errors of 132
+bits): the VCO reaches only 3.52 GHz there in its top band and code, so the
+lane cannot lock. The lane run takes longer than planned, so CI's sign-off sits
+near 13 minutes.
+
+Block figures come from each block's own bench under `benches/`, run at each
+corner on the schematic:
+
+| block | figure | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| channel | differential S21 at 4 GHz (dB) | -8.00 | -8.00 | -8.00 | `channel_ac.sp` |
+| front end | return loss at 4 GHz (dB) | -20.1 | -16.2 | -17.6 | `rx_frontend.sp` |
+| front end | `vterm` (V) | 0.450 | 0.428 | 0.473 | `rx_frontend.sp` |
+| CTLE | peaking at 4 GHz over DC (dB) | 8.9 | 8.2 | 8.3 | `ctle_ac.sp` |
+| CTLE | compression, 0.5 Vppd sine at 4 GHz (dB) | 1.97 | 2.02 | 1.41 | `ctle_compression.sp` |
+| slicer | clock to Q at 20 mV (ps) | 21.6 | 30.8 | 16.1 | `strongarm.sp` |
+| slicer | trim threshold at code +127 (mV) | 356 | over 450 | 241 | `strongarm_trim.sp` |
+| slicer | residual offset after trim, worst of 8 seeds (mV) | 4.8 | 4.2 | 3.8 | `strongarm_offset.sp` |
+| charge pump | Icp at gain code 7, acquisition (uA) | 44.2 | 36.9 | 57.2 | `pd_cp.sp` |
+| charge pump | worst UP/DN mismatch | 0.4 % | 2.4 % | 0.2 % | `pd_cp.sp` |
+| loop filter | C1 error 200 ns after preset, 50 mV start (mV) | 0.02 | 0.48 | 0.001 | `preset.sp` |
+| centring DAC | output at codes 0 and 255 (V) | 0.213, 0.546 | 0.208, 0.521 | 0.223, 0.573 | `centring_dac.sp` |
+| VCO | Kvco at 4 GHz (GHz/V) | 2.41 | 1.72 | 2.13 | `vco.sp` |
+| clock buffers | worst quadrature error (ps) | 0.63 | 0.82 | 0.51 | `clock_buffer.sp` |
+| divider | clk to `clk_1g` (ps) | 31 | 44 | 22 | `divider.sp` |
+
+The CTLE misses its 1-dB compression budget on a full-swing 4 GHz sine, but on
+the channel's PRBS7 output at full launch its eye height is within 0.18 dB of the
+linear prediction at every corner (`scripts/ctle_prbs.py`). The centring DAC
+reaches only 0.521 V at ss against 0.55 V planned, and the lane still finds
+4 GHz inside its range. The quadrature figure predates the divider's retiming,
+which moved it by 0.2 to 0.3 ps on the clock-buffer bench.
+
+Two rows of our own keep the fixed cases of the second
 plan review: the CTLE input residual during offset calibration with the far end
 driving a static level (98 uV at ss, at most 1 mV) and the pump current into
 `ctrl` while `preset` is high (9.6 nA at ss, at most 100 nA), both from
-`scripts/review_cases.py`.
+`scripts/review_cases.py` in the same sign-off run.
 
-The residual slicer offset after trim is at most 4.8 mV over tt, ss and ff
-(eight seeds of 15 mV threshold mismatch on every device of one slicer cell,
-from `scripts/offset.py`), against 8 mV. The model and the logic are not built
+The residual slicer offset after trim is 4.8, 4.2 and 3.8 mV at tt, ss and ff
+(worst of eight seeds of 15 mV threshold mismatch on every device of one slicer
+cell, from `scripts/offset.py` in the same sign-off run), against 8 mV. The model and the logic are not built
 yet. `signoff/pending` lists every open item with its reason.
+
+## Plots
+
+| plot | made by |
+|---|---|
+| `doc/plots/channel_loss.png` | `doc/plots/plot_channel.py` from the channel's AC bench and the S21 computed from the same RLGC values (bench models, no corner spread) |
+| `doc/plots/eye_tt.png` | `doc/plots/plot_eye.py` from the lane bench at tt (`make lane`), schematic |
 
 ## Running it
 
