@@ -2,12 +2,15 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: lane test check plots clean
+.PHONY: deps lane test check plots clean
 
-lane:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+lane: deps
 	$(PYTHON) scripts/lane.py --corner $(CORNER) --dir $(RUNS)/lane
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: test

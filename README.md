@@ -56,8 +56,9 @@ bits): the VCO reaches only 3.52 GHz there in its top band and code, so the
 lane cannot lock. The lane run takes longer than planned, so CI's sign-off sits
 near 13 minutes.
 
-Block figures come from each block's own bench under `benches/`, run at each
-corner on the schematic:
+Block figures come from each block's own bench under `benches/`, run by hand at
+each corner on the schematic when the block last changed. CI runs only the lane,
+offset and review-case benches, so these are not re-run on every landing:
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -92,8 +93,9 @@ driving a static level (98 uV at ss, at most 1 mV) and the pump current into
 
 The residual slicer offset after trim is 4.8, 4.2 and 3.8 mV at tt, ss and ff
 (worst of eight seeds of 15 mV threshold mismatch on every device of one slicer
-cell, from `scripts/offset.py` in the same sign-off run), against 8 mV. The model and the logic are not built
-yet. `signoff/pending` lists every open item with its reason.
+cell, from `scripts/offset.py` in the same sign-off run), against 8 mV. The
+model and the logic are not built yet. `signoff/pending` lists every open item
+with its reason.
 
 ## Plots
 
@@ -112,8 +114,8 @@ Two commands set up what they need on a fresh machine with the tools below:
 | `make check` | the tests of the project's own measurements, then `signoff run signoff/narvo.toml` |
 | `make plots` | `doc/plots/channel_loss.png` and `doc/plots/eye_tt.png` from fresh runs |
 
-`.ci/run` installs the Python packages in `requirements.txt`, runs `make check`
-and prints `signoff/pending`.
+Each target first installs the Python packages in `requirements.txt` with pip.
+`.ci/run` runs `make check` and prints `signoff/pending`.
 
 The project needs these tools on PATH: ngspice 45, Python 3.11 with the packages
 in `requirements.txt`, the ASAP7 kit under `PDK_ROOT`, and `signoff`. `signoff`
