@@ -49,7 +49,8 @@ The eye is measured on the differential CTLE output at the clock edges that the
 recovered clock put on the data slicers, over the payload, and the width is the
 span of sampling offsets over which that eye stays open. The energy is the
 supply energy over the payload divided by its bits. The whole `signoff run`
-took 771 s on 8 cores, with the four lane runs in parallel.
+took 771 s on 8 cores, with the four lane runs in parallel. A second run from a
+fresh clone gave the same figures, with CPU times about 15 % longer.
 
 The stretch run at ss with every wire load doubled fails (53 errors of 132
 bits): the VCO reaches only 3.52 GHz there in its top band and code, so the
