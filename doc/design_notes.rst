@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met on the way, with its cause and the fix. Figures are from
-the schematic unless a note says otherwise.
+the block's own bench on the schematic, or on the RLGC model for the channel,
+unless a note names the lane run.
 
 Lane bench
 ----------

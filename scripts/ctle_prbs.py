@@ -42,17 +42,6 @@ def stimulus(launch, emf, bits):
     return "".join(lines)
 
 
-def prepare(folder, corner, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = [(ROOT / "spice" / f"{name}.sp").read_text() for name in CELLS]
-    (folder / "header.spice").write_text(corners.header(corner))
-    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
-    (folder / "stimulus.spice").write_text(text)
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    (folder / "deck.sp").write_text(DECK.read_text())
-    return folder
-
-
 def read_measures(text, names=MEASURES):
     """Values of the named .meas results in an ngspice log; a failed or missing one is an error."""
     values = {}
@@ -85,7 +74,8 @@ def read_run(folder, stop):
 
 
 def simulate(folder, corner, launch, emf, bits):
-    prepare(folder, corner, stimulus(launch, emf, bits))
+    cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in CELLS) + "\n"
+    lane.stage(folder, DECK, corners.header(corner), cells, stimulus(launch, emf, bits))
     lane.child_seconds()
     lane.run_deck(folder)
     data, values = read_run(folder, stop_time(bits))
