@@ -63,6 +63,30 @@ def environment(name, wire_scale=None):
     return env
 
 
+def values(name, wire_scale=None):
+    """Supply, temperature and scales of the corner: signoff's in its runs, else the table's."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        env = os.environ
+        try:
+            return {"name": env.get("SIGNOFF_CORNER", name), "vdd": float(env["SIGNOFF_VDD"]),
+                    "temp": float(env["SIGNOFF_TEMP"]),
+                    "res_scale": float(env["SIGNOFF_RES_SCALE"]),
+                    "cap_scale": float(env["SIGNOFF_CAP_SCALE"]),
+                    "wire_scale": float(env["SIGNOFF_WIRE_SCALE"])}
+        except KeyError as error:
+            raise ValueError(f"signoff did not set {error.args[0]}") from error
+    table = corners()
+    if name not in table:
+        raise ValueError(f"unknown corner {name!r}")
+    corner = table[name]
+    params = dict(corner.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    return {"name": name, "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+            "res_scale": float(params["res_scale"]), "cap_scale": float(params["cap_scale"]),
+            "wire_scale": float(params["wire_scale"])}
+
+
 def bench_setup(name, folder, cells, wire_scale=None):
     """Run folder, corner header and leaf netlist: signoff's in its runs, else the corner table's."""
     if os.environ.get("SIGNOFF_HEADER"):

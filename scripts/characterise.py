@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Block characterisation for the real-number model at one corner."""
+import argparse
+import os
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import char_line, char_loop  # noqa: E402
+from scripts import corner as corners  # noqa: E402
+from scripts.measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["rx_frontend", "ctle", "strongarm", "alexander_pd", "charge_pump", "loop_filter",
+          "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias"]
+
+# key: number of values, None for a table of any length
+KEYS = {
+    "ui_s": 1, "vdd_v": 1, "temp_c": 1, "res_scale": 1, "cap_scale": 1, "wire_scale": 1,
+    "line_delay_s": 1, "line_step_dt_s": 1, "line_step_v": None, "ctle_offset_v": 1,
+    "ctle_cubic_per_v2": 1, "slicer_offset_v": 1, "trim_threshold_v": 256, "clk_to_q_s": 1,
+    "pump_q_late_c": 32, "pump_q_early_c": 32, "pump_q_none_c": 32,
+    "pump_q_late_pre_c": 32, "pump_q_early_pre_c": 32,
+    "loop_r_ohm": 1, "loop_c1_f": 1, "ctrl_cap_f": 1, "loop_delay_s": 1, "preset_tau_s": 1,
+    "vco_ctrl_v": None, "vco_freq_hz": None, "vco_supply_slope": 1, "vco_temp_slope_per_c": 1,
+    "divider_delay_s": 1, "dac_v": 256, "channel_loss_db": 1,
+}
+
+
+def check(params):
+    """Every key present once with its size, every value finite."""
+    missing = sorted(set(KEYS) - set(params))
+    if missing:
+        raise MeasureError(f"characterisation lacks {', '.join(missing)}")
+    for key, size in KEYS.items():
+        values = params[key] if isinstance(params[key], (list, tuple)) else [params[key]]
+        if size is not None and len(values) != size:
+            raise MeasureError(f"{key}: {len(values)} values, want {size}")
+        if not values or not all(isinstance(v, (int, float)) and abs(v) < float("inf") and v == v
+                                 for v in values):
+            raise MeasureError(f"{key}: empty or not finite")
+    grid = len(params["vco_ctrl_v"])
+    if len(params["vco_freq_hz"]) != 16 * grid:
+        raise MeasureError(f"vco_freq_hz: {len(params['vco_freq_hz'])} values for {grid} ctrl points")
+    return params
+
+
+def characterise(folder, header, netlist, corner):
+    """Both halves of the characterisation side by side, each in a folder of its own."""
+    folder = Path(folder)
+    started = clock.process_time()
+    children = os.times()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        line = pool.submit(char_line.characterise, folder / "line", header, netlist, corner["vdd"])
+        loop = pool.submit(char_loop.characterise, folder / "loop", header, netlist, corner["vdd"])
+        params = {**line.result(), **loop.result()}
+    after = os.times()
+    params.update({
+        "ui_s": 125e-12, "vdd_v": corner["vdd"], "temp_c": corner["temp"],
+        "res_scale": corner["res_scale"], "cap_scale": corner["cap_scale"],
+        "wire_scale": corner["wire_scale"],
+    })
+    seconds = (clock.process_time() - started + after.children_user - children.children_user
+               + after.children_system - children.children_system)
+    return check(params), seconds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "characterise"))
+    parser.add_argument("--wire-scale", type=float)
+    args = parser.parse_args()
+    try:
+        folder, header, netlist = corners.bench_setup(args.corner, args.dir, LEAVES, args.wire_scale)
+        corner = corners.values(args.corner, args.wire_scale)
+        params, seconds = characterise(folder / "characterise", header, netlist, corner)
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for key, value in params.items():
+        if not isinstance(value, (list, tuple)):
+            print(f"{key} = {value:.6g}")
+    print(f"characterise_cpu_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
