@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Channel check: the analytic S21 and pulse of spice/channel.sp against ngspice."""
+"""Channel check: the analytic S21 and pulse of spice/channel.sp against ngspice, and its loss."""
 import argparse
 import functools
 import math
@@ -35,6 +35,10 @@ PULSE_STOP = 6e-9
 # lowest skin and dielectric branches move the pulse by under 0.1 %.
 PULSE_BOUND = 0.01
 S21_BOUND = 1e-4
+
+# Specified loss at 4 GHz between 50-ohm ports from via to via; the pads are outside it
+LOSS_4G_DB = 8.0
+LOSS_BOUND_DB = 0.05
 
 # Analytic time grid: 64 ns, long enough that the skin tail does not wrap
 FFT_STEP = 0.5e-12
@@ -179,6 +183,13 @@ def terminated_s21(abcd, source_r=SOURCE_R, load_r=LOAD_R):
     return 2 / (a + b / load_r + source_r * (c + d / load_r))
 
 
+def channel_s21(freq, p=None, port_r=SOURCE_R):
+    """S21 of the channel alone, from via to via between resistive ports."""
+    p = p or read_params()
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    return terminated_s21(line_abcd(freq, p), port_r, port_r)
+
+
 def s21(freq, p=None, source_r=SOURCE_R, load_r=LOAD_R, pad_c=PAD_C):
     """S21 = 2*Vrx/Vemf from the EMF through both pads and the channel into the load."""
     p = p or read_params()
@@ -281,24 +292,35 @@ def read_table(path, columns):
     return data
 
 
+def s21_error(folder, name, last, response):
+    """Worst distance between a simulated S21 table and the analytic one."""
+    table = read_table(folder / name, 3)
+    if table[-1, 0] < 0.99 * last:
+        raise ChannelError(f"AC sweep in {name} ended early")
+    simulated = table[:, 1] + 1j * table[:, 2]
+    return float(np.max(abs(simulated - response(table[:, 0]))))
+
+
 def compare(folder, netlist=NETLIST):
-    """Run both benches in folder and compare them with the analytic network."""
+    """Run the benches in folder and compare them with the analytic network."""
     p = read_params(netlist)
     check_structure(netlist, p)
     figures = {}
 
+    # channel alone, 50-ohm ports
+    text = run_bench(folder, "channel_ports.sp", netlist)
+    figures["channel_dc_db"] = read_measure(text, "channel_dc_db")
+    figures["channel_4g_db"] = read_measure(text, "channel_4g_db")
+    figures["channel_4g_db_analytic"] = float(20 * np.log10(abs(channel_s21(4e9, p)[0])))
+    error = s21_error(folder, "channel_ports.txt", 16e9, lambda freq: channel_s21(freq, p))
+
+    # with both pads, as the lane sees it
     text = run_bench(folder, "channel_ac.sp", netlist)
     for name in ("s21_dc_db", "s21_1g_db", "s21_2g_db", "s21_4g_db", "s21_8g_db"):
-        figures[name] = read_measure(text, name)
-    figures["s21_dc_db_analytic"] = float(20 * np.log10(abs(s21(0.0, p)[0])))
-    figures["s21_4g_db_analytic"] = float(20 * np.log10(abs(s21(4e9, p)[0])))
-    error = 0.0
+        figures["lane_" + name] = read_measure(text, name)
+    figures["lane_s21_4g_db_analytic"] = float(20 * np.log10(abs(s21(4e9, p)[0])))
     for name, last in (("channel_ac.txt", 16e9), ("channel_ac_low.txt", 100e6)):
-        table = read_table(folder / name, 3)
-        if table[-1, 0] < 0.99 * last:
-            raise ChannelError(f"AC sweep in {name} ended early")
-        simulated = table[:, 1] + 1j * table[:, 2]
-        error = max(error, float(np.max(abs(simulated - s21(table[:, 0], p)))))
+        error = max(error, s21_error(folder, name, last, lambda freq: s21(freq, p)))
     figures["s21_error"] = error
 
     text = run_bench(folder, "channel_pulse.sp", netlist)
@@ -341,6 +363,9 @@ def main():
         failed.append(f"pulse differs by {figures['pulse_error_fraction']:.4f} of its peak")
     if figures["s21_error"] > S21_BOUND:
         failed.append(f"S21 differs by {figures['s21_error']:.2e}")
+    if abs(figures["channel_4g_db"] + LOSS_4G_DB) > LOSS_BOUND_DB:
+        failed.append(f"channel loss at 4 GHz is {-figures['channel_4g_db']:.3f} dB, "
+                      f"not {LOSS_4G_DB:.1f} dB")
     for message in failed:
         print(f"channel: {message}", file=sys.stderr)
     return 1 if failed else 0

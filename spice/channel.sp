@@ -8,10 +8,11 @@
 .param ch_rdc=0.068
 .param ch_tan_d=0.015
 
-* Skin resistance per mm at 1 GHz, rising as sqrt(f), fitted to 8.0 dB at 4 GHz.
+* Skin resistance per mm at 1 GHz, rising as sqrt(f), fitted to 8.0 dB at 4 GHz between
+* 50-ohm ports from via to via. With both 150 fF pads the lane sees 8.3 dB.
 * It is roughly ten times that of a smooth copper line with this DC resistance
 * (about 15 um by 17 um), so treat it as an effective value.
-.param ch_skin=2.034
+.param ch_skin=2.129
 
 * Ladder structure
 .param ch_sections=12

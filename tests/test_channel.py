@@ -38,11 +38,19 @@ def test_dc_loss_is_the_line_resistance():
     assert channel.s21(0.0, params)[0].real == pytest.approx(100 / (100 + resistance))
 
 
-def test_channel_meets_its_loss():
+def test_channel_meets_its_loss_between_ports():
     params = channel.read_params()
-    loss = 20 * np.log10(abs(channel.s21([0.0, 4e9], params)))
+    loss = 20 * np.log10(abs(channel.channel_s21([0.0, 4e9], params)))
     assert -0.2 <= loss[0] <= -0.1
-    assert loss[1] == pytest.approx(-8.0, abs=0.1)
+    assert loss[1] == pytest.approx(-8.0, abs=0.01)
+
+
+def test_pads_add_their_loss_outside_the_channel():
+    params = channel.read_params()
+    alone = 20 * np.log10(abs(channel.channel_s21(4e9, params)[0]))
+    padded = 20 * np.log10(abs(channel.s21(4e9, params)[0]))
+    assert padded == pytest.approx(alone - 0.30, abs=0.03)
+    assert channel.s21(4e9, params, pad_c=0.0)[0] == pytest.approx(channel.channel_s21(4e9, params)[0])
 
 
 def test_params_follow_spice_suffixes(tmp_path):
@@ -64,7 +72,19 @@ def test_correct_network_passes(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["pulse_error_fraction"]) < channel.PULSE_BOUND
-    assert float(figures["s21_4g_db"]) == pytest.approx(-8.0, abs=0.1)
+    assert float(figures["channel_4g_db"]) == pytest.approx(-8.0, abs=0.01)
+    assert float(figures["lane_s21_4g_db"]) == pytest.approx(-8.3, abs=0.03)
+
+
+@needs_ngspice
+def test_old_skin_coefficient_fails_the_loss(tmp_path):
+    netlist = tmp_path / "channel.sp"
+    text = channel.NETLIST.read_text()
+    assert ".param ch_skin=2.129" in text
+    netlist.write_text(text.replace(".param ch_skin=2.129", ".param ch_skin=2.034"))
+    result = run_script(tmp_path / "run", netlist)
+    assert result.returncode != 0
+    assert "channel loss at 4 GHz is 7.7" in result.stderr
 
 
 @needs_ngspice
@@ -87,14 +107,17 @@ def test_ngspice_failure_fails(tmp_path):
 
 
 @needs_ngspice
-@pytest.mark.parametrize("change", [
-    ("wrdata channel_pulse.txt rx\n", ""),
-    ("wrdata channel_pulse.txt rx\n", "wrdata channel_pulse.txt rx rx\n"),
+@pytest.mark.parametrize("deck_name, change", [
+    ("channel_pulse.sp", ("wrdata channel_pulse.txt rx\n", "")),
+    ("channel_pulse.sp", ("wrdata channel_pulse.txt rx\n", "wrdata channel_pulse.txt rx rx\n")),
+    ("channel_ports.sp", ("meas ac channel_4g_db find s21_db at=4g\n", "")),
+    ("channel_ports.sp", ("ac lin 161 0 16g\n", "ac lin 161 0 8g\n")),
 ])
-def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, change):
+def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, deck_name, change):
     benches = tmp_path / "benches"
     shutil.copytree(channel.BENCHES, benches)
-    deck = benches / "channel_pulse.sp"
+    deck = benches / deck_name
+    assert change[0] in deck.read_text()
     deck.write_text(deck.read_text().replace(*change))
     monkeypatch.setattr(channel, "BENCHES", benches)
     folder = tmp_path / "run"

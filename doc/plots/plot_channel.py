@@ -22,27 +22,32 @@ def main():
     folder = Path(args.dir) / args.corner
 
     # a run folder without results gets its benches run first
-    if not (folder / "channel_ac.txt").is_file():
+    if not all((folder / name).is_file() for name in ("channel_ac.txt", "channel_ports.txt")):
         channel.prepare_folder(args.corner, folder)
         channel.compare(folder)
-    table = channel.read_table(folder / "channel_ac.txt", 3)
-    freq = table[:, 0]
-    simulated = 20 * np.log10(np.abs(table[:, 1] + 1j * table[:, 2]))
     fine = np.linspace(0, 16e9, 641)
-    analytic = 20 * np.log10(np.abs(channel.s21(fine)))
-    at_4g = 20 * np.log10(abs(channel.s21(4e9)[0]))
-
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot(freq[::4] / 1e9, simulated[::4], "o", markerfacecolor="none", color="tab:orange",
-              markersize=4, label="ngspice AC")
-    axes.plot(fine / 1e9, analytic, color="tab:blue", linewidth=1.0, label="analytic (ABCD)")
+    curves = (
+        ("channel_ports.txt", channel.channel_s21, "channel, 50-ohm ports", "tab:blue", (5.5, 0)),
+        ("channel_ac.txt", channel.s21, "with both pads", "tab:green", (-3.2, -8)),
+    )
+    for name, response, label, colour, shift in curves:
+        table = channel.read_table(folder / name, 3)
+        simulated = 20 * np.log10(np.abs(table[:, 1] + 1j * table[:, 2]))
+        at_4g = 20 * np.log10(abs(response(4e9)[0]))
+        axes.plot(table[::4, 0] / 1e9, simulated[::4], "o", markerfacecolor="none", color="tab:orange",
+                  markersize=4)
+        axes.plot(fine / 1e9, 20 * np.log10(np.abs(response(fine))), color=colour, linewidth=1.0,
+                  label=f"{label} (ABCD)")
+        axes.annotate(f"{at_4g:.2f} dB", (4, at_4g), xytext=(4 + shift[0], at_4g + 2 + shift[1]),
+                      fontsize=8, arrowprops={"arrowstyle": "->", "linewidth": 0.7})
+    axes.plot([], [], "o", markerfacecolor="none", color="tab:orange", markersize=4, label="ngspice AC")
     axes.axvline(4, color="gray", linewidth=0.8, linestyle="--")
-    axes.annotate(f"{at_4g:.2f} dB at 4 GHz", (4, at_4g), xytext=(5.5, at_4g + 2), fontsize=8,
-                  arrowprops={"arrowstyle": "->", "linewidth": 0.7})
     axes.set_xlim(0, 16)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential S21 (dB)")
-    axes.set_title(f"Bench transmitter, 25 mm channel and receive pad, {args.corner}", fontsize=8)
+    axes.set_title(f"25 mm channel, via to via, and with the transmit and receive pads, {args.corner}",
+                   fontsize=8)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
