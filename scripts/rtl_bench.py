@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Self-checking bench of rx_digital closed around the real-number model at tt."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+TOP = "rtl_bench"
+
+# one simulator run a group, so a crash costs one group and the groups run side by side
+GROUPS = [
+    ["bringup", "apb_unmapped"],
+    ["offset_range"],
+    ["band_timeout"],
+    ["sleep_wake"],
+    ["arrival_sweep"],
+    ["sync_extremes"],
+    ["burst_during_recentre"],
+    ["drift_recentre"],
+    ["drift_no_recentre"],
+    ["drift_close_bursts"],
+    ["band_edge"],
+    ["unreachable"],
+    ["pd_stuck_up"],
+    ["pd_stuck_dn"],
+    ["kvco_1500", "kvco_2000", "kvco_2500"],
+    ["margin_scan"],
+    ["prbs7_errors", "prbs31_errors"],
+]
+
+CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")
+COUNT_LINE = re.compile(r"(failures|cases) = (\S*)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse(text):
+    """Case results of one bench log, as {name: (passed, note)}, checked against its own counts."""
+    results = {}
+    counts = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(("failures", "cases ", "cases=")):
+            match = COUNT_LINE.fullmatch(line)
+            if not match or not re.fullmatch(r"\d+", match.group(2)):
+                raise BenchError(f"garbled count line: {line!r}")
+            key = match.group(1)
+            if key in counts:
+                raise BenchError(f"{key} printed twice")
+            counts[key] = int(match.group(2))
+        elif line.startswith("case"):
+            match = CASE_LINE.fullmatch(line)
+            if not match:
+                raise BenchError(f"garbled case line: {line!r}")
+            name, verdict, note = match.groups()
+            note = note or ""
+            if verdict == "FAIL" and not note:
+                raise BenchError(f"case {name} failed without a reason")
+            if verdict == "pass" and note and not (note.startswith("(") and note.endswith(")")):
+                raise BenchError(f"garbled case line: {line!r}")
+            if name in results:
+                raise BenchError(f"case {name} reported twice")
+            results[name] = (verdict == "pass", note)
+    for key in ("failures", "cases"):
+        if key not in counts:
+            raise BenchError(f"no '{key} =' line")
+    failed = sum(1 for passed, _ in results.values() if not passed)
+    if counts["cases"] != len(results):
+        raise BenchError(f"cases = {counts['cases']} but {len(results)} case lines")
+    if counts["failures"] != failed:
+        raise BenchError(f"failures = {counts['failures']} but {failed} failed case lines")
+    return results
+
+
+def merge(logs, groups):
+    """Every group's log parsed, each naming exactly the cases it was asked for."""
+    results = {}
+    for log, group in zip(logs, groups):
+        found = parse(log)
+        if sorted(found) != sorted(group):
+            raise BenchError(f"run of {', '.join(group)} reported {', '.join(found) or 'nothing'}")
+        results.update(found)
+    return results
+
+
+def read_params(path):
+    """The model parameter file as {name: [values by index]}."""
+    table = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise BenchError(f"{path}:{number}: want 'name index value'")
+        name, index, value = fields[0], int(fields[1]), float(fields[2])
+        table.setdefault(name, {})[index] = value
+    return {name: [values[i] for i in sorted(values)] for name, values in table.items()}
+
+
+def slicer_latency(params):
+    """Time from a transmitter edge to the half-way point of its step at the slicer inputs."""
+    try:
+        delay = params["line_delay_s"][0]
+        spacing = params["line_step_dt_s"][0]
+        step = params["line_step_v"]
+    except (KeyError, IndexError) as error:
+        raise BenchError(f"parameter file lacks {error}") from error
+    half = step[-1] / 2
+    if not step or half <= 0:
+        raise BenchError("line_step_v does not settle positive")
+    for index, value in enumerate(step):
+        if value >= half:
+            if index == 0:
+                return delay
+            before = step[index - 1]
+            return delay + spacing * (index - 1 + (half - before) / (value - before))
+    raise BenchError("line_step_v never reaches half its final value")
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    if not any(f.parent.name == "rtl" for f in files) or not any(f.parent.name == "model" for f in files):
+        raise BenchError("rtl/ or model/ holds no .sv file")
+    return [ROOT / "tb" / "rtl_bench.sv"] + files
+
+
+def build(folder):
+    """Verilator binary of the bench in folder/obj."""
+    objects = folder / "obj"
+    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP,
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", TOP,
+               f"+incdir+{ROOT / 'tb'}"] + [str(f) for f in sources()]
+    log = folder / "build.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not (objects / TOP).is_file():
+        tail = "\n".join(log.read_text().splitlines()[-20:])
+        raise BenchError(f"verilator build failed, see {log}\n{tail}")
+    return objects / TOP
+
+
+def run_group(binary, folder, group, params, latency):
+    name = group[0]
+    command = [str(binary), f"+params={params}", f"+case={','.join(group)}",
+               f"+slicer_latency_ps={latency * 1e12:.3f}"]
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0:
+        raise BenchError(f"bench run {name} exited {done.returncode}, see {log}")
+    return text
+
+
+def child_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR")
+                        or str(ROOT / "build" / "rtl_bench"))
+    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    groups = GROUPS
+    if args.case:
+        known = {case for group in GROUPS for case in group}
+        unknown = sorted(set(args.case) - known)
+        if unknown:
+            print(f"rtl_bench: unknown case {', '.join(unknown)}", file=sys.stderr)
+            return 1
+        groups = [[c for c in group if c in args.case] for group in GROUPS]
+        groups = [group for group in groups if group]
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = child_seconds()
+    try:
+        params = Path(args.params).resolve()
+        latency = slicer_latency(read_params(params))
+        binary = build(folder)
+        built = child_seconds()
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            logs = list(pool.map(lambda g: run_group(binary, folder, g, params, latency), groups))
+        results = merge(logs, groups)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"rtl_bench: {error}", file=sys.stderr)
+        return 1
+    finished = child_seconds()
+
+    for group in groups:
+        for name in group:
+            passed, note = results[name]
+            print(f"case {name}: {'pass' if passed else 'FAIL'}{' ' + note if note else ''}")
+    print(f"failures = {sum(1 for passed, _ in results.values() if not passed)}")
+    print(f"cases = {len(results)}")
+    print(f"build_cpu_s = {built - started:.1f}")
+    print(f"run_cpu_s = {finished - built:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
