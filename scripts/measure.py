@@ -152,3 +152,153 @@ def energy_per_bit(time, current, vdd, start, stop, bits):
     grid = np.concatenate(([start], time[mask], [stop]))
     drawn = np.interp(grid, time, current)
     return vdd * np.trapezoid(drawn, grid) / bits
+
+
+def wrap(phase):
+    """Phase in UI folded into [-0.5, 0.5)."""
+    return (np.asarray(phase, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+def sampling_phase(clock_edges, grid_start, ui, largest_step=0.25):
+    """Phase in UI of each sampling instant against the grid grid_start + k*ui.
+
+    A later instant has a larger phase. The first instant is placed in [0, 1), so
+    a clock at the centre of the eye reads 0.5, and the rest are unwrapped from it,
+    so a drift across a UI boundary goes on past 1 or below 0 without a jump.
+    """
+    edges = np.asarray(clock_edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2:
+        raise MeasureError("need at least two sampling instants")
+    if not (np.all(np.isfinite(edges)) and np.isfinite(grid_start) and np.isfinite(ui)) or ui <= 0:
+        raise MeasureError("sampling instants, grid start and UI must be finite, UI positive")
+    if np.any(np.diff(edges) < 0.5 * ui):
+        raise MeasureError("sampling instants closer than half a UI or out of order")
+
+    position = (edges - grid_start) / ui
+    phase = position - np.floor(position)
+    step = wrap(np.diff(phase))
+    if np.any(np.abs(step) > largest_step):
+        worst = int(np.argmax(np.abs(step)))
+        raise MeasureError(f"phase moves {step[worst]:+.3f} UI between instants at "
+                           f"{edges[worst]:.6g} and {edges[worst + 1]:.6g} s")
+    return phase[0] + np.concatenate(([0.0], np.cumsum(step)))
+
+
+def _phase_track(times, phases):
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if times.ndim != 1 or times.shape != phases.shape or len(times) < 2:
+        raise MeasureError("need equal lengths of at least two times and phases")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phases))):
+        raise MeasureError("times or phases that are not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times are not increasing")
+    return times, phases
+
+
+def settled_phase(times, phases, ui, settle_ui=64, after=None):
+    """Mean phase over the last settle_ui UI, and its largest excursion from that mean.
+
+    The span must lie after `after` (the first preamble edge) and hold samples
+    from its start, so a short run fails rather than settling on its lock transient.
+    """
+    times, phases = _phase_track(times, phases)
+    if not (np.isfinite(ui) and ui > 0 and settle_ui > 0):
+        raise MeasureError("UI and settling span must be positive")
+    start = times[-1] - settle_ui * ui
+    if after is not None and start < after:
+        raise MeasureError(f"run ends {(times[-1] - after) / ui:.1f} UI after the first edge, "
+                           f"shorter than the {settle_ui} UI settling span")
+    if start - times[0] < 0:
+        raise MeasureError(f"phase track covers {(times[-1] - times[0]) / ui:.1f} UI, "
+                           f"shorter than the {settle_ui} UI settling span")
+    span = phases[times >= start]
+    settled = float(np.mean(span))
+    return settled, float(np.max(np.abs(span - settled)))
+
+
+def lock_time(times, phases, first_edge, ui, window=0.05, settle_ui=64):
+    """UI from first_edge until the phase enters +-window of its settled phase for good.
+
+    The settled phase is the mean over the last settle_ui UI. The entry is
+    interpolated between the last sample outside the window and the next, and a
+    phase inside the window from before first_edge on gives 0. The phase never
+    settles when it leaves the window within that last span itself.
+    """
+    times, phases = _phase_track(times, phases)
+    if not (np.isfinite(first_edge) and window > 0):
+        raise MeasureError("first edge must be finite and the window positive")
+    if times[-1] <= first_edge:
+        raise MeasureError("no sampling instant after the first edge")
+    settled, excursion = settled_phase(times, phases, ui, settle_ui, after=first_edge)
+    if excursion > window:
+        raise MeasureError(f"phase never settles: it wanders {excursion:.3f} UI from its mean "
+                           f"over the last {settle_ui} UI, beyond the {window} UI window")
+
+    deviation = phases - settled
+    outside = np.nonzero(np.abs(deviation) > window)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    before, after = deviation[last], deviation[last + 1]
+    bound = window if before > 0 else -window
+    entry = times[last] + (before - bound) / (before - after) * (times[last + 1] - times[last])
+    return max(0.0, (entry - first_edge) / ui)
+
+
+def start_phase(times, phases, first_edge, ui, settle_ui=64):
+    """Phase at first_edge less the settled phase, in UI wrapped to [-0.5, 0.5).
+
+    Positive means the clock samples later than where it settles.
+    """
+    times, phases = _phase_track(times, phases)
+    if not np.isfinite(first_edge) or first_edge < times[0] or first_edge > times[-1]:
+        raise MeasureError("first edge lies outside the phase track")
+    settled, _ = settled_phase(times, phases, ui, settle_ui, after=first_edge)
+    return float(wrap(np.interp(first_edge, times, phases) - settled))
+
+
+def first_edge(time, diff, arrival, ui, edges=32, skip=2, earliest=-0.25):
+    """Time of the first preamble edge at the slicer inputs.
+
+    diff is the differential CTLE output and arrival the time of the first
+    preamble edge at the pads. The zero crossings of preamble edges skip to
+    edges - 1 are taken as arrival + k*ui + delay, with the delay from
+    earliest to earliest + 1 UI, and the return is arrival plus their mean
+    delay. The defaults take as many rising as falling edges, so a CTLE offset
+    cancels. The first edges are skipped because they start from the idle line.
+    """
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    if time.shape != diff.shape or time.ndim != 1 or not np.all(np.isfinite(diff)):
+        raise MeasureError("CTLE output must be finite and match its time axis")
+    if not 0 < skip < edges:
+        raise MeasureError("skip must leave some preamble edges")
+    start = arrival + (skip + earliest - 0.5) * ui
+    stop = arrival + (edges + earliest + 0.5) * ui
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("preamble lies outside the waveform")
+    found = np.sort(np.concatenate((crossings(time, diff, 0.0, True),
+                                    crossings(time, diff, 0.0, False))))
+    found = found[(found > start) & (found < stop)]
+
+    position = (found - arrival) / ui
+    index = np.floor(position - earliest)
+    delay = position - index
+    keep = (index >= skip) & (index < edges)
+    index, delay = index[keep], delay[keep]
+    wanted = edges - skip
+    if len(index) != wanted or len(np.unique(index)) != wanted:
+        raise MeasureError(f"{len(index)} zero crossings for {wanted} preamble edges at the slicers")
+    if np.ptp(delay) > 0.25:
+        raise MeasureError(f"preamble edges at the slicers spread over {np.ptp(delay):.2f} UI")
+    return arrival + float(np.mean(delay)) * ui
+
+
+def agreement_pct(model, transistor):
+    """Difference of the model figure from the transistor figure, in percent of the latter."""
+    if not (np.isfinite(model) and np.isfinite(transistor)):
+        raise MeasureError("model and transistor figures must be finite")
+    if transistor <= 0:
+        raise MeasureError(f"transistor figure {transistor} is not positive")
+    return abs(model - transistor) / transistor * 100

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from scripts import measure
+from scripts import lane, lane_lock, measure
 
 UI = 125e-12
 
@@ -140,3 +140,223 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
     short.write_text("0 1\n1e-12 2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(short, 3)
+
+
+# Lock and start phase
+
+GRID = 4.1e-9
+
+
+def clock(deviation, settled=0.5, count=240, grid=GRID, ui=UI, first=-4):
+    """Sampling instants, one a UI, whose phase at time t is settled + deviation(t in UI)."""
+    index = np.arange(first, count)
+    instants = grid + (index + settled) * ui
+    for _ in range(50):
+        elapsed = np.maximum((instants - grid) / ui, 0)
+        instants = grid + (index + settled + deviation(elapsed)) * ui
+    return instants
+
+
+def pull_in(start, tau):
+    return lambda x: start * np.exp(-x / tau)
+
+
+def test_sampling_phase_of_late_and_early_clock():
+    late = measure.sampling_phase(GRID + (np.arange(50) + 0.6) * UI, GRID, UI)
+    early = measure.sampling_phase(GRID + (np.arange(50) + 0.4) * UI, GRID, UI)
+    assert late == pytest.approx(np.full(50, 0.6))
+    assert early == pytest.approx(np.full(50, 0.4))
+    before = measure.sampling_phase(GRID + (np.arange(50) - 0.2) * UI, GRID, UI)
+    assert before == pytest.approx(np.full(50, 0.8))
+
+
+def test_sampling_phase_unwraps_a_slow_clock_across_the_boundary():
+    for drift, start in ((1e-3, 0.9), (-1e-3, 0.1)):
+        count = np.arange(300)
+        edges = GRID + start * UI + count * UI * (1 + drift)
+        phase = measure.sampling_phase(edges, GRID, UI)
+        assert phase == pytest.approx(start + drift * count, abs=1e-9)
+        assert np.all(np.abs(np.diff(phase)) < 2e-3)
+
+
+def test_sampling_phase_depends_on_the_ui():
+    edges = GRID + (np.arange(50) + 0.3) * UI
+    assert measure.sampling_phase(edges[::2], GRID, 2 * UI) == pytest.approx(np.full(25, 0.15))
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_phase(edges, GRID, 2 * UI)
+
+
+def test_sampling_phase_rejects_garbled_instants():
+    edges = GRID + (np.arange(50) + 0.3) * UI
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_phase(edges[:1], GRID, UI)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_phase(edges[::-1], GRID, UI)
+    jumped = edges.copy()
+    jumped[30:] += 0.4 * UI
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_phase(jumped, GRID, UI)
+    broken = edges.copy()
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_phase(broken, GRID, UI)
+
+
+def test_lock_time_of_exponential_pull_in():
+    # 0.4 UI decaying with 10 UI reaches 0.05 UI after 10 ln 8 = 20.79 UI
+    for start in (0.4, -0.4):
+        edges = clock(pull_in(start, 10.0))
+        phase = measure.sampling_phase(edges, GRID, UI)
+        assert measure.lock_time(edges, phase, GRID, UI) == pytest.approx(10 * np.log(8), abs=0.05)
+        assert measure.lock_time(edges, phase, GRID, UI, window=0.1) == pytest.approx(10 * np.log(4), abs=0.05)
+        assert measure.lock_time(edges, phase, GRID + 5 * UI, UI) == pytest.approx(10 * np.log(8) - 5, abs=0.05)
+        assert measure.lock_time(edges, phase, GRID, 2 * UI) == pytest.approx(5 * np.log(8), abs=0.05)
+
+
+def test_lock_time_counts_a_late_excursion():
+    # linear pull-in enters at 12.5 UI, then a bump to 0.08 UI leaves the window until 32 UI
+    def deviation(x):
+        return np.maximum(np.maximum(0.3 - 0.02 * x, 0.08 - 0.03 * np.abs(x - 31)), 0)
+
+    edges = clock(deviation)
+    phase = measure.sampling_phase(edges, GRID, UI)
+    assert measure.lock_time(edges, phase, GRID, UI) == pytest.approx(32.0, abs=0.05)
+    assert measure.lock_time(edges, phase, GRID, UI, window=0.1) == pytest.approx(10.0, abs=0.05)
+
+
+def test_lock_time_across_the_ui_boundary():
+    edges = clock(pull_in(-0.3, 10.0), settled=0.98)
+    phase = measure.sampling_phase(edges, GRID, UI)
+    assert phase[0] < 0.7 and phase[-1] > 0.97
+    assert measure.lock_time(edges, phase, GRID, UI) == pytest.approx(10 * np.log(6), abs=0.05)
+    assert measure.start_phase(edges, phase, GRID, UI) == pytest.approx(-0.3, abs=0.01)
+
+
+def test_lock_time_of_a_clock_locked_from_the_start():
+    edges = clock(lambda x: 0.02 * np.cos(np.pi * np.round(x)))
+    phase = measure.sampling_phase(edges, GRID, UI)
+    assert measure.lock_time(edges, phase, GRID, UI) == 0.0
+
+
+def test_start_phase_sign_and_wrap():
+    for start, expected in ((0.3, 0.3), (-0.3, -0.3), (0.45, 0.45), (0.7, -0.3)):
+        edges = clock(pull_in(start, 8.0), settled=0.55)
+        phase = measure.sampling_phase(edges, GRID, UI)
+        assert measure.start_phase(edges, phase, GRID, UI) == pytest.approx(expected, abs=0.02)
+    settled, excursion = measure.settled_phase(edges, phase, UI)
+    assert measure.wrap(settled) == pytest.approx(-0.45, abs=1e-3) and excursion < 1e-3
+
+
+def test_lock_time_fails_when_never_settled():
+    drifting = GRID + 0.5 * UI + np.arange(240) * UI * 1.003
+    phase = measure.sampling_phase(drifting, GRID, UI)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.lock_time(drifting, phase, GRID, UI)
+    dither = clock(lambda x: 0.06 * np.cos(np.pi * np.round(x)))
+    phase = measure.sampling_phase(dither, GRID, UI)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.lock_time(dither, phase, GRID, UI)
+    assert measure.lock_time(dither, phase, GRID, UI, window=0.1) == 0.0
+
+
+def test_lock_time_fails_on_short_or_garbled_runs():
+    edges = clock(pull_in(0.4, 10.0), count=100)
+    phase = measure.sampling_phase(edges, GRID, UI)
+    with pytest.raises(measure.MeasureError, match="settling span"):
+        measure.lock_time(edges, phase, GRID + 40 * UI, UI)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(edges, phase, edges[-1] + UI, UI, settle_ui=16)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(edges, phase[:-1], GRID, UI, settle_ui=16)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(edges[::-1], phase, GRID, UI, settle_ui=16)
+    with pytest.raises(measure.MeasureError):
+        measure.start_phase(edges, phase, edges[0] - UI, UI, settle_ui=16)
+
+
+def preamble_at_slicers(arrival, delay, offset=0.0, amplitude=0.1, rise=40e-12, stop_ui=40):
+    """Idle line, then 1010 from arrival + delay, linear edges, shifted by a CTLE offset."""
+    times, levels, previous = [0.0], [0.0], 0.0
+    for index in range(stop_ui):
+        target = amplitude if index % 2 == 0 else -amplitude
+        centre = arrival + delay + index * UI
+        times += [centre - rise / 2, centre + rise / 2]
+        levels += [previous, target]
+        previous = target
+    times.append(arrival + (stop_ui + 2) * UI)
+    levels.append(previous)
+    grid = np.arange(0, times[-1], 0.5e-12)
+    return grid, np.interp(grid, times, levels) + offset
+
+
+def test_first_edge_of_known_delay():
+    for delay in (30e-12, 70e-12, -20e-12):
+        time, diff = preamble_at_slicers(4.1e-9, delay, offset=0.01)
+        assert measure.first_edge(time, diff, 4.1e-9, UI) == pytest.approx(4.1e-9 + delay, abs=0.2e-12)
+
+
+def test_first_edge_fails_on_missing_or_wrong_preamble():
+    time, diff = preamble_at_slicers(4.1e-9, 30e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.first_edge(time, np.zeros_like(diff), 4.1e-9, UI)
+    with pytest.raises(measure.MeasureError):
+        measure.first_edge(time, diff, 4.1e-9, 2 * UI)
+    with pytest.raises(measure.MeasureError):
+        measure.first_edge(time[:len(time) // 2], diff[:len(time) // 2], 4.1e-9, UI)
+
+
+def test_agreement_above_and_below():
+    assert measure.agreement_pct(30.0, 25.0) == pytest.approx(20.0)
+    assert measure.agreement_pct(20.0, 25.0) == pytest.approx(20.0)
+    assert measure.agreement_pct(25.0, 30.0) == pytest.approx(100 / 6)
+    assert measure.agreement_pct(25.0, 25.0) == 0.0
+
+
+def test_agreement_rejects_bad_figures():
+    for model, transistor in ((20.0, 0.0), (20.0, -5.0), (np.nan, 25.0), (20.0, np.inf)):
+        with pytest.raises(measure.MeasureError):
+            measure.agreement_pct(model, transistor)
+
+
+def lane_folder(folder, arrival, delay, start, vdd=0.7):
+    """A lane run folder with the CTLE output, clk0 and clk180 of a known pull-in."""
+    edge = arrival + delay
+    instants = clock(pull_in(start, 10.0), grid=edge, first=-int(edge / UI) + 1,
+                     count=int((lane.T_STOP - edge) / UI) + 2)
+    time, diff = preamble_at_slicers(arrival, delay, stop_ui=int((lane.T_STOP - arrival) / UI) - 2)
+    time, diff = time[::2], diff[::2]
+
+    # clk0 rises at even instants, clk180 at odd ones
+    high = np.where(np.arange(len(instants)) % 2 == 0, vdd, 0.0)
+    ramps = np.column_stack((instants - 5e-12, instants + 5e-12)).ravel()
+    clk0 = np.interp(time, ramps, np.column_stack((vdd - high, high)).ravel())
+
+    data = np.zeros((len(time), lane.WAVE_COLUMNS))
+    data[:, 0] = time
+    data[:, 1] = diff / 2
+    data[:, 2] = -diff / 2
+    data[:, 3] = clk0
+    data[:, 4] = vdd - clk0
+    np.savetxt(folder / "waves.txt", data, fmt="%.6e")
+    np.savez(folder / "eye.npz", arrival=arrival)
+    (folder / "header.spice").write_text(f"* tt\n.param vdd={vdd}\n")
+
+
+def test_lane_lock_reads_a_run_folder(tmp_path):
+    arrival = lane.T_PRESET + 0.7 * UI
+    lane_folder(tmp_path, arrival, 30e-12, -0.4)
+    figures, trajectory = lane_lock.lock_figures(tmp_path)
+    assert figures["pads_to_slicers_ps"] == pytest.approx(30.0, abs=0.5)
+    assert figures["lock_ui"] == pytest.approx(10 * np.log(8), abs=0.1)
+    assert figures["start_phase_ui"] == pytest.approx(-0.4, abs=0.02)
+    assert figures["settled_phase_ui"] == pytest.approx(0.5, abs=0.01)
+    assert trajectory[5][0] == 20 and trajectory[5][1] == pytest.approx(-0.4 * np.exp(-2), abs=0.01)
+
+
+def test_lane_lock_fails_on_a_missing_or_garbled_folder(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        lane_lock.lock_figures(tmp_path / "absent")
+    lane_folder(tmp_path, lane.T_PRESET + 0.7 * UI, 30e-12, 0.3)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    with pytest.raises(measure.MeasureError):
+        lane_lock.lock_figures(tmp_path)
