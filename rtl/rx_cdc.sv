@@ -1,0 +1,87 @@
+`timescale 1ps/1fs
+// Every crossing between ref_clk and clk_1g
+//
+// Controls enter the clk_1g domain through two-flop synchronisers, and results
+// come back on the four-phase handshake of the measurement engine: the clk_1g side
+// holds result and errors while ack is high, and the reference side loads them on
+// capture. The clk_1g domain is held in reset while wake is low, because its clock
+// stops then and a synchroniser would otherwise keep a stale value into the next
+// wake. The gear chain clears at once when preset rises and releases on a falling
+// edge, so the gear logic is armed 1.5 cycles after preset falls.
+module rx_cdc (
+  // reference side
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        wake,
+  input  logic        preset,
+  input  logic        pump_run,
+  input  logic        req,
+  input  logic [1:0]  mode,
+  input  logic [1:0]  slicer,
+  input  logic        self_test,
+  input  logic        prbs31,
+  input  logic [2:0]  gear_delay,
+  input  logic        capture,
+  output logic        ack_ref,
+  output logic [19:0] result_ref,
+  output logic [15:0] errors_ref,
+  // clk_1g side
+  input  logic        clk_1g,
+  output logic        lane_rst_n,
+  output logic        gear_run,
+  output logic        vote_en,
+  output logic        req_1g,
+  output logic [1:0]  mode_1g,
+  output logic [1:0]  slicer_1g,
+  output logic        self_test_1g,
+  output logic        prbs31_1g,
+  output logic [2:0]  gear_delay_1g,
+  input  logic        ack_1g,
+  input  logic [19:0] result_1g,
+  input  logic [15:0] errors_1g
+);
+  logic       lane_hold_n, gear_hold_n;
+  logic [1:0] lane_sync;
+  logic       gear_meta;
+
+  // clk_1g reset, held while the lane sleeps
+  assign lane_hold_n = rst_n & wake;
+
+  always_ff @(posedge clk_1g or negedge lane_hold_n)
+    if (!lane_hold_n) lane_sync <= 2'b00;
+    else lane_sync <= {lane_sync[0], 1'b1};
+
+  assign lane_rst_n = lane_sync[1];
+
+  // gear release, second stage on the falling edge
+  assign gear_hold_n = rst_n & ~preset;
+
+  always_ff @(posedge clk_1g or negedge gear_hold_n)
+    if (!gear_hold_n) gear_meta <= 1'b0;
+    else gear_meta <= 1'b1;
+
+  always_ff @(negedge clk_1g or negedge gear_hold_n)
+    if (!gear_hold_n) gear_run <= 1'b0;
+    else gear_run <= gear_meta;
+
+  // controls into clk_1g
+  rx_sync2 #(.WIDTH(1)) u_vote_en   (.clk(clk_1g), .rst_n(lane_rst_n), .d(pump_run),   .q(vote_en));
+  rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req),        .q(req_1g));
+  rx_sync2 #(.WIDTH(4)) u_mode      (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
+                                     .q({mode_1g, slicer_1g}));
+  rx_sync2 #(.WIDTH(5)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n), .d({self_test, prbs31, gear_delay}),
+                                     .q({self_test_1g, prbs31_1g, gear_delay_1g}));
+
+  // handshake back to ref_clk
+  rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_ref));
+
+  // held data, loaded while ack is high
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      result_ref <= '0;
+      errors_ref <= '0;
+    end else if (capture) begin
+      result_ref <= result_1g;
+      errors_ref <= errors_1g;
+    end
+endmodule

@@ -1,0 +1,92 @@
+`timescale 1ps/1fs
+// clk_1g side of the measurement handshake
+//
+// While req is high we count, by mode, word-clock cycles (VCO/8), ones among the
+// first 64 decisions of one slicer, or checker mismatches over the first 64 words.
+// When req falls we load the result, with the burst's vote sum in vote mode, and
+// the checker mismatches gathered since the last handshake, then raise ack. Ack
+// falls when req rises again.
+module rx_freq_counter (
+  input  logic               clk_1g,
+  input  logic               rst_n,
+  input  logic               req,
+  input  logic [1:0]         mode,
+  input  logic [1:0]         slicer,
+  input  logic               word_tick,
+  input  logic [7:0]         data_q,
+  input  logic [7:0]         edge_q,
+  input  logic               word_checked,
+  input  logic               checker_locked,
+  input  logic [4:0]         mismatches,
+  input  logic signed [19:0] votes,
+  output logic               ack,
+  output logic [19:0]        result,
+  output logic [15:0]        errors
+);
+  localparam logic [1:0] MODE_FREQ = 2'd0, MODE_ONES = 2'd1, MODE_DWELL = 2'd2;
+  localparam logic [6:0] DECISION_CYCLES = 7'd16;
+  localparam logic [6:0] DWELL_WORDS = 7'd64;
+
+  logic        req_d;
+  logic [15:0] count, residue, residue_next, add;
+  logic [16:0] count_sum, residue_sum;
+  logic [6:0]  samples;
+  logic [3:0]  chosen;
+  logic [2:0]  ones;
+
+  always_comb begin
+    case (slicer)
+      2'd0:    chosen = data_q[3:0];
+      2'd1:    chosen = data_q[7:4];
+      2'd2:    chosen = edge_q[3:0];
+      default: chosen = edge_q[7:4];
+    endcase
+    ones = 3'(chosen[0]) + 3'(chosen[1]) + 3'(chosen[2]) + 3'(chosen[3]);
+  end
+
+  // what this cycle adds to the count
+  always_comb begin
+    add = '0;
+    case (mode)
+      MODE_FREQ:  add = {15'd0, word_tick};
+      MODE_ONES:  if (samples < DECISION_CYCLES) add = {13'd0, ones};
+      MODE_DWELL: if (word_checked && samples < DWELL_WORDS) add = checker_locked ? {11'd0, mismatches} : 16'd16;
+      default: ;
+    endcase
+    count_sum = {1'b0, count} + {1'b0, add};
+  end
+
+  // mismatches since the last handshake
+  always_comb begin
+    residue_sum  = {1'b0, residue} + {12'd0, word_checked && checker_locked ? mismatches : 5'd0};
+    residue_next = residue_sum[16] ? 16'hFFFF : residue_sum[15:0];
+  end
+
+  always_ff @(posedge clk_1g or negedge rst_n)
+    if (!rst_n) begin
+      req_d   <= 1'b0;
+      count   <= '0;
+      samples <= '0;
+      residue <= '0;
+      ack     <= 1'b0;
+      result  <= '0;
+      errors  <= '0;
+    end else begin
+      req_d   <= req;
+      residue <= residue_next;
+      if (req && !req_d) begin
+        count   <= '0;
+        samples <= '0;
+        ack     <= 1'b0;
+      end else if (req) begin
+        count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
+        if (mode == MODE_ONES || (mode == MODE_DWELL && word_checked))
+          if (samples != 7'h7F) samples <= samples + 7'd1;
+      end else if (req_d) begin
+        result  <= mode == 2'd3 ? votes : {4'd0, count};
+        errors  <= residue_next;
+        residue <= '0;
+        ack     <= 1'b1;
+      end
+    end
+endmodule

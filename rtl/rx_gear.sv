@@ -1,0 +1,67 @@
+`timescale 1ps/1fs
+// Gear shift: track rises a fixed time after the first preamble bit
+//
+// The detector gives the slot of the first preamble bit within its word, and we
+// raise track on the clk_1g edge, rising or falling, that lands 18 to 21 UI after
+// that bit, plus gear_delay whole cycles. Words that place the bit late in the word
+// wait for the next word to confirm the pattern first. Everything here clears
+// asynchronously while armed is low, which follows preset.
+module rx_gear (
+  input  logic       clk_1g,
+  input  logic       armed,
+  input  logic [7:0] data,
+  input  logic [2:0] gear_delay,
+  output logic       track
+);
+  logic       found, even_phase, odd_phase;
+  logic [2:0] slot;
+  logic       pending, confirm, phase, fire_falling;
+  logic [3:0] count;
+  logic       track_rising, track_falling;
+  logic       confirmed;
+
+  rx_preamble u_preamble (
+    .data, .found, .slot, .even_phase, .odd_phase
+  );
+
+  // the next word must carry on the same alternation
+  assign confirmed = phase ? odd_phase : even_phase;
+
+  // detection and count on the rising edge
+  always_ff @(posedge clk_1g or negedge armed)
+    if (!armed) begin
+      pending      <= 1'b0;
+      confirm      <= 1'b0;
+      phase        <= 1'b0;
+      fire_falling <= 1'b0;
+      count        <= 4'd0;
+      track_rising <= 1'b0;
+    end else if (!pending) begin
+      if (found && !track) begin
+        pending      <= 1'b1;
+        confirm      <= (slot >= 3'd3);
+        phase        <= slot[0];
+        fire_falling <= (slot <= 3'd2) || (slot == 3'd7);
+        count        <= {1'b0, gear_delay} + {3'd0, slot == 3'd7};
+      end
+    end else if (track_falling) begin
+      pending <= 1'b0;
+    end else if (confirm && !confirmed) begin
+      pending <= 1'b0;
+      confirm <= 1'b0;
+    end else begin
+      confirm <= 1'b0;
+      if (count != 4'd0) count <= count - 4'd1;
+      else if (!fire_falling) begin
+        track_rising <= 1'b1;
+        pending      <= 1'b0;
+      end
+    end
+
+  // half-cycle option
+  always_ff @(negedge clk_1g or negedge armed)
+    if (!armed) track_falling <= 1'b0;
+    else if (pending && fire_falling && !confirm && count == 4'd0) track_falling <= 1'b1;
+
+  assign track = track_rising | track_falling;
+endmodule

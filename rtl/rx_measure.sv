@@ -1,0 +1,108 @@
+`timescale 1ps/1fs
+// Reference side of the measurement handshake
+//
+// A request waits its settle time, then holds req high for window reference
+// cycles and until ack has been seen low, drops req and waits for ack. Each wait
+// for the other domain is limited to HANDSHAKE_LIMIT cycles because clk_1g stops
+// with the VCO, and a request that runs out reports ok low. An abort drops req
+// early and still lets the handshake finish, so the next request starts clean.
+module rx_measure #(
+  parameter int HANDSHAKE_LIMIT = 64
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [1:0]  mode,
+  input  logic [12:0] window,
+  input  logic [8:0]  settle,
+  input  logic        abort,
+  input  logic        ack,
+  output logic        req,
+  output logic [1:0]  mode_q,
+  output logic        capture,
+  output logic        busy,
+  output logic        done,
+  output logic        ok,
+  output logic        fresh
+);
+  typedef enum logic [1:0] {IDLE, SETTLE, OPEN, CLOSE} state_t;
+
+  state_t      state;
+  logic [13:0] timer;
+  logic [12:0] window_q;
+  logic        ack_low_seen, failed;
+
+  assign busy    = (state != IDLE);
+  assign capture = (state == CLOSE) && ack;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      timer        <= '0;
+      window_q     <= '0;
+      mode_q       <= '0;
+      req          <= 1'b0;
+      ack_low_seen <= 1'b0;
+      failed       <= 1'b0;
+      done         <= 1'b0;
+      ok           <= 1'b0;
+      fresh        <= 1'b0;
+    end else begin
+      done  <= 1'b0;
+      fresh <= capture;
+      case (state)
+        IDLE:
+          if (start) begin
+            mode_q       <= mode;
+            window_q     <= window;
+            timer        <= {5'd0, settle};
+            ack_low_seen <= 1'b0;
+            failed       <= 1'b0;
+            state        <= SETTLE;
+          end
+        SETTLE:
+          if (abort) state <= IDLE;
+          else if (timer == '0) begin
+            req   <= 1'b1;
+            timer <= 14'd1;
+            state <= OPEN;
+          end else timer <= timer - 14'd1;
+        OPEN: begin
+          ack_low_seen <= ack_low_seen | ~ack;
+          if (abort || timer >= {1'b0, window_q} + 14'(HANDSHAKE_LIMIT)) begin
+            req    <= 1'b0;
+            failed <= 1'b1;
+            timer  <= '0;
+            state  <= CLOSE;
+          end else if (timer >= {1'b0, window_q} && (ack_low_seen || !ack)) begin
+            req   <= 1'b0;
+            timer <= '0;
+            state <= CLOSE;
+          end else timer <= timer + 14'd1;
+        end
+        CLOSE:
+          if (ack || timer == 14'(HANDSHAKE_LIMIT)) begin
+            done  <= 1'b1;
+            ok    <= ack && !failed && !abort;
+            state <= IDLE;
+          end else timer <= timer + 14'd1;
+        default: state <= IDLE;
+      endcase
+    end
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // req rises only from the settle state and falls only into close
+  a_req_rise: assert property (@(posedge ref_clk) disable iff (!rst_n)
+    $rose(req) |-> $past(state) == SETTLE);
+  a_req_fall: assert property (@(posedge ref_clk) disable iff (!rst_n)
+    $fell(req) |-> state == CLOSE);
+  // a result is loaded only while ack is high
+  a_capture: assert property (@(posedge ref_clk) disable iff (!rst_n)
+    capture |-> ack && !req);
+  // every request ends within its window and both limits
+  a_bounded: assert property (@(posedge ref_clk) disable iff (!rst_n)
+    state == CLOSE |-> timer <= 14'(HANDSHAKE_LIMIT));
+`endif
+`endif
+endmodule

@@ -1,0 +1,79 @@
+`timescale 1ps/1fs
+// Net detector votes of a burst
+//
+// Each clk_1g word gives eight Alexander decisions, the last one pairing the
+// previous word's newest bit with this word's oldest. We add late (UP) less early
+// (DN) decisions while vote_en is high, counting a decision twice before track
+// rises because the pump runs at double current then. The sum clears when vote_en
+// rises and holds after it falls, until the next burst.
+module rx_votes (
+  input  logic               clk_1g,
+  input  logic               rst_n,
+  input  logic [7:0]         data_q,
+  input  logic [7:0]         edge_q,
+  input  logic               vote_en,
+  input  logic               track,
+  output logic signed [19:0] votes
+);
+  localparam logic signed [20:0] VOTE_MAX = 21'sd524287;
+  localparam logic signed [20:0] VOTE_MIN = -21'sd524287;
+
+  logic [8:0] data_serial;   // [0] is the previous word's newest bit
+  logic [7:0] edge_serial;
+  logic       last_data, last_edge;
+  logic [7:0] late, early, late_q, early_q;
+  logic       count_q, double_q, vote_en_d;
+  logic [3:0] late_count, early_count;
+  logic signed [5:0]  net;
+  logic signed [20:0] sum;
+
+  // serial order
+  assign data_serial = {data_q[7], data_q[3], data_q[6], data_q[2], data_q[5], data_q[1], data_q[4], data_q[0],
+                        last_data};
+  assign edge_serial = {edge_q[3], edge_q[6], edge_q[2], edge_q[5], edge_q[1], edge_q[4], edge_q[0], last_edge};
+
+  // Alexander decisions: edge sample between data bits a and b
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      late[i]  = (data_serial[i] != data_serial[i+1]) && (edge_serial[i] == data_serial[i+1]);
+      early[i] = (data_serial[i] != data_serial[i+1]) && (edge_serial[i] == data_serial[i]);
+    end
+
+  always_comb begin
+    late_count  = '0;
+    early_count = '0;
+    for (int i = 0; i < 8; i++) begin
+      late_count  = late_count + {3'd0, late_q[i]};
+      early_count = early_count + {3'd0, early_q[i]};
+    end
+    net = $signed({2'b00, late_count}) - $signed({2'b00, early_count});
+    if (double_q) net = net <<< 1;
+    sum = {votes[19], votes} + {{15{net[5]}}, net};
+  end
+
+  always_ff @(posedge clk_1g or negedge rst_n)
+    if (!rst_n) begin
+      last_data <= 1'b0;
+      last_edge <= 1'b0;
+      late_q    <= '0;
+      early_q   <= '0;
+      count_q   <= 1'b0;
+      double_q  <= 1'b0;
+      vote_en_d <= 1'b0;
+      votes     <= '0;
+    end else begin
+      last_data <= data_q[7];
+      last_edge <= edge_q[7];
+      late_q    <= late;
+      early_q   <= early;
+      count_q   <= vote_en;
+      double_q  <= ~track;
+      vote_en_d <= vote_en;
+      if (vote_en && !vote_en_d) votes <= '0;
+      else if (count_q) begin
+        if (sum > VOTE_MAX) votes <= VOTE_MAX[19:0];
+        else if (sum < VOTE_MIN) votes <= VOTE_MIN[19:0];
+        else votes <= sum[19:0];
+      end
+    end
+endmodule
