@@ -1,0 +1,22 @@
+Narvo VCO table: ring, quadrature buffers and dividers with the slicers' and deserialisers' clock pins
+.include header.spice
+.include cells.spice
+.include stimulus.spice
+.option klu
+
+* Supply, wake, band code, ctrl and clock loads come from stimulus.spice, so a run can
+* step the supply. ctrl is driven stiffly: the table is static, and a step then settles
+* within the ring's own time constants.
+rctrl ctrl_drive ctrl 100
+cw_ctrl ctrl 0 {0.15f*cap_scale*wire_scale}
+
+xclk ctrl band0 band1 band2 band3 wake clk0 clk90 clk180 clk270 clk2g clk2gb clk_1g clk_1gb
++ vdd 0 rx_clocking
+
+.control
+set wr_singlescale
+run
+wrdata waves.txt v(clk0) v(clk90) v(clk180) v(clk270) v(clk_1g)
+quit
+.endc
+.end
