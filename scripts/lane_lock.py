@@ -64,7 +64,7 @@ def lock_figures(folder, window=0.05, settle_ui=64, every=4, span=48):
     figures = {
         "arrival_pads_ns": arrival * 1e9,
         "first_edge_slicers_ns": edge * 1e9,
-        "pads_to_slicers_ps": (edge - arrival) * 1e12,
+        "slicers_less_arrival_ps": (edge - arrival) * 1e12,
         "lock_ui": measure.lock_time(instants, phase, edge, UI, window, settle_ui),
         "start_phase_ui": measure.start_phase(instants, phase, edge, UI, settle_ui),
         "settled_phase_ui": settled % 1.0,

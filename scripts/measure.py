@@ -243,7 +243,7 @@ def lock_time(times, phases, first_edge, ui, window=0.05, settle_ui=64):
     before, after = deviation[last], deviation[last + 1]
     bound = window if before > 0 else -window
     entry = times[last] + (before - bound) / (before - after) * (times[last + 1] - times[last])
-    return max(0.0, (entry - first_edge) / ui)
+    return max(0.0, float(entry - first_edge) / ui)
 
 
 def start_phase(times, phases, first_edge, ui, settle_ui=64):
@@ -258,15 +258,16 @@ def start_phase(times, phases, first_edge, ui, settle_ui=64):
     return float(wrap(np.interp(first_edge, times, phases) - settled))
 
 
-def first_edge(time, diff, arrival, ui, edges=32, skip=2, earliest=-0.25):
+def first_edge(time, diff, arrival, ui, edges=32, skip=2):
     """Time of the first preamble edge at the slicer inputs.
 
-    diff is the differential CTLE output and arrival the time of the first
-    preamble edge at the pads. The zero crossings of preamble edges skip to
-    edges - 1 are taken as arrival + k*ui + delay, with the delay from
-    earliest to earliest + 1 UI, and the return is arrival plus their mean
-    delay. The defaults take as many rising as falling edges, so a CTLE offset
-    cancels. The first edges are skipped because they start from the idle line.
+    diff is the differential CTLE output and arrival the expected time of the
+    first preamble edge, good to about a UI. The line must be idle from 3 to 2 UI
+    before arrival. The first step out of idle to half the preamble swing fixes
+    which UI each later edge belongs to, and the zero crossings of edges skip
+    to edges - 1, less k UI each, are averaged to give the return. The first
+    edges are skipped because they start from the idle line, and the defaults
+    take as many rising as falling edges, so a CTLE offset cancels.
     """
     time = np.asarray(time, dtype=float)
     diff = np.asarray(diff, dtype=float)
@@ -274,25 +275,38 @@ def first_edge(time, diff, arrival, ui, edges=32, skip=2, earliest=-0.25):
         raise MeasureError("CTLE output must be finite and match its time axis")
     if not 0 < skip < edges:
         raise MeasureError("skip must leave some preamble edges")
-    start = arrival + (skip + earliest - 0.5) * ui
-    stop = arrival + (edges + earliest + 0.5) * ui
-    if start < time[0] or stop > time[-1]:
+    if arrival - 3 * ui < time[0] or arrival + (edges + 2) * ui > time[-1]:
         raise MeasureError("preamble lies outside the waveform")
+
+    # swing, idle line and the step out of it
     found = np.sort(np.concatenate((crossings(time, diff, 0.0, True),
                                     crossings(time, diff, 0.0, False))))
-    found = found[(found > start) & (found < stop)]
+    middle = (found[1:] + found[:-1]) / 2
+    middle = middle[(middle > arrival + skip * ui) & (middle < arrival + edges * ui)]
+    if len(middle) < 2:
+        raise MeasureError("no preamble at the slicer inputs")
+    swing = float(np.median(np.abs(np.interp(middle, time, diff))))
+    idle = (time >= arrival - 3 * ui) & (time <= arrival - 2 * ui)
+    level = float(np.median(diff[idle]))
+    if np.max(np.abs(diff[idle] - level)) > swing / 4:
+        raise MeasureError("line is not idle before the preamble")
+    search = time >= arrival - 2 * ui
+    risen = np.nonzero(search & (np.abs(diff - level) > swing / 2))[0]
+    if len(risen) == 0 or time[risen[0]] > arrival + 2 * ui:
+        raise MeasureError("no step out of idle within 2 UI of the arrival")
+    onset = time[risen[0]]
 
-    position = (found - arrival) / ui
-    index = np.floor(position - earliest)
-    delay = position - index
+    # full-swing edges on the grid of the onset
+    index = np.round((found - onset) / ui)
     keep = (index >= skip) & (index < edges)
-    index, delay = index[keep], delay[keep]
+    index, found = index[keep], found[keep]
     wanted = edges - skip
     if len(index) != wanted or len(np.unique(index)) != wanted:
         raise MeasureError(f"{len(index)} zero crossings for {wanted} preamble edges at the slicers")
-    if np.ptp(delay) > 0.25:
-        raise MeasureError(f"preamble edges at the slicers spread over {np.ptp(delay):.2f} UI")
-    return arrival + float(np.mean(delay)) * ui
+    origin = found - index * ui
+    if np.ptp(origin) > 0.25 * ui:
+        raise MeasureError(f"preamble edges at the slicers spread over {np.ptp(origin) / ui:.2f} UI")
+    return float(np.mean(origin))
 
 
 def agreement_pct(model, transistor):

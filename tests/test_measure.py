@@ -295,6 +295,12 @@ def test_first_edge_of_known_delay():
         assert measure.first_edge(time, diff, 4.1e-9, UI) == pytest.approx(4.1e-9 + delay, abs=0.2e-12)
 
 
+def test_first_edge_needs_the_arrival_only_to_a_ui():
+    time, diff = preamble_at_slicers(4.1e-9, 30e-12)
+    for error in (-1.2 * UI, 1.2 * UI):
+        assert measure.first_edge(time, diff, 4.1e-9 + error, UI) == pytest.approx(4.13e-9, abs=0.2e-12)
+
+
 def test_first_edge_fails_on_missing_or_wrong_preamble():
     time, diff = preamble_at_slicers(4.1e-9, 30e-12)
     with pytest.raises(measure.MeasureError):
@@ -303,6 +309,8 @@ def test_first_edge_fails_on_missing_or_wrong_preamble():
         measure.first_edge(time, diff, 4.1e-9, 2 * UI)
     with pytest.raises(measure.MeasureError):
         measure.first_edge(time[:len(time) // 2], diff[:len(time) // 2], 4.1e-9, UI)
+    with pytest.raises(measure.MeasureError, match="idle"):
+        measure.first_edge(time, diff, 4.1e-9 + 4 * UI, UI)
 
 
 def test_agreement_above_and_below():
@@ -346,7 +354,7 @@ def test_lane_lock_reads_a_run_folder(tmp_path):
     arrival = lane.T_PRESET + 0.7 * UI
     lane_folder(tmp_path, arrival, 30e-12, -0.4)
     figures, trajectory = lane_lock.lock_figures(tmp_path)
-    assert figures["pads_to_slicers_ps"] == pytest.approx(30.0, abs=0.5)
+    assert figures["slicers_less_arrival_ps"] == pytest.approx(30.0, abs=0.5)
     assert figures["lock_ui"] == pytest.approx(10 * np.log(8), abs=0.1)
     assert figures["start_phase_ui"] == pytest.approx(-0.4, abs=0.02)
     assert figures["settled_phase_ui"] == pytest.approx(0.5, abs=0.01)
