@@ -1,0 +1,153 @@
+`timescale 1ps/1fs
+// Real-number model of the Narvo lane. One process walks the VCO phase in real
+// time and takes a data then an edge sample every half VCO period (D0, E90,
+// D180, E270). Each Alexander decision queues a pump pulse loop_delay_s after
+// its edge sample, and the pulse moves ctrl and so the VCO frequency.
+module narvo_rx_model (
+  input  logic       wake, preset, track, cal_short,
+  input  logic [3:0] band,
+  input  logic [7:0] centre,
+  input  logic [3:0] cp_gain,
+  input  logic [7:0] trim_d0, trim_d180, trim_e90, trim_e270,
+  output logic [7:0] data, \edge ,
+  output logic       clk_1g,
+  input  logic       line, line_on
+);
+  import narvo_model_pkg::*;
+
+  // bench knobs
+  real knob_vdd_rel = 0.0;
+  real knob_temp_delta_c = 0.0;
+  real knob_vco_scale = 1.0;
+  real knob_kvco_scale = 1.0;
+  real knob_vco_offset_hz = 0.0;
+  real knob_offset_d0_v = 0.0, knob_offset_d180_v = 0.0;
+  real knob_offset_e90_v = 0.0, knob_offset_e270_v = 0.0;
+  int  knob_pd_stuck = 0;
+
+  // observation: the last sample of any kind, counted
+  real d0_time = 0.0;
+  real ctrl_v = 0.0;
+  real vco_hz = 0.0;
+  real sample_time = 0.0;
+  int  sample_kind = 0;
+  real sample_v = 0.0;
+  bit  sample_bit = 0;
+  int  sample_count = 0;
+
+  localparam real SLEEP_TICK_PS = 1000.0;
+
+  rxm_line   u_line (.line(line), .line_on(line_on), .cal_short(cal_short));
+  rxm_slicer u_d0 ();
+  rxm_slicer u_e90 ();
+  rxm_slicer u_d180 ();
+  rxm_slicer u_e270 ();
+  rxm_pump   u_pump ();
+  rxm_vco    u_vco ();
+  rxm_deser  u_deser (.data(data), .\edge (\edge ), .clk_1g(clk_1g));
+
+  function automatic real frequency();
+    return u_vco.frequency(band, u_vco.ctrl(), knob_kvco_scale, knob_vco_scale, knob_vdd_rel,
+                           knob_temp_delta_c, knob_vco_offset_hz);
+  endfunction
+
+  function automatic bit slice(int kind, real v, real t);
+    case (kind)
+      0: return u_d0.decide(v, knob_offset_d0_v, trim_d0, t);
+      1: return u_e90.decide(v, knob_offset_e90_v, trim_e90, t);
+      2: return u_d180.decide(v, knob_offset_d180_v, trim_d180, t);
+      default: return u_e270.decide(v, knob_offset_e270_v, trim_e270, t);
+    endcase
+  endfunction
+
+  initial begin : walk
+    string file;
+    real now, next, sample_at, f, phase_left, charge, ready;
+    int kind;
+    bit running, bit_now, last_data, last_edge, have_data;
+    real edge_at, elapsed;
+
+    if (!$value$plusargs("params=%s", file)) $fatal(1, "narvo_rx_model: no +params=FILE");
+    load_params(file);
+    running = 0;
+    have_data = 0;
+    kind = 0;
+    phase_left = 0.0;
+    edge_at = 0.0;
+    last_data = 0;
+    last_edge = 0;
+    now = $realtime * 1e-12;
+
+    forever begin
+      // asleep: C1 follows the DAC, no clocks
+      if (wake !== 1'b1) begin
+        running = 0;
+        u_deser.restart();
+        #(SLEEP_TICK_PS);
+        now = $realtime * 1e-12;
+        u_vco.settle(now, preset, dac_v[centre]);
+        ctrl_v = u_vco.ctrl();
+        vco_hz = 0.0;
+        continue;
+      end
+      if (!running) begin
+        running = 1;
+        now = $realtime * 1e-12;
+        u_vco.settle(now, preset, dac_v[centre]);
+        kind = 0;
+        phase_left = 0.25;
+        have_data = 0;
+        u_vco.clear();
+        u_pump.restart();
+      end
+
+      // next event: a sample, a pump pulse edge or a deserialiser output
+      f = frequency();
+      vco_hz = f;
+      sample_at = now + phase_left / f;
+      next = sample_at;
+      if (u_vco.next_time() < next) next = u_vco.next_time();
+      if (u_deser.next_time() < next) next = u_deser.next_time();
+      if (next < now) next = now;
+      #((next - now) * 1e12);
+
+      // The delay is rounded to 1 fs, so we take the event's own time when
+      // the simulator stops short of it, to avoid a run of zero delays.
+      elapsed = $realtime * 1e-12;
+      if (elapsed < next && next - elapsed < 2e-15) elapsed = next;
+      phase_left -= f * (elapsed - now);
+      now = elapsed;
+      u_vco.settle(now, preset, dac_v[centre]);
+      u_vco.fire(now);
+      u_deser.fire(now);
+      ctrl_v = u_vco.ctrl();
+      if (next < sample_at || wake !== 1'b1) continue;
+
+      // sample and decide
+      sample_v = u_line.value_at(now);
+      bit_now = slice(kind, sample_v, now);
+      u_deser.take(kind, bit_now, now);
+      if (kind == 0) d0_time = now;
+      if (kind == 1 || kind == 3) begin
+        last_edge = bit_now;
+        edge_at = now;
+      end else begin
+        // Alexander decision on last data, edge, this data
+        if (have_data && !preset) begin
+          charge = u_pump.charge(last_data, last_edge, bit_now, track, cp_gain, knob_pd_stuck);
+          ready = now + clk_to_q_s;
+          u_vco.push(edge_at + loop_delay_s > ready ? edge_at + loop_delay_s : ready, charge);
+        end
+        last_data = bit_now;
+        have_data = 1;
+      end
+      sample_time = now;
+      sample_kind = kind;
+      sample_bit = bit_now;
+      sample_count++;
+      kind = (kind + 1) % 4;
+      phase_left += 0.25;
+    end
+  end
+
+endmodule

@@ -1,0 +1,106 @@
+`timescale 1ps/1fs
+// Bench transmitter: idle, 32-UI 1010 preamble, PRBS7 or PRBS31 payload, jittered edges
+module narvo_tx_model (
+  output logic line,
+  output logic line_on
+);
+  localparam int PREAMBLE_UI = 32;
+  localparam int HISTORY = 65536;
+
+  // settings, read when a burst starts except the jitter, read at every boundary
+  real ui_s = 125e-12;
+  real first_edge_s = 0.0;
+  int  payload_bits = 200;
+  bit  prbs31 = 0;
+  real rj_rms_ui = 0.0;
+  real sj_amp_uipp = 0.0;
+  real sj_freq_hz = 0.0;
+  int unsigned seed = 32'h1234_5678;
+
+  // a burst starts when request changes
+  int  request = 0;
+  bit  busy = 0;
+  bit  sent_bits[HISTORY];
+  int  sent_count = 0;
+  real last_edge_s = 0.0;
+
+  int unsigned noise_state;
+  int unsigned prbs_state;
+  bit have_spare = 0;
+  real spare = 0.0;
+
+  initial begin
+    line = 1'b0;
+    line_on = 1'b0;
+    noise_state = seed;
+  end
+
+  function automatic real uniform();
+    noise_state ^= noise_state << 13;
+    noise_state ^= noise_state >> 17;
+    noise_state ^= noise_state << 5;
+    return (real'(noise_state) + 0.5) / 4294967296.0;
+  endfunction
+
+  // Box-Muller, two normal values per pair of uniforms
+  function automatic real gauss();
+    real radius, angle;
+    if (have_spare) begin
+      have_spare = 0;
+      return spare;
+    end
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    angle = 2.0 * 3.14159265358979 * uniform();
+    spare = radius * $sin(angle);
+    have_spare = 1;
+    return radius * $cos(angle);
+  endfunction
+
+  // PRBS7 x^7 + x^6 + 1, PRBS31 x^31 + x^28 + 1, newest bit out
+  function automatic bit prbs_next();
+    bit next;
+    if (prbs31) begin
+      next = prbs_state[30] ^ prbs_state[27];
+      prbs_state = ((prbs_state << 1) | next) & 32'h7FFF_FFFF;
+    end else begin
+      next = prbs_state[6] ^ prbs_state[5];
+      prbs_state = ((prbs_state << 1) | next) & 32'h7F;
+    end
+    return next;
+  endfunction
+
+  function automatic real jitter_s(real t);
+    return ui_s * (rj_rms_ui * gauss() + 0.5 * sj_amp_uipp * $sin(2.0 * 3.14159265358979 * sj_freq_hz * t));
+  endfunction
+
+  initial begin : bursts
+    int total;
+    bit value;
+    real nominal, t;
+    forever begin
+      @(request);
+      busy = 1;
+      prbs_state = prbs31 ? 32'h7FFF_FFFF : 32'h7F;
+      total = PREAMBLE_UI + payload_bits;
+      for (int k = 0; k <= total; k++) begin
+        value = k < PREAMBLE_UI ? !k[0] : k < total ? prbs_next() : 1'b0;
+        nominal = first_edge_s + k * ui_s;
+        t = nominal + jitter_s(nominal);
+        if (t < last_edge_s + 1e-15) t = last_edge_s + 1e-15;
+        if (t < $realtime * 1e-12) t = $realtime * 1e-12;
+        #((t - $realtime * 1e-12) * 1e12);
+        last_edge_s = t;
+        if (k == total) begin
+          line_on = 1'b0;
+        end else begin
+          line = value;
+          line_on = 1'b1;
+          sent_bits[sent_count % HISTORY] = value;
+          sent_count++;
+        end
+      end
+      busy = 0;
+    end
+  end
+
+endmodule
