@@ -31,19 +31,22 @@ SEED = 7
 GRID = 33
 FINE_POINTS = 9
 COARSE_POINTS = 3
-FINE_BANDS = 3
+FINE_BANDS = 2
 START = 0.7e-9
-BAND_SETTLE = 0.6e-9
+BAND_SETTLE = 0.5e-9
 CTRL_SETTLE = 0.25e-9
-COARSE_WINDOW = 0.25e-9
-FINE_WINDOW = 0.45e-9
+COARSE_WINDOW = 0.45e-9
+FINE_SETTLE = 0.4e-9
+FINE_WINDOW = 0.35e-9
+CLOSE_SETTLE = 0.7e-9
+CLOSE_WINDOW = 0.5e-9
 COARSE_T_MAX = 4e-12
 SUPPLY_STEP = 0.02
 TEMP_STEP = 40.0
 DELAY_EDGE = 60e-12
 DELAY_OFFSET = 5e-12
-DELAY_TARGET = 0.9e-9
-DELAY_TAIL = 0.7e-9
+DELAY_TARGET = 0.65e-9
+DELAY_TAIL = 0.5e-9
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 SLICERS = ["d0", "e90", "d180", "e270"]
 DESER_PIN_FF = lane.CLOCK_PIN_FF["deser4"]
@@ -129,16 +132,19 @@ def common_period(edge_lists, least=4):
     return period
 
 
-def clock_frequency(time, columns, level, start, stop, least=4):
-    """Frequency from the rising and falling edges of every clock column in [start, stop]."""
+def clock_frequency(time, pairs, start, stop, least=4):
+    """Frequency from the zero crossings, both ways, of complementary clock pairs in [start, stop].
+
+    Each pair (true, complement) crosses twice a period at even spacing, so a window of two half
+    periods is enough even in the slowest band.
+    """
     lists = []
-    for column in columns:
-        for rising in (True, False):
-            edges = edge_times(time, column, level, start, stop, rising)
-            if len(edges) > 1 and np.any(np.diff(edges) <= 0):
-                raise MeasureError("clock edges out of order")
-            lists.append(edges)
-    return 1.0 / common_period(lists, least)
+    for true, complement in pairs:
+        difference = np.asarray(true) - np.asarray(complement)
+        edges = np.sort(np.concatenate((edge_times(time, difference, 0.0, start, stop, True),
+                                        edge_times(time, difference, 0.0, start, stop, False))))
+        lists.append(edges)
+    return 0.5 / common_period(lists, least)
 
 
 def follow_delay(time, reference, output, level_reference, level_output, start, stop, rising=True):
@@ -343,11 +349,18 @@ def attribute(charges, classes, first, kinds, lags=LAGS):
                 raise MeasureError("charge slot outside the decisions")
             if classes[index] in kinds:
                 matrix[row, kinds.index(classes[index]) * lags + lag] = 1
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise MeasureError("decision pattern does not separate the classes and lags")
+    # On the preamble single lags cannot be told apart, but each kind's sum over its lags can
+    # as long as it lies in the row space of the pattern
+    projection = np.linalg.pinv(matrix) @ matrix
+    totals = {}
     solution, *_ = np.linalg.lstsq(matrix, charges, rcond=None)
+    for index, kind in enumerate(kinds):
+        selector = np.zeros(matrix.shape[1])
+        selector[index * lags:(index + 1) * lags] = 1
+        if np.linalg.norm(selector - projection @ selector) > 1e-6:
+            raise MeasureError(f"the pattern does not separate {kind} decisions from the others")
+        totals[kind] = float(selector @ solution)
     residual = charges - matrix @ solution
-    totals = {kind: float(solution[index * lags:(index + 1) * lags].sum()) for index, kind in enumerate(kinds)}
     return totals, float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -538,8 +551,8 @@ def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=False):
     folder = setup.stage_with(name, "char_vco.sp", stimulus, header=header)
     data = run_table(folder, start, 6)
     time, level = data[:, 0], setup.vdd / 2
-    columns = [data[:, index] for index in range(1, 5)]
-    freqs = np.array([clock_frequency(time, columns, level, low, high) for low, high in windows])
+    pairs = [(data[:, 1], data[:, 3]), (data[:, 2], data[:, 4])]
+    freqs = np.array([clock_frequency(time, pairs, low, high) for low, high in windows])
     delay = divider_delay(time, data[:, 1], data[:, 5], level, *windows[0]) if divider else None
     return freqs, delay
 
@@ -561,13 +574,17 @@ def coarse_points(bands, grid):
 
 
 def fine_points(band, grid, estimate):
-    """Nine ctrl points of one band; the two around the estimated 4 GHz point get the long window."""
+    """Nine ctrl points of one band. The ring keeps settling for about half a nanosecond after a
+    ctrl step, so the two points around the estimated 4 GHz point get a longer settling time and
+    window than the rest."""
     levels = grid[np.linspace(0, len(grid) - 1, FINE_POINTS).astype(int)]
     above = int(np.searchsorted(levels, estimate))
     points = []
     for index, level in enumerate(levels):
-        window = FINE_WINDOW if index in (above - 1, above) else COARSE_WINDOW
-        points.append((band, level, 1.0, START if index == 0 else CTRL_SETTLE, window))
+        close = index in (above - 1, above)
+        settle = CLOSE_SETTLE if close else FINE_SETTLE
+        window = CLOSE_WINDOW if close else FINE_WINDOW
+        points.append((band, level, 1.0, START + settle if index == 0 else settle, window))
     return points
 
 
@@ -723,7 +740,7 @@ def loop_delay(setup, band, gain, ctrl_v):
     """
     state = static_state(setup, ctrl_v, gain, 0)
     quiet = [(0.0, -SWING)]
-    stop = DELAY_TARGET + PERIOD
+    stop = DELAY_TARGET + PERIOD + 20e-12
     folder = setup.stage_with("delay_quiet", "loop_delay.sp",
                               delay_stimulus(setup, band, gain, ctrl_v, state, quiet, stop))
     data = run_table(folder, stop, 12)
@@ -732,7 +749,6 @@ def loop_delay(setup, band, gain, ctrl_v):
     if len(instants) == 0:
         raise MeasureError("no clk90 edge after the settling time")
     instant = float(instants[0])
-    buffer = buffer_delay(data, level, START, stop)
 
     stop = instant + DELAY_TAIL
     runs = {}
@@ -751,6 +767,7 @@ def loop_delay(setup, band, gain, ctrl_v):
     if len(before) and np.max(np.abs(before)) > 0.05e-12:
         raise MeasureError("the two runs part before the data edge")
     start, slope = slope_change(pairs)
+    buffer = buffer_delay(tables["early"], level, START, stop)
     return {"loop_delay_s": start - instant, "buffer_delay_s": buffer, "instant_s": instant,
             "parting_slope": slope, "pairs": pairs}
 
@@ -826,13 +843,19 @@ def vco_table(setup, grid, pool):
             "fill_residual_hz": max(residuals.values())}
 
 
-def drift_slopes(setup, band, ctrl, pool):
-    """Supply slope from -2 % and +2 %, temperature slope from a run 40 C away, divider delay."""
-    steps = [(band, ctrl, 1.0, START, FINE_WINDOW), (band, ctrl, 1 - SUPPLY_STEP, CTRL_SETTLE, FINE_WINDOW),
-             (band, ctrl, 1 + SUPPLY_STEP, CTRL_SETTLE, FINE_WINDOW)]
+def drift_jobs(setup, band, ctrl, pool):
+    """Runs for the supply slope (-2 % and +2 %), the temperature slope (40 C away) and the
+    divider delay, all at the 4 GHz point."""
+    steps = [(band, ctrl, 1.0, START + CLOSE_SETTLE, CLOSE_WINDOW),
+             (band, ctrl, 1 - SUPPLY_STEP, CLOSE_SETTLE, CLOSE_WINDOW),
+             (band, ctrl, 1 + SUPPLY_STEP, CLOSE_SETTLE, CLOSE_WINDOW)]
     delta = TEMP_STEP if setup.temp < 42.5 else -TEMP_STEP
     supply = pool.submit(vco_run, setup, "vco_supply", steps, T_MAX, None, True)
     temp = pool.submit(vco_run, setup, "vco_temp", steps[:1], T_MAX, shifted_header(setup.header, delta))
+    return supply, temp, delta
+
+
+def drift_slopes(supply, temp, delta):
     (nominal, low, high), divider = supply.result()
     (warm,), _ = temp.result()
     return {"vco_supply_slope": (high - low) / nominal / (2 * SUPPLY_STEP),
@@ -861,13 +884,13 @@ def characterise(folder, header, netlist, vdd):
         vco = vco_table(setup, grid, pool)
         currents = currents_job.result()
         gain = choose_gain(currents, vco["kvco"])
-        drift_job = pool.submit(drift_slopes, setup, vco["band"], vco["ctrl"], pool)
+        drift_runs = drift_jobs(setup, vco["band"], vco["ctrl"], pool)
         cap_job = pool.submit(ctrl_capacitance, setup, vco["ctrl"], vco["band"])
         delay = loop_delay(setup, vco["band"], gain, vco["ctrl"])
         ctrl_cap = cap_job.result()
         preset_job = pool.submit(preset_tau, setup, ends[1], ctrl_cap)
         charges = [job.result() for job in charge_jobs]
-        drift = drift_job.result()
+        drift = drift_slopes(*drift_runs)
         taus = preset_job.result()
         dac, _ = dac_job.result()
     if abs(dac[0] - ends[0]) > 1e-4 or abs(dac[255] - ends[2]) > 1e-4:
