@@ -35,7 +35,7 @@ FINE_BANDS = 2
 START = 0.7e-9
 BAND_SETTLE = 0.5e-9
 CTRL_SETTLE = 0.25e-9
-COARSE_WINDOW = 0.45e-9
+COARSE_WINDOW = 0.5e-9
 FINE_SETTLE = 0.4e-9
 FINE_WINDOW = 0.35e-9
 CLOSE_SETTLE = 0.7e-9
@@ -478,13 +478,7 @@ def ctrl_capacitance(setup, ctrl_v, band):
     stimulus = f".param ctrl_v={ctrl_v:.6f}\n" + code_sources(CHARGE_CODE, 0, setup.vdd)
     stimulus += "".join(f"vband{bit} band{bit} 0 {setup.vdd * ((band >> bit) & 1)}\n" for bit in range(4))
     folder = setup.stage_with("ctrl_cap", "char_ctrl_cap.sp", stimulus, parts=())
-    log = lane.run_deck(folder)
-    values = [float(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s*$", log.split("cap")[-1])]
-    if len(values) != 3:
-        raise MeasureError(f"control-node capacitance: {len(values)} of 3 points in {folder}")
-    if min(values) <= 0 or np.ptp(values) > 0.05 * np.mean(values):
-        raise MeasureError(f"control-node capacitance not a capacitance: {values}")
-    return float(np.mean(values))
+    return parse_capacitance(lane.run_deck(folder))
 
 
 # preset
@@ -668,24 +662,36 @@ def parting(edges_late, edges_early, since):
 
 
 def slope_change(pairs, low=0.1, high=0.6):
-    """Time at which the parting starts: a line through its points between low and high of its
-    largest value, extrapolated to zero. The late run must run ahead (negative parting)."""
+    """Time at which the parting starts, and its slope.
+
+    A line through the points from the first above `low` of the largest parting up to the first
+    above `high` (three at least) is extrapolated to zero. The late run has to run ahead, so the
+    parting (late minus early) must be negative.
+    """
     times, parted = pairs[:, 0], -pairs[:, 1]
     peak = parted.max()
     if peak <= 0 or -parted.min() > 0.5 * peak:
         raise MeasureError("the late run does not run ahead of the early run")
     first = int(np.argmax(parted >= low * peak))
     last = first + int(np.argmax(parted[first:] > high * peak))
-    if last - first < 2:
-        last = first + 2
-    chosen = slice(max(first - 1, 0) if parted[max(first - 1, 0)] > 0.02 * peak else first, last + 1)
-    x, y = times[chosen], parted[chosen]
+    last = min(max(last, first + 2), len(parted) - 1)
+    x, y = times[first:last + 1], parted[first:last + 1]
     if len(x) < 3:
         raise MeasureError("fewer than three points on the parting line")
     slope, intercept = np.polyfit(x, y, 1)
     if slope <= 0:
         raise MeasureError("the parting does not grow")
     return -intercept / slope, slope
+
+
+def parse_capacitance(log):
+    """The three values of the printed AC vector 'cap' (ngspice prints them as complex)."""
+    values = [float(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+([-+0-9.eE]+),\s+\S+\s*$", log)]
+    if len(values) != 3:
+        raise MeasureError(f"control-node capacitance: {len(values)} of 3 points")
+    if min(values) <= 0 or np.ptp(values) > 0.05 * np.mean(values):
+        raise MeasureError(f"control-node capacitance not a capacitance: {values}")
+    return float(np.mean(values))
 
 
 def clock_edges(time, columns, level, since):

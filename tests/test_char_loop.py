@@ -433,3 +433,15 @@ def test_failed_simulation_is_an_error(tmp_path):
     setup = loop.Setup(tmp_path, HEADER, "* no cells\n", VDD)
     with pytest.raises(MeasureError):
         loop.vco_run(setup, "broken", [(5, 0.38, 1.0, 0.5e-9, 0.3e-9)])
+
+
+def test_parse_capacitance():
+    log = ("Index   frequency       cap\n"
+           "0\t5.000000e+07\t4.372794e-16,\t0.000000e+00\t\n"
+           "1\t1.000000e+08\t4.383439e-16,\t0.000000e+00\t\n"
+           "2\t1.500000e+08\t4.399723e-16,\t0.000000e+00\t\n")
+    assert loop.parse_capacitance(log) == pytest.approx(4.385e-16, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop.parse_capacitance(log.replace("4.399723e-16", "-4.399723e-16"))
+    with pytest.raises(MeasureError):
+        loop.parse_capacitance("\n".join(log.splitlines()[:3]))
