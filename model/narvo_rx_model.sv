@@ -76,7 +76,7 @@ module narvo_rx_model (
     edge_at = 0.0;
     last_data = 0;
     last_edge = 0;
-    now = $realtime * 1e-12;
+    now = now_s();
 
     forever begin
       // asleep: C1 follows the DAC, no clocks
@@ -84,7 +84,7 @@ module narvo_rx_model (
         running = 0;
         u_deser.restart();
         #(SLEEP_TICK_PS);
-        now = $realtime * 1e-12;
+        now = now_s();
         u_vco.settle(now, preset, dac_v[centre]);
         ctrl_v = u_vco.ctrl();
         vco_hz = 0.0;
@@ -92,7 +92,7 @@ module narvo_rx_model (
       end
       if (!running) begin
         running = 1;
-        now = $realtime * 1e-12;
+        now = now_s();
         u_vco.settle(now, preset, dac_v[centre]);
         kind = 0;
         phase_left = 0.25;
@@ -113,7 +113,7 @@ module narvo_rx_model (
 
       // The delay is rounded to 1 fs, so we take the event's own time when
       // the simulator stops short of it, to avoid a run of zero delays.
-      elapsed = $realtime * 1e-12;
+      elapsed = now_s();
       if (elapsed < next && next - elapsed < 2e-15) elapsed = next;
       phase_left -= f * (elapsed - now);
       now = elapsed;

@@ -35,6 +35,13 @@ module narvo_tx_model (
     noise_state = seed;
   end
 
+  // $realtime copied first, see narvo_model_pkg
+  function automatic real now_s();
+    real picoseconds;
+    picoseconds = $realtime;
+    return picoseconds * 1e-12;
+  endfunction
+
   function automatic real uniform();
     noise_state ^= noise_state << 13;
     noise_state ^= noise_state >> 17;
@@ -87,8 +94,8 @@ module narvo_tx_model (
         nominal = first_edge_s + k * ui_s;
         t = nominal + jitter_s(nominal);
         if (t < last_edge_s + 1e-15) t = last_edge_s + 1e-15;
-        if (t < $realtime * 1e-12) t = $realtime * 1e-12;
-        #((t - $realtime * 1e-12) * 1e12);
+        if (t < now_s()) t = now_s();
+        #((t - now_s()) * 1e12);
         last_edge_s = t;
         if (k == total) begin
           line_on = 1'b0;

@@ -22,7 +22,7 @@ module rxm_line (
     next = !line_on ? 0 : line ? 1 : -1;
     if (next != level) begin
       if (count == EDGES) fold_oldest();
-      edge_time[(head + count) % EDGES] = $realtime * 1e-12;
+      edge_time[(head + count) % EDGES] = now_s();
       edge_step[(head + count) % EDGES] = next - level;
       count++;
       level = next;

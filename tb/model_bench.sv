@@ -1,0 +1,473 @@
+`timescale 1ps/1fs
+// Model bench: rx_digital closed around narvo_rx_model, driven by narvo_tx_model.
+// One mode a run (+mode=bringup, lock, transfer, tolerance, scan or burst); each
+// prints `name = value` lines and the modes with traces write them to +trace=FILE.
+module model_bench;
+  import narvo_model_pkg::*;
+
+  localparam real UI_S = 125e-12;
+  localparam int RECORD = 262144;
+  localparam logic [5:0] CTRL = 6'h00, BAND = 6'h04, CENTRE = 6'h08, CP_GAIN = 6'h0C,
+                         TIMEOUT = 6'h18, TRIM_D0 = 6'h1C, TRIM_D180 = 6'h20, TRIM_E90 = 6'h24,
+                         TRIM_E270 = 6'h28, STATUS = 6'h2C, ERRORS = 6'h30, SCAN_LOW = 6'h34,
+                         SCAN_HIGH = 6'h38;
+  localparam logic [31:0] START = 32'h01, SLEEP = 32'h02, SELF_TEST = 32'h04, SCAN_START = 32'h20;
+
+  logic ref_clk = 1'b0, rst_n = 1'b0, burst = 1'b0;
+  logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [5:0] paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic pready, pslverr;
+  logic [15:0] word;
+  logic word_valid, word_clk, irq;
+  logic wake, preset, track, cal_short;
+  logic [3:0] band, cp_gain;
+  logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
+  logic [7:0] data, edge_word;
+  logic clk_1g, line, line_on;
+
+  rx_digital u_logic (
+    .ref_clk, .rst_n, .burst, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .word, .word_valid, .word_clk, .irq, .wake, .preset, .track, .cal_short, .band, .centre,
+    .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .\edge (edge_word), .clk_1g
+  );
+
+  narvo_rx_model u_model (
+    .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90,
+    .trim_e270, .data, .\edge (edge_word), .clk_1g, .line, .line_on
+  );
+
+  narvo_tx_model u_tx (.line, .line_on);
+
+  always #2000 ref_clk = ~ref_clk;
+
+  // APB
+  task automatic apb_write(input logic [5:0] addr, input logic [31:0] value);
+    @(posedge ref_clk);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = addr;
+    pwdata = value;
+    penable = 1'b0;
+    @(posedge ref_clk);
+    #1;
+    penable = 1'b1;
+    do @(posedge ref_clk); while (pready !== 1'b1);
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] addr, output logic [31:0] value);
+    @(posedge ref_clk);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b0;
+    paddr = addr;
+    penable = 1'b0;
+    @(posedge ref_clk);
+    #1;
+    penable = 1'b1;
+    do @(posedge ref_clk); while (pready !== 1'b1);
+    value = prdata;
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  // data samples (D0 and D180) while recording
+  bit  recording = 0;
+  int  recorded = 0;
+  real record_time[RECORD];
+  bit  record_bit[RECORD];
+
+  // PRBS7 check on the decided stream, b(n) = b(n-7) ^ b(n-6), while counting
+  bit  counting = 0;
+  int  checked = 0, errors = 0;
+  logic [6:0] history = '0;
+  int  history_fill = 0;
+
+  always @(u_model.sample_count) begin
+    if (u_model.sample_kind == 0 || u_model.sample_kind == 2) begin
+      if (recording && recorded < RECORD) begin
+        record_time[recorded] = u_model.sample_time;
+        record_bit[recorded] = u_model.sample_bit;
+        recorded++;
+      end
+      if (counting) begin
+        if (history_fill >= 7) begin
+          checked++;
+          if (u_model.sample_bit != (history[6] ^ history[5])) errors++;
+        end else begin
+          history_fill++;
+        end
+      end
+      history = {history[5:0], u_model.sample_bit};
+    end
+  end
+
+  // settings
+  string mode, trace_file;
+  int trace = 0;
+  logic [31:0] value;
+  int code_band, code_centre, code_cp_gain, code_trim[4];
+
+  task automatic codes_from_plusargs();
+    if (!$value$plusargs("band=%d", code_band) || !$value$plusargs("centre=%d", code_centre) ||
+        !$value$plusargs("cp_gain=%d", code_cp_gain) || !$value$plusargs("trim_d0=%d", code_trim[0]) ||
+        !$value$plusargs("trim_d180=%d", code_trim[1]) || !$value$plusargs("trim_e90=%d", code_trim[2]) ||
+        !$value$plusargs("trim_e270=%d", code_trim[3]))
+      $fatal(1, "model_bench: mode %s needs +band +centre +cp_gain and four +trim_ codes", mode);
+  endtask
+
+  task automatic write_codes();
+    apb_write(BAND, code_band);
+    apb_write(CENTRE, code_centre);
+    apb_write(CP_GAIN, code_cp_gain);
+    apb_write(TRIM_D0, code_trim[0] & 8'hFF);
+    apb_write(TRIM_D180, code_trim[1] & 8'hFF);
+    apb_write(TRIM_E90, code_trim[2] & 8'hFF);
+    apb_write(TRIM_E270, code_trim[3] & 8'hFF);
+  endtask
+
+  task automatic reset_logic();
+    rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    #1 rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+  endtask
+
+  task automatic wait_s(real seconds);
+    #(seconds * 1e12);
+  endtask
+
+  // Sleep with the trained centre code rewritten, so every burst starts from the
+  // same C1; the logic's own centre update after a burst would otherwise move it.
+  task automatic settle_in_sleep();
+    apb_write(CENTRE, code_centre);
+    wait_s(12 * preset_tau_s);
+  endtask
+
+  // Burst whose first preamble edge leaves the transmitter at a time chosen from
+  // the VCO's last D0 sample, so that the data samples sit aim_ui after the bit
+  // boundaries of the transmitter's grid, at least lead_ui after preset falls.
+  task automatic start_burst(input real aim_ui, input real lead_ui, input int payload,
+                             output real first_edge);
+    real half_period, earliest;
+    int steps;
+    burst = 1'b1;
+    @(negedge preset);
+    half_period = 0.5 / u_model.vco_hz;
+    earliest = now_s() + lead_ui * UI_S;
+    first_edge = u_model.d0_time - aim_ui * UI_S;
+    steps = 0;
+    while (first_edge + steps * half_period < earliest) steps++;
+    first_edge += steps * half_period;
+    u_tx.first_edge_s = first_edge;
+    u_tx.payload_bits = payload;
+    u_tx.request++;
+    wait (u_tx.busy == 1'b1);
+  endtask
+
+  task automatic end_burst();
+    wait (u_tx.busy == 1'b0);
+    wait_s(4 * UI_S);
+    burst = 1'b0;
+    wait (preset == 1'b1);
+  endtask
+
+  // circular mean position of the recorded samples in the transmitter's grid, in [0, 1)
+  function automatic real settled_position(real first_edge, int from);
+    real s, c, angle;
+    s = 0;
+    c = 0;
+    for (int k = from; k < recorded; k++) begin
+      angle = 2.0 * 3.14159265358979 * (record_time[k] - first_edge) / UI_S;
+      s += $sin(angle);
+      c += $cos(angle);
+    end
+    angle = $atan2(s, c) / (2.0 * 3.14159265358979);
+    return angle < 0 ? angle + 1.0 : angle;
+  endfunction
+
+  task automatic write_samples(int from);
+    for (int k = from; k < recorded; k++)
+      $fdisplay(trace, "s %0.3f %0d", record_time[k] * 1e12, record_bit[k]);
+  endtask
+
+  task automatic open_trace();
+    if (!$value$plusargs("trace=%s", trace_file)) $fatal(1, "model_bench: mode %s needs +trace=FILE", mode);
+    trace = $fopen(trace_file, "w");
+    if (trace == 0) $fatal(1, "model_bench: cannot write %s", trace_file);
+  endtask
+
+  task automatic enter_sleep_mode(logic [31:0] extra);
+    apb_write(CTRL, SLEEP | extra);
+    wait (preset == 1'b1);
+  endtask
+
+  // 1. bring-up
+  task automatic bringup();
+    int limit;
+    limit = 0;
+    reset_logic();
+    apb_write(CTRL, START);
+    do begin
+      wait_s(1e-6);
+      apb_read(STATUS, value);
+      limit++;
+    end while (!value[0] && value[3:1] == 0 && limit < 4000);
+    $display("bringup_us = %0d", limit);
+    $display("status = %0d", value[7:0]);
+    apb_read(BAND, value);
+    $display("band = %0d", value[3:0]);
+    apb_read(CENTRE, value);
+    $display("centre = %0d", value[7:0]);
+    apb_read(CP_GAIN, value);
+    $display("cp_gain = %0d", value[3:0]);
+    apb_read(TRIM_D0, value);
+    $display("trim_d0 = %0d", $signed(value[7:0]));
+    apb_read(TRIM_D180, value);
+    $display("trim_d180 = %0d", $signed(value[7:0]));
+    apb_read(TRIM_E90, value);
+    $display("trim_e90 = %0d", $signed(value[7:0]));
+    apb_read(TRIM_E270, value);
+    $display("trim_e270 = %0d", $signed(value[7:0]));
+  endtask
+
+  // 2. lock sweep: one calibration burst, then start phases -0.45..+0.45 UI at -5, 0, +5 MHz
+  task automatic lock_sweep();
+    real first_edge, settled, aim, offsets[3];
+    int payload, index, lead;
+    offsets = '{-5e6, 0.0, 5e6};
+    payload = 200;
+    open_trace();
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(0);
+
+    settle_in_sleep();
+    recorded = 0;
+    recording = 1;
+    start_burst(0.5, 8.0, payload, first_edge);
+    end_burst();
+    recording = 0;
+    settled = settled_position(first_edge, recorded - 64);
+
+    index = 0;
+    for (int o = 0; o < 3; o++) begin
+      for (int p = -9; p <= 9; p++) begin
+        u_model.knob_vco_offset_hz = offsets[o];
+        settle_in_sleep();
+        aim = settled + 0.05 * p;
+        lead = (index * 7) % 30;
+        recorded = 0;
+        recording = 1;
+        start_burst(aim, lead, payload, first_edge);
+        end_burst();
+        recording = 0;
+        $fdisplay(trace, "burst %0d %0.3f %0.2f %0.0f", index, first_edge * 1e12, 0.05 * p, offsets[o]);
+        write_samples(0);
+        index++;
+      end
+    end
+    u_model.knob_vco_offset_hz = 0.0;
+    $display("settled_position_ui = %0.4f", settled);
+    $display("bursts = %0d", index);
+  endtask
+
+  // one long burst at tracking gain, 0.02 UI rms random jitter from the start
+  task automatic long_burst(input int payload, output real first_edge);
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(0);
+    settle_in_sleep();
+    u_tx.rj_rms_ui = 0.02;
+    start_burst(0.5, 8.0, payload, first_edge);
+    wait (track == 1'b1);
+    wait_s(400 * UI_S);
+  endtask
+
+  // 3. jitter transfer: sinusoidal jitter at twelve frequencies, whole periods each
+  task automatic transfer();
+    real freq[12], first_edge, period_ui, amplitude;
+    int periods[12], settle[12], total;
+    amplitude = 0.05;
+    open_trace();
+    total = 600;
+    for (int k = 0; k < 12; k++) begin
+      freq[k] = 1e7 * $pow(200.0, k / 11.0);
+      period_ui = 1.0 / (freq[k] * UI_S);
+      periods[k] = int'($ceil(3000.0 / period_ui));
+      settle[k] = 300 + int'(2 * period_ui);
+      total += settle[k] + int'($ceil(periods[k] * period_ui)) + 8;
+    end
+    long_burst(total, first_edge);
+    u_tx.sj_amp_uipp = amplitude;
+    for (int k = 0; k < 12; k++) begin
+      u_tx.sj_freq_hz = freq[k];
+      wait_s(settle[k] * UI_S);
+      recorded = 0;
+      recording = 1;
+      wait_s(periods[k] / freq[k]);
+      recording = 0;
+      $fdisplay(trace, "point %0d %0.6e %0.4f %0d", k, freq[k], amplitude, periods[k]);
+      write_samples(0);
+    end
+    $display("points = 12");
+    $display("sj_amp_uipp = %0.3f", amplitude);
+  endtask
+
+  // 4. jitter tolerance at 400 MHz by bisection on the amplitude
+  task automatic count_errors_at(input real amplitude, input int bits, output int found);
+    u_tx.sj_amp_uipp = amplitude;
+    wait_s(512 * UI_S);
+    checked = 0;
+    errors = 0;
+    history_fill = 0;
+    counting = 1;
+    wait (checked >= bits);
+    counting = 0;
+    found = errors;
+    $display("tolerance_point = %0.3f %0d", amplitude, found);
+  endtask
+
+  task automatic tolerance();
+    real first_edge, low, high, middle;
+    int bits, found, points;
+    bits = 4000;
+    points = 0;
+    long_burst(10 * (bits + 600), first_edge);
+    u_tx.sj_freq_hz = 400e6;
+    low = 0.0;
+    high = 1.28;
+    count_errors_at(low, bits, found);
+    points++;
+    if (found != 0) begin
+      high = 0.0;
+    end else begin
+      count_errors_at(high, bits, found);
+      points++;
+      if (found == 0) low = high;
+      while (high - low > 0.02 + 1e-9) begin
+        middle = 0.5 * (low + high);
+        count_errors_at(middle, bits, found);
+        points++;
+        if (found == 0) low = middle;
+        else high = middle;
+      end
+    end
+    $display("tolerance_uipp = %0.3f", low);
+    $display("tolerance_failing_uipp = %0.3f", high);
+    $display("tolerance_bits = %0d", bits);
+    $display("tolerance_points = %0d", points);
+  endtask
+
+  // 5. margin scan and the model's own eye at the data-slicer inputs
+  task automatic scan();
+    real first_edge, grid, step;
+    int payload, eye_ui, polls, start_count;
+    payload = 30000;
+    eye_ui = 1024;
+    if ($value$plusargs("payload=%d", payload)) ;
+    open_trace();
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(SELF_TEST);
+    settle_in_sleep();
+    start_count = u_tx.sent_count;
+    start_burst(0.5, 8.0, payload, first_edge);
+    wait (track == 1'b1);
+    wait_s(256 * UI_S);
+
+    // CTLE output on a UI/16 grid behind the sampling instants
+    step = UI_S / 16;
+    recorded = 0;
+    recording = 1;
+    grid = now_s() - UI_S;
+    repeat (eye_ui) begin
+      @(u_model.sample_count);
+      while (grid < now_s() - UI_S) begin
+        $fdisplay(trace, "w %0.3f %0.6e", grid * 1e12, u_model.u_line.value_at(grid));
+        grid += step;
+      end
+    end
+    wait_s(2 * UI_S);
+    while (grid < now_s() - UI_S) begin
+      $fdisplay(trace, "w %0.3f %0.6e", grid * 1e12, u_model.u_line.value_at(grid));
+      grid += step;
+    end
+    recording = 0;
+    write_samples(0);
+    $fdisplay(trace, "first_edge %0.3f", first_edge * 1e12);
+    for (int k = start_count; k < u_tx.sent_count; k++)
+      $fdisplay(trace, "b %0d", u_tx.sent_bits[k % 65536]);
+
+    // margin scan with the checker on
+    apb_write(ERRORS, 0);
+    apb_write(CTRL, SLEEP | SELF_TEST | SCAN_START);
+    polls = 0;
+    do begin
+      wait_s(100e-9);
+      apb_read(STATUS, value);
+      polls++;
+    end while (value[7] && u_tx.busy);
+    $display("scan_done = %0d", !value[7]);
+    $display("status = %0d", value[7:0]);
+    $display("scan_clipped = %0d", value[5]);
+    apb_read(SCAN_LOW, value);
+    $display("scan_low = %0d", $signed(value[7:0]));
+    apb_read(SCAN_HIGH, value);
+    $display("scan_high = %0d", $signed(value[7:0]));
+    $display("scan_ns = %0d", polls * 100);
+    $display("eye_samples = %0d", recorded);
+    end_burst();
+  endtask
+
+  // 6. one burst from a given arrival after preset falls, for the transistor lane
+  task automatic one_burst();
+    real arrival_ui, first_edge;
+    if (!$value$plusargs("arrival_ui=%f", arrival_ui)) $fatal(1, "model_bench: mode burst needs +arrival_ui");
+    open_trace();
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(0);
+    settle_in_sleep();
+    recorded = 0;
+    recording = 1;
+    burst = 1'b1;
+    @(negedge preset);
+    first_edge = now_s() + arrival_ui * UI_S;
+    u_tx.first_edge_s = first_edge;
+    u_tx.payload_bits = 200;
+    u_tx.request++;
+    wait (u_tx.busy == 1'b1);
+    end_burst();
+    recording = 0;
+    $fdisplay(trace, "burst 0 %0.3f %0.2f 0", first_edge * 1e12, arrival_ui);
+    write_samples(0);
+    $display("samples = %0d", recorded);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_bench: no +mode=NAME");
+    if (mode != "bringup") codes_from_plusargs();
+    wait (loaded == 1'b1);
+    case (mode)
+      "bringup": bringup();
+      "lock": lock_sweep();
+      "transfer": transfer();
+      "tolerance": tolerance();
+      "scan": scan();
+      "burst": one_burst();
+      default: $fatal(1, "model_bench: unknown mode %s", mode);
+    endcase
+    if (trace != 0) $fclose(trace);
+    $display("sim_time_us = %0.3f", now_s() * 1e6);
+    $display("mode_done = %s", mode);
+    $finish;
+  end
+
+endmodule
