@@ -1,26 +1,405 @@
 Logic
 =====
 
-The logic (sequencer, registers, the 1:2 word, PRBS checker and margin scan) is
-not built yet. Until it is, the lane takes its band, centring and gain codes from
-a VCO tuning run at the same corner. The plan reviews left rules that the logic
-must follow, and each one has a case that its self-checking bench must run.
+The logic ``rx_digital`` (``rtl/``) trains the lane, times each burst, keeps
+the codes trained between bursts and checks the data. It runs on two clocks.
+``ref_clk`` (250 MHz) is always present and clocks the APB registers, the
+sequencer and the reference side of every count. ``clk_1g`` comes from the
+macro's dividers and exists only while ``wake`` is high. It clocks the input
+words, the gear shift, the vote count, the 1:2 word, the PRBS checker and the
+counting side of the measurement handshake. Every crossing between the two is
+in ``rx_cdc``, so the flow can constrain them in one place.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 40
+   :widths: 22 60
+
+   * - Module
+     - Contents
+   * - ``rx_digital``
+     - Top, with the ports of the shared interface
+   * - ``rx_apb_regs``
+     - APB slave, configuration, status, ``errors`` and ``irq``
+   * - ``rx_sequencer``
+     - Bring-up, burst timing, centre moves, re-centring and band walk, and the codes
+   * - ``rx_divide``
+     - Rounded division for the centre moves
+   * - ``rx_measure``
+     - Reference side of the measurement handshake, with its time-outs
+   * - ``rx_freq_counter``
+     - ``clk_1g`` side: frequency count, slicer ones, dwell errors, vote sum
+   * - ``rx_cdc``, ``rx_sync2``
+     - Every synchroniser and the lane's ``clk_1g`` reset
+   * - ``rx_preamble``, ``rx_gear``
+     - Preamble detector and the gear shift that raises ``track``
+   * - ``rx_votes``
+     - Net Alexander votes of a burst
+   * - ``rx_word``
+     - Input registers, 1:2 word and ``word_clk``
+   * - ``rx_prbs_check``
+     - PRBS7 and PRBS31 checker
+   * - ``rx_margin_scan``
+     - Vertical margin scan on the two data slicers
+
+Registers
+---------
+
+The APB slave answers with zero wait states (``pready`` is tied high). Read
+data and ``pslverr`` are loaded in the setup phase and shown in the access
+phase. Any address that is not word-aligned, or above 0x38, gives ``pslverr``.
+Writes to read-only registers are ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 42 12 12
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+   * - 0x00
+     - ``ctrl``
+     - [0] start bring-up, [1] sleep, [2] self-test, [3] PRBS31 (else PRBS7), [4] re-centring enable, [5] margin scan start. Bits 0 and 5 clear themselves and read 0.
+     - RW
+     - 0x02
+   * - 0x04
+     - ``band``
+     - [3:0]
+     - RW
+     - 8
+   * - 0x08
+     - ``centre``
+     - [7:0]
+     - RW
+     - 128
+   * - 0x0C
+     - ``cp_gain``
+     - [3:0], pump current 30 + 2 * code uA at acquisition gain
+     - RW
+     - 6
+   * - 0x10
+     - ``gear_delay``
+     - [2:0], whole ``clk_1g`` cycles added to the gear shift
+     - RW
+     - 0
+   * - 0x14
+     - ``recentre_period``
+     - [15:0] reference cycles of sleep between re-centring counts
+     - RW
+     - 0xFFFF
+   * - 0x18
+     - ``timeout``
+     - [15:0] reference cycles allowed for each bring-up step
+     - RW
+     - 0x8000
+   * - 0x1C to 0x28
+     - ``trim_d0``, ``trim_d180``, ``trim_e90``, ``trim_e270``
+     - [7:0] two's complement
+     - RW
+     - 0
+   * - 0x2C
+     - ``status``
+     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] unreachable, [7] busy
+     - RO
+     - 0
+   * - 0x30
+     - ``errors``
+     - [31:0] saturating PRBS error count, any write clears it
+     - RO/W
+     - 0
+   * - 0x34
+     - ``scan_low``
+     - [7:0] signed offset of the last error-free step downward
+     - RO
+     - 0
+   * - 0x38
+     - ``scan_high``
+     - [7:0] signed offset of the last error-free step upward
+     - RO
+     - 0
+
+A write of ``ctrl`` with bit 0 set starts bring-up at the next moment the lane
+is asleep, and clears every status bit except ``scan_clipped``. ``busy`` is
+high during bring-up, re-centring, a band walk, the hand-off at the end of a
+burst and a margin scan. ``irq`` rises when bring-up ends (done or failed) and
+when ``unreachable`` is set, and falls when ``status`` is read. Software may
+write the codes at any time, but bring-up overwrites them. ``gear_delay`` and
+the self-test bits must be written while no burst is running, because they cross
+into ``clk_1g`` bit by bit.
+
+Counts and their units
+----------------------
+
+Every frequency measurement counts word-clock cycles (VCO/8) over a window of N
+reference cycles, so one count is 8/(N * 4 ns) of VCO frequency. At 4 GHz the
+target is 2048 counts over 1024 cycles (1.95 MHz a count), 8192 over 4096 cycles
+(0.49 MHz) and 4096 over 2048 cycles (0.98 MHz). The count is started and
+stopped by the reference side through a four-phase handshake, and both edges of
+the window pass the same synchroniser, so a count is exact to one word-clock
+cycle.
+
+Kvco is kept as ``kvco``, the count difference over 2048 cycles between two
+codes 64 apart. That is the VCO step of one DAC code in units of
+1/(8 * 2048 * 4 ns) = 15.26 kHz. At 2 GHz/V and the design DAC step of
+(0.55 - 0.2)/255 V = 1.373 mV, one code is 2.745 MHz, so ``kvco`` is 180, which is
+also its reset value. Every centre move below divides by it.
+
+Bring-up
+--------
+
+A start runs four steps with ``preset`` high, so the pump is off and C1 follows
+the centring DAC. Each step has its own step timer against ``timeout``, and each
+measurement waits at most 64 reference cycles for the other clock domain, so a
+VCO that never starts or a stopped ``clk_1g`` ends the step with its time-out
+flag and ``irq``, never a hang. After a band or centre change, and after
+``wake`` rises, we wait 256 reference cycles (1.02 us) before counting, which
+covers the DAC's 200 ns settling with room for a 90 mV step.
+
+1. Band search. ``wake`` rises and ``centre`` is 128. Each band from 0 to 15 is
+   counted over 1024 cycles, and the band whose count is nearest 2048 is kept. If
+   even that band is more than 163 counts (8 %, about 320 MHz) off, the centring
+   DAC cannot reach 4 GHz in it, and the step ends in band time-out.
+2. Centring. A binary search of ``centre`` from the top bit down keeps each bit
+   whose 1024-cycle count is still below 2048. The result and the next code up
+   are then counted over 4096 cycles each, and the nearer to 8192 is kept.
+3. Loop gain. Two codes 64 apart around the centred code (the lower one
+   clamped to 0 to 191) are counted over 2048 cycles, which gives ``kvco``. The
+   gain code is the one that brings Kvco * Icp nearest to 2 GHz/V * 43 uA. With
+   Icp = 30 + 2 * g uA this is the g that brings ``kvco`` * (120 + 8 * g) nearest
+   to 30943, since 4 * 43 * 2 GHz/V * 1.373 mV / 15.26 kHz = 30943. The step uses
+   the centring time-out flag, and ``centre`` returns to the centred code.
+4. Offset calibration. ``cal_short`` rises. Each slicer in turn (D0 from
+   ``data[3:0]``, D180 from ``data[7:4]``, E90 from ``edge[3:0]``, E270 from
+   ``edge[7:4]``) gets its trim by successive approximation on the offset-binary
+   code. A trial counts the ones among the first 64 decisions of that slicer
+   (16 ``clk_1g`` cycles) after an 8-cycle settle, and more than 32 ones keeps the
+   trial bit, because a positive code raises the threshold. A slicer still high
+   at +127, or still low at -128, sets ``offset_range`` and keeps that end code.
+
+Bring-up then sets ``done``, raises ``irq`` and puts the lane to sleep
+(``wake`` low, ``preset`` high) until the first burst. It took 184 us on the
+development bench.
+
+The two data slicers are left 3 codes (about 5 mV) above their balance point,
+so an idle line at 0 V reads 0 on both. Without it the residual offsets can
+split D0 and D180 and make the idle line look like 1010, which would start the
+gear shift before the preamble. The margin scan measures from these codes, so
+the eye height it reports is unchanged.
+
+Burst
+-----
+
+``burst`` is a level on ``ref_clk``. The edge that first samples it high (E0)
+raises ``wake``, and the next edge (E1) drops ``preset`` and starts the pump.
+The first preamble edge is due 0 to 32 UI after E1.
+
+The gear shift starts from the preamble itself. Because idle reads 0, the burst
+shows up in the data words as zeros followed by the alternating preamble, and
+the detector takes the first word that is zero up to some slot p (0 the oldest
+bit) and alternates from there. Word k holds the eight UI before rising edge k
+of ``clk_1g`` and is sampled on edge k+1, and ``track`` is raised on the
+``clk_1g`` edge, rising or falling, nearest to 19.5 UI after the first preamble
+sample:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Slot p
+     - ``track`` rises on
+     - After the first sample
+   * - 0 to 2
+     - the falling edge after edge k+1
+     - 20 - p UI
+   * - 3 to 6
+     - rising edge k+2, once word k+1 continues the pattern
+     - 24 - p UI
+   * - 7
+     - the falling edge after edge k+2, once word k+1 continues the pattern
+     - 21 UI
+
+The first preamble edge lies 0 to 1 UI before its first sample, and ``clk_1g``
+runs a divider delay (22 to 44 ps) behind the sampling clock, so ``track``
+rises 18.2 to 22.4 UI after the first edge reaches the slicers, for every slot
+and every arrival. ``gear_delay`` adds whole ``clk_1g`` cycles (8 UI), so its
+reset value is 0, and 1 would already put ``track`` at 26 UI. The
+development bench placed the first bit at 14 positions from 0 to 39 UI after
+``preset`` fell and saw 18.5 to 21.5 UI with the edge half a UI before the sample.
+
+The gear logic and ``track`` clear asynchronously while ``preset`` is high, so a
+burst never starts at tracking gain. The release passes a rising-edge and then
+a falling-edge flip-flop, so the logic is armed 1.5 ``clk_1g`` cycles after
+``preset`` falls. The word that holds the first preamble bit is sampled at least
+one cycle after the first rising edge that follows ``preset`` falling, so the
+synchroniser never delays ``track`` for an arrival at or after E1.
+
+When ``burst`` is sampled low, ``preset`` rises at once. The sequencer then
+fetches the burst's net votes through the handshake, moves ``centre`` and only
+then drops ``wake``, about 25 reference cycles after ``burst`` fell. A burst
+that rises again within that time starts as soon as the move is done, with
+``wake`` still high. With ``ctrl.sleep`` low the lane runs in continuous mode:
+bring-up still leaves it asleep, but once a burst has started the lane stays
+awake with the loop closed when ``burst`` falls, and no centre move or
+re-centring is made. Setting ``ctrl.sleep`` ends it at the next sample of
+``burst`` low, as at a normal burst end.
+
+Votes
+-----
+
+In every ``clk_1g`` word the logic forms the eight Alexander decisions of the
+serial order, the first pairing the last bit of the previous word with the
+first of this one. A late decision (UP) counts +1 and an early one (DN) -1,
+and a decision before ``track`` rises counts twice because the pump runs at
+double current then. The sum is cleared when the pump starts and stops when
+``preset`` rises, both seen through a synchroniser, so it covers the same words
+as the pump to within a word at each end.
+
+The sum times the charge of one vote is the charge that C1 took in the burst.
+With Kvco * Icp at its trained value, one vote at tracking gain moves the VCO by
+
+   Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 21.5 uA * 187.5 ps / 16 pF = 504 kHz,
+
+with t_vote the UP or DN pulse of about 1.5 UI. That is 33 units of 15.26 kHz,
+so at the end of the burst ``centre`` moves by round(33 * votes / ``kvco``).
+
+Re-centring
+-----------
+
+With re-centring enabled and bring-up done, the sequencer counts reference
+cycles in sleep, and every ``recentre_period`` of them it raises ``wake`` with
+``preset`` high, waits 256 cycles and counts the VCO over 1024 cycles. One count
+is 128 units of 15.26 kHz, so ``centre`` moves by
+round(128 * (2048 - count) / ``kvco``) in one step. A 20 MHz drift on the
+development bench was corrected to within 1 MHz in one count. A burst that
+arrives during the count aborts it and leaves every code as it was, and the
+burst starts at once because ``wake`` is already high.
+
+When a move from votes or from re-centring would take ``centre`` past 0 or 255,
+``centre`` is held at that end and the sequencer walks to the adjacent band in
+the direction of the move, and searches ``centre`` again there (binary search
+and fine pick, as in bring-up). If the fine pick is still at the same end and
+the VCO still short of 4 GHz, it walks on. Past band 0 or 15 it sets
+``unreachable`` and raises ``irq``, leaving the end band and code. A burst during
+a walk aborts it, restores the band and the end code, and the walk starts again
+after the burst.
+
+Self-test and margin scan
+-------------------------
+
+The 1:2 word holds two ``clk_1g`` words in serial order, ``word[0]`` the oldest.
+``word_clk`` is ``clk_1g`` divided by two in the logic, and ``word`` changes on
+the edge that takes ``word_clk`` low, so the receiver has a full ``clk_1g``
+cycle of setup and hold at the rising edge. ``word_valid`` rises with the first
+complete word after ``wake`` and falls with ``wake``.
+
+The checker runs while self-test is enabled and the pump is running. It loads
+its register from two words, then predicts the sequence itself
+(b[n] = b[n-6] xor b[n-7] for PRBS7, b[n] = b[n-28] xor b[n-31] for PRBS31), so
+an error counts once. Four clean words after seeding lock it, and a mismatch
+before that seeds it again. Once locked it counts every mismatching bit until it
+stops. The counts reach ``errors`` with every handshake, and the sequencer polls
+the handshake continuously in a burst, so ``errors`` trails the checker by about
+10 reference cycles and is complete after the burst ends.
+
+The margin scan starts on ``ctrl`` bit 5 and waits for a burst. Both data trims
+step together away from their calibrated codes, one code a step. Each step
+settles 8 reference cycles and then dwells 64 words (1024 bits) with the
+checker, a word of an unlocked checker counting as 16 errors. The scan goes up
+until a dwell sees errors, then down from the calibrated codes, and reports the
+last error-free offsets in ``scan_high`` and ``scan_low``, for example +20 and
+-25. A step that would take either trim past +127 or -128 ends that direction
+there, never wraps, and sets ``scan_clipped``. The calibrated codes come back
+when the scan ends. A burst that ends during a scan abandons it and leaves the
+previous results.
+
+Timing constants
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Constant
+     - Value
+   * - Settle after a band or centre change, after ``wake`` rises and after ``cal_short`` rises
+     - 256 reference cycles
+   * - Band search window, target and reach
+     - 1024 cycles, 2048 counts, +-163 counts
+   * - Centring: binary search, fine pick
+     - 1024 cycles, then 4096 cycles with target 8192
+   * - Loop gain window and code span
+     - 2048 cycles, 64 codes
+   * - Gain target, ``kvco`` * (120 + 8 * g)
+     - 30943
+   * - Offset trial: settle, window, decisions
+     - 8 cycles, 32 cycles, first 64 decisions, majority above 32
+   * - Idle squelch on the data slicers
+     - +3 codes
+   * - Wait for the other clock domain, each phase
+     - 64 reference cycles
+   * - Vote, in 15.26 kHz units
+     - 33 at tracking gain, 66 at acquisition gain
+   * - Margin-scan dwell
+     - 64 words after an 8-cycle settle, within a 48-cycle window
+   * - Gear shift after the first preamble sample, ``gear_delay`` 0
+     - 18 to 21 UI
+
+Review rules
+------------
+
+The plan's reviews left these rules for the logic. The last column is the case
+that the self-checking bench must run for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
 
    * - Rule
+     - How the logic meets it
      - Bench case
-   * - ``ref_clk`` is a permanent input. It clocks the sequencer, burst timing and registers at all times, and is the frequency reference only during bring-up.
+   * - ``ref_clk`` is a permanent input. It clocks the sequencer, burst timing and registers at all times, and is the frequency reference only during bring-up and re-centring.
+     - Everything outside the ``clk_1g`` domain runs on ``ref_clk``, and no state on ``ref_clk`` waits for ``clk_1g`` longer than 64 cycles. The ``clk_1g`` domain is held in reset while ``wake`` is low.
      - Several sleep and wake bursts after bring-up, checking ``preset`` and ``track`` timing and reading back ``errors``.
-   * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, so supply and temperature drift after training do not leave the VCO more than 5 MHz off.
-     - A burst at another supply and temperature than training, on the model.
-   * - The gear count starts from preamble transitions seen in the ``clk_1g`` data, not from ``preset`` falling on the ``ref_clk`` grid, because the preamble may arrive up to 30 UI after that edge.
-     - Preamble arrival swept over a whole ``ref_clk`` period, on the model.
-   * - The gear count and ``track`` clear asynchronously while ``preset`` is high, and ``gear_delay`` counts the synchroniser's latency, so ``track`` rises 16 to 24 UI into the preamble and never stays high from the last burst.
-     - Both synchroniser extremes and two consecutive bursts with the RTL's timing.
+   * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst moves ``centre`` by its net votes.
+     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(33 * votes / ``kvco``). A burst aborts a count and keeps the codes.
+     - Drift after training, with and without bursts closer than the re-centring period.
+   * - The gear shift starts from the preamble in the ``clk_1g`` data, not from ``preset`` falling, and puts ``track`` 16 to 24 UI after the first preamble edge for every slot and arrival.
+     - The detector finds the slot of the first preamble bit and raises ``track`` 18 to 21 UI after that sample, on a rising or falling ``clk_1g`` edge, with ``gear_delay`` 0.
+     - Preamble arrival swept over the eight slots of a word and a whole ``ref_clk`` period.
+   * - The gear count and ``track`` clear asynchronously while ``preset`` is high, and the synchroniser's latency is counted, so ``track`` never stays high from the last burst.
+     - ``preset`` clears the gear logic at once, and the release arms it 1.5 ``clk_1g`` cycles after ``preset`` falls, before the first preamble word can be sampled.
+     - Both synchroniser extremes and two consecutive bursts.
    * - The charge pump is off while ``preset`` is high, which the circuit already does, so band search and centring on an idle line see no pump current.
+     - Every count of bring-up and re-centring is made with ``preset`` high, and ``cal_short`` is never high with ``preset`` low.
      - Centring with the detector stuck at UP and at DN.
+   * - Bring-up and every count end with a time-out, never a hang, when ``clk_1g`` stops or the VCO cannot reach 4 GHz.
+     - Each bring-up step has a timer against ``timeout``, each handshake phase a 64-cycle limit, and band search fails when no band is within 8 % at mid-code.
+     - A calibration that cannot succeed, on the model.
+   * - Kvco is measured to about 1 % and the pump current set within +-10 % of its target.
+     - Counts over 2048 cycles 64 codes apart, and the 4-bit gain in 2 uA steps chosen by exact integer comparison.
+     - The model's Kvco swept from 1.5 to 2.5 GHz/V, checking the trained step.
+   * - A move past an end of the DAC walks to the adjacent band, and a drift that no band reaches is flagged.
+     - The band walk, and ``unreachable`` with ``irq`` past band 0 or 15.
+     - The model's VCO drifted past a band edge, and beyond every band.
    * - The margin scan stops at the ends of the trim range, never wraps, and sets ``status.scan_clipped``.
+     - Each step is checked on both data slicers before it is taken.
      - A data slicer 60 mV off on the fast-corner eye, which must give either the flag or the right height.
+
+Verification so far
+-------------------
+
+``scripts/lint.sh`` runs ``verilator --lint-only -Wall`` on ``rtl/`` and fails on
+any warning. Two waivers sit beside their lines: ``rst_n`` is read by the
+assertions' ``disable iff``, and ``pwdata`` has no register wider than 16 bits.
+The assertions cover the APB handshake, the measurement handshake and the
+sequencer's states, inside ``ifndef SYNTHESIS``. Icarus Verilog 13 does not
+parse concurrent assertions, so they are also left out under ``__ICARUS__``.
+
+``scripts/reset_bench.py`` compiles ``tb/reset_tb.sv`` with ``rtl/`` in Icarus
+Verilog, drives every input unknown and then random (seed 1) through reset and
+16 reference cycles after it, and prints ``unknown_outputs``, which is 0.
+
+The self-checking bench around the model is not written yet. The figures above
+come from a directed development bench with a behavioural stand-in for the macro,
+run in Icarus and in Verilator with assertions enabled.
