@@ -33,13 +33,15 @@ FINE_POINTS = 9
 COARSE_POINTS = 3
 FINE_BANDS = 2
 START = 0.7e-9
-BAND_SETTLE = 0.5e-9
-CTRL_SETTLE = 0.25e-9
+BAND_SETTLE = 0.4e-9
+CTRL_SETTLE = 0.2e-9
 COARSE_WINDOW = 0.5e-9
 FINE_SETTLE = 0.4e-9
 FINE_WINDOW = 0.35e-9
 CLOSE_SETTLE = 0.7e-9
 CLOSE_WINDOW = 0.5e-9
+DRIFT_SETTLE = 0.5e-9
+DRIFT_WINDOW = 0.4e-9
 COARSE_T_MAX = 4e-12
 SUPPLY_STEP = 0.02
 TEMP_STEP = 40.0
@@ -47,6 +49,7 @@ DELAY_EDGE = 60e-12
 DELAY_OFFSET = 5e-12
 DELAY_TARGET = 0.65e-9
 DELAY_TAIL = 0.5e-9
+BUFFER_START = 0.45e-9
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 SLICERS = ["d0", "e90", "d180", "e270"]
 DESER_PIN_FF = lane.CLOCK_PIN_FF["deser4"]
@@ -585,8 +588,9 @@ def fine_points(band, grid, estimate):
 def fill_band(grid, measured_index, measured, shape=None):
     """A band's table on the whole grid from its measured points.
 
-    With nine or more points, a cubic spline through them. With fewer, the shape of a finely
-    measured band scaled and offset to them by least squares (shape is on the grid).
+    With four or more points, a cubic spline through them. With three, a line plus a multiple of
+    a finely measured band's curve (shape, on the grid) through them, so the fill is exact at the
+    measured points and borrows its curvature from the nearest fine band.
     """
     from scipy.interpolate import CubicSpline
     measured = np.asarray(measured, dtype=float)
@@ -596,12 +600,14 @@ def fill_band(grid, measured_index, measured, shape=None):
     if shape is None:
         if len(measured) < 4:
             raise MeasureError("a spline fill needs at least four points")
-        return CubicSpline(x, measured)(grid), 0.0
-    basis = np.column_stack((np.ones(len(x)), shape[measured_index]))
-    (offset, scale), *_ = np.linalg.lstsq(basis, measured, rcond=None)
-    filled = offset + scale * shape
-    residual = measured - (offset + scale * shape[measured_index])
-    return filled, float(np.max(np.abs(residual)))
+        return CubicSpline(x, measured)(grid)
+    if len(measured) != 3:
+        raise MeasureError("a shape fill takes exactly three points")
+    basis = np.column_stack((np.ones(3), x, shape[measured_index]))
+    if np.linalg.cond(basis / np.abs(basis).max(axis=0)) > 1e8:
+        raise MeasureError("the fine band's curve is a straight line, no shape to borrow")
+    offset, slope, scale = np.linalg.solve(basis, measured)
+    return offset + slope * grid + scale * shape
 
 
 def nearest_bands(freqs, count):
@@ -773,7 +779,7 @@ def loop_delay(setup, band, gain, ctrl_v):
     if len(before) and np.max(np.abs(before)) > 0.05e-12:
         raise MeasureError("the two runs part before the data edge")
     start, slope = slope_change(pairs)
-    buffer = buffer_delay(tables["early"], level, START, stop)
+    buffer = buffer_delay(tables["early"], level, BUFFER_START, stop)
     return {"loop_delay_s": start - instant, "buffer_delay_s": buffer, "instant_s": instant,
             "parting_slope": slope, "pairs": pairs}
 
@@ -832,29 +838,29 @@ def vco_table(setup, grid, pool):
     table = np.zeros((16, len(grid)))
     for band, job in fine_jobs.items():
         freqs, _ = job.result()
-        table[band], _ = fill_band(grid, fine_index, freqs)
+        table[band] = fill_band(grid, fine_index, freqs)
 
     # the 4-ps step of the coarse runs reads a little low; the fine bands give the ratio
     ratio = float(np.mean([table[band, coarse_index] / coarse[band] for band in fine_bands]))
-    residuals = {}
     for band in bands:
         if band in fine_bands:
             continue
         reference = min(fine_bands, key=lambda other: abs(other - band))
-        table[band], residuals[band] = fill_band(grid, coarse_index, coarse[band] * ratio, table[reference])
+        table[band] = fill_band(grid, coarse_index, coarse[band] * ratio, table[reference])
+    if not np.all(np.diff(table[:, len(grid) // 2]) > 0):
+        raise MeasureError("VCO bands out of order at mid-scale")
     nearest = fine_bands[0]
     ctrl = crossing_ctrl(grid, table[nearest])
     return {"table": table, "coarse": coarse, "fine_bands": fine_bands, "band": nearest, "ctrl": ctrl,
-            "kvco": kvco_at(grid, table[nearest], ctrl), "ratio": ratio,
-            "fill_residual_hz": max(residuals.values())}
+            "kvco": kvco_at(grid, table[nearest], ctrl), "ratio": ratio}
 
 
 def drift_jobs(setup, band, ctrl, pool):
     """Runs for the supply slope (-2 % and +2 %), the temperature slope (40 C away) and the
     divider delay, all at the 4 GHz point."""
-    steps = [(band, ctrl, 1.0, START + CLOSE_SETTLE, CLOSE_WINDOW),
-             (band, ctrl, 1 - SUPPLY_STEP, CLOSE_SETTLE, CLOSE_WINDOW),
-             (band, ctrl, 1 + SUPPLY_STEP, CLOSE_SETTLE, CLOSE_WINDOW)]
+    steps = [(band, ctrl, 1.0, START + DRIFT_SETTLE, DRIFT_WINDOW),
+             (band, ctrl, 1 - SUPPLY_STEP, DRIFT_SETTLE, DRIFT_WINDOW),
+             (band, ctrl, 1 + SUPPLY_STEP, DRIFT_SETTLE, DRIFT_WINDOW)]
     delta = TEMP_STEP if setup.temp < 42.5 else -TEMP_STEP
     supply = pool.submit(vco_run, setup, "vco_supply", steps, T_MAX, None, True)
     temp = pool.submit(vco_run, setup, "vco_temp", steps[:1], T_MAX, shifted_header(setup.header, delta))
@@ -998,7 +1004,7 @@ def print_report(params, report, cpu):
     print(f"vco_band = {vco['band']}")
     print(f"vco_ctrl_4ghz_v = {vco['ctrl']:.6g}")
     print(f"kvco_hz_per_v = {vco['kvco']:.6g}")
-    print(f"vco_fill_residual_hz = {vco['fill_residual_hz']:.4g}")
+    print(f"vco_coarse_step_ratio = {vco['ratio']:.6f}")
     print(f"loop_gain_code = {report['gain']}")
     print(f"char_loop_cpu_s = {cpu:.1f}")
 

@@ -310,13 +310,14 @@ def test_fill_band_spline_and_shape():
     grid = np.linspace(0.2, 0.55, loop.GRID)
     true = 3e9 + 2e9 * (grid - 0.2) + 1e9 * (grid - 0.2) ** 2
     fine = np.linspace(0, loop.GRID - 1, loop.FINE_POINTS).astype(int)
-    filled, _ = loop.fill_band(grid, fine, true[fine])
-    assert np.allclose(filled, true, rtol=1e-9)
+    assert np.allclose(loop.fill_band(grid, fine, true[fine]), true, rtol=1e-9)
     coarse = np.linspace(0, loop.GRID - 1, loop.COARSE_POINTS).astype(int)
-    other = 0.2e9 + 1.1 * true
-    filled, residual = loop.fill_band(grid, coarse, other[coarse], true)
-    assert np.allclose(filled, other, rtol=1e-9)
-    assert residual < 1.0
+    other = 0.2e9 + 0.3e9 * grid + 1.1 * true
+    assert np.allclose(loop.fill_band(grid, coarse, other[coarse], true), other, rtol=1e-9)
+    with pytest.raises(MeasureError):
+        loop.fill_band(grid, coarse, other[coarse], 1e9 * grid)
+    with pytest.raises(MeasureError):
+        loop.fill_band(grid, coarse, other[coarse])
 
 
 def test_fill_band_not_rising_fails():
