@@ -14,25 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 TOP = "rtl_bench"
 
-# one simulator run a group, so a crash costs one group and the groups run side by side
+# One simulator run a group, the groups side by side. The cases of a group share one lane,
+# so a case that needs a lane trained at nominal knobs reuses the bring-up before it.
 GROUPS = [
-    ["bringup", "apb_unmapped"],
-    ["offset_range"],
-    ["band_timeout"],
-    ["sleep_wake"],
-    ["arrival_sweep"],
-    ["sync_extremes"],
-    ["burst_during_recentre"],
-    ["drift_recentre"],
-    ["drift_no_recentre"],
-    ["drift_close_bursts"],
-    ["band_edge"],
-    ["unreachable"],
-    ["pd_stuck_up"],
-    ["pd_stuck_dn"],
-    ["kvco_1500", "kvco_2000", "kvco_2500"],
+    ["bringup", "sleep_wake", "arrival_sweep", "sync_extremes", "prbs7_errors", "prbs31_errors",
+     "apb_unmapped", "burst_during_recentre"],
+    ["drift_no_recentre", "drift_recentre", "drift_close_bursts"],
+    ["band_edge", "unreachable"],
     ["margin_scan"],
-    ["prbs7_errors", "prbs31_errors"],
+    ["offset_range", "band_timeout"],
+    ["pd_stuck_up", "pd_stuck_dn"],
+    ["kvco_1500", "kvco_2000", "kvco_2500"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")
@@ -92,40 +84,6 @@ def merge(logs, groups):
     return results
 
 
-def read_params(path):
-    """The model parameter file as {name: [values by index]}."""
-    table = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise BenchError(f"{path}:{number}: want 'name index value'")
-        name, index, value = fields[0], int(fields[1]), float(fields[2])
-        table.setdefault(name, {})[index] = value
-    return {name: [values[i] for i in sorted(values)] for name, values in table.items()}
-
-
-def slicer_latency(params):
-    """Time from a transmitter edge to the half-way point of its step at the slicer inputs."""
-    try:
-        delay = params["line_delay_s"][0]
-        spacing = params["line_step_dt_s"][0]
-        step = params["line_step_v"]
-    except (KeyError, IndexError) as error:
-        raise BenchError(f"parameter file lacks {error}") from error
-    half = step[-1] / 2
-    if not step or half <= 0:
-        raise BenchError("line_step_v does not settle positive")
-    for index, value in enumerate(step):
-        if value >= half:
-            if index == 0:
-                return delay
-            before = step[index - 1]
-            return delay + spacing * (index - 1 + (half - before) / (value - before))
-    raise BenchError("line_step_v never reaches half its final value")
-
-
 def sources():
     files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
     if not any(f.parent.name == "rtl" for f in files) or not any(f.parent.name == "model" for f in files):
@@ -148,10 +106,9 @@ def build(folder):
     return objects / TOP
 
 
-def run_group(binary, folder, group, params, latency):
+def run_group(binary, folder, group, params):
     name = group[0]
-    command = [str(binary), f"+params={params}", f"+case={','.join(group)}",
-               f"+slicer_latency_ps={latency * 1e12:.3f}"]
+    command = [str(binary), f"+params={params}", f"+case={','.join(group)}"]
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -190,11 +147,12 @@ def main():
     started = child_seconds()
     try:
         params = Path(args.params).resolve()
-        latency = slicer_latency(read_params(params))
+        if not params.is_file():
+            raise BenchError(f"no parameter file {params}")
         binary = build(folder)
         built = child_seconds()
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            logs = list(pool.map(lambda g: run_group(binary, folder, g, params, latency), groups))
+            logs = list(pool.map(lambda g: run_group(binary, folder, g, params), groups))
         results = merge(logs, groups)
     except (BenchError, OSError, ValueError) as error:
         print(f"rtl_bench: {error}", file=sys.stderr)

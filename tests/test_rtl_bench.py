@@ -62,26 +62,3 @@ def test_run_must_name_the_cases_it_was_given():
     assert len(rtl_bench.merge([KNOWN], groups)) == 3
     with pytest.raises(rtl_bench.BenchError):
         rtl_bench.merge([KNOWN], [["bringup", "offset_range"]])
-
-
-def test_slicer_latency_of_a_known_step(tmp_path):
-    lines = ["# test step", "line_delay_s 0 1.0e-10", "line_step_dt_s 0 1.0e-11"]
-    lines += [f"line_step_v {i} {v}" for i, v in enumerate([0.0, 0.01, 0.03, 0.05, 0.06])]
-    path = tmp_path / "params.txt"
-    path.write_text("\n".join(lines) + "\n")
-    # half of 0.06 is reached between index 1 (0.01) and 2 (0.03), at 2.0 steps
-    assert rtl_bench.slicer_latency(rtl_bench.read_params(path)) == pytest.approx(1.2e-10)
-    path.write_text("\n".join(lines[:-5] + [f"line_step_v {i} {v}" for i, v in
-                                            enumerate([0.0, -0.02, -0.04])]) + "\n")
-    with pytest.raises(rtl_bench.BenchError):
-        rtl_bench.slicer_latency(rtl_bench.read_params(path))
-
-
-def test_garbled_parameter_file_fails(tmp_path):
-    path = tmp_path / "params.txt"
-    path.write_text("line_delay_s 0\n")
-    with pytest.raises(rtl_bench.BenchError):
-        rtl_bench.read_params(path)
-    path.write_text("line_delay_s 0 nope\n")
-    with pytest.raises(ValueError):
-        rtl_bench.read_params(path)

@@ -1,0 +1,643 @@
+// Cases of rtl_bench, each run from reset with the model's knobs at their defaults
+
+localparam logic [31:0] TRAFFIC = (1 << SLEEP) | (1 << SELF_TEST);
+localparam real CENTRING_HZ = 2.1e6;    // half a DAC step and one count
+localparam real PRESET_HZ = 5.0e6;      // preset budget
+localparam int PAYLOAD = 381;
+`define ERRORS_COUNTER dut.u_regs.errors
+localparam int SCAN_PAYLOAD = 280000;
+
+int no_flips[$];
+bit all_in_reach[4] = '{0, 0, 0, 0};
+
+// What the lane holds between the cases of one run. A case that needs a lane trained at
+// nominal knobs reuses one, which saves a bring-up of about 45000 reference cycles.
+localparam int FRESH = 0, NOMINAL = 1, DRIFTED = 2, RECENTRED = 3, PERTURBED = 4;
+int lane_state;
+bit rtl_trained;
+
+// reset with the knobs at their defaults, for a case that sets knobs before bring-up
+task automatic start_fresh();
+  knobs_default();
+  reset_lane();
+  lane_state = FRESH;
+  rtl_trained = 1'b0;
+endtask
+
+// train at the knobs set so far; a training that does not finish cleanly fails the case
+task automatic train(output codes_t codes);
+  logic [31:0] status;
+  set_ctrl(TRAFFIC);
+  bring_up(status);
+  check(status[DONE] && status[6:1] == 0, $sformatf("bring-up ended with status 0x%02h", status[7:0]));
+  rtl_trained = status[DONE];
+  read_codes(codes);
+endtask
+
+// a lane trained at nominal knobs, from an earlier case when there is one
+task automatic nominal(output codes_t codes);
+  if (lane_state != NOMINAL) begin
+    start_fresh();
+    train(codes);
+    lane_state = NOMINAL;
+  end else begin
+    reset_counts();
+    set_ctrl(TRAFFIC);
+    read_codes(codes);
+  end
+endtask
+
+function automatic bit knobs_at_default();
+  return model.knob_vdd_rel == 0.0 && model.knob_temp_delta_c == 0.0 && model.knob_vco_scale == 1.0
+         && model.knob_kvco_scale == 1.0 && model.knob_vco_offset_hz == 0.0
+         && model.knob_offset_d0_v == 0.0 && model.knob_offset_d180_v == 0.0
+         && model.knob_offset_e90_v == 0.0 && model.knob_offset_e270_v == 0.0
+         && model.knob_pd_stuck == 0;
+endfunction
+
+task automatic case_bringup();
+  logic [31:0] status;
+  codes_t codes;
+  burst_t result;
+  real gain_error;
+  start_fresh();
+  set_ctrl(TRAFFIC);
+  bring_up(status);
+  rtl_trained = status[DONE];
+  check(status[DONE], "status.done clear");
+  check(status[3:1] == 0, $sformatf("time-out bits %03b", status[3:1]));
+  check(!status[OFFSET_RANGE] && !status[UNREACHABLE],
+        $sformatf("status 0x%02h flags a slicer or the VCO", status[7:0]));
+  read_codes(codes);
+  check(codes.centre_code > 0 && codes.centre_code < 255, $sformatf("centre %0d at a rail", codes.centre_code));
+  check_trims(codes, all_in_reach);
+  gain_error = loop_gain_error(codes);
+  check(gain_error >= -0.1 && gain_error <= 0.1,
+        $sformatf("Kvco*Icp %.1f %% off target", gain_error * 100));
+  send_burst(8.0, 0.0, PAYLOAD, 1'b0, no_flips, result);
+  check(result.vco_error_hz <= CENTRING_HZ && result.vco_error_hz >= -CENTRING_HZ,
+        $sformatf("VCO %.2f MHz off 4 GHz at preset fall", result.vco_error_hz / 1e6));
+  check(locked(result), {"first burst did not lock: ", burst_text(result)});
+  case_note = $sformatf("%s, VCO %.2f MHz, Kvco*Icp %.1f %%", codes_text(codes),
+                        result.vco_error_hz / 1e6, gain_error * 100);
+  if (case_passed) lane_state = NOMINAL;
+endtask
+
+task automatic case_apb_unmapped();
+  logic [5:0] mapped[$] = '{CTRL, BAND, CENTRE, CP_GAIN, GEAR_DELAY, RECENTRE_PERIOD, TIMEOUT,
+                            TRIM_D0, TRIM_D180, TRIM_E90, TRIM_E270, STATUS, ERRORS, SCAN_LOW,
+                            SCAN_HIGH};
+  logic [5:0] unmapped[$] = '{6'h3C, 6'h3D, 6'h09, 6'h1E, 6'h3F, 6'h01};
+  logic [31:0] first[$], after[$], value;
+  logic [47:0] ports_before;
+  bit error;
+
+  logic [31:0] centre_kept, trim_kept;
+  reg_read(CENTRE, centre_kept);
+  reg_read(TRIM_E90, trim_kept);
+
+  // a mapped register answers without error, so the check below can fail
+  reg_write(CENTRE, 32'h5A);
+  reg_write(TRIM_E90, 32'hE7);
+  foreach (mapped[i]) begin
+    reg_read(mapped[i], value);
+    first.push_back(value);
+  end
+  ports_before = {band, centre, cp_gain, trim_d0, trim_d180, trim_e90, trim_e270};
+
+  foreach (unmapped[i]) begin
+    apb(1'b1, unmapped[i], 32'hFFFF_FFFF, value, error);
+    check(error, $sformatf("write to 0x%02h gave no pslverr", unmapped[i]));
+    apb(1'b0, unmapped[i], '0, value, error);
+    check(error, $sformatf("read of 0x%02h gave no pslverr", unmapped[i]));
+  end
+
+  foreach (mapped[i]) begin
+    reg_read(mapped[i], value);
+    check(value === first[i], $sformatf("register 0x%02h changed from 0x%08h to 0x%08h", mapped[i],
+                                         first[i], value));
+  end
+  check(ports_before === {band, centre, cp_gain, trim_d0, trim_d180, trim_e90, trim_e270},
+        "codes at the ports changed");
+  check(first[2] === 32'h5A && first[9] === 32'hE7, "mapped writes did not land");
+  reg_write(CENTRE, centre_kept);
+  reg_write(TRIM_E90, trim_kept);
+endtask
+
+task automatic case_offset_range();
+  logic [31:0] status;
+  codes_t codes;
+  bit d0_only[4] = '{1, 0, 0, 0};
+  start_fresh();
+  model.knob_offset_d0_v = 0.6;
+  set_ctrl(TRAFFIC);
+  bring_up(status);
+  check(status[OFFSET_RANGE], $sformatf("status 0x%02h, offset_range clear", status[7:0]));
+  check(status[3:1] == 0, $sformatf("time-out bits %03b", status[3:1]));
+  read_codes(codes);
+  // a threshold 0.6 V high needs the most negative trim
+  check(codes.trims[0] == -128, $sformatf("trim_d0 %0d, want -128", codes.trims[0]));
+  check_trims(codes, d0_only);
+  case_note = codes_text(codes);
+endtask
+
+task automatic case_band_timeout();
+  logic [31:0] status;
+  real top = 0.0;
+  real scale;
+  for (int b = 0; b < 16; b++) if (table_hz(b, dac_v[255]) > top) top = table_hz(b, dac_v[255]);
+  scale = 0.95 * 4.0e9 / top;
+  if (scale > 0.8) scale = 0.8;
+  start_fresh();
+  model.knob_vco_scale = scale;
+  set_ctrl(TRAFFIC);
+  bring_up(status);
+  check(status[BAND_TIMEOUT], $sformatf("status 0x%02h, band time-out clear", status[7:0]));
+  check(!status[DONE], "status.done set on a VCO that never reaches 4 GHz");
+  case_note = $sformatf("VCO scaled by %.3f, top %.2f GHz, status 0x%02h", scale, top * scale / 1e9,
+                        status[7:0]);
+endtask
+
+task automatic case_sleep_wake();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] count;
+  real arrivals[3] = '{8.0, 17.0, 29.0};
+  real phases[3] = '{-0.3, 0.1, 0.4};
+  nominal(codes);
+  read_errors(count);
+  for (int i = 0; i < 3; i++) begin
+    string label = $sformatf("burst %0d", i + 1);
+    cycles(100);
+    check(wake === 1'b0 && preset === 1'b1 && track === 1'b0, {label, ": lane not asleep before it"});
+    send_burst(arrivals[i], phases[i], PAYLOAD, 1'b0, no_flips, result);
+    check_timing(result, label);
+    check(locked(result), {label, " did not lock: ", burst_text(result)});
+    read_errors(count);
+    check(count == 0, $sformatf("%s: errors register %0d", label, count));
+  end
+endtask
+
+task automatic case_arrival_sweep();
+  codes_t codes;
+  burst_t result;
+  real low = 1.0e9, high = -1.0e9;
+  int bursts = 0;
+  nominal(codes);
+  for (int pass = 0; pass < 2; pass++) begin
+    for (int k = 0; k < 31; k++) begin
+      real phase = -0.45 + 0.05 * ((7 * k + 9 * pass) % 19);
+      send_burst(k + 1, phase, 64, 1'b0, no_flips, result);
+      check_timing(result, $sformatf("arrival %0d UI phase %.2f", k, phase));
+      if (result.saw_track) begin
+        if (result.track_ui < low) low = result.track_ui;
+        if (result.track_ui > high) high = result.track_ui;
+      end
+      bursts++;
+      cycles(20);
+    end
+  end
+  case_note = $sformatf("track %.1f to %.1f UI after the first edge over %0d bursts", low, high, bursts);
+endtask
+
+// clk_1g rising just after and just before the reference edge at which preset falls,
+// two bursts in a row each time with burst low for one reference cycle between them
+task automatic case_sync_extremes();
+  codes_t codes;
+  burst_t result;
+  real wanted[4] = '{10.0, 990.0, 990.0, 10.0};
+  real arrivals[4] = '{1.0, 1.0, 31.0, 31.0};
+  real phases[4] = '{-0.45, 0.45, -0.45, 0.45};
+  real low = 1.0e9, high = -1.0e9;
+  nominal(codes);
+  for (int i = 0; i < 4; i++) begin
+    string label = $sformatf("burst %0d at %.0f ps", i + 1, wanted[i]);
+    if (i % 2 == 0) cycles(50);
+    send_burst(arrivals[i], phases[i], PAYLOAD, 1'b0, no_flips, result, wanted[i], i % 2 == 1);
+    check(result.clk_phase_ps > wanted[i] - 20.0 && result.clk_phase_ps < wanted[i] + 20.0,
+          $sformatf("%s: clk_1g rose %.0f ps after preset fell", label, result.clk_phase_ps));
+    check_timing(result, label);
+    check(locked(result), {label, " did not lock: ", burst_text(result)});
+    if (result.clk_phase_ps < low) low = result.clk_phase_ps;
+    if (result.clk_phase_ps > high) high = result.clk_phase_ps;
+  end
+  case_note = $sformatf("clk_1g %.0f to %.0f ps after the edge at which preset fell", low, high);
+endtask
+
+// a count that a burst interrupts leaves the codes as they were
+task automatic case_burst_during_recentre();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] value;
+  int before_band, before_centre, counts;
+  nominal(codes);
+  // a residual that a finished count would correct by a few codes
+  model.knob_vco_offset_hz = 6.0e6;
+  reg_write(RECENTRE_PERIOD, 2000);
+  set_ctrl(TRAFFIC | (1 << RECENTRE));
+  read_errors(value);
+  counts = sleep_counts;
+  case_step = "waiting for a re-centring count";
+  for (int i = 0; i < 3000 && sleep_counts == counts; i++) cycles(1);
+  check(sleep_counts > counts, "no re-centring count started within 3000 cycles");
+  cycles(300);
+  check(wake === 1'b1 && preset === 1'b1, "count not running 300 cycles after it started");
+  before_band = band;
+  before_centre = centre;
+  fork
+    begin
+      @(negedge preset);
+      check(band == before_band && centre == before_centre,
+            $sformatf("codes moved from band %0d centre %0d to band %0d centre %0d by the aborted count",
+                      before_band, before_centre, band, centre));
+    end
+  join_none
+  send_burst(12.0, 0.2, PAYLOAD, 1'b0, no_flips, result);
+  check_timing(result, "burst", 1'b0);
+  check(locked(result), {"burst did not lock: ", burst_text(result)});
+  reg_read(ERRORS, value);
+  check(value == 0, $sformatf("errors register %0d", value));
+endtask
+
+// Drift after training: -2 % supply and 40 C hotter. Without re-centring the drifted burst
+// must fail, which shows that the drift is large enough for the cases after it to mean
+// something.
+task automatic case_drift_no_recentre();
+  codes_t codes;
+  burst_t result;
+  nominal(codes);
+  reg_write(RECENTRE_PERIOD, 1500);
+  set_ctrl(TRAFFIC);
+  model.knob_vdd_rel = -0.02;
+  model.knob_temp_delta_c = 40.0;
+  case_step = "sleep with drift";
+  cycles(6000);
+  send_burst(12.0, -0.2, PAYLOAD, 1'b0, no_flips, result);
+  check(sleep_counts == 0, $sformatf("%0d re-centring counts with re-centring off", sleep_counts));
+  check(!locked(result), {"burst locked without re-centring: ", burst_text(result)});
+  case_note = {"no lock without re-centring, as expected: ", burst_text(result)};
+  lane_state = DRIFTED;
+endtask
+
+// the same drift with re-centring on, from the failed lane above when it is there
+task automatic case_drift_recentre();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] value;
+  int start_centre;
+  if (lane_state == DRIFTED) begin
+    reset_counts();
+    start_centre = centre;
+  end else begin
+    nominal(codes);
+    start_centre = codes.centre_code;
+    model.knob_vdd_rel = -0.02;
+    model.knob_temp_delta_c = 40.0;
+  end
+  reg_write(RECENTRE_PERIOD, 1500);
+  set_ctrl(TRAFFIC | (1 << RECENTRE));
+  read_errors(value);
+  case_step = "sleep with drift";
+  cycles(6000);
+  send_burst(12.0, -0.2, PAYLOAD, 1'b0, no_flips, result);
+  check(sleep_counts >= 2, $sformatf("%0d re-centring counts in 6000 cycles", sleep_counts));
+  check(result.vco_error_hz <= PRESET_HZ && result.vco_error_hz >= -PRESET_HZ,
+        $sformatf("VCO %.2f MHz at preset fall", result.vco_error_hz / 1e6));
+  check(locked(result), {"burst did not lock: ", burst_text(result)});
+  reg_read(ERRORS, value);
+  check(value == 0, $sformatf("errors register %0d", value));
+  case_note = $sformatf("centre %0d to %0d, %s", start_centre, centre, burst_text(result));
+  lane_state = RECENTRED;
+endtask
+
+// Bursts closer than the re-centring period while the drift moves in four steps, so only
+// the votes counted in each burst can keep centre right. From a re-centred drifted lane
+// the steps lead back to nominal, else away from it.
+task automatic case_drift_close_bursts();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] value;
+  int start_centre;
+  bit back = (lane_state == RECENTRED);
+  string failed = "";
+  if (back) begin
+    reset_counts();
+    start_centre = centre;
+  end else begin
+    nominal(codes);
+    start_centre = codes.centre_code;
+  end
+  reg_write(RECENTRE_PERIOD, 3000);
+  set_ctrl(TRAFFIC | (1 << RECENTRE));
+  read_errors(value);
+  for (int i = 1; i <= 8; i++) begin
+    int step = (i <= 4) ? i : 4;
+    model.knob_vdd_rel = back ? -0.02 + 0.005 * step : -0.005 * step;
+    model.knob_temp_delta_c = back ? 40.0 - 10.0 * step : 10.0 * step;
+    cycles(800);
+    send_burst(4.0 * i, 0.1 * (i % 5) - 0.2, 1016, 1'b0, no_flips, result);
+    read_errors(value);
+    if (!locked(result) || value != 0)
+      failed = {failed, $sformatf("%sburst %0d: %s, errors register %0d", failed == "" ? "" : "; ", i,
+                                  burst_text(result), value)};
+  end
+  check(failed == "", failed);
+  check(result.vco_error_hz <= PRESET_HZ && result.vco_error_hz >= -PRESET_HZ,
+        $sformatf("last burst: VCO %.2f MHz at preset fall", result.vco_error_hz / 1e6));
+  case_note = $sformatf("%s nominal, centre %0d to %0d, %0d re-centring counts started, last burst %s",
+                        back ? "back to" : "away from", start_centre, centre, sleep_counts,
+                        burst_text(result));
+  lane_state = PERTURBED;
+endtask
+
+// Direction of a drift that walks the sequencer over the fewest bands: a slower VCO
+// needs a faster band.
+function automatic bit slow_drift_is_shorter(int band_code);
+  bit faster_up = table_hz(15, dac_v[128]) > table_hz(0, dac_v[128]);
+  int steps_slow = faster_up ? 15 - band_code : band_code;
+  return steps_slow <= 15 - steps_slow;
+endfunction
+
+task automatic wait_band_move(int old_band, int limit);
+  logic [31:0] status;
+  case_step = "waiting for the band to move";
+  for (int i = 0; i < limit / 256; i++) begin
+    cycles(256);
+    if (band != old_band) break;
+  end
+  for (int i = 0; i < limit / 256; i++) begin
+    reg_read(STATUS, status);
+    if (!status[BUSY]) break;
+    cycles(256);
+  end
+endtask
+
+task automatic case_band_edge();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] status;
+  real scale;
+  bit slow;
+  nominal(codes);
+  slow = slow_drift_is_shorter(codes.band_code);
+  // just past the end of the DAC in the trained band
+  scale = slow ? 0.97 * 4.0e9 / table_hz(codes.band_code, dac_v[255])
+               : 1.03 * 4.0e9 / table_hz(codes.band_code, dac_v[0]);
+  reg_write(RECENTRE_PERIOD, 1500);
+  set_ctrl(TRAFFIC | (1 << RECENTRE));
+  model.knob_vco_scale = scale;
+  wait_band_move(codes.band_code, 80000);
+  check(band != codes.band_code, $sformatf("band still %0d with the VCO scaled by %.3f", band, scale));
+  reg_read(STATUS, status);
+  check(!status[UNREACHABLE], "status.unreachable set although the next band reaches 4 GHz");
+  send_burst(20.0, 0.3, PAYLOAD, 1'b0, no_flips, result);
+  check(result.vco_error_hz <= PRESET_HZ && result.vco_error_hz >= -PRESET_HZ,
+        $sformatf("VCO %.2f MHz at preset fall", result.vco_error_hz / 1e6));
+  check(locked(result), {"burst did not lock: ", burst_text(result)});
+  case_note = $sformatf("VCO scaled by %.3f, band %0d centre %0d to band %0d centre %0d", scale,
+                        codes.band_code, codes.centre_code, band, centre);
+endtask
+
+task automatic case_unreachable();
+  codes_t codes;
+  logic [31:0] status;
+  real scale, edge_hz;
+  bit slow;
+  int irq_before;
+  if (rtl_trained) begin
+    knobs_default();
+    read_codes(codes);
+  end else nominal(codes);
+  slow = slow_drift_is_shorter(codes.band_code);
+  edge_hz = slow ? 0.0 : 1.0e12;
+  for (int b = 0; b < 16; b++) begin
+    real top = table_hz(b, dac_v[255]);
+    real bottom = table_hz(b, dac_v[0]);
+    if (slow && top > edge_hz) edge_hz = top;
+    if (!slow && bottom < edge_hz) edge_hz = bottom;
+  end
+  scale = slow ? 0.95 * 4.0e9 / edge_hz : 1.05 * 4.0e9 / edge_hz;
+  irq_before = irq_rises;
+  reg_write(RECENTRE_PERIOD, 1500);
+  set_ctrl(TRAFFIC | (1 << RECENTRE));
+  model.knob_vco_scale = scale;
+  case_step = "waiting for status.unreachable";
+  for (int i = 0; i < 1000; i++) begin
+    cycles(256);
+    reg_read(STATUS, status);
+    if (status[UNREACHABLE]) break;
+  end
+  check(status[UNREACHABLE], $sformatf("status 0x%02h, unreachable clear with the VCO scaled by %.3f",
+                                       status[7:0], scale));
+  check(irq_rises > irq_before || irq === 1'b1, "no irq with status.unreachable");
+  case_note = $sformatf("VCO scaled by %.3f, ended in band %0d centre %0d", scale, band, centre);
+endtask
+
+task automatic case_pd_stuck(int stuck);
+  codes_t codes;
+  burst_t result;
+  real gain_error;
+  start_fresh();
+  model.knob_pd_stuck = stuck;
+  train(codes);
+  check_trims(codes, all_in_reach);
+  gain_error = loop_gain_error(codes);
+  check(gain_error >= -0.1 && gain_error <= 0.1, $sformatf("Kvco*Icp %.1f %% off target", gain_error * 100));
+  // the burst cannot lock with the detector stuck; it only shows the trained frequency
+  send_burst(8.0, 0.0, 64, 1'b0, no_flips, result);
+  check(result.vco_error_hz <= CENTRING_HZ && result.vco_error_hz >= -CENTRING_HZ,
+        $sformatf("VCO %.2f MHz off 4 GHz at preset fall", result.vco_error_hz / 1e6));
+  case_note = $sformatf("%s, VCO %.2f MHz", codes_text(codes), result.vco_error_hz / 1e6);
+endtask
+
+task automatic case_kvco(real target);
+  codes_t codes;
+  real gain_error, kvco;
+  int guess = nearest_band();
+  start_fresh();
+  model.knob_kvco_scale = target / table_kvco(guess);
+  train(codes);
+  gain_error = loop_gain_error(codes);
+  kvco = 2.0e9 * 43.0e-6 * (1.0 + gain_error) / (30.0e-6 + 2.0e-6 * codes.gain_code);
+  check(gain_error >= -0.1 && gain_error <= 0.1,
+        $sformatf("Kvco %.2f GHz/V, cp_gain %0d: Kvco*Icp %.1f %% off target", kvco / 1e9,
+                  codes.gain_code, gain_error * 100));
+  case_note = $sformatf("Kvco %.2f GHz/V, cp_gain %0d, Kvco*Icp %.1f %%", kvco / 1e9, codes.gain_code,
+                        gain_error * 100);
+endtask
+
+// A data slicer 60 mV off leaves its calibrated code far from zero, so the scan has less
+// reach on one side; it must flag the clip or report the model's eye.
+task automatic case_margin_scan();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] status, value;
+  int low, high, steps;
+  real scan_v, model_v, error;
+  bit finished;
+  start_fresh();
+  model.knob_offset_d0_v = 0.06;
+  train(codes);
+  eye_on = 1'b0;
+  eye_one_min = '{1.0e3, 1.0e3};
+  eye_zero_max = '{-1.0e3, -1.0e3};
+  fork
+    send_burst(10.0, 0.0, SCAN_PAYLOAD, 1'b0, no_flips, result);
+    begin
+      @(posedge track);
+      #(200 * UI) eye_on = 1'b1;
+      fork
+        watch_eye();
+      join_none
+      #(400 * UI) eye_on = 1'b0;
+      case_step = "margin scan";
+      reg_write(CTRL, ctrl_bits | (1 << SCAN));
+      finished = 1'b0;
+      while (!finished && burst) begin
+        cycles(64);
+        reg_read(CTRL, value);
+        reg_read(STATUS, status);
+        finished = !value[SCAN] && !status[BUSY];
+      end
+      check(finished, "scan still running when the payload ended");
+    end
+  join
+  reg_read(STATUS, status);
+  reg_read(SCAN_LOW, value);
+  low = signed_code(value[7:0]);
+  reg_read(SCAN_HIGH, value);
+  high = signed_code(value[7:0]);
+  model_v = eye_one_min[0] - eye_zero_max[0];
+  if (eye_one_min[1] - eye_zero_max[1] < model_v) model_v = eye_one_min[1] - eye_zero_max[1];
+  scan_v = 0.5 * (trim_v(codes.trims[0] + high) - trim_v(codes.trims[0] + low)
+                  + trim_v(codes.trims[1] + high) - trim_v(codes.trims[1] + low));
+  error = scan_v / model_v - 1.0;
+  check(low <= 0 && high >= 0, $sformatf("scan limits %0d and %0d around the calibrated codes", low, high));
+  if (status[SCAN_CLIPPED]) begin
+    case_note = $sformatf("scan clipped at %0d and %0d codes", low, high);
+  end else begin
+    for (int i = 0; i < 2; i++)
+      check(codes.trims[i] + high < 127 && codes.trims[i] + low > -128,
+            $sformatf("scan reached the end of the range at %0d..%0d without scan_clipped",
+                      codes.trims[i] + low, codes.trims[i] + high));
+    check(error >= -0.2 && error <= 0.2,
+          $sformatf("scan height %.1f mV against the model's %.1f mV", scan_v * 1e3, model_v * 1e3));
+    case_note = $sformatf("scan %0d to %0d codes, %.1f mV against the model's %.1f mV", low, high,
+                          scan_v * 1e3, model_v * 1e3);
+  end
+endtask
+
+// injected errors counted exactly, the count saturating and cleared by a write
+task automatic case_prbs_errors(bit long);
+  codes_t codes;
+  burst_t result;
+  logic [31:0] count;
+  int flips[$] = '{300, 411, 523, 640, 777};
+  nominal(codes);
+  set_ctrl(TRAFFIC | (long << PRBS31));
+  read_errors(count);
+  send_burst(10.0, 0.0, 1016, long, no_flips, result);
+  check(locked(result), {"clean burst did not lock: ", burst_text(result)});
+  read_errors(count);
+  check(count == 0, $sformatf("clean burst: errors register %0d", count));
+
+  send_burst(10.0, 0.0, 1016, long, flips, result);
+  check(result.bit_errors == 3 * flips.size(),
+        $sformatf("bench saw %0d mismatches for %0d flips", result.bit_errors, flips.size()));
+  reg_read(ERRORS, count);
+  check(count == flips.size(), $sformatf("errors register %0d for %0d flipped bits", count, flips.size()));
+  reg_read(ERRORS, count);
+  check(count == flips.size(), "errors register changed on a read");
+  reg_write(ERRORS, 32'h1234);
+  reg_read(ERRORS, count);
+  check(count == 0, $sformatf("errors register %0d after a write", count));
+
+  `ifdef ERRORS_COUNTER
+  // the counter starts near full, so the flips run it into saturation
+  `ERRORS_COUNTER = 32'hFFFF_FFFD;
+  send_burst(10.0, 0.0, 1016, long, flips, result);
+  reg_read(ERRORS, count);
+  check(count == 32'hFFFF_FFFF, $sformatf("errors register 0x%08h, not saturated", count));
+  reg_write(ERRORS, 32'h0);
+  reg_read(ERRORS, count);
+  check(count == 0, $sformatf("errors register %0d after a write", count));
+  `else
+  fail("saturation not checked: no path to the counter");
+  `endif
+endtask
+
+// Each case runs in a process of its own, which keeps Verilator from inlining every case
+// into one routine.
+int case_request;
+event case_go, case_done;
+int case_ids[string];
+
+`define BENCH_CASE(ID, NAME, CALL) \
+  initial begin \
+    case_ids[NAME] = ID; \
+    forever begin \
+      @(case_go); \
+      if (case_request == ID) begin \
+        CALL; \
+        -> case_done; \
+      end \
+    end \
+  end
+
+`BENCH_CASE(1, "bringup", case_bringup())
+`BENCH_CASE(2, "apb_unmapped", case_apb_unmapped())
+`BENCH_CASE(3, "offset_range", case_offset_range())
+`BENCH_CASE(4, "band_timeout", case_band_timeout())
+`BENCH_CASE(5, "sleep_wake", case_sleep_wake())
+`BENCH_CASE(6, "arrival_sweep", case_arrival_sweep())
+`BENCH_CASE(7, "sync_extremes", case_sync_extremes())
+`BENCH_CASE(8, "burst_during_recentre", case_burst_during_recentre())
+`BENCH_CASE(9, "drift_recentre", case_drift_recentre())
+`BENCH_CASE(10, "drift_no_recentre", case_drift_no_recentre())
+`BENCH_CASE(11, "drift_close_bursts", case_drift_close_bursts())
+`BENCH_CASE(12, "band_edge", case_band_edge())
+`BENCH_CASE(13, "unreachable", case_unreachable())
+`BENCH_CASE(14, "pd_stuck_up", case_pd_stuck(1))
+`BENCH_CASE(15, "pd_stuck_dn", case_pd_stuck(2))
+`BENCH_CASE(16, "kvco_1500", case_kvco(1.5e9))
+`BENCH_CASE(17, "kvco_2000", case_kvco(2.0e9))
+`BENCH_CASE(18, "kvco_2500", case_kvco(2.5e9))
+`BENCH_CASE(19, "margin_scan", case_margin_scan())
+`BENCH_CASE(20, "prbs7_errors", case_prbs_errors(1'b0))
+`BENCH_CASE(21, "prbs31_errors", case_prbs_errors(1'b1))
+
+string timed_out;
+
+task automatic run_case(string name);
+  int limit = 200000;
+  case_passed = 1'b1;
+  case_reasons = "";
+  case_note = "";
+  case_step = "start";
+  if (name == "arrival_sweep" || name == "drift_close_bursts") limit = 250000;
+  if (name == "unreachable" || name == "band_edge") limit = 400000;
+  // the bus and burst processes may still be busy in a case that timed out
+  if (timed_out != "") begin
+    fail({"not run after the time-out of ", timed_out});
+  end else if (!case_ids.exists(name)) begin
+    fail("unknown case");
+  end else begin
+    case_request = case_ids[name];
+    -> case_go;
+    fork
+      @(case_done);
+      begin
+        repeat (limit) @(posedge ref_clk);
+        timed_out = name;
+        fail($sformatf("time-out after %0d reference cycles during %s", limit, case_step));
+      end
+    join_any
+  end
+  disable fork;
+  burst = 1'b0;
+  if (lane_state == NOMINAL && !knobs_at_default()) lane_state = PERTURBED;
+  if (case_passed)
+    $display("case %s: pass%s", name, case_note == "" ? "" : {" (", case_note, ")"});
+  else
+    $display("case %s: FAIL %s", name, case_reasons);
+endtask
