@@ -17,9 +17,10 @@ module narvo_tx_model (
   real sj_freq_hz = 0.0;
   int unsigned seed = 32'h1234_5678;
 
-  // a burst starts when request changes
+  // a burst starts when request changes, and cut ends it at the next boundary
   int  request = 0;
   bit  busy = 0;
+  bit  cut = 0;
   bit  sent_bits[HISTORY];
   int  sent_count = 0;
   real last_edge_s = 0.0;
@@ -89,7 +90,9 @@ module narvo_tx_model (
       busy = 1;
       prbs_state = prbs31 ? 32'h7FFF_FFFF : 32'h7F;
       total = PREAMBLE_UI + payload_bits;
+      cut = 0;
       for (int k = 0; k <= total; k++) begin
+        if (cut && k < total) total = k;
         value = k < PREAMBLE_UI ? !k[0] : k < total ? prbs_next() : 1'b0;
         nominal = first_edge_s + k * ui_s;
         t = nominal + jitter_s(nominal);

@@ -220,6 +220,8 @@ module model_bench;
       limit++;
     end while (!value[0] && value[3:1] == 0 && limit < 4000);
     $display("bringup_us = %0d", limit);
+    // Kvco as the sequencer measured it, in its own count units
+    $display("kvco_count = %0d", u_logic.u_sequencer.kvco);
     $display("status = %0d", value[7:0]);
     apb_read(BAND, value);
     $display("band = %0d", value[3:0]);
@@ -290,19 +292,23 @@ module model_bench;
     wait_s(400 * UI_S);
   endtask
 
-  // 3. jitter transfer: sinusoidal jitter at twelve frequencies, whole periods each
+  // 3. jitter transfer: sinusoidal jitter at twelve frequencies from 10 MHz to 2 GHz.
+  // Each record is 256 PRBS7 periods long and holds whole SJ periods, so the
+  // pattern's own phase wander, at multiples of 8 GBd/127, falls outside the bin.
   task automatic transfer();
     real freq[12], first_edge, period_ui, amplitude;
-    int periods[12], settle[12], total;
+    int periods[12], settle[12], total, window_ui;
     amplitude = 0.05;
+    window_ui = 256 * 127;
     open_trace();
     total = 600;
     for (int k = 0; k < 12; k++) begin
-      freq[k] = 1e7 * $pow(200.0, k / 11.0);
+      periods[k] = int'(1e7 * $pow(200.0, k / 11.0) * window_ui * UI_S + 0.5);
+      if (periods[k] % 256 == 0) periods[k]++;
+      freq[k] = periods[k] / (window_ui * UI_S);
       period_ui = 1.0 / (freq[k] * UI_S);
-      periods[k] = int'($ceil(3000.0 / period_ui));
       settle[k] = 300 + int'(2 * period_ui);
-      total += settle[k] + int'($ceil(periods[k] * period_ui)) + 8;
+      total += settle[k] + window_ui + 8;
     end
     long_burst(total, first_edge);
     u_tx.sj_amp_uipp = amplitude;
@@ -368,8 +374,8 @@ module model_bench;
   // 5. margin scan and the model's own eye at the data-slicer inputs
   task automatic scan();
     real first_edge, grid, step;
-    int payload, eye_ui, polls, start_count;
-    payload = 30000;
+    int payload, eye_ui, polls, start_count, sent;
+    payload = 480000;
     eye_ui = 1024;
     if ($value$plusargs("payload=%d", payload)) ;
     open_trace();
@@ -387,34 +393,40 @@ module model_bench;
     recorded = 0;
     recording = 1;
     grid = now_s() - UI_S;
-    repeat (eye_ui) begin
+    while (recorded < eye_ui) begin
       @(u_model.sample_count);
       while (grid < now_s() - UI_S) begin
         $fdisplay(trace, "w %0.3f %0.6e", grid * 1e12, u_model.u_line.value_at(grid));
         grid += step;
       end
     end
+    recording = 0;
     wait_s(2 * UI_S);
     while (grid < now_s() - UI_S) begin
       $fdisplay(trace, "w %0.3f %0.6e", grid * 1e12, u_model.u_line.value_at(grid));
       grid += step;
     end
-    recording = 0;
     write_samples(0);
     $fdisplay(trace, "first_edge %0.3f", first_edge * 1e12);
-    for (int k = start_count; k < u_tx.sent_count; k++)
+    sent = u_tx.sent_count;
+    for (int k = start_count; k < sent; k++)
       $fdisplay(trace, "b %0d", u_tx.sent_bits[k % 65536]);
 
-    // margin scan with the checker on
+    // margin scan with the checker on; the scan's own active flag tells when it ends
     apb_write(ERRORS, 0);
     apb_write(CTRL, SLEEP | SELF_TEST | SCAN_START);
     polls = 0;
-    do begin
-      wait_s(100e-9);
-      apb_read(STATUS, value);
+    while (u_logic.scan_active !== 1'b1 && polls < 100) begin
+      @(posedge ref_clk);
       polls++;
-    end while (value[7] && u_tx.busy);
-    $display("scan_done = %0d", !value[7]);
+    end
+    polls = 0;
+    while (u_logic.scan_active === 1'b1 && u_tx.busy) begin
+      wait_s(100e-9);
+      polls++;
+    end
+    $display("scan_done = %0d", u_logic.scan_active !== 1'b1);
+    apb_read(STATUS, value);
     $display("status = %0d", value[7:0]);
     $display("scan_clipped = %0d", value[5]);
     apb_read(SCAN_LOW, value);
@@ -423,6 +435,7 @@ module model_bench;
     $display("scan_high = %0d", $signed(value[7:0]));
     $display("scan_ns = %0d", polls * 100);
     $display("eye_samples = %0d", recorded);
+    u_tx.cut = 1'b1;
     end_burst();
   endtask
 

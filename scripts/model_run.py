@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+"""Model bench at one parameter set: bring-up, lock sweep, jitter transfer and tolerance, margin scan and eye."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import measure, model_params  # noqa: E402
+from scripts.measure import MeasureError  # noqa: E402
+from scripts.model_params import ParamsError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "model_bench"
+UI = 125e-12
+MODES = ["bringup", "lock", "transfer", "tolerance", "scan"]
+CODES = ["band", "centre", "cp_gain", "trim_d0", "trim_d180", "trim_e90", "trim_e270"]
+RJ_RMS_UI = 0.02
+# counts of VCO/8 over 2048 reference cycles of 4 ns, per DAC code, across 64 codes
+KVCO_COUNT_HZ = 1 / (8 * 2048 * 4e-9)
+
+# what each mode must print
+PRINTED = {
+    "bringup": ["status", "kvco_count"] + CODES,
+    "lock": ["bursts", "settled_position_ui"],
+    "transfer": ["points", "sj_amp_uipp"],
+    "tolerance": ["tolerance_uipp", "tolerance_failing_uipp", "tolerance_bits", "tolerance_points"],
+    "scan": ["scan_done", "status", "scan_clipped", "scan_low", "scan_high", "eye_samples"],
+    "burst": ["samples"],
+}
+FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def parse_figures(text, required):
+    """`name = value` lines as floats; a garbled, repeated or missing figure fails."""
+    figures = {}
+    for line in text.splitlines():
+        if " = " not in line or line.startswith(("-", "tolerance_point = ")):
+            continue
+        match = FIGURE.fullmatch(line.strip())
+        if match and match.group(1) == "mode_done":
+            figures["mode_done"] = match.group(2)
+            continue
+        if not match or not NUMBER.fullmatch(match.group(2)):
+            raise RunError(f"garbled figure line: {line!r}")
+        name, value = match.groups()
+        if name in figures:
+            raise RunError(f"{name} printed twice")
+        figures[name] = float(value)
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise RunError(f"bench printed no {', '.join(missing)}")
+    return figures
+
+
+def read_trace(path):
+    """Trace lines as a list of (tag, fields), each field a float."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"cannot read trace {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append((fields[0], [float(f) for f in fields[1:]]))
+        except ValueError as error:
+            raise RunError(f"{path}:{number}: garbled trace line {line!r}") from error
+    if not rows:
+        raise RunError(f"trace {path} is empty")
+    return rows
+
+
+def groups(rows, tag, width):
+    """Rows split at each header `tag`, as (header fields, sample times)."""
+    found = []
+    for name, fields in rows:
+        if name == tag:
+            if len(fields) != width:
+                raise RunError(f"{tag} header with {len(fields)} fields, want {width}")
+            found.append((fields, []))
+        elif name == "s":
+            if not found or len(fields) != 2:
+                raise RunError("sample line outside a group or garbled")
+            found[-1][1].append(fields[0] * 1e-12)
+        else:
+            raise RunError(f"unexpected trace line {name}")
+    return [(header, np.array(times)) for header, times in found]
+
+
+def half_step_delay(params):
+    """Time from a transmitter edge to its step's half-way point at the slicer inputs."""
+    step = np.asarray(params["line_step_v"], dtype=float)
+    half = step[-1] / 2
+    if half <= 0:
+        raise RunError("line_step_v does not settle positive")
+    index = int(np.argmax(step >= half))
+    if index == 0:
+        return params["line_delay_s"]
+    before = step[index - 1]
+    return params["line_delay_s"] + params["line_step_dt_s"] * (index - 1 + (half - before) / (step[index] - before))
+
+
+def burst_lock(times, first_edge):
+    phase = measure.sampling_phase(times, first_edge, UI)
+    return (measure.lock_time(times, phase, first_edge, UI),
+            measure.start_phase(times, phase, first_edge, UI), phase)
+
+
+def lock_figures(bursts, latency):
+    """Worst lock time over the sweep, with the start phase and offset of that burst.
+
+    bursts holds (header, times) with header (index, first edge at the
+    transmitter in ps, target phase, residual frequency in Hz).
+    """
+    if not bursts:
+        raise RunError("no bursts in the lock trace")
+    worst = None
+    unsettled = []
+    for header, times in bursts:
+        first_edge = header[1] * 1e-12 + latency
+        try:
+            lock, start, _ = burst_lock(times, first_edge)
+        except MeasureError as error:
+            if "never settles" not in str(error):
+                raise RunError(f"burst {int(header[0])}: {error}") from error
+            unsettled.append(f"{header[2]:+.2f} UI at {header[3] / 1e6:+.0f} MHz")
+            continue
+        if worst is None or lock > worst[0]:
+            worst = (lock, header[2], start, header[3])
+    if worst is None:
+        raise RunError("no burst of the lock sweep settles")
+    return {"lock_ui": worst[0], "lock_worst_target_phase_ui": worst[1],
+            "lock_worst_start_phase_ui": worst[2], "lock_worst_offset_mhz": worst[3] / 1e6,
+            "lock_bursts": len(bursts), "lock_unsettled_bursts": len(unsettled)}, unsettled
+
+
+def transfer_gain(times, freq, amplitude_uipp, periods, neighbours=4):
+    """Recovered-clock phase modulation over the input's, at freq, from whole periods.
+
+    The phase is detrended with a straight line, then taken through one DFT bin.
+    The rms of the bins on either side, over the same input amplitude, is
+    returned beside the gain as its noise.
+    """
+    if len(times) < 16:
+        raise RunError(f"{len(times)} samples at {freq:.3g} Hz")
+    span = periods / freq
+    if times[-1] - times[0] < span - 2 * UI:
+        raise RunError(f"samples at {freq:.3g} Hz cover {(times[-1] - times[0]) * freq:.2f} of {periods} periods")
+    keep = times < times[0] + span
+    times = times[keep]
+    phase = measure.sampling_phase(times, times[0], UI)
+    fit = np.polyfit(times - times[0], phase, 1)
+    residual = phase - np.polyval(fit, times - times[0])
+
+    def bin_at(f):
+        return abs(2 / len(times) * np.sum(residual * np.exp(-2j * np.pi * f * times))) / (amplitude_uipp / 2)
+
+    side = [bin_at(freq * (periods + j) / periods) for j in range(-neighbours, neighbours + 1)
+            if j != 0 and periods + j > 0]
+    return bin_at(freq), float(np.sqrt(np.mean(np.square(side))))
+
+
+def transfer_figures(points):
+    """Peaking (0 dB if the gain never exceeds 1) and the -3 dB bandwidth, interpolated in log frequency."""
+    if len(points) < 3:
+        raise RunError(f"{len(points)} jitter-transfer points")
+    points = sorted(points)
+    freq = np.array([p[0] for p in points])
+    gain = np.array([p[1] for p in points])
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise RunError("jitter-transfer gains must be finite and positive")
+    peaking = max(0.0, 20 * math.log10(gain.max()))
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise RunError("the transfer never crosses -3 dB inside the swept range")
+    k = below[0]
+    level = 1 / math.sqrt(2)
+    fraction = (gain[k - 1] - level) / (gain[k - 1] - gain[k])
+    bandwidth = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    return {"peaking_db": peaking, "bandwidth_mhz": bandwidth / 1e6}
+
+
+def dac_lsb(params, centre):
+    low = min(max(int(centre) - 32, 0), 191)
+    return (params["dac_v"][low + 64] - params["dac_v"][low]) / 64
+
+
+def kvco_hz_per_v(params, codes, count):
+    """Kvco from the sequencer's count across 64 DAC codes about the trained centre."""
+    lsb = dac_lsb(params, codes["centre"])
+    if lsb <= 0:
+        raise RunError("centring DAC does not rise about the trained code")
+    return count * KVCO_COUNT_HZ / lsb
+
+
+def peaking_formula_db(params, codes, kvco):
+    """20 log10(1 + 1/(w3dB R C1)), w3dB = R * Kvco * Kpd * Kcp at tracking gain on PRBS7.
+
+    Kvco is counted in UI per second per volt (twice the VCO's Hz/V at half
+    rate), Kpd = 0.5 * 2/(0.02 sqrt(2 pi)) per UI and Kcp the mean of the late
+    and early charge per decision over one UI.
+    """
+    index = 16 + int(codes["cp_gain"])
+    kcp = (params["pump_q_late_c"][index] - params["pump_q_early_c"][index]) / (2 * params["ui_s"])
+    kpd = 0.5 * 2 / (RJ_RMS_UI * math.sqrt(2 * math.pi))
+    w3db = params["loop_r_ohm"] * 2 * kvco * kpd * kcp
+    if w3db <= 0:
+        raise RunError("loop gain is not positive")
+    return 20 * math.log10(1 + 1 / (w3db * params["loop_r_ohm"] * params["loop_c1_f"]))
+
+
+def scan_height_mv(params, codes, low, high):
+    """Eye height from the scan: mean over D0 and D180 of trim(cal + high) - trim(cal + low)."""
+    table = params["trim_threshold_v"]
+
+    def threshold(code):
+        code = int(code)
+        if not -128 <= code <= 127:
+            raise RunError(f"scan reaches trim code {code}")
+        return table[code + 128]
+
+    heights = [threshold(codes[name] + high) - threshold(codes[name] + low) for name in ("trim_d0", "trim_d180")]
+    return 1e3 * sum(heights) / 2
+
+
+def eye_figures(rows, latency):
+    """The model's eye at the data-slicer inputs from the scan trace.
+
+    The decided bits are lined up with the sent bits near the latency that the
+    sample times give, so a closed eye still sorts each instant by its sent bit.
+    """
+    wave, instants, decided, sent, first_edge = [], [], [], [], None
+    for name, fields in rows:
+        if name == "w" and len(fields) == 2:
+            wave.append(fields)
+        elif name == "s" and len(fields) == 2:
+            instants.append(fields[0] * 1e-12)
+            decided.append(int(fields[1]))
+        elif name == "b" and len(fields) == 1:
+            sent.append(int(fields[0]))
+        elif name == "first_edge" and len(fields) == 1:
+            first_edge = fields[0] * 1e-12
+        else:
+            raise RunError(f"unexpected eye trace line {name}")
+    if first_edge is None or len(wave) < 16 or len(instants) < 64 or len(sent) < len(instants):
+        raise RunError("eye trace lacks its first edge, waveform, samples or sent bits")
+    wave = np.array(wave)
+    instants = np.array(instants)
+    decided = np.array(decided, dtype=np.int8)
+    sent = np.array(sent, dtype=np.int8)
+
+    guess = int(round((instants[0] - first_edge - latency) / UI - 0.5))
+    best = None
+    for start in range(max(guess - 4, 0), guess + 5):
+        if start + len(decided) > len(sent):
+            continue
+        errors = int(np.count_nonzero(sent[start:start + len(decided)] != decided))
+        if best is None or errors < best[0]:
+            best = (errors, start)
+    if best is None:
+        raise RunError("sent bits do not cover the eye samples")
+    bits = sent[best[1]:best[1] + len(decided)]
+    try:
+        height, width = measure.eye(wave[:, 0] * 1e-12, wave[:, 1], instants, bits, UI)
+    except MeasureError as error:
+        raise RunError(f"model eye: {error}") from error
+    return {"model_eye_height_mv": height * 1e3, "model_eye_width_ui": width, "model_eye_errors": best[0],
+            "model_eye_bits": len(bits)}
+
+
+def child_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def sources(rtl):
+    rtl_files = sorted(Path(rtl).glob("*.sv"))
+    if not rtl_files:
+        raise RunError(f"{rtl} holds no .sv file")
+    model = ROOT / "model"
+    package = model / "narvo_model_pkg.sv"
+    return [package] + rtl_files + [ROOT / "tb" / "model_bench.sv"] + \
+        sorted(f for f in model.glob("*.sv") if f != package)
+
+
+def build(folder, rtl):
+    objects = folder / "obj"
+    # a fresh build every run, so its CPU time counts in the budget
+    shutil.rmtree(objects, ignore_errors=True)
+    # -fno-inline keeps the modules apart, which cuts the C++ build by about a fifth
+    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP, "-fno-inline",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", TOP] + \
+        [str(f) for f in sources(rtl)]
+    log = folder / "build.log"
+    try:
+        with open(log, "w") as handle:
+            done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise RunError(f"cannot run verilator: {error}") from error
+    if done.returncode != 0 or not (objects / TOP).is_file():
+        tail = "\n".join(log.read_text().splitlines()[-20:])
+        raise RunError(f"verilator build failed, see {log}\n{tail}")
+    return objects / TOP
+
+
+def run_mode(binary, folder, mode, params_file, codes=None, extra=()):
+    command = [str(binary), f"+params={params_file}", f"+mode={mode}"]
+    if codes:
+        command += [f"+{name}={int(codes[name])}" for name in CODES]
+    trace = folder / f"{mode}.trace"
+    if mode != "bringup":
+        command.append(f"+trace={trace}")
+    command += list(extra)
+    log = folder / f"{mode}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0:
+        raise RunError(f"bench mode {mode} exited {done.returncode}, see {log}")
+    figures = parse_figures(text, PRINTED[mode])
+    if figures.get("mode_done") != mode:
+        raise RunError(f"bench mode {mode} did not finish, see {log}")
+    return figures, trace
+
+
+def analyse(mode, figures, trace, params, codes):
+    latency = half_step_delay(params)
+    if mode == "lock":
+        bursts = groups(read_trace(trace), "burst", 4)
+        if len(bursts) != figures["bursts"]:
+            raise RunError(f"lock trace holds {len(bursts)} of {figures['bursts']:.0f} bursts")
+        result, unsettled = lock_figures(bursts, latency)
+        for start in unsettled:
+            print(f"model_run: burst from {start} never settles within +-0.05 UI", file=sys.stderr)
+        return result
+    if mode == "transfer":
+        points = groups(read_trace(trace), "point", 4)
+        if len(points) != figures["points"]:
+            raise RunError(f"transfer trace holds {len(points)} of {figures['points']:.0f} points")
+        measured = [(h[1], *transfer_gain(t, h[1], h[2], int(h[3]))) for h, t in points]
+        gains = [(freq, gain) for freq, gain, _ in measured]
+        result = transfer_figures(gains)
+        result["transfer_noise_db"] = 20 * math.log10(1 + max(noise for _, _, noise in measured))
+        for index, (freq, gain) in enumerate(sorted(gains)):
+            result[f"transfer_{index:02d}_mhz"] = freq / 1e6
+            result[f"transfer_{index:02d}_db"] = 20 * math.log10(gain)
+        return result
+    if mode == "scan":
+        if figures["scan_done"] != 1:
+            raise RunError("margin scan did not finish within the burst")
+        result = eye_figures(read_trace(trace), latency)
+        result["scan_height_mv"] = scan_height_mv(params, codes, figures["scan_low"], figures["scan_high"])
+        return result
+    if mode == "burst":
+        (header, times), = groups(read_trace(trace), "burst", 4)
+        first_edge = header[1] * 1e-12 + latency
+        try:
+            phase = measure.sampling_phase(times, first_edge, UI)
+            start = measure.start_phase(times, phase, first_edge, UI)
+        except MeasureError as error:
+            raise RunError(f"single burst: {error}") from error
+        table = trace.with_name("burst_phase.txt")
+        np.savetxt(table, np.column_stack((times, phase)), fmt="%.15e %.6f",
+                   header=f"sampling instant (s), phase (UI) on the grid from the first edge at the slicers "
+                          f"{first_edge:.15e} s")
+        return {"burst_start_phase_ui": start, "burst_first_edge_slicers_ns": first_edge * 1e9}
+    return {}
+
+
+def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=None, comment=()):
+    """Build, write the parameter file, run each mode; every figure as a dict, with CPU times."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params_file = folder / "model_params.txt"
+    model_params.write(params_file, params, comment)
+    params = model_params.read(params_file)
+
+    started = child_seconds()
+    binary = build(folder, rtl)
+    figures = {"build_cpu_s": child_seconds() - started}
+
+    if "bringup" in modes:
+        before = child_seconds()
+        found, _ = run_mode(binary, folder, "bringup", params_file)
+        figures.update({name: found[name] for name in PRINTED["bringup"]})
+        figures["bringup_sim_time_us"] = found.get("sim_time_us", float("nan"))
+        figures["kvco_hz_per_v"] = kvco_hz_per_v(params, found, found["kvco_count"])
+        figures["bringup_cpu_s"] = child_seconds() - before
+        if int(found["status"]) & 0x4F != 1:
+            raise RunError(f"bring-up ended with status {int(found['status']):#04x}")
+        codes = codes or {name: found[name] for name in CODES}
+    if codes is None:
+        raise RunError("no codes: run bring-up or give them")
+    if "kvco_hz_per_v" not in figures:
+        raise RunError("the peaking formula needs the Kvco that bring-up measured")
+
+    for mode in [m for m in modes if m != "bringup"] + (["burst"] if arrival_ui is not None else []):
+        before = child_seconds()
+        extra = [f"+arrival_ui={arrival_ui}"] if mode == "burst" else []
+        found, trace = run_mode(binary, folder, mode, params_file, codes, extra)
+        figures.update({f"{mode}_{name}" if name in ("status", "sim_time_us", "samples") else name: value
+                        for name, value in found.items() if name != "mode_done"})
+        figures.update(analyse(mode, found, trace, params, codes))
+        figures[f"{mode}_cpu_s"] = child_seconds() - before
+    if "transfer" in modes:
+        figures["peaking_formula_db"] = peaking_formula_db(params, codes, figures["kvco_hz_per_v"])
+    figures["model_cpu_s"] = child_seconds() - started
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_params_tt.txt"),
+                        help="model parameter file")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "model_run"))
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic's .sv files")
+    parser.add_argument("--mode", action="append", choices=MODES, help="run only this mode (repeatable)")
+    parser.add_argument("--arrival-ui", type=float,
+                        help="also run one burst with its first edge this long after preset falls")
+    args = parser.parse_args()
+    modes = args.mode or MODES
+    if "bringup" not in modes:
+        modes = ["bringup"] + modes
+    try:
+        params = model_params.read(args.params)
+        figures = run(params, args.dir, args.rtl, modes, arrival_ui=args.arrival_ui,
+                      comment=[f"from {args.params}"])
+    except (RunError, ParamsError, MeasureError, OSError) as error:
+        print(f"model_run: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    if figures.get("lock_unsettled_bursts", 0) > 0:
+        print(f"model_run: {figures['lock_unsettled_bursts']:.0f} bursts of the lock sweep never settle", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
