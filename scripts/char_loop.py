@@ -532,10 +532,11 @@ def vco_stimulus(vdd, steps, loads=True, supply=None):
     return stimulus
 
 
-def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=False):
+def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None):
     """Frequency at each point (band, ctrl, supply scale, settle, window), stepped in one run.
 
-    Returns the frequencies and, if asked, the divider delay in the first window.
+    Returns the frequencies and, if divider names two points, the divider delay from a
+    nanosecond before the first to the end of the second.
     """
     steps, windows = [], []
     start = 0.0
@@ -550,7 +551,11 @@ def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=False):
     time, level = data[:, 0], setup.vdd / 2
     pairs = [(data[:, 1], data[:, 3]), (data[:, 2], data[:, 4])]
     freqs = np.array([clock_frequency(time, pairs, low, high) for low, high in windows])
-    delay = divider_delay(time, data[:, 1], data[:, 5], level, *windows[0]) if divider else None
+    delay = None
+    if divider is not None:
+        first, last = divider
+        begin = max(windows[first][0] - points[first][3] - 1e-9, START)
+        delay = divider_delay(time, data[:, 1], data[:, 5], level, begin, windows[last][1])
     return freqs, delay
 
 
@@ -832,12 +837,17 @@ def vco_table(setup, grid, pool):
             estimates[band] = float(np.interp(F_VCO, coarse[band], grid[coarse_index]))
         except ValueError:
             estimates[band] = float(grid[len(grid) // 2])
-    fine_jobs = {band: pool.submit(vco_run, setup, f"vco_fine{band}", fine_points(band, grid, estimates[band]))
-                 for band in fine_bands}
+    fine_jobs = {}
+    for band in fine_bands:
+        points = fine_points(band, grid, estimates[band])
+        close = [index for index, point in enumerate(points) if point[4] == CLOSE_WINDOW]
+        fine_jobs[band] = pool.submit(vco_run, setup, f"vco_fine{band}", points, T_MAX, None,
+                                      (close[0], close[-1]))
     fine_index = np.linspace(0, len(grid) - 1, FINE_POINTS).astype(int)
     table = np.zeros((16, len(grid)))
+    dividers = {}
     for band, job in fine_jobs.items():
-        freqs, _ = job.result()
+        freqs, dividers[band] = job.result()
         table[band] = fill_band(grid, fine_index, freqs)
 
     # the 4-ps step of the coarse runs reads a little low; the fine bands give the ratio
@@ -852,7 +862,7 @@ def vco_table(setup, grid, pool):
     nearest = fine_bands[0]
     ctrl = crossing_ctrl(grid, table[nearest])
     return {"table": table, "coarse": coarse, "fine_bands": fine_bands, "band": nearest, "ctrl": ctrl,
-            "kvco": kvco_at(grid, table[nearest], ctrl), "ratio": ratio}
+            "kvco": kvco_at(grid, table[nearest], ctrl), "ratio": ratio, "divider_delay_s": dividers[nearest]}
 
 
 def drift_jobs(setup, band, ctrl, pool):
@@ -862,17 +872,16 @@ def drift_jobs(setup, band, ctrl, pool):
              (band, ctrl, 1 - SUPPLY_STEP, DRIFT_SETTLE, DRIFT_WINDOW),
              (band, ctrl, 1 + SUPPLY_STEP, DRIFT_SETTLE, DRIFT_WINDOW)]
     delta = TEMP_STEP if setup.temp < 42.5 else -TEMP_STEP
-    supply = pool.submit(vco_run, setup, "vco_supply", steps, T_MAX, None, True)
+    supply = pool.submit(vco_run, setup, "vco_supply", steps)
     temp = pool.submit(vco_run, setup, "vco_temp", steps[:1], T_MAX, shifted_header(setup.header, delta))
     return supply, temp, delta
 
 
 def drift_slopes(supply, temp, delta):
-    (nominal, low, high), divider = supply.result()
+    (nominal, low, high), _ = supply.result()
     (warm,), _ = temp.result()
     return {"vco_supply_slope": (high - low) / nominal / (2 * SUPPLY_STEP),
-            "vco_temp_slope_per_c": (warm - nominal) / nominal / delta,
-            "divider_delay_s": divider, "nominal_hz": nominal}
+            "vco_temp_slope_per_c": (warm - nominal) / nominal / delta, "nominal_hz": nominal}
 
 
 def choose_gain(currents, kvco):
@@ -923,7 +932,7 @@ def characterise(folder, header, netlist, vdd):
         "vco_freq_hz": [float(value) for value in vco["table"].reshape(-1)],
         "vco_supply_slope": drift["vco_supply_slope"],
         "vco_temp_slope_per_c": drift["vco_temp_slope_per_c"],
-        "divider_delay_s": drift["divider_delay_s"],
+        "divider_delay_s": vco["divider_delay_s"],
         "dac_v": [float(value) for value in dac],
     }
     check_params(params)
