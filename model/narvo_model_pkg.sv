@@ -24,14 +24,6 @@ package narvo_model_pkg;
 
   bit loaded = 0;
 
-  // Copy $realtime to a variable before scaling it, because Verilator 5.046
-  // drops its fraction inside a product.
-  function automatic real now_s();
-    real picoseconds;
-    picoseconds = $realtime;
-    return picoseconds * 1e-12;
-  endfunction
-
   // key names in file order; count[k] values seen, top[k] highest index + 1
   string names[KEYS] = '{
     "ui_s", "vdd_v", "temp_c", "res_scale", "cap_scale", "wire_scale",

@@ -37,6 +37,15 @@ module narvo_rx_model (
 
   localparam real SLEEP_TICK_PS = 1000.0;
 
+  // Copy $realtime to a variable before scaling it, because Verilator 5.046
+  // drops its fraction inside a product. Each module keeps its own copy
+  // because Icarus rejects $realtime inside a package.
+  function automatic real now_s();
+    real picoseconds;
+    picoseconds = $realtime;
+    return picoseconds * 1e-12;
+  endfunction
+
   rxm_line   u_line (.line(line), .line_on(line_on), .cal_short(cal_short));
   rxm_slicer u_d0 ();
   rxm_slicer u_e90 ();

@@ -36,7 +36,7 @@ module narvo_tx_model (
     noise_state = seed;
   end
 
-  // $realtime copied first, see narvo_model_pkg
+  // $realtime copied first, see narvo_rx_model
   function automatic real now_s();
     real picoseconds;
     picoseconds = $realtime;

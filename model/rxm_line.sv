@@ -29,6 +29,13 @@ module rxm_line (
     end
   end
 
+  // $realtime copied first, see narvo_rx_model
+  function automatic real now_s();
+    real picoseconds;
+    picoseconds = $realtime;
+    return picoseconds * 1e-12;
+  endfunction
+
   function automatic void fold_oldest();
     settled += edge_step[head] * line_step_v[line_step_n - 1];
     head = (head + 1) % EDGES;

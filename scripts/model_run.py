@@ -49,9 +49,6 @@ def parse_figures(text, required):
         if " = " not in line or line.startswith(("-", "tolerance_point = ")):
             continue
         match = FIGURE.fullmatch(line.strip())
-        if match and match.group(1) == "mode_done":
-            figures["mode_done"] = match.group(2)
-            continue
         if not match or not NUMBER.fullmatch(match.group(2)):
             raise RunError(f"garbled figure line: {line!r}")
         name, value = match.groups()
@@ -332,7 +329,7 @@ def run_mode(binary, folder, mode, params_file, codes=None, extra=()):
     if done.returncode != 0:
         raise RunError(f"bench mode {mode} exited {done.returncode}, see {log}")
     figures = parse_figures(text, PRINTED[mode])
-    if figures.get("mode_done") != mode:
+    if figures.get("mode_done") != 1:
         raise RunError(f"bench mode {mode} did not finish, see {log}")
     return figures, trace
 

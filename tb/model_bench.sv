@@ -109,16 +109,18 @@ module model_bench;
   end
 
   // settings
-  string mode, trace_file;
+  // plain vectors rather than strings, which Icarus compares reliably
+  logic [8*16-1:0] mode;
+  logic [8*512-1:0] trace_file;
   int trace = 0;
   logic [31:0] value;
-  int code_band, code_centre, code_cp_gain, code_trim[4];
+  int code_band, code_centre, code_cp_gain, code_d0, code_d180, code_e90, code_e270;
 
   task automatic codes_from_plusargs();
     if (!$value$plusargs("band=%d", code_band) || !$value$plusargs("centre=%d", code_centre) ||
-        !$value$plusargs("cp_gain=%d", code_cp_gain) || !$value$plusargs("trim_d0=%d", code_trim[0]) ||
-        !$value$plusargs("trim_d180=%d", code_trim[1]) || !$value$plusargs("trim_e90=%d", code_trim[2]) ||
-        !$value$plusargs("trim_e270=%d", code_trim[3]))
+        !$value$plusargs("cp_gain=%d", code_cp_gain) || !$value$plusargs("trim_d0=%d", code_d0) ||
+        !$value$plusargs("trim_d180=%d", code_d180) || !$value$plusargs("trim_e90=%d", code_e90) ||
+        !$value$plusargs("trim_e270=%d", code_e270))
       $fatal(1, "model_bench: mode %s needs +band +centre +cp_gain and four +trim_ codes", mode);
   endtask
 
@@ -126,10 +128,10 @@ module model_bench;
     apb_write(BAND, code_band);
     apb_write(CENTRE, code_centre);
     apb_write(CP_GAIN, code_cp_gain);
-    apb_write(TRIM_D0, code_trim[0] & 8'hFF);
-    apb_write(TRIM_D180, code_trim[1] & 8'hFF);
-    apb_write(TRIM_E90, code_trim[2] & 8'hFF);
-    apb_write(TRIM_E270, code_trim[3] & 8'hFF);
+    apb_write(TRIM_D0, code_d0 & 8'hFF);
+    apb_write(TRIM_D180, code_d180 & 8'hFF);
+    apb_write(TRIM_E90, code_e90 & 8'hFF);
+    apb_write(TRIM_E270, code_e270 & 8'hFF);
   endtask
 
   task automatic reset_logic();
@@ -138,6 +140,13 @@ module model_bench;
     #1 rst_n = 1'b1;
     repeat (2) @(posedge ref_clk);
   endtask
+
+  // $realtime copied first, see narvo_rx_model
+  function automatic real now_s();
+    real picoseconds;
+    picoseconds = $realtime;
+    return picoseconds * 1e-12;
+  endfunction
 
   task automatic wait_s(real seconds);
     #(seconds * 1e12);
@@ -467,6 +476,7 @@ module model_bench;
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_bench: no +mode=NAME");
     if (mode != "bringup") codes_from_plusargs();
+
     wait (loaded == 1'b1);
     case (mode)
       "bringup": bringup();
@@ -479,7 +489,7 @@ module model_bench;
     endcase
     if (trace != 0) $fclose(trace);
     $display("sim_time_us = %0.3f", now_s() * 1e6);
-    $display("mode_done = %s", mode);
+    $display("mode_done = 1");
     $finish;
   end
 

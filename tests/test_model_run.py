@@ -11,9 +11,9 @@ UI = 125e-12
 
 
 def test_parse_figures():
-    text = "- S i m u l a t i o n\nband = 7\ntrim_d0 = -3\ntolerance_point = 0.320 0\nmode_done = lock\n"
+    text = "- S i m u l a t i o n\nband = 7\ntrim_d0 = -3\ntolerance_point = 0.320 0\nmode_done = 1\n"
     figures = model_run.parse_figures(text, ["band", "trim_d0"])
-    assert figures == {"band": 7.0, "trim_d0": -3.0, "mode_done": "lock"}
+    assert figures == {"band": 7.0, "trim_d0": -3.0, "mode_done": 1.0}
 
 
 @pytest.mark.parametrize("text", ["band = 7\n", "band = 7\ncentre = x12\n", "band = 7\ncentre = 1\ncentre = 2\n",
