@@ -1,0 +1,192 @@
+Real-number model
+=================
+
+The model (``model/``, top ``narvo_rx_model``) stands in for the analog macro
+``narvo_rx`` with exactly the ports that ``rx_digital`` sees, plus the line from
+the bench transmitter. It is event driven in real time. One process walks the
+VCO phase and takes a sample every quarter VCO period, in the order D0, E90,
+D180, E270, so one data and one edge sample fall in each UI. The VCO frequency
+is piecewise constant between events, and the events are the samples, the
+starts and ends of pump pulses and the deserialiser's outputs, so the phase is
+integrated exactly. ``clk_1g`` is really VCO/4, which means the logic's counts
+against ``ref_clk`` see the model's own frequency. Every part reads its
+numbers from the parameter file named by ``+params=FILE`` at time 0. The format
+of that file and the meaning of each key are fixed in the shared interface
+notes, and ``scripts/model_params.py`` writes and reads it.
+
+The model runs in Verilator 5 (``--binary --timing``) and in Icarus Verilog 13.
+
+Line and CTLE (``rxm_line``)
+----------------------------
+
+The transmitter EMF is counted in steps of 0.45 V: idle is 0, a one +1 and a
+zero -1. Every change of EMF at time t_k by s_k steps adds s_k times the
+measured step response, so the CTLE output at time t is
+
+.. math::
+
+   x(t) = \sum_k s_k\, h(t - t_k - t_{line}), \qquad
+   y(t) = V_{off} + x - c\,x^3
+
+with h from ``line_step_v`` (spacing ``line_step_dt_s``, linear interpolation,
+the last value held), t_line from ``line_delay_s``, V_off from
+``ctle_offset_v`` and c from ``ctle_cubic_per_v2``. A 0 to 1 data transition is
+therefore twice the step. Edges older than the table plus 64 UI are folded into
+a constant. While ``cal_short`` is high the output is V_off alone.
+
+Slicers (``rxm_slicer``)
+------------------------
+
+A slicer decides 1 when y exceeds its threshold
+
+.. math::
+
+   V_{th} = V_{sys} + V_{mis} + V_{trim}[k + 128]
+
+where V_sys is ``slicer_offset_v``, V_mis the bench's mismatch knob for that
+slicer and V_trim the measured trim transfer ``trim_threshold_v`` at the signed
+code k. The decision is ready ``clk_to_q_s`` after the clock edge, and no pump
+pulse starts before that.
+
+Detector and pump (``rxm_pump``)
+--------------------------------
+
+At each data sample b the Alexander decision on the previous data bit a and the
+edge sample e between them gives late (a != b, e == b), early (a != b, e == a)
+or no transition. The decision adds a charge Q to ``ctrl`` from the table of its
+kind at index ``track*16 + cp_gain``, a positive charge raising the frequency.
+The preamble tables are used when this decision and the one before both saw a
+transition, which is how a 1010 stretch looks to the detector, and the PRBS
+tables otherwise. The bench knob ``knob_pd_stuck`` makes every decision late (1)
+or early (2).
+
+Loop filter and VCO (``rxm_vco``)
+---------------------------------
+
+Each charge flows as a rectangular pulse of current Q/UI for one UI. It starts
+``loop_delay_s`` after the edge sample of its decision, because that delay is
+measured from a data edge placed at the edge sample to the change of VCO phase
+slope. The control voltage and C1 follow
+
+.. math::
+
+   V_{ctrl} = V_{C1} + R\,i, \qquad \Delta V_{C1} = Q / C_1
+
+with the charge landing on C1 at the end of its pulse. The control-node
+capacitance is not modelled separately because R times it lies inside the
+measured loop delay. While ``preset`` is high the pump is off and C1 relaxes to
+the centring DAC, :math:`V_{C1} \leftarrow V_{dac} + (V_{C1} - V_{dac})\,e^{-\Delta t/\tau}`
+with τ = ``preset_tau_s``. The frequency is
+
+.. math::
+
+   f = \left(f_0 + s_K\,(F_b(V_{ctrl}) - f_0)\right) s_f
+       (1 + S_{vdd}\,\delta_{vdd})(1 + S_T\,\Delta T) + f_{off}
+
+where F_b interpolates ``vco_freq_hz`` of band b linearly over ``vco_ctrl_v``
+(clamped at the ends), f_0 is 4 GHz, S_vdd and S_T are the supply and
+temperature slopes, and s_K, s_f, δ_vdd, ΔT and f_off are the bench knobs
+``knob_kvco_scale``, ``knob_vco_scale``, ``knob_vdd_rel``,
+``knob_temp_delta_c`` and ``knob_vco_offset_hz``. With ``wake`` low the VCO
+stops and ``clk_1g`` stays low.
+
+Deserialiser (``rxm_deser``)
+----------------------------
+
+``clk_1g`` rises ``divider_delay_s`` after every fourth D0 sample and falls two
+VCO periods later. The word of the four VCO cycles before that D0 appears on
+``data`` and ``edge`` 60 ps after ``clk_1g`` rises, with ``data[3:0]`` the D0
+and ``data[7:4]`` the D180 decisions, oldest in bit 0.
+
+Observation
+-----------
+
+A testbench reads ``d0_time``, ``ctrl_v`` and ``vco_hz``. Every sample updates
+``sample_time``, ``sample_kind`` (0 to 3 for D0, E90, D180, E270),
+``sample_v`` and ``sample_bit`` and then increments ``sample_count``, so a
+bench can wait on ``sample_count``. ``u_line.value_at(t)`` gives the CTLE
+output at any time up to the present.
+
+Bench transmitter
+-----------------
+
+``narvo_tx_model`` sends idle, a 32-UI 1010 preamble starting with a one, and a
+PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) payload, then returns to
+idle. A burst starts when the bench changes ``request`` after setting
+``first_edge_s`` and ``payload_bits``. Every bit boundary is moved by
+:math:`UI\,(\sigma\,n + \tfrac{A}{2}\sin 2\pi f_{SJ} t)` with n Gaussian from a
+seeded generator, σ = ``rj_rms_ui`` and A = ``sj_amp_uipp``.
+
+Model bench
+-----------
+
+``tb/model_bench.sv`` connects ``rx_digital``, the model and the transmitter,
+and ``scripts/model_run.py`` builds it in Verilator, writes the parameter file
+into its run folder and runs each mode. Bring-up runs first and its codes go to
+the other modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Mode
+     - What it does
+   * - ``bringup``
+     - Reset, ``ctrl.start``, then status, codes and the Kvco that the sequencer measured.
+   * - ``lock``
+     - With ``ctrl.sleep`` set, 57 bursts with start phases from -0.45 to +0.45 UI in 0.05-UI steps at -5, 0 and +5 MHz of residual frequency, no jitter, 200 payload bits each. The gear shift is the logic's own. Lock time runs from the first preamble edge at the slicers (the transmitter edge plus the step's half-way time) until the phase stays within +-0.05 UI of its mean over the last 64 UI.
+   * - ``transfer``
+     - One PRBS7 burst at tracking gain with 0.02 UI rms random jitter and 0.05 UIpp of sinusoidal jitter at twelve frequencies from 10 MHz to 2 GHz. Each record is 256 PRBS7 periods long and holds whole SJ periods. The gain is one DFT bin of the detrended phase of the data samples over the input amplitude, and the rms of the four bins on each side gives its noise.
+   * - ``tolerance``
+     - SJ at 400 MHz with 0.02 UI rms random jitter at tracking gain. The amplitude is bisected to 0.02 UIpp between 0 and 1.28 UIpp, each point counting errors over 4000 bits with a PRBS7 check on the decided data.
+   * - ``scan``
+     - A long PRBS7 burst with self-test on. The model's eye is taken from the CTLE output at the data sampling instants over 1024 UI, and then the logic's margin scan runs. The scan codes become millivolts through the trim table.
+   * - ``burst``
+     - One burst whose first edge leaves the transmitter a given time after ``preset`` falls, written as the sampling phase of each UI (``burst_phase.txt``) for comparison with the transistor lane.
+
+The peaking formula beside the simulated peaking is
+:math:`20\log_{10}(1 + 1/(\omega_{3dB} R C_1))` with
+:math:`\omega_{3dB} = R\,K_{vco}\,K_{pd}\,K_{cp}`. Here Kvco is twice the measured Hz/V
+(UI per second per volt at half rate), Kpd = 0.5 × 2/(0.02 √(2π)) per UI on PRBS7, and
+Kcp is the mean of the late and early charge per decision at tracking gain over one UI.
+
+Results on the nominal parameters
+---------------------------------
+
+``tests/cases/model_params_tt.txt`` holds made-up nominal parameters from design
+numbers at tt (R 1.2 kohm, C1 16 pF, Kvco about 2.4 GHz/V, pump charge 1.5 UI
+times 30 + 2*code uA, loop delay 1.3 UI). They come from no circuit run and serve
+only to bring up the bench. ``python3 scripts/model_run.py --arrival-ui 3`` gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - trained band, centre, cp_gain, trims (d0, d180, e90, e270)
+     - 7, 128, 3, (2, 2, -1, -1)
+   * - Kvco measured by the sequencer
+     - 2.40 GHz/V
+   * - worst lock time over 57 bursts (start phase 0 UI, +5 MHz)
+     - 166 UI
+   * - jitter peaking, simulated (noise of the estimate)
+     - 0.47 dB (0.27 dB)
+   * - jitter peaking, formula
+     - 0.14 dB
+   * - jitter transfer bandwidth
+     - 414 MHz
+   * - jitter tolerance at 400 MHz, 4000 bits a point
+     - 0.54 UIpp
+   * - model eye at the data-slicer inputs
+     - 199 mV, 0.88 UI
+   * - margin-scan eye height (codes -58 to +52)
+     - 198 mV
+   * - CPU time, Verilator build included
+     - 53 s
+
+The lock figure misses 28 UI on these numbers. 41 of the 57 bursts lock within
+28 UI and 49 within 33 UI, but in the other eight the dither, with a charge of
+1.5 UI of pump current per decision and 1.3 UI of delay, touches the edge of the
++-0.05 UI window again 48 to 166 UI after the first edge.
+The rates are estimates with 0.02 UI rms random jitter and no other noise.
