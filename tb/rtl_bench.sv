@@ -4,7 +4,6 @@
 module rtl_bench;
   localparam real UI = 125.0;
   localparam real REF_PERIOD = 4000.0;
-  localparam int CASE_LIMIT = 400000;     // reference cycles a case may take
 
   // register map
   localparam logic [5:0] CTRL = 6'h00, BAND = 6'h04, CENTRE = 6'h08, CP_GAIN = 6'h0C,
@@ -55,13 +54,13 @@ module rtl_bench;
     .word, .word_valid, .word_clk, .irq,
     .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .\edge (edges), .clk_1g
+    .data, .edges, .clk_1g
   );
 
   narvo_rx_model model (
     .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .\edge (edges), .clk_1g,
+    .data, .edges, .clk_1g,
     .line, .line_on
   );
 
@@ -74,6 +73,7 @@ module rtl_bench;
     string names[$];
     int failures;
     load_params();
+    #1 find_crossing_delay();
     if (!$value$plusargs("case=%s", list)) $fatal(1, "rtl_bench: no +case=");
     name = "";
     for (int i = 0; i <= list.len(); i++) begin

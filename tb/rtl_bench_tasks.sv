@@ -420,6 +420,8 @@ task automatic transmit(real start, int preamble_bits, int payload_bits, bit lon
   tx_busy = 1'b0;
 endtask
 
+real t_first_edge;
+
 // what one burst showed
 typedef struct {
   real wake_delay_ps;       // wake rise after the edge that sampled burst
@@ -454,6 +456,33 @@ task automatic rotate_clock(real e1, real clk_phase_ps);
   model.knob_vco_offset_hz = -shift * model.vco_hz / window;
   #(window);
   model.knob_vco_offset_hz = 0.0;
+endtask
+
+// Delay, modulo one UI, from the transmitter edges of the preamble to the zero crossings
+// that they make at the slicers late in the preamble. The crossings, not the half-way
+// points of a lone step, are what the edge slicers see, and the two differ by a good part
+// of a UI on this channel.
+real crossing_delay;
+
+function automatic real preamble_v(real t);
+  real v = 0.0;
+  for (int m = 0; m < 32 && m * UI < t; m++)
+    v += ((m == 0) ? 1.0 : (m % 2 == 1) ? -2.0 : 2.0) * model.u_line.step_at((t - m * UI) * 1e-12);
+  return v;
+endfunction
+
+task automatic find_crossing_delay();
+  real previous = preamble_v(29.0 * UI);
+  crossing_delay = -1.0;
+  for (real t = 29.0 * UI + 0.25; t < 31.0 * UI; t += 0.25) begin
+    real v = preamble_v(t);
+    if ((previous < 0.0) != (v < 0.0)) begin
+      crossing_delay = t - 29.0 * UI + narvo_model_pkg::line_delay_s * 1e12;
+      break;
+    end
+    previous = v;
+  end
+  if (crossing_delay < 0.0) $fatal(1, "rtl_bench: no crossing in the preamble");
 endtask
 
 // Raise burst, put the first preamble edge at the slicers arrival_ui after the edge after
@@ -502,7 +531,7 @@ end
 
 task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit long,
                          int flips[$], output burst_t result, input real clk_phase_ps);
-  real e0, e1, target, grid, period, first_edge, payload_start, payload_end, latency;
+  real e0, e1, target, grid, period, first_edge, payload_start, payload_end, latency, crossing;
   int seed_bits = long ? 31 : 7;
   int errors, compared, ones, track_before;
   case_step = "burst";
@@ -525,8 +554,9 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   period = (model.vco_hz > 1.0e9) ? 1.0e12 / model.vco_hz : 2.0 * UI;
   grid = model.d0_time * 1e12 + period / 4.0;
   target = e1 + arrival_ui * UI;
-  first_edge = grid + $floor((target - grid) / (period / 2.0) + 0.5) * (period / 2.0)
-               + phase_ui * UI;
+  crossing = target - latency + crossing_delay;
+  crossing = grid + $floor((crossing - grid) / (period / 2.0) + 0.5) * (period / 2.0) + phase_ui * UI;
+  first_edge = crossing - crossing_delay + latency;
   if (first_edge - latency < $realtime + 1.0)
     $fatal(1, "rtl_bench: slicer latency %.0f ps leaves no time to schedule", latency);
   fork
@@ -552,6 +582,7 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   result.vco_error_hz = vco_at_preset_fall - 4.0e9;
   result.saw_track = (track_rises > track_before);
   result.track_ui = (t_track_rise - first_edge) / UI;
+  t_first_edge = first_edge;
   result.clk_phase_ps = t_clk_after_preset - t_preset_fall;
 
   // bench PRBS check on words that can hold only payload bits
