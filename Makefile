@@ -2,18 +2,30 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: deps lane test check plots clean
+.PHONY: deps model lane rtl reset lint test check plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+model: deps
+	$(PYTHON) scripts/lane.py --bench model --corner $(CORNER) --dir $(RUNS)/model
+
 lane: deps
-	$(PYTHON) scripts/lane.py --corner $(CORNER) --dir $(RUNS)/lane
+	$(PYTHON) scripts/lane.py --bench lane --corner $(CORNER) --dir $(RUNS)/lane
+
+rtl: deps
+	$(PYTHON) scripts/rtl_bench.py --dir $(RUNS)/rtl
+
+reset: deps
+	$(PYTHON) scripts/reset_bench.py --dir $(RUNS)/reset
+
+lint:
+	sh scripts/lint.sh
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: lint test
 	signoff run signoff/narvo.toml
 
 plots: lane

@@ -170,8 +170,8 @@ covers the DAC's 200 ns settling with room for a 90 mV step.
    to 30943, since 4 * 43 * 2 GHz/V * 1.373 mV / 15.26 kHz = 30943. The step uses
    the centring time-out flag, and ``centre`` returns to the centred code.
 4. Offset calibration. ``cal_short`` rises. Each slicer in turn (D0 from
-   ``data[3:0]``, D180 from ``data[7:4]``, E90 from ``edge[3:0]``, E270 from
-   ``edge[7:4]``) gets its trim by successive approximation on the offset-binary
+   ``data[3:0]``, D180 from ``data[7:4]``, E90 from ``edges[3:0]``, E270 from
+   ``edges[7:4]``) gets its trim by successive approximation on the offset-binary
    code. A trial counts the ones among the first 64 decisions of that slicer
    (16 ``clk_1g`` cycles) after an 8-cycle settle, and more than 32 ones keeps the
    trial bit, because a positive code raises the threshold. A slicer still high

@@ -95,7 +95,7 @@ Deserialiser (``rxm_deser``)
 
 ``clk_1g`` rises ``divider_delay_s`` after every fourth D0 sample and falls two
 VCO periods later. The word of the four VCO cycles before that D0 appears on
-``data`` and ``edge`` 60 ps after ``clk_1g`` rises, with ``data[3:0]`` the D0
+``data`` and ``edges`` 60 ps after ``clk_1g`` rises, with ``data[3:0]`` the D0
 and ``data[7:4]`` the D180 decisions, oldest in bit 0.
 
 Observation

@@ -2,7 +2,7 @@
 // 1:4 deserialisers and the divide-by-four clk_1g
 module rxm_deser (
   output logic [7:0] data,
-  output logic [7:0] \edge ,
+  output logic [7:0] edges,
   output logic       clk_1g
 );
   import narvo_model_pkg::*;
@@ -22,7 +22,7 @@ module rxm_deser (
 
   initial begin
     data = '0;
-    \edge = '0;
+    edges = '0;
     clk_1g = 1'b0;
   end
 
@@ -77,7 +77,7 @@ module rxm_deser (
         FALL: clk_1g = 1'b0;
         default: begin
           data = due_data[head];
-          \edge = due_edge[head];
+          edges = due_edge[head];
         end
       endcase
       head = (head + 1) % DUE;

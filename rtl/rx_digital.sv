@@ -40,7 +40,7 @@ module rx_digital (
   output logic [7:0]  trim_e270,
   // macro outputs
   input  logic [7:0]  data,
-  input  logic [7:0]  \edge ,
+  input  logic [7:0]  edges,
   input  logic        clk_1g
 );
   localparam logic [1:0] DWELL = 2'd2;
@@ -145,7 +145,7 @@ module rx_digital (
 
   // clk_1g domain
   rx_word u_word (
-    .clk_1g, .rst_n(lane_rst_n), .data, .\edge (\edge ), .data_q, .edge_q,
+    .clk_1g, .rst_n(lane_rst_n), .data, .edges, .data_q, .edge_q,
     .word, .word_valid, .word_clk, .word_tick, .word_strobe
   );
 

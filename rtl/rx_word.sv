@@ -8,7 +8,7 @@ module rx_word (
   input  logic        clk_1g,
   input  logic        rst_n,
   input  logic [7:0]  data,
-  input  logic [7:0]  \edge ,
+  input  logic [7:0]  edges,
   output logic [7:0]  data_q,
   output logic [7:0]  edge_q,
   output logic [15:0] word,
@@ -37,7 +37,7 @@ module rx_word (
       word_strobe <= 1'b0;
     end else begin
       data_q      <= data;
-      edge_q      <= \edge ;
+      edge_q      <= edges;
       word_clk    <= ~word_clk;
       word_strobe <= word_clk;
       if (!word_clk) first_half <= serial;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: VCO tuning, then the transistor lane with a PRBS7 burst."""
+"""Model and lane benches: characterisation, bring-up on the model, then the transistor lane."""
 import argparse
 import os
 import re
@@ -23,13 +23,13 @@ PAYLOAD = 210
 T_PRESET = 4e-9
 T_STOP = T_PRESET + 232 * UI
 T_MAX = 2e-12
-GEAR_UI = 24
 EDGE = 25e-12
 SWING = 0.45
 COMMON_MODE = 0.45
 LEAVES = ["rx_frontend", "ctle", "strongarm", "alexander_pd", "charge_pump", "loop_filter",
           "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias"]
 BENCH_PARTS = ["channel", "bench_tx"]
+SLICERS = ["d0", "d180", "e90", "e270"]
 DATA = [f"data{index}" for index in range(8)]
 EDGES = [f"edge{index}" for index in range(8)]
 CAPTURE_DELAY = 500e-12
@@ -56,6 +56,7 @@ class Corner:
     """Corner settings from signoff's environment, or from the locked corner table."""
 
     def __init__(self, name, folder, wire_scale=None, standins=()):
+        self.name, self.wire_scale = name, wire_scale
         leaves = [leaf for leaf in LEAVES if leaf not in standins]
         self.folder, self.header, self.netlist = corners.bench_setup(name, folder, leaves, wire_scale)
         self.netlist = standin_netlist(standins) + self.netlist
@@ -227,39 +228,6 @@ def vco_sweep(corner, name, band_steps, ctrl_steps):
     return np.array(freqs), seconds
 
 
-def tune(corner):
-    """Band, centring code and gain code, chosen as bring-up chooses them."""
-    table, seconds = dac_table(corner)
-    mid = float(table[128])
-    band_freqs, more = vco_sweep(corner, "tune_band", schedule(range(16), DWELL), [(0.0, mid)])
-    seconds += more
-    band = int(np.argmin(np.abs(band_freqs - F_VCO)))
-
-    levels = np.linspace(table[0], table[255], 6)
-    sweep, more = vco_sweep(corner, "tune_centre", [(0.0, band)], schedule(levels, DWELL))
-    seconds += more
-    if not np.all(np.diff(sweep) > 0):
-        raise MeasureError(f"VCO frequency not monotonic in ctrl, band {band}: {sweep / 1e6} MHz")
-    target = float(np.interp(F_VCO, sweep, levels))
-    guess = int(np.argmin(np.abs(table - target)))
-
-    fine_codes = [int(np.clip(guess + offset, 0, 255)) for offset in (-1, 0, 1)]
-    fine, more = vco_sweep(corner, "tune_fine", [(0.0, band)], schedule(table[fine_codes], DWELL))
-    seconds += more
-    pick = int(np.argmin(np.abs(fine - F_VCO)))
-    centre = fine_codes[pick]
-
-    lsb = (table[255] - table[0]) / 255
-    kvco = float((np.interp(table[centre] + 32 * lsb, levels, sweep)
-                  - np.interp(table[centre] - 32 * lsb, levels, sweep)) / (64 * lsb))
-    gain = int(np.clip(round((KVCO_ICP_TARGET / kvco - 30e-6) / 2e-6), 0, 15))
-    return {
-        "band": band, "centre": centre, "cp_gain": gain, "kvco": kvco, "ctrl": float(table[centre]),
-        "tuned_mhz": fine[pick] / 1e6, "band_mhz": band_freqs / 1e6, "sweep_mhz": sweep / 1e6,
-        "seconds": seconds,
-    }
-
-
 def transmitter(arrival):
     """EMF waveforms of the bench transmitter: idle, 1010 preamble, PRBS7."""
     preamble = np.array([1, 0] * (PREAMBLE // 2), dtype=np.int8)
@@ -294,21 +262,20 @@ def channel_delay():
         raise MeasureError("channel delay unavailable: scripts/channel.py has no channel_delay_ps()")
 
 
-def control_sources(tuning, vdd):
+def control_sources(logic, vdd, gear):
     """Codes, wake, preset, track and cal_short as the logic drives them in a burst."""
-    lines = codes(tuning["band"], tuning["centre"], tuning["cp_gain"],
-                  {"d0": 0, "d180": 0, "e90": 0, "e270": 0}, vdd)
+    trims = {slicer: int(logic[f"trim_{slicer}"]) for slicer in SLICERS}
+    lines = codes(int(logic["band"]), int(logic["centre"]), int(logic["cp_gain"]), trims, vdd)
     lines += source("wake", "wake", vdd)
     lines += pwl("preset", "preset", [(0, vdd), (T_PRESET - 10e-12, vdd), (T_PRESET + 10e-12, 0)])
-    gear = T_PRESET + GEAR_UI * UI
     lines += pwl("track", "track", [(0, 0), (gear - 10e-12, 0), (gear + 10e-12, vdd)])
     lines += source("cal_short", "cal_short", 0)
     return lines
 
 
-def initial_state(corner, tuning, idle):
+def initial_state(corner, logic, idle, gear):
     """.ic lines for the static blocks, from their operating point with the line idle."""
-    stimulus = idle + control_sources(tuning, corner.vdd)
+    stimulus = idle + control_sources(logic, corner.vdd, gear)
     folder = corner.prepare("lane_op", "lane_op.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     started = clock.process_time()
     log = run_deck(folder)
@@ -319,18 +286,22 @@ def initial_state(corner, tuning, idle):
     return lines, clock.process_time() - started + child_seconds()
 
 
-def lane_run(corner, tuning):
-    rng = np.random.default_rng(corner.seed)
+def arrivals(seed):
+    """First preamble edge at the pads, a seeded 0 to 2 UI after preset falls, and at the EMF."""
+    rng = np.random.default_rng(seed)
     arrival_pads = T_PRESET + rng.uniform(0, 2) * UI
-    arrival = arrival_pads - channel_delay()
+    return arrival_pads, arrival_pads - channel_delay()
+
+
+def lane_run(corner, logic, arrival_pads, arrival, gear):
     emf, bits = transmitter(arrival)
     idle = "".join(f"vemf{side} emf{side} 0 {COMMON_MODE}\n" for side in "pn")
-    ic_lines, op_seconds = initial_state(corner, tuning, idle)
-    stimulus = emf + control_sources(tuning, corner.vdd) + ic_lines
+    ic_lines, op_seconds = initial_state(corner, logic, idle, gear)
+    stimulus = emf + control_sources(logic, corner.vdd, gear) + ic_lines
     stimulus += f".tran 1p {T_STOP:.6e} 0 {T_MAX} uic\n"
     folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     data, seconds = run_ngspice(folder, (T_STOP, WAVE_COLUMNS))
-    return folder, data, bits, arrival_pads, seconds + op_seconds
+    return folder, data, bits, seconds + op_seconds
 
 
 def analyse(data, bits, arrival_pads, vdd):
@@ -387,6 +358,19 @@ def analyse(data, bits, arrival_pads, vdd):
     results["eye_height_mv"] = height * 1e3
     results["eye_width_ui"] = width
 
+    # lock from the waveforms
+    edge = measure.first_edge(time, diff, arrival_pads, UI, edges=PREAMBLE)
+    clock_edges = np.sort(np.concatenate((measure.crossings(time, clk0, threshold),
+                                          measure.crossings(time, clk180, threshold))))
+    clock_edges = clock_edges[clock_edges > T_PRESET - 4 * UI]
+    phase = measure.sampling_phase(clock_edges, edge, UI)
+    results["lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI)
+    results["start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI)
+    results["settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, after=edge)[0] % 1
+    traces["first_edge"] = edge
+    traces["clock_edges"] = clock_edges
+    traces["phase"] = phase
+
     stop = time[-1]
     count = int((stop - payload_start) / UI)
     results["energy_pj"] = measure.energy_per_bit(time, supply, vdd, payload_start,
@@ -394,31 +378,99 @@ def analyse(data, bits, arrival_pads, vdd):
     return results, traces
 
 
+def model_bench(corner):
+    """Characterisation at the corner, then bring-up, lock budget, jitter and margin scan on the model."""
+    from scripts import characterise, model_run
+    values = corners.values(corner.name, corner.wire_scale)
+    params, seconds = characterise.characterise(corner.folder / "characterise", corner.header,
+                                                corner.netlist, values)
+    comment = [f"characterised at {values['name']} in {corner.folder}"]
+    figures = model_run.run(params, corner.folder / "model", comment=comment)
+    figures["characterise_cpu_s"] = seconds
+    return params, figures
+
+
+def model_burst(params, folder, binary, logic, arrival_ui):
+    """One burst on the model from an arrival in UI after preset falls, with the logic's codes."""
+    from scripts import model_run
+    found = model_run.run(params, folder, modes=[], codes=logic, arrival_ui=arrival_ui, binary=binary)
+    return found
+
+
+def same_start(params, folder, binary, logic, arrival_ui, start_phase, tries=3):
+    """The model's burst moved in arrival until it starts from the transistor lane's phase."""
+    for attempt in range(tries):
+        found = model_burst(params, folder / f"start{attempt}", binary, logic, arrival_ui)
+        miss = measure.wrap(found["burst_start_phase_ui"] - start_phase)
+        if abs(miss) <= 0.02:
+            return found
+        arrival_ui += miss
+    raise MeasureError(f"the model's start phase stays {miss:+.3f} UI from the lane's after {tries} tries")
+
+
+def lane_bench(corner, params, figures):
+    """The transistor lane on the codes the logic found on the model, and the comparison."""
+    from scripts import model_run
+    logic = {name: figures[name] for name in model_run.CODES}
+    binary = Path(figures["binary"])
+    arrival_pads, arrival = arrivals(corner.seed)
+    arrival_ui = (arrival - T_PRESET) / UI
+
+    # track where the logic raises it for this arrival on the model
+    timing = model_burst(params, corner.folder / "model_timing", binary, logic, arrival_ui)
+    first_edge = arrival + model_run.half_step_delay(params)
+    gear = first_edge + timing["burst_track_ui"] * UI
+
+    folder, data, bits, seconds = lane_run(corner, logic, arrival_pads, arrival, gear)
+    results, traces = analyse(data, bits, arrival_pads, corner.vdd)
+    np.savez(folder / "eye.npz", **traces)
+    results["track_ui"] = (gear - traces["first_edge"]) / UI
+    results["lane_cpu_s"] = seconds
+
+    start = same_start(params, corner.folder / "model_start", binary, logic, arrival_ui,
+                       results["start_phase_ui"])
+    results["model_start_phase_ui"] = start["burst_start_phase_ui"]
+    results["model_lock_ui"] = start["burst_lock_ui"]
+    results["lock_agreement_ui"] = abs(start["burst_lock_ui"] - results["lock_ui"])
+    results["model_scan_height_mv"] = figures["scan_height_mv"]
+    results["model_eye_width_ui"] = figures["model_eye_width_ui"]
+    results["height_agreement_pct"] = measure.agreement_pct(figures["scan_height_mv"],
+                                                            results["eye_height_mv"])
+    results["width_agreement_pct"] = measure.agreement_pct(figures["model_eye_width_ui"],
+                                                           results["eye_width_ui"])
+    return results
+
+
+MODEL_FIGURES = ["band", "centre", "cp_gain", "trim_d0", "trim_d180", "trim_e90", "trim_e270",
+                 "kvco_hz_per_v", "lock_ui", "lock_worst_target_phase_ui", "lock_worst_offset_mhz",
+                 "peaking_db", "peaking_formula_db", "bandwidth_mhz", "tolerance_uipp",
+                 "scan_low", "scan_high", "scan_clipped", "scan_height_mv", "model_eye_height_mv",
+                 "model_eye_width_ui", "characterise_cpu_s", "model_cpu_s"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=["model", "lane"], default="lane")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "lane"))
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--standin", action="append", default=[], choices=LEAVES,
                         help="use this block's behavioural stand-in from benches/standins.sp (bring-up only)")
     args = parser.parse_args()
+    from scripts import model_run
     try:
         corner = Corner(args.corner, args.dir, args.wire_scale, args.standin)
-        tuning = tune(corner)
-        for key in ("band", "centre", "cp_gain"):
-            print(f"{key}_code = {tuning[key]}")
-        print(f"kvco_ghz_per_v = {tuning['kvco'] / 1e9:.4f}")
-        print(f"tuned_error_mhz = {tuning['tuned_mhz'] - F_VCO / 1e6:.3f}")
-        print(f"tune_cpu_s = {tuning['seconds']:.1f}")
-        folder, data, bits, arrival, seconds = lane_run(corner, tuning)
-        results, traces = analyse(data, bits, arrival, corner.vdd)
-        np.savez(folder / "eye.npz", **traces)
-    except (MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+        params, figures = model_bench(corner)
+        for key in MODEL_FIGURES:
+            print(f"{key} = {figures[key]:.6g}")
+        print(f"loop_delay_ui = {params['loop_delay_s'] / UI:.4g}")
+        if args.bench == "lane":
+            results = lane_bench(corner, params, figures)
+            for key, value in results.items():
+                print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    except (MeasureError, model_run.RunError, OSError, KeyError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    for key, value in results.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    print(f"lane_cpu_s = {seconds:.1f}")
     return 0
 
 

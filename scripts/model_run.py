@@ -32,7 +32,7 @@ PRINTED = {
     "transfer": ["points", "sj_amp_uipp"],
     "tolerance": ["tolerance_uipp", "tolerance_failing_uipp", "tolerance_bits", "tolerance_points"],
     "scan": ["scan_done", "status", "scan_clipped", "scan_low", "scan_high", "eye_samples"],
-    "burst": ["samples"],
+    "burst": ["samples", "track_after_tx_edge_ui"],
 }
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -115,6 +115,16 @@ def burst_lock(times, first_edge):
     phase = measure.sampling_phase(times, first_edge, UI)
     return (measure.lock_time(times, phase, first_edge, UI),
             measure.start_phase(times, phase, first_edge, UI), phase)
+
+
+def single_lock(times, first_edge):
+    """Lock time of one burst; a burst that never settles has no finite lock time."""
+    try:
+        return burst_lock(times, first_edge)[0]
+    except MeasureError as error:
+        if "never settles" not in str(error):
+            raise RunError(f"single burst: {error}") from error
+        return float("inf")
 
 
 def lock_figures(bursts, latency):
@@ -374,12 +384,15 @@ def analyse(mode, figures, trace, params, codes):
         np.savetxt(table, np.column_stack((times, phase)), fmt="%.15e %.6f",
                    header=f"sampling instant (s), phase (UI) on the grid from the first edge at the slicers "
                           f"{first_edge:.15e} s")
-        return {"burst_start_phase_ui": start, "burst_first_edge_slicers_ns": first_edge * 1e9}
+        return {"burst_start_phase_ui": start, "burst_first_edge_slicers_ns": first_edge * 1e9,
+                "burst_lock_ui": single_lock(times, first_edge),
+                "burst_track_ui": figures["track_after_tx_edge_ui"] - latency / UI}
     return {}
 
 
-def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=None, comment=()):
-    """Build, write the parameter file, run each mode; every figure as a dict, with CPU times."""
+def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=None, comment=(),
+        binary=None):
+    """Build (unless given the binary), write the parameter file, run each mode; every figure as a dict."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params_file = folder / "model_params.txt"
@@ -387,8 +400,8 @@ def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=No
     params = model_params.read(params_file)
 
     started = child_seconds()
-    binary = build(folder, rtl)
-    figures = {"build_cpu_s": child_seconds() - started}
+    binary = Path(binary) if binary else build(folder, rtl)
+    figures = {"build_cpu_s": child_seconds() - started, "binary": str(binary)}
 
     if "bringup" in modes:
         before = child_seconds()
@@ -402,7 +415,7 @@ def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=No
         codes = codes or {name: found[name] for name in CODES}
     if codes is None:
         raise RunError("no codes: run bring-up or give them")
-    if "kvco_hz_per_v" not in figures:
+    if "transfer" in modes and "kvco_hz_per_v" not in figures:
         raise RunError("the peaking formula needs the Kvco that bring-up measured")
 
     for mode in [m for m in modes if m != "bringup"] + (["burst"] if arrival_ui is not None else []):
@@ -440,7 +453,8 @@ def main():
         print(f"model_run: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
+        if name != "binary":
+            print(f"{name} = {float(value):.6g}")
     if figures.get("lock_unsettled_bursts", 0) > 0:
         print(f"model_run: {figures['lock_unsettled_bursts']:.0f} bursts of the lock sweep never settle", file=sys.stderr)
         return 1

@@ -29,12 +29,12 @@ module model_bench;
   rx_digital u_logic (
     .ref_clk, .rst_n, .burst, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .word, .word_valid, .word_clk, .irq, .wake, .preset, .track, .cal_short, .band, .centre,
-    .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .\edge (edge_word), .clk_1g
+    .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g
   );
 
   narvo_rx_model u_model (
     .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90,
-    .trim_e270, .data, .\edge (edge_word), .clk_1g, .line, .line_on
+    .trim_e270, .data, .edges(edge_word), .clk_1g, .line, .line_on
   );
 
   narvo_tx_model u_tx (.line, .line_on);
@@ -449,8 +449,10 @@ module model_bench;
   endtask
 
   // 6. one burst from a given arrival after preset falls, for the transistor lane
+  // The arrival counts from the moment preset falls, 4 ns after wake rises, and may be
+  // negative, so the transmitter is started from wake as the lane bench starts it from zero.
   task automatic one_burst();
-    real arrival_ui, first_edge;
+    real arrival_ui, first_edge, preset_fall, track_rise;
     if (!$value$plusargs("arrival_ui=%f", arrival_ui)) $fatal(1, "model_bench: mode burst needs +arrival_ui");
     open_trace();
     reset_logic();
@@ -460,17 +462,26 @@ module model_bench;
     recorded = 0;
     recording = 1;
     burst = 1'b1;
-    @(negedge preset);
-    first_edge = now_s() + arrival_ui * UI_S;
+    @(posedge wake);
+    first_edge = now_s() + 4e-9 + arrival_ui * UI_S;
     u_tx.first_edge_s = first_edge;
     u_tx.payload_bits = 200;
     u_tx.request++;
+    @(negedge preset);
+    preset_fall = now_s();
+    if (preset_fall - (first_edge - arrival_ui * UI_S) > 20e-12 ||
+        preset_fall - (first_edge - arrival_ui * UI_S) < -20e-12)
+      $fatal(1, "model_bench: preset fell %0.1f ps off 4 ns after wake",
+             (preset_fall - (first_edge - arrival_ui * UI_S)) * 1e12);
+    wait (track == 1'b1);
+    track_rise = now_s();
     wait (u_tx.busy == 1'b1);
     end_burst();
     recording = 0;
     $fdisplay(trace, "burst 0 %0.3f %0.2f 0", first_edge * 1e12, arrival_ui);
     write_samples(0);
     $display("samples = %0d", recorded);
+    $display("track_after_tx_edge_ui = %0.4f", (track_rise - first_edge) / UI_S);
   endtask
 
   initial begin

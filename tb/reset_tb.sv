@@ -27,7 +27,7 @@ module reset_tb;
     .word, .word_valid, .word_clk, .irq,
     .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .\edge (edges), .clk_1g
+    .data, .edges, .clk_1g
   );
 
   assign outputs = {prdata, pready, pslverr, word, word_valid, word_clk, irq,
