@@ -3,12 +3,14 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts.model_run import child_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
@@ -85,19 +87,22 @@ def merge(logs, groups):
 
 
 def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
-    if not any(f.parent.name == "rtl" for f in files) or not any(f.parent.name == "model" for f in files):
-        raise BenchError("rtl/ or model/ holds no .sv file")
-    return [ROOT / "tb" / "rtl_bench.sv"] + files
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    package = ROOT / "model" / "narvo_model_pkg.sv"
+    model = sorted(f for f in (ROOT / "model").glob("*.sv") if f != package)
+    if not rtl or not model or not package.is_file():
+        raise BenchError("rtl/ or model/ is missing its sources")
+    return [package] + rtl + model + [ROOT / "tb" / "rtl_bench.sv"]
 
 
 def build(folder):
     """Verilator binary of the bench in folder/obj."""
     objects = folder / "obj"
-    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP,
+    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP, "-fno-inline",
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", TOP,
                f"+incdir+{ROOT / 'tb'}"] + [str(f) for f in sources()]
     log = folder / "build.log"
+    shutil.rmtree(objects, ignore_errors=True)
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (objects / TOP).is_file():
@@ -116,11 +121,6 @@ def run_group(binary, folder, group, params):
     if done.returncode != 0:
         raise BenchError(f"bench run {name} exited {done.returncode}, see {log}")
     return text
-
-
-def child_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
 
 
 def main():
