@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import sys
-import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -33,8 +32,8 @@ FINE_POINTS = 9
 COARSE_POINTS = 3
 FINE_BANDS = 2
 START = 0.7e-9
-BAND_SETTLE = 0.4e-9
-CTRL_SETTLE = 0.2e-9
+COARSE_START = 0.9e-9
+BAND_SETTLE = 0.55e-9
 COARSE_WINDOW = 0.5e-9
 FINE_SETTLE = 0.4e-9
 FINE_WINDOW = 0.35e-9
@@ -42,13 +41,13 @@ CLOSE_SETTLE = 0.7e-9
 CLOSE_WINDOW = 0.5e-9
 DRIFT_SETTLE = 0.5e-9
 DRIFT_WINDOW = 0.4e-9
-COARSE_T_MAX = 4e-12
+COARSE_T_MAX = 3e-12
 SUPPLY_STEP = 0.02
 TEMP_STEP = 40.0
 DELAY_EDGE = 60e-12
 DELAY_OFFSET = 5e-12
 DELAY_TARGET = 0.65e-9
-DELAY_TAIL = 0.5e-9
+DELAY_TAIL = 0.55e-9
 BUFFER_START = 0.45e-9
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 SLICERS = ["d0", "e90", "d180", "e270"]
@@ -545,9 +544,17 @@ def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None):
         windows.append((start + settle, start + settle + window))
         start += settle + window
     stimulus = vco_stimulus(setup.vdd, steps)
-    stimulus += f".tran 1p {start:.6e} 0 {t_max} uic\n"
-    folder = setup.stage_with(name, "char_vco.sp", stimulus, header=header)
-    data = run_table(folder, start, 6)
+    folder = setup.stage_with(name, "char_vco.sp", stimulus + f".tran 1p {start:.6e} 0 {t_max} uic\n",
+                              header=header)
+    try:
+        data = run_table(folder, start, 6)
+    except MeasureError as error:
+        # A step above 2 ps sometimes collapses at a band edge; the lane's step always converges
+        if "timestep too small" not in str(error) or t_max <= T_MAX:
+            raise
+        folder = setup.stage_with(name, "char_vco.sp", stimulus + f".tran 1p {start:.6e} 0 {T_MAX} uic\n",
+                                  header=header)
+        data = run_table(folder, start, 6)
     time, level = data[:, 0], setup.vdd / 2
     pairs = [(data[:, 1], data[:, 3]), (data[:, 2], data[:, 4])]
     freqs = np.array([clock_frequency(time, pairs, low, high) for low, high in windows])
@@ -559,20 +566,12 @@ def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None):
     return freqs, delay
 
 
-def coarse_points(bands, grid):
-    """Serpentine schedule over bands at the coarse ctrl points, so ctrl steps outnumber band steps."""
-    levels = grid[np.linspace(0, len(grid) - 1, COARSE_POINTS).astype(int)]
-    points, order = [], []
-    for count, band in enumerate(bands):
-        ladder = list(range(COARSE_POINTS)) if count % 2 == 0 else list(range(COARSE_POINTS))[::-1]
-        for step, index in enumerate(ladder):
-            if not points:
-                settle = START
-            else:
-                settle = BAND_SETTLE if step == 0 else CTRL_SETTLE
-            points.append((band, levels[index], 1.0, settle, COARSE_WINDOW))
-            order.append((band, index))
-    return points, order
+def coarse_points(bands, level):
+    """Bands stepped upward at one ctrl level. A step leaves the ring settling for about half a
+    nanosecond, and upward steps all leave it slightly slow, so the fine bands, measured the
+    same way, give one ratio that corrects every coarse band."""
+    return [(band, level, 1.0, COARSE_START if index == 0 else BAND_SETTLE, COARSE_WINDOW)
+            for index, band in enumerate(bands)]
 
 
 def fine_points(band, grid, estimate):
@@ -665,8 +664,8 @@ def parting(edges_late, edges_early, since):
             raise MeasureError(f"edge class {key} missing in one run")
         late, early = late[late >= since], early[early >= since]
         count = min(len(late), len(early))
-        if count < 3:
-            raise MeasureError(f"fewer than three {key} edges to compare")
+        if count < 2:
+            raise MeasureError(f"fewer than two {key} edges to compare")
         pairs += list(zip(early[:count], late[:count] - early[:count]))
     pairs.sort()
     return np.array(pairs)
@@ -778,8 +777,8 @@ def loop_delay(setup, band, gain, ctrl_v):
     for name, expected in (("late", 1), ("early", 0)):
         check_decisions(tables[name], instant, expected, level)
     edges = {name: clock_edges(table[:, 0], [table[:, index] for index in range(1, 5)], level,
-                               instant - PERIOD) for name, table in tables.items()}
-    pairs = parting(edges["late"], edges["early"], instant - PERIOD)
+                               instant - UI) for name, table in tables.items()}
+    pairs = parting(edges["late"], edges["early"], instant - UI)
     before = pairs[pairs[:, 0] < instant, 1]
     if len(before) and np.max(np.abs(before)) > 0.05e-12:
         raise MeasureError("the two runs part before the data edge")
@@ -817,17 +816,17 @@ def buffer_delay(data, level, start, stop):
 def vco_table(setup, grid, pool):
     """VCO table on the grid, the bands measured finely, and the 4 GHz point."""
     bands = list(range(16))
-    groups = [bands[index:index + 4] for index in range(0, 16, 4)]
-    jobs = []
-    for number, group in enumerate(groups):
-        points, order = coarse_points(group, grid)
-        jobs.append((pool.submit(vco_run, setup, f"vco_coarse{number}", points, COARSE_T_MAX), order))
-    coarse = np.full((16, COARSE_POINTS), np.nan)
-    for job, order in jobs:
-        freqs, _ = job.result()
-        for (band, index), freq in zip(order, freqs):
-            coarse[band, index] = freq
     coarse_index = np.linspace(0, len(grid) - 1, COARSE_POINTS).astype(int)
+    jobs = {}
+    for column, index in enumerate(coarse_index):
+        for half in (bands[:8], bands[8:]):
+            name = f"vco_coarse{column}_{half[0]}"
+            jobs[(column, half[0])] = pool.submit(vco_run, setup, name, coarse_points(half, grid[index]),
+                                                  COARSE_T_MAX)
+    coarse = np.full((16, COARSE_POINTS), np.nan)
+    for (column, first), job in jobs.items():
+        freqs, _ = job.result()
+        coarse[first:first + len(freqs), column] = freqs
     mid = COARSE_POINTS // 2
     fine_bands = nearest_bands(coarse[:, mid], FINE_BANDS)
 
