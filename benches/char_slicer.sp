@@ -1,8 +1,8 @@
 Narvo slicer characterisation: threshold at one trim code, or trim current at every code
 * Run from a folder holding header.spice, cells.spice and stimulus.spice. The stimulus sets
-* .csparam mode, code, last, span, steps and supply, and .param q_start. Mode 0 bisects
-* the value of inn - inp at which q flips at trim code `code` over +-span (so a positive
-* code gives a positive threshold), one decision a transient. Mode 1 prints the slicer's
+* .csparam mode, code, last, centre, span, steps and supply, and .param q_start. Mode 0
+* bisects the value of inn - inp at which q flips at trim code `code` over centre +- span
+* (so a positive code gives a positive threshold), one decision a transient. Mode 1 prints the slicer's
 * ground current with clk low at codes `code` to `last`, where the trim current flows
 * through the reset devices. Mode 2 times q and qb from the first clock edge with 20 mV in.
 .include header.spice
@@ -75,8 +75,8 @@ if mode = 0
   alter vcode dc = code
   set qval = 0
   set tend = 0
-  let lo = -span
-  let hi = span
+  let lo = -centre - span
+  let hi = -centre + span
   let k = 0
   while k < steps
     let mid = (lo + hi)/2
