@@ -183,9 +183,11 @@ development bench.
 
 The two data slicers are left 3 codes (about 5 mV) above their balance point,
 so an idle line at 0 V reads 0 on both. Without it the residual offsets can
-split D0 and D180 and make the idle line look like 1010, which would start the
-gear shift before the preamble. The margin scan measures from these codes, so
-the eye height it reports is unchanged.
+split D0 and D180 and make the idle line look like 1010. The preamble detector
+does not start on such a line, because it wants idle zeros ahead of the
+alternating run, but it would then miss the preamble, and the whole burst would
+run at acquisition gain. The margin scan measures from these codes, so the eye
+height it reports is unchanged.
 
 Burst
 -----
@@ -195,9 +197,17 @@ raises ``wake``, and the next edge (E1) drops ``preset`` and starts the pump.
 The first preamble edge is due 0 to 32 UI after E1.
 
 The gear shift starts from the preamble itself. Because idle reads 0, the burst
-shows up in the data words as zeros followed by the alternating preamble, and
-the detector takes the first word that is zero up to some slot p (0 the oldest
-bit) and alternates from there. Word k holds the eight UI before rising edge k
+shows up in the data words as zeros followed by the alternating preamble. The
+first step out of idle is only half a transition and crosses the slicer
+threshold earlier than the full transitions after it, so the sample just ahead
+of the first preamble bit often reads 1 as well (0 0 1 1 0 1 0 1 in place of
+0 0 0 1 0 1 0 1 on the model). The detector therefore works back from the
+newest bit over the alternating run and takes the first 1 of that run as the
+first preamble bit, provided that only zeros lie before the run apart from the
+one bit next to it. It looks at each word together with the word before it and
+reports a start in slot p (0 the oldest bit) of the newer word. A start late in
+a word waits for the next word to carry on the pattern, and if it does not,
+that next word is checked as a start of its own in the same cycle. Word k holds the eight UI before rising edge k
 of ``clk_1g`` and is sampled on edge k+1, and ``track`` is raised on the
 ``clk_1g`` edge, rising or falling, nearest to 19.5 UI after the first preamble
 sample:
@@ -224,8 +234,16 @@ runs a divider delay (22 to 44 ps) behind the sampling clock, so ``track``
 rises 18.2 to 22.4 UI after the first edge reaches the slicers, for every slot
 and every arrival. ``gear_delay`` adds whole ``clk_1g`` cycles (8 UI), so its
 reset value is 0, and 1 would already put ``track`` at 26 UI. The
-development bench placed the first bit at 14 positions from 0 to 39 UI after
-``preset`` fell and saw 18.5 to 21.5 UI with the edge half a UI before the sample.
+self-checking bench swept the first edge over 31 arrivals in the reference
+period at 19 start phases and saw 18.6 to 21.7 UI. A first preamble bit that
+reads 0 would move the start 2 UI later and ``track`` 2 UI earlier, which still
+falls inside 16 to 24 UI.
+
+Any other misreading of the first bits leaves no clean start, so a window of
+sixteen alternating bits then starts the count as if the preamble began in its
+newer word, and ``track`` rises late rather than never. This fallback needs an
+all-zero word after the gear logic is armed, so a line that alternates from the
+start never raises ``track``.
 
 The gear logic and ``track`` clear asynchronously while ``preset`` is high, so a
 burst never starts at tracking gain. The release passes a rising-edge and then

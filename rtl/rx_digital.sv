@@ -150,7 +150,7 @@ module rx_digital (
   );
 
   rx_gear u_gear (
-    .clk_1g, .armed(gear_run), .data, .gear_delay(gear_delay_1g), .track
+    .clk_1g, .armed(gear_run), .data, .previous(data_q), .gear_delay(gear_delay_1g), .track
   );
 
   rx_votes u_votes (

@@ -2,31 +2,50 @@
 // Preamble start within one clk_1g data word
 //
 // An idle line reads 0 on both data slicers (calibration leaves them a few codes
-// high), so the burst shows up as zeros followed by the 1010 preamble. A word
-// matches when its serial bits are zero up to some slot and alternate from there
-// starting with a one; slot is where that first one sits, 0 the oldest.
+// high), so the burst shows up as zeros followed by the 1010 preamble. The first
+// step out of idle is only half a transition and reaches the threshold early, so
+// the sample just before the first preamble bit can read 1 as well. We therefore
+// take the start from the alternating run that reaches the newest bit: its first
+// one is the first preamble bit, as long as nothing but that one stray bit lies
+// between the run and idle zeros. We look at this word and the one before it, and
+// report a start only when it lies in this word.
 module rx_preamble (
   input  logic [7:0] data,
+  input  logic [7:0] previous,
   output logic       found,
   output logic [2:0] slot,
+  output logic       alternating,  // sixteen alternating bits
   output logic       even_phase,   // 1010 1010 in serial order, oldest first
   output logic       odd_phase     // 0101 0101
 );
-  logic [7:0] bits;
+  logic [15:0] window;
+  logic [4:0]  run_start, first_one;
+  logic        clear;
 
-  // serial order
-  assign bits = {data[7], data[3], data[6], data[2], data[5], data[1], data[4], data[0]};
+  // serial order, previous word first
+  assign window = {data[7], data[3], data[6], data[2], data[5], data[1], data[4], data[0],
+                   previous[7], previous[3], previous[6], previous[2],
+                   previous[5], previous[1], previous[4], previous[0]};
 
-  assign even_phase = (bits == 8'h55);
-  assign odd_phase  = (bits == 8'hAA);
+  assign even_phase = (window[15:8] == 8'h55);
+  assign odd_phase  = (window[15:8] == 8'hAA);
 
+  // alternating run back from the newest bit
   always_comb begin
-    found = 1'b0;
-    slot  = 3'd0;
-    for (int p = 7; p >= 0; p--)
-      if (bits == 8'(8'h55 << p)) begin
-        found = 1'b1;
-        slot  = 3'(p);
-      end
+    run_start = 5'd15;
+    for (int i = 14; i >= 0; i--)
+      if (run_start == 5'(i + 1) && window[i] != window[i + 1]) run_start = 5'(i);
   end
+
+  // only zeros before the run, but for one bit next to it
+  always_comb begin
+    clear = 1'b1;
+    for (int i = 0; i < 14; i++)
+      if (5'(i + 2) <= run_start && window[i]) clear = 1'b0;
+  end
+
+  assign first_one   = window[run_start[3:0]] ? run_start : run_start + 5'd1;
+  assign found       = clear && first_one >= 5'd8 && first_one <= 5'd15;
+  assign slot        = first_one[2:0];
+  assign alternating = (run_start == 5'd0);
 endmodule
