@@ -253,10 +253,15 @@ one cycle after the first rising edge that follows ``preset`` falling, so the
 synchroniser never delays ``track`` for an arrival at or after E1.
 
 When ``burst`` is sampled low, ``preset`` rises at once. The sequencer then
-fetches the burst's net votes through the handshake, moves ``centre`` and only
-then drops ``wake``, about 25 reference cycles after ``burst`` fell. A burst
-that rises again within that time starts as soon as the move is done, with
-``wake`` still high. With ``ctrl.sleep`` low the lane runs in continuous mode:
+fetches the burst's final vote sum through the handshake, makes the last centre
+move and only then drops ``wake``, about 28 reference cycles after ``burst``
+fell. A burst that is sampled high during this hand-off is E0 all the same:
+``wake`` is already high, and the next edge (E1) drops ``preset``. A final
+move that is ready at E0 is still made, a band walk waits until after the burst,
+and the rest of the hand-off is dropped, so the next burst starts from the centre that the
+polls of the last one had reached (see Votes). For example, with ``burst`` low
+for three reference edges between two bursts on the self-checking bench, the
+second burst saw ``preset`` fall exactly one period after E0 and locked. With ``ctrl.sleep`` low the lane runs in continuous mode:
 bring-up still leaves it asleep, but once a burst has started the lane stays
 awake with the loop closed when ``burst`` falls, and no centre move or
 re-centring is made. Setting ``ctrl.sleep`` ends it at the next sample of
@@ -279,7 +284,17 @@ With Kvco * Icp at its trained value, one vote at tracking gain moves the VCO by
    Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 21.5 uA * 187.5 ps / 16 pF = 504 kHz,
 
 with t_vote the UP or DN pulse of about 1.5 UI. That is 33 units of 15.26 kHz,
-so at the end of the burst ``centre`` moves by round(33 * votes / ``kvco``).
+so ``centre`` becomes the code it held when ``preset`` fell plus
+round(33 * votes / ``kvco``).
+
+We make that move from every poll of the sum during the burst as well as from
+the final fetch. The centring DAC is off C1 while ``preset`` is low, so a move
+during the burst only takes effect when ``preset`` rises, and by then ``centre``
+already holds all but the last poll interval (about 10 reference cycles) of the
+burst. This matters when the next burst arrives before the final fetch is done,
+because C1 is then held near the voltage the loop left it at, and the next
+burst's votes start from there. Polled moves stay inside 0 to 255, and only the
+final move walks the band. In continuous mode no polled move is made.
 
 Re-centring
 -----------
@@ -418,6 +433,9 @@ parse concurrent assertions, so they are also left out under ``__ICARUS__``.
 Verilog, drives every input unknown and then random (seed 1) through reset and
 16 reference cycles after it, and prints ``unknown_outputs``, which is 0.
 
-The self-checking bench around the model is not written yet. The figures above
-come from a directed development bench with a behavioural stand-in for the macro,
-run in Icarus and in Verilator with assertions enabled.
+``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
+around the real-number model at the typical corner in Verilator, and prints one
+line for each of its 21 cases. The gear-shift and burst figures above come from
+it. Each case was also run once in a build with ``--assert``, and no assertion
+fired. The bring-up and re-centring figures come from an earlier directed bench
+with a behavioural stand-in for the macro.

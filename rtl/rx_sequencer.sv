@@ -4,9 +4,10 @@
 // Bring-up searches the band, centres the DAC, trains the pump gain from a Kvco
 // measurement and calibrates the four slicer offsets, with every count made by the
 // measurement engine. In a burst, the edge that samples burst high raises wake and
-// the next drops preset. When the burst ends we fetch its net votes and move
-// centre by the frequency they stand for, and in a long sleep we re-centre against
-// ref_clk. A move past an end of the DAC walks to the adjacent band.
+// the next drops preset, whatever the sequencer was doing after the last burst.
+// Centre follows the burst's net votes while the burst runs and once more when it
+// ends, and in a long sleep we re-centre against ref_clk. A move past an end of
+// the DAC walks to the adjacent band.
 module rx_sequencer (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -110,9 +111,11 @@ module rx_sequencer (
 
   // moves
   logic                divide_start, divide_done;
-  logic signed [26:0]  numerator;
+  logic signed [26:0]  numerator, vote_numerator;
   logic signed [9:0]   quotient;
-  logic signed [10:0]  moved;
+  logic signed [10:0]  moved, base_moved;
+  logic [7:0]          centre_base;
+  logic                polling, poll_moving;
 
   // helpers
   logic [15:0] count, count_error_coarse, count_error_fine, first_error_fine;
@@ -156,6 +159,10 @@ module rx_sequencer (
     // offset-binary trim code to two's complement, plus the idle squelch
     offset_code = ones_high ? trial : code;
     squelched   = offset_code >= 8'd253 ? 8'h7F : (offset_code ^ 8'h80) + SQUELCH;
+    // one tracking-gain vote moves the VCO 33 units of 15.26 kHz
+    vote_numerator = ($signed({{7{measure_result[19]}}, measure_result}) <<< 5)
+                   + $signed({{7{measure_result[19]}}, measure_result});
+    base_moved     = $signed({3'b000, centre_base}) + 11'(quotient);
   end
 
   assign status   = {(state != SLEEP && state != BURST_ARM && state != BURST) || scan_active,
@@ -215,6 +222,9 @@ module rx_sequencer (
       divide_start    <= 1'b0;
       numerator       <= '0;
       moved           <= '0;
+      centre_base     <= 8'd128;
+      polling         <= 1'b0;
+      poll_moving     <= 1'b0;
       measure_start   <= 1'b0;
       measure_mode    <= FREQ;
       measure_slicer  <= '0;
@@ -231,7 +241,10 @@ module rx_sequencer (
 
       // software writes, overridden below by the sequencer's own
       if (write_band)    band      <= write_data[3:0];
-      if (write_centre)  centre    <= write_data;
+      if (write_centre) begin
+        centre      <= write_data;
+        centre_base <= write_data;
+      end
       if (write_cp_gain) cp_gain   <= write_data[3:0];
       if (write_trim[0]) trim_d0   <= write_data;
       if (write_trim[1]) trim_d180 <= write_data;
@@ -293,24 +306,49 @@ module rx_sequencer (
           // burst
           BURST_ARM: begin
             // E1
-            preset   <= 1'b0;
-            pump_run <= 1'b1;
-            state    <= BURST;
+            preset      <= 1'b0;
+            pump_run    <= 1'b1;
+            centre_base <= centre;
+            polling     <= 1'b0;
+            poll_moving <= 1'b0;
+            state       <= BURST;
           end
           BURST:
             if (!burst && sleep) begin
               preset   <= 1'b1;
               pump_run <= 1'b0;
               state    <= BURST_END;
-            end else if (!scan_active && !measure_busy && !measure_start) begin
-              // keep the checker's errors flowing
-              measure_start  <= 1'b1;
-              measure_mode   <= VOTES;
-              measure_window <= WINDOW_VOTES;
-              measure_settle <= '0;
+            end else begin
+              // Centre follows each poll's vote sum. The DAC is off C1 while preset
+              // is low, so the move lands when the burst ends, and a burst that
+              // follows before the last fetch is done still starts from it.
+              if (measure_done) begin
+                polling <= 1'b0;
+                if (polling && measure_ok && sleep && !poll_moving) begin
+                  numerator    <= vote_numerator;
+                  divide_start <= 1'b1;
+                  poll_moving  <= 1'b1;
+                end
+              end
+              if (poll_moving && divide_done && !divide_start) begin
+                poll_moving <= 1'b0;
+                if (base_moved >= 11'sd0 && base_moved <= 11'sd255) centre <= base_moved[7:0];
+              end
+              if (!scan_active && !measure_busy && !measure_start) begin
+                // keep the checker's errors flowing
+                measure_start  <= 1'b1;
+                measure_mode   <= VOTES;
+                measure_window <= WINDOW_VOTES;
+                measure_settle <= '0;
+                polling        <= 1'b1;
+              end
             end
+
+          // A burst sampled during the hand-off is E0 with wake already high, so we
+          // arm at once and leave the rest of the move to the votes polled so far.
           BURST_END:
-            if (!measure_busy && !measure_start) begin
+            if (burst) state <= BURST_ARM;
+            else if (!measure_busy && !measure_start) begin
               measure_start  <= 1'b1;
               measure_mode   <= VOTES;
               measure_window <= WINDOW_VOTES;
@@ -318,21 +356,20 @@ module rx_sequencer (
               state          <= BURST_VOTES;
             end
           BURST_VOTES:
-            if (measure_done) begin
+            if (burst) state <= BURST_ARM;
+            else if (measure_done) begin
               if (measure_ok) begin
-                // one tracking-gain vote moves the VCO 33 units of 15.26 kHz
-                numerator    <= ($signed({{7{measure_result[19]}}, measure_result}) <<< 5)
-                              + $signed({{7{measure_result[19]}}, measure_result});
+                numerator    <= vote_numerator;
                 divide_start <= 1'b1;
                 state        <= MOVE_DIVIDE;
-              end else if (burst) state <= BURST_ARM;
-              else state <= SLEEP;
+              end else state <= SLEEP;
             end
 
-          // centre moves from votes and from re-centring
+          // centre moves from votes and from re-centring, both from centre_base
           MOVE_DIVIDE:
-            if (divide_done) begin
-              moved <= $signed({3'b000, centre}) + 11'(quotient);
+            if (burst) state <= BURST_ARM;
+            else if (divide_done && !divide_start) begin
+              moved <= base_moved;
               state <= MOVE_APPLY;
             end
           MOVE_APPLY:
@@ -346,6 +383,10 @@ module rx_sequencer (
                 irq_event   <= 1'b1;
                 if (burst) state <= BURST_ARM;
                 else state <= SLEEP;
+              end else if (burst) begin
+                // walk after this burst
+                walk_pending <= 1'b1;
+                state        <= BURST_ARM;
               end else begin
                 walking   <= 1'b1;
                 band      <= moved < 11'sd0 ? band - 4'd1 : band + 4'd1;
@@ -377,6 +418,7 @@ module rx_sequencer (
               if (measure_ok) begin
                 numerator    <= 27'(($signed({11'd0, TARGET_COARSE}) - $signed({11'd0, count})) <<< 7);
                 divide_start <= 1'b1;
+                centre_base  <= centre;
                 state        <= MOVE_DIVIDE;
               end else state <= SLEEP;
             end
