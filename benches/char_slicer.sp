@@ -49,8 +49,11 @@ Cqb qb 0 2f
 
 * The held state of q and qb couples back into the latch through the output drivers, about
 * 1 mV of threshold at tt. Bisections start from q and qb both at mid-rail, halfway between
-* the two histories (q_start = vdd/2), and mode 2 starts from q low (q_start = 0).
+* the two histories (q_start = vdd/2), and mode 2 starts from q low (q_start = 0). Mode 1
+* needs the nodeset too: from the metastable point some operating points at ff converge
+* in neither gmin nor source stepping.
 .ic v(q)={q_start} v(qb)={vdd-q_start}
+.nodeset v(q)={q_start} v(qb)={vdd-q_start}
 
 .control
 let failures = 0

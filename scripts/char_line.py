@@ -57,7 +57,7 @@ SPAN = 0.8
 FULL_STEPS = 13
 ZERO_SPAN = 0.2
 ZERO_STEPS = 12
-RESOLUTION = 1e-4
+RESOLUTION = 1.5e-4
 FULL_CODES = (-128, -64, 0, 64, 127)
 BRACKET_CODES = (-96, -16, -1, 1, 16, 96)
 BRACKET_FLOOR = 2e-3
@@ -393,53 +393,84 @@ def signed_currents(currents):
     return {code: (value - base) if code >= 0 else -(value - base) for code, value in currents.items()}
 
 
-def transfer(thresholds, currents):
+def transfer(thresholds, currents, beyond=(), limit=SPAN):
     """Threshold against signed trim current through the measured codes, monotone cubic.
 
     The transfer bends upward toward the ends of the range, where a straight line between
-    measured codes misses by up to a quarter of the step between them."""
+    measured codes misses by up to a quarter of the step between them. Codes in beyond
+    have no threshold inside +-limit (the input can't flip the slicer there), so the
+    innermost of them on each side is taken at the limit and every code past it is held
+    there."""
     signed = signed_currents(currents)
-    known = sorted(thresholds, key=lambda code: signed[code])
+    points = dict(thresholds)
+    ends = {}
+    for side in (1, -1):
+        past = [code for code in beyond if (code >= 0) == (side > 0)]
+        if past:
+            inner = min(past, key=lambda code: abs(signed[code]))
+            points[inner] = side * limit
+            ends[side] = abs(signed[inner])
+    known = sorted(points, key=lambda code: signed[code])
     x = np.array([signed[code] for code in known])
-    y = np.array([thresholds[code] for code in known])
+    y = np.array([points[code] for code in known])
     if len(known) < 2 or not np.all(np.diff(x) > 0):
         raise MeasureError("measured codes need distinct trim currents, at least two")
     if not np.all(np.diff(y) > 0):
         raise MeasureError("measured thresholds do not rise with the trim current")
-    return lambda codes: PchipInterpolator(x, y)(np.array([signed[code] for code in codes]))
+    curve = PchipInterpolator(x, y, extrapolate=False)
+
+    def at(codes):
+        current = np.array([signed[code] for code in codes])
+        values = curve(current)
+        for side, end in ends.items():
+            values = np.where(side * current >= end, side * limit, values)
+        if np.any(np.isnan(values)):
+            raise MeasureError("codes outside the measured ones")
+        return values
+    return at
 
 
 def predict(code, thresholds, currents):
+    """Predicted threshold at code, or None where the measured codes do not surround it."""
+    signed = signed_currents(currents)
+    inside = [signed[known] for known in thresholds]
+    if not min(inside) < signed[code] < max(inside):
+        return None
     return float(transfer(thresholds, currents)([code])[0])
 
 
-def fill_thresholds(thresholds, currents):
+def fill_thresholds(thresholds, currents, beyond=()):
     """Threshold at every code from a few measured codes and the trim current at every code.
 
     Each code's signed trim current (from its operating point) is mapped to a threshold
     through the measured codes, so every code keeps its own current step. The end codes and
-    both codes next to zero must be measured, and the currents and the result must rise
-    with code (the negative bank's current falls as the code rises to -1).
+    both codes next to zero must be measured (or in beyond, see transfer), and the currents
+    must rise with code (the negative bank's current falls as the code rises to -1), and so
+    must the thresholds, except where they are held at the limit.
     """
     if set(currents) != set(range(-128, 128)):
         raise MeasureError("trim current missing at some codes")
     for needed in (-128, -1, 0, 127):
-        if needed not in thresholds:
+        if needed not in thresholds and needed not in beyond:
             raise MeasureError(f"threshold at code {needed} not measured")
     for codes, sign in ((range(0, 128), 1), (range(-128, 0), -1)):
         current = np.array([currents[code] for code in codes]) * sign
         if not np.all(np.diff(current) > 0):
             raise MeasureError(f"trim current not monotonic in the {'positive' if sign > 0 else 'negative'} bank")
-    table = transfer(thresholds, currents)(range(-128, 128))
-    if not np.all(np.diff(table) > 0):
+    table = transfer(thresholds, currents, beyond)(range(-128, 128))
+    held = np.abs(table) >= SPAN
+    if not np.all((np.diff(table) > 0) | (held[:-1] & held[1:])):
         worst = int(np.argmin(np.diff(table))) - 128
         raise MeasureError(f"trim threshold not monotonic between codes {worst} and {worst + 1}")
     return table
 
 
 def bracket(code, thresholds, currents):
-    """Span and step count for a bisection around the predicted threshold."""
+    """Centre, span and step count for a bisection around the predicted threshold; the
+    whole span where the measured codes do not surround the code."""
     centre = predict(code, thresholds, currents)
+    if centre is None:
+        return 0.0, SPAN, FULL_STEPS
     half = BRACKET_FLOOR + BRACKET_SHARE * abs(centre - thresholds[0])
     steps = max(1, math.ceil(math.log2(2 * half / (2 * RESOLUTION))))
     return centre, half, steps
@@ -474,7 +505,7 @@ def measure_all(folder, header, netlist, vdd):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         line_jobs = {name: pool.submit(run, path, "char_line_done", "line") for name, path in line_folders.items()}
         current_jobs = [pool.submit(slicer, f"trim_current_{first}",
-                                    slicer_stimulus(1, vdd, first, last))
+                                    slicer_stimulus(1, vdd, first, last, q_start=0.0))
                         for first, last in CURRENT_GROUPS]
         full_jobs = {code: pool.submit(threshold, code, 0.0, *((ZERO_SPAN, ZERO_STEPS) if code == 0 else
                                                               (SPAN, FULL_STEPS)))
@@ -485,13 +516,16 @@ def measure_all(folder, header, netlist, vdd):
         for (first, last), job in zip(CURRENT_GROUPS, current_jobs):
             values = read_currents(job.result(), last - first + 1)
             currents.update(zip(range(first, last + 1), values))
-        thresholds, resolutions = {}, {}
+        thresholds, resolutions, beyond = {}, {}, []
         for code, job in full_jobs.items():
             value, resolution = job.result()
             span = ZERO_SPAN if code == 0 else SPAN
-            if abs(value) > span - 2 * resolution:
+            if abs(value) <= span - 2 * resolution:
+                thresholds[code], resolutions[code] = value, resolution
+            elif code != 0 and value * code > 0:
+                beyond.append(code)
+            else:
                 raise MeasureError(f"threshold at code {code} lies at the end of the +-{span} V span")
-            thresholds[code], resolutions[code] = value, resolution
 
         brackets = {code: bracket(code, thresholds, currents) for code in BRACKET_CODES}
         bracket_jobs = {code: pool.submit(threshold, code, centre, half, steps)
@@ -500,12 +534,22 @@ def measure_all(folder, header, netlist, vdd):
         for code, job in bracket_jobs.items():
             value, resolution = job.result()
             centre, half, _ = brackets[code]
-            if abs(value - centre) > half - 2 * resolution:
-                rerun.append(code)
-            else:
+            if abs(value - centre) <= half - 2 * resolution:
                 thresholds[code], resolutions[code] = value, resolution
+            elif half < SPAN:
+                rerun.append(code)
+            elif value * code > 0:
+                beyond.append(code)
+            else:
+                raise MeasureError(f"threshold at code {code} lies at the end of the +-{SPAN} V span")
         for code, job in {code: pool.submit(threshold, code) for code in rerun}.items():
-            thresholds[code], resolutions[code] = job.result()
+            value, resolution = job.result()
+            if abs(value) <= SPAN - 2 * resolution:
+                thresholds[code], resolutions[code] = value, resolution
+            elif value * code > 0:
+                beyond.append(code)
+            else:
+                raise MeasureError(f"threshold at code {code} lies at the end of the +-{SPAN} V span")
 
         timing = timing_job.result()
         for job in line_jobs.values():
@@ -514,7 +558,7 @@ def measure_all(folder, header, netlist, vdd):
     waves = {name: read_line(path, stops[0] if name.startswith("step") else stops[1])
              for name, path in line_folders.items()}
     params, figures = analyse_line(waves, bits, 50 * res_scale(header), stops)
-    trim = fill_thresholds(thresholds, currents)
+    trim = fill_thresholds(thresholds, currents, beyond)
     rise = read_value(timing, "clk_to_q_rise_s")
     fall = read_value(timing, "clk_to_qb_fall_s")
     if not (0 < rise < 100e-12 and 0 < fall < 100e-12):
@@ -534,13 +578,16 @@ def measure_all(folder, header, netlist, vdd):
         "trim_lsb_average_mv": (trim[255] - trim[0]) / 255 * 1e3,
         "trim_codes_bisected": len(thresholds),
         "trim_codes_rerun": len(rerun),
+        "trim_codes_beyond_span": len(beyond),
+        "trim_codes_held": int(np.count_nonzero(np.abs(trim) >= SPAN)),
         "trim_resolution_mv": max(resolutions.values()) * 1e3,
         "clk_to_q_rise_ps": rise * 1e12,
         "clk_to_qb_fall_ps": fall * 1e12,
     })
     figures.update({f"{group}_cpu_s": value for group, value in seconds.items()})
     figures["cpu_s"] = sum(seconds.values()) + clock.thread_time() - started
-    return params, figures, {code: thresholds[code] for code in sorted(thresholds)}
+    measured = {**thresholds, **{code: math.copysign(math.inf, code) for code in beyond}}
+    return params, figures, {code: measured[code] for code in sorted(measured)}
 
 
 def characterise(folder, header, netlist, vdd):
@@ -569,8 +616,9 @@ def main():
     step = params["line_step_v"]
     print(f"line_step_v: {len(step)} points from {params['line_delay_s'] * 1e12:.1f} ps, "
           f"peak {max(step) * 1e3:.2f} mV, last {step[-1] * 1e3:.2f} mV")
-    print("trim_threshold_v: " + ", ".join(f"{code:+d}: {(value - params['slicer_offset_v']) * 1e3:.2f} mV"
-                                           for code, value in thresholds.items()))
+    print("trim_threshold_v: " + ", ".join(
+        f"{code:+d}: {(value - params['slicer_offset_v']) * 1e3:.2f} mV" if math.isfinite(value)
+        else f"{code:+d}: beyond +-{SPAN:g} V" for code, value in thresholds.items()))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -314,3 +314,23 @@ def test_slicer_clock_to_q_at_tt(tmp_path):
     text, _ = char_line.run_deck(folder, "char_slicer_done")
     rise = char_line.read_value(text, "clk_to_q_rise_s")
     assert 10e-12 < rise < 40e-12
+
+
+def test_codes_past_the_span_are_held_at_its_end():
+    currents = linear_currents()
+    measured = {code: 4e-3 * code for code in (-64, -1, 0, 1, 64)}
+    table = char_line.fill_thresholds(measured, currents, beyond=[-128, 127, 96])
+    assert table[0] == -char_line.SPAN
+    assert np.all(table[96 + 128:] == char_line.SPAN)
+    assert 0.256 < table[95 + 128] < char_line.SPAN
+    assert np.all(np.diff(table[:96 + 128]) > 0)
+    with pytest.raises(MeasureError):
+        char_line.fill_thresholds(measured, currents, beyond=[127])
+
+
+def test_no_prediction_outside_the_measured_codes():
+    currents = linear_currents()
+    measured = {code: 2e-3 * code for code in (-64, 0, 64)}
+    assert char_line.predict(96, measured, currents) is None
+    assert char_line.bracket(96, measured, currents) == (0.0, char_line.SPAN, char_line.FULL_STEPS)
+    assert char_line.predict(32, measured, currents) == pytest.approx(64e-3, rel=0.02)
