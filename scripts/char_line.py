@@ -78,8 +78,8 @@ def run_deck(folder, marker):
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+    code = process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise MeasureError(f"ngspice exited {code} in {folder}")
     for pattern in ERRORS:
@@ -361,7 +361,7 @@ def slicer_stimulus(mode, vdd, code=0, last=0, centre=0.0, span=SPAN, steps=FULL
             f".csparam supply={vdd}\n.param q_start={q_start}\n")
 
 
-def read_threshold(text, span):
+def read_threshold(text):
     """Threshold of one bisection; one that ends at either end of its span is an error."""
     threshold = read_value(text, "threshold_v")
     resolution = read_value(text, "resolution_v")
@@ -456,7 +456,8 @@ def fill_thresholds(thresholds, currents, beyond=()):
     for codes, sign in ((range(0, 128), 1), (range(-128, 0), -1)):
         current = np.array([currents[code] for code in codes]) * sign
         if not np.all(np.diff(current) > 0):
-            raise MeasureError(f"trim current not monotonic in the {'positive' if sign > 0 else 'negative'} bank")
+            bank = "positive" if sign > 0 else "negative"
+            raise MeasureError(f"trim current not monotonic in the {bank} bank")
     table = transfer(thresholds, currents, beyond)(range(-128, 128))
     held = np.abs(table) >= SPAN
     if not np.all((np.diff(table) > 0) | (held[:-1] & held[1:])):
@@ -498,12 +499,13 @@ def measure_all(folder, header, netlist, vdd):
     def threshold(code, centre=0.0, span=SPAN, steps=FULL_STEPS):
         stimulus = slicer_stimulus(0, vdd, code, centre=centre, span=span, steps=steps)
         text = slicer(f"threshold_{code}", stimulus)
-        value, resolution = read_threshold(text, span)
+        value, resolution = read_threshold(text)
         return value, resolution
 
     line_folders, bits, stops = line_runs(folder, header, cells)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        line_jobs = {name: pool.submit(run, path, "char_line_done", "line") for name, path in line_folders.items()}
+        line_jobs = {name: pool.submit(run, path, "char_line_done", "line")
+                     for name, path in line_folders.items()}
         current_jobs = [pool.submit(slicer, f"trim_current_{first}",
                                     slicer_stimulus(1, vdd, first, last, q_start=0.0))
                         for first, last in CURRENT_GROUPS]

@@ -26,11 +26,11 @@ def test_missing_doubled_or_garbled_value_fails(text):
 
 def test_threshold_with_failed_transients_fails():
     good = "threshold_v = 0.01\nresolution_v = 5e-5\nsim_failures = 0\n"
-    assert char_line.read_threshold(good, 0.8) == (0.01, 5e-5)
+    assert char_line.read_threshold(good) == (0.01, 5e-5)
     with pytest.raises(MeasureError):
-        char_line.read_threshold(good.replace("sim_failures = 0", "sim_failures = 2"), 0.8)
+        char_line.read_threshold(good.replace("sim_failures = 0", "sim_failures = 2"))
     with pytest.raises(MeasureError):
-        char_line.read_threshold(good.replace("resolution_v = 5e-5", "resolution_v = 0"), 0.8)
+        char_line.read_threshold(good.replace("resolution_v = 5e-5", "resolution_v = 0"))
 
 
 def test_currents_need_their_count():
@@ -183,7 +183,8 @@ def known_step(t):
 
 def test_line_analysis_recovers_a_known_line():
     waves, bits, stops = synthetic_waves(known_step, 0.7, 2e-3)
-    params, figures = char_line.analyse_line(waves, bits, 50.0, (char_line.STEP_EDGE + char_line.SIMULATED, stops[1]))
+    step_stop = char_line.STEP_EDGE + char_line.SIMULATED
+    params, figures = char_line.analyse_line(waves, bits, 50.0, (step_stop, stops[1]))
     assert params["ctle_offset_v"] == pytest.approx(2e-3)
     assert params["ctle_cubic_per_v2"] == pytest.approx(0.7, rel=0.02)
     assert 0.17e-9 < params["line_delay_s"] <= 0.2e-9
