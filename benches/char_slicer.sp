@@ -2,9 +2,10 @@ Narvo slicer characterisation: threshold at one trim code, or trim current at ev
 * Run from a folder holding header.spice, cells.spice and stimulus.spice. The stimulus sets
 * .csparam mode, code, last, centre, span, steps and supply, and .param q_start. Mode 0
 * bisects the value of inn - inp at which q flips at trim code `code` over centre +- span
-* (so a positive code gives a positive threshold), one decision a transient. Mode 1 prints the slicer's
-* ground current with clk low at codes `code` to `last`, where the trim current flows
-* through the reset devices. Mode 2 times q and qb from the first clock edge with 20 mV in.
+* (so a positive code gives a positive threshold), one decision a transient. Mode 1 prints
+* the slicer's ground current with clk low at codes `code` to `last`, where the trim
+* current flows through the reset devices. Mode 2 times q and qb from the first clock edge
+* with 20 mV in.
 .include header.spice
 .include cells.spice
 .include stimulus.spice
