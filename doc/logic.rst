@@ -171,17 +171,20 @@ covers the DAC's 200 ns settling with room for a 90 mV step.
    the centring time-out flag, and ``centre`` returns to the centred code.
 4. Offset calibration. ``cal_short`` rises. Each slicer in turn (D0 from
    ``data[3:0]``, D180 from ``data[7:4]``, E90 from ``edges[3:0]``, E270 from
-   ``edges[7:4]``) gets its trim by successive approximation on the offset-binary
-   code. A trial counts the ones among the first 64 decisions of that slicer
-   (16 ``clk_1g`` cycles) after an 8-cycle settle, and more than 32 ones keeps the
-   trial bit, because a positive code raises the threshold. A slicer still high
-   at +127, or still low at -128, sets ``offset_range`` and keeps that end code.
+   ``edges[7:4]``) gets its trim by successive approximation on an offset-binary
+   threshold code, which rises with the slicer's threshold. The slicer's trim
+   lowers its threshold as its code rises, so the code sent is that threshold
+   code with its low seven bits inverted (x ^ 0x7F). A trial counts the ones among
+   the first 64 decisions of that slicer (16 ``clk_1g`` cycles) after an 8-cycle
+   settle, and more than 32 ones keeps the trial bit. A slicer still high at the
+   highest threshold (code -128), or still low at the lowest (code +127), sets
+   ``offset_range`` and keeps that end code.
 
 Bring-up then sets ``done``, raises ``irq`` and puts the lane to sleep
 (``wake`` low, ``preset`` high) until the first burst. It took 184 us on the
 development bench.
 
-The two data slicers are left 3 codes (about 5 mV) above their balance point,
+The two data slicers are left 3 codes (about 5 mV) of threshold above their balance point,
 so an idle line at 0 V reads 0 on both. Without it the residual offsets can
 split D0 and D180 and make the idle line look like 1010. The preamble detector
 does not start on such a line, because it wants idle zeros ahead of the

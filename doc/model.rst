@@ -41,11 +41,12 @@ A slicer decides 1 when y exceeds its threshold
 
 .. math::
 
-   V_{th} = V_{sys} + V_{mis} + V_{trim}[k + 128]
+   V_{th} = V_{mis} - V_{sys} - V_{trim}[k + 128]
 
 where V_sys is ``slicer_offset_v``, V_mis the bench's mismatch knob for that
 slicer and V_trim the measured trim transfer ``trim_threshold_v`` at the signed
-code k. The decision is ready ``clk_to_q_s`` after the clock edge, and no pump
+code k. The slicer benches give V_sys and V_trim as the inn - inp at which q
+flips, hence the minus signs: a positive code lowers the input threshold. The decision is ready ``clk_to_q_s`` after the clock edge, and no pump
 pulse starts before that.
 
 Detector and pump (``rxm_pump``)

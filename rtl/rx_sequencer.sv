@@ -156,9 +156,11 @@ module rx_sequencer (
     fine_count = !second ? count : high_wins ? count : count_first;
     pinned     = walk_up ? fine_pick == 8'd255 && fine_count < TARGET_FINE
                          : fine_pick == 8'd0 && fine_count > TARGET_FINE;
-    // offset-binary trim code to two's complement, plus the idle squelch
+    // The search runs on an offset-binary threshold code, higher meaning a higher
+    // threshold. The slicer's trim lowers its threshold as the code rises, so the code
+    // sent is the inverse, x ^ 8'h7F, and the idle squelch moves it down.
     offset_code = ones_high ? trial : code;
-    squelched   = offset_code >= 8'd253 ? 8'h7F : (offset_code ^ 8'h80) + SQUELCH;
+    squelched   = (offset_code >= 8'd253 ? 8'hFF : offset_code + SQUELCH) ^ 8'h7F;
     // one tracking-gain vote moves the VCO 33 units of 15.26 kHz
     vote_numerator = ($signed({{7{measure_result[19]}}, measure_result}) <<< 5)
                    + $signed({{7{measure_result[19]}}, measure_result});
@@ -633,10 +635,10 @@ module rx_sequencer (
           OFFSET:
             if (!measure_busy && !measure_start) begin
               case (slicer)
-                2'd0:    trim_d0   <= (check_end ? 8'd0 : trial) ^ 8'h80;
-                2'd1:    trim_d180 <= (check_end ? 8'd0 : trial) ^ 8'h80;
-                2'd2:    trim_e90  <= (check_end ? 8'd0 : trial) ^ 8'h80;
-                default: trim_e270 <= (check_end ? 8'd0 : trial) ^ 8'h80;
+                2'd0:    trim_d0   <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+                2'd1:    trim_d180 <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+                2'd2:    trim_e90  <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+                default: trim_e270 <= (check_end ? 8'd0 : trial) ^ 8'h7F;
               endcase
               first_trim     <= 1'b0;
               measure_start  <= 1'b1;
@@ -652,7 +654,7 @@ module rx_sequencer (
                 offset_timeout <= 1'b1;
                 state          <= FAIL;
               end else if (check_end) begin
-                // still low at -128: out of range, keep the end code
+                // still low at the lowest threshold: out of range, keep the end code
                 if (!ones_high) offset_range <= 1'b1;
                 state <= NEXT_SLICER;
               end else if (bit_index != 3'd0) begin
@@ -670,8 +672,8 @@ module rx_sequencer (
                 case (slicer)
                   2'd0:    trim_d0   <= squelched;
                   2'd1:    trim_d180 <= squelched;
-                  2'd2:    trim_e90  <= offset_code ^ 8'h80;
-                  default: trim_e270 <= offset_code ^ 8'h80;
+                  2'd2:    trim_e90  <= offset_code ^ 8'h7F;
+                  default: trim_e270 <= offset_code ^ 8'h7F;
                 endcase
                 state <= NEXT_SLICER;
               end

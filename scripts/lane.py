@@ -97,7 +97,8 @@ def run_deck(folder):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode} in {folder}")
     for pattern in (r"(?im)^\s*error", r"(?i)simulation interrupted", r"(?i)timestep too small",
-                    r"(?i)no convergence", r"(?i)op failed", r"(?i)could not be simulated"):
+                    r"(?i)no convergence", r"(?i)op failed", r"(?i)could not be simulated",
+                    r"(?i)simulation\(s\) aborted"):
         if re.search(pattern, text):
             raise MeasureError(f"ngspice reported '{pattern}' in {log}")
     return text

@@ -135,8 +135,8 @@ task automatic case_offset_range();
   check(status[OFFSET_RANGE], $sformatf("status 0x%02h, offset_range clear", status[7:0]));
   check(status[3:1] == 0, $sformatf("time-out bits %03b", status[3:1]));
   read_codes(codes);
-  // a threshold 0.6 V high needs the most negative trim
-  check(codes.trims[0] == -128, $sformatf("trim_d0 %0d, want -128", codes.trims[0]));
+  // a threshold 0.6 V high needs the most positive trim, which lowers it most
+  check(codes.trims[0] == 127, $sformatf("trim_d0 %0d, want 127", codes.trims[0]));
   check_trims(codes, d0_only);
   case_note = codes_text(codes);
 endtask
@@ -222,7 +222,7 @@ task automatic case_sync_extremes();
     send_burst(arrivals[i], phases[i], PAYLOAD, 1'b0, no_flips, result, wanted[i], i % 2 == 1);
     check(result.clk_phase_ps > wanted[i] - 20.0 && result.clk_phase_ps < wanted[i] + 20.0,
           $sformatf("%s: clk_1g rose %.0f ps after preset fell", label, result.clk_phase_ps));
-    check_timing(result, label);
+    check_timing(result, label, i % 2 == 0);
     check(locked(result), {label, " did not lock: ", burst_text(result)});
     if (result.clk_phase_ps < low) low = result.clk_phase_ps;
     if (result.clk_phase_ps > high) high = result.clk_phase_ps;

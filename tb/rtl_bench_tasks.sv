@@ -350,9 +350,10 @@ function automatic string codes_text(codes_t codes);
                    codes.trims[2], codes.trims[3]);
 endfunction
 
-// residual threshold of one slicer against the CTLE output with cal_short high
+// residual threshold of one slicer against the CTLE output with cal_short high; the
+// offset and trim tables are the inn - inp at which q flips, so they enter negated
 function automatic real residual_v(int code, real knob);
-  return slicer_offset_v + knob + trim_v(code) - ctle_offset_v;
+  return knob - slicer_offset_v - trim_v(code) - ctle_offset_v;
 endfunction
 
 function automatic real trim_lsb_v(int code);
@@ -617,10 +618,14 @@ function automatic string burst_text(burst_t result);
 endfunction
 
 // sequence timing of one burst: wake on the sampling edge, preset one period later,
-// track 16 to 24 UI after the first preamble edge
+// track 16 to 24 UI after the first preamble edge. A burst that follows the last one
+// within its hand-off finds wake still high, so there wake need only be high by then.
 function automatic void check_timing(burst_t result, string label, bit from_sleep = 1'b1);
   if (from_sleep)
     check(result.wake_delay_ps >= 0.0 && result.wake_delay_ps < 500.0,
+          $sformatf("%s: wake rose %.0f ps after the sampling edge", label, result.wake_delay_ps));
+  else
+    check(result.wake_delay_ps < 500.0,
           $sformatf("%s: wake rose %.0f ps after the sampling edge", label, result.wake_delay_ps));
   check(result.saw_preset && result.preset_delay_ps >= REF_PERIOD
         && result.preset_delay_ps < REF_PERIOD + 500.0,

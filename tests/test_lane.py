@@ -42,3 +42,10 @@ def test_short_transient_is_an_error(tmp_path):
         "tran 1p 0.5n\nwrdata waves.txt v(a)\n.endc\n.end\n")
     with pytest.raises(measure.MeasureError):
         lane.run_ngspice(tmp_path, (1e-9, 2))
+
+
+def test_aborted_operating_point_is_an_error(tmp_path):
+    (tmp_path / "deck.sp").write_text("aborted op\nv1 a 0 1\nr1 a 0 1k\n.control\necho op simulation(s) aborted\n"
+                                      "quit\n.endc\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        lane.run_deck(tmp_path)
