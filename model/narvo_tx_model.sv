@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// Bench transmitter: idle, 32-UI 1010 preamble, PRBS7 or PRBS31 payload, jittered edges
+// Bench transmitter: idle, 1010 preamble (32 UI unless set longer), PRBS7 or PRBS31 payload, jittered edges
 module narvo_tx_model (
   output logic line,
   output logic line_on
@@ -11,6 +11,7 @@ module narvo_tx_model (
   real ui_s = 125e-12;
   real first_edge_s = 0.0;
   int  payload_bits = 200;
+  int  preamble_ui = PREAMBLE_UI;
   bit  prbs31 = 0;
   real rj_rms_ui = 0.0;
   real sj_amp_uipp = 0.0;
@@ -89,11 +90,11 @@ module narvo_tx_model (
       @(request);
       busy = 1;
       prbs_state = prbs31 ? 32'h7FFF_FFFF : 32'h7F;
-      total = PREAMBLE_UI + payload_bits;
+      total = preamble_ui + payload_bits;
       cut = 0;
       for (int k = 0; k <= total; k++) begin
         if (cut && k < total) total = k;
-        value = k < PREAMBLE_UI ? !k[0] : k < total ? prbs_next() : 1'b0;
+        value = k < preamble_ui ? !k[0] : k < total ? prbs_next() : 1'b0;
         nominal = first_edge_s + k * ui_s;
         t = nominal + jitter_s(nominal);
         if (t < last_edge_s + 1e-15) t = last_edge_s + 1e-15;

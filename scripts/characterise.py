@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts import char_line, char_loop  # noqa: E402
+from scripts import char_line, char_loop, model_params  # noqa: E402
 from scripts import corner as corners  # noqa: E402
 from scripts.measure import MeasureError  # noqa: E402
 
@@ -47,6 +47,18 @@ def check(params):
     return params
 
 
+def scalars(report, prefix=""):
+    """The numbers of a nested report as one flat dict, names joined by underscores."""
+    flat = {}
+    for key, value in report.items():
+        name = f"{prefix}{key}"
+        if isinstance(value, dict):
+            flat.update(scalars(value, f"{name}_"))
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            flat[name] = float(value)
+    return flat
+
+
 def characterise(folder, header, netlist, corner):
     """Both halves of the characterisation side by side, each in a folder of its own."""
     folder = Path(folder)
@@ -55,7 +67,8 @@ def characterise(folder, header, netlist, corner):
     with ThreadPoolExecutor(max_workers=2) as pool:
         line = pool.submit(char_line.characterise, folder / "line", header, netlist, corner["vdd"])
         loop = pool.submit(char_loop.characterise, folder / "loop", header, netlist, corner["vdd"])
-        params = {**line.result(), **loop.result()}
+        loop_params, report = loop.result()
+        params = {**line.result(), **loop_params}
     after = os.times()
     params.update({
         "ui_s": 125e-12, "vdd_v": corner["vdd"], "temp_c": corner["temp"],
@@ -64,7 +77,7 @@ def characterise(folder, header, netlist, corner):
     })
     seconds = (clock.process_time() - started + after.children_user - children.children_user
                + after.children_system - children.children_system)
-    return check(params), seconds
+    return check(params), scalars(report), seconds
 
 
 def main():
@@ -72,17 +85,27 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--params", help="also write the model's parameter file here")
     args = parser.parse_args()
     try:
         folder, header, netlist = corners.bench_setup(args.corner, args.dir, LEAVES, args.wire_scale)
         corner = corners.values(args.corner, args.wire_scale)
-        params, seconds = characterise(folder / "characterise", header, netlist, corner)
+        params, report, seconds = characterise(folder / "characterise", header, netlist, corner)
     except (MeasureError, OSError, ValueError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
+    if args.params:
+        command = "python3 scripts/characterise.py --corner " + args.corner + \
+            (f" --wire-scale {args.wire_scale}" if args.wire_scale else "") + f" --params {args.params}"
+        model_params.write(args.params, params, [
+            f"Model parameters characterised on the schematic at {corner['name']}, generated file.",
+            f"Made by: {command}",
+            f"Run folder: {folder / 'characterise'}"])
     for key, value in params.items():
         if not isinstance(value, (list, tuple)):
             print(f"{key} = {value:.6g}")
+    for key, value in report.items():
+        print(f"{key} = {value:.6g}")
     print(f"characterise_cpu_s = {seconds:.1f}")
     return 0
 

@@ -383,11 +383,12 @@ def model_bench(corner):
     """Characterisation at the corner, then bring-up, lock budget, jitter and margin scan on the model."""
     from scripts import characterise, model_run
     values = corners.values(corner.name, corner.wire_scale)
-    params, seconds = characterise.characterise(corner.folder / "characterise", corner.header,
-                                                corner.netlist, values)
+    params, report, seconds = characterise.characterise(corner.folder / "characterise", corner.header,
+                                                        corner.netlist, values)
     comment = [f"characterised at {values['name']} in {corner.folder}"]
     figures = model_run.run(params, corner.folder / "model", comment=comment)
     figures["characterise_cpu_s"] = seconds
+    figures.update({f"char_{key}": value for key, value in report.items()})
     return params, figures
 
 

@@ -111,7 +111,13 @@ def half_step_delay(params):
     return params["line_delay_s"] + params["line_step_dt_s"] * (index - 1 + (half - before) / (step[index] - before))
 
 
+# bits a lock or single burst sends: the preamble and its 200-bit continuation or payload
+BURST_UI = 232
+
+
 def burst_lock(times, first_edge):
+    """Lock time, start phase and phase of one burst, over the instants while data arrives."""
+    times = times[times <= first_edge + (BURST_UI - 1) * UI]
     phase = measure.sampling_phase(times, first_edge, UI)
     return (measure.lock_time(times, phase, first_edge, UI),
             measure.start_phase(times, phase, first_edge, UI), phase)
@@ -375,6 +381,7 @@ def analyse(mode, figures, trace, params, codes):
     if mode == "burst":
         (header, times), = groups(read_trace(trace), "burst", 4)
         first_edge = header[1] * 1e-12 + latency
+        times = times[times <= first_edge + (BURST_UI - 1) * UI]
         try:
             phase = measure.sampling_phase(times, first_edge, UI)
             start = measure.start_phase(times, phase, first_edge, UI)

@@ -154,7 +154,9 @@ module model_bench;
 
   // Sleep with the trained centre code rewritten, so every burst starts from the
   // same C1; the logic's own centre update after a burst would otherwise move it.
+  // The rewrite waits for wake to fall, which comes after the logic's vote hand-off.
   task automatic settle_in_sleep();
+    wait (wake == 1'b0);
     apb_write(CENTRE, code_centre);
     wait_s(12 * preset_tau_s);
   endtask
@@ -248,12 +250,15 @@ module model_bench;
     $display("trim_e270 = %0d", $signed(value[7:0]));
   endtask
 
-  // 2. lock sweep: one calibration burst, then start phases -0.45..+0.45 UI at -5, 0, +5 MHz
+  // 2. lock sweep: one calibration burst, then start phases -0.45..+0.45 UI at -5, 0, +5 MHz.
+  // Lock is judged on the preamble, so the 1010 pattern runs on for the whole burst and the
+  // settled phase carries none of the payload's pattern-dependent wander.
   task automatic lock_sweep();
     real first_edge, settled, aim, offsets[3];
     int payload, index, lead;
     offsets = '{-5e6, 0.0, 5e6};
-    payload = 200;
+    payload = 0;
+    u_tx.preamble_ui = 232;
     open_trace();
     reset_logic();
     write_codes();
@@ -285,6 +290,7 @@ module model_bench;
       end
     end
     u_model.knob_vco_offset_hz = 0.0;
+    u_tx.preamble_ui = 32;
     $display("settled_position_ui = %0.4f", settled);
     $display("bursts = %0d", index);
   endtask
