@@ -213,3 +213,86 @@ VCO range at ss with doubled wire loads
   only about 4.2 GHz at mid-range ``ctrl``, and doubling the 2-fF ring and clock
   wires takes more than that 5 % of headroom. The band code needs more reach at
   the top before this stretch row can be met.
+
+Logic
+-----
+
+Trim sign between the logic and the slicer
+  The logic searched the trims as if a positive code raised the slicer's
+  threshold, and the first model did the same. The slicer benches give the
+  inn - inp at which q flips, which rises with the code, so a positive code
+  lowers the input threshold and the transistor lane would have doubled each
+  slicer's offset instead of cancelling it. The search now runs on a threshold
+  code and sends its inverse (x ^ 0x7F), and the model takes the measured tables
+  with their own sign.
+
+Late gear shift from the first preamble bit
+  The first step out of idle is half a transition, so on the model the sample
+  just ahead of the first preamble bit read 1 (for example 0 0 1 1 0 1 0 1), and
+  a detector that wanted an exact 1010 from the first 1 lost one or two words.
+  ``track`` rose up to 28.7 UI after the first edge. The detector now takes the
+  start from the alternating run and allows one stray bit ahead of it, which
+  puts ``track`` 18.6 to 21.7 UI after the first edge over 62 arrivals.
+
+Bursts in a row
+  The sequencer ignored ``burst`` during the 26 reference cycles of its vote
+  hand-off after a burst, so a burst raised then got ``preset`` late or never.
+  Every hand-off state now arms on ``burst`` with the E0 and E1 timing, and
+  ``centre`` follows the vote sum during the burst so a cut-short hand-off loses
+  little.
+
+Stale synchroniser across sleep
+  A synchroniser on ``clk_1g`` keeps its last value when the VCO stops, and
+  carried it into the next wake. The ``clk_1g`` domain is held in reset while
+  ``wake`` is low, and ``wake`` falls only after the vote hand-off.
+
+Model
+-----
+
+Lock sweep started off frequency
+  The sweep rewrote the trained ``centre`` in sleep before the logic's own vote
+  hand-off had ended, which then moved it again, so some bursts started 20 MHz
+  off and slipped cycles. The rewrite now waits for ``wake`` to fall.
+
+Lock judged on the payload
+  On PRBS7 the settled phase wanders with the pattern by about 0.04 UI, and the
+  samples after the last bit drift with no transitions, so the lock time of a
+  burst that had settled within 24 UI came out at 100 to 190 UI. The lock sweep
+  now runs the 1010 pattern on for the whole burst, as the specification's
+  phase steps are taken on the preamble, and judges the samples while data
+  arrives. The single bursts that are compared with the transistor lane keep
+  the PRBS7 payload and the lane's own definition.
+
+Simulator quirks
+  Verilator dropped the fraction of ``$realtime`` times a constant, which
+  rounded sample times to whole picoseconds, so each module copies
+  ``$realtime`` to a variable first. A delay rounded to 1 fs stopped just short
+  of its event, so an event within 2 fs is taken as reached.
+
+Characterisation
+----------------
+
+Slicer memory in the threshold bisection
+  The held q and qb moved the threshold by up to 0.9 mV at code 0 and 1.3 mV at
+  code 64, so each bisection starts with q and qb at mid-rail. The model has no
+  such memory term.
+
+Compression fitted on steps
+  The CTLE compresses at the peak of a step but expands by about 0.3 % once
+  settled, so a cubic fitted on steps came out near zero. The cubic is fitted on
+  a PRBS7 segment at half and full swing.
+
+Charge per decision
+  Charge taken in fixed windows after each decision depended on the window
+  length. A least-squares fit in which each decision class puts its own charge
+  into each of the four UIs after its edge sample gives a figure that does not.
+
+VCO table settling
+  Alternating the ctrl direction between bands left 10 to 20 MHz of unsettled
+  error that flipped sign from band to band. The coarse bands are now stepped
+  upward at a fixed ctrl, and the points either side of 4 GHz get a longer
+  settle.
+
+Aborted operating points
+  ngspice can print "op simulation(s) aborted" and still exit 0, so the deck
+  runner now fails on it.

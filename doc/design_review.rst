@@ -169,3 +169,55 @@ for the next data sample (62.5 ps), the slicer's clock to Q (32 ps), the detecto
 and pump (35 ps) and R times the control-node capacitance (about 18 ps). No bench
 measures the clock buffer's delay or the whole loop delay end to end yet, and the
 model will need both.
+
+Third review
+------------
+
+The first transistor lane was read as netlists and rerun from a clean clone, and
+the revised burst sequence, logic and model were reviewed by reading. Each
+finding below has its fix in the plan and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The channel's 8.00 dB at 4 GHz included both 150 fF pads. Between 50-ohm ports from via to via the ladder gave 7.71 dB, 0.29 dB milder than specified.
+     - medium
+     - The skin coefficient was refitted so that the channel alone gives 8.0 dB at 4 GHz, with the pads in the transmitter and the front end.
+     - The channel check prints both figures. The lane bench runs on the refitted channel at every corner.
+   * - 11
+     - The model would take a textbook detector gain and a loop delay that stops at the pump current, so it would lock faster and dither less than the transistors.
+     - high
+     - The model takes the charge per early, late and no-transition decision measured on the transistor detector and pump, and the loop delay measured end to end on transistors.
+     - Loop characterisation in the model and lane benches at every corner: charge per decision at acquisition and tracking gain on the preamble and PRBS7, and the loop delay from a data edge at the slicer inputs to the change of VCO phase slope.
+   * - 12
+     - The transistor lane's lock was not measured, and it comes close to the 28-UI limit at ss and tt from some start phases.
+     - high
+     - The lane prints its own lock time from the waveforms, and the model is run from the same start phase and codes.
+     - Row ``lock_agreement`` of our own configuration, at most 4 UI at every corner (lane bench).
+   * - 13
+     - With ``burst`` sampled one reference cycle ahead, most of the preamble passes while C1 is clamped and the gear count is cleared.
+     - high
+     - The edge that samples ``burst`` comes two reference cycles before the period in which the preamble arrives.
+     - Logic bench: ``burst`` at its shortest lead with arrival swept over a whole reference period.
+   * - 14
+     - A gear count started at preamble detection with three more cycles raises ``track`` after the preamble.
+     - high
+     - ``gear_delay`` counts from detection, with its default set from the RTL's latency.
+     - Logic bench: the first edge over the eight positions within a word, arrival over the reference period, start phases from -0.45 to +0.45 UI, checking when ``track`` rises.
+   * - 15
+     - Re-centring by one code per 1024-cycle count is too coarse and too slow, and bursts closer than the re-centring period starve it.
+     - high
+     - Centring ends on the nearer of two codes by a 4096-cycle count, re-centring moves ``centre`` by the measured error, and every burst moves ``centre`` by the charge C1 took, from the detector's net votes.
+     - Logic bench: training at nominal supply, then a burst at 2 % lower supply and 40 C away, with re-centring on and off, and with bursts closer than the re-centring period.
+   * - 16
+     - Re-centring walks ``centre`` to an end of the DAC and stops short with no status.
+     - medium
+     - At an end of the DAC the sequencer moves to the adjacent band and searches again, and sets ``status.unreachable`` with ``irq`` when no band reaches 4 GHz.
+     - Logic bench: drift past a band edge, and a drift that no band can reach.

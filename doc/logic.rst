@@ -277,18 +277,29 @@ In every ``clk_1g`` word the logic forms the eight Alexander decisions of the
 serial order, the first pairing the last bit of the previous word with the
 first of this one. A late decision (UP) counts +1 and an early one (DN) -1,
 and a decision before ``track`` rises counts twice because the pump runs at
-double current then. The sum is cleared when the pump starts and stops when
+double current then. A decision with no transition counts -3/64. The pump's
+characterisation shows a small charge into C1 on such decisions, -0.06 to
+-0.15 fC against 1.4 to 2.8 fC for a tracking vote (about -0.045 of a vote at
+every corner), and on a long burst the loop answers it with extra late votes.
+Without the correction ``centre`` crept up by several MHz a burst on the
+model at tt. The sum is kept in 1/64 votes and rounded to whole votes. It is
+cleared when the pump starts and stops when
 ``preset`` rises, both seen through a synchroniser, so it covers the same words
 as the pump to within a word at each end.
 
 The sum times the charge of one vote is the charge that C1 took in the burst.
 With Kvco * Icp at its trained value, one vote at tracking gain moves the VCO by
 
-   Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 21.5 uA * 187.5 ps / 16 pF = 504 kHz,
+   Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 21.5 uA * 97 ps / 16 pF = 261 kHz,
 
-with t_vote the UP or DN pulse of about 1.5 UI. That is 33 units of 15.26 kHz,
-so ``centre`` becomes the code it held when ``preset`` fell plus
-round(33 * votes / ``kvco``).
+with t_vote the charge per decision over the pump current. The loop
+characterisation measures 95 to 98 ps of it at every corner (about 0.78 UI,
+the charge per late or early decision on PRBS7 at gain code 7 over that code's
+current). That is 17 units of 15.26 kHz, so ``centre`` becomes the code it held
+when ``preset`` fell plus round(17 * votes / ``kvco``). Icp follows 1/R and C1
+the capacitor spread, so at ss and ff one vote moves the VCO about 0.7 and 1.6
+times as far as this, and each burst corrects that share of the drift it saw;
+the next bursts take the rest.
 
 We make that move from every poll of the sum during the burst as well as from
 the final fetch. The centring DAC is off C1 while ``preset`` is low, so a move
@@ -371,11 +382,11 @@ Timing constants
    * - Offset trial: settle, window, decisions
      - 8 cycles, 32 cycles, first 64 decisions, majority above 32
    * - Idle squelch on the data slicers
-     - +3 codes
+     - 3 codes of threshold (the trim code 3 lower)
    * - Wait for the other clock domain, each phase
      - 64 reference cycles
    * - Vote, in 15.26 kHz units
-     - 33 at tracking gain, 66 at acquisition gain
+     - 17 at tracking gain, 34 at acquisition gain
    * - Margin-scan dwell
      - 64 words after an 8-cycle settle, within a 48-cycle window
    * - Gear shift after the first preamble sample, ``gear_delay`` 0
@@ -398,7 +409,7 @@ that the self-checking bench must run for each.
      - Everything outside the ``clk_1g`` domain runs on ``ref_clk``, and no state on ``ref_clk`` waits for ``clk_1g`` longer than 64 cycles. The ``clk_1g`` domain is held in reset while ``wake`` is low.
      - Several sleep and wake bursts after bring-up, checking ``preset`` and ``track`` timing and reading back ``errors``.
    * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst moves ``centre`` by its net votes.
-     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(33 * votes / ``kvco``). A burst aborts a count and keeps the codes.
+     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(17 * votes / ``kvco``). A burst aborts a count and keeps the codes.
      - Drift after training, with and without bursts closer than the re-centring period.
    * - The gear shift starts from the preamble in the ``clk_1g`` data, not from ``preset`` falling, and puts ``track`` 16 to 24 UI after the first preamble edge for every slot and arrival.
      - The detector finds the slot of the first preamble bit and raises ``track`` 18 to 21 UI after that sample, on a rising or falling ``clk_1g`` edge, with ``gear_delay`` 0.

@@ -21,6 +21,7 @@ module rx_cdc (
   input  logic        self_test,
   input  logic        prbs31,
   input  logic [2:0]  gear_delay,
+  input  logic        scan_active,
   input  logic        capture,
   output logic        ack_ref,
   output logic [19:0] result_ref,
@@ -36,6 +37,7 @@ module rx_cdc (
   output logic        self_test_1g,
   output logic        prbs31_1g,
   output logic [2:0]  gear_delay_1g,
+  output logic        scan_1g,
   input  logic        ack_1g,
   input  logic [19:0] result_1g,
   input  logic [15:0] errors_1g
@@ -69,8 +71,9 @@ module rx_cdc (
   rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req),        .q(req_1g));
   rx_sync2 #(.WIDTH(4)) u_mode      (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
                                      .q({mode_1g, slicer_1g}));
-  rx_sync2 #(.WIDTH(5)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n), .d({self_test, prbs31, gear_delay}),
-                                     .q({self_test_1g, prbs31_1g, gear_delay_1g}));
+  rx_sync2 #(.WIDTH(6)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
+                                     .d({self_test, prbs31, gear_delay, scan_active}),
+                                     .q({self_test_1g, prbs31_1g, gear_delay_1g, scan_1g}));
 
   // handshake back to ref_clk
   rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_ref));

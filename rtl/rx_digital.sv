@@ -76,7 +76,7 @@ module rx_digital (
   logic [7:0]  scan_d0, scan_d180, scan_low, scan_high;
 
   // clk_1g domain
-  logic        lane_rst_n, gear_run, vote_en, req_1g, self_test_1g, prbs31_1g;
+  logic        lane_rst_n, gear_run, vote_en, req_1g, self_test_1g, prbs31_1g, scan_1g;
   logic [1:0]  mode_1g, slicer_1g;
   logic [2:0]  gear_delay_1g;
   logic        ack_1g;
@@ -138,9 +138,9 @@ module rx_digital (
 
   rx_cdc u_cdc (
     .ref_clk, .rst_n, .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
-    .self_test, .prbs31, .gear_delay, .capture, .ack_ref, .result_ref, .errors_ref,
+    .self_test, .prbs31, .gear_delay, .scan_active, .capture, .ack_ref, .result_ref, .errors_ref,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
-    .self_test_1g, .prbs31_1g, .gear_delay_1g, .ack_1g, .result_1g, .errors_1g
+    .self_test_1g, .prbs31_1g, .gear_delay_1g, .scan_1g, .ack_1g, .result_1g, .errors_1g
   );
 
   // clk_1g domain
@@ -154,7 +154,7 @@ module rx_digital (
   );
 
   rx_votes u_votes (
-    .clk_1g, .rst_n(lane_rst_n), .data_q, .edge_q, .vote_en, .track, .votes
+    .clk_1g, .rst_n(lane_rst_n), .data_q, .edge_q, .vote_en, .hold(scan_1g), .track, .votes
   );
 
   rx_prbs_check u_checker (

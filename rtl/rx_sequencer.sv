@@ -161,8 +161,8 @@ module rx_sequencer (
     // sent is the inverse, x ^ 8'h7F, and the idle squelch moves it down.
     offset_code = ones_high ? trial : code;
     squelched   = (offset_code >= 8'd253 ? 8'hFF : offset_code + SQUELCH) ^ 8'h7F;
-    // one tracking-gain vote moves the VCO 33 units of 15.26 kHz
-    vote_numerator = ($signed({{7{measure_result[19]}}, measure_result}) <<< 5)
+    // one tracking-gain vote moves the VCO 17 units of 15.26 kHz
+    vote_numerator = ($signed({{7{measure_result[19]}}, measure_result}) <<< 4)
                    + $signed({{7{measure_result[19]}}, measure_result});
     base_moved     = $signed({3'b000, centre_base}) + 11'(quotient);
   end

@@ -4,28 +4,38 @@
 // Each clk_1g word gives eight Alexander decisions, the last one pairing the
 // previous word's newest bit with this word's oldest. We add late (UP) less early
 // (DN) decisions while vote_en is high, counting a decision twice before track
-// rises because the pump runs at double current then. The sum clears when vote_en
-// rises and holds after it falls, until the next burst.
+// rises because the pump runs at double current then. A decision with no
+// transition also leaves a little charge on C1, about -0.045 of a tracking vote
+// in the pump's characterisation at every corner, so each one takes 3/64 of a
+// vote off. The sum is kept in 1/64 votes and given out in whole votes; it clears
+// when vote_en rises and holds after it falls, until the next burst. It also holds
+// while a margin scan moves the data-slicer trims, whose wrong decisions would
+// otherwise vote.
 module rx_votes (
   input  logic               clk_1g,
   input  logic               rst_n,
   input  logic [7:0]         data_q,
   input  logic [7:0]         edge_q,
   input  logic               vote_en,
+  input  logic               hold,
   input  logic               track,
   output logic signed [19:0] votes
 );
-  localparam logic signed [20:0] VOTE_MAX = 21'sd524287;
-  localparam logic signed [20:0] VOTE_MIN = -21'sd524287;
+  localparam logic signed [26:0] SUM_MAX = 27'sd33554431;
+  localparam logic signed [26:0] SUM_MIN = -27'sd33554431;
+  localparam logic [3:0]         QUIET_WEIGHT = 4'd3;   // in 1/64 votes
 
   logic [8:0] data_serial;   // [0] is the previous word's newest bit
   logic [7:0] edge_serial;
   logic       last_data, last_edge;
-  logic [7:0] late, early, late_q, early_q;
-  logic       count_q, double_q, vote_en_d;
-  logic [3:0] late_count, early_count;
+  logic [7:0] late, early, quiet, late_q, early_q, quiet_q;
+  logic       count_q, hold_q, double_q, vote_en_d;
+  logic [3:0] late_count, early_count, quiet_count;
   logic signed [5:0]  net;
-  logic signed [20:0] sum;
+  logic [7:0]         quiet_units;
+  logic signed [12:0] net64;
+  logic signed [25:0] total;
+  logic signed [26:0] sum;
 
   // serial order
   assign data_serial = {data_q[7], data_q[3], data_q[6], data_q[2], data_q[5], data_q[1], data_q[4], data_q[0],
@@ -37,19 +47,27 @@ module rx_votes (
     for (int i = 0; i < 8; i++) begin
       late[i]  = (data_serial[i] != data_serial[i+1]) && (edge_serial[i] == data_serial[i+1]);
       early[i] = (data_serial[i] != data_serial[i+1]) && (edge_serial[i] == data_serial[i]);
+      quiet[i] = (data_serial[i] == data_serial[i+1]);
     end
 
   always_comb begin
     late_count  = '0;
     early_count = '0;
+    quiet_count = '0;
     for (int i = 0; i < 8; i++) begin
       late_count  = late_count + {3'd0, late_q[i]};
       early_count = early_count + {3'd0, early_q[i]};
+      quiet_count = quiet_count + {3'd0, quiet_q[i]};
     end
     net = $signed({2'b00, late_count}) - $signed({2'b00, early_count});
     if (double_q) net = net <<< 1;
-    sum = {votes[19], votes} + {{15{net[5]}}, net};
+    quiet_units = 8'(quiet_count) * 8'(QUIET_WEIGHT);
+    net64 = ($signed({{7{net[5]}}, net}) <<< 6) - $signed({5'd0, quiet_units});
+    sum = {total[25], total} + {{14{net64[12]}}, net64};
   end
+
+  // whole votes, rounded
+  assign votes = 20'((total + 26'sd32) >>> 6);
 
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin
@@ -57,23 +75,27 @@ module rx_votes (
       last_edge <= 1'b0;
       late_q    <= '0;
       early_q   <= '0;
+      quiet_q   <= '0;
       count_q   <= 1'b0;
+      hold_q    <= 1'b0;
       double_q  <= 1'b0;
       vote_en_d <= 1'b0;
-      votes     <= '0;
+      total     <= '0;
     end else begin
       last_data <= data_q[7];
       last_edge <= edge_q[7];
       late_q    <= late;
       early_q   <= early;
+      quiet_q   <= quiet;
       count_q   <= vote_en;
+      hold_q    <= hold;
       double_q  <= ~track;
       vote_en_d <= vote_en;
-      if (vote_en && !vote_en_d) votes <= '0;
-      else if (count_q) begin
-        if (sum > VOTE_MAX) votes <= VOTE_MAX[19:0];
-        else if (sum < VOTE_MIN) votes <= VOTE_MIN[19:0];
-        else votes <= sum[19:0];
+      if (vote_en && !vote_en_d) total <= '0;
+      else if (count_q && !hold_q) begin
+        if (sum > SUM_MAX) total <= SUM_MAX[25:0];
+        else if (sum < SUM_MIN) total <= SUM_MIN[25:0];
+        else total <= sum[25:0];
       end
     end
 endmodule

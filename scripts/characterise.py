@@ -51,7 +51,8 @@ def scalars(report, prefix=""):
     """The numbers of a nested report as one flat dict, names joined by underscores."""
     flat = {}
     for key, value in report.items():
-        name = f"{prefix}{key}"
+        part = "_".join(str(item) for item in key) if isinstance(key, tuple) else str(key)
+        name = f"{prefix}{part}"
         if isinstance(value, dict):
             flat.update(scalars(value, f"{name}_"))
         elif isinstance(value, (int, float)) and not isinstance(value, bool):

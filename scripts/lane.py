@@ -30,6 +30,9 @@ LEAVES = ["rx_frontend", "ctle", "strongarm", "alexander_pd", "charge_pump", "lo
           "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias"]
 BENCH_PARTS = ["channel", "bench_tx"]
 SLICERS = ["d0", "d180", "e90", "e270"]
+# The recovered clock follows the payload's pattern by a few hundredths of a UI, so the
+# settled phase is the mean over one whole PRBS7 period at the end of the burst.
+SETTLE_UI = 127
 DATA = [f"data{index}" for index in range(8)]
 EDGES = [f"edge{index}" for index in range(8)]
 CAPTURE_DELAY = 500e-12
@@ -365,9 +368,10 @@ def analyse(data, bits, arrival_pads, vdd):
                                           measure.crossings(time, clk180, threshold))))
     clock_edges = clock_edges[clock_edges > T_PRESET - 4 * UI]
     phase = measure.sampling_phase(clock_edges, edge, UI)
-    results["lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI)
-    results["start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI)
-    results["settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, after=edge)[0] % 1
+    results["lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
+    results["start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
+    results["settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, settle_ui=SETTLE_UI,
+                                                        after=edge)[0] % 1
     traces["first_edge"] = edge
     traces["clock_edges"] = clock_edges
     traces["phase"] = phase

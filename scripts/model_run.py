@@ -115,18 +115,24 @@ def half_step_delay(params):
 BURST_UI = 232
 
 
-def burst_lock(times, first_edge):
+# settled phase of a preamble burst over 64 UI; of a PRBS7 burst over one whole period,
+# since there the recovered clock follows the pattern by a few hundredths of a UI
+SETTLE_PREAMBLE_UI = 64
+SETTLE_PRBS7_UI = 127
+
+
+def burst_lock(times, first_edge, settle_ui=SETTLE_PREAMBLE_UI):
     """Lock time, start phase and phase of one burst, over the instants while data arrives."""
     times = times[times <= first_edge + (BURST_UI - 1) * UI]
     phase = measure.sampling_phase(times, first_edge, UI)
-    return (measure.lock_time(times, phase, first_edge, UI),
-            measure.start_phase(times, phase, first_edge, UI), phase)
+    return (measure.lock_time(times, phase, first_edge, UI, settle_ui=settle_ui),
+            measure.start_phase(times, phase, first_edge, UI, settle_ui=settle_ui), phase)
 
 
 def single_lock(times, first_edge):
-    """Lock time of one burst; a burst that never settles has no finite lock time."""
+    """Lock time of one PRBS7 burst; a burst that never settles has no finite lock time."""
     try:
-        return burst_lock(times, first_edge)[0]
+        return burst_lock(times, first_edge, SETTLE_PRBS7_UI)[0]
     except MeasureError as error:
         if "never settles" not in str(error):
             raise RunError(f"single burst: {error}") from error
@@ -384,7 +390,7 @@ def analyse(mode, figures, trace, params, codes):
         times = times[times <= first_edge + (BURST_UI - 1) * UI]
         try:
             phase = measure.sampling_phase(times, first_edge, UI)
-            start = measure.start_phase(times, phase, first_edge, UI)
+            start = measure.start_phase(times, phase, first_edge, UI, settle_ui=SETTLE_PRBS7_UI)
         except MeasureError as error:
             raise RunError(f"single burst: {error}") from error
         table = trace.with_name("burst_phase.txt")

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import pytest
 
@@ -77,7 +76,8 @@ def test_read_missing_file(tmp_path):
         model_params.read(tmp_path / "absent.txt")
 
 
-def test_committed_nominal_file_matches_its_generator():
-    back = model_params.read(Path(__file__).parent / "cases" / "model_params_tt.txt")
+def test_nominal_set_survives_a_round_trip(tmp_path):
+    model_params.write(tmp_path / "nominal.txt", nominal_params(), ["made-up nominal set"])
+    back = model_params.read(tmp_path / "nominal.txt")
     for key, value in nominal_params().items():
         assert back[key] == pytest.approx(value, rel=1e-11, abs=1e-30)
