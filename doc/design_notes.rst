@@ -296,3 +296,20 @@ VCO table settling
 Aborted operating points
   ngspice can print "op simulation(s) aborted" and still exit 0, so the deck
   runner now fails on it.
+
+Logic bench on the characterised set
+  On the made-up nominal set every case passed. On the characterised tt set
+  three failed, in four recorded attempts. First, one vote had been taken as
+  1.5 UI of pump current, while the characterisation gives 0.78 UI (95 to 98 ps
+  at every corner), so ``centre`` moved twice as far as the votes meant; the
+  vote now counts 17 units of 15.26 kHz, not 33. Second, the pump leaves about
+  -0.045 of a vote on C1 for each decision with no transition, which the loop
+  answers with extra late votes, so ``centre`` crept up several MHz a burst and
+  the PRBS31 case started 27 MHz off; such decisions now count -3/64. Third, a
+  margin scan's wrong decisions voted too, and a 280,000-bit scan burst moved
+  ``centre`` off the DAC; votes now hold while the scan runs. Still failing is
+  drift_close_bursts, whose steps of 0.5 % supply and 10 C move the VCO about
+  38 MHz each on the characterised slopes (0.96 per unit supply and
+  -4.8e-4 per C, against 1.0 and -2e-4 in the nominal set), which a single
+  burst cannot pull in, so its votes cannot re-centre it. It stays in the bench
+  as a failing case.
