@@ -31,6 +31,7 @@ check: lint test
 plots: lane
 	$(PYTHON) doc/plots/plot_channel.py --dir $(RUNS)/channel
 	$(PYTHON) doc/plots/plot_eye.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)/lane
+	$(PYTHON) doc/plots/plot_lock.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)
 
 clean:
 	rm -rf build

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reviewers who had only the
-requirements and the plan. Each finding below was checked against the plan and
-the plan was fixed. The last column names the test or run that covers the
-finding, or the part that will bring it where that part is not built yet.
+requirements and the plan, and a third time after the first transistor lane.
+Each finding below was checked against the plan and the plan was fixed. The last column names the test or run that covers the
+finding.
 
 First review
 ------------
@@ -27,12 +27,12 @@ First review
      - A ripple cap of C1/20 puts a pole inside the loop bandwidth, giving 4 to 7 dB of peaking and slow lock.
      - high
      - No ripple cap. All capacitance on the control node is at most 30 fF and its R*C counts in the loop delay.
-     - Detector and charge-pump bench prints the control-node capacitance and the detector and pump delay. The model's peaking row will use them.
+     - The loop characterisation in the model and lane benches measures the control-node capacitance and the loop delay end to end, and the model's peaking and lock rows use them at every corner.
    * - 3
      - With the full loop delay (1.5 to 1.8 UI) no single loop gain meets both 28-UI lock and the +-0.05 UI dither.
      - high
      - Gear shift: the acquisition step is 0.026 UI for 24 UI after ``preset`` falls, then ``track`` halves the pump current. C1 is 16 pF.
-     - The transistor lane drives ``track`` 24 UI after ``preset`` falls. The model's lock sweep comes with the model.
+     - The model's lock sweep over start phases and +-5 MHz at every corner (row ``lock``), with ``track`` as the logic raises it. The transistor lane drives ``track`` where the logic raised it on the model for the same arrival.
    * - 4
      - Wire loads only between blocks, and a VCO table without the clock loads, leave the lane's VCO 120 to 250 MHz off the trained frequency.
      - high
@@ -42,7 +42,7 @@ First review
      - The margin scan starts from the calibrated code and clips or wraps at the end of a +-150 mV trim range, reporting a short eye.
      - medium
      - 8-bit trim with a 1.8-mV LSB and at least +-200 mV at every corner. The scan stops at the ends and sets ``status.scan_clipped``.
-     - Slicer bench prints the trim range at every corner. The clipping case comes with the logic and the model.
+     - Slicer bench prints the trim range at every corner. Logic bench case margin_scan (a data slicer 60 mV off).
    * - 6
      - PRBS7 reaches the CTLE at 0.40 to 0.45 Vppd, above a 0.3 Vppd linear range.
      - medium
@@ -52,12 +52,12 @@ First review
      - ``ref_clk`` withdrawn after bring-up stops the sequencer and registers.
      - medium
      - ``ref_clk`` is a permanent input and a frequency reference only during bring-up.
-     - Comes with the logic: a bench case with several sleep and wake bursts.
+     - Logic bench case sleep_wake: three sleep and wake bursts after bring-up, with ``preset`` and ``track`` timing and ``errors`` read back.
    * - 8
      - A 3-bit gain code and short counts leave Kvco*Icp 12 % off target.
      - medium
      - 4-bit gain code in 2-uA steps and counts over 2048 reference cycles at +-32 LSB.
-     - The lane's tuning step picks the gain code from Kvco measured at +-32 LSB. The logic case sweeping Kvco comes with the logic.
+     - The logic picks the gain code from Kvco counted at +-32 LSB over 2048 cycles. Logic bench cases kvco_1500, kvco_2000 and kvco_2500.
    * - 9
      - ``vterm`` from a divider moves +-22.5 mV with the supply alone.
      - low
@@ -79,8 +79,8 @@ Second review
    * - 1
      - Codes trained at 0.700 V leave the VCO 2 % off at 0.686 V, so a burst after supply or temperature drift never locks.
      - high
-     - Not fixed yet. Re-centring against ``ref_clk`` during sleep needs the logic.
-     - Pending: a model case with the burst at another supply and temperature than training.
+     - The logic re-centres against ``ref_clk`` in sleep, and every burst moves ``centre`` by its net detector votes.
+     - Logic bench cases drift_recentre, drift_no_recentre and drift_close_bursts (the last still fails, see the pending list).
    * - 2
      - A pump left on while ``preset`` is high drives a constant current from untrimmed slicers during training, so the next burst starts about 100 MHz off.
      - high
@@ -94,13 +94,13 @@ Second review
    * - 4
      - ``preset`` falls on the 32-UI ``ref_clk`` grid, so the preamble may arrive up to 30 UI later, after the gear shift.
      - high
-     - Not fixed yet. The gear count must start from preamble transitions seen in the data, which needs the logic.
-     - Pending: a model sweep of arrival over a full ``ref_clk`` period.
+     - The gear count starts from the preamble detected in the ``clk_1g`` data words.
+     - Logic bench case arrival_sweep: arrival over a whole reference period and the first edge over the eight positions in a word.
    * - 5
      - The synchroniser delays ``track`` to 32 to 40 UI, and ``track`` can stay high from the last burst.
      - medium
-     - Not fixed yet. The gear count and ``track`` must clear while ``preset`` is high, with the synchroniser latency counted in ``gear_delay``.
-     - Pending: two consecutive bursts in the logic bench with the RTL's timing.
+     - The gear count and ``track`` clear asynchronously while ``preset`` is high, and the default ``gear_delay`` counts the RTL's latency.
+     - Logic bench case sync_extremes: both synchroniser extremes and two bursts in a row.
 
 Results of the covering runs
 ----------------------------

@@ -16,34 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["rx_frontend", "ctle", "strongarm", "alexander_pd", "charge_pump", "loop_filter",
           "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias"]
 
-# key: number of values, None for a table of any length
-KEYS = {
-    "ui_s": 1, "vdd_v": 1, "temp_c": 1, "res_scale": 1, "cap_scale": 1, "wire_scale": 1,
-    "line_delay_s": 1, "line_step_dt_s": 1, "line_step_v": None, "ctle_offset_v": 1,
-    "ctle_cubic_per_v2": 1, "slicer_offset_v": 1, "trim_threshold_v": 256, "clk_to_q_s": 1,
-    "pump_q_late_c": 32, "pump_q_early_c": 32, "pump_q_none_c": 32,
-    "pump_q_late_pre_c": 32, "pump_q_early_pre_c": 32,
-    "loop_r_ohm": 1, "loop_c1_f": 1, "ctrl_cap_f": 1, "loop_delay_s": 1, "preset_tau_s": 1,
-    "vco_ctrl_v": None, "vco_freq_hz": None, "vco_supply_slope": 1, "vco_temp_slope_per_c": 1,
-    "divider_delay_s": 1, "dac_v": 256, "channel_loss_db": 1,
-}
-
-
 def check(params):
-    """Every key present once with its size, every value finite."""
-    missing = sorted(set(KEYS) - set(params))
-    if missing:
-        raise MeasureError(f"characterisation lacks {', '.join(missing)}")
-    for key, size in KEYS.items():
-        values = params[key] if isinstance(params[key], (list, tuple)) else [params[key]]
-        if size is not None and len(values) != size:
-            raise MeasureError(f"{key}: {len(values)} values, want {size}")
-        if not values or not all(isinstance(v, (int, float)) and abs(v) < float("inf") and v == v
-                                 for v in values):
-            raise MeasureError(f"{key}: empty or not finite")
-    grid = len(params["vco_ctrl_v"])
-    if len(params["vco_freq_hz"]) != 16 * grid:
-        raise MeasureError(f"vco_freq_hz: {len(params['vco_freq_hz'])} values for {grid} ctrl points")
+    """The set as the model's parameter file takes it: every key once, sized and finite."""
+    try:
+        model_params.check(params)
+    except model_params.ParamsError as error:
+        raise MeasureError(f"characterisation: {error}") from error
     return params
 
 
