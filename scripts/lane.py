@@ -368,9 +368,9 @@ def analyse(data, bits, arrival_pads, vdd):
                                           measure.crossings(time, clk180, threshold))))
     clock_edges = clock_edges[clock_edges > T_PRESET - 4 * UI]
     phase = measure.sampling_phase(clock_edges, edge, UI)
-    results["lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
-    results["start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
-    results["settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, settle_ui=SETTLE_UI,
+    results["lane_lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
+    results["lane_start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
+    results["lane_settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, settle_ui=SETTLE_UI,
                                                         after=edge)[0] % 1
     traces["first_edge"] = edge
     traces["clock_edges"] = clock_edges
@@ -434,10 +434,10 @@ def lane_bench(corner, params, figures):
     results["lane_cpu_s"] = seconds
 
     start = same_start(params, corner.folder / "model_start", binary, logic, arrival_ui,
-                       results["start_phase_ui"])
+                       results["lane_start_phase_ui"])
     results["model_start_phase_ui"] = start["burst_start_phase_ui"]
     results["model_lock_ui"] = start["burst_lock_ui"]
-    results["lock_agreement_ui"] = abs(start["burst_lock_ui"] - results["lock_ui"])
+    results["lock_agreement_ui"] = abs(start["burst_lock_ui"] - results["lane_lock_ui"])
     results["model_scan_height_mv"] = figures["scan_height_mv"]
     results["model_eye_width_ui"] = figures["model_eye_width_ui"]
     results["height_agreement_pct"] = measure.agreement_pct(figures["scan_height_mv"],
