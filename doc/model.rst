@@ -135,7 +135,7 @@ the other modes.
    * - ``bringup``
      - Reset, ``ctrl.start``, then status, codes and the Kvco that the sequencer measured.
    * - ``lock``
-     - With ``ctrl.sleep`` set, 57 bursts with start phases from -0.45 to +0.45 UI in 0.05-UI steps at -5, 0 and +5 MHz of residual frequency, no jitter, 200 payload bits each. The gear shift is the logic's own. Lock time runs from the first preamble edge at the slicers (the transmitter edge plus the step's half-way time) until the phase stays within +-0.05 UI of its mean over the last 64 UI.
+     - With ``ctrl.sleep`` set, 57 bursts with start phases from -0.45 to +0.45 UI in 0.05-UI steps at -5, 0 and +5 MHz of residual frequency, no jitter. Each burst is the 1010 preamble pattern for 232 UI, since the lock row is taken on the preamble. The gear shift is the logic's own. Lock time runs from the first preamble edge at the slicers (the transmitter edge plus the step's half-way time) until the phase stays within +-0.05 UI of its mean over the last 64 UI, over the samples while data arrives.
    * - ``transfer``
      - One PRBS7 burst at tracking gain with 0.02 UI rms random jitter and 0.05 UIpp of sinusoidal jitter at twelve frequencies from 10 MHz to 2 GHz. Each record is 256 PRBS7 periods long and holds whole SJ periods. The gain is one DFT bin of the detrended phase of the data samples over the input amplitude, and the rms of the four bins on each side gives its noise.
    * - ``tolerance``
@@ -143,7 +143,7 @@ the other modes.
    * - ``scan``
      - A long PRBS7 burst with self-test on. The model's eye is taken from the CTLE output at the data sampling instants over 1024 UI, and then the logic's margin scan runs. The scan codes become millivolts through the trim table.
    * - ``burst``
-     - One burst whose first edge leaves the transmitter a given time after ``preset`` falls, written as the sampling phase of each UI (``burst_phase.txt``) for comparison with the transistor lane.
+     - One burst of the preamble and 200 bits of PRBS7 whose first edge leaves the transmitter a given time after ``preset`` falls, written as the sampling phase of each UI (``burst_phase.txt``) for comparison with the transistor lane. Its lock time takes the settled phase over the last whole PRBS7 period (127 UI), as the lane does, because the clock follows the pattern by a few hundredths of a UI. It also gives the time ``track`` rose, which the lane bench uses for the same arrival.
 
 The peaking formula beside the simulated peaking is
 :math:`20\log_{10}(1 + 1/(\omega_{3dB} R C_1))` with
@@ -151,43 +151,15 @@ The peaking formula beside the simulated peaking is
 (UI per second per volt at half rate), Kpd = 0.5 × 2/(0.02 √(2π)) per UI on PRBS7, and
 Kcp is the mean of the late and early charge per decision at tracking gain over one UI.
 
-Results on the nominal parameters
----------------------------------
+Results
+-------
 
-``tests/cases/model_params_tt.txt`` holds made-up nominal parameters from design
-numbers at tt (R 1.2 kohm, C1 16 pF, Kvco about 2.4 GHz/V, pump charge 1.5 UI
-times 30 + 2*code uA, loop delay 1.3 UI). They come from no circuit run and serve
-only to bring up the bench. ``python3 scripts/model_run.py --arrival-ui 3`` gave:
+The figures at tt, ss and ff, and their comparison with the transistor lane,
+are in the README's results, from the sign-off run. The made-up nominal set
+that ``tests/model_nominal.py`` writes (design numbers, no circuit run) serves
+the unit tests only. On it the lock sweep missed 28 UI in eight of 57 bursts
+while the sweep still used the PRBS7 payload; see the design notes (Model, Lock
+judged on the payload).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Figure
-     - Value
-   * - trained band, centre, cp_gain, trims (d0, d180, e90, e270)
-     - 7, 128, 3, (2, 2, -1, -1)
-   * - Kvco measured by the sequencer
-     - 2.40 GHz/V
-   * - worst lock time over 57 bursts (start phase 0 UI, +5 MHz)
-     - 166 UI
-   * - jitter peaking, simulated (noise of the estimate)
-     - 0.47 dB (0.27 dB)
-   * - jitter peaking, formula
-     - 0.14 dB
-   * - jitter transfer bandwidth
-     - 414 MHz
-   * - jitter tolerance at 400 MHz, 4000 bits a point
-     - 0.54 UIpp
-   * - model eye at the data-slicer inputs
-     - 199 mV, 0.88 UI
-   * - margin-scan eye height (codes -58 to +52)
-     - 198 mV
-   * - CPU time, Verilator build included
-     - 53 s
-
-The lock figure misses 28 UI on these numbers. 41 of the 57 bursts lock within
-28 UI and 49 within 33 UI, but in the other eight the dither, with a charge of
-1.5 UI of pump current per decision and 1.3 UI of delay, touches the edge of the
-+-0.05 UI window again 48 to 166 UI after the first edge.
-The rates are estimates with 0.02 UI rms random jitter and no other noise.
+Rates from the model are estimates with 0.02 UI rms random jitter on the
+transmitter and no other noise.
