@@ -275,17 +275,50 @@ Votes
 
 In every ``clk_1g`` word the logic forms the eight Alexander decisions of the
 serial order, the first pairing the last bit of the previous word with the
-first of this one. A late decision (UP) counts +1 and an early one (DN) -1,
-and a decision before ``track`` rises counts twice because the pump runs at
-double current then. A decision with no transition counts -3/64. The pump's
-characterisation shows a small charge into C1 on such decisions, -0.06 to
--0.15 fC against 1.4 to 2.8 fC for a tracking vote (about -0.045 of a vote at
-every corner), and on a long burst the loop answers it with extra late votes.
-Without the correction ``centre`` crept up by several MHz a burst on the
-model at tt. The sum is kept in 1/64 votes and rounded to whole votes. It is
-cleared when the pump starts and stops when
-``preset`` rises, both seen through a synchroniser, so it covers the same words
-as the pump to within a word at each end.
+first of this one. Each decision adds a weight in 1/64 of a tracking vote, the
+charge that the pump's characterisation gives for that kind of decision over
+the mean of a late and an early one, and a decision before ``track`` rises
+counts twice because the pump runs at double current then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Decision
+     - Charge at gain code 3, tracking (fC)
+     - Weight (1/64 vote)
+   * - late (UP)
+     - 1.68
+     - +63
+   * - early (DN)
+     - -1.73
+     - -65
+   * - late, right after a transition
+     - 2.19
+     - +82
+   * - early, right after a transition
+     - -2.23
+     - -84
+   * - no transition
+     - -0.08
+     - -3
+
+A transition right after another one (as in 1010) takes about 30 % more
+charge, because the detector's stale windows act differently there. Note that
+on the lane's channel the locked loop votes mostly early on such transitions
+and mostly late on those that end a run, so equal weights read a net late
+count while C1 stays put. On the model at tt that was about +40 votes in a
+1000-bit burst, 10 MHz of false move, and each burst on the drift case then
+corrected only 14 of the 38 MHz it saw. With the weights the sum tracks the
+charge on C1 to within about 1 mV (one DAC code). The small charge on a
+decision with no transition is answered by the loop with extra late votes on a
+long burst, so it must be counted too. The ratios are the same at every gain
+code of the characterised tt set.
+
+The sum is kept in 1/64 votes and rounded to whole votes. It is cleared when
+the pump starts and stops when ``preset`` rises, both seen through a
+synchroniser, so it covers the same words as the pump to within a word at each
+end.
 
 The sum times the charge of one vote is the charge that C1 took in the burst.
 With Kvco * Icp at its trained value, one vote at tracking gain moves the VCO by

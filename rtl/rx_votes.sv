@@ -2,15 +2,13 @@
 // Net detector votes of a burst
 //
 // Each clk_1g word gives eight Alexander decisions, the last one pairing the
-// previous word's newest bit with this word's oldest. We add late (UP) less early
-// (DN) decisions while vote_en is high, counting a decision twice before track
-// rises because the pump runs at double current then. A decision with no
-// transition also leaves a little charge on C1, about -0.045 of a tracking vote
-// in the pump's characterisation at every corner, so each one takes 3/64 of a
-// vote off. The sum is kept in 1/64 votes and given out in whole votes; it clears
-// when vote_en rises and holds after it falls, until the next burst. It also holds
-// while a margin scan moves the data-slicer trims, whose wrong decisions would
-// otherwise vote.
+// previous word's newest bit with this word's oldest. We weigh each decision by
+// the charge the pump puts on C1 for it, in 1/64 of a tracking vote, and add the
+// weights while vote_en is high. A decision counts twice before track rises
+// because the pump runs at double current then. The sum clears when vote_en
+// rises and holds after it falls, until the next burst. It also holds while a
+// margin scan moves the data-slicer trims, whose wrong decisions would otherwise
+// vote.
 module rx_votes (
   input  logic               clk_1g,
   input  logic               rst_n,
@@ -23,16 +21,24 @@ module rx_votes (
 );
   localparam logic signed [26:0] SUM_MAX = 27'sd33554431;
   localparam logic signed [26:0] SUM_MIN = -27'sd33554431;
-  localparam logic [3:0]         QUIET_WEIGHT = 4'd3;   // in 1/64 votes
+
+  // Weights in 1/64 of a tracking vote, from the pump's charge per decision. A
+  // transition right after another one takes about 30 % more charge, and on this
+  // channel the locked loop votes mostly early on those and late on the others,
+  // so equal weights read a net late count while C1 stays put.
+  localparam logic [6:0] LATE_WEIGHT        = 7'd63;
+  localparam logic [6:0] EARLY_WEIGHT       = 7'd65;
+  localparam logic [6:0] LATE_AFTER_WEIGHT  = 7'd82;
+  localparam logic [6:0] EARLY_AFTER_WEIGHT = 7'd84;
+  localparam logic [6:0] QUIET_WEIGHT       = 7'd3;
 
   logic [8:0] data_serial;   // [0] is the previous word's newest bit
   logic [7:0] edge_serial;
-  logic       last_data, last_edge;
-  logic [7:0] late, early, quiet, late_q, early_q, quiet_q;
+  logic       last_data, last_edge, last_transition;
+  logic [7:0] late, early, quiet, after, late_q, early_q, quiet_q, after_q;
   logic       count_q, hold_q, double_q, vote_en_d;
-  logic [3:0] late_count, early_count, quiet_count;
-  logic signed [5:0]  net;
-  logic [7:0]         quiet_units;
+  logic [3:0] late_count, early_count, late_after_count, early_after_count, quiet_count;
+  logic [10:0]        late_units, early_units, quiet_units;
   logic signed [12:0] net64;
   logic signed [25:0] total;
   logic signed [26:0] sum;
@@ -48,21 +54,28 @@ module rx_votes (
       late[i]  = (data_serial[i] != data_serial[i+1]) && (edge_serial[i] == data_serial[i+1]);
       early[i] = (data_serial[i] != data_serial[i+1]) && (edge_serial[i] == data_serial[i]);
       quiet[i] = (data_serial[i] == data_serial[i+1]);
+      after[i] = (i == 0) ? last_transition : (data_serial[i-1] != data_serial[i]);
     end
 
   always_comb begin
-    late_count  = '0;
-    early_count = '0;
-    quiet_count = '0;
+    late_count        = '0;
+    early_count       = '0;
+    late_after_count  = '0;
+    early_after_count = '0;
+    quiet_count       = '0;
     for (int i = 0; i < 8; i++) begin
-      late_count  = late_count + {3'd0, late_q[i]};
-      early_count = early_count + {3'd0, early_q[i]};
-      quiet_count = quiet_count + {3'd0, quiet_q[i]};
+      late_count        = late_count + {3'd0, late_q[i] & ~after_q[i]};
+      early_count       = early_count + {3'd0, early_q[i] & ~after_q[i]};
+      late_after_count  = late_after_count + {3'd0, late_q[i] & after_q[i]};
+      early_after_count = early_after_count + {3'd0, early_q[i] & after_q[i]};
+      quiet_count       = quiet_count + {3'd0, quiet_q[i]};
     end
-    net = $signed({2'b00, late_count}) - $signed({2'b00, early_count});
-    if (double_q) net = net <<< 1;
-    quiet_units = 8'(quiet_count) * 8'(QUIET_WEIGHT);
-    net64 = ($signed({{7{net[5]}}, net}) <<< 6) - $signed({5'd0, quiet_units});
+    late_units  = 11'(late_count) * 11'(LATE_WEIGHT) + 11'(late_after_count) * 11'(LATE_AFTER_WEIGHT);
+    early_units = 11'(early_count) * 11'(EARLY_WEIGHT) + 11'(early_after_count) * 11'(EARLY_AFTER_WEIGHT);
+    quiet_units = 11'(quiet_count) * 11'(QUIET_WEIGHT);
+    net64 = $signed({2'b00, late_units}) - $signed({2'b00, early_units});
+    if (double_q) net64 = net64 <<< 1;
+    net64 = net64 - $signed({2'b00, quiet_units});
     sum = {total[25], total} + {{14{net64[12]}}, net64};
   end
 
@@ -71,22 +84,26 @@ module rx_votes (
 
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin
-      last_data <= 1'b0;
-      last_edge <= 1'b0;
+      last_data       <= 1'b0;
+      last_edge       <= 1'b0;
+      last_transition <= 1'b0;
       late_q    <= '0;
       early_q   <= '0;
       quiet_q   <= '0;
+      after_q   <= '0;
       count_q   <= 1'b0;
       hold_q    <= 1'b0;
       double_q  <= 1'b0;
       vote_en_d <= 1'b0;
       total     <= '0;
     end else begin
-      last_data <= data_q[7];
-      last_edge <= edge_q[7];
+      last_data       <= data_q[7];
+      last_edge       <= edge_q[7];
+      last_transition <= data_q[3] != data_q[7];
       late_q    <= late;
       early_q   <= early;
       quiet_q   <= quiet;
+      after_q   <= after;
       count_q   <= vote_en;
       hold_q    <= hold;
       double_q  <= ~track;
