@@ -308,12 +308,17 @@ charge, because the detector's stale windows act differently there. Note that
 on the lane's channel the locked loop votes mostly early on such transitions
 and mostly late on those that end a run, so equal weights read a net late
 count while C1 stays put. On the model at tt that was about +40 votes in a
-1000-bit burst, 10 MHz of false move, and each burst on the drift case then
-corrected only 14 of the 38 MHz it saw. With the weights the sum tracks the
-charge on C1 to within about 1 mV (one DAC code). The small charge on a
-decision with no transition is answered by the loop with extra late votes on a
-long burst, so it must be counted too. The ratios are the same at every gain
-code of the characterised tt set.
+1000-bit burst (10 MHz of false move), and bursts closer than the re-centring
+period then corrected only 14 MHz of a 38 MHz drift step each. The small
+charge on a decision with no transition is answered by the loop with extra
+late votes on a long burst, so it must be counted too. The ratios are the same
+at every gain code of the characterised tt set.
+
+A word's decisions reach the sum two ``clk_1g`` cycles after they were made,
+so the doubling uses ``track`` delayed by two cycles, as the pump saw it. With
+the weights and that delay, the sum matches the charge on C1 to within 0.7 mV
+(about half a DAC code) on every burst of the drift cases at tt, and to within
+0.15 mV on a burst that pulls in a 38 MHz step.
 
 The sum is kept in 1/64 votes and rounded to whole votes. It is cleared when
 the pump starts and stops when ``preset`` rises, both seen through a

@@ -37,6 +37,7 @@ module rx_votes (
   logic       last_data, last_edge, last_transition;
   logic [7:0] late, early, quiet, after, late_q, early_q, quiet_q, after_q;
   logic       count_q, hold_q, double_q, vote_en_d;
+  logic [1:0] track_d;
   logic [3:0] late_count, early_count, late_after_count, early_after_count, quiet_count;
   logic [10:0]        late_units, early_units, quiet_units;
   logic signed [12:0] net64;
@@ -94,6 +95,7 @@ module rx_votes (
       count_q   <= 1'b0;
       hold_q    <= 1'b0;
       double_q  <= 1'b0;
+      track_d   <= '0;
       vote_en_d <= 1'b0;
       total     <= '0;
     end else begin
@@ -106,7 +108,10 @@ module rx_votes (
       after_q   <= after;
       count_q   <= vote_en;
       hold_q    <= hold;
-      double_q  <= ~track;
+      // A word's decisions were made two clk_1g cycles before late_q holds them,
+      // so the doubling takes track as the pump saw it then.
+      track_d   <= {track_d[0], track};
+      double_q  <= ~track_d[1];
       vote_en_d <= vote_en;
       if (vote_en && !vote_en_d) total <= '0;
       else if (count_q && !hold_q) begin
