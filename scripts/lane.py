@@ -298,6 +298,7 @@ def arrivals(seed):
 
 
 def lane_run(corner, logic, arrival_pads, arrival, gear):
+    child_seconds()  # the CPU time counted below is this run's alone
     emf, bits = transmitter(arrival)
     idle = "".join(f"vemf{side} emf{side} 0 {COMMON_MODE}\n" for side in "pn")
     ic_lines, op_seconds = initial_state(corner, logic, idle, gear)

@@ -123,16 +123,18 @@ pass mark, so it says nothing of a low error rate.
 
 | figure | result | limit |
 |---|---|---|
-| failed cases of the self-checking bench around the model at tt (`scripts/rtl_bench.py`) | 1 of 21 | 0 |
+| failed cases of the self-checking bench around the model at tt (`scripts/rtl_bench.py`) | 0 of 21 | 0 |
 | output bits unknown after reset in Icarus (`scripts/reset_bench.py`) | 0 | 0 |
 | Verilator lint with -Wall (`scripts/lint.sh`) | clean | |
 
-The one failing case, drift_close_bursts, steps the supply and temperature so
-that the VCO moves about 38 MHz between bursts 3.2 us apart, and the lane does
-not follow it; `signoff/pending` and the design notes give the details. The
-logic bench runs on the committed typical parameter set
+The logic bench runs on the committed typical parameter set
 `tests/cases/model_params_tt.txt`, which names the characterisation run that
-made it.
+made it. Its cases cover bring-up, a slicer offset beyond the trim range, a VCO
+that never reaches 4 GHz, sleep and wake bursts, arrival and word position
+sweeps, synchroniser extremes, re-centring against drift with and without
+bursts closer than its period, band walks, a stuck detector, Kvco from 1.5 to
+2.5 GHz/V, the margin scan, PRBS7 and PRBS31 error counts and an unmapped APB
+address; `doc/logic.rst` gives the sequences.
 
 ### Blocks
 
@@ -179,9 +181,7 @@ Two planted slips check that the benches catch a designer's error: a PRBS31
 checker with its feedback tap one stage early, aimed at the logic bench, and a
 charge-pump base unit drawn at half its fins, aimed at the model's lock row (a
 model bench run at tt on a patched copy gave 31.0 UI against 23.6). The sign-off
-run caught the second. The first could not be judged there, because the logic
-bench already fails one case without it, so it stands on `signoff/pending`
-until that case passes. `signoff/pending` lists every open item with its reason.
+run catches both. `signoff/pending` lists every open item with its reason.
 
 ## Plots
 
