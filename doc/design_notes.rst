@@ -297,6 +297,32 @@ Aborted operating points
   ngspice can print "op simulation(s) aborted" and still exit 0, so the deck
   runner now fails on it.
 
+Slicer operating points at ff
+  The trim-current operating points failed from the latch's metastable state
+  (q and qb both at 0.35 V), and every point needed gmin stepping. Each point
+  now runs with KLU, no operating-point iteration and a nodeset on q and qb.
+
+Time step in the pump and VCO runs
+  Above a 5-ps maximum step the time step collapsed in the detector's stacks,
+  and at ff the coarse VCO run collapsed at a band-code edge with 4 ps. The pump
+  runs take 5 ps, and the coarse VCO run 3 ps with a retry at 2 ps.
+
+Loop delay needs the quiet run
+  Predicting the edge slicer's sampling instant from the clocking alone missed
+  by 5 ps, as much as the data edge's offset from it, so the bench first runs
+  with a quiet line to find the instant and then places the edge 5 ps either
+  side of it.
+
+Control lines in an included file
+  ngspice took ``$`` in an included stimulus file as a comment, which dropped
+  ``$&var`` from the slicer bisection. The control block now sits in the deck and
+  takes its settings through ``.csparam``.
+
+``edge`` as a port name
+  ``edge`` is a SystemVerilog keyword, so the first logic and model had an
+  escaped port name. The port is ``edges`` in the logic, the model and the
+  benches.
+
 Logic bench on the characterised set
   On the made-up nominal set every case passed. On the characterised tt set
   three failed, and it took five recorded attempts to mend them. First, one vote
@@ -373,6 +399,32 @@ VCO table settling
 Aborted operating points
   ngspice can print "op simulation(s) aborted" and still exit 0, so the deck
   runner now fails on it.
+
+Slicer operating points at ff
+  The trim-current operating points failed from the latch's metastable state
+  (q and qb both at 0.35 V), and every point needed gmin stepping. Each point
+  now runs with KLU, no operating-point iteration and a nodeset on q and qb.
+
+Time step in the pump and VCO runs
+  Above a 5-ps maximum step the time step collapsed in the detector's stacks,
+  and at ff the coarse VCO run collapsed at a band-code edge with 4 ps. The pump
+  runs take 5 ps, and the coarse VCO run 3 ps with a retry at 2 ps.
+
+Loop delay needs the quiet run
+  Predicting the edge slicer's sampling instant from the clocking alone missed
+  by 5 ps, as much as the data edge's offset from it, so the bench first runs
+  with a quiet line to find the instant and then places the edge 5 ps either
+  side of it.
+
+Control lines in an included file
+  ngspice took ``$`` in an included stimulus file as a comment, which dropped
+  ``$&var`` from the slicer bisection. The control block now sits in the deck and
+  takes its settings through ``.csparam``.
+
+``edge`` as a port name
+  ``edge`` is a SystemVerilog keyword, so the first logic and model had an
+  escaped port name. The port is ``edges`` in the logic, the model and the
+  benches.
 
 Logic bench on the characterised set
   On the made-up nominal set every case passed. On the characterised tt set
