@@ -36,8 +36,9 @@ and the transistor lane runs on the codes that the logic found on the model.
 ## Results
 
 Every figure below comes from one `signoff run signoff/narvo.toml`, run by
-`.ci/run` on a fresh clone with an empty HOME (30 minutes on 8 cores, every bench
-at every corner in parallel), unless a line names another run. Lane figures are
+`.ci/run` on a fresh clone with an empty HOME, unless a line names another run.
+That `.ci/run` took 30 min 2 s on 8 cores with every bench at every corner in
+parallel (an earlier run, 30 min 16 s), just over the 30 minutes aimed at. Lane figures are
 from the transistor lane (schematic), model figures from the real-number model
 parameterised from transistor runs of the blocks at the same corner, and logic
 figures from the RTL.
@@ -65,7 +66,7 @@ eye and the lock over the bits compared, not a bit error rate.
 | `track` after the first preamble edge (UI) | 19.7 | 19.8 | 19.7 | 16 to 24 |
 | VCO error at the moment `preset` falls (MHz) | 1.8 | 0.4 | 4.6 | 5 planned |
 | band, centring, gain and trim codes from the logic | 5, 116, 3; -3 -3 0 0 | 13, 123, 12; -3 -3 0 0 | 1, 162, 4; -3 -3 0 0 | |
-| CPU time of the transistor run (s) | 1444 | 1375 | 1533 | 600 planned |
+| CPU time of the transistor run (s) | 877 | 830 | 901 | 600 planned |
 
 The eye is measured on the differential CTLE output at the clock edges that the
 recovered clock put on the data slicers, over the payload, and the width is the
@@ -74,8 +75,7 @@ supply energy over the payload divided by its bits. The lock time is counted
 until the recovered clock stays within 0.05 UI of its settled phase, the mean
 over the last whole PRBS7 period of the burst (127 UI), because the clock follows
 the payload's pattern by a few hundredths of a UI. The CPU times were taken with
-every bench running at once on 8 cores; alone the transistor run takes about
-750 s.
+every bench running at once on 8 cores.
 
 The stretch run at ss with every wire load doubled gives no figure: the VCO
 reaches only 3.52 GHz there, and the characterisation stops at its VCO table.
@@ -98,8 +98,11 @@ margin scan. `doc/model.rst` gives the equations.
 | sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.62 | 0.50 | 0.58 | |
 | loop delay, data edge to VCO phase slope (UI) | 1.30 | 1.55 | 1.17 | 1.5 planned at ss |
 | Kvco the logic measured (GHz/V) | 2.45 | 1.78 | 2.28 | |
-| CPU time of the characterisation (s) | 501 | 497 | 542 | 180 planned |
-| CPU time of the model runs, Verilator build included (s) | 71 | 68 | 66 | 60 planned |
+| CPU time of the characterisation (s) | 495 | 490 | 534 | 180 planned |
+| CPU time of the model runs, Verilator build included (s) | 69 | 68 | 70 | 60 planned |
+
+These CPU times are from the model bench; the lane bench repeats both and took
+494, 493 and 530 s and 69, 68 and 70 s.
 
 The lock sweep is taken on the preamble pattern, continued for the whole burst.
 The tolerance is an estimate from the model: 4000 bits a point with 0.02 UI rms
