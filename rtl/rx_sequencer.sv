@@ -262,6 +262,15 @@ module rx_sequencer (
           default:     offset_timeout <= 1'b1;
         endcase
         state <= FAIL;
+      end else if (walking && burst &&
+                   (state == SAR || state == SAR_WAIT || state == FINE || state == FINE_WAIT)) begin
+        // a burst ends a band walk at once and leaves the codes as they were
+        measure_abort <= 1'b1;
+        band          <= saved_band;
+        centre        <= saved_centre;
+        walking       <= 1'b0;
+        walk_pending  <= 1'b1;
+        state         <= BURST_ARM;
       end else begin
         case (state)
           SLEEP: begin
@@ -464,14 +473,7 @@ module rx_sequencer (
 
           // binary search of the centring code, also used by the band walk
           SAR:
-            if (walking && burst) begin
-              measure_abort <= 1'b1;
-              band          <= saved_band;
-              centre        <= saved_centre;
-              walking       <= 1'b0;
-              walk_pending  <= 1'b1;
-              state         <= BURST_ARM;
-            end else if (!measure_busy && !measure_start) begin
+            if (!measure_busy && !measure_start) begin
               centre         <= trial;
               measure_start  <= 1'b1;
               measure_mode   <= FREQ;
@@ -480,14 +482,7 @@ module rx_sequencer (
               state          <= SAR_WAIT;
             end
           SAR_WAIT:
-            if (walking && burst) begin
-              measure_abort <= 1'b1;
-              band          <= saved_band;
-              centre        <= saved_centre;
-              walking       <= 1'b0;
-              walk_pending  <= 1'b1;
-              state         <= BURST_ARM;
-            end else if (measure_done) begin
+            if (measure_done) begin
               if (!measure_ok) begin
                 if (walking) begin
                   band    <= saved_band;
@@ -512,14 +507,7 @@ module rx_sequencer (
 
           // nearer of code and code + 1 by the long count
           FINE:
-            if (walking && burst) begin
-              measure_abort <= 1'b1;
-              band          <= saved_band;
-              centre        <= saved_centre;
-              walking       <= 1'b0;
-              walk_pending  <= 1'b1;
-              state         <= BURST_ARM;
-            end else if (!measure_busy && !measure_start) begin
+            if (!measure_busy && !measure_start) begin
               centre         <= second ? code + 8'd1 : code;
               measure_start  <= 1'b1;
               measure_mode   <= FREQ;
@@ -528,14 +516,7 @@ module rx_sequencer (
               state          <= FINE_WAIT;
             end
           FINE_WAIT:
-            if (walking && burst) begin
-              measure_abort <= 1'b1;
-              band          <= saved_band;
-              centre        <= saved_centre;
-              walking       <= 1'b0;
-              walk_pending  <= 1'b1;
-              state         <= BURST_ARM;
-            end else if (measure_done) begin
+            if (measure_done) begin
               if (!measure_ok) begin
                 if (walking) begin
                   band    <= saved_band;

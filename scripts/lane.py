@@ -439,8 +439,6 @@ def lane_bench(corner, params, figures):
     results["model_start_phase_ui"] = start["burst_start_phase_ui"]
     results["model_lock_ui"] = start["burst_lock_ui"]
     results["lock_agreement_ui"] = abs(start["burst_lock_ui"] - results["lane_lock_ui"])
-    results["model_scan_height_mv"] = figures["scan_height_mv"]
-    results["model_eye_width_ui"] = figures["model_eye_width_ui"]
     results["height_agreement_pct"] = measure.agreement_pct(figures["scan_height_mv"],
                                                             results["eye_height_mv"])
     results["width_agreement_pct"] = measure.agreement_pct(figures["model_eye_width_ui"],
