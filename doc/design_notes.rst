@@ -20,10 +20,10 @@ Lane operating point does not converge
 
 Centring DAC too slow to sweep in time
   The DAC is a high-value R-2R ladder behind a unity-gain amplifier, so it takes
-  hundreds of nanoseconds to settle after a code change. The VCO tuning step now
-  drives ``ctrl`` from the bench through the DAC's output resistance, takes the
-  DAC's transfer from operating points at all 256 codes, and picks the code whose
-  output is nearest the voltage that gives 4 GHz.
+  hundreds of nanoseconds to settle after a code change. The VCO runs of the
+  loop characterisation therefore drive ``ctrl`` from the bench through the DAC's
+  output resistance, and take the DAC's transfer from operating points at all
+  256 codes.
 
 Payload shorter than the run
   The first bench sent 190 payload bits, so the last sampling instants fell past
@@ -34,7 +34,8 @@ Lane run time
   At a 1-ps print step ngspice also capped its internal step at 1 ps, and the
   sparse solver was the default. With a 2-ps maximum step and KLU the clocking
   runs twice as fast, and the VCO frequency moves by 0.01 % (0.2 MHz at 2.3 GHz).
-  The tuning runs and the lane use the same step, so they agree with each other.
+  The fine VCO runs of the characterisation, which set the 4 GHz point, and the
+  lane use the same 2-ps step, so they agree with each other.
 
 Transient run twice
   Under ``ngspice -b`` a deck whose ``.control`` block runs the transient runs it

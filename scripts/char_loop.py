@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
 PERIOD = 2 * UI
 F_VCO = 4e9
+# Kvco times the acquisition pump current that the logic trims to
+KVCO_ICP_TARGET = 2e9 * 43e-6
 T_MAX = 2e-12
 COMMON_MODE = 0.5
 SWING = 0.125
@@ -886,7 +888,7 @@ def drift_slopes(supply, temp, delta):
 def choose_gain(currents, kvco):
     """Gain code whose acquisition current times Kvco is nearest the loop's target."""
     mean = (currents["up"][0] - currents["dn"][0]) / 2
-    return int(np.argmin(np.abs(mean * kvco - lane.KVCO_ICP_TARGET)))
+    return int(np.argmin(np.abs(mean * kvco - KVCO_ICP_TARGET)))
 
 
 def characterise(folder, header, netlist, vdd):

@@ -36,7 +36,6 @@ SETTLE_UI = 127
 DATA = [f"data{index}" for index in range(8)]
 EDGES = [f"edge{index}" for index in range(8)]
 CAPTURE_DELAY = 500e-12
-KVCO_ICP_TARGET = 2e9 * 43e-6
 WAVE_COLUMNS = 1 + 6 + len(DATA) + len(EDGES)
 
 
@@ -167,8 +166,6 @@ def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None,
     return "".join(lines)
 
 
-START = 1e-9
-DWELL = 1.5e-9
 # clock pin loads at tt, from the slicer and deserialiser benches
 CLOCK_PIN_FF = {"strongarm": 1.40, "deser4": 0.12}
 CLOCK_LOADS_FF = {
@@ -178,11 +175,6 @@ CLOCK_LOADS_FF = {
     "clk270": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4"],
     "clk_1g": 4 * CLOCK_PIN_FF["deser4"] + 2.0,
 }
-
-
-def schedule(values, dwell):
-    """(time, value) steps: the first from time zero, then one every dwell after START."""
-    return [(START + index * dwell if index else 0.0, value) for index, value in enumerate(values)]
 
 
 def dac_table(corner):
@@ -207,29 +199,6 @@ def dac_table(corner):
     if not np.all(np.diff(table) > 0):
         raise MeasureError("centring DAC is not monotonic")
     return table, clock.process_time() - started + child_seconds()
-
-
-def vco_sweep(corner, name, band_steps, ctrl_steps):
-    """Ring with its buffers, dividers and clock loads; band and ctrl stepped in time."""
-    stop = START + DWELL * max(len(band_steps), len(ctrl_steps))
-    stimulus = codes(0, 0, 0, {}, corner.vdd, band_steps, None, buses=("band",))
-    points = []
-    for start, level in ctrl_steps:
-        if points:
-            points.append((start, points[-1][1]))
-        points.append((start + 20e-12, level))
-    stimulus += f"vctrl ctrl_drive 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in points)})\n"
-    stimulus += "".join(f"cload_{net} {net} 0 {{{load}f*cap_scale}}\n" for net, load in CLOCK_LOADS_FF.items())
-    stimulus += f".tran 1p {stop:.6e} 0 {T_MAX} uic\n"
-    folder = corner.prepare(name, "lane_tune.sp", stimulus)
-    data, seconds = run_ngspice(folder, (stop, 3))
-    time, clk0 = data[:, 0], data[:, 1]
-    freqs = []
-    for index in range(max(len(band_steps), len(ctrl_steps))):
-        start = START + index * DWELL
-        freqs.append(measure.frequency(time, clk0, corner.vdd / 2, start + DWELL - 1.1e-9,
-                                       start + DWELL - 10e-12, least=2))
-    return np.array(freqs), seconds
 
 
 def transmitter(arrival):

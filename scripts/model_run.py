@@ -306,34 +306,34 @@ def child_seconds():
     return times.children_user + times.children_system
 
 
-def sources(rtl):
+def sources(rtl, bench):
     rtl_files = sorted(Path(rtl).glob("*.sv"))
     if not rtl_files:
         raise RunError(f"{rtl} holds no .sv file")
     model = ROOT / "model"
     package = model / "narvo_model_pkg.sv"
-    return [package] + rtl_files + [ROOT / "tb" / "model_bench.sv"] + \
-        sorted(f for f in model.glob("*.sv") if f != package)
+    return [package] + rtl_files + [bench] + sorted(f for f in model.glob("*.sv") if f != package)
 
 
-def build(folder, rtl):
+def build(folder, rtl=ROOT / "rtl", top=TOP):
+    """Verilator binary of the testbench tb/<top>.sv with the logic and the model, in folder/obj."""
     objects = folder / "obj"
     # a fresh build every run, so its CPU time counts in the budget
     shutil.rmtree(objects, ignore_errors=True)
     # -fno-inline keeps the modules apart, which cuts the C++ build by about a fifth
-    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP, "-fno-inline",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", TOP] + \
-        [str(f) for f in sources(rtl)]
+    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", top, "-fno-inline",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", top,
+               f"+incdir+{ROOT / 'tb'}"] + [str(f) for f in sources(rtl, ROOT / "tb" / f"{top}.sv")]
     log = folder / "build.log"
     try:
         with open(log, "w") as handle:
             done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     except OSError as error:
         raise RunError(f"cannot run verilator: {error}") from error
-    if done.returncode != 0 or not (objects / TOP).is_file():
+    if done.returncode != 0 or not (objects / top).is_file():
         tail = "\n".join(log.read_text().splitlines()[-20:])
         raise RunError(f"verilator build failed, see {log}\n{tail}")
-    return objects / TOP
+    return objects / top
 
 
 def run_mode(binary, folder, mode, params_file, codes=None, extra=()):

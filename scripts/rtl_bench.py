@@ -3,13 +3,13 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import model_run  # noqa: E402
 from scripts.model_run import child_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,29 +86,12 @@ def merge(logs, groups):
     return results
 
 
-def sources():
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    package = ROOT / "model" / "narvo_model_pkg.sv"
-    model = sorted(f for f in (ROOT / "model").glob("*.sv") if f != package)
-    if not rtl or not model or not package.is_file():
-        raise BenchError("rtl/ or model/ is missing its sources")
-    return [package] + rtl + model + [ROOT / "tb" / "rtl_bench.sv"]
-
-
 def build(folder):
-    """Verilator binary of the bench in folder/obj."""
-    objects = folder / "obj"
-    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", TOP, "-fno-inline",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", TOP,
-               f"+incdir+{ROOT / 'tb'}"] + [str(f) for f in sources()]
-    log = folder / "build.log"
-    shutil.rmtree(objects, ignore_errors=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not (objects / TOP).is_file():
-        tail = "\n".join(log.read_text().splitlines()[-20:])
-        raise BenchError(f"verilator build failed, see {log}\n{tail}")
-    return objects / TOP
+    """Verilator binary of the bench with the logic and the model, in folder/obj."""
+    try:
+        return model_run.build(folder, top=TOP)
+    except model_run.RunError as error:
+        raise BenchError(str(error)) from error
 
 
 def run_group(binary, folder, group, params):
