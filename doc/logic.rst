@@ -181,8 +181,9 @@ covers the DAC's 200 ns settling with room for a 90 mV step.
    ``offset_range`` and keeps that end code.
 
 Bring-up then sets ``done``, raises ``irq`` and puts the lane to sleep
-(``wake`` low, ``preset`` high) until the first burst. It took 184 us on the
-development bench.
+(``wake`` low, ``preset`` high) until the first burst. On the model with the
+characterised tt set it takes 184 us of simulated time (model bench, bring-up
+mode).
 
 The two data slicers are left 3 codes (about 5 mV) of threshold above their balance point,
 so an idle line at 0 V reads 0 on both. Without it the residual offsets can
@@ -355,8 +356,10 @@ With re-centring enabled and bring-up done, the sequencer counts reference
 cycles in sleep, and every ``recentre_period`` of them it raises ``wake`` with
 ``preset`` high, waits 256 cycles and counts the VCO over 1024 cycles. One count
 is 128 units of 15.26 kHz, so ``centre`` moves by
-round(128 * (2048 - count) / ``kvco``) in one step. A 20 MHz drift on the
-development bench was corrected to within 1 MHz in one count. A burst that
+round(128 * (2048 - count) / ``kvco``) in one step. The logic bench's
+drift_recentre case trains on the model at tt, then lowers the supply 2 % and
+moves the temperature 40 C, and the burst after re-centring must lock with no
+payload error. A burst that
 arrives during the count aborts it and leaves every code as it was, and the
 burst starts at once because ``wake`` is already high.
 
