@@ -37,9 +37,9 @@ and the transistor lane runs on the codes that the logic found on the model.
 
 Every figure below comes from one `signoff run signoff/narvo.toml`, run by
 `.ci/run` on a fresh clone with an empty HOME, unless a line names another run.
-That `.ci/run` took 28 min 7 s on 8 cores with every bench at every corner in
-parallel. Two earlier runs of the same benches took 30 min 16 s and 30 min 2 s,
-so the 30 minutes aimed at are met only within the spread between runs. Lane figures are
+That `.ci/run` took 25 min 22 s on 8 cores with every bench at every corner in
+parallel. Three earlier runs of the same benches took 30 min 16 s, 30 min 2 s and
+28 min 7 s, so the 30 minutes aimed at hold with little margin. Lane figures are
 from the transistor lane (schematic), model figures from the real-number model
 parameterised from transistor runs of the blocks at the same corner, and logic
 figures from the RTL.
@@ -67,7 +67,7 @@ eye and the lock over the bits compared, not a bit error rate.
 | `track` after the first preamble edge (UI) | 19.7 | 19.8 | 19.7 | 16 to 24 |
 | VCO error at the moment `preset` falls (MHz) | 1.8 | 0.4 | 4.6 | 5 planned |
 | band, centring, gain and trim codes from the logic | 5, 116, 3; -3 -3 0 0 | 13, 123, 12; -3 -3 0 0 | 1, 162, 4; -3 -3 0 0 | |
-| CPU time of the transistor run (s) | 832 | 783 | 845 | 600 planned |
+| CPU time of the transistor run (s) | 778 | 747 | 785 | 600 planned |
 
 The eye is measured on the differential CTLE output at the clock edges that the
 recovered clock put on the data slicers, over the payload, and the width is the
@@ -99,11 +99,11 @@ margin scan. `doc/model.rst` gives the equations.
 | sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.62 | 0.50 | 0.58 | |
 | loop delay, data edge to VCO phase slope (UI) | 1.30 | 1.55 | 1.17 | 1.5 planned at ss |
 | Kvco the logic measured (GHz/V) | 2.45 | 1.78 | 2.28 | |
-| CPU time of the characterisation (s) | 480 | 476 | 491 | 180 planned |
-| CPU time of the model runs, Verilator build included (s) | 64 | 64 | 69 | 60 planned |
+| CPU time of the characterisation (s) | 457 | 455 | 378 | 180 planned |
+| CPU time of the model runs, Verilator build included (s) | 56 | 56 | 65 | 60 planned |
 
 These CPU times are from the model bench; the lane bench repeats both and took
-475, 481 and 508 s and 64, 62 and 66 s.
+458, 458 and 485 s and 54, 54 and 55 s.
 
 The lock sweep is taken on the preamble pattern, continued for the whole burst.
 The tolerance is an estimate from the model: 4000 bits a point with 0.02 UI rms
