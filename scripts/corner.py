@@ -10,6 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "narvo.limits.toml"
 OSDI = "models/osdi/bsimcmg.osdi"
 
+# Crossings of the specification's ranges, each a locked corner with some settings moved
+CROSSINGS = {
+    "ss_cold": ("ss", {"temp": -40}),
+    "ff_hot_low": ("ff", {"temp": 125, "vdd": 0.665}),
+    "ss_passives_low": ("ss", {"res_scale": 0.8, "cap_scale": 0.8}),
+    "ff_passives_high": ("ff", {"res_scale": 1.2, "cap_scale": 1.2}),
+}
+SETTINGS = ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -23,14 +32,41 @@ def corners():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
-def header(name, wire_scale=None):
+def resolve(name, overrides=None):
+    """A locked corner, or a crossing, as (locked corner name, settings moved from it)."""
+    moved = {}
+    if name in CROSSINGS:
+        name, moved = CROSSINGS[name][0], dict(CROSSINGS[name][1])
+    moved.update(overrides or {})
+    unknown = set(moved) - set(SETTINGS)
+    if unknown:
+        raise ValueError(f"unknown corner setting {', '.join(sorted(unknown))}")
+    return name, moved
+
+
+def moved_lines(moved):
+    """Header lines that move a corner's settings; they follow the corner's own and so win."""
+    lines = []
+    if moved:
+        lines.append("* settings moved from the corner")
+    if "temp" in moved:
+        lines.append(f".temp {moved['temp']}")
+    lines += [f".param {key}={moved[key]}" for key in SETTINGS if key in moved and key != "temp"]
+    return "\n".join(lines) + "\n" if lines else ""
+
+
+def header(name, wire_scale=None, overrides=None):
     table = corners()
+    try:
+        name, moved = resolve(name, overrides)
+    except ValueError as error:
+        sys.exit(f"corner: {error}")
     if name not in table:
-        sys.exit(f"corner: unknown corner {name!r} (have {', '.join(table)})")
+        sys.exit(f"corner: unknown corner {name!r} (have {', '.join(list(table) + list(CROSSINGS))})")
+    if wire_scale is not None:
+        moved["wire_scale"] = wire_scale
     corner = table[name]
     params = dict(corner.get("params", {}))
-    if wire_scale is not None:
-        params["wire_scale"] = wire_scale
     kit = pdk_root()
     lines = [
         f"* {name}",
@@ -40,7 +76,7 @@ def header(name, wire_scale=None):
         f".param vdd={corner['vdd']}",
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + moved_lines(moved)
 
 
 def spiceinit():
@@ -63,37 +99,46 @@ def environment(name, wire_scale=None):
     return env
 
 
-def values(name, wire_scale=None):
-    """Supply, temperature and scales of the corner: signoff's in its runs, else the table's."""
+def values(name, wire_scale=None, overrides=None):
+    """Supply, temperature and scales of the corner: signoff's in its runs, else the table's,
+    with any settings moved from it."""
+    label = name
+    name, moved = resolve(name, overrides)
+    if wire_scale is not None:
+        moved["wire_scale"] = wire_scale
     if os.environ.get("SIGNOFF_HEADER"):
         env = os.environ
         try:
-            return {"name": env.get("SIGNOFF_CORNER", name), "vdd": float(env["SIGNOFF_VDD"]),
-                    "temp": float(env["SIGNOFF_TEMP"]),
-                    "res_scale": float(env["SIGNOFF_RES_SCALE"]),
-                    "cap_scale": float(env["SIGNOFF_CAP_SCALE"]),
-                    "wire_scale": float(env["SIGNOFF_WIRE_SCALE"])}
+            found = {"name": env.get("SIGNOFF_CORNER", name), "vdd": float(env["SIGNOFF_VDD"]),
+                     "temp": float(env["SIGNOFF_TEMP"]),
+                     "res_scale": float(env["SIGNOFF_RES_SCALE"]),
+                     "cap_scale": float(env["SIGNOFF_CAP_SCALE"]),
+                     "wire_scale": float(env["SIGNOFF_WIRE_SCALE"])}
         except KeyError as error:
             raise ValueError(f"signoff did not set {error.args[0]}") from error
-    table = corners()
-    if name not in table:
-        raise ValueError(f"unknown corner {name!r}")
-    corner = table[name]
-    params = dict(corner.get("params", {}))
-    if wire_scale is not None:
-        params["wire_scale"] = wire_scale
-    return {"name": name, "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
-            "res_scale": float(params["res_scale"]), "cap_scale": float(params["cap_scale"]),
-            "wire_scale": float(params["wire_scale"])}
+    else:
+        table = corners()
+        if name not in table:
+            raise ValueError(f"unknown corner {name!r}")
+        corner = table[name]
+        params = dict(corner.get("params", {}))
+        found = {"name": label, "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+                 "res_scale": float(params["res_scale"]), "cap_scale": float(params["cap_scale"]),
+                 "wire_scale": float(params["wire_scale"])}
+    found.update({key: float(value) for key, value in moved.items()})
+    return found
 
 
-def bench_setup(name, folder, cells, wire_scale=None):
-    """Run folder, corner header and leaf netlist: signoff's in its runs, else the corner table's."""
+def bench_setup(name, folder, cells, wire_scale=None, overrides=None):
+    """Run folder, corner header and leaf netlist: signoff's in its runs, else the corner table's.
+    Settings moved from the corner follow its header."""
     if os.environ.get("SIGNOFF_HEADER"):
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        _, moved = resolve(name, overrides)
+        return (Path(os.environ["SIGNOFF_DIR"]),
+                Path(os.environ["SIGNOFF_HEADER"]).read_text() + moved_lines(moved),
                 Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     netlist = "".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells)
-    return Path(folder) / name, header(name, wire_scale), netlist
+    return Path(folder) / name, header(name, wire_scale, overrides), netlist
 
 
 def main():
