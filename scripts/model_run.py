@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench at one parameter set: bring-up, lock sweep, jitter transfer and tolerance, margin scan and eye."""
+"""Model bench at one parameter set: bring-up, lock sweep, jitter transfer and tolerance, margin scan and eye,
+and one re-centring count after a supply drift."""
 import argparse
 import math
 import os
@@ -33,7 +34,11 @@ PRINTED = {
     "tolerance": ["tolerance_uipp", "tolerance_failing_uipp", "tolerance_bits", "tolerance_points"],
     "scan": ["scan_done", "status", "scan_clipped", "scan_low", "scan_high", "eye_samples"],
     "burst": ["samples", "track_after_tx_edge_ui"],
+    "recentre": ["recentre_kvco_count", "recentre_status", "recentred_band", "recentred_centre",
+                 "recentre_error_before_mhz", "recentre_error_after_mhz", "recentre_counted_error_mhz"],
 }
+# modes that print figures only
+NO_TRACE = ("bringup", "recentre")
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -341,7 +346,7 @@ def run_mode(binary, folder, mode, params_file, codes=None, extra=()):
     if codes:
         command += [f"+{name}={int(codes[name])}" for name in CODES]
     trace = folder / f"{mode}.trace"
-    if mode != "bringup":
+    if mode not in NO_TRACE:
         command.append(f"+trace={trace}")
     command += list(extra)
     log = folder / f"{mode}.log"
@@ -442,6 +447,39 @@ def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=No
     if "transfer" in modes:
         figures["peaking_formula_db"] = peaking_formula_db(params, codes, figures["kvco_hz_per_v"])
     figures["model_cpu_s"] = child_seconds() - started
+    return figures
+
+
+def recentre(params, folder, codes, vdd_rel, binary=None):
+    """One re-centring count in sleep from the given codes with the supply moved by vdd_rel.
+
+    The bench trains first, because only a bring-up gives the sequencer its Kvco,
+    then writes the codes, so they should be the ones that bring-up gives.
+    Errors are the VCO's offset from 4 GHz at preset, in MHz.
+    """
+    missing = [name for name in CODES if name not in codes]
+    if missing:
+        raise RunError(f"no code for {', '.join(missing)}")
+    vdd_rel = float(vdd_rel)
+    if not math.isfinite(vdd_rel):
+        raise RunError(f"supply step {vdd_rel} is not finite")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params_file = folder / "model_params.txt"
+    model_params.write(params_file, params)
+
+    started = child_seconds()
+    binary = Path(binary) if binary else build(folder)
+    built = child_seconds()
+    found, _ = run_mode(binary, folder, "recentre", params_file, codes, [f"+vdd_rel={vdd_rel!r}"])
+    figures = {name: found[name] for name in PRINTED["recentre"]}
+    for name, top in (("recentred_band", 15), ("recentred_centre", 255)):
+        if figures[name] != int(figures[name]) or not 0 <= figures[name] <= top:
+            raise RunError(f"{name} = {figures[name]} is not a code")
+    figures["recentre_vdd_rel"] = vdd_rel
+    figures["recentre_sim_time_us"] = found.get("sim_time_us", float("nan"))
+    figures["recentre_build_cpu_s"] = built - started
+    figures["recentre_cpu_s"] = child_seconds() - built
     return figures
 
 

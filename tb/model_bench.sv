@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 // Model bench: rx_digital closed around narvo_rx_model, driven by narvo_tx_model.
-// One mode a run (+mode=bringup, lock, transfer, tolerance, scan or burst); each
+// One mode a run (+mode=bringup, lock, transfer, tolerance, scan, burst or recentre); each
 // prints `name = value` lines and the modes with traces write them to +trace=FILE.
 module model_bench;
   import narvo_model_pkg::*;
@@ -8,10 +8,11 @@ module model_bench;
   localparam real UI_S = 125e-12;
   localparam int RECORD = 262144;
   localparam logic [5:0] CTRL = 6'h00, BAND = 6'h04, CENTRE = 6'h08, CP_GAIN = 6'h0C,
-                         TIMEOUT = 6'h18, TRIM_D0 = 6'h1C, TRIM_D180 = 6'h20, TRIM_E90 = 6'h24,
-                         TRIM_E270 = 6'h28, STATUS = 6'h2C, ERRORS = 6'h30, SCAN_LOW = 6'h34,
-                         SCAN_HIGH = 6'h38;
-  localparam logic [31:0] START = 32'h01, SLEEP = 32'h02, SELF_TEST = 32'h04, SCAN_START = 32'h20;
+                         RECENTRE_PERIOD = 6'h14, TIMEOUT = 6'h18, TRIM_D0 = 6'h1C,
+                         TRIM_D180 = 6'h20, TRIM_E90 = 6'h24, TRIM_E270 = 6'h28, STATUS = 6'h2C,
+                         ERRORS = 6'h30, SCAN_LOW = 6'h34, SCAN_HIGH = 6'h38;
+  localparam logic [31:0] START = 32'h01, SLEEP = 32'h02, SELF_TEST = 32'h04, RECENTRE = 32'h10,
+                          SCAN_START = 32'h20;
 
   logic ref_clk = 1'b0, rst_n = 1'b0, burst = 1'b0;
   logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -220,16 +221,20 @@ module model_bench;
   endtask
 
   // 1. bring-up
-  task automatic bringup();
-    int limit;
-    limit = 0;
+  task automatic train(output int polls);
+    polls = 0;
     reset_logic();
     apb_write(CTRL, START);
     do begin
       wait_s(1e-6);
       apb_read(STATUS, value);
-      limit++;
-    end while (!value[0] && value[3:1] == 0 && limit < 4000);
+      polls++;
+    end while (!value[0] && value[3:1] == 0 && polls < 4000);
+  endtask
+
+  task automatic bringup();
+    int limit;
+    train(limit);
     $display("bringup_us = %0d", limit);
     // Kvco as the sequencer measured it, in its own count units
     $display("kvco_count = %0d", u_logic.u_sequencer.kvco);
@@ -490,6 +495,76 @@ module model_bench;
     $display("track_after_tx_edge_ui = %0.4f", (track_rise - first_edge) / UI_S);
   endtask
 
+  // 7. one re-centring count in sleep with the supply moved by +vdd_rel
+  localparam int PERIOD = 1500;
+  // a band walk after the move may search all 16 bands
+  localparam int WALK_CYCLES = 400000;
+  int sleep_wakes = 0, moves = 0;
+  real counted_hz = 0.0;
+
+  always @(posedge wake) if (!burst) sleep_wakes++;
+
+  // the VCO as it ran through the count, taken as the move starts and before centre changes
+  always @(posedge ref_clk)
+    if (u_logic.u_sequencer.divide_start === 1'b1) begin
+      counted_hz = u_model.vco_hz;
+      moves++;
+    end
+
+  // C1 sits on the DAC while preset is high, so this is the VCO's frequency once it wakes
+  function automatic real preset_error_hz();
+    return u_model.u_vco.frequency(band, dac_v[centre], u_model.knob_kvco_scale, u_model.knob_vco_scale,
+                                   u_model.knob_vdd_rel, u_model.knob_temp_delta_c,
+                                   u_model.knob_vco_offset_hz) - 4.0e9;
+  endfunction
+
+  // Only a bring-up sets the sequencer's Kvco and lets it re-centre, so we train at
+  // nominal knobs first and then write the given codes over the trained ones.
+  task automatic recentre_once();
+    real vdd_rel, before_hz;
+    int polls, wakes_before, moves_before;
+    if (!$value$plusargs("vdd_rel=%f", vdd_rel)) $fatal(1, "model_bench: mode recentre needs +vdd_rel");
+    train(polls);
+    if (value[6] || value[3:0] != 4'b0001)
+      $fatal(1, "model_bench: bring-up before re-centring ended with status 0x%02h", value[7:0]);
+    write_codes();
+    apb_write(RECENTRE_PERIOD, PERIOD);
+    enter_sleep_mode(0);
+    u_model.knob_vdd_rel = vdd_rel;
+    before_hz = preset_error_hz();
+
+    // one count, then re-centring off before the period comes round again
+    wakes_before = sleep_wakes;
+    moves_before = moves;
+    apb_write(CTRL, SLEEP | RECENTRE);
+    polls = 0;
+    while (sleep_wakes == wakes_before && polls < 4 * PERIOD) begin
+      @(posedge ref_clk);
+      polls++;
+    end
+    if (sleep_wakes == wakes_before) $fatal(1, "model_bench: no re-centring count within %0d cycles", polls);
+    polls = 0;
+    while (wake === 1'b1 && polls < WALK_CYCLES) begin
+      @(posedge ref_clk);
+      polls++;
+    end
+    if (wake === 1'b1) $fatal(1, "model_bench: re-centring still awake after %0d cycles", polls);
+    apb_write(CTRL, SLEEP);
+    apb_read(STATUS, value);
+    if (value[7]) $fatal(1, "model_bench: sequencer busy after re-centring, status 0x%02h", value[7:0]);
+    if (sleep_wakes != wakes_before + 1)
+      $fatal(1, "model_bench: %0d re-centring counts, want 1", sleep_wakes - wakes_before);
+    if (moves != moves_before + 1) $fatal(1, "model_bench: re-centring count ended without a centre move");
+
+    $display("recentre_kvco_count = %0d", u_logic.u_sequencer.kvco);
+    $display("recentre_status = %0d", value[7:0]);
+    $display("recentred_band = %0d", band);
+    $display("recentred_centre = %0d", centre);
+    $display("recentre_error_before_mhz = %0.4f", before_hz / 1e6);
+    $display("recentre_error_after_mhz = %0.4f", preset_error_hz() / 1e6);
+    $display("recentre_counted_error_mhz = %0.4f", (counted_hz - 4.0e9) / 1e6);
+  endtask
+
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_bench: no +mode=NAME");
     if (mode != "bringup") codes_from_plusargs();
@@ -502,6 +577,7 @@ module model_bench;
       "tolerance": tolerance();
       "scan": scan();
       "burst": one_burst();
+      "recentre": recentre_once();
       default: $fatal(1, "model_bench: unknown mode %s", mode);
     endcase
     if (trace != 0) $fclose(trace);
