@@ -37,6 +37,8 @@ START = 0.7e-9
 COARSE_START = 1.2e-9
 BAND_SETTLE = 0.55e-9
 COARSE_WINDOW = 0.5e-9
+SLOW_SETTLE = 1.5e-9
+SLOW_WINDOW = 2.0e-9
 FINE_SETTLE = 0.4e-9
 FINE_WINDOW = 0.35e-9
 CLOSE_SETTLE = 0.7e-9
@@ -140,7 +142,7 @@ def clock_frequency(time, pairs, start, stop, least=4):
     """Frequency from the zero crossings, both ways, of complementary clock pairs in [start, stop].
 
     Each pair (true, complement) crosses twice a period at even spacing, so a window of two half
-    periods is enough even in the slowest band.
+    periods is enough in every band down to 2 GHz.
     """
     lists = []
     for true, complement in pairs:
@@ -533,11 +535,12 @@ def vco_stimulus(vdd, steps, loads=True, supply=None):
     return stimulus
 
 
-def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None):
+def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None, slow=False):
     """Frequency at each point (band, ctrl, supply scale, settle, window), stepped in one run.
 
     Returns the frequencies and, if divider names two points, the divider delay from a
-    nanosecond before the first to the end of the second.
+    nanosecond before the first to the end of the second. With slow set, a window with too few
+    edges gives NaN instead of failing, for the caller to measure again over a longer window.
     """
     steps, windows = [], []
     start = 0.0
@@ -559,7 +562,15 @@ def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None):
         data = run_table(folder, start, 6)
     time, level = data[:, 0], setup.vdd / 2
     pairs = [(data[:, 1], data[:, 3]), (data[:, 2], data[:, 4])]
-    freqs = np.array([clock_frequency(time, pairs, low, high) for low, high in windows])
+    freqs = []
+    for low, high in windows:
+        try:
+            freqs.append(clock_frequency(time, pairs, low, high))
+        except MeasureError:
+            if not slow:
+                raise
+            freqs.append(np.nan)
+    freqs = np.array(freqs)
     delay = None
     if divider is not None:
         first, last = divider
@@ -581,7 +592,8 @@ def fine_points(band, grid, estimate):
     ctrl step, so the two points around the estimated 4 GHz point get a longer settling time and
     window than the rest."""
     levels = grid[np.linspace(0, len(grid) - 1, FINE_POINTS).astype(int)]
-    above = int(np.searchsorted(levels, estimate))
+    # two neighbouring points always take the long window, also with 4 GHz off the grid's ends
+    above = int(np.clip(np.searchsorted(levels, estimate), 1, len(levels) - 1))
     points = []
     for index, level in enumerate(levels):
         close = index in (above - 1, above)
@@ -824,11 +836,19 @@ def vco_table(setup, grid, pool):
         for half in (bands[:8], bands[8:]):
             name = f"vco_coarse{column}_{half[0]}"
             jobs[(column, half[0])] = pool.submit(vco_run, setup, name, coarse_points(half, grid[index]),
-                                                  COARSE_T_MAX)
+                                                  COARSE_T_MAX, slow=True)
     coarse = np.full((16, COARSE_POINTS), np.nan)
     for (column, first), job in jobs.items():
         freqs, _ = job.result()
         coarse[first:first + len(freqs), column] = freqs
+
+    # the lowest bands at a slow corner run below 2 GHz and need a longer window
+    slow_jobs = {(band, column): pool.submit(vco_run, setup, f"vco_slow{column}_{band}",
+                                             [(band, grid[coarse_index[column]], 1.0, SLOW_SETTLE,
+                                               SLOW_WINDOW)], COARSE_T_MAX)
+                 for band, column in zip(*np.nonzero(np.isnan(coarse)))}
+    for (band, column), job in slow_jobs.items():
+        coarse[band, column] = job.result()[0][0]
     mid = COARSE_POINTS // 2
     fine_bands = nearest_bands(coarse[:, mid], FINE_BANDS)
 

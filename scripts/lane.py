@@ -57,17 +57,14 @@ def standin_netlist(blocks):
 class Corner:
     """Corner settings from signoff's environment, or from the locked corner table."""
 
-    def __init__(self, name, folder, wire_scale=None, standins=()):
-        self.name, self.wire_scale = name, wire_scale
+    def __init__(self, name, folder, wire_scale=None, standins=(), overrides=None):
+        self.name, self.wire_scale, self.overrides = name, wire_scale, dict(overrides or {})
         leaves = [leaf for leaf in LEAVES if leaf not in standins]
-        self.folder, self.header, self.netlist = corners.bench_setup(name, folder, leaves, wire_scale)
+        self.folder, self.header, self.netlist = corners.bench_setup(name, folder, leaves, wire_scale,
+                                                                     self.overrides)
         self.netlist = standin_netlist(standins) + self.netlist
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        else:
-            self.vdd = corners.corners()[name]["vdd"]
-            self.seed = 1
+        self.vdd = corners.values(name, wire_scale, self.overrides)["vdd"]
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def prepare(self, step, deck, stimulus, parts=("narvo_rx",)):
@@ -167,12 +164,13 @@ def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None,
 
 
 # clock pin loads at tt, from the slicer and deserialiser benches
-CLOCK_PIN_FF = {"strongarm": 1.40, "deser4": 0.12}
+# The deserialiser's sampling clock drives a 2-fin inverter, twice the 1-fin pin measured.
+CLOCK_PIN_FF = {"strongarm": 1.40, "deser4": 0.12, "deser4_sample": 0.24}
 CLOCK_LOADS_FF = {
-    "clk0": CLOCK_PIN_FF["strongarm"] + 2 * CLOCK_PIN_FF["deser4"],
+    "clk0": CLOCK_PIN_FF["strongarm"] + 2 * CLOCK_PIN_FF["deser4_sample"],
     "clk90": CLOCK_PIN_FF["strongarm"],
-    "clk180": CLOCK_PIN_FF["strongarm"] + 5 * CLOCK_PIN_FF["deser4"],
-    "clk270": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4"],
+    "clk180": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4_sample"] + 4 * CLOCK_PIN_FF["deser4"],
+    "clk270": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4_sample"],
     "clk_1g": 4 * CLOCK_PIN_FF["deser4"] + 2.0,
 }
 
@@ -259,10 +257,12 @@ def initial_state(corner, logic, idle, gear):
     return lines, clock.process_time() - started + child_seconds()
 
 
-def arrivals(seed):
-    """First preamble edge at the pads, a seeded 0 to 2 UI after preset falls, and at the EMF."""
-    rng = np.random.default_rng(seed)
-    arrival_pads = T_PRESET + rng.uniform(0, 2) * UI
+def arrivals(seed, delay_ui=None):
+    """First preamble edge at the pads, a seeded 0 to 2 UI after preset falls (or the given
+    delay), and at the EMF."""
+    if delay_ui is None:
+        delay_ui = np.random.default_rng(seed).uniform(0, 2)
+    arrival_pads = T_PRESET + delay_ui * UI
     return arrival_pads, arrival_pads - channel_delay()
 
 
@@ -384,12 +384,18 @@ def same_start(params, folder, binary, logic, arrival_ui, start_phase, tries=3):
     raise MeasureError(f"the model's start phase stays {miss:+.3f} UI from the lane's after {tries} tries")
 
 
-def lane_bench(corner, params, figures):
-    """The transistor lane on the codes the logic found on the model, and the comparison."""
+def lane_bench(corner, params, figures, delay_ui=None, codes=None, compare=True):
+    """The transistor lane on the codes the logic found on the model, and the comparison.
+
+    delay_ui sets the first preamble edge after preset falls in place of the seeded draw, codes
+    replaces some of the logic's codes, and compare=False leaves out the model's runs from the
+    same start (for a lane whose conditions the model was not characterised at).
+    """
     from scripts import model_run
     logic = {name: figures[name] for name in model_run.CODES}
+    logic.update(codes or {})
     binary = Path(figures["binary"])
-    arrival_pads, arrival = arrivals(corner.seed)
+    arrival_pads, arrival = arrivals(corner.seed, delay_ui)
     arrival_ui = (arrival - T_PRESET) / UI
 
     # track where the logic raises it for this arrival on the model
@@ -402,6 +408,9 @@ def lane_bench(corner, params, figures):
     np.savez(folder / "eye.npz", **traces)
     results["track_ui"] = (gear - traces["first_edge"]) / UI
     results["lane_cpu_s"] = seconds
+    results["delay_ui"] = (arrival_pads - T_PRESET) / UI
+    if not compare:
+        return results
 
     start = same_start(params, corner.folder / "model_start", binary, logic, arrival_ui,
                        results["lane_start_phase_ui"])

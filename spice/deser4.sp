@@ -15,10 +15,10 @@
 .subckt deser4 din sample_clk shift_clk cap_clk q0 q1 q2 q3 vdd vss
 
 * Local clock buffers
-Nsample_bar_p sample_bar sample_clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
-Nsample_bar_n sample_bar sample_clk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
-Nsample_buf_p sample_buf sample_bar vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and one flop
-Nsample_buf_n sample_buf sample_bar vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and one flop
+Nsample_bar_p sample_bar sample_clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: at 1 fin the sample edge came 77 ps late at ss with doubled wires and took the hold margin
+Nsample_bar_n sample_bar sample_clk vss vss nmos_lvt l=20n nfin=2 $ as above
+Nsample_buf_p sample_buf sample_bar vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and one flop, fast enough to hold the late-sampled instances
+Nsample_buf_n sample_buf sample_bar vss vss nmos_lvt l=20n nfin=4 $ as above
 Nshift_bar_p shift_bar shift_clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
 Nshift_bar_n shift_bar shift_clk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
 Nshift_buf_p shift_buf shift_bar vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and four flops

@@ -8,14 +8,39 @@ Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1
 
 * tuning reference
 * The fixed sink sets most of the reference current, so ctrl only trims it and Kvco stays near 2 GHz/V.
-Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=14   $ 14 fins: finger overdrive near 0.1 V, keeps the fingers in saturation at ss
-Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=2   $ slvt: still conducting at 0.2 V, 0.1 fF on ctrl
+Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=4   $ slvt: still conducting at 0.2 V; 4 of 8 fins keeps Kvco 1.7 to 2.2 GHz/V at the 4 GHz band
 Rdegen degen tail {470*res_scale}   $ lowers Kvco, least at ss where gm is lowest
-Nfixed vg vdd tail vss nmos_lvt l=20n nfin=2   $ 2 fins: sets vg near 0.33 V at tt
-Nfoot tail wake vss vss nmos_lvt l=20n nfin=8   $ 8 fins: small drop, cuts the reference in sleep
+Nfixed vg vdd tail vss nmos_lvt l=20n nfin=4
+Nfoot tail wake vss vss nmos_lvt l=20n nfin=8   $ 8 fins: its drop sets part of the band placement, cuts the reference in sleep
 Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1   $ holds the fingers off in sleep
 
-* band switches
+* coarse bands, b3 and b2
+* The upper two code bits switch the mirror's diode, so each coarse step multiplies the ring current by
+* about 1.58 and the steps stay a near-constant fraction of the frequency. The corners and doubled wire
+* loads then fit in 16 bands with every band overlapping the next by more than 40 %.
+Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=26   $ coarse code 3: ss with doubled wire loads reaches 4 GHz in band 14
+Nseg1 seg1 vg vdd vdd pmos_lvt l=20n nfin=15   $ on below coarse code 3
+Nsw1 seg1 and32 vg vdd pmos_lvt l=20n nfin=15   $ switch as wide as its segment: drop well under the diode's
+Nseg2 seg2 vg vdd vdd pmos_lvt l=20n nfin=24   $ on below coarse code 2
+Nsw2 seg2 b3 vg vdd pmos_lvt l=20n nfin=24
+Nseg3 seg3 vg vdd vdd pmos_lvt l=20n nfin=37   $ on at coarse code 0 only: 102 fins, so ff sits in band 1 or 2
+Nsw3 seg3 or32 vg vdd pmos_lvt l=20n nfin=37
+
+* coarse decode
+Nnanda nand32 b3 vdd vdd pmos_lvt l=20n nfin=1
+Nnandb nand32 b2 vdd vdd pmos_lvt l=20n nfin=1
+Nnandc nand32 b3 nandm vss nmos_lvt l=20n nfin=1
+Nnandd nandm b2 vss vss nmos_lvt l=20n nfin=1
+Nand32p and32 nand32 vdd vdd pmos_lvt l=20n nfin=1
+Nand32n and32 nand32 vss vss nmos_lvt l=20n nfin=1
+Nnora norm b3 vdd vdd pmos_lvt l=20n nfin=1
+Nnorb nor32 b2 norm vdd pmos_lvt l=20n nfin=1
+Nnorc nor32 b3 vss vss nmos_lvt l=20n nfin=1
+Nnord nor32 b2 vss vss nmos_lvt l=20n nfin=1
+Nor32p or32 nor32 vdd vdd pmos_lvt l=20n nfin=1
+Nor32n or32 nor32 vss vss nmos_lvt l=20n nfin=1
+
+* fine bands, b1 and b0
 Ninv0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=1
 Ninv0n bb0 b0 vss vss nmos_lvt l=20n nfin=1
 Npass0 g0 bb0 vg vdd pmos_lvt l=20n nfin=1   $ gate node only, no DC current
@@ -24,75 +49,64 @@ Ninv1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=1
 Ninv1n bb1 b1 vss vss nmos_lvt l=20n nfin=1
 Npass1 g1 bb1 vg vdd pmos_lvt l=20n nfin=1
 Noff1 g1 b1 vdd vdd pmos_lvt l=20n nfin=1
-Ninv2p bb2 b2 vdd vdd pmos_lvt l=20n nfin=1
-Ninv2n bb2 b2 vss vss nmos_lvt l=20n nfin=1
-Npass2 g2 bb2 vg vdd pmos_lvt l=20n nfin=1
-Noff2 g2 b2 vdd vdd pmos_lvt l=20n nfin=1
-Ninv3p bb3 b3 vdd vdd pmos_lvt l=20n nfin=1
-Ninv3n bb3 b3 vss vss nmos_lvt l=20n nfin=1
-Npass3 g3 bb3 vg vdd pmos_lvt l=20n nfin=1
-Noff3 g3 b3 vdd vdd pmos_lvt l=20n nfin=1
 
 * ring supply fingers
-Nbase vring vg vdd vdd pmos_lvt l=20n nfin=24   $ 24 fins: keeps the step of band 0 to 1 within 70 % of a band's tuning range
-Nfloor vring wakeb vdd vdd pmos_lvt l=20n nfin=3   $ fully on, lowers Kvco in the low bands used at ff
-Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=6   $ 6-fin unit: ss reaches 4 GHz near band 12
-Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=12
-Nfinger2 vring g2 vdd vdd pmos_lvt l=20n nfin=24
-Nfinger3 vring g3 vdd vdd pmos_lvt l=20n nfin=48
+Nbase vring vg vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: fine steps of 14, 12.5 and 11 %, about 1.58 over the four
+Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=10
+Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=20
 Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2   $ drains the ring supply in sleep
 Cdecap vring vss {200f*cap_scale}
 
 * stage 1, crossed input
-Nm1pp s1p s4n vring vdd pmos_lvt l=20n nfin=24   $ 24/18 fins: 31 ps per stage with the load below
-Nm1pn s1p s4n vss vss nmos_lvt l=20n nfin=18
-Nm1np s1n s4p vring vdd pmos_lvt l=20n nfin=24
-Nm1nn s1n s4p vss vss nmos_lvt l=20n nfin=18
-Nl1pp s1p s1n vring vdd pmos_lvt l=20n nfin=8   $ latch a third of the main inverter: holds s1p, s1n complementary
-Nl1pn s1p s1n vss vss nmos_lvt l=20n nfin=6
-Nl1np s1n s1p vring vdd pmos_lvt l=20n nfin=8
-Nl1nn s1n s1p vss vss nmos_lvt l=20n nfin=6
+Nm1pp s1p s4n vring vdd pmos_slvt l=20n nfin=24   $ slvt ring: 4 GHz at 0.32 V of ring supply at tt, which leaves the fingers 0.27 V at ss with doubled wires
+Nm1pn s1p s4n vss vss nmos_slvt l=20n nfin=18
+Nm1np s1n s4p vring vdd pmos_slvt l=20n nfin=24
+Nm1nn s1n s4p vss vss nmos_slvt l=20n nfin=18
+Nl1pp s1p s1n vring vdd pmos_slvt l=20n nfin=8   $ latch a third of the main inverter: holds s1p, s1n complementary
+Nl1pn s1p s1n vss vss nmos_slvt l=20n nfin=6
+Nl1np s1n s1p vring vdd pmos_slvt l=20n nfin=8
+Nl1nn s1n s1p vss vss nmos_slvt l=20n nfin=6
 
 * stage 2
-Nm2pp s2p s1p vring vdd pmos_lvt l=20n nfin=24
-Nm2pn s2p s1p vss vss nmos_lvt l=20n nfin=18
-Nm2np s2n s1n vring vdd pmos_lvt l=20n nfin=24
-Nm2nn s2n s1n vss vss nmos_lvt l=20n nfin=18
-Nl2pp s2p s2n vring vdd pmos_lvt l=20n nfin=8
-Nl2pn s2p s2n vss vss nmos_lvt l=20n nfin=6
-Nl2np s2n s2p vring vdd pmos_lvt l=20n nfin=8
-Nl2nn s2n s2p vss vss nmos_lvt l=20n nfin=6
+Nm2pp s2p s1p vring vdd pmos_slvt l=20n nfin=24
+Nm2pn s2p s1p vss vss nmos_slvt l=20n nfin=18
+Nm2np s2n s1n vring vdd pmos_slvt l=20n nfin=24
+Nm2nn s2n s1n vss vss nmos_slvt l=20n nfin=18
+Nl2pp s2p s2n vring vdd pmos_slvt l=20n nfin=8
+Nl2pn s2p s2n vss vss nmos_slvt l=20n nfin=6
+Nl2np s2n s2p vring vdd pmos_slvt l=20n nfin=8
+Nl2nn s2n s2p vss vss nmos_slvt l=20n nfin=6
 
 * stage 3
-Nm3pp s3p s2p vring vdd pmos_lvt l=20n nfin=24
-Nm3pn s3p s2p vss vss nmos_lvt l=20n nfin=18
-Nm3np s3n s2n vring vdd pmos_lvt l=20n nfin=24
-Nm3nn s3n s2n vss vss nmos_lvt l=20n nfin=18
-Nl3pp s3p s3n vring vdd pmos_lvt l=20n nfin=8
-Nl3pn s3p s3n vss vss nmos_lvt l=20n nfin=6
-Nl3np s3n s3p vring vdd pmos_lvt l=20n nfin=8
-Nl3nn s3n s3p vss vss nmos_lvt l=20n nfin=6
+Nm3pp s3p s2p vring vdd pmos_slvt l=20n nfin=24
+Nm3pn s3p s2p vss vss nmos_slvt l=20n nfin=18
+Nm3np s3n s2n vring vdd pmos_slvt l=20n nfin=24
+Nm3nn s3n s2n vss vss nmos_slvt l=20n nfin=18
+Nl3pp s3p s3n vring vdd pmos_slvt l=20n nfin=8
+Nl3pn s3p s3n vss vss nmos_slvt l=20n nfin=6
+Nl3np s3n s3p vring vdd pmos_slvt l=20n nfin=8
+Nl3nn s3n s3p vss vss nmos_slvt l=20n nfin=6
 
 * stage 4
-Nm4pp s4p s3p vring vdd pmos_lvt l=20n nfin=24
-Nm4pn s4p s3p vss vss nmos_lvt l=20n nfin=18
-Nm4np s4n s3n vring vdd pmos_lvt l=20n nfin=24
-Nm4nn s4n s3n vss vss nmos_lvt l=20n nfin=18
-Nl4pp s4p s4n vring vdd pmos_lvt l=20n nfin=8
-Nl4pn s4p s4n vss vss nmos_lvt l=20n nfin=6
-Nl4np s4n s4p vring vdd pmos_lvt l=20n nfin=8
-Nl4nn s4n s4p vss vss nmos_lvt l=20n nfin=6
+Nm4pp s4p s3p vring vdd pmos_slvt l=20n nfin=24
+Nm4pn s4p s3p vss vss nmos_slvt l=20n nfin=18
+Nm4np s4n s3n vring vdd pmos_slvt l=20n nfin=24
+Nm4nn s4n s3n vss vss nmos_slvt l=20n nfin=18
+Nl4pp s4p s4n vring vdd pmos_slvt l=20n nfin=8
+Nl4pn s4p s4n vss vss nmos_slvt l=20n nfin=6
+Nl4np s4n s4p vring vdd pmos_slvt l=20n nfin=8
+Nl4nn s4n s4p vss vss nmos_slvt l=20n nfin=6
 
 * stage loads
 * The ring is loaded with gate capacitance rather than plain capacitors, which spread 20 % each way and would widen the band range the code must cover.
-Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=210   $ about 11 fF, puts 4 GHz near band 5 at tt
-Nload1n vdd s1n vdd vdd pmos_lvt l=20n nfin=210
-Nload2p vdd s2p vdd vdd pmos_lvt l=20n nfin=210
-Nload2n vdd s2n vdd vdd pmos_lvt l=20n nfin=210
-Nload3p vdd s3p vdd vdd pmos_lvt l=20n nfin=210
-Nload3n vdd s3n vdd vdd pmos_lvt l=20n nfin=210
-Nload4p vdd s4p vdd vdd pmos_lvt l=20n nfin=210
-Nload4n vdd s4n vdd vdd pmos_lvt l=20n nfin=210
+Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=100   $ about 5 fF: the band code reaches 4 GHz with the ring's clock wires doubled
+Nload1n vdd s1n vdd vdd pmos_lvt l=20n nfin=100
+Nload2p vdd s2p vdd vdd pmos_lvt l=20n nfin=100
+Nload2n vdd s2n vdd vdd pmos_lvt l=20n nfin=100
+Nload3p vdd s3p vdd vdd pmos_lvt l=20n nfin=100
+Nload3n vdd s3n vdd vdd pmos_lvt l=20n nfin=100
+Nload4p vdd s4p vdd vdd pmos_lvt l=20n nfin=100
+Nload4n vdd s4n vdd vdd pmos_lvt l=20n nfin=100
 
 * sleep clamps and start-up seed
 * A perfectly symmetric ring powers up in its common mode and may never oscillate in simulation. Every ring node is clamped low in sleep, and s1p is released a few picoseconds after the others, so the ring starts from a differential state every time.
@@ -117,14 +131,19 @@ Cw_vg vg vss {0.15f*cap_scale*wire_scale}
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
 Cw_degen degen vss {0.15f*cap_scale*wire_scale}
 Cw_vring vring vss {0.15f*cap_scale*wire_scale}
+Cw_seg1 seg1 vss {0.15f*cap_scale*wire_scale}
+Cw_seg2 seg2 vss {0.15f*cap_scale*wire_scale}
+Cw_seg3 seg3 vss {0.15f*cap_scale*wire_scale}
+Cw_nand32 nand32 vss {0.15f*cap_scale*wire_scale}
+Cw_nandm nandm vss {0.15f*cap_scale*wire_scale}
+Cw_and32 and32 vss {0.15f*cap_scale*wire_scale}
+Cw_nor32 nor32 vss {0.15f*cap_scale*wire_scale}
+Cw_norm norm vss {0.15f*cap_scale*wire_scale}
+Cw_or32 or32 vss {0.15f*cap_scale*wire_scale}
 Cw_bb0 bb0 vss {0.15f*cap_scale*wire_scale}
 Cw_bb1 bb1 vss {0.15f*cap_scale*wire_scale}
-Cw_bb2 bb2 vss {0.15f*cap_scale*wire_scale}
-Cw_bb3 bb3 vss {0.15f*cap_scale*wire_scale}
 Cw_g0 g0 vss {0.15f*cap_scale*wire_scale}
 Cw_g1 g1 vss {0.15f*cap_scale*wire_scale}
-Cw_g2 g2 vss {0.15f*cap_scale*wire_scale}
-Cw_g3 g3 vss {0.15f*cap_scale*wire_scale}
 Cw_s1p s1p vss {2f*cap_scale*wire_scale}
 Cw_s1n s1n vss {2f*cap_scale*wire_scale}
 Cw_s2p s2p vss {2f*cap_scale*wire_scale}
