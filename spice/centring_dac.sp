@@ -101,8 +101,8 @@ Cw_bias bias vss {0.15f*cap_scale*wire_scale}
 
 * Buffer
 Ntail tail bias vss vss nmos_lvt l=20n nfin=44 $ 11 times the diode: about 50 uA, 1/gm near 2 kohm at ss
-Nin_p mirror node7 tail vss nmos_slvt l=20n nfin=64 $ 64 fins: deep subthreshold, so the tail keeps 50 mV at a 0.2 V input
-Nin_n out out tail vss nmos_slvt l=20n nfin=64 $ as above
+Nin_p mirror node7 tail vss nmos_slvt l=20n nfin=128 $ 128 fins: deep subthreshold, so the tail keeps 27 mV at a 0.2 V input at ss and -40 C, where 64 fins left 19 mV and C1 1.6 mV off after 200 ns
+Nin_n out out tail vss nmos_slvt l=20n nfin=128 $ as above
 Nload_d mirror mirror vdd vdd pmos_slvt l=20n nfin=32 $ 32 fins: low Vsg keeps the pair out of triode at 0.55 V
 Nload_o out mirror vdd vdd pmos_slvt l=20n nfin=32 $ as above
 Ccomp out vss {500f*cap_scale} $ keeps the buffer stable with the preset switch open
