@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: deps model lane rtl reset lint test check plots clean
+.PHONY: deps model lane rtl reset crossed lint test check plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +18,9 @@ rtl: deps
 
 reset: deps
 	$(PYTHON) scripts/reset_bench.py --dir $(RUNS)/reset
+
+crossed: deps
+	$(PYTHON) scripts/crossed.py --dir $(RUNS)/crossed --out doc/corners_table.rst
 
 lint:
 	sh scripts/lint.sh

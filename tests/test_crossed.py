@@ -1,0 +1,279 @@
+import re
+
+import pytest
+
+from scripts import crossed
+
+TT = {"vdd": 0.7}
+FRONTEND_LOG = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+vterm = 4.499999e-01
+vterm_line = 4.500000e-01
+power_mw = 3.500067e-02
+return_loss_4g_db   =  -2.013336e+01
+return_loss_max_db  =  -2.017325e+01 at=  3.981072e+09
+Total analysis time (seconds) = 6.4
+"""
+
+
+def frontend(vterm=0.45, loss=-20.0, extra=""):
+    return (f"vterm = {vterm}\npower_mw = 3.5e-02\n"
+            f"return_loss_max_db  =  {loss} at=  3.98e+09\n" + extra)
+
+
+def rows_of(bench, log, case="tt", setting=TT):
+    return {row.figure: row for row in crossed.judge(case, crossed.BENCHES[bench], log, setting)}
+
+
+# parsing
+
+def test_known_log_values():
+    values = crossed.parse_log(FRONTEND_LOG)
+    assert crossed.lookup(values, "vterm") == pytest.approx(0.4499999)
+    assert crossed.lookup(values, "return_loss_max_db") == pytest.approx(-20.17325)
+    assert crossed.failed_measures(FRONTEND_LOG) == set()
+    assert crossed.log_errors(FRONTEND_LOG) == []
+
+
+def test_known_log_judged():
+    rows = rows_of("rx_frontend", FRONTEND_LOG)
+    assert rows["vterm, pads open"].value == "0.4500 V" and rows["vterm, pads open"].met
+    assert rows["return loss, worst to 4 GHz"].value == "-20.2 dB"
+    assert rows["power"].value == "0.035 mW" and rows["power"].met
+    assert all(row.met for row in rows.values())
+
+
+def test_missing_value_fails():
+    with pytest.raises(crossed.FigureError):
+        crossed.lookup(crossed.parse_log(FRONTEND_LOG), "peaking_db")
+    log = "out_cm = 0.5\nlow_out_cm = 0.5\nlow_peaking_db = 8\npower_mw = 0.5\n"
+    rows = rows_of("ctle_ac", log)
+    row = rows["peaking, 4 GHz over DC"]
+    assert not row.met and "missing" in row.value
+
+
+@pytest.mark.parametrize("text", ["abc", "nan", "inf", "failed"])
+def test_garbled_or_failed_value_fails(text):
+    with pytest.raises(crossed.FigureError):
+        crossed.lookup(crossed.parse_log(f"vterm = {text}\n"), "vterm")
+
+
+def test_value_printed_twice_fails():
+    with pytest.raises(crossed.FigureError):
+        crossed.lookup(crossed.parse_log("vterm = 0.45\nvterm = 0.46\n"), "vterm")
+
+
+def test_measure_reported_failed_fails_case():
+    log = frontend(extra="""
+Error: measure  return_loss_max_db  max : out of interval
+ .meas ac return_loss_max_db max s11_db from=10meg to=4g failed!
+""").replace("return_loss_max_db  =  -20.0 at=  3.98e+09\n", "")
+    assert crossed.failed_measures(log) == {"return_loss_max_db"}
+    rows = rows_of("rx_frontend", log)
+    assert not rows["measures reported failed"].met
+    assert rows["measures reported failed"].value == "return_loss_max_db"
+    assert not rows["return loss, worst to 4 GHz"].met
+    assert rows["vterm, pads open"].met
+
+
+def test_failed_param_measure_fails_case():
+    log = "tcq_worst_ps        =   failed\nq_hold_min_v = 0.69\nqb_hold_min_m128_v = 0.68\n"
+    rows = rows_of("strongarm", log, case="ss")
+    assert not rows["measures reported failed"].met
+    assert not rows["clock to Q at 20 mV, worst edge"].met
+    assert rows["decision held through reset, lowest"].met
+
+
+def test_aborted_run_is_reported():
+    log = frontend(extra="doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+    rows = rows_of("rx_frontend", log)
+    assert not rows["ngspice errors"].met
+
+
+def test_result_names_are_not_errors():
+    log = "error_low_up = 1.2e-05\nerrors = 0\nerrors_tdiv35 = 0\n"
+    assert crossed.log_errors(log) == []
+    assert crossed.log_errors("Error: unknown subckt: x1 a b foo\n") != []
+
+
+def test_aborted_rows_all_missed():
+    rows = crossed.aborted("ss_cold", crossed.BENCHES["deser4"], "ngspice exited 1")
+    assert [row.figure for row in rows] == ["bench run", "bit errors, divider delay 10, 35, 60 ps"]
+    assert not any(row.met for row in rows)
+
+
+# budgets on each side
+
+@pytest.mark.parametrize("vterm, met", [(0.45, True), (0.474, True), (0.476, False),
+                                        (0.426, True), (0.424, False)])
+def test_vterm_window(vterm, met):
+    assert rows_of("rx_frontend", frontend(vterm=vterm))["vterm, pads open"].met is met
+
+
+@pytest.mark.parametrize("loss, met", [(-10.5, True), (-9.5, False)])
+def test_return_loss(loss, met):
+    assert rows_of("rx_frontend", frontend(loss=loss))["return loss, worst to 4 GHz"].met is met
+
+
+@pytest.mark.parametrize("peaking, met", [(6.9, False), (7.1, True), (8.9, True), (9.1, False)])
+def test_ctle_peaking(peaking, met):
+    log = f"peaking_db = {peaking}\nout_cm = 0.5\nlow_peaking_db = 8\nlow_out_cm = 0.44\n"
+    rows = rows_of("ctle_ac", log, case="ss")
+    assert rows["peaking, 4 GHz over DC"].met is met
+    assert not rows["output common mode, input 0.42 V"].met
+    assert "power" not in rows
+
+
+@pytest.mark.parametrize("tcq, met", [(34.9, True), (35.1, False)])
+def test_clock_to_q(tcq, met):
+    log = f"tcq_worst_ps = {tcq}\nq_hold_min_v = 0.69\nqb_hold_min_m128_v = 0.34\n"
+    rows = rows_of("strongarm", log, case="ff_hot_low", setting={"vdd": 0.665})
+    assert rows["clock to Q at 20 mV, worst edge"].met is met
+    assert rows["decision held through reset, lowest"].value == "0.340 V"
+    assert rows["decision held through reset, lowest"].met
+
+
+def test_held_decision_against_own_supply():
+    log = "tcq_worst_ps = 20\nq_hold_min_v = 0.69\nqb_hold_min_m128_v = 0.34\n"
+    assert not rows_of("strongarm", log)["decision held through reset, lowest"].met
+
+
+@pytest.mark.parametrize("low, high, met", [(-210, 210, True), (-190, 210, False),
+                                            (-210, 190, False), (210, -210, False)])
+def test_trim_range(low, high, met):
+    log = f"thr_m128_mv = {low}\nthr_p127_mv = {high}\nsim_failures = 0\n"
+    rows = rows_of("strongarm_trim", log, case="ss_cold")
+    ends = ["threshold at trim code -128", "threshold at trim code +127"]
+    assert all(rows[figure].met for figure in ends) is met
+
+
+def test_trim_transients_stopped_short():
+    log = "thr_m128_mv = -300\nthr_p127_mv = 300\nsim_failures = 2\n"
+    assert not rows_of("strongarm_trim", log)["trim transients stopped short"].met
+
+
+@pytest.mark.parametrize("residual, met", [(7.9, True), (8.1, False)])
+def test_offset_residual(residual, met):
+    log = crossed.offset_log({"residual_mv": residual, "worst_signed_mv": -residual})
+    rows = rows_of("offset", log, case="ss_passives_low")
+    assert rows["residual offset after trim, worst of 8 seeds"].met is met
+
+
+MISMATCH_FIGURE = "UP/DN mismatch, worst of codes 7, 15, track"
+
+
+def mismatch_log(values):
+    return "".join(f"{name} = {value}\n" for name, value in zip(crossed.MISMATCH, values))
+
+
+def test_mismatch_worst_in_both_orders():
+    values = [0.01] * 9
+    values[2], values[7] = -0.06, 0.02
+    row = rows_of("pd_cp", mismatch_log(values), case="ss")[MISMATCH_FIGURE]
+    assert row.value == "6.00 %" and not row.met
+    values[2], values[7] = 0.02, -0.049
+    row = rows_of("pd_cp", mismatch_log(values), case="ss")[MISMATCH_FIGURE]
+    assert row.value == "4.90 %" and row.met
+
+
+def test_dac_lsb_and_settling():
+    errors = [1.2e-05, -1.66e-05, -9e-07, -1.3e-06, -5e-07, -1.9e-06]
+    log = "dac_low = 0.2134547\ndac_high = 0.5463507\n" + "".join(
+        f"{name} = {value}\n" for name, value in zip(crossed.SETTLING, errors))
+    rows = rows_of("preset", log)
+    assert rows["LSB, codes 0 to 255"].value == "1.305 mV" and rows["LSB, codes 0 to 255"].met
+    settle = rows["C1 error 200 ns after preset, from 50 mV off"]
+    assert settle.value == "0.017 mV" and settle.met
+    errors[4] = -1.1e-3
+    log = "dac_low = 0.2\ndac_high = 0.75\n" + "".join(
+        f"{name} = {value}\n" for name, value in zip(crossed.SETTLING, errors))
+    rows = rows_of("preset", log)
+    assert not rows["LSB, codes 0 to 255"].met
+    assert not rows["C1 error 200 ns after preset, from 50 mV off"].met
+
+
+@pytest.mark.parametrize("freq, top, bottom", [(4.01e9, True, False), (3.99e9, False, True)])
+def test_vco_reach(freq, top, bottom):
+    log = f"freq                =  {freq}\n"
+    assert next(iter(rows_of("vco_top", log).values())).met is top
+    assert next(iter(rows_of("vco_bottom", log).values())).met is bottom
+
+
+def quadrature_log(errors):
+    names = ["qerr_0_90", "qerr_90_180", "qerr_180_270", "qerr_270_0"]
+    return "freq = 4.0e9\np_buf = 1.2e-4\n" + "".join(
+        f"{name} = {value}\n" for name, value in zip(names, errors))
+
+
+def test_quadrature_worst_in_both_orders():
+    row = rows_of("clock_buffer", quadrature_log([1e-12, -3.1e-12, 0, 2e-12]))[
+        "quadrature error, worst of four"]
+    assert row.value == "3.10 ps (ring at 4.00 GHz)" and not row.met
+    row = rows_of("clock_buffer", quadrature_log([-3.1e-12, 1e-12, 2e-12, 0]))[
+        "quadrature error, worst of four"]
+    assert not row.met
+    row = rows_of("clock_buffer", quadrature_log([2.9e-12, 1e-12, -1.5e-12, 0]))[
+        "quadrature error, worst of four"]
+    assert row.met
+
+
+def divider_log(period=1000.0, delays=(31,) * 8, levels=(0.0, 0.0, 0.7)):
+    text = "clk2g_wake_v = {}\nclk1g_wake_v = {}\nclk1gb_wake_v = {}\n".format(*levels)
+    text += "".join(f"{name} = {value}\n" for name, value in zip(crossed.DIVIDER_DELAYS, delays))
+    return text + f"period_clk1g_ps = {period}\npower_uw = 55\n"
+
+
+def test_divider_divides():
+    rows = rows_of("divider", divider_log())
+    assert all(row.met for row in rows.values())
+    assert not rows_of("divider", divider_log(period=500.0))["clk_1g period, 4 GHz in"].met
+    delays = (31, 31, 31, 9, 31, 31, 31, 31)
+    assert not rows_of("divider", divider_log(delays=delays))[
+        "output delay after clk, eight edges"].met
+    delays = (31, 61, 31, 31, 31, 31, 31, 31)
+    assert not rows_of("divider", divider_log(delays=delays))[
+        "output delay after clk, eight edges"].met
+    assert not rows_of("divider", divider_log(levels=(0.0, 0.7, 0.0)))[
+        "clk2g, clk1g, clk1gb before the first edge"].met
+
+
+@pytest.mark.parametrize("errors, words, met", [(0, 27, True), (1, 27, False), (0, 18, False)])
+def test_deserialiser_bits(errors, words, met):
+    log = f"words = {words}\nerrors = {errors}\npower_uw = 106.8\n"
+    rows = rows_of("deser4", log)
+    assert rows["bit errors, divider delay 10, 35, 60 ps"].met is met
+    assert rows["power, four"].value == "0.107 mW"
+
+
+def test_power_judged_at_typical_only():
+    assert "power" in rows_of("bias", "start_delay_ps = 70\npower_uw = 250\n")
+    assert not rows_of("bias", "start_delay_ps = 70\npower_uw = 250\n")["power"].met
+    assert "power" not in rows_of("bias", "start_delay_ps = 70\npower_uw = 250\n", case="ss_cold")
+    assert not rows_of("bias", "power_uw = 40\n")["vbn up to 0.3 V after wake"].met
+
+
+# decks and table
+
+def test_vco_deck_edits():
+    text = crossed.deck_text(crossed.BENCHES["vco_top"])
+    assert ".param band_code=15\n" in text and ".param ctrl_v=0.55\n" in text
+    assert ".tran 1p 4.1n uic\n" in text
+    text = crossed.deck_text(crossed.BENCHES["vco_bottom"])
+    assert ".param band_code=0\n" in text and ".param ctrl_v=0.2\n" in text
+    assert ".tran 1p 8n uic\n" in text and "4.1n" not in text
+    bench = crossed.Bench("vco.sp", ["vco"], [], edits=crossed.vco_point(3, 0.3, "5n"))
+    bench.edits[r"\.param no_such_param=\S+"] = ".param no_such_param=1"
+    with pytest.raises(crossed.FigureError):
+        crossed.deck_text(bench)
+
+
+def test_table_columns():
+    rows = [crossed.Row("tt", "ctle", "peaking", "8.86 dB", "7 to 9 dB", True),
+            crossed.Row("ss_cold", "vco", "frequency", "3.900 GHz", "4 GHz or higher", False)]
+    lines = crossed.table(rows).splitlines()
+    assert lines[0] == lines[2] == lines[-1]
+    assert lines[3].split() == ["tt", "ctle", "peaking", "8.86", "dB", "7", "to", "9", "dB", "met"]
+    assert lines[4].endswith("missed")
+    columns = [match.start() for match in re.finditer(r"=+", lines[0])]
+    for line in lines[1:2] + lines[3:5]:
+        assert all(line[start - 2:start] == "  " for start in columns[1:])
