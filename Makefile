@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: deps model lane rtl reset crossed lint test check plots clean
+.PHONY: deps model lane rtl reset crossed phases wires drift lint test check plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +21,15 @@ reset: deps
 
 crossed: deps
 	$(PYTHON) scripts/crossed.py --dir $(RUNS)/crossed --out doc/corners_table.rst
+
+phases: deps
+	$(PYTHON) scripts/lane_sweeps.py phases --corners tt ss --dir $(RUNS)/phases --out doc/phases_table.rst
+
+wires: deps
+	$(PYTHON) scripts/lane_sweeps.py wires --dir $(RUNS)/wires --out doc/wires_table.rst
+
+drift: deps
+	$(PYTHON) scripts/lane_sweeps.py drift --dir $(RUNS)/drift --out doc/drift_table.rst
 
 lint:
 	sh scripts/lint.sh

@@ -88,7 +88,7 @@ Cw_e270 e270 0 {0.15f*cap_scale*wire_scale}
 
 * Deserialisers, wired as in the macro
 Xdes_d0 d0 clk270 clk180 clk1g d0_q0 d0_q1 d0_q2 d0_q3 vdd 0 deser4
-Xdes_e90 e90 clk0 clk180 clk1g e90_q0 e90_q1 e90_q2 e90_q3 vdd 0 deser4
+Xdes_e90 e90 clk270 clk180 clk1g e90_q0 e90_q1 e90_q2 e90_q3 vdd 0 deser4
 Xdes_d180 d180 clk0 clk180 clk1g d180_q0 d180_q1 d180_q2 d180_q3 vdd 0 deser4
 Xdes_e270 e270 clk180 clk180 clk1g e270_q0 e270_q1 e270_q2 e270_q3 vdd 0 deser4
 

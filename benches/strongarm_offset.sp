@@ -300,6 +300,9 @@ while seed < seeds
     alter vdp dc = 0.45 + mid/2
     alter vdn dc = 0.45 - mid/2
 
+    * a transient that fails must count, not reuse the last decision
+    set qval = -1
+    set tend = 0
     tran 1p 230p
     let last = length(time) - 1
     let tmp = v(q)[last]

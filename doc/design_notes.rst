@@ -349,97 +349,3 @@ Logic bench on the characterised set
   otherwise; the PRBS7 figures already average over both, so the model may
   count part of that difference twice, and the weights are only as good as
   that split. They were derived at tt.
-
-Model
------
-
-Lock sweep started off frequency
-  The sweep rewrote the trained ``centre`` in sleep before the logic's own vote
-  hand-off had ended, which then moved it again, so some bursts started 20 MHz
-  off and slipped cycles. The rewrite now waits for ``wake`` to fall.
-
-Lock judged on the payload
-  On PRBS7 the settled phase wanders with the pattern by about 0.04 UI, and the
-  samples after the last bit drift with no transitions, so the lock time of a
-  burst that had settled within 24 UI came out at 100 to 190 UI. The lock sweep
-  now runs the 1010 pattern on for the whole burst, as the specification's
-  phase steps are taken on the preamble, and judges the samples while data
-  arrives. The single bursts that are compared with the transistor lane keep
-  the PRBS7 payload and the lane's own definition.
-
-Simulator quirks
-  Verilator dropped the fraction of ``$realtime`` times a constant, which
-  rounded sample times to whole picoseconds, so each module copies
-  ``$realtime`` to a variable first. A delay rounded to 1 fs stopped just short
-  of its event, so an event within 2 fs is taken as reached.
-
-Characterisation
-----------------
-
-Slicer memory in the threshold bisection
-  The held q and qb moved the threshold by up to 0.9 mV at code 0 and 1.3 mV at
-  code 64, so each bisection starts with q and qb at mid-rail. The model has no
-  such memory term.
-
-Compression fitted on steps
-  The CTLE compresses at the peak of a step but expands by about 0.3 % once
-  settled, so a cubic fitted on steps came out near zero. The cubic is fitted on
-  a PRBS7 segment at half and full swing.
-
-Charge per decision
-  Charge taken in fixed windows after each decision depended on the window
-  length. A least-squares fit in which each decision class puts its own charge
-  into each of the four UIs after its edge sample gives a figure that does not.
-
-VCO table settling
-  Alternating the ctrl direction between bands left 10 to 20 MHz of unsettled
-  error that flipped sign from band to band. The coarse bands are now stepped
-  upward at a fixed ctrl, and the points either side of 4 GHz get a longer
-  settle.
-
-Aborted operating points
-  ngspice can print "op simulation(s) aborted" and still exit 0, so the deck
-  runner now fails on it.
-
-Slicer operating points at ff
-  The trim-current operating points failed from the latch's metastable state
-  (q and qb both at 0.35 V), and every point needed gmin stepping. Each point
-  now runs with KLU, no operating-point iteration and a nodeset on q and qb.
-
-Time step in the pump and VCO runs
-  Above a 5-ps maximum step the time step collapsed in the detector's stacks,
-  and at ff the coarse VCO run collapsed at a band-code edge with 4 ps. The pump
-  runs take 5 ps, and the coarse VCO run 3 ps with a retry at 2 ps.
-
-Loop delay needs the quiet run
-  Predicting the edge slicer's sampling instant from the clocking alone missed
-  by 5 ps, as much as the data edge's offset from it, so the bench first runs
-  with a quiet line to find the instant and then places the edge 5 ps either
-  side of it.
-
-Control lines in an included file
-  ngspice took ``$`` in an included stimulus file as a comment, which dropped
-  ``$&var`` from the slicer bisection. The control block now sits in the deck and
-  takes its settings through ``.csparam``.
-
-``edge`` as a port name
-  ``edge`` is a SystemVerilog keyword, so the first logic and model had an
-  escaped port name. The port is ``edges`` in the logic, the model and the
-  benches.
-
-Logic bench on the characterised set
-  On the made-up nominal set every case passed. On the characterised tt set
-  three failed, in four recorded attempts. First, one vote had been taken as
-  1.5 UI of pump current, while the characterisation gives 0.78 UI (95 to 98 ps
-  at every corner), so ``centre`` moved twice as far as the votes meant; the
-  vote now counts 17 units of 15.26 kHz, not 33. Second, the pump leaves about
-  -0.045 of a vote on C1 for each decision with no transition, which the loop
-  answers with extra late votes, so ``centre`` crept up several MHz a burst and
-  the PRBS31 case started 27 MHz off; such decisions now count -3/64. Third, a
-  margin scan's wrong decisions voted too, and a 280,000-bit scan burst moved
-  ``centre`` off the DAC; votes now hold while the scan runs. Still failing is
-  drift_close_bursts, whose steps of 0.5 % supply and 10 C move the VCO about
-  38 MHz each on the characterised slopes (0.96 per unit supply and
-  -4.8e-4 per C, against 1.0 and -2e-4 in the nominal set), which a single
-  burst cannot pull in, so its votes cannot re-centre it. It stays in the bench
-  as a failing case.

@@ -55,7 +55,8 @@ DELAY_TAIL = 0.55e-9
 BUFFER_START = 0.45e-9
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 SLICERS = ["d0", "e90", "d180", "e270"]
-DESER_PIN_FF = lane.CLOCK_PIN_FF["deser4"]
+# a deserialiser data input, one fin each way, as its old 1-fin clock pin measured
+DESER_PIN_FF = 0.12
 KEYS = ["pump_q_late_c", "pump_q_early_c", "pump_q_none_c", "pump_q_late_pre_c", "pump_q_early_pre_c",
         "loop_r_ohm", "loop_c1_f", "ctrl_cap_f", "loop_delay_s", "preset_tau_s", "vco_ctrl_v",
         "vco_freq_hz", "vco_supply_slope", "vco_temp_slope_per_c", "divider_delay_s", "dac_v"]

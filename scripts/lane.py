@@ -164,13 +164,13 @@ def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None,
 
 
 # clock pin loads at tt, from the slicer and deserialiser benches
-# The deserialiser's sampling clock drives a 2-fin inverter, twice the 1-fin pin measured.
-CLOCK_PIN_FF = {"strongarm": 1.40, "deser4": 0.12, "deser4_sample": 0.24}
+# The deserialiser's clock pins drive 2-fin inverters, twice the 1-fin pin measured.
+CLOCK_PIN_FF = {"strongarm": 1.40, "deser4": 0.24}
 CLOCK_LOADS_FF = {
-    "clk0": CLOCK_PIN_FF["strongarm"] + 2 * CLOCK_PIN_FF["deser4_sample"],
+    "clk0": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4"],
     "clk90": CLOCK_PIN_FF["strongarm"],
-    "clk180": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4_sample"] + 4 * CLOCK_PIN_FF["deser4"],
-    "clk270": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4_sample"],
+    "clk180": CLOCK_PIN_FF["strongarm"] + 5 * CLOCK_PIN_FF["deser4"],
+    "clk270": CLOCK_PIN_FF["strongarm"] + 2 * CLOCK_PIN_FF["deser4"],
     "clk_1g": 4 * CLOCK_PIN_FF["deser4"] + 2.0,
 }
 

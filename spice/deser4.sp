@@ -2,7 +2,7 @@
 *
 *   instance  din   sample_clk  shift_clk  cap_clk  q3 (newest) is the decision at
 *   d0        d0    clk270      clk180     clk_1g   clk0 edge 500 ps before clk_1g rises
-*   e90       e90   clk0        clk180     clk_1g   clk90 edge 437.5 ps before
+*   e90       e90   clk270      clk180     clk_1g   clk90 edge 437.5 ps before
 *   d180      d180  clk0        clk180     clk_1g   clk180 edge 375 ps before
 *   e270      e270  clk180      clk180     clk_1g   clk270 edge 562.5 ps before
 *
@@ -10,23 +10,35 @@
 * consecutive samples from e270 q0 (oldest) to d180 q3. Outputs settle within 140 ps of
 * clk_1g rising and hold for the rest of the cycle.
 * Every 1 GHz edge comes 10 to 60 ps after clk0, so the shift register must run on clk180,
-* and din gets its own sampling clock to stay in the middle of the slicer output.
+* and din gets its own sampling clock to stay in the middle of the slicer output. e90 and
+* d180 are sampled 125 ps after their slicer's clock, d0 and e270 187.5 ps after it. e270
+* samples and shifts on the same edge: the sample flop's new bit arrives a clock-to-Q after
+* the shift flops have closed, so the shift register takes it one edge later.
 
 .subckt deser4 din sample_clk shift_clk cap_clk q0 q1 q2 q3 vdd vss
 
 * Local clock buffers
-Nsample_bar_p sample_bar sample_clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: at 1 fin the sample edge came 77 ps late at ss with doubled wires and took the hold margin
-Nsample_bar_n sample_bar sample_clk vss vss nmos_lvt l=20n nfin=2 $ as above
-Nsample_buf_p sample_buf sample_bar vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and one flop, fast enough to hold the late-sampled instances
-Nsample_buf_n sample_buf sample_bar vss vss nmos_lvt l=20n nfin=4 $ as above
-Nshift_bar_p shift_bar shift_clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
-Nshift_bar_n shift_bar shift_clk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
-Nshift_buf_p shift_buf shift_bar vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and four flops
-Nshift_buf_n shift_buf shift_bar vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and four flops
-Ncapture_bar_p capture_bar cap_clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
-Ncapture_bar_n capture_bar cap_clk vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small load on the clock phase
-Ncapture_buf_p capture_buf capture_bar vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and four flops
-Ncapture_buf_n capture_buf capture_bar vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 2 fF wire and four flops
+Nsample_bar_p sample_bar sample_clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: at 1 fin the 2-fF wire doubled slowed the edges enough at ss for the flops to race through
+Nsample_bar_n sample_bar sample_clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as above
+Nsample_buf_p sample_buf sample_bar vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and four flop loads
+Nsample_buf_n sample_buf sample_bar vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and four flop loads
+Nshift_bar_p shift_bar shift_clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as the sampling clock
+Nshift_bar_n shift_bar shift_clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as the sampling clock
+Nshift_buf_p shift_buf shift_bar vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and four flops
+Nshift_buf_n shift_buf shift_bar vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and four flops
+Ncapture_bar_p capture_bar cap_clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as the sampling clock
+Ncapture_bar_n capture_bar cap_clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as the sampling clock
+Ncapture_buf_p capture_buf capture_bar vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and four flops
+Ncapture_buf_n capture_buf capture_bar vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 2 fF wire and four flops
+
+* Sampling clock dummies
+* Three flops' worth of clock gates make the sampling clock as slow as the shift clock, so where an
+* instance samples and shifts on the same edge (e270) the sampled bit still changes after the shift
+* flops have closed.
+Nsample_dummy_bp vdd sample_buf vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: one device of each of three flops
+Nsample_dummy_bn vss sample_buf vss vss nmos_lvt l=20n nfin=3 $ 3 fins: the other device of each
+Nsample_dummy_rp vdd sample_bar vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: as above on the inverted clock
+Nsample_dummy_rn vss sample_bar vss vss nmos_lvt l=20n nfin=3 $ 3 fins: as above on the inverted clock
 Cw_sample_bar sample_bar vss {2f*cap_scale*wire_scale}
 Cw_sample_buf sample_buf vss {2f*cap_scale*wire_scale}
 Cw_shift_bar shift_bar vss {2f*cap_scale*wire_scale}

@@ -61,7 +61,7 @@ xpd d0 d0b e90 e90b d180 d180b e270 e270b up0 dn0 up1 dn1 vdd vss alexander_pd
 * Each slicer is sampled once it has settled, then every word shifts on clk180
 xdes_d0 d0 clk270 clk180 clk_1g data0 data1 data2 data3 vdd vss deser4
 xdes_d180 d180 clk0 clk180 clk_1g data4 data5 data6 data7 vdd vss deser4
-xdes_e90 e90 clk0 clk180 clk_1g edge0 edge1 edge2 edge3 vdd vss deser4
+xdes_e90 e90 clk270 clk180 clk_1g edge0 edge1 edge2 edge3 vdd vss deser4
 xdes_e270 e270 clk180 clk180 clk_1g edge4 edge5 edge6 edge7 vdd vss deser4
 
 * Local wires

@@ -8,8 +8,8 @@ Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1
 
 * tuning reference
 * The fixed sink sets most of the reference current, so ctrl only trims it and Kvco stays near 2 GHz/V.
-Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=4   $ slvt: still conducting at 0.2 V; 4 of 8 fins keeps Kvco 1.7 to 2.2 GHz/V at the 4 GHz band
-Rdegen degen tail {470*res_scale}   $ lowers Kvco, least at ss where gm is lowest
+Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=6   $ slvt: still conducting at 0.2 V; 6 fins so that Rdegen, not the device, sets the slope
+Rdegen degen tail {2000*res_scale}   $ 2 kohm: Kvco rises under 1.4 times from 0.35 to 0.45 V, where 470 ohm left it rising 1.9 times at ff
 Nfixed vg vdd tail vss nmos_lvt l=20n nfin=4
 Nfoot tail wake vss vss nmos_lvt l=20n nfin=8   $ 8 fins: its drop sets part of the band placement, cuts the reference in sleep
 Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1   $ holds the fingers off in sleep
@@ -55,7 +55,7 @@ Nbase vring vg vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: fine steps of 14, 12.
 Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=10
 Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=20
 Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2   $ drains the ring supply in sleep
-Cdecap vring vss {200f*cap_scale}
+Cdecap vring vss {50f*cap_scale}   $ 50 fF: at 200 fF the ring supply lagged ctrl by about 2 UI at ss, a third of the loop delay
 
 * stage 1, crossed input
 Nm1pp s1p s4n vring vdd pmos_slvt l=20n nfin=24   $ slvt ring: 4 GHz at 0.32 V of ring supply at tt, which leaves the fingers 0.27 V at ss with doubled wires

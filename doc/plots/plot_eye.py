@@ -18,10 +18,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", required=True, help="the lane step's run folder")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", required=True, help="the command that made the run folder")
     parser.add_argument("--out")
     args = parser.parse_args()
     out = args.out or str(Path(__file__).with_name(f"eye_{args.corner}.png"))
-    title = f"Eye at the data-slicer inputs, {args.corner}, transistor lane (schematic)"
+    title = f"Eye at the data-slicer inputs, {args.corner}, transistor lane (schematic)\nrun: {args.run}"
     folder = Path(args.dir)
     data = measure.read_table(folder / "waves.txt", lane.WAVE_COLUMNS)
     traces = np.load(folder / "eye.npz")
