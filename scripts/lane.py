@@ -33,6 +33,9 @@ SLICERS = ["d0", "d180", "e90", "e270"]
 # The recovered clock follows the payload's pattern by a few hundredths of a UI, so the
 # settled phase is the mean over one whole PRBS7 period at the end of the burst.
 SETTLE_UI = 127
+# That wander can touch the 0.05-UI lock window anywhere in the payload, so a burst's lock is
+# judged over its preamble, where the specification places acquisition.
+LOCK_SPAN_UI = PREAMBLE
 DATA = [f"data{index}" for index in range(8)]
 EDGES = [f"edge{index}" for index in range(8)]
 CAPTURE_DELAY = 500e-12
@@ -338,7 +341,8 @@ def analyse(data, bits, arrival_pads, vdd):
                                           measure.crossings(time, clk180, threshold))))
     clock_edges = clock_edges[clock_edges > T_PRESET - 4 * UI]
     phase = measure.sampling_phase(clock_edges, edge, UI)
-    results["lane_lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
+    results["lane_lock_ui"] = measure.lock_time(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI,
+                                                span_ui=LOCK_SPAN_UI)
     results["lane_start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
     results["lane_settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, settle_ui=SETTLE_UI,
                                                         after=edge)[0] % 1

@@ -217,13 +217,15 @@ def settled_phase(times, phases, ui, settle_ui=64, after=None):
     return settled, float(np.max(np.abs(span - settled)))
 
 
-def lock_time(times, phases, first_edge, ui, window=0.05, settle_ui=64):
+def lock_time(times, phases, first_edge, ui, window=0.05, settle_ui=64, span_ui=None):
     """UI from first_edge until the phase enters +-window of its settled phase for good.
 
     The settled phase is the mean over the last settle_ui UI. The entry is
     interpolated between the last sample outside the window and the next, and a
     phase inside the window from before first_edge on gives 0. The phase never
-    settles when it leaves the window within that last span itself.
+    settles when it leaves the window within that last span itself. With span_ui,
+    only the samples up to span_ui after first_edge are searched for the entry,
+    and a phase still outside the window at the end of that span never settles.
     """
     times, phases = _phase_track(times, phases)
     if not (np.isfinite(first_edge) and window > 0):
@@ -236,6 +238,12 @@ def lock_time(times, phases, first_edge, ui, window=0.05, settle_ui=64):
                            f"over the last {settle_ui} UI, beyond the {window} UI window")
 
     deviation = phases - settled
+    if span_ui is not None:
+        if not span_ui > 0 or first_edge + span_ui * ui > times[-1]:
+            raise MeasureError(f"a lock span of {span_ui} UI does not fit the phase track")
+        deviation = deviation[times <= first_edge + span_ui * ui]
+        if abs(deviation[-1]) > window:
+            raise MeasureError(f"phase never settles within {span_ui} UI of the first edge")
     outside = np.nonzero(np.abs(deviation) > window)[0]
     if len(outside) == 0:
         return 0.0

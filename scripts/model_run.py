@@ -126,18 +126,20 @@ SETTLE_PREAMBLE_UI = 64
 SETTLE_PRBS7_UI = 127
 
 
-def burst_lock(times, first_edge, settle_ui=SETTLE_PREAMBLE_UI):
+def burst_lock(times, first_edge, settle_ui=SETTLE_PREAMBLE_UI, span_ui=None):
     """Lock time, start phase and phase of one burst, over the instants while data arrives."""
     times = times[times <= first_edge + (BURST_UI - 1) * UI]
     phase = measure.sampling_phase(times, first_edge, UI)
-    return (measure.lock_time(times, phase, first_edge, UI, settle_ui=settle_ui),
+    return (measure.lock_time(times, phase, first_edge, UI, settle_ui=settle_ui, span_ui=span_ui),
             measure.start_phase(times, phase, first_edge, UI, settle_ui=settle_ui), phase)
 
 
 def single_lock(times, first_edge):
-    """Lock time of one PRBS7 burst; a burst that never settles has no finite lock time."""
+    """Lock time of one PRBS7 burst, judged as the transistor lane's is; a burst that never
+    settles has no finite lock time."""
+    from scripts import lane
     try:
-        return burst_lock(times, first_edge, SETTLE_PRBS7_UI)[0]
+        return burst_lock(times, first_edge, SETTLE_PRBS7_UI, lane.LOCK_SPAN_UI)[0]
     except MeasureError as error:
         if "never settles" not in str(error):
             raise RunError(f"single burst: {error}") from error

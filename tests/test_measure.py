@@ -224,6 +224,23 @@ def test_lock_time_counts_a_late_excursion():
     assert measure.lock_time(edges, phase, GRID, UI, window=0.1) == pytest.approx(10.0, abs=0.05)
 
 
+def test_lock_span_leaves_out_a_later_excursion():
+    # the bump at 31 UI lies outside a 25-UI span, inside a 40-UI one
+    def deviation(x):
+        return np.maximum(np.maximum(0.3 - 0.02 * x, 0.08 - 0.03 * np.abs(x - 31)), 0)
+
+    edges = clock(deviation)
+    phase = measure.sampling_phase(edges, GRID, UI)
+    assert measure.lock_time(edges, phase, GRID, UI, span_ui=25) == pytest.approx(12.5, abs=0.05)
+    assert measure.lock_time(edges, phase, GRID, UI, span_ui=40) == pytest.approx(32.0, abs=0.05)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.lock_time(edges, phase, GRID, UI, span_ui=31)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(edges, phase, GRID, UI, span_ui=1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(edges, phase, GRID, UI, span_ui=0)
+
+
 def test_lock_time_across_the_ui_boundary():
     edges = clock(pull_in(-0.3, 10.0), settled=0.98)
     phase = measure.sampling_phase(edges, GRID, UI)
