@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Crossed-corner cases that were mended, kept as rows: a locked corner with settings moved."""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import corner as corners  # noqa: E402
+from scripts import crossed, lane  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# figure name: (crossing, bench, how the bench's values give the figure)
+ROWS = {
+    "preset_error_mv": ("ss_cold", "preset", crossed.worst(crossed.SETTLING, 1e3)),
+}
+
+
+class RowError(RuntimeError):
+    pass
+
+
+def figure(log, case, compute):
+    """The row's figure from a bench log; a failed, missing or garbled measure fails."""
+    failed = crossed.failed_measures(log)
+    errors = [line for line in crossed.log_errors(log) if not crossed.FAILED_MEASURE.match(line)]
+    if errors:
+        raise RowError(f"ngspice: {errors[0]}")
+    values = crossed.parse_log(log)
+
+    def get(name):
+        if name.lower() in failed:
+            raise RowError(f"{name} failed")
+        try:
+            return crossed.lookup(values, name)
+        except crossed.FigureError as error:
+            raise RowError(str(error)) from None
+
+    return compute(get, corners.values(case))
+
+
+def run(name, folder):
+    case, bench_name, compute = ROWS[name]
+    base = corners.CROSSINGS[case][0]
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner is not None and corner != base:
+        raise RowError(f"{case} is a crossing of {base}, not of {corner}")
+    bench = crossed.BENCHES[bench_name]
+    run_folder, header, netlist = corners.bench_setup(case, folder, bench.cells)
+    deck_folder = lane.stage(run_folder / name, ROOT / "benches" / bench.deck, header, netlist)
+    (deck_folder / "deck.sp").write_text(crossed.deck_text(bench))
+    with open(deck_folder / "deck.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=deck_folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RowError(f"ngspice exited {result.returncode} in {deck_folder}")
+    return figure((deck_folder / "deck.log").read_text(errors="replace"), case, compute)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=str(ROOT / "build" / "runs" / "crossed_rows"))
+    args = parser.parse_args()
+    try:
+        for name in ROWS:
+            print(f"{name} = {run(name, args.dir):.4g}")
+    except (RowError, crossed.FigureError, OSError, ValueError) as error:
+        print(f"crossed_rows: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
