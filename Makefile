@@ -42,8 +42,9 @@ check: lint test
 
 plots: lane
 	$(PYTHON) doc/plots/plot_channel.py --dir $(RUNS)/channel
-	$(PYTHON) doc/plots/plot_eye.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)/lane
-	$(PYTHON) doc/plots/plot_lock.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)
+	$(PYTHON) doc/plots/plot_eye.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)/lane --run "make lane CORNER=$(CORNER)"
+	$(PYTHON) doc/plots/plot_lock.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER) --run "make lane CORNER=$(CORNER)"
+	$(PYTHON) doc/plots/plot_margin.py --corner $(CORNER) --lane $(RUNS)/lane/$(CORNER)/lane --model $(RUNS)/lane/$(CORNER)/model --run "make lane CORNER=$(CORNER)"
 
 clean:
 	rm -rf build

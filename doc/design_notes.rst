@@ -122,6 +122,13 @@ Residual offset at ss
   capacitance hangs on the integrating nodes. It leaves 4.8, 4.2 and 3.8 mV at
   tt, ss and ff, for 91 transistors instead of 77.
 
+Offset deck after a failed transient
+  At ss and -40 C two of the offset bench's 240 transients lost their operating
+  point. ``scripts/offset.py`` failed the run on ngspice's messages, but the
+  deck's own count printed no failure, because a failed transient left the last
+  decision in place. The deck now clears the decision and end time before each
+  transient, so a failed one counts.
+
 Trim DAC switches
   On the drain side, the idle bank's shared node floated to 0.48 V and emptied
   into the integrating node during evaluation (code 0 came out 50 to 120 mV off).
@@ -157,6 +164,33 @@ Slow clock edges
   4-fin buffer drivers gave 36 ps rise times at tt. 7 fins give 21 ps at tt, and
   35 ps at ss, which is slower than the 20 ps planned.
 
+VCO range at ss with doubled wire loads
+  With every wire load doubled, the ring at ss topped out at 3.52 GHz in band 15,
+  and the stretch run lost 53 of 132 bits. The doubled 2-fF wires on the ring
+  nodes took 20 % off the frequency at a fixed ring supply, more than the top
+  band's 5 % of headroom, and binary-weighted fingers could not widen the range
+  without a first step of 38 % at ff, where bands 0 and 1 then stopped
+  overlapping. The ring now runs on slvt devices with half the gate load (100
+  fins), so 4 GHz needs only 0.32 to 0.40 V of ring supply and the fingers keep
+  their headroom, and the band code works on two levels: b3 and b2 switch the
+  mirror's diode so that each coarse step multiplies the ring current by about
+  1.58, and b1 and b0 add fingers in steps of 14, 12.5 and 11 %. On the VCO bench
+  4 GHz sits in band 1 or 2 at ff, 5 at tt, 9 at ss and 14 at ss with doubled
+  wires, and every band overlaps the next by at least 40 %.
+
+Kvco rising steeply with ctrl
+  With 470 ohm under a 4-fin control device, the device set the slope, and at
+  ff Kvco rose from 0.4 GHz/V at 0.25 V to 3.1 GHz/V at 0.45 V. Training on the
+  model measured 3.0 GHz/V there and left the gain code at 0, its lowest. A
+  6-fin device over 2 kohm lets the resistor set the slope, so Kvco rises at
+  most 1.4 times from 0.35 to 0.45 V, and the logic measures 1.79, 1.84 and
+  2.37 GHz/V at tt, ss and ff and 1.72 GHz/V at ss with doubled wires.
+
+Ring supply lag
+  The 200-fF decap on the ring supply, with the ring's own 1 kohm or so, lagged
+  ``ctrl`` by about 0.25 ns at ss, two UI of loop delay. At 50 fF the loop delay
+  measured end to end at ss fell from 1.52 to 1.20 UI.
+
 Loop blocks
 -----------
 
@@ -174,6 +208,12 @@ Track gain and current level
 Preset settling at ss
   An 8-fin preset switch measured 1.2 to 1.7 kohm at ss, leaving 1.7 to 2.3 mV
   after 200 ns. At 32 fins it is under 0.42 kohm and the error is 0.48 mV.
+
+Centring DAC buffer at ss and -40 C
+  The crossed-corner run at ss and -40 C left C1 1.64 mV off 200 ns after
+  ``preset``, against 1 mV. The buffer's 64-fin input pair left its tail only
+  19 mV at a 0.2 V input there. At 128 fins the tail keeps 27 mV and C1 is
+  0.45 mV off, and ss improves from 0.48 to 0.25 mV.
 
 Centring DAC range at ss
   The DAC's output follows the supply, so at ss the top code reaches 0.521 V
@@ -207,13 +247,42 @@ Divider delay against the deserialiser's capture
   to 44 ps after a clk0 edge (53 to 56 ps at ss with doubled wires), inside the
   10 to 60 ps that the deserialiser was designed for.
 
-VCO range at ss with doubled wire loads
-  The stretch run at ss with every wire load doubled tunes to band 15 and the top
-  centring code and still runs at 3.52 GHz, 480 MHz short, so the lane cannot
-  lock and 53 of 132 bits are wrong. At ss with normal wire loads band 15 reaches
-  only about 4.2 GHz at mid-range ``ctrl``, and doubling the 2-fF ring and clock
-  wires takes more than that 5 % of headroom. The band code needs more reach at
-  the top before this stretch row can be met.
+Deserialiser clocks at ss with doubled wire loads
+  The stretch row ``prbs_double_wire`` has had five recorded attempts, each a
+  lane run at ss with every wire load doubled on the codes the logic found on
+  the model there:
+
+  1. With the VCO's new reach the lane locked and lost 11 of 153 bits, all on
+     D0. Each local clock buffer's 1-fin first stage drove 4.8 fF of wire, so
+     D0's sampling edge came 80 ps after clk270, 10 ps before D0 changed.
+  2. A faster sampling buffer (2 and 4 fins) gave 0 errors in 153 bits, but the
+     crossed-corner run of the deserialiser bench then found 24 errors in 432
+     bits at tt and ss on E270, which samples and shifts on the same edge and
+     lost that race to its faster sampling clock. That design was not kept.
+  3. The same deserialiser with the VCO's linearised control stage lost 1 bit
+     of 160.
+  4. With the buffers back at 1 and 2 fins and D0 sampled on clk180, the lane
+     lost 9 of 160 bits, now on D180, and the deserialiser bench at ss with
+     doubled wires lost 5 bits of 432 on D180 too: the slow, unequal edges of
+     the 1-fin shift buffer left master and slave of its C2MOS flops open
+     together.
+  5. All three local clock buffers at 2 and 4 fins, dummy gates for three flops
+     on the sampling buffer so that it is exactly as slow as the shift buffer,
+     D0 back on clk270 and E90 moved to clk270, 125 ps after its own clock. The
+     bench gives 0 errors at tt, ss, ff and ss with doubled wires, but the lane
+     still loses 9 of 160 bits on D180.
+
+  The saved waveforms of the last run show the cause. The flops take their two
+  clock phases from the two inverters of the buffer, and at ss with doubled
+  wires the second inverter lags the first by about 43 ps. For that long the
+  master's and the slave's pull-ups of a shift flop conduct together, so a bit
+  that reaches the first stage's output early runs on into the second stage's
+  master in the same shift. The bench's driven clocks have sharper edges than
+  the ring's buffers give in the lane, which is why it passes. The fix is a
+  matched two-phase clock for the flops (both phases from equal stages) or
+  static flops that need one clock phase; it changes every corner's lane, and
+  it is not built yet. The row stands at 9 errors in 160 bits, the best figure
+  of a design that passes its own benches.
 
 Logic
 -----
@@ -313,6 +382,14 @@ Loop delay needs the quiet run
   by 5 ps, as much as the data edge's offset from it, so the bench first runs
   with a quiet line to find the instant and then places the edge 5 ps either
   side of it.
+
+Slow bands and the 4 GHz point off the grid
+  At ss with doubled wire loads bands 0 and 1 run under 2 GHz, and the coarse
+  table's 0.5-ns window held too few edges for a period. A window that fails is
+  now measured again alone over 2 ns. At ff, 4 GHz in band 2 lies below the
+  grid's lowest ``ctrl``, and the fine run then gave only one point the long
+  window, too short for two ``clk_1g`` edges and the divider delay. The two
+  points nearest 4 GHz now always take the long window.
 
 Control lines in an included file
   ngspice took ``$`` in an included stimulus file as a comment, which dropped

@@ -41,7 +41,8 @@ def main():
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=100)
     for label, times, phase, first_edge in curves:
         settled, _ = measure.settled_phase(times, phase, lane.UI, settle_ui=lane.SETTLE_UI, after=first_edge)
-        lock = measure.lock_time(times, phase, first_edge, lane.UI, settle_ui=lane.SETTLE_UI)
+        lock = measure.lock_time(times, phase, first_edge, lane.UI, settle_ui=lane.SETTLE_UI,
+                                 span_ui=lane.LOCK_SPAN_UI)
         ax.plot((times - first_edge) / lane.UI, phase - settled, lw=0.9,
                 label=f"{label}, lock {lock:.1f} UI")
     ax.axhspan(-0.05, 0.05, color="0.9", zorder=0)
