@@ -1,0 +1,93 @@
+Corners
+=======
+
+The lane is signed off at the three locked corners: tt (0.7 V, 25 C), ss
+(0.665 V, 125 C, resistors and capacitors 20 % high) and ff (0.735 V, -40 C,
+resistors and capacitors 20 % low). The slow corner is hot and the fast corner
+cold because on this kit a ring at ss runs slower at 125 C than at -40 C. This
+document collects what was run beyond those three points: the leaf blocks at the
+crossings of the specification's ranges, the lane at ss with every wire load
+doubled, the lane from eight start phases, and the lane with the supply 2 % low
+after training. None of these runs is part of CI. Each table below is written
+by the command named in its first line, and its figures come from the schematic
+unless the table says otherwise.
+
+Crossed corners
+---------------
+
+Each crossing is a locked corner with some settings moved after its header
+(``scripts/corner.py``):
+
+================  ============  ==========================================
+crossing          base corner   moved
+================  ============  ==========================================
+ss_cold           ss            -40 C
+ff_hot_low        ff            125 C and 0.665 V
+ss_passives_low   ss            resistors and capacitors 20 % low
+ff_passives_high  ff            resistors and capacitors 20 % high
+================  ============  ==========================================
+
+``make crossed`` runs every leaf block's own bench at the locked corners and at
+the crossings, and the offset bench's eight seeds at the crossings, and holds each
+figure against the block's budget in the architecture. Power is judged at tt
+only, where the budgets are set.
+
+.. include:: corners_table.rst
+
+What missed, and what became of it:
+
+CRO_SUMMARY
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn yet, so every wire load doubled stands in for the
+layout. ``make wires`` runs the whole lane bench at ss twice, with the wire loads
+as estimated and with every one doubled: characterisation, training on the
+model, the model's lock sweep, and the transistor lane on the codes the logic
+found.
+
+.. include:: wires_table.rst
+
+Doubling every wire load takes a quarter off the VCO's top frequency (6.12 to
+4.56 GHz, band 15 at 0.55 V), moves the trained band from 9 to 14 and adds a
+third of a UI to the loop delay (1.22 to 1.55 UI, over the plan's 1.5 UI). The
+eye at the slicers hardly moves (281 and 280 mV, 0.85 UI both), and the model's
+worst lock time over the phase steps rises from 23.7 to 24.5 UI. The lane locks
+in 18.8 UI but loses 9 of 160 bits in the D180 deserialiser, whose C2MOS flops
+race there, so the stretch row for doubled wire loads is not met. The design
+notes record the five attempts (Deserialiser clocks at ss with doubled wire
+loads). The lock times in this table were taken over the whole burst; judged
+over the preamble only, as the lane bench now does, they are the same.
+
+Start phase
+-----------
+
+CI's lane runs from one start phase a corner, set by its seed. ``make phases``
+runs the transistor lane at tt and ss from eight start phases, with the first
+preamble edge 0 to 1.75 UI after ``preset`` falls in steps of 0.25 UI, which
+covers one period of the half-rate clock. The codes and ``track`` timing come
+from the model as in CI.
+
+.. include:: phases_table.rst
+
+Supply drift
+------------
+
+A lane trained at power-up may wake later at a lower supply. ``make drift``
+trains on the model at tt, then runs the transistor lane at 0.686 V (2 % low),
+once on the codes as trained and once on the centring code that one re-centring
+count in sleep gives on the model at that supply.
+
+.. include:: drift_table.rst
+
+On the codes as trained, a 2 % lower supply leaves the VCO about 87 MHz slow
+(the model's supply slope at the trained point), 0.022 UI of phase a UI, which
+the loop does not pull in within the burst: the phase wanders 1.27 UI over the
+last PRBS7 period and the bench records no lock, eye or bit count. One
+re-centring count on the model moves ``centre`` from 74 to 112 and leaves
++16.3 MHz there, because the count assumes the MHz per code measured at
+training. On the transistor lane that code starts 4.8 MHz low, and the lane
+locks in 13.2 UI with no error in 159 bits. A lane that wakes after such a
+supply step without re-centring therefore loses the burst, which is why the
+logic re-centres in sleep every ``recentre_period`` reference cycles.
