@@ -76,7 +76,8 @@ start (248 mV and 0.85 to 0.89 UI at tt, 281 mV and 0.83 to 0.87 UI at ss), and
 the lock time spans 12.5 to 23.1 UI at tt and 7.1 to 21.6 UI at ss, longest
 from starts 0.16 UI (tt) and 0.38 UI (ss) off the settled phase. Starts one UI
 apart give the same phase error, because either data slicer may take the first
-bit, and their rows agree to within 2 UI of lock. The worst pick in the last
+bit, yet their lock times differ by up to 9 UI (23.1 and 14.8 UI at tt), so the
+lock time depends on more than the start phase alone. The worst pick in the last
 lines goes by errors and then eye height, which tie here.
 
 Supply drift
