@@ -36,7 +36,37 @@ only, where the budgets are set.
 
 What missed, and what became of it:
 
-CRO_SUMMARY
+* The centring DAC's buffer left C1 1.64 mV off 200 ns after ``preset`` at
+  ss_cold, against 1 mV. It was mended (a 128-fin input pair, design notes,
+  Centring DAC buffer at ss and -40 C) and now gives 0.45 mV there. The case
+  stays as the row ``preset_cold`` of the sign-off, on the locked ss corner
+  with the temperature moved to -40 C (``scripts/crossed_rows.py``).
+* The deserialiser bench lost 24 of 432 bits at tt and ss, and 5 to 6 at two
+  crossings, in a first version of this design with a faster sampling clock.
+  It was mended before this table was made (design notes, Deserialiser clocks
+  at ss with doubled wire loads) and gives 0 errors at all seven points. Its
+  sign-off guard is the lane's PRBS row at every corner.
+* The CTLE's peaking leaves its 7 to 9 dB at four crossings: 9.76 dB at
+  ss_cold, 6.71 dB at ff_hot_low with a 0.42 V input, 5.00 dB at
+  ss_passives_low and 11.64 dB at ff_passives_high. At tt the gain still rises
+  4.8 dB from 1 to 4 GHz and peaks near 8 GHz, so 4 GHz sits on the slope of
+  the boost, and its zero and pole move with the RC products and with gm. Not
+  mended: the zero and the load pole would have to be placed again, which
+  changes the line and every lane run. Listed on ``signoff/pending``.
+* The charge pump's UP/DN mismatch is 5.30 % at ss_passives_low, code 15 at
+  ``ctrl`` 0.55 V, against 5 %. Wider UP switches bring it to 2.87 % but add
+  2.3 ps to the pump's delay at ss; wider sources move the track-mode mismatch
+  to 4.5 to 5.05 %. Listed.
+* The slicer's trim reaches only ±135.5 mV at ff_passives_high, against
+  ±200 mV, because the trim currents scale with 1/R. The residual offset there
+  still meets at 5.36 mV. A larger bias mirror gives ±213.7 mV but makes code
+  +1 fall below code 0. Listed.
+* The offset bench does not complete at ss_cold: two of its 240 transients lose
+  their operating point at -40 C (ngspice's "timestep too small"), and the bench
+  fails, as it must. Listed.
+
+The offset bench's eight seeds give 4.60, 3.78 and 5.36 mV at ff_hot_low,
+ss_passives_low and ff_passives_high, against 8 mV, and no result at ss_cold.
 
 Doubled wire loads
 ------------------
