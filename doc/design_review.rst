@@ -37,7 +37,7 @@ First review
      - Wire loads only between blocks, and a VCO table without the clock loads, leave the lane's VCO 120 to 250 MHz off the trained frequency.
      - high
      - Every leaf carries its own wire loads. The VCO is tuned with its clock buffers, dividers, dummies and the slicers as load.
-     - The lane's tuning step runs the macro's own clock subcircuit, with its wire loads and the slicers' and deserialisers' clock pins as load. The lane prints the VCO error at the moment ``preset`` falls, at every corner.
+     - The characterisation runs the macro's own clock subcircuit, with its wire loads and the slicers' and deserialisers' clock pins as load. The lane prints the VCO error at the moment ``preset`` falls, at every corner and at ss with doubled wire loads (sign-off run and ``make wires``); at ff it is 7.5 MHz, over the 5 MHz planned and listed.
    * - 5
      - The margin scan starts from the calibrated code and clips or wraps at the end of a +-150 mV trim range, reporting a short eye.
      - medium
@@ -200,7 +200,7 @@ finding below has its fix in the plan and the run that covers it.
      - The transistor lane's lock was not measured, and it comes close to the 28-UI limit at ss and tt from some start phases.
      - high
      - The lane prints its own lock time from the waveforms, and the model is run from the same start phase and codes.
-     - Row ``lock_agreement`` of our own configuration, at most 4 UI at every corner (lane bench).
+     - Row ``lock_agreement`` of our own configuration, at most 4 UI at every corner (lane bench), with both lock times judged over the preamble. ``make phases`` gives the lane's lock from eight start phases at tt and ss (at most 23.1 UI).
    * - 13
      - With ``burst`` sampled one reference cycle ahead, most of the preamble passes while C1 is clamped and the gear count is cleared.
      - high
