@@ -38,10 +38,13 @@ def main():
     axes.set_ylabel("differential input (mV)")
     axes.set_title(title, fontsize=8)
     axes.grid(alpha=0.3)
+    save_small(figure, out)
+
+
+def save_small(figure, out):
+    """A 64-colour palette keeps the many translucent traces to a small file."""
     figure.tight_layout()
     figure.canvas.draw()
-
-    # a 64-colour palette keeps the many translucent traces to a small file
     image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
     image.convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(out, optimize=True)
     print(out)

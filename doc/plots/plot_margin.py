@@ -8,10 +8,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from scripts import lane, measure, model_params, model_run  # noqa: E402
+from doc.plots.plot_eye import save_small  # noqa: E402
 
 OFFSETS = np.linspace(-1.0, 1.0, 161)
 
@@ -77,11 +77,7 @@ def main():
     left.set_ylabel("differential input (mV)")
     figure.suptitle(f"Margin scan on the model ({limits[0]:+.0f} and {limits[1]:+.0f} mV, dashed), "
                     f"{args.corner}, run: {args.run}", fontsize=8)
-    figure.tight_layout()
-    figure.canvas.draw()
-    image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
-    image.convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(out, optimize=True)
-    print(out)
+    save_small(figure, out)
 
 
 if __name__ == "__main__":
