@@ -43,6 +43,16 @@ Transient run twice
   their CPU time on a second, unused transient. Every control block now ends in
   ``quit``.
 
+Lock agreement on the payload's wander
+  With the new VCO, the model's burst from the tt lane's start phase took 69 UI
+  to lock against the lane's 12 UI, although the two phase tracks lay within
+  0.01 UI of each other: on PRBS7 both follow the pattern by up to 0.05 UI, and
+  the model's track touched the window's edge at 65 UI where the lane's did
+  not. A burst's lock, on the lane and on the model from the same start, is now
+  judged over the 32-UI preamble against the settled phase of the payload, and
+  the sign-off run gives 0.5, 3.7 and 1.9 UI of agreement. A span of 64 UI was
+  tried first and still ended inside that wander.
+
 Channel
 -------
 
