@@ -193,13 +193,16 @@ Kvco rising steeply with ctrl
   ff Kvco rose from 0.4 GHz/V at 0.25 V to 3.1 GHz/V at 0.45 V. Training on the
   model measured 3.0 GHz/V there and left the gain code at 0, its lowest. A
   6-fin device over 2 kohm lets the resistor set the slope, so Kvco rises at
-  most 1.4 times from 0.35 to 0.45 V, and the logic measures 1.79, 1.84 and
-  2.37 GHz/V at tt, ss and ff and 1.72 GHz/V at ss with doubled wires.
+  most 1.4 times from 0.35 to 0.45 V, and in the last sign-off run's lane
+  benches the logic measured 1.77, 1.85 and 2.39 GHz/V at tt, ss and ff and
+  1.73 GHz/V at ss with doubled wires.
 
 Ring supply lag
   The 200-fF decap on the ring supply, with the ring's own 1 kohm or so, lagged
-  ``ctrl`` by about 0.25 ns at ss, two UI of loop delay. At 50 fF the loop delay
-  measured end to end at ss fell from 1.52 to 1.20 UI.
+  ``ctrl`` by about 0.25 ns at ss, two UI of loop delay. At 50 fF, with the
+  control stage above, the loop delay that the lane bench's characterisation
+  measures end to end at ss fell from 1.52 UI (a hand run of the lane bench
+  before the change) to 1.22 UI in the last sign-off run.
 
 Loop blocks
 -----------

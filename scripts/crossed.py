@@ -325,6 +325,17 @@ def offset_log(result):
     return "".join(f"{key} = {value}\n" for key, value in result.items())
 
 
+def run_deck(run_folder, bench, header, netlist):
+    """Stages one bench deck with its edits and runs it: the log's text and ngspice's exit code."""
+    text = deck_text(bench)
+    lane.stage(run_folder, ROOT / "benches" / bench.deck, header, netlist)
+    (run_folder / "deck.sp").write_text(text)
+    with open(run_folder / "deck.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    return (run_folder / "deck.log").read_text(errors="replace"), result.returncode
+
+
 def run_case(case, name, folder, netlists):
     bench = BENCHES[name]
     setting = corners.values(case)
@@ -336,15 +347,9 @@ def run_case(case, name, folder, netlists):
         if name == "offset":
             log = offset_log(offset.run(run_folder, header, netlist))
         else:
-            text = deck_text(bench)
-            lane.stage(run_folder, ROOT / "benches" / bench.deck, header, netlist)
-            (run_folder / "deck.sp").write_text(text)
-            with open(run_folder / "deck.log", "w") as handle:
-                result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder,
-                                        stdout=handle, stderr=subprocess.STDOUT)
-            log = (run_folder / "deck.log").read_text(errors="replace")
-            if result.returncode != 0:
-                return aborted(case, bench, f"ngspice exited {result.returncode}")
+            log, code = run_deck(run_folder, bench, header, netlist)
+            if code != 0:
+                return aborted(case, bench, f"ngspice exited {code}")
     except (offset.OffsetError, lane.MeasureError, FigureError, OSError) as error:
         reason = str(error).replace(str(ROOT) + "/", "")
         if isinstance(error, lane.MeasureError) and (run_folder / "deck.log").is_file():

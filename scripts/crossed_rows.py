@@ -2,13 +2,12 @@
 """Crossed-corner cases that were mended, kept as rows: a locked corner with settings moved."""
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import corner as corners  # noqa: E402
-from scripts import crossed, lane  # noqa: E402
+from scripts import crossed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,14 +48,10 @@ def run(name, folder):
         raise RowError(f"{case} is a crossing of {base}, not of {corner}")
     bench = crossed.BENCHES[bench_name]
     run_folder, header, netlist = corners.bench_setup(case, folder, bench.cells)
-    deck_folder = lane.stage(run_folder / name, ROOT / "benches" / bench.deck, header, netlist)
-    (deck_folder / "deck.sp").write_text(crossed.deck_text(bench))
-    with open(deck_folder / "deck.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=deck_folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RowError(f"ngspice exited {result.returncode} in {deck_folder}")
-    return figure((deck_folder / "deck.log").read_text(errors="replace"), case, compute)
+    log, code = crossed.run_deck(run_folder / name, bench, header, netlist)
+    if code != 0:
+        raise RowError(f"ngspice exited {code} in {run_folder / name}")
+    return figure(log, case, compute)
 
 
 def main():
