@@ -38,7 +38,7 @@ PRINTED = {
                  "recentre_error_before_mhz", "recentre_error_after_mhz", "recentre_counted_error_mhz"],
 }
 # modes that print figures only
-NO_TRACE = ("bringup", "recentre")
+NO_TRACE = ("recentre",)
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -84,6 +84,95 @@ def read_trace(path):
     if not rows:
         raise RunError(f"trace {path} is empty")
     return rows
+
+
+# bring-up trace: rx_sequencer's steps and the measurement engine's modes
+TRACE_CODES = CODES + ["status"]
+CODE_RANGES = {"band": (0, 15), "centre": (0, 255), "cp_gain": (0, 15), "trim_d0": (-128, 127),
+               "trim_d180": (-128, 127), "trim_e90": (-128, 127), "trim_e270": (-128, 127), "status": (0, 255)}
+COUNT_FIELDS = ["step", "mode", "window", "result", "ok"]
+COUNT_RANGES = {"step": (0, 2), "mode": (0, 3), "window": (1, 8191), "result": (0, 2 ** 20 - 1), "ok": (0, 1)}
+STEP_BAND, STEP_CENTRE, STEP_OFFSET = 0, 1, 2
+MODE_FREQ, MODE_ONES = 0, 1
+WINDOW_COARSE, WINDOW_GAIN, WINDOW_FINE = 1024, 2048, 4096
+# VCO/8 at 4 GHz counts twice in each 4 ns reference cycle
+COUNTS_PER_CYCLE = 2
+
+
+def whole_fields(number, names, values, ranges):
+    found = {}
+    for name, value in zip(names, values):
+        low, high = ranges[name]
+        if value != int(value) or not low <= value <= high:
+            raise RunError(f"bring-up trace row {number}: {name} = {value} is not a code")
+        found[name] = int(value)
+    return found
+
+
+def bringup_steps(path, printed=None):
+    """The bring-up trace as code changes and as the sequencer's counts by step.
+
+    Every row starts with its time in seconds. codes holds the codes and status;
+    band rows are (time, band, count, target), centre rows (time, centre, count,
+    target) for the coarse and fine counts, gain rows (time, centre, count) and
+    offset rows (time, ones). Given the figures the bench printed, a trace whose
+    last codes or Kvco count differ from them, or that lacks a count of a
+    successful bring-up's search, fails.
+    """
+    codes, band, centre, gain, offset = [], [], [], [], []
+    last_time = -math.inf
+    for number, (name, fields) in enumerate(read_trace(path), start=1):
+        names = {"codes": TRACE_CODES, "count": COUNT_FIELDS}.get(name)
+        if names is None or len(fields) != 1 + len(names):
+            raise RunError(f"bring-up trace row {number}: unexpected {name} with {len(fields)} fields")
+        time = fields[0] * 1e-12
+        if not math.isfinite(time) or time < last_time:
+            raise RunError(f"bring-up trace row {number}: time {fields[0]} ps runs backwards")
+        last_time = time
+        if name == "codes":
+            found = whole_fields(number, names, fields[1:], CODE_RANGES)
+            codes.append([time] + [found[code] for code in TRACE_CODES])
+            continue
+
+        count = whole_fields(number, names, fields[1:], COUNT_RANGES)
+        if not codes:
+            raise RunError(f"bring-up trace row {number}: a count before any codes")
+        now = dict(zip(TRACE_CODES, codes[-1][1:]))
+        target = COUNTS_PER_CYCLE * count["window"]
+        if not count["ok"]:
+            continue
+        if count["step"] == STEP_BAND and count["mode"] == MODE_FREQ:
+            band.append([time, now["band"], count["result"], target])
+        elif count["step"] == STEP_CENTRE and count["mode"] == MODE_FREQ and count["window"] == WINDOW_GAIN:
+            gain.append([time, now["centre"], count["result"]])
+        elif count["step"] == STEP_CENTRE and count["mode"] == MODE_FREQ:
+            centre.append([time, now["centre"], count["result"], target])
+        elif count["step"] == STEP_OFFSET and count["mode"] == MODE_ONES:
+            offset.append([time, count["result"]])
+        else:
+            raise RunError(f"bring-up trace row {number}: mode {count['mode']} in step {count['step']}")
+    if not codes:
+        raise RunError(f"bring-up trace {path} holds no codes")
+    steps = {"codes": np.array(codes), "band": np.array(band).reshape(-1, 4),
+             "centre": np.array(centre).reshape(-1, 4), "gain": np.array(gain).reshape(-1, 3),
+             "offset": np.array(offset).reshape(-1, 2)}
+    if printed is not None:
+        last = dict(zip(TRACE_CODES, steps["codes"][-1, 1:]))
+        differ = [name for name in TRACE_CODES if last[name] != printed[name]]
+        if differ:
+            raise RunError(f"bring-up trace ends with {', '.join(differ)} other than printed")
+        if int(printed["status"]) & 1:
+            coarse = np.count_nonzero(steps["centre"][:, 3] == COUNTS_PER_CYCLE * WINDOW_COARSE)
+            fine = len(steps["centre"]) - coarse
+            if len(steps["band"]) != 16 or coarse != 8 or fine not in (1, 2) or len(steps["gain"]) != 2 \
+                    or len(steps["offset"]) < 4:
+                raise RunError(f"bring-up trace holds {len(steps['band'])} band, {coarse} coarse, {fine} fine, "
+                               f"{len(steps['gain'])} gain and {len(steps['offset'])} offset counts")
+            kvco = max(steps["gain"][0, 2] - steps["gain"][1, 2], 1)
+            if "kvco_count" in printed and kvco != printed["kvco_count"]:
+                raise RunError(f"bring-up trace gives a Kvco count of {kvco:.0f}, "
+                               f"the bench {printed['kvco_count']:.0f}")
+    return steps
 
 
 def groups(rows, tag, width):
@@ -425,13 +514,14 @@ def run(params, folder, rtl=ROOT / "rtl", modes=MODES, codes=None, arrival_ui=No
 
     if "bringup" in modes:
         before = child_seconds()
-        found, _ = run_mode(binary, folder, "bringup", params_file)
+        found, trace = run_mode(binary, folder, "bringup", params_file)
         figures.update({name: found[name] for name in PRINTED["bringup"]})
         figures["bringup_sim_time_us"] = found.get("sim_time_us", float("nan"))
         figures["kvco_hz_per_v"] = kvco_hz_per_v(params, found, found["kvco_count"])
         figures["bringup_cpu_s"] = child_seconds() - before
         if int(found["status"]) & 0x4F != 1:
             raise RunError(f"bring-up ended with status {int(found['status']):#04x}")
+        bringup_steps(trace, found)
         codes = codes or {name: found[name] for name in CODES}
     if codes is None:
         raise RunError("no codes: run bring-up or give them")

@@ -221,6 +221,37 @@ module model_bench;
   endtask
 
   // 1. bring-up
+  // Codes and status are sampled on the falling ref_clk edge, half a cycle after the
+  // logic's flops move them, and each of the sequencer's counts as it completes.
+  bit tracing = 0, traced = 0;
+  logic [7:0] status_now, status_last;
+  logic [3:0] band_last, cp_gain_last;
+  logic [7:0] centre_last, d0_last, d180_last, e90_last, e270_last;
+
+  assign status_now = {u_logic.sequencer_status[6:5], u_logic.scan_clipped, u_logic.sequencer_status[4:0]};
+
+  always @(negedge ref_clk)
+    if (tracing && rst_n) begin
+      if (!traced || band != band_last || centre != centre_last || cp_gain != cp_gain_last ||
+          trim_d0 != d0_last || trim_d180 != d180_last || trim_e90 != e90_last || trim_e270 != e270_last ||
+          status_now != status_last) begin
+        $fdisplay(trace, "codes %0.3f %0d %0d %0d %0d %0d %0d %0d %0d", now_s() * 1e12, band, centre, cp_gain,
+                  $signed(trim_d0), $signed(trim_d180), $signed(trim_e90), $signed(trim_e270), status_now);
+        band_last = band;
+        centre_last = centre;
+        cp_gain_last = cp_gain;
+        d0_last = trim_d0;
+        d180_last = trim_d180;
+        e90_last = trim_e90;
+        e270_last = trim_e270;
+        status_last = status_now;
+        traced = 1;
+      end
+      if (u_logic.measure_done && !u_logic.scan_active)
+        $fdisplay(trace, "count %0.3f %0d %0d %0d %0d %0d", now_s() * 1e12, u_logic.u_sequencer.step,
+                  u_logic.u_measure.mode_q, u_logic.u_measure.window_q, u_logic.result_ref, u_logic.measure_ok);
+    end
+
   task automatic train(output int polls);
     polls = 0;
     reset_logic();
@@ -234,7 +265,10 @@ module model_bench;
 
   task automatic bringup();
     int limit;
+    open_trace();
+    tracing = 1;
     train(limit);
+    tracing = 0;
     $display("bringup_us = %0d", limit);
     // Kvco as the sequencer measured it, in its own count units
     $display("kvco_count = %0d", u_logic.u_sequencer.kvco);

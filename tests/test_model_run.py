@@ -177,3 +177,90 @@ def test_build_without_logic_or_verilator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(RunError):
         model_run.build(tmp_path, tmp_path / "rtl")
+
+
+def bringup_lines():
+    """A bring-up trace that ends in band 5, centre 74, cp_gain 10 and trims -3, -3, 0, 0, done."""
+    lines = ["codes 16000 8 128 6 0 0 0 0 0", "codes 44000 0 128 6 0 0 0 0 128"]
+    time = 44000
+    for band in range(16):
+        time += 5000
+        lines.append(f"count {time} 0 0 1024 {1500 + 160 * band} 1")
+        if band < 15:
+            lines.append(f"codes {time + 4} {band + 1} 128 6 0 0 0 0 128")
+    lines.append(f"codes {time + 4} 5 128 6 0 0 0 0 128")
+    for centre, count in [(128, 2128), (64, 2037), (96, 2077), (80, 2056), (72, 2045), (76, 2050), (74, 2048),
+                          (73, 2047)]:
+        time += 5000
+        lines += [f"codes {time} 5 {centre} 6 0 0 0 0 128", f"count {time + 4000} 1 0 1024 {count} 1"]
+    for centre, count, window in [(73, 8189, 4096), (74, 8193, 4096), (106, 4186, 2048), (42, 4033, 2048)]:
+        time += 10000
+        lines += [f"codes {time} 5 {centre} 6 0 0 0 0 128", f"count {time + 9000} 1 0 {window} {count} 1"]
+    time += 10000
+    lines.append(f"codes {time} 5 74 10 0 0 0 0 128")
+    for trims in ["-1 0 0 0", "-3 0 0 0", "-3 -1 0 0", "-3 -3 0 0", "-3 -3 -1 0", "-3 -3 0 0", "-3 -3 0 -1",
+                  "-3 -3 0 0"]:
+        time += 200
+        lines += [f"codes {time} 5 74 10 {trims} 128", f"count {time + 150} 2 1 32 64 1"]
+    lines.append(f"codes {time + 300} 5 74 10 -3 -3 0 0 1")
+    return lines
+
+
+BRINGUP_PRINTED = {"band": 5, "centre": 74, "cp_gain": 10, "trim_d0": -3, "trim_d180": -3, "trim_e90": 0,
+                   "trim_e270": 0, "status": 1, "kvco_count": 153}
+
+
+def write_lines(tmp_path, lines):
+    path = tmp_path / "bringup.trace"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_bringup_steps_known_trace(tmp_path):
+    steps = model_run.bringup_steps(write_lines(tmp_path, bringup_lines()), BRINGUP_PRINTED)
+    band = steps["band"]
+    assert band.shape == (16, 4)
+    assert list(band[:, 1]) == list(range(16))
+    assert band[0].tolist() == pytest.approx([49000e-12, 0, 1500, 2048])
+    assert band[15, 2] == 1500 + 160 * 15
+    centre = steps["centre"]
+    assert centre[:, 1].tolist() == [128, 64, 96, 80, 72, 76, 74, 73, 73, 74]
+    assert centre[:, 3].tolist() == [2048] * 8 + [8192] * 2
+    assert centre[-1, 2] == 8193
+    # the Kvco count is the upper code's count less the lower's
+    assert steps["gain"][:, 1].tolist() == [106, 42]
+    assert steps["gain"][0, 2] - steps["gain"][1, 2] == 153
+    assert len(steps["offset"]) == 8
+    codes = steps["codes"]
+    assert codes[0].tolist() == pytest.approx([16e-9, 8, 128, 6, 0, 0, 0, 0, 0])
+    assert codes[-1, 1:].tolist() == [5, 74, 10, -3, -3, 0, 0, 1]
+    assert np.all(np.diff(codes[:, 0]) >= 0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-1],
+    lambda lines: [line for line in lines if not line.startswith("count 49000 ")],
+    lambda lines: [line for line in lines if " 1 0 2048 4033 " not in line],
+    lambda lines: [line.replace(" 1 0 2048 4033 ", " 1 0 2048 4034 ") for line in lines],
+])
+def test_bringup_steps_missing_or_wrong_line_fails(tmp_path, change):
+    with pytest.raises(RunError):
+        model_run.bringup_steps(write_lines(tmp_path, change(bringup_lines())), BRINGUP_PRINTED)
+
+
+@pytest.mark.parametrize("line", ["codes 49002 5 74 10 -3 -3 0 x 128", "codes 49002 5 74 10 -3 -3 0 128",
+                                  "codes 49002 5 300 10 -3 -3 0 0 128", "codes 49002 5 74.5 10 -3 -3 0 0 128",
+                                  "count 49002 1 0 1024 2048", "count 49002 3 0 1024 2048 1",
+                                  "count 49002 2 0 1024 2048 1", "trace 49002 1", "codes 10 5 74 10 -3 -3 0 0 128"])
+def test_bringup_steps_garbled_line_fails(tmp_path, line):
+    lines = bringup_lines()
+    lines.insert(3, line)
+    with pytest.raises(RunError):
+        model_run.bringup_steps(write_lines(tmp_path, lines))
+
+
+def test_bringup_steps_missing_file_or_count_first_fails(tmp_path):
+    with pytest.raises(RunError):
+        model_run.bringup_steps(tmp_path / "absent.trace")
+    with pytest.raises(RunError):
+        model_run.bringup_steps(write_lines(tmp_path, ["count 100 0 0 1024 2048 1"] + bringup_lines()))
