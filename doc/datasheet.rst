@@ -1,0 +1,565 @@
+Narvo receiver datasheet
+========================
+
+Narvo is a burst-mode NRZ receiver IP for 8 GBd chiplet links on an organic
+package, in ASAP7 FinFETs at 0.7 V. It is a pre-layout design on the kit's
+predictive models. The lane is half-rate. A 4 GHz ring VCO clocks two data and
+two edge StrongARM slicers, an Alexander phase detector drives a charge pump
+into a passive loop filter, and each slicer output is deserialised 1:4 in
+transistors. The logic ``rx_digital`` trains the lane at power-up, times every
+burst, keeps the codes trained between bursts and delivers a 16-bit word at
+500 MHz.
+
+A burst starts with a 32-UI 1010 preamble at an unknown phase. Three things let
+the loop lock within that preamble at every corner. The loop filter is held at
+its trained voltage through sleep by the centring DAC, so the loop starts at the
+right frequency and only corrects phase. The charge-pump current is set from a
+measured Kvco, so the loop gain is the same at every corner. And the pump runs
+at twice its tracking current until ``track`` rises 16 to 24 UI after the first
+preamble edge, so the loop slews fast on the preamble and still filters jitter on
+the payload.
+
+::
+
+   bench TX --> channel -----> pad, ESD --> 50 ohm ----> CTLE --+--> slicer D0   --> deser 1:4 --+
+   0.45 Vppd    25 mm          150 fF       to vterm            +--> slicer E90  --> deser 1:4 --+
+   25 ps        8 dB at 4 GHz               cal_short           +--> slicer D180 --> deser 1:4 --+
+                                                                +--> slicer E270 --> deser 1:4 --+
+                                                                          |                      |  data[7:0], edge[7:0],
+                                                                    Alexander PD                 |  clk_1g at 1 GHz
+                                                                          |                      v
+                         ring VCO 4 GHz <-- loop filter <-- charge pump <-+                  rx_digital
+                          |    ^              ^                 ^                  1:2 word, 16 bits at 500 MHz,
+                          |    band     centring DAC       cp_gain, track          sequencer, PRBS checker,
+                          |                   ^ preset                             margin scan, APB registers
+                          v                                                                      |
+            clock buffers 0/90/180/270 --> slicers, dividers /2 /4                               |
+                                                                                                 |
+              wake, preset, track, cal_short, band, centre, cp_gain, trims <---------------------+
+
+Features
+--------
+
+* 8 GBd NRZ, half-rate, with a four-stage differential ring VCO at 4 GHz, a
+  4-bit band code and an 8-bit centring DAC on the loop filter.
+* Lock within the 32-UI preamble from any start phase, with the loop filter
+  preset through sleep, a pump current trained from Kvco and a gear shift from
+  acquisition to tracking gain.
+* 50 ohm per side termination to ``vterm`` with a 150 fF pad and ESD, and
+  switches that short the CTLE inputs for offset calibration.
+* Source-degenerated CTLE with a fixed boost of 7 to 9 dB at 4 GHz.
+* Four StrongARM slicers, each with an 8-bit signed current-DAC offset trim.
+* Alexander phase detector, charge pump with a 4-bit gain code, passive loop
+  filter (R 1.2 kohm, C1 16 pF).
+* 1:4 deserialiser per slicer in transistors, then 1:2 in the logic to a 16-bit
+  word at 500 MHz.
+* Bring-up against a 250 MHz reference (band search, centring, loop gain from
+  Kvco, slicer offset calibration), each step with a time-out.
+* Centre moves from the detector's net votes after every burst, re-centring
+  in sleep, and a walk to the adjacent band at the end of the DAC range.
+* PRBS7 and PRBS31 checker with a saturating 32-bit error counter, and a
+  vertical margin scan through the data-slicer trims.
+* APB register block, and an interrupt for the end of bring-up.
+* A real-number model ``narvo_rx_model`` with the macro's logic-side ports,
+  parameterised from transistor runs of the blocks at the same corner.
+
+Pins
+----
+
+Analog macro ``narvo_rx``
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is the subcircuit ``narvo_rx`` in ``spice/narvo_rx.sp``. Buses are
+written bit by bit in the netlist, bit 0 being the least significant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - Pin
+     - Dir
+     - Description
+   * - ``rxp``, ``rxn``
+     - in
+     - Line inputs at the pads, 50 ohm per side to ``vterm`` (0.45 V)
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V ±5 %
+   * - ``wake``
+     - in
+     - Powers the bias, CTLE, VCO and dividers
+   * - ``preset``
+     - in
+     - High: the centring DAC holds C1, and the pump current is steered to its dumps
+   * - ``track``
+     - in
+     - Low: acquisition gain (twice the tracking current). High: tracking gain
+   * - ``cal_short``
+     - in
+     - Ties the CTLE inputs to ``vterm`` for offset calibration
+   * - ``band0`` to ``band3``
+     - in
+     - VCO band code
+   * - ``centre0`` to ``centre7``
+     - in
+     - Centring DAC code, 0.2 to 0.55 V at 0.7 V
+   * - ``cp_gain0`` to ``cp_gain3``
+     - in
+     - Charge-pump gain code, 30 + 2 * code uA at acquisition gain
+   * - ``trim_d0_0`` to ``trim_d0_7``, and the same for ``d180``, ``e90``, ``e270``
+     - in
+     - Slicer offset trims, two's complement. A positive code lowers the slicer's threshold
+   * - ``data0`` to ``data7``
+     - out
+     - 1:4 outputs of the data slicers, ``data0`` to ``data3`` from D0 and ``data4`` to ``data7`` from D180, the lowest bit of each group the oldest
+   * - ``edge0`` to ``edge7``
+     - out
+     - 1:4 outputs of the edge slicers, ``edge0`` to ``edge3`` from E90 and ``edge4`` to ``edge7`` from E270
+   * - ``clk_1g``
+     - out
+     - 1 GHz clock from the dividers. ``data`` and ``edge`` settle within 140 ps of its rising edge
+
+Logic ``rx_digital``
+~~~~~~~~~~~~~~~~~~~~
+
+The macro side of ``rx_digital`` connects pin for pin to ``narvo_rx``. Its
+edge input is named ``edges`` because ``edge`` is a SystemVerilog keyword.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - Port
+     - Dir
+     - Description
+   * - ``ref_clk``
+     - in
+     - 250 MHz reference, always present
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, active low
+   * - ``burst``
+     - in
+     - Level on ``ref_clk``. The edge that first samples it high raises ``wake``, the next drops ``preset``, and the first preamble edge is due 0 to 32 UI later
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - APB control on ``ref_clk``
+   * - ``paddr[5:0]``, ``pwdata[31:0]``
+     - in
+     - APB address and write data
+   * - ``prdata[31:0]``
+     - out
+     - APB read data
+   * - ``pready``
+     - out
+     - Tied high (zero wait states)
+   * - ``pslverr``
+     - out
+     - High in the access phase of an unmapped or unaligned address
+   * - ``word[15:0]``
+     - out
+     - Received data, ``word[0]`` the oldest bit
+   * - ``word_clk``
+     - out
+     - 500 MHz, ``clk_1g`` divided by two. ``word`` changes on its falling edge
+   * - ``word_valid``
+     - out
+     - High from the first complete word after ``wake`` rises until ``wake`` falls
+   * - ``irq``
+     - out
+     - End of bring-up (done or failed), or ``unreachable`` set. Cleared by reading ``status``
+   * - ``wake``, ``preset``, ``track``, ``cal_short``
+     - out
+     - Macro controls
+   * - ``band[3:0]``, ``centre[7:0]``, ``cp_gain[3:0]``
+     - out
+     - VCO and loop codes
+   * - ``trim_d0[7:0]``, ``trim_d180[7:0]``, ``trim_e90[7:0]``, ``trim_e270[7:0]``
+     - out
+     - Slicer trims
+   * - ``data[7:0]``, ``edges[7:0]``
+     - in
+     - Macro outputs ``data0`` to ``data7`` and ``edge0`` to ``edge7``
+   * - ``clk_1g``
+     - in
+     - Macro clock output, present only while ``wake`` is high
+
+Registers
+---------
+
+The registers sit on an APB slave on ``ref_clk`` with 32-bit data, one register
+a word. Any address that is not word-aligned, or above 0x38, gives
+``pslverr``. Writes to read-only registers are ignored. The codes (``band`` to
+``trim_e270``) are held by the sequencer, so a read returns the code in use,
+and bring-up overwrites them. The Logic document, section Registers, describes
+each field's use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 16 51 10 14
+
+   * - Address
+     - Name
+     - Fields
+     - Access
+     - Reset
+   * - 0x00
+     - ``ctrl``
+     - [0] start bring-up, [1] sleep, [2] self-test, [3] PRBS31 (PRBS7 when low), [4] re-centring enable, [5] margin scan start. Bits 0 and 5 clear themselves and read 0
+     - RW
+     - 0x02
+   * - 0x04
+     - ``band``
+     - [3:0] VCO band
+     - RW
+     - 0x8
+   * - 0x08
+     - ``centre``
+     - [7:0] centring DAC code
+     - RW
+     - 0x80
+   * - 0x0C
+     - ``cp_gain``
+     - [3:0] pump gain code
+     - RW
+     - 0x6
+   * - 0x10
+     - ``gear_delay``
+     - [2:0] whole ``clk_1g`` cycles added to the gear shift
+     - RW
+     - 0x0
+   * - 0x14
+     - ``recentre_period``
+     - [15:0] reference cycles of sleep between re-centring counts
+     - RW
+     - 0xFFFF
+   * - 0x18
+     - ``timeout``
+     - [15:0] reference cycles allowed for each bring-up step
+     - RW
+     - 0x8000
+   * - 0x1C
+     - ``trim_d0``
+     - [7:0] trim of slicer D0, two's complement
+     - RW
+     - 0x00
+   * - 0x20
+     - ``trim_d180``
+     - [7:0] trim of slicer D180
+     - RW
+     - 0x00
+   * - 0x24
+     - ``trim_e90``
+     - [7:0] trim of slicer E90
+     - RW
+     - 0x00
+   * - 0x28
+     - ``trim_e270``
+     - [7:0] trim of slicer E270
+     - RW
+     - 0x00
+   * - 0x2C
+     - ``status``
+     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] ``unreachable``, [7] busy. A read clears ``irq``
+     - RO
+     - 0x00
+   * - 0x30
+     - ``errors``
+     - [31:0] PRBS error count, saturating. Any write clears it
+     - RO, write clears
+     - 0x00000000
+   * - 0x34
+     - ``scan_low``
+     - [7:0] signed offset of the last error-free margin-scan step downward
+     - RO
+     - 0x00
+   * - 0x38
+     - ``scan_high``
+     - [7:0] signed offset of the last error-free margin-scan step upward
+     - RO
+     - 0x00
+
+``gear_delay`` and the self-test bits of ``ctrl`` must be written while no
+burst is running, because they cross into the ``clk_1g`` domain bit by bit.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Supply ``vdd``
+     - 0.7 V ±5 % (0.665 to 0.735 V)
+   * - Temperature
+     - -40 to 125 C
+   * - Resistors and capacitors
+     - Ideal elements with a 20 % spread either way over the corners
+   * - Wire loads
+     - 0.15 fF on each local net and 2 fF on each clock net, estimated
+   * - Data rate
+     - 8 GBd NRZ (UI 125 ps), half-rate clock at 4 GHz
+   * - Reference clock ``ref_clk``
+     - 250 MHz (8 GBd / 32)
+   * - Burst
+     - 32-UI 1010 preamble at an unknown phase, payload from UI 33
+   * - Slicer mismatch
+     - Threshold offset of 15 mV sigma on every device, fixed seeds
+
+The sign-off configuration defines three corners. The slow corner is hot and
+the fast corner cold because on this kit a ring at ss runs slower at 125 C than
+at -40 C. Every resistor is scaled by ``res_scale``, every capacitor by
+``cap_scale`` and every wire load also by ``wire_scale``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 16 16 16
+
+   * - Corner
+     - Process
+     - ``vdd`` (V)
+     - Temp (C)
+     - ``res_scale``
+     - ``cap_scale``
+     - ``wire_scale``
+   * - tt
+     - tt
+     - 0.7
+     - 25
+     - 1.0
+     - 1.0
+     - 1.0
+   * - ss
+     - ss
+     - 0.665
+     - 125
+     - 1.2
+     - 1.2
+     - 1.0
+   * - ff
+     - ff
+     - 0.735
+     - -40
+     - 0.8
+     - 0.8
+     - 1.0
+
+The stretch point is ss with ``wire_scale`` 2, which stands in for the layout
+until the analog blocks are drawn.
+
+The lane is driven through the project's own channel and bench transmitter
+models, which take no corner spread, and no compliance with a standard is
+claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Model
+   * - Channel
+     - 25 mm of differential organic-package stripline with a via pair at each end, an RLGC ladder with skin and dielectric loss. Differential S21 at 4 GHz is -8.00 dB between 50-ohm ports from via to via, and -8.30 dB with both 150 fF pads
+   * - Bench transmitter
+     - 0.45 Vppd, 50 ohm per side, 25 ps edges, 150 fF pad, common mode 0.45 V at every corner
+   * - Pattern
+     - The 32-UI preamble, then PRBS7
+
+Electrical characteristics
+--------------------------
+
+Every row below is a row of the sign-off configuration, with its limit as the
+specification or our own configuration sets it. The source column says where a
+figure comes from. Schematic figures are ngspice runs of the hand-written
+transistor netlists with their estimated wire loads, either the whole lane from
+the bench transmitter through the channel and every block of the macro, or a
+block's own bench. Model figures come from the real-number model, parameterised
+from transistor runs of the blocks at the same corner. RTL figures come from
+simulations of the logic. The layout rows of the logic will come from the
+OpenROAD flow, which was not part of this sign-off run.
+
+The run was ``signoff run signoff/narvo.toml``, started by ``.ci/run`` on a
+fresh clone of commit f711e0d, and took 26 min 42 s on 8 cores. The transistor
+lane runs on the band, centring, gain and trim codes that the logic found on the
+model at the same corner. ngspice's
+devices are silent in transient, so a PRBS row shows that the eye and the lock
+hold over the bits compared (158 to 160 a corner), not a bit error rate. The
+jitter tolerance is an estimate from the model over 8 amplitudes of 4000 bits
+each, with 0.02 UI rms random jitter on the transmitter, no other noise and zero
+errors as the pass mark.
+
+.. include:: datasheet_table.rst
+
+The lane bench of the same run also gives these figures, which no row holds.
+The lock time is counted from the first preamble edge at the slicers until the
+recovered clock stays within 0.05 UI of its settled phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (transistor lane unless marked)
+     - tt
+     - ss
+     - ff
+     - ss, wire loads doubled
+     - Planned
+   * - Eye height at the data-slicer inputs (mVppd)
+     - 248
+     - 281
+     - 203
+     - 280
+     -
+   * - Eye width there (UI)
+     - 0.86
+     - 0.85
+     - 0.92
+     - 0.85
+     -
+   * - Energy, VCO and clock buffers included (pJ/bit)
+     - 0.158
+     - 0.136
+     - 0.200
+     - 0.169
+     -
+   * - Lock time (UI)
+     - 12.0
+     - 17.9
+     - 14.7
+     - 18.8
+     -
+   * - ``track`` after the first preamble edge (UI)
+     - 19.7
+     - 19.9
+     - 19.6
+     - 19.9
+     - 16 to 24
+   * - VCO error when ``preset`` falls (MHz)
+     - 3.6
+     - 2.7
+     - 7.5
+     - 1.1
+     - 5
+   * - Loop delay, data edge to VCO phase slope (UI, characterisation benches)
+     - 1.20
+     - 1.22
+     - 1.06
+     - 1.55
+     - 1.5
+   * - Kvco measured by the logic on the model (GHz/V)
+     - 1.77
+     - 1.85
+     - 2.39
+     - 1.73
+     - 1.5 to 2.5
+   * - Codes the logic found on the model (band, centre, ``cp_gain``)
+     - 5, 74, 10
+     - 9, 76, 11
+     - 1, 145, 3
+     - 14, 96, 12
+     -
+
+Plots
+-----
+
+.. figure:: plots/channel_loss.png
+
+   Differential S21 of the channel, via to via and with both pads, from the channel's AC bench at tt by ``doc/plots/plot_channel.py`` (bench models, no corner spread).
+
+.. figure:: plots/eye_tt.png
+
+   Eye at the data-slicer inputs at tt, transistor lane (schematic), from ``python3 scripts/lane.py --bench lane --corner tt`` with seed 1.
+
+.. figure:: plots/eye_ss.png
+
+   Eye at the data-slicer inputs at ss with the wire loads as estimated, transistor lane (schematic), from ``make wires``.
+
+.. figure:: plots/eye_ff.png
+
+   Eye at the data-slicer inputs at ff, transistor lane (schematic), from ``python3 scripts/lane.py --bench lane --corner ff`` with seed 1.
+
+.. figure:: plots/eye_ss_wire2.png
+
+   Eye at the data-slicer inputs at ss with every wire load doubled, transistor lane (schematic), from ``make wires``.
+
+.. figure:: plots/margin_ss.png
+
+   Margin-scan limits of the model at ss (-136 and +139 mV) drawn on the model's eye and on the transistor eye, from ``make wires``.
+
+.. figure:: plots/lock_tt.png
+
+   Recovered-clock phase at tt on the transistor lane and on the model from the same start phase and codes, from ``python3 scripts/lane.py --bench lane --corner tt`` with seed 1.
+
+.. figure:: plots/training_tt.png
+
+   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) beside the lock trajectory of a burst on the model and the transistor lane, from the runs named in the plot's title.
+
+.. figure:: plots/transfer.png
+
+   Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the sign-off run on commit f711e0d.
+
+Further results
+---------------
+
+Runs kept out of CI are recorded in the Corners document, each table written by
+its make target on the schematic.
+
+Every leaf block's own bench was run at the three corners and at four crossings
+of the ranges: ss at -40 C, ff at 125 C and 0.665 V, and ss and ff with
+resistors and capacitors 20 % low and high. 156 of 168 figures meet their block
+budgets (Corners, section Crossed corners). The centring DAC's settling at ss
+and -40 C was mended and is kept as the row ``preset_cold`` above. The other
+misses are listed under Known limitations.
+
+With every wire load doubled at ss, the VCO's top frequency falls from 6.12 to
+4.56 GHz and the trained band moves from 9 to 14, and the loop delay grows from
+1.22 to 1.55 UI. The eye hardly moves (281 and 280 mV, 0.85 UI), but the D180
+deserialiser loses 9 of 160 bits (Corners, section Doubled wire loads).
+
+From eight start phases across the half-rate clock period, the lane makes no
+error at tt or ss. The eye stays at 248 mV at tt and 281 mV at ss, and the lock
+time spans 12.5 to 23.1 UI at tt and 7.1 to 21.6 UI at ss (Corners, section
+Start phase).
+
+With the supply 2 % low after training at tt, the lane on the trained codes
+starts about 87 MHz slow and does not lock within the burst. On the centring
+code that one re-centring count on the model gives, it starts 4.8 MHz low,
+locks in 13.2 UI and makes no error in 159 bits (Corners, section Supply drift).
+This is why the logic re-centres in sleep.
+
+Known limitations
+-----------------
+
+The design is pre-layout, and no analog block is drawn yet. The layout rows of
+the logic were not measured in the sign-off run above. These budgets are not
+met:
+
+* The CTLE compresses 1.97, 2.02 and 1.41 dB at tt, ss and ff on a 0.5 Vppd
+  4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
+  eye height stays within 0.18 dB of the linear prediction.
+* The centring DAC follows the supply and reaches only 0.521 V at ss against the
+  0.55 V planned, and the logic still finds 4 GHz inside its range.
+* The transistor lane took 538 to 657 CPU seconds a corner in the sign-off run
+  against the 10 minutes planned.
+* The characterisation for the model took 343 to 362 CPU seconds a corner in the
+  sign-off run against the 3 minutes planned.
+* The model's 32-ns line step leaves 1.2 to 1.7 % of the skin-effect tail
+  unsettled against the 1 % planned.
+* CI took 26 min 42 s on a fresh clone against the 30 minutes aimed at, and up to
+  30 min 16 s in earlier runs of the previous design, so the margin is small.
+* The VCO starts 7.5 MHz off 4 GHz when ``preset`` falls at ff against the
+  5 MHz planned, for a cause not found yet.
+* The CTLE's peaking at 4 GHz leaves its 7 to 9 dB at four crossings, with
+  9.76 dB at ss and -40 C, 6.71 dB at ff, 125 C and 0.665 V with a 0.42 V input,
+  5.00 dB at ss with passives 20 % low and 11.64 dB at ff with passives 20 % high.
+* The charge pump's UP/DN mismatch is 5.30 % at ss with passives 20 % low
+  against 5 %.
+* The slicer trim reaches only ±135.5 mV at ff with passives 20 % high against
+  ±200 mV, although the residual offset there is 5.36 mV.
+* The offset bench does not complete at ss and -40 C, because two of its 240
+  transients lose their operating point.
+* With every wire load doubled at ss the lane makes 9 errors in 160 bits, so the
+  stretch row ``prbs_double_wire`` is unmet after five recorded attempts.
+
+The stretch row ``lock_fast`` is also unmet, at 23.7 to 25.9 UI against 16 UI.
