@@ -27,8 +27,9 @@ module rx_freq_counter (
   localparam logic [6:0] DECISION_CYCLES = 7'd16;
   localparam logic [6:0] DWELL_WORDS = 7'd64;
 
-  logic        req_d;
-  logic [15:0] count, residue, residue_next, add;
+  logic        req_d, req_dd;
+  logic [15:0] count, residue, residue_next, add, add_q;
+  logic [4:0]  found_q;
   logic [16:0] count_sum, residue_sum;
   logic [6:0]  samples;
   logic [3:0]  chosen;
@@ -53,18 +54,21 @@ module rx_freq_counter (
       MODE_DWELL: if (word_checked && samples < DWELL_WORDS) add = checker_locked ? {11'd0, mismatches} : 16'd16;
       default: ;
     endcase
-    count_sum = {1'b0, count} + {1'b0, add};
+    count_sum = {1'b0, count} + {1'b0, add_q};
   end
 
   // mismatches since the last handshake
   always_comb begin
-    residue_sum  = {1'b0, residue} + {12'd0, word_checked && checker_locked ? mismatches : 5'd0};
+    residue_sum  = {1'b0, residue} + {11'd0, found_q};
     residue_next = residue_sum[16] ? 16'hFFFF : residue_sum[15:0];
   end
 
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin
       req_d   <= 1'b0;
+      req_dd  <= 1'b0;
+      add_q   <= '0;
+      found_q <= '0;
       count   <= '0;
       samples <= '0;
       residue <= '0;
@@ -73,16 +77,21 @@ module rx_freq_counter (
       errors  <= '0;
     end else begin
       req_d   <= req;
+      req_dd  <= req_d;
+      add_q   <= req && req_d ? add : '0;
+      found_q <= word_checked && checker_locked ? mismatches : 5'd0;
       residue <= residue_next;
+
+      if (req && req_d && (mode == MODE_ONES || (mode == MODE_DWELL && word_checked)))
+        if (samples != 7'h7F) samples <= samples + 7'd1;
+
       if (req && !req_d) begin
         count   <= '0;
         samples <= '0;
         ack     <= 1'b0;
-      end else if (req) begin
-        count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
-        if (mode == MODE_ONES || (mode == MODE_DWELL && word_checked))
-          if (samples != 7'h7F) samples <= samples + 7'd1;
       end else if (req_d) begin
+        count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
+      end else if (req_dd) begin
         result  <= mode == 2'd3 ? votes : {4'd0, count};
         errors  <= residue_next;
         residue <= '0;

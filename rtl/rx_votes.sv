@@ -19,8 +19,6 @@ module rx_votes (
   input  logic               track,
   output logic signed [19:0] votes
 );
-  localparam logic signed [26:0] SUM_MAX = 27'sd33554431;
-  localparam logic signed [26:0] SUM_MIN = -27'sd33554431;
 
   // Weights in 1/64 of a tracking vote, from the pump's charge per decision. A
   // transition right after another one takes about 30 % more charge, and on this
@@ -39,10 +37,12 @@ module rx_votes (
   logic       count_q, hold_q, double_q, vote_en_d;
   logic [1:0] track_d;
   logic [3:0] late_count, early_count, late_after_count, early_after_count, quiet_count;
-  logic [10:0]        late_units, early_units, quiet_units;
-  logic signed [12:0] net64;
+  logic       count_b, hold_b, double_b, add_c;
+  logic [10:0]        late_units, early_units, quiet_units, late_units_q, early_units_q, quiet_units_q;
+  logic signed [12:0] net64, net64_q;
   logic signed [25:0] total;
   logic signed [26:0] sum;
+  logic signed [20:0] rounded;
 
   // serial order
   assign data_serial = {data_q[7], data_q[3], data_q[6], data_q[2], data_q[5], data_q[1], data_q[4], data_q[0],
@@ -58,6 +58,8 @@ module rx_votes (
       after[i] = (i == 0) ? last_transition : (data_serial[i-1] != data_serial[i]);
     end
 
+  // A word's decisions are weighed, netted and added in three clk_1g cycles,
+  // because the whole sum does not fit one cycle at the slow corner.
   always_comb begin
     late_count        = '0;
     early_count       = '0;
@@ -74,14 +76,19 @@ module rx_votes (
     late_units  = 11'(late_count) * 11'(LATE_WEIGHT) + 11'(late_after_count) * 11'(LATE_AFTER_WEIGHT);
     early_units = 11'(early_count) * 11'(EARLY_WEIGHT) + 11'(early_after_count) * 11'(EARLY_AFTER_WEIGHT);
     quiet_units = 11'(quiet_count) * 11'(QUIET_WEIGHT);
-    net64 = $signed({2'b00, late_units}) - $signed({2'b00, early_units});
-    if (double_q) net64 = net64 <<< 1;
-    net64 = net64 - $signed({2'b00, quiet_units});
-    sum = {total[25], total} + {{14{net64[12]}}, net64};
   end
 
-  // whole votes, rounded
-  assign votes = 20'((total + 26'sd32) >>> 6);
+  always_comb begin
+    net64 = $signed({2'b00, late_units_q}) - $signed({2'b00, early_units_q});
+    if (double_b) net64 = net64 <<< 1;
+    net64 = net64 - $signed({2'b00, quiet_units_q});
+  end
+
+  assign sum = {total[25], total} + {{14{net64_q[12]}}, net64_q};
+
+  // whole votes, rounded, held inside 20 bits at the top of the range
+  assign rounded = 21'(({total[25], total} + 27'sd32) >>> 6);
+  assign votes   = rounded[20:19] == 2'b01 ? 20'h7FFFF : rounded[19:0];
 
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin
@@ -97,6 +104,14 @@ module rx_votes (
       double_q  <= 1'b0;
       track_d   <= '0;
       vote_en_d <= 1'b0;
+      late_units_q  <= '0;
+      early_units_q <= '0;
+      quiet_units_q <= '0;
+      count_b   <= 1'b0;
+      hold_b    <= 1'b0;
+      double_b  <= 1'b0;
+      net64_q   <= '0;
+      add_c     <= 1'b0;
       total     <= '0;
     end else begin
       last_data       <= data_q[7];
@@ -113,10 +128,21 @@ module rx_votes (
       track_d   <= {track_d[0], track};
       double_q  <= ~track_d[1];
       vote_en_d <= vote_en;
+
+      late_units_q  <= late_units;
+      early_units_q <= early_units;
+      quiet_units_q <= quiet_units;
+      count_b  <= count_q;
+      hold_b   <= hold_q;
+      double_b <= double_q;
+
+      net64_q <= net64;
+      add_c   <= count_b && !hold_b;
+
       if (vote_en && !vote_en_d) total <= '0;
-      else if (count_q && !hold_q) begin
-        if (sum > SUM_MAX) total <= SUM_MAX[25:0];
-        else if (sum < SUM_MIN) total <= SUM_MIN[25:0];
+      else if (add_c) begin
+        // saturate on the sign bits alone, which keeps the add inside a cycle
+        if (sum[26] != sum[25]) total <= sum[26] ? 26'h2000000 : 26'h1FFFFFF;
         else total <= sum[25:0];
       end
     end
