@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: deps model lane rtl reset crossed phases wires drift lint test check plots clean
+.PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift lint test check plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +18,16 @@ rtl: deps
 
 reset: deps
 	$(PYTHON) scripts/reset_bench.py --dir $(RUNS)/reset
+
+flow: deps
+	$(PYTHON) scripts/flow_bench.py --dir $(RUNS)/flow
+
+layout: flow
+	$(PYTHON) doc/plots/plot_layout.py --gds $(RUNS)/flow/orfs/results/asap7/narvo/base/6_final.gds --run "make flow" --out doc/plots/layout.png
+
+budget: deps
+	$(PYTHON) scripts/channel.py --dir $(RUNS)/channel
+	$(PYTHON) budget/link_budget.py --run build/signoff/narvo/spec --label "last sign-off run" --channel $(RUNS)/channel/tt --blocks $(RUNS)/crossed --out doc/link_budget.rst
 
 crossed: deps
 	$(PYTHON) scripts/crossed.py --dir $(RUNS)/crossed --out doc/corners_table.rst
@@ -45,6 +55,8 @@ plots: lane
 	$(PYTHON) doc/plots/plot_eye.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER)/lane --run "make lane CORNER=$(CORNER)"
 	$(PYTHON) doc/plots/plot_lock.py --corner $(CORNER) --dir $(RUNS)/lane/$(CORNER) --run "make lane CORNER=$(CORNER)"
 	$(PYTHON) doc/plots/plot_margin.py --corner $(CORNER) --lane $(RUNS)/lane/$(CORNER)/lane --model $(RUNS)/lane/$(CORNER)/model --run "make lane CORNER=$(CORNER)"
+	$(PYTHON) doc/plots/plot_training.py --corner $(CORNER) --model $(RUNS)/lane/$(CORNER)/model --run "make lane CORNER=$(CORNER)" --lane $(RUNS)/lane/$(CORNER) --lane-run "make lane CORNER=$(CORNER)"
+	$(PYTHON) doc/plots/plot_transfer.py --dir $(RUNS)/lane --corner $(CORNER) --run "make lane CORNER=$(CORNER)"
 
 clean:
 	rm -rf build

@@ -493,7 +493,7 @@ Plots
 
 .. figure:: plots/training_tt.png
 
-   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) beside the lock trajectory of a burst on the model and the transistor lane, from the runs named in the plot's title.
+   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) from ``python3 scripts/model_run.py`` on the tt parameter set of the sign-off run on commit f711e0d, beside the lock trajectory of a burst on the model and on the transistor lane from that sign-off run's tt lane bench.
 
 .. figure:: plots/transfer.png
 

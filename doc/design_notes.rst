@@ -329,6 +329,27 @@ Stale synchroniser across sleep
   carried it into the next wake. The ``clk_1g`` domain is held in reset while
   ``wake`` is low, and ``wake`` falls only after the vote hand-off.
 
+Vote sum and counts at 1 GHz
+  The first pass of the logic through the OpenROAD flow missed 1 GHz at the
+  slow corner by 1.66 ns in the vote sum, 0.29 ns in the gear count and
+  0.22 ns in the measurement count. The vote sum now takes three ``clk_1g``
+  cycles (weigh, net, add), saturates on the sign bits of the sum, and the
+  measurement count adds an increment registered a cycle earlier, loading its
+  result a cycle after ``req`` falls. The flow's full-adder cells ripple, so
+  the adders now go to ABC as gates, which closed the gear count without an RTL
+  change. The sums and counts are the same as before, two and one cycles later,
+  and the self-checking bench passes all 21 cases. A saturated vote sum also
+  used to wrap to the most negative count in the rounding, and now holds at the
+  top.
+
+Routed delay of ``track``
+  The RTL and the lane raise ``track`` on the ideal ``clk_1g`` edge. In the
+  routed logic it leaves 0.32 ns after the edge at the ``clk_1g`` pin at the
+  slow corner (tree, flop and output buffer), which moves it 2.6 UI later. The
+  gear table puts ``track`` 18.2 to 22.4 UI after the first edge, so at ss the
+  late end reaches 25.0 UI against the 24 planned. Firing the late slots a half
+  cycle earlier would bring it back, but it is not built.
+
 Model
 -----
 

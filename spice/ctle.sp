@@ -25,7 +25,8 @@ Ntail_p src_p tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13
 Ntail_n src_n tail_gate vss vss nmos_lvt l=20n nfin=88 $ 88 fins: 0.4 mA at 0.13 V drain
 
 * degeneration
-* Rs sets about 8 dB of boost (1 + gm*Rs/2). Cs puts the zero low, near 0.55 GHz, so 4 GHz sits
+* Rs sets the boost, 1 + gm*Rs/2 or 11 dB on paper, which the load pole and the pair's output
+* resistance bring to the 8 to 9 dB the bench measures. Cs puts the zero low, near 0.55 GHz, so 4 GHz sits
 * close to the flat top and the +-20 % RC spread moves the peaking by less than 1 dB.
 Rdegen src_p src_n {1150*res_scale}
 Cdegen src_p src_n {250f*cap_scale}
