@@ -499,6 +499,137 @@ Plots
 
    Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the sign-off run on commit f711e0d.
 
+Logic implementation
+--------------------
+
+``rx_digital`` goes through the kit's stock OpenROAD flow (``flow/run.sh``,
+platform ``asap7``) with its configuration and constraints beside the script.
+Synthesis is at the slow corner, and the flow repairs timing at the slow and
+fast corners together. Each corner is then timed alone on the extracted
+parasitics of the routed block, with a 5 % derate (0.95 early, 1.05 late) and
+20 ps of clock uncertainty, because several corners in one session mix their
+clock latencies. Right after synthesis the script checks the constraints
+against the netlist and stops if any port lacks a delay or any register is left
+unclocked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Value
+   * - ``ref_clk``
+     - 4000 ps
+   * - ``clk_1g``
+     - 1000 ps, asynchronous to ``ref_clk``, every crossing synchronised in the RTL
+   * - ``word_clk``
+     - ``clk_1g`` divided by two in the logic, created on the divider flop once the clock tree is built
+   * - APB, ``burst``, ``rst_n``, ``irq`` and the macro's codes
+     - 800 ps of the reference period outside the block
+   * - ``data`` and ``edges`` from the macro
+     - 150 ps after ``clk_1g`` at most, 20 ps at least (the deserialiser's capture flop, not measured)
+   * - ``word`` and ``word_valid``
+     - 100 ps setup and hold at the receiver, against ``word_clk``
+   * - ``track``
+     - leaves within the ``clk_1g`` cycle that launched it
+
+The flow figures below come from the ``flow`` bench of the sign-off run named
+under Electrical characteristics (``make flow`` runs the same), on the routed
+and extracted layout of the logic. The bench reads them from the flow's own
+reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing violations (DRC and antenna)
+     - 0
+     - 0
+   * - Setup slack, slow corner
+     - 0.046 ns
+     - at least 0
+   * - Hold slack, slow corner
+     - 0.080 ns
+     - at least 0
+   * - Setup slack, fast corner
+     - 0.280 ns
+     - at least 0
+   * - Hold slack, fast corner
+     - 0.019 ns
+     - at least 0
+   * - ``track`` after its ``clk_1g`` edge, slow and fast corners
+     - 0.369 and 0.179 ns
+     -
+   * - Power of the logic at tt, vectorless
+     - 3.45 mW
+     -
+   * - Block size
+     - 51.7 x 51.7 um, about 9400 cells with 918 flip-flops
+     -
+
+The power is OpenSTA's vectorless estimate, with every input toggling in a
+tenth of its clock's cycles and ``clk_1g`` running throughout, so it bounds a
+lane that is awake. At 8 Gb/s it comes to 0.43 pJ/bit, which would bring
+the lane's 0.158 pJ/bit at tt to about 0.59 pJ/bit. This is a figure of
+our own. The specification's energy row stays the macro's.
+
+The RTL and the transistor lane raise ``track`` on the ideal ``clk_1g`` edge.
+In the routed logic it leaves 0.369 ns after the edge at the block's
+``clk_1g`` pin at the slow corner, which moves it about 3.0 UI later
+than the 18.2 to 22.4 UI that the gear table gives, so at ss the late end
+passes the 24 UI planned (Known limitations).
+
+.. figure:: plots/layout.png
+
+   Routing metals (M2 to M7) of the routed ``rx_digital``, from ``make flow``
+   by ``doc/plots/plot_layout.py``.
+
+Link budget
+-----------
+
+``budget/link_budget.py`` recomputes from the design's own figures the
+channel loss, the eye at the data-slicer inputs, the loop numbers and the
+energy, and prints them beside the measured ones. Its full table is in the
+Link budget document, generated from the sign-off run of commit f711e0d, the
+channel bench and a ``make crossed`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Recomputed
+     - Measured
+   * - Channel loss at 4 GHz, via to via and with both pads
+     - 8.00 and 8.30 dB
+     - 8.00 and 8.30 dB (channel bench)
+   * - Eye height over PRBS7, tt, ss, ff
+     - 227, 266, 179 mV
+     - 248, 281, 203 mV (schematic lane)
+   * - Eye width over PRBS7, tt, ss, ff
+     - 0.89, 0.83, 0.93 UI
+     - 0.86, 0.85, 0.92 UI (schematic lane)
+   * - Jitter peaking by the formula
+     - the model's formula value
+     - 0.05 to 0.16 dB lower than the model's simulated peaking
+   * - Loop bandwidth, tt, ss, ff
+     - 253, 273, 268 MHz
+     - 163, 156, 240 MHz (model)
+   * - Energy per bit at tt
+     - 0.594 pJ/bit from the block budgets
+     - 0.158 pJ/bit (schematic lane)
+
+The eye comes out 5 to 12 % low because the pole-zero CTLE of the budget leaves
+out the pair's output resistance and the load pole. The formula for the
+bandwidth takes the detector's gain from the transmitter's 0.02 UI rms jitter
+alone, while the detector also sees the channel's data-dependent jitter and the
+loop's own dither, so it comes out 1.1 to 1.75 times the model's. That gap has
+not been sized. The block budgets add up to nearly four times the energy
+that the lane draws.
+
 Further results
 ---------------
 

@@ -315,8 +315,11 @@ charge on a decision with no transition is answered by the loop with extra
 late votes on a long burst, so it must be counted too. The ratios are the same
 at every gain code of the characterised tt set.
 
-A word's decisions reach the sum two ``clk_1g`` cycles after they were made,
-so the doubling uses ``track`` delayed by two cycles, as the pump saw it. With
+A word's decisions are registered two ``clk_1g`` cycles after they were made,
+so the doubling uses ``track`` delayed by two cycles, as the pump saw it. They
+are then weighed, netted and added to the sum in three more cycles, because the
+whole sum does not fit one cycle at 1 GHz at the slow corner. On overflow the
+sum holds at the end of its range. With
 the weights and that delay, the sum matches the charge on C1 to within 0.7 mV
 (about half a DAC code) on every burst of the drift cases at tt, and to within
 0.15 mV on a burst that pulls in a 38 MHz step.

@@ -12,7 +12,8 @@ export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN = 30
+export SETUP_SLACK_MARGIN = 40
 
 # floorplan
 export CORE_UTILIZATION = 45

@@ -54,6 +54,21 @@ def corner_slack(report, corner):
     return float(setup) * scale, float(hold) * scale
 
 
+def track_delay_ns(report):
+    """Delay of the worst path to track from the clk_1g edge that launched it."""
+    scale = time_scale(report)
+    section = report.split("\ntrack path\n")
+    if len(section) != 2:
+        raise FlowError("expected one track path section")
+    path = section[1]
+    launch = re.search(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock (\S+) \((?:rise|fall) edge\)", path, re.MULTILINE)
+    if not launch or launch.group(2) not in ("clk_1g", "clk_1g'") or "Endpoint: track" not in path:
+        raise FlowError("track path lacks its clk_1g launch")
+    # the slack sum repeats the arrival with a minus sign
+    arrival = one(r"^\s*(\d+\.?\d*)\s+data arrival time\s*$", path, "track arrival")
+    return (float(arrival) - float(launch.group(1))) * scale
+
+
 def power_uw(report):
     """Total power at the typical corner in uW, from report_power's Total row."""
     named = one(r"^corner\s+(\S+)\s*$", report, "corner")
@@ -91,8 +106,10 @@ def figures(work):
     reports = work / "reports" / PLACE
     logs = work / "logs" / PLACE
     counts = route_violations(read(logs / "5_2_route.json"))
-    setup_slow, hold_slow = corner_slack(read(reports / "narvo_slow.rpt"), "slow")
-    setup_fast, hold_fast = corner_slack(read(reports / "narvo_fast.rpt"), "fast")
+    slow = read(reports / "narvo_slow.rpt")
+    fast = read(reports / "narvo_fast.rpt")
+    setup_slow, hold_slow = corner_slack(slow, "slow")
+    setup_fast, hold_fast = corner_slack(fast, "fast")
     power = power_uw(read(reports / "narvo_typical.rpt"))
     return {
         "route_violations": counts["drc"] + counts["antenna"],
@@ -102,6 +119,8 @@ def figures(work):
         "hold_slack_slow_ns": hold_slow,
         "setup_slack_fast_ns": setup_fast,
         "hold_slack_fast_ns": hold_fast,
+        "track_delay_slow_ns": track_delay_ns(slow),
+        "track_delay_fast_ns": track_delay_ns(fast),
         "logic_power_uw": power,
         "logic_energy_pj": power * 1e-6 / BIT_RATE * 1e12,
     }
@@ -112,9 +131,12 @@ def run(work, flow=FLOW):
     work.mkdir(parents=True, exist_ok=True)
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
+    # The flow runs niced on four cores, so it takes only what the single-threaded
+    # simulations running beside it leave idle.
     with open(work / "flow.log", "w") as log:
-        done = subprocess.run(["bash", str(flow), str(work / "orfs")], stdout=log,
-                              stderr=subprocess.STDOUT, cwd=ROOT)
+        done = subprocess.run(["nice", "-n", "19", "bash", str(flow), str(work / "orfs")], stdout=log,
+                              stderr=subprocess.STDOUT, cwd=ROOT,
+                              env={**os.environ, "FLOW_CORES": os.environ.get("FLOW_CORES", "4")})
     if done.returncode != 0:
         raise FlowError(f"flow exited with {done.returncode}; see {work / 'flow.log'}")
     return figures(work / "orfs")

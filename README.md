@@ -32,6 +32,12 @@ a PRBS7/PRBS31 checker and a vertical margin scan behind APB registers. The
 real-number model `narvo_rx_model` (`model/`, `doc/model.rst`) has the macro's
 logic-side ports and takes every part from transistor runs at the same corner,
 and the transistor lane runs on the codes that the logic found on the model.
+The logic goes through the kit's stock OpenROAD flow (`flow/`), and
+`budget/link_budget.py` recomputes the link budget from the design's figures.
+
+The datasheet, `doc/datasheet.rst`, gives the pins, registers, operating
+conditions and every figure of the specification at each corner with its source
+and the run that made it, and the plots.
 
 ## Results
 
@@ -144,6 +150,35 @@ bursts closer than its period, band walks, a stuck detector, Kvco from 1.5 to
 2.5 GHz/V, the margin scan, PRBS7 and PRBS31 error counts and an unmapped APB
 address; `doc/logic.rst` gives the sequences.
 
+### Logic layout
+
+The `flow` bench (`scripts/flow_bench.py`, `make flow`) runs `flow/run.sh`: the
+stock OpenROAD flow on `rx_digital` with synthesis at the slow corner and timing
+repaired at slow and fast together, then each corner timed alone on the
+extracted parasitics of the routed block with a 5 % derate. A constraint check
+right after synthesis stops the run if any port lacks a delay or any register
+is unclocked. The figures are read from the flow's own reports of the routed
+layout.
+
+| figure | result | limit |
+|---|---|---|
+| routing violations, DRC and antenna | 0 | 0 |
+| setup slack, slow corner (ns) | 0.046 | at least 0 |
+| hold slack, slow corner (ns) | 0.080 | at least 0 |
+| setup slack, fast corner (ns) | 0.280 | at least 0 |
+| hold slack, fast corner (ns) | 0.019 | at least 0 |
+| `track` after its `clk_1g` edge, slow and fast (ns) | 0.369 and 0.179 | |
+| power of the logic at tt, vectorless (mW) | 3.45 | |
+| block size | 51.7 x 51.7 um, about 9400 cells, 918 flip-flops | |
+
+The power is OpenSTA's vectorless estimate with `clk_1g` running, 0.43 pJ/bit
+at 8 Gb/s, a figure of our own beside the macro's energy row. In the routed
+logic `track` leaves later than the ideal edge that the RTL and the lane use, so
+at ss the gear window's late end passes the 24 UI planned (`signoff/pending`,
+`gear_window_routed`). The flow takes about 15 minutes on four free cores,
+nearly all of it in detailed routing, and runs niced beside the simulations in
+CI.
+
 ### Blocks
 
 Block figures come from each block's own bench under `benches/`, run at every
@@ -188,14 +223,17 @@ at most 1 mV) and the pump current into `ctrl` while `preset` is high (9.6 nA at
 ss, at most 100 nA), both from `scripts/review_cases.py`. A third, the lock
 agreement above, keeps finding 12 of the third review.
 
-Three planted slips check that the benches catch a designer's error: a PRBS31
+Four planted slips check that the benches catch a designer's error: a PRBS31
 checker with its feedback tap one stage early, aimed at the logic bench; a
 charge-pump base unit drawn at half its fins, aimed at the model's lock row (a
 model bench run at tt on a patched copy gave 31.0 UI against 23.6 with the
 previous VCO); and the gate switches of one slicer's negative trim bank wired
 from the code bits instead of their complements, aimed at the residual offset
 row (29.97 mV on a patched copy at every corner against 3.8 to 4.8 mV, runs of
-`scripts/offset.py` by hand). The sign-off run catches all three. `signoff/pending` lists every open
+`scripts/offset.py` by hand); and input delays that name only the `data`
+ports, leaving the `edges` inputs of the logic untimed, aimed at the flow's
+setup row, which the constraint check stops after synthesis. The sign-off run
+catches all four. `signoff/pending` lists every open
 item with its reason.
 
 ### Corners beyond the sign-off
@@ -236,6 +274,9 @@ make target:
 | `doc/plots/eye_ss.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the two lane runs of `make wires`, ss with wire loads as estimated and doubled, schematic |
 | `doc/plots/margin_ss.png` | `doc/plots/plot_margin.py`: the model's margin-scan limits drawn on the model's eye and on the transistor eye, from the ss run of `make wires` |
 | `doc/plots/lock_tt.png` | `doc/plots/plot_lock.py` from the tt lane run above: the recovered clock's phase on the transistor lane and on the model from the same start phase and codes |
+| `doc/plots/training_tt.png` | `doc/plots/plot_training.py`: bring-up on the model at tt (band search, centring, loop gain, offset trims) from `scripts/model_run.py` on the tt parameters of the sign-off run on commit f711e0d, beside the lock trajectory of that run's tt lane |
+| `doc/plots/transfer.png` | `doc/plots/plot_transfer.py`: jitter transfer of the model at tt, ss and ff from the same sign-off run's model traces |
+| `doc/plots/layout.png` | `doc/plots/plot_layout.py`: routing metals of the routed `rx_digital` from `make flow` |
 
 Each plot names its run in its title.
 
@@ -247,6 +288,9 @@ Each plot names its run in its title.
 | `make lane` | the same, then the transistor lane on the logic's codes and the comparison with the model |
 | `make rtl` | the self-checking bench of the logic around the model at tt |
 | `make reset` | the reset test of the logic in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow, with its slack at slow and fast and power at tt |
+| `make layout` | the same, then the layout plot |
+| `make budget` | the link budget from the last sign-off run, the channel bench and a `make crossed` run, into `doc/link_budget.rst` |
 | `make lint` | Verilator lint of the logic with -Wall |
 | `make check` | lint, the tests of the project's own measurements, then `signoff run signoff/narvo.toml` |
 | `make plots` | the channel plot, and the eye, lock and margin plots of a fresh lane run at the corner |
@@ -260,8 +304,9 @@ Each target first installs the Python packages in `requirements.txt` with pip.
 missing, runs `make check` and prints `signoff/pending`.
 
 The project needs these tools on PATH: ngspice 45, Verilator 5, Icarus Verilog
-13, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit under
-`PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off: it runs the
+13, Yosys, OpenROAD with the OpenROAD flow scripts at `FLOW_HOME`, KLayout with
+its Python module, Python 3.11 with the packages in `requirements.txt`, the
+ASAP7 kit under `PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off: it runs the
 benches at the corners of `signoff/narvo.limits.toml` and judges every figure.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on `signoff/pending`, which lists what is not met or
@@ -278,5 +323,7 @@ not built yet.
 | `tb/` | the model bench, the self-checking logic bench and the reset test |
 | `scripts/` | the model and lane benches, characterisation, the logic's bench drivers, the offset and review-case benches, the channel and CTLE compression checks, and the measurements |
 | `tests/` | tests of the measurements and bench drivers, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `flow/` | the OpenROAD flow script of the logic, its configuration, constraints and report scripts |
+| `budget/` | the link budget script |
 | `signoff/` | `narvo.toml`, the copy of the locked limits, `pending` |
-| `doc/` | logic, model, corners, design review, design notes, plots, and the tables written by the make targets above |
+| `doc/` | the datasheet, logic, model, corners, link budget, design review, design notes, plots, and the tables written by the make targets above |
