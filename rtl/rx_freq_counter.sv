@@ -27,7 +27,7 @@ module rx_freq_counter (
   localparam logic [6:0] DECISION_CYCLES = 7'd16;
   localparam logic [6:0] DWELL_WORDS = 7'd64;
 
-  logic        req_d, req_dd;
+  logic        req_d;
   logic [15:0] count, residue, residue_next, add, add_q;
   logic [4:0]  found_q;
   logic [16:0] count_sum, residue_sum;
@@ -66,7 +66,6 @@ module rx_freq_counter (
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin
       req_d   <= 1'b0;
-      req_dd  <= 1'b0;
       add_q   <= '0;
       found_q <= '0;
       count   <= '0;
@@ -77,7 +76,6 @@ module rx_freq_counter (
       errors  <= '0;
     end else begin
       req_d   <= req;
-      req_dd  <= req_d;
       add_q   <= req && req_d ? add : '0;
       found_q <= word_checked && checker_locked ? mismatches : 5'd0;
       residue <= residue_next;
@@ -89,10 +87,11 @@ module rx_freq_counter (
         count   <= '0;
         samples <= '0;
         ack     <= 1'b0;
-      end else if (req_d) begin
+      end else if (req) begin
         count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
-      end else if (req_dd) begin
-        result  <= mode == 2'd3 ? votes : {4'd0, count};
+      end else if (req_d) begin
+        // the last increment is still in add_q
+        result  <= mode == 2'd3 ? votes : {4'd0, count_sum[16] ? 16'hFFFF : count_sum[15:0]};
         errors  <= residue_next;
         residue <= '0;
         ack     <= 1'b1;
