@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift lint test check plots clean
+.PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift lint test check signoff plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -47,7 +47,11 @@ lint:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: lint test
+# the tests run beside the sign-off, which takes half an hour on its own
+check: lint deps
+	$(MAKE) -j2 test signoff
+
+signoff:
 	signoff run signoff/narvo.toml
 
 plots: lane

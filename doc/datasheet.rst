@@ -662,9 +662,8 @@ This is why the logic re-centres in sleep.
 Known limitations
 -----------------
 
-The design is pre-layout, and no analog block is drawn yet. The layout rows of
-the logic were not measured in the sign-off run above. These budgets are not
-met:
+The design is pre-layout, and no analog block is drawn yet. Only the logic has
+a layout. These budgets are not met:
 
 * The CTLE compresses 1.97, 2.02 and 1.41 dB at tt, ss and ff on a 0.5 Vppd
   4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
@@ -692,5 +691,12 @@ met:
   transients lose their operating point.
 * With every wire load doubled at ss the lane makes 9 errors in 160 bits, so the
   stretch row ``prbs_double_wire`` is unmet after five recorded attempts.
+* In the routed logic ``track`` leaves 0.37 ns after its ``clk_1g`` edge at the
+  slow corner, 3.0 UI that the RTL and the lane do not see, so at ss the late end
+  of the gear window moves from 22.4 to about 25.4 UI against the 24 UI planned.
+* The link budget's loop bandwidth by the formula is 1.1 to 1.75 times the
+  model's, and the gap has not been sized.
+* The characterised control-node capacitance reads 0.51 fF at every corner
+  against the 30 fF budgeted, which has not been looked into.
 
 The stretch row ``lock_fast`` is also unmet, at 23.7 to 25.9 UI against 16 UI.

@@ -334,13 +334,24 @@ Vote sum and counts at 1 GHz
   slow corner by 1.66 ns in the vote sum, 0.29 ns in the gear count and
   0.22 ns in the measurement count. The vote sum now takes three ``clk_1g``
   cycles (weigh, net, add), saturates on the sign bits of the sum, and the
-  measurement count adds an increment registered a cycle earlier, loading its
-  result a cycle after ``req`` falls. The flow's full-adder cells ripple, so
+  measurement count adds an increment registered a cycle earlier. The flow's
+  full-adder cells ripple, so
   the adders now go to ABC as gates, which closed the gear count without an RTL
   change. The sums and counts are the same as before, two and one cycles later,
   and the self-checking bench passes all 21 cases. A saturated vote sum also
   used to wrap to the most negative count in the rounding, and now holds at the
   top.
+
+Acknowledge one cycle late
+  The first registered count loaded its result and raised ``ack`` a cycle after
+  ``req`` fell. That moved the sequencer's steps by up to a reference cycle, so
+  a frequency count after a code change saw a slightly different settling time.
+  At ss training then found centre 75 instead of 76, the lane started 0.6 UI
+  from its settled phase and took 23.7 UI against the model's 6.8 UI, and the
+  lock agreement failed at 16.9 UI in the sign-off run on commit 9129682. The
+  count now loads in the same cycle as before, adding the last registered
+  increment on the way, and bring-up on the model gives the earlier codes and
+  Kvco at tt, ss and ff.
 
 Routed delay of ``track``
   The RTL and the lane raise ``track`` on the ideal ``clk_1g`` edge. In the

@@ -29,3 +29,7 @@ export ADDER_MAP_FILE =
 export SKIP_CTS_REPAIR_TIMING = 1
 export NARVO_SDC      = $(NARVO_FLOW)constraint.sdc
 export POST_CTS_TCL   = $(NARVO_FLOW)post_cts.tcl
+
+# The bench reads its own reports, so the flow's per-stage metrics are skipped
+# to keep it inside CI's half hour.
+export SKIP_REPORT_METRICS = 1

@@ -22,7 +22,9 @@ fi
 
 "${orfs[@]}" finish
 
+# one session a corner, side by side
 for corner in slow fast typical; do
     "${orfs[@]}" run RUN_SCRIPT="$here/report_corner.tcl" RUN_LOG_NAME_STEM="narvo_$corner" \
-        NARVO_CORNER="$corner"
+        NARVO_CORNER="$corner" > "$work/narvo_$corner.out" 2>&1 &
 done
+wait

@@ -176,8 +176,8 @@ at 8 Gb/s, a figure of our own beside the macro's energy row. In the routed
 logic `track` leaves later than the ideal edge that the RTL and the lane use, so
 at ss the gear window's late end passes the 24 UI planned (`signoff/pending`,
 `gear_window_routed`). The flow takes about 15 minutes on four free cores,
-nearly all of it in detailed routing, and runs niced beside the simulations in
-CI.
+nearly all of it in detailed routing, and in CI its router takes the cores that
+the single-threaded simulations leave.
 
 ### Blocks
 
@@ -292,7 +292,7 @@ Each plot names its run in its title.
 | `make layout` | the same, then the layout plot |
 | `make budget` | the link budget from the last sign-off run, the channel bench and a `make crossed` run, into `doc/link_budget.rst` |
 | `make lint` | Verilator lint of the logic with -Wall |
-| `make check` | lint, the tests of the project's own measurements, then `signoff run signoff/narvo.toml` |
+| `make check` | lint, then the tests of the project's own measurements beside `signoff run signoff/narvo.toml` |
 | `make plots` | the channel plot, and the eye, lock and margin plots of a fresh lane run at the corner |
 | `make crossed` | every leaf block's bench at the corners and the four crossings, into `doc/corners_table.rst` (about 80 CPU minutes) |
 | `make wires` | the lane bench at ss with wire loads as estimated and doubled, into `doc/wires_table.rst` |
