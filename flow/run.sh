@@ -2,6 +2,10 @@
 # Stock OpenROAD flow of rx_digital, then each corner's timing alone and power at tt
 set -euo pipefail
 
+# A make -j around this script hands its job server down, and the flow's own
+# make then races on its targets.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 work=${1:?usage: flow/run.sh WORK_DIR}
 here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$work"
