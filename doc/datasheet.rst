@@ -376,11 +376,13 @@ transistor netlists with their estimated wire loads, either the whole lane from
 the bench transmitter through the channel and every block of the macro, or a
 block's own bench. Model figures come from the real-number model, parameterised
 from transistor runs of the blocks at the same corner. RTL figures come from
-simulations of the logic. The layout rows of the logic will come from the
-OpenROAD flow, which was not part of this sign-off run.
+simulations of the logic. The layout rows of the logic come from the routed and
+extracted layout of the OpenROAD flow.
 
 The run was ``signoff run signoff/narvo.toml``, started by ``.ci/run`` on a
-fresh clone of commit f711e0d, and took 26 min 42 s on 8 cores. The transistor
+fresh clone of commit 3580ee8, and took 33 min 4 s on 8 cores. Its lane and
+model figures are the same as those of the run on commit f711e0d, which the
+plots and the link budget read. The transistor
 lane runs on the band, centring, gain and trim codes that the logic found on the
 model at the same corner. ngspice's
 devices are silent in transient, so a PRBS row shows that the eye and the lock
@@ -533,8 +535,8 @@ unclocked.
    * - ``track``
      - leaves within the ``clk_1g`` cycle that launched it
 
-The flow figures below come from the ``flow`` bench of the sign-off run named
-under Electrical characteristics (``make flow`` runs the same), on the routed
+The flow figures below come from the ``flow`` bench of the sign-off run on
+commit 3580ee8 (``make flow`` runs the same), on the routed
 and extracted layout of the logic. The bench reads them from the flow's own
 reports.
 
@@ -549,22 +551,22 @@ reports.
      - 0
      - 0
    * - Setup slack, slow corner
-     - 0.046 ns
+     - 0.014 ns
      - at least 0
    * - Hold slack, slow corner
-     - 0.080 ns
+     - 0.067 ns
      - at least 0
    * - Setup slack, fast corner
-     - 0.280 ns
+     - 0.288 ns
      - at least 0
    * - Hold slack, fast corner
-     - 0.019 ns
+     - 0.021 ns
      - at least 0
    * - ``track`` after its ``clk_1g`` edge, slow and fast corners
-     - 0.369 and 0.179 ns
+     - 0.340 and 0.166 ns
      -
    * - Power of the logic at tt, vectorless
-     - 3.45 mW
+     - 3.46 mW
      -
    * - Block size
      - 51.7 x 51.7 um, about 9400 cells with 918 flip-flops
@@ -577,8 +579,8 @@ the lane's 0.158 pJ/bit at tt to about 0.59 pJ/bit. This is a figure of
 our own. The specification's energy row stays the macro's.
 
 The RTL and the transistor lane raise ``track`` on the ideal ``clk_1g`` edge.
-In the routed logic it leaves 0.369 ns after the edge at the block's
-``clk_1g`` pin at the slow corner, which moves it about 3.0 UI later
+In the routed logic it leaves 0.340 ns after the edge at the block's
+``clk_1g`` pin at the slow corner, which moves it about 2.7 UI later
 than the 18.2 to 22.4 UI that the gear table gives, so at ss the late end
 passes the 24 UI planned (Known limitations).
 
@@ -676,8 +678,9 @@ a layout. These budgets are not met:
   sign-off run against the 3 minutes planned.
 * The model's 32-ns line step leaves 1.2 to 1.7 % of the skin-effect tail
   unsettled against the 1 % planned.
-* CI took 26 min 42 s on a fresh clone against the 30 minutes aimed at, and up to
-  30 min 16 s in earlier runs of the previous design, so the margin is small.
+* CI took 33 min 4 s on a fresh clone against the 30 minutes aimed at. The flow
+  adds about 43 CPU minutes to the sign-off and the layout fault's copy of it
+  about 12 minutes more to the fault runs.
 * The VCO starts 7.5 MHz off 4 GHz when ``preset`` falls at ff against the
   5 MHz planned, for a cause not found yet.
 * The CTLE's peaking at 4 GHz leaves its 7 to 9 dB at four crossings, with
@@ -691,9 +694,9 @@ a layout. These budgets are not met:
   transients lose their operating point.
 * With every wire load doubled at ss the lane makes 9 errors in 160 bits, so the
   stretch row ``prbs_double_wire`` is unmet after five recorded attempts.
-* In the routed logic ``track`` leaves 0.37 ns after its ``clk_1g`` edge at the
-  slow corner, 3.0 UI that the RTL and the lane do not see, so at ss the late end
-  of the gear window moves from 22.4 to about 25.4 UI against the 24 UI planned.
+* In the routed logic ``track`` leaves 0.34 ns after its ``clk_1g`` edge at the
+  slow corner, 2.7 UI that the RTL and the lane do not see, so at ss the late end
+  of the gear window moves from 22.4 to about 25.1 UI against the 24 UI planned.
 * The link budget's loop bandwidth by the formula is 1.1 to 1.75 times the
   model's, and the gap has not been sized.
 * The characterised control-node capacitance reads 0.51 fF at every corner

@@ -355,10 +355,11 @@ Acknowledge one cycle late
 
 Routed delay of ``track``
   The RTL and the lane raise ``track`` on the ideal ``clk_1g`` edge. In the
-  routed logic it leaves 0.32 ns after the edge at the ``clk_1g`` pin at the
-  slow corner (tree, flop and output buffer), which moves it 2.6 UI later. The
-  gear table puts ``track`` 18.2 to 22.4 UI after the first edge, so at ss the
-  late end reaches 25.0 UI against the 24 planned. Firing the late slots a half
+  routed logic it leaves 0.34 ns after the edge at the ``clk_1g`` pin at the
+  slow corner (tree, flop and output buffer, flow bench of the sign-off run on
+  commit 3580ee8), which moves it 2.7 UI later. The gear table puts ``track``
+  18.2 to 22.4 UI after the first edge, so at ss the late end reaches 25.1 UI
+  against the 24 planned. Firing the late slots a half
   cycle earlier would bring it back, but it is not built.
 
 Model

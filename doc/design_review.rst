@@ -210,7 +210,7 @@ finding below has its fix in the plan and the run that covers it.
      - A gear count started at preamble detection with three more cycles raises ``track`` after the preamble.
      - high
      - ``gear_delay`` counts from detection, with its default set from the RTL's latency.
-     - Logic bench: the first edge over the eight positions within a word, arrival over the reference period, start phases from -0.45 to +0.45 UI, checking when ``track`` rises. The flow bench gives the routed delay of ``track`` (0.37 ns at the slow corner), which the logic bench does not see and which takes the late end past 24 UI at ss, so the case stays open.
+     - Logic bench: the first edge over the eight positions within a word, arrival over the reference period, start phases from -0.45 to +0.45 UI, checking when ``track`` rises. The flow bench gives the routed delay of ``track`` (0.34 ns at the slow corner), which the logic bench does not see and which takes the late end past 24 UI at ss, so the case stays open.
    * - 15
      - Re-centring by one code per 1024-cycle count is too coarse and too slow, and bursts closer than the re-centring period starve it.
      - high

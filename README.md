@@ -42,9 +42,11 @@ and the run that made it, and the plots.
 ## Results
 
 Every figure below comes from one `signoff run signoff/narvo.toml`, run by
-`.ci/run` on a fresh clone with an empty HOME, unless a line names another run.
-That `.ci/run` took 26 min 42 s on 8 cores with every bench at every corner in
-parallel. Lane figures are from the transistor lane (schematic), model figures
+`.ci/run` on a fresh clone of commit 3580ee8 with an empty HOME, unless a line
+names another run. That `.ci/run` took 33 min 4 s on 8 cores with every bench at
+every corner in parallel, against the 30 minutes aimed at (`signoff/pending`,
+`ci_time`). Its lane and model figures are the same as those of the run on
+commit f711e0d, which the plots read. Lane figures are from the transistor lane (schematic), model figures
 from the real-number model parameterised from transistor runs of the blocks at
 the same corner, and logic figures from the RTL.
 
@@ -163,12 +165,12 @@ layout.
 | figure | result | limit |
 |---|---|---|
 | routing violations, DRC and antenna | 0 | 0 |
-| setup slack, slow corner (ns) | 0.046 | at least 0 |
-| hold slack, slow corner (ns) | 0.080 | at least 0 |
-| setup slack, fast corner (ns) | 0.280 | at least 0 |
-| hold slack, fast corner (ns) | 0.019 | at least 0 |
-| `track` after its `clk_1g` edge, slow and fast (ns) | 0.369 and 0.179 | |
-| power of the logic at tt, vectorless (mW) | 3.45 | |
+| setup slack, slow corner (ns) | 0.014 | at least 0 |
+| hold slack, slow corner (ns) | 0.067 | at least 0 |
+| setup slack, fast corner (ns) | 0.288 | at least 0 |
+| hold slack, fast corner (ns) | 0.021 | at least 0 |
+| `track` after its `clk_1g` edge, slow and fast (ns) | 0.340 and 0.166 | |
+| power of the logic at tt, vectorless (mW) | 3.46 | |
 | block size | 51.7 x 51.7 um, about 9400 cells, 918 flip-flops | |
 
 The power is OpenSTA's vectorless estimate with `clk_1g` running, 0.43 pJ/bit
@@ -223,17 +225,20 @@ at most 1 mV) and the pump current into `ctrl` while `preset` is high (9.6 nA at
 ss, at most 100 nA), both from `scripts/review_cases.py`. A third, the lock
 agreement above, keeps finding 12 of the third review.
 
-Four planted slips check that the benches catch a designer's error: a PRBS31
+Five planted slips check that the benches catch a designer's error: a PRBS31
 checker with its feedback tap one stage early, aimed at the logic bench; a
 charge-pump base unit drawn at half its fins, aimed at the model's lock row (a
 model bench run at tt on a patched copy gave 31.0 UI against 23.6 with the
-previous VCO); and the gate switches of one slicer's negative trim bank wired
+previous VCO); the gate switches of one slicer's negative trim bank wired
 from the code bits instead of their complements, aimed at the residual offset
 row (29.97 mV on a patched copy at every corner against 3.8 to 4.8 mV, runs of
-`scripts/offset.py` by hand); and input delays that name only the `data`
-ports, leaving the `edges` inputs of the logic untimed, aimed at the flow's
-setup row, which the constraint check stops after synthesis. The sign-off run
-catches all four. `signoff/pending` lists every open
+`scripts/offset.py` by hand); a cap on the detailed router's iterations left
+in the flow's configuration, aimed at the route row (175 violations in the
+sign-off's fault run); and input delays that name only the `data` ports, leaving the
+`edges` inputs of the logic untimed, aimed at the flow's setup row. The
+sign-off run catches the first four. The constraint check stops the fifth after
+synthesis, so the bench gives no figure, and signoff counts that as no catch;
+it stays on `signoff/pending` as a listed miss. `signoff/pending` lists every open
 item with its reason.
 
 ### Corners beyond the sign-off
