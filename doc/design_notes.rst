@@ -362,6 +362,30 @@ Routed delay of ``track``
   against the 24 planned. Firing the late slots a half
   cycle earlier would bring it back, but it is not built.
 
+Logic layout
+------------
+
+Word clock in the constraints
+  With ``word_clk`` created on the output port, timing-driven placement stopped
+  in an OpenSTA assertion while the resizer buffered that port's net, which also
+  feeds logic inside the block. Created on the divider flop's output instead,
+  the clock tree builder crashed. The clock is now created on the flop's output
+  only once the tree is built (the post-tree step reads the constraints again
+  and repairs against them), and until then the word is timed against
+  ``clk_1g`` with the same budget.
+
+A job server handed down
+  ``make check`` runs the tests and the sign-off side by side with ``make -j2``,
+  and the flow's own make inherited the job server, raced on its floorplan
+  targets and stopped. The flow script now drops the surrounding make's flags.
+
+A constraint slip that stops the flow is no catch
+  The first layout fault (input delays that leave the ``edges`` inputs untimed)
+  is stopped by the constraint check after synthesis, so the flow bench ends
+  with no figure, and signoff counts a run with no value as not catching the
+  slip. It stays listed as a miss. A cap on the router's iterations left in the
+  configuration is the layout fault that the route row catches (175 violations).
+
 Model
 -----
 
