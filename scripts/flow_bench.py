@@ -131,12 +131,11 @@ def run(work, flow=FLOW):
     work.mkdir(parents=True, exist_ok=True)
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
-    # Four threads: eight route little faster beside the simulations and cost
-    # a sixth more CPU.
+    # Eight threads, so that routing takes every core the simulations leave idle.
     with open(work / "flow.log", "w") as log:
         done = subprocess.run(["bash", str(flow), str(work / "orfs")], stdout=log,
                               stderr=subprocess.STDOUT, cwd=ROOT,
-                              env={**os.environ, "FLOW_CORES": os.environ.get("FLOW_CORES", "4")})
+                              env={**os.environ, "FLOW_CORES": os.environ.get("FLOW_CORES", "8")})
     if done.returncode != 0:
         raise FlowError(f"flow exited with {done.returncode}; see {work / 'flow.log'}")
     return figures(work / "orfs")
