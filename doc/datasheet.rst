@@ -377,7 +377,8 @@ the bench transmitter through the channel and every block of the macro, or a
 block's own bench. Model figures come from the real-number model, parameterised
 from transistor runs of the blocks at the same corner. RTL figures come from
 simulations of the logic. The layout rows of the logic come from the routed and
-extracted layout of the OpenROAD flow.
+extracted layout of the OpenROAD flow, which times its own slow and fast corners
+in one run, so their figures stand in the tt column.
 
 The run was ``signoff run signoff/narvo.toml``, started by ``.ci/run`` on a
 fresh clone of commit 3580ee8, and took 33 min 4 s on 8 cores. Its lane and
