@@ -679,9 +679,9 @@ a layout. These budgets are not met:
   sign-off run against the 3 minutes planned.
 * The model's 32-ns line step leaves 1.2 to 1.7 % of the skin-effect tail
   unsettled against the 1 % planned.
-* CI took 33 min 4 s on a fresh clone against the 30 minutes aimed at. The flow
-  adds about 43 CPU minutes to the sign-off and the layout fault's copy of it
-  about 12 minutes more to the fault runs.
+* CI took 31 min 31 s on a fresh clone (commit af2a77a) against the 30 minutes
+  aimed at. The flow adds about 43 CPU minutes to the sign-off and the layout
+  fault's copy of it about 11 minutes to the fault runs.
 * The VCO starts 7.5 MHz off 4 GHz when ``preset`` falls at ff against the
   5 MHz planned, for a cause not found yet.
 * The CTLE's peaking at 4 GHz leaves its 7 to 9 dB at four crossings, with

@@ -45,7 +45,8 @@ Every figure below comes from one `signoff run signoff/narvo.toml`, run by
 `.ci/run` on a fresh clone of commit 3580ee8 with an empty HOME, unless a line
 names another run. That `.ci/run` took 33 min 4 s on 8 cores with every bench at
 every corner in parallel, against the 30 minutes aimed at (`signoff/pending`,
-`ci_time`). Its lane and model figures are the same as those of the run on
+`ci_time`). A later run on commit af2a77a, with the router on eight threads, gave
+the same figures in 31 min 31 s. Its lane and model figures are the same as those of the run on
 commit f711e0d, which the plots read. Lane figures are from the transistor lane (schematic), model figures
 from the real-number model parameterised from transistor runs of the blocks at
 the same corner, and logic figures from the RTL.
