@@ -673,10 +673,10 @@ a layout. These budgets are not met:
   eye height stays within 0.18 dB of the linear prediction.
 * The centring DAC follows the supply and reaches only 0.521 V at ss against the
   0.55 V planned, and the logic still finds 4 GHz inside its range.
-* The transistor lane took 538 to 657 CPU seconds a corner in the sign-off run
-  against the 10 minutes planned.
-* The characterisation for the model took 343 to 362 CPU seconds a corner in the
-  sign-off run against the 3 minutes planned.
+* The transistor lane took 560 to 721 CPU seconds a corner in the sign-off run on
+  commit af2a77a, with the flow routing beside it, against the 10 minutes planned.
+* The characterisation for the model took 224 to 317 CPU seconds a corner in that
+  run against the 3 minutes planned.
 * The model's 32-ns line step leaves 1.2 to 1.7 % of the skin-effect tail
   unsettled against the 1 % planned.
 * CI took 31 min 31 s on a fresh clone (commit af2a77a) against the 30 minutes

@@ -76,7 +76,7 @@ for its stretch row and which gates nothing.
 | `track` after the first preamble edge (UI) | 19.7 | 19.9 | 19.6 | 19.9 | 16 to 24 |
 | VCO error at the moment `preset` falls (MHz) | 3.6 | 2.7 | 7.5 | 1.1 | 5 planned |
 | band, centring, gain and trim codes from the logic | 5, 74, 10; -3 -3 0 0 | 9, 76, 11; -3 -3 0 0 | 1, 145, 3; -3 -3 0 0 | 14, 96, 12; -3 -3 0 0 | |
-| CPU time of the transistor run (s) | 637 | 584 | 657 | 538 | 600 planned |
+| CPU time of the transistor run, in the run on commit f711e0d (s) | 637 | 584 | 657 | 538 | 600 planned |
 
 Over the eight start phases of `make phases` (a separate run of this design, not
 CI), the lane makes no error at tt or ss; the eye stays at 248 mV and 0.85 to
@@ -114,8 +114,8 @@ bench's.
 | sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.58 | 0.54 | 0.62 | 0.52 | |
 | loop delay, data edge to VCO phase slope (UI) | 1.20 | 1.22 | 1.06 | 1.55 | 1.5 planned |
 | Kvco the logic measured (GHz/V) | 1.77 | 1.85 | 2.39 | 1.73 | 1.5 to 2.5 planned |
-| CPU time of the characterisation (s) | 347 | 343 | 362 | 355 | 180 planned |
-| CPU time of the model runs, Verilator build included (s) | 48 | 48 | 48 | 43 | 60 planned |
+| CPU time of the characterisation, in the run on commit f711e0d (s) | 347 | 343 | 362 | 355 | 180 planned |
+| CPU time of the model runs, Verilator build included, in the run on commit f711e0d (s) | 48 | 48 | 48 | 43 | 60 planned |
 
 The lock sweep is taken on the preamble pattern, continued for the whole burst.
 The tolerance is an estimate from the model: 4000 bits a point with 0.02 UI rms
