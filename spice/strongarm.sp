@@ -1,81 +1,84 @@
 * StrongARM slicer with SR output latch and 8-bit signed offset trim
 .subckt strongarm inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 t7 vbn vdd vss
+* junction geometry, which the kit's cards leave out: fin pitch times the diffusion
+* between gates for each fin, and the two ends once for each terminal
+.param fin_area=918e-18 fin_edge=54n end_edge=68n
 
 * Clocked tail and input pair
 * 12 fins: clock to Q 32 ps at ss for 20 mV in
-Ntail tail clk vss vss nmos_slvt l=20n nfin=12
+Ntail tail clk vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
 * 4 fins slvt: strong inversion at a 0.45 V common mode even at ss
-Ninp intp inp tail vss nmos_slvt l=20n nfin=4
-Ninn intn inn tail vss nmos_slvt l=20n nfin=4
+Ninp intp inp tail vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Ninn intn inn tail vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
 
 * Regenerative latch
 * 3 fins slvt: 4 fins gain under 0.5 ps at ss and add load
-Nlatp outn outp intp vss nmos_slvt l=20n nfin=3
-Nlatn outp outn intn vss nmos_slvt l=20n nfin=3
+Nlatp outn outp intp vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
+Nlatn outp outn intn vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
 * 3 fins: matched to the NMOS pair
-Nplp outn outp vdd vdd pmos_slvt l=20n nfin=3
-Npln outp outn vdd vdd pmos_slvt l=20n nfin=3
+Nplp outn outp vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
+Npln outp outn vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
 
 * Reset
 * 5 fins slvt: carries the trim current while clk is low. The small droop it leaves on
 * intp or intn is part of the trim gain, and a weaker device makes the gain rise steeply
 * with code.
-Nrip intp clk vdd vdd pmos_slvt l=20n nfin=5
-Nrin intn clk vdd vdd pmos_slvt l=20n nfin=5
+Nrip intp clk vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
+Nrin intn clk vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
 * 1 fin: ample for the reset phase, and 2 fins slow the regeneration at ss
-Nrop outp clk vdd vdd pmos_lvt l=20n nfin=1
-Nron outn clk vdd vdd pmos_lvt l=20n nfin=1
+Nrop outp clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nron outn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * SR latch
 * The latch outputs drive only inverters and PMOS gates that sit in the same state at the
 * end of every reset, so the held q and qb put no memory back onto outp and outn.
 * 2/1 fins: light load on outp and outn
-Nsetp set_q outn vdd vdd pmos_slvt l=20n nfin=2
-Nsetn set_q outn vss vss nmos_slvt l=20n nfin=1
-Nrstp reset_q outp vdd vdd pmos_slvt l=20n nfin=2
-Nrstn reset_q outp vss vss nmos_slvt l=20n nfin=1
+Nsetp set_q outn vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Nsetn set_q outn vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nrstp reset_q outp vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Nrstn reset_q outp vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 * 5 fins: 2 fF of next stage against the keeper, 7 fins gain nothing at ss
-Nqup q outn vdd vdd pmos_slvt l=20n nfin=5
-Nqdn q reset_q vss vss nmos_slvt l=20n nfin=5
-Nqbup qb outp vdd vdd pmos_slvt l=20n nfin=5
-Nqbdn qb set_q vss vss nmos_slvt l=20n nfin=5
+Nqup q outn vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
+Nqdn q reset_q vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
+Nqbup qb outp vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
+Nqbdn qb set_q vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
 * 1 fin rvt keeper: holds q and qb through reset, weak enough to lose to the drivers
-Nkeepqp q qb vdd vdd pmos_rvt l=20n nfin=1
-Nkeepqn q qb vss vss nmos_rvt l=20n nfin=1
-Nkeepbp qb q vdd vdd pmos_rvt l=20n nfin=1
-Nkeepbn qb q vss vss nmos_rvt l=20n nfin=1
+Nkeepqp q qb vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nkeepqn q qb vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nkeepbp qb q vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nkeepbn qb q vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * Trim bias
 * vbn sees one static gate. Every trim source mirrors one local diode, so a threshold
 * error in the bias chain scales the whole DAC and leaves its steps alone.
 * 1 fin: 5 uA from the shared reference
-Nbiasref pbias vbn vss vss nmos_lvt l=20n nfin=1
+Nbiasref pbias vbn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 * 14 fins: 0.36 uA per mirror fin
-Nbiasdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=14
+Nbiasdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_edge+end_edge} pdej={14*fin_edge+end_edge}
 * 11 fins: 4 uA into the diode, sets the trim range (about +-240 mV at ff)
-Nbiashi bias pbias vdd vdd pmos_lvt l=20n nfin=11
+Nbiashi bias pbias vdd vdd pmos_lvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_edge+end_edge} pdej={11*fin_edge+end_edge}
 * 1 fin slvt with 23 kohm: the type, density and drop of the bit 3 source
-Ndiodehi bias bias diode_src vss nmos_slvt l=20n nfin=1
+Ndiodehi bias bias diode_src vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdiode diode_src vss {23k*res_scale}
 Cbias bias vss {10f*cap_scale}
 
 * Code inverters
-Ninvp0 t0b t0 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn0 t0b t0 vss vss nmos_lvt l=20n nfin=1
-Ninvp1 t1b t1 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn1 t1b t1 vss vss nmos_lvt l=20n nfin=1
-Ninvp2 t2b t2 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn2 t2b t2 vss vss nmos_lvt l=20n nfin=1
-Ninvp3 t3b t3 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn3 t3b t3 vss vss nmos_lvt l=20n nfin=1
-Ninvp4 t4b t4 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn4 t4b t4 vss vss nmos_lvt l=20n nfin=1
-Ninvp5 t5b t5 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn5 t5b t5 vss vss nmos_lvt l=20n nfin=1
-Ninvp6 t6b t6 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn6 t6b t6 vss vss nmos_lvt l=20n nfin=1
-Ninvp7 t7b t7 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1
+Ninvp0 t0b t0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn0 t0b t0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp1 t1b t1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn1 t1b t1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp2 t2b t2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn2 t2b t2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp3 t3b t3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn3 t3b t3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp4 t4b t4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn4 t4b t4 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp5 t5b t5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn5 t5b t5 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp6 t6b t6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn6 t6b t6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvp7 t7b t7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * Sign select
 * The code is applied as sign and magnitude: a positive code sinks from intp, a negative
@@ -83,10 +86,10 @@ Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1
 * active side. Code -1 and code 0 then differ by one unit, with no major carry at zero.
 * The idle bank gets its bias pulled to vss, so none of its sources can conduct.
 * 1 fin: the bank bias nodes are static gates
-Nsignp bias_p t7 bias vdd pmos_slvt l=20n nfin=1
-Noffp bias_p t7 vss vss nmos_slvt l=20n nfin=1
-Nsignn bias_n t7b bias vdd pmos_slvt l=20n nfin=1
-Noffn bias_n t7b vss vss nmos_slvt l=20n nfin=1
+Nsignp bias_p t7 bias vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp bias_p t7 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nsignn bias_n t7b bias vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn bias_n t7b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cbiasp bias_p vss {20f*cap_scale}
 Cbiasn bias_n vss {20f*cap_scale}
 
@@ -100,21 +103,21 @@ Cbiasn bias_n vss {20f*cap_scale}
 * so much resistance that its charged source node cancels its current, and the step from
 * code -1 to code 0 then disappears. The resistors of the half unit and bits 0 to 2 are
 * set by simulation for binary weight at tt, within 22 % at ss and ff.
-Nhalfp intp bias_p halfp vss nmos_rvt l=20n nfin=1
+Nhalfp intp bias_p halfp vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rhalfp halfp vss {320k*res_scale}
-Nsrcp0 intp gatep0 srcp0 vss nmos_slvt l=20n nfin=1
+Nsrcp0 intp gatep0 srcp0 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegp0 srcp0 vss {350k*res_scale}
-Nsrcp1 intp gatep1 srcp1 vss nmos_slvt l=20n nfin=1
+Nsrcp1 intp gatep1 srcp1 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegp1 srcp1 vss {152k*res_scale}
-Nsrcp2 intp gatep2 srcp2 vss nmos_slvt l=20n nfin=1
+Nsrcp2 intp gatep2 srcp2 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegp2 srcp2 vss {63k*res_scale}
-Nsrcp3 intp gatep3 srcp3 vss nmos_slvt l=20n nfin=1
+Nsrcp3 intp gatep3 srcp3 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegp3 srcp3 vss {24k*res_scale}
-Nsrcp4 intp gatep4 srcp4 vss nmos_slvt l=20n nfin=2
+Nsrcp4 intp gatep4 srcp4 vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
 Rdegp4 srcp4 vss {12k*res_scale}
-Nsrcp5 intp gatep5 srcp5 vss nmos_slvt l=20n nfin=4
+Nsrcp5 intp gatep5 srcp5 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
 Rdegp5 srcp5 vss {6k*res_scale}
-Nsrcp6 intp gatep6 srcp6 vss nmos_slvt l=20n nfin=8
+Nsrcp6 intp gatep6 srcp6 vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
 Rdegp6 srcp6 vss {3k*res_scale}
 
 * Gate switches for intp
@@ -124,67 +127,67 @@ Rdegp6 srcp6 vss {3k*res_scale}
 * them the on bits lose current during evaluation and the range shrinks by about 13 %.
 * 4 to 18 fF: 2 fF per source fin plus 2 fF for the wire and switch
 * 1 fin: static gates
-Nswp0 gatep0 t0 bias_p vss nmos_slvt l=20n nfin=1
-Noffp0 gatep0 t0b vss vss nmos_slvt l=20n nfin=1
+Nswp0 gatep0 t0 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp0 gatep0 t0b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep0 gatep0 vss {4f*cap_scale}
-Nswp1 gatep1 t1 bias_p vss nmos_slvt l=20n nfin=1
-Noffp1 gatep1 t1b vss vss nmos_slvt l=20n nfin=1
+Nswp1 gatep1 t1 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp1 gatep1 t1b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep1 gatep1 vss {4f*cap_scale}
-Nswp2 gatep2 t2 bias_p vss nmos_slvt l=20n nfin=1
-Noffp2 gatep2 t2b vss vss nmos_slvt l=20n nfin=1
+Nswp2 gatep2 t2 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp2 gatep2 t2b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep2 gatep2 vss {4f*cap_scale}
-Nswp3 gatep3 t3 bias_p vss nmos_slvt l=20n nfin=1
-Noffp3 gatep3 t3b vss vss nmos_slvt l=20n nfin=1
+Nswp3 gatep3 t3 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp3 gatep3 t3b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep3 gatep3 vss {4f*cap_scale}
-Nswp4 gatep4 t4 bias_p vss nmos_slvt l=20n nfin=1
-Noffp4 gatep4 t4b vss vss nmos_slvt l=20n nfin=1
+Nswp4 gatep4 t4 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp4 gatep4 t4b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep4 gatep4 vss {6f*cap_scale}
-Nswp5 gatep5 t5 bias_p vss nmos_slvt l=20n nfin=1
-Noffp5 gatep5 t5b vss vss nmos_slvt l=20n nfin=1
+Nswp5 gatep5 t5 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp5 gatep5 t5b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep5 gatep5 vss {10f*cap_scale}
-Nswp6 gatep6 t6 bias_p vss nmos_slvt l=20n nfin=1
-Noffp6 gatep6 t6b vss vss nmos_slvt l=20n nfin=1
+Nswp6 gatep6 t6 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp6 gatep6 t6b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgatep6 gatep6 vss {18f*cap_scale}
 
 * Trim sources into intn
-Nhalfn intn bias_n halfn vss nmos_rvt l=20n nfin=1
+Nhalfn intn bias_n halfn vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rhalfn halfn vss {320k*res_scale}
-Nsrcn0 intn gaten0 srcn0 vss nmos_slvt l=20n nfin=1
+Nsrcn0 intn gaten0 srcn0 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegn0 srcn0 vss {350k*res_scale}
-Nsrcn1 intn gaten1 srcn1 vss nmos_slvt l=20n nfin=1
+Nsrcn1 intn gaten1 srcn1 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegn1 srcn1 vss {152k*res_scale}
-Nsrcn2 intn gaten2 srcn2 vss nmos_slvt l=20n nfin=1
+Nsrcn2 intn gaten2 srcn2 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegn2 srcn2 vss {63k*res_scale}
-Nsrcn3 intn gaten3 srcn3 vss nmos_slvt l=20n nfin=1
+Nsrcn3 intn gaten3 srcn3 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdegn3 srcn3 vss {24k*res_scale}
-Nsrcn4 intn gaten4 srcn4 vss nmos_slvt l=20n nfin=2
+Nsrcn4 intn gaten4 srcn4 vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
 Rdegn4 srcn4 vss {12k*res_scale}
-Nsrcn5 intn gaten5 srcn5 vss nmos_slvt l=20n nfin=4
+Nsrcn5 intn gaten5 srcn5 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
 Rdegn5 srcn5 vss {6k*res_scale}
-Nsrcn6 intn gaten6 srcn6 vss nmos_slvt l=20n nfin=8
+Nsrcn6 intn gaten6 srcn6 vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
 Rdegn6 srcn6 vss {3k*res_scale}
 
 * Gate switches for intn
-Nswn0 gaten0 t0b bias_n vss nmos_slvt l=20n nfin=1
-Noffn0 gaten0 t0 vss vss nmos_slvt l=20n nfin=1
+Nswn0 gaten0 t0b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn0 gaten0 t0 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten0 gaten0 vss {4f*cap_scale}
-Nswn1 gaten1 t1b bias_n vss nmos_slvt l=20n nfin=1
-Noffn1 gaten1 t1 vss vss nmos_slvt l=20n nfin=1
+Nswn1 gaten1 t1b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn1 gaten1 t1 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten1 gaten1 vss {4f*cap_scale}
-Nswn2 gaten2 t2b bias_n vss nmos_slvt l=20n nfin=1
-Noffn2 gaten2 t2 vss vss nmos_slvt l=20n nfin=1
+Nswn2 gaten2 t2b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn2 gaten2 t2 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten2 gaten2 vss {4f*cap_scale}
-Nswn3 gaten3 t3b bias_n vss nmos_slvt l=20n nfin=1
-Noffn3 gaten3 t3 vss vss nmos_slvt l=20n nfin=1
+Nswn3 gaten3 t3b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn3 gaten3 t3 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten3 gaten3 vss {4f*cap_scale}
-Nswn4 gaten4 t4b bias_n vss nmos_slvt l=20n nfin=1
-Noffn4 gaten4 t4 vss vss nmos_slvt l=20n nfin=1
+Nswn4 gaten4 t4b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn4 gaten4 t4 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten4 gaten4 vss {6f*cap_scale}
-Nswn5 gaten5 t5b bias_n vss nmos_slvt l=20n nfin=1
-Noffn5 gaten5 t5 vss vss nmos_slvt l=20n nfin=1
+Nswn5 gaten5 t5b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn5 gaten5 t5 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten5 gaten5 vss {10f*cap_scale}
-Nswn6 gaten6 t6b bias_n vss nmos_slvt l=20n nfin=1
-Noffn6 gaten6 t6 vss vss nmos_slvt l=20n nfin=1
+Nswn6 gaten6 t6b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn6 gaten6 t6 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Cgaten6 gaten6 vss {18f*cap_scale}
 
 * Wire loads

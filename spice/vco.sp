@@ -1,127 +1,130 @@
 * Four-stage differential ring VCO with supply tuning
 
 .subckt vco ctrl b0 b1 b2 b3 wake s1p s1n s2p s2n s3p s3n s4p s4n vdd vss
+* junction geometry, which the kit's cards leave out: fin pitch times the diffusion
+* between gates for each fin, and the two ends once for each terminal
+.param fin_area=918e-18 fin_edge=54n end_edge=68n
 
 * wake inverter
-Nwakep wakeb wake vdd vdd pmos_lvt l=20n nfin=1
-Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1
+Nwakep wakeb wake vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * tuning reference
 * The fixed sink sets most of the reference current, so ctrl only trims it and Kvco stays near 2 GHz/V.
-Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=6   $ slvt: still conducting at 0.2 V; 6 fins so that Rdegen, not the device, sets the slope
+Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}   $ slvt: still conducting at 0.2 V; 6 fins so that Rdegen, not the device, sets the slope
 Rdegen degen tail {2000*res_scale}   $ 2 kohm: Kvco rises under 1.4 times from 0.35 to 0.45 V, where 470 ohm left it rising 1.9 times at ff
-Nfixed vg vdd tail vss nmos_lvt l=20n nfin=4
-Nfoot tail wake vss vss nmos_lvt l=20n nfin=8   $ 8 fins: its drop sets part of the band placement, cuts the reference in sleep
-Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1   $ holds the fingers off in sleep
+Nfixed vg vdd tail vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Nfoot tail wake vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}   $ 8 fins: its drop sets part of the band placement, cuts the reference in sleep
+Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ holds the fingers off in sleep
 
 * coarse bands, b3 and b2
 * The upper two code bits switch the mirror's diode, so each coarse step multiplies the ring current by
 * about 1.58 and the steps stay a near-constant fraction of the frequency. The corners and doubled wire
 * loads then fit in 16 bands with every band overlapping the next by more than 40 %.
-Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=26   $ coarse code 3: ss with doubled wire loads reaches 4 GHz in band 14
-Nseg1 seg1 vg vdd vdd pmos_lvt l=20n nfin=15   $ on below coarse code 3
-Nsw1 seg1 and32 vg vdd pmos_lvt l=20n nfin=15   $ switch as wide as its segment: drop well under the diode's
-Nseg2 seg2 vg vdd vdd pmos_lvt l=20n nfin=24   $ on below coarse code 2
-Nsw2 seg2 b3 vg vdd pmos_lvt l=20n nfin=24
-Nseg3 seg3 vg vdd vdd pmos_lvt l=20n nfin=37   $ on at coarse code 0 only: 102 fins, so ff sits in band 1 or 2
-Nsw3 seg3 or32 vg vdd pmos_lvt l=20n nfin=37
+Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=26 asej={26*fin_area} adej={26*fin_area} psej={26*fin_edge+end_edge} pdej={26*fin_edge+end_edge}   $ coarse code 3: ss with doubled wire loads reaches 4 GHz in band 14
+Nseg1 seg1 vg vdd vdd pmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_edge+end_edge} pdej={15*fin_edge+end_edge}   $ on below coarse code 3
+Nsw1 seg1 and32 vg vdd pmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_edge+end_edge} pdej={15*fin_edge+end_edge}   $ switch as wide as its segment: drop well under the diode's
+Nseg2 seg2 vg vdd vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}   $ on below coarse code 2
+Nsw2 seg2 b3 vg vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nseg3 seg3 vg vdd vdd pmos_lvt l=20n nfin=37 asej={37*fin_area} adej={37*fin_area} psej={37*fin_edge+end_edge} pdej={37*fin_edge+end_edge}   $ on at coarse code 0 only: 102 fins, so ff sits in band 1 or 2
+Nsw3 seg3 or32 vg vdd pmos_lvt l=20n nfin=37 asej={37*fin_area} adej={37*fin_area} psej={37*fin_edge+end_edge} pdej={37*fin_edge+end_edge}
 
 * coarse decode
-Nnanda nand32 b3 vdd vdd pmos_lvt l=20n nfin=1
-Nnandb nand32 b2 vdd vdd pmos_lvt l=20n nfin=1
-Nnandc nand32 b3 nandm vss nmos_lvt l=20n nfin=1
-Nnandd nandm b2 vss vss nmos_lvt l=20n nfin=1
-Nand32p and32 nand32 vdd vdd pmos_lvt l=20n nfin=1
-Nand32n and32 nand32 vss vss nmos_lvt l=20n nfin=1
-Nnora norm b3 vdd vdd pmos_lvt l=20n nfin=1
-Nnorb nor32 b2 norm vdd pmos_lvt l=20n nfin=1
-Nnorc nor32 b3 vss vss nmos_lvt l=20n nfin=1
-Nnord nor32 b2 vss vss nmos_lvt l=20n nfin=1
-Nor32p or32 nor32 vdd vdd pmos_lvt l=20n nfin=1
-Nor32n or32 nor32 vss vss nmos_lvt l=20n nfin=1
+Nnanda nand32 b3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnandb nand32 b2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnandc nand32 b3 nandm vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnandd nandm b2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nand32p and32 nand32 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nand32n and32 nand32 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnora norm b3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnorb nor32 b2 norm vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnorc nor32 b3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nnord nor32 b2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nor32p or32 nor32 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nor32n or32 nor32 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * fine bands, b1 and b0
-Ninv0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=1
-Ninv0n bb0 b0 vss vss nmos_lvt l=20n nfin=1
-Npass0 g0 bb0 vg vdd pmos_lvt l=20n nfin=1   $ gate node only, no DC current
-Noff0 g0 b0 vdd vdd pmos_lvt l=20n nfin=1
-Ninv1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=1
-Ninv1n bb1 b1 vss vss nmos_lvt l=20n nfin=1
-Npass1 g1 bb1 vg vdd pmos_lvt l=20n nfin=1
-Noff1 g1 b1 vdd vdd pmos_lvt l=20n nfin=1
+Ninv0p bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninv0n bb0 b0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Npass0 g0 bb0 vg vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ gate node only, no DC current
+Noff0 g0 b0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninv1p bb1 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Ninv1n bb1 b1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Npass1 g1 bb1 vg vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noff1 g1 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * ring supply fingers
-Nbase vring vg vdd vdd pmos_lvt l=20n nfin=70   $ 70 fins: fine steps of 14, 12.5 and 11 %, about 1.58 over the four
-Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=10
-Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=20
-Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2   $ drains the ring supply in sleep
+Nbase vring vg vdd vdd pmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_edge+end_edge} pdej={70*fin_edge+end_edge}   $ 70 fins: fine steps of 14, 12.5 and 11 %, about 1.58 over the four
+Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_edge+end_edge} pdej={10*fin_edge+end_edge}
+Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_edge+end_edge} pdej={20*fin_edge+end_edge}
+Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ drains the ring supply in sleep
 Cdecap vring vss {50f*cap_scale}   $ 50 fF: at 200 fF the ring supply lagged ctrl by about 2 UI at ss, a third of the loop delay
 
 * stage 1, crossed input
-Nm1pp s1p s4n vring vdd pmos_slvt l=20n nfin=24   $ slvt ring: 4 GHz at 0.32 V of ring supply at tt, which leaves the fingers 0.27 V at ss with doubled wires
-Nm1pn s1p s4n vss vss nmos_slvt l=20n nfin=18
-Nm1np s1n s4p vring vdd pmos_slvt l=20n nfin=24
-Nm1nn s1n s4p vss vss nmos_slvt l=20n nfin=18
-Nl1pp s1p s1n vring vdd pmos_slvt l=20n nfin=8   $ latch a third of the main inverter: holds s1p, s1n complementary
-Nl1pn s1p s1n vss vss nmos_slvt l=20n nfin=6
-Nl1np s1n s1p vring vdd pmos_slvt l=20n nfin=8
-Nl1nn s1n s1p vss vss nmos_slvt l=20n nfin=6
+Nm1pp s1p s4n vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}   $ slvt ring: 4 GHz at 0.32 V of ring supply at tt, which leaves the fingers 0.27 V at ss with doubled wires
+Nm1pn s1p s4n vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nm1np s1n s4p vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm1nn s1n s4p vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nl1pp s1p s1n vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}   $ latch a third of the main inverter: holds s1p, s1n complementary
+Nl1pn s1p s1n vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
+Nl1np s1n s1p vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl1nn s1n s1p vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
 
 * stage 2
-Nm2pp s2p s1p vring vdd pmos_slvt l=20n nfin=24
-Nm2pn s2p s1p vss vss nmos_slvt l=20n nfin=18
-Nm2np s2n s1n vring vdd pmos_slvt l=20n nfin=24
-Nm2nn s2n s1n vss vss nmos_slvt l=20n nfin=18
-Nl2pp s2p s2n vring vdd pmos_slvt l=20n nfin=8
-Nl2pn s2p s2n vss vss nmos_slvt l=20n nfin=6
-Nl2np s2n s2p vring vdd pmos_slvt l=20n nfin=8
-Nl2nn s2n s2p vss vss nmos_slvt l=20n nfin=6
+Nm2pp s2p s1p vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm2pn s2p s1p vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nm2np s2n s1n vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm2nn s2n s1n vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nl2pp s2p s2n vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl2pn s2p s2n vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
+Nl2np s2n s2p vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl2nn s2n s2p vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
 
 * stage 3
-Nm3pp s3p s2p vring vdd pmos_slvt l=20n nfin=24
-Nm3pn s3p s2p vss vss nmos_slvt l=20n nfin=18
-Nm3np s3n s2n vring vdd pmos_slvt l=20n nfin=24
-Nm3nn s3n s2n vss vss nmos_slvt l=20n nfin=18
-Nl3pp s3p s3n vring vdd pmos_slvt l=20n nfin=8
-Nl3pn s3p s3n vss vss nmos_slvt l=20n nfin=6
-Nl3np s3n s3p vring vdd pmos_slvt l=20n nfin=8
-Nl3nn s3n s3p vss vss nmos_slvt l=20n nfin=6
+Nm3pp s3p s2p vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm3pn s3p s2p vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nm3np s3n s2n vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm3nn s3n s2n vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nl3pp s3p s3n vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl3pn s3p s3n vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
+Nl3np s3n s3p vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl3nn s3n s3p vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
 
 * stage 4
-Nm4pp s4p s3p vring vdd pmos_slvt l=20n nfin=24
-Nm4pn s4p s3p vss vss nmos_slvt l=20n nfin=18
-Nm4np s4n s3n vring vdd pmos_slvt l=20n nfin=24
-Nm4nn s4n s3n vss vss nmos_slvt l=20n nfin=18
-Nl4pp s4p s4n vring vdd pmos_slvt l=20n nfin=8
-Nl4pn s4p s4n vss vss nmos_slvt l=20n nfin=6
-Nl4np s4n s4p vring vdd pmos_slvt l=20n nfin=8
-Nl4nn s4n s4p vss vss nmos_slvt l=20n nfin=6
+Nm4pp s4p s3p vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm4pn s4p s3p vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nm4np s4n s3n vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
+Nm4nn s4n s3n vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
+Nl4pp s4p s4n vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl4pn s4p s4n vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
+Nl4np s4n s4p vring vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nl4nn s4n s4p vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}
 
 * stage loads
 * The ring is loaded with gate capacitance rather than plain capacitors, which spread 20 % each way and would widen the band range the code must cover.
-Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=100   $ about 5 fF: the band code reaches 4 GHz with the ring's clock wires doubled
-Nload1n vdd s1n vdd vdd pmos_lvt l=20n nfin=100
-Nload2p vdd s2p vdd vdd pmos_lvt l=20n nfin=100
-Nload2n vdd s2n vdd vdd pmos_lvt l=20n nfin=100
-Nload3p vdd s3p vdd vdd pmos_lvt l=20n nfin=100
-Nload3n vdd s3n vdd vdd pmos_lvt l=20n nfin=100
-Nload4p vdd s4p vdd vdd pmos_lvt l=20n nfin=100
-Nload4n vdd s4n vdd vdd pmos_lvt l=20n nfin=100
+Nload1p vdd s1p vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}   $ about 5 fF: the band code reaches 4 GHz with the ring's clock wires doubled
+Nload1n vdd s1n vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
+Nload2p vdd s2p vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
+Nload2n vdd s2n vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
+Nload3p vdd s3p vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
+Nload3n vdd s3n vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
+Nload4p vdd s4p vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
+Nload4n vdd s4n vdd vdd pmos_lvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_edge+end_edge} pdej={100*fin_edge+end_edge}
 
 * sleep clamps and start-up seed
 * A perfectly symmetric ring powers up in its common mode and may never oscillate in simulation. Every ring node is clamped low in sleep, and s1p is released a few picoseconds after the others, so the ring starts from a differential state every time.
-Nlate1p wakem wakeb vdd vdd pmos_lvt l=20n nfin=1
-Nlate1n wakem wakeb vss vss nmos_lvt l=20n nfin=1
-Nlate2p wakel wakem vdd vdd pmos_lvt l=20n nfin=1
-Nlate2n wakel wakem vss vss nmos_lvt l=20n nfin=1
-Nclamp1p s1p wakel vss vss nmos_lvt l=20n nfin=1   $ 1 fin on every node: negligible next to the stage load
-Nclamp1n s1n wakeb vss vss nmos_lvt l=20n nfin=1
-Nclamp2p s2p wakeb vss vss nmos_lvt l=20n nfin=1
-Nclamp2n s2n wakeb vss vss nmos_lvt l=20n nfin=1
-Nclamp3p s3p wakeb vss vss nmos_lvt l=20n nfin=1
-Nclamp3n s3n wakeb vss vss nmos_lvt l=20n nfin=1
-Nclamp4p s4p wakeb vss vss nmos_lvt l=20n nfin=1
-Nclamp4n s4n wakeb vss vss nmos_lvt l=20n nfin=1
+Nlate1p wakem wakeb vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nlate1n wakem wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nlate2p wakel wakem vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nlate2n wakel wakem vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp1p s1p wakel vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin on every node: negligible next to the stage load
+Nclamp1n s1n wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp2p s2p wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp2n s2n wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp3p s3p wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp3n s3n wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp4p s4p wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nclamp4n s4n wakeb vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * wire loads
 Cw_wakeb wakeb vss {0.15f*cap_scale*wire_scale}
