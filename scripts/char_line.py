@@ -503,7 +503,7 @@ def measure_all(folder, header, netlist, vdd):
         return value, resolution
 
     line_folders, bits, stops = line_runs(folder, header, cells)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=corners.workers(WORKERS)) as pool:
         line_jobs = {name: pool.submit(run, path, "char_line_done", "line")
                      for name, path in line_folders.items()}
         current_jobs = [pool.submit(slicer, f"trim_current_{first}",

@@ -787,7 +787,7 @@ def loop_delay(setup, band, gain, ctrl_v):
         line = delay_points(instant, late)
         runs[name] = setup.stage_with(f"delay_{name}", "loop_delay.sp",
                                       delay_stimulus(setup, band, gain, ctrl_v, state, line, stop))
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(corners.workers(2)) as pool:
         tables = dict(zip(runs, pool.map(lambda folder: run_table(folder, stop, 12), runs.values())))
     for name, expected in (("late", 1), ("early", 0)):
         check_decisions(tables[name], instant, expected, level)
@@ -916,7 +916,7 @@ def characterise(folder, header, netlist, vdd):
     """Every loop figure of the model at the corner of header and netlist (see the model's
     parameter file for the keys); extra figures for the report under the key 'report'."""
     setup = Setup(folder, header, netlist, vdd)
-    with ThreadPoolExecutor(8) as pool:
+    with ThreadPoolExecutor(corners.workers(8)) as pool:
         dac_job = pool.submit(lane.dac_table, setup)
         timing_job = pool.submit(slicer_timing, setup)
         ends = quick_dac(setup)

@@ -43,7 +43,7 @@ def characterise(folder, header, netlist, corner):
     folder = Path(folder)
     started = clock.process_time()
     children = os.times()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=corners.workers(2)) as pool:
         line = pool.submit(char_line.characterise, folder / "line", header, netlist, corner["vdd"])
         loop = pool.submit(char_loop.characterise, folder / "loop", header, netlist, corner["vdd"])
         loop_params, report = loop.result()

@@ -16,8 +16,21 @@ CROSSINGS = {
     "ff_hot_low": ("ff", {"temp": 125, "vdd": 0.665}),
     "ss_passives_low": ("ss", {"res_scale": 0.8, "cap_scale": 0.8}),
     "ff_passives_high": ("ff", {"res_scale": 1.2, "cap_scale": 1.2}),
+    # the stretch point of the specification, kept beside the crossings for block benches
+    "ss_wire2": ("ss", {"wire_scale": 2}),
 }
 SETTINGS = ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")
+
+
+def workers(default):
+    """ngspice runs a script may keep going at once: NARVO_JOBS where it is set, one in a
+    signoff run, where every bench holds one of signoff's cores, else the script's default."""
+    if os.environ.get("NARVO_JOBS"):
+        count = int(os.environ["NARVO_JOBS"])
+        if count < 1:
+            raise ValueError("NARVO_JOBS must be at least 1")
+        return count
+    return 1 if os.environ.get("SIGNOFF_HEADER") else default
 
 
 def pdk_root():
