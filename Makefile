@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
+SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift lint test check signoff plots clean
 
@@ -47,12 +48,13 @@ lint:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the tests run beside the sign-off, which takes half an hour on its own
+# the tests run first, so that the sign-off has every core it is given
 check: lint deps
-	$(MAKE) -j2 test signoff
+	$(MAKE) test
+	$(MAKE) signoff
 
 signoff:
-	signoff run signoff/narvo.toml
+	signoff run signoff/narvo.toml -j $(SIGNOFF_JOBS)
 
 plots: lane
 	$(PYTHON) doc/plots/plot_channel.py --dir $(RUNS)/channel

@@ -2,7 +2,9 @@
 """Corner header and .spiceinit for ngspice runs made outside signoff."""
 import argparse
 import os
+import resource
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -31,6 +33,16 @@ def workers(default):
             raise ValueError("NARVO_JOBS must be at least 1")
         return count
     return 1 if os.environ.get("SIGNOFF_HEADER") else default
+
+
+def print_bench_times(started):
+    """Wall and CPU seconds of a bench from started (time.monotonic()), its own and its finished
+    child processes' together, so that a sign-off run's logs show where the time went."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench_wall_s = {time.monotonic() - started:.1f}")
+    print(f"bench_cpu_s = {cpu:.1f}")
 
 
 def pdk_root():

@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -58,12 +59,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=str(ROOT / "build" / "runs" / "crossed_rows"))
     args = parser.parse_args()
+    started = clock.monotonic()
     try:
         for name in ROWS:
             print(f"{name} = {run(name, args.dir):.4g}")
     except (RowError, crossed.FigureError, OSError, ValueError) as error:
         print(f"crossed_rows: {error}", file=sys.stderr)
         return 1
+    corners.print_bench_times(started)
     return 0
 
 

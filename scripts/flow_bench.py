@@ -6,7 +6,11 @@ import os
 import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import corner as corners  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow" / "run.sh"
@@ -131,11 +135,12 @@ def run(work, flow=FLOW):
     work.mkdir(parents=True, exist_ok=True)
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
-    # Eight threads, so that routing takes every core the simulations leave idle.
+    # Two threads unless FLOW_CORES says otherwise. signoff counts the bench as one core, so
+    # .ci/run takes the extra threads off signoff's own count.
     with open(work / "flow.log", "w") as log:
         done = subprocess.run(["bash", str(flow), str(work / "orfs")], stdout=log,
                               stderr=subprocess.STDOUT, cwd=ROOT,
-                              env={**os.environ, "FLOW_CORES": os.environ.get("FLOW_CORES", "8")})
+                              env={**os.environ, "FLOW_CORES": os.environ.get("FLOW_CORES", "2")})
     if done.returncode != 0:
         raise FlowError(f"flow exited with {done.returncode}; see {work / 'flow.log'}")
     return figures(work / "orfs")
@@ -147,6 +152,7 @@ def main():
                         help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--reports", help="read a finished flow run's folder instead of running the flow")
     args = parser.parse_args()
+    started = clock.monotonic()
     try:
         if args.reports:
             found = figures(args.reports)
@@ -159,6 +165,7 @@ def main():
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    corners.print_bench_times(started)
     return 0
 
 

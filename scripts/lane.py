@@ -445,6 +445,7 @@ def main():
                         help="use this block's behavioural stand-in from benches/standins.sp (bring-up only)")
     args = parser.parse_args()
     from scripts import model_run
+    started = clock.monotonic()
     try:
         corner = Corner(args.corner, args.dir, args.wire_scale, args.standin)
         params, figures = model_bench(corner)
@@ -458,6 +459,7 @@ def main():
     except (MeasureError, model_run.RunError, OSError, KeyError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
+    corners.print_bench_times(started)
     return 0
 
 

@@ -5,7 +5,11 @@ import os
 import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import corner as corners  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = Path("tb") / "reset_tb.sv"
@@ -64,12 +68,14 @@ def main():
     if not args.dir:
         print("reset_bench: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
         return 2
+    started = clock.monotonic()
     try:
         count = run(Path(args.dir) / "reset", args.root)
     except (ResetBenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"reset_bench: {error}", file=sys.stderr)
         return 1
     print(f"unknown_outputs = {count}")
+    corners.print_bench_times(started)
     return 0
 
 

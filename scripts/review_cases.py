@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -49,6 +50,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "review"))
     args = parser.parse_args()
+    started = clock.monotonic()
     try:
         logs = {}
         for deck, cells in CELLS.items():
@@ -60,6 +62,7 @@ def main():
         return 1
     for key, value in results.items():
         print(f"{key} = {value:.4g}")
+    corners.print_bench_times(started)
     return 0
 
 

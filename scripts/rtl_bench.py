@@ -5,11 +5,13 @@ import os
 import re
 import subprocess
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import model_run  # noqa: E402
+from scripts import corner as corners  # noqa: E402
 from scripts.model_run import child_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,7 +114,7 @@ def main():
                         or str(ROOT / "build" / "rtl_bench"))
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=corners.workers(4))
     args = parser.parse_args()
 
     groups = GROUPS
@@ -127,6 +129,7 @@ def main():
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    wall = clock.monotonic()
     started = child_seconds()
     try:
         params = Path(args.params).resolve()
@@ -150,6 +153,7 @@ def main():
     print(f"cases = {len(results)}")
     print(f"build_cpu_s = {built - started:.1f}")
     print(f"run_cpu_s = {finished - built:.1f}")
+    corners.print_bench_times(wall)
     return 0
 
 
