@@ -305,8 +305,15 @@ Operating conditions
      - 250 MHz (8 GBd / 32)
    * - Burst
      - 32-UI 1010 preamble at an unknown phase, payload from UI 33
+   * - Line before the preamble
+     - The far end holds a static level (a run of zeros) through sleep and until the preamble
    * - Slicer mismatch
      - Threshold offset of 15 mV sigma on every device, fixed seeds
+
+The receiver has no signal detect, so it relies on that static level. A line idling
+at zero differential would let the residual offsets of the two data slicers, where
+they differ in sign, read as the 1010 preamble, and the loop would then pump C1 on
+false votes before the burst.
 
 The sign-off configuration defines three corners. The slow corner is hot and
 the fast corner cold because on this kit a ring at ss runs slower at 125 C than
