@@ -154,9 +154,10 @@ MISMATCH = [f"mismatch{kind}_{level}" for kind in ("", "_code15", "_track")
             for level in (200, 375, 550)]
 SETTLING = [f"error_{code}_{way}" for code in ("low", "mid", "high") for way in ("up", "dn")]
 DESER_WORDS = 27
-VCO_TOP = (15, 0.55)
-VCO_BOTTOM = (0, 0.2)
-# Band 0 at 0.2 V runs near 2 GHz at ss, too slow for five periods inside the bench's 4.1 ns,
+# the ends of the ctrl window in which the charge pump keeps its headroom
+VCO_TOP = (15, 0.44)
+VCO_BOTTOM = (0, 0.25)
+# Band 0 at the bottom of the window runs near 2 GHz at ss, too slow for five periods inside the bench's 4.1 ns,
 # so the bottom run is stretched to 8 ns. The measures and their windows stay as they are.
 VCO_BOTTOM_STOP = "8n"
 

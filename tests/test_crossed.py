@@ -256,10 +256,10 @@ def test_power_judged_at_typical_only():
 
 def test_vco_deck_edits():
     text = crossed.deck_text(crossed.BENCHES["vco_top"])
-    assert ".param band_code=15\n" in text and ".param ctrl_v=0.55\n" in text
+    assert ".param band_code=15\n" in text and ".param ctrl_v=0.44\n" in text
     assert ".tran 1p 4.1n uic\n" in text
     text = crossed.deck_text(crossed.BENCHES["vco_bottom"])
-    assert ".param band_code=0\n" in text and ".param ctrl_v=0.2\n" in text
+    assert ".param band_code=0\n" in text and ".param ctrl_v=0.25\n" in text
     assert ".tran 1p 8n uic\n" in text and "4.1n" not in text
     bench = crossed.Bench("vco.sp", ["vco"], [], edits=crossed.vco_point(3, 0.3, "5n"))
     bench.edits[r"\.param no_such_param=\S+"] = ".param no_such_param=1"
