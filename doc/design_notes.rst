@@ -100,6 +100,38 @@ CTLE compression at 4 GHz
   eye height compresses at most 0.18 dB (ss), and the long-run peaks 0.8 dB, so
   the budget row stays open and the model's CTLE must carry a cubic term.
 
+CTLE boost across the crossings
+  At 4 GHz the CTLE sits on the flat top of its response, where the boost is
+  1 + gm*Rs/2, so it follows gm times Rs. With junctions in it gives 8.2 to
+  8.9 dB at tt, ss and ff but 9.73 dB at ss and -40 C, 6.72 dB at ff, 125 C and
+  0.665 V with a 0.42 V input, 5.01 dB at ss with passives 20 % low and 11.61 dB
+  at ff with passives 20 % high. Three designs were run at all seven points
+  (peaking at 0.45 and 0.42 V input common mode):
+
+  1. A self-biased constant-gm reference inside the CTLE (Rref 3.3 kohm) and a
+     48-fin pair at 8.7 uA a fin: 4.36 to 10.61 dB. The reference's gm*Rref
+     moved from 0.39 to 0.79 over the cases, because its core sits in moderate
+     inversion and its PMOS mirror errs by 10 % with drain voltage, and its
+     current rose 1.5 times hot, which took the output common mode to 0.42 V.
+  2. The same reference in weaker inversion with a 128-fin pair, Rs 400 ohm,
+     Cs 700 fF and RL 300 ohm: 4.00 to 9.12 dB, 0.91 mW at tt and 2.86 dB of
+     compression.
+  3. The shared ``vbn`` tail with the 128-fin pair and Rs 400 ohm: 4.71 to
+     8.75 dB, the narrowest spread, but 1.5 dB less gain at 4 GHz at ss and 3.2 to
+     4.3 dB of compression.
+
+  The tail with 0.10 to 0.16 V across it leaves saturation and shunts Rs at DC
+  (0.45 to 2.8 mS against 1/(Rs/2)), and at a fixed current density the slvt
+  pair's gm/I moves 1.7 times between -40 and 125 C, so a tail that follows only
+  1/R cannot hold gm*Rs within the 20 % that 1 dB allows. The committed CTLE is
+  unchanged, and the crossings stay listed. The next candidate is a pair in deep
+  weak inversion (about 1 uA a fin) behind a constant-gm core, with PMOS bleed
+  sources that hold the output common mode near 0.46 V, so the tail current is
+  free to follow temperature. With resistor loads, 6 dB of gain at 4 GHz and a
+  0.5 Vppd input ask 1 Vppd out, which a 0.50 V output common mode cannot give,
+  so the compression budget and the present gain can only both be met with the
+  output common mode held near 0.455 V at every corner.
+
 StrongARM slicer
 ----------------
 
