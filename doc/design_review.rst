@@ -221,3 +221,122 @@ finding below has its fix in the plan and the run that covers it.
      - medium
      - At an end of the DAC the sequencer moves to the adjacent band and searches again, and sets ``status.unreachable`` with ``irq`` when no band reaches 4 GHz.
      - Logic bench: drift past a band edge, and a drift that no band can reach.
+
+Fourth review
+-------------
+
+The built design was read as netlists, logic, model and documents, each part by
+a reviewer looking for one kind of fault, and the sign-off was rerun from a
+clean clone. The plan was then revised and reviewed once more (findings 31 to
+36). Where the last column says a finding is not built yet, the fix is in the
+plan and the finding stays on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - No device carries junction areas, so BSIM-CMG models no drain or source junction. With them the VCO runs about 10 % slower and 4 GHz leaves the reach of the ring at ss with doubled wire loads.
+     - high
+     - Every device carries ``asej``, ``adej``, ``psej`` and ``pdej`` by the rule of the architecture, and the blocks were redesigned for the load.
+     - JUNCTION_TEST
+   * - 18
+     - The deserialiser bench drives ideal-shaped clocks, so it passes while the lane at ss with doubled wire loads loses 9 of 160 bits on D180.
+     - high
+     - The bench takes its clocks from the macro's own clock buffers and divider, and the flops were mended on the failing mechanism found there.
+     - DESER_TEST
+   * - 19
+     - The CTLE's boost follows gm times Rs, 5.0 to 11.6 dB at the crossings, and the stage compresses 2 dB at 0.5 Vppd because the tail runs out.
+     - medium
+     - A tail that holds gm times Rs, and more overdrive in the pair.
+     - CTLE_TEST
+   * - 20
+     - Nothing reports how far the recovered clock wanders on the payload, about 0.09 UIpp of the 0.1 UI window on a per-UI model.
+     - medium
+     - The model prints the wander on PRBS7 with 0.02 UI rms jitter, and the link budget gives a bathtub.
+     - Not built yet.
+   * - 21
+     - The model gives a transition that follows a transition the preamble's charge on top of the PRBS7 mean, so its pump runs about 14 % hot on PRBS7.
+     - medium
+     - PRBS7 charges fitted apart for the two kinds of transition, or the PRBS7 table for every decision outside the preamble.
+     - Not built yet.
+   * - 22
+     - A band walk restarts after every burst, never finishes under traffic, and then walks a band too far.
+     - high
+     - Short walks that resume, a pending flag cleared at start and end, and an abort that keeps the nearer band.
+     - Not built yet.
+   * - 23
+     - The PRBS checker seeds from an all-zero history, so a dead lane reads no errors.
+     - high
+     - No seeding or qualifying on zeros, and lock dropped after two zero words or a mismatch rate above a quarter.
+     - Not built yet.
+   * - 24
+     - Band search clocks the counter on ``clk_1g`` at up to 2.3 GHz while the flow times it at 1 GHz.
+     - high
+     - A VCO/16 output ``clk_count`` from the macro clocks the counter, timed at the fastest band.
+     - Not built yet.
+   * - 25
+     - The routed ``track`` leaves 0.34 ns after its edge, and a preamble detector on 8-UI words cannot shift gear before about 16 UI.
+     - medium
+     - A gear timer in the macro, started by the preamble on the data slicers.
+     - Not built yet.
+   * - 26
+     - A margin scan without self-test reads a full-range eye.
+     - medium
+     - A dwell with fewer than 64 checked words fails the scan, and a scan is refused unless the checker is locked.
+     - Not built yet.
+   * - 27
+     - The logic's vectorless power is 3.46 mW, 0.43 pJ/bit, nearly three times the macro's.
+     - medium
+     - Power from the switching activity of a burst, the checker and the 1:2 word on the word clock, idle training registers gated.
+     - Not built yet.
+   * - 28
+     - The logic bench runs on a committed parameter set that no longer follows the netlists.
+     - medium
+     - The set records a digest of the netlists and scripts it came from, and a test compares it with the checkout.
+     - Not built yet.
+   * - 29
+     - The charge pump runs out of headroom at the ends of the control range during a pulse, and its mismatch is measured only statically.
+     - medium
+     - The pump's mismatch is measured with the pulse at the drain's extremes for ``ctrl`` 0.25 and 0.44 V. The logic's narrower span for ``centre`` is not built yet.
+     - PUMP_TEST
+   * - 30
+     - The VCO table is taken with linear clock loads and stepped points, and the lane starts 7.5 MHz off 4 GHz at ff.
+     - medium
+     - Each table point is taken as the lane takes it.
+     - TABLE_TEST
+   * - 31
+     - A 0.04-UI acquisition step leaves the pump 58 to 85 mV of headroom at ``ctrl`` 0.5 V.
+     - high
+     - The ``ctrl`` window tops out at 0.44 V, the VCO bands overlap at least 30 % inside 0.25 to 0.44 V, and the pump is measured at the drain's extremes.
+     - VCO_TEST The larger acquisition current is not built yet.
+   * - 32
+     - A line idling at zero differential starts the gear timer and pumps C1 on false votes.
+     - high
+     - The far end holds a static level before the preamble, stated in the datasheet's operating conditions. The model case with opposite-sign offsets is not built yet.
+     - The datasheet's operating conditions. The model case is not built yet.
+   * - 33
+     - Vote counting moves ``centre`` wrongly once the gains differ and the pump mismatches.
+     - high
+     - An update that accumulates neither error, for example a count of the VCO at C1's own voltage after the data stops.
+     - Not built yet.
+   * - 34
+     - VCO/16 halves every count's resolution.
+     - medium
+     - Both edges of ``clk_count``, or doubled gate times.
+     - Not built yet.
+   * - 35
+     - A burst during a band walk starts far off frequency.
+     - medium
+     - Band and ``centre`` move together, and ``ready`` stays low until C1 has settled.
+     - Not built yet.
+   * - 36
+     - The gear timer's start spreads by 2 UI, and near half a UI the data slicers can read the same level and give no votes.
+     - medium
+     - A 10 to 13 UI window, and the model's sweep of start phases over the whole UI with a breaker if a start hangs.
+     - Not built yet.
