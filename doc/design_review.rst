@@ -244,7 +244,7 @@ plan and the finding stays on ``signoff/pending``.
      - No device carries junction areas, so BSIM-CMG models no drain or source junction. With them the VCO runs about 10 % slower and 4 GHz leaves the reach of the ring at ss with doubled wire loads.
      - high
      - Every device carries ``asej``, ``adej``, ``psej`` and ``pdej`` by the rule of the architecture, and the blocks were redesigned for the load.
-     - JUNCTION_TEST
+     - A test of the project names every device line in ``spice/`` that lacks one of the four or carries a geometry for another fin count. Every block bench ran at tt, ss, ff, the four crossings and ss with doubled wire loads (``make crossed``), and the lane at every corner in the sign-off run.
    * - 18
      - The deserialiser bench drives ideal-shaped clocks, so it passes while the lane at ss with doubled wire loads loses 9 of 160 bits on D180.
      - high
@@ -254,7 +254,7 @@ plan and the finding stays on ``signoff/pending``.
      - The CTLE's boost follows gm times Rs, 5.0 to 11.6 dB at the crossings, and the stage compresses 2 dB at 0.5 Vppd because the tail runs out.
      - medium
      - A tail that holds gm times Rs, and more overdrive in the pair.
-     - CTLE_TEST
+     - CTLE AC bench at tt, ss, ff and the four crossings, compression bench at tt, ss and ff. Three designs were tried and none was kept (design notes, CTLE boost across the crossings), so the crossings and the compression stay on ``signoff/pending``.
    * - 20
      - Nothing reports how far the recovered clock wanders on the payload, about 0.09 UIpp of the 0.1 UI window on a per-UI model.
      - medium
