@@ -216,9 +216,8 @@ VCO range at ss with doubled wire loads
   fins), so 4 GHz needs only 0.32 to 0.40 V of ring supply and the fingers keep
   their headroom, and the band code works on two levels: b3 and b2 switch the
   mirror's diode so that each coarse step multiplies the ring current by about
-  1.58, and b1 and b0 add fingers in steps of 14, 12.5 and 11 %. On the VCO bench
-  4 GHz sits in band 1 or 2 at ff, 5 at tt, 9 at ss and 14 at ss with doubled
-  wires, and every band overlaps the next by at least 40 %.
+  1.58, and b1 and b0 add fingers in steps of 14, 12.5 and 11 %. The steps were
+  placed again for the junctions and the narrower ``ctrl`` window (below).
 
 Kvco rising steeply with ctrl
   With 470 ohm under a 4-fin control device, the device set the slope, and at
@@ -235,6 +234,34 @@ Ring supply lag
   control stage above, the loop delay that the lane bench's characterisation
   measures end to end at ss fell from 1.52 UI (a hand run of the lane bench
   before the change) to 1.22 UI in the last sign-off run.
+
+Band overlap lost in the narrower window
+  With junctions in, the ring ran about 10 % slower (band 15 at 0.44 V: 7.23 GHz
+  at tt, 5.35 at ss, 4.09 at ss with doubled wires), and with the pump's
+  headroom the ``ctrl`` window shrank to 0.25 to 0.44 V. The old steps, 4 to 10 %
+  of the frequency against bands 7 to 11 % wide, then overlapped by -11.5 % at
+  ff, 6 % at tt and 15 % at ss. A coarse ratio of 1.42 (diode 60, 86, 122 and 173
+  fins) with 10- and 21-fin fingers on a 118-fin base gives near-equal steps of
+  4.5 to 6 % and at least 39.7 % overlap inside the window at the three corners,
+  the four crossings and ss with doubled wires. 4 GHz now sits in band 0 at ff,
+  3 or 4 at tt, 8 at ss and 14 or 15 at ss with doubled wires (VCO bench, bands
+  stepped in one transient at 0.25, 0.345 and 0.44 V).
+
+Kvco low at the bottom of the window
+  On the shared foot the control device's source sat 0.09 V up, so at 0.25 V it
+  was near threshold, the slope almost doubled across the window, and ff gave
+  1.35 GHz/V at 4 GHz. The control device now has a foot of its own, 12 fins and
+  3.3 kohm, which keep the slope within about 1.2 times across the window.
+
+Kvco spread with process and resistors
+  With the ``ctrl`` current set by a resistor and the fixed current by a device,
+  the share of ``ctrl`` shrank at ff with passives high (overlap 30.0 %) and grew
+  at ss and -40 C (2.64 GHz/V). The fixed path is now a 24-fin slvt device over
+  1.3 kohm, so both currents follow the resistors. Kvco at the band that holds
+  4 GHz is 2.00, 1.79 and 2.10 GHz/V at tt, ss and ff, 2.44 at ss and -40 C and
+  1.54 at ss with doubled wires. The spread left is temperature: cold lowers the
+  fixed current against the resistor-set one, and the top bands at ss compress
+  the mirror's 0.25 V of headroom.
 
 Loop blocks
 -----------

@@ -10,24 +10,29 @@ Nwakep wakeb wake vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_ar
 Nwaken wakeb wake vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * tuning reference
-* The fixed sink sets most of the reference current, so ctrl only trims it and Kvco stays near 2 GHz/V.
-Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge}   $ slvt: still conducting at 0.2 V; 6 fins so that Rdegen, not the device, sets the slope
-Rdegen degen tail {2000*res_scale}   $ 2 kohm: Kvco rises under 1.4 times from 0.35 to 0.45 V, where 470 ohm left it rising 1.9 times at ff
-Nfixed vg vdd tail vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
-Nfoot tail wake vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}   $ 8 fins: its drop sets part of the band placement, cuts the reference in sleep
+* Both reference paths are set mostly by their resistors, so ctrl's share of the reference, and with
+* it Kvco, holds over process and resistor spread. The ctrl path has a foot of its own. On the fixed
+* path's foot its source sat 0.09 V up, the control device was near threshold at 0.25 V, and Kvco at
+* ff almost doubled across the window.
+Nctrl vg ctrl degen vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}   $ 12 fins: well on at 0.25 V, so Rdegen sets a near-linear slope
+Rdegen degen ctrlfoot {3300*res_scale}   $ 3.3 kohm: ctrl moves the reference by 15 to 20 % over 0.25 to 0.44 V, Kvco near 2 GHz/V
+Nctrlfoot ctrlfoot wake vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}   $ cuts the ctrl path in sleep
+Nfixed vg vdd fixedsrc vss nmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}   $ slvt, 24 fins: Rfixed, not the device, sets most of the fixed current
+Rfixed fixedsrc tail {1300*res_scale}   $ 1.3 kohm: the fixed current follows the resistor spread as ctrl's does, so ff with passives high keeps its span
+Nfoot tail wake vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}   $ cuts the reference in sleep
 Nvgoff vg wake vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ holds the fingers off in sleep
 
 * coarse bands, b3 and b2
-* The upper two code bits switch the mirror's diode, so each coarse step multiplies the ring current by
-* about 1.58 and the steps stay a near-constant fraction of the frequency. The corners and doubled wire
-* loads then fit in 16 bands with every band overlapping the next by more than 40 %.
-Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=26 asej={26*fin_area} adej={26*fin_area} psej={26*fin_edge+end_edge} pdej={26*fin_edge+end_edge}   $ coarse code 3: ss with doubled wire loads reaches 4 GHz in band 14
-Nseg1 seg1 vg vdd vdd pmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_edge+end_edge} pdej={15*fin_edge+end_edge}   $ on below coarse code 3
-Nsw1 seg1 and32 vg vdd pmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_edge+end_edge} pdej={15*fin_edge+end_edge}   $ switch as wide as its segment: drop well under the diode's
-Nseg2 seg2 vg vdd vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}   $ on below coarse code 2
-Nsw2 seg2 b3 vg vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
-Nseg3 seg3 vg vdd vdd pmos_lvt l=20n nfin=37 asej={37*fin_area} adej={37*fin_area} psej={37*fin_edge+end_edge} pdej={37*fin_edge+end_edge}   $ on at coarse code 0 only: 102 fins, so ff sits in band 1 or 2
-Nsw3 seg3 or32 vg vdd pmos_lvt l=20n nfin=37 asej={37*fin_area} adej={37*fin_area} psej={37*fin_edge+end_edge} pdej={37*fin_edge+end_edge}
+* The upper two code bits switch the mirror's diode in steps of about 1.42, and b1 and b0 add fingers
+* in steps of 8.5, 8.6 and 7.2 %. Every band step is then 4.5 to 6 % of the frequency, against a span
+* of 7 to 12 % over ctrl 0.25 to 0.44 V, so adjacent bands overlap by about 40 % at every corner.
+Ndiode vg vg vdd vdd pmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_edge+end_edge} pdej={60*fin_edge+end_edge}   $ coarse code 3: ss with doubled wire loads reaches 4 GHz in band 14 or 15
+Nseg1 seg1 vg vdd vdd pmos_lvt l=20n nfin=26 asej={26*fin_area} adej={26*fin_area} psej={26*fin_edge+end_edge} pdej={26*fin_edge+end_edge}   $ on below coarse code 3, 86 fins in all
+Nsw1 seg1 and32 vg vdd pmos_lvt l=20n nfin=26 asej={26*fin_area} adej={26*fin_area} psej={26*fin_edge+end_edge} pdej={26*fin_edge+end_edge}   $ switch as wide as its segment: drop well under the diode's
+Nseg2 seg2 vg vdd vdd pmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_edge+end_edge} pdej={36*fin_edge+end_edge}   $ on below coarse code 2, 122 fins
+Nsw2 seg2 b3 vg vdd pmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_edge+end_edge} pdej={36*fin_edge+end_edge}
+Nseg3 seg3 vg vdd vdd pmos_lvt l=20n nfin=51 asej={51*fin_area} adej={51*fin_area} psej={51*fin_edge+end_edge} pdej={51*fin_edge+end_edge}   $ on at coarse code 0 only, 173 fins: ff still finds 4 GHz in band 0
+Nsw3 seg3 or32 vg vdd pmos_lvt l=20n nfin=51 asej={51*fin_area} adej={51*fin_area} psej={51*fin_edge+end_edge} pdej={51*fin_edge+end_edge}
 
 * coarse decode
 Nnanda nand32 b3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
@@ -54,14 +59,14 @@ Npass1 g1 bb1 vg vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} p
 Noff1 g1 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * ring supply fingers
-Nbase vring vg vdd vdd pmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_edge+end_edge} pdej={70*fin_edge+end_edge}   $ 70 fins: fine steps of 14, 12.5 and 11 %, about 1.58 over the four
+Nbase vring vg vdd vdd pmos_lvt l=20n nfin=118 asej={118*fin_area} adej={118*fin_area} psej={118*fin_edge+end_edge} pdej={118*fin_edge+end_edge}   $ 118 fins: fingers of 10 and 21 give fine steps of 8.5, 8.6 and 7.2 %
 Nfinger0 vring g0 vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_edge+end_edge} pdej={10*fin_edge+end_edge}
-Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_edge+end_edge} pdej={20*fin_edge+end_edge}
+Nfinger1 vring g1 vdd vdd pmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_edge+end_edge} pdej={21*fin_edge+end_edge}
 Nsleep vring wakeb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ drains the ring supply in sleep
 Cdecap vring vss {50f*cap_scale}   $ 50 fF: at 200 fF the ring supply lagged ctrl by about 2 UI at ss, a third of the loop delay
 
 * stage 1, crossed input
-Nm1pp s1p s4n vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}   $ slvt ring: 4 GHz at 0.32 V of ring supply at tt, which leaves the fingers 0.27 V at ss with doubled wires
+Nm1pp s1p s4n vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}   $ slvt ring: 4 GHz at 0.34 V of ring supply at tt, which leaves the fingers 0.25 V at ss with doubled wires
 Nm1pn s1p s4n vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
 Nm1np s1n s4p vring vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge}
 Nm1nn s1n s4p vss vss nmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_edge+end_edge} pdej={18*fin_edge+end_edge}
@@ -131,6 +136,8 @@ Cw_wakeb wakeb vss {0.15f*cap_scale*wire_scale}
 Cw_wakem wakem vss {0.15f*cap_scale*wire_scale}
 Cw_wakel wakel vss {0.15f*cap_scale*wire_scale}
 Cw_vg vg vss {0.15f*cap_scale*wire_scale}
+Cw_fixedsrc fixedsrc vss {0.15f*cap_scale*wire_scale}
+Cw_ctrlfoot ctrlfoot vss {0.15f*cap_scale*wire_scale}
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
 Cw_degen degen vss {0.15f*cap_scale*wire_scale}
 Cw_vring vring vss {0.15f*cap_scale*wire_scale}
