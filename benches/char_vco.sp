@@ -5,8 +5,8 @@ Narvo VCO table: ring, quadrature buffers and dividers with the slicers' and des
 .option klu
 
 * Supply, wake, band code, ctrl and clock loads come from stimulus.spice, so a run can
-* step the supply. ctrl is driven stiffly: the table is static, and a step then settles
-* within the ring's own time constants.
+* step the supply. ctrl is driven stiffly, either stepped or along the ctrl that the lane's
+* start leaves on C1, so a step settles within the ring's own time constants.
 rctrl ctrl_drive ctrl 100
 cw_ctrl ctrl 0 {0.15f*cap_scale*wire_scale}
 

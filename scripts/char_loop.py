@@ -46,6 +46,14 @@ CLOSE_WINDOW = 0.5e-9
 DRIFT_SETTLE = 0.5e-9
 DRIFT_WINDOW = 0.4e-9
 COARSE_T_MAX = 3e-12
+# the lane's window for the VCO frequency at preset
+START_WINDOW = (lane.T_PRESET - 1.5e-9, lane.T_PRESET)
+START_T_MAX = 10e-12
+START_SAMPLE = 50e-12
+START_TAIL = 20e-12
+# beyond these a start or a stepped run has gone wrong, not drifted
+START_OFFSET_LIMIT = 20e-3
+START_SCALE_LIMIT = 0.01
 SUPPLY_STEP = 0.02
 TEMP_STEP = 40.0
 DELAY_EDGE = 60e-12
@@ -517,8 +525,9 @@ def preset_tau(setup, dac_mid, ctrl_cap):
 
 # VCO
 
-def vco_stimulus(vdd, steps, loads=True, supply=None):
-    """Band, ctrl and supply stepped in time; each step is (start, band, ctrl, supply scale)."""
+def vco_stimulus(vdd, steps, loads=True, supply=None, ctrl_wave=None):
+    """Band, ctrl and supply stepped in time; each step is (start, band, ctrl, supply scale).
+    ctrl_wave, a list of (time, ctrl), replaces the stepped ctrl."""
     band_steps = [(start, band) for start, band, _, _ in steps]
     stimulus = lane.codes(0, 0, 0, {}, vdd, band_steps, None, buses=("band",))
     stimulus += lane.source("wake", "wake", vdd)
@@ -528,7 +537,7 @@ def vco_stimulus(vdd, steps, loads=True, supply=None):
             if points:
                 points.append((start, points[-1][1]))
             points.append((start + 20e-12, level))
-    stimulus += f"vctrl ctrl_drive 0 {pwl_text(ctrl_points)}\n"
+    stimulus += f"vctrl ctrl_drive 0 {pwl_text(ctrl_wave or ctrl_points)}\n"
     stimulus += f"vsupply vdd 0 {pwl_text(supply_points)}\n"
     if loads:
         stimulus += "".join(f"cload_{net} {net} 0 {{{load}f*cap_scale}}\n"
@@ -578,6 +587,127 @@ def vco_run(setup, name, points, t_max=T_MAX, header=None, divider=None, slow=Fa
         begin = max(windows[first][0] - points[first][3] - 1e-9, START)
         delay = divider_delay(time, data[:, 1], data[:, 5], level, begin, windows[last][1])
     return freqs, delay
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop] by the trapezoid rule."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("window mean: time and value must be one-dimensional and of equal length")
+    if not start < stop or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window mean: {start:.3g} to {stop:.3g} s not inside the waveform")
+    if not np.all(np.diff(time) > 0) or not np.all(np.isfinite(value)):
+        raise MeasureError("window mean: time not rising or value not finite")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("window mean: fewer than three samples in the window")
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
+def start_codes(grid, levels):
+    """The centre codes whose DAC output lies nearest each level, taking the DAC as a straight
+    line between the grid's ends, which is within a code of the real transfer."""
+    span = grid[-1] - grid[0]
+    return [int(np.clip(round((level - grid[0]) / span * 255), 0, 255)) for level in levels]
+
+
+START_CONTROL = """.control
+set wr_singlescale
+run
+wrdata waves.txt v(xrx.ctrl) v(xrx.dac)
+quit
+.endc"""
+
+def start_ctrl(setup, code, name):
+    """ctrl after the lane's start at one centre code: the DAC's operating point, and the time
+    and ctrl of a run of the static blocks alone.
+
+    The lane starts from zero state with the static blocks' nodes set, but the devices' internal
+    nodes start at zero. The centring DAC's output then jumps by 1.5 to 2.5 mV within 20 ps and
+    takes some 300 ns to return, and C1 follows it through the preset switch, while from a
+    computed operating point both hold to 1 uV. This run repeats the lane's start with its own
+    initial state and sources, so it follows any change to them.
+    """
+    folder = Setup(setup.folder / name, setup.header, setup.netlist, setup.vdd)
+    logic = {"band": 0, "centre": code, "cp_gain": CHARGE_CODE}
+    logic.update({f"trim_{slicer}": 0 for slicer in lane.SLICERS})
+    idle = "".join(f"vemf{side} emf{side} 0 {lane.COMMON_MODE}\n" for side in "pn")
+    state, _ = lane.initial_state(folder, logic, idle, lane.T_STOP)
+    found = re.findall(r"(?m)^\.ic v\(xrx\.dac\)=(\S+)$", state)
+    if len(found) != 1:
+        raise MeasureError(f"no DAC operating point in the lane's initial state at code {code}")
+    stop = START_WINDOW[1]
+    stimulus = idle + lane.control_sources(logic, setup.vdd, lane.T_STOP) + state
+    stimulus += f".option klu\n.tran 1p {stop:.6e} 0 {START_T_MAX} uic\n"
+    # the lane's operating-point deck, run in time from its own initial state
+    run = folder.prepare("start", "lane_op.sp", stimulus, lane.BENCH_PARTS)
+    deck = run / "deck.sp"
+    text, count = re.subn(r"(?ms)^\.control$.*?^\.endc$", START_CONTROL, deck.read_text())
+    if count != 1:
+        raise MeasureError("the operating-point deck has no single control block")
+    deck.write_text(text)
+    data = run_table(run, stop, 3)
+    return float(found[0]), data[:, 0], data[:, 1]
+
+
+def start_offset(setup, code):
+    """Mean ctrl over the lane's frequency window after its start, less the DAC's operating point."""
+    dac_v, time, ctrl = start_ctrl(setup, code, f"vco_start{code}")
+    return window_mean(time, ctrl, *START_WINDOW) - dac_v
+
+
+def start_run(setup, band, code):
+    """The VCO from a start as the lane's at one band and centre code, with ctrl following the
+    static blocks' run, measured as the lane measures it (clk0's rising edges over the lane's
+    window). Returns the frequency and the mean ctrl over the window.
+
+    The clocks keep the deck's linear loads, because the slicers' and deserialisers' real clock
+    pins moved the frequency by under 0.02 MHz against them.
+    """
+    _, time, ctrl = start_ctrl(setup, code, f"vco_anchor{band}_static")
+    # the first sample skips the start's own spike, which is over within a few picoseconds
+    samples = np.arange(START_SAMPLE, START_WINDOW[1], START_SAMPLE)
+    wave = [(0.0, float(np.interp(samples[0], time, ctrl)))]
+    wave += [(float(t), float(v)) for t, v in zip(samples, np.interp(samples, time, ctrl))]
+    stop = START_WINDOW[1] + START_TAIL
+    stimulus = vco_stimulus(setup.vdd, [(0.0, band, wave[0][1], 1.0)], ctrl_wave=wave)
+    folder = setup.stage_with(f"vco_anchor{band}", "char_vco.sp",
+                              stimulus + f".tran 1p {stop:.6e} 0 {T_MAX} uic\n")
+    data = run_table(folder, stop, 6)
+    freq = measure.frequency(data[:, 0], data[:, 1], setup.vdd / 2, *START_WINDOW)
+    return freq, window_mean(time, ctrl, *START_WINDOW)
+
+
+def start_shift(levels, measured_levels, offsets):
+    """The lane's ctrl offset at each level, by a spline through the offsets measured at some of
+    them. The offset moves smoothly with the code (1.4 to 4.9 mV over the range at ff), and a
+    parabola through the ends and the middle misses the rest by under 0.1 mV."""
+    from scipy.interpolate import CubicSpline
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) != len(measured_levels) or len(offsets) < 3 or not np.all(np.isfinite(offsets)):
+        raise MeasureError(f"start offsets: {len(offsets)} values for {len(measured_levels)} levels")
+    if np.max(np.abs(offsets)) > START_OFFSET_LIMIT:
+        raise MeasureError(f"start offsets up to {np.max(np.abs(offsets)) * 1e3:.1f} mV")
+    return CubicSpline(measured_levels, offsets)(levels)
+
+
+def lane_start_points(levels, freqs, shift, anchor_freq, anchor_ctrl):
+    """Frequencies of a fine band at the DAC's levels as the lane sees them at preset.
+
+    The stepped run's spline is read at the lane's ctrl (level plus shift), then scaled by the
+    start at the anchor, which the stepped run reads some tenths of a MHz off after each step.
+    """
+    from scipy.interpolate import CubicSpline
+    levels, freqs = np.asarray(levels, dtype=float), np.asarray(freqs, dtype=float)
+    if not np.all(np.diff(freqs) > 0):
+        raise MeasureError(f"VCO frequency not rising with ctrl: {freqs / 1e6} MHz")
+    stepped = CubicSpline(levels, freqs)
+    scale = anchor_freq / float(stepped(anchor_ctrl))
+    if abs(scale - 1) > START_SCALE_LIMIT:
+        raise MeasureError(f"the start at {anchor_ctrl:.4f} V reads {(scale - 1) * 100:+.2f} % "
+                           "off the stepped run")
+    return stepped(levels + np.asarray(shift, dtype=float)) * scale
 
 
 def coarse_points(bands, level):
@@ -829,8 +959,18 @@ def buffer_delay(data, level, start, stop):
 # whole characterisation
 
 def vco_table(setup, grid, pool):
-    """VCO table on the grid, the bands measured finely, and the 4 GHz point."""
+    """VCO table on the grid, the bands measured finely, and the 4 GHz point.
+
+    Each band's shape comes from runs stepped in band or ctrl. The fine bands are then moved to
+    the frequency that the lane sees at preset: by the ctrl offset that the lane's start leaves on
+    C1 at each point, and by the ratio of one start as the lane's, near 4 GHz, to the stepped run.
+    """
     bands = list(range(16))
+    fine_index = np.linspace(0, len(grid) - 1, FINE_POINTS).astype(int)
+    levels = grid[fine_index]
+    offset_levels = levels[::(FINE_POINTS - 1) // 2]
+    offset_jobs = [pool.submit(start_offset, setup, code) for code in start_codes(grid, offset_levels)]
+
     coarse_index = np.linspace(0, len(grid) - 1, COARSE_POINTS).astype(int)
     jobs = {}
     for column, index in enumerate(coarse_index):
@@ -859,18 +999,21 @@ def vco_table(setup, grid, pool):
             estimates[band] = float(np.interp(F_VCO, coarse[band], grid[coarse_index]))
         except ValueError:
             estimates[band] = float(grid[len(grid) // 2])
-    fine_jobs = {}
+    fine_jobs, anchor_jobs = {}, {}
     for band in fine_bands:
         points = fine_points(band, grid, estimates[band])
         close = [index for index, point in enumerate(points) if point[4] == CLOSE_WINDOW]
         fine_jobs[band] = pool.submit(vco_run, setup, f"vco_fine{band}", points, T_MAX, None,
                                       (close[0], close[-1]))
-    fine_index = np.linspace(0, len(grid) - 1, FINE_POINTS).astype(int)
+        anchor_jobs[band] = pool.submit(start_run, setup, band, start_codes(grid, [estimates[band]])[0])
+    offsets = [job.result() for job in offset_jobs]
+    shift = start_shift(levels, offset_levels, offsets)
     table = np.zeros((16, len(grid)))
-    dividers = {}
+    dividers, anchors = {}, {}
     for band, job in fine_jobs.items():
         freqs, dividers[band] = job.result()
-        table[band] = fill_band(grid, fine_index, freqs)
+        anchors[band] = anchor_jobs[band].result()
+        table[band] = fill_band(grid, fine_index, lane_start_points(levels, freqs, shift, *anchors[band]))
 
     # the 4-ps step of the coarse runs reads a little low; the fine bands give the ratio
     ratio = float(np.mean([table[band, coarse_index] / coarse[band] for band in fine_bands]))
@@ -884,7 +1027,8 @@ def vco_table(setup, grid, pool):
     nearest = fine_bands[0]
     ctrl = crossing_ctrl(grid, table[nearest])
     return {"table": table, "coarse": coarse, "fine_bands": fine_bands, "band": nearest, "ctrl": ctrl,
-            "kvco": kvco_at(grid, table[nearest], ctrl), "ratio": ratio, "divider_delay_s": dividers[nearest]}
+            "kvco": kvco_at(grid, table[nearest], ctrl), "ratio": ratio, "divider_delay_s": dividers[nearest],
+            "start_offsets_v": offsets, "anchors": anchors}
 
 
 def drift_jobs(setup, band, ctrl, pool):

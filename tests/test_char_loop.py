@@ -347,6 +347,82 @@ def test_crossing_ctrl_and_kvco():
         loop.crossing_ctrl(grid, freqs[::-1])
 
 
+# VCO table from the lane's start
+
+def test_window_mean_known_answer():
+    time = np.linspace(0, 4.2e-9, 841)
+    ramp = 0.35 + 0.3e6 * time
+    assert loop.window_mean(time, ramp, 2.5e-9, 4e-9) == pytest.approx(0.35 + 0.3e6 * 3.25e-9, abs=1e-9)
+    uneven = np.sort(np.concatenate((time, [2.5003e-9, 3.1234e-9])))
+    assert loop.window_mean(uneven, np.full(len(uneven), 0.4), 2.5e-9, 4e-9) == pytest.approx(0.4)
+
+
+def test_window_mean_missing_or_garbled_fails():
+    time = np.linspace(0, 4.2e-9, 841)
+    value = np.full(len(time), 0.4)
+    with pytest.raises(MeasureError):
+        loop.window_mean(time[time < 3e-9], value[time < 3e-9], 2.5e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        loop.window_mean(time, np.where(time > 3e-9, np.nan, value), 2.5e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        loop.window_mean(time[::-1], value, 2.5e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        loop.window_mean(time[:-1], value, 2.5e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        loop.window_mean(np.array([0.0, 5e-9]), np.array([0.4, 0.4]), 2.5e-9, 4e-9)
+
+
+def test_start_codes_nearest_and_clipped():
+    grid = np.linspace(0.2, 0.55, loop.GRID)
+    assert loop.start_codes(grid, [0.2, 0.55, 0.3763, 0.19, 0.6]) == [0, 255, 128, 0, 255]
+
+
+def test_start_shift_through_measured_levels():
+    levels = np.linspace(0.2, 0.55, loop.FINE_POINTS)
+    measured = levels[::4]
+    offsets = 1.4e-3 + 10e-3 * (measured - 0.2) + 5e-3 * (measured - 0.2) ** 2
+    expected = 1.4e-3 + 10e-3 * (levels - 0.2) + 5e-3 * (levels - 0.2) ** 2
+    assert np.allclose(loop.start_shift(levels, measured, offsets), expected, atol=1e-9)
+    with pytest.raises(MeasureError):
+        loop.start_shift(levels, measured, offsets[:2])
+    with pytest.raises(MeasureError):
+        loop.start_shift(levels, measured[:2], offsets[:2])
+    with pytest.raises(MeasureError):
+        loop.start_shift(levels, measured, [1e-3, float("nan"), 2e-3])
+    with pytest.raises(MeasureError):
+        loop.start_shift(levels, measured, [1e-3, 0.05, 2e-3])
+
+
+def test_lane_start_points_shift_and_scale():
+    levels = np.linspace(0.2, 0.55, loop.FINE_POINTS)
+    stepped = 3e9 + 2.2e9 * (levels - 0.2) + 1e9 * (levels - 0.2) ** 2
+    shift = np.full(len(levels), 2e-3)
+    true = 3e9 + 2.2e9 * (0.4 - 0.2) + 1e9 * (0.4 - 0.2) ** 2
+    points = loop.lane_start_points(levels, stepped, shift, true * 1.0002, 0.4)
+    moved = levels + 2e-3
+    expected = (3e9 + 2.2e9 * (moved - 0.2) + 1e9 * (moved - 0.2) ** 2) * 1.0002
+    assert np.allclose(points, expected, rtol=1e-9)
+    with pytest.raises(MeasureError):
+        loop.lane_start_points(levels, stepped[::-1], shift, true, 0.4)
+    with pytest.raises(MeasureError):
+        loop.lane_start_points(levels, stepped, shift, true * 1.05, 0.4)
+
+
+def test_vco_stimulus_follows_ctrl_wave():
+    wave = [(0.0, 0.351), (50e-12, 0.3512), (100e-12, 0.3515)]
+    text = loop.vco_stimulus(VDD, [(0.0, 6, 0.351, 1.0)], ctrl_wave=wave)
+    line = text[text.index("vctrl"):].split("vsupply")[0]
+    assert "5.000000e-11 0.351200" in line and "1.000000e-10 0.351500" in line
+
+
+def test_start_ctrl_without_dac_operating_point_fails(tmp_path, monkeypatch):
+    setup = loop.Setup(tmp_path, HEADER, "* no cells\n", VDD)
+    monkeypatch.setattr(loop.lane, "initial_state",
+                        lambda corner, logic, idle, gear: (".ic v(xrx.ctrl)=0.35\n", 0.0))
+    with pytest.raises(MeasureError):
+        loop.start_ctrl(setup, 104, "start")
+
+
 # loop delay
 
 def test_delay_points_place_the_edge_on_either_side():
