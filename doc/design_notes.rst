@@ -365,17 +365,23 @@ Deserialiser clocks at ss with doubled wire loads
      bench gives 0 errors at tt, ss, ff and ss with doubled wires, but the lane
      still loses 9 of 160 bits on D180.
 
-  The saved waveforms of the last run show the cause. The flops take their two
-  clock phases from the two inverters of the buffer, and at ss with doubled
-  wires the second inverter lags the first by about 43 ps. For that long the
-  master's and the slave's pull-ups of a shift flop conduct together, so a bit
-  that reaches the first stage's output early runs on into the second stage's
-  master in the same shift. The bench's driven clocks have sharper edges than
-  the ring's buffers give in the lane, which is why it passes. The fix is a
-  matched two-phase clock for the flops (both phases from equal stages) or
-  static flops that need one clock phase; it changes every corner's lane, and
-  it is not built yet. The row stands at 9 errors in 160 bits, the best figure
-  of a design that passes its own benches.
+  The explanation given then, master and slave of the C2MOS flops conducting
+  together, was wrong: in a non-inverting chain an early bit can only raise the
+  next stage. The deserialiser bench now takes its clocks from the macro's own
+  clock buffers, dummies and divider, driven by 4 GHz edges behind 1 kohm as the
+  ring drives them, and its data from four real slicers wired as in the macro.
+  On that bench the old flops lost 9 of 144 bits on D180 at ss with doubled
+  wires, as the lane did. D180 is the only deserialiser whose sampling flop
+  (clk0) hands its bit to the first shift stage (clk180) 125 ps later. The local
+  buffers raised the sampling clock 86 ps after clk0 but closed the shift stage
+  only 52 ps after clk180, and the bit, inverted once more on its way, reached
+  the stage late: a falling bit left the first stage's master at 0.48 V when the
+  stage closed (node ``stage1_master``, 1842 ps of that run). The inverter
+  between the sampling flop and the first stage now sits at the flop's input, so
+  each edge is launched and stopped by the same local clock phase. The bench
+  gives 0 errors in 432 bits at tt, ss, ff, ss with doubled wires, ss at -40 C
+  and ff at 125 C and 0.665 V, with 50 to 80 ps to spare at ss with doubled
+  wires, and 0.134 mW for four at tt.
 
 Logic
 -----

@@ -256,8 +256,9 @@ BENCHES = {
         numeric("divider", "power", "0.4 mW", single("power_uw", 1e-3), "mW", 3, high=0.4,
                 typical_only=True),
     ]),
-    "deser4": Bench("deser4.sp", ["deser4"], [
-        Check("deser4", "bit errors, divider delay 10, 35, 60 ps", "0 in 432 bits",
+    "deser4": Bench("deser4.sp", ["deser4", "strongarm", "alexander_pd", "clock_buffer", "divider",
+                                  "bias"], [
+        Check("deser4", "bit errors, clk_1g loaded 0, 8 and 16 fF", "0 in 432 bits",
               deserialiser_errors),
         numeric("deser4", "power, four", "0.5 mW", single("power_uw", 1e-3), "mW", 3, high=0.5,
                 typical_only=True),

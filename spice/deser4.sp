@@ -7,13 +7,17 @@
 *   e270      e270  clk180      clk180     clk_1g   clk270 edge 562.5 ps before
 *
 * q2, q1 and q0 are the decisions 250, 500 and 750 ps before q3, so the 16 outputs are 16
-* consecutive samples from e270 q0 (oldest) to d180 q3. Outputs settle within 140 ps of
+* consecutive samples from e270 q0 (oldest) to d180 q3. Outputs settle within 175 ps of
 * clk_1g rising and hold for the rest of the cycle.
 * Every 1 GHz edge comes 10 to 60 ps after clk0, so the shift register must run on clk180,
 * and din gets its own sampling clock to stay in the middle of the slicer output. e90 and
 * d180 are sampled 125 ps after their slicer's clock, d0 and e270 187.5 ps after it. e270
 * samples and shifts on the same edge: the sample flop's new bit arrives a clock-to-Q after
 * the shift flops have closed, so the shift register takes it one edge later.
+* d180 has the shortest hop from the sampling flop to stage 1, 125 ps from clk0 to clk180, and
+* at ss with doubled wire loads the local clock buffers alone take 90 ps of it. The hop is
+* therefore a plain wire. A rising bit is launched by sample_bar and stopped by shift_bar, a
+* falling one is launched by sample_buf and stopped by shift_buf, so the buffer delays cancel.
 
 .subckt deser4 din sample_clk shift_clk cap_clk q0 q1 q2 q3 vdd vss
 * junction geometry, which the kit's cards leave out: fin pitch times the diffusion
@@ -49,11 +53,18 @@ Cw_shift_buf shift_buf vss {2f*cap_scale*wire_scale}
 Cw_capture_bar capture_bar vss {2f*cap_scale*wire_scale}
 Cw_capture_buf capture_buf vss {2f*cap_scale*wire_scale}
 
+* Input inverter
+* The data are inverted here rather than between the sampling flop and stage 1, to keep that
+* hop free of gates.
+Ndin_p din_bar din vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: one fin loads the slicer latch least
+Ndin_n din_bar din vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: one fin loads the slicer latch least
+Cw_din_bar din_bar vss {0.15f*cap_scale*wire_scale}
+
 * Sampling flop
-Nsample_m1 sample_mp din vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: one fin loads the slicer latch least
+Nsample_m1 sample_mp din_bar vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nsample_m2 sample_master sample_buf sample_mp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nsample_m3 sample_master sample_bar sample_mn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
-Nsample_m4 sample_mn din vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: one fin loads the slicer latch least
+Nsample_m4 sample_mn din_bar vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nsample_s1 sample_sp sample_master vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: 125 ps or more to the shift edge
 Nsample_s2 sampled sample_bar sample_sp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nsample_s3 sampled sample_buf sample_sn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
@@ -64,15 +75,12 @@ Cw_sample_mn sample_mn vss {0.15f*cap_scale*wire_scale}
 Cw_sample_sp sample_sp vss {0.15f*cap_scale*wire_scale}
 Cw_sample_sn sample_sn vss {0.15f*cap_scale*wire_scale}
 Cw_sampled sampled vss {0.15f*cap_scale*wire_scale}
-Nsampled_p sampled_bar sampled vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: drives one flop
-Nsampled_n sampled_bar sampled vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: drives one flop
-Cw_sampled_bar sampled_bar vss {0.15f*cap_scale*wire_scale}
 
 * Shift register, data inverted
-Nstage1_m1 stage1_mp sampled_bar vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
+Nstage1_m1 stage1_mp sampled vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nstage1_m2 stage1_master shift_buf stage1_mp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nstage1_m3 stage1_master shift_bar stage1_mn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
-Nstage1_m4 stage1_mn sampled_bar vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
+Nstage1_m4 stage1_mn sampled vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nstage1_s1 stage1_sp stage1_master vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: drives two flop inputs
 Nstage1_s2 stage1 shift_bar stage1_sp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
 Nstage1_s3 stage1 shift_buf stage1_sn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: minimum
