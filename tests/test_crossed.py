@@ -98,7 +98,7 @@ def test_result_names_are_not_errors():
 
 def test_aborted_rows_all_missed():
     rows = crossed.aborted("ss_cold", crossed.BENCHES["deser4"], "ngspice exited 1")
-    assert [row.figure for row in rows] == ["bench run", "bit errors, divider delay 10, 35, 60 ps"]
+    assert [row.figure for row in rows] == ["bench run", "bit errors, clk_1g loaded 0, 8 and 16 fF"]
     assert not any(row.met for row in rows)
 
 
@@ -241,7 +241,7 @@ def test_divider_divides():
 def test_deserialiser_bits(errors, words, met):
     log = f"words = {words}\nerrors = {errors}\npower_uw = 106.8\n"
     rows = rows_of("deser4", log)
-    assert rows["bit errors, divider delay 10, 35, 60 ps"].met is met
+    assert rows["bit errors, clk_1g loaded 0, 8 and 16 fF"].met is met
     assert rows["power, four"].value == "0.107 mW"
 
 
