@@ -13,6 +13,12 @@ Narvo slicer characterisation: threshold at one trim code, or trim current at ev
 
 Vdd vdd 0 {vdd}
 Iref vdd vbn {20u/res_scale}
+* The bias block's mirror has a finite output resistance, and Newton starts vbn at its
+* diode voltage. Without both, an early iterate with the diode off (at -40 C it conducts
+* nothing) throws vbn to 1e26 V, and about one operating point in a hundred fails
+* ("timestep too small", trouble with node vbn).
+Rref vdd vbn 1meg
+.nodeset v(vbn)=0.33
 Nref vbn vbn 0 0 nmos_lvt l=20n nfin=4
 
 * Clock through two kit inverters, first rising edge near 30 ps
@@ -61,14 +67,18 @@ let failures = 0
 
 * Every operating point of this kit needs gmin stepping, and a DC sweep over the code
 * needs it at every point as well, so each code gets an op of its own. noopiter skips
-* the plain Newton attempt that always fails first.
+* the plain Newton attempt that always fails first. Each op is the start of a 2 ps
+* transient, so that the .ic above holds q and qb: a plain op can land the output keeper
+* on its metastable point, where the slvt drivers leak about 12 uA at ss and the current
+* steps back by that much between codes.
 if mode = 1
   option noopiter
   let c = code
   while c <= last
     alter vcode dc = c
-    op
-    print i(vground)
+    tran 1p 2p
+    let current = i(vground)[0]
+    echo "i(vground) = $&current"
     destroy all
     setplot const
     let c = c + 1
@@ -77,8 +87,6 @@ end
 
 if mode = 0
   alter vcode dc = code
-  set qval = 0
-  set tend = 0
   let lo = -centre - span
   let hi = -centre + span
   let k = 0
@@ -86,6 +94,10 @@ if mode = 0
     let mid = (lo + hi)/2
     alter vdp dc = 0.45 + mid/2
     alter vdn dc = 0.45 - mid/2
+
+    * a transient that fails must count, not reuse the last decision
+    set qval = 0
+    set tend = 0
     tran 1p 120p 0 1p
     let final = length(time) - 1
     let tmp = v(q)[final]

@@ -10,6 +10,12 @@ StrongARM slicer: offset before and after trim with 15 mV threshold mismatch
 
 Vdd vdd 0 {vdd}
 Iref vdd vbn {20u/res_scale}
+* The bias block's mirror has a finite output resistance, and Newton starts vbn at its
+* diode voltage. Without both, an early iterate with the diode off (at -40 C it conducts
+* nothing) throws vbn to 1e26 V, and about one operating point in a hundred fails
+* ("timestep too small", trouble with node vbn).
+Rref vdd vbn 1meg
+.nodeset v(vbn)=0.33
 Nref vbn vbn 0 0 nmos_lvt l=20n nfin=4
 
 * Clock through two kit inverters, first rising edge at 60 ps

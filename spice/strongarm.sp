@@ -5,26 +5,28 @@
 .param fin_area=918e-18 fin_edge=54n end_edge=68n
 
 * Clocked tail and input pair
-* 12 fins: clock to Q 32 ps at ss for 20 mV in
-Ntail tail clk vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
-* 4 fins slvt: strong inversion at a 0.45 V common mode even at ss
-Ninp intp inp tail vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
-Ninn intn inn tail vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+* 20 fins: with the junctions in, the integrating nodes need more current to reach
+* 35 ps at ss, and the pin stays under the 3 fF that the clock buffer is loaded with
+Ntail tail clk vss vss nmos_slvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_edge+end_edge} pdej={20*fin_edge+end_edge}
+* 8 fins slvt: strong inversion at a 0.45 V common mode, and gm to discharge the
+* junctions of the integrating nodes (4 fins leave 46 ps at ss)
+Ninp intp inp tail vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Ninn intn inn tail vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
 
 * Regenerative latch
-* 3 fins slvt: 4 fins gain under 0.5 ps at ss and add load
-Nlatp outn outp intp vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
-Nlatn outp outn intn vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
-* 3 fins: matched to the NMOS pair
-Nplp outn outp vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
-Npln outp outn vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
+* 4 fins slvt: match the stronger input pair
+Nlatp outn outp intp vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Nlatn outp outn intn vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+* 2 fins: less drain junction on outp and outn, the NMOS pair does the early regeneration
+Nplp outn outp vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Npln outp outn vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
 
 * Reset
-* 5 fins slvt: carries the trim current while clk is low. The small droop it leaves on
-* intp or intn is part of the trim gain, and a weaker device makes the gain rise steeply
-* with code.
-Nrip intp clk vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
-Nrin intn clk vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_edge+end_edge} pdej={5*fin_edge+end_edge}
+* 3 fins slvt: carries the trim current while clk is low. The droop it leaves on intp or
+* intn is part of the trim gain, so this size sets the trim range at ff with passives
+* high together with the bias below. 2 fins make the gain rise steeply with code.
+Nrip intp clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
+Nrin intn clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
 * 1 fin: ample for the reset phase, and 2 fins slow the regeneration at ss
 Nrop outp clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Nron outn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
@@ -55,8 +57,9 @@ Nkeepbn qb q vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} p
 Nbiasref pbias vbn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 * 14 fins: 0.36 uA per mirror fin
 Nbiasdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_edge+end_edge} pdej={14*fin_edge+end_edge}
-* 11 fins: 4 uA into the diode, sets the trim range (about +-240 mV at ff)
-Nbiashi bias pbias vdd vdd pmos_lvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_edge+end_edge} pdej={11*fin_edge+end_edge}
+* 17 fins: 6 uA into the diode, sets the trim range (about +-225 mV at ff with passives
+* high, the weakest case)
+Nbiashi bias pbias vdd vdd pmos_lvt l=20n nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_edge+end_edge} pdej={17*fin_edge+end_edge}
 * 1 fin slvt with 23 kohm: the type, density and drop of the bit 3 source
 Ndiodehi bias bias diode_src vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rdiode diode_src vss {23k*res_scale}
@@ -94,11 +97,12 @@ Cbiasp bias_p vss {20f*cap_scale}
 Cbiasn bias_n vss {20f*cap_scale}
 
 * Trim sources into intp
-* Every source has about 0.1 V across its resistor, so a 15 mV threshold error moves its
+* Every source has about 0.15 V across its resistor, so a 15 mV threshold error moves its
 * current by under 10 % instead of the 30 to 40 % of a bare subthreshold source. More drop
 * is worse: the charged source nodes then empty into intp late in evaluation and flatten
-* the steps around code 0.
-* Bits 3 to 6 run 4.5 uA a fin at tt and scale in fins and resistance. Bits 0 to 2 are
+* the steps around code 0 (at 0.15 V the step from 0 to 1 is already half the one from
+* -1 to 0 at tt).
+* Bits 3 to 6 run 6.5 uA a fin at tt and scale in fins and resistance. Bits 0 to 2 are
 * single slvt fins at a lower density. The half unit is rvt, because a slvt fin would need
 * so much resistance that its charged source node cancels its current, and the step from
 * code -1 to code 0 then disappears. The resistors of the half unit and bits 0 to 2 are
