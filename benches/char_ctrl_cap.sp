@@ -1,4 +1,4 @@
-Narvo control-node capacitance: idle charge pump and VCO input at the held ctrl
+Narvo control-node capacitance: idle charge pump and VCO input at the held ctrl, 1 MHz to 10 GHz
 .include header.spice
 .include cells.spice
 .include stimulus.spice
@@ -17,7 +17,7 @@ vhold ctrl 0 dc {ctrl_v} ac 1
 
 .control
 op
-ac lin 3 50meg 150meg
+ac dec 4 1meg 10g
 let cap = -imag(i(vhold))/(2*pi*frequency)
 print cap
 quit

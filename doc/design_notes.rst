@@ -186,6 +186,49 @@ Degeneration and the step at zero
   2.15 and 1.47 mV averaged over +-64 codes at tt, ss and ff), and the transfer
   bends upward above code 64, monotonic throughout.
 
+Clock to Q with junctions
+  With junctions in, clock to Q at 20 mV rose from 21.6 to 33.3 ps at tt and
+  from 30.8 to 45.9 ps at ss (53.6 ps at ss with doubled wires). Taking the
+  junctions off group by group put about 5 ps at ss on the trim sources' drains
+  (19 fins on each integrating node), 7 ps on the latch and input devices and
+  3 ps on the SR stage. A 20-fin tail and an 8-fin input pair, 4-fin latch NMOS,
+  2-fin latch PMOS and 3-fin reset PMOS give 23.8, 32.4 and 17.7 ps at tt, ss and
+  ff and at most 31.1 ps at the crossings. At ss with doubled wires it is 36.5 ps,
+  over the 35 ps planned, partly from the doubled clock wire's slower edge. The
+  next step would take the trim DAC's drains off the integrating nodes (a
+  cascode or one mirror device a bank), worth about 4 to 5 ps at ss.
+
+Trim range at ff with passives high
+  The trim current follows the resistors while the pair's gm follows process and
+  temperature, and the stronger pair lowered the trim gain, so the range at ff
+  with passives 20 % high fell to +-152 mV. Six uA into the trim diode (17 fins
+  on its source, 4 uA before) and the weaker reset PMOS, whose larger droop adds
+  trim gain, give +-239 mV there and reach the bench's +-450 mV search limit
+  everywhere else. The transfer is now strongly convex: 1.2 mV a code near zero
+  at tt, 2.5 mV averaged over +-64 codes, and 2.2 times less gain at ff with
+  passives high than at tt, so the 1.8 mV LSB holds only near code 0. A linear
+  DAC cannot give both that LSB at tt and +-200 mV at ff with passives high while
+  its current follows the resistors. A trim bias that tracks the pair's gm, from a
+  replica of the tail, would, and it is not built.
+
+Lost operating points in the slicer decks
+  The benches feed the trim diode from an ideal 20 uA source, and an early Newton
+  step with the diode off threw ``vbn`` to about 1e26 V, in about one operating
+  point in a hundred and mostly at -40 C. This is why two of the offset bench's
+  transients failed at ss and -40 C. A 1 Mohm across the source, standing for the
+  bias mirror's output resistance, and a nodeset of 0.33 V on ``vbn`` cleared
+  every failing case, and the offset bench completes there with 4.72 mV. A full
+  nodeset on the slicer's nodes, ``rshunt`` and a supply ramp were tried first
+  and either left failures or moved later operating points.
+
+Trim current not monotonic at ss
+  A plain operating point could leave the SR stage's keeper on its metastable
+  point (``q`` near 0.3 V), where the slvt drivers leak 12 to 18 uA at ss, so
+  the trim current measured by the characterisation stepped back between codes.
+  The trim-current deck now holds ``q`` and ``qb`` through a 2 ps transient
+  before each code's operating point, and codes 118 to 127 rise in steps of
+  about 1 uA.
+
 Clocking
 --------
 
@@ -311,6 +354,36 @@ Centring DAC buffer at ss and -40 C
 Centring DAC range at ss
   The DAC's output follows the supply, so at ss the top code reaches 0.521 V
   instead of 0.55 V. The lane finds 4 GHz inside the range at every corner.
+
+Replica chasing each pulse
+  Measured with the pulse, from the detector into the real loop filter with C1
+  held at 0.25 or 0.44 V, the UP/DN mismatch was 6.5 to 20.3 % at tt, though the
+  static figure was 0.4 %. Each pulse moves ``ctrl`` by Icp*R at once, the replica
+  amplifier read ``ctrl`` directly and chased every jump, and the slow replica
+  output left ``vbp`` about 11 mV low for a nanosecond after each UP edge, 10 to
+  17 % more UP charge. The amplifier now reads ``ctrl`` through a 5-ns RC.
+
+Pulse drains away from the replica point
+  With the filter alone, UP at 0.44 V ran 5 % short at tt, because during a pulse
+  the drains sit Icp*R above or below C1. Two resistors of 4 x 1.2 kohm in the
+  replica, carrying a quarter of Icp, drop exactly Icp*R each, so the replica's
+  UP switch sits where the UP drains sit in a pulse and its DN switch where the
+  DN drains sit, and the drop follows the gain code, ``track`` and the resistor
+  spread as the jump does. The static mismatch with both drains at ``ctrl`` is
+  now large by design (1.3 to 3.5 % at 0.375 V, up to 51 % at 0.2 and 0.55 V),
+  so the block bench judges the pulse.
+
+Dump nodes swinging at the UP edge
+  ``src0`` dumped at 0.32 V and had to rise 0.16 V at an UP edge near 0.44 V, so
+  it conducted backwards and kicked ``vbp`` up by about 10 mV, -8 % at tracking
+  gain at ss. 4-fin rvt UP dump diodes, slvt DN dump diodes and 4-fin UP
+  switches (the replica now models their drop) give at most 4.32 % over codes 7
+  and 15 and tracking gain, at ``ctrl`` 0.25 and 0.44 V, at the three corners and
+  the four crossings. At ss with doubled wire loads it is 5.31 %, from the same
+  swing. A 100 fF decap on ``vbp`` made it worse (-8.9 % at ss). Holding the dumps
+  at ``ctrl`` with a class-AB buffer would remove it, and is not built. The
+  filter first used 100 fF behind 50 kohm, which put 100 fF on ``ctrl`` at low
+  frequency against the 30 fF budget, and now uses 10 fF behind 500 kohm.
 
 Deserialiser
 ------------

@@ -839,14 +839,24 @@ def slope_change(pairs, low=0.1, high=0.6):
     return -intercept / slope, slope
 
 
-def parse_capacitance(log):
-    """The three values of the printed AC vector 'cap' (ngspice prints them as complex)."""
-    values = [float(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+([-+0-9.eE]+),\s+\S+\s*$", log)]
-    if len(values) != 3:
-        raise MeasureError(f"control-node capacitance: {len(values)} of 3 points")
-    if min(values) <= 0 or np.ptp(values) > 0.05 * np.mean(values):
-        raise MeasureError(f"control-node capacitance not a capacitance: {values}")
-    return float(np.mean(values))
+def parse_capacitance(log, points=17, top=3):
+    """Capacitance on ctrl from the printed AC vector 'cap' (ngspice prints it as complex), swept
+    1 MHz to 10 GHz: what sits directly on the node, the mean of the top decade's last points, and
+    the whole at the lowest frequency, which adds what hangs behind a resistor (the pump's
+    filtered replica input)."""
+    rows = re.findall(r"(?m)^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+),\s+\S+\s*$", log)
+    if len(rows) != points:
+        raise MeasureError(f"control-node capacitance: {len(rows)} of {points} points")
+    freqs = np.array([float(freq) for freq, _ in rows])
+    values = np.array([float(value) for _, value in rows])
+    if not np.all(np.diff(freqs) > 0):
+        raise MeasureError("control-node capacitance: frequencies not rising")
+    direct = values[-top:]
+    if min(values) <= 0 or np.ptp(direct) > 0.05 * np.mean(direct):
+        raise MeasureError(f"control-node capacitance not a capacitance at the top: {direct}")
+    if values[0] < np.mean(direct) * 0.95:
+        raise MeasureError(f"control-node capacitance lower at {freqs[0]:g} Hz than at the top")
+    return float(np.mean(direct)), float(values[0])
 
 
 def clock_edges(time, columns, level, since):
@@ -1074,7 +1084,7 @@ def characterise(folder, header, netlist, vdd):
         drift_runs = drift_jobs(setup, vco["band"], vco["ctrl"], pool)
         cap_job = pool.submit(ctrl_capacitance, setup, vco["ctrl"], vco["band"])
         delay = loop_delay(setup, vco["band"], gain, vco["ctrl"])
-        ctrl_cap = cap_job.result()
+        ctrl_cap, ctrl_cap_total = cap_job.result()
         preset_job = pool.submit(preset_tau, setup, ends[1], ctrl_cap)
         charges = [job.result() for job in charge_jobs]
         drift = drift_slopes(*drift_runs)
@@ -1103,7 +1113,7 @@ def characterise(folder, header, netlist, vdd):
     }
     check_params(params)
     report = {"delay": delay, "vco": vco, "drift": drift, "currents": currents, "charges": charges,
-              "gain": gain, "taus": taus, "timing": timing}
+              "gain": gain, "taus": taus, "timing": timing, "ctrl_cap_total_f": ctrl_cap_total}
     return params, report
 
 
@@ -1181,6 +1191,7 @@ def print_report(params, report, cpu):
     print(f"kvco_hz_per_v = {vco['kvco']:.6g}")
     print(f"vco_coarse_step_ratio = {vco['ratio']:.6f}")
     print(f"loop_gain_code = {report['gain']}")
+    print(f"ctrl_cap_total_f = {report['ctrl_cap_total_f']:.6g}")
     print(f"char_loop_cpu_s = {cpu:.1f}")
 
 

@@ -150,8 +150,9 @@ def bias_start(get, setting):
     return f"{get('start_delay_ps'):.0f} ps", True
 
 
-MISMATCH = [f"mismatch{kind}_{level}" for kind in ("", "_code15", "_track")
-            for level in (200, 375, 550)]
+# the drain's extremes: ctrl 0.25 V less and 0.44 V plus the pulse's Icp*R jump
+PULSE_MISMATCH = [f"pulse_mismatch_{kind}_{level}" for kind in ("code7", "code15", "track")
+                  for level in (250, 440)]
 SETTLING = [f"error_{code}_{way}" for code in ("low", "mid", "high") for way in ("up", "dn")]
 DESER_WORDS = 27
 # the ends of the ctrl window in which the charge pump keeps its headroom
@@ -219,12 +220,15 @@ BENCHES = {
         numeric("strongarm", f"residual offset after trim, worst of {offset.SEEDS} seeds",
                 "8 mV at most", single("residual_mv"), "mV", 2, high=8),
     ], crossings_only=True),
+    "pd_cp_pulse": Bench("pd_cp_pulse.sp", ["bias", "alexander_pd", "charge_pump", "loop_filter",
+                                            "vco"], [
+        numeric("charge_pump", "UP/DN mismatch with the pulse, codes 7, 15, track, ctrl 0.25 and "
+                "0.44 V", "5 % at most", worst(PULSE_MISMATCH, 100), "%", 2, high=5),
+    ]),
     "pd_cp": Bench("pd_cp.sp", ["alexander_pd", "charge_pump"], [
-        numeric("charge_pump", "UP/DN mismatch, worst of codes 7, 15, track",
-                "5 % at most", worst(MISMATCH, 100), "%", 2, high=5),
         numeric("alexander_pd", "power", "0.1 mW", single("p_pd", 1e3), "mW", 4, high=0.1,
                 typical_only=True),
-        numeric("charge_pump", "power", "0.1 mW", single("p_cp", 1e3), "mW", 4, high=0.1,
+        numeric("charge_pump", "power", "0.15 mW", single("p_cp", 1e3), "mW", 4, high=0.15,
                 typical_only=True),
     ]),
     "preset": Bench("preset.sp", ["centring_dac", "loop_filter"], [
@@ -270,7 +274,7 @@ BENCHES = {
     ]),
 }
 # longest runs first, so the pool ends together; the table keeps the order above
-ORDER = ["deser4", "offset", "strongarm_trim", "pd_cp", "vco_top", "vco_bottom", "clock_buffer",
+ORDER = ["deser4", "offset", "pd_cp_pulse", "strongarm_trim", "pd_cp", "vco_top", "vco_bottom", "clock_buffer",
          "strongarm", "rx_frontend", "divider", "preset", "bias", "ctle_ac"]
 
 

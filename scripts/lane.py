@@ -451,6 +451,8 @@ def main():
         for key in MODEL_FIGURES:
             print(f"{key} = {figures[key]:.6g}")
         print(f"loop_delay_ui = {params['loop_delay_s'] / UI:.4g}")
+        print(f"ctrl_cap_ff = {params['ctrl_cap_f'] * 1e15:.4g}")
+        print(f"ctrl_cap_total_ff = {figures['char_ctrl_cap_total_f'] * 1e15:.4g}")
         if args.bench == "lane":
             results = lane_bench(corner, params, figures)
             for key, value in results.items():

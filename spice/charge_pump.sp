@@ -36,27 +36,42 @@ Cw_unit3 unit3 vss {0.15f*cap_scale*wire_scale}
 Cw_track_d track_d vss {0.15f*cap_scale*wire_scale}
 
 * Replica branch
-* The replica is half of one pump half with both switches on. The amplifier
-* moves vbp until the replica output equals ctrl, so the UP source matches the
-* DN sink at the actual control voltage even where the source is in triode.
+* The replica is half of one pump half with both switches on. Each pump pulse
+* moves ctrl by Icp*R at once, so during an UP pulse the drains sit Icp*R above
+* C1 and during a DN pulse Icp*R below it. Rrep_high and Rrep_low carry the
+* replica current (Icp/4) and drop 4*R*Icp/4 = Icp*R each, so the replica's UP
+* switch sits where the UP drains sit in a pulse and its DN switch where the DN
+* drains sit. The amplifier holds rep at the mean of ctrl, so an UP pulse and a
+* DN pulse carry the same current at either end of the control window. The
+* drop follows the code, track and res_scale exactly as the jump does.
 Nrep_src rep_p vbp vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge} $ half of the UP source, at half the current
-Nrep_psw rep vss rep_p vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge} $ half of the UP switch, held on
-Nrep_nsw rep vdd rep_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ half of the DN switch, held on
+Nrep_psw rep_high vss rep_p vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ half of the UP switch, held on
+Nrep_nsw rep_low vdd rep_n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ half of the DN switch, held on
 Nrep_sink rep_n vref vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ half of the DN sink
+Rrep_high rep_high rep {4.8k*res_scale} $ 4 x 1.2 kohm: Icp*R at a quarter of Icp, the UP jump
+Rrep_low rep rep_low {4.8k*res_scale} $ as above, the DN jump
 Cw_rep_p rep_p vss {0.15f*cap_scale*wire_scale}
 Cw_rep rep vss {0.15f*cap_scale*wire_scale}
+Cw_rep_high rep_high vss {0.15f*cap_scale*wire_scale}
+Cw_rep_low rep_low vss {0.15f*cap_scale*wire_scale}
 Cw_rep_n rep_n vss {0.15f*cap_scale*wire_scale}
 
 * Replica amplifier
 Namp_tail amp_s vbn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge} $ 1 fin: 5 uA, more raises the offset at ctrl 0.55 V, ss
 Namp_rep amp_d rep amp_s vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ slvt: leaves the tail headroom at ctrl 0.2 V
-Namp_ctrl vbp ctrl amp_s vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: keeps the load on ctrl small
+Namp_ctrl vbp ctrl_mean amp_s vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: keeps the load on ctrl small
 Namp_load amp_d amp_d vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ slvt: low Vsg keeps the pair out of triode at ctrl 0.55 V
 Namp_out vbp amp_d vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ as above
+* The amplifier sees ctrl through a 5-ns filter. Fed from ctrl itself it chased
+* every pulse, and the slow replica output left vbp 11 mV low for about 1 ns
+* after each UP edge, which added 10 to 17 % to the UP charge.
+Rmean ctrl ctrl_mean {500k*res_scale} $ with Cmean 5 ns: several vote runs long, a quarter of R*C1; 10 fF keeps ctrl light
+Cmean ctrl_mean vss {10f*cap_scale} $ as above
 Ccomp vbp rep {25f*cap_scale} $ Miller: no overshoot at any corner, UP settles within 4 ns of vbn at ss
 Cw_amp_s amp_s vss {0.15f*cap_scale*wire_scale}
 Cw_amp_d amp_d vss {0.15f*cap_scale*wire_scale}
 Cw_vbp vbp vss {0.15f*cap_scale*wire_scale}
+Cw_ctrl_mean ctrl_mean vss {0.15f*cap_scale*wire_scale}
 
 * Half 0 drive
 Nup0_nand_pa up0_b up0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: drives a 6-fin switch and an inverter
@@ -80,13 +95,13 @@ Cw_dn0_d dn0_d vss {0.15f*cap_scale*wire_scale}
 
 * Half 0 core
 Nsrc0 src0 vbp vdd vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge} $ 24 fins slvt: 30 uA with vbp above the amplifier floor at ctrl 0.55 V, ss
-Nup0_sw ctrl up0_b src0 vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ 6 fins: 2 fins dropped 0.1 V of the 0.115 V left at ctrl 0.55 V, ss
-Nup0_dump dump_up0 up0_d src0 vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ mirrors the ctrl switch
-Ndump_up0 dump_up0 dump_up0 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ holds the dump near mid-range ctrl
+Nup0_sw ctrl up0_b src0 vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ 4 fins: the replica carries the drop, so only headroom counts, and less charge swings on src0 at each edge
+Nup0_dump dump_up0 up0_d src0 vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ mirrors the ctrl switch
+Ndump_up0 dump_up0 dump_up0 vss vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ rvt, 4 fins: src0 dumps at 0.38 to 0.48 V, nearer the UP drains at the top of the window, so less charge is lost at an UP edge
 Nsink0 sink0 vref vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ 8 fins: twice the reference diode
 Ndn0_sw ctrl dn0_d sink0 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ 2 fins: least drain capacitance on ctrl
 Ndn0_dump dump_dn0 dn0_b sink0 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ mirrors the ctrl switch
-Ndump_dn0 dump_dn0 dump_dn0 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ holds the dump near mid-range ctrl
+Ndump_dn0 dump_dn0 dump_dn0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ slvt: sink0 dumps about 20 mV higher than with lvt, which balances the DN edges against the UP edges
 Cw_src0 src0 vss {0.15f*cap_scale*wire_scale}
 Cw_sink0 sink0 vss {0.15f*cap_scale*wire_scale}
 Cw_dump_up0 dump_up0 vss {0.15f*cap_scale*wire_scale}
@@ -114,13 +129,13 @@ Cw_dn1_d dn1_d vss {0.15f*cap_scale*wire_scale}
 
 * Half 1 core
 Nsrc1 src1 vbp vdd vdd pmos_slvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_edge+end_edge} pdej={24*fin_edge+end_edge} $ same as half 0
-Nup1_sw ctrl up1_b src1 vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
-Nup1_dump dump_up1 up1_d src1 vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
-Ndump_up1 dump_up1 dump_up1 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
+Nup1_sw ctrl up1_b src1 vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
+Nup1_dump dump_up1 up1_d src1 vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ mirrors the ctrl switch
+Ndump_up1 dump_up1 dump_up1 vss vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge} $ as above
 Nsink1 sink1 vref vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge} $ as above
 Ndn1_sw ctrl dn1_d sink1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ as above
 Ndn1_dump dump_dn1 dn1_b sink1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge} $ as above
-Ndump_dn1 dump_dn1 dump_dn1 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
+Ndump_dn1 dump_dn1 dump_dn1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_edge+end_edge} pdej={6*fin_edge+end_edge} $ as above
 Cw_src1 src1 vss {0.15f*cap_scale*wire_scale}
 Cw_sink1 sink1 vss {0.15f*cap_scale*wire_scale}
 Cw_dump_up1 dump_up1 vss {0.15f*cap_scale*wire_scale}

@@ -512,13 +512,26 @@ def test_failed_simulation_is_an_error(tmp_path):
         loop.vco_run(setup, "broken", [(5, 0.38, 1.0, 0.5e-9, 0.3e-9)])
 
 
+def capacitance_log(values, start=1e6):
+    lines = ["Index   frequency       cap"]
+    for index, value in enumerate(values):
+        lines.append(f"{index}\t{start * 10 ** (index / 4):.6e}\t{value:.6e},\t0.000000e+00\t")
+    return "\n".join(lines) + "\n"
+
+
 def test_parse_capacitance():
-    log = ("Index   frequency       cap\n"
-           "0\t5.000000e+07\t4.372794e-16,\t0.000000e+00\t\n"
-           "1\t1.000000e+08\t4.383439e-16,\t0.000000e+00\t\n"
-           "2\t1.500000e+08\t4.399723e-16,\t0.000000e+00\t\n")
-    assert loop.parse_capacitance(log) == pytest.approx(4.385e-16, rel=1e-3)
+    # 10 fF behind a resistor with a 30 MHz corner, 1 fF directly on the node
+    freqs = 1e6 * 10 ** (np.arange(17) / 4)
+    values = 1e-15 + 10e-15 / (1 + (freqs / 30e6) ** 2)
+    direct, total = loop.parse_capacitance(capacitance_log(values))
+    assert direct == pytest.approx(1e-15, rel=2e-3)
+    assert total == pytest.approx(11e-15, rel=2e-3)
     with pytest.raises(MeasureError):
-        loop.parse_capacitance(log.replace("4.399723e-16", "-4.399723e-16"))
+        loop.parse_capacitance(capacitance_log(-values))
     with pytest.raises(MeasureError):
-        loop.parse_capacitance("\n".join(log.splitlines()[:3]))
+        loop.parse_capacitance(capacitance_log(values[:16]))
+    rising = values[::-1]
+    with pytest.raises(MeasureError):
+        loop.parse_capacitance(capacitance_log(rising))
+
+

@@ -159,21 +159,26 @@ def test_offset_residual(residual, met):
     assert rows["residual offset after trim, worst of 8 seeds"].met is met
 
 
-MISMATCH_FIGURE = "UP/DN mismatch, worst of codes 7, 15, track"
+MISMATCH_FIGURE = "UP/DN mismatch with the pulse, codes 7, 15, track, ctrl 0.25 and 0.44 V"
 
 
 def mismatch_log(values):
-    return "".join(f"{name} = {value}\n" for name, value in zip(crossed.MISMATCH, values))
+    return "".join(f"{name} = {value}\n" for name, value in zip(crossed.PULSE_MISMATCH, values))
 
 
 def test_mismatch_worst_in_both_orders():
-    values = [0.01] * 9
-    values[2], values[7] = -0.06, 0.02
-    row = rows_of("pd_cp", mismatch_log(values), case="ss")[MISMATCH_FIGURE]
+    values = [0.01] * 6
+    values[1], values[4] = -0.06, 0.02
+    row = rows_of("pd_cp_pulse", mismatch_log(values), case="ss")[MISMATCH_FIGURE]
     assert row.value == "6.00 %" and not row.met
-    values[2], values[7] = 0.02, -0.049
-    row = rows_of("pd_cp", mismatch_log(values), case="ss")[MISMATCH_FIGURE]
+    values[1], values[4] = 0.02, -0.049
+    row = rows_of("pd_cp_pulse", mismatch_log(values), case="ss")[MISMATCH_FIGURE]
     assert row.value == "4.90 %" and row.met
+
+
+def test_mismatch_missing_figure_fails():
+    row = rows_of("pd_cp_pulse", mismatch_log([0.01] * 5), case="ss")[MISMATCH_FIGURE]
+    assert not row.met and "missing" in row.value
 
 
 def test_dac_lsb_and_settling():
