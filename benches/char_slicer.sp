@@ -72,7 +72,8 @@ let failures = 0
 * on its metastable point, where the slvt drivers leak about 12 uA at ss and the current
 * steps back by that much between codes.
 if mode = 1
-  option noopiter
+  * At ff and -40 C one code in about sixty needs more than the default 100 iterations
+  option noopiter itl1=500
   let c = code
   while c <= last
     alter vcode dc = c
