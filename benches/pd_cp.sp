@@ -166,7 +166,7 @@ alterparam s_g3=0
 alterparam s_track=0
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_up7_250 find i(vsweep) at=0.250
 set i_up7_250 = "$&i_up7_250"
 meas dc i_up7_345 find i(vsweep) at=0.345
@@ -183,7 +183,7 @@ alterparam s_g3=0
 alterparam s_track=0
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_dn7_250 find i(vsweep) at=0.250
 set i_dn7_250 = "$&i_dn7_250"
 meas dc i_dn7_345 find i(vsweep) at=0.345
@@ -200,7 +200,7 @@ alterparam s_g3=1
 alterparam s_track=0
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_up15_250 find i(vsweep) at=0.250
 set i_up15_250 = "$&i_up15_250"
 meas dc i_up15_345 find i(vsweep) at=0.345
@@ -217,7 +217,7 @@ alterparam s_g3=1
 alterparam s_track=0
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_dn15_250 find i(vsweep) at=0.250
 set i_dn15_250 = "$&i_dn15_250"
 meas dc i_dn15_345 find i(vsweep) at=0.345
@@ -234,7 +234,7 @@ alterparam s_g3=0
 alterparam s_track=1
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_upt_250 find i(vsweep) at=0.250
 set i_upt_250 = "$&i_upt_250"
 meas dc i_upt_345 find i(vsweep) at=0.345
@@ -251,7 +251,7 @@ alterparam s_g3=0
 alterparam s_track=1
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_dnt_250 find i(vsweep) at=0.250
 set i_dnt_250 = "$&i_dnt_250"
 meas dc i_dnt_345 find i(vsweep) at=0.345
@@ -268,7 +268,7 @@ alterparam s_g3=0
 alterparam s_track=0
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_up0_250 find i(vsweep) at=0.250
 set i_up0_250 = "$&i_up0_250"
 meas dc i_up0_345 find i(vsweep) at=0.345
@@ -285,7 +285,7 @@ alterparam s_g3=0
 alterparam s_track=1
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_up0t_250 find i(vsweep) at=0.250
 set i_up0t_250 = "$&i_up0t_250"
 meas dc i_up0t_345 find i(vsweep) at=0.345
@@ -302,7 +302,7 @@ alterparam s_g3=1
 alterparam s_track=1
 alterparam s_preset=0
 reset
-dc vsweep 0.25 0.44 0.095
+dc vsweep 0.25 0.441 0.0955
 meas dc i_up15t_250 find i(vsweep) at=0.250
 set i_up15t_250 = "$&i_up15t_250"
 meas dc i_up15t_345 find i(vsweep) at=0.345

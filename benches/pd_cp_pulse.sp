@@ -6,7 +6,7 @@ Charge pump UP/DN charge with the pulse, at the ends of the control window
 * At ss and -40 C ngspice found no operating point for the bias loop without a
 * guess for vbn, nor for the sleeping ring without a shunt on every node. The
 * 1 Tohm shunts carry under 1 pA.
-.option rshunt=1e12
+.option rshunt=1e12 itl1=500
 .nodeset v(vbn)=0.34
 vdd vdd 0 {vdd}
 vss vss 0 0
