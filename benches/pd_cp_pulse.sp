@@ -5,9 +5,9 @@ Charge pump UP/DN charge with the pulse, at the ends of the control window
 * Supplies and bias
 * At ss and -40 C ngspice found no operating point for the bias loop without a
 * guess for vbn, nor for the sleeping ring without a shunt on every node. The
-* 1 Tohm shunts carry under 1 pA.
+* 1 Tohm shunts carry under 1 pA. The guess for ctrl lets code 15 at 0.25 V converge there.
 .option rshunt=1e12 itl1=500
-.nodeset v(vbn)=0.34
+.nodeset v(vbn)=0.34 v(ctrl)=0.3
 vdd vdd 0 {vdd}
 vss vss 0 0
 vwake wake_src 0 {vdd}
