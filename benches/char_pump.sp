@@ -1,4 +1,4 @@
-Narvo detector and charge pump: charge into a held ctrl, and pump current at every code
+Narvo detector and charge pump: charge into ctrl behind the loop resistor, and pump current at every code
 .include header.spice
 .include cells.spice
 .include stimulus.spice
@@ -28,7 +28,10 @@ cw_up1 up1 0 {0.15f*cap_scale*wire_scale}
 cw_dn1 dn1 0 {0.15f*cap_scale*wire_scale}
 cw_vbn vbn 0 {0.15f*cap_scale*wire_scale}
 
-* Held ctrl
-* The pump current into ctrl is read in vprobe, positive when it raises ctrl.
-vprobe ctrl ctrl_hold 0
-vhold ctrl_hold 0 {ctrl_v}
+* Held C1 behind the loop resistor
+* C1 stands as a held plate, so each pulse moves ctrl by Icp*R as in the macro, which is
+* where the pump's replica sets the UP current. The pump current into ctrl is read in
+* vprobe, positive when it raises ctrl.
+vprobe ctrl ctrl_r 0
+rloop ctrl_r plate {1.2k*res_scale}
+vhold plate 0 {ctrl_v}
