@@ -249,7 +249,7 @@ plan and the finding stays on ``signoff/pending``.
      - The deserialiser bench drives ideal-shaped clocks, so it passes while the lane at ss with doubled wire loads loses 9 of 160 bits on D180.
      - high
      - The bench takes its clocks from the macro's own clock buffers and divider, and the flops were mended on the failing mechanism found there.
-     - DESER_TEST
+     - The deserialiser bench on the macro's clock buffers, dummies and divider, with four real slicers as its data: no error in 432 bits at tt, ss, ff, ss with doubled wire loads, ss at -40 C and ff at 125 C and 0.665 V (``make crossed``). The stretch row ``prbs_double_wire`` in the sign-off run.
    * - 19
      - The CTLE's boost follows gm times Rs, 5.0 to 11.6 dB at the crossings, and the stage compresses 2 dB at 0.5 Vppd because the tail runs out.
      - medium
@@ -304,17 +304,17 @@ plan and the finding stays on ``signoff/pending``.
      - The charge pump runs out of headroom at the ends of the control range during a pulse, and its mismatch is measured only statically.
      - medium
      - The pump's mismatch is measured with the pulse at the drain's extremes for ``ctrl`` 0.25 and 0.44 V. The logic's narrower span for ``centre`` is not built yet.
-     - PUMP_TEST
+     - The pulse mismatch bench (detector, pump, loop filter and VCO, C1 held at 0.25 and 0.44 V, codes 7 and 15 and tracking gain) at tt, ss, ff and the four crossings, and at ss with doubled wire loads (``make crossed``). The characterisation drives C1 through the loop resistor, so the model's charge per decision carries the same jump.
    * - 30
      - The VCO table is taken with linear clock loads and stepped points, and the lane starts 7.5 MHz off 4 GHz at ff.
      - medium
      - Each table point is taken as the lane takes it.
-     - TABLE_TEST
+     - A deck that starts the static blocks as the lane does, against the table: within 0.6 MHz at tt, ss, ff and ss with doubled wire loads. The lane prints its VCO error at the moment ``preset`` falls at every corner in the sign-off run and at ss with doubled wire loads.
    * - 31
      - A 0.04-UI acquisition step leaves the pump 58 to 85 mV of headroom at ``ctrl`` 0.5 V.
      - high
      - The ``ctrl`` window tops out at 0.44 V, the VCO bands overlap at least 30 % inside 0.25 to 0.44 V, and the pump is measured at the drain's extremes.
-     - VCO_TEST The larger acquisition current is not built yet.
+     - The VCO bench with every band at 0.25, 0.345 and 0.44 V at tt, ss, ff, the four crossings and ss with doubled wire loads: 4 GHz in reach everywhere, adjacent bands overlapping at least 39.7 %, Kvco 1.54 to 2.44 GHz/V. The pulse mismatch bench above. The larger acquisition current is not built yet.
    * - 32
      - A line idling at zero differential starts the gear timer and pumps C1 on false votes.
      - high
