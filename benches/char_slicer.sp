@@ -72,8 +72,9 @@ let failures = 0
 * on its metastable point, where the slvt drivers leak about 12 uA at ss and the current
 * steps back by that much between codes.
 if mode = 1
-  * At ff and -40 C one code in about sixty needs more than the default 100 iterations
-  option noopiter itl1=500
+  * At ff and -40 C one code's operating point in about sixty finds no solution without a
+  * shunt on every node. 1 Tohm carries under 1 pA against microamps of trim current.
+  option noopiter rshunt=1e12
   let c = code
   while c <= last
     alter vcode dc = c

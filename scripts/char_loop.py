@@ -1060,10 +1060,21 @@ def drift_slopes(supply, temp, delta):
             "vco_temp_slope_per_c": (warm - nominal) / nominal / delta, "nominal_hz": nominal}
 
 
+def acquisition_currents(currents):
+    """Mean of UP and DN at acquisition gain, by gain code."""
+    return (currents["up"][0] - currents["dn"][0]) / 2
+
+
 def choose_gain(currents, kvco):
     """Gain code whose acquisition current times Kvco is nearest the loop's target."""
-    mean = (currents["up"][0] - currents["dn"][0]) / 2
-    return int(np.argmin(np.abs(mean * kvco - KVCO_ICP_TARGET)))
+    return int(np.argmin(np.abs(acquisition_currents(currents) * kvco - KVCO_ICP_TARGET)))
+
+
+def gain_error_pct(current, kvco):
+    """How far Kvco times an acquisition current lies from the loop's target, in percent."""
+    if not (np.isfinite(current) and np.isfinite(kvco) and current > 0 and kvco > 0):
+        raise MeasureError(f"gain error: current {current} A, Kvco {kvco} Hz/V")
+    return float(100 * abs(current * kvco / KVCO_ICP_TARGET - 1))
 
 
 def characterise(folder, header, netlist, vdd):
@@ -1113,7 +1124,9 @@ def characterise(folder, header, netlist, vdd):
     }
     check_params(params)
     report = {"delay": delay, "vco": vco, "drift": drift, "currents": currents, "charges": charges,
-              "gain": gain, "taus": taus, "timing": timing, "ctrl_cap_total_f": ctrl_cap_total}
+              "gain": gain, "taus": taus, "timing": timing, "ctrl_cap_total_f": ctrl_cap_total,
+              "icp_acq_a": {f"code{code}": float(value)
+                            for code, value in enumerate(acquisition_currents(currents))}}
     return params, report
 
 

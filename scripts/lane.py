@@ -366,7 +366,20 @@ def model_bench(corner):
     figures = model_run.run(params, corner.folder / "model", comment=comment)
     figures["characterise_cpu_s"] = seconds
     figures.update({f"char_{key}": value for key, value in report.items()})
+    figures["loop_gain_error_pct"] = loop_gain_error(figures)
     return params, figures
+
+
+def loop_gain_error(figures):
+    """Kvco the logic measured times the pump current the characterisation measured at the gain
+    code the logic chose, against the loop's target, in percent."""
+    from scripts import char_loop
+    code = int(figures["cp_gain"])
+    try:
+        current = figures[f"char_icp_acq_a_code{code}"]
+    except KeyError:
+        raise MeasureError(f"no acquisition current for gain code {code}") from None
+    return char_loop.gain_error_pct(current, figures["kvco_hz_per_v"])
 
 
 def model_burst(params, folder, binary, logic, arrival_ui):
@@ -431,7 +444,7 @@ MODEL_FIGURES = ["band", "centre", "cp_gain", "trim_d0", "trim_d180", "trim_e90"
                  "kvco_hz_per_v", "lock_ui", "lock_worst_target_phase_ui", "lock_worst_offset_mhz",
                  "peaking_db", "peaking_formula_db", "bandwidth_mhz", "tolerance_uipp",
                  "scan_low", "scan_high", "scan_clipped", "scan_height_mv", "model_eye_height_mv",
-                 "model_eye_width_ui", "characterise_cpu_s", "model_cpu_s"]
+                 "model_eye_width_ui", "loop_gain_error_pct", "characterise_cpu_s", "model_cpu_s"]
 
 
 def main():

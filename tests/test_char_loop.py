@@ -535,3 +535,21 @@ def test_parse_capacitance():
         loop.parse_capacitance(capacitance_log(rising))
 
 
+
+
+def test_gain_error_against_the_target():
+    target = loop.KVCO_ICP_TARGET
+    assert loop.gain_error_pct(43e-6, 2e9) == pytest.approx(0.0, abs=1e-9)
+    assert loop.gain_error_pct(43e-6 * 0.67, 2e9) == pytest.approx(33.0, rel=1e-6)
+    assert loop.gain_error_pct(target / 1.5e9 * 1.1, 1.5e9) == pytest.approx(10.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop.gain_error_pct(-43e-6, 2e9)
+    with pytest.raises(MeasureError):
+        loop.gain_error_pct(43e-6, float("nan"))
+
+
+def test_acquisition_currents_are_the_mean_of_up_and_down():
+    currents = {"up": np.array([[40e-6, 50e-6], [10e-6, 12e-6]]),
+                "dn": np.array([[-44e-6, -54e-6], [-11e-6, -13e-6]])}
+    assert loop.acquisition_currents(currents) == pytest.approx([42e-6, 52e-6])
+    assert loop.choose_gain(currents, 2e9) == 0
