@@ -1070,11 +1070,13 @@ def choose_gain(currents, kvco):
     return int(np.argmin(np.abs(acquisition_currents(currents) * kvco - KVCO_ICP_TARGET)))
 
 
-def gain_error_pct(current, kvco):
-    """How far Kvco times an acquisition current lies from the loop's target, in percent."""
-    if not (np.isfinite(current) and np.isfinite(kvco) and current > 0 and kvco > 0):
-        raise MeasureError(f"gain error: current {current} A, Kvco {kvco} Hz/V")
-    return float(100 * abs(current * kvco / KVCO_ICP_TARGET - 1))
+def gain_error_pct(current, kvco, res_scale):
+    """How far the acquisition step, Kvco times Icp times R, lies from the loop's target, in
+    percent. The pump's current follows 1/R by design, so R's spread is counted with it."""
+    values = (current, kvco, res_scale)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"gain error: current {current} A, Kvco {kvco} Hz/V, R scale {res_scale}")
+    return float(100 * abs(current * kvco * res_scale / KVCO_ICP_TARGET - 1))
 
 
 def characterise(folder, header, netlist, vdd):
