@@ -153,163 +153,7 @@ meas tran p_cp avg cp_supply from=5n to=10.500n
 let p_pd_cp = p_pd + p_cp
 print delay_pd delay_up delay_dn delay_e90 c_ctrl_pump p_pd_cp
 
-* Static sweeps over the ctrl window, the preset current over 0.2 to 0.55 V
-* UP state: d0=1 e90=0 d180=0 e270=1. DN state: d0=1 e90=1 d180=0 e270=0.
-* Each result is kept in a variable because every sweep makes a new plot.
-alterparam s_d180=0
-alterparam s_e90=0
-alterparam s_e270=1
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=0
-alterparam s_track=0
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_up7_250 find i(vsweep) at=0.250
-set i_up7_250 = "$&i_up7_250"
-meas dc i_up7_345 find i(vsweep) at=0.345
-set i_up7_345 = "$&i_up7_345"
-meas dc i_up7_440 find i(vsweep) at=0.440
-set i_up7_440 = "$&i_up7_440"
-
-alterparam s_e90=1
-alterparam s_e270=0
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=0
-alterparam s_track=0
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_dn7_250 find i(vsweep) at=0.250
-set i_dn7_250 = "$&i_dn7_250"
-meas dc i_dn7_345 find i(vsweep) at=0.345
-set i_dn7_345 = "$&i_dn7_345"
-meas dc i_dn7_440 find i(vsweep) at=0.440
-set i_dn7_440 = "$&i_dn7_440"
-
-alterparam s_e90=0
-alterparam s_e270=1
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=1
-alterparam s_track=0
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_up15_250 find i(vsweep) at=0.250
-set i_up15_250 = "$&i_up15_250"
-meas dc i_up15_345 find i(vsweep) at=0.345
-set i_up15_345 = "$&i_up15_345"
-meas dc i_up15_440 find i(vsweep) at=0.440
-set i_up15_440 = "$&i_up15_440"
-
-alterparam s_e90=1
-alterparam s_e270=0
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=1
-alterparam s_track=0
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_dn15_250 find i(vsweep) at=0.250
-set i_dn15_250 = "$&i_dn15_250"
-meas dc i_dn15_345 find i(vsweep) at=0.345
-set i_dn15_345 = "$&i_dn15_345"
-meas dc i_dn15_440 find i(vsweep) at=0.440
-set i_dn15_440 = "$&i_dn15_440"
-
-alterparam s_e90=0
-alterparam s_e270=1
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=0
-alterparam s_track=1
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_upt_250 find i(vsweep) at=0.250
-set i_upt_250 = "$&i_upt_250"
-meas dc i_upt_345 find i(vsweep) at=0.345
-set i_upt_345 = "$&i_upt_345"
-meas dc i_upt_440 find i(vsweep) at=0.440
-set i_upt_440 = "$&i_upt_440"
-
-alterparam s_e90=1
-alterparam s_e270=0
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=0
-alterparam s_track=1
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_dnt_250 find i(vsweep) at=0.250
-set i_dnt_250 = "$&i_dnt_250"
-meas dc i_dnt_345 find i(vsweep) at=0.345
-set i_dnt_345 = "$&i_dnt_345"
-meas dc i_dnt_440 find i(vsweep) at=0.440
-set i_dnt_440 = "$&i_dnt_440"
-
-alterparam s_e90=0
-alterparam s_e270=1
-alterparam s_g0=0
-alterparam s_g1=0
-alterparam s_g2=0
-alterparam s_g3=0
-alterparam s_track=0
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_up0_250 find i(vsweep) at=0.250
-set i_up0_250 = "$&i_up0_250"
-meas dc i_up0_345 find i(vsweep) at=0.345
-set i_up0_345 = "$&i_up0_345"
-meas dc i_up0_440 find i(vsweep) at=0.440
-set i_up0_440 = "$&i_up0_440"
-
-alterparam s_e90=0
-alterparam s_e270=1
-alterparam s_g0=0
-alterparam s_g1=0
-alterparam s_g2=0
-alterparam s_g3=0
-alterparam s_track=1
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_up0t_250 find i(vsweep) at=0.250
-set i_up0t_250 = "$&i_up0t_250"
-meas dc i_up0t_345 find i(vsweep) at=0.345
-set i_up0t_345 = "$&i_up0t_345"
-meas dc i_up0t_440 find i(vsweep) at=0.440
-set i_up0t_440 = "$&i_up0t_440"
-
-alterparam s_e90=0
-alterparam s_e270=1
-alterparam s_g0=1
-alterparam s_g1=1
-alterparam s_g2=1
-alterparam s_g3=1
-alterparam s_track=1
-alterparam s_preset=0
-reset
-dc vsweep 0.25 0.441 0.0955
-meas dc i_up15t_250 find i(vsweep) at=0.250
-set i_up15t_250 = "$&i_up15t_250"
-meas dc i_up15t_345 find i(vsweep) at=0.345
-set i_up15t_345 = "$&i_up15t_345"
-meas dc i_up15t_440 find i(vsweep) at=0.440
-set i_up15t_440 = "$&i_up15t_440"
-
+* Preset current over 0.2 to 0.55 V
 alterparam s_e90=0
 alterparam s_e270=1
 alterparam s_g0=1
@@ -344,31 +188,12 @@ set i_pre_dn_375 = "$&i_pre_dn_375"
 meas dc i_pre_dn_550 find i(vsweep) at=0.550
 set i_pre_dn_550 = "$&i_pre_dn_550"
 
-* Icp at 0.345 V, static mismatch as (UP + DN)/mean with DN a negative current, both drains at ctrl
-let icp_code0 = $i_up0_345
-let icp_code7 = $i_up7_345
-let icp_code15 = $i_up15_345
-let icp_code0_track = $i_up0t_345
-let icp_code7_track = $i_upt_345
-let icp_code15_track = $i_up15t_345
+* Preset current, the worst over both states and the three levels
 let i_preset_up = $i_pre_up_375
 let i_preset_dn = $i_pre_dn_375
-print icp_code0 icp_code7 icp_code15 icp_code0_track icp_code7_track icp_code15_track
 print i_preset_up i_preset_dn
 compose i_preset_all values $i_pre_up_200 $i_pre_up_375 $i_pre_up_550 $i_pre_dn_200 $i_pre_dn_375 $i_pre_dn_550
 let i_preset_worst = vecmax(abs(i_preset_all))
 print i_preset_worst
-let mismatch_250 = 2*($i_up7_250 + $i_dn7_250)/($i_up7_250 - $i_dn7_250)
-let mismatch_345 = 2*($i_up7_345 + $i_dn7_345)/($i_up7_345 - $i_dn7_345)
-let mismatch_440 = 2*($i_up7_440 + $i_dn7_440)/($i_up7_440 - $i_dn7_440)
-print mismatch_250 mismatch_345 mismatch_440
-let mismatch_code15_250 = 2*($i_up15_250 + $i_dn15_250)/($i_up15_250 - $i_dn15_250)
-let mismatch_code15_345 = 2*($i_up15_345 + $i_dn15_345)/($i_up15_345 - $i_dn15_345)
-let mismatch_code15_440 = 2*($i_up15_440 + $i_dn15_440)/($i_up15_440 - $i_dn15_440)
-print mismatch_code15_250 mismatch_code15_345 mismatch_code15_440
-let mismatch_track_250 = 2*($i_upt_250 + $i_dnt_250)/($i_upt_250 - $i_dnt_250)
-let mismatch_track_345 = 2*($i_upt_345 + $i_dnt_345)/($i_upt_345 - $i_dnt_345)
-let mismatch_track_440 = 2*($i_upt_440 + $i_dnt_440)/($i_upt_440 - $i_dnt_440)
-print mismatch_track_250 mismatch_track_345 mismatch_track_440
 .endc
 .end
