@@ -5,6 +5,72 @@ Each design failure met on the way, with its cause and the fix. Figures are from
 the block's own bench on the schematic, or on the RLGC model for the channel,
 unless a note names the lane run.
 
+Junction capacitance
+--------------------
+
+The kit's cards leave the junction section empty, so until every device carried
+``asej``, ``adej``, ``psej`` and ``pdej`` the circuits had no drain or source
+junction at all. With the geometry of the architecture on all 532 device lines,
+the blocks ran slower and the slicer characterisation stopped. The table gives
+the figures that moved: before (the block benches of the earlier ``make crossed``
+and the sign-off run on commit 3580ee8), with junctions and the blocks unchanged
+(block benches on this design, a run of ``scripts/crossed.py`` by hand), and
+after the redesign (``make crossed`` as committed in the corners table, and lane
+bench runs by hand on the committed circuits). All are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (tt / ss / ff)
+     - Before
+     - Junctions, blocks unchanged
+     - After the redesign
+   * - VCO band 15 at 0.44 V (GHz)
+     - 8.37 / 6.18 at 0.55 V
+     - 7.23 / 5.35 / 9.33
+     - 7.11 / 5.51 / 8.87
+   * - VCO band 0 at 0.25 V (GHz)
+     - 2.68 / 2.08 / 3.37 at 0.2 V
+     - 2.43 / 1.89 / 3.06
+     - 3.18 / 2.62 / 3.84
+   * - VCO at ss with doubled wires, band 15 at 0.44 V (GHz)
+     - 4.56 at 0.55 V
+     - 4.09
+     - 4.22
+   * - Kvco the logic measured (GHz/V)
+     - 1.77 / 1.85 / 2.39
+     - not run
+     - 2.04 / 1.85 / 2.14
+   * - Loop delay, end to end (UI)
+     - 1.20 / 1.22 / 1.06
+     - not run
+     - 1.25 / 1.37 / 1.17
+   * - Slicer clock to Q at 20 mV (ps)
+     - 21.6 / 30.8 / 16.1
+     - 33.3 / 45.9 / 24.9
+     - 23.8 / 32.4 / 17.7
+   * - Divider output delay (ps)
+     - 31 / 44 / 23
+     - 35.6-37.3 / 49.9-52.3 / 25.3-27.5
+     - unchanged
+   * - Deserialiser at ss with doubled wires
+     - 0 errors on ideal clocks
+     - 8 errors at 35 ps on ideal clocks
+     - 0 in 432 bits on the macro's clocks
+   * - Energy of the lane at tt (pJ/bit)
+     - 0.158
+     - not run
+     - 0.177
+   * - Control-node capacitance (fF)
+     - 0.51
+     - not run
+     - 0.94 directly, 9 to 13 in all
+
+The control node's total counts the 10 fF that the pump's replica amplifier
+reads ``ctrl`` through (behind 500 kohm), which lies outside the loop's band.
+The notes below give each block's change.
+
 Lane bench
 ----------
 
