@@ -673,41 +673,47 @@ Known limitations
 -----------------
 
 The design is pre-layout, and no analog block is drawn yet. Only the logic has
-a layout. These budgets are not met:
+a layout. Every device carries its junction geometry by the rule of the
+architecture, and every local and clock net an estimated wire load. These
+budgets and rows are not met:
 
-* The CTLE compresses 1.97, 2.02 and 1.41 dB at tt, ss and ff on a 0.5 Vppd
+* At tt the model's lock from the transistor lane's start phase and codes is
+  19.9 UI against the lane's 12.9 UI, over the 4 UI of the own row
+  ``lock_agreement``. The two phase tracks lie within about 0.01 UI, but just
+  before ``track`` rises the model's acquisition dither touches +0.055 UI and
+  the lane's +0.045 UI, so only the model leaves the 0.05 UI window.
+* The pump fault aimed at the lock row (a base unit at half its fins) is no
+  longer caught, because the worst lock is now set by the acquisition dither
+  until ``track`` rises. The acquisition step that the logic trims from Kvco
+  lies 13.3 % from its target at ss against the 10 % planned.
+* The CTLE compresses 1.97, 2.01 and 1.42 dB at tt, ss and ff on a 0.5 Vppd
   4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
-  eye height stays within 0.18 dB of the linear prediction.
+  eye height stays within 0.17 dB of the linear prediction at ss. Its peaking at
+  4 GHz leaves 7 to 9 dB at four crossings (9.73 dB at ss and -40 C, 6.72 dB at
+  ff, 125 C and 0.665 V with a 0.42 V input, 5.01 dB at ss with passives 20 %
+  low and 11.61 dB at ff with passives 20 % high). Three designs were tried.
 * The centring DAC follows the supply and reaches only 0.521 V at ss against the
-  0.55 V planned, and the logic still finds 4 GHz inside its range.
-* The transistor lane took 560 to 721 CPU seconds a corner in the sign-off run on
-  commit af2a77a, with the flow routing beside it, against the 10 minutes planned.
-* The characterisation for the model took 224 to 317 CPU seconds a corner in that
-  run against the 3 minutes planned.
-* The model's 32-ns line step leaves 1.2 to 1.7 % of the skin-effect tail
-  unsettled against the 1 % planned.
-* CI took 31 min 31 s on a fresh clone (commit af2a77a) against the 30 minutes
-  aimed at. The flow adds about 43 CPU minutes to the sign-off and the layout
-  fault's copy of it about 11 minutes to the fault runs.
-* The VCO starts 7.5 MHz off 4 GHz when ``preset`` falls at ff against the
-  5 MHz planned, for a cause not found yet.
-* The CTLE's peaking at 4 GHz leaves its 7 to 9 dB at four crossings, with
-  9.76 dB at ss and -40 C, 6.71 dB at ff, 125 C and 0.665 V with a 0.42 V input,
-  5.00 dB at ss with passives 20 % low and 11.64 dB at ff with passives 20 % high.
-* The charge pump's UP/DN mismatch is 5.30 % at ss with passives 20 % low
-  against 5 %.
-* The slicer trim reaches only ±135.5 mV at ff with passives 20 % high against
-  ±200 mV, although the residual offset there is 5.36 mV.
-* The offset bench does not complete at ss and -40 C, because two of its 240
-  transients lose their operating point.
-* With every wire load doubled at ss the lane makes 9 errors in 160 bits, so the
-  stretch row ``prbs_double_wire`` is unmet after five recorded attempts.
+  0.55 V planned, and the logic still finds 4 GHz inside the 0.25 to 0.44 V
+  window the pump's headroom allows.
+* The slicer's trim transfer is convex, 1.2 mV a code near zero at tt against
+  the 1.8 mV planned, so that it still reaches ±239 mV at ff with passives 20 %
+  high.
+* At ss with every wire load doubled, the slicer's clock to Q is 36.5 ps
+  against 35 ps, the pump's mismatch with the pulse 5.69 % against 5 %, and the
+  divider's delay 60.7 to 63.3 ps.
+* The transistor lane, the characterisation for the model, the model's line step
+  and CI's time miss their budgets (``signoff/pending`` gives the figures).
 * In the routed logic ``track`` leaves 0.34 ns after its ``clk_1g`` edge at the
   slow corner, 2.7 UI that the RTL and the lane do not see, so at ss the late end
   of the gear window moves from 22.4 to about 25.1 UI against the 24 UI planned.
 * The link budget's loop bandwidth by the formula is 1.1 to 1.75 times the
   model's, and the gap has not been sized.
-* The characterised control-node capacitance reads 0.51 fF at every corner
-  against the 30 fF budgeted, which has not been looked into.
+* The gear timer in the macro, the counting clock ``clk_count``, the model's
+  payload wander and the logic's power from activity are planned and not built.
+* The lane bench starts its static blocks from their operating point with the
+  devices' internal nodes at zero, which lifts C1 0.5 to 3.6 mV over the DAC's
+  output during the first nanoseconds. The model's VCO table is taken from the
+  same start, so the lane's VCO error at ``preset`` is that of the testbench,
+  which a chip that sleeps with ``preset`` high does not have.
 
 The stretch row ``lock_fast`` is also unmet, at 23.7 to 25.9 UI against 16 UI.

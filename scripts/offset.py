@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -41,6 +42,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "offset"))
     args = parser.parse_args()
+    started = clock.monotonic()
     try:
         folder, header, netlist = corners.bench_setup(args.corner, args.dir, ["strongarm"])
         results = run(folder / "offset", header, netlist)
@@ -50,6 +52,7 @@ def main():
     for key, value in results.items():
         print(f"{key} = {value:.4g}")
     print(f"seeds = {SEEDS}")
+    corners.print_bench_times(started)
     return 0
 
 
