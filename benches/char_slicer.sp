@@ -72,9 +72,14 @@ let failures = 0
 * on its metastable point, where the slvt drivers leak about 12 uA at ss and the current
 * steps back by that much between codes.
 if mode = 1
-  * At ff and -40 C one code's operating point in about sixty finds no solution without a
-  * shunt on every node. 1 Tohm carries under 1 pA against microamps of trim current.
-  option noopiter rshunt=1e12
+  option noopiter
+  * A few codes' operating points find no solution at one corner or another, and a shunt
+  * on every node with more iterations cures them while it breaks others, so the script
+  * runs a group again with shunt = 1 when it fails. 1 Tohm carries under 1 pA against
+  * microamps of trim current.
+  if shunt = 1
+    option itl1=500 rshunt=1e12
+  end
   let c = code
   while c <= last
     alter vcode dc = c

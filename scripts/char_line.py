@@ -24,6 +24,7 @@ from scripts.measure import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LINE_DECK = ROOT / "benches" / "char_line.sp"
 SLICER_DECK = ROOT / "benches" / "char_slicer.sp"
+OP_FAILED = "The operating point could not be simulated successfully"
 BENCH_PARTS = ["channel", "bench_tx"]
 LEAVES = ["rx_frontend", "ctle", "bias", "strongarm"]
 WORKERS = 6
@@ -354,11 +355,12 @@ def analyse_line(waves, bits, load_r, stops):
 
 # Slicer measurements
 
-def slicer_stimulus(mode, vdd, code=0, last=0, centre=0.0, span=SPAN, steps=FULL_STEPS, q_start=None):
+def slicer_stimulus(mode, vdd, code=0, last=0, centre=0.0, span=SPAN, steps=FULL_STEPS, q_start=None,
+                    shunt=False):
     q_start = vdd / 2 if q_start is None else q_start
     return (f".csparam mode={mode}\n.csparam code={code}\n.csparam last={last}\n"
             f".csparam centre={centre:.9g}\n.csparam span={span:.9g}\n.csparam steps={steps}\n"
-            f".csparam supply={vdd}\n.param q_start={q_start}\n")
+            f".csparam supply={vdd}\n.csparam shunt={int(shunt)}\n.param q_start={q_start}\n")
 
 
 def read_threshold(text):
@@ -479,6 +481,11 @@ def bracket(code, thresholds, currents):
 
 # Characterisation
 
+def run_group(name):
+    """The CPU-time group of a slicer run's folder name: its code and any retry suffix dropped."""
+    return re.sub(r"_-?\d+(_shunted)?$", "", name)
+
+
 def measure_all(folder, header, netlist, vdd):
     """All runs and figures at one corner; returns the model's values and the check figures."""
     folder = Path(folder)
@@ -492,9 +499,20 @@ def measure_all(folder, header, netlist, vdd):
         return text
 
     def slicer(name, stimulus):
-        group = re.sub(r"_-?\d+$", "", name)
+        group = run_group(name)
         return run(lane.stage(folder / name, SLICER_DECK, header, netlist, stimulus), "char_slicer_done",
                    group)
+
+    def trim_current(first, last):
+        name = f"trim_current_{first}"
+        try:
+            return slicer(name, slicer_stimulus(1, vdd, first, last, q_start=0.0))
+        except MeasureError:
+            log = folder / name / "deck.log"
+            if not log.is_file() or OP_FAILED not in log.read_text(errors="replace"):
+                raise
+        # the same codes once more, with every node shunted
+        return slicer(f"{name}_shunted", slicer_stimulus(1, vdd, first, last, q_start=0.0, shunt=True))
 
     def threshold(code, centre=0.0, span=SPAN, steps=FULL_STEPS):
         stimulus = slicer_stimulus(0, vdd, code, centre=centre, span=span, steps=steps)
@@ -506,9 +524,7 @@ def measure_all(folder, header, netlist, vdd):
     with ThreadPoolExecutor(max_workers=corners.workers(WORKERS)) as pool:
         line_jobs = {name: pool.submit(run, path, "char_line_done", "line")
                      for name, path in line_folders.items()}
-        current_jobs = [pool.submit(slicer, f"trim_current_{first}",
-                                    slicer_stimulus(1, vdd, first, last, q_start=0.0))
-                        for first, last in CURRENT_GROUPS]
+        current_jobs = [pool.submit(trim_current, first, last) for first, last in CURRENT_GROUPS]
         full_jobs = {code: pool.submit(threshold, code, 0.0, *((ZERO_SPAN, ZERO_STEPS) if code == 0 else
                                                               (SPAN, FULL_STEPS)))
                      for code in FULL_CODES}

@@ -335,3 +335,15 @@ def test_no_prediction_outside_the_measured_codes():
     assert char_line.predict(96, measured, currents) is None
     assert char_line.bracket(96, measured, currents) == (0.0, char_line.SPAN, char_line.FULL_STEPS)
     assert char_line.predict(32, measured, currents) == pytest.approx(64e-3, rel=0.02)
+
+
+def test_run_group_drops_code_and_retry():
+    assert char_line.run_group("trim_current_-64") == "trim_current"
+    assert char_line.run_group("trim_current_-64_shunted") == "trim_current"
+    assert char_line.run_group("threshold_127") == "threshold"
+    assert char_line.run_group("clk_to_q") == "clk_to_q"
+
+
+def test_slicer_stimulus_names_the_shunt():
+    assert ".csparam shunt=0\n" in char_line.slicer_stimulus(1, 0.7, -64, -1)
+    assert ".csparam shunt=1\n" in char_line.slicer_stimulus(1, 0.7, -64, -1, shunt=True)
