@@ -41,15 +41,17 @@ and the run that made it, and the plots.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/narvo.toml`, run by
-`.ci/run` on a fresh clone of commit 3580ee8 with an empty HOME, unless a line
-names another run. That `.ci/run` took 33 min 4 s on 8 cores with every bench at
-every corner in parallel, against the 30 minutes aimed at (`signoff/pending`,
-`ci_time`). A later run on commit af2a77a, with the router on eight threads, gave
-the same figures in 31 min 31 s. Its lane and model figures are the same as those of the run on
-commit f711e0d, which the plots read. Lane figures are from the transistor lane (schematic), model figures
-from the real-number model parameterised from transistor runs of the blocks at
-the same corner, and logic figures from the RTL.
+Every device of the macro carries its junction geometry, and the figures below
+are from the junction-loaded circuits. The ss, ff and doubled-wire columns come
+from the lane benches of a `.ci/run` on a fresh clone of commit 5d9fafb with an
+empty HOME, stopped after those benches had ended because the tt characterisation
+lost an operating point in its trim-current deck. The tt column comes from a lane
+bench run by hand on commit 06f1c74, which carries the same circuits. Commit
+54e456d, which reruns a trim-current group that fails with every node shunted,
+has the sign-off run that gates this landing, and the datasheet names that run's
+table where it stands. Lane figures are from the transistor lane (schematic),
+model figures from the real-number model parameterised from transistor runs of
+the blocks at the same corner, and logic figures from the RTL.
 
 ### Transistor lane
 
@@ -66,24 +68,24 @@ for its stretch row and which gates nothing.
 
 | figure | tt | ss | ff | ss, wire loads doubled | limit |
 |---|---|---|---|---|---|
-| PRBS7 errors after the preamble | 0 | 0 | 0 | 9 | 0 (0 stretch) |
+| PRBS7 errors after the preamble | 0 | 0 | 0 | 0 | 0 (0 stretch) |
 | bits compared | 159 | 159 | 158 | 160 | at least 127 |
-| eye height at the data-slicer inputs (mVppd) | 248 | 281 | 203 | 280 | at least 60 at ss |
-| eye width there (UI) | 0.86 | 0.85 | 0.92 | 0.85 | at least 0.45 at ss |
-| energy, VCO and clock buffers included (pJ/bit) | 0.158 | 0.136 | 0.200 | 0.169 | at most 0.9 at tt |
-| lock time from the first preamble edge at the slicers (UI) | 12.0 | 17.9 | 14.7 | 18.8 | |
-| start phase against the settled phase (UI) | +0.40 | -0.15 | -0.08 | -0.21 | |
-| `track` after the first preamble edge (UI) | 19.7 | 19.9 | 19.6 | 19.9 | 16 to 24 |
-| VCO error at the moment `preset` falls (MHz) | 3.6 | 2.7 | 7.5 | 1.1 | 5 planned |
-| band, centring, gain and trim codes from the logic | 5, 74, 10; -3 -3 0 0 | 9, 76, 11; -3 -3 0 0 | 1, 145, 3; -3 -3 0 0 | 14, 96, 12; -3 -3 0 0 | |
-| CPU time of the transistor run, in the run on commit f711e0d (s) | 637 | 584 | 657 | 538 | 600 planned |
+| eye height at the data-slicer inputs (mVppd) | 248 | 277 | 203 | 278 | at least 60 at ss |
+| eye width there (UI) | 0.86 | 0.84 | 0.92 | 0.84 | at least 0.45 at ss |
+| energy, VCO and clock buffers included (pJ/bit) | 0.177 | 0.152 | 0.219 | 0.186 | at most 0.9 at tt |
+| lock time from the first preamble edge at the slicers (UI) | 12.9 | 19.9 | 0.0 | 12.1 | |
+| start phase of the recovered clock (UI) | +0.34 | -0.26 | +0.02 | -0.29 | |
+| `track` after the first preamble edge (UI) | 19.8 | 19.9 | 19.6 | 19.9 | 16 to 24 |
+| VCO error at the moment `preset` falls (MHz) | 0.65 | 0.52 | -0.85 | 0.06 | 5 planned |
+| band, centring, gain and trim codes from the logic | 3, 144, 7; -3 -3 0 0 | 8, 111, 11; -3 -3 0 0 | 0, 77, 5; -3 -3 0 0 | 14, 147, 15; -3 -3 0 0 | |
+| CPU time of the transistor run (s) | 818 | 751 | 946 | 764 | 600 planned |
+| wall and CPU time of the whole lane bench (s) | 1370, 1317 | 1274, 1289 | 1520, 1484 | 1298, 1256 | |
 
-Over the eight start phases of `make phases` (a separate run of this design, not
-CI), the lane makes no error at tt or ss; the eye stays at 248 mV and 0.85 to
-0.89 UI at tt and at 281 mV and 0.83 to 0.87 UI at ss, and the lock time spans
-12.5 to 23.1 UI at tt and 7.1 to 21.6 UI at ss. The nine errors at ss with
-doubled wire loads come from the deserialiser's C2MOS flops, not the eye; the
-design notes record the five attempts.
+The lane at ss with every wire load doubled now makes no error in 160 bits, so
+the stretch row is met: the deserialiser's D180 hop was mended on a bench that
+takes its clocks from the macro's own clock buffers and divider (design notes,
+Deserialiser clocks at ss with doubled wire loads). The lane at ff starts within
+0.02 UI of its settled phase, so its lock time is zero.
 
 The eye is measured on the differential CTLE output at the clock edges that the
 recovered clock put on the data slicers, over the payload, and the width is the
@@ -91,50 +93,60 @@ span of sampling offsets over which that eye stays open. The energy is the
 supply energy over the payload divided by its bits. The lock time is counted
 until the recovered clock stays within 0.05 UI of its settled phase, the mean
 over the last whole PRBS7 period of the burst (127 UI), and is judged over the
-32-UI preamble, because on the payload the clock follows the pattern by up to
-0.05 UI. The CPU times were taken with every bench running at once on 8 cores.
+32-UI preamble. The CPU and wall times of the ss, ff and doubled-wire columns
+were taken with the other benches running beside them on 8 cores.
 
 ### Model
 
 The model bench, `scripts/lane.py --bench model`, characterises the blocks on
 transistors at the corner (line step, CTLE compression, slicer offset, trim
-transfer and clock to Q, charge per detector decision, VCO table with its supply
-and temperature slopes, centring DAC, loop delay end to end), trains the logic
-on the model, and runs the lock sweep, jitter transfer, jitter tolerance and
-margin scan. `doc/model.rst` gives the equations. These figures are from the
-lane bench's own model runs in the same sign-off run, which repeat the model
-bench's.
+transfer and clock to Q, charge per detector decision into C1 through the loop
+resistor, VCO table taken from a start like the lane's, centring DAC, loop delay
+end to end, control-node capacitance), trains the logic on the model, and runs
+the lock sweep, jitter transfer, jitter tolerance and margin scan.
+`doc/model.rst` gives the equations. These figures are from the same lane
+benches.
 
 | figure | tt | ss | ff | ss, wire loads doubled | limit |
 |---|---|---|---|---|---|
-| lock, worst of phase steps -0.45 to +0.45 UI at -5, 0 and +5 MHz (UI) | 25.9 | 23.7 | 23.8 | 24.5 | at most 28 (16 stretch) |
-| jitter peaking, simulated (dB) | 0.33 | 0.25 | 0.57 | 0.29 | at most 1.5 |
-| jitter peaking by the formula (dB) | 0.28 | 0.18 | 0.41 | 0.19 | |
-| jitter transfer bandwidth (MHz) | 163 | 156 | 240 | 160 | |
-| sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.58 | 0.54 | 0.62 | 0.52 | |
-| loop delay, data edge to VCO phase slope (UI) | 1.20 | 1.22 | 1.06 | 1.55 | 1.5 planned |
-| Kvco the logic measured (GHz/V) | 1.77 | 1.85 | 2.39 | 1.73 | 1.5 to 2.5 planned |
-| CPU time of the characterisation, in the run on commit f711e0d (s) | 347 | 343 | 362 | 355 | 180 planned |
-| CPU time of the model runs, Verilator build included, in the run on commit f711e0d (s) | 48 | 48 | 48 | 43 | 60 planned |
+| lock, worst of phase steps -0.45 to +0.45 UI at -5, 0 and +5 MHz (UI) | 23.8 | 24.6 | 24.2 | 25.3 | at most 28 (16 stretch) |
+| jitter peaking, simulated (dB) | 0.38 | 0.41 | 0.58 | 0.25 | at most 1.5 |
+| jitter peaking by the formula (dB) | 0.28 | 0.18 | 0.42 | 0.19 | |
+| jitter transfer bandwidth (MHz) | 162 | 161 | 242 | 157 | |
+| sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.62 | 0.54 | 0.64 | 0.54 | |
+| loop delay, data edge to VCO phase slope (UI) | 1.25 | 1.37 | 1.17 | 1.69 | 1.5 planned at ss |
+| Kvco the logic measured (GHz/V) | 2.04 | 1.85 | 2.14 | 1.52 | 1.5 to 2.5 planned |
+| acquisition step Kvco*Icp*R from its target (%) | 5.5 | 13.3 | 9.2 | 9.9 | 10 planned |
+| pump current at gain code 7, acquisition (uA) | 44.5 | 37.2 | 60.0 | | |
+| control-node capacitance, directly and in all (fF) | 0.94, 11.1 | 0.95, 13.2 | 0.93, 9.1 | 1.14, 13.5 | 30 planned |
+| CPU time of the characterisation (s) | 444 | 475 | 518 | 488 | 180 planned |
+| CPU time of the model runs, Verilator build included (s) | 50 | 58 | 67 | 60 | 60 planned |
 
 The lock sweep is taken on the preamble pattern, continued for the whole burst.
 The tolerance is an estimate from the model: 4000 bits a point with 0.02 UI rms
 random jitter on the transmitter and no other noise, and zero errors as the
-pass mark, so it says nothing of a low error rate.
+pass mark, so it says nothing of a low error rate. The tt step error is from the
+pump currents of that run's characterisation, since the figure was printed
+only from a later commit. The control node's total counts the 10 fF behind
+500 kohm through which the pump's replica amplifier reads `ctrl`.
 
-### Model against transistors
+### Model against the schematic
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| margin scan on the model, in millivolts through the trim table (mVppd) | 248 | 275 | 206 | |
-| height agreement with the transistor eye (%) | 0.2 | 2.2 | 1.3 | at most 20 |
-| model eye width (UI) | 0.860 | 0.814 | 0.907 | |
-| width agreement (%) | 0.6 | 4.5 | 1.0 | at most 20 |
-| model lock time from the lane's start phase and codes (UI) | 12.5 | 21.6 | 16.6 | |
-| lock agreement (UI) | 0.5 | 3.7 | 1.9 | at most 4 |
+| margin scan on the model, in millivolts through the trim table (mVppd) | 248 | 273 | 207 | |
+| height agreement with the schematic eye (%) | 0.04 | 1.3 | 1.8 | at most 20 |
+| model eye width (UI) | 0.849 | 0.808 | 0.898 | |
+| width agreement (%) | 1.6 | 3.4 | 2.4 | at most 20 |
+| model lock time from the lane's start phase and codes (UI) | 19.9 | 18.5 | 0.0 | |
+| lock agreement (UI) | 6.9 | 1.3 | 0.0 | at most 4 |
 
-`doc/plots/lock_tt.png` shows the two phase tracks of the tt lane run, and
-`doc/plots/margin_ss.png` the model's margin-scan limits on both eyes at ss.
+The lock agreement misses at tt. `doc/plots/lock_tt.png` shows the two phase
+tracks of that run within about 0.01 UI of each other, but just before `track`
+rises at 19.8 UI the model's acquisition dither touches +0.055 UI and the lane's
++0.045 UI, so only the model leaves the 0.05 UI window (`signoff/pending`).
+`doc/plots/margin_ss.png` shows the model's margin-scan limits on both eyes at
+ss.
 
 ### Logic
 
@@ -155,7 +167,9 @@ address; `doc/logic.rst` gives the sequences.
 
 ### Logic layout
 
-The `flow` bench (`scripts/flow_bench.py`, `make flow`) runs `flow/run.sh`: the
+The logic did not change with the circuits, so these figures are from the
+sign-off run on commit 3580ee8. The `flow` bench (`scripts/flow_bench.py`,
+`make flow`) runs `flow/run.sh`: the
 stock OpenROAD flow on `rx_digital` with synthesis at the slow corner and timing
 repaired at slow and fast together, then each corner timed alone on the
 extracted parasitics of the routed block with a 5 % derate. A constraint check
@@ -179,36 +193,39 @@ at 8 Gb/s, a figure of our own beside the macro's energy row. In the routed
 logic `track` leaves later than the ideal edge that the RTL and the lane use, so
 at ss the gear window's late end passes the 24 UI planned (`signoff/pending`,
 `gear_window_routed`). The flow takes about 15 minutes on four free cores,
-nearly all of it in detailed routing, and in CI its router takes the cores that
-the single-threaded simulations leave.
+nearly all of it in detailed routing. In CI it now routes on two threads, and
+`.ci/run` takes the second thread off the cores it gives signoff.
 
 ### Blocks
 
 Block figures come from each block's own bench under `benches/`, run at every
-corner on the schematic by `make crossed` on this design (`doc/corners_table.rst`,
-which also holds the crossings), except the channel, the CTLE's compression and
-the pump current, which come from hand runs of their benches when those blocks
-last changed. CI runs only the lane, model, offset, review-case and crossed-row
-benches, so these are not re-run on every landing:
+corner on the schematic by `make crossed` on the junction-loaded circuits
+(`doc/corners_table.rst`, which also holds the crossings), except the channel,
+the CTLE's compression and the pump current. The channel comes from a hand run of
+its check when it last changed, the compression from hand runs of its bench on
+the junction-loaded CTLE, and the pump current from the lane bench's own
+characterisation in the sign-off run. CI runs only the lane, model, offset,
+review-case and crossed-row benches, so the others are not re-run on every
+landing:
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | channel | differential S21 at 4 GHz between 50-ohm ports, via to via (dB) | -8.00 | -8.00 | -8.00 | `scripts/channel.py` |
 | channel | the same with both 150 fF pads (dB) | -8.30 | -8.30 | -8.30 | `scripts/channel.py` |
-| front end | worst return loss to 4 GHz (dB) | -20.2 | -16.2 | -17.6 | `rx_frontend.sp` |
+| front end | worst return loss to 4 GHz (dB) | -19.9 | -16.1 | -17.6 | `rx_frontend.sp` |
 | front end | `vterm` (V) | 0.450 | 0.428 | 0.473 | `rx_frontend.sp` |
-| CTLE | peaking at 4 GHz over DC (dB) | 8.9 | 8.2 | 8.3 | `ctle_ac.sp` |
-| CTLE | compression, 0.5 Vppd sine at 4 GHz (dB) | 1.97 | 2.02 | 1.41 | `ctle_compression.sp` |
-| slicer | clock to Q at 20 mV (ps) | 21.6 | 30.8 | 16.1 | `strongarm.sp` |
-| slicer | trim threshold at code +127 (mV) | 356 | 450 | 241 | `strongarm_trim.sp` |
-| charge pump | Icp at gain code 7, acquisition (uA) | 44.2 | 36.9 | 57.2 | `pd_cp.sp` |
-| charge pump | worst UP/DN mismatch | 0.4 % | 2.4 % | 0.2 % | `pd_cp.sp` |
+| CTLE | peaking at 4 GHz over DC (dB) | 8.85 | 8.20 | 8.30 | `ctle_ac.sp` |
+| CTLE | compression, 0.5 Vppd sine at 4 GHz (dB) | 1.97 | 2.01 | 1.42 | `ctle_compression.sp` |
+| slicer | clock to Q at 20 mV (ps) | 23.8 | 32.4 | 17.7 | `strongarm.sp` |
+| slicer | trim threshold at code +127 (mV) | 450 | 450 | 450 | `strongarm_trim.sp` (the bench's search limit) |
+| charge pump | Icp at gain code 7, acquisition (uA) | 44.5 | 37.2 | 60.0 | characterisation in the lane bench |
+| charge pump | worst UP/DN mismatch with the pulse, `ctrl` 0.25 and 0.44 V | 2.71 % | 4.53 % | 3.18 % | `pd_cp_pulse.sp` |
 | loop filter | C1 error 200 ns after preset, 50 mV start (mV) | 0.006 | 0.25 | 0.001 | `preset.sp` |
 | centring DAC | LSB (mV) | 1.31 | 1.23 | 1.38 | `preset.sp` |
-| VCO | band 0 at 0.2 V and band 15 at 0.55 V (GHz) | 2.68, 8.37 | 2.08, 6.18 | 3.37, 10.78 | `vco.sp` |
-| clock buffers | worst quadrature error (ps) | 0.79 | 1.15 | 0.67 | `clock_buffer.sp` |
-| divider | clk to `clk_1g` (ps) | 31 | 44 | 23 | `divider.sp` |
-| deserialiser | bit errors at divider delays of 10, 35 and 60 ps | 0 of 432 | 0 of 432 | 0 of 432 | `deser4.sp` |
+| VCO | band 0 at 0.25 V and band 15 at 0.44 V (GHz) | 3.18, 7.11 | 2.62, 5.51 | 3.84, 8.87 | `vco.sp` |
+| clock buffers | worst quadrature error (ps) | 0.84 | 1.08 | 0.66 | `clock_buffer.sp` |
+| divider | clk to `clk_1g` (ps) | 36 to 37 | 50 to 52 | 25 to 28 | `divider.sp` |
+| deserialiser | bit errors on the macro's clocks, `clk_1g` loaded 0, 8 and 16 fF | 0 of 432 | 0 of 432 | 0 of 432 | `deser4.sp` |
 
 The CTLE misses its 1-dB compression budget on a full-swing 4 GHz sine, but on
 the channel's PRBS7 output at full launch its eye height is within 0.18 dB of the
@@ -217,71 +234,65 @@ carries the cubic term that the characterisation fits. The centring DAC reaches
 only 0.521 V at ss against 0.55 V planned, and the logic still finds 4 GHz inside
 its range. 
 
-In the same sign-off run the residual slicer offset after trim is 4.8, 4.2 and
-3.8 mV at tt, ss and ff (worst of eight seeds of 15 mV threshold mismatch on
-every device of one slicer cell, `scripts/offset.py`), against 8 mV. Two rows of
-our own keep the fixed cases of the second plan review: the CTLE input residual
-during offset calibration with the far end driving a static level (98 uV at ss,
-at most 1 mV) and the pump current into `ctrl` while `preset` is high (9.6 nA at
-ss, at most 100 nA), both from `scripts/review_cases.py`. A third, the lock
-agreement above, keeps finding 12 of the third review.
+In the `.ci/run` on commit 5d9fafb the residual slicer offset after trim is
+3.66, 1.08 and 3.60 mV at tt, ss and ff (worst of eight seeds of 15 mV threshold
+mismatch on every device of one slicer cell, `scripts/offset.py`), against 8 mV.
+Two rows of our own keep the fixed cases of the second plan review: the CTLE
+input residual during offset calibration with the far end driving a static
+level (98 uV at ss, at most 1 mV) and the pump current into `ctrl` while
+`preset` is high (41.5 nA at ss, at most 100 nA), both from
+`scripts/review_cases.py`. A third, the lock agreement above, keeps finding 12
+of the third review.
 
 Five planted slips check that the benches catch a designer's error: a PRBS31
 checker with its feedback tap one stage early, aimed at the logic bench; a
-charge-pump base unit drawn at half its fins, aimed at the model's lock row (a
-model bench run at tt on a patched copy gave 31.0 UI against 23.6 with the
-previous VCO); the gate switches of one slicer's negative trim bank wired
-from the code bits instead of their complements, aimed at the residual offset
-row (29.97 mV on a patched copy at every corner against 3.8 to 4.8 mV, runs of
-`scripts/offset.py` by hand); a cap on the detailed router's iterations left
-in the flow's configuration, aimed at the route row (175 violations in the
-sign-off's fault run); and input delays that name only the `data` ports, leaving the
-`edges` inputs of the logic untimed, aimed at the flow's setup row. The
-sign-off run catches the first four. The constraint check stops the fifth after
-synthesis, so the bench gives no figure, and signoff counts that as no catch;
-it stays on `signoff/pending` as a listed miss. `signoff/pending` lists every open
-item with its reason.
+charge-pump base unit drawn at half its fins, aimed at the model's lock row; the
+gate switches of one slicer's negative trim bank wired from the code bits
+instead of their complements, aimed at the residual offset row (29.97 mV at tt
+on a patched copy, a run of `scripts/offset.py` by hand); a cap on the detailed
+router's iterations left in the flow's configuration, aimed at the route row;
+and input delays that name only the `data` ports, leaving the `edges` inputs of
+the logic untimed, aimed at the flow's setup row. The pump slip no longer moves
+the lock past 28 UI: model bench runs on a patched copy lock in 25.0, 22.1 and
+24.2 UI at tt, ss and ff, because the worst lock is now set by the acquisition
+dither until `track` rises, although the acquisition step's error moves from
+5.5 to 27 % at tt. The constraint check stops the fifth slip after synthesis,
+so the bench gives no figure. Both stay on `signoff/pending` as listed misses,
+which lists every open item with its reason.
 
 ### Corners beyond the sign-off
 
 `doc/corners.rst` records the runs kept out of CI, each table written by its
 make target:
 
-- `make crossed`: every leaf block's bench at the three corners and at four
+- `make crossed`: every leaf block's bench at the three corners, at four
   crossings of the ranges (ss at -40 C, ff at 125 C and 0.665 V, ss with
-  resistors and capacitors 20 % low, ff with them 20 % high). 156 of 168
-  figures meet their block budgets. The centring DAC's settling at ss and
-  -40 C was mended and is kept as the sign-off row `preset_cold` (0.45 mV
-  against 1 mV). The CTLE's peaking at four crossings, the pump's mismatch and
-  the trim range at one each, and the offset bench at ss and -40 C, which does
-  not complete, stay on `signoff/pending` with their figures.
-- `make wires`: the lane bench at ss with the wire loads as estimated and with
-  every one doubled. The VCO now reaches 4.56 GHz there (3.52 GHz before), the
-  lane locks in 18.8 UI with the eye unchanged at 280 mV and 0.85 UI, and the
-  loop delay grows from 1.22 to 1.55 UI, but the deserialiser's C2MOS flops race
-  and 9 of 160 bits are wrong, so the stretch row stays unmet after five
-  recorded attempts (design notes, Deserialiser clocks at ss with doubled wire
-  loads).
-- `make phases`: the lane at tt and ss from eight start phases across the
-  half-rate clock period. No errors at any of them; eye 248 mV at tt and
-  281 mV at ss at every start, lock 12.5 to 23.1 UI at tt and 7.1 to 21.6 UI at
-  ss, against the CI lane's single start.
-- `make drift`: at tt with the supply 2 % low after training, the lane on the
-  trained codes starts about 87 MHz slow and never locks in the burst; on the
-  centring code that one re-centring count on the model gives, it starts
-  4.8 MHz low, locks in 13.2 UI and makes no error in 159 bits.
+  resistors and capacitors 20 % low, ff with them 20 % high) and at ss with
+  doubled wire loads, on the junction-loaded circuits. 180 of 192 figures meet
+  their block budgets. The CTLE's peaking misses at four crossings after three
+  recorded designs, and at ss with doubled wire loads the slicer's clock to Q
+  (36.5 ps), the pump's mismatch with the pulse (5.69 %) and the divider's delay
+  (60.7 to 63.3 ps) miss, all listed on `signoff/pending`. The detector and pump
+  bench stopped at ff and at ss and -40 C in static sweeps that have since left
+  it. The slicer's trim range, the offset bench at ss and -40 C and the pump's
+  mismatch at the crossings are now met.
+- `make wires`, `make phases` and `make drift` were not run again on the
+  junction-loaded circuits. Their tables in `doc/corners.rst` are from the
+  design before, and say so. The doubled-wire lane above stands in for
+  `make wires`.
 
+## Plots
 ## Plots
 
 | plot | made by |
 |---|---|
 | `doc/plots/channel_loss.png` | `doc/plots/plot_channel.py` from the channel's AC bench and the S21 computed from the same RLGC values, channel alone and with both pads (bench models, no corner spread) |
-| `doc/plots/eye_tt.png`, `eye_ff.png` | `doc/plots/plot_eye.py` from lane bench runs at tt and ff (`python3 scripts/lane.py --bench lane --corner tt`, seed 1) on the logic's codes, schematic |
-| `doc/plots/eye_ss.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the two lane runs of `make wires`, ss with wire loads as estimated and doubled, schematic |
-| `doc/plots/margin_ss.png` | `doc/plots/plot_margin.py`: the model's margin-scan limits drawn on the model's eye and on the transistor eye, from the ss run of `make wires` |
-| `doc/plots/lock_tt.png` | `doc/plots/plot_lock.py` from the tt lane run above: the recovered clock's phase on the transistor lane and on the model from the same start phase and codes |
-| `doc/plots/training_tt.png` | `doc/plots/plot_training.py`: bring-up on the model at tt (band search, centring, loop gain, offset trims) from `scripts/model_run.py` on the tt parameters of the sign-off run on commit f711e0d, beside the lock trajectory of that run's tt lane |
-| `doc/plots/transfer.png` | `doc/plots/plot_transfer.py`: jitter transfer of the model at tt, ss and ff from the same sign-off run's model traces |
+| `doc/plots/eye_tt.png` | `doc/plots/plot_eye.py` from the lane bench run by hand at tt on commit 06f1c74 (`python3 scripts/lane.py --bench lane --corner tt`, seed 1) on the logic's codes, schematic |
+| `doc/plots/eye_ss.png`, `eye_ff.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the lane benches at ss, ff and ss with doubled wire loads of the `.ci/run` on commit 5d9fafb, schematic |
+| `doc/plots/margin_ss.png` | `doc/plots/plot_margin.py`: the model's margin-scan limits drawn on the model's eye and on the transistor eye, from the ss lane bench of that run |
+| `doc/plots/lock_tt.png` | `doc/plots/plot_lock.py` from the tt lane run on commit 06f1c74: the recovered clock's phase on the transistor lane and on the model from the same start phase and codes |
+| `doc/plots/training_tt.png` | `doc/plots/plot_training.py`: bring-up on the model at tt (band search, centring, loop gain, offset trims) from the same tt run, beside the lock trajectory of its lane |
+| `doc/plots/transfer.png` | `doc/plots/plot_transfer.py`: jitter transfer of the model at tt (the run on commit 06f1c74), ss and ff (the `.ci/run` on commit 5d9fafb) |
 | `doc/plots/layout.png` | `doc/plots/plot_layout.py`: routing metals of the routed `rx_digital` from `make flow` |
 
 Each plot names its run in its title.
@@ -298,7 +309,7 @@ Each plot names its run in its title.
 | `make layout` | the same, then the layout plot |
 | `make budget` | the link budget from the last sign-off run, the channel bench and a `make crossed` run, into `doc/link_budget.rst` |
 | `make lint` | Verilator lint of the logic with -Wall |
-| `make check` | lint, then the tests of the project's own measurements beside `signoff run signoff/narvo.toml` |
+| `make check` | lint, the tests of the project's own measurements, then `signoff run signoff/narvo.toml` on `SIGNOFF_JOBS` cores |
 | `make plots` | the channel plot, and the eye, lock and margin plots of a fresh lane run at the corner |
 | `make crossed` | every leaf block's bench at the corners and the four crossings, into `doc/corners_table.rst` (about 80 CPU minutes) |
 | `make wires` | the lane bench at ss with wire loads as estimated and doubled, into `doc/wires_table.rst` |
@@ -307,7 +318,11 @@ Each plot names its run in its title.
 
 Each target first installs the Python packages in `requirements.txt` with pip.
 `.ci/run` installs Verilator and Icarus Verilog from Debian where they are
-missing, runs `make check` and prints `signoff/pending`.
+missing, runs `make check` with one run a core (the flow on two threads, and
+signoff on one core fewer), and prints its own wall and CPU time, each bench's
+wall and CPU time from its log, and `signoff/pending`. By hand, `NARVO_JOBS`
+sets how many ngspice runs a script keeps going at once; in a signoff run each
+bench keeps one.
 
 The project needs these tools on PATH: ngspice 45, Verilator 5, Icarus Verilog
 13, Yosys, OpenROAD with the OpenROAD flow scripts at `FLOW_HOME`, KLayout with
