@@ -387,12 +387,12 @@ simulations of the logic. The layout rows of the logic come from the routed and
 extracted layout of the OpenROAD flow, which times its own slow and fast corners
 in one run, so their figures stand in the tt column.
 
-The run was ``signoff run signoff/narvo.toml``, started by ``.ci/run`` on a
-fresh clone of commit 3580ee8, and took 33 min 4 s on 8 cores. Its lane and
-model figures are the same as those of the run on commit f711e0d, which the
-plots and the link budget read. The transistor
-lane runs on the band, centring, gain and trim codes that the logic found on the
-model at the same corner. ngspice's
+The table is from the sign-off run on commit 3580ee8, before every device
+carried its junction geometry, and is kept until a whole sign-off run of the
+junction-loaded circuits is recorded here. The junction-loaded lane and model
+figures are in the table after it. The transistor lane runs on the band,
+centring, gain and trim codes that the logic found on the model at the same
+corner. ngspice's
 devices are silent in transient, so a PRBS row shows that the eye and the lock
 hold over the bits compared (158 to 160 a corner), not a bit error rate. The
 jitter tolerance is an estimate from the model over 8 amplitudes of 4000 bits
@@ -401,7 +401,9 @@ errors as the pass mark.
 
 .. include:: datasheet_table.rst
 
-The lane bench of the same run also gives these figures, which no row holds.
+The junction-loaded circuits give these figures in the lane benches of the
+``.ci/run`` on commit 5d9fafb (ss, ff and ss with doubled wire loads) and of a
+lane bench run by hand on commit 06f1c74 (tt), which carry the same circuits.
 The lock time is counted from the first preamble edge at the slicers until the
 recovered clock stays within 0.05 UI of its settled phase.
 
@@ -414,61 +416,97 @@ recovered clock stays within 0.05 UI of its settled phase.
      - ss
      - ff
      - ss, wire loads doubled
-     - Planned
+     - Limit or plan
+   * - PRBS7 errors after the preamble, in bits compared
+     - 0 in 159
+     - 0 in 159
+     - 0 in 158
+     - 0 in 160
+     - 0 in at least 127
    * - Eye height at the data-slicer inputs (mVppd)
      - 248
-     - 281
+     - 277
      - 203
-     - 280
-     -
+     - 278
+     - at least 60 at ss
    * - Eye width there (UI)
      - 0.86
-     - 0.85
+     - 0.84
      - 0.92
-     - 0.85
-     -
+     - 0.84
+     - at least 0.45 at ss
    * - Energy, VCO and clock buffers included (pJ/bit)
-     - 0.158
-     - 0.136
-     - 0.200
-     - 0.169
-     -
+     - 0.177
+     - 0.152
+     - 0.219
+     - 0.186
+     - at most 0.9 at tt
    * - Lock time (UI)
-     - 12.0
-     - 17.9
-     - 14.7
-     - 18.8
+     - 12.9
+     - 19.9
+     - 0.0
+     - 12.1
      -
    * - ``track`` after the first preamble edge (UI)
-     - 19.7
+     - 19.8
      - 19.9
      - 19.6
      - 19.9
      - 16 to 24
    * - VCO error when ``preset`` falls (MHz)
-     - 3.6
-     - 2.7
-     - 7.5
-     - 1.1
-     - 5
+     - 0.65
+     - 0.52
+     - -0.85
+     - 0.06
+     - 5 planned
+   * - Lock, worst phase step (UI, model)
+     - 23.8
+     - 24.6
+     - 24.2
+     - 25.3
+     - at most 28 (16 stretch)
+   * - Jitter peaking, simulated (dB, model)
+     - 0.38
+     - 0.41
+     - 0.58
+     - 0.25
+     - at most 1.5
+   * - Eye height and width agreement, model against schematic (%)
+     - 0.04, 1.6
+     - 1.3, 3.4
+     - 1.8, 2.4
+     - 2.6, 3.0
+     - at most 20
+   * - Lock agreement, model against schematic (UI)
+     - 6.9
+     - 1.3
+     - 0.0
+     - 9.6
+     - at most 4 (own row)
    * - Loop delay, data edge to VCO phase slope (UI, characterisation benches)
-     - 1.20
-     - 1.22
-     - 1.06
-     - 1.55
-     - 1.5
+     - 1.25
+     - 1.37
+     - 1.17
+     - 1.69
+     - 1.5 planned at ss
    * - Kvco measured by the logic on the model (GHz/V)
-     - 1.77
+     - 2.04
      - 1.85
-     - 2.39
-     - 1.73
-     - 1.5 to 2.5
+     - 2.14
+     - 1.52
+     - 1.5 to 2.5 planned
    * - Codes the logic found on the model (band, centre, ``cp_gain``)
-     - 5, 74, 10
-     - 9, 76, 11
-     - 1, 145, 3
-     - 14, 96, 12
+     - 3, 144, 7
+     - 8, 111, 11
+     - 0, 77, 5
+     - 14, 147, 15
      -
+   * - Residual slicer offset after trim (mV, schematic block bench)
+     - 3.66
+     - 1.08
+     - 3.60
+     -
+     - at most 8
 
 Plots
 -----
@@ -646,28 +684,18 @@ Further results
 Runs kept out of CI are recorded in the Corners document, each table written by
 its make target on the schematic.
 
-Every leaf block's own bench was run at the three corners and at four crossings
-of the ranges: ss at -40 C, ff at 125 C and 0.665 V, and ss and ff with
-resistors and capacitors 20 % low and high. 156 of 168 figures meet their block
-budgets (Corners, section Crossed corners). The centring DAC's settling at ss
-and -40 C was mended and is kept as the row ``preset_cold`` above. The other
-misses are listed under Known limitations.
+Every leaf block's own bench was run on the junction-loaded circuits at the
+three corners, at four crossings of the ranges (ss at -40 C, ff at 125 C and
+0.665 V, and ss and ff with resistors and capacitors 20 % low and high) and at ss
+with every wire load doubled. 180 of 192 figures meet their block budgets
+(Corners, section Crossed corners), and the misses are listed under Known
+limitations. The deserialiser makes no error in 432 bits at every point on a
+bench that takes its clocks from the macro's own clock buffers and divider.
 
-With every wire load doubled at ss, the VCO's top frequency falls from 6.12 to
-4.56 GHz and the trained band moves from 9 to 14, and the loop delay grows from
-1.22 to 1.55 UI. The eye hardly moves (281 and 280 mV, 0.85 UI), but the D180
-deserialiser loses 9 of 160 bits (Corners, section Doubled wire loads).
-
-From eight start phases across the half-rate clock period, the lane makes no
-error at tt or ss. The eye stays at 248 mV at tt and 281 mV at ss, and the lock
-time spans 12.5 to 23.1 UI at tt and 7.1 to 21.6 UI at ss (Corners, section
-Start phase).
-
-With the supply 2 % low after training at tt, the lane on the trained codes
-starts about 87 MHz slow and does not lock within the burst. On the centring
-code that one re-centring count on the model gives, it starts 4.8 MHz low,
-locks in 13.2 UI and makes no error in 159 bits (Corners, section Supply drift).
-This is why the logic re-centres in sleep.
+With every wire load doubled at ss, the trained band moves from 8 to 14, the
+loop delay grows from 1.37 to 1.69 UI, and the lane makes no error in 160 bits.
+The start-phase and supply-drift sweeps of the Corners document are from the
+design before the junctions and have not been run again.
 
 Known limitations
 -----------------
