@@ -517,35 +517,35 @@ Plots
 
 .. figure:: plots/eye_tt.png
 
-   Eye at the data-slicer inputs at tt, transistor lane (schematic), from ``python3 scripts/lane.py --bench lane --corner tt`` with seed 1.
+   Eye at the data-slicer inputs at tt, transistor lane (schematic), from ``python3 scripts/lane.py --bench lane --corner tt`` with seed 1, run by hand on commit 06f1c74.
 
 .. figure:: plots/eye_ss.png
 
-   Eye at the data-slicer inputs at ss with the wire loads as estimated, transistor lane (schematic), from ``make wires``.
+   Eye at the data-slicer inputs at ss, transistor lane (schematic), from the lane bench at ss of the ``.ci/run`` on commit 5d9fafb.
 
 .. figure:: plots/eye_ff.png
 
-   Eye at the data-slicer inputs at ff, transistor lane (schematic), from ``python3 scripts/lane.py --bench lane --corner ff`` with seed 1.
+   Eye at the data-slicer inputs at ff, transistor lane (schematic), from the lane bench at ff of the ``.ci/run`` on commit 5d9fafb.
 
 .. figure:: plots/eye_ss_wire2.png
 
-   Eye at the data-slicer inputs at ss with every wire load doubled, transistor lane (schematic), from ``make wires``.
+   Eye at the data-slicer inputs at ss with every wire load doubled, transistor lane (schematic), from the doubled-wire lane bench of that run.
 
 .. figure:: plots/margin_ss.png
 
-   Margin-scan limits of the model at ss (-136 and +139 mV) drawn on the model's eye and on the transistor eye, from ``make wires``.
+   Margin-scan limits of the model at ss drawn on the model's eye and on the transistor eye, from the lane bench at ss of the ``.ci/run`` on commit 5d9fafb.
 
 .. figure:: plots/lock_tt.png
 
-   Recovered-clock phase at tt on the transistor lane and on the model from the same start phase and codes, from ``python3 scripts/lane.py --bench lane --corner tt`` with seed 1.
+   Recovered-clock phase at tt on the transistor lane and on the model from the same start phase and codes, from the tt lane bench run by hand on commit 06f1c74.
 
 .. figure:: plots/training_tt.png
 
-   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) from ``python3 scripts/model_run.py`` on the tt parameter set of the sign-off run on commit f711e0d, beside the lock trajectory of a burst on the model and on the transistor lane from that sign-off run's tt lane bench.
+   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) from the tt lane bench run by hand on commit 06f1c74, beside the lock trajectory of a burst on the model and on the transistor lane from the same run.
 
 .. figure:: plots/transfer.png
 
-   Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the sign-off run on commit f711e0d.
+   Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the tt lane bench on commit 06f1c74 and of the ss and ff lane benches of the ``.ci/run`` on commit 5d9fafb.
 
 Logic implementation
 --------------------
@@ -642,7 +642,9 @@ Link budget
 channel loss, the eye at the data-slicer inputs, the loop numbers and the
 energy, and prints them beside the measured ones. Its full table is in the
 Link budget document, generated from the sign-off run of commit f711e0d, the
-channel bench and a ``make crossed`` run.
+channel bench and a ``make crossed`` run, all before the junctions. It has not
+been regenerated for the junction-loaded circuits, so its figures below are those
+of the earlier design.
 
 .. list-table::
    :header-rows: 1
