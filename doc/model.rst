@@ -91,6 +91,16 @@ temperature slopes, and s_K, s_f, δ_vdd, ΔT and f_off are the bench knobs
 ``knob_temp_delta_c`` and ``knob_vco_offset_hz``. With ``wake`` low the VCO
 stops and ``clk_1g`` stays low.
 
+The characterisation takes each band's shape from stepped runs of the clocking
+with its clock loads, and reads the two bands nearest 4 GHz at the ``ctrl`` that
+the lane's start leaves on C1, scaled by one start like the lane's near 4 GHz.
+The lane starts from zero state with only the static blocks' nodes set, and the
+centring DAC then sits 0.5 to 3.6 mV above its operating point for the first
+nanoseconds, so the table carries the testbench's start as the lane sees it.
+The pump's charges are taken into a held C1 through the loop resistor, so each
+pulse moves ``ctrl`` by Icp*R as in the macro, where the pump's replica sets the
+UP current.
+
 Deserialiser (``rxm_deser``)
 ----------------------------
 
