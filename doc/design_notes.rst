@@ -119,6 +119,18 @@ Lock agreement on the payload's wander
   the sign-off run gives 0.5, 3.7 and 1.9 UI of agreement. A span of 64 UI was
   tried first and still ended inside that wander.
 
+Lock agreement at tt after the junctions
+  On the junction-loaded circuits the model's burst from the tt lane's start
+  phase and codes locks in 19.9 UI against the lane's 12.9 UI, over the 4 UI of
+  the own row, while ss and ff agree within 1.3 UI. The two phase tracks lie
+  within about 0.01 UI of each other over the whole burst. Just before ``track``
+  rises at 19.8 UI the acquisition dither of the model touches +0.055 UI and that
+  of the lane +0.045 UI, so only the model leaves the 0.05 UI window and its lock
+  is counted from the end of that excursion. Taking the pump's charges through the
+  loop resistor (so the replica sees the pulse's jump) moved the model's figure
+  from 19.7 to 19.9 UI. The dither ends earlier with the gear timer of the plan,
+  which is not built, and the row stays listed.
+
 Channel
 -------
 
@@ -294,6 +306,15 @@ Trim current not monotonic at ss
   The trim-current deck now holds ``q`` and ``qb`` through a 2 ps transient
   before each code's operating point, and codes 118 to 127 rise in steps of
   about 1 uA.
+
+Trim-current operating points by corner
+  After the slicer redesign, one group of the characterisation's trim-current
+  deck still lost an operating point: code -89 at ff and -40 C, then, with
+  1 Tohm shunts on every node, a code of the -64 group at tt, which had converged
+  without them. More iterations alone cured the ff code in isolation but not
+  inside the group. Each setting cures codes that the other loses, so the script
+  now runs a failed group once more with the shunts and 500 iterations, and the
+  groups converge at tt and ff in hand runs of the line characterisation.
 
 Clocking
 --------
