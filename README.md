@@ -49,9 +49,9 @@ lost an operating point in its trim-current deck. The tt column comes from a lan
 bench run by hand on commit 06f1c74, which carries the same circuits. Commit
 54e456d, which reruns a trim-current group that fails with every node shunted,
 has the sign-off run that gates this landing. A `.ci/run` of it on a fresh clone
-gave the same tt and ss lane and model figures (the ss height agreement 1.29 %
-in both) before this document was written, and its remaining benches had not
-ended then. Lane figures are from the transistor lane (schematic),
+gave the same lane and model figures at tt, ss, ff and ss with doubled wire
+loads (the ss height agreement 1.29 % in both) before this document was written,
+and its flow and fault runs had not ended then. Lane figures are from the transistor lane (schematic),
 model figures from the real-number model parameterised from transistor runs of
 the blocks at the same corner, and logic figures from the RTL.
 
