@@ -19,7 +19,7 @@ UI = 125e-12
 PERIOD = 2 * UI
 F_VCO = 4e9
 # Kvco times the acquisition pump current that the logic trims to
-KVCO_ICP_TARGET = 2e9 * 43e-6
+KVCO_ICP_TARGET = measure.KVCO_ICP_TARGET
 T_MAX = 2e-12
 COMMON_MODE = 0.5
 SWING = 0.125
@@ -1068,15 +1068,6 @@ def acquisition_currents(currents):
 def choose_gain(currents, kvco):
     """Gain code whose acquisition current times Kvco is nearest the loop's target."""
     return int(np.argmin(np.abs(acquisition_currents(currents) * kvco - KVCO_ICP_TARGET)))
-
-
-def gain_error_pct(current, kvco, res_scale):
-    """How far the acquisition step, Kvco times Icp times R, lies from the loop's target, in
-    percent. The pump's current follows 1/R by design, so R's spread is counted with it."""
-    values = (current, kvco, res_scale)
-    if not all(np.isfinite(value) and value > 0 for value in values):
-        raise MeasureError(f"gain error: current {current} A, Kvco {kvco} Hz/V, R scale {res_scale}")
-    return float(100 * abs(current * kvco * res_scale / KVCO_ICP_TARGET - 1))
 
 
 def characterise(folder, header, netlist, vdd):

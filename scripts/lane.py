@@ -374,13 +374,12 @@ def loop_gain_error(figures, res_scale):
     """Kvco the logic measured times the pump current the characterisation measured at the gain
     code the logic chose, times the corner's loop resistor, against the loop's target, in
     percent."""
-    from scripts import char_loop
     code = int(figures["cp_gain"])
     try:
         current = figures[f"char_icp_acq_a_code{code}"]
     except KeyError:
         raise MeasureError(f"no acquisition current for gain code {code}") from None
-    return char_loop.gain_error_pct(current, figures["kvco_hz_per_v"], res_scale)
+    return measure.gain_error_pct(current, figures["kvco_hz_per_v"], res_scale)
 
 
 def model_burst(params, folder, binary, logic, arrival_ui):

@@ -324,3 +324,16 @@ def agreement_pct(model, transistor):
     if transistor <= 0:
         raise MeasureError(f"transistor figure {transistor} is not positive")
     return abs(model - transistor) / transistor * 100
+
+
+# Kvco times the acquisition current the loop is sized for, 2 GHz/V and 43 uA
+KVCO_ICP_TARGET = 2e9 * 43e-6
+
+
+def gain_error_pct(current, kvco, res_scale):
+    """How far the acquisition step, Kvco times Icp times R, lies from the loop's target, in
+    percent. The pump's current follows 1/R by design, so R's spread is counted with it."""
+    values = (current, kvco, res_scale)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"gain error: current {current} A, Kvco {kvco} Hz/V, R scale {res_scale}")
+    return float(100 * abs(current * kvco * res_scale / KVCO_ICP_TARGET - 1))

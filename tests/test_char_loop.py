@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from scripts import char_loop as loop
+from scripts import measure
 from scripts.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -539,18 +540,18 @@ def test_parse_capacitance():
 
 def test_gain_error_against_the_target():
     target = loop.KVCO_ICP_TARGET
-    assert loop.gain_error_pct(43e-6, 2e9, 1.0) == pytest.approx(0.0, abs=1e-9)
-    assert loop.gain_error_pct(43e-6 * 0.67, 2e9, 1.0) == pytest.approx(33.0, rel=1e-6)
-    assert loop.gain_error_pct(target / 1.5e9 * 1.1, 1.5e9, 1.0) == pytest.approx(10.0, rel=1e-6)
+    assert measure.gain_error_pct(43e-6, 2e9, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert measure.gain_error_pct(43e-6 * 0.67, 2e9, 1.0) == pytest.approx(33.0, rel=1e-6)
+    assert measure.gain_error_pct(target / 1.5e9 * 1.1, 1.5e9, 1.0) == pytest.approx(10.0, rel=1e-6)
     # a current raised by a low resistor is no error
-    assert loop.gain_error_pct(43e-6 / 0.8, 2e9, 0.8) == pytest.approx(0.0, abs=1e-9)
-    assert loop.gain_error_pct(43e-6, 2e9, 1.2) == pytest.approx(20.0, rel=1e-6)
+    assert measure.gain_error_pct(43e-6 / 0.8, 2e9, 0.8) == pytest.approx(0.0, abs=1e-9)
+    assert measure.gain_error_pct(43e-6, 2e9, 1.2) == pytest.approx(20.0, rel=1e-6)
     with pytest.raises(MeasureError):
-        loop.gain_error_pct(-43e-6, 2e9, 1.0)
+        measure.gain_error_pct(-43e-6, 2e9, 1.0)
     with pytest.raises(MeasureError):
-        loop.gain_error_pct(43e-6, float("nan"), 1.0)
+        measure.gain_error_pct(43e-6, float("nan"), 1.0)
     with pytest.raises(MeasureError):
-        loop.gain_error_pct(43e-6, 2e9, 0.0)
+        measure.gain_error_pct(43e-6, 2e9, 0.0)
 
 
 def test_acquisition_currents_are_the_mean_of_up_and_down():
