@@ -478,15 +478,26 @@ def pump_table(data):
 
 
 def scale_charges(charge, currents):
-    """Charges measured at CHARGE_CODE, scaled to every code by the mean of UP and DN current.
+    """Charges measured at CHARGE_CODE, scaled to every code by the pump's pulse current.
 
     charge[track] is the charge at CHARGE_CODE; returns 32 values, index track*16 + code.
     """
-    mean = (currents["up"] - currents["dn"]) / 2
+    pulse = pulse_currents(currents)
     out = []
     for track in (0, 1):
-        out += [charge[track] * mean[track, code] / mean[track, CHARGE_CODE] for code in range(16)]
+        out += [charge[track] * pulse[track, code] / pulse[track, CHARGE_CODE] for code in range(16)]
     return out
+
+
+def pulse_currents(currents):
+    """Current of a pump pulse by track and code: the DN current.
+
+    The replica sets the UP pulse's current equal to DN with the drains where a pulse puts them.
+    At a static operating point ctrl's filtered copy sits on ctrl itself, the replica's UP side
+    runs out of headroom and the static UP current reads far high (101 against 57 uA at ss, code
+    7), so UP is not averaged in.
+    """
+    return -np.asarray(currents["dn"])
 
 
 def ctrl_capacitance(setup, ctrl_v, band):
@@ -633,12 +644,12 @@ def start_ctrl(setup, code, name):
     logic = {"band": 0, "centre": code, "cp_gain": CHARGE_CODE}
     logic.update({f"trim_{slicer}": 0 for slicer in lane.SLICERS})
     idle = "".join(f"vemf{side} emf{side} 0 {lane.COMMON_MODE}\n" for side in "pn")
-    state, _ = lane.initial_state(folder, logic, idle, lane.T_STOP)
+    state, _ = lane.initial_state(folder, logic, idle)
     found = re.findall(r"(?m)^\.ic v\(xrx\.dac\)=(\S+)$", state)
     if len(found) != 1:
         raise MeasureError(f"no DAC operating point in the lane's initial state at code {code}")
     stop = START_WINDOW[1]
-    stimulus = idle + lane.control_sources(logic, setup.vdd, lane.T_STOP) + state
+    stimulus = idle + lane.control_sources(logic, setup.vdd) + state
     stimulus += f".option klu\n.tran 1p {stop:.6e} 0 {START_T_MAX} uic\n"
     # the lane's operating-point deck, run in time from its own initial state
     run = folder.prepare("start", "lane_op.sp", stimulus, lane.BENCH_PARTS)
@@ -1061,8 +1072,8 @@ def drift_slopes(supply, temp, delta):
 
 
 def acquisition_currents(currents):
-    """Mean of UP and DN at acquisition gain, by gain code."""
-    return (currents["up"][0] - currents["dn"][0]) / 2
+    """Pulse current at acquisition gain, by gain code."""
+    return pulse_currents(currents)[0]
 
 
 def choose_gain(currents, kvco):
@@ -1190,7 +1201,7 @@ def print_report(params, report, cpu):
     currents = report["currents"]
     for track, mode in ((0, "acq"), (1, "track")):
         for code in (0, 7, 15):
-            print(f"icp_{mode}_code{code}_ua = {(currents['up'][track, code] - currents['dn'][track, code]) / 2 * 1e6:.4g}")
+            print(f"icp_{mode}_code{code}_ua = {pulse_currents(currents)[track, code] * 1e6:.4g}")
     vco = report["vco"]
     print(f"vco_band = {vco['band']}")
     print(f"vco_ctrl_4ghz_v = {vco['ctrl']:.6g}")

@@ -287,10 +287,11 @@ def test_scale_charges_by_current():
 
 
 def test_choose_gain_picks_nearest_product():
-    up = np.array([30e-6 + 2e-6 * np.arange(16), 15e-6 + 1e-6 * np.arange(16)])
+    up = np.array([44e-6 + 3.5e-6 * np.arange(16), (44e-6 + 3.5e-6 * np.arange(16)) / 3])
     currents = {"up": up, "dn": -up}
     assert loop.choose_gain(currents, 1.955e9) == 7
-    assert loop.choose_gain(currents, 2.5e9) == 2
+    assert loop.choose_gain(currents, 2.5e9) == 3
+    assert loop.choose_gain(currents, 1.5e9) == 13
 
 
 # preset
@@ -419,7 +420,7 @@ def test_vco_stimulus_follows_ctrl_wave():
 def test_start_ctrl_without_dac_operating_point_fails(tmp_path, monkeypatch):
     setup = loop.Setup(tmp_path, HEADER, "* no cells\n", VDD)
     monkeypatch.setattr(loop.lane, "initial_state",
-                        lambda corner, logic, idle, gear: (".ic v(xrx.ctrl)=0.35\n", 0.0))
+                        lambda corner, logic, idle: (".ic v(xrx.ctrl)=0.35\n", 0.0))
     with pytest.raises(MeasureError):
         loop.start_ctrl(setup, 104, "start")
 
@@ -540,22 +541,23 @@ def test_parse_capacitance():
 
 def test_gain_error_against_the_target():
     target = loop.KVCO_ICP_TARGET
-    assert measure.gain_error_pct(43e-6, 2e9, 1.0) == pytest.approx(0.0, abs=1e-9)
-    assert measure.gain_error_pct(43e-6 * 0.67, 2e9, 1.0) == pytest.approx(33.0, rel=1e-6)
+    assert measure.gain_error_pct(66.7e-6, 2e9, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert measure.gain_error_pct(66.7e-6 * 0.67, 2e9, 1.0) == pytest.approx(33.0, rel=1e-6)
     assert measure.gain_error_pct(target / 1.5e9 * 1.1, 1.5e9, 1.0) == pytest.approx(10.0, rel=1e-6)
     # a current raised by a low resistor is no error
-    assert measure.gain_error_pct(43e-6 / 0.8, 2e9, 0.8) == pytest.approx(0.0, abs=1e-9)
-    assert measure.gain_error_pct(43e-6, 2e9, 1.2) == pytest.approx(20.0, rel=1e-6)
+    assert measure.gain_error_pct(66.7e-6 / 0.8, 2e9, 0.8) == pytest.approx(0.0, abs=1e-9)
+    assert measure.gain_error_pct(66.7e-6, 2e9, 1.2) == pytest.approx(20.0, rel=1e-6)
     with pytest.raises(MeasureError):
-        measure.gain_error_pct(-43e-6, 2e9, 1.0)
+        measure.gain_error_pct(-66.7e-6, 2e9, 1.0)
     with pytest.raises(MeasureError):
-        measure.gain_error_pct(43e-6, float("nan"), 1.0)
+        measure.gain_error_pct(66.7e-6, float("nan"), 1.0)
     with pytest.raises(MeasureError):
-        measure.gain_error_pct(43e-6, 2e9, 0.0)
+        measure.gain_error_pct(66.7e-6, 2e9, 0.0)
 
 
-def test_acquisition_currents_are_the_mean_of_up_and_down():
-    currents = {"up": np.array([[40e-6, 50e-6], [10e-6, 12e-6]]),
-                "dn": np.array([[-44e-6, -54e-6], [-11e-6, -13e-6]])}
-    assert loop.acquisition_currents(currents) == pytest.approx([42e-6, 52e-6])
+def test_acquisition_currents_are_the_down_current():
+    currents = {"up": np.array([[90e-6, 100e-6], [20e-6, 23e-6]]),
+                "dn": np.array([[-62e-6, -72e-6], [-21e-6, -25e-6]])}
+    assert loop.acquisition_currents(currents) == pytest.approx([62e-6, 72e-6])
     assert loop.choose_gain(currents, 2e9) == 0
+    assert loop.choose_gain(currents, 1.8e9) == 1
