@@ -472,6 +472,57 @@ Dump nodes swinging at the UP edge
   filter first used 100 fF behind 50 kohm, which put 100 fF on ``ctrl`` at low
   frequency against the 30 fF budget, and now uses 10 fF behind 500 kohm.
 
+Pump at the 0.04-UI acquisition step
+  The acquisition current rose to 44 + 3.5 x code uA and ``track`` now divides
+  it by three. Scaled straight up, with 44-fin sinks, a 40-fin source and the
+  old dumps, the mismatch with the pulse at tracking gain was +8.8 % at 0.25 V
+  and -2.9 % at 0.44 V at tt, and +7.9/-5.7 % at ss. At a third of the current
+  the source and sink nodes swing by half the control window at each edge,
+  because the dumps sit at fixed levels. We tried 12-fin sinks with diode and
+  2R dumps on both sides (+4.1/-5.0 % at ss), and followers on filtered ``ctrl``
+  at both dumps and then at the UP dumps only (+1.4/+2.9 % at ss, but +5.3/+7.3
+  % at ff). The UP dumps now go into 16-fin pmos followers whose gates sit one
+  Vgs below filtered ``ctrl``, so the two drops cancel over corners and
+  temperature. The DN dumps are rvt diodes with 2R in series, so their level
+  moves by Icp*R as the drains do.
+
+Replica filter rising in a run
+  With the 5-ns filter, ``ctrl_mean`` rose about 5 mV during a 1-ns UP run and
+  the UP current rose 2 to 3 % at 0.44 V, where the source is near triode. The
+  filter is 20 ns now (2 Mohm with the 10 fF).
+
+Preset leakage through the followers
+  Above the control window in preset the replica runs out of headroom, the
+  followers lift the UP source nodes to about 0.65 V, and the UP switches
+  leaked 185 nA at ss. ``preset`` now pulls the UP dumps down (19 nA worst, at
+  ss with passives low). Pulling the follower gates down instead kicked the
+  filter node when ``preset`` fell, and put ff with passives high at +6.4 %.
+
+Track ratio
+  A track diode beside the reference moved ``vref``, so the division drifted
+  with the code. ``track`` now switches off two thirds of every sink (4 fins
+  always on and 8 gated in each half, the replica split the same way), which
+  fixes the ratio by fin count. The short sinks still run with their drains
+  higher at the smaller jump, so acquisition over tracking is 3.04, 2.94 and
+  2.84 at codes 0, 7 and 15 at tt. A cascoded sink would remove the rest but
+  has no headroom at 0.25 V.
+
+Pump currents at a static point
+  The characterisation read the pump's current as the mean of UP and DN at a
+  static operating point. There the replica's filtered ``ctrl`` equals ``ctrl``,
+  the replica's UP side runs out of headroom, and the static UP current reads
+  far high (101 against 57 uA at ss, code 7). The loop-gain code then came out
+  one low. The characterisation now takes the DN current, which the replica
+  makes the UP pulse's current equal.
+
+With these, the worst pulse mismatch over codes 7 and 15 and tracking gain at
+``ctrl`` 0.25 and 0.44 V is 2.68, 2.88 and 2.69 % at tt, ss and ff, at most
+4.37 % at the crossings (ss with passives low, code 15 at 0.44 V) and 2.89 %
+at ss with doubled wire loads (block benches run by hand on commit 77b6032).
+The pump takes 0.113 mW at tt and adds 0.86 fF on ``ctrl``, and the loop delay
+at ss is 1.34 UI.
+
+
 Deserialiser
 ------------
 
