@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 
 xtx emfp emfn txp txn bench_tx
 xchannel txp txn rxp rxn channel
-xrx rxp rxn vdd 0 wake preset track cal_short
+xrx rxp rxn vdd 0 wake preset track_force gear_at0 gear_at1 gear_at2 cal_short
 + band0 band1 band2 band3
 + centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7
 + cp_gain0 cp_gain1 cp_gain2 cp_gain3
@@ -42,7 +42,7 @@ cload_clk1g clk_1g 0 2f
 .control
 set wr_singlescale
 run
-wrdata waves.txt v(xrx.ctle_p) v(xrx.ctle_n) v(xrx.clk0) v(xrx.clk180) v(clk_1g) i(vsupply) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7)
+wrdata waves.txt v(xrx.ctle_p) v(xrx.ctle_n) v(xrx.clk0) v(xrx.clk180) v(clk_1g) i(vsupply) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7) v(xrx.track)
 quit
 .endc
 .end

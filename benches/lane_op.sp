@@ -6,13 +6,15 @@ Narvo lane operating point of the static blocks, for the initial state of the la
 * The latches and the ring keep a whole-lane operating point from converging, so the
 * lane starts from zero state with these static blocks set to their operating point.
 * Instance and net names match narvo_rx.
-.subckt rx_static rxp rxn vdd vss wake preset track cal_short
+.subckt rx_static rxp rxn vdd vss wake preset track_force gear_at0 gear_at1 gear_at2 cal_short
 + centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7
 + cp_gain0 cp_gain1 cp_gain2 cp_gain3 up0 dn0 up1 dn1
 xfe rxp rxn fe_p fe_n cal_short vdd vss rx_frontend
 xbias wake vbn vdd vss bias
 xctle fe_p fe_n ctle_p ctle_n wake vbn vdd vss ctle
-xcp up0 dn0 up1 dn1 cp_gain0 cp_gain1 cp_gain2 cp_gain3 track preset vbn ctrl vdd vss
+* The gear timer holds track low while preset is high, and track_force is low, so the
+* pump's track pin sits on track_force here.
+xcp up0 dn0 up1 dn1 cp_gain0 cp_gain1 cp_gain2 cp_gain3 track_force preset vbn ctrl vdd vss
 + charge_pump
 xlf ctrl dac preset vdd vss loop_filter
 xdac centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7 dac vdd vss
@@ -31,7 +33,7 @@ vidle up0 0 0
 
 xtx emfp emfn txp txn bench_tx
 xchannel txp txn rxp rxn channel
-xrx rxp rxn vdd 0 wake preset track cal_short
+xrx rxp rxn vdd 0 wake preset track_force gear_at0 gear_at1 gear_at2 cal_short
 + centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7
 + cp_gain0 cp_gain1 cp_gain2 cp_gain3 up0 up0 up0 up0 rx_static
 

@@ -594,6 +594,53 @@ Deserialiser clocks at ss with doubled wire loads
   and ff at 125 C and 0.665 V, with 50 to 80 ps to spare at ss with doubled
   wires, and 0.134 mW for four at tt.
 
+Gear timer
+----------
+
+The timer runs on clk0. It takes the held D0 decision on clk0's falling edge
+and the D180 decision after it on the rising edge, each about half a period
+from either end of its decision, and compares the pair on the next falling
+edge. Every other flop runs on the falling edge. clk270 would sample D180 only
+about 30 ps after it settles at ss. With the reset code 1, ``track`` rises
+6 + 2 x ``gear_at`` UI after the clk180 edge of the D180 decision that
+completes the start, plus a clock buffer, a flop and a gate, 10.20 to 12.57 UI
+after the first preamble edge over eight start phases at the three corners and
+the five crossings (gear timer bench, ``crossed.py`` run by hand before
+commit). The model takes the latency beyond ``gear_at`` cycles from one start
+phase of the same bench at each corner, 787 ps at tt, because it spreads by
+under 0.2 ps over the phases.
+
+Weak local clock
+  With 2-fin drivers the local clock swung only 0.15 to 0.45 V at ss with
+  doubled wire loads, the count went astray and ``track`` never rose. The clock
+  is now a gate on clk0 and two 6-fin inverters, so clk0 sees only the gate.
+
+Slow flops
+  With lvt logic a flop took 150 to 200 ps from clock to Q at ss with doubled
+  wire loads, and the ``track`` flop missed its set-up. The logic is slvt with
+  2-fin stacks.
+
+Late track
+  A NOR and an inverter after the ``track`` flop added 47 ps at ss with doubled
+  wire loads and put the latest start phase at 12.9 UI. ``track`` now comes from
+  the flop's slave node through one NAND, 12.33 UI at worst there.
+
+Idle line alternating in antiphase
+  At zero differential input each slicer of the bench (no mismatch) alternates
+  its decision every cycle. Where D0 and D180 alternate in antiphase, at ff, at
+  ff with passives high and at ss with doubled wire loads, the pattern passes
+  the start rule exactly as the preamble does, and the timer starts. The far
+  end holds a static level before the preamble, so the lane never meets this,
+  and the datasheet states the limit. Requiring each D180 decision to differ
+  also from the next D0 would reject the antiphase pattern and start at the
+  same instant on the preamble, at the cost of one flop, and is not built.
+
+Bench run time
+  The whole bench (eight start phases, the static lines and preset) takes 1250
+  to 1335 CPU seconds a case, so the characterisation runs one start phase. The
+  deserialisers on the slicers are stood in for by their input stages, which
+  took a 3.8-ns run from 105 to 66 s.
+
 Logic
 -----
 
@@ -659,8 +706,28 @@ Routed delay of ``track``
   against the 24 planned. Firing the late slots a half
   cycle earlier would bring it back, but it is not built.
 
+Gear replay on a line idling at 0 V
+  The logic replays the macro's gear timer on the ``clk_1g`` words to weigh
+  each vote by the gain it was taken at. With the line idling at 0 V
+  differential the first step is only half a transition and crosses the
+  slicers' threshold early, so the sample before the first preamble bit read 1.
+  Where that stray 1 landed on D0 it equalled the D180 after it and the timer
+  started 2 UI late, 10.1 to 13.2 UI after the first edge, with 8 of 62 bursts
+  of the logic bench outside 10 to 13 UI. The far end holds a run of zeros
+  before the preamble, and the logic bench, the model bench and the lane now
+  idle that way (10.8 to 12.2 UI in the logic bench).
+
 Logic layout
 ------------
+
+Vote sum at ss after the threefold weighting
+  Acquisition votes now weigh three tracking votes. With the count and the
+  constant multiply in one cycle, the floorplan repair left -186 ps on the
+  registered late count. A register of its own for the counts moved the failure
+  to the 26-bit accumulator, -50 ps after route. The accumulator is now split
+  into two 13-bit halves with the high half one cycle later, which gives +59 ps
+  of setup slack at ss (flow run by hand on two threads), and the sum is five
+  cycles deep.
 
 Word clock in the constraints
   With ``word_clk`` created on the output port, timing-driven placement stopped

@@ -6,8 +6,8 @@ the codes trained between bursts and checks the data. It runs on two clocks.
 ``ref_clk`` (250 MHz) is always present and clocks the APB registers, the
 sequencer and the reference side of every count. ``clk_1g`` comes from the
 macro's dividers and exists only while ``wake`` is high. It clocks the input
-words, the gear shift, the vote count, the 1:2 word, the PRBS checker and the
-counting side of the measurement handshake. Every crossing between the two is
+words, the replay of the macro's gear timer, the vote count, the 1:2 word, the
+PRBS checker and the counting side of the measurement handshake. Every crossing between the two is
 in ``rx_cdc``, so the flow can constrain them in one place.
 
 .. list-table::
@@ -31,7 +31,7 @@ in ``rx_cdc``, so the flow can constrain them in one place.
    * - ``rx_cdc``, ``rx_sync2``
      - Every synchroniser and the lane's ``clk_1g`` reset
    * - ``rx_preamble``, ``rx_gear``
-     - Preamble detector and the gear shift that raises ``track``
+     - Preamble detector for status, and the replay of the gear timer that gives each vote its gain
    * - ``rx_votes``
      - Net Alexander votes of a burst
    * - ``rx_word``
@@ -75,14 +75,14 @@ Writes to read-only registers are ignored.
      - 128
    * - 0x0C
      - ``cp_gain``
-     - [3:0], pump current 30 + 2 * code uA at acquisition gain
+     - [3:0], pump current 44 + 3.5 * code uA at acquisition gain
      - RW
      - 6
    * - 0x10
-     - ``gear_delay``
-     - [2:0], whole ``clk_1g`` cycles added to the gear shift
+     - ``gear``
+     - [2:0] ``gear_at``, half-rate cycles from the gear timer's start to ``track``; [3] ``track_force``; [4] preamble seen in the last burst (read-only)
      - RW
-     - 0
+     - 0x04
    * - 0x14
      - ``recentre_period``
      - [15:0] reference cycles of sleep between re-centring counts
@@ -124,7 +124,7 @@ is asleep, and clears every status bit except ``scan_clipped``. ``busy`` is
 high during bring-up, re-centring, a band walk, the hand-off at the end of a
 burst and a margin scan. ``irq`` rises when bring-up ends (done or failed) and
 when ``unreachable`` is set, and falls when ``status`` is read. Software may
-write the codes at any time, but bring-up overwrites them. ``gear_delay`` and
+write the codes at any time, but bring-up overwrites them. ``gear_at`` and
 the self-test bits must be written while no burst is running, because they cross
 into ``clk_1g`` bit by bit.
 
@@ -165,9 +165,10 @@ covers the DAC's 200 ns settling with room for a 90 mV step.
    are then counted over 4096 cycles each, and the nearer to 8192 is kept.
 3. Loop gain. Two codes 64 apart around the centred code (the lower one
    clamped to 0 to 191) are counted over 2048 cycles, which gives ``kvco``. The
-   gain code is the one that brings Kvco * Icp nearest to 2 GHz/V * 43 uA. With
-   Icp = 30 + 2 * g uA this is the g that brings ``kvco`` * (120 + 8 * g) nearest
-   to 30943, since 4 * 43 * 2 GHz/V * 1.373 mV / 15.26 kHz = 30943. The step uses
+   gain code is the one that brings Kvco * Icp nearest to 2 GHz/V * 66.7 uA, the
+   acquisition current of a 0.04-UI step with R = 1.2 kohm. With
+   Icp = 44 + 3.5 * g uA this is the g that brings ``kvco`` * (88 + 7 * g) nearest
+   to 23999, since 2 * 66.7 * 2 GHz/V * 1.373 mV / 15.26 kHz = 23999. The step uses
    the centring time-out flag, and ``centre`` returns to the centred code.
 4. Offset calibration. ``cal_short`` rises. Each slicer in turn (D0 from
    ``data[3:0]``, D180 from ``data[7:4]``, E90 from ``edges[3:0]``, E270 from
@@ -186,12 +187,12 @@ characterised tt set it takes 184 us of simulated time (model bench, bring-up
 mode).
 
 The two data slicers are left 3 codes (about 5 mV) of threshold above their balance point,
-so an idle line at 0 V reads 0 on both. Without it the residual offsets can
-split D0 and D180 and make the idle line look like 1010. The preamble detector
-does not start on such a line, because it wants idle zeros ahead of the
-alternating run, but it would then miss the preamble, and the whole burst would
-run at acquisition gain. The margin scan measures from these codes, so the eye
-height it reports is unchanged.
+so a line idling at 0 V differential reads 0 on both. Without it the residual
+offsets can split D0 and D180 and make such a line look like 1010 to the gear
+timer, which would then start before the preamble. The far end is meant to hold
+zeros before a preamble, and this keeps the 0 V case quiet as well in most
+lanes. The margin scan measures from these codes, so the eye height it reports
+is unchanged.
 
 Burst
 -----
@@ -200,61 +201,63 @@ Burst
 raises ``wake``, and the next edge (E1) drops ``preset`` and starts the pump.
 The first preamble edge is due 0 to 32 UI after E1.
 
-The gear shift starts from the preamble itself. Because idle reads 0, the burst
-shows up in the data words as zeros followed by the alternating preamble. The
-first step out of idle is only half a transition and crosses the slicer
-threshold earlier than the full transitions after it, so the sample just ahead
-of the first preamble bit often reads 1 as well (0 0 1 1 0 1 0 1 in place of
-0 0 0 1 0 1 0 1 on the model). The detector therefore works back from the
+The gear shift is made in the macro. Its gear timer compares each D0
+decision with the D180 decision that follows it, starts at the second
+half-rate cycle in a row in which the two differ, and raises ``track``
+``gear_at`` half-rate cycles (2 UI each) later, which divides the pump current
+by three. A static line never starts it. ``preset`` clears it, so a burst
+never starts at tracking gain, and ``track_force`` raises ``track`` at once. The
+logic only drives these two inputs.
+
+With the far end holding zeros until the preamble, the first sample that reads
+the first preamble bit lies 0 to 1 UI after the first edge at the slicers, and
+the timer starts 2 UI after that sample when it is a D180 decision and 3 UI
+after it when it is a D0 decision. The timer's own pipeline adds three half-rate cycles and about 40 ps (787 ps in
+all at tt, from its bench), so with the reset code 1 ``track`` rises 10.2 to
+12.6 UI after the first edge over the gear timer bench's start phases, corners
+and crossings. In the self-checking bench's arrival sweep (62 bursts over the
+reference period) it rose 10.5 to 12.2 UI after the first edge.
+
+A line that idles at 0 V differential is worse. The first step out of idle is
+then only half a transition and crosses the threshold early, so the sample just
+ahead of the first preamble bit often reads 1 as well. When that stray 1 falls
+on D0, it equals the D180 decision after it and the start comes 2 UI late. The
+same sweep on such a line saw 10.1 to 13.2 UI, with 8 of 62 bursts outside 10
+to 13 UI.
+
+``track_force`` is high while a margin scan runs and while ``gear`` bit 3 is
+set, so a scan and any burst that software wants at tracking gain get it
+whatever the timer did. It is gated with ``preset``, because the macro clears
+``track`` while ``preset`` is high and the model checks that ``track`` is low
+then.
+
+The logic never sees ``track``, but the vote count must know the gain at which
+each decision was taken (see Votes). ``rx_gear`` therefore replays the timer on
+the ``clk_1g`` words, which hold exactly the decisions the timer saw. From the
+start it finds in a word, it marks the D0 decision ``gear_at`` + 1 half-rate
+cycles later as the first at tracking gain, which is the first decision the
+pump takes after ``track`` rises as long as the timer's latency stays under
+half a half-rate period (125 ps). A timer that adds whole half-rate cycles after
+its last count needs them in ``rx_gear``'s ``PIPELINE`` constant, which is 3
+for the macro's timer and the model that copies it. We chose the replay over a synchroniser on the
+macro's ``track`` because it needs no further output of the macro and gives the
+gain decision by decision, where a synchroniser would leave two or three words
+(16 to 24 decisions) in doubt. The synchronised ``track_force`` marks every
+decision as tracking. In the arrival sweep above the replay marked the same 11
+or 12 transitions at acquisition gain as the model's pump took, burst by burst.
+
+The replay clears asynchronously while ``preset`` is high. The release passes a
+rising-edge and then a falling-edge flip-flop, so the replay is armed 1.5
+``clk_1g`` cycles after ``preset`` falls. The words it looks at by then hold only
+idle decisions for an arrival at or after E1, so it never misses a start that
+the timer saw.
+
+The preamble detector on the words stays for status. It works back from the
 newest bit over the alternating run and takes the first 1 of that run as the
 first preamble bit, provided that only zeros lie before the run apart from the
-one bit next to it. It looks at each word together with the word before it and
-reports a start in slot p (0 the oldest bit) of the newer word. A start late in
-a word waits for the next word to carry on the pattern, and if it does not,
-that next word is checked as a start of its own in the same cycle. Word k holds the eight UI before rising edge k
-of ``clk_1g`` and is sampled on edge k+1, and ``track`` is raised on the
-``clk_1g`` edge, rising or falling, nearest to 19.5 UI after the first preamble
-sample:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 50 30
-
-   * - Slot p
-     - ``track`` rises on
-     - After the first sample
-   * - 0 to 2
-     - the falling edge after edge k+1
-     - 20 - p UI
-   * - 3 to 6
-     - rising edge k+2, once word k+1 continues the pattern
-     - 24 - p UI
-   * - 7
-     - the falling edge after edge k+2, once word k+1 continues the pattern
-     - 21 UI
-
-The first preamble edge lies 0 to 1 UI before its first sample, and ``clk_1g``
-runs a divider delay (22 to 44 ps) behind the sampling clock, so ``track``
-rises 18.2 to 22.4 UI after the first edge reaches the slicers, for every slot
-and every arrival. ``gear_delay`` adds whole ``clk_1g`` cycles (8 UI), so its
-reset value is 0, and 1 would already put ``track`` at 26 UI. The
-self-checking bench swept the first edge over 31 arrivals in the reference
-period at 19 start phases and saw 18.6 to 21.7 UI. A first preamble bit that
-reads 0 would move the start 2 UI later and ``track`` 2 UI earlier, which still
-falls inside 16 to 24 UI.
-
-Any other misreading of the first bits leaves no clean start, so a window of
-sixteen alternating bits then starts the count as if the preamble began in its
-newer word, and ``track`` rises late rather than never. This fallback needs an
-all-zero word after the gear logic is armed, so a line that alternates from the
-start never raises ``track``.
-
-The gear logic and ``track`` clear asynchronously while ``preset`` is high, so a
-burst never starts at tracking gain. The release passes a rising-edge and then
-a falling-edge flip-flop, so the logic is armed 1.5 ``clk_1g`` cycles after
-``preset`` falls. The word that holds the first preamble bit is sampled at least
-one cycle after the first rising edge that follows ``preset`` falling, so the
-synchroniser never delays ``track`` for an arrival at or after E1.
+one stray bit next to it, and a run of sixteen alternating bits after idle
+counts as well. ``gear`` bit 4 reads 1 when it found the preamble in the last
+burst, and it clears when the next burst's ``preset`` falls.
 
 When ``burst`` is sampled low, ``preset`` rises at once. The sequencer then
 fetches the burst's final vote sum through the handshake, makes the last centre
@@ -278,8 +281,9 @@ In every ``clk_1g`` word the logic forms the eight Alexander decisions of the
 serial order, the first pairing the last bit of the previous word with the
 first of this one. Each decision adds a weight in 1/64 of a tracking vote, the
 charge that the pump's characterisation gives for that kind of decision over
-the mean of a late and an early one, and a decision before ``track`` rises
-counts twice because the pump runs at double current then.
+the mean of a late and an early one, and a decision that the replay marks as
+taken before ``track`` rose counts three times, because the pump runs at three
+times the tracking current then.
 
 .. list-table::
    :header-rows: 1
@@ -315,14 +319,14 @@ charge on a decision with no transition is answered by the loop with extra
 late votes on a long burst, so it must be counted too. The ratios are the same
 at every gain code of the characterised tt set.
 
-A word's decisions are registered two ``clk_1g`` cycles after they were made,
-so the doubling uses ``track`` delayed by two cycles, as the pump saw it. They
-are then weighed, netted and added to the sum in three more cycles, because the
-whole sum does not fit one cycle at 1 GHz at the slow corner. On overflow the
-sum holds at the end of its range. With
-the weights and that delay, the sum matches the charge on C1 to within 0.7 mV
-(about half a DAC code) on every burst of the drift cases at tt, and to within
-0.15 mV on a burst that pulls in a 38 MHz step.
+The replay marks the decisions of the same word that the vote count looks at,
+so no delay has to be matched. The decisions are counted, weighed, netted and
+added to the sum in five cycles, the sum's high half a cycle after its low half,
+because the whole sum does not fit one cycle at 1 GHz at the slow corner. On overflow the sum holds at the end of its range. With the
+weights and the earlier twofold gear, the sum matched the charge on C1 to within
+0.7 mV (about half a DAC code) on every burst of the drift cases at tt. That
+comparison has to be made again on a parameter set characterised with the
+threefold pump, because the committed tt set still holds the old pump's charges.
 
 The sum is kept in 1/64 votes and rounded to whole votes. It is cleared when
 the pump starts and stops when ``preset`` rises, both seen through a
@@ -332,13 +336,13 @@ end.
 The sum times the charge of one vote is the charge that C1 took in the burst.
 With Kvco * Icp at its trained value, one vote at tracking gain moves the VCO by
 
-   Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 21.5 uA * 97 ps / 16 pF = 261 kHz,
+   Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 22.2 uA * 97 ps / 16 pF = 270 kHz,
 
 with t_vote the charge per decision over the pump current. The loop
 characterisation measures 95 to 98 ps of it at every corner (about 0.78 UI,
 the charge per late or early decision on PRBS7 at gain code 7 over that code's
-current). That is 17 units of 15.26 kHz, so ``centre`` becomes the code it held
-when ``preset`` fell plus round(17 * votes / ``kvco``). Icp follows 1/R and C1
+current). That is 17.7 units of 15.26 kHz, which we round to 18, so ``centre``
+becomes the code it held when ``preset`` fell plus round(18 * votes / ``kvco``). Icp follows 1/R and C1
 the capacitor spread, so at ss and ff one vote moves the VCO about 0.7 and 1.6
 times as far as this, and each burst corrects that share of the drift it saw;
 the next bursts take the rest.
@@ -421,8 +425,8 @@ Timing constants
      - 1024 cycles, then 4096 cycles with target 8192
    * - Loop gain window and code span
      - 2048 cycles, 64 codes
-   * - Gain target, ``kvco`` * (120 + 8 * g)
-     - 30943
+   * - Gain target, ``kvco`` * (88 + 7 * g)
+     - 23999
    * - Offset trial: settle, window, decisions
      - 8 cycles, 32 cycles, first 64 decisions, majority above 32
    * - Idle squelch on the data slicers
@@ -430,11 +434,11 @@ Timing constants
    * - Wait for the other clock domain, each phase
      - 64 reference cycles
    * - Vote, in 15.26 kHz units
-     - 17 at tracking gain, 34 at acquisition gain
+     - 18 at tracking gain, 54 at acquisition gain
    * - Margin-scan dwell
      - 64 words after an 8-cycle settle, within a 48-cycle window
-   * - Gear shift after the first preamble sample, ``gear_delay`` 0
-     - 18 to 21 UI
+   * - ``gear_at`` at reset, and ``track`` after the first preamble edge on the model
+     - 4, 10.5 to 12.5 UI
 
 Review rules
 ------------
@@ -453,14 +457,14 @@ that the self-checking bench must run for each.
      - Everything outside the ``clk_1g`` domain runs on ``ref_clk``, and no state on ``ref_clk`` waits for ``clk_1g`` longer than 64 cycles. The ``clk_1g`` domain is held in reset while ``wake`` is low.
      - Several sleep and wake bursts after bring-up, checking ``preset`` and ``track`` timing and reading back ``errors``.
    * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst moves ``centre`` by its net votes.
-     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(17 * votes / ``kvco``). A burst aborts a count and keeps the codes.
+     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(18 * votes / ``kvco``). A burst aborts a count and keeps the codes.
      - Drift after training, with and without bursts closer than the re-centring period.
-   * - The gear shift starts from the preamble in the ``clk_1g`` data, not from ``preset`` falling, and puts ``track`` 16 to 24 UI after the first preamble edge for every slot and arrival.
-     - The detector finds the slot of the first preamble bit and raises ``track`` 18 to 21 UI after that sample, on a rising or falling ``clk_1g`` edge, with ``gear_delay`` 0.
-     - Preamble arrival swept over the eight slots of a word and a whole ``ref_clk`` period.
-   * - The gear count and ``track`` clear asynchronously while ``preset`` is high, and the synchroniser's latency is counted, so ``track`` never stays high from the last burst.
-     - ``preset`` clears the gear logic at once, and the release arms it 1.5 ``clk_1g`` cycles after ``preset`` falls, before the first preamble word can be sampled.
-     - Both synchroniser extremes and two consecutive bursts.
+   * - The gear timer in the macro shifts gear 10 to 13 UI after the first preamble edge, and the logic sets its code and can force tracking gain.
+     - ``gear_at`` resets to 1, and ``track_force`` follows the margin scan and ``gear`` bit 3. The votes take their gain from the replay of the timer.
+     - Preamble arrival swept over the eight slots of a word and a whole ``ref_clk`` period, checking the model's ``track``; ``track_force`` during the margin scan.
+   * - ``track`` is low while ``preset`` is high, so it never stays high from the last burst.
+     - The timer clears while ``preset`` is high, ``track_force`` is gated with ``preset``, and the replay clears with ``preset`` and is armed 1.5 ``clk_1g`` cycles after it falls.
+     - Both synchroniser extremes and two consecutive bursts, with the model's assertion on ``track``.
    * - The charge pump is off while ``preset`` is high, which the circuit already does, so band search and centring on an idle line see no pump current.
      - Every count of bring-up and re-centring is made with ``preset`` high, and ``cal_short`` is never high with ``preset`` low.
      - Centring with the detector stuck at UP and at DN.
@@ -486,6 +490,7 @@ assertions' ``disable iff``, and ``pwdata`` has no register wider than 16 bits.
 The assertions cover the APB handshake, the measurement handshake and the
 sequencer's states, inside ``ifndef SYNTHESIS``. Icarus Verilog 13 does not
 parse concurrent assertions, so they are also left out under ``__ICARUS__``.
+The model asserts that its ``track`` is low whenever ``preset`` is high.
 
 ``scripts/reset_bench.py`` compiles ``tb/reset_tb.sv`` with ``rtl/`` in Icarus
 Verilog, drives every input unknown and then random (seed 1) through reset and
@@ -493,7 +498,7 @@ Verilog, drives every input unknown and then random (seed 1) through reset and
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 21 cases. The gear-shift and burst figures above come from
-it. Each case was also run once in a build with ``--assert``, and no assertion
-fired. The bring-up and re-centring figures come from an earlier directed bench
+line for each of its 21 cases. Its transmitter holds a run of zeros between
+bursts. The gear-shift and burst figures above come from it. The Verilator
+build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.

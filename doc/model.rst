@@ -19,8 +19,8 @@ The model runs in Verilator 5 (``--binary --timing``) and in Icarus Verilog 13.
 Line and CTLE (``rxm_line``)
 ----------------------------
 
-The transmitter EMF is counted in steps of 0.45 V: idle is 0, a one +1 and a
-zero -1. Every change of EMF at time t_k by s_k steps adds s_k times the
+The transmitter EMF is counted in steps of 0.45 V: a line at 0 V differential
+is 0, a one +1 and a zero -1. Every change of EMF at time t_k by s_k steps adds s_k times the
 measured step response, so the CTLE output at time t is
 
 .. math::
@@ -60,6 +60,19 @@ The preamble tables are used when this decision and the one before both saw a
 transition, which is how a 1010 stretch looks to the detector, and the PRBS
 tables otherwise. The bench knob ``knob_pd_stuck`` makes every decision late (1)
 or early (2).
+
+Gear timer
+----------
+
+``narvo_rx_model`` times ``track`` as the macro's gear timer does. At each D180
+decision it compares that decision with the D0 decision before it. After two
+such differing cycles in a row, ``track`` rises at the sampling instant of the
+D180 decision that completed the start, plus ``gear_at`` half-rate periods at
+the VCO's running period, plus ``gear_latency_s``. That latency comes from the
+gear timer bench at the same corner (787 ps at tt, where the timer's own
+pipeline is three half-rate cycles). ``preset`` clears the timer and
+``track_force`` raises ``track`` at once. ``track`` is an output of the model,
+so benches see when the gain changed.
 
 Loop filter and VCO (``rxm_vco``)
 ---------------------------------
@@ -121,9 +134,10 @@ output at any time up to the present.
 Bench transmitter
 -----------------
 
-``narvo_tx_model`` sends idle, a 32-UI 1010 preamble starting with a one, and a
-PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) payload, then returns to
-idle. A burst starts when the bench changes ``request`` after setting
+``narvo_tx_model`` holds a run of zeros, sends a 32-UI 1010 preamble starting
+with a one and a PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) payload, then
+holds zeros again. With ``idle_zeros`` cleared it idles at 0 V differential
+instead, for the idle-line case. A burst starts when the bench changes ``request`` after setting
 ``first_edge_s`` and ``payload_bits``. Every bit boundary is moved by
 :math:`UI\,(\sigma\,n + \tfrac{A}{2}\sin 2\pi f_{SJ} t)` with n Gaussian from a
 seeded generator, σ = ``rj_rms_ui`` and A = ``sj_amp_uipp``.
@@ -145,15 +159,21 @@ the other modes.
    * - ``bringup``
      - Reset, ``ctrl.start``, then status, codes and the Kvco that the sequencer measured.
    * - ``lock``
-     - With ``ctrl.sleep`` set, 57 bursts with start phases from -0.45 to +0.45 UI in 0.05-UI steps at -5, 0 and +5 MHz of residual frequency, no jitter. Each burst is the 1010 preamble pattern for 232 UI, since the lock row is taken on the preamble. The gear shift is the logic's own. Lock time runs from the first preamble edge at the slicers (the transmitter edge plus the step's half-way time) until the phase stays within +-0.05 UI of its mean over the last 64 UI, over the samples while data arrives.
+     - With ``ctrl.sleep`` set, 57 bursts with start phases from -0.45 to +0.45 UI in 0.05-UI steps at -5, 0 and +5 MHz of residual frequency, no jitter. Each burst is the 1010 preamble pattern for 232 UI, since the lock row is taken on the preamble. The gear shift is the model's gear timer at the logic's ``gear_at``. Lock time runs from the first preamble edge at the slicers (the transmitter edge plus the step's half-way time) until the phase stays within +-0.05 UI of its mean over the last 64 UI, over the samples while data arrives.
    * - ``transfer``
      - One PRBS7 burst at tracking gain with 0.02 UI rms random jitter and 0.05 UIpp of sinusoidal jitter at twelve frequencies from 10 MHz to 2 GHz. Each record is 256 PRBS7 periods long and holds whole SJ periods. The gain is one DFT bin of the detrended phase of the data samples over the input amplitude, and the rms of the four bins on each side gives its noise.
    * - ``tolerance``
      - SJ at 400 MHz with 0.02 UI rms random jitter at tracking gain. The amplitude is bisected to 0.02 UIpp between 0 and 1.28 UIpp, each point counting errors over 4000 bits with a PRBS7 check on the decided data.
+   * - ``phases``
+     - Start phases over the whole UI with the data slicers 8 mV off in opposite directions, each burst after a run of zeros, at -5, 0 and +5 MHz. Near half a UI the two data slicers can read the same level on the preamble, so each burst also gives when ``track`` rose, and the worst lock is a figure of its own.
+   * - ``zero_idle``
+     - The line at 0 V differential before the preamble with the same opposite offsets. The timer starts before the preamble and the detector pumps C1, so the case gives the lock and how far C1 moved the VCO before the first edge. It is a stated limit of a design without signal detect.
+   * - ``wander``
+     - A PRBS7 payload with 0.02 UI rms random jitter at the transmitter after lock: the recovered clock's phase peak to peak about its mean over the payload.
    * - ``scan``
      - A long PRBS7 burst with self-test on. The model's eye is taken from the CTLE output at the data sampling instants over 1024 UI, and then the logic's margin scan runs. The scan codes become millivolts through the trim table.
    * - ``burst``
-     - One burst of the preamble and 200 bits of PRBS7 whose first edge leaves the transmitter a given time after ``preset`` falls, written as the sampling phase of each UI (``burst_phase.txt``) for comparison with the transistor lane. Its lock time takes the settled phase over the last whole PRBS7 period (127 UI), as the lane does, because the clock follows the pattern by a few hundredths of a UI. It also gives the time ``track`` rose, which the lane bench uses for the same arrival.
+     - One burst of the preamble and 200 bits of PRBS7 whose first edge leaves the transmitter a given time after ``preset`` falls, written as the sampling phase of each UI (``burst_phase.txt``) for comparison with the transistor lane. Its lock time takes the settled phase over the last whole PRBS7 period (127 UI), as the lane does, because the clock follows the pattern by a few hundredths of a UI. It also gives the time ``track`` rose, which the lane bench prints beside its own.
 
 The peaking formula beside the simulated peaking is
 :math:`20\log_{10}(1 + 1/(\omega_{3dB} R C_1))` with

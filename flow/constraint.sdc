@@ -22,19 +22,14 @@ set_output_delay -max 800 -clock ref_clk [get_ports {prdata[*] pready pslverr ir
 set_output_delay -min 0 -clock ref_clk [get_ports {prdata[*] pready pslverr irq}]
 
 # codes and controls into the macro, settled well inside a reference cycle
-set macro_controls [get_ports {wake preset cal_short band[*] centre[*] cp_gain[*] trim_*}]
+set macro_controls [get_ports {wake preset cal_short gear_at[*] track_force band[*] centre[*] \
+  cp_gain[*] trim_*}]
 set_output_delay -max 800 -clock ref_clk $macro_controls
 set_output_delay -min 0 -clock ref_clk $macro_controls
 
 # deserialiser words, launched by the macro's clk_1g capture
 set_input_delay -max 150 -clock clk_1g [get_ports {data[*] edges[*]}]
 set_input_delay -min 20 -clock clk_1g [get_ports {data[*] edges[*]}]
-
-# The pump takes track with no clock, so it need only leave within the cycle
-# that launched it. Its delay counts against the gear window instead, which
-# the datasheet works out from this path at each corner.
-set_output_delay -max 0 -clock clk_1g [get_ports track]
-set_output_delay -min 0 -clock clk_1g [get_ports track]
 
 # The word changes on the clk_1g edge that takes word_clk low, so a receiver
 # clocked on word_clk's rising edge has a whole clk_1g cycle of hold.

@@ -38,9 +38,5 @@ if { $corner eq "typical" } {
   report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 4 >> $report
   report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 4 >> $report
   report_check_types -max_slew -max_capacitance -violators >> $report
-  set out [open $report a]
-  puts $out "track path"
-  close $out
-  report_checks -to [get_ports track] -path_delay max -format full -digits 4 >> $report
 }
 puts "narvo: wrote $report"

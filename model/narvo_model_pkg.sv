@@ -4,13 +4,13 @@ package narvo_model_pkg;
 
   localparam int STEP_MAX = 4096;
   localparam int GRID_MAX = 64;
-  localparam int KEYS = 31;
+  localparam int KEYS = 32;
 
   real ui_s, vdd_v, temp_c, res_scale, cap_scale, wire_scale;
   real line_delay_s, line_step_dt_s, ctle_offset_v, ctle_cubic_per_v2;
   real slicer_offset_v, clk_to_q_s;
   real loop_r_ohm, loop_c1_f, ctrl_cap_f, loop_delay_s, preset_tau_s;
-  real vco_supply_slope, vco_temp_slope_per_c, divider_delay_s, channel_loss_db;
+  real vco_supply_slope, vco_temp_slope_per_c, divider_delay_s, channel_loss_db, gear_latency_s;
 
   real line_step_v[STEP_MAX];
   int  line_step_n;
@@ -32,12 +32,12 @@ package narvo_model_pkg;
     "pump_q_late_c", "pump_q_early_c", "pump_q_none_c", "pump_q_late_pre_c", "pump_q_early_pre_c",
     "loop_r_ohm", "loop_c1_f", "ctrl_cap_f", "loop_delay_s", "preset_tau_s",
     "vco_ctrl_v", "vco_freq_hz", "vco_supply_slope", "vco_temp_slope_per_c",
-    "divider_delay_s", "dac_v", "channel_loss_db"};
+    "divider_delay_s", "dac_v", "channel_loss_db", "gear_latency_s"};
   // expected count, 0 for a table of any length
   int sizes[KEYS] = '{1, 1, 1, 1, 1, 1, 1, 1, 0, 1, 1, 1, 256, 1, 32, 32, 32, 32, 32,
-                      1, 1, 1, 1, 1, 0, 0, 1, 1, 1, 256, 1};
+                      1, 1, 1, 1, 1, 0, 0, 1, 1, 1, 256, 1, 1};
   int limits[KEYS] = '{1, 1, 1, 1, 1, 1, 1, 1, STEP_MAX, 1, 1, 1, 256, 1, 32, 32, 32, 32, 32,
-                       1, 1, 1, 1, 1, GRID_MAX, 16*GRID_MAX, 1, 1, 1, 256, 1};
+                       1, 1, 1, 1, 1, GRID_MAX, 16*GRID_MAX, 1, 1, 1, 256, 1, 1};
 
   function automatic void store(int key, int index, real value);
     case (key)
@@ -71,7 +71,8 @@ package narvo_model_pkg;
       27: vco_temp_slope_per_c = value;
       28: divider_delay_s = value;
       29: dac_v[index] = value;
-      default: channel_loss_db = value;
+      30: channel_loss_db = value;
+      default: gear_latency_s = value;
     endcase
   endfunction
 
@@ -119,6 +120,8 @@ package narvo_model_pkg;
       $fatal(1, "narvo_rx_model: %0d VCO frequencies for %0d ctrl points", count[25], vco_grid_n);
     if (ui_s <= 0 || line_step_dt_s <= 0 || loop_c1_f <= 0 || preset_tau_s <= 0)
       $fatal(1, "narvo_rx_model: %s has a UI, step spacing, C1 or preset time that is not positive", file);
+    if (gear_latency_s < 0)
+      $fatal(1, "narvo_rx_model: %s has a negative gear timer latency", file);
     loaded = 1;
   endtask
 

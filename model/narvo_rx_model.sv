@@ -2,9 +2,13 @@
 // Real-number model of the Narvo lane. One process walks the VCO phase in real
 // time and takes a data then an edge sample every half VCO period (D0, E90,
 // D180, E270). Each Alexander decision queues a pump pulse loop_delay_s after
-// its edge sample, and the pulse moves ctrl and so the VCO frequency.
+// its edge sample, and the pulse moves ctrl and so the VCO frequency. The gear
+// timer raises track from the D0 and D180 decisions as the macro's does.
 module narvo_rx_model (
-  input  logic       wake, preset, track, cal_short,
+  input  logic       wake, preset, cal_short,
+  input  logic [2:0] gear_at,
+  input  logic       track_force,
+  output logic       track,
   input  logic [3:0] band,
   input  logic [7:0] centre,
   input  logic [3:0] cp_gain,
@@ -36,6 +40,40 @@ module narvo_rx_model (
   int  sample_count = 0;
 
   localparam real SLEEP_TICK_PS = 1000.0;
+  localparam real NEVER = 1.0;
+
+  // Gear timer: it starts at the D180 decision that ends the second half-rate
+  // cycle in a row whose D0 and D180 differ, and track rises gear_at D180
+  // decisions later plus the timer's own latency. preset clears it at once.
+  logic gear_track = 1'b0;
+  int   gear_run = 0, gear_left = -1;
+  real  gear_due = NEVER;
+
+  assign track = gear_track | track_force;
+
+  function automatic void gear_clear();
+    gear_track = 1'b0;
+    gear_run = 0;
+    gear_left = -1;
+    gear_due = NEVER;
+  endfunction
+
+  always @(posedge preset) gear_clear();
+
+  function automatic void gear_decide(bit d0, bit d180, real now);
+    if (preset) begin
+      gear_clear();
+      return;
+    end
+    if (gear_track || gear_due < NEVER) return;
+    if (gear_left < 0) begin
+      gear_run = (d0 != d180) ? gear_run + 1 : 0;
+      if (gear_run >= 2) gear_left = gear_at;
+    end else begin
+      gear_left--;
+    end
+    if (gear_left == 0) gear_due = now + gear_latency_s;
+  endfunction
 
   // Copy $realtime to a variable before scaling it, because Verilator 5.046
   // drops its fraction inside a product. Each module keeps its own copy
@@ -73,7 +111,7 @@ module narvo_rx_model (
     string file;
     real now, next, sample_at, f, phase_left, charge, ready;
     int kind;
-    bit running, bit_now, last_data, last_edge, have_data;
+    bit running, bit_now, last_data, last_edge, have_data, last_d0;
     real edge_at, elapsed;
 
     if (!$value$plusargs("params=%s", file)) $fatal(1, "narvo_rx_model: no +params=FILE");
@@ -85,6 +123,7 @@ module narvo_rx_model (
     edge_at = 0.0;
     last_data = 0;
     last_edge = 0;
+    last_d0 = 0;
     now = now_s();
 
     forever begin
@@ -117,6 +156,7 @@ module narvo_rx_model (
       next = sample_at;
       if (u_vco.next_time() < next) next = u_vco.next_time();
       if (u_deser.next_time() < next) next = u_deser.next_time();
+      if (gear_due < next) next = gear_due;
       if (next < now) next = now;
       #((next - now) * 1e12);
 
@@ -129,6 +169,10 @@ module narvo_rx_model (
       u_vco.settle(now, preset, dac_v[centre]);
       u_vco.fire(now);
       u_deser.fire(now);
+      if (now >= gear_due) begin
+        gear_track = 1'b1;
+        gear_due = NEVER;
+      end
       ctrl_v = u_vco.ctrl();
       if (next < sample_at || wake !== 1'b1) continue;
 
@@ -136,14 +180,19 @@ module narvo_rx_model (
       sample_v = u_line.value_at(now);
       bit_now = slice(kind, sample_v, now);
       u_deser.take(kind, bit_now, now);
-      if (kind == 0) d0_time = now;
+      if (kind == 0) begin
+        d0_time = now;
+        last_d0 = bit_now;
+      end
+      if (kind == 2) gear_decide(last_d0, bit_now, now);
       if (kind == 1 || kind == 3) begin
         last_edge = bit_now;
         edge_at = now;
       end else begin
         // Alexander decision on last data, edge, this data
         if (have_data && !preset) begin
-          charge = u_pump.charge(last_data, last_edge, bit_now, track, cp_gain, knob_pd_stuck);
+          charge = u_pump.charge(last_data, last_edge, bit_now, gear_track | track_force, cp_gain,
+                                 knob_pd_stuck);
           ready = now + clk_to_q_s;
           u_vco.push(edge_at + loop_delay_s > ready ? edge_at + loop_delay_s : ready, charge);
         end
@@ -158,5 +207,10 @@ module narvo_rx_model (
       phase_left += 0.25;
     end
   end
+
+`ifndef __ICARUS__
+  // track is low whenever preset is high
+  a_track_clear: assert property (@(posedge clk_1g) preset |-> !track);
+`endif
 
 endmodule

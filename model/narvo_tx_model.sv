@@ -17,6 +17,8 @@ module narvo_tx_model (
   real sj_amp_uipp = 0.0;
   real sj_freq_hz = 0.0;
   int unsigned seed = 32'h1234_5678;
+  // between bursts, a run of zeros as the far end holds it; 0 gives a line at 0 V differential
+  bit  idle_zeros = 1;
 
   // a burst starts when request changes, and cut ends it at the next boundary
   int  request = 0;
@@ -33,9 +35,15 @@ module narvo_tx_model (
 
   initial begin
     line = 1'b0;
-    line_on = 1'b0;
+    line_on = idle_zeros;
     noise_state = seed;
   end
+
+  always @(idle_zeros)
+    if (!busy) begin
+      line = 1'b0;
+      line_on = idle_zeros;
+    end
 
   // $realtime copied first, see narvo_rx_model
   function automatic real now_s();
@@ -102,7 +110,8 @@ module narvo_tx_model (
         #((t - now_s()) * 1e12);
         last_edge_s = t;
         if (k == total) begin
-          line_on = 1'b0;
+          line = 1'b0;
+          line_on = idle_zeros;
         end else begin
           line = value;
           line_on = 1'b1;

@@ -26,7 +26,9 @@ module rx_apb_regs (
   output logic        prbs31,
   output logic        recentre_enable,
   output logic        scan_start,
-  output logic [2:0]  gear_delay,
+  output logic [2:0]  gear_at,
+  output logic        track_force,
+  input  logic        preamble_seen,
   output logic [15:0] recentre_period,
   output logic [15:0] timeout,
   // codes held by the sequencer
@@ -50,7 +52,7 @@ module rx_apb_regs (
   input  logic [7:0]  scan_high,
   output logic        irq
 );
-  localparam logic [3:0] CTRL = 4'h0, BAND = 4'h1, CENTRE = 4'h2, CP_GAIN = 4'h3, GEAR_DELAY = 4'h4,
+  localparam logic [3:0] CTRL = 4'h0, BAND = 4'h1, CENTRE = 4'h2, CP_GAIN = 4'h3, GEAR = 4'h4,
                          RECENTRE_PERIOD = 4'h5, TIMEOUT = 4'h6, TRIM_D0 = 4'h7, TRIM_D180 = 4'h8,
                          TRIM_E90 = 4'h9, TRIM_E270 = 4'hA, STATUS = 4'hB, ERRORS = 4'hC,
                          SCAN_LOW = 4'hD, SCAN_HIGH = 4'hE;
@@ -58,7 +60,9 @@ module rx_apb_regs (
   // reset values
   localparam logic [15:0] RECENTRE_PERIOD_RESET = 16'hFFFF;
   localparam logic [15:0] TIMEOUT_RESET = 16'h8000;
-  localparam logic [2:0]  GEAR_DELAY_RESET = 3'd0;
+  // Half-rate cycles from the gear timer's start to track. 4 puts track 10 to 13 UI
+  // after the first preamble edge on the model, until the timer's own bench gives its code.
+  localparam logic [2:0]  GEAR_AT_RESET = 3'd1;
 
   logic [3:0]  index;
   logic        mapped, setup, write, read_status;
@@ -82,7 +86,7 @@ module rx_apb_regs (
       BAND:            read_data = {28'd0, band};
       CENTRE:          read_data = {24'd0, centre};
       CP_GAIN:         read_data = {28'd0, cp_gain};
-      GEAR_DELAY:      read_data = {29'd0, gear_delay};
+      GEAR:            read_data = {27'd0, preamble_seen, track_force, gear_at};
       RECENTRE_PERIOD: read_data = {16'd0, recentre_period};
       TIMEOUT:         read_data = {16'd0, timeout};
       TRIM_D0:         read_data = {24'd0, trim_d0};
@@ -116,7 +120,8 @@ module rx_apb_regs (
       self_test       <= 1'b0;
       prbs31          <= 1'b0;
       recentre_enable <= 1'b0;
-      gear_delay      <= GEAR_DELAY_RESET;
+      gear_at         <= GEAR_AT_RESET;
+      track_force     <= 1'b0;
       recentre_period <= RECENTRE_PERIOD_RESET;
       timeout         <= TIMEOUT_RESET;
       errors          <= '0;
@@ -140,7 +145,10 @@ module rx_apb_regs (
             prbs31          <= pwdata[3];
             recentre_enable <= pwdata[4];
           end
-          GEAR_DELAY:      gear_delay      <= pwdata[2:0];
+          GEAR: begin
+            gear_at     <= pwdata[2:0];
+            track_force <= pwdata[3];
+          end
           RECENTRE_PERIOD: recentre_period <= pwdata[15:0];
           TIMEOUT:         timeout         <= pwdata[15:0];
           default: ;

@@ -7,7 +7,9 @@
 // capture. The clk_1g domain is held in reset while wake is low, because its clock
 // stops then and a synchroniser would otherwise keep a stale value into the next
 // wake. The gear chain clears at once when preset rises and releases on a falling
-// edge, so the gear logic is armed 1.5 cycles after preset falls.
+// edge, so the gear replay is armed 1.5 cycles after preset falls. The preamble
+// flag comes back to ref_clk and is kept there until the next burst starts,
+// because the clk_1g domain is reset when the lane sleeps.
 module rx_cdc (
   // reference side
   input  logic        ref_clk,
@@ -20,12 +22,14 @@ module rx_cdc (
   input  logic [1:0]  slicer,
   input  logic        self_test,
   input  logic        prbs31,
-  input  logic [2:0]  gear_delay,
+  input  logic [2:0]  gear_at,
+  input  logic        track_force,
   input  logic        scan_active,
   input  logic        capture,
   output logic        ack_ref,
   output logic [19:0] result_ref,
   output logic [15:0] errors_ref,
+  output logic        preamble_seen,
   // clk_1g side
   input  logic        clk_1g,
   output logic        lane_rst_n,
@@ -36,15 +40,17 @@ module rx_cdc (
   output logic [1:0]  slicer_1g,
   output logic        self_test_1g,
   output logic        prbs31_1g,
-  output logic [2:0]  gear_delay_1g,
+  output logic [2:0]  gear_at_1g,
+  output logic        force_1g,
   output logic        scan_1g,
+  input  logic        preamble_1g,
   input  logic        ack_1g,
   input  logic [19:0] result_1g,
   input  logic [15:0] errors_1g
 );
   logic       lane_hold_n, gear_hold_n;
   logic [1:0] lane_sync;
-  logic       gear_meta;
+  logic       gear_meta, preamble_ref, preset_q;
 
   // clk_1g reset, held while the lane sleeps
   assign lane_hold_n = rst_n & wake;
@@ -71,12 +77,23 @@ module rx_cdc (
   rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req),        .q(req_1g));
   rx_sync2 #(.WIDTH(4)) u_mode      (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
                                      .q({mode_1g, slicer_1g}));
-  rx_sync2 #(.WIDTH(6)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
-                                     .d({self_test, prbs31, gear_delay, scan_active}),
-                                     .q({self_test_1g, prbs31_1g, gear_delay_1g, scan_1g}));
+  rx_sync2 #(.WIDTH(7)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
+                                     .d({self_test, prbs31, gear_at, track_force, scan_active}),
+                                     .q({self_test_1g, prbs31_1g, gear_at_1g, force_1g, scan_1g}));
 
-  // handshake back to ref_clk
+  // handshake and preamble flag back to ref_clk
   rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_ref));
+  rx_sync2 #(.WIDTH(1)) u_preamble (.clk(ref_clk), .rst_n, .d(preamble_1g), .q(preamble_ref));
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      preset_q      <= 1'b1;
+      preamble_seen <= 1'b0;
+    end else begin
+      preset_q <= preset;
+      if (preset_q && !preset) preamble_seen <= 1'b0;
+      else if (preamble_ref) preamble_seen <= 1'b1;
+    end
 
   // held data, loaded while ack is high
   always_ff @(posedge ref_clk or negedge rst_n)

@@ -2,9 +2,10 @@
 // Narvo receiver logic
 //
 // The sequencer, registers and burst timing run on ref_clk. The input words, the
-// gear shift, the vote count, the 1:2 word, the PRBS checker and the counting side
-// of the measurement handshake run on clk_1g, which exists only while wake is high.
-// Every crossing between the two sits in rx_cdc.
+// replay of the macro's gear timer, the vote count, the 1:2 word, the PRBS checker
+// and the counting side of the measurement handshake run on clk_1g, which exists
+// only while wake is high. Every crossing between the two sits in rx_cdc. The gear
+// shift itself is the macro's, which takes gear_at and track_force from here.
 module rx_digital (
   input  logic        ref_clk,
   // The assertions' disable iff samples rst_n, which Verilator takes for a synchronous use.
@@ -29,7 +30,8 @@ module rx_digital (
   // macro controls and codes
   output logic        wake,
   output logic        preset,
-  output logic        track,
+  output logic [2:0]  gear_at,
+  output logic        track_force,
   output logic        cal_short,
   output logic [3:0]  band,
   output logic [7:0]  centre,
@@ -49,7 +51,7 @@ module rx_digital (
 
   // registers
   logic        start, sleep, self_test, prbs31, recentre_enable, scan_start;
-  logic [2:0]  gear_delay;
+  logic        force_bit, force_q, preamble_seen;
   logic [15:0] recentre_period, timeout;
   logic        write_band, write_centre, write_cp_gain;
   logic [3:0]  write_trim;
@@ -78,7 +80,9 @@ module rx_digital (
   // clk_1g domain
   logic        lane_rst_n, gear_run, vote_en, req_1g, self_test_1g, prbs31_1g, scan_1g;
   logic [1:0]  mode_1g, slicer_1g;
-  logic [2:0]  gear_delay_1g;
+  logic [2:0]  gear_at_1g;
+  logic        force_1g, preamble_1g;
+  logic [7:0]  tracking;
   logic        ack_1g;
   logic [19:0] result_1g;
   logic [15:0] errors_1g;
@@ -91,7 +95,7 @@ module rx_digital (
     .ref_clk, .rst_n,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .start, .sleep, .self_test, .prbs31, .recentre_enable, .scan_start,
-    .gear_delay, .recentre_period, .timeout,
+    .gear_at, .track_force(force_bit), .preamble_seen, .recentre_period, .timeout,
     .write_band, .write_centre, .write_cp_gain, .write_trim,
     .band, .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270,
     .status({sequencer_status[6], sequencer_status[5], scan_clipped, sequencer_status[4:0]}),
@@ -119,6 +123,14 @@ module rx_digital (
     .scan_low, .scan_high, .clipped(scan_clipped)
   );
 
+  // Tracking gain for the margin scan and when software asks for it, never with
+  // preset high, where the macro clears track.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) force_q <= 1'b0;
+    else force_q <= force_bit | scan_active;
+
+  assign track_force = force_q & ~preset;
+
   // the scan takes the data trims and the engine while it runs
   assign trim_d0   = scan_active ? scan_d0 : cal_d0;
   assign trim_d180 = scan_active ? scan_d180 : cal_d180;
@@ -138,9 +150,11 @@ module rx_digital (
 
   rx_cdc u_cdc (
     .ref_clk, .rst_n, .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
-    .self_test, .prbs31, .gear_delay, .scan_active, .capture, .ack_ref, .result_ref, .errors_ref,
+    .self_test, .prbs31, .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
+    .errors_ref, .preamble_seen,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
-    .self_test_1g, .prbs31_1g, .gear_delay_1g, .scan_1g, .ack_1g, .result_1g, .errors_1g
+    .self_test_1g, .prbs31_1g, .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .ack_1g, .result_1g,
+    .errors_1g
   );
 
   // clk_1g domain
@@ -150,11 +164,12 @@ module rx_digital (
   );
 
   rx_gear u_gear (
-    .clk_1g, .armed(gear_run), .data, .previous(data_q), .gear_delay(gear_delay_1g), .track
+    .clk_1g, .armed(gear_run), .data, .data_q, .gear_at(gear_at_1g), .force_track(force_1g),
+    .tracking, .preamble(preamble_1g)
   );
 
   rx_votes u_votes (
-    .clk_1g, .rst_n(lane_rst_n), .data_q, .edge_q, .vote_en, .hold(scan_1g), .track, .votes
+    .clk_1g, .rst_n(lane_rst_n), .data_q, .edge_q, .vote_en, .hold(scan_1g), .tracking, .votes
   );
 
   rx_prbs_check u_checker (
@@ -167,11 +182,4 @@ module rx_digital (
     .word_tick, .data_q, .edge_q, .word_checked, .checker_locked, .mismatches, .votes,
     .ack(ack_1g), .result(result_1g), .errors(errors_1g)
   );
-
-`ifndef SYNTHESIS
-`ifndef __ICARUS__
-  // track is low whenever preset is high
-  a_track_clear: assert property (@(posedge clk_1g) preset |-> !track);
-`endif
-`endif
 endmodule

@@ -1,80 +1,79 @@
 `timescale 1ps/1fs
-// Gear shift: track rises a fixed time after the first preamble bit
+// Gain of each detector decision, and the preamble flag for status
 //
-// The detector gives the slot of the first preamble bit within its word, and we
-// raise track on the clk_1g edge, rising or falling, that lands 18 to 21 UI after
-// that bit, plus gear_delay whole cycles. Words that place the bit late in the word
-// wait for the next word to confirm the pattern first, and a word that fails to
-// confirm is looked at as a start of its own. Everything here clears
-// asynchronously while armed is low, which follows preset.
+// The gear timer in the macro raises track from the slicers' own decisions, and
+// the logic never sees track. We replay the timer on the clk_1g words instead,
+// so the vote count can weigh every decision by the pump gain it was taken at:
+// the timer starts at the D180 decision that ends the second half-rate cycle in
+// a row whose D0 and D180 differ, and the pump runs at tracking gain from the D0
+// decision gear_at + 1 cycles after that. The replay holds to the decision,
+// because the timer's own latency is well under half a half-rate period.
+// Everything here clears asynchronously while armed is low, which follows preset.
 module rx_gear (
   input  logic       clk_1g,
   input  logic       armed,
-  input  logic [7:0] data,
-  input  logic [7:0] previous,     // the word before data
-  input  logic [2:0] gear_delay,
-  output logic       track
+  input  logic [7:0] data,         // word on its way into data_q
+  input  logic [7:0] data_q,       // word whose decisions the votes weigh now
+  input  logic [2:0] gear_at,
+  input  logic       force_track,
+  output logic [7:0] tracking,     // per decision of data_q, serial order
+  output logic       preamble
 );
-  logic       found, alternating, even_phase, odd_phase;
-  logic       start, quiet_seen;
-  logic [2:0] slot, start_slot;
-  logic       pending, confirm, phase, fire_falling;
-  logic [3:0] count;
-  logic       track_rising, track_falling;
-  logic       confirmed;
+  // Whole half-rate cycles that the timer adds after its gear_at-th D180 decision
+  // before track rises. The replay is right while the rest of the timer's latency
+  // stays under half a half-rate period, so a timer with a longer pipeline must
+  // have its cycles counted here (at most 4, which keeps start_at below 31).
+  localparam logic [4:0] PIPELINE = 5'd3;
 
-  rx_preamble u_preamble (
-    .data, .previous, .found, .slot, .alternating, .even_phase, .odd_phase
-  );
+  logic       found, alternating, quiet_seen;
+  logic [3:0] differ, pair;
+  logic       last_differ, tracking_q;
+  logic [4:0] remaining, start_at, from;
+  logic [1:0] first;
 
-  // A start whose first bits were misread still leaves a long alternating run, so
-  // once the line has been seen idle such a run starts the count late rather than
-  // never. A line that alternates from the moment we are armed starts nothing.
-  assign start      = found || (alternating && quiet_seen);
-  assign start_slot = found ? slot : {2'b00, ~data[0]};
+  // D0 of half-rate cycle c is data_q[c], and the D180 after it data_q[4 + c]
+  assign differ = data_q[3:0] ^ data_q[7:4];
+  assign pair   = differ & {differ[2:0], last_differ};
 
-  // the next word must carry on the same alternation
-  assign confirmed = phase ? odd_phase : even_phase;
+  always_comb begin
+    first = 2'd3;
+    for (int c = 2; c >= 0; c--)
+      if (pair[c]) first = 2'(c);
+  end
 
-  // detection and count on the rising edge
+  // serial bit of this word from which the pump runs at tracking gain, 31 for none
+  assign start_at = 5'd2 * ({3'd0, first} + {2'd0, gear_at} + PIPELINE + 5'd1);
+  always_comb begin
+    if (tracking_q) from = 5'd0;
+    else if (remaining != 5'd31) from = remaining;
+    else if (pair != 4'd0) from = start_at;
+    else from = 5'd31;
+  end
+
+  always_comb
+    for (int i = 0; i < 8; i++) tracking[i] = force_track || 5'(i) >= from;
+
   always_ff @(posedge clk_1g or negedge armed)
     if (!armed) begin
-      pending      <= 1'b0;
-      confirm      <= 1'b0;
-      phase        <= 1'b0;
-      fire_falling <= 1'b0;
-      count        <= 4'd0;
-      track_rising <= 1'b0;
-    end else if (!pending || (confirm && !confirmed)) begin
-      pending <= 1'b0;
-      confirm <= 1'b0;
-      if (start && !track) begin
-        pending      <= 1'b1;
-        confirm      <= (start_slot >= 3'd3);
-        phase        <= start_slot[0];
-        fire_falling <= (start_slot <= 3'd2) || (start_slot == 3'd7);
-        count        <= {1'b0, gear_delay} + {3'd0, start_slot == 3'd7};
-      end
-    end else if (track_falling) begin
-      pending <= 1'b0;
+      last_differ <= 1'b0;
+      tracking_q  <= 1'b0;
+      remaining   <= 5'd31;
     end else begin
-      confirm <= 1'b0;
-      if (count != 4'd0) count <= count - 4'd1;
-      else if (!fire_falling) begin
-        track_rising <= 1'b1;
-        pending      <= 1'b0;
-      end
+      last_differ <= differ[3];
+      if (from <= 5'd8) tracking_q <= 1'b1;
+      else if (from != 5'd31) remaining <= from - 5'd8;
     end
 
-  // idle seen since arming
+  // Preamble seen by the word detector, for status only. A start whose first bits
+  // were misread still leaves a long alternating run after idle.
+  rx_preamble u_preamble (.data, .previous(data_q), .found, .alternating);
+
   always_ff @(posedge clk_1g or negedge armed)
-    if (!armed) quiet_seen <= 1'b0;
-    else if (data == 8'd0 || previous == 8'd0) quiet_seen <= 1'b1;
-
-  // half-cycle option
-  always_ff @(negedge clk_1g or negedge armed)
-    if (!armed) track_falling <= 1'b0;
-    else if (pending && fire_falling && !confirm && count == 4'd0) track_falling <= 1'b1;
-
-  assign track = track_rising | track_falling;
+    if (!armed) begin
+      quiet_seen <= 1'b0;
+      preamble   <= 1'b0;
+    end else begin
+      if (data == 8'd0 || data_q == 8'd0) quiet_seen <= 1'b1;
+      if (found || (alternating && quiet_seen)) preamble <= 1'b1;
+    end
 endmodule

@@ -13,10 +13,7 @@ module rx_preamble (
   input  logic [7:0] data,
   input  logic [7:0] previous,
   output logic       found,
-  output logic [2:0] slot,
-  output logic       alternating,  // sixteen alternating bits
-  output logic       even_phase,   // 1010 1010 in serial order, oldest first
-  output logic       odd_phase     // 0101 0101
+  output logic       alternating   // sixteen alternating bits
 );
   logic [15:0] window;
   logic [4:0]  run_start, first_one;
@@ -26,9 +23,6 @@ module rx_preamble (
   assign window = {data[7], data[3], data[6], data[2], data[5], data[1], data[4], data[0],
                    previous[7], previous[3], previous[6], previous[2],
                    previous[5], previous[1], previous[4], previous[0]};
-
-  assign even_phase = (window[15:8] == 8'h55);
-  assign odd_phase  = (window[15:8] == 8'hAA);
 
   // alternating run back from the newest bit
   always_comb begin
@@ -46,6 +40,5 @@ module rx_preamble (
 
   assign first_one   = window[run_start[3:0]] ? run_start : run_start + 5'd1;
   assign found       = clear && first_one >= 5'd8 && first_one <= 5'd15;
-  assign slot        = first_one[2:0];
   assign alternating = (run_start == 5'd0);
 endmodule

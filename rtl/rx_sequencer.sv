@@ -73,8 +73,9 @@ module rx_sequencer (
   // Kvco in units of 1/(8*2048*4 ns) = 15.26 kHz per DAC code. A count over 2048
   // reference cycles across 64 codes gives it directly.
   localparam logic [15:0] KVCO_RESET = 16'd180;       // 2 GHz/V at the design DAC step
-  // Kvco*Icp target: counts(64 codes, 2048 cycles) * Icp in uA * 4 at 2 GHz/V and 43 uA
-  localparam logic [23:0] GAIN_TARGET = 24'd30943;
+  // Kvco*Icp target: counts(64 codes, 2048 cycles) * Icp in half uA at 2 GHz/V and 66.7 uA,
+  // the acquisition current of a 0.04-UI step with R = 1.2 kohm
+  localparam logic [23:0] GAIN_TARGET = 24'd23999;
 
   localparam logic [7:0]  SQUELCH = 8'd3;             // data slicers sit above balance so idle reads 0
   localparam logic [19:0] MAJORITY = 20'd32;          // ones of 64 decisions
@@ -161,9 +162,9 @@ module rx_sequencer (
     // sent is the inverse, x ^ 8'h7F, and the idle squelch moves it down.
     offset_code = ones_high ? trial : code;
     squelched   = (offset_code >= 8'd253 ? 8'hFF : offset_code + SQUELCH) ^ 8'h7F;
-    // one tracking-gain vote moves the VCO 17 units of 15.26 kHz
+    // one tracking-gain vote moves the VCO 18 units of 15.26 kHz
     vote_numerator = ($signed({{7{measure_result[19]}}, measure_result}) <<< 4)
-                   + $signed({{7{measure_result[19]}}, measure_result});
+                   + ($signed({{7{measure_result[19]}}, measure_result}) <<< 1);
     base_moved     = $signed({3'b000, centre_base}) + 11'(quotient);
   end
 
@@ -583,7 +584,8 @@ module rx_sequencer (
                 state       <= GAIN;
               end else begin
                 kvco            <= delta > 17'sd0 ? delta[15:0] : 16'd1;
-                gain_product    <= delta > 17'sd0 ? {1'b0, delta[15:0], 7'd0} - {5'd0, delta[15:0], 3'd0} : 24'd120;
+                gain_product    <= delta > 17'sd0 ? {2'd0, delta[15:0], 6'd0} + {4'd0, delta[15:0], 4'd0}
+                                                    + {5'd0, delta[15:0], 3'd0} : 24'd88;
                 gain_best_error <= 24'hFFFFFF;
                 gain_index      <= '0;
                 centre          <= code;
@@ -591,12 +593,12 @@ module rx_sequencer (
               end
             end
           GAIN_PICK: begin
-            // Icp = 30 + 2*index uA, so counts*Icp*4 = counts*(120 + 8*index)
+            // Icp = 44 + 3.5*index uA, so counts*Icp*2 = counts*(88 + 7*index)
             if (gain_error < gain_best_error) begin
               gain_best_error <= gain_error;
               gain_best       <= gain_index;
             end
-            gain_product <= gain_product + {5'd0, kvco, 3'd0};
+            gain_product <= gain_product + {5'd0, kvco, 3'd0} - {8'd0, kvco};
             gain_index   <= gain_index + 4'd1;
             if (gain_index == 4'd15) begin
               cp_gain    <= gain_error < gain_best_error ? gain_index : gain_best;

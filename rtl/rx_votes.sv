@@ -4,11 +4,12 @@
 // Each clk_1g word gives eight Alexander decisions, the last one pairing the
 // previous word's newest bit with this word's oldest. We weigh each decision by
 // the charge the pump puts on C1 for it, in 1/64 of a tracking vote, and add the
-// weights while vote_en is high. A decision counts twice before track rises
-// because the pump runs at double current then. The sum clears when vote_en
-// rises and holds after it falls, until the next burst. It also holds while a
-// margin scan moves the data-slicer trims, whose wrong decisions would otherwise
-// vote.
+// weights while vote_en is high. A decision taken before the gear timer raised
+// track counts three times, because the pump runs at three times the tracking
+// current then, and rx_gear tells which decisions those were. The sum clears when
+// vote_en rises and holds after it falls, until the next burst. It also holds
+// while a margin scan moves the data-slicer trims, whose wrong decisions would
+// otherwise vote.
 module rx_votes (
   input  logic               clk_1g,
   input  logic               rst_n,
@@ -16,7 +17,7 @@ module rx_votes (
   input  logic [7:0]         edge_q,
   input  logic               vote_en,
   input  logic               hold,
-  input  logic               track,
+  input  logic [7:0]         tracking,
   output logic signed [19:0] votes
 );
 
@@ -33,15 +34,19 @@ module rx_votes (
   logic [8:0] data_serial;   // [0] is the previous word's newest bit
   logic [7:0] edge_serial;
   logic       last_data, last_edge, last_transition;
-  logic [7:0] late, early, quiet, after, late_q, early_q, quiet_q, after_q;
-  logic       count_q, hold_q, double_q, vote_en_d;
-  logic [1:0] track_d;
-  logic [3:0] late_count, early_count, late_after_count, early_after_count, quiet_count;
-  logic       count_b, hold_b, double_b, add_c;
+  logic [7:0] late, early, quiet, after, late_q, early_q, quiet_q, after_q, tracking_q;
+  logic       count_q, hold_q, vote_en_d;
+  logic [4:0] late_count, early_count, late_after_count, early_after_count, quiet_count;
+  logic [4:0] late_count_q, early_count_q, late_after_count_q, early_after_count_q, quiet_count_q;
+  logic [1:0] gain [8];
+  logic       count_k, hold_k, count_b, hold_b, add_c;
   logic [10:0]        late_units, early_units, quiet_units, late_units_q, early_units_q, quiet_units_q;
   logic signed [12:0] net64, net64_q;
   logic signed [25:0] total;
-  logic signed [26:0] sum;
+  logic [12:0]        low, low_d, low_next;
+  logic               low_carry, carry_q, negative_q, add_d;
+  logic signed [12:0] high;
+  logic signed [13:0] high_sum;
   logic signed [20:0] rounded;
 
   // serial order
@@ -58,8 +63,9 @@ module rx_votes (
       after[i] = (i == 0) ? last_transition : (data_serial[i-1] != data_serial[i]);
     end
 
-  // A word's decisions are weighed, netted and added in three clk_1g cycles,
-  // because the whole sum does not fit one cycle at the slow corner.
+  // A word's decisions are counted, weighed, netted and added in five clk_1g
+  // cycles, because the whole sum does not fit one cycle at the slow corner. Each
+  // decision counts in tracking votes, 3 at acquisition gain.
   always_comb begin
     late_count        = '0;
     early_count       = '0;
@@ -67,24 +73,31 @@ module rx_votes (
     early_after_count = '0;
     quiet_count       = '0;
     for (int i = 0; i < 8; i++) begin
-      late_count        = late_count + {3'd0, late_q[i] & ~after_q[i]};
-      early_count       = early_count + {3'd0, early_q[i] & ~after_q[i]};
-      late_after_count  = late_after_count + {3'd0, late_q[i] & after_q[i]};
-      early_after_count = early_after_count + {3'd0, early_q[i] & after_q[i]};
-      quiet_count       = quiet_count + {3'd0, quiet_q[i]};
+      gain[i]           = tracking_q[i] ? 2'd1 : 2'd3;
+      late_count        = late_count + (late_q[i] & ~after_q[i] ? {3'd0, gain[i]} : 5'd0);
+      early_count       = early_count + (early_q[i] & ~after_q[i] ? {3'd0, gain[i]} : 5'd0);
+      late_after_count  = late_after_count + (late_q[i] & after_q[i] ? {3'd0, gain[i]} : 5'd0);
+      early_after_count = early_after_count + (early_q[i] & after_q[i] ? {3'd0, gain[i]} : 5'd0);
+      quiet_count       = quiet_count + (quiet_q[i] ? {3'd0, gain[i]} : 5'd0);
     end
-    late_units  = 11'(late_count) * 11'(LATE_WEIGHT) + 11'(late_after_count) * 11'(LATE_AFTER_WEIGHT);
-    early_units = 11'(early_count) * 11'(EARLY_WEIGHT) + 11'(early_after_count) * 11'(EARLY_AFTER_WEIGHT);
-    quiet_units = 11'(quiet_count) * 11'(QUIET_WEIGHT);
   end
 
+  // at most 24 counts of the largest weight, 2016, so 11 bits hold every sum
   always_comb begin
-    net64 = $signed({2'b00, late_units_q}) - $signed({2'b00, early_units_q});
-    if (double_b) net64 = net64 <<< 1;
-    net64 = net64 - $signed({2'b00, quiet_units_q});
+    late_units  = 11'(late_count_q) * 11'(LATE_WEIGHT) + 11'(late_after_count_q) * 11'(LATE_AFTER_WEIGHT);
+    early_units = 11'(early_count_q) * 11'(EARLY_WEIGHT) + 11'(early_after_count_q) * 11'(EARLY_AFTER_WEIGHT);
+    quiet_units = 11'(quiet_count_q) * 11'(QUIET_WEIGHT);
   end
 
-  assign sum = {total[25], total} + {{14{net64_q[12]}}, net64_q};
+  assign net64 = $signed({2'b00, late_units_q}) - $signed({2'b00, early_units_q})
+               - $signed({2'b00, quiet_units_q});
+
+  // The low half of the sum takes a word's net, and the high half takes its carry
+  // and sign a cycle later, because the whole 26-bit add with its saturation does
+  // not fit one cycle at the slow corner. total lines the two halves up again.
+  assign {low_carry, low_next} = {1'b0, low} + {1'b0, net64_q[12:0]};
+  assign high_sum = {high[12], high} + {14{negative_q}} + {13'd0, carry_q};
+  assign total    = {high, low_d};
 
   // whole votes, rounded, held inside 20 bits at the top of the range
   assign rounded = 21'(({total[25], total} + 27'sd32) >>> 6);
@@ -99,20 +112,30 @@ module rx_votes (
       early_q   <= '0;
       quiet_q   <= '0;
       after_q   <= '0;
+      tracking_q <= '0;
       count_q   <= 1'b0;
       hold_q    <= 1'b0;
-      double_q  <= 1'b0;
-      track_d   <= '0;
       vote_en_d <= 1'b0;
+      late_count_q        <= '0;
+      early_count_q       <= '0;
+      late_after_count_q  <= '0;
+      early_after_count_q <= '0;
+      quiet_count_q       <= '0;
+      count_k   <= 1'b0;
+      hold_k    <= 1'b0;
       late_units_q  <= '0;
       early_units_q <= '0;
       quiet_units_q <= '0;
       count_b   <= 1'b0;
       hold_b    <= 1'b0;
-      double_b  <= 1'b0;
       net64_q   <= '0;
       add_c     <= 1'b0;
-      total     <= '0;
+      low        <= '0;
+      low_d      <= '0;
+      carry_q    <= 1'b0;
+      negative_q <= 1'b0;
+      add_d      <= 1'b0;
+      high       <= '0;
     end else begin
       last_data       <= data_q[7];
       last_edge       <= edge_q[7];
@@ -121,29 +144,50 @@ module rx_votes (
       early_q   <= early;
       quiet_q   <= quiet;
       after_q   <= after;
+      tracking_q <= tracking;
       count_q   <= vote_en;
       hold_q    <= hold;
-      // A word's decisions were made two clk_1g cycles before late_q holds them,
-      // so the doubling takes track as the pump saw it then.
-      track_d   <= {track_d[0], track};
-      double_q  <= ~track_d[1];
       vote_en_d <= vote_en;
+
+      late_count_q        <= late_count;
+      early_count_q       <= early_count;
+      late_after_count_q  <= late_after_count;
+      early_after_count_q <= early_after_count;
+      quiet_count_q       <= quiet_count;
+      count_k <= count_q;
+      hold_k  <= hold_q;
 
       late_units_q  <= late_units;
       early_units_q <= early_units;
       quiet_units_q <= quiet_units;
-      count_b  <= count_q;
-      hold_b   <= hold_q;
-      double_b <= double_q;
+      count_b  <= count_k;
+      hold_b   <= hold_k;
 
       net64_q <= net64;
       add_c   <= count_b && !hold_b;
 
-      if (vote_en && !vote_en_d) total <= '0;
-      else if (add_c) begin
-        // saturate on the sign bits alone, which keeps the add inside a cycle
-        if (sum[26] != sum[25]) total <= sum[26] ? 26'h2000000 : 26'h1FFFFFF;
-        else total <= sum[25:0];
+      if (vote_en && !vote_en_d) begin
+        low   <= '0;
+        low_d <= '0;
+        add_d <= 1'b0;
+        high  <= '0;
+      end else begin
+        add_d <= add_c;
+        low_d <= low;
+        if (add_c) begin
+          low        <= low_next;
+          carry_q    <= low_carry;
+          negative_q <= net64_q[12];
+        end
+        // Saturate on the sign bits of the high half. The low half then holds at the
+        // same end, and a word it took meanwhile is lost there.
+        if (add_d && high_sum[13] != high_sum[12]) begin
+          high  <= high_sum[13] ? 13'h1000 : 13'h0FFF;
+          low   <= high_sum[13] ? 13'h0000 : 13'h1FFF;
+          low_d <= high_sum[13] ? 13'h0000 : 13'h1FFF;
+        end else if (add_d) begin
+          high <= high_sum[12:0];
+        end
       end
     end
 endmodule

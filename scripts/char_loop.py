@@ -643,7 +643,7 @@ def start_ctrl(setup, code, name):
     folder = Setup(setup.folder / name, setup.header, setup.netlist, setup.vdd)
     logic = {"band": 0, "centre": code, "cp_gain": CHARGE_CODE}
     logic.update({f"trim_{slicer}": 0 for slicer in lane.SLICERS})
-    idle = "".join(f"vemf{side} emf{side} 0 {lane.COMMON_MODE}\n" for side in "pn")
+    idle = lane.idle_line()
     state, _ = lane.initial_state(folder, logic, idle)
     found = re.findall(r"(?m)^\.ic v\(xrx\.dac\)=(\S+)$", state)
     if len(found) != 1:

@@ -8,13 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts import char_line, char_loop, model_params  # noqa: E402
+from scripts import char_gear, char_line, char_loop, model_params  # noqa: E402
 from scripts import corner as corners  # noqa: E402
 from scripts.measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["rx_frontend", "ctle", "strongarm", "alexander_pd", "charge_pump", "loop_filter",
-          "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias"]
+          "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias", "gear_timer"]
 
 def check(params):
     """The set as the model's parameter file takes it: every key once, sized and finite."""
@@ -39,15 +39,18 @@ def scalars(report, prefix=""):
 
 
 def characterise(folder, header, netlist, corner):
-    """Both halves of the characterisation side by side, each in a folder of its own."""
+    """The line, the loop and the gear timer side by side, each in a folder of its own."""
     folder = Path(folder)
     started = clock.process_time()
     children = os.times()
-    with ThreadPoolExecutor(max_workers=corners.workers(2)) as pool:
+    with ThreadPoolExecutor(max_workers=corners.workers(3)) as pool:
         line = pool.submit(char_line.characterise, folder / "line", header, netlist, corner["vdd"])
         loop = pool.submit(char_loop.characterise, folder / "loop", header, netlist, corner["vdd"])
+        gear = pool.submit(char_gear.characterise, folder / "gear", header, netlist, corner["vdd"])
         loop_params, report = loop.result()
-        params = {**line.result(), **loop_params}
+        gear_params, gear_report = gear.result()
+        params = {**line.result(), **loop_params, **gear_params}
+        report.update({f"gear_{key}": value for key, value in gear_report.items()})
     after = os.times()
     params.update({
         "ui_s": 125e-12, "vdd_v": corner["vdd"], "temp_c": corner["temp"],

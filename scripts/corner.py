@@ -22,6 +22,8 @@ CROSSINGS = {
     "ss_wire2": ("ss", {"wire_scale": 2}),
 }
 SETTINGS = ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")
+# The gear timer's code at the logic's reset, which the lane drives
+GEAR_AT = 1
 
 
 def workers(default):

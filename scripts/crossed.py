@@ -146,6 +146,30 @@ def quadrature(get, setting):
     return f"{error:.2f} ps (ring at {get('freq') / 1e9:.2f} GHz)", error <= 3
 
 
+GEAR_PHASES = 8
+
+
+def gear_track(get, setting):
+    rises = [get(f"track_ui_{phase}") for phase in range(GEAR_PHASES)]
+    held = all(get(f"track_held_{phase}") == 1 for phase in range(GEAR_PHASES))
+    text = f"{min(rises):.2f} to {max(rises):.2f} UI" + ("" if held else ", track fell again")
+    return text, held and min(rises) >= 10 and max(rises) <= 13
+
+
+def gear_quiet(name):
+    def evaluate(get, setting):
+        quiet = get(f"no_start_{name}")
+        return ("no start" if quiet == 1 else "started"), quiet == 1
+    return evaluate
+
+
+def gear_preset(get, setting):
+    quiet = get("no_start_preset")
+    after = get("track_after_release_ui")
+    return (f"{'no start' if quiet == 1 else 'started'}, track {after:.1f} UI after release",
+            quiet == 1)
+
+
 def bias_start(get, setting):
     return f"{get('start_delay_ps'):.0f} ps", True
 
@@ -267,6 +291,19 @@ BENCHES = {
         numeric("deser4", "power, four", "0.5 mW", single("power_uw", 1e-3), "mW", 3, high=0.5,
                 typical_only=True),
     ]),
+    "gear_timer": Bench("gear_timer.sp", ["gear_timer", "strongarm", "alexander_pd", "clock_buffer",
+                                          "divider", "bias"], [
+        Check("gear_timer", "track after the first preamble edge, eight start phases",
+              "10 to 13 UI", gear_track),
+        Check("gear_timer", "static line at 1, 40 UI", "no start", gear_quiet("one")),
+        Check("gear_timer", "static line at 0, 40 UI", "no start", gear_quiet("zero")),
+        Check("gear_timer", "line idle at zero differential, 40 UI", "no start", gear_quiet("idle")),
+        Check("gear_timer", "preamble while preset is high", "no start", gear_preset),
+        numeric("gear_timer", "track_force to track", "at once, within half a UI",
+                single("track_force_delay_ps"), "ps", 1, high=62.5),
+        numeric("gear_timer", "power, preamble and payload", "0.05 mW", single("power_uw", 1e-3),
+                "mW", 4, high=0.05, typical_only=True),
+    ]),
     "bias": Bench("bias.sp", ["bias"], [
         Check("bias", "vbn up to 0.3 V after wake", "starts", bias_start),
         numeric("bias", "power", "0.2 mW", single("power_uw", 1e-3), "mW", 3, high=0.2,
@@ -274,7 +311,7 @@ BENCHES = {
     ]),
 }
 # longest runs first, so the pool ends together; the table keeps the order above
-ORDER = ["deser4", "offset", "pd_cp_pulse", "strongarm_trim", "pd_cp", "vco_top", "vco_bottom", "clock_buffer",
+ORDER = ["gear_timer", "deser4", "offset", "pd_cp_pulse", "strongarm_trim", "pd_cp", "vco_top", "vco_bottom", "clock_buffer",
          "strongarm", "rx_frontend", "divider", "preset", "bias", "ctle_ac"]
 
 

@@ -58,21 +58,6 @@ def corner_slack(report, corner):
     return float(setup) * scale, float(hold) * scale
 
 
-def track_delay_ns(report):
-    """Delay of the worst path to track from the clk_1g edge that launched it."""
-    scale = time_scale(report)
-    section = report.split("\ntrack path\n")
-    if len(section) != 2:
-        raise FlowError("expected one track path section")
-    path = section[1]
-    launch = re.search(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock (\S+) \((?:rise|fall) edge\)", path, re.MULTILINE)
-    if not launch or launch.group(2) not in ("clk_1g", "clk_1g'") or "Endpoint: track" not in path:
-        raise FlowError("track path lacks its clk_1g launch")
-    # the slack sum repeats the arrival with a minus sign
-    arrival = one(r"^\s*(\d+\.?\d*)\s+data arrival time\s*$", path, "track arrival")
-    return (float(arrival) - float(launch.group(1))) * scale
-
-
 def power_uw(report):
     """Total power at the typical corner in uW, from report_power's Total row."""
     named = one(r"^corner\s+(\S+)\s*$", report, "corner")
@@ -123,8 +108,6 @@ def figures(work):
         "hold_slack_slow_ns": hold_slow,
         "setup_slack_fast_ns": setup_fast,
         "hold_slack_fast_ns": hold_fast,
-        "track_delay_slow_ns": track_delay_ns(slow),
-        "track_delay_fast_ns": track_delay_ns(fast),
         "logic_power_uw": power,
         "logic_energy_pj": power * 1e-6 / BIT_RATE * 1e12,
     }

@@ -27,7 +27,7 @@ EDGE = 25e-12
 SWING = 0.45
 COMMON_MODE = 0.45
 LEAVES = ["rx_frontend", "ctle", "strongarm", "alexander_pd", "charge_pump", "loop_filter",
-          "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias"]
+          "centring_dac", "vco", "clock_buffer", "divider", "deser4", "bias", "gear_timer"]
 BENCH_PARTS = ["channel", "bench_tx"]
 SLICERS = ["d0", "d180", "e90", "e270"]
 # The recovered clock follows the payload's pattern by a few hundredths of a UI, so the
@@ -39,7 +39,7 @@ LOCK_SPAN_UI = PREAMBLE
 DATA = [f"data{index}" for index in range(8)]
 EDGES = [f"edge{index}" for index in range(8)]
 CAPTURE_DELAY = 500e-12
-WAVE_COLUMNS = 1 + 6 + len(DATA) + len(EDGES)
+WAVE_COLUMNS = 1 + 6 + len(DATA) + len(EDGES) + 1
 
 
 def standin_netlist(blocks):
@@ -201,15 +201,21 @@ def dac_table(corner):
     return table, clock.process_time() - started + child_seconds()
 
 
+def idle_line():
+    """The far end's static level before the preamble, a run of zeros, as EMF sources."""
+    return "".join(f"vemf{side} emf{side} 0 {COMMON_MODE - sign * SWING / 2:.5f}\n"
+                   for side, sign in (("p", 1), ("n", -1)))
+
+
 def transmitter(arrival):
-    """EMF waveforms of the bench transmitter: idle, 1010 preamble, PRBS7."""
+    """EMF waveforms of the bench transmitter: a run of zeros, 1010 preamble, PRBS7."""
     preamble = np.array([1, 0] * (PREAMBLE // 2), dtype=np.int8)
     payload = measure.prbs7(PAYLOAD)
     bits = np.concatenate((preamble, payload))
     start = arrival
-    levels = [0.0]
+    levels = [-1.0]
     times = [0.0]
-    previous = 0.0
+    previous = -1.0
     for index, bit in enumerate(bits):
         target = 1.0 if bit else -1.0
         edge = start + index * UI
@@ -235,20 +241,24 @@ def channel_delay():
         raise MeasureError("channel delay unavailable: scripts/channel.py has no channel_delay_ps()")
 
 
-def control_sources(logic, vdd, gear):
-    """Codes, wake, preset, track and cal_short as the logic drives them in a burst."""
+def control_sources(logic, vdd):
+    """Codes, wake, preset, the gear timer's code and cal_short as the logic drives them in a
+    burst; track comes from the macro's own gear timer."""
     trims = {slicer: int(logic[f"trim_{slicer}"]) for slicer in SLICERS}
     lines = codes(int(logic["band"]), int(logic["centre"]), int(logic["cp_gain"]), trims, vdd)
+    gear_at = int(logic.get("gear_at", corners.GEAR_AT))
+    lines += "".join(source(f"gear_at{bit}", f"gear_at{bit}", vdd * ((gear_at >> bit) & 1))
+                     for bit in range(3))
     lines += source("wake", "wake", vdd)
     lines += pwl("preset", "preset", [(0, vdd), (T_PRESET - 10e-12, vdd), (T_PRESET + 10e-12, 0)])
-    lines += pwl("track", "track", [(0, 0), (gear - 10e-12, 0), (gear + 10e-12, vdd)])
+    lines += source("track_force", "track_force", 0)
     lines += source("cal_short", "cal_short", 0)
     return lines
 
 
-def initial_state(corner, logic, idle, gear):
+def initial_state(corner, logic, idle):
     """.ic lines for the static blocks, from their operating point with the line idle."""
-    stimulus = idle + control_sources(logic, corner.vdd, gear)
+    stimulus = idle + control_sources(logic, corner.vdd)
     folder = corner.prepare("lane_op", "lane_op.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     started = clock.process_time()
     log = run_deck(folder)
@@ -268,12 +278,12 @@ def arrivals(seed, delay_ui=None):
     return arrival_pads, arrival_pads - channel_delay()
 
 
-def lane_run(corner, logic, arrival_pads, arrival, gear):
+def lane_run(corner, logic, arrival_pads, arrival):
     child_seconds()  # the CPU time counted below is this run's alone
     emf, bits = transmitter(arrival)
-    idle = "".join(f"vemf{side} emf{side} 0 {COMMON_MODE}\n" for side in "pn")
-    ic_lines, op_seconds = initial_state(corner, logic, idle, gear)
-    stimulus = emf + control_sources(logic, corner.vdd, gear) + ic_lines
+    idle = idle_line()
+    ic_lines, op_seconds = initial_state(corner, logic, idle)
+    stimulus = emf + control_sources(logic, corner.vdd) + ic_lines
     stimulus += f".tran 1p {T_STOP:.6e} 0 {T_MAX} uic\n"
     folder = corner.prepare("lane", "lane.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     data, seconds = run_ngspice(folder, (T_STOP, WAVE_COLUMNS))
@@ -345,8 +355,14 @@ def analyse(data, bits, arrival_pads, vdd):
     results["lane_start_phase_ui"] = measure.start_phase(clock_edges, phase, edge, UI, settle_ui=SETTLE_UI)
     results["lane_settled_phase_ui"] = measure.settled_phase(clock_edges, phase, UI, settle_ui=SETTLE_UI,
                                                         after=edge)[0] % 1
+    results["lane_payload_wander_uipp"] = measure.wander(clock_edges, phase, payload_start, time[-1])
     traces["first_edge"] = edge
     traces["clock_edges"] = clock_edges
+    rises = measure.crossings(time, data[:, -1], threshold, rising=True)
+    rises = rises[rises > T_PRESET]
+    if len(rises) == 0:
+        raise MeasureError("the gear timer never raised track")
+    results["track_ui"] = (rises[0] - edge) / UI
     traces["phase"] = phase
 
     stop = time[-1]
@@ -414,15 +430,9 @@ def lane_bench(corner, params, figures, delay_ui=None, codes=None, compare=True)
     arrival_pads, arrival = arrivals(corner.seed, delay_ui)
     arrival_ui = (arrival - T_PRESET) / UI
 
-    # track where the logic raises it for this arrival on the model
-    timing = model_burst(params, corner.folder / "model_timing", binary, logic, arrival_ui)
-    first_edge = arrival + model_run.half_step_delay(params)
-    gear = first_edge + timing["burst_track_ui"] * UI
-
-    folder, data, bits, seconds = lane_run(corner, logic, arrival_pads, arrival, gear)
+    folder, data, bits, seconds = lane_run(corner, logic, arrival_pads, arrival)
     results, traces = analyse(data, bits, arrival_pads, corner.vdd)
     np.savez(folder / "eye.npz", **traces)
-    results["track_ui"] = (gear - traces["first_edge"]) / UI
     results["lane_cpu_s"] = seconds
     results["delay_ui"] = (arrival_pads - T_PRESET) / UI
     if not compare:
@@ -432,6 +442,7 @@ def lane_bench(corner, params, figures, delay_ui=None, codes=None, compare=True)
                        results["lane_start_phase_ui"])
     results["model_start_phase_ui"] = start["burst_start_phase_ui"]
     results["model_lock_ui"] = start["burst_lock_ui"]
+    results["model_track_ui"] = start["burst_track_ui"]
     results["lock_agreement_ui"] = abs(start["burst_lock_ui"] - results["lane_lock_ui"])
     results["height_agreement_pct"] = measure.agreement_pct(figures["scan_height_mv"],
                                                             results["eye_height_mv"])
@@ -444,7 +455,9 @@ MODEL_FIGURES = ["band", "centre", "cp_gain", "trim_d0", "trim_d180", "trim_e90"
                  "kvco_hz_per_v", "lock_ui", "lock_worst_target_phase_ui", "lock_worst_offset_mhz",
                  "peaking_db", "peaking_formula_db", "bandwidth_mhz", "tolerance_uipp",
                  "scan_low", "scan_high", "scan_clipped", "scan_height_mv", "model_eye_height_mv",
-                 "model_eye_width_ui", "loop_gain_error_pct", "characterise_cpu_s", "model_cpu_s"]
+                 "model_eye_width_ui", "loop_gain_error_pct", "phases_lock_ui", "phases_no_track_bursts",
+                 "phases_track_earliest_ui", "phases_track_latest_ui", "payload_wander_uipp",
+                 "zero_idle_lock_ui", "zero_idle_c1_moved_mhz", "characterise_cpu_s", "model_cpu_s"]
 
 
 def main():

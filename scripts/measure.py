@@ -254,6 +254,17 @@ def lock_time(times, phases, first_edge, ui, window=0.05, settle_ui=64, span_ui=
     return max(0.0, float(entry - first_edge) / ui)
 
 
+def wander(times, phases, start, stop):
+    """Peak-to-peak phase, in UI, of the sampling instants from start to stop."""
+    times, phases = _phase_track(times, phases)
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError("the wander span must be finite and end after it starts")
+    inside = phases[(times >= start) & (times <= stop)]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two sampling instants in the wander span")
+    return float(np.max(inside) - np.min(inside))
+
+
 def start_phase(times, phases, first_edge, ui, settle_ui=64):
     """Phase at first_edge less the settled phase, in UI wrapped to [-0.5, 0.5).
 
@@ -326,8 +337,8 @@ def agreement_pct(model, transistor):
     return abs(model - transistor) / transistor * 100
 
 
-# Kvco times the acquisition current the loop is sized for, 2 GHz/V and 43 uA
-KVCO_ICP_TARGET = 2e9 * 43e-6
+# Kvco times the acquisition current for a 0.04-UI step with R = 1.2 kohm: 2 GHz/V and 66.7 uA
+KVCO_ICP_TARGET = 2e9 * 66.7e-6
 
 
 def gain_error_pct(current, kvco, res_scale):

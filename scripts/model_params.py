@@ -11,7 +11,7 @@ SIZES = {
     "pump_q_late_pre_c": 32, "pump_q_early_pre_c": 32,
     "loop_r_ohm": 1, "loop_c1_f": 1, "ctrl_cap_f": 1, "loop_delay_s": 1, "preset_tau_s": 1,
     "vco_ctrl_v": None, "vco_freq_hz": None, "vco_supply_slope": 1, "vco_temp_slope_per_c": 1,
-    "divider_delay_s": 1, "dac_v": 256, "channel_loss_db": 1,
+    "divider_delay_s": 1, "dac_v": 256, "channel_loss_db": 1, "gear_latency_s": 1,
 }
 
 # the model's table sizes, which its arrays are declared with
@@ -57,6 +57,8 @@ def check(params):
     for key in ("ui_s", "line_step_dt_s", "loop_r_ohm", "loop_c1_f", "preset_tau_s", "loop_delay_s"):
         if table[key][0] <= 0:
             raise ParamsError(f"{key} must be positive")
+    if table["gear_latency_s"][0] < 0:
+        raise ParamsError("gear_latency_s must not be negative")
     return table
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench at one parameter set: bring-up, lock sweep, jitter transfer and tolerance, margin scan and eye,
+"""Model bench at one parameter set: bring-up, lock sweeps, jitter transfer and tolerance, margin scan and eye,
 and one re-centring count after a supply drift."""
 import argparse
 import math
@@ -20,7 +20,7 @@ from scripts.model_params import ParamsError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "model_bench"
 UI = 125e-12
-MODES = ["bringup", "lock", "transfer", "tolerance", "scan"]
+MODES = ["bringup", "lock", "phases", "zero_idle", "wander", "transfer", "tolerance", "scan"]
 CODES = ["band", "centre", "cp_gain", "trim_d0", "trim_d180", "trim_e90", "trim_e270"]
 RJ_RMS_UI = 0.02
 # counts of VCO/8 over 2048 reference cycles of 4 ns, per DAC code, across 64 codes
@@ -30,6 +30,9 @@ KVCO_COUNT_HZ = 1 / (8 * 2048 * 4e-9)
 PRINTED = {
     "bringup": ["status", "kvco_count"] + CODES,
     "lock": ["bursts", "settled_position_ui"],
+    "phases": ["phases_bursts", "phases_settled_position_ui"],
+    "zero_idle": ["zero_idle_bursts"],
+    "wander": ["wander_payload_bits"],
     "transfer": ["points", "sj_amp_uipp"],
     "tolerance": ["tolerance_uipp", "tolerance_failing_uipp", "tolerance_bits", "tolerance_points"],
     "scan": ["scan_done", "status", "scan_clipped", "scan_low", "scan_high", "eye_samples"],
@@ -207,6 +210,7 @@ def half_step_delay(params):
 
 # bits a lock or single burst sends: the preamble and its 200-bit continuation or payload
 BURST_UI = 232
+BURST_PREAMBLE_UI = 32
 
 
 # settled phase of a preamble burst over 64 UI; of a PRBS7 burst over one whole period,
@@ -261,6 +265,68 @@ def lock_figures(bursts, latency):
     return {"lock_ui": worst[0], "lock_worst_target_phase_ui": worst[1],
             "lock_worst_start_phase_ui": worst[2], "lock_worst_offset_mhz": worst[3] / 1e6,
             "lock_bursts": len(bursts), "lock_unsettled_bursts": len(unsettled)}, unsettled
+
+
+def phase_figures(bursts, latency):
+    """Worst lock over start phases across the whole UI, and when track rose.
+
+    bursts holds (header, times) with the lock sweep's header and a fifth field,
+    the time track rose in ps or -1 if it never did. Track times count from the
+    first edge at the slicers.
+    """
+    result, unsettled = lock_figures([(header[:4], times) for header, times in bursts], latency)
+    figures = {"phases_lock_ui" if name == "lock_ui" else name.replace("lock_", "phases_", 1): value
+               for name, value in result.items()}
+    rose = [(header[4] - header[1]) * 1e-12 - latency for header, _ in bursts if header[4] >= 0]
+    figures["phases_no_track_bursts"] = len(bursts) - len(rose)
+    if rose:
+        figures["phases_track_earliest_ui"] = min(rose) / UI
+        figures["phases_track_latest_ui"] = max(rose) / UI
+    return figures, unsettled
+
+
+def zero_idle_figures(bursts, latency):
+    """Worst lock, earliest track and largest move of C1 over the bursts after a 0 V idle.
+
+    Each header holds the index, the first edge at the transmitter in ps, the
+    start phase, 0, the time track rose in ps (-1 if never) and the VCO move of
+    C1 from preset falling to the first edge in Hz. A burst that never settles
+    reads an infinite lock, and a track time before 0 means the timer started on
+    the idle line.
+    """
+    if not bursts:
+        raise RunError("no bursts in the zero-idle trace")
+    locks, rose, moved = [], [], []
+    for header, times in bursts:
+        first_edge = header[1] * 1e-12 + latency
+        try:
+            locks.append(burst_lock(times, first_edge)[0])
+        except MeasureError as error:
+            if "never settles" not in str(error):
+                raise RunError(f"zero-idle burst {int(header[0])}: {error}") from error
+            locks.append(math.inf)
+        if header[4] >= 0:
+            rose.append((header[4] * 1e-12 - first_edge) / UI)
+        moved.append(header[5])
+    figures = {"zero_idle_lock_ui": max(locks), "zero_idle_no_track_bursts": len(bursts) - len(rose),
+               "zero_idle_c1_moved_mhz": max(moved, key=abs) / 1e6}
+    if rose:
+        figures["zero_idle_track_earliest_ui"] = min(rose)
+    return figures
+
+
+def payload_wander(times, first_edge, payload_bits):
+    """Peak-to-peak phase of the recovered clock over the payload, in UI."""
+    start = first_edge + BURST_PREAMBLE_UI * UI
+    stop = start + payload_bits * UI
+    times = times[(times >= start) & (times < stop)]
+    if len(times) < payload_bits // 2:
+        raise RunError(f"{len(times)} sampling instants over a payload of {payload_bits} bits")
+    try:
+        phase = measure.sampling_phase(times, first_edge, UI)
+    except MeasureError as error:
+        raise RunError(f"payload wander: {error}") from error
+    return float(np.max(phase) - np.min(phase))
 
 
 def transfer_gain(times, freq, amplitude_uipp, periods, neighbours=4):
@@ -462,6 +528,23 @@ def analyse(mode, figures, trace, params, codes):
         for start in unsettled:
             print(f"model_run: burst from {start} never settles within +-0.05 UI", file=sys.stderr)
         return result
+    if mode == "phases":
+        bursts = groups(read_trace(trace), "burst", 5)
+        if len(bursts) != figures["phases_bursts"]:
+            raise RunError(f"phase trace holds {len(bursts)} of {figures['phases_bursts']:.0f} bursts")
+        result, unsettled = phase_figures(bursts, latency)
+        for start in unsettled:
+            print(f"model_run: burst from {start} with opposite slicer offsets never settles within +-0.05 UI",
+                  file=sys.stderr)
+        return result
+    if mode == "zero_idle":
+        bursts = groups(read_trace(trace), "burst", 6)
+        if len(bursts) != figures["zero_idle_bursts"]:
+            raise RunError(f"zero-idle trace holds {len(bursts)} of {figures['zero_idle_bursts']:.0f} bursts")
+        return zero_idle_figures(bursts, latency)
+    if mode == "wander":
+        (header, times), = groups(read_trace(trace), "burst", 3)
+        return {"payload_wander_uipp": payload_wander(times, header[1] * 1e-12 + latency, int(header[2]))}
     if mode == "transfer":
         points = groups(read_trace(trace), "point", 4)
         if len(points) != figures["points"]:

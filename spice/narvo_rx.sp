@@ -46,7 +46,7 @@ cw_dummy4n dummy4n vss {2f*cap_scale*wire_scale}
 + trim_d180_0 trim_d180_1 trim_d180_2 trim_d180_3 trim_d180_4 trim_d180_5 trim_d180_6 trim_d180_7
 + trim_e270_0 trim_e270_1 trim_e270_2 trim_e270_3 trim_e270_4 trim_e270_5 trim_e270_6 trim_e270_7
 + up0 dn0 up1 dn1 data0 data1 data2 data3 data4 data5 data6 data7
-+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 vbn vdd vss
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 d0 d180 vbn vdd vss
 xd0 inp inn clk0 d0 d0b trim_d0_0 trim_d0_1 trim_d0_2 trim_d0_3 trim_d0_4 trim_d0_5
 + trim_d0_6 trim_d0_7 vbn vdd vss strongarm
 xe90 inp inn clk90 e90 e90b trim_e90_0 trim_e90_1 trim_e90_2 trim_e90_3 trim_e90_4
@@ -79,7 +79,7 @@ cw_up1 up1 vss {0.15f*cap_scale*wire_scale}
 cw_dn1 dn1 vss {0.15f*cap_scale*wire_scale}
 .ends rx_samplers
 
-.subckt narvo_rx rxp rxn vdd vss wake preset track cal_short
+.subckt narvo_rx rxp rxn vdd vss wake preset track_force gear_at0 gear_at1 gear_at2 cal_short
 + band0 band1 band2 band3
 + centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7
 + cp_gain0 cp_gain1 cp_gain2 cp_gain3
@@ -101,9 +101,10 @@ xsamp ctle_p ctle_n clk0 clk90 clk180 clk270 clk2g clk2gb clk_1g clk_1gb
 + trim_d180_0 trim_d180_1 trim_d180_2 trim_d180_3 trim_d180_4 trim_d180_5 trim_d180_6 trim_d180_7
 + trim_e270_0 trim_e270_1 trim_e270_2 trim_e270_3 trim_e270_4 trim_e270_5 trim_e270_6 trim_e270_7
 + up0 dn0 up1 dn1 data0 data1 data2 data3 data4 data5 data6 data7
-+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 vbn vdd vss rx_samplers
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 d0 d180 vbn vdd vss rx_samplers
 
 * Clock recovery loop
+xgear d0 d180 clk0 preset track_force gear_at0 gear_at1 gear_at2 track vdd vss gear_timer
 xcp up0 dn0 up1 dn1 cp_gain0 cp_gain1 cp_gain2 cp_gain3 track preset vbn ctrl vdd vss
 + charge_pump
 xlf ctrl dac preset vdd vss loop_filter
@@ -120,4 +121,5 @@ cw_ctle_n ctle_n vss {0.15f*cap_scale*wire_scale}
 cw_vbn vbn vss {0.15f*cap_scale*wire_scale}
 cw_ctrl ctrl vss {0.15f*cap_scale*wire_scale}
 cw_dac dac vss {0.15f*cap_scale*wire_scale}
+cw_track track vss {0.15f*cap_scale*wire_scale}
 .ends narvo_rx

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // Model bench: rx_digital closed around narvo_rx_model, driven by narvo_tx_model.
-// One mode a run (+mode=bringup, lock, transfer, tolerance, scan, burst or recentre); each
-// prints `name = value` lines and the modes with traces write them to +trace=FILE.
+// One mode a run (+mode=bringup, lock, phases, zero_idle, wander, transfer, tolerance, scan,
+// burst or recentre); each prints `name = value` lines and the modes with traces write them
+// to +trace=FILE.
 module model_bench;
   import narvo_model_pkg::*;
 
@@ -21,7 +22,8 @@ module model_bench;
   logic pready, pslverr;
   logic [15:0] word;
   logic word_valid, word_clk, irq;
-  logic wake, preset, track, cal_short;
+  logic wake, preset, track, track_force, cal_short;
+  logic [2:0] gear_at;
   logic [3:0] band, cp_gain;
   logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
   logic [7:0] data, edge_word;
@@ -29,13 +31,13 @@ module model_bench;
 
   rx_digital u_logic (
     .ref_clk, .rst_n, .burst, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .word, .word_valid, .word_clk, .irq, .wake, .preset, .track, .cal_short, .band, .centre,
-    .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g
+    .word, .word_valid, .word_clk, .irq, .wake, .preset, .gear_at, .track_force, .cal_short, .band,
+    .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g
   );
 
   narvo_rx_model u_model (
-    .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90,
-    .trim_e270, .data, .edges(edge_word), .clk_1g, .line, .line_on
+    .wake, .preset, .gear_at, .track_force, .track, .cal_short, .band, .centre, .cp_gain, .trim_d0,
+    .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g, .line, .line_on
   );
 
   narvo_tx_model u_tx (.line, .line_on);
@@ -334,6 +336,131 @@ module model_bench;
     $display("bursts = %0d", index);
   endtask
 
+  // 2b. start phases over the whole UI with the data slicers 8 mV off in opposite
+  // directions, after a run of zeros. Near half a UI the two can read the same level
+  // on the preamble, and the gear timer then starts late or never, so each burst's
+  // header also gives the time track rose, -1 if it did not.
+  real last_track_rise = 0.0;
+  int  track_rises = 0;
+
+  always @(posedge track) begin
+    last_track_rise = now_s();
+    track_rises++;
+  end
+
+  task automatic phase_sweep();
+    real first_edge, settled, aim, offsets[3];
+    int index, lead, rises;
+    offsets = '{-5e6, 0.0, 5e6};
+    u_tx.preamble_ui = 232;
+    open_trace();
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(0);
+    u_model.knob_offset_d0_v = 8e-3;
+    u_model.knob_offset_d180_v = -8e-3;
+
+    settle_in_sleep();
+    recorded = 0;
+    recording = 1;
+    start_burst(0.5, 8.0, 0, first_edge);
+    end_burst();
+    recording = 0;
+    settled = settled_position(first_edge, recorded - 64);
+
+    index = 0;
+    for (int o = 0; o < 3; o++) begin
+      for (int p = -10; p <= 9; p++) begin
+        u_model.knob_vco_offset_hz = offsets[o];
+        settle_in_sleep();
+        aim = settled + 0.05 * p;
+        lead = (index * 7) % 30;
+        recorded = 0;
+        recording = 1;
+        rises = track_rises;
+        start_burst(aim, lead, 0, first_edge);
+        end_burst();
+        recording = 0;
+        $fdisplay(trace, "burst %0d %0.3f %0.2f %0.0f %0.3f", index, first_edge * 1e12, 0.05 * p, offsets[o],
+                  track_rises > rises ? last_track_rise * 1e12 : -1.0);
+        write_samples(0);
+        index++;
+      end
+    end
+    u_model.knob_vco_offset_hz = 0.0;
+    u_model.knob_offset_d0_v = 0.0;
+    u_model.knob_offset_d180_v = 0.0;
+    u_tx.preamble_ui = 32;
+    $display("phases_settled_position_ui = %0.4f", settled);
+    $display("phases_bursts = %0d", index);
+  endtask
+
+  // 2c. A line idling at 0 V differential with the data slicers 8 mV off in opposite
+  // directions reads 1010, so the gear timer starts and the detector pumps C1 before the
+  // preamble. The design has no signal detect, so this is a stated limit: each burst's
+  // header gives when track rose and how far C1 had moved the VCO when the preamble came.
+  function automatic real c1_hz();
+    return u_model.u_vco.frequency(band, u_model.u_vco.vc1, u_model.knob_kvco_scale, u_model.knob_vco_scale,
+                                   u_model.knob_vdd_rel, u_model.knob_temp_delta_c,
+                                   u_model.knob_vco_offset_hz);
+  endfunction
+
+  task automatic zero_idle();
+    real first_edge, start_hz, moved_hz;
+    int rises;
+    u_tx.preamble_ui = 232;
+    u_tx.idle_zeros = 0;
+    open_trace();
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(0);
+    u_model.knob_offset_d0_v = 8e-3;
+    u_model.knob_offset_d180_v = -8e-3;
+    for (int k = 0; k < 3; k++) begin
+      settle_in_sleep();
+      recorded = 0;
+      recording = 1;
+      rises = track_rises;
+      start_burst(k / 3.0, 30.0, 0, first_edge);
+      start_hz = c1_hz();
+      wait_s(first_edge - now_s());
+      moved_hz = c1_hz() - start_hz;
+      end_burst();
+      recording = 0;
+      $fdisplay(trace, "burst %0d %0.3f %0.2f 0 %0.3f %0.1f", k, first_edge * 1e12, k / 3.0,
+                track_rises > rises ? last_track_rise * 1e12 : -1.0, moved_hz);
+      write_samples(0);
+    end
+    u_model.knob_offset_d0_v = 0.0;
+    u_model.knob_offset_d180_v = 0.0;
+    u_tx.preamble_ui = 32;
+    u_tx.idle_zeros = 1;
+    $display("zero_idle_bursts = 3");
+  endtask
+
+  // 2d. the recovered clock on a PRBS7 payload with 0.02 UI rms random jitter
+  task automatic payload_wander();
+    real first_edge;
+    int payload;
+    payload = 8 * 127;
+    open_trace();
+    reset_logic();
+    write_codes();
+    enter_sleep_mode(0);
+    settle_in_sleep();
+    u_tx.rj_rms_ui = 0.02;
+    recorded = 0;
+    recording = 1;
+    start_burst(0.5, 8.0, payload, first_edge);
+    wait (u_tx.busy == 1'b0);
+    recording = 0;
+    end_burst();
+    u_tx.rj_rms_ui = 0.0;
+    $fdisplay(trace, "burst 0 %0.3f %0d", first_edge * 1e12, payload);
+    write_samples(0);
+    $display("wander_payload_bits = %0d", payload);
+  endtask
+
   // one long burst at tracking gain, 0.02 UI rms random jitter from the start
   task automatic long_burst(input int payload, output real first_edge);
     reset_logic();
@@ -607,6 +734,9 @@ module model_bench;
     case (mode)
       "bringup": bringup();
       "lock": lock_sweep();
+      "phases": phase_sweep();
+      "zero_idle": zero_idle();
+      "wander": payload_wander();
       "transfer": transfer();
       "tolerance": tolerance();
       "scan": scan();

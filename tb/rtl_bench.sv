@@ -7,7 +7,7 @@ module rtl_bench;
 
   // register map
   localparam logic [5:0] CTRL = 6'h00, BAND = 6'h04, CENTRE = 6'h08, CP_GAIN = 6'h0C,
-                         GEAR_DELAY = 6'h10, RECENTRE_PERIOD = 6'h14, TIMEOUT = 6'h18,
+                         GEAR = 6'h10, RECENTRE_PERIOD = 6'h14, TIMEOUT = 6'h18,
                          TRIM_D0 = 6'h1C, TRIM_D180 = 6'h20, TRIM_E90 = 6'h24, TRIM_E270 = 6'h28,
                          STATUS = 6'h2C, ERRORS = 6'h30, SCAN_LOW = 6'h34, SCAN_HIGH = 6'h38;
   localparam int START = 0, SLEEP = 1, SELF_TEST = 2, PRBS31 = 3, RECENTRE = 4, SCAN = 5;
@@ -41,7 +41,8 @@ module rtl_bench;
   // lane
   logic [15:0] word;
   logic word_valid, word_clk, irq;
-  logic wake, preset, track, cal_short;
+  logic wake, preset, track, track_force, cal_short;
+  logic [2:0] gear_at;
   logic [3:0] band, cp_gain;
   logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
   logic [7:0] data, edges;
@@ -52,13 +53,13 @@ module rtl_bench;
     .ref_clk, .rst_n, .burst,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .word, .word_valid, .word_clk, .irq,
-    .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain,
+    .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
     .data, .edges, .clk_1g
   );
 
   narvo_rx_model model (
-    .wake, .preset, .track, .cal_short, .band, .centre, .cp_gain,
+    .wake, .preset, .gear_at, .track_force, .track, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
     .data, .edges, .clk_1g,
     .line, .line_on

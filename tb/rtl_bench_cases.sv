@@ -84,7 +84,7 @@ task automatic case_bringup();
 endtask
 
 task automatic case_apb_unmapped();
-  logic [5:0] mapped[$] = '{CTRL, BAND, CENTRE, CP_GAIN, GEAR_DELAY, RECENTRE_PERIOD, TIMEOUT,
+  logic [5:0] mapped[$] = '{CTRL, BAND, CENTRE, CP_GAIN, GEAR, RECENTRE_PERIOD, TIMEOUT,
                             TRIM_D0, TRIM_D180, TRIM_E90, TRIM_E270, STATUS, ERRORS, SCAN_LOW,
                             SCAN_HIGH};
   logic [5:0] unmapped[$] = '{6'h3C, 6'h3D, 6'h09, 6'h1E, 6'h3F, 6'h01};
@@ -162,19 +162,26 @@ task automatic case_sleep_wake();
   codes_t codes;
   burst_t result;
   logic [31:0] count;
+  logic [31:0] gear;
   real arrivals[3] = '{8.0, 17.0, 29.0};
   real phases[3] = '{-0.3, 0.1, 0.4};
   nominal(codes);
   read_errors(count);
+  reg_read(GEAR, gear);
+  check(gear[2:0] == 3'd1 && !gear[3] && gear[2:0] === gear_at,
+        $sformatf("gear register 0x%02h, gear_at port %0d", gear[7:0], gear_at));
   for (int i = 0; i < 3; i++) begin
     string label = $sformatf("burst %0d", i + 1);
     cycles(100);
-    check(wake === 1'b0 && preset === 1'b1 && track === 1'b0, {label, ": lane not asleep before it"});
+    check(wake === 1'b0 && preset === 1'b1 && track === 1'b0 && track_force === 1'b0,
+          {label, ": lane not asleep before it"});
     send_burst(arrivals[i], phases[i], PAYLOAD, 1'b0, no_flips, result);
     check_timing(result, label);
     check(locked(result), {label, " did not lock: ", burst_text(result)});
     read_errors(count);
     check(count == 0, $sformatf("%s: errors register %0d", label, count));
+    reg_read(GEAR, gear);
+    check(gear[4], {label, ": preamble flag clear after the burst"});
   end
 endtask
 
@@ -182,7 +189,7 @@ task automatic case_arrival_sweep();
   codes_t codes;
   burst_t result;
   real low = 1.0e9, high = -1.0e9;
-  int bursts = 0, outside = 0;
+  int bursts = 0, outside = 0, fewest = 1000000, most = 0;
   nominal(codes);
   for (int pass = 0; pass < 2; pass++) begin
     for (int k = 0; k < 31; k++) begin
@@ -190,20 +197,23 @@ task automatic case_arrival_sweep();
       string label = $sformatf("arrival %0d UI phase %.2f", k + 1, phase);
       send_burst(k + 1, phase, 64, 1'b0, no_flips, result);
       // track is summed up below, the rest of the sequence is checked burst by burst
-      result.track_ui = result.saw_track ? 20.0 : result.track_ui;
+      result.track_ui = result.saw_track ? TRACK_EARLIEST_UI : result.track_ui;
       check_timing(result, label);
       if (result.saw_track) begin
         real track_ui = (t_track_rise - t_first_edge) / UI;
         if (track_ui < low) low = track_ui;
         if (track_ui > high) high = track_ui;
-        if (track_ui < 16.0 || track_ui > 24.0) outside++;
+        if (track_ui < TRACK_EARLIEST_UI || track_ui > TRACK_LATEST_UI) outside++;
       end
+      if (result.model_acquisition < fewest) fewest = result.model_acquisition;
+      if (result.model_acquisition > most) most = result.model_acquisition;
       bursts++;
     end
   end
-  check(outside == 0, $sformatf("track outside 16 to 24 UI after the first edge in %0d of %0d bursts (%.1f to %.1f UI)",
-                                outside, bursts, low, high));
-  case_note = $sformatf("track %.1f to %.1f UI after the first edge over %0d bursts", low, high, bursts);
+  check(outside == 0, $sformatf("track outside %.0f to %.0f UI after the first edge in %0d of %0d bursts (%.1f to %.1f UI)",
+                                TRACK_EARLIEST_UI, TRACK_LATEST_UI, outside, bursts, low, high));
+  case_note = $sformatf("track %.1f to %.1f UI after the first edge over %0d bursts, %0d to %0d transitions at acquisition gain",
+                        low, high, bursts, fewest, most);
 endtask
 
 // clk_1g rising just after and just before the reference edge at which preset falls,
@@ -466,7 +476,7 @@ task automatic case_kvco(real target);
   model.knob_kvco_scale = target / table_kvco(guess);
   train(codes);
   gain_error = loop_gain_error(codes);
-  kvco = 2.0e9 * 43.0e-6 * (1.0 + gain_error) / (30.0e-6 + 2.0e-6 * codes.gain_code);
+  kvco = GAIN_TARGET * (1.0 + gain_error) / (ICP_BASE + ICP_STEP * codes.gain_code);
   check(gain_error >= -0.1 && gain_error <= 0.1,
         $sformatf("Kvco %.2f GHz/V, cp_gain %0d: Kvco*Icp %.1f %% off target", kvco / 1e9,
                   codes.gain_code, gain_error * 100));
@@ -482,10 +492,11 @@ task automatic case_margin_scan();
   logic [31:0] status, value;
   int low, high, steps;
   real scan_v, model_v, error;
-  bit finished;
+  bit finished, forced;
   start_fresh();
   model.knob_offset_d0_v = 0.06;
   train(codes);
+  forced = 1'b1;
   eye_on = 1'b0;
   eye_one_min = '{1.0e3, 1.0e3};
   eye_zero_max = '{-1.0e3, -1.0e3};
@@ -503,6 +514,8 @@ task automatic case_margin_scan();
       finished = 1'b0;
       while (!finished && burst) begin
         cycles(64);
+        // the scan holds tracking gain whatever the gear timer did
+        if (dut.scan_active && track_force !== 1'b1) forced = 1'b0;
         reg_read(CTRL, value);
         reg_read(STATUS, status);
         finished = !value[SCAN] && !status[BUSY];
@@ -521,6 +534,7 @@ task automatic case_margin_scan();
                   + trim_v(codes.trims[1] + high) - trim_v(codes.trims[1] + low));
   error = scan_v / model_v - 1.0;
   check(low <= 0 && high >= 0, $sformatf("scan limits %0d and %0d around the calibrated codes", low, high));
+  check(forced, "track_force low during the scan");
   if (status[SCAN_CLIPPED]) begin
     case_note = $sformatf("scan clipped at %0d and %0d codes", low, high);
   end else begin

@@ -240,9 +240,10 @@ task automatic knobs_default();
   model.knob_pd_stuck = 0;
 endtask
 
+// The far end holds a run of zeros between bursts, as the burst sequence asks.
 task automatic reset_lane();
   burst = 1'b0;
-  line_on = 1'b0;
+  line_on = 1'b1;
   line = 1'b0;
   psel = 1'b0;
   penable = 1'b0;
@@ -383,15 +384,17 @@ task automatic check_trims(codes_t codes, bit beyond_reach[4]);
   end
 endtask
 
-// loop gain: Kvco at the trained point times Icp = 30 uA + 2 uA * cp_gain, against 2 GHz/V * 43 uA
+// loop gain: Kvco at the trained point times Icp = 44 uA + 3.5 uA * cp_gain, against 2 GHz/V * 66.7 uA
+localparam real ICP_BASE = 44.0e-6, ICP_STEP = 3.5e-6, GAIN_TARGET = 2.0e9 * 66.7e-6;
+
 function automatic real loop_gain_error(codes_t codes);
   int low = (codes.centre_code >= 4) ? codes.centre_code - 4 : 0;
   int high = (codes.centre_code <= 251) ? codes.centre_code + 4 : 255;
   real slope = (table_hz(codes.band_code, dac_v[high]) - table_hz(codes.band_code, dac_v[low]))
                / (dac_v[high] - dac_v[low]);
   real kvco = slope * model.knob_kvco_scale * model.knob_vco_scale;
-  real icp = 30.0e-6 + 2.0e-6 * codes.gain_code;
-  return kvco * icp / (2.0e9 * 43.0e-6) - 1.0;
+  real icp = ICP_BASE + ICP_STEP * codes.gain_code;
+  return kvco * icp / GAIN_TARGET - 1.0;
 endfunction
 
 // Transmitter: preamble, then PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) from an
@@ -416,7 +419,6 @@ task automatic transmit(real start, int preamble_bits, int payload_bits, bit lon
     line = value;
     #(UI);
   end
-  line_on = 1'b0;
   line = 1'b0;
   tx_busy = 1'b0;
 endtask
@@ -434,7 +436,32 @@ typedef struct {
   int ones;
   real clk_phase_ps;        // first clk_1g rise after preset fell
   bit saw_preset, saw_track;
+  int model_acquisition;    // transitions the model's pump took at acquisition gain
+  int replay_acquisition;   // transitions the logic's replay of the gear timer marked so
 } burst_t;
+
+// Transitions at acquisition gain, counted on both sides of the gain replay. The model
+// side wakes on every sample, so it runs only while a burst does.
+bit gain_watch;
+int model_acquisition, replay_acquisition;
+
+task automatic watch_model_gain();
+  bit last = 1'b0;
+  while (gain_watch) begin
+    @(model.sample_count);
+    if (model.sample_kind == 0 || model.sample_kind == 2) begin
+      if (preset === 1'b0 && !(model.gear_track || track_force === 1'b1) && model.sample_bit != last)
+        model_acquisition++;
+      last = model.sample_bit;
+    end
+  end
+endtask
+
+always @(negedge clk_1g)
+  if (gain_watch && dut.u_gear.armed === 1'b1)
+    for (int i = 0; i < 8; i++)
+      if (dut.u_votes.data_serial[i] != dut.u_votes.data_serial[i + 1] && dut.u_gear.tracking[i] !== 1'b1)
+        replay_acquisition++;
 
 // first clk_1g rise at or after a time, from one rise and the VCO frequency
 function automatic real next_rise(real rise, real after);
@@ -460,15 +487,15 @@ task automatic rotate_clock(real e1, real clk_phase_ps);
 endtask
 
 // Delay, modulo one UI, from the transmitter edges of the preamble to the zero crossings
-// that they make at the slicers late in the preamble. The crossings, not the half-way
-// points of a lone step, are what the edge slicers see, and the two differ by a good part
-// of a UI on this channel.
+// that they make at the slicers late in the preamble, after a run of zeros. The crossings,
+// not the half-way points of a lone step, are what the edge slicers see, and the two differ
+// by a good part of a UI on this channel.
 real crossing_delay;
 
 function automatic real preamble_v(real t);
-  real v = 0.0;
+  real v = -model.u_line.step_at(1e-6);
   for (int m = 0; m < 32 && m * UI < t; m++)
-    v += ((m == 0) ? 1.0 : (m % 2 == 1) ? -2.0 : 2.0) * model.u_line.step_at((t - m * UI) * 1e-12);
+    v += ((m % 2 == 1) ? -2.0 : 2.0) * model.u_line.step_at((t - m * UI) * 1e-12);
   return v;
 endfunction
 
@@ -560,8 +587,12 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   first_edge = crossing - crossing_delay + latency;
   if (first_edge - latency < $realtime + 1.0)
     $fatal(1, "rtl_bench: slicer latency %.0f ps leaves no time to schedule", latency);
+  model_acquisition = 0;
+  replay_acquisition = 0;
+  gain_watch = 1'b1;
   fork
     transmit(first_edge - latency, 32, payload_bits, long, flips);
+    watch_model_gain();
   join_none
 
   payload_start = first_edge + 32 * UI;
@@ -585,6 +616,9 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   result.track_ui = (t_track_rise - first_edge) / UI;
   t_first_edge = first_edge;
   result.clk_phase_ps = t_clk_after_preset - t_preset_fall;
+  gain_watch = 1'b0;
+  result.model_acquisition = model_acquisition;
+  result.replay_acquisition = replay_acquisition;
 
   // bench PRBS check on words that can hold only payload bits
   errors = 0;
@@ -618,8 +652,10 @@ function automatic string burst_text(burst_t result);
 endfunction
 
 // sequence timing of one burst: wake on the sampling edge, preset one period later,
-// track 16 to 24 UI after the first preamble edge. A burst that follows the last one
-// within its hand-off finds wake still high, so there wake need only be high by then.
+// the macro's track 10 to 13 UI after the first preamble edge. A burst that follows the
+// last one within its hand-off finds wake still high, so there wake need only be high by then.
+localparam real TRACK_EARLIEST_UI = 10.0, TRACK_LATEST_UI = 13.0;
+
 function automatic void check_timing(burst_t result, string label, bit from_sleep = 1'b1);
   if (from_sleep)
     check(result.wake_delay_ps >= 0.0 && result.wake_delay_ps < 500.0,
@@ -630,7 +666,10 @@ function automatic void check_timing(burst_t result, string label, bit from_slee
   check(result.saw_preset && result.preset_delay_ps >= REF_PERIOD
         && result.preset_delay_ps < REF_PERIOD + 500.0,
         $sformatf("%s: preset fell %.0f ps after the sampling edge", label, result.preset_delay_ps));
-  check(result.saw_track && result.track_ui >= 16.0 && result.track_ui <= 24.0,
+  check(result.model_acquisition == result.replay_acquisition,
+        $sformatf("%s: the replay marks %0d transitions at acquisition gain, the model's pump took %0d", label,
+                  result.replay_acquisition, result.model_acquisition));
+  check(result.saw_track && result.track_ui >= TRACK_EARLIEST_UI && result.track_ui <= TRACK_LATEST_UI,
         result.saw_track ? $sformatf("%s: track rose %.1f UI after the first edge", label, result.track_ui)
                          : $sformatf("%s: track never rose", label));
 endfunction

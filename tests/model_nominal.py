@@ -33,7 +33,7 @@ def pump(per_decision_ui=1.5):
     late = []
     for track in (0, 1):
         for code in range(16):
-            current = (30e-6 + 2e-6 * code) * (0.5 if track else 1.0)
+            current = (44e-6 + 3.5e-6 * code) / (3.0 if track else 1.0)
             late.append(current * per_decision_ui * UI)
     return late, [-q for q in late], [0.0] * 32
 
@@ -58,6 +58,7 @@ def nominal_params():
         "divider_delay_s": 31e-12,
         "dac_v": [0.2 + 0.35 * code / 255 for code in range(256)],
         "channel_loss_db": 8.0,
+        "gear_latency_s": 787e-12,
     }
 
 

@@ -31,8 +31,6 @@ def test_known_figures(run):
     assert found["hold_slack_slow_ns"] == pytest.approx(0.0480659)
     assert found["setup_slack_fast_ns"] == pytest.approx(0.1240985)
     assert found["hold_slack_fast_ns"] == pytest.approx(0.0167303)
-    assert found["track_delay_slow_ns"] == pytest.approx(0.3223177)
-    assert found["track_delay_fast_ns"] == pytest.approx(0.1905)
     assert found["logic_power_uw"] == pytest.approx(3371.064)
     assert found["logic_energy_pj"] == pytest.approx(3.371064e-3 / 8e9 * 1e12)
 
@@ -124,18 +122,3 @@ def test_flow_needs_its_home(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow_bench.FlowError, match="FLOW_HOME"):
         flow_bench.run(tmp_path / "work")
-
-
-def test_track_path_needs_its_launch_and_arrival(run):
-    report = run / REPORTS / "narvo_slow.rpt"
-    edit(report, "clock clk_1g' (rise edge)", "clock ref_clk (rise edge)")
-    with pytest.raises(flow_bench.FlowError, match="launch"):
-        flow_bench.figures(run)
-    shutil.copy(CASES / "good" / REPORTS / "narvo_slow.rpt", report)
-    edit(report, "822.3177   data arrival time", "data arrival time")
-    with pytest.raises(flow_bench.FlowError, match="track arrival"):
-        flow_bench.figures(run)
-    shutil.copy(CASES / "good" / REPORTS / "narvo_slow.rpt", report)
-    edit(report, "track path\n", "")
-    with pytest.raises(flow_bench.FlowError, match="track path"):
-        flow_bench.figures(run)

@@ -52,8 +52,8 @@ def test_aborted_operating_point_is_an_error(tmp_path):
 
 
 def test_loop_gain_error_at_the_chosen_code():
-    figures = {"cp_gain": 7, "char_icp_acq_a_code7": 43e-6 * 1.1, "kvco_hz_per_v": 2e9,
-               "char_icp_acq_a_code6": 43e-6}
+    figures = {"cp_gain": 7, "char_icp_acq_a_code7": 66.7e-6 * 1.1, "kvco_hz_per_v": 2e9,
+               "char_icp_acq_a_code6": 66.7e-6}
     assert lane.loop_gain_error(figures, 1.0) == pytest.approx(10.0, rel=1e-6)
     assert lane.loop_gain_error(figures, 1.0 / 1.1) == pytest.approx(0.0, abs=1e-9)
     figures["cp_gain"] = 6

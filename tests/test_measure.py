@@ -385,3 +385,32 @@ def test_lane_lock_fails_on_a_missing_or_garbled_folder(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n")
     with pytest.raises(measure.MeasureError):
         lane_lock.lock_figures(tmp_path)
+
+
+# wander on the payload
+
+def test_wander_is_peak_to_peak_inside_the_span():
+    times = np.arange(20) * 125e-12
+    phases = 0.5 + 0.02 * np.sin(np.arange(20))
+    phases[2] = 0.9  # before the span
+    start, stop = times[5], times[19]
+    expected = np.ptp(phases[5:20])
+    assert measure.wander(times, phases, start, stop) == pytest.approx(expected)
+    assert measure.wander(times, 0.5 + 2 * (phases - 0.5), start, stop) == pytest.approx(2 * expected)
+
+
+def test_wander_takes_the_span_in_either_order_of_extremes():
+    times = np.arange(6) * 1.0
+    assert measure.wander(times, [0, 0.1, 0.3, 0.2, 0.25, 0.2], 1, 5) == pytest.approx(0.2)
+    assert measure.wander(times, [0, 0.3, 0.1, 0.2, 0.15, 0.2], 1, 5) == pytest.approx(0.2)
+
+
+def test_wander_fails_on_an_empty_or_reversed_span():
+    times = np.arange(6) * 1.0
+    phases = np.zeros(6)
+    with pytest.raises(measure.MeasureError):
+        measure.wander(times, phases, 5, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.wander(times, phases, 10, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.wander(times, [0, 1, float("nan"), 0, 0, 0], 1, 5)

@@ -44,6 +44,8 @@ def test_trim_code_at_index_plus_128(tmp_path):
     lambda p: p.update(vco_ctrl_v=list(reversed(p["vco_ctrl_v"]))),
     lambda p: p.update(line_step_v=[0.1] * 5000),
     lambda p: p.update(preset_tau_s=0.0),
+    lambda p: p.update(gear_latency_s=-1e-12),
+    lambda p: p.pop("gear_latency_s"),
 ])
 def test_write_rejects_bad_dicts(tmp_path, change):
     params = nominal_params()

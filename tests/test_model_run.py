@@ -52,6 +52,43 @@ def test_lock_figures_counts_a_burst_that_never_settles():
     assert result["lock_unsettled_bursts"] == 1 and len(unsettled) == 1
 
 
+def test_phase_figures_worst_lock_and_track_times():
+    first_edge = 10e-9
+    bursts = [([0, first_edge * 1e12, 0.40, 0, (first_edge + 11 * UI) * 1e12], settling_burst(20.0)),
+              ([1, first_edge * 1e12, -0.50, 5e6, (first_edge + 13.5 * UI) * 1e12], settling_burst(30.0)),
+              ([2, first_edge * 1e12, 0.45, -5e6, -1.0], settling_burst(10.0))]
+    result, unsettled = model_run.phase_figures(bursts, 0.0)
+    assert result["phases_lock_ui"] == pytest.approx(25.0, abs=0.1)
+    assert result["phases_worst_target_phase_ui"] == -0.50
+    assert result["phases_worst_offset_mhz"] == 5
+    assert result["phases_no_track_bursts"] == 1
+    assert result["phases_track_earliest_ui"] == pytest.approx(11.0)
+    assert result["phases_track_latest_ui"] == pytest.approx(13.5)
+    assert unsettled == []
+
+
+def test_zero_idle_figures_track_before_the_preamble_and_c1_move():
+    first_edge = 10e-9
+    bursts = [([0, first_edge * 1e12, 0.0, 0, (first_edge - 20 * UI) * 1e12, 3e6], settling_burst(20.0)),
+              ([1, first_edge * 1e12, 0.33, 0, -1.0, -9e6], settling_burst(30.0))]
+    result = model_run.zero_idle_figures(bursts, 0.0)
+    assert result["zero_idle_lock_ui"] == pytest.approx(25.0, abs=0.1)
+    assert result["zero_idle_track_earliest_ui"] == pytest.approx(-20.0)
+    assert result["zero_idle_no_track_bursts"] == 1
+    assert result["zero_idle_c1_moved_mhz"] == pytest.approx(-9.0)
+
+
+def test_payload_wander_is_peak_to_peak_over_the_payload_only():
+    first_edge = 10e-9
+    times = first_edge + (np.arange(400) + 0.5) * UI
+    ui_after = (times - first_edge) / UI
+    # a large excursion inside the preamble, then a 0.06-UI triangle on the payload
+    offset = np.where(ui_after < 32, 0.2, 0.03 * np.abs(((ui_after - 32) % 40) / 20 - 1))
+    assert model_run.payload_wander(times + offset * UI, first_edge, 300) == pytest.approx(0.03, abs=2e-3)
+    with pytest.raises(RunError):
+        model_run.payload_wander(times, first_edge, 2000)
+
+
 def modulated(gain, freq, amplitude=0.05, periods=40, noise=0.0):
     count = int(periods / freq / UI) + 4
     grid = 1e-6 + np.arange(count) * UI
