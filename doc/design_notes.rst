@@ -128,8 +128,26 @@ Lock agreement at tt after the junctions
   of the lane +0.045 UI, so only the model leaves the 0.05 UI window and its lock
   is counted from the end of that excursion. Taking the pump's charges through the
   loop resistor (so the replica sees the pulse's jump) moved the model's figure
-  from 19.7 to 19.9 UI. The dither ends earlier with the gear timer of the plan,
-  which is not built, and the row stays listed.
+  from 19.7 to 19.9 UI. With the gear timer in the macro, ``track`` rises 10.7
+  UI after the first edge in the lane and 11.0 UI in the model, the dither ends
+  there, and the tt lane locks in 13.8 UI against the model's 12.2 UI from the
+  same start (1.6 UI apart, lane bench by hand on commit 09c1312).
+
+Lock within 16 UI
+  The stretch row asks 16 UI. The model's lock sweep at tt on the tt
+  characterisation of commit 09c1312 gave these, each a change of the loop
+  against the design (code 7, ``gear_at`` 1):
+
+  1. The design: 17.50 UI, worst at a +0.40 UI step and no offset.
+  2. The acquisition step moved with the gain code: 16.84, 16.09 and 19.73 UI
+     at codes 5, 6 and 9 (about -10, -5 and +10 % of step). A larger step
+     dithers further at the shift, a smaller one slews longer.
+  3. The shift one half-rate cycle earlier (``gear_at`` 0, which puts
+     ``track`` 8.2 to 10.3 UI after the first edge, outside the 10 to 13 UI
+     window): 16.17 UI at code 7 and 16.35 UI at code 9.
+
+  The best is 16.09 UI, so the row stays printed as missed. The per-UI models
+  of the plan gave 13 to 15 and 16 to 19 UI, and ours sits between them.
 
 Channel
 -------
@@ -703,8 +721,8 @@ Routed delay of ``track``
   slow corner (tree, flop and output buffer, flow bench of the sign-off run on
   commit 3580ee8), which moves it 2.7 UI later. The gear table puts ``track``
   18.2 to 22.4 UI after the first edge, so at ss the late end reaches 25.1 UI
-  against the 24 planned. Firing the late slots a half
-  cycle earlier would bring it back, but it is not built.
+  against the 24 planned. ``track`` now comes from the gear timer in the macro,
+  so the routed logic no longer times it.
 
 Gear replay on a line idling at 0 V
   The logic replays the macro's gear timer on the ``clk_1g`` words to weigh
