@@ -785,6 +785,18 @@ Lock judged on the payload
   arrives. The single bursts that are compared with the transistor lane keep
   the PRBS7 payload and the lane's own definition.
 
+Payload wander
+  On a PRBS7 payload with 0.02 UI rms random jitter at the transmitter, the
+  model's recovered clock wanders 0.105 UIpp at tt against the 0.1 UIpp of its
+  row, and the tt lane, without random jitter, 0.075 UIpp (runs by hand on the
+  tt characterisation of commit 09c1312). The model's pump takes the preamble
+  charge for a PRBS7 transition that follows a transition, which runs the pump
+  hot on PRBS7. Taking the PRBS7 table for every decision outside a run of
+  eight transitions (longer than any in PRBS7) lowered the bandwidth from 166
+  to 131 MHz, raised the wander to 0.121 UIpp and moved the model's burst from
+  the lane's start to 9.6 UI against the lane's 13.8, so it was not kept. A
+  lower tracking step on the payload is not built.
+
 Simulator quirks
   Verilator dropped the fraction of ``$realtime`` times a constant, which
   rounded sample times to whole picoseconds, so each module copies
