@@ -258,13 +258,13 @@ plan and the finding stays on ``signoff/pending``.
    * - 20
      - Nothing reports how far the recovered clock wanders on the payload, about 0.09 UIpp of the 0.1 UI window on a per-UI model.
      - medium
-     - The model prints the wander on PRBS7 with 0.02 UI rms jitter, and the link budget gives a bathtub.
-     - Not built yet.
+     - The model prints the wander on PRBS7 with 0.02 UI rms jitter (an own row, at most 0.1 UIpp), and the lane prints its own without jitter. The bathtub is not built yet.
+     - The model bench's wander mode at every corner in the sign-off run, and the lane's figure. At tt the model gives 0.105 UIpp, so the row is on ``signoff/pending``.
    * - 21
      - The model gives a transition that follows a transition the preamble's charge on top of the PRBS7 mean, so its pump runs about 14 % hot on PRBS7.
      - medium
      - PRBS7 charges fitted apart for the two kinds of transition, or the PRBS7 table for every decision outside the preamble.
-     - Not built yet.
+     - The PRBS7 table outside runs of eight transitions was tried and moved the model away from the lane (design notes, Payload wander), so it was not kept. Not built yet.
    * - 22
      - A band walk restarts after every burst, never finishes under traffic, and then walks a band too far.
      - high
@@ -283,8 +283,8 @@ plan and the finding stays on ``signoff/pending``.
    * - 25
      - The routed ``track`` leaves 0.34 ns after its edge, and a preamble detector on 8-UI words cannot shift gear before about 16 UI.
      - medium
-     - A gear timer in the macro, started by the preamble on the data slicers.
-     - Not built yet.
+     - A gear timer in the macro, started by the preamble on the data slicers. The logic drives ``gear_at`` and ``track_force``.
+     - The gear timer bench at eight start phases, the static lines, the idle line and preset, at tt, ss, ff, the four crossings and ss with doubled wire loads (``make crossed``). The lane and the model print when ``track`` rose in the sign-off run, and the logic bench's arrival sweep checks it on the model.
    * - 26
      - A margin scan without self-test reads a full-range eye.
      - medium
@@ -314,12 +314,12 @@ plan and the finding stays on ``signoff/pending``.
      - A 0.04-UI acquisition step leaves the pump 58 to 85 mV of headroom at ``ctrl`` 0.5 V.
      - high
      - The ``ctrl`` window tops out at 0.44 V, the VCO bands overlap at least 30 % inside 0.25 to 0.44 V, and the pump is measured at the drain's extremes.
-     - The VCO bench with every band at 0.25, 0.345 and 0.44 V at tt, ss, ff, the four crossings and ss with doubled wire loads: 4 GHz in reach everywhere, adjacent bands overlapping at least 39.7 %, Kvco 1.54 to 2.44 GHz/V. The pulse mismatch bench above. The larger acquisition current is not built yet.
+     - The VCO bench with every band at 0.25, 0.345 and 0.44 V at tt, ss, ff, the four crossings and ss with doubled wire loads: 4 GHz in reach everywhere, adjacent bands overlapping at least 39.7 %, Kvco 1.54 to 2.44 GHz/V. The pulse mismatch bench above at the new currents (44 to 96.5 uA), at most 4.37 % at the corners and crossings.
    * - 32
      - A line idling at zero differential starts the gear timer and pumps C1 on false votes.
      - high
-     - The far end holds a static level before the preamble, stated in the datasheet's operating conditions. The model case with opposite-sign offsets is not built yet.
-     - The datasheet's operating conditions. The model case is not built yet.
+     - The far end holds a static level before the preamble, stated in the datasheet's operating conditions, and the model keeps the case with opposite-sign offsets as a stated limit.
+     - The model bench's idle-line mode at every corner in the sign-off run (at tt the timer starts 20 UI before the preamble and the burst locks in 25.6 UI). The gear timer bench also starts on an idle line at three cases, where its slicers alternate in antiphase (``signoff/pending``).
    * - 33
      - Vote counting moves ``centre`` wrongly once the gains differ and the pump mismatches.
      - high
@@ -339,4 +339,4 @@ plan and the finding stays on ``signoff/pending``.
      - The gear timer's start spreads by 2 UI, and near half a UI the data slicers can read the same level and give no votes.
      - medium
      - A 10 to 13 UI window, and the model's sweep of start phases over the whole UI with a breaker if a start hangs.
-     - Not built yet.
+     - The gear timer bench (10.2 to 12.6 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. No start hung on the characterised sets; on the made-up nominal set one hung about 48 UI, and the breaker is not built (``signoff/pending``).
