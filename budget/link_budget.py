@@ -37,7 +37,7 @@ DITHER_SPAN_UI = 64
 # specification and plan
 LOSS_SPEC_DB = 8.0
 ENERGY_LIMIT_PJ = 0.9
-PLAN_STEP_ACQUISITION_UI = 0.026
+PLAN_STEP_ACQUISITION_UI = 0.040
 PLAN_STEP_TRACKING_UI = 0.013
 PLAN_BANDWIDTH_MHZ = 330
 LOCK_WINDOW_UIPP = 0.1
@@ -49,13 +49,14 @@ BLOCKS = [
     ("ctle", 1.0, "ctle_ac", ["power_mw"], 1.0),
     ("strongarm, four", 0.4, "strongarm", ["power_uw", "power_code_m128_uw"], 4e-3),
     ("alexander_pd", 0.1, "pd_cp", ["p_pd"], 1e3),
-    ("charge_pump", 0.1, "pd_cp", ["p_cp"], 1e3),
+    ("charge_pump", 0.15, "pd_cp", ["p_cp"], 1e3),
     ("centring_dac", 0.05, None, [], 0.0),
     ("vco", 1.2, None, [], 0.0),
     ("clock_buffer, four", 0.6, "clock_buffer", ["p_buf"], 1e3),
     ("divider", 0.4, "divider", ["power_uw"], 1e-3),
     ("deser4, four", 0.5, "deser4", ["power_uw"], 1e-3),
     ("bias", 0.2, "bias", ["power_uw"], 1e-3),
+    ("gear_timer", 0.05, "gear_timer", ["power_uw"], 1e-3),
 ]
 
 LANE_FIGURES = ["band", "centre", "cp_gain", "kvco_hz_per_v", "loop_delay_ui", "bandwidth_mhz",

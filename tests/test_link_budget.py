@@ -286,8 +286,8 @@ def test_budget_of_the_case(inputs):
     assert row(rows, "channel loss at 4 GHz, via to via (dB)", "all")[2:4] == ("8.00", "8.00")
     assert row(rows, "channel loss at 4 GHz with both pads (dB)", "all")[2:4] == ("8.30", "8.30")
     assert row(rows, "CTLE gain at DC (dB)", "tt")[2:4] == ("-4.11", "-2.75")
-    assert row(rows, "energy per bit, sum of block budgets (pJ/bit)", "tt")[2:4] == ("0.594", "0.158")
-    assert row(rows, "energy per bit, sum of block-bench powers (pJ/bit)", "tt")[2] == "0.150"
+    assert row(rows, "energy per bit, sum of block budgets (pJ/bit)", "tt")[2:4] == ("0.606", "0.158")
+    assert row(rows, "energy per bit, sum of block-bench powers (pJ/bit)", "tt")[2] == "0.151"
     for corner in budget.CORNERS:
         assert row(rows, "dither at tracking gain, preamble (UIpp)", corner)[3] == "0.0400"
     assert len(rows) == 2 + 12 * 3 + 2
