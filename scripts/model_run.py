@@ -518,37 +518,37 @@ def run_mode(binary, folder, mode, params_file, codes=None, extra=()):
     return figures, trace
 
 
+def counted_groups(trace, kind, fields, count, what):
+    """The trace's groups of one kind, which must number exactly what the bench printed."""
+    found = groups(read_trace(trace), kind, fields)
+    if len(found) != count:
+        raise RunError(f"{what} trace holds {len(found)} of {count:.0f} {kind}s")
+    return found
+
+
 def analyse(mode, figures, trace, params, codes):
     latency = half_step_delay(params)
     if mode == "lock":
-        bursts = groups(read_trace(trace), "burst", 4)
-        if len(bursts) != figures["bursts"]:
-            raise RunError(f"lock trace holds {len(bursts)} of {figures['bursts']:.0f} bursts")
+        bursts = counted_groups(trace, "burst", 4, figures["bursts"], "lock")
         result, unsettled = lock_figures(bursts, latency)
         for start in unsettled:
             print(f"model_run: burst from {start} never settles within +-0.05 UI", file=sys.stderr)
         return result
     if mode == "phases":
-        bursts = groups(read_trace(trace), "burst", 5)
-        if len(bursts) != figures["phases_bursts"]:
-            raise RunError(f"phase trace holds {len(bursts)} of {figures['phases_bursts']:.0f} bursts")
+        bursts = counted_groups(trace, "burst", 5, figures["phases_bursts"], "phase")
         result, unsettled = phase_figures(bursts, latency)
         for start in unsettled:
             print(f"model_run: burst from {start} with opposite slicer offsets never settles within +-0.05 UI",
                   file=sys.stderr)
         return result
     if mode == "zero_idle":
-        bursts = groups(read_trace(trace), "burst", 6)
-        if len(bursts) != figures["zero_idle_bursts"]:
-            raise RunError(f"zero-idle trace holds {len(bursts)} of {figures['zero_idle_bursts']:.0f} bursts")
+        bursts = counted_groups(trace, "burst", 6, figures["zero_idle_bursts"], "zero-idle")
         return zero_idle_figures(bursts, latency)
     if mode == "wander":
         (header, times), = groups(read_trace(trace), "burst", 3)
         return {"payload_wander_uipp": payload_wander(times, header[1] * 1e-12 + latency, int(header[2]))}
     if mode == "transfer":
-        points = groups(read_trace(trace), "point", 4)
-        if len(points) != figures["points"]:
-            raise RunError(f"transfer trace holds {len(points)} of {figures['points']:.0f} points")
+        points = counted_groups(trace, "point", 4, figures["points"], "transfer")
         measured = [(h[1], *transfer_gain(t, h[1], h[2], int(h[3]))) for h, t in points]
         gains = [(freq, gain) for freq, gain, _ in measured]
         result = transfer_figures(gains)

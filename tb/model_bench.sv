@@ -291,6 +291,30 @@ module model_bench;
     $display("trim_e270 = %0d", $signed(value[7:0]));
   endtask
 
+  // the settled sampling position of one burst from the middle of the UI
+  task automatic reference_burst(input int payload, output real settled);
+    real first_edge;
+    settle_in_sleep();
+    recorded = 0;
+    recording = 1;
+    start_burst(0.5, 8.0, payload, first_edge);
+    end_burst();
+    recording = 0;
+    settled = settled_position(first_edge, recorded - 64);
+  endtask
+
+  // one recorded burst of a sweep, after the VCO has settled in sleep at the given offset
+  task automatic sweep_burst(input real offset_hz, input real aim, input real lead, input int payload,
+                             output real first_edge);
+    u_model.knob_vco_offset_hz = offset_hz;
+    settle_in_sleep();
+    recorded = 0;
+    recording = 1;
+    start_burst(aim, lead, payload, first_edge);
+    end_burst();
+    recording = 0;
+  endtask
+
   // 2. lock sweep: one calibration burst, then start phases -0.45..+0.45 UI at -5, 0, +5 MHz.
   // Lock is judged on the preamble, so the 1010 pattern runs on for the whole burst and the
   // settled phase carries none of the payload's pattern-dependent wander.
@@ -304,27 +328,14 @@ module model_bench;
     reset_logic();
     write_codes();
     enter_sleep_mode(0);
-
-    settle_in_sleep();
-    recorded = 0;
-    recording = 1;
-    start_burst(0.5, 8.0, payload, first_edge);
-    end_burst();
-    recording = 0;
-    settled = settled_position(first_edge, recorded - 64);
+    reference_burst(payload, settled);
 
     index = 0;
     for (int o = 0; o < 3; o++) begin
       for (int p = -9; p <= 9; p++) begin
-        u_model.knob_vco_offset_hz = offsets[o];
-        settle_in_sleep();
         aim = settled + 0.05 * p;
         lead = (index * 7) % 30;
-        recorded = 0;
-        recording = 1;
-        start_burst(aim, lead, payload, first_edge);
-        end_burst();
-        recording = 0;
+        sweep_burst(offsets[o], aim, lead, payload, first_edge);
         $fdisplay(trace, "burst %0d %0.3f %0.2f %0.0f", index, first_edge * 1e12, 0.05 * p, offsets[o]);
         write_samples(0);
         index++;
@@ -348,10 +359,8 @@ module model_bench;
     track_rises++;
   end
 
-  task automatic phase_sweep();
-    real first_edge, settled, aim, offsets[3];
-    int index, lead, rises;
-    offsets = '{-5e6, 0.0, 5e6};
+  // long preamble bursts in sleep mode with the data slicers 8 mV off in opposite directions
+  task automatic opposite_offsets();
     u_tx.preamble_ui = 232;
     open_trace();
     reset_logic();
@@ -359,28 +368,22 @@ module model_bench;
     enter_sleep_mode(0);
     u_model.knob_offset_d0_v = 8e-3;
     u_model.knob_offset_d180_v = -8e-3;
+  endtask
 
-    settle_in_sleep();
-    recorded = 0;
-    recording = 1;
-    start_burst(0.5, 8.0, 0, first_edge);
-    end_burst();
-    recording = 0;
-    settled = settled_position(first_edge, recorded - 64);
+  task automatic phase_sweep();
+    real first_edge, settled, aim, offsets[3];
+    int index, lead, rises;
+    offsets = '{-5e6, 0.0, 5e6};
+    opposite_offsets();
+    reference_burst(0, settled);
 
     index = 0;
     for (int o = 0; o < 3; o++) begin
       for (int p = -10; p <= 9; p++) begin
-        u_model.knob_vco_offset_hz = offsets[o];
-        settle_in_sleep();
         aim = settled + 0.05 * p;
         lead = (index * 7) % 30;
-        recorded = 0;
-        recording = 1;
         rises = track_rises;
-        start_burst(aim, lead, 0, first_edge);
-        end_burst();
-        recording = 0;
+        sweep_burst(offsets[o], aim, lead, 0, first_edge);
         $fdisplay(trace, "burst %0d %0.3f %0.2f %0.0f %0.3f", index, first_edge * 1e12, 0.05 * p, offsets[o],
                   track_rises > rises ? last_track_rise * 1e12 : -1.0);
         write_samples(0);
@@ -408,14 +411,8 @@ module model_bench;
   task automatic zero_idle();
     real first_edge, start_hz, moved_hz;
     int rises;
-    u_tx.preamble_ui = 232;
     u_tx.idle_zeros = 0;
-    open_trace();
-    reset_logic();
-    write_codes();
-    enter_sleep_mode(0);
-    u_model.knob_offset_d0_v = 8e-3;
-    u_model.knob_offset_d180_v = -8e-3;
+    opposite_offsets();
     for (int k = 0; k < 3; k++) begin
       settle_in_sleep();
       recorded = 0;

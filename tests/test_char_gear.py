@@ -54,21 +54,13 @@ def waves(first, track_at, period=PERIOD, stop=3.1e-9):
 
 # known answers
 
-def test_start_seen_first_by_d180():
-    # The first 1 is D180's at 1225 ps, and the next pair completes the start at 1475 ps.
-    start = 1475e-12
+# The first 1 is D180's at 1225 ps when the line rises at 1110 ps, and the next pair completes
+# the start at 1475 ps. At 1240 ps D180 still reads the static 0, so the start completes a cycle later.
+@pytest.mark.parametrize("first_edge, start", [(1110e-12, 1475e-12), (1240e-12, 1725e-12)])
+def test_start_seen_first_by_either_slicer(first_edge, start):
     track_at = start + 6 * UI + gear.GEAR_AT * PERIOD + 70e-12
-    rise, latency = gear.phase_figures(waves(1110e-12, track_at), VDD)
-    assert rise == pytest.approx((track_at - 1110e-12) / UI, abs=0.01)
-    assert latency == pytest.approx(6 * UI + 70e-12, abs=1e-12)
-
-
-def test_start_seen_first_by_d0():
-    # D180 at 1225 ps still reads the static 0, so the start completes a cycle later.
-    start = 1725e-12
-    track_at = start + 6 * UI + gear.GEAR_AT * PERIOD + 70e-12
-    rise, latency = gear.phase_figures(waves(1240e-12, track_at), VDD)
-    assert rise == pytest.approx((track_at - 1240e-12) / UI, abs=0.01)
+    rise, latency = gear.phase_figures(waves(first_edge, track_at), VDD)
+    assert rise == pytest.approx((track_at - first_edge) / UI, abs=0.01)
     assert latency == pytest.approx(6 * UI + 70e-12, abs=1e-12)
 
 
