@@ -133,6 +133,16 @@ Lock agreement at tt after the junctions
   there, and the tt lane locks in 13.8 UI against the model's 12.2 UI from the
   same start (1.6 UI apart, lane bench by hand on commit 09c1312).
 
+Lock agreement at ff with the gear timer
+  At ff the lane's burst starts 0.006 UI from its settled phase, and its phase
+  stays within 0.006 UI through the whole preamble, with no visible dither at
+  acquisition gain. The model from the same start dithers within 0.017 UI until
+  about 9.5 UI, then runs one way by 0.098 UI until 12.5 UI, around the time
+  ``track`` rises at 10.7 UI, and is back inside the 0.05 UI window at 16.3 UI
+  (lane and model of the ff lane bench in the ``.ci/run`` on commit 47dc9e5).
+  The row misses by 12.3 UI there. Why the lane gives no net votes while the
+  model runs off has not been found, and the row stays listed.
+
 Lock within 16 UI
   The stretch row asks 16 UI. The model's lock sweep at tt on the tt
   characterisation of commit 09c1312 gave these, each a change of the loop
