@@ -35,9 +35,14 @@ only, where the budgets are set.
 
 .. include:: corners_table.rst
 
-The table is from the junction-loaded circuits. ss_wire2 is not a crossing of
-the specification's ranges but its stretch point, run here so that every block
-is seen there too. What missed, and what became of it:
+The table is from a run on the junction-loaded circuits before the charge
+pump moved to its larger currents and before the gear timer was added, so its
+pump rows are of the earlier pump. Both blocks were run again by hand at every
+case with ``scripts/crossed.py`` on the circuits of commit 47dc9e5 (the pump's
+pulse mismatch and power at tt, ss and ff as well by ``scripts/crossed.py
+--benches pd_cp,pd_cp_pulse``), and their figures are below the list. ss_wire2
+is not a crossing of the specification's ranges but its stretch point, run here
+so that every block is seen there too. What missed, and what became of it:
 
 * The CTLE's peaking leaves its 7 to 9 dB at four crossings (9.73 dB at
   ss_cold, 6.72 dB at ff_hot_low with a 0.42 V input, 5.01 dB at
@@ -50,15 +55,80 @@ is seen there too. What missed, and what became of it:
   sweeps were taken out after this run, because the pulse bench now judges the
   mismatch and the characterisation gives Icp, and the bench as committed ran at
   tt, ff and ss_cold in about a minute each with its power met.
-* At ss_wire2 the slicer's clock to Q is 36.5 ps against 35 ps, the pump's
-  mismatch with the pulse 5.69 % against 5 %, and the divider's output delay
-  60.7 to 63.3 ps against the 10 to 60 ps window of the old deserialiser bench.
-  The deserialiser on the real divider makes no error there. Listed.
+* At ss_wire2 the slicer's clock to Q is 36.5 ps against 35 ps, and the
+  divider's output delay 60.7 to 63.3 ps against the 10 to 60 ps window of the
+  old deserialiser bench. The deserialiser on the real divider makes no error
+  there. Listed. The earlier pump's mismatch with the pulse, 5.69 % there, is
+  2.89 % with the pump at its new currents.
+
+The gear timer at every case, with ``gear_at`` at its reset code 1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 15 15
+
+   * - Case
+     - ``track`` after the first edge, eight phases (UI)
+     - Static 1, static 0, idle line, preamble in preset
+     - ``track_force`` to ``track`` (ps)
+     - Power (mW)
+   * - tt
+     - 10.36 to 12.11
+     - no start in all four
+     - 14.6
+     - 0.0095
+   * - ss
+     - 10.57 to 12.32
+     - no start in all four
+     - 21.5
+     -
+   * - ff
+     - 10.20 to 11.95
+     - the idle line starts it
+     - 10.4
+     -
+   * - ss_cold
+     - 10.50 to 12.25
+     - no start in all four
+     - 18.5
+     -
+   * - ff_hot_low
+     - 10.30 to 12.05
+     - no start in all four
+     - 12.9
+     -
+   * - ss_passives_low
+     - 10.48 to 12.23
+     - no start in all four
+     - 18.5
+     -
+   * - ff_passives_high
+     - 10.25 to 12.01
+     - the idle line starts it
+     - 11.7
+     -
+   * - ss_wire2
+     - 10.58 to 12.33
+     - the idle line starts it
+     - 27.3
+     -
+
+On the idle line the bench's slicers, which carry no mismatch, alternate their
+decisions every cycle, and where D0 and D180 alternate in antiphase the pattern
+passes the start rule as the preamble does (design notes, Gear timer). The far
+end holds a static level before the preamble, so this is not a condition of
+use, and it is listed.
+
+The charge pump at its new currents (44 + 3.5 x code uA, a third at tracking
+gain) gives a worst pulse mismatch over codes 7 and 15 and tracking gain at
+``ctrl`` 0.25 and 0.44 V of 2.68, 2.88 and 2.69 % at tt, ss and ff. At the crossings it is at most 4.37 %
+(ss_passives_low, code 15 at 0.44 V) and 2.89 % at ss_wire2, from the pump's
+own runs by hand before commit 77b6032.
 
 The offset bench's eight seeds give 4.72, 5.13, 2.90, 1.38 and 4.83 mV at
 ss_cold, ff_hot_low, ss_passives_low, ff_passives_high and ss_wire2, against
-8 mV. The mismatch of the charge pump, measured with the pulse at ``ctrl``
-0.25 V less and 0.44 V plus the pump's Icp*R jump, is at most 4.63 %
+8 mV. The mismatch of the earlier charge pump, measured with the pulse at
+``ctrl`` 0.25 V less and 0.44 V plus the pump's Icp*R jump, was at most 4.63 %
 (ff_passives_high) at the corners and crossings. The earlier rows of this list
 (the centring DAC at ss_cold, the slicer's trim range at ff_passives_high and the
 offset bench at ss_cold) are met on this design.

@@ -15,9 +15,10 @@ the loop lock within that preamble at every corner. The loop filter is held at
 its trained voltage through sleep by the centring DAC, so the loop starts at the
 right frequency and only corrects phase. The charge-pump current is set from a
 measured Kvco, so the loop gain is the same at every corner. And the pump runs
-at twice its tracking current until ``track`` rises 16 to 24 UI after the first
-preamble edge, so the loop slews fast on the preamble and still filters jitter on
-the payload.
+at three times its tracking current until a gear timer in the macro, started by
+the preamble on the data slicers, raises ``track`` 10 to 13 UI after the first
+preamble edge, so the loop slews fast on the preamble and still filters jitter
+on the payload.
 
 ::
 
@@ -30,12 +31,12 @@ the payload.
                                                                           |                      v
                          ring VCO 4 GHz <-- loop filter <-- charge pump <-+                  rx_digital
                           |    ^              ^                 ^                  1:2 word, 16 bits at 500 MHz,
-                          |    band     centring DAC       cp_gain, track          sequencer, PRBS checker,
+                          |    band     centring DAC    cp_gain, gear timer        sequencer, PRBS checker,
                           |                   ^ preset                             margin scan, APB registers
                           v                                                                      |
             clock buffers 0/90/180/270 --> slicers, dividers /2 /4                               |
                                                                                                  |
-              wake, preset, track, cal_short, band, centre, cp_gain, trims <---------------------+
+     wake, preset, gear_at, track_force, cal_short, band, centre, cp_gain, trims <---------------+
 
 Features
 --------
@@ -91,9 +92,12 @@ written bit by bit in the netlist, bit 0 being the least significant.
    * - ``preset``
      - in
      - High: the centring DAC holds C1, and the pump current is steered to its dumps
-   * - ``track``
+   * - ``gear_at0`` to ``gear_at2``
      - in
-     - Low: acquisition gain (twice the tracking current). High: tracking gain
+     - Gear timer code: ``track`` rises ``gear_at`` + 3 half-rate cycles after D0 and D180 first differ on two cycles in a row
+   * - ``track_force``
+     - in
+     - High: tracking gain at once
    * - ``cal_short``
      - in
      - Ties the CTLE inputs to ``vterm`` for offset calibration
@@ -105,7 +109,7 @@ written bit by bit in the netlist, bit 0 being the least significant.
      - Centring DAC code, 0.2 to 0.55 V at 0.7 V
    * - ``cp_gain0`` to ``cp_gain3``
      - in
-     - Charge-pump gain code, 30 + 2 * code uA at acquisition gain
+     - Charge-pump gain code, 44 + 3.5 * code uA at acquisition gain and a third of that at tracking gain
    * - ``trim_d0_0`` to ``trim_d0_7``, and the same for ``d180``, ``e90``, ``e270``
      - in
      - Slicer offset trims, two's complement. A positive code lowers the slicer's threshold
@@ -168,7 +172,7 @@ edge input is named ``edges`` because ``edge`` is a SystemVerilog keyword.
    * - ``irq``
      - out
      - End of bring-up (done or failed), or ``unreachable`` set. Cleared by reading ``status``
-   * - ``wake``, ``preset``, ``track``, ``cal_short``
+   * - ``wake``, ``preset``, ``gear_at[2:0]``, ``track_force``, ``cal_short``
      - out
      - Macro controls
    * - ``band[3:0]``, ``centre[7:0]``, ``cp_gain[3:0]``
@@ -224,10 +228,10 @@ each field's use.
      - RW
      - 0x6
    * - 0x10
-     - ``gear_delay``
-     - [2:0] whole ``clk_1g`` cycles added to the gear shift
+     - ``gear``
+     - [2:0] ``gear_at``, [3] ``track_force``, [4] preamble seen in the last burst (read only)
      - RW
-     - 0x0
+     - 0x01
    * - 0x14
      - ``recentre_period``
      - [15:0] reference cycles of sleep between re-centring counts
@@ -279,8 +283,8 @@ each field's use.
      - RO
      - 0x00
 
-``gear_delay`` and the self-test bits of ``ctrl`` must be written while no
-burst is running, because they cross into the ``clk_1g`` domain bit by bit.
+``gear`` and the self-test bits of ``ctrl`` must be written while no burst is
+running, because they cross into the ``clk_1g`` domain bit by bit.
 
 Operating conditions
 --------------------
@@ -387,25 +391,21 @@ simulations of the logic. The layout rows of the logic come from the routed and
 extracted layout of the OpenROAD flow, which times its own slow and fast corners
 in one run, so their figures stand in the tt column.
 
-The table is from the sign-off run on commit 3580ee8, before every device
-carried its junction geometry, and is kept until a whole sign-off run of the
-junction-loaded circuits is recorded here. The junction-loaded lane and model
-figures are in the table after it. The transistor lane runs on the band,
+The table is generated from the sign-off run of the ``.ci/run`` on commit
+c33a50c by ``doc/datasheet_table.py``. The transistor lane runs on the band,
 centring, gain and trim codes that the logic found on the model at the same
-corner. ngspice's
-devices are silent in transient, so a PRBS row shows that the eye and the lock
-hold over the bits compared (158 to 160 a corner), not a bit error rate. The
-jitter tolerance is an estimate from the model over 8 amplitudes of 4000 bits
-each, with 0.02 UI rms random jitter on the transmitter, no other noise and zero
-errors as the pass mark.
+corner, and ``track`` comes from the macro's gear timer. ngspice's devices are
+silent in transient, so a PRBS row shows that the eye and the lock hold over the
+bits compared (158 to 160 a corner), not a bit error rate. The jitter tolerance
+is an estimate from the model over 8 amplitudes of 4000 bits each, with 0.02 UI
+rms random jitter on the transmitter, no other noise and zero errors as the pass
+mark.
 
 .. include:: datasheet_table.rst
 
-The junction-loaded circuits give these figures in the lane benches of the
-``.ci/run`` on commit 5d9fafb (ss, ff and ss with doubled wire loads) and of a
-lane bench run by hand on commit 06f1c74 (tt), which carry the same circuits.
-The lock time is counted from the first preamble edge at the slicers until the
-recovered clock stays within 0.05 UI of its settled phase.
+The same run gives these figures beyond the rows. The lock time is counted from
+the first preamble edge at the slicers until the recovered clock stays within
+0.05 UI of its settled phase.
 
 .. list-table::
    :header-rows: 1
@@ -416,97 +416,67 @@ recovered clock stays within 0.05 UI of its settled phase.
      - ss
      - ff
      - ss, wire loads doubled
-     - Limit or plan
-   * - PRBS7 errors after the preamble, in bits compared
-     - 0 in 159
-     - 0 in 159
-     - 0 in 158
-     - 0 in 160
-     - 0 in at least 127
-   * - Eye height at the data-slicer inputs (mVppd)
-     - 248
-     - 277
-     - 203
-     - 278
-     - at least 60 at ss
-   * - Eye width there (UI)
-     - 0.86
-     - 0.84
-     - 0.92
-     - 0.84
-     - at least 0.45 at ss
-   * - Energy, VCO and clock buffers included (pJ/bit)
-     - 0.177
-     - 0.152
-     - 0.219
-     - 0.186
-     - at most 0.9 at tt
+     - Plan
    * - Lock time (UI)
-     - 12.9
-     - 19.9
+     - 13.8
+     - 12.0
      - 0.0
-     - 12.1
+     - 12.0
      -
    * - ``track`` after the first preamble edge (UI)
-     - 19.8
-     - 19.9
-     - 19.6
-     - 19.9
-     - 16 to 24
+     - 10.7
+     - 12.0
+     - 10.6
+     - 12.1
+     - 10 to 13
+   * - Wander on the payload, no random jitter (UIpp)
+     - 0.075
+     - 0.045
+     - 0.062
+     - 0.060
+     -
    * - VCO error when ``preset`` falls (MHz)
-     - 0.65
-     - 0.52
-     - -0.85
-     - 0.06
-     - 5 planned
-   * - Lock, worst phase step (UI, model)
-     - 23.8
-     - 24.6
-     - 24.2
-     - 25.3
-     - at most 28 (16 stretch)
-   * - Jitter peaking, simulated (dB, model)
-     - 0.38
-     - 0.41
-     - 0.58
-     - 0.25
-     - at most 1.5
-   * - Eye height and width agreement, model against schematic (%)
-     - 0.04, 1.6
-     - 1.3, 3.4
-     - 1.8, 2.4
-     - 2.6, 3.0
-     - at most 20
-   * - Lock agreement, model against schematic (UI)
-     - 6.9
-     - 1.3
-     - 0.0
-     - 9.6
-     - at most 4 (own row)
+     - 0.90
+     - 0.68
+     - -0.66
+     - 0.22
+     - 5
+   * - Lock over start phases across the UI, data slicers 8 mV off in opposite directions (UI, model)
+     - 19.5
+     - 17.3
+     - 24.4
+     - 28.6
+     -
+   * - Line idle at 0 V with those offsets, lock (UI, model)
+     - 25.6
+     - 31.4
+     - 22.0
+     - 26.8
+     - stated limit
    * - Loop delay, data edge to VCO phase slope (UI, characterisation benches)
-     - 1.25
-     - 1.37
-     - 1.17
-     - 1.69
-     - 1.5 planned at ss
+     - 1.19
+     - 1.34
+     - 1.14
+     - 1.61
+     - 1.5 at ss
    * - Kvco measured by the logic on the model (GHz/V)
      - 2.04
-     - 1.85
+     - 1.83
      - 2.14
      - 1.52
-     - 1.5 to 2.5 planned
+     - 1.5 to 2.5
+   * - Acquisition step from its 0.04-UI target (%, model)
+     - 5.5
+     - 7.4
+     - 7.7
+     - 4.7
+     - 10
    * - Codes the logic found on the model (band, centre, ``cp_gain``)
      - 3, 144, 7
-     - 8, 111, 11
+     - 8, 111, 10
      - 0, 77, 5
      - 14, 147, 15
      -
-   * - Residual slicer offset after trim (mV, schematic block bench)
-     - 3.66
-     - 1.08
-     - 3.60
-     -
-     - at most 8
 
 Plots
 -----
@@ -517,35 +487,35 @@ Plots
 
 .. figure:: plots/eye_tt.png
 
-   Eye at the data-slicer inputs at tt, transistor lane (schematic), from ``python3 scripts/lane.py --bench lane --corner tt`` with seed 1, run by hand on commit 06f1c74.
+   Eye at the data-slicer inputs at tt, transistor lane (schematic), from the lane bench at tt of the ``.ci/run`` on commit c33a50c.
 
 .. figure:: plots/eye_ss.png
 
-   Eye at the data-slicer inputs at ss, transistor lane (schematic), from the lane bench at ss of the ``.ci/run`` on commit 5d9fafb.
+   Eye at the data-slicer inputs at ss, transistor lane (schematic), from the lane bench at ss of the same run.
 
 .. figure:: plots/eye_ff.png
 
-   Eye at the data-slicer inputs at ff, transistor lane (schematic), from the lane bench at ff of the ``.ci/run`` on commit 5d9fafb.
+   Eye at the data-slicer inputs at ff, transistor lane (schematic), from the lane bench at ff of the same run.
 
 .. figure:: plots/eye_ss_wire2.png
 
-   Eye at the data-slicer inputs at ss with every wire load doubled, transistor lane (schematic), from the doubled-wire lane bench of that run.
+   Eye at the data-slicer inputs at ss with every wire load doubled, transistor lane (schematic), from the doubled-wire lane bench of the same run.
 
 .. figure:: plots/margin_ss.png
 
-   Margin-scan limits of the model at ss drawn on the model's eye and on the transistor eye, from the lane bench at ss of the ``.ci/run`` on commit 5d9fafb.
+   Margin-scan limits of the model at ss drawn on the model's eye and on the transistor eye, from the lane bench at ss of the same run.
 
 .. figure:: plots/lock_tt.png
 
-   Recovered-clock phase at tt on the transistor lane and on the model from the same start phase and codes, from the tt lane bench run by hand on commit 06f1c74.
+   Recovered-clock phase at tt on the transistor lane and on the model from the same start phase and codes, from the lane bench at tt of the same run.
 
 .. figure:: plots/training_tt.png
 
-   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) from the tt lane bench run by hand on commit 06f1c74, beside the lock trajectory of a burst on the model and on the transistor lane from the same run.
+   Bring-up on the model at tt (band, centring, loop gain and offset trims against time) from the lane bench at tt of the same run, beside the lock trajectory of a burst on the model and on the transistor lane.
 
 .. figure:: plots/transfer.png
 
-   Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the tt lane bench on commit 06f1c74 and of the ss and ff lane benches of the ``.ci/run`` on commit 5d9fafb.
+   Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the lane benches of the same run.
 
 Logic implementation
 --------------------
@@ -578,11 +548,9 @@ unclocked.
      - 150 ps after ``clk_1g`` at most, 20 ps at least (the deserialiser's capture flop, not measured)
    * - ``word`` and ``word_valid``
      - 100 ps setup and hold at the receiver, against ``word_clk``
-   * - ``track``
-     - leaves within the ``clk_1g`` cycle that launched it
 
-The flow figures below come from the ``flow`` bench of the sign-off run on
-commit 3580ee8 (``make flow`` runs the same), on the routed
+The flow figures below come from the ``flow`` bench of the sign-off run of the
+``.ci/run`` on commit c33a50c (``make flow`` runs the same), on the routed
 and extracted layout of the logic. The bench reads them from the flow's own
 reports.
 
@@ -597,43 +565,32 @@ reports.
      - 0
      - 0
    * - Setup slack, slow corner
-     - 0.014 ns
+     - 0.066 ns
      - at least 0
    * - Hold slack, slow corner
-     - 0.067 ns
+     - 0.075 ns
      - at least 0
    * - Setup slack, fast corner
-     - 0.288 ns
+     - 0.354 ns
      - at least 0
    * - Hold slack, fast corner
-     - 0.021 ns
+     - 0.025 ns
      - at least 0
-   * - ``track`` after its ``clk_1g`` edge, slow and fast corners
-     - 0.340 and 0.166 ns
-     -
    * - Power of the logic at tt, vectorless
-     - 3.46 mW
-     -
-   * - Block size
-     - 51.7 x 51.7 um, about 9400 cells with 918 flip-flops
+     - 3.12 mW
      -
 
 The power is OpenSTA's vectorless estimate, with every input toggling in a
 tenth of its clock's cycles and ``clk_1g`` running throughout, so it bounds a
-lane that is awake. At 8 Gb/s it comes to 0.43 pJ/bit, which would bring
-the lane's 0.158 pJ/bit at tt to about 0.59 pJ/bit. This is a figure of
-our own. The specification's energy row stays the macro's.
-
-The RTL and the transistor lane raise ``track`` on the ideal ``clk_1g`` edge.
-In the routed logic it leaves 0.340 ns after the edge at the block's
-``clk_1g`` pin at the slow corner, which moves it about 2.7 UI later
-than the 18.2 to 22.4 UI that the gear table gives, so at ss the late end
-passes the 24 UI planned (Known limitations).
+lane that is awake. At 8 Gb/s it comes to 0.39 pJ/bit beside the lane's
+0.178 pJ/bit at tt. This is a figure of our own. The specification's energy
+row stays the macro's, and the logic's power from a burst's switching activity
+is not built yet.
 
 .. figure:: plots/layout.png
 
-   Routing metals (M2 to M7) of the routed ``rx_digital``, from ``make flow``
-   by ``doc/plots/plot_layout.py``.
+   Routing metals (M2 to M7) of the routed ``rx_digital``, from the flow bench
+   of the ``.ci/run`` on commit c33a50c by ``doc/plots/plot_layout.py``.
 
 Link budget
 -----------
@@ -641,10 +598,10 @@ Link budget
 ``budget/link_budget.py`` recomputes from the design's own figures the
 channel loss, the eye at the data-slicer inputs, the loop numbers and the
 energy, and prints them beside the measured ones. Its full table is in the
-Link budget document, generated from the sign-off run of commit f711e0d, the
-channel bench and a ``make crossed`` run, all before the junctions. It has not
-been regenerated for the junction-loaded circuits, so its figures below are those
-of the earlier design.
+Link budget document, generated from the sign-off run of the ``.ci/run`` on
+commit c33a50c, the channel bench, and the block benches of the ``make
+crossed`` run on the junction-loaded circuits with the pump's and the gear
+timer's benches run again by hand on the circuits of commit 47dc9e5.
 
 .. list-table::
    :header-rows: 1
@@ -658,27 +615,28 @@ of the earlier design.
      - 8.00 and 8.30 dB (channel bench)
    * - Eye height over PRBS7, tt, ss, ff
      - 227, 266, 179 mV
-     - 248, 281, 203 mV (schematic lane)
+     - 247, 276, 202 mV (schematic lane)
    * - Eye width over PRBS7, tt, ss, ff
      - 0.89, 0.83, 0.93 UI
-     - 0.86, 0.85, 0.92 UI (schematic lane)
-   * - Jitter peaking by the formula
-     - the model's formula value
-     - 0.05 to 0.16 dB lower than the model's simulated peaking
+     - 0.86, 0.85, 0.91 UI (schematic lane)
+   * - Jitter peaking, tt, ss, ff
+     - 0.25, 0.17, 0.38 dB by the formula
+     - 0.42, 0.44, 0.42 dB (model, simulated)
    * - Loop bandwidth, tt, ss, ff
-     - 253, 273, 268 MHz
-     - 163, 156, 240 MHz (model)
+     - 282, 294, 287 MHz
+     - 166, 174, 257 MHz (model)
    * - Energy per bit at tt
-     - 0.594 pJ/bit from the block budgets
-     - 0.158 pJ/bit (schematic lane)
+     - 0.606 pJ/bit from the block budgets, 0.164 from the block benches
+     - 0.178 pJ/bit (schematic lane)
 
-The eye comes out 5 to 12 % low because the pole-zero CTLE of the budget leaves
+The eye comes out 4 to 11 % low because the pole-zero CTLE of the budget leaves
 out the pair's output resistance and the load pole. The formula for the
 bandwidth takes the detector's gain from the transmitter's 0.02 UI rms jitter
 alone, while the detector also sees the channel's data-dependent jitter and the
-loop's own dither, so it comes out 1.1 to 1.75 times the model's. That gap has
-not been sized. The block budgets add up to nearly four times the energy
-that the lane draws.
+loop's own dither, so it comes out 1.12 to 1.70 times the model's. Linearising
+Kpd over that whole phase error is not built, so the gap has not been sized.
+The block budgets add up to more than three times the energy that the lane
+draws.
 
 Further results
 ---------------
@@ -686,18 +644,17 @@ Further results
 Runs kept out of CI are recorded in the Corners document, each table written by
 its make target on the schematic.
 
-Every leaf block's own bench was run on the junction-loaded circuits at the
-three corners, at four crossings of the ranges (ss at -40 C, ff at 125 C and
-0.665 V, and ss and ff with resistors and capacitors 20 % low and high) and at ss
-with every wire load doubled. 180 of 192 figures meet their block budgets
-(Corners, section Crossed corners), and the misses are listed under Known
-limitations. The deserialiser makes no error in 432 bits at every point on a
-bench that takes its clocks from the macro's own clock buffers and divider.
+Every leaf block's own bench was run at the three corners, at four crossings of
+the ranges (ss at -40 C, ff at 125 C and 0.665 V, and ss and ff with resistors
+and capacitors 20 % low and high) and at ss with every wire load doubled
+(Corners, section Crossed corners, where the table is from the run before the pump's new currents and the gear timer, and those two blocks were run again by hand at every point; the misses are listed under Known limitations). The deserialiser makes no error in 432 bits at every
+point on a bench that takes its clocks from the macro's own clock buffers and
+divider. The gear timer raises ``track`` 10.2 to 12.3 UI after the first
+preamble edge over eight start phases at every point, and never starts on a
+static line or while ``preset`` is high.
 
-With every wire load doubled at ss, the trained band moves from 8 to 14, the
-loop delay grows from 1.37 to 1.69 UI, and the lane makes no error in 160 bits.
-The start-phase and supply-drift sweeps of the Corners document are from the
-design before the junctions and have not been run again.
+The start-phase, doubled-wire and supply-drift sweeps of the Corners document
+are from an earlier design and have not been run again.
 
 Known limitations
 -----------------
@@ -707,15 +664,27 @@ a layout. Every device carries its junction geometry by the rule of the
 architecture, and every local and clock net an estimated wire load. These
 budgets and rows are not met:
 
-* At tt the model's lock from the transistor lane's start phase and codes is
-  19.9 UI against the lane's 12.9 UI, over the 4 UI of the own row
-  ``lock_agreement``. The two phase tracks lie within about 0.01 UI, but just
-  before ``track`` rises the model's acquisition dither touches +0.055 UI and
-  the lane's +0.045 UI, so only the model leaves the 0.05 UI window.
-* The pump fault aimed at the lock row (a base unit at half its fins) is no
-  longer caught, because the worst lock is now set by the acquisition dither
-  until ``track`` rises. The acquisition step that the logic trims from Kvco
-  lies 13.3 % from its target at ss against the 10 % planned.
+* The recovered clock wanders 0.105, 0.122 and 0.118 UIpp at tt, ss and ff on a
+  PRBS7 payload with 0.02 UI rms random jitter at the transmitter (model),
+  against the 0.1 UIpp of the own row. A lower tracking step on the payload is
+  not built.
+* At ff the transistor lane starts inside the lock window and stays there,
+  while the model from the same start runs about 0.1 UI off around the time
+  ``track`` rises and locks in 16.3 UI, over the 4 UI of the own row
+  ``lock_agreement``. tt and ss agree within 1.6 and 0.3 UI. The cause of the
+  model's run is not found.
+* The pump fault aimed at the lock row (a base unit at half its fins) is not
+  caught, because the gear timer shifts gain at a fixed time and the lock no
+  longer depends much on the acquisition step. The loop gain error moves from
+  5.5 to 21.6 % at tt with the fault, and the trim is not a row of its own.
+* A line idling at 0 V differential is not a condition of use. With the data
+  slicers' offsets of opposite sign it starts the gear timer before the
+  preamble (the model's idle-line case locks in 22.0 to 31.4 UI), and the gear
+  timer bench starts on such a line at three of its eight points, where its
+  slicers alternate in antiphase. The design has no signal detect.
+* Near a start phase of half a UI the two data slicers can read the same level
+  on the preamble, which delays the gear timer to 18.0 UI at ff in the model's
+  start-phase sweep. No breaker is built.
 * The CTLE compresses 1.97, 2.01 and 1.42 dB at tt, ss and ff on a 0.5 Vppd
   4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
   eye height stays within 0.17 dB of the linear prediction at ss. Its peaking at
@@ -728,22 +697,22 @@ budgets and rows are not met:
 * The slicer's trim transfer is convex, 1.2 mV a code near zero at tt against
   the 1.8 mV planned, so that it still reaches ±239 mV at ff with passives 20 %
   high.
+* ``track`` divides the pump current by 3.04, 2.94 and 2.84 at codes 0, 7 and
+  15 at tt rather than by exactly three.
 * At ss with every wire load doubled, the slicer's clock to Q is 36.5 ps
-  against 35 ps, the pump's mismatch with the pulse 5.69 % against 5 %, and the
-  divider's delay 60.7 to 63.3 ps.
+  against 35 ps and the divider's delay 60.7 to 63.3 ps.
 * The transistor lane, the characterisation for the model, the model's line step
   and CI's time miss their budgets (``signoff/pending`` gives the figures).
-* In the routed logic ``track`` leaves 0.34 ns after its ``clk_1g`` edge at the
-  slow corner, 2.7 UI that the RTL and the lane do not see, so at ss the late end
-  of the gear window moves from 22.4 to about 25.1 UI against the 24 UI planned.
-* The link budget's loop bandwidth by the formula is 1.1 to 1.75 times the
-  model's, and the gap has not been sized.
-* The gear timer in the macro, the counting clock ``clk_count``, the model's
-  payload wander and the logic's power from activity are planned and not built.
+* The link budget's loop bandwidth by the formula takes Kpd from the random
+  jitter alone, and the gap to the model's bandwidth has not been sized. The
+  tolerance sweep over frequency and the bathtub are not built.
+* The counting clock ``clk_count`` and the logic's power from activity are
+  planned and not built.
 * The lane bench starts its static blocks from their operating point with the
   devices' internal nodes at zero, which lifts C1 0.5 to 3.6 mV over the DAC's
   output during the first nanoseconds. The model's VCO table is taken from the
   same start, so the lane's VCO error at ``preset`` is that of the testbench,
   which a chip that sleeps with ``preset`` high does not have.
 
-The stretch row ``lock_fast`` is also unmet, at 23.7 to 25.9 UI against 16 UI.
+The stretch row ``lock_fast`` is also unmet, at 17.5 to 22.1 UI against 16 UI
+(16.09 UI at best at tt over three recorded attempts).

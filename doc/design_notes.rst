@@ -631,10 +631,10 @@ from either end of its decision, and compares the pair on the next falling
 edge. Every other flop runs on the falling edge. clk270 would sample D180 only
 about 30 ps after it settles at ss. With the reset code 1, ``track`` rises
 6 + 2 x ``gear_at`` UI after the clk180 edge of the D180 decision that
-completes the start, plus a clock buffer, a flop and a gate, 10.20 to 12.57 UI
+completes the start, plus a clock buffer, a flop and a gate, 10.20 to 12.33 UI
 after the first preamble edge over eight start phases at the three corners and
-the five crossings (gear timer bench, ``crossed.py`` run by hand before
-commit). The model takes the latency beyond ``gear_at`` cycles from one start
+the five crossings (gear timer bench, ``crossed.py`` run by hand on commit
+47dc9e5). The model takes the latency beyond ``gear_at`` cycles from one start
 phase of the same bench at each corner, 787 ps at tt, because it spreads by
 under 0.2 ps over the phases.
 

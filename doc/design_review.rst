@@ -339,4 +339,4 @@ plan and the finding stays on ``signoff/pending``.
      - The gear timer's start spreads by 2 UI, and near half a UI the data slicers can read the same level and give no votes.
      - medium
      - A 10 to 13 UI window, and the model's sweep of start phases over the whole UI with a breaker if a start hangs.
-     - The gear timer bench (10.2 to 12.6 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. No start hung on the characterised sets; on the made-up nominal set one hung about 48 UI, and the breaker is not built (``signoff/pending``).
+     - The gear timer bench (10.2 to 12.3 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. No start hung on the characterised sets; on the made-up nominal set one hung about 48 UI, and the breaker is not built (``signoff/pending``).

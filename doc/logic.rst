@@ -214,7 +214,7 @@ the first preamble bit lies 0 to 1 UI after the first edge at the slicers, and
 the timer starts 2 UI after that sample when it is a D180 decision and 3 UI
 after it when it is a D0 decision. The timer's own pipeline adds three half-rate cycles and about 40 ps (787 ps in
 all at tt, from its bench), so with the reset code 1 ``track`` rises 10.2 to
-12.6 UI after the first edge over the gear timer bench's start phases, corners
+12.3 UI after the first edge over the gear timer bench's start phases, corners
 and crossings. In the self-checking bench's arrival sweep (62 bursts over the
 reference period) it rose 10.5 to 12.2 UI after the first edge.
 
