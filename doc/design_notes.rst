@@ -139,7 +139,7 @@ Lock agreement at ff with the gear timer
   acquisition gain. The model from the same start dithers within 0.017 UI until
   about 9.5 UI, then runs one way by 0.098 UI until 12.5 UI, around the time
   ``track`` rises at 10.7 UI, and is back inside the 0.05 UI window at 16.3 UI
-  (lane and model of the ff lane bench in the ``.ci/run`` on commit 47dc9e5).
+  (lane and model of the ff lane bench in the ``.ci/run`` on commit c33a50c).
   The row misses by 12.3 UI there. Why the lane gives no net votes while the
   model runs off has not been found, and the row stays listed.
 
