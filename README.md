@@ -13,16 +13,17 @@ into a passive loop filter, and each slicer is deserialised 1:4 in transistors.
  (8.30 dB with both pads)                             +-- slicer E270 --+-- deser 1:4 --+    PRBS checker, margin scan, APB registers)
                                                                |                                  |
                          ring VCO 4 GHz <-- loop filter <-- CP <-- Alexander PD                   |
-                           |   band, centring DAC, cp gain, track, trims  <---------------------------+
+                           |   band, centring DAC, cp gain, gear_at, trims  <-------------------------+
                            +--> clock buffers (0/90/180/270) --> slicers, dividers /2 /4
 ```
 
 A burst starts with a 32-UI 1010 preamble at an unknown phase. The loop filter is
 held at its trained voltage through sleep by the centring DAC, so the loop starts
 at the right frequency and only corrects phase. The charge-pump current is set
-from a measured Kvco, and the loop runs at twice its tracking gain until the
-logic's preamble detector raises `track` 16 to 24 UI after the first preamble
-edge, which halves the pump current.
+from a measured Kvco, and the loop runs at three times its tracking gain until
+a gear timer in the macro, started by the preamble on the data slicers, raises
+`track` 10 to 13 UI after the first preamble edge, which divides the pump
+current by three.
 
 The logic `rx_digital` (`rtl/`, `doc/logic.rst`) trains the lane at power-up
 against a 250 MHz reference (band search, centring, loop gain from Kvco, slicer
@@ -41,62 +42,53 @@ and the run that made it, and the plots.
 
 ## Results
 
-Every device of the macro carries its junction geometry, and the figures below
-are from the junction-loaded circuits. The ss, ff and doubled-wire columns come
-from the lane benches of a `.ci/run` on a fresh clone of commit 5d9fafb with an
-empty HOME, stopped after those benches had ended because the tt characterisation
-lost an operating point in its trim-current deck. The tt column comes from a lane
-bench run by hand on commit 06f1c74, which carries the same circuits. Commit
-54e456d, which reruns a trim-current group that fails with every node shunted,
-has the sign-off run that gates this landing. A `.ci/run` of it on a fresh clone
-gave the same lane and model figures at tt, ss, ff and ss with doubled wire
-loads (the ss height agreement 1.29 % in both) before this document was written,
-and its flow and fault runs had not ended then. Lane figures are from the transistor lane (schematic),
-model figures from the real-number model parameterised from transistor runs of
-the blocks at the same corner, and logic figures from the RTL.
+Every device of the macro carries its junction geometry, and the gear shift
+comes from the gear timer in the macro. Unless a figure names another run, it
+comes from the sign-off run of one `.ci/run` on a fresh clone of commit c33a50c
+with an empty HOME, which ended with SIGNOFF OPEN (every failure on `signoff/pending`, exit 0) in 4935 s of wall time and
+20776 s of CPU time on 8 cores. Lane figures are from the transistor lane
+(schematic), model figures from the real-number model parameterised from
+transistor runs of the blocks at the same corner, and logic figures from the
+RTL and, for the layout, from the routed and extracted logic.
 
 ### Transistor lane
 
 The lane bench, `scripts/lane.py --bench lane` with seed 1, first characterises
 the blocks, trains the logic on the model and runs the model's lock budget (as
-the model bench below), then drives a burst of a 32-UI preamble and PRBS7 through
-the bench transmitter, the channel and every block of the macro in transistors,
-on the band, centring, gain and trim codes that the logic found on the model at
-the same corner. `track` rises where the logic raised it on the model for the
-same arrival. ngspice's devices are silent in transient, so the runs show the
-eye and the lock over the bits compared, not a bit error rate. The last column
-is the stretch point, ss with every wire load doubled, which the sign-off runs
-for its stretch row and which gates nothing.
+the model bench below), then drives a burst of a run of zeros, a 32-UI preamble
+and PRBS7 through the bench transmitter, the channel and every block of the
+macro in transistors, on the band, centring, gain and trim codes that the logic
+found on the model at the same corner. `track` comes from the macro's own gear
+timer. ngspice's devices are silent in transient, so the runs show the eye and
+the lock over the bits compared, not a bit error rate. The last column is the
+stretch point, ss with every wire load doubled, which the sign-off runs for its
+stretch row and which gates nothing.
 
 | figure | tt | ss | ff | ss, wire loads doubled | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors after the preamble | 0 | 0 | 0 | 0 | 0 (0 stretch) |
 | bits compared | 159 | 159 | 158 | 160 | at least 127 |
-| eye height at the data-slicer inputs (mVppd) | 248 | 277 | 203 | 278 | at least 60 at ss |
-| eye width there (UI) | 0.86 | 0.84 | 0.92 | 0.84 | at least 0.45 at ss |
-| energy, VCO and clock buffers included (pJ/bit) | 0.177 | 0.152 | 0.219 | 0.186 | at most 0.9 at tt |
-| lock time from the first preamble edge at the slicers (UI) | 12.9 | 19.9 | 0.0 | 12.1 | |
-| start phase of the recovered clock (UI) | +0.34 | -0.26 | +0.02 | -0.29 | |
-| `track` after the first preamble edge (UI) | 19.8 | 19.9 | 19.6 | 19.9 | 16 to 24 |
-| VCO error at the moment `preset` falls (MHz) | 0.65 | 0.52 | -0.85 | 0.06 | 5 planned |
-| band, centring, gain and trim codes from the logic | 3, 144, 7; -3 -3 0 0 | 8, 111, 11; -3 -3 0 0 | 0, 77, 5; -3 -3 0 0 | 14, 147, 15; -3 -3 0 0 | |
-| CPU time of the transistor run (s) | 818 | 751 | 946 | 764 | 600 planned |
-| wall and CPU time of the whole lane bench (s) | 1370, 1317 | 1274, 1289 | 1520, 1484 | 1298, 1256 | |
+| eye height at the data-slicer inputs (mVppd) | 247 | 276 | 202 | 277 | at least 60 at ss |
+| eye width there (UI) | 0.86 | 0.85 | 0.91 | 0.84 | at least 0.45 at ss |
+| energy, VCO and clock buffers included (pJ/bit) | 0.178 | 0.153 | 0.219 | 0.187 | at most 0.9 at tt |
+| lock time from the first preamble edge at the slicers (UI) | 13.8 | 12.0 | 0.0 | 12.0 | |
+| start phase of the recovered clock (UI) | +0.34 | -0.26 | +0.01 | -0.28 | |
+| `track` after the first preamble edge (UI) | 10.7 | 12.0 | 10.6 | 12.1 | 10 to 13 planned |
+| wander on the payload, no random jitter (UIpp) | 0.075 | 0.045 | 0.062 | 0.060 | |
+| VCO error at the moment `preset` falls (MHz) | 0.90 | 0.68 | -0.66 | 0.22 | 5 planned |
+| band, centring, gain and trim codes from the logic | 3, 144, 7; -3 -3 0 0 | 8, 111, 10; -3 -3 0 0 | 0, 77, 5; -3 -3 0 0 | 14, 147, 15; -3 -3 0 0 | |
+| CPU time of the transistor run (s) | 1048 | 907 | 1064 | 917 | 600 planned |
+| wall and CPU time of the whole lane bench (s) | 1675, 1701 | 1489, 1511 | 1666, 1687 | 1529, 1563 | |
 
-The lane at ss with every wire load doubled now makes no error in 160 bits, so
-the stretch row is met: the deserialiser's D180 hop was mended on a bench that
-takes its clocks from the macro's own clock buffers and divider (design notes,
-Deserialiser clocks at ss with doubled wire loads). The lane at ff starts within
-0.02 UI of its settled phase, so its lock time is zero.
-
-The eye is measured on the differential CTLE output at the clock edges that the
-recovered clock put on the data slicers, over the payload, and the width is the
-span of sampling offsets over which that eye stays open. The energy is the
-supply energy over the payload divided by its bits. The lock time is counted
-until the recovered clock stays within 0.05 UI of its settled phase, the mean
-over the last whole PRBS7 period of the burst (127 UI), and is judged over the
-32-UI preamble. The CPU and wall times of the ss, ff and doubled-wire columns
-were taken with the other benches running beside them on 8 cores.
+The lane at ff starts within 0.01 UI of its settled phase, so its lock time is
+zero. The eye is measured on the differential CTLE output at the clock edges
+that the recovered clock put on the data slicers, over the payload, and the
+width is the span of sampling offsets over which that eye stays open. The
+energy is the supply energy over the payload divided by its bits. The lock time
+is counted until the recovered clock stays within 0.05 UI of its settled phase,
+the mean over the last whole PRBS7 period of the burst (127 UI), and is judged
+over the 32-UI preamble. The CPU and wall times were taken with the other
+benches running beside them.
 
 ### Model
 
@@ -104,50 +96,61 @@ The model bench, `scripts/lane.py --bench model`, characterises the blocks on
 transistors at the corner (line step, CTLE compression, slicer offset, trim
 transfer and clock to Q, charge per detector decision into C1 through the loop
 resistor, VCO table taken from a start like the lane's, centring DAC, loop delay
-end to end, control-node capacitance), trains the logic on the model, and runs
-the lock sweep, jitter transfer, jitter tolerance and margin scan.
-`doc/model.rst` gives the equations. These figures are from the same lane
-benches.
+end to end, control-node capacitance, and the gear timer's latency from one
+start phase of its bench), trains the logic on the model, and runs the lock
+sweep, the start-phase sweep, the idle-line case, the payload wander, jitter
+transfer, jitter tolerance and the margin scan. `doc/model.rst` gives the
+equations. The lane benches print the same figures.
 
 | figure | tt | ss | ff | ss, wire loads doubled | limit |
 |---|---|---|---|---|---|
-| lock, worst of phase steps -0.45 to +0.45 UI at -5, 0 and +5 MHz (UI) | 23.8 | 24.6 | 24.2 | 25.3 | at most 28 (16 stretch) |
-| jitter peaking, simulated (dB) | 0.38 | 0.41 | 0.58 | 0.25 | at most 1.5 |
-| jitter peaking by the formula (dB) | 0.28 | 0.18 | 0.42 | 0.19 | |
-| jitter transfer bandwidth (MHz) | 162 | 161 | 242 | 157 | |
-| sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.62 | 0.54 | 0.64 | 0.54 | |
-| loop delay, data edge to VCO phase slope (UI) | 1.25 | 1.37 | 1.17 | 1.69 | 1.5 planned at ss |
-| Kvco the logic measured (GHz/V) | 2.04 | 1.85 | 2.14 | 1.52 | 1.5 to 2.5 planned |
-| acquisition step Kvco*Icp*R from its target (%) | 5.5 | 13.3 | 9.2 | 9.9 | 10 planned |
-| pump current at gain code 7, acquisition (uA) | 44.5 | 37.2 | 60.0 | | |
-| control-node capacitance, directly and in all (fF) | 0.94, 11.1 | 0.95, 13.2 | 0.93, 9.1 | 1.14, 13.5 | 30 planned |
-| CPU time of the characterisation (s) | 444 | 475 | 518 | 488 | 180 planned |
-| CPU time of the model runs, Verilator build included (s) | 50 | 58 | 67 | 60 | 60 planned |
+| lock, worst of phase steps -0.45 to +0.45 UI at -5, 0 and +5 MHz (UI) | 17.5 | 22.1 | 19.7 | 24.1 | at most 28 (16 stretch) |
+| lock, start phases over the whole UI with data slicers 8 mV off in opposite directions (UI) | 19.5 | 17.3 | 24.4 | 28.6 | |
+| `track` in that sweep after the first edge, earliest and latest (UI) | 10.5, 12.1 | 10.6, 14.7 | 10.3, 18.0 | 10.6, 15.5 | |
+| wander on a PRBS7 payload with 0.02 UI rms random jitter (UIpp) | 0.105 | 0.122 | 0.118 | 0.123 | at most 0.1 (own row) |
+| line idle at 0 V with opposite offsets: lock (UI) and VCO moved by C1 before the preamble (MHz) | 25.6, 0.26 | 31.4, 0.20 | 22.0, -0.03 | 26.8, 0.15 | stated limit |
+| jitter peaking, simulated (dB) | 0.42 | 0.44 | 0.42 | 0.41 | at most 1.5 |
+| jitter peaking by the formula (dB) | 0.25 | 0.17 | 0.38 | 0.16 | |
+| jitter transfer bandwidth (MHz) | 166 | 174 | 257 | 188 | |
+| sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.62 | 0.60 | 0.60 | 0.54 | |
+| loop delay, data edge to VCO phase slope (UI) | 1.19 | 1.34 | 1.14 | 1.61 | 1.5 planned at ss |
+| Kvco the logic measured (GHz/V) | 2.04 | 1.83 | 2.14 | 1.52 | 1.5 to 2.5 planned |
+| acquisition step Kvco*Icp*R from its 0.04-UI target (%) | 5.5 | 7.4 | 7.7 | 4.7 | 10 planned |
+| control-node capacitance, directly and in all (fF) | 1.23, 16.9 | 1.24, 20.7 | 1.23, 13.9 | 1.42, 23.4 | 30 planned |
+| CPU time of the characterisation, model bench (s) | 515 | 497 | 611 | | 180 planned |
+| CPU time of the model runs, Verilator build included (s) | 72 | 59 | 79 | | 60 planned |
 
-The lock sweep is taken on the preamble pattern, continued for the whole burst.
-The tolerance is an estimate from the model: 4000 bits a point with 0.02 UI rms
-random jitter on the transmitter and no other noise, and zero errors as the
-pass mark, so it says nothing of a low error rate. The tt step error is from the
-pump currents of that run's characterisation, since the figure was printed
-only from a later commit. The control node's total counts the 10 fF behind
-500 kohm through which the pump's replica amplifier reads `ctrl`.
+The lock sweep is taken on the preamble pattern after a run of zeros,
+continued for the whole burst. The tolerance is an estimate from the model:
+4000 bits a point with 0.02 UI rms random jitter on the transmitter and no
+other noise, and zero errors as the pass mark, so it says nothing of a low
+error rate. The payload wander misses its 0.1 UIpp at every corner and is on
+`signoff/pending`. The idle line at 0 V is not a condition of use (the far end
+holds a static level before the preamble); the model keeps it as the stated
+limit of a design without signal detect. In the start-phase sweep a start near
+half a UI, where the two data slicers can read the same level, delays the gear
+timer to 18.0 UI at ff, and no breaker is built. The lock within 16 UI
+(stretch) is missed after three recorded attempts, 16.09 UI at best at tt
+(design notes, Lock within 16 UI).
 
 ### Model against the schematic
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | margin scan on the model, in millivolts through the trim table (mVppd) | 248 | 273 | 207 | |
-| height agreement with the schematic eye (%) | 0.04 | 1.3 | 1.8 | at most 20 |
-| model eye width (UI) | 0.849 | 0.808 | 0.898 | |
-| width agreement (%) | 1.6 | 3.4 | 2.4 | at most 20 |
-| model lock time from the lane's start phase and codes (UI) | 19.9 | 18.5 | 0.0 | |
-| lock agreement (UI) | 6.9 | 1.3 | 0.0 | at most 4 |
+| height agreement with the schematic eye (%) | 0.63 | 1.1 | 2.7 | at most 20 |
+| model eye width (UI) | 0.839 | 0.811 | 0.899 | |
+| width agreement (%) | 2.5 | 5.0 | 0.95 | at most 20 |
+| `track` on the model from the lane's start phase (UI) | 11.0 | 10.8 | 10.7 | |
+| model lock time from the lane's start phase and codes (UI) | 12.2 | 11.7 | 16.3 | |
+| lock agreement (UI) | 1.6 | 0.3 | 16.3 | at most 4 |
 
-The lock agreement misses at tt. `doc/plots/lock_tt.png` shows the two phase
-tracks of that run within about 0.01 UI of each other, but just before `track`
-rises at 19.8 UI the model's acquisition dither touches +0.055 UI and the lane's
-+0.045 UI, so only the model leaves the 0.05 UI window (`signoff/pending`).
-`doc/plots/margin_ss.png` shows the model's margin-scan limits on both eyes at
+The lock agreement misses at ff. There the lane starts 0.006 UI from its
+settled phase and holds within 0.006 UI through the preamble, while the model
+from the same start runs about 0.1 UI off between 9.5 and 12.5 UI, around the
+time `track` rises, and is back inside the window at 16.3 UI. The cause of that
+run is not found (`signoff/pending`). `doc/plots/lock_tt.png` shows the two phase tracks at tt
+and `doc/plots/margin_ss.png` the model's margin-scan limits on both eyes at
 ss.
 
 ### Logic
@@ -157,11 +160,15 @@ ss.
 | failed cases of the self-checking bench around the model at tt (`scripts/rtl_bench.py`) | 0 of 21 | 0 |
 | output bits unknown after reset in Icarus (`scripts/reset_bench.py`) | 0 | 0 |
 | Verilator lint with -Wall (`scripts/lint.sh`) | clean | |
+| `track` on the model after the first preamble edge, arrival sweep of 62 bursts (UI) | 10.5 to 12.2 | 10 to 13 planned |
 
-The logic bench runs on the committed typical parameter set
-`tests/cases/model_params_tt.txt`, which names the characterisation run that
-made it. Its cases cover bring-up, a slicer offset beyond the trim range, a VCO
-that never reaches 4 GHz, sleep and wake bursts, arrival and word position
+The logic drives the gear timer's code `gear_at` (1 at reset) and
+`track_force`, and replays the timer on the `clk_1g` words so that each vote is
+weighed by the gain it was taken at. The logic bench runs on the committed
+typical parameter set `tests/cases/model_params_tt.txt`, which names the
+characterisation run that made it and carries the gear timer's latency from its
+bench at tt. Its cases cover bring-up, a slicer offset beyond the trim range, a
+VCO that never reaches 4 GHz, sleep and wake bursts, arrival and word position
 sweeps, synchroniser extremes, re-centring against drift with and without
 bursts closer than its period, band walks, a stuck detector, Kvco from 1.5 to
 2.5 GHz/V, the margin scan, PRBS7 and PRBS31 error counts and an unmapped APB
@@ -169,11 +176,9 @@ address; `doc/logic.rst` gives the sequences.
 
 ### Logic layout
 
-The logic did not change with the circuits, so these figures are from the
-sign-off run on commit 3580ee8. The `flow` bench (`scripts/flow_bench.py`,
-`make flow`) runs `flow/run.sh`: the
-stock OpenROAD flow on `rx_digital` with synthesis at the slow corner and timing
-repaired at slow and fast together, then each corner timed alone on the
+The `flow` bench (`scripts/flow_bench.py`, `make flow`) runs `flow/run.sh`:
+the stock OpenROAD flow on `rx_digital` with synthesis at the slow corner and
+timing repaired at slow and fast together, then each corner timed alone on the
 extracted parasitics of the routed block with a 5 % derate. A constraint check
 right after synthesis stops the run if any port lacks a delay or any register
 is unclocked. The figures are read from the flow's own reports of the routed
@@ -182,33 +187,25 @@ layout.
 | figure | result | limit |
 |---|---|---|
 | routing violations, DRC and antenna | 0 | 0 |
-| setup slack, slow corner (ns) | 0.014 | at least 0 |
-| hold slack, slow corner (ns) | 0.067 | at least 0 |
-| setup slack, fast corner (ns) | 0.288 | at least 0 |
-| hold slack, fast corner (ns) | 0.021 | at least 0 |
-| `track` after its `clk_1g` edge, slow and fast (ns) | 0.340 and 0.166 | |
-| power of the logic at tt, vectorless (mW) | 3.46 | |
-| block size | 51.7 x 51.7 um, about 9400 cells, 918 flip-flops | |
+| setup slack, slow corner (ns) | 0.066 | at least 0 |
+| hold slack, slow corner (ns) | 0.075 | at least 0 |
+| setup slack, fast corner (ns) | 0.354 | at least 0 |
+| hold slack, fast corner (ns) | 0.025 | at least 0 |
+| power of the logic at tt, vectorless (mW) | 3.12 | |
+| wall and CPU time of the flow bench (s) | 1606, 4798 | |
 
-The power is OpenSTA's vectorless estimate with `clk_1g` running, 0.43 pJ/bit
-at 8 Gb/s, a figure of our own beside the macro's energy row. In the routed
-logic `track` leaves later than the ideal edge that the RTL and the lane use, so
-at ss the gear window's late end passes the 24 UI planned (`signoff/pending`,
-`gear_window_routed`). The flow takes about 15 minutes on four free cores,
-nearly all of it in detailed routing. In CI it now routes on two threads, and
-`.ci/run` takes the second thread off the cores it gives signoff.
+The power is OpenSTA's vectorless estimate with `clk_1g` running, a figure of
+our own beside the macro's energy row; the logic's power from a burst's
+switching activity is not built yet.
 
 ### Blocks
 
 Block figures come from each block's own bench under `benches/`, run at every
-corner on the schematic by `make crossed` on the junction-loaded circuits
-(`doc/corners_table.rst`, which also holds the crossings), except the channel,
-the CTLE's compression and the pump current. The channel comes from a hand run of
-its check when it last changed, the compression from hand runs of its bench on
-the junction-loaded CTLE, and the pump current from the lane bench's own
-characterisation in the sign-off run. CI runs only the lane, model, offset,
-review-case and crossed-row benches, so the others are not re-run on every
-landing:
+corner on the schematic by `make crossed` (on the junction-loaded circuits before the pump's new currents and the gear timer; the pump's and the gear timer's benches were run again by hand with `scripts/crossed.py` on the circuits of commit 47dc9e5, `doc/corners_table.rst`,
+which also holds the crossings), except the channel and the CTLE's compression,
+which come from hand runs of their benches when they last changed. CI runs only
+the lane, model, offset, review-case and crossed-row benches, so the others are
+not re-run on every landing:
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -220,8 +217,11 @@ landing:
 | CTLE | compression, 0.5 Vppd sine at 4 GHz (dB) | 1.97 | 2.01 | 1.42 | `ctle_compression.sp` |
 | slicer | clock to Q at 20 mV (ps) | 23.8 | 32.4 | 17.7 | `strongarm.sp` |
 | slicer | trim threshold at code +127 (mV) | 450 | 450 | 450 | `strongarm_trim.sp` (the bench's search limit) |
-| charge pump | Icp at gain code 7, acquisition (uA) | 44.5 | 37.2 | 60.0 | characterisation in the lane bench |
-| charge pump | worst UP/DN mismatch with the pulse, `ctrl` 0.25 and 0.44 V | 2.71 % | 4.53 % | 3.18 % | `pd_cp_pulse.sp` |
+| charge pump | Icp at gain code 7, acquisition (uA) | 69.1 | 57.2 | 93.0 | `char_pump.sp` by hand |
+| charge pump | worst UP/DN mismatch with the pulse, `ctrl` 0.25 and 0.44 V | 2.68 % | 2.88 % | 2.69 % | `pd_cp_pulse.sp` |
+| charge pump | power (mW) | 0.113 | | | `pd_cp.sp` |
+| gear timer | `track` after the first preamble edge, eight start phases (UI) | 10.36 to 12.11 | 10.57 to 12.32 | 10.20 to 11.95 | `gear_timer.sp` |
+| gear timer | power over preamble and payload (mW) | 0.0095 | | | `gear_timer.sp` |
 | loop filter | C1 error 200 ns after preset, 50 mV start (mV) | 0.006 | 0.25 | 0.001 | `preset.sp` |
 | centring DAC | LSB (mV) | 1.31 | 1.23 | 1.38 | `preset.sp` |
 | VCO | band 0 at 0.25 V and band 15 at 0.44 V (GHz) | 3.18, 7.11 | 2.62, 5.51 | 3.84, 8.87 | `vco.sp` |
@@ -230,37 +230,30 @@ landing:
 | deserialiser | bit errors on the macro's clocks, `clk_1g` loaded 0, 8 and 16 fF | 0 of 432 | 0 of 432 | 0 of 432 | `deser4.sp` |
 
 The CTLE misses its 1-dB compression budget on a full-swing 4 GHz sine, but on
-the channel's PRBS7 output at full launch its eye height is within 0.18 dB of the
-linear prediction at every corner (`scripts/ctle_prbs.py`), and the model
+the channel's PRBS7 output at full launch its eye height is within 0.18 dB of
+the linear prediction at every corner (`scripts/ctle_prbs.py`), and the model
 carries the cubic term that the characterisation fits. The centring DAC reaches
-only 0.521 V at ss against 0.55 V planned, and the logic still finds 4 GHz inside
-its range. 
+only 0.521 V at ss against 0.55 V planned, and the logic still finds 4 GHz
+inside its range.
 
-In the `.ci/run` on commit 5d9fafb the residual slicer offset after trim is
-3.66, 1.08 and 3.60 mV at tt, ss and ff (worst of eight seeds of 15 mV threshold
-mismatch on every device of one slicer cell, `scripts/offset.py`), against 8 mV.
-Two rows of our own keep the fixed cases of the second plan review: the CTLE
-input residual during offset calibration with the far end driving a static
-level (98 uV at ss, at most 1 mV) and the pump current into `ctrl` while
-`preset` is high (41.5 nA at ss, at most 100 nA), both from
-`scripts/review_cases.py`. A third, the lock agreement above, keeps finding 12
-of the third review.
+The residual slicer offset after trim is 3.66, 1.08 and 3.60 mV at tt, ss and ff (worst of
+eight seeds of 15 mV threshold mismatch on every device of one slicer cell,
+`scripts/offset.py`), against 8 mV. Two rows of our own keep the fixed cases of
+the second plan review: the CTLE input residual during offset calibration with
+the far end driving a static level (98 uV at ss, at most 1 mV) and the pump
+current into `ctrl` while `preset` is high (12.7 nA at ss, at most 100
+nA), both from `scripts/review_cases.py`. Two more keep finding 12 of the third
+review (the lock agreement above) and finding 20 of the fourth (the payload
+wander).
 
 Five planted slips check that the benches catch a designer's error: a PRBS31
 checker with its feedback tap one stage early, aimed at the logic bench; a
 charge-pump base unit drawn at half its fins, aimed at the model's lock row; the
 gate switches of one slicer's negative trim bank wired from the code bits
-instead of their complements, aimed at the residual offset row (29.97 mV at tt
-on a patched copy, a run of `scripts/offset.py` by hand); a cap on the detailed
-router's iterations left in the flow's configuration, aimed at the route row;
-and input delays that name only the `data` ports, leaving the `edges` inputs of
-the logic untimed, aimed at the flow's setup row. The pump slip no longer moves
-the lock past 28 UI: model bench runs on a patched copy lock in 25.0, 22.1 and
-24.2 UI at tt, ss and ff, because the worst lock is now set by the acquisition
-dither until `track` rises, although the acquisition step's error moves from
-5.5 to 27 % at tt. The constraint check stops the fifth slip after synthesis,
-so the bench gives no figure. Both stay on `signoff/pending` as listed misses,
-which lists every open item with its reason.
+instead of their complements, aimed at the residual offset row; a cap on the
+detailed router's iterations left in the flow's configuration, aimed at the
+route row; and input delays that name only the `data` ports, leaving the
+`edges` inputs of the logic untimed, aimed at the flow's setup row. In that run the logic, residual-offset and route slips were caught. The pump slip does not move the lock past 28 UI (17.5, 27.6 and 17.1 UI at tt, ss and ff on the patched copy), because the gear timer shifts gain at a fixed time, although the acquisition step's error moves from 5.5 to 21.6 % at tt in a run by hand. The constraint check stops the fifth slip after synthesis, so the bench gives no figure. Both stay on `signoff/pending` as listed misses, which lists every open item with its reason.
 
 ### Corners beyond the sign-off
 
@@ -270,32 +263,23 @@ make target:
 - `make crossed`: every leaf block's bench at the three corners, at four
   crossings of the ranges (ss at -40 C, ff at 125 C and 0.665 V, ss with
   resistors and capacitors 20 % low, ff with them 20 % high) and at ss with
-  doubled wire loads, on the junction-loaded circuits. 180 of 192 figures meet
-  their block budgets. The CTLE's peaking misses at four crossings after three
-  recorded designs, and at ss with doubled wire loads the slicer's clock to Q
-  (36.5 ps), the pump's mismatch with the pulse (5.69 %) and the divider's delay
-  (60.7 to 63.3 ps) miss, all listed on `signoff/pending`. The detector and pump
-  bench stopped at ff and at ss and -40 C in static sweeps that have since left
-  it. The slicer's trim range, the offset bench at ss and -40 C and the pump's
-  mismatch at the crossings are now met.
+  doubled wire loads. The table in `doc/corners_table.rst` is from the run before the pump's new currents and the gear timer, where 180 of 192 figures met their block budgets; the pump and the gear timer were run again by hand at every case, and `doc/corners.rst` gives their figures. The CTLE's peaking misses at four crossings after three recorded designs, at ss with doubled wire loads the slicer's clock to Q (36.5 ps) and the divider's delay (60.7 to 63.3 ps) miss, and the gear timer starts on an idle line at three of its eight cases, all listed on `signoff/pending`. The pump's mismatch with the pulse is now at most 4.37 % at the corners and crossings and 2.89 % at ss with doubled wire loads.
 - `make wires`, `make phases` and `make drift` were not run again on the
-  junction-loaded circuits. Their tables in `doc/corners.rst` are from the
-  design before, and say so. The doubled-wire lane above stands in for
-  `make wires`.
+  junction-loaded circuits with the gear timer. Their tables in
+  `doc/corners.rst` are from an earlier design, and say so. The doubled-wire
+  lane above stands in for `make wires`.
 
-## Plots
 ## Plots
 
 | plot | made by |
 |---|---|
 | `doc/plots/channel_loss.png` | `doc/plots/plot_channel.py` from the channel's AC bench and the S21 computed from the same RLGC values, channel alone and with both pads (bench models, no corner spread) |
-| `doc/plots/eye_tt.png` | `doc/plots/plot_eye.py` from the lane bench run by hand at tt on commit 06f1c74 (`python3 scripts/lane.py --bench lane --corner tt`, seed 1) on the logic's codes, schematic |
-| `doc/plots/eye_ss.png`, `eye_ff.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the lane benches at ss, ff and ss with doubled wire loads of the `.ci/run` on commit 5d9fafb, schematic |
+| `doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the lane benches at tt, ss, ff and ss with doubled wire loads of the `.ci/run` on commit c33a50c, schematic |
 | `doc/plots/margin_ss.png` | `doc/plots/plot_margin.py`: the model's margin-scan limits drawn on the model's eye and on the transistor eye, from the ss lane bench of that run |
-| `doc/plots/lock_tt.png` | `doc/plots/plot_lock.py` from the tt lane run on commit 06f1c74: the recovered clock's phase on the transistor lane and on the model from the same start phase and codes |
-| `doc/plots/training_tt.png` | `doc/plots/plot_training.py`: bring-up on the model at tt (band search, centring, loop gain, offset trims) from the same tt run, beside the lock trajectory of its lane |
-| `doc/plots/transfer.png` | `doc/plots/plot_transfer.py`: jitter transfer of the model at tt (the run on commit 06f1c74), ss and ff (the `.ci/run` on commit 5d9fafb) |
-| `doc/plots/layout.png` | `doc/plots/plot_layout.py`: routing metals of the routed `rx_digital` from `make flow` |
+| `doc/plots/lock_tt.png` | `doc/plots/plot_lock.py` from the tt lane bench of that run: the recovered clock's phase on the transistor lane and on the model from the same start phase and codes |
+| `doc/plots/training_tt.png` | `doc/plots/plot_training.py`: bring-up on the model at tt (band search, centring, loop gain, offset trims) from the same tt bench, beside the lock trajectory of its lane |
+| `doc/plots/transfer.png` | `doc/plots/plot_transfer.py`: jitter transfer of the model at tt, ss and ff from the lane benches of that run |
+| `doc/plots/layout.png` | `doc/plots/plot_layout.py`: routing metals of the routed `rx_digital` from the flow bench of that run |
 
 Each plot names its run in its title.
 
