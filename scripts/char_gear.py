@@ -189,6 +189,23 @@ quit
 """
 
 
+def coded_deck(text, gear_at=GEAR_AT):
+    """The bench deck with its gear_at drivers set to the code that the latency is taken at."""
+    line = re.compile(r"(?m)^\.param gear0=\S+ gear1=\S+ gear2=\S+$")
+    if len(line.findall(text)) != 1:
+        raise MeasureError("the gear timer deck has no single .param line for gear_at")
+    bits = " ".join(f"gear{bit}={(gear_at >> bit) & 1}" for bit in range(3))
+    return line.sub(f".param {bits}", text)
+
+
+def staged(folder, header, netlist):
+    """A run folder holding the bench deck at the logic's reset code."""
+    lane.stage(folder, DECK, header, netlist)
+    deck = folder / "deck.sp"
+    deck.write_text(coded_deck(deck.read_text()))
+    return deck
+
+
 def model_deck(text):
     """The bench deck with its control block cut down to one start phase and its waveforms."""
     control = re.compile(r"(?ms)^\.control$.*?^\.endc$\n?")
@@ -200,8 +217,7 @@ def model_deck(text):
 def characterise(folder, header, netlist, vdd):
     """gear_latency_s for the model from one start phase, and that phase's track as a report."""
     folder = Path(folder)
-    lane.stage(folder, DECK, header, netlist)
-    deck = folder / "deck.sp"
+    deck = staged(folder, header, netlist)
     deck.write_text(model_deck(deck.read_text()))
     log = lane.run_deck(folder)
     finished = len(re.findall(r"(?m)^No\. of Data Rows\s*:", log))
@@ -217,7 +233,7 @@ def characterise(folder, header, netlist, vdd):
 def bench(folder, header, netlist, vdd):
     """Every figure of the whole bench: eight start phases, the static lines and preset."""
     folder = Path(folder)
-    lane.stage(folder, DECK, header, netlist)
+    staged(folder, header, netlist)
     return measure_run(folder, lane.run_deck(folder), vdd)
 
 

@@ -187,3 +187,15 @@ def test_model_deck_without_one_control_block_fails():
         gear.model_deck("title\n.end\n")
     with pytest.raises(MeasureError):
         gear.model_deck(".control\nquit\n.endc\n.control\nquit\n.endc\n")
+
+
+def test_coded_deck_drives_the_code_bits():
+    text = "title\n.param gear0=1 gear1=0 gear2=0\n.end\n"
+    assert ".param gear0=0 gear1=1 gear2=1\n" in gear.coded_deck(text, 6)
+    assert ".param gear0=1 gear1=0 gear2=0\n" in gear.coded_deck(text, 1)
+    with pytest.raises(MeasureError):
+        gear.coded_deck("title\n.end\n")
+
+
+def test_bench_deck_carries_one_code_line():
+    assert gear.coded_deck(gear.DECK.read_text()).count(".param gear0=") == 1
