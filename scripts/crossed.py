@@ -250,6 +250,8 @@ BENCHES = {
                 "0.44 V", "5 % at most", worst(PULSE_MISMATCH, 100), "%", 2, high=5),
     ]),
     "pd_cp": Bench("pd_cp.sp", ["alexander_pd", "charge_pump"], [
+        numeric("alexander_pd", "DN over UP charge, d0 = d180 with the edge samples apart",
+                "0.1 at most", single("invalid_dn_over_up"), "", 4, high=0.1),
         numeric("alexander_pd", "power", "0.1 mW", single("p_pd", 1e3), "mW", 4, high=0.1,
                 typical_only=True),
         numeric("charge_pump", "power", "0.15 mW", single("p_cp", 1e3), "mW", 4, high=0.15,
