@@ -4,7 +4,7 @@ package narvo_model_pkg;
 
   localparam int STEP_MAX = 4096;
   localparam int GRID_MAX = 64;
-  localparam int KEYS = 32;
+  localparam int KEYS = 34;
 
   real ui_s, vdd_v, temp_c, res_scale, cap_scale, wire_scale;
   real line_delay_s, line_step_dt_s, ctle_offset_v, ctle_cubic_per_v2;
@@ -16,6 +16,7 @@ package narvo_model_pkg;
   int  line_step_n;
   real trim_threshold_v[256];
   real pump_q_late_c[32], pump_q_early_c[32], pump_q_none_c[32];
+  real pump_q_late_after_c[32], pump_q_early_after_c[32];
   real pump_q_late_pre_c[32], pump_q_early_pre_c[32];
   real vco_ctrl_v[GRID_MAX];
   int  vco_grid_n;
@@ -32,12 +33,13 @@ package narvo_model_pkg;
     "pump_q_late_c", "pump_q_early_c", "pump_q_none_c", "pump_q_late_pre_c", "pump_q_early_pre_c",
     "loop_r_ohm", "loop_c1_f", "ctrl_cap_f", "loop_delay_s", "preset_tau_s",
     "vco_ctrl_v", "vco_freq_hz", "vco_supply_slope", "vco_temp_slope_per_c",
-    "divider_delay_s", "dac_v", "channel_loss_db", "gear_latency_s"};
+    "divider_delay_s", "dac_v", "channel_loss_db", "gear_latency_s",
+    "pump_q_late_after_c", "pump_q_early_after_c"};
   // expected count, 0 for a table of any length
   int sizes[KEYS] = '{1, 1, 1, 1, 1, 1, 1, 1, 0, 1, 1, 1, 256, 1, 32, 32, 32, 32, 32,
-                      1, 1, 1, 1, 1, 0, 0, 1, 1, 1, 256, 1, 1};
+                      1, 1, 1, 1, 1, 0, 0, 1, 1, 1, 256, 1, 1, 32, 32};
   int limits[KEYS] = '{1, 1, 1, 1, 1, 1, 1, 1, STEP_MAX, 1, 1, 1, 256, 1, 32, 32, 32, 32, 32,
-                       1, 1, 1, 1, 1, GRID_MAX, 16*GRID_MAX, 1, 1, 1, 256, 1, 1};
+                       1, 1, 1, 1, 1, GRID_MAX, 16*GRID_MAX, 1, 1, 1, 256, 1, 1, 32, 32};
 
   function automatic void store(int key, int index, real value);
     case (key)
@@ -72,7 +74,9 @@ package narvo_model_pkg;
       28: divider_delay_s = value;
       29: dac_v[index] = value;
       30: channel_loss_db = value;
-      default: gear_latency_s = value;
+      31: gear_latency_s = value;
+      32: pump_q_late_after_c[index] = value;
+      default: pump_q_early_after_c[index] = value;
     endcase
   endfunction
 

@@ -28,6 +28,8 @@ module narvo_rx_model (
   real knob_offset_d0_v = 0.0, knob_offset_d180_v = 0.0;
   real knob_offset_e90_v = 0.0, knob_offset_e270_v = 0.0;
   int  knob_pd_stuck = 0;
+  // data that D0 and D180 hand on is read this far after their clock
+  real knob_data_offset_ui = 0.0;
 
   // observation: the last sample of any kind, counted
   real d0_time = 0.0;
@@ -84,6 +86,16 @@ module narvo_rx_model (
     return picoseconds * 1e-12;
   endfunction
 
+  // A read ahead of the clock must stay inside the line's bulk delay, because an
+  // edge the transmitter has not yet sent is missing from the line's sum.
+  function automatic real data_offset_s();
+    real offset;
+    offset = knob_data_offset_ui * ui_s;
+    if (offset >= line_delay_s)
+      $fatal(1, "narvo_rx_model: data sampling offset %0.3f UI reaches past the line delay", knob_data_offset_ui);
+    return offset;
+  endfunction
+
   rxm_line   u_line (.line(line), .line_on(line_on), .cal_short(cal_short));
   rxm_slicer u_d0 ();
   rxm_slicer u_e90 ();
@@ -111,7 +123,7 @@ module narvo_rx_model (
     string file;
     real now, next, sample_at, f, phase_left, charge, ready;
     int kind;
-    bit running, bit_now, last_data, last_edge, have_data, last_d0;
+    bit running, bit_now, data_bit, last_data, last_edge, have_data, last_d0;
     real edge_at, elapsed;
 
     if (!$value$plusargs("params=%s", file)) $fatal(1, "narvo_rx_model: no +params=FILE");
@@ -179,7 +191,16 @@ module narvo_rx_model (
       // sample and decide
       sample_v = u_line.value_at(now);
       bit_now = slice(kind, sample_v, now);
-      u_deser.take(kind, bit_now, now);
+
+      // With an offset, the data slicers hand on a second read off the clock,
+      // while the detector and the gear timer keep the read at the clock's own
+      // instant, so the clock is recovered as in normal operation.
+      data_bit = bit_now;
+      if (!kind[0] && knob_data_offset_ui != 0.0) begin
+        sample_v = u_line.value_at(now + data_offset_s());
+        data_bit = slice(kind, sample_v, now);
+      end
+      u_deser.take(kind, data_bit, now);
       if (kind == 0) begin
         d0_time = now;
         last_d0 = bit_now;
@@ -192,7 +213,7 @@ module narvo_rx_model (
         // Alexander decision on last data, edge, this data
         if (have_data && !preset) begin
           charge = u_pump.charge(last_data, last_edge, bit_now, gear_track | track_force, cp_gain,
-                                 knob_pd_stuck);
+                                 knob_pd_stuck, kind == 2 ? 0 : 1);
           ready = now + clk_to_q_s;
           u_vco.push(edge_at + loop_delay_s > ready ? edge_at + loop_delay_s : ready, charge);
         end
@@ -201,7 +222,7 @@ module narvo_rx_model (
       end
       sample_time = now;
       sample_kind = kind;
-      sample_bit = bit_now;
+      sample_bit = data_bit;
       sample_count++;
       kind = (kind + 1) % 4;
       phase_left += 0.25;

@@ -41,6 +41,10 @@ T_MAX = 1e-12
 # zero, so the table goes on as the analytic pad step times the CTLE's gain over JOIN_WINDOW.
 STEP_EDGE = 0.2e-9
 SIMULATED = 3e-9
+# The creep's gain fitted at the end of the simulated step overshoots the CTLE's DC gain, and
+# the model's idle line level then sits 5 to 6 mV low against the lane's, so the table's
+# final value is pinned to operating points at both static levels.
+DC_STOP = 20e-12
 JOIN_WINDOW = 1.5e-9
 TABLE_POINTS = model_params.LIMITS["line_step_v"]
 SETTLED = 0.01
@@ -231,12 +235,14 @@ def pad_step(dt, count, load_r):
     return step[shift:shift + count], settled
 
 
-def extend_step(times, step, join, window, creep_times, creep, settled, count, dt=STEP_DT):
+def extend_step(times, step, join, window, creep_times, creep, settled, count, dt=STEP_DT, final=None):
     """The step table: simulated up to join, then the analytic creep scaled to the CTLE.
 
     times/step are the simulated step on the table grid, creep the analytic pad step on the
-    same grid (creep_times) with its settled value. Returns the table, the settled value of
-    the table, the worst misfit of the creep inside the window and the CTLE gain.
+    same grid (creep_times) with its settled value. The creep's gain is fitted inside the
+    window, or, given the step's final value, set so that the table ends there. Returns the
+    table, the settled value of the table, the worst misfit of the creep inside the window
+    and the gain.
     """
     times = np.asarray(times, dtype=float)
     step = np.asarray(step, dtype=float)
@@ -247,7 +253,10 @@ def extend_step(times, step, join, window, creep_times, creep, settled, count, d
     rise = at(creep_times, creep, join) - at(creep_times, creep, end)
     if abs(rise) <= 0:
         raise MeasureError("the analytic pad step does not creep inside the join window")
-    gain = (at(times, step, join) - at(times, step, end)) / rise
+    if final is None:
+        gain = (at(times, step, join) - at(times, step, end)) / rise
+    else:
+        gain = (final - at(times, step, join)) / (settled - at(creep_times, creep, join))
     inside = (times >= end) & (times <= join)
     model = at(times, step, join) + gain * (np.interp(times[inside], creep_times, creep)
                                             - at(creep_times, creep, join))
@@ -270,10 +279,26 @@ def line_runs(folder, header, cells):
         "step_half": step_stimulus(SWING / 2, stop),
         "step_full": step_stimulus(SWING, stop),
         "prbs_full": bits_stimulus(bits, PRBS_EDGE, prbs_stop),
-        "prbs_half": bits_stimulus(bits, PRBS_EDGE, prbs_stop, SWING / 2),
+            "prbs_half": bits_stimulus(bits, PRBS_EDGE, prbs_stop, SWING / 2),
+        "dc_high": emf_sources([0.0], [SWING]) + f".tran 1p {DC_STOP:.6e} 0 {T_MAX}\n",
+        "dc_low": emf_sources([0.0], [-SWING]) + f".tran 1p {DC_STOP:.6e} 0 {T_MAX}\n",
     }
     return {name: lane.stage(folder / name, LINE_DECK, header, cells, stimulus)
             for name, stimulus in jobs.items()}, bits, (stop, prbs_stop)
+
+
+def stop_of(name, stops):
+    return DC_STOP if name.startswith("dc") else stops[0] if name.startswith("step") else stops[1]
+
+
+def dc_level(cubic, level):
+    """Linear final value x of the step whose compressed output x - c*x^3 is level."""
+    x = level
+    for _ in range(50):
+        x = level + cubic * x ** 3
+    if not math.isfinite(x) or abs(x - cubic * x ** 3 - level) > 1e-9:
+        raise MeasureError(f"no linear level for {level:.4g} V with cubic {cubic:.4g}")
+    return x
 
 
 def read_line(folder, stop):
@@ -291,11 +316,16 @@ def analyse_line(waves, bits, load_r, stops):
     slightly once settled, and a step is mostly settled.
     """
     step_stop, prbs_stop = stops
+    if "dc_high" not in waves or "dc_low" not in waves:
+        raise MeasureError("the line's operating points at the static levels are missing")
     time_half, half = waves["step_half"]
     time_full, full = waves["step_full"]
     offset = float(full[0])
-    if max(abs(wave[0] - offset) for _, wave in waves.values()) > 1e-4:
+    if max(abs(wave[0] - offset) for name, (_, wave) in waves.items() if not name.startswith("dc")) > 1e-4:
         raise MeasureError("the idle output differs between runs")
+    dc = float(waves["dc_high"][1][0] - waves["dc_low"][1][0]) / 2
+    if dc <= 0:
+        raise MeasureError(f"the line's static output {dc:.4g} V does not follow the transmitter")
 
     # simulated steps on a fine grid from the edge
     fine = np.arange(0.0, SIMULATED, STEP_DT)
@@ -304,24 +334,32 @@ def analyse_line(waves, bits, load_r, stops):
     linear, step_cubic = linear_step(half_step, full_step)
     delay = onset_delay(fine, linear)
 
-    # table on the grid from the delay, continued with the analytic creep
+    # table on the grid from the delay, continued with the analytic creep up to the DC level
     grid = np.arange(delay, SIMULATED - STEP_DT / 2, STEP_DT)
     simulated = np.interp(grid, fine, linear)
     creep_grid = np.arange(4 * TABLE_POINTS) * STEP_DT
     creep, settled = pad_step(STEP_DT, len(creep_grid), load_r)
-    long_table, final, misfit, gain = extend_step(grid, simulated, grid[-1], JOIN_WINDOW,
-                                                  creep_grid, creep, settled, 3 * TABLE_POINTS)
-    table = long_table[:TABLE_POINTS]
+    _, free_final, _, free_gain = extend_step(grid, simulated, grid[-1], JOIN_WINDOW, creep_grid, creep,
+                                              settled, 3 * TABLE_POINTS)
+    instants = np.arange(PRBS_EDGE, prbs_stop - STEP_DT, STEP_DT)
+    simulated_prbs = sample(*waves["prbs_full"], instants) - offset
+    simulated_half = sample(*waves["prbs_half"], instants) - offset
+
+    # The cubic is fitted on PRBS7 through the table, and the pinned final value through the
+    # cubic, so we go round twice.
+    cubic = step_cubic
+    for _ in range(2):
+        final = dc_level(cubic, dc)
+        long_table, final, misfit, gain = extend_step(grid, simulated, grid[-1], JOIN_WINDOW, creep_grid,
+                                                      creep, settled, 3 * TABLE_POINTS, final=final)
+        table = long_table[:TABLE_POINTS]
+        predicted = superpose(bits, PRBS_EDGE, delay, table, instants)
+        cubic = fit_cubic(predicted, [(1.0, simulated_prbs), (0.5, simulated_half)])
     left = (final - table[-1]) / final
     short = np.abs(final - long_table) > SETTLED * abs(final)
     settle = (len(short) - int(np.argmax(short[::-1]))) * STEP_DT if short[-1] == 0 else math.inf
 
     # PRBS7 at half and full swing against superposition and the cubic term
-    instants = np.arange(PRBS_EDGE, prbs_stop - STEP_DT, STEP_DT)
-    simulated_prbs = sample(*waves["prbs_full"], instants) - offset
-    simulated_half = sample(*waves["prbs_half"], instants) - offset
-    predicted = superpose(bits, PRBS_EDGE, delay, table, instants)
-    cubic = fit_cubic(predicted, [(1.0, simulated_prbs), (0.5, simulated_half)])
     error = compress(predicted, cubic) - simulated_prbs
     linear_error = predicted - simulated_prbs
 
@@ -341,6 +379,9 @@ def analyse_line(waves, bits, load_r, stops):
         "line_settles_1pct_ns": (delay + settle) * 1e9,
         "line_join_misfit_mv": misfit * 1e3,
         "ctle_low_gain": gain,
+        "ctle_window_gain": free_gain,
+        "line_dc_mv": dc * 1e3,
+        "line_step_unpinned_final_mv": free_final * 1e3,
         "step_compression_db": float(20 * np.log10(2 * np.max(half_step) / np.max(full_step))),
         "step_cubic_per_v2": step_cubic,
         "prbs_rms_error_mv": float(np.sqrt(np.mean(error ** 2))) * 1e3,
@@ -573,8 +614,7 @@ def measure_all(folder, header, netlist, vdd):
         for job in line_jobs.values():
             job.result()
 
-    waves = {name: read_line(path, stops[0] if name.startswith("step") else stops[1])
-             for name, path in line_folders.items()}
+    waves = {name: read_line(path, stop_of(name, stops)) for name, path in line_folders.items()}
     params, figures = analyse_line(waves, bits, 50 * res_scale(header), stops)
     trim = fill_thresholds(thresholds, currents, beyond)
     rise = read_value(timing, "clk_to_q_rise_s")

@@ -26,6 +26,7 @@ SWING = 0.125
 SMALL = 0.02
 CHARGE_CODE = 7
 LAGS = 4
+PRBS_KINDS = ["late", "early", "late_after", "early_after", "none"]
 LEAD_UI = 4
 PREAMBLE_UI = 32
 SEED = 7
@@ -65,7 +66,8 @@ CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 SLICERS = ["d0", "e90", "d180", "e270"]
 # a deserialiser data input, one fin each way, as its old 1-fin clock pin measured
 DESER_PIN_FF = 0.12
-KEYS = ["pump_q_late_c", "pump_q_early_c", "pump_q_none_c", "pump_q_late_pre_c", "pump_q_early_pre_c",
+KEYS = ["pump_q_late_c", "pump_q_early_c", "pump_q_none_c", "pump_q_late_after_c", "pump_q_early_after_c",
+        "pump_q_late_pre_c", "pump_q_early_pre_c",
         "loop_r_ohm", "loop_c1_f", "ctrl_cap_f", "loop_delay_s", "preset_tau_s", "vco_ctrl_v",
         "vco_freq_hz", "vco_supply_slope", "vco_temp_slope_per_c", "divider_delay_s", "dac_v"]
 
@@ -379,6 +381,19 @@ def attribute(charges, classes, first, kinds, lags=LAGS):
     return totals, float(np.sqrt(np.mean(residual ** 2)))
 
 
+def split_after(classes):
+    """Classes with a transition that follows a transition marked '_after'.
+
+    The detector's stale windows give such a decision more charge, so on PRBS7 we fit it apart
+    from a transition after a run, and the model's pump picks its table the same way.
+    """
+    marked = []
+    for index, kind in enumerate(classes):
+        after = index > 0 and kind != "none" and classes[index - 1] != "none"
+        marked.append(kind + "_after" if after else kind)
+    return marked
+
+
 def charge_pattern(rng):
     """Bits of the charge run: lead-in, 1010 preamble, lead-in, one PRBS7 period."""
     lead = [0] * LEAD_UI
@@ -415,8 +430,10 @@ def charge_run(setup, track, timing, ctrl_v):
     for name, (start, count) in segments.items():
         starts = first + (start + 0.5 + np.arange(count)) * UI
         charges = window_charges(time, current, starts, UI)
-        kinds = ["late", "early"] if name == "pre" else ["late", "early", "none"]
-        result[name], result[name + "_rms"] = attribute(charges, classes, start, kinds)
+        if name == "pre":
+            result[name], result[name + "_rms"] = attribute(charges, classes, start, ["late", "early"])
+        else:
+            result[name], result[name + "_rms"] = attribute(charges, split_after(classes), start, PRBS_KINDS)
     return result
 
 
@@ -1112,6 +1129,8 @@ def characterise(folder, header, netlist, vdd):
         "pump_q_late_c": scale_charges([charges[t]["prbs"]["late"] for t in (0, 1)], currents),
         "pump_q_early_c": scale_charges([charges[t]["prbs"]["early"] for t in (0, 1)], currents),
         "pump_q_none_c": scale_charges([charges[t]["prbs"]["none"] for t in (0, 1)], currents),
+        "pump_q_late_after_c": scale_charges([charges[t]["prbs"]["late_after"] for t in (0, 1)], currents),
+        "pump_q_early_after_c": scale_charges([charges[t]["prbs"]["early_after"] for t in (0, 1)], currents),
         "pump_q_late_pre_c": scale_charges([charges[t]["pre"]["late"] for t in (0, 1)], currents),
         "pump_q_early_pre_c": scale_charges([charges[t]["pre"]["early"] for t in (0, 1)], currents),
         "loop_r_ohm": 1.2e3 * setup.res_scale,
@@ -1193,7 +1212,7 @@ def print_report(params, report, cpu):
             print(f"{key} = {params[key]:.6g}")
     print(f"loop_delay_ui = {params['loop_delay_s'] / UI:.4g}")
     print(f"clock_buffer_delay_s = {report['delay']['buffer_delay_s']:.6g}")
-    for name in ("late", "early", "none", "late_pre", "early_pre"):
+    for name in ("late", "early", "none", "late_after", "early_after", "late_pre", "early_pre"):
         values = params[f"pump_q_{name}_c"]
         for track, mode in ((0, "acq"), (1, "track")):
             for code in (0, 7, 15):

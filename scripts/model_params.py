@@ -8,6 +8,7 @@ SIZES = {
     "line_delay_s": 1, "line_step_dt_s": 1, "line_step_v": None, "ctle_offset_v": 1,
     "ctle_cubic_per_v2": 1, "slicer_offset_v": 1, "trim_threshold_v": 256, "clk_to_q_s": 1,
     "pump_q_late_c": 32, "pump_q_early_c": 32, "pump_q_none_c": 32,
+    "pump_q_late_after_c": 32, "pump_q_early_after_c": 32,
     "pump_q_late_pre_c": 32, "pump_q_early_pre_c": 32,
     "loop_r_ohm": 1, "loop_c1_f": 1, "ctrl_cap_f": 1, "loop_delay_s": 1, "preset_tau_s": 1,
     "vco_ctrl_v": None, "vco_freq_hz": None, "vco_supply_slope": 1, "vco_temp_slope_per_c": 1,

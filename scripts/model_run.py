@@ -35,13 +35,16 @@ PRINTED = {
     "wander": ["wander_payload_bits"],
     "transfer": ["points", "sj_amp_uipp"],
     "tolerance": ["tolerance_uipp", "tolerance_failing_uipp", "tolerance_bits", "tolerance_points"],
+    "tolerance_sweep": ["tolerance_sweep_points", "tolerance_sweep_bits", "tolerance_sweep_bound_uipp",
+                        "tolerance_sweep_step_uipp", "tolerance_sweep_rj_rms_ui"],
+    "bathtub": ["bathtub_points", "bathtub_bits", "bathtub_rj_rms_ui"],
     "scan": ["scan_done", "status", "scan_clipped", "scan_low", "scan_high", "eye_samples"],
     "burst": ["samples", "track_after_tx_edge_ui"],
     "recentre": ["recentre_kvco_count", "recentre_status", "recentred_band", "recentred_centre",
                  "recentre_error_before_mhz", "recentre_error_after_mhz", "recentre_counted_error_mhz"],
 }
 # modes that print figures only
-NO_TRACE = ("recentre",)
+NO_TRACE = ("recentre", "tolerance_sweep", "bathtub")
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -393,10 +396,13 @@ def peaking_formula_db(params, codes, kvco):
 
     Kvco is counted in UI per second per volt (twice the VCO's Hz/V at half
     rate), Kpd = 0.5 * 2/(0.02 sqrt(2 pi)) per UI and Kcp the mean of the late
-    and early charge per decision over one UI.
+    and early charge per decision over one UI. Half the transitions of PRBS7
+    follow a transition, so the two PRBS7 tables count equally.
     """
     index = 16 + int(codes["cp_gain"])
-    kcp = (params["pump_q_late_c"][index] - params["pump_q_early_c"][index]) / (2 * params["ui_s"])
+    late = (params["pump_q_late_c"][index] + params["pump_q_late_after_c"][index]) / 2
+    early = (params["pump_q_early_c"][index] + params["pump_q_early_after_c"][index]) / 2
+    kcp = (late - early) / (2 * params["ui_s"])
     kpd = 0.5 * 2 / (RJ_RMS_UI * math.sqrt(2 * math.pi))
     w3db = params["loop_r_ohm"] * 2 * kvco * kpd * kcp
     if w3db <= 0:

@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 // Model bench: rx_digital closed around narvo_rx_model, driven by narvo_tx_model.
-// One mode a run (+mode=bringup, lock, phases, zero_idle, wander, transfer, tolerance, scan,
-// burst or recentre); each prints `name = value` lines and the modes with traces write them
-// to +trace=FILE.
+// One mode a run (+mode=bringup, lock, phases, zero_idle, wander, transfer, tolerance,
+// tolerance_sweep, bathtub, scan, burst or recentre); each prints `name = value` lines and the
+// modes with traces write them to +trace=FILE.
 module model_bench;
   import narvo_model_pkg::*;
 
@@ -506,15 +506,7 @@ module model_bench;
 
   // 4. jitter tolerance at 400 MHz by bisection on the amplitude
   task automatic count_errors_at(input real amplitude, input int bits, output int found);
-    u_tx.sj_amp_uipp = amplitude;
-    wait_s(512 * UI_S);
-    checked = 0;
-    errors = 0;
-    history_fill = 0;
-    counting = 1;
-    wait (checked >= bits);
-    counting = 0;
-    found = errors;
+    count_errors_quietly(amplitude, bits, found);
     $display("tolerance_point = %0.3f %0d", amplitude, found);
   endtask
 
@@ -547,6 +539,152 @@ module model_bench;
     $display("tolerance_failing_uipp = %0.3f", high);
     $display("tolerance_bits = %0d", bits);
     $display("tolerance_points = %0d", points);
+  endtask
+
+  // 4b. jitter tolerance over SJ frequency by bisection on the amplitude
+  localparam int SWEEP_FREQUENCIES = 13;
+  localparam int SWEEP_BITS = 20000;
+  localparam real SWEEP_BOUND_UIPP = 5.12;
+  localparam real SWEEP_STEP_UIPP = 0.02;
+  // The transmitter's random jitter is the only noise: slicers, pump and VCO are
+  // noiseless, and the channel's ISI and the loop's dither are deterministic.
+  real point_rj_rms_ui = 0.0;
+
+  task automatic tolerance_sweep();
+    real freq, low, high, middle;
+    bit passed_any, failed_any;
+    int found, points;
+    string passed_text, failed_text;
+    for (int k = 0; k < SWEEP_FREQUENCIES; k++) begin
+      freq = 10e6 * $pow(200.0, k / real'(SWEEP_FREQUENCIES - 1));
+      points = 0;
+      low = 0.0;
+      high = SWEEP_BOUND_UIPP;
+      passed_any = 0;
+      failed_any = 0;
+
+      // no SJ, then the bound, then halve the interval down to the step
+      sj_point(freq, 0.0, found);
+      points++;
+      if (found != 0) begin
+        failed_any = 1;
+        high = 0.0;
+      end else begin
+        passed_any = 1;
+        sj_point(freq, high, found);
+        points++;
+        if (found == 0) low = high;
+        else failed_any = 1;
+        while (failed_any && high - low > SWEEP_STEP_UIPP + 1e-9) begin
+          middle = 0.5 * (low + high);
+          sj_point(freq, middle, found);
+          points++;
+          if (found == 0) low = middle;
+          else high = middle;
+        end
+      end
+      // Icarus takes no string in a ternary
+      passed_text = "none";
+      failed_text = "none";
+      if (passed_any) passed_text = $sformatf("%0.3f", low);
+      if (failed_any) failed_text = $sformatf("%0.3f", high);
+      $display("tolerance_sweep_point freq_hz=%0.6e passed_uipp=%s failed_uipp=%s bound_uipp=%0.3f bits=%0d points=%0d rj_rms_ui=%0.3f other_noise=none",
+               freq, passed_text, failed_text, SWEEP_BOUND_UIPP, SWEEP_BITS, points, point_rj_rms_ui);
+    end
+    u_tx.sj_freq_hz = 0.0;
+    $display("tolerance_sweep_points = %0d", SWEEP_FREQUENCIES);
+    $display("tolerance_sweep_bits = %0d", SWEEP_BITS);
+    $display("tolerance_sweep_bound_uipp = %0.3f", SWEEP_BOUND_UIPP);
+    $display("tolerance_sweep_step_uipp = %0.3f", SWEEP_STEP_UIPP);
+    $display("tolerance_sweep_rj_rms_ui = %0.3f", point_rj_rms_ui);
+  endtask
+
+  // One amplitude on a burst of its own. A failing amplitude can pump C1 far
+  // off, and on a shared burst the smaller amplitudes after it failed as well.
+  task automatic sj_point(input real freq, input real amplitude, output int found);
+    real first_edge;
+    u_tx.sj_amp_uipp = 0.0;
+    long_burst(SWEEP_BITS + 1600, first_edge);
+    u_tx.sj_freq_hz = freq;
+    count_errors_quietly(amplitude, SWEEP_BITS, found);
+    u_tx.sj_amp_uipp = 0.0;
+    u_tx.cut = 1'b1;
+    end_burst();
+    point_rj_rms_ui = u_tx.rj_rms_ui;
+    u_tx.rj_rms_ui = 0.0;
+  endtask
+
+  // the error count of one amplitude; the sweep prints one line a frequency
+  task automatic count_errors_quietly(input real amplitude, input int bits, output int found);
+    u_tx.sj_amp_uipp = amplitude;
+    wait_s(512 * UI_S);
+    checked = 0;
+    errors = 0;
+    history_fill = 0;
+    counting = 1;
+    wait (checked >= bits);
+    counting = 0;
+    found = errors;
+  endtask
+
+  // 4c. horizontal bathtub: the data slicers hand on reads taken off the recovered
+  // clock, a fresh burst at each offset, errors against the sent bits. Each sample is
+  // matched to the bit that the clock's own instant belongs to, so a wrong bit counts
+  // once where the PRBS7 check would count it three times, and a read of the
+  // neighbouring bit past the crossing counts as an error where the self-synchronising
+  // check would take it as good data. A sample with no sent bit to match (a clock that
+  // ran off) counts as an error and as unmatched.
+  localparam int BATHTUB_POINTS = 101;
+  localparam int BATHTUB_BITS = 30000;
+
+  bit  bathtub_counting = 0;
+  int  bathtub_sent_from = 0, bathtub_checked = 0, bathtub_errors = 0, bathtub_unmatched = 0;
+  real bathtub_first_edge = 0.0, bathtub_latency = 0.0;
+
+  always @(u_model.sample_count)
+    if (bathtub_counting && (u_model.sample_kind == 0 || u_model.sample_kind == 2)) begin : compare
+      int index;
+      index = int'($floor((u_model.sample_time - bathtub_first_edge - bathtub_latency) / UI_S));
+      bathtub_checked++;
+      if (index < 0 || index >= u_tx.sent_count - bathtub_sent_from ||
+          u_tx.sent_count - bathtub_sent_from - index > 60000) begin
+        bathtub_unmatched++;
+        bathtub_errors++;
+      end else if (u_model.sample_bit != u_tx.sent_bits[(bathtub_sent_from + index) % 65536]) begin
+        bathtub_errors++;
+      end
+    end
+
+  task automatic bathtub();
+    real offset, first_edge;
+    int payload;
+    payload = BATHTUB_BITS + 1200;
+    bathtub_latency = u_model.u_line.half_step_delay();
+    for (int k = 0; k < BATHTUB_POINTS; k++) begin
+      offset = -0.5 + k / real'(BATHTUB_POINTS - 1);
+      u_model.knob_data_offset_ui = 0.0;
+      bathtub_sent_from = u_tx.sent_count;
+      long_burst(payload, first_edge);
+      bathtub_first_edge = first_edge;
+      u_model.knob_data_offset_ui = offset;
+      wait_s(256 * UI_S);
+      bathtub_checked = 0;
+      bathtub_errors = 0;
+      bathtub_unmatched = 0;
+      bathtub_counting = 1;
+      wait (bathtub_checked >= BATHTUB_BITS);
+      bathtub_counting = 0;
+      u_model.knob_data_offset_ui = 0.0;
+      u_tx.cut = 1'b1;
+      end_burst();
+      point_rj_rms_ui = u_tx.rj_rms_ui;
+      u_tx.rj_rms_ui = 0.0;
+      $display("bathtub_point offset_ui=%0.4f bits=%0d errors=%0d unmatched=%0d rj_rms_ui=%0.3f other_noise=none",
+               offset, bathtub_checked, bathtub_errors, bathtub_unmatched, point_rj_rms_ui);
+    end
+    $display("bathtub_points = %0d", BATHTUB_POINTS);
+    $display("bathtub_bits = %0d", BATHTUB_BITS);
+    $display("bathtub_rj_rms_ui = %0.3f", point_rj_rms_ui);
   endtask
 
   // 5. margin scan and the model's own eye at the data-slicer inputs
@@ -736,6 +874,8 @@ module model_bench;
       "wander": payload_wander();
       "transfer": transfer();
       "tolerance": tolerance();
+      "tolerance_sweep": tolerance_sweep();
+      "bathtub": bathtub();
       "scan": scan();
       "burst": one_burst();
       "recentre": recentre_once();

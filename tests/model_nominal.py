@@ -50,6 +50,7 @@ def nominal_params():
         "trim_threshold_v": [1.8e-3 * (index - 128) for index in range(256)],
         "clk_to_q_s": 25e-12,
         "pump_q_late_c": late, "pump_q_early_c": early, "pump_q_none_c": none,
+        "pump_q_late_after_c": list(late), "pump_q_early_after_c": list(early),
         "pump_q_late_pre_c": list(late), "pump_q_early_pre_c": list(early),
         "loop_r_ohm": 1200.0, "loop_c1_f": 16e-12, "ctrl_cap_f": 15e-15,
         "loop_delay_s": 1.3 * UI, "preset_tau_s": 30e-9,

@@ -153,6 +153,25 @@ def test_extension_follows_the_creep_times_the_gain():
         char_line.extend_step(times, step, times[-1], 4e-9, creep_times, creep, 1.0, 2000)
 
 
+def test_extension_pinned_to_a_final_value_scales_the_creep():
+    creep_times = np.arange(4096) * DT
+    creep = 1 - np.exp(-creep_times / 5e-9)
+    times = np.arange(20, int(3e-9 / DT)) * DT
+    step = 0.1 + 2 * creep[20:len(times) + 20]
+    at_join = float(step[-1])
+    table, final, misfit, gain = char_line.extend_step(times, step, times[-1], 1.5e-9, creep_times,
+                                                       creep, 1.0, 4000, final=at_join + 0.5 * (2.1 - at_join))
+    assert gain == pytest.approx(1.0, rel=1e-6)
+    assert final == pytest.approx(at_join + 0.5 * (2.1 - at_join))
+    assert table[-1] == pytest.approx(at_join + creep[20 + 3999] - creep[20 + len(times) - 1], rel=1e-9)
+    assert misfit > 1e-3
+
+
+def test_dc_level_inverts_the_cubic():
+    assert char_line.dc_level(0.5, 0.15 - 0.5 * 0.15 ** 3) == pytest.approx(0.15)
+    assert char_line.dc_level(0.0, 0.12) == pytest.approx(0.12)
+
+
 def synthetic_waves(linear_step, cubic, offset):
     """Runs of a memoryless cubic on a known linear step, as analyse_line reads them."""
     time = np.arange(0, 6e-9, 0.5e-12)
@@ -170,8 +189,12 @@ def synthetic_waves(linear_step, cubic, offset):
         x *= scale
         return time, offset + x - cubic * x ** 3
 
+    def static(sign):
+        x = sign * float(linear_step(np.array([1.0]))[0])
+        return time[:41], np.full(41, offset + x - cubic * x ** 3)
+
     waves = {"step_half": stepped(0.5), "step_full": stepped(1.0),
-             "prbs_full": prbs(1.0), "prbs_half": prbs(0.5)}
+             "prbs_full": prbs(1.0), "prbs_half": prbs(0.5), "dc_high": static(1), "dc_low": static(-1)}
     stops = (time[-1], time[-1])
     return waves, bits, stops
 
@@ -192,8 +215,17 @@ def test_line_analysis_recovers_a_known_line():
     grid = params["line_delay_s"] + DT * np.arange(len(table))
     assert np.allclose(table[:300], known_step(grid[:300]), atol=1e-4)
     assert len(table) == char_line.TABLE_POINTS
+    assert table[-1] == pytest.approx(0.15, rel=1e-3)
+    assert figures["line_dc_mv"] == pytest.approx((0.15 - 0.7 * 0.15 ** 3) * 1e3, rel=1e-6)
     assert figures["prbs_rms_error_mv"] < 0.1
     assert figures["prbs_linear_worst_error_mv"] > 1.0
+
+
+def test_line_analysis_needs_the_static_levels():
+    waves, bits, stops = synthetic_waves(known_step, 0.7, 0.0)
+    del waves["dc_low"]
+    with pytest.raises(MeasureError):
+        char_line.analyse_line(waves, bits, 50.0, stops)
 
 
 def test_line_analysis_catches_an_offset_between_runs():

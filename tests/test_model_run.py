@@ -132,8 +132,9 @@ def test_transfer_figures_no_peaking_reads_zero_and_no_crossing_fails():
 
 def test_peaking_formula_matches_the_architecture_figure():
     params = nominal_params()
-    params["pump_q_late_c"] = [22e-6 * UI] * 32
-    params["pump_q_early_c"] = [-22e-6 * UI] * 32
+    for kind, sign in (("late", 1), ("early", -1)):
+        params[f"pump_q_{kind}_c"] = [sign * 20e-6 * UI] * 32
+        params[f"pump_q_{kind}_after_c"] = [sign * 24e-6 * UI] * 32
     codes = {"cp_gain": 5}
     assert model_run.peaking_formula_db(params, codes, 2e9) == pytest.approx(0.212, abs=0.002)
     # twice the gain, half the excess
