@@ -3,7 +3,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift lint test check signoff plots clean
+.PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift jitter lint test check signoff plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -28,7 +28,7 @@ layout: flow
 
 budget: deps
 	$(PYTHON) scripts/channel.py --dir $(RUNS)/channel
-	$(PYTHON) budget/link_budget.py --run build/signoff/narvo/spec --label "last sign-off run" --channel $(RUNS)/channel/tt --blocks $(RUNS)/crossed --out doc/link_budget.rst
+	$(PYTHON) budget/link_budget.py --run build/signoff/narvo/spec --label "last sign-off run" --channel $(RUNS)/channel/tt --blocks $(RUNS)/crossed --bathtub $(RUNS)/jitter/bathtub.csv --out doc/link_budget.rst
 
 crossed: deps
 	$(PYTHON) scripts/crossed.py --dir $(RUNS)/crossed --out doc/corners_table.rst
@@ -41,6 +41,25 @@ wires: deps
 
 drift: deps
 	$(PYTHON) scripts/lane_sweeps.py drift --dir $(RUNS)/drift --out doc/drift_table.rst
+
+# Parameter sets from a lane run folder (CORNER/model/model_params.txt), such as the sign-off
+# run's spec/lane. Without JITTER_FROM every corner is characterised first.
+JITTER_FROM ?=
+
+jitter: deps
+	mkdir -p $(RUNS)/jitter
+	set -e; sets=""; \
+	for corner in tt ss ff; do \
+	  if [ -n "$(JITTER_FROM)" ]; then \
+	    sets="$$sets $$corner=$(JITTER_FROM)/$$corner/model/model_params.txt"; \
+	  else \
+	    $(PYTHON) scripts/characterise.py --corner $$corner --dir $(RUNS)/jitter/characterise \
+	      --params $(RUNS)/jitter/$$corner.txt > $(RUNS)/jitter/characterise_$$corner.log; \
+	    sets="$$sets $$corner=$(RUNS)/jitter/$$corner.txt"; \
+	  fi; \
+	done; \
+	$(PYTHON) scripts/jitter.py --params $$sets --dir $(RUNS)/jitter --out doc/jitter_table.rst --plots doc/plots \
+	  --run "make jitter$(if $(JITTER_FROM), JITTER_FROM=$(JITTER_FROM))"
 
 lint:
 	sh scripts/lint.sh
