@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
+from scipy import optimize, signal, special
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -27,9 +27,13 @@ CTLE_NETLIST = ROOT / "spice" / "ctle.sp"
 FRONTEND_NETLIST = ROOT / "spice" / "rx_frontend.sp"
 GM_RL = 2.2
 
-# detector gain linearised over the model's input jitter
+# detector gain linearised over the phase error at its decisions, on a grid of GRID_UI
 RJ_RMS_UI = 0.02
 PRBS7_DENSITY = 0.5
+GRID_UI = 2e-4
+
+# sinusoidal jitter of the model's transfer measurement
+TRANSFER_SJ_UIPP = 0.05
 
 # samples of a lock-sweep burst over which the settled dither is taken
 DITHER_SPAN_UI = 64
@@ -211,10 +215,20 @@ def kvco_from_table(params, band, centre):
 
 
 def vote_charge(params, cp_gain, track, preamble):
-    """Mean of the late and early charge per decision (C)."""
-    suffix = "_pre_c" if preamble else "_c"
+    """Mean of the late and early charge per decision (C), on PRBS7 over its transitions.
+
+    The PRBS7 charges are fitted apart for a transition alone and one after a
+    transition, and the two are weighted by how often PRBS7 has each.
+    """
     index = 16 * int(track) + int(cp_gain)
-    return (params["pump_q_late" + suffix][index] - params["pump_q_early" + suffix][index]) / 2
+
+    def mean(suffix):
+        return (params["pump_q_late" + suffix][index] - params["pump_q_early" + suffix][index]) / 2
+
+    if preamble:
+        return mean("_pre_c")
+    share = after_transition_share()
+    return share * mean("_after_c") + (1 - share) * mean("_c")
 
 
 def phase_step(kvco, r, charge):
@@ -222,10 +236,145 @@ def phase_step(kvco, r, charge):
     return 2 * kvco * r * charge
 
 
-def loop_bandwidth(kvco, r, charge, density, ui=UI, jitter_ui=RJ_RMS_UI):
-    """w3dB = R Kvco Kpd Kcp (rad/s), Kvco in UI/s/V, Kpd = density * 2/(sigma sqrt(2 pi)), Kcp = Q/UI."""
-    kpd = density * 2 / (jitter_ui * math.sqrt(2 * math.pi))
-    return r * 2 * kvco * kpd * charge / ui
+def point_masses(values, step=GRID_UI):
+    """Equal weights at the given phases, each split between its two nearest grid points."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise BudgetError("phase errors must be a non-empty list of finite numbers")
+    position = values / step
+    low = np.floor(position).astype(int)
+    upper = position - low
+    first = int(low.min())
+    weights = np.zeros(int(low.max()) - first + 2)
+    np.add.at(weights, low - first, (1 - upper) / len(values))
+    np.add.at(weights, low - first + 1, upper / len(values))
+    return first, weights
+
+
+def spread_masses(cdf, half_width, step=GRID_UI):
+    """Probability of each grid cell, centred on its point, for a spread of the given CDF on +-half_width."""
+    if not (np.isfinite(half_width) and half_width >= 0):
+        raise BudgetError(f"spread of {half_width} UI")
+    last = int(math.ceil(half_width / step + 0.5))
+    edges = (np.arange(-last, last + 2) - 0.5) * step
+    if half_width == 0:
+        return 0, np.ones(1)
+    return -last, np.diff(cdf(np.clip(edges, -half_width, half_width)))
+
+
+def uniform_masses(width, step=GRID_UI):
+    return spread_masses(lambda x: x / width + 0.5, width / 2, step)
+
+
+def sine_masses(amplitude, step=GRID_UI):
+    """A sinusoid's phase sampled at random instants (the arcsine distribution)."""
+    return spread_masses(lambda x: 0.5 + np.arcsin(x / amplitude) / math.pi, amplitude, step)
+
+
+def convolve_masses(parts):
+    first, weights = 0, np.ones(1)
+    for start, masses in parts:
+        first, weights = first + start, np.convolve(weights, masses)
+    return first, weights
+
+
+def detector_gain(density, jitter_ui=RJ_RMS_UI, parts=(), step=GRID_UI):
+    """Kpd per UI: density times twice the error's probability density where early and late votes balance.
+
+    The random jitter is applied in closed form, every other part as grid masses
+    convolved together, so with no parts this is density * 2/(sigma sqrt(2 pi)).
+    """
+    if not (np.isfinite(jitter_ui) and jitter_ui > 0):
+        raise BudgetError(f"random jitter of {jitter_ui} UI rms")
+    first, weights = convolve_masses(parts)
+    if not (np.all(np.isfinite(weights)) and np.all(weights >= -1e-12) and abs(weights.sum() - 1) < 1e-9):
+        raise BudgetError("phase-error spread is not a distribution")
+    phase = (first + np.arange(len(weights))) * step
+
+    # the loop settles where the error's median sits, which with the DDJ is not at its mean
+    def late(x):
+        return np.dot(weights, special.ndtr((x - phase) / jitter_ui)) - 0.5
+
+    reach = 10 * jitter_ui
+    balance = optimize.brentq(late, phase[0] - reach, phase[-1] + reach, xtol=1e-15)
+    pdf = np.dot(weights, np.exp(-0.5 * ((balance - phase) / jitter_ui) ** 2)) / (jitter_ui * math.sqrt(2 * math.pi))
+    return density * 2 * pdf
+
+
+def loop_bandwidth(kvco, r, charge, density, ui=UI, jitter_ui=RJ_RMS_UI, parts=()):
+    """w3dB = R Kvco Kpd Kcp (rad/s), Kvco in UI/s/V, Kpd from detector_gain, Kcp = Q/UI."""
+    return r * 2 * kvco * detector_gain(density, jitter_ui, parts) * charge / ui
+
+
+def delayed_loop(w, w3db, r, c1, delay_ui, ui=UI):
+    """Open-loop gain w3dB (1 + 1/(s R C1))/s exp(-s d) at s = jw."""
+    s = 1j * w
+    return w3db * (1 + 1 / (s * r * c1)) / s * np.exp(-s * delay_ui * ui)
+
+
+def tracking_left(w, w3db, r, c1, delay_ui, ui=UI):
+    """Share of the input jitter at w that the delayed loop leaves as error, |1 - H|."""
+    return abs(1 / (1 + delayed_loop(w, w3db, r, c1, delay_ui, ui)))
+
+
+def delayed_bandwidth(w3db, r, c1, delay_ui, ui=UI):
+    """-3 dB frequency (rad/s) of the delayed loop closed on itself."""
+    def gain(w):
+        loop = delayed_loop(w, w3db, r, c1, delay_ui, ui)
+        return abs(loop / (1 + loop)) - 1 / math.sqrt(2)
+
+    sweep = w3db * np.logspace(-2, 1, 301)
+    below = [k for k, w in enumerate(sweep) if gain(w) < 0]
+    if not below or below[0] == 0:
+        raise BudgetError("the delayed loop never crosses -3 dB")
+    return optimize.brentq(gain, sweep[below[0] - 1], sweep[below[0]])
+
+
+def prbs7_transitions():
+    """PRBS7 symbols and the indices of the bits that differ from the one before (cyclic)."""
+    symbols = 2 * prbs7() - 1
+    return symbols, np.flatnonzero(symbols != np.roll(symbols, 1))
+
+
+def after_transition_share():
+    """Share of PRBS7's transitions that follow a transition (a run of one bit)."""
+    symbols, transitions = prbs7_transitions()
+    return float(np.mean(symbols[transitions - 1] != symbols[transitions - 2]))
+
+
+def crossing_jitter(params, ui=UI):
+    """Zero crossing of each PRBS7 transition at the slicer inputs against its half-step time (UI).
+
+    The wave is the model's own step superposed over one PRBS7 period, so this is
+    the data-dependent jitter that the model's detector sees.
+    """
+    step = np.asarray(params["line_step_v"], dtype=float)
+    dt = params["line_step_dt_s"]
+    per_ui = int(round(ui / dt))
+    if per_ui < 4 or abs(per_ui * dt - ui) > 1e-3 * dt:
+        raise BudgetError(f"line step of {dt:.3g} s is not a whole fraction of the UI")
+    pulse = step.copy()
+    pulse[per_ui:] -= step[:-per_ui]
+    period = 127 * per_ui
+    folded = np.bincount(np.arange(len(pulse)) % period, weights=pulse, minlength=period)
+    symbols, transitions = prbs7_transitions()
+    bits = np.zeros(period)
+    bits[::per_ui] = symbols
+    wave = np.real(np.fft.ifft(np.fft.fft(folded) * np.fft.fft(bits)))
+
+    half = (model_run.half_step_delay(params) - params["line_delay_s"]) / dt
+    offsets = []
+    for bit in transitions:
+        centre = bit * per_ui + half
+        index = np.arange(int(math.floor(centre - per_ui / 2)), int(math.ceil(centre + per_ui / 2)) + 1)
+        segment = wave[index % period] * symbols[bit]
+        found = np.flatnonzero((segment[:-1] < 0) & (segment[1:] >= 0))
+        if len(found) == 0:
+            raise BudgetError(f"PRBS7 transition into bit {bit} does not cross zero within half a UI")
+        k = found[np.argmin(np.abs(index[found] - centre))]
+        crossing = index[k] + segment[k] / (segment[k] - segment[k + 1])
+        offsets.append((crossing - centre) / per_ui)
+    return np.array(offsets)
 
 
 def peaking_db(w3db, r, c1):
@@ -298,19 +447,37 @@ def loop_rows(corner, lane, params, trace, notes):
     acquisition_step = phase_step(kvco, r, vote_charge(params, gain, 0, preamble=True))
     tracking_step = phase_step(kvco, r, tracking)
 
-    # transfer on PRBS7 at tracking gain
-    w3db = loop_bandwidth(kvco, r, tracking, PRBS7_DENSITY)
-    bandwidth_mhz = w3db / 2 / math.pi / 1e6
-    peaking = peaking_db(w3db, r, c1)
-    notes["bandwidth"][corner] = bandwidth_mhz / lane["bandwidth_mhz"]
-    notes["delay_peaking"][corner] = lane["peaking_db"] - peaking
-
     # dither on the preamble at tracking gain, as the lock sweep ends
     preamble_step = phase_step(kvco, r, vote_charge(params, gain, 1, preamble=True))
     dither = dither_uipp(delay, preamble_step)
     settled = settled_dither(trace, params)
     notes["dither"][corner] = (dither, settled, dither_uipp(delay + 0.5, preamble_step))
     notes["steps"][corner] = (tracking_step, preamble_step)
+
+    # transfer on PRBS7 at tracking gain, Kpd from the random jitter alone
+    w3db = loop_bandwidth(kvco, r, tracking, PRBS7_DENSITY)
+    bandwidth_mhz = w3db / 2 / math.pi / 1e6
+    peaking = peaking_db(w3db, r, c1)
+    notes["delay_peaking"][corner] = lane["peaking_db"] - peaking
+
+    # Kpd over the whole error: the channel's DDJ, the settled dither taken as uniform,
+    # and what a first-order loop leaves of the transfer's SJ at its -3 dB point
+    crossings = crossing_jitter(params)
+    tracking_error = TRANSFER_SJ_UIPP / 2 / math.sqrt(2)
+    parts = [point_masses(crossings), uniform_masses(settled), sine_masses(tracking_error)]
+    kpd = detector_gain(PRBS7_DENSITY, parts=parts)
+    whole = loop_bandwidth(kvco, r, tracking, PRBS7_DENSITY, parts=parts)
+    whole_mhz = whole / 2 / math.pi / 1e6
+    notes["bandwidth"][corner] = whole_mhz / lane["bandwidth_mhz"]
+    notes["spreads"].append((corner, f"{np.std(crossings):.4f}", f"{np.ptp(crossings):.3f}", f"{settled:.3f}",
+                             f"{tracking_error:.4f}", f"{detector_gain(PRBS7_DENSITY):.1f}", f"{kpd:.1f}"))
+
+    # the gap: loop delay, with each vote's charge over one UI as for the dither
+    delayed = delayed_bandwidth(whole, r, c1, delay + 0.5)
+    left = tracking_left(delayed, whole, r, c1, delay + 0.5)
+    wider = parts[:2] + [sine_masses(TRANSFER_SJ_UIPP / 2 * left)]
+    notes["left"][corner] = (left, detector_gain(PRBS7_DENSITY, parts=wider) / kpd)
+    notes["gap"][corner] = (bandwidth_mhz, whole_mhz, delayed / 2 / math.pi / 1e6, lane["bandwidth_mhz"])
 
     notes["inputs"].append((corner, f"{lane['band']:.0f}, {lane['centre']:.0f}, {gain:.0f}", f"{r / 1e3:.3f}",
                             f"{c1 * 1e12:.1f}", f"{params['ctrl_cap_f'] * 1e15:.2f}",
@@ -323,8 +490,10 @@ def loop_rows(corner, lane, params, trace, notes):
          f"{PLAN_STEP_ACQUISITION_UI} planned"),
         ("phase step per vote, tracking, PRBS7 (UI)", corner, f"{tracking_step:.4f}", "", "",
          f"{PLAN_STEP_TRACKING_UI} planned"),
-        ("loop bandwidth, tracking, PRBS7 (MHz)", corner, f"{bandwidth_mhz:.0f}", f"{lane['bandwidth_mhz']:.0f}",
-         model, f"{PLAN_BANDWIDTH_MHZ} planned"),
+        ("loop bandwidth, tracking, PRBS7, Kpd from the random jitter alone (MHz)", corner, f"{bandwidth_mhz:.0f}",
+         f"{lane['bandwidth_mhz']:.0f}", model, f"{PLAN_BANDWIDTH_MHZ} planned"),
+        ("loop bandwidth, tracking, PRBS7, Kpd over the whole phase error (MHz)", corner, f"{whole_mhz:.0f}",
+         f"{lane['bandwidth_mhz']:.0f}", model, f"{PLAN_BANDWIDTH_MHZ} planned"),
         ("jitter peaking by the formula (dB)", corner, f"{peaking:.3f}", f"{lane['peaking_formula_db']:.3f}",
          "model, formula value", ""),
         ("jitter peaking (dB)", corner, f"{peaking:.3f}", f"{lane['peaking_db']:.3f}", model, "1.5 at most"),
@@ -348,8 +517,9 @@ def budget(run, channel_dir, blocks):
     """Every row of the budget, and the figures its notes need."""
     rows = []
     notes = {name: {} for name in ("eye", "ctle_gain", "peaking", "bandwidth", "delay_peaking", "dither",
-                                         "steps")}
+                                         "steps", "gap", "left")}
     notes["inputs"] = []
+    notes["spreads"] = []
 
     # loss
     params = channel.read_params()
@@ -409,6 +579,11 @@ def grid(header, rows):
 HEADER = ["quantity", "corner", "recomputed", "measured", "source", "plan or limit"]
 INPUTS = ["corner", "band, centre, gain", "R (kohm)", "C1 (pF)", "control node (fF)",
           "Icp tracking, PRBS7 (uA)", "loop delay (UI)"]
+SPREADS = ["corner", "DDJ rms (UI)", "DDJ pp (UI)", "dither (UIpp)", "SJ left (UI peak)",
+           "Kpd, random jitter alone (1/UI)", "Kpd, whole error (1/UI)"]
+GAP = ["corner", "random jitter alone (MHz)", "whole error (MHz)", "with the loop delay (MHz)",
+       "model, simulated (MHz)"]
+BANDWIDTH_AGREEMENT = 0.15
 POWER = ["block", "budget (mW)", "block bench (mW)"]
 
 
@@ -444,6 +619,28 @@ def rst(rows, notes, command, label):
                        "which take less charge than a transition that follows a transition")
     else:
         step_reason = "as the pump's charge per vote at the trained gain code gives it"
+    gap = notes["gap"]
+    gap_rows = [(corner, *(f"{value:.0f}" for value in figures)) for corner, figures in gap.items()]
+    delay_factor = [figures[2] / figures[1] for figures in gap.values()]
+    whole, delayed = ([100 * (figures[k] / figures[3] - 1) for figures in gap.values()] for k in (1, 2))
+    share = "most" if max(map(abs, delayed)) < min(map(abs, whole)) / 2 else "part"
+    limit = f"{100 * BANDWIDTH_AGREEMENT:.0f} %"
+    if max(map(abs, delayed)) <= 100 * BANDWIDTH_AGREEMENT:
+        agreement = f"inside {limit} at every corner"
+    else:
+        agreement = f"more than {limit} off at some corner"
+    delay_text = ("The loop delay (d + 0.5 UI, as for the dither below) and the integral path lift the -3 dB "
+                  f"point of the closed loop above w3dB, by {span(delay_factor, 2)} times on the linear loop "
+                  f"with that delay, which leaves it {apart(delayed, 0, '%')} the model.")
+    gap_text = (f"The loop delay, which the formula leaves out, accounts for {share} of the rest. "
+                f"{delay_text} That is {agreement}, and the model's pump takes the same PRBS7 charges as "
+                "the formula.")
+    ddj = {row[0]: float(row[1]) for row in notes["spreads"]}
+    change = [100 * (value[1] - 1) for value in notes["left"].values()]
+    if max(change) <= 0:
+        moved = f"lower Kpd by {span([-value for value in change], 1)} %"
+    else:
+        moved = f"move Kpd by up to {max(map(abs, change)):.1f} %"
     allowed, drawn, lane_mw = notes["energy"]
     power = [(block, f"{budget:.2f}", "" if measured is None else f"{measured:.3f}")
              for block, budget, measured in notes["power"]]
@@ -486,10 +683,41 @@ def rst(rows, notes, command, label):
         f"through it is {apart(eye, 0, '%')} the lane's, {eye_reason}. The peak-distortion eye is lower "
         "because it adds the whole pulse tail at its worst.",
         "",
-        f"The formula's loop bandwidth is {span(notes['bandwidth'].values(), 2)} times the bandwidth of the "
-        "model's simulated jitter transfer, more than we can explain. The formula takes Kpd from the 0.02 UI "
-        "rms of the transmitter alone, while on PRBS7 the detector also sees the channel's data-dependent "
-        "jitter and the loop's own dither, which lower Kpd, but we have not put a number on it.",
+        "The loop bandwidth is given twice. The first row takes Kpd from the transmitter's 0.02 UI rms "
+        "alone, as the architecture sized the loop. The second linearises the detector over the whole phase "
+        "error at its decisions, taken as the sum of four independent parts. These are the random jitter, "
+        "the channel's data-dependent jitter (DDJ), the loop's own dither and what the loop leaves of the "
+        f"transfer measurement's {TRANSFER_SJ_UIPP} UIpp of sinusoidal jitter. The DDJ is the zero crossing "
+        "of each PRBS7 transition against its half-step time, from the model's own step response at the "
+        "slicer inputs superposed over one period. The dither is the model's settled dither in the lock sweep (the row "
+        "above, on the preamble at tracking gain), spread evenly over its peak to peak. The loop follows the "
+        "sinusoidal jitter well inside its bandwidth and lets it through untouched well outside, and at its "
+        f"-3 dB point a first-order loop leaves 1/sqrt(2) of it, a sinusoid of {TRANSFER_SJ_UIPP / 2 / 2 ** 0.5:.4f} "
+        f"UI peak. Kpd is {PRBS7_DENSITY} times twice the density of the convolution of the four where early "
+        "and late votes balance (its median, because the DDJ is skewed). We convolve the last three on a "
+        f"{GRID_UI:g} UI grid and apply the random jitter in closed form, so with nothing else the second row "
+        "gives the first.",
+        "",
+        *grid(SPREADS, notes["spreads"]),
+        "",
+        f"Of the four parts only the DDJ differs much between corners ({span(ddj.values(), 3)} UI rms, "
+        f"least at {min(ddj, key=ddj.get)}), so it is what moves the whole-error figure from corner to corner, "
+        f"while the figure from the random jitter alone stays within {span([row[0] for row in gap.values()], 0)} "
+        "MHz.",
+        "",
+        f"Over the whole error the formula gives {span(notes['bandwidth'].values(), 2)} times the model's "
+        f"bandwidth. {gap_text}",
+        "",
+        *grid(GAP, gap_rows),
+        "",
+        "The budget still leaves out several things. The clock follows the pattern by a few hundredths of "
+        "a UI, which takes part of the DDJ out of the error that the detector sees. Each vote takes the PRBS7 "
+        "table's mean charge although every class of transition has its own charge and its own DDJ. With the "
+        f"delay the loop leaves {span([value[0] for value in notes['left'].values()], 2)} of the sinusoidal "
+        f"jitter at its -3 dB point rather than 1/sqrt(2), which would {moved}. The half-rate detector decides "
+        "on two edge slicers in turn, but together they still vote once a UI, so the per-UI formula holds. The "
+        "gear does not enter, because the transfer is taken after ``track`` has risen and the tracking charge "
+        "already holds the pump's divide by three.",
         "",
         f"The simulated peaking is {apart(notes['delay_peaking'].values(), 2, 'dB')} the second-order "
         "formula's, which leaves out the loop delay. The control-node pole, 1/(2 pi R C) with the "
@@ -515,6 +743,49 @@ def rst(rows, notes, command, label):
     return "\n".join(text)
 
 
+def read_bathtub(path, corners=CORNERS, targets=(1e-12, 1e-6)):
+    """Openings of the model's horizontal bathtub by corner and target ratio, from the jitter run's CSV."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BudgetError(f"bathtub: {error}") from error
+    if not lines or lines[0] != "corner,ratio,left_ui,right_ui,opening_ui":
+        raise BudgetError(f"bathtub: {path} has no header")
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 5:
+                raise ValueError("want five fields")
+            corner, ratio = fields[0], float(fields[1])
+            left, right, opening = (float(value) for value in fields[2:])
+        except ValueError as error:
+            raise BudgetError(f"bathtub: {path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in (left, right, opening)) or not left < right or \
+                abs(right - left - opening) > 1e-4:
+            raise BudgetError(f"bathtub: {path}:{number}: edges and opening disagree")
+        found[corner, ratio] = (left, right, opening)
+    missing = [f"{corner} at {target:.0e}" for corner in corners for target in targets
+               if not any(c == corner and math.isclose(r, target) for c, r in found)]
+    if missing:
+        raise BudgetError(f"bathtub: {path} lacks {', '.join(missing)}")
+    return {(corner, target): next(value for (c, r), value in found.items()
+                                   if c == corner and math.isclose(r, target))
+            for corner in corners for target in targets}
+
+
+def bathtub_rst(openings, source):
+    rows = [[corner, f"{openings[corner, 1e-6][2]:.3f}", f"{openings[corner, 1e-12][2]:.3f}",
+             f"{openings[corner, 1e-12][0]:+.3f} to {openings[corner, 1e-12][1]:+.3f}"] for corner in CORNERS]
+    text = ["", "Horizontal bathtub", "------------------", "",
+            "The model's horizontal bathtub (Jitter tolerance and bathtub in the datasheet) counts errors",
+            "against the data slicers' offset from the recovered clock with 0.02 UI rms random jitter at the",
+            "transmitter, and extrapolates each side to the ratio by a Gaussian tail. The model carries no",
+            "other noise. Openings in UI, from " + source + ":", ""]
+    text += grid(["corner", "opening at 1e-6", "opening at 1e-12", "edges at 1e-12"], rows)
+    return "\n".join(text) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="sign-off run folder holding lane/CORNER")
@@ -522,9 +793,11 @@ def main():
     parser.add_argument("--channel", required=True, help="folder of a scripts/channel.py run at tt")
     parser.add_argument("--blocks", required=True, help="folder of a scripts/crossed.py run")
     parser.add_argument("--out", help="RST file to write")
+    parser.add_argument("--bathtub", help="bathtub.csv of a scripts/jitter.py run, for the bathtub section")
     args = parser.parse_args()
     try:
         rows, notes = budget(Path(args.run), Path(args.channel), Path(args.blocks))
+        openings = read_bathtub(args.bathtub) if args.bathtub else None
     except (BudgetError, model_params.ParamsError, model_run.RunError, measure.MeasureError,
             channel.ChannelError, OSError) as error:
         print(f"link_budget: {error}", file=sys.stderr)
@@ -533,7 +806,10 @@ def main():
     print("\n".join(grid(HEADER, rows)))
     if args.out:
         command = " ".join(["python3", "budget/link_budget.py"] + [shlex.quote(arg) for arg in sys.argv[1:]])
-        Path(args.out).write_text(rst(rows, notes, command, args.label))
+        text = rst(rows, notes, command, args.label)
+        if openings:
+            text += bathtub_rst(openings, f"``{args.bathtub}``")
+        Path(args.out).write_text(text)
     return 0
 
 

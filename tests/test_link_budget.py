@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import special
 
 from budget import link_budget as budget
 from scripts import channel, model_params, model_run
@@ -193,6 +194,88 @@ def test_known_second_order_loop():
     assert budget.loop_bandwidth(1e9, 1000.0, 20e-6 * UI, 0.5, jitter_ui=0.04) == pytest.approx(w3db / 2)
 
 
+def test_random_jitter_alone_gives_the_old_kpd_exactly():
+    old = 0.5 * 2 / (0.02 * math.sqrt(2 * math.pi))
+    assert budget.detector_gain(0.5) == pytest.approx(old, rel=1e-12)
+    assert budget.detector_gain(0.5, parts=[budget.point_masses([0.0])]) == pytest.approx(old, rel=1e-12)
+    assert budget.loop_bandwidth(1e9, 1000.0, 20e-6 * UI, 0.5, parts=()) == pytest.approx(7.9788e8, rel=1e-4)
+
+
+@pytest.mark.parametrize("width", [0.01, 0.05, 0.1])
+def test_uniform_dither_lowers_kpd_by_the_closed_form(width):
+    # Gaussian over uniform at its centre: erf(w/(2 sqrt(2) sigma))/w against 1/(sigma sqrt(2 pi))
+    sigma = 0.02
+    ratio = sigma * math.sqrt(2 * math.pi) * math.erf(width / (2 * math.sqrt(2) * sigma)) / width
+    gain = budget.detector_gain(0.5, sigma, [budget.uniform_masses(width)])
+    assert gain / budget.detector_gain(0.5, sigma) == pytest.approx(ratio, rel=1e-4)
+
+    # a constant offset moves the balance point, not the gain
+    shifted = budget.detector_gain(0.5, sigma, [budget.uniform_masses(width), budget.point_masses([0.0137])])
+    assert shifted == pytest.approx(gain, rel=1e-4)
+
+
+def test_two_point_and_sinusoidal_spreads():
+    sigma = 0.02
+    old = budget.detector_gain(1.0, sigma)
+
+    # equal masses at +-a balance at 0, where the density is phi(a/sigma)/sigma
+    two = budget.detector_gain(1.0, sigma, [budget.point_masses([-0.03, 0.03])])
+    assert two / old == pytest.approx(math.exp(-0.5 * 1.5 ** 2), rel=1e-6)
+
+    # a sinusoid of amplitude a: exp(-x) I0(x) with x = a^2/(4 sigma^2)
+    x = 0.025 ** 2 / (4 * sigma ** 2)
+    sine = budget.detector_gain(1.0, sigma, [budget.sine_masses(0.025)])
+    assert sine / old == pytest.approx(math.exp(-x) * special.i0(x), rel=1e-3)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: budget.point_masses([0.01, float("nan")]),
+    lambda: budget.point_masses([]),
+    lambda: budget.uniform_masses(-0.02),
+    lambda: budget.sine_masses(float("inf")),
+    lambda: budget.detector_gain(0.5, 0.0),
+    lambda: budget.detector_gain(0.5, parts=[(0, np.array([0.5, 0.6]))]),
+    lambda: budget.detector_gain(0.5, parts=[(0, np.array([1.5, -0.5]))]),
+])
+def test_garbled_spread_fails(call):
+    with pytest.raises(budget.BudgetError):
+        call()
+
+
+def test_crossings_of_a_step_without_memory():
+    # a 4-point ramp that settles inside the UI leaves every crossing at the half-step time
+    params = {"line_step_v": [0.0, 0.1, 0.2, 0.3, 0.4] + [0.4] * 60, "line_step_dt_s": UI / 16,
+              "line_delay_s": 100e-12}
+    crossings = budget.crossing_jitter(params)
+    assert len(crossings) == 64
+    assert np.max(np.abs(crossings)) < 1e-9
+
+
+def test_crossings_of_a_garbled_step_fail():
+    params = {"line_step_v": [0.0, 0.1, 0.2, 0.3, 0.4] + [0.4] * 60, "line_step_dt_s": UI / 15.5,
+              "line_delay_s": 100e-12}
+    with pytest.raises(budget.BudgetError):
+        budget.crossing_jitter(params)
+
+    # a tail larger than the step keeps the line from crossing after a long run
+    params["line_step_dt_s"] = UI / 16
+    params["line_step_v"] = [0.0, 0.4] + [0.4] * 14 + [-0.3] * 200 + [0.4]
+    with pytest.raises(budget.BudgetError, match="does not cross"):
+        budget.crossing_jitter(params)
+
+
+def test_crossings_of_the_typical_set():
+    crossings = budget.crossing_jitter(model_params.read(PARAMS))
+    assert len(crossings) == 64
+    assert 0.005 < np.std(crossings) < 0.1
+
+
+def test_delayed_loop_without_delay_or_integral_is_first_order():
+    assert budget.delayed_bandwidth(1e9, 1000.0, 1.0, 0.0) == pytest.approx(1e9, rel=1e-6)
+    assert budget.tracking_left(1e9, 1e9, 1000.0, 1.0, 0.0) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert budget.delayed_bandwidth(1e9, 1000.0, 1.0, 1.5) > 1.05e9
+
+
 def test_dither_for_a_known_delay():
     assert budget.dither_uipp(1.5, 0.013) == pytest.approx(0.039)
     assert budget.dither_uipp(1.0, 0.02) == pytest.approx(0.04)
@@ -201,10 +284,23 @@ def test_dither_for_a_known_delay():
 def test_vote_charge_picks_gain_code_gear_and_pattern():
     late = [(index + 1) * 1e-15 for index in range(32)]
     params = {"pump_q_late_c": late, "pump_q_early_c": [-0.9 * q for q in late],
+              "pump_q_late_after_c": late, "pump_q_early_after_c": [-0.9 * q for q in late],
               "pump_q_late_pre_c": [2 * q for q in late], "pump_q_early_pre_c": [-1.8 * q for q in late]}
     assert budget.vote_charge(params, 5, 1, preamble=False) * 1e15 == pytest.approx(20.9)
     assert budget.vote_charge(params, 5, 1, preamble=True) * 1e15 == pytest.approx(41.8)
     assert budget.vote_charge(params, 5, 0, preamble=False) * 1e15 == pytest.approx(5.7)
+
+
+def test_prbs7_charge_weights_the_after_transition_tables():
+    late = [(index + 1) * 1e-15 for index in range(32)]
+    params = {"pump_q_late_c": late, "pump_q_early_c": [-q for q in late],
+              "pump_q_late_pre_c": [2 * q for q in late], "pump_q_early_pre_c": [-2 * q for q in late],
+              "pump_q_late_after_c": [3 * q for q in late], "pump_q_early_after_c": [-3 * q for q in late]}
+
+    # half of PRBS7's transitions follow a transition
+    assert budget.after_transition_share() == pytest.approx(0.5)
+    assert budget.vote_charge(params, 5, 1, preamble=False) * 1e15 == pytest.approx(2 * 22)
+    assert budget.vote_charge(params, 5, 1, preamble=True) * 1e15 == pytest.approx(2 * 22)
 
 
 def test_kvco_is_the_secant_over_64_codes_about_centre():
@@ -290,7 +386,11 @@ def test_budget_of_the_case(inputs):
     assert row(rows, "energy per bit, sum of block-bench powers (pJ/bit)", "tt")[2] == "0.151"
     for corner in budget.CORNERS:
         assert row(rows, "dither at tracking gain, preamble (UIpp)", corner)[3] == "0.0400"
-    assert len(rows) == 2 + 12 * 3 + 2
+        alone = row(rows, "loop bandwidth, tracking, PRBS7, Kpd from the random jitter alone (MHz)", corner)
+        whole = row(rows, "loop bandwidth, tracking, PRBS7, Kpd over the whole phase error (MHz)", corner)
+        assert alone[3] == whole[3]
+        assert 0.2 * float(alone[2]) < float(whole[2]) < float(alone[2])
+    assert len(rows) == 2 + 13 * 3 + 2
 
 
 def test_script_writes_the_table(inputs, tmp_path, monkeypatch, capsys):
@@ -321,6 +421,50 @@ def test_script_fails_on_a_garbled_line(inputs, monkeypatch, capsys):
     assert "unparsed line" in printed.err
 
 
+def test_script_fails_on_a_garbled_line_step(inputs, monkeypatch, capsys):
+    params = inputs / "run" / "lane" / "ss" / "model" / "model_params.txt"
+    text = params.read_text()
+    assert "line_step_dt_s 0 7.812500000000e-12" in text
+    params.write_text(text.replace("line_step_dt_s 0 7.812500000000e-12", "line_step_dt_s 0 8.0e-12"))
+    code, printed = run_script(inputs, monkeypatch, capsys)
+    assert code != 0
+    assert printed.err.startswith("link_budget:") and "line step" in printed.err
+
+
 def test_script_is_executable_on_its_own():
     done = subprocess.run([sys.executable, str(SCRIPT), "--help"], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0 and "--blocks" in done.stdout
+
+
+def bathtub_file(tmp_path, rows):
+    path = tmp_path / "bathtub.csv"
+    path.write_text("corner,ratio,left_ui,right_ui,opening_ui\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+BATHTUB_ROWS = ["tt,1e-12,-0.25000,0.26000,0.51000", "tt,1e-06,-0.33000,0.34000,0.67000",
+                "ss,1e-12,-0.20000,0.25000,0.45000", "ss,1e-06,-0.30000,0.32000,0.62000",
+                "ff,1e-12,-0.30000,0.31000,0.61000", "ff,1e-06,-0.36000,0.37000,0.73000"]
+
+
+def test_bathtub_openings_read_by_corner_and_ratio(tmp_path):
+    openings = budget.read_bathtub(bathtub_file(tmp_path, BATHTUB_ROWS))
+    assert openings["ss", 1e-12] == pytest.approx((-0.2, 0.25, 0.45))
+    assert openings["ff", 1e-6][2] == pytest.approx(0.73)
+    text = budget.bathtub_rst(openings, "a run")
+    assert "Horizontal bathtub" in text and "0.450" in text and "0.730" in text
+
+
+@pytest.mark.parametrize("rows", [BATHTUB_ROWS[:-1], BATHTUB_ROWS[:2] + ["ss,1e-12,0.25,-0.20,0.45"] + BATHTUB_ROWS[3:],
+                                  BATHTUB_ROWS[:1] + ["tt,1e-06,-0.33,0.34"] + BATHTUB_ROWS[2:],
+                                  BATHTUB_ROWS[:4] + ["ff,1e-12,-0.30,0.31,0.90"] + BATHTUB_ROWS[5:]])
+def test_bathtub_file_missing_a_corner_or_garbled_fails(tmp_path, rows):
+    with pytest.raises(budget.BudgetError):
+        budget.read_bathtub(bathtub_file(tmp_path, rows))
+
+
+def test_bathtub_file_without_header_fails(tmp_path):
+    path = tmp_path / "bathtub.csv"
+    path.write_text("\n".join(BATHTUB_ROWS) + "\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_bathtub(path)
