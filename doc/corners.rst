@@ -173,17 +173,19 @@ from the model as in CI.
 
 .. include:: phases_table.rst
 
-This table is from the design before junction capacitance was added, and
-``make phases`` has not been run again on the junction-loaded circuits.
+The table comes from ``make phases`` on commit 7d3f1e5, the current design with
+junctions, the gear timer and the detector's half-UI breaker. No start phase
+gives an error at either corner. The eye barely moves with the start (246 to
+247 mV and 0.85 to 0.88 UI at tt, 276 to 277 mV and 0.83 to 0.86 UI at ss),
+and the lock takes 2.7 to 11.6 UI at tt and 0 to 14.8 UI at ss. The start at
+-0.48 UI at ss, half a UI off, locks in 12.2 UI. Starts one UI apart give the
+same phase error, because either data slicer may take the first bit, yet their
+lock times differ by up to 8.8 UI (2.7 and 11.5 UI at tt), so the lock time
+depends on more than the start phase alone. On the design before junction
+capacitance and the gear timer the same sweep gave 12.5 to 23.1 UI at tt and
+7.1 to 21.6 UI at ss. The worst pick in the last lines goes by errors and then
+eye height.
 
-No start phase gives an error, at either corner. The eye barely moves with the
-start (248 mV and 0.85 to 0.89 UI at tt, 281 mV and 0.83 to 0.87 UI at ss), and
-the lock time spans 12.5 to 23.1 UI at tt and 7.1 to 21.6 UI at ss, longest
-from starts 0.16 UI (tt) and 0.38 UI (ss) off the settled phase. Starts one UI
-apart give the same phase error, because either data slicer may take the first
-bit, yet their lock times differ by up to 9 UI (23.1 and 14.8 UI at tt), so the
-lock time depends on more than the start phase alone. The worst pick in the last
-lines goes by errors and then eye height, which tie here.
 
 Supply drift
 ------------

@@ -392,7 +392,7 @@ extracted layout of the OpenROAD flow, which times its own slow and fast corners
 in one run, so their figures stand in the tt column.
 
 The table is generated from the sign-off run of the ``.ci/run`` on commit
-c33a50c by ``doc/datasheet_table.py``. The transistor lane runs on the band,
+4afe3c0 by ``doc/datasheet_table.py``. The transistor lane runs on the band,
 centring, gain and trim codes that the logic found on the model at the same
 corner, and ``track`` comes from the macro's gear timer. ngspice's devices are
 silent in transient, so a PRBS row shows that the eye and the lock hold over the
@@ -418,8 +418,8 @@ the first preamble edge at the slicers until the recovered clock stays within
      - ss, wire loads doubled
      - Plan
    * - Lock time (UI)
-     - 13.8
-     - 12.0
+     - 14.3
+     - 12.1
      - 0.0
      - 12.0
      -
@@ -430,10 +430,10 @@ the first preamble edge at the slicers until the recovered clock stays within
      - 12.1
      - 10 to 13
    * - Wander on the payload, no random jitter (UIpp)
-     - 0.075
-     - 0.045
-     - 0.062
-     - 0.060
+     - 0.081
+     - 0.068
+     - 0.064
+     - 0.070
      -
    * - VCO error when ``preset`` falls (MHz)
      - 0.90
@@ -442,22 +442,22 @@ the first preamble edge at the slicers until the recovered clock stays within
      - 0.22
      - 5
    * - Lock over start phases across the UI, data slicers 8 mV off in opposite directions (UI, model)
-     - 19.5
-     - 17.3
-     - 24.4
-     - 28.6
+     - 19.1
+     - 18.3
+     - 19.8
+     - 22.6
      -
    * - Line idle at 0 V with those offsets, lock (UI, model)
-     - 25.6
-     - 31.4
-     - 22.0
-     - 26.8
+     - 24.8
+     - 29.9
+     - 22.4
+     - 27.6
      - stated limit
    * - Loop delay, data edge to VCO phase slope (UI, characterisation benches)
-     - 1.19
-     - 1.34
-     - 1.14
-     - 1.61
+     - 1.20
+     - 1.37
+     - 1.15
+     - 1.63
      - 1.5 at ss
    * - Kvco measured by the logic on the model (GHz/V)
      - 2.04
@@ -487,7 +487,7 @@ Plots
 
 .. figure:: plots/eye_tt.png
 
-   Eye at the data-slicer inputs at tt, transistor lane (schematic), from the lane bench at tt of the ``.ci/run`` on commit c33a50c.
+   Eye at the data-slicer inputs at tt, transistor lane (schematic), from the lane bench at tt of the ``.ci/run`` on commit 4afe3c0.
 
 .. figure:: plots/eye_ss.png
 
@@ -516,6 +516,59 @@ Plots
 .. figure:: plots/transfer.png
 
    Jitter transfer of the model at tt, ss and ff with the -3 dB bandwidth and the peaking marked, from the model runs of the lane benches of the same run.
+
+Jitter tolerance and bathtub
+----------------------------
+
+Both figures come from the real-number model at tracking gain on PRBS7 data,
+run by ``make jitter`` on the parameter sets of the lane benches of the
+``.ci/run`` on commit 4afe3c0. The transmitter puts 0.02 UI rms of random
+jitter on every bit boundary, drawn from a fixed seed. The model carries no
+other noise: its slicers, pump and VCO are noiseless, and the channel's ISI and
+the loop's own dither and wander are deterministic. Each point starts a burst
+of its own, so a failure never carries over into the next point.
+
+The tolerance is swept at 13 frequencies spaced logarithmically from 10 MHz to
+2 GHz. At each frequency the amplitude of the sinusoidal jitter is bisected to
+0.02 UIpp between 0 and a bound of 5.12 UIpp. An amplitude passes with zero
+errors over 20000 bits, counted by a PRBS7 check after a 512-UI settle, so the
+figure is a pass mark rather than a bit error ratio. A frequency that passes
+the bound is shown at the bound, because its tolerance lies above it (none
+does in this run). Below about 50 MHz the loop follows the jitter, and the
+tolerance rises to 1.9 to 2.5 UIpp at 10 MHz. From about 60 MHz up the loop no
+longer follows it, and 0.56 to 0.76 UIpp is tolerated, close to the width of
+the eye that the bathtub counts free of errors (0.69 to 0.74 UI).
+
+.. figure:: plots/tolerance.png
+
+   Sinusoidal jitter tolerance of the model at tt, ss and ff against its frequency, with zero errors in 20000 bits as the pass.
+
+For the bathtub, the two data slicers hand on a read of the line taken at an
+offset from the recovered clock, while the detector keeps the reads at the
+clock's own instant, so the clock is recovered as in normal operation. The
+offset steps across the whole UI in 101 points, and each point counts errors
+over 30000 bits against the transmitted bits. On each side the counted ratio
+is turned into Q for a Gaussian tail, with the error ratio equal to the PRBS7
+transition density (64/127) times the tail probability, and Q is fitted as a
+straight line against the offset. Only points with at least 10 errors, a ratio
+of at most 1e-2 and every sample matched to a sent bit enter the fit, which
+leaves 3 to 4 points a side. The lines then give the edges and the opening at
+1e-6 and 1e-12.
+
+The opening at 1e-12 is 0.55 UI at tt, 0.49 UI at ss and 0.61 UI at ff. The
+extrapolation assumes that the tail stays Gaussian from the counted range
+(about 3e-4 to 1e-2, Q of 2.1 to 3.2) down to 1e-12 (Q of 6.9). The fitted
+sigma of 0.025 to 0.036 UI is wider than the 0.02 UI of the random jitter,
+because it also takes in the channel's ISI and the loop's wander. Those are
+bounded, so the real tail should fall off faster and the figure should be on
+the safe side. On silicon, noise in the slicers and the VCO would widen the
+tails, and the model has neither.
+
+.. figure:: plots/bathtub.png
+
+   Horizontal bathtub of the model at tt, ss and ff: the counted error ratio against the data slicers' offset from the recovered clock, the Gaussian tails fitted on the filled points, and the 1e-12 line.
+
+.. include:: jitter_table.rst
 
 Logic implementation
 --------------------
@@ -550,7 +603,7 @@ unclocked.
      - 100 ps setup and hold at the receiver, against ``word_clk``
 
 The flow figures below come from the ``flow`` bench of the sign-off run of the
-``.ci/run`` on commit c33a50c (``make flow`` runs the same), on the routed
+``.ci/run`` on commit 4afe3c0 (``make flow`` runs the same), on the routed
 and extracted layout of the logic. The bench reads them from the flow's own
 reports.
 
@@ -590,7 +643,7 @@ is not built yet.
 .. figure:: plots/layout.png
 
    Routing metals (M2 to M7) of the routed ``rx_digital``, from the flow bench
-   of the ``.ci/run`` on commit c33a50c by ``doc/plots/plot_layout.py``.
+   of the ``.ci/run`` on commit 4afe3c0 by ``doc/plots/plot_layout.py``.
 
 Link budget
 -----------
@@ -599,9 +652,10 @@ Link budget
 channel loss, the eye at the data-slicer inputs, the loop numbers and the
 energy, and prints them beside the measured ones. Its full table is in the
 Link budget document, generated from the sign-off run of the ``.ci/run`` on
-commit c33a50c, the channel bench, and the block benches of the ``make
-crossed`` run on the junction-loaded circuits with the pump's and the gear
-timer's benches run again by hand on the circuits of commit 47dc9e5.
+commit 4afe3c0, the channel bench, the block benches of the ``make crossed``
+run on the junction-loaded circuits with the pump's, the gear timer's and the
+detector's benches run again by hand on the circuits of that design, and the
+bathtub of ``make jitter``.
 
 .. list-table::
    :header-rows: 1
@@ -618,23 +672,27 @@ timer's benches run again by hand on the circuits of commit 47dc9e5.
      - 247, 276, 202 mV (schematic lane)
    * - Eye width over PRBS7, tt, ss, ff
      - 0.89, 0.83, 0.93 UI
-     - 0.86, 0.85, 0.91 UI (schematic lane)
+     - 0.85, 0.84, 0.91 UI (schematic lane)
    * - Jitter peaking, tt, ss, ff
-     - 0.25, 0.17, 0.38 dB by the formula
-     - 0.42, 0.44, 0.42 dB (model, simulated)
+     - 0.26, 0.18, 0.40 dB by the formula
+     - 0.38, 0.35, 0.58 dB (model, simulated)
    * - Loop bandwidth, tt, ss, ff
-     - 282, 294, 287 MHz
-     - 166, 174, 257 MHz (model)
+     - 139, 131, 230 MHz (Kpd over the whole phase error, with the loop delay)
+     - 137, 140, 219 MHz (model)
+   * - Horizontal opening at 1e-12, tt, ss, ff
+     - 0.55, 0.49, 0.61 UI (model bathtub, Gaussian tails)
+     -
    * - Energy per bit at tt
      - 0.606 pJ/bit from the block budgets, 0.164 from the block benches
      - 0.178 pJ/bit (schematic lane)
 
 The eye comes out 4 to 11 % low because the pole-zero CTLE of the budget leaves
-out the pair's output resistance and the load pole. The formula for the
-bandwidth takes the detector's gain from the transmitter's 0.02 UI rms jitter
-alone, while the detector also sees the channel's data-dependent jitter and the
-loop's own dither, so it comes out 1.12 to 1.70 times the model's. Linearising
-Kpd over that whole phase error is not built, so the gap has not been sized.
+out the pair's output resistance and the load pole. The bandwidth takes the
+detector's gain linearised over the whole phase error it sees (the 0.02 UI rms
+random jitter, the channel's data-dependent jitter, the loop's settled dither
+and the transfer's sinusoidal jitter) and the loop delay, and then lands within
+6.4 % of the model's at every corner. From the random jitter alone it would be
+270 to 281 MHz.
 The block budgets add up to more than three times the energy that the lane
 draws.
 
@@ -653,8 +711,11 @@ divider. The gear timer raises ``track`` 10.2 to 12.3 UI after the first
 preamble edge over eight start phases at every point, and never starts on a
 static line or while ``preset`` is high.
 
-The start-phase, doubled-wire and supply-drift sweeps of the Corners document
-are from an earlier design and have not been run again.
+The start-phase sweep of the Corners document ran the transistor lane from
+eight start phases at tt and ss on this design (``make phases`` on commit
+7d3f1e5): no errors, and a lock of at most 11.6 UI at tt and 14.8 UI at ss. Its
+doubled-wire and supply-drift sweeps are from an earlier design and have not
+been run again.
 
 Known limitations
 -----------------
@@ -664,15 +725,18 @@ a layout. Every device carries its junction geometry by the rule of the
 architecture, and every local and clock net an estimated wire load. These
 budgets and rows are not met:
 
-* The recovered clock wanders 0.105, 0.122 and 0.118 UIpp at tt, ss and ff on a
+* The recovered clock wanders 0.129, 0.100 and 0.095 UIpp at tt, ss and ff on a
   PRBS7 payload with 0.02 UI rms random jitter at the transmitter (model),
-  against the 0.1 UIpp of the own row. A lower tracking step on the payload is
-  not built.
-* At ff the transistor lane starts inside the lock window and stays there,
-  while the model from the same start runs about 0.1 UI off around the time
-  ``track`` rises and locks in 16.3 UI, over the 4 UI of the own row
-  ``lock_agreement``. tt and ss agree within 1.6 and 0.3 UI. The cause of the
-  model's run is not found.
+  against the 0.1 UIpp of the own row. The figure is the peak to peak of a
+  jitter-driven walk over 1016 bits, and three recorded changes of the pump's
+  model, the line step and the detector did not bring every corner under the
+  row (design notes, Payload wander).
+* The model's lock from the transistor lane's start phase is 7.9, 12.0
+  and 0.0 UI at tt, ss and ff against the lane's 14.3, 12.1 and 0.0 UI, and the own row
+  ``lock_agreement`` asks 4 UI. The lane bench starts its channel from zero
+  state, so its line still creeps toward the DC level at the first edge, while
+  the model starts from a settled line, and where the edge slicers read the
+  preamble's crossings depends on those few millivolts.
 * The pump fault aimed at the lock row (a base unit at half its fins) is not
   caught, because the gear timer shifts gain at a fixed time and the lock no
   longer depends much on the acquisition step. The loop gain error moves from
@@ -683,8 +747,10 @@ budgets and rows are not met:
   timer bench starts on such a line at three of its eight points, where its
   slicers alternate in antiphase. The design has no signal detect.
 * Near a start phase of half a UI the two data slicers can read the same level
-  on the preamble, which delays the gear timer to 18.0 UI at ff in the model's
-  start-phase sweep. No breaker is built.
+  on the preamble. The detector's breaker then lets UP fire alone after about a
+  half-rate cycle, so the loop leaves that start, but the gear timer still
+  starts late there (``track`` up to 17.7 UI after the first edge at ss in
+  the model's start-phase sweep).
 * The CTLE compresses 1.97, 2.01 and 1.42 dB at tt, ss and ff on a 0.5 Vppd
   4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
   eye height stays within 0.17 dB of the linear prediction at ss. Its peaking at
@@ -703,9 +769,10 @@ budgets and rows are not met:
   against 35 ps and the divider's delay 60.7 to 63.3 ps.
 * The transistor lane, the characterisation for the model, the model's line step
   and CI's time miss their budgets (``signoff/pending`` gives the figures).
-* The link budget's loop bandwidth by the formula takes Kpd from the random
-  jitter alone, and the gap to the model's bandwidth has not been sized. The
-  tolerance sweep over frequency and the bathtub are not built.
+* The link budget's loop bandwidth with Kpd linearised over the whole phase
+  error at the detector comes out 31 to 37 % below the model's. The loop delay
+  and the pump's charge classes explain most of the gap, which is sized but not
+  closed within 15 %.
 * The counting clock ``clk_count`` and the logic's power from activity are
   planned and not built.
 * The lane bench starts its static blocks from their operating point with the
@@ -714,5 +781,6 @@ budgets and rows are not met:
   same start, so the lane's VCO error at ``preset`` is that of the testbench,
   which a chip that sleeps with ``preset`` high does not have.
 
-The stretch row ``lock_fast`` is also unmet, at 17.5 to 22.1 UI against 16 UI
-(16.09 UI at best at tt over three recorded attempts).
+The stretch row ``lock_fast`` is also unmet, at 17.8 to 21.8 UI against 16 UI
+(16.09 UI at best at tt over three recorded attempts on the model before the
+pump was refitted).

@@ -135,13 +135,39 @@ Lock agreement at tt after the junctions
 
 Lock agreement at ff with the gear timer
   At ff the lane's burst starts 0.006 UI from its settled phase, and its phase
-  stays within 0.006 UI through the whole preamble, with no visible dither at
-  acquisition gain. The model from the same start dithers within 0.017 UI until
-  about 9.5 UI, then runs one way by 0.098 UI until 12.5 UI, around the time
-  ``track`` rises at 10.7 UI, and is back inside the 0.05 UI window at 16.3 UI
+  stays within 0.006 UI through the whole preamble. The model from the same
+  start dithers within 0.017 UI until about 9.5 UI, then runs one way by
+  0.098 UI until 12.5 UI, and is back inside the 0.05 UI window at 16.3 UI
   (lane and model of the ff lane bench in the ``.ci/run`` on commit c33a50c).
-  The row misses by 12.3 UI there. Why the lane gives no net votes while the
-  model runs off has not been found, and the row stays listed.
+  The lane's deserialised edge words read 0 through the whole preamble, so both
+  edge slicers sit below the rising and the falling crossing alike and the
+  votes alternate. The same holds in the model until its E270 sample, which
+  rises with the line's baseline as it recovers from the idle run of zeros,
+  crosses the threshold at 9.5 UI (-0.1 mV), and two votes of one sign at
+  acquisition gain then move the clock 0.08 UI. The model's preamble sat 4 to
+  8 mV below the lane's at all three corners. Part of that is the lane bench
+  itself: it starts with ``uic`` from the operating point of the static blocks
+  and the pads, and the channel's ladders and lines start from zero state, so
+  the CTLE output is still creeping at the first edge (-137 mV at ff, against
+  a DC level of -151 mV), while the model starts from a line idle for
+  microseconds. An operating point of the whole lane without ``uic`` does not
+  converge (gmin and source stepping fail), and initial conditions for the
+  channel's inductors and lines are not built. With the model's line pinned to
+  the DC level and the pump refitted, the model's burst from that start locked
+  at 0 UI like the lane's (run by hand), but the first edge sample is within
+  1 mV of the threshold there, so the figure at this start depends on
+  sub-millivolt detail.
+
+Lock agreement at tt after the pump refit
+  In the sign-off run on commit 4afe3c0 the lane and the model from the same
+  start follow the same phase within 0.007 UI through acquisition until 9 UI.
+  The lane then runs 0.078 UI past its settled phase and locks at 14.3 UI,
+  while the model stops on it and locks at 7.9 UI (6.4 UI against 4). In the
+  run on commit c33a50c both overshot and agreed within 1.6 UI. What moved is
+  where the edge slicers' dead band sits against the line's baseline, which the
+  line step pinned to the DC level lowered in the model while the lane's line
+  is still creeping from its zero-state start; ss and ff agree within 0.1 and
+  0 UI.
 
 Lock within 16 UI
   The stretch row asks 16 UI. The model's lock sweep at tt on the tt
@@ -450,6 +476,37 @@ UP/DN mismatch
   with 0.115 V of headroom at ss. A half-size replica of one pump half now holds
   its output equal to ``ctrl`` through an amplifier that sets the UP gate voltage,
   with slvt sources, switches and amplifier load, giving 2.4 % at worst.
+
+Half-UI hang breaker
+  With the clock half a UI off at the start of a burst, the data slicers sample
+  the preamble's crossings and read the same level, while the edge slicers read
+  the bit centres. UP and DN then fire together and cancel, and the loop stays
+  there (Design review, review of the revised plan, finding 36). Each half of
+  the detector now has a gate that sees equal data with the edge sample apart,
+  behind 20 kohm into 10 fF and an inverter that holds DN low, so UP fires alone
+  once the state has lasted 0.17, 0.29 and 0.46 ns at ff, tt and ss. It lets go
+  0.11 to 0.25 ns after a valid state returns. On the bench's invalid state DN
+  now carries 0.03 to 0.08 of UP's charge, against 0.96 to 0.98 before. Three
+  designs were tried:
+
+  1. DN gated directly by the data transition (one OAI33). In the stale
+     windows a late decision after a run and an early one before a run look
+     like the hang for 63 ps, so the gate dropped DN there or dropped the DN
+     that had cancelled UP. On PRBS7 at tt a late decision rose from 5.66 to
+     8.56 fC and an early one fell from -5.46 to -3.73 fC, so it was not kept.
+  2. The filter with 1-fin devices, 20 kohm and 15 fF. ``hold`` needed about
+     0.6 ns at tt, DN still carried 0.14 of UP's charge, and the release took
+     0.35 ns. Two-fin breaker devices, 10 fF, a 2/6 inverter and a 4-fin
+     release diode fixed that.
+  3. The first resize left the DN fall about 3 ps slower, and the tracking
+     charges at ss moved from 1.454 and -1.686 to 1.407 and -1.728 fC. A 6-fin
+     hold PMOS with 2-fin lower PMOS and a 1-fin hold NMOS brought every charge
+     class back within 1.3 % of the detector without the breaker.
+
+  The loop delay grew by 0.009, 0.031 and 0.006 UI at tt, ss and ff (1.200,
+  1.373 and 1.145 UI), and the detector's power from 0.0057 to 0.0090 mW at tt
+  (pd_cp and char_loop runs by hand at tt, ss and ff; the crossings were not
+  run).
 
 Track gain and current level
   The reference rose in track mode, so ``track`` gave 0.54 of the acquisition
@@ -797,15 +854,84 @@ Lock judged on the payload
 
 Payload wander
   On a PRBS7 payload with 0.02 UI rms random jitter at the transmitter, the
-  model's recovered clock wanders 0.105 UIpp at tt against the 0.1 UIpp of its
-  row, and the tt lane, without random jitter, 0.075 UIpp (runs by hand on the
-  tt characterisation of commit 09c1312). The model's pump takes the preamble
-  charge for a PRBS7 transition that follows a transition, which runs the pump
-  hot on PRBS7. Taking the PRBS7 table for every decision outside a run of
-  eight transitions (longer than any in PRBS7) lowered the bandwidth from 166
-  to 131 MHz, raised the wander to 0.121 UIpp and moved the model's burst from
-  the lane's start to 9.6 UI against the lane's 13.8, so it was not kept. A
-  lower tracking step on the payload is not built.
+  model's recovered clock wandered 0.105, 0.122 and 0.118 UIpp at tt, ss and
+  ff against the 0.1 UIpp of its row (sign-off run on commit c33a50c). Inside
+  any 64 UI of the payload the clock spans 0.06 to 0.09 UI, which is the
+  bang-bang loop walking within about one sigma of the random jitter, and the
+  rest is the move from the preamble's balance point to the payload's over the
+  first few hundred UI. Scaling every tracking charge of that model by 0.3,
+  0.45, 0.6, 0.75 and 1.33 (runs by hand) gave 0.112, 0.097, 0.113, 0.106 and
+  0.126 UIpp at tt, 0.085, 0.084, 0.099, 0.105 and 0.142 at ss, and 0.239,
+  0.131, 0.103, 0.110 and 0.128 at ff, so a smaller tracking step alone does not
+  bring the wander under 0.1 UIpp at every corner. At 0.3 the ff burst, which
+  starts half a UI off, overshoots by 0.2 UI and takes about 300 UI of the
+  payload to settle.
+
+  Three changes of the model and the detector were then recorded, each on the
+  parameter sets of that run with the PRBS7 charges refitted from its own
+  charge runs (runs by hand, tt, ss and ff):
+
+  1. The pump's charges fitted apart for a transition after a transition
+     (Charges of a transition after a transition, below): 0.105, 0.099 and
+     0.390 UIpp. At ff the wander burst starts half a UI off and hangs there
+     into the payload.
+  2. With the line step pinned to the DC level as well (Line step pinned to the
+     DC level, below): 0.112, 0.099 and 0.390 UIpp.
+  3. With the detector's breaker for the half-UI hang as well (Half-UI hang
+     breaker, below), modelled as UP alone from the second cycle of the
+     state: 0.112, 0.099 and 0.082 UIpp, lock 19.1, 19.1 and 21.7 UI.
+
+  The tt figure stays over the row because the first 64 UI of the payload
+  still sit 0.02 UI below the rest. In the sign-off run on commit 4afe3c0, with
+  the characterisation of the breaker design, the model gives 0.129, 0.100 and
+  0.095 UIpp; at tt one excursion of the walk near bit 800 reaches 0.108 UI,
+  so the figure moves by a few hundredths with small changes of the tables.
+  The row stays listed with that run's figure.
+
+Charges of a transition after a transition
+  The PRBS7 charge per decision was one fit for each kind, which already
+  averages the larger charge that the detector's stale windows put into a
+  transition after a transition, and the model then gave such a transition the
+  preamble's charge on top (Design review, fourth review, finding 21).
+  Refitting the charge runs of the sign-off run on commit c33a50c showed the
+  model's mean PRBS7 charge 10 to 12 % hot for late decisions and 19 to 20 %
+  for early ones at every corner. The fit now has five kinds on PRBS7 (late or
+  early, alone or after a transition, and no transition), which halves its rms
+  residual (1.09 to 0.59 fC at tt, acquisition gain). At tt, code 7 and
+  acquisition gain a late decision alone takes 5.66 fC, after a transition
+  7.67 fC, and on the preamble 8.63 fC. A preamble is recognised as a run of
+  transitions after more than seven decisions without one, since the preamble
+  table was fitted from the first edge of the 1010 stretch on. The fit of a
+  decision without a transition fell from -0.10 to -0.02 fC, because the single
+  fit had put part of the transitions' charge there, and that small drift was
+  what had carried the old model off a start half a UI away.
+
+Line step pinned to the DC level
+  The step table continues the simulated 3 ns with the channel's analytic
+  creep, scaled by the slope at the end of the simulated step. Operating
+  points of the line with the transmitter held at either level give DC levels
+  of 161.8, 162.4 and 151.0 mV at tt, ss and ff (char_line runs by hand), where
+  the fitted creep ended at 159.9, 165.5 and 147.6 mV. The table now ends on
+  the DC level, with the cubic taken into account. With the pump refitted as
+  well, the model's eye height moved by 0.5 mV at most and its width by about
+  0.01 UI (runs by hand).
+
+Tolerance points on a shared burst
+  The first tolerance sweep stepped every amplitude of a frequency on one long
+  burst. A failing large amplitude pumped C1 far off, and the smaller amplitudes
+  after it failed too, which gave dips such as 0.12 UIpp at 141 MHz at tt and
+  0 UIpp at 827 MHz and 1.29 GHz at ss between neighbours of 0.54 to 0.64 UIpp.
+  Each amplitude now runs on a burst of its own, and the curve is smooth.
+
+Bathtub reads fed to the detector
+  The first bathtub moved the data reads that the detector also used, so a
+  crossing that passed a read dropped or flipped its vote, always toward the
+  offset, and within about 0.1 UI of the crossing the clock ran off (the ratio
+  jumped from 2e-3 to 0.2 within 0.01 UI, leaving 0 to 3 points a side to fit).
+  The detector and the gear timer now keep the reads at the clock's own instant,
+  and only the deserialiser takes the offset read. A point that waited for a
+  count of matched samples never ended once the clock had run off, so every
+  sample now counts and one without a sent bit counts as an error.
 
 Simulator quirks
   Verilator dropped the fraction of ``$realtime`` times a constant, which

@@ -258,13 +258,13 @@ plan and the finding stays on ``signoff/pending``.
    * - 20
      - Nothing reports how far the recovered clock wanders on the payload, about 0.09 UIpp of the 0.1 UI window on a per-UI model.
      - medium
-     - The model prints the wander on PRBS7 with 0.02 UI rms jitter (an own row, at most 0.1 UIpp), and the lane prints its own without jitter. The bathtub is not built yet.
-     - The model bench's wander mode at every corner in the sign-off run, and the lane's figure. At tt the model gives 0.105 UIpp, so the row is on ``signoff/pending``.
+     - The model prints the wander on PRBS7 with 0.02 UI rms jitter (an own row, at most 0.1 UIpp), and the lane prints its own without jitter. The model's horizontal bathtub, extrapolated to 1e-12 by a Gaussian tail, is in the datasheet and the link budget.
+     - The model bench's wander mode at every corner in the sign-off run, the lane's figure, and ``make jitter`` for the bathtub. Three recorded changes brought ss and ff under the row, and tt stays over it (0.129 UIpp in the lane bench run on commit 7d3f1e5), so the row is on ``signoff/pending`` (design notes, Payload wander).
    * - 21
      - The model gives a transition that follows a transition the preamble's charge on top of the PRBS7 mean, so its pump runs about 14 % hot on PRBS7.
      - medium
-     - PRBS7 charges fitted apart for the two kinds of transition, or the PRBS7 table for every decision outside the preamble.
-     - The PRBS7 table outside runs of eight transitions was tried and moved the model away from the lane (design notes, Payload wander), so it was not kept. Not built yet.
+     - PRBS7 charges fitted apart for a transition alone and one after a transition, and the preamble's table for a run of transitions after a quiet stretch longer than PRBS7 holds.
+     - A test feeds the model's pump the characterisation's own pattern and checks the mean charge of each kind within 2 %, and a test that the old double count runs more than 8 % hot. The PRBS7 table outside runs of eight transitions was tried first and not kept (design notes, Charges of a transition after a transition).
    * - 22
      - A band walk restarts after every burst, never finishes under traffic, and then walks a band too far.
      - high
@@ -339,4 +339,4 @@ plan and the finding stays on ``signoff/pending``.
      - The gear timer's start spreads by 2 UI, and near half a UI the data slicers can read the same level and give no votes.
      - medium
      - A 10 to 13 UI window, and the model's sweep of start phases over the whole UI with a breaker if a start hangs.
-     - The gear timer bench (10.2 to 12.3 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. No start hung on the characterised sets; on the made-up nominal set one hung about 48 UI, and the breaker is not built (``signoff/pending``).
+     - The gear timer bench (10.2 to 12.3 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. With the pump refitted the wander burst at ff, which starts half a UI off, hung into the payload (0.39 UIpp), so the detector got a breaker that holds DN low once equal data meet an edge sample apart for about a half-rate cycle, and a bench case of that state (design notes, Half-UI hang breaker).

@@ -34,6 +34,14 @@ the last value held), t_line from ``line_delay_s``, V_off from
 therefore twice the step. Edges older than the table plus 64 UI are folded into
 a constant. While ``cal_short`` is high the output is V_off alone.
 
+The step is simulated for 3 ns and then follows the channel's analytic creep,
+scaled so that the table ends at the line's own DC level. That level comes
+from operating points of the line with the transmitter held at either level,
+and the cubic is taken into account when the linear final value is found. A
+creep scaled to the slope at the end of the simulated step instead left the
+model's idle level 2 to 3 % off the DC level (design notes, Line step pinned
+to the DC level).
+
 Slicers (``rxm_slicer``)
 ------------------------
 
@@ -56,10 +64,20 @@ At each data sample b the Alexander decision on the previous data bit a and the
 edge sample e between them gives late (a != b, e == b), early (a != b, e == a)
 or no transition. The decision adds a charge Q to ``ctrl`` from the table of its
 kind at index ``track*16 + cp_gain``, a positive charge raising the frequency.
-The preamble tables are used when this decision and the one before both saw a
-transition, which is how a 1010 stretch looks to the detector, and the PRBS
-tables otherwise. The bench knob ``knob_pd_stuck`` makes every decision late (1)
-or early (2).
+The detector's stale windows put more charge into a transition that follows a
+transition, so the characterisation fits the PRBS7 charges for four kinds of
+transition (late or early, alone or after a transition) and a decision with
+none. A run of transitions that follows more than seven decisions without one,
+or that grows longer than seven, is a preamble and takes the tables fitted on
+the 1010 stretch, from its first edge on. PRBS7 holds neither, so on the
+characterisation's own pattern the pump returns the fitted PRBS7 charges, and
+a test feeds it that pattern and checks the mean charge of each kind within
+2 %. The detector's breaker holds DN low once one of its halves has seen equal
+data with the edge sample apart for 0.17 to 0.46 ns, so from the second such
+decision of a half in a row the pump gives UP alone, with the charge of a late
+decision alone. Its release, 0.1 to 0.25 ns after a valid state, is not
+modelled. The bench knob ``knob_pd_stuck`` makes every decision late (1) or early
+(2).
 
 Gear timer
 ----------
@@ -164,6 +182,10 @@ the other modes.
      - One PRBS7 burst at tracking gain with 0.02 UI rms random jitter and 0.05 UIpp of sinusoidal jitter at twelve frequencies from 10 MHz to 2 GHz. Each record is 256 PRBS7 periods long and holds whole SJ periods. The gain is one DFT bin of the detrended phase of the data samples over the input amplitude, and the rms of the four bins on each side gives its noise.
    * - ``tolerance``
      - SJ at 400 MHz with 0.02 UI rms random jitter at tracking gain. The amplitude is bisected to 0.02 UIpp between 0 and 1.28 UIpp, each point counting errors over 4000 bits with a PRBS7 check on the decided data.
+   * - ``tolerance_sweep``
+     - SJ at 13 frequencies from 10 MHz to 2 GHz, spaced logarithmically, with 0.02 UI rms random jitter. At each frequency the amplitude is bisected to 0.02 UIpp between 0 and a 5.12 UIpp bound, each amplitude on a burst of its own with zero errors in 20000 bits as the pass. ``make jitter`` runs it, not the sign-off.
+   * - ``bathtub``
+     - The data slicers hand on a read of the line at an offset from the recovered clock (``knob_data_offset_ui``), while the detector and the gear timer keep the clock's own reads. 101 offsets across the UI, each on a burst of its own with 30000 bits and 0.02 UI rms random jitter, errors counted against the sent bits. ``scripts/jitter.py`` fits a Gaussian tail on each side. ``make jitter`` runs it, not the sign-off.
    * - ``phases``
      - Start phases over the whole UI with the data slicers 8 mV off in opposite directions, each burst after a run of zeros, at -5, 0 and +5 MHz. Near half a UI the two data slicers can read the same level on the preamble, so each burst also gives when ``track`` rose, and the worst lock is a figure of its own.
    * - ``zero_idle``
