@@ -32,7 +32,8 @@ vsupply vdd 0 {vdd}
 vidle up0 0 0
 
 xtx emfp emfn txp txn bench_tx
-xchannel txp txn rxp rxn channel
+* the line's DC state from the idle operating point (zero in that operating point's own run)
+xchannel txp txn rxp rxn channel ch_ip={idle_ip} ch_in={idle_in} ch_vp={idle_vp} ch_vn={idle_vn}
 xrx rxp rxn vdd 0 wake preset track_force gear_at0 gear_at1 gear_at2 cal_short
 + centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7
 + cp_gain0 cp_gain1 cp_gain2 cp_gain3 up0 up0 up0 up0 rx_static

@@ -159,15 +159,34 @@ Lock agreement at ff with the gear timer
   sub-millivolt detail.
 
 Lock agreement at tt after the pump refit
-  In the sign-off run on commit 4afe3c0 the lane and the model from the same
-  start follow the same phase within 0.007 UI through acquisition until 9 UI.
-  The lane then runs 0.078 UI past its settled phase and locks at 14.3 UI,
-  while the model stops on it and locks at 7.9 UI (6.4 UI against 4). In the
-  run on commit c33a50c both overshot and agreed within 1.6 UI. What moved is
-  where the edge slicers' dead band sits against the line's baseline, which the
-  line step pinned to the DC level lowered in the model while the lane's line
-  is still creeping from its zero-state start; ss and ff agree within 0.1 and
-  0 UI.
+  In an earlier sign-off run of the pump refit and the detector's breaker (its
+  commit was not kept; the circuits, model and lane bench are those of the
+  following commits) the lane and the model from the same start followed the
+  same phase within 0.007 UI through acquisition until 9 UI. The lane then ran
+  0.078 UI past its settled phase and locked at 14.3 UI, while the model stopped
+  on it and locked at 7.9 UI (6.4 UI against 4). In the run on commit c33a50c
+  both overshot and agreed within 1.6 UI. What moved is where the edge slicers'
+  dead band sits against the line's baseline, which the line step pinned to the
+  DC level lowered in the model while the lane's line was still creeping from
+  its zero-state start; ss and ff agreed within 0.1 and 0 UI.
+
+Line at rest at the lane's start
+  The lane starts from zero state, and only the nodes of the static blocks and
+  the pads got their operating point, so the channel's inductors and T lines
+  started at rest. The line then crept toward its DC level for some 100 ns
+  (the slowest skin branch's L/R is 80 ns): in a run of the static blocks and
+  the channel from the lane's initial state at tt (by hand), the CTLE output
+  sat at -150.3 mV when ``preset`` fell and -158.0 mV at 20 ns, against its DC
+  level of -161.8 mV. The channel now takes each side's DC current and the
+  voltage at its input via from the idle operating point, which set every
+  inductor's current and every T line's state, and its nodes get their
+  operating point with the rest; the CTLE output then holds -161.84 mV from
+  0.5 ns on, and a test runs the channel alone both ways. With this start the
+  lane bench gives a lock agreement of 0.97, 0.02 and 0.09 UI at tt, ss and ss
+  with doubled wire loads and 0 UI at ff (lane 13.1 against model 12.1 UI at
+  tt; lane benches by hand at tt and ff and ``signoff sim`` at ss), against
+  6.4 UI at tt before, with 0 errors and eyes of 244, 275 and 200 mV at tt, ss
+  and ff.
 
 Lock within 16 UI
   The stretch row asks 16 UI. The model's lock sweep at tt on the tt
@@ -184,6 +203,27 @@ Lock within 16 UI
 
   The best is 16.09 UI, so the row stays printed as missed. The per-UI models
   of the plan gave 13 to 15 and 16 to 19 UI, and ours sits between them.
+
+Lock at ss from a start 0.45 UI late
+  The model's lock sweep at ss gave 28.98 UI against 28 on this design
+  (``signoff sim`` of the lane bench at ss, and ``model_run.py`` by hand on
+  its parameter set), where the earlier sign-off run of these circuits, on
+  another machine, gave 17.8 UI (its parameter set was not kept, so the two
+  were not compared). Its worst burst starts 0.455 UI late at -5 MHz, and the one at
+  0 MHz takes 23.5 UI; every other burst locks within 18.5 UI. With the clock
+  that far off, the data slicers sample within 0.05 UI of the preamble's
+  crossings while the line still recovers from the run of zeros before it,
+  so for the first 8.5 UI they read mostly equal bits: one early vote at
+  1.6 UI, the breaker's UP at 6.6 UI, and votes of one sign only from 8.5 UI
+  on. The gear timer had started at 3.6 UI on two differing pairs read before
+  that stretch, so ``track`` rose at 12.5 UI with the phase still 0.3 UI off,
+  and the rest slewed at a third of the step. The figure is chaotic in the
+  start: the same parameter set with the line delay 0.03 ps longer gives
+  17.79 UI, and with every VCO frequency 1e-5 higher 19.12 UI (runs by hand),
+  so the sweep's 57 bursts sample a worst case that lies near 29 UI at ss.
+  A gear timer that clears its count on an equal pair before ``track`` rises
+  would keep acquisition gain until the preamble reads as one; it is not
+  built, and the row at ss is listed on pending with this figure.
 
 Channel
 -------

@@ -256,17 +256,42 @@ def control_sources(logic, vdd):
     return lines
 
 
+def channel_state(current_p=0.0, current_n=0.0, via_p=0.0, via_n=0.0):
+    """Parameters of the channel instance in the lane's decks: each side's DC current and its
+    voltage at the input via, which set the line's inductors and T lines in a run from zero
+    state."""
+    return "".join(f".param idle_{name}={value:.9g}\n" for name, value in
+                   (("ip", current_p), ("in", current_n), ("vp", via_p), ("vn", via_n)))
+
+
 def initial_state(corner, logic, idle):
-    """.ic lines for the static blocks, from their operating point with the line idle."""
-    stimulus = idle + control_sources(logic, corner.vdd)
+    """.ic lines for the static blocks and the channel, and the channel's DC state, from their
+    operating point with the line idle."""
+    stimulus = idle + control_sources(logic, corner.vdd) + channel_state()
     folder = corner.prepare("lane_op", "lane_op.sp", stimulus, ["narvo_rx"] + BENCH_PARTS)
     started = clock.process_time()
     log = run_deck(folder)
-    values = re.findall(r"(?m)^(xrx\.[\w.]+|rxp|rxn|txp|txn) = (\S+)$", log)
-    if len(values) < 20:
+    values = re.findall(r"(?m)^(xrx\.[\w.]+|xchannel\.[\w.]+|rxp|rxn|txp|txn) = (\S+)$", log)
+    if sum(name.startswith("xrx.") for name, _ in values) < 20:
         raise MeasureError(f"operating point of the static blocks not found in {folder}")
-    lines = "".join(f".ic v({name})={float(value):.6g}\n" for name, value in values)
+    lines = "".join(f".ic v({name})={float(value):.9g}\n" for name, value in values)
+    lines += channel_state(*idle_channel(log, "xchannel"))
     return lines, clock.process_time() - started + child_seconds()
+
+
+def idle_channel(log, instance):
+    """Each side's DC current and input-via voltage of the channel instance, from an operating
+    point's printout."""
+    names = [f"l.{instance}.xp.lvia_a#branch", f"l.{instance}.xn.lvia_a#branch",
+             f"{instance}.xp.v1", f"{instance}.xn.v1"]
+    found = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the idle line's operating point lacks {', '.join(missing)}")
+    try:
+        return [float(found[name]) for name in names]
+    except ValueError as error:
+        raise MeasureError(f"the idle line's operating point is garbled: {error}") from error
 
 
 def arrivals(seed, delay_ui=None):
