@@ -11,6 +11,9 @@ Narvo gear_timer testbench: the gear timer on the macro's clocks and data slicer
 * 150 mVppd at the slicers
 .param half=37.5m
 .param hi={half*(pre + (1-pre)*level)} lo={half*((1-pre)*level - pre)}
+* brk=1 doubles a bit: UI 7 of the preamble stays high, so UI 6 to 8 read as one level
+.param brk=0
+.param blo={lo + brk*(hi-lo)}
 * default gear code
 .param gear0=1 gear1=0 gear2=0
 .param ring_high=0.4
@@ -114,12 +117,13 @@ Xload_clk1g clk_1g vbench 0 bench_logic_input
 * Line
 * One differential signal for all four slicers, as the CTLE drives them, behind its output
 * resistance. A static 0 until the first preamble edge, which crosses zero at t_first, then the
-* 32-UI 1010 preamble and 16 UI of PRBS7, with 25-ps edges.
+* 32-UI 1010 preamble and 16 UI of PRBS7, with 25-ps edges. With brk=1 the
+* preamble's UI 7 stays high.
 Vcm vcm 0 0.5
 Vpos pos vcm pwl(
 + 0p {lo} 25p {hi} 125p {hi} 150p {lo} 250p {lo} 275p {hi} 375p {hi} 400p {lo}
-+ 500p {lo} 525p {hi} 625p {hi} 650p {lo} 750p {lo} 775p {hi} 875p {hi} 900p {lo}
-+ 1000p {lo} 1025p {hi} 1125p {hi} 1150p {lo} 1250p {lo} 1275p {hi} 1375p {hi} 1400p {lo}
++ 500p {lo} 525p {hi} 625p {hi} 650p {lo} 750p {lo} 775p {hi} 875p {hi} 900p {blo}
++ 1000p {blo} 1025p {hi} 1125p {hi} 1150p {lo} 1250p {lo} 1275p {hi} 1375p {hi} 1400p {lo}
 + 1500p {lo} 1525p {hi} 1625p {hi} 1650p {lo} 1750p {lo} 1775p {hi} 1875p {hi} 1900p {lo}
 + 2000p {lo} 2025p {hi} 2125p {hi} 2150p {lo} 2250p {lo} 2275p {hi} 2375p {hi} 2400p {lo}
 + 2500p {lo} 2525p {hi} 2625p {hi} 2650p {lo} 2750p {lo} 2775p {hi} 2875p {hi} 2900p {lo}
@@ -130,8 +134,8 @@ Vpos pos vcm pwl(
 + ) td={t_first-12.5p}
 Vneg vcm neg pwl(
 + 0p {lo} 25p {hi} 125p {hi} 150p {lo} 250p {lo} 275p {hi} 375p {hi} 400p {lo}
-+ 500p {lo} 525p {hi} 625p {hi} 650p {lo} 750p {lo} 775p {hi} 875p {hi} 900p {lo}
-+ 1000p {lo} 1025p {hi} 1125p {hi} 1150p {lo} 1250p {lo} 1275p {hi} 1375p {hi} 1400p {lo}
++ 500p {lo} 525p {hi} 625p {hi} 650p {lo} 750p {lo} 775p {hi} 875p {hi} 900p {blo}
++ 1000p {blo} 1025p {hi} 1125p {hi} 1150p {lo} 1250p {lo} 1275p {hi} 1375p {hi} 1400p {lo}
 + 1500p {lo} 1525p {hi} 1625p {hi} 1650p {lo} 1750p {lo} 1775p {hi} 1875p {hi} 1900p {lo}
 + 2000p {lo} 2025p {hi} 2125p {hi} 2150p {lo} 2250p {lo} 2275p {hi} 2375p {hi} 2400p {lo}
 + 2500p {lo} 2525p {hi} 2625p {hi} 2650p {lo} 2750p {lo} 2775p {hi} 2875p {hi} 2900p {lo}
@@ -282,6 +286,38 @@ foreach case 1 2 3
     echo "track_force_delay_ps = $&force_ps"
   end
 end
+
+* A preamble with one doubled bit at gear code 3, and the same preamble whole. The equal pair
+* comes between the start and track, so it clears run, run rises again on the next two
+* differing pairs, and track comes that much later.
+alterparam pre = 1
+alterparam level = 0
+alterparam t_first = 1.1n
+alterparam t_release = 0.6n
+alterparam t_force = 100n
+alterparam gear0 = 1
+alterparam gear1 = 1
+foreach broken 0 1
+  alterparam brk = $broken
+  reset
+  tran 1p 6n 0 2p uic
+  let vsupply = vecmax(v(vgear))
+  let vmid = vsupply/2
+  let line = v(inp) - v(inn)
+  meas tran edge_brk when line=0 rise=1 from=1n
+  meas tran track_brk when v(track)=$&vmid rise=1 from=1.1n
+  let track_ui = (track_brk - edge_brk)/125p
+  echo "break_track_ui_$broken = $&track_ui"
+  meas tran run_first when v(xgear.run)=$&vmid rise=1 from=0.62n
+  let dip_from = run_first + 50p
+  meas tran run_dip min v(xgear.run) from=$&dip_from to=$&track_brk
+  let cleared = run_dip lt vmid
+  echo "break_run_cleared_$broken = $&cleared"
+  wrdata waves_break$broken line clk180 d0 d180 track clk0 xgear.run
+end
+alterparam brk = 0
+alterparam gear0 = 1
+alterparam gear1 = 0
 
 * Preamble while preset is high, preset falling 16 UI into it
 alterparam pre = 1

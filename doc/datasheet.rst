@@ -94,7 +94,7 @@ written bit by bit in the netlist, bit 0 being the least significant.
      - High: the centring DAC holds C1, and the pump current is steered to its dumps
    * - ``gear_at0`` to ``gear_at2``
      - in
-     - Gear timer code: ``track`` rises ``gear_at`` + 3 half-rate cycles after D0 and D180 first differ on two cycles in a row
+     - Gear timer code: ``track`` rises ``gear_at`` + 3 half-rate cycles after D0 and D180 first differ on two cycles in a row; an equal pair in between starts the count again
    * - ``track_force``
      - in
      - High: tracking gain at once

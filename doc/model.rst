@@ -82,11 +82,14 @@ modelled. The bench knob ``knob_pd_stuck`` makes every decision late (1) or earl
 Gear timer
 ----------
 
-``narvo_rx_model`` times ``track`` as the macro's gear timer does. At each D180
-decision it compares that decision with the D0 decision before it. After two
-such differing cycles in a row, ``track`` rises at the sampling instant of the
-D180 decision that completed the start, plus ``gear_at`` half-rate periods at
-the VCO's running period, plus ``gear_latency_s``. That latency comes from the
+``narvo_rx_model`` times ``track`` as the macro's gear timer does
+(``rxm_gear``). At each D180 decision it compares that decision with the D0
+decision before it. After two such differing cycles in a row, ``track`` rises
+at the sampling instant of the D180 decision that completed the start, plus
+``gear_at`` half-rate periods at the VCO's running period, plus
+``gear_latency_s``. An equal pair among the ``gear_at`` decisions after the
+start clears the start and the count, as the transistor timer clears ``run``,
+and the timer starts again on the next two differing pairs. That latency comes from the
 gear timer bench at the same corner (787 ps at tt, where the timer's own
 pipeline is three half-rate cycles). ``preset`` clears the timer and
 ``track_force`` raises ``track`` at once. ``track`` is an output of the model,

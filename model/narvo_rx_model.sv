@@ -44,20 +44,18 @@ module narvo_rx_model (
   localparam real SLEEP_TICK_PS = 1000.0;
   localparam real NEVER = 1.0;
 
-  // Gear timer: it starts at the D180 decision that ends the second half-rate
-  // cycle in a row whose D0 and D180 differ, and track rises gear_at D180
-  // decisions later plus the timer's own latency. preset clears it at once.
+  // Gear timer (rxm_gear): track rises its own latency after the decision from
+  // which it is due. preset clears it at once.
+  rxm_gear u_gear ();
   logic gear_track = 1'b0;
-  int   gear_run = 0, gear_left = -1;
   real  gear_due = NEVER;
 
   assign track = gear_track | track_force;
 
   function automatic void gear_clear();
     gear_track = 1'b0;
-    gear_run = 0;
-    gear_left = -1;
     gear_due = NEVER;
+    u_gear.clear();
   endfunction
 
   always @(posedge preset) gear_clear();
@@ -68,13 +66,7 @@ module narvo_rx_model (
       return;
     end
     if (gear_track || gear_due < NEVER) return;
-    if (gear_left < 0) begin
-      gear_run = (d0 != d180) ? gear_run + 1 : 0;
-      if (gear_run >= 2) gear_left = gear_at;
-    end else begin
-      gear_left--;
-    end
-    if (gear_left == 0) gear_due = now + gear_latency_s;
+    if (u_gear.decide(d0, d180, gear_at)) gear_due = now + gear_latency_s;
   endfunction
 
   // Copy $realtime to a variable before scaling it, because Verilator 5.046

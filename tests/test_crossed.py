@@ -250,6 +250,30 @@ def test_deserialiser_bits(errors, words, met):
     assert rows["power, four"].value == "0.107 mW"
 
 
+BREAK_ROW = "doubled bit between start and track, gear code 3"
+
+
+def gear_break_log(whole=15.6, broken=23.6, cleared_whole=0, cleared_broken=1):
+    return (f"break_track_ui_0 = {whole}\nbreak_run_cleared_0 = {cleared_whole}\n"
+            f"break_track_ui_1 = {broken}\nbreak_run_cleared_1 = {cleared_broken}\n")
+
+
+@pytest.mark.parametrize("log, met", [
+    (gear_break_log(), True),
+    (gear_break_log(broken=17.6), False),                  # only 2 UI later
+    (gear_break_log(whole=23.6, broken=15.6), False),      # the two runs swapped
+    (gear_break_log(cleared_broken=0), False),             # run kept through the equal pair
+    (gear_break_log(cleared_whole=1), False),              # run fell on the whole preamble
+])
+def test_gear_break(log, met):
+    assert rows_of("gear_timer", log)[BREAK_ROW].met is met
+
+
+def test_gear_break_missing_figure_fails():
+    row = rows_of("gear_timer", "break_track_ui_0 = 15.6\nbreak_run_cleared_0 = 0\n")[BREAK_ROW]
+    assert not row.met
+
+
 def test_power_judged_at_typical_only():
     assert "power" in rows_of("bias", "start_delay_ps = 70\npower_uw = 250\n")
     assert not rows_of("bias", "start_delay_ps = 70\npower_uw = 250\n")["power"].met
