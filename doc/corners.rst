@@ -38,7 +38,8 @@ only, where the budgets are set.
 The table is from a run on the junction-loaded circuits before the charge
 pump moved to its larger currents and before the gear timer was added, so its
 pump rows are of the earlier pump. Both blocks were run again by hand at every
-case with ``scripts/crossed.py`` on the circuits of commit 47dc9e5 (the pump's
+case with ``scripts/crossed.py``, the gear timer on the circuits of commit
+bb4b416 and the pump on those of commit 47dc9e5 (the pump's
 pulse mismatch and power at tt, ss and ff as well by ``scripts/crossed.py
 --benches pd_cp,pd_cp_pulse``), and their figures are below the list. ss_wire2
 is not a crossing of the specification's ranges but its stretch point, run here
@@ -79,7 +80,7 @@ The gear timer at every case, with ``gear_at`` at its reset code 1:
      - 0.0095
    * - ss
      - 10.57 to 12.32
-     - no start in all four
+     - the idle line starts it
      - 21.5
      -
    * - ff
@@ -113,11 +114,18 @@ The gear timer at every case, with ``gear_at`` at its reset code 1:
      - 27.3
      -
 
+A preamble with one doubled bit between the start and ``track``, at gear code
+3, clears ``run`` at every case, and ``track`` then rises 8.0 UI later than on
+the whole preamble (two half-rate cycles for the equal pair and two for the
+new start).
+
 On the idle line the bench's slicers, which carry no mismatch, alternate their
 decisions every cycle, and where D0 and D180 alternate in antiphase the pattern
-passes the start rule as the preamble does (design notes, Gear timer). The far
-end holds a static level before the preamble, so this is not a condition of
-use, and it is listed.
+passes the start rule as the preamble does (design notes, Gear timer). Which
+cases meet that pattern follows the slicers' metastable decisions: ss started
+in this run and did not before the timer learnt to clear. The far end holds a
+static level before the preamble, so this is not a condition of use, and it is
+listed.
 
 The charge pump at its new currents (44 + 3.5 x code uA, a third at tracking
 gain) gives a worst pulse mismatch over codes 7 and 15 and tracking gain at

@@ -221,9 +221,12 @@ Lock at ss from a start 0.45 UI late
   start: the same parameter set with the line delay 0.03 ps longer gives
   17.79 UI, and with every VCO frequency 1e-5 higher 19.12 UI (runs by hand),
   so the sweep's 57 bursts sample a worst case that lies near 29 UI at ss.
-  A gear timer that clears its count on an equal pair before ``track`` rises
-  would keep acquisition gain until the preamble reads as one; it is not
-  built, and the row at ss is listed on pending with this figure.
+  The gear timer now clears its count on an equal pair before ``track``
+  rises (Gear timer, Equal pair before track), which keeps acquisition gain
+  until the preamble reads as one: on the same parameter set the sweep gives
+  20.95 UI at ss, and 19.11 and 21.76 UI at tt and ff as before (and 18.03 UI
+  at ss with doubled wire loads; ``model_run.py`` by hand). The perturbed set
+  gives 17.79 UI, as before.
 
 Channel
 -------
@@ -749,6 +752,24 @@ Late track
   A NOR and an inverter after the ``track`` flop added 47 ps at ss with doubled
   wire loads and put the latest start phase at 12.9 UI. ``track`` now comes from
   the flop's slave node through one NAND, 12.33 UI at worst there.
+
+Equal pair before track
+  ``run`` was sticky, so the timer counted on from two differing pairs however
+  the preamble read after them. With the clock near half a UI off, the data
+  slicers sample the preamble's crossings while the line recovers from the
+  idle run of zeros, and read two differing pairs by chance before a stretch
+  of equal ones; ``track`` then rose 12.5 UI after the first edge with the
+  phase still 0.3 UI off, and the model's lock sweep at ss gave 28.98 UI
+  (Model, Lock at ss from a start 0.45 UI late). ``run`` is now kept only
+  while the pairs differ (run_next = differ and (previous or run), an OAI21 in
+  place of the AOI21), so an equal pair among the ``gear_at`` pairs after the
+  start clears ``run`` and the count, and the timer starts again on the next
+  two differing pairs. A preamble with one doubled bit at gear code 3 now
+  gives ``track`` 8.0 UI later than the whole preamble at every corner and
+  crossing, and ``track`` on the whole preamble is where it was (10.20 to
+  12.33 UI over eight start phases; ``crossed.py --benches gear_timer`` by
+  hand on commit bb4b416). The model's timer, ``rxm_gear``, clears on the
+  same pairs.
 
 Idle line alternating in antiphase
   At zero differential input each slicer of the bench (no mismatch) alternates
