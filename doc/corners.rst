@@ -181,8 +181,10 @@ from the model as in CI.
 
 .. include:: phases_table.rst
 
-The table comes from ``make phases`` on commit 7d3f1e5, the current design with
-junctions, the gear timer and the detector's half-UI breaker. No start phase
+The table comes from ``make phases`` on an earlier build of this design (its
+commit was not kept), with junctions, the gear timer and the detector's half-UI
+breaker, before the lane bench started its channel at the idle line's DC state
+and before the gear timer cleared on an equal pair; it was not run again. No start phase
 gives an error at either corner. The eye barely moves with the start (246 to
 247 mV and 0.85 to 0.88 UI at tt, 276 to 277 mV and 0.83 to 0.86 UI at ss),
 and the lock takes 2.7 to 11.6 UI at tt and 0 to 14.8 UI at ss. The start at

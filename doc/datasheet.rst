@@ -392,7 +392,7 @@ extracted layout of the OpenROAD flow, which times its own slow and fast corners
 in one run, so their figures stand in the tt column.
 
 The table is generated from the sign-off run of the ``.ci/run`` on commit
-4afe3c0 by ``doc/datasheet_table.py``. The transistor lane runs on the band,
+a83b3c2 by ``doc/datasheet_table.py``. The transistor lane runs on the band,
 centring, gain and trim codes that the logic found on the model at the same
 corner, and ``track`` comes from the macro's gear timer. ngspice's devices are
 silent in transient, so a PRBS row shows that the eye and the lock hold over the
@@ -487,7 +487,7 @@ Plots
 
 .. figure:: plots/eye_tt.png
 
-   Eye at the data-slicer inputs at tt, transistor lane (schematic), from the lane bench at tt of the ``.ci/run`` on commit 4afe3c0.
+   Eye at the data-slicer inputs at tt, transistor lane (schematic), from the lane bench at tt of the ``.ci/run`` on commit a83b3c2.
 
 .. figure:: plots/eye_ss.png
 
@@ -522,7 +522,7 @@ Jitter tolerance and bathtub
 
 Both figures come from the real-number model at tracking gain on PRBS7 data,
 run by ``make jitter`` on the parameter sets of the lane benches of the
-``.ci/run`` on commit 4afe3c0. The transmitter puts 0.02 UI rms of random
+``.ci/run`` on commit a83b3c2. The transmitter puts 0.02 UI rms of random
 jitter on every bit boundary, drawn from a fixed seed. The model carries no
 other noise: its slicers, pump and VCO are noiseless, and the channel's ISI and
 the loop's own dither and wander are deterministic. Each point starts a burst
@@ -603,7 +603,7 @@ unclocked.
      - 100 ps setup and hold at the receiver, against ``word_clk``
 
 The flow figures below come from the ``flow`` bench of the sign-off run of the
-``.ci/run`` on commit 4afe3c0 (``make flow`` runs the same), on the routed
+``.ci/run`` on commit a83b3c2 (``make flow`` runs the same), on the routed
 and extracted layout of the logic. The bench reads them from the flow's own
 reports.
 
@@ -643,7 +643,7 @@ is not built yet.
 .. figure:: plots/layout.png
 
    Routing metals (M2 to M7) of the routed ``rx_digital``, from the flow bench
-   of the ``.ci/run`` on commit 4afe3c0 by ``doc/plots/plot_layout.py``.
+   of the ``.ci/run`` on commit a83b3c2 by ``doc/plots/plot_layout.py``.
 
 Link budget
 -----------
@@ -652,10 +652,11 @@ Link budget
 channel loss, the eye at the data-slicer inputs, the loop numbers and the
 energy, and prints them beside the measured ones. Its full table is in the
 Link budget document, generated from the sign-off run of the ``.ci/run`` on
-commit 4afe3c0, the channel bench, the block benches of the ``make crossed``
-run on the junction-loaded circuits with the pump's, the gear timer's and the
-detector's benches run again by hand on the circuits of that design, and the
-bathtub of ``make jitter``.
+commit a83b3c2, the channel bench, the block benches that it reads (front end,
+CTLE, slicer, detector and pump, clock buffers, divider, deserialiser and bias
+at tt, ss and ff, run by ``scripts/crossed.py`` on that commit, and the gear
+timer's on commit bb4b416, whose timer is the same), and the bathtub of
+``make jitter`` on that run's parameter sets.
 
 .. list-table::
    :header-rows: 1
@@ -669,29 +670,29 @@ bathtub of ``make jitter``.
      - 8.00 and 8.30 dB (channel bench)
    * - Eye height over PRBS7, tt, ss, ff
      - 227, 266, 179 mV
-     - 247, 276, 202 mV (schematic lane)
+     - 244, 275, 200 mV (schematic lane)
    * - Eye width over PRBS7, tt, ss, ff
      - 0.89, 0.83, 0.93 UI
-     - 0.85, 0.84, 0.91 UI (schematic lane)
+     - 0.87, 0.84, 0.91 UI (schematic lane)
    * - Jitter peaking, tt, ss, ff
      - 0.26, 0.18, 0.40 dB by the formula
-     - 0.38, 0.35, 0.58 dB (model, simulated)
+     - 0.48, 0.28, 0.62 dB (model, simulated)
    * - Loop bandwidth, tt, ss, ff
      - 139, 131, 230 MHz (Kpd over the whole phase error, with the loop delay)
-     - 137, 140, 219 MHz (model)
+     - 136, 144, 225 MHz (model)
    * - Horizontal opening at 1e-12, tt, ss, ff
-     - 0.55, 0.49, 0.61 UI (model bathtub, Gaussian tails)
+     - 0.59, 0.51, 0.61 UI (model bathtub, Gaussian tails)
      -
    * - Energy per bit at tt
      - 0.606 pJ/bit from the block budgets, 0.164 from the block benches
      - 0.178 pJ/bit (schematic lane)
 
-The eye comes out 4 to 11 % low because the pole-zero CTLE of the budget leaves
+The eye comes out 3 to 10 % low because the pole-zero CTLE of the budget leaves
 out the pair's output resistance and the load pole. The bandwidth takes the
 detector's gain linearised over the whole phase error it sees (the 0.02 UI rms
 random jitter, the channel's data-dependent jitter, the loop's settled dither
 and the transfer's sinusoidal jitter) and the loop delay, and then lands within
-6.4 % of the model's at every corner. From the random jitter alone it would be
+9 % of the model's at every corner. From the random jitter alone it would be
 270 to 281 MHz.
 The block budgets add up to more than three times the energy that the lane
 draws.
@@ -712,8 +713,11 @@ preamble edge over eight start phases at every point, and never starts on a
 static line or while ``preset`` is high.
 
 The start-phase sweep of the Corners document ran the transistor lane from
-eight start phases at tt and ss on this design (``make phases`` on commit
-7d3f1e5): no errors, and a lock of at most 11.6 UI at tt and 14.8 UI at ss. Its
+eight start phases at tt and ss (``make phases`` on an earlier build of
+this design whose commit was not kept, with the detector's breaker but before
+the lane bench started its channel at the idle line's DC state and before the
+gear timer cleared on an equal pair; not run again since): no errors, and a
+lock of at most 11.6 UI at tt and 14.8 UI at ss. Its
 doubled-wire and supply-drift sweeps are from an earlier design and have not
 been run again.
 
@@ -725,32 +729,26 @@ a layout. Every device carries its junction geometry by the rule of the
 architecture, and every local and clock net an estimated wire load. These
 budgets and rows are not met:
 
-* The recovered clock wanders 0.129, 0.100 and 0.095 UIpp at tt, ss and ff on a
+* The recovered clock wanders 0.129, 0.116 and 0.095 UIpp at tt, ss and ff on a
   PRBS7 payload with 0.02 UI rms random jitter at the transmitter (model),
   against the 0.1 UIpp of the own row. The figure is the peak to peak of a
   jitter-driven walk over 1016 bits, and three recorded changes of the pump's
   model, the line step and the detector did not bring every corner under the
   row (design notes, Payload wander).
-* The model's lock from the transistor lane's start phase is 7.9, 12.0
-  and 0.0 UI at tt, ss and ff against the lane's 14.3, 12.1 and 0.0 UI, and the own row
-  ``lock_agreement`` asks 4 UI. The lane bench starts its channel from zero
-  state, so its line still creeps toward the DC level at the first edge, while
-  the model starts from a settled line, and where the edge slicers read the
-  preamble's crossings depends on those few millivolts.
 * The pump fault aimed at the lock row (a base unit at half its fins) is not
   caught, because the gear timer shifts gain at a fixed time and the lock no
   longer depends much on the acquisition step. The loop gain error moves from
   5.5 to 21.6 % at tt with the fault, and the trim is not a row of its own.
 * A line idling at 0 V differential is not a condition of use. With the data
   slicers' offsets of opposite sign it starts the gear timer before the
-  preamble (the model's idle-line case locks in 22.0 to 31.4 UI), and the gear
-  timer bench starts on such a line at three of its eight points, where its
+  preamble (the model's idle-line case locks in 22.4 to 29.9 UI), and the gear
+  timer bench starts on such a line at four of its eight points, where its
   slicers alternate in antiphase. The design has no signal detect.
 * Near a start phase of half a UI the two data slicers can read the same level
   on the preamble. The detector's breaker then lets UP fire alone after about a
   half-rate cycle, so the loop leaves that start, but the gear timer still
-  starts late there (``track`` up to 17.7 UI after the first edge at ss in
-  the model's start-phase sweep).
+  starts late there (``track`` up to 17.8 UI after the first edge at ss with
+  doubled wire loads in the model's start-phase sweep).
 * The CTLE compresses 1.97, 2.01 and 1.42 dB at tt, ss and ff on a 0.5 Vppd
   4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
   eye height stays within 0.17 dB of the linear prediction at ss. Its peaking at
@@ -769,10 +767,6 @@ budgets and rows are not met:
   against 35 ps and the divider's delay 60.7 to 63.3 ps.
 * The transistor lane, the characterisation for the model, the model's line step
   and CI's time miss their budgets (``signoff/pending`` gives the figures).
-* The link budget's loop bandwidth with Kpd linearised over the whole phase
-  error at the detector comes out 31 to 37 % below the model's. The loop delay
-  and the pump's charge classes explain most of the gap, which is sized but not
-  closed within 15 %.
 * The counting clock ``clk_count`` and the logic's power from activity are
   planned and not built.
 * The lane bench starts its static blocks from their operating point with the
@@ -781,6 +775,6 @@ budgets and rows are not met:
   same start, so the lane's VCO error at ``preset`` is that of the testbench,
   which a chip that sleeps with ``preset`` high does not have.
 
-The stretch row ``lock_fast`` is also unmet, at 17.8 to 21.8 UI against 16 UI
+The stretch row ``lock_fast`` is also unmet, at 19.1 to 21.8 UI against 16 UI
 (16.09 UI at best at tt over three recorded attempts on the model before the
 pump was refitted).

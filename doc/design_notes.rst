@@ -943,11 +943,15 @@ Payload wander
      state: 0.112, 0.099 and 0.082 UIpp, lock 19.1, 19.1 and 21.7 UI.
 
   The tt figure stays over the row because the first 64 UI of the payload
-  still sit 0.02 UI below the rest. In the sign-off run on commit 4afe3c0, with
-  the characterisation of the breaker design, the model gives 0.129, 0.100 and
-  0.095 UIpp; at tt one excursion of the walk near bit 800 reaches 0.108 UI,
-  so the figure moves by a few hundredths with small changes of the tables.
-  The row stays listed with that run's figure.
+  still sit 0.02 UI below the rest. In an earlier sign-off run with the
+  characterisation of the breaker design, on another machine (its commit was
+  not kept), the model gave 0.129, 0.100 and 0.095 UIpp; at tt one excursion
+  of the walk near bit 800 reaches 0.108 UI, so the figure moves by a few
+  hundredths with small changes of the tables. In the sign-off run of the
+  ``.ci/run`` on commit a83b3c2 it gives 0.129, 0.116 and 0.095 UIpp, the ss
+  figure moved by a parameter set that differs in sub-picosecond detail (Lock
+  at ss from a start 0.45 UI late). The row stays listed with that run's
+  figures.
 
 Charges of a transition after a transition
   The PRBS7 charge per decision was one fit for each kind, which already

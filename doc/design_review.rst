@@ -200,7 +200,7 @@ finding below has its fix in the plan and the run that covers it.
      - The transistor lane's lock was not measured, and it comes close to the 28-UI limit at ss and tt from some start phases.
      - high
      - The lane prints its own lock time from the waveforms, and the model is run from the same start phase and codes.
-     - Row ``lock_agreement`` of our own configuration, at most 4 UI at every corner (lane bench), with both lock times judged over the preamble. ``make phases`` gives the lane's lock from eight start phases at tt and ss (at most 23.1 UI).
+     - Row ``lock_agreement`` of our own configuration, at most 4 UI at every corner (lane bench), with both lock times judged over the preamble. ``make phases`` gives the lane's lock from eight start phases at tt and ss (at most 23.1 UI on an earlier design). The lane bench now starts the channel at the idle line's DC state, inductor currents and T-line states included, so both start on a settled line; a test runs the channel alone from that state and from rest.
    * - 13
      - With ``burst`` sampled one reference cycle ahead, most of the preamble passes while C1 is clamped and the gear count is cleared.
      - high
@@ -259,7 +259,7 @@ plan and the finding stays on ``signoff/pending``.
      - Nothing reports how far the recovered clock wanders on the payload, about 0.09 UIpp of the 0.1 UI window on a per-UI model.
      - medium
      - The model prints the wander on PRBS7 with 0.02 UI rms jitter (an own row, at most 0.1 UIpp), and the lane prints its own without jitter. The model's horizontal bathtub, extrapolated to 1e-12 by a Gaussian tail, is in the datasheet and the link budget.
-     - The model bench's wander mode at every corner in the sign-off run, the lane's figure, and ``make jitter`` for the bathtub. Three recorded changes brought ss and ff under the row, and tt stays over it (0.129 UIpp in the lane bench run on commit 7d3f1e5), so the row is on ``signoff/pending`` (design notes, Payload wander).
+     - The model bench's wander mode at every corner in the sign-off run, the lane's figure, and ``make jitter`` for the bathtub. Three recorded changes brought ss and ff under the row in an earlier run, and in the sign-off run on commit a83b3c2 tt and ss stay over it (0.129 and 0.116 UIpp), so the row is on ``signoff/pending`` (design notes, Payload wander).
    * - 21
      - The model gives a transition that follows a transition the preamble's charge on top of the PRBS7 mean, so its pump runs about 14 % hot on PRBS7.
      - medium
@@ -284,7 +284,7 @@ plan and the finding stays on ``signoff/pending``.
      - The routed ``track`` leaves 0.34 ns after its edge, and a preamble detector on 8-UI words cannot shift gear before about 16 UI.
      - medium
      - A gear timer in the macro, started by the preamble on the data slicers. The logic drives ``gear_at`` and ``track_force``.
-     - The gear timer bench at eight start phases, the static lines, the idle line and preset, at tt, ss, ff, the four crossings and ss with doubled wire loads (``make crossed``). The lane and the model print when ``track`` rose in the sign-off run, and the logic bench's arrival sweep checks it on the model.
+     - The gear timer bench at eight start phases, the static lines, the idle line, preset and a preamble with a doubled bit between the start and ``track`` (which clears the count, so a misread preamble keeps acquisition gain), at tt, ss, ff, the four crossings and ss with doubled wire loads (``make crossed``); the model's timer clears on the same pairs and has a test of its own. The lane and the model print when ``track`` rose in the sign-off run, and the logic bench's arrival sweep checks it on the model.
    * - 26
      - A margin scan without self-test reads a full-range eye.
      - medium

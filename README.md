@@ -44,9 +44,9 @@ and the run that made it, and the plots.
 
 Every device of the macro carries its junction geometry, and the gear shift
 comes from the gear timer in the macro. Unless a figure names another run, it
-comes from the sign-off run of one `.ci/run` on a fresh clone of commit 4afe3c0
-with an empty HOME, which ended with SIGNOFF OPEN (every failure on `signoff/pending`, exit 0) in 5790 s of wall time and
-23435 s of CPU time on 8 cores, with a start-phase sweep running beside it. Lane figures are from the transistor lane
+comes from the sign-off run of one `.ci/run` on a fresh clone of commit a83b3c2
+with an empty HOME, which ended with SIGNOFF OPEN (every failure on `signoff/pending`, exit 0) in 6090 s of wall time and
+24646 s of CPU time on 8 cores, with block benches running beside it. Lane figures are from the transistor lane
 (schematic), model figures from the real-number model parameterised from
 transistor runs of the blocks at the same corner, and logic figures from the
 RTL and, for the layout, from the routed and extracted logic.
@@ -68,17 +68,17 @@ stretch row and which gates nothing.
 |---|---|---|---|---|---|
 | PRBS7 errors after the preamble | 0 | 0 | 0 | 0 | 0 (0 stretch) |
 | bits compared | 159 | 159 | 158 | 160 | at least 127 |
-| eye height at the data-slicer inputs (mVppd) | 247 | 276 | 202 | 277 | at least 60 at ss |
-| eye width there (UI) | 0.85 | 0.84 | 0.91 | 0.83 | at least 0.45 at ss |
+| eye height at the data-slicer inputs (mVppd) | 244 | 275 | 200 | 276 | at least 60 at ss |
+| eye width there (UI) | 0.87 | 0.84 | 0.91 | 0.85 | at least 0.45 at ss |
 | energy, VCO and clock buffers included (pJ/bit) | 0.178 | 0.154 | 0.220 | 0.188 | at most 0.9 at tt |
-| lock time from the first preamble edge at the slicers (UI) | 14.3 | 12.1 | 0.0 | 12.0 |  |
-| start phase of the recovered clock (UI) | +0.33 | -0.26 | +0.00 | -0.28 |  |
+| lock time from the first preamble edge at the slicers (UI) | 13.1 | 12.0 | 0.0 | 12.2 |  |
+| start phase of the recovered clock (UI) | +0.34 | -0.26 | +0.00 | -0.28 |  |
 | `track` after the first preamble edge (UI) | 10.7 | 12.0 | 10.6 | 12.1 | 10 to 13 planned |
-| wander on the payload, no random jitter (UIpp) | 0.081 | 0.068 | 0.064 | 0.070 |  |
-| VCO error at the moment `preset` falls (MHz) | 0.90 | 0.68 | -0.66 | 0.22 | 5 planned |
+| wander on the payload, no random jitter (UIpp) | 0.063 | 0.060 | 0.062 | 0.057 |  |
+| VCO error at the moment `preset` falls (MHz) | 0.89 | 0.68 | -0.66 | 0.22 | 5 planned |
 | band, centring, gain and trim codes from the logic | 3, 144, 7; -3 -3 0 0 | 8, 111, 10; -3 -3 0 0 | 0, 77, 5; -3 -3 0 0 | 14, 147, 15; -3 -3 0 0 | |
-| CPU time of the transistor run (s) | 1247 | 1163 | 1323 | 1027 | 600 planned |
-| wall and CPU time of the whole lane bench (s) | 2027, 1970 | 1865, 1841 | 2167, 2096 | 1736, 1660 |  |
+| CPU time of the transistor run (s) | 1194 | 1071 | 1235 | 1048 | 600 planned |
+| wall and CPU time of the whole lane bench (s) | 2119, 1982 | 1934, 1822 | 2210, 2072 | 1800, 1818 |  |
 
 The lane at ff starts within 0.01 UI of its settled phase, so its lock time is
 zero. The eye is measured on the differential CTLE output at the clock edges
@@ -104,29 +104,29 @@ equations. The lane benches print the same figures.
 
 | figure | tt | ss | ff | ss, wire loads doubled | limit |
 |---|---|---|---|---|---|
-| lock, worst of phase steps -0.45 to +0.45 UI at -5, 0 and +5 MHz (UI) | 19.1 | 17.8 | 21.8 | 18.0 | at most 28 (16 stretch) |
-| lock, start phases over the whole UI with data slicers 8 mV off in opposite directions (UI) | 19.1 | 18.3 | 19.8 | 22.6 |  |
-| `track` in that sweep after the first edge, earliest and latest (UI) | 10.5, 12.1 | 10.7, 17.7 | 10.3, 15.0 | 10.6, 14.8 |  |
-| wander on a PRBS7 payload with 0.02 UI rms random jitter (UIpp) | 0.129 | 0.100 | 0.095 | 0.115 | at most 0.1 (own row) |
+| lock, worst of phase steps -0.45 to +0.45 UI at -5, 0 and +5 MHz (UI) | 19.1 | 20.9 | 21.8 | 18.0 | at most 28 (16 stretch) |
+| lock, start phases over the whole UI with data slicers 8 mV off in opposite directions (UI) | 19.1 | 18.8 | 19.8 | 19.3 |  |
+| `track` in that sweep after the first edge, earliest and latest (UI) | 10.5, 12.1 | 10.6, 13.6 | 10.3, 15.0 | 10.8, 17.8 |  |
+| wander on a PRBS7 payload with 0.02 UI rms random jitter (UIpp) | 0.129 | 0.116 | 0.095 | 0.115 | at most 0.1 (own row) |
 | line idle at 0 V with opposite offsets: lock (UI) and VCO moved by C1 before the preamble (MHz) | 24.8, -0.38 | 29.9, -0.28 | 22.4, -0.47 | 27.6, -0.33 | stated limit |
-| jitter peaking, simulated (dB) | 0.38 | 0.35 | 0.58 | 0.27 | at most 1.5 |
+| jitter peaking, simulated (dB) | 0.48 | 0.28 | 0.62 | 0.30 | at most 1.5 |
 | jitter peaking by the formula (dB) | 0.26 | 0.18 | 0.40 | 0.17 |  |
-| jitter transfer bandwidth (MHz) | 137 | 140 | 219 | 152 |  |
-| sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.64 | 0.62 | 0.60 | 0.60 |  |
+| jitter transfer bandwidth (MHz) | 136 | 144 | 225 | 148 |  |
+| sinusoidal jitter tolerated at 400 MHz, estimate (UIpp) | 0.68 | 0.60 | 0.60 | 0.60 |  |
 | loop delay, data edge to VCO phase slope (UI) | 1.20 | 1.37 | 1.15 | 1.63 | 1.5 planned at ss |
 | Kvco the logic measured (GHz/V) | 2.04 | 1.83 | 2.14 | 1.52 | 1.5 to 2.5 planned |
 | acquisition step Kvco*Icp*R from its 0.04-UI target (%) | 5.5 | 7.4 | 7.7 | 4.7 | 10 planned |
 | control-node capacitance, directly and in all (fF) | 1.23, 16.86 | 1.24, 20.67 | 1.23, 13.94 | 1.42, 23.35 | 30 planned |
-| CPU time of the characterisation, model bench (s) | 639 | 729 | 828 | | 180 planned |
-| CPU time of the model runs, Verilator build included (s) | 105 | 110 | 117 | | 60 planned |
+| CPU time of the characterisation, model bench (s) | 707 | 635 | 756 | | 180 planned |
+| CPU time of the model runs, Verilator build included (s) | 106 | 105 | 108 | | 60 planned |
 
 The lock sweep is taken on the preamble pattern after a run of zeros,
 continued for the whole burst. The tolerance is an estimate from the model:
 4000 bits a point with 0.02 UI rms random jitter on the transmitter and no
 other noise, and zero errors as the pass mark, so it says nothing of a low
 error rate. `make jitter` sweeps the tolerance from 10 MHz to 2 GHz (1.9 to
-2.5 UIpp at 10 MHz, 0.56 to 0.76 UIpp from 60 MHz up) and takes the model's
-horizontal bathtub, which opens 0.55, 0.49 and 0.61 UI at 1e-12 at tt, ss and
+2.5 UIpp at 10 MHz, 0.54 to 0.74 UIpp from 60 MHz up) and takes the model's
+horizontal bathtub, which opens 0.59, 0.51 and 0.61 UI at 1e-12 at tt, ss and
 ff by a Gaussian tail fitted on 30000 bits a point; the datasheet states the
 assumptions. The payload wander is the peak to peak of one 1016-bit payload,
 and the corners over its 0.1 UIpp are on `signoff/pending` (design notes,
@@ -135,7 +135,10 @@ holds a static level before the preamble); the model keeps it as the stated
 limit of a design without signal detect. Near a start of half a UI the two
 data slicers can read the same level, and the detector's breaker then lets UP
 fire alone after about a half-rate cycle, so the loop leaves that start; the
-gear timer still starts later there, as the sweep's latest `track` shows. The
+gear timer still starts later there, as the sweep's latest `track` shows, and
+an equal pair read between its start and `track` starts its count again, so
+the loop keeps acquisition gain while the preamble is misread (design notes,
+Gear timer, Equal pair before track). The
 model's pump takes the PRBS7 charges fitted apart for a transition alone and
 one after a transition, and its line step ends on the line's DC level. The
 lock within 16 UI (stretch) is missed after three recorded attempts, 16.09 UI
@@ -147,20 +150,19 @@ within 16 UI).
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | margin scan on the model, in millivolts through the trim table (mVppd) | 248 | 273 | 207 |  |
-| height agreement with the schematic eye (%) | 0.56 | 1.1 | 2.8 | at most 20 |
-| model eye width (UI) | 0.856 | 0.820 | 0.907 |  |
-| width agreement (%) | 0.2 | 1.8 | 0.19 | at most 20 |
+| height agreement with the schematic eye (%) | 1.6 | 0.6 | 3.7 | at most 20 |
+| model eye width (UI) | 0.852 | 0.820 | 0.907 |  |
+| width agreement (%) | 2.5 | 2.3 | 0.5 | at most 20 |
 | `track` on the model from the lane's start phase (UI) | 11.0 | 10.9 | 10.7 |  |
-| model lock time from the lane's start phase and codes (UI) | 7.9 | 12.0 | 0.0 |  |
-| lock agreement (UI) | 6.4 | 0.1 | 0.0 | at most 4 |
+| model lock time from the lane's start phase and codes (UI) | 12.1 | 12.1 | 0.0 |  |
+| lock agreement (UI) | 0.97 | 0.02 | 0.0 | at most 4 |
 
-Where the lock agreement misses its 4 UI, the lane and the model follow the
-same track through acquisition and part where the edge slicers reach the
-preamble's crossings: the lane bench starts its channel from zero state, so its
-line still creeps toward the DC level at the first edge, while the model starts
-from a settled line, and the dead band of the two edge slicers depends on those
-few millivolts (`signoff/pending`, design notes, Lock agreement at ff with the
-gear timer). `doc/plots/lock_tt.png` shows the two phase tracks at tt
+The lane bench starts from zero state with the static blocks, the pads and the
+channel at the idle line's operating point, the channel's inductor currents
+and T-line states included, so its line sits at its DC level at the first edge
+as the model's does (design notes, Line at rest at the lane's start). The lane
+and the model then follow the same track within a few hundredths of a UI.
+`doc/plots/lock_tt.png` shows the two phase tracks at tt
 and `doc/plots/margin_ss.png` the model's margin-scan limits on both eyes at
 ss.
 
@@ -203,7 +205,7 @@ layout.
 | setup slack, fast corner (ns) | 0.354 | at least 0 |
 | hold slack, fast corner (ns) | 0.025 | at least 0 |
 | power of the logic at tt, vectorless (mW) | 3.12 | |
-| wall and CPU time of the flow bench (s) | 1834, 4794 | |
+| wall and CPU time of the flow bench (s) | 1887, 5326 | |
 
 The power is OpenSTA's vectorless estimate with `clk_1g` running, a figure of
 our own beside the macro's energy row; the logic's power from a burst's
@@ -264,7 +266,7 @@ gate switches of one slicer's negative trim bank wired from the code bits
 instead of their complements, aimed at the residual offset row; a cap on the
 detailed router's iterations left in the flow's configuration, aimed at the
 route row; and input delays that name only the `data` ports, leaving the
-`edges` inputs of the logic untimed, aimed at the flow's setup row. In that run the logic, residual-offset and route slips were caught. The pump slip moves the lock to 37.0 UI at ss (18.0 UI at tt), but the patched copy's characterisation at ff stops in an operating point, so the row gives no value there and the slip does not count as caught; the acquisition step's error moves from 5.5 to 21.6 % at tt. The constraint check stops the fifth slip after synthesis, so the bench gives no figure. Both stay on `signoff/pending` as listed misses, which lists every open item with its reason.
+`edges` inputs of the logic untimed, aimed at the flow's setup row. In that run the logic, residual-offset and route slips were caught. The pump slip leaves the lock at 18.0 UI at tt and 17.7 UI at ss, under the row (37.0 UI at ss in an earlier run, before the gear timer cleared on an equal pair), and the patched copy's characterisation at ff stops in an operating point, so the row gives no value there and the slip does not count as caught; the acquisition step's error moves from 5.5 to 21.6 % at tt. The constraint check stops the fifth slip after synthesis, so the bench gives no figure. Both stay on `signoff/pending` as listed misses, which lists every open item with its reason.
 
 ### Corners beyond the sign-off
 
@@ -274,12 +276,15 @@ make target:
 - `make crossed`: every leaf block's bench at the three corners, at four
   crossings of the ranges (ss at -40 C, ff at 125 C and 0.665 V, ss with
   resistors and capacitors 20 % low, ff with them 20 % high) and at ss with
-  doubled wire loads. The table in `doc/corners_table.rst` is from the run before the pump's new currents and the gear timer, where 180 of 192 figures met their block budgets; the pump and the gear timer were run again by hand at every case, and `doc/corners.rst` gives their figures. The CTLE's peaking misses at four crossings after three recorded designs, at ss with doubled wire loads the slicer's clock to Q (36.5 ps) and the divider's delay (60.7 to 63.3 ps) miss, and the gear timer starts on an idle line at three of its eight cases, all listed on `signoff/pending`. The pump's mismatch with the pulse is now at most 4.37 % at the corners and crossings and 2.89 % at ss with doubled wire loads.
-- `make phases` was run again on this design: no errors at any of the eight
-  start phases at tt and ss, eye 246 to 247 mV at tt and 276 to 277 mV at ss,
-  lock on the transistor lane 2.7 to 11.6 UI at tt and 0 to 14.8 UI at ss
-  (worst 14.8 UI, beside the model's worst over start phases of 19.1 and
-  18.3 UI in the table above); a start half a UI off locks in 12.2 UI at ss.
+  doubled wire loads. The table in `doc/corners_table.rst` is from the run before the pump's new currents and the gear timer, where 180 of 192 figures met their block budgets; the pump and the gear timer were run again by hand at every case, and `doc/corners.rst` gives their figures. The CTLE's peaking misses at four crossings after three recorded designs, at ss with doubled wire loads the slicer's clock to Q (36.5 ps) and the divider's delay (60.7 to 63.3 ps) miss, and the gear timer starts on an idle line at four of its eight cases, all listed on `signoff/pending`. The pump's mismatch with the pulse is now at most 4.37 % at the corners and crossings and 2.89 % at ss with doubled wire loads.
+- `make phases` ran on an earlier build of this design (its commit was not
+  kept), with the detector's breaker but before the lane bench started its
+  channel at the idle line's DC state and before the gear timer cleared on an
+  equal pair, and was not run again: no errors at any of the eight start
+  phases at tt and ss, eye 246 to 247 mV at tt and 276 to 277 mV at ss, lock
+  on the transistor lane 2.7 to 11.6 UI at tt and 0 to 14.8 UI at ss (worst
+  14.8 UI, beside the model's worst over start phases of 19.1 and 18.8 UI in
+  the table above); a start half a UI off locked in 12.2 UI at ss.
 - `make wires` and `make drift` were not run again on the junction-loaded
   circuits with the gear timer. Their tables in `doc/corners.rst` are from an
   earlier design, and say so. The doubled-wire lane above stands in for
@@ -290,7 +295,7 @@ make target:
 | plot | made by |
 |---|---|
 | `doc/plots/channel_loss.png` | `doc/plots/plot_channel.py` from the channel's AC bench and the S21 computed from the same RLGC values, channel alone and with both pads (bench models, no corner spread) |
-| `doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the lane benches at tt, ss, ff and ss with doubled wire loads of the `.ci/run` on commit 4afe3c0, schematic |
+| `doc/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png`, `eye_ss_wire2.png` | `doc/plots/plot_eye.py` from the lane benches at tt, ss, ff and ss with doubled wire loads of the `.ci/run` on commit a83b3c2, schematic |
 | `doc/plots/margin_ss.png` | `doc/plots/plot_margin.py`: the model's margin-scan limits drawn on the model's eye and on the transistor eye, from the ss lane bench of that run |
 | `doc/plots/lock_tt.png` | `doc/plots/plot_lock.py` from the tt lane bench of that run: the recovered clock's phase on the transistor lane and on the model from the same start phase and codes |
 | `doc/plots/training_tt.png` | `doc/plots/plot_training.py`: bring-up on the model at tt (band search, centring, loop gain, offset trims) from the same tt bench, beside the lock trajectory of its lane |
