@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.icarus import compile_image
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "rxm_gear.sv", ROOT / "tb" / "gear_tb.sv"]
 PREAMBLE = [(1, 0)] * 20
@@ -11,12 +13,7 @@ PREAMBLE = [(1, 0)] * 20
 
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gear")
-    image = folder / "gear_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    return image
+    return compile_image(tmp_path_factory.mktemp("gear"), SOURCES, "gear_tb")
 
 
 def due(image, folder, pairs, gear_at=1, text=None):

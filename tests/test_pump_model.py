@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from scripts import char_loop, model_params  # noqa: E402
+from tests.icarus import compile_image  # noqa: E402
 from tests.model_nominal import nominal_params  # noqa: E402
 
 SOURCES = [ROOT / "model" / "narvo_model_pkg.sv", ROOT / "model" / "rxm_pump.sv", ROOT / "tb" / "pump_tb.sv"]
@@ -22,12 +23,7 @@ SPREAD = [0.55, 0.3, 0.1, 0.05]
 
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pump")
-    image = folder / "pump_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    return image
+    return compile_image(tmp_path_factory.mktemp("pump"), SOURCES, "pump_tb")
 
 
 def run_pump(image, folder, params, rows):
