@@ -181,17 +181,19 @@ from the model as in CI.
 
 .. include:: phases_table.rst
 
-The table comes from ``make phases`` on an earlier build of this design (its
-commit was not kept), with junctions, the gear timer and the detector's half-UI
-breaker, before the lane bench started its channel at the idle line's DC state
-and before the gear timer cleared on an equal pair; it was not run again. No start phase
-gives an error at either corner. The eye barely moves with the start (246 to
-247 mV and 0.85 to 0.88 UI at tt, 276 to 277 mV and 0.83 to 0.86 UI at ss),
-and the lock takes 2.7 to 11.6 UI at tt and 0 to 14.8 UI at ss. The start at
--0.48 UI at ss, half a UI off, locks in 12.2 UI. Starts one UI apart give the
-same phase error, because either data slicer may take the first bit, yet their
-lock times differ by up to 8.8 UI (2.7 and 11.5 UI at tt), so the lock time
-depends on more than the start phase alone. On the design before junction
+The table comes from ``make phases`` on commit 813c300, whose circuits,
+model and lane bench are those of the sign-off run on commit a83b3c2: the
+channel starts at the idle line's DC state and the gear timer clears on an
+equal pair. No start phase gives an error at either corner. The eye barely
+moves with the start (244 mV and 0.85 to 0.89 UI at tt, 275 mV and 0.83 to
+0.86 UI at ss), and the lock takes 2.6 to 10.0 UI at tt and 0 to 13.0 UI at
+ss. The start at -0.48 UI at ss, half a UI off, locks in 12.1 UI. Starts one
+UI apart give the same phase error, because either data slicer may take the
+first bit, and their lock times agree within 0.1 UI at tt, but at ss the start
+at -0.23 UI locks in 6.3 UI from one and 13.0 UI from the other, so the lock
+time depends on more than the start phase alone. On the earlier build before
+the channel's settled start and the timer's clear the same sweep gave 2.7 to
+11.6 UI at tt and 0 to 14.8 UI at ss. On the design before junction
 capacitance and the gear timer the same sweep gave 12.5 to 23.1 UI at tt and
 7.1 to 21.6 UI at ss. The worst pick in the last lines goes by errors and then
 eye height.

@@ -713,11 +713,9 @@ preamble edge over eight start phases at every point, and never starts on a
 static line or while ``preset`` is high.
 
 The start-phase sweep of the Corners document ran the transistor lane from
-eight start phases at tt and ss (``make phases`` on an earlier build of
-this design whose commit was not kept, with the detector's breaker but before
-the lane bench started its channel at the idle line's DC state and before the
-gear timer cleared on an equal pair; not run again since): no errors, and a
-lock of at most 11.6 UI at tt and 14.8 UI at ss. Its
+eight start phases at tt and ss (``make phases`` on commit 813c300, whose
+circuits, model and lane bench are those of the sign-off run): no errors, and
+a lock of at most 10.0 UI at tt and 13.0 UI at ss. Its
 doubled-wire and supply-drift sweeps are from an earlier design and have not
 been run again.
 

@@ -277,14 +277,12 @@ make target:
   crossings of the ranges (ss at -40 C, ff at 125 C and 0.665 V, ss with
   resistors and capacitors 20 % low, ff with them 20 % high) and at ss with
   doubled wire loads. The table in `doc/corners_table.rst` is from the run before the pump's new currents and the gear timer, where 180 of 192 figures met their block budgets; the pump and the gear timer were run again by hand at every case, and `doc/corners.rst` gives their figures. The CTLE's peaking misses at four crossings after three recorded designs, at ss with doubled wire loads the slicer's clock to Q (36.5 ps) and the divider's delay (60.7 to 63.3 ps) miss, and the gear timer starts on an idle line at four of its eight cases, all listed on `signoff/pending`. The pump's mismatch with the pulse is now at most 4.37 % at the corners and crossings and 2.89 % at ss with doubled wire loads.
-- `make phases` ran on an earlier build of this design (its commit was not
-  kept), with the detector's breaker but before the lane bench started its
-  channel at the idle line's DC state and before the gear timer cleared on an
-  equal pair, and was not run again: no errors at any of the eight start
-  phases at tt and ss, eye 246 to 247 mV at tt and 276 to 277 mV at ss, lock
-  on the transistor lane 2.7 to 11.6 UI at tt and 0 to 14.8 UI at ss (worst
-  14.8 UI, beside the model's worst over start phases of 19.1 and 18.8 UI in
-  the table above); a start half a UI off locked in 12.2 UI at ss.
+- `make phases` on commit 813c300 (the circuits, model and lane bench of the
+  sign-off run): no errors at any of the eight start phases at tt and ss, eye
+  244 mV at tt and 275 mV at ss, lock on the transistor lane 2.6 to 10.0 UI
+  at tt and 0 to 13.0 UI at ss (worst 13.0 UI, beside the model's worst over
+  start phases of 19.1 and 18.8 UI in the table above); a start half a UI off
+  locks in 12.1 UI at ss.
 - `make wires` and `make drift` were not run again on the junction-loaded
   circuits with the gear timer. Their tables in `doc/corners.rst` are from an
   earlier design, and say so. The doubled-wire lane above stands in for
