@@ -163,14 +163,19 @@ def gear_quiet(name):
     return evaluate
 
 
+# The equal pair clears run one cycle after it is read and the start needs two differing pairs
+# again, so track comes four half-rate cycles later than on the whole preamble.
+GEAR_BREAK_UI = 8.0
+
+
 def gear_break(get, setting):
     """A doubled bit between the start and track clears run, and track follows the next two
-    differing pairs: at least two half-rate cycles later than on the whole preamble."""
+    differing pairs, four half-rate cycles later than on the whole preamble, within a UI."""
     whole, broken = get("break_track_ui_0"), get("break_track_ui_1")
     cleared, kept = get("break_run_cleared_1"), get("break_run_cleared_0")
     late = broken - whole
     text = f"track {late:+.1f} UI against the whole preamble, run {'cleared' if cleared == 1 else 'kept'}"
-    return text, cleared == 1 and kept == 0 and late >= 4
+    return text, cleared == 1 and kept == 0 and abs(late - GEAR_BREAK_UI) <= 1
 
 
 def gear_preset(get, setting):
@@ -312,7 +317,7 @@ BENCHES = {
         Check("gear_timer", "line idle at zero differential, 40 UI", "no start", gear_quiet("idle")),
         Check("gear_timer", "preamble while preset is high", "no start", gear_preset),
         Check("gear_timer", "doubled bit between start and track, gear code 3",
-              "run cleared, track 4 UI later at least", gear_break),
+              "run cleared, track 8 UI later, within 1 UI", gear_break),
         numeric("gear_timer", "track_force to track", "at once, within half a UI",
                 single("track_force_delay_ps"), "ps", 1, high=62.5),
         numeric("gear_timer", "power, preamble and payload", "0.05 mW", single("power_uw", 1e-3),

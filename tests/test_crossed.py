@@ -261,6 +261,9 @@ def gear_break_log(whole=15.6, broken=23.6, cleared_whole=0, cleared_broken=1):
 @pytest.mark.parametrize("log, met", [
     (gear_break_log(), True),
     (gear_break_log(broken=17.6), False),                  # only 2 UI later
+    (gear_break_log(broken=19.6), False),                  # half the delay: 4 UI later
+    (gear_break_log(broken=31.6), False),                  # twice the delay: 16 UI later
+    (gear_break_log(broken=24.4), True),                   # 8.8 UI, within a UI
     (gear_break_log(whole=23.6, broken=15.6), False),      # the two runs swapped
     (gear_break_log(cleared_broken=0), False),             # run kept through the equal pair
     (gear_break_log(cleared_whole=1), False),              # run fell on the whole preamble

@@ -5,11 +5,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from scripts import lane
+from scripts import channel, lane
 from scripts.measure import MeasureError
 
 VTERM = 0.45
-LINE_OHM = 0.068 * 25  # ch_rdc per mm times ch_length
+LINE_OHM = channel.read_params()["ch_rdc"] * channel.read_params()["ch_length"]
 
 
 def deck(folder, name, body):
