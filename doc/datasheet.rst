@@ -765,8 +765,11 @@ budgets and rows are not met:
   against 35 ps and the divider's delay 60.7 to 63.3 ps.
 * The transistor lane, the characterisation for the model, the model's line step
   and CI's time miss their budgets (``signoff/pending`` gives the figures).
-* The counting clock ``clk_count`` and the logic's power from activity are
-  planned and not built.
+* The counting clock ``clk_count``, the logic's power from activity, and the
+  logic repairs of the fourth design review (band walk, centre update, PRBS
+  checker on an idle line, margin-scan self-test and smaller sequencing
+  faults) are planned and not built. The one-tap DFE and the multi-lane macro
+  are later work and not built.
 * The lane bench starts its static blocks from their operating point with the
   devices' internal nodes at zero, which lifts C1 0.5 to 3.6 mV over the DAC's
   output during the first nanoseconds. The model's VCO table is taken from the

@@ -182,11 +182,11 @@ Line at rest at the lane's start
   inductor's current and every T line's state, and its nodes get their
   operating point with the rest; the CTLE output then holds -161.84 mV from
   0.5 ns on, and a test runs the channel alone both ways. With this start the
-  lane bench gives a lock agreement of 0.97, 0.02 and 0.09 UI at tt, ss and ss
+  lane bench gives a lock agreement of 0.97, 0.02 and 0.08 UI at tt, ss and ss
   with doubled wire loads and 0 UI at ff (lane 13.1 against model 12.1 UI at
-  tt; lane benches by hand at tt and ff and ``signoff sim`` at ss), against
-  6.4 UI at tt before, with 0 errors and eyes of 244, 275 and 200 mV at tt, ss
-  and ff.
+  tt; lane benches by hand at tt and ff and ``signoff sim`` at ss, and the same
+  figures in the sign-off run on commit a83b3c2), against 6.4 UI at tt before,
+  with 0 errors and eyes of 244, 275 and 200 mV at tt, ss and ff.
 
 Lock within 16 UI
   The stretch row asks 16 UI. The model's lock sweep at tt on the tt
@@ -773,9 +773,11 @@ Equal pair before track
 
 Idle line alternating in antiphase
   At zero differential input each slicer of the bench (no mismatch) alternates
-  its decision every cycle. Where D0 and D180 alternate in antiphase, at ff, at
-  ff with passives high and at ss with doubled wire loads, the pattern passes
-  the start rule exactly as the preamble does, and the timer starts. The far
+  its decision every cycle. Where D0 and D180 alternate in antiphase, at ss,
+  ff, ff with passives high and ss with doubled wire loads (ss joined them in
+  the run on commit bb4b416, as the metastable decisions fell differently), the
+  pattern passes the start rule exactly as the preamble does, every pair
+  differs so the clear on an equal pair never acts, and the timer starts. The far
   end holds a static level before the preamble, so the lane never meets this,
   and the datasheet states the limit. Requiring each D180 decision to differ
   also from the next D0 would reject the antiphase pattern and start at the

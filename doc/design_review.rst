@@ -319,7 +319,7 @@ plan and the finding stays on ``signoff/pending``.
      - A line idling at zero differential starts the gear timer and pumps C1 on false votes.
      - high
      - The far end holds a static level before the preamble, stated in the datasheet's operating conditions, and the model keeps the case with opposite-sign offsets as a stated limit.
-     - The model bench's idle-line mode at every corner in the sign-off run (at tt the timer starts 20 UI before the preamble and the burst locks in 25.6 UI). The gear timer bench also starts on an idle line at three cases, where its slicers alternate in antiphase (``signoff/pending``).
+     - The model bench's idle-line mode at every corner in the sign-off run on commit a83b3c2 (the burst locks in 22.4 to 29.9 UI). The gear timer bench also starts on an idle line at four of its eight cases, where its slicers alternate in antiphase (``signoff/pending``).
    * - 33
      - Vote counting moves ``centre`` wrongly once the gains differ and the pump mismatches.
      - high
@@ -339,4 +339,4 @@ plan and the finding stays on ``signoff/pending``.
      - The gear timer's start spreads by 2 UI, and near half a UI the data slicers can read the same level and give no votes.
      - medium
      - A 10 to 13 UI window, and the model's sweep of start phases over the whole UI with a breaker if a start hangs.
-     - The gear timer bench (10.2 to 12.3 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. With the pump refitted the wander burst at ff, which starts half a UI off, hung into the payload (0.39 UIpp), so the detector got a breaker that holds DN low once equal data meet an edge sample apart for about a half-rate cycle, and a bench case of that state (design notes, Half-UI hang breaker).
+     - The gear timer bench (10.2 to 12.3 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. With the pump refitted the wander burst at ff, which starts half a UI off, hung into the payload (0.39 UIpp), so the detector got a breaker that holds DN low once equal data meet an edge sample apart for about a half-rate cycle, and a bench case of that state (design notes, Half-UI hang breaker). A start 0.45 UI late at ss then misread the preamble after the timer had started and locked in 28.98 UI on the model, so the timer now clears its count on an equal pair before ``track``, with a doubled-bit case in its bench at every corner and crossing and a test of the model's timer (design notes, Equal pair before track).
