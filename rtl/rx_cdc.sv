@@ -4,7 +4,8 @@
 // Controls enter the clk_1g domain through two-flop synchronisers, and results
 // come back on the four-phase handshake of the measurement engine: the clk_1g side
 // holds result and errors while ack is high, and the reference side loads them on
-// capture. The clk_1g domain is held in reset while wake is low, because its clock
+// capture. The checker's lock flag comes back through a synchroniser of its own.
+// The clk_1g domain is held in reset while wake is low, because its clock
 // stops then and a synchroniser would otherwise keep a stale value into the next
 // wake. The gear chain clears at once when preset rises and releases on a falling
 // edge, so the gear replay is armed 1.5 cycles after preset falls. The preamble
@@ -30,6 +31,7 @@ module rx_cdc (
   output logic [19:0] result_ref,
   output logic [15:0] errors_ref,
   output logic        preamble_seen,
+  output logic        locked_ref,
   // clk_1g side
   input  logic        clk_1g,
   output logic        lane_rst_n,
@@ -44,6 +46,7 @@ module rx_cdc (
   output logic        force_1g,
   output logic        scan_1g,
   input  logic        preamble_1g,
+  input  logic        locked_1g,
   input  logic        ack_1g,
   input  logic [19:0] result_1g,
   input  logic [15:0] errors_1g
@@ -81,9 +84,10 @@ module rx_cdc (
                                      .d({self_test, prbs31, gear_at, track_force, scan_active}),
                                      .q({self_test_1g, prbs31_1g, gear_at_1g, force_1g, scan_1g}));
 
-  // handshake and preamble flag back to ref_clk
+  // handshake, preamble and lock flags back to ref_clk
   rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_ref));
   rx_sync2 #(.WIDTH(1)) u_preamble (.clk(ref_clk), .rst_n, .d(preamble_1g), .q(preamble_ref));
+  rx_sync2 #(.WIDTH(1)) u_locked (.clk(ref_clk), .rst_n, .d(locked_1g), .q(locked_ref));
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin

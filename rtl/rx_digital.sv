@@ -56,11 +56,14 @@ module rx_digital (
   logic        write_band, write_centre, write_cp_gain;
   logic [3:0]  write_trim;
   logic [6:0]  sequencer_status;
+  logic [9:0]  status;
   logic        irq_event, in_burst, pump_run;
   logic [7:0]  cal_d0, cal_d180;
 
   // measurement engine and its clients
   logic        sequencer_start, sequencer_abort, scan_start_measure, scan_abort;
+  logic        sequencer_request, sequencer_waiting, sequencer_grant, sequencer_busy, sequencer_done;
+  logic        scan_request, scan_waiting, scan_grant, scan_busy, scan_done, scan_owns;
   logic [1:0]  sequencer_mode, sequencer_slicer;
   logic [12:0] sequencer_window;
   logic [8:0]  sequencer_settle;
@@ -74,7 +77,7 @@ module rx_digital (
   logic [15:0] errors_ref;
 
   // margin scan
-  logic        scan_active, scan_clipped;
+  logic        scan_active, scan_clipped, scan_refused, scan_short, locked_ref;
   logic [7:0]  scan_d0, scan_d180, scan_low, scan_high;
 
   // clk_1g domain
@@ -98,10 +101,13 @@ module rx_digital (
     .gear_at, .track_force(force_bit), .preamble_seen, .recentre_period, .timeout,
     .write_band, .write_centre, .write_cp_gain, .write_trim,
     .band, .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .status({sequencer_status[6], sequencer_status[5], scan_clipped, sequencer_status[4:0]}),
+    .status,
     .irq_event, .errors_add(measure_fresh), .errors_increment(errors_ref),
     .scan_low, .scan_high, .irq
   );
+
+  assign status = {scan_short, scan_refused, sequencer_status[6], sequencer_status[5], scan_clipped,
+                   sequencer_status[4:0]};
 
   rx_sequencer u_sequencer (
     .ref_clk, .rst_n, .burst,
@@ -112,15 +118,16 @@ module rx_digital (
     .status(sequencer_status), .irq_event, .in_burst,
     .measure_start(sequencer_start), .measure_mode(sequencer_mode), .measure_slicer(sequencer_slicer),
     .measure_window(sequencer_window), .measure_settle(sequencer_settle), .measure_abort(sequencer_abort),
-    .measure_busy, .measure_done, .measure_ok, .measure_result(result_ref)
+    .measure_busy(sequencer_busy), .measure_done(sequencer_done), .measure_ok, .measure_result(result_ref)
   );
 
   rx_margin_scan u_scan (
-    .ref_clk, .rst_n, .start(scan_start), .allowed(in_burst),
+    .ref_clk, .rst_n, .start(scan_start), .allowed(in_burst), .checker_locked(locked_ref),
     .cal_d0, .cal_d180, .active(scan_active), .scan_d0, .scan_d180,
     .measure_start(scan_start_measure), .measure_abort(scan_abort),
-    .measure_busy, .measure_done, .measure_ok, .measure_errors(result_ref[15:0]),
-    .scan_low, .scan_high, .clipped(scan_clipped)
+    .measure_busy(scan_busy), .measure_done(scan_done), .measure_ok, .measure_full(result_ref[16]),
+    .measure_errors(result_ref[15:0]),
+    .scan_low, .scan_high, .clipped(scan_clipped), .refused(scan_refused), .short(scan_short)
   );
 
   // Tracking gain for the margin scan and when software asks for it, never with
@@ -135,11 +142,36 @@ module rx_digital (
   assign trim_d0   = scan_active ? scan_d0 : cal_d0;
   assign trim_d180 = scan_active ? scan_d180 : cal_d180;
 
-  assign measure_start  = scan_active ? scan_start_measure : sequencer_start;
-  assign measure_abort  = scan_abort | sequencer_abort;
-  assign measure_mode   = scan_active ? DWELL : sequencer_mode;
-  assign measure_window = scan_active ? DWELL_WINDOW : sequencer_window;
-  assign measure_settle = scan_active ? DWELL_SETTLE : sequencer_settle;
+  // Engine arbitration. A start that finds the engine taken, or that ties with
+  // the other client's, waits here and is granted when the engine is next idle.
+  // The scan wins a tie, because the sequencer's vote poll can wait a dwell. Done
+  // and abort belong to the client that owns the request.
+  assign sequencer_request = sequencer_start | sequencer_waiting;
+  assign scan_request      = scan_start_measure | scan_waiting;
+  assign scan_grant        = scan_request && !measure_busy;
+  assign sequencer_grant   = sequencer_request && !measure_busy && !scan_request;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      sequencer_waiting <= 1'b0;
+      scan_waiting      <= 1'b0;
+      scan_owns         <= 1'b0;
+    end else begin
+      sequencer_waiting <= sequencer_request && !sequencer_grant && !sequencer_abort;
+      scan_waiting      <= scan_request && !scan_grant && !scan_abort;
+      if (measure_start) scan_owns <= scan_grant;
+    end
+
+  assign sequencer_busy = measure_busy | sequencer_waiting;
+  assign scan_busy      = measure_busy | scan_waiting;
+  assign sequencer_done = measure_done && !scan_owns;
+  assign scan_done      = measure_done && scan_owns;
+
+  assign measure_start  = scan_grant | sequencer_grant;
+  assign measure_abort  = scan_owns ? scan_abort : sequencer_abort;
+  assign measure_mode   = scan_grant ? DWELL : sequencer_mode;
+  assign measure_window = scan_grant ? DWELL_WINDOW : sequencer_window;
+  assign measure_settle = scan_grant ? DWELL_SETTLE : sequencer_settle;
 
   rx_measure u_measure (
     .ref_clk, .rst_n, .start(measure_start), .mode(measure_mode), .window(measure_window),
@@ -151,9 +183,10 @@ module rx_digital (
   rx_cdc u_cdc (
     .ref_clk, .rst_n, .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
     .self_test, .prbs31, .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
-    .errors_ref, .preamble_seen,
+    .errors_ref, .preamble_seen, .locked_ref,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
-    .self_test_1g, .prbs31_1g, .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .ack_1g, .result_1g,
+    .self_test_1g, .prbs31_1g, .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .locked_1g(checker_locked),
+    .ack_1g, .result_1g,
     .errors_1g
   );
 

@@ -2,10 +2,12 @@
 // clk_1g side of the measurement handshake
 //
 // While req is high we count, by mode, word-clock cycles (VCO/8), ones among the
-// first 64 decisions of one slicer, or checker mismatches over the first 64 words.
-// When req falls we load the result, with the burst's vote sum in vote mode, and
-// the checker mismatches gathered since the last handshake, then raise ack. Ack
-// falls when req rises again.
+// first 64 decisions of one slicer, or checker mismatches over the first 64 words
+// that the locked checker took. When req falls we load the result, with the
+// burst's vote sum in vote mode and a flag for a full dwell in bit 16, and the
+// checker mismatches gathered since the last handshake, then raise ack. Ack falls
+// when req rises again, and it is high after reset, so the reference side can
+// tell a closed handshake from one that a stopped clock left open.
 module rx_freq_counter (
   input  logic               clk_1g,
   input  logic               rst_n,
@@ -51,7 +53,7 @@ module rx_freq_counter (
     case (mode)
       MODE_FREQ:  add = {15'd0, word_tick};
       MODE_ONES:  if (samples < DECISION_CYCLES) add = {13'd0, ones};
-      MODE_DWELL: if (word_checked && samples < DWELL_WORDS) add = checker_locked ? {11'd0, mismatches} : 16'd16;
+      MODE_DWELL: if (word_checked && checker_locked && samples < DWELL_WORDS) add = {11'd0, mismatches};
       default: ;
     endcase
     count_sum = {1'b0, count} + {1'b0, add_q};
@@ -71,7 +73,7 @@ module rx_freq_counter (
       count   <= '0;
       samples <= '0;
       residue <= '0;
-      ack     <= 1'b0;
+      ack     <= 1'b1;
       result  <= '0;
       errors  <= '0;
     end else begin
@@ -80,7 +82,7 @@ module rx_freq_counter (
       found_q <= word_checked && checker_locked ? mismatches : 5'd0;
       residue <= residue_next;
 
-      if (req && req_d && (mode == MODE_ONES || (mode == MODE_DWELL && word_checked)))
+      if (req && req_d && (mode == MODE_ONES || (mode == MODE_DWELL && word_checked && checker_locked)))
         if (samples != 7'h7F) samples <= samples + 7'd1;
 
       if (req && !req_d) begin
@@ -91,7 +93,8 @@ module rx_freq_counter (
         count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
       end else if (req_d) begin
         // the last increment is still in add_q
-        result  <= mode == 2'd3 ? votes : {4'd0, count_sum[16] ? 16'hFFFF : count_sum[15:0]};
+        result  <= mode == 2'd3 ? votes : {3'd0, mode == MODE_DWELL && samples >= DWELL_WORDS,
+                                           count_sum[16] ? 16'hFFFF : count_sum[15:0]};
         errors  <= residue_next;
         residue <= '0;
         ack     <= 1'b1;

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // Reference side of the measurement handshake
 //
-// A request waits its settle time, then holds req high for window reference
+// A request waits its settle time and for ack high, which shows that the clk_1g
+// side has closed the last handshake, then holds req high for window reference
 // cycles and until ack has been seen low, drops req and waits for ack. Each wait
 // for the other domain is limited to HANDSHAKE_LIMIT cycles because clk_1g stops
 // with the VCO, and a request that runs out reports ok low. An abort drops req
@@ -25,15 +26,18 @@ module rx_measure #(
   output logic        ok,
   output logic        fresh
 );
-  typedef enum logic [1:0] {IDLE, SETTLE, OPEN, CLOSE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, READY, OPEN, CLOSE} state_t;
 
   state_t      state;
   logic [13:0] timer;
   logic [12:0] window_q;
   logic        ack_low_seen, failed;
 
-  assign busy    = (state != IDLE);
-  assign capture = (state == CLOSE) && ack;
+  assign busy = (state != IDLE);
+
+  // Only a handshake that the clk_1g side took up loads a result. A stalled
+  // clk_1g leaves ack high from the last one, which must not count twice.
+  assign capture = (state == CLOSE) && ack && ack_low_seen;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -62,11 +66,26 @@ module rx_measure #(
           end
         SETTLE:
           if (abort) state <= IDLE;
-          else if (timer == '0) begin
+          else if (timer == '0 && ack) begin
             req   <= 1'b1;
             timer <= 14'd1;
             state <= OPEN;
-          end else timer <= timer - 14'd1;
+          end else if (timer == '0) state <= READY;
+          else timer <= timer - 14'd1;
+
+        // the last handshake must be closed before req rises again
+        READY:
+          if (abort) state <= IDLE;
+          else if (ack) begin
+            req   <= 1'b1;
+            timer <= 14'd1;
+            state <= OPEN;
+          end else if (timer == 14'(HANDSHAKE_LIMIT)) begin
+            done  <= 1'b1;
+            ok    <= 1'b0;
+            state <= IDLE;
+          end else timer <= timer + 14'd1;
+
         OPEN: begin
           ack_low_seen <= ack_low_seen | ~ack;
           if (abort || timer >= {1'b0, window_q} + 14'(HANDSHAKE_LIMIT)) begin
@@ -80,29 +99,31 @@ module rx_measure #(
             state <= CLOSE;
           end else timer <= timer + 14'd1;
         end
-        CLOSE:
-          if (ack || timer == 14'(HANDSHAKE_LIMIT)) begin
+        CLOSE: begin
+          ack_low_seen <= ack_low_seen | ~ack;
+          if ((ack && ack_low_seen) || timer == 14'(HANDSHAKE_LIMIT)) begin
             done  <= 1'b1;
-            ok    <= ack && !failed && !abort;
+            ok    <= ack && ack_low_seen && !failed && !abort;
             state <= IDLE;
           end else timer <= timer + 14'd1;
+        end
         default: state <= IDLE;
       endcase
     end
 
 `ifndef SYNTHESIS
 `ifndef __ICARUS__
-  // req rises only from the settle state and falls only into close
+  // req rises only when the last handshake is closed, and falls only into close
   a_req_rise: assert property (@(posedge ref_clk) disable iff (!rst_n)
-    $rose(req) |-> $past(state) == SETTLE);
+    $rose(req) |-> ($past(state) == SETTLE || $past(state) == READY) && $past(ack));
   a_req_fall: assert property (@(posedge ref_clk) disable iff (!rst_n)
     $fell(req) |-> state == CLOSE);
   // a result is loaded only while ack is high
   a_capture: assert property (@(posedge ref_clk) disable iff (!rst_n)
     capture |-> ack && !req);
-  // every request ends within its window and both limits
+  // every request ends within its settle, its window and the three limits
   a_bounded: assert property (@(posedge ref_clk) disable iff (!rst_n)
-    state == CLOSE |-> timer <= 14'(HANDSHAKE_LIMIT));
+    (state == READY || state == CLOSE) |-> timer <= 14'(HANDSHAKE_LIMIT));
 `endif
 `endif
 endmodule
