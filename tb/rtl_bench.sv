@@ -47,6 +47,9 @@ module rtl_bench;
   logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
   logic [7:0] data, edges;
   logic clk_1g;
+  // the stall cases hold the logic's clk_1g low while the model runs on
+  logic clk_1g_stop = 1'b0;
+  wire  clk_1g_logic = clk_1g & ~clk_1g_stop;
   logic line = 1'b0, line_on = 1'b0;
 
   rx_digital dut (
@@ -55,7 +58,7 @@ module rtl_bench;
     .word, .word_valid, .word_clk, .irq,
     .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .edges, .clk_1g
+    .data, .edges, .clk_1g(clk_1g_logic)
   );
 
   narvo_rx_model model (
@@ -67,6 +70,7 @@ module rtl_bench;
 
   `include "rtl_bench_tasks.sv"
   `include "rtl_bench_cases.sv"
+  `include "rtl_bench_scan.sv"
 
   // case list from +case=a,b,c
   initial begin
