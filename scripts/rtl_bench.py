@@ -29,7 +29,7 @@ GROUPS = [
     ["offset_range", "band_timeout"],
     ["pd_stuck_up", "pd_stuck_dn"],
     ["kvco_1500", "kvco_2000", "kvco_2500"],
-    ["scan_refused", "scan_poll_tie", "scan_short", "measure_stall", "step_timeout"],
+    ["scan_refused", "scan_poll_tie", "scan_short", "dwell_stall", "measure_stall", "step_timeout"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")

@@ -260,6 +260,93 @@ task automatic case_scan_short();
   set_ctrl(TRAFFIC);
 endtask
 
+// every req rise must find the last handshake closed
+bit req_watch, req_was, ack_was;
+int req_rises;
+
+always @(negedge ref_clk) begin
+  if (req_watch && dut.req === 1'b1 && !req_was) begin
+    check(ack_was, $sformatf("req rose at %0t with ack low", $realtime));
+    req_rises++;
+  end
+  req_was = (dut.req === 1'b1);
+  ack_was = (dut.ack_ref === 1'b1);
+end
+
+// clk_1g stops 10 cycles into a dwell of a scan and runs again 300 cycles later,
+// all within one burst, so the clk_1g side is never reset in between
+task automatic case_dwell_stall();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] status;
+  real t_req, t_done, t_restart, t_answer;
+  int failed_polls, rises;
+  bit stalled_done, stalled_ok, next_ok, answered;
+  nominal(codes);
+  set_ctrl(TRAFFIC);
+  req_was = 1'b0;
+  ack_was = 1'b0;
+  req_rises = 0;
+  req_watch = 1'b1;
+  answered = 1'b0;
+  fork
+    send_burst(10.0, 0.0, LONG_PAYLOAD, 1'b0, no_flips, result);
+    begin
+      request_scan(1'b0);
+      do @(negedge ref_clk);
+      while (!(dut.req === 1'b1 && dut.u_measure.mode_q === MODE_DWELL) && burst);
+      t_req = $realtime;
+      cycles(10);
+      @(negedge clk_1g_logic);
+      clk_1g_stop = 1'b1;
+      case_step = "stalled dwell";
+      do @(negedge ref_clk); while (dut.u_scan.measure_done !== 1'b1 && $realtime - t_req < 400.0 * REF_PERIOD);
+      t_done = $realtime;
+      stalled_done = (dut.u_scan.measure_done === 1'b1);
+      stalled_ok = (dut.measure_ok === 1'b1);
+      cycles(2);
+      check(stalled_done && !stalled_ok, "stalled dwell: no done with ok low");
+      // the window, then the wait for ack
+      check(t_done - t_req >= (48 + HANDSHAKE_LIMIT) * REF_PERIOD
+            && t_done - t_req <= (48 + HANDSHAKE_LIMIT + 4) * REF_PERIOD,
+            $sformatf("stalled dwell ended %.0f cycles after req rose", (t_done - t_req) / REF_PERIOD));
+      check(dut.scan_active === 1'b0 && dut.u_scan.short === 1'b1, "stalled dwell: scan not failed short");
+      check(trims_at(codes), "stalled dwell: trims not back at their calibrated codes");
+
+      // the polls that follow fail within their limit while clk_1g is stopped
+      failed_polls = 0;
+      for (int i = 0; i < 300; i++) begin
+        @(negedge ref_clk);
+        if (dut.u_sequencer.measure_done === 1'b1) begin
+          if (dut.measure_ok === 1'b1) fail("a poll answered ok with clk_1g stopped");
+          else failed_polls++;
+        end
+      end
+      check(failed_polls >= 4, $sformatf("%0d failed polls in 300 cycles with clk_1g stopped", failed_polls));
+
+      // the next request after the restart waits for ack and ends ok
+      @(negedge clk_1g);
+      clk_1g_stop = 1'b0;
+      t_restart = $realtime;
+      rises = req_rises;
+      do @(negedge ref_clk);
+      while (!(dut.u_sequencer.measure_done === 1'b1 && req_rises > rises) && $realtime - t_restart < 400.0 * REF_PERIOD);
+      t_answer = $realtime;
+      answered = (dut.u_sequencer.measure_done === 1'b1);
+      next_ok = (dut.measure_ok === 1'b1);
+      check(answered && next_ok, "first poll after the restart not answered ok");
+      check(burst, "burst ended before the first poll after the restart");
+    end
+  join
+  req_watch = 1'b0;
+  reg_read(STATUS, status);
+  check(status[9:0] == 10'h201, $sformatf("status 0x%03h, want 0x201 (done, scan_short)", status[9:0]));
+  case_note = $sformatf("stalled dwell ended %.0f cycles after req rose, %0d polls failed in 300 cycles, next poll ok %.0f cycles after the restart",
+                        (t_done - t_req) / REF_PERIOD, failed_polls, (t_answer - t_restart) / REF_PERIOD);
+  // the votes of the stalled stretch are lost, so centre is no longer the trained one
+  lane_state = PERTURBED;
+endtask
+
 // clk_1g stops 300 cycles into the first band count of bring-up
 task automatic case_measure_stall();
   codes_t codes;
@@ -346,4 +433,5 @@ endtask
 `BENCH_CASE(62, "scan_poll_tie", case_scan_poll_tie())
 `BENCH_CASE(63, "scan_short", case_scan_short())
 `BENCH_CASE(64, "measure_stall", case_measure_stall())
+`BENCH_CASE(66, "dwell_stall", case_dwell_stall())
 `BENCH_CASE(65, "step_timeout", case_step_timeout())
