@@ -1093,3 +1093,41 @@ Logic bench on the characterised set
   otherwise; the PRBS7 figures already average over both, so the model may
   count part of that difference twice, and the weights are only as good as
   that split. They were derived at tt.
+
+Margin scan and measurement engine
+----------------------------------
+
+Full-range eye without self-test
+  A dwell with no checked word returned zero errors, so a scan with self-test
+  off stepped both data trims from rail to rail in live traffic and reported
+  -128 to +127 with ``scan_clipped`` (Design review, fourth review, finding 26).
+  A scan now needs the checker's lock, brought to ``ref_clk`` through a
+  synchroniser, within 64 reference cycles of the burst, or it is refused with
+  ``scan_refused``. The clk_1g side counts only words that the locked checker
+  took and returns a full-dwell flag with the count, and a dwell short of 64
+  such words, a failed handshake or a burst end fails the scan with
+  ``scan_short`` and the calibrated codes. An unlocked word no longer counts as
+  16 errors, because that turned a checker that lost lock into an eye edge.
+
+Scan and vote poll in the same cycle
+  The engine's start was a mux on ``scan_active``, and the sequencer polled
+  whenever the engine was idle. A scan request that was pending during a poll
+  went active in the poll's done cycle, which is exactly when the sequencer
+  asked for the next poll. That poll's start was dropped, and the sequencer then
+  took the first dwell's error count as a vote sum. The logic bench's
+  scan_poll_tie case failed this way ("asked for mode 3 and took the answer of
+  mode 2") with the mux put back on a copy. ``rx_digital`` now grants one client
+  at a time, holds the other's start until the engine is idle (the scan wins a
+  tie), and gives done and abort only to the owner.
+
+Stale handshake after a clk_1g stall
+  With ``clk_1g`` stopped inside a burst, the clk_1g side keeps ``ack`` low
+  from the request it was serving, and the lane is not reset because ``wake``
+  stays high. The next request raised ``req`` at once, so when the clock came
+  back the counter could see no rising ``req`` and go on from the old count, and
+  a request that ended on a stale high ``ack`` could load the last result and
+  its errors a second time. ``req`` now rises only when ``ack`` is high (the counter
+  resets with ``ack`` high, so a fresh lane qualifies), a request that finds
+  ``ack`` low for 64 cycles ends with ok low, and only a handshake that the
+  clk_1g side took up loads a result. The dwell_stall case failed with the
+  earlier engine on a copy ("req rose with ack low") and passes now.

@@ -100,7 +100,7 @@ Writes to read-only registers are ignored.
      - 0
    * - 0x2C
      - ``status``
-     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] unreachable, [7] busy
+     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] unreachable, [7] busy, [8] ``scan_refused``, [9] ``scan_short``
      - RO
      - 0
    * - 0x30
@@ -120,13 +120,36 @@ Writes to read-only registers are ignored.
      - 0
 
 A write of ``ctrl`` with bit 0 set starts bring-up at the next moment the lane
-is asleep, and clears every status bit except ``scan_clipped``. ``busy`` is
+is asleep, and clears every status bit except the three scan bits, which the
+next scan clears when it starts or is refused. ``busy`` is
 high during bring-up, re-centring, a band walk, the hand-off at the end of a
 burst and a margin scan. ``irq`` rises when bring-up ends (done or failed) and
 when ``unreachable`` is set, and falls when ``status`` is read. Software may
 write the codes at any time, but bring-up overwrites them. ``gear_at`` and
 the self-test bits must be written while no burst is running, because they cross
 into ``clk_1g`` bit by bit.
+
+Measurement engine
+------------------
+
+Every count, trial, vote poll and dwell goes through one engine, ``rx_measure``
+on ``ref_clk`` and ``rx_freq_counter`` on ``clk_1g``. A request waits its settle
+time, raises ``req`` once ``ack`` is high, holds it for its window and until
+``ack`` has gone low, drops it and waits for ``ack`` to rise with the result. The
+clk_1g side idles with ``ack`` high, also in reset, so a high ``ack`` means that
+the last handshake is closed. Each of the three waits on ``ack`` (before
+``req`` rises, for ``ack`` low in the window, for ``ack`` high after it) is
+limited to 64 reference cycles, and a request that runs out ends with ok low.
+Only a handshake that the clk_1g side took up loads its result, so a stopped
+clock never delivers the previous result twice.
+
+Two clients share the engine, the sequencer and the margin scan. ``rx_digital``
+grants the engine to one start at a time when it is idle, holds the other
+client's start until the engine is free again, and passes done and abort only
+to the client that owns the request. The scan wins a tie, so a vote poll can
+wait one dwell (about 60 cycles). In the logic bench's scan_poll_tie case the
+scan's first step meets a poll in the same cycle, the poll runs first, and all
+201 polls and 147 dwells of the burst are answered in the mode they asked for.
 
 Counts and their units
 ----------------------
@@ -150,9 +173,17 @@ Bring-up
 
 A start runs four steps with ``preset`` high, so the pump is off and C1 follows
 the centring DAC. Each step has its own step timer against ``timeout``, and each
-measurement waits at most 64 reference cycles for the other clock domain, so a
-VCO that never starts or a stopped ``clk_1g`` ends the step with its time-out
-flag and ``irq``, never a hang. After a band or centre change, and after
+measurement waits at most 64 reference cycles at each of its three waits for the
+other clock domain (see Measurement engine), so a VCO that never starts or a
+stopped ``clk_1g`` ends the step with its time-out flag and ``irq``, never a
+hang. For example, the logic bench's measure_stall case stops ``clk_1g`` 300
+cycles into the first band count. The count ends with ok low 1089 cycles after
+``req`` rose (the 1024-cycle window and the 64-cycle wait for ``ack``), the
+status reads 0x002 with band 0 and centre 128 left, and the next bring-up
+counts band 0 to within a count of the model's VCO. With ``timeout`` at 4500
+the band search instead ends in the count of band 3, 4502 cycles after
+``wake`` rose, with status 0x002 and every other code at its reset value
+(step_timeout case). After a band or centre change, and after
 ``wake`` rises, we wait 256 reference cycles (1.02 us) before counting, which
 covers the DAC's 200 ns settling with room for a 90 mV step.
 
@@ -400,13 +431,24 @@ the handshake continuously in a burst, so ``errors`` trails the checker by about
 The margin scan starts on ``ctrl`` bit 5 and waits for a burst. Both data trims
 step together away from their calibrated codes, one code a step. Each step
 settles 8 reference cycles and then dwells 64 words (1024 bits) with the
-checker, a word of an unlocked checker counting as 16 errors. The scan goes up
+checker, counting only words that the locked checker took. The scan goes up
 until a dwell sees errors, then down from the calibrated codes, and reports the
 last error-free offsets in ``scan_high`` and ``scan_low``, for example +20 and
 -25. A step that would take either trim past +127 or -128 ends that direction
 there, never wraps, and sets ``scan_clipped``. The calibrated codes come back
-when the scan ends. A burst that ends during a scan abandons it and leaves the
-previous results.
+when the scan ends. On a nominal lane at tt the scan read -71 to +74 codes,
+about 150 steps of 63 reference cycles each.
+
+A scan needs a locked checker, whose lock flag reaches ``ref_clk`` through a
+synchroniser. The checker locks within a few words of the preamble, so a scan
+waits up to 64 reference cycles of the burst for it and is otherwise refused
+with ``scan_refused`` and no trim moved. With self-test off that happens 66
+cycles after the request on the logic bench (scan_refused case). A dwell that
+checked fewer than 64 words, a dwell whose handshake failed and a burst that
+ends during the scan all fail it with ``scan_short``. The trims then return to
+their calibrated codes and ``scan_low`` and ``scan_high`` keep the previous
+results. In the scan_short case a burst end and self-test switched off in the
+middle of a scan (the scan failed 22 cycles later) both leave status 0x201.
 
 Timing constants
 ----------------
@@ -437,6 +479,8 @@ Timing constants
      - 18 at tracking gain, 54 at acquisition gain
    * - Margin-scan dwell
      - 64 words after an 8-cycle settle, within a 48-cycle window
+   * - Margin scan's wait for the checker's lock in a burst
+     - 64 reference cycles
    * - ``gear_at`` at reset, and ``track`` after the first preamble edge on the model
      - 4, 10.5 to 12.5 UI
 
@@ -470,7 +514,7 @@ that the self-checking bench must run for each.
      - Centring with the detector stuck at UP and at DN.
    * - Bring-up and every count end with a time-out, never a hang, when ``clk_1g`` stops or the VCO cannot reach 4 GHz.
      - Each bring-up step has a timer against ``timeout``, each handshake phase a 64-cycle limit, and band search fails when no band is within 8 % at mid-code.
-     - A calibration that cannot succeed, on the model.
+     - A calibration that cannot succeed, on the model. ``clk_1g`` stopped in a band count and in a dwell, and a band search held past a short ``timeout``.
    * - Kvco is measured to about 1 % and the pump current set within +-10 % of its target.
      - Counts over 2048 cycles 64 codes apart, and the 4-bit gain in 2 uA steps chosen by exact integer comparison.
      - The model's Kvco swept from 1.5 to 2.5 GHz/V, checking the trained step.
@@ -480,6 +524,9 @@ that the self-checking bench must run for each.
    * - The margin scan stops at the ends of the trim range, never wraps, and sets ``status.scan_clipped``.
      - Each step is checked on both data slicers before it is taken.
      - A data slicer 60 mV off on the fast-corner eye, which must give either the flag or the right height.
+   * - A scan is refused unless the checker is locked, and a dwell that checked fewer than 64 words fails it (Design review, fourth review, finding 26).
+     - The synchronised lock flag gates the start, and the clk_1g side returns a full-dwell flag with each dwell.
+     - A scan with self-test off, and scans cut by a burst end and by self-test switched off.
 
 Verification so far
 -------------------
@@ -498,7 +545,7 @@ Verilog, drives every input unknown and then random (seed 1) through reset and
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 21 cases. Its transmitter holds a run of zeros between
+line for each of its 27 cases. Its transmitter holds a run of zeros between
 bursts. The gear-shift and burst figures above come from it. The Verilator
 build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.
