@@ -141,7 +141,12 @@ the last handshake is closed. Each of the three waits on ``ack`` (before
 ``req`` rises, for ``ack`` low in the window, for ``ack`` high after it) is
 limited to 64 reference cycles, and a request that runs out ends with ok low.
 Only a handshake that the clk_1g side took up loads its result, so a stopped
-clock never delivers the previous result twice.
+clock never delivers the previous result twice. In the logic bench's
+dwell_stall case ``clk_1g`` stops 10 cycles into a dwell inside a burst, where
+the lane is not reset. The dwell ends with ok low 113 cycles after ``req`` rose
+and fails the scan, the vote polls after it end with ok low within 66 cycles
+each, and the first poll after the clock returns waits for ``ack`` and is
+answered ok 11 cycles later.
 
 Two clients share the engine, the sequencer and the margin scan. ``rx_digital``
 grants the engine to one start at a time when it is idle, holds the other
