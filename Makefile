@@ -3,10 +3,17 @@ CORNER ?= tt
 RUNS ?= build/runs
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: deps model lane rtl reset flow layout budget crossed phases wires drift jitter lint test check signoff plots clean
+.PHONY: deps params model lane rtl reset flow layout budget crossed phases wires drift jitter lint test check signoff plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The logic bench's typical parameter set, characterised at tt with the digest of its sources.
+# PARAMS_JOBS ngspice runs at once.
+PARAMS_JOBS ?= 1
+
+params: deps
+	NARVO_JOBS=$(PARAMS_JOBS) $(PYTHON) scripts/params_digest.py regenerate --dir $(RUNS)/params
 
 model: deps
 	$(PYTHON) scripts/lane.py --bench model --corner $(CORNER) --dir $(RUNS)/model
