@@ -129,13 +129,15 @@ task automatic case_offset_range();
   codes_t codes;
   bit d0_only[4] = '{1, 0, 0, 0};
   start_fresh();
-  model.knob_offset_d0_v = 0.6;
+  // The threshold table is held at the end of its characterisation span beyond the codes
+  // that reach it, so the offset is put 0.2 V past the top of the table.
+  model.knob_offset_d0_v = slicer_offset_v + ctle_offset_v + trim_v(127) + 0.2;
   set_ctrl(TRAFFIC);
   bring_up(status);
   check(status[OFFSET_RANGE], $sformatf("status 0x%02h, offset_range clear", status[7:0]));
   check(status[3:1] == 0, $sformatf("time-out bits %03b", status[3:1]));
   read_codes(codes);
-  // a threshold 0.6 V high needs the most positive trim, which lowers it most
+  // a threshold beyond reach needs the most positive trim, which lowers it most
   check(codes.trims[0] == 127, $sformatf("trim_d0 %0d, want 127", codes.trims[0]));
   check_trims(codes, d0_only);
   case_note = codes_text(codes);
@@ -217,7 +219,9 @@ task automatic case_arrival_sweep();
 endtask
 
 // clk_1g rising just after and just before the reference edge at which preset falls,
-// two bursts in a row each time with burst low for one reference cycle between them
+// two bursts in a row each time with burst low for one reference cycle between them.
+// The phase is taken from the rise nearest the fall, because the pump's first pulses
+// move the VCO by over 100 MHz at once and so stretch the first period after it.
 task automatic case_sync_extremes();
   codes_t codes;
   burst_t result;
@@ -230,12 +234,12 @@ task automatic case_sync_extremes();
     string label = $sformatf("burst %0d at %.0f ps", i + 1, wanted[i]);
     if (i % 2 == 0) cycles(50);
     send_burst(arrivals[i], phases[i], PAYLOAD, 1'b0, no_flips, result, wanted[i], i % 2 == 1);
-    check(result.clk_phase_ps > wanted[i] - 20.0 && result.clk_phase_ps < wanted[i] + 20.0,
-          $sformatf("%s: clk_1g rose %.0f ps after preset fell", label, result.clk_phase_ps));
+    check(result.clk_held_ps > wanted[i] - 20.0 && result.clk_held_ps < wanted[i] + 20.0,
+          $sformatf("%s: clk_1g at %.0f ps after preset fell", label, result.clk_held_ps));
     check_timing(result, label, i % 2 == 0);
     check(locked(result), {label, " did not lock: ", burst_text(result)});
-    if (result.clk_phase_ps < low) low = result.clk_phase_ps;
-    if (result.clk_phase_ps > high) high = result.clk_phase_ps;
+    if (result.clk_held_ps < low) low = result.clk_held_ps;
+    if (result.clk_held_ps > high) high = result.clk_held_ps;
   end
   case_note = $sformatf("clk_1g %.0f to %.0f ps after the edge at which preset fell", low, high);
 endtask
@@ -275,9 +279,13 @@ task automatic case_burst_during_recentre();
   check(value == 0, $sformatf("errors register %0d", value));
 endtask
 
-// Drift after training: -2 % supply and 40 C hotter. Without re-centring the drifted burst
-// must fail, which shows that the drift is large enough for the cases after it to mean
-// something.
+// Drift after training: -2 % supply and 40 C hotter or colder, whichever moves the VCO the
+// same way as the supply does. Without re-centring the drifted burst must fail, which shows
+// that the drift is large enough for the cases after it to mean something.
+function automatic real drift_temp_c();
+  return (narvo_model_pkg::vco_supply_slope * narvo_model_pkg::vco_temp_slope_per_c > 0.0) ? -40.0 : 40.0;
+endfunction
+
 task automatic case_drift_no_recentre();
   codes_t codes;
   burst_t result;
@@ -285,7 +293,7 @@ task automatic case_drift_no_recentre();
   reg_write(RECENTRE_PERIOD, 1500);
   set_ctrl(TRAFFIC);
   model.knob_vdd_rel = -0.02;
-  model.knob_temp_delta_c = 40.0;
+  model.knob_temp_delta_c = drift_temp_c();
   case_step = "sleep with drift";
   cycles(6000);
   send_burst(12.0, -0.2, PAYLOAD, 1'b0, no_flips, result);
@@ -308,7 +316,7 @@ task automatic case_drift_recentre();
     nominal(codes);
     start_centre = codes.centre_code;
     model.knob_vdd_rel = -0.02;
-    model.knob_temp_delta_c = 40.0;
+    model.knob_temp_delta_c = drift_temp_c();
   end
   reg_write(RECENTRE_PERIOD, 1500);
   set_ctrl(TRAFFIC | (1 << RECENTRE));
@@ -352,7 +360,7 @@ task automatic case_drift_close_bursts();
   for (int i = 1; i <= 8; i++) begin
     int step = (i <= 4) ? i : 4;
     model.knob_vdd_rel = back ? -0.02 + 0.005 * step : -0.005 * step;
-    model.knob_temp_delta_c = back ? 40.0 - 10.0 * step : 10.0 * step;
+    model.knob_temp_delta_c = drift_temp_c() * (back ? 1.0 - 0.25 * step : 0.25 * step);
     cycles(800);
     send_burst(4.0 * i, 0.1 * (i % 5) - 0.2, 1016, 1'b0, no_flips, result);
     read_errors(value);

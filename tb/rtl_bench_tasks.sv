@@ -100,7 +100,7 @@ task automatic cycles(int count);
 endtask
 
 // time stamps
-real t_clk_after_preset;
+real t_clk_after_preset, t_clk_before_preset, t_clk_last;
 bit clk_pending;
 real t_wake_rise, t_preset_fall, t_preset_rise, t_track_rise, t_track_fall;
 real vco_at_preset_fall;
@@ -113,6 +113,7 @@ always @(posedge wake) begin
 end
 always @(negedge preset) begin
   t_preset_fall = $realtime;
+  t_clk_before_preset = t_clk_last;
   vco_at_preset_fall = model.vco_hz;
   clk_pending = 1'b1;
 end
@@ -126,6 +127,7 @@ always @(posedge irq) irq_rises++;
 always @(posedge clk_1g) begin
   if (clk_pending) t_clk_after_preset = $realtime;
   clk_pending = 1'b0;
+  t_clk_last = $realtime;
 end
 
 // eye of the model at the data samples, by the slicer's own decision
@@ -435,6 +437,7 @@ typedef struct {
   int bit_errors;           // self-synchronised PRBS mismatches among them
   int ones;
   real clk_phase_ps;        // first clk_1g rise after preset fell
+  real clk_held_ps;         // the same rise had the VCO held its frequency at preset fall
   bit saw_preset, saw_track;
   int model_acquisition;    // transitions the model's pump took at acquisition gain
   int replay_acquisition;   // transitions the logic's replay of the gear timer marked so
@@ -616,6 +619,12 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   result.track_ui = (t_track_rise - first_edge) / UI;
   t_first_edge = first_edge;
   result.clk_phase_ps = t_clk_after_preset - t_preset_fall;
+  // from whichever rise is nearer the fall, because the pump moves the VCO after it
+  // and the bench's rotation before it
+  if (t_clk_after_preset - t_preset_fall < t_preset_fall - t_clk_before_preset)
+    result.clk_held_ps = result.clk_phase_ps;
+  else
+    result.clk_held_ps = t_clk_before_preset + 4.0e12 / vco_at_preset_fall - t_preset_fall;
   gain_watch = 1'b0;
   result.model_acquisition = model_acquisition;
   result.replay_acquisition = replay_acquisition;
