@@ -1093,3 +1093,43 @@ Logic bench on the characterised set
   otherwise; the PRBS7 figures already average over both, so the model may
   count part of that difference twice, and the weights are only as good as
   that split. They were derived at tt.
+
+
+Typical parameter set
+---------------------
+
+Set older than the blocks
+  The logic bench ran on a tt set characterised before the pump, the VCO table
+  and the trims had been reworked, so its cases were judged on blocks that no
+  longer existed (Design review, fourth review, finding 28). The set is now made
+  by ``make params``, and its header carries a digest of every file the
+  characterisation reads, which a test compares with the checkout. The fresh
+  set (``make params`` at tt on commit ecbfde2, 272 CPU seconds) differs from
+  the old one mainly in the pump's charge per decision (up to 60 % higher for a
+  transition in the preamble), the VCO table (up to 21 %), the VCO's
+  temperature slope (+0.053 %/C against -0.048 %/C) and the trim reach (past
+  +-0.8 V from code +-96, against +-0.36 V at the ends before).
+
+Case premises on the fresh set
+  Three cases no longer set up what they test, and each was mended without a
+  change to its pass mark. In sync_extremes the pump's first pulses move the
+  VCO by about -138 MHz at once, which stretched the period after ``preset``
+  fell to 1012 ps, so the placed clock phase is now read at the rise nearest
+  the fall. The drift cases lowered the supply 2 % and heated 40 C, and on the
+  fresh VCO the two cancelled (the burst locked 15.6 MHz off), so the
+  temperature now moves the way that adds, which gives -152 MHz. offset_range
+  used a 0.6 V offset, which the fresh trims reach, so the offset is now 0.2 V
+  past the top of the threshold table.
+
+Vote weights from the earlier pump
+  ``rx_votes`` weighs each decision by constants taken from the earlier pump
+  tables (late 63, early 65, after a transition 82 and 84, no transition 3, in
+  1/64 of a tracking vote). The fresh tracking tables at code 7 give 64, 63, 88,
+  80 and 0, so a locked burst reads a net vote that grows with its length. On
+  the fresh set drift_close_bursts ends 12.3 MHz off against 5 MHz, and the
+  280,000-bit margin-scan burst moves ``centre`` past the DAC's end, so a band
+  walk starts and the sequencer is still busy 400 cycles later. With the fresh
+  weights put into a copy of ``rx_votes`` by hand, both cases pass
+  (3.7 MHz, and a scan height 19.6 % under the model's eye against the 20 %
+  bound). The weights are not changed here, because the centre update that
+  uses them is being replaced (Design review, finding 33).

@@ -365,8 +365,9 @@ cycles in sleep, and every ``recentre_period`` of them it raises ``wake`` with
 is 128 units of 15.26 kHz, so ``centre`` moves by
 round(128 * (2048 - count) / ``kvco``) in one step. The logic bench's
 drift_recentre case trains on the model at tt, then lowers the supply 2 % and
-moves the temperature 40 C, and the burst after re-centring must lock with no
-payload error. A burst that
+moves the temperature 40 C the way that adds to the supply's drift (colder on
+the present set, whose VCO speeds up with heat), and the burst after
+re-centring must lock with no payload error. A burst that
 arrives during the count aborts it and leaves every code as it was, and the
 burst starts at once because ``wake`` is already high.
 
@@ -498,7 +499,13 @@ Verilog, drives every input unknown and then random (seed 1) through reset and
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 21 cases. Its transmitter holds a run of zeros between
+line for each of its 21 cases. It reads the typical parameter set
+``tests/cases/model_params_tt.txt``, which ``make params`` makes from a tt
+characterisation. The set's header holds a digest of the netlists, decks and
+scripts that the characterisation read (the list is ``SOURCES`` in
+``scripts/params_digest.py``), and ``tests/test_params_digest.py`` fails and
+names the files when the checkout's differ, so a change of a block means
+running ``make params`` again. Its transmitter holds a run of zeros between
 bursts. The gear-shift and burst figures above come from it. The Verilator
 build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.
