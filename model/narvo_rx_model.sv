@@ -28,6 +28,8 @@ module narvo_rx_model (
   real knob_offset_d0_v = 0.0, knob_offset_d180_v = 0.0;
   real knob_offset_e90_v = 0.0, knob_offset_e270_v = 0.0;
   int  knob_pd_stuck = 0;
+  // UP charge over DN charge minus one, split evenly between the two
+  real knob_pump_mismatch = 0.0;
   // data that D0 and D180 hand on is read this far after their clock
   real knob_data_offset_ui = 0.0;
 
@@ -206,6 +208,7 @@ module narvo_rx_model (
         if (have_data && !preset) begin
           charge = u_pump.charge(last_data, last_edge, bit_now, gear_track | track_force, cp_gain,
                                  knob_pd_stuck, kind == 2 ? 0 : 1);
+          charge *= charge > 0.0 ? 1.0 + 0.5 * knob_pump_mismatch : 1.0 - 0.5 * knob_pump_mismatch;
           ready = now + clk_to_q_s;
           u_vco.push(edge_at + loop_delay_s > ready ? edge_at + loop_delay_s : ready, charge);
         end

@@ -8,10 +8,7 @@
 // shift itself is the macro's, which takes gear_at and track_force from here.
 module rx_digital (
   input  logic        ref_clk,
-  // The assertions' disable iff samples rst_n, which Verilator takes for a synchronous use.
-  /* verilator lint_off SYNCASYNCNET */
   input  logic        rst_n,
-  /* verilator lint_on SYNCASYNCNET */
   input  logic        burst,
   // APB slave on ref_clk
   input  logic        psel,
@@ -27,6 +24,7 @@ module rx_digital (
   output logic        word_valid,
   output logic        word_clk,
   output logic        irq,
+  output logic        ready,
   // macro controls and codes
   output logic        wake,
   output logic        preset,
@@ -48,6 +46,13 @@ module rx_digital (
   localparam logic [1:0] DWELL = 2'd2;
   localparam logic [12:0] DWELL_WINDOW = 13'd48;   // 64 words need 32 cycles, plus the handshake
   localparam logic [8:0]  DWELL_SETTLE = 9'd8;
+
+  // reset, released on ref_clk
+  logic [1:0]  reset_sync;
+  // The assertions' disable iff samples ref_rst_n, which Verilator takes for a synchronous use.
+  /* verilator lint_off SYNCASYNCNET */
+  logic        ref_rst_n;
+  /* verilator lint_on SYNCASYNCNET */
 
   // registers
   logic        start, sleep, self_test, prbs31, recentre_enable, scan_start;
@@ -91,8 +96,17 @@ module rx_digital (
   logic [4:0]  mismatches;
   logic signed [19:0] votes;
 
+  // Reset asserts at once and releases on the second ref_clk edge, so every flop of the
+  // reference domain leaves reset on the same edge. The clk_1g domain keeps its own
+  // release in rx_cdc.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign ref_rst_n = reset_sync[1];
+
   rx_apb_regs u_regs (
-    .ref_clk, .rst_n,
+    .ref_clk, .rst_n(ref_rst_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .start, .sleep, .self_test, .prbs31, .recentre_enable, .scan_start,
     .gear_at, .track_force(force_bit), .preamble_seen, .recentre_period, .timeout,
@@ -104,19 +118,19 @@ module rx_digital (
   );
 
   rx_sequencer u_sequencer (
-    .ref_clk, .rst_n, .burst,
+    .ref_clk, .rst_n(ref_rst_n), .burst,
     .start, .sleep, .recentre_enable, .recentre_period, .timeout, .scan_active,
     .write_band, .write_centre, .write_cp_gain, .write_trim, .write_data(pwdata[7:0]),
     .wake, .preset, .pump_run, .cal_short, .band, .centre, .cp_gain,
     .trim_d0(cal_d0), .trim_d180(cal_d180), .trim_e90, .trim_e270,
-    .status(sequencer_status), .irq_event, .in_burst,
+    .status(sequencer_status), .irq_event, .in_burst, .ready,
     .measure_start(sequencer_start), .measure_mode(sequencer_mode), .measure_slicer(sequencer_slicer),
     .measure_window(sequencer_window), .measure_settle(sequencer_settle), .measure_abort(sequencer_abort),
     .measure_busy, .measure_done, .measure_ok, .measure_result(result_ref)
   );
 
   rx_margin_scan u_scan (
-    .ref_clk, .rst_n, .start(scan_start), .allowed(in_burst),
+    .ref_clk, .rst_n(ref_rst_n), .start(scan_start), .allowed(in_burst),
     .cal_d0, .cal_d180, .active(scan_active), .scan_d0, .scan_d180,
     .measure_start(scan_start_measure), .measure_abort(scan_abort),
     .measure_busy, .measure_done, .measure_ok, .measure_errors(result_ref[15:0]),
@@ -125,8 +139,8 @@ module rx_digital (
 
   // Tracking gain for the margin scan and when software asks for it, never with
   // preset high, where the macro clears track.
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) force_q <= 1'b0;
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) force_q <= 1'b0;
     else force_q <= force_bit | scan_active;
 
   assign track_force = force_q & ~preset;
@@ -142,14 +156,14 @@ module rx_digital (
   assign measure_settle = scan_active ? DWELL_SETTLE : sequencer_settle;
 
   rx_measure u_measure (
-    .ref_clk, .rst_n, .start(measure_start), .mode(measure_mode), .window(measure_window),
+    .ref_clk, .rst_n(ref_rst_n), .start(measure_start), .mode(measure_mode), .window(measure_window),
     .settle(measure_settle), .abort(measure_abort), .ack(ack_ref),
     .req, .mode_q(req_mode), .capture, .busy(measure_busy), .done(measure_done), .ok(measure_ok),
     .fresh(measure_fresh)
   );
 
   rx_cdc u_cdc (
-    .ref_clk, .rst_n, .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
+    .ref_clk, .rst_n(ref_rst_n), .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
     .self_test, .prbs31, .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
     .errors_ref, .preamble_seen,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,

@@ -1,13 +1,14 @@
 `timescale 1ps/1fs
-// Sequencer: bring-up, burst timing, centre moves and re-centring
+// Sequencer: bring-up, burst timing, centre moves, re-centring and the band walk
 //
 // Bring-up searches the band, centres the DAC, trains the pump gain from a Kvco
 // measurement and calibrates the four slicer offsets, with every count made by the
 // measurement engine. In a burst, the edge that samples burst high raises wake and
 // the next drops preset, whatever the sequencer was doing after the last burst.
-// Centre follows the burst's net votes while the burst runs and once more when it
-// ends, and in a long sleep we re-centre against ref_clk. A move past an end of
-// the DAC walks to the adjacent band.
+// After each burst, and every recentre_period in a long sleep, we count the VCO at
+// centre and move centre by the error over the trained step per code. A move that
+// would leave the codes where ctrl lies in 0.25 to 0.44 V walks to the adjacent
+// band, and ready is low while C1 follows a large move of the codes.
 module rx_sequencer (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -41,6 +42,7 @@ module rx_sequencer (
   output logic [6:0]  status,      // busy, unreachable, offset_range, offset, centring and band time-outs, done
   output logic        irq_event,
   output logic        in_burst,
+  output logic        ready,
   // measurement engine
   output logic        measure_start,
   output logic [1:0]  measure_mode,
@@ -59,6 +61,7 @@ module rx_sequencer (
   // timing, in reference cycles
   localparam logic [8:0]  SETTLE_VCO  = 9'd256;   // after any band or centre change, and after wake
   localparam logic [8:0]  SETTLE_TRIM = 9'd8;
+  localparam logic [8:0]  SETTLE_POST = 9'd64;    // C1 back on the DAC after preset rises
   localparam logic [12:0] WINDOW_COARSE = 13'd1024;
   localparam logic [12:0] WINDOW_GAIN   = 13'd2048;
   localparam logic [12:0] WINDOW_FINE   = 13'd4096;
@@ -69,6 +72,15 @@ module rx_sequencer (
   localparam logic [15:0] TARGET_COARSE = 16'd2048;
   localparam logic [15:0] TARGET_FINE   = 16'd8192;
   localparam logic [15:0] BAND_REACH    = 16'd163;    // 8 % of 2048
+
+  // centre codes where ctrl lies between 0.25 and 0.44 V, from the DAC table at tt
+  localparam logic [7:0]  CODE_LOW  = 8'd28;
+  localparam logic [7:0]  CODE_HIGH = 8'd173;
+
+  // A band step moves C1 by up to 0.17 V, which the DAC follows in about 0.2 us.
+  localparam logic [7:0]  READY_CODES  = 8'd4;
+  localparam logic [6:0]  READY_CYCLES = 7'd64;
+  localparam logic [1:0]  WALK_COARSE_TRIES = 2'd3;
 
   // Kvco in units of 1/(8*2048*4 ns) = 15.26 kHz per DAC code. A count over 2048
   // reference cycles across 64 codes gives it directly.
@@ -81,9 +93,10 @@ module rx_sequencer (
   localparam logic [19:0] MAJORITY = 20'd32;          // ones of 64 decisions
 
   typedef enum logic [4:0] {
-    SLEEP, BURST_ARM, BURST, BURST_END, BURST_VOTES, MOVE_DIVIDE, MOVE_APPLY,
+    SLEEP, BURST_ARM, BURST, BURST_END, BURST_VOTES, POST_COUNT, POST_WAIT, MOVE_DIVIDE, MOVE_APPLY,
     BAND, BAND_WAIT, SAR, SAR_WAIT, FINE, FINE_WAIT, GAIN, GAIN_WAIT, GAIN_PICK,
-    OFFSET, OFFSET_WAIT, NEXT_SLICER, DONE, FAIL, RECENTRE, RECENTRE_WAIT
+    OFFSET, OFFSET_WAIT, NEXT_SLICER, DONE, FAIL, RECENTRE, RECENTRE_WAIT,
+    WALK_START, WALK_ESTIMATE, WALK_COUNT, WALK_WAIT, WALK_STEP, WALK_ABORT
   } state_t;
 
   typedef enum logic [1:0] {STEP_BAND, STEP_CENTRE, STEP_OFFSET} step_t;
@@ -98,10 +111,9 @@ module rx_sequencer (
   // search
   logic [7:0]  code;
   logic [2:0]  bit_index;
-  logic        second, check_end, first_trim, walking, walk_up, walk_pending;
+  logic        second, check_end, first_trim;
   logic [15:0] count_first, best_error;
-  logic [3:0]  best_band, saved_band;
-  logic [7:0]  saved_centre;
+  logic [3:0]  best_band;
   logic [1:0]  slicer;
   logic [15:0] step_timer, recentre_timer;
 
@@ -112,11 +124,28 @@ module rx_sequencer (
 
   // moves
   logic                divide_start, divide_done;
-  logic signed [26:0]  numerator, vote_numerator;
+  logic signed [26:0]  numerator;
   logic signed [9:0]   quotient;
   logic signed [10:0]  moved, base_moved;
   logic [7:0]          centre_base;
-  logic                polling, poll_moving;
+  logic [19:0]         last_error, numerator_size;
+
+  // band walk: each band's code from training or the last walk, else its band-search error
+  logic        walking, walk_up, walk_pending, walk_paused, walk_fine, walk_gain;
+  logic [1:0]  walk_tries;
+  logic [7:0]  band_code [16];
+  logic [15:0] band_known;
+  logic signed [11:0] band_error [16];
+  logic [3:0]  walk_best_band, band_next;
+  logic [7:0]  walk_best_centre;
+  logic [19:0] walk_best_error;
+  logic        walk_beyond, walk_past_low, walk_past_high;
+
+  // ready
+  logic [6:0]  ready_timer;
+  logic [3:0]  ready_band;
+  logic [7:0]  ready_centre;
+  logic        code_jump, ready_hold;
 
   // helpers
   logic [15:0] count, count_error_coarse, count_error_fine, first_error_fine;
@@ -125,8 +154,7 @@ module rx_sequencer (
   logic signed [16:0] delta;
   logic [23:0] gain_error;
   logic [7:0]  squelched, offset_code, fine_pick;
-  logic [15:0] fine_count;
-  logic        pinned;
+  logic signed [12:0] search_error;
 
   assign count = measure_result[15:0];
 
@@ -148,25 +176,39 @@ module rx_sequencer (
     gain_error = gain_product > GAIN_TARGET ? gain_product - GAIN_TARGET : GAIN_TARGET - gain_product;
     case (state)
       BAND, BAND_WAIT, SAR, SAR_WAIT, FINE, FINE_WAIT, GAIN, GAIN_WAIT, GAIN_PICK,
-      OFFSET, OFFSET_WAIT, NEXT_SLICER: bringup = !walking;
+      OFFSET, OFFSET_WAIT, NEXT_SLICER: bringup = !walk_gain;
       default:                          bringup = 1'b0;
     endcase
     timed_out  = bringup && step_timer >= timeout;
-    // fine pick and whether the walk is still pinned at the end it heads for
     fine_pick  = second && high_wins ? code + 8'd1 : code;
-    fine_count = !second ? count : high_wins ? count : count_first;
-    pinned     = walk_up ? fine_pick == 8'd255 && fine_count < TARGET_FINE
-                         : fine_pick == 8'd0 && fine_count > TARGET_FINE;
     // The search runs on an offset-binary threshold code, higher meaning a higher
     // threshold. The slicer's trim lowers its threshold as the code rises, so the code
     // sent is the inverse, x ^ 8'h7F, and the idle squelch moves it down.
     offset_code = ones_high ? trial : code;
     squelched   = (offset_code >= 8'd253 ? 8'hFF : offset_code + SQUELCH) ^ 8'h7F;
-    // one tracking-gain vote moves the VCO 18 units of 15.26 kHz
-    vote_numerator = ($signed({{7{measure_result[19]}}, measure_result}) <<< 4)
-                   + ($signed({{7{measure_result[19]}}, measure_result}) <<< 1);
     base_moved     = $signed({3'b000, centre_base}) + 11'(quotient);
+    numerator_size = numerator[26] ? 20'(-numerator) : 20'(numerator);
+    // band-search error at mid-code, held to 12 bits
+    search_error   = $signed({1'b0, count[11:0]}) - 13'sd2048;
+    if (count > 16'd4095) search_error = 13'sd2047;
+    if (search_error < -13'sd2047) search_error = -13'sd2047;
+    // the walk's next band and whether the last count leaves the window
+    band_next      = walk_up ? band + 4'd1 : band - 4'd1;
+    walk_past_low  = base_moved < $signed({3'b000, CODE_LOW});
+    walk_past_high = base_moved > $signed({3'b000, CODE_HIGH});
+    walk_beyond    = walk_up ? walk_past_high : walk_past_low;
+    // C1 follows a band step or a jump of more than a few codes
+    code_jump      = band != ready_band
+                   || (centre > ready_centre ? centre - ready_centre : ready_centre - centre) > READY_CODES;
+    case (state)
+      WALK_START, WALK_ESTIMATE, BAND, BAND_WAIT, SAR, SAR_WAIT, FINE, FINE_WAIT,
+      OFFSET, OFFSET_WAIT, NEXT_SLICER, DONE, FAIL: ready_hold = 1'b1;
+      GAIN, GAIN_WAIT, GAIN_PICK:                   ready_hold = 1'b1;
+      default:                                      ready_hold = 1'b0;
+    endcase
   end
+
+  assign ready = !ready_hold && !code_jump && ready_timer == '0;
 
   assign status   = {(state != SLEEP && state != BURST_ARM && state != BURST) || scan_active,
                      unreachable, offset_range, offset_timeout, centre_timeout, band_timeout, done};
@@ -209,11 +251,22 @@ module rx_sequencer (
       walking         <= 1'b0;
       walk_up         <= 1'b0;
       walk_pending    <= 1'b0;
+      walk_paused     <= 1'b0;
+      walk_fine       <= 1'b0;
+      walk_gain       <= 1'b0;
+      walk_tries      <= '0;
+      band_known      <= '0;
+      for (int b = 0; b < 16; b++) begin
+        band_code[b]  <= 8'd128;
+        band_error[b] <= '0;
+      end
+      walk_best_band   <= '0;
+      walk_best_centre <= '0;
+      walk_best_error  <= '0;
+      last_error      <= '0;
       count_first     <= '0;
       best_error      <= '0;
       best_band       <= '0;
-      saved_band      <= '0;
-      saved_centre    <= '0;
       slicer          <= '0;
       step_timer      <= '0;
       recentre_timer  <= '0;
@@ -226,8 +279,9 @@ module rx_sequencer (
       numerator       <= '0;
       moved           <= '0;
       centre_base     <= 8'd128;
-      polling         <= 1'b0;
-      poll_moving     <= 1'b0;
+      ready_timer     <= READY_CYCLES;
+      ready_band      <= 4'd8;
+      ready_centre    <= 8'd128;
       measure_start   <= 1'b0;
       measure_mode    <= FREQ;
       measure_slicer  <= '0;
@@ -241,6 +295,13 @@ module rx_sequencer (
       divide_start  <= 1'b0;
       if (start) start_pending <= 1'b1;
       if (step_timer != 16'hFFFF) step_timer <= step_timer + 16'd1;
+
+      // C1 settling after a large move
+      if (code_jump) begin
+        ready_timer  <= READY_CYCLES;
+        ready_band   <= band;
+        ready_centre <= centre;
+      end else if (ready_timer != '0) ready_timer <= ready_timer - 7'd1;
 
       // software writes, overridden below by the sequencer's own
       if (write_band)    band      <= write_data[3:0];
@@ -263,15 +324,18 @@ module rx_sequencer (
           default:     offset_timeout <= 1'b1;
         endcase
         state <= FAIL;
-      end else if (walking && burst &&
-                   (state == SAR || state == SAR_WAIT || state == FINE || state == FINE_WAIT)) begin
-        // a burst ends a band walk at once and leaves the codes as they were
+      end else if (burst && (state == WALK_COUNT || state == WALK_WAIT || state == WALK_STEP
+                             || (walk_gain && (state == GAIN || state == GAIN_WAIT || state == GAIN_PICK)))) begin
+        // A burst pauses the walk and runs on the codes C1 has settled to. The walk
+        // resumes with the interrupted count after it. The gain counts sit 32 codes
+        // away, so ready is low through them and a burst there is the link layer's fault.
         measure_abort <= 1'b1;
-        band          <= saved_band;
-        centre        <= saved_centre;
-        walking       <= 1'b0;
-        walk_pending  <= 1'b1;
-        state         <= BURST_ARM;
+        walk_paused   <= 1'b1;
+        if (walk_gain) begin
+          centre <= code;
+          second <= 1'b0;
+        end
+        state <= BURST_ARM;
       end else begin
         case (state)
           SLEEP: begin
@@ -288,7 +352,12 @@ module rx_sequencer (
               offset_timeout <= 1'b0;
               offset_range   <= 1'b0;
               unreachable    <= 1'b0;
+              trained        <= 1'b0;
+              band_known     <= '0;
+              walking        <= 1'b0;
               walk_pending   <= 1'b0;
+              walk_paused    <= 1'b0;
+              walk_gain      <= 1'b0;
               wake           <= 1'b1;
               band           <= 4'd0;
               centre         <= 8'd128;
@@ -300,14 +369,13 @@ module rx_sequencer (
               // E0
               wake  <= 1'b1;
               state <= BURST_ARM;
+            end else if (walk_paused) begin
+              wake <= 1'b1;
+              if (walk_gain) state <= GAIN;
+              else state <= WALK_COUNT;
             end else if (walk_pending) begin
-              walk_pending <= 1'b0;
-              wake         <= 1'b1;
-              walking      <= 1'b1;
-              band         <= walk_up ? band + 4'd1 : band - 4'd1;
-              code         <= '0;
-              bit_index    <= 3'd7;
-              state        <= SAR;
+              wake  <= 1'b1;
+              state <= WALK_START;
             end else if (recentre_enable && trained && recentre_timer >= recentre_period) begin
               recentre_timer <= '0;
               wake           <= 1'b1;
@@ -318,46 +386,25 @@ module rx_sequencer (
           // burst
           BURST_ARM: begin
             // E1
-            preset      <= 1'b0;
-            pump_run    <= 1'b1;
-            centre_base <= centre;
-            polling     <= 1'b0;
-            poll_moving <= 1'b0;
-            state       <= BURST;
+            preset   <= 1'b0;
+            pump_run <= 1'b1;
+            state    <= BURST;
           end
           BURST:
             if (!burst && sleep) begin
               preset   <= 1'b1;
               pump_run <= 1'b0;
               state    <= BURST_END;
-            end else begin
-              // Centre follows each poll's vote sum. The DAC is off C1 while preset
-              // is low, so the move lands when the burst ends, and a burst that
-              // follows before the last fetch is done still starts from it.
-              if (measure_done) begin
-                polling <= 1'b0;
-                if (polling && measure_ok && sleep && !poll_moving) begin
-                  numerator    <= vote_numerator;
-                  divide_start <= 1'b1;
-                  poll_moving  <= 1'b1;
-                end
-              end
-              if (poll_moving && divide_done && !divide_start) begin
-                poll_moving <= 1'b0;
-                if (base_moved >= 11'sd0 && base_moved <= 11'sd255) centre <= base_moved[7:0];
-              end
-              if (!scan_active && !measure_busy && !measure_start) begin
-                // keep the checker's errors flowing
-                measure_start  <= 1'b1;
-                measure_mode   <= VOTES;
-                measure_window <= WINDOW_VOTES;
-                measure_settle <= '0;
-                polling        <= 1'b1;
-              end
+            end else if (!scan_active && !measure_busy && !measure_start) begin
+              // keep the checker's errors flowing
+              measure_start  <= 1'b1;
+              measure_mode   <= VOTES;
+              measure_window <= WINDOW_VOTES;
+              measure_settle <= '0;
             end
 
-          // A burst sampled during the hand-off is E0 with wake already high, so we
-          // arm at once and leave the rest of the move to the votes polled so far.
+          // A burst sampled during the hand-off or the count after it is E0 with wake
+          // already high, so we arm at once and leave the codes as they are.
           BURST_END:
             if (burst) state <= BURST_ARM;
             else if (!measure_busy && !measure_start) begin
@@ -370,47 +417,152 @@ module rx_sequencer (
           BURST_VOTES:
             if (burst) state <= BURST_ARM;
             else if (measure_done) begin
+              if (walk_paused || walk_pending) state <= SLEEP;
+              else if (trained) state <= POST_COUNT;
+              else state <= SLEEP;
+            end
+
+          // The loop has left C1 where the data wanted it and the DAC now pulls it back
+          // to centre, so a count at centre gives the error that the burst saw.
+          POST_COUNT:
+            if (burst) state <= BURST_ARM;
+            else if (!measure_busy && !measure_start) begin
+              measure_start  <= 1'b1;
+              measure_mode   <= FREQ;
+              measure_window <= WINDOW_FINE;
+              measure_settle <= SETTLE_POST;
+              state          <= POST_WAIT;
+            end
+          POST_WAIT:
+            if (burst) begin
+              measure_abort <= 1'b1;
+              state         <= BURST_ARM;
+            end else if (measure_done) begin
               if (measure_ok) begin
-                numerator    <= vote_numerator;
+                numerator    <= 27'(($signed({11'd0, TARGET_FINE}) - $signed({11'd0, count})) <<< 5);
                 divide_start <= 1'b1;
+                centre_base  <= centre;
                 state        <= MOVE_DIVIDE;
               end else state <= SLEEP;
             end
 
-          // centre moves from votes and from re-centring, both from centre_base
+          // centre moves after a burst and from re-centring, both from centre_base
           MOVE_DIVIDE:
             if (burst) state <= BURST_ARM;
             else if (divide_done && !divide_start) begin
-              moved <= base_moved;
-              state <= MOVE_APPLY;
+              moved      <= base_moved;
+              last_error <= numerator_size;
+              state      <= MOVE_APPLY;
             end
           MOVE_APPLY:
-            if (moved > 11'sd255 || moved < 11'sd0) begin
-              centre       <= moved < 11'sd0 ? 8'd0 : 8'd255;
-              saved_centre <= moved < 11'sd0 ? 8'd0 : 8'd255;
-              saved_band   <= band;
-              walk_up      <= !(moved < 11'sd0);
-              if (moved < 11'sd0 ? band == 4'd0 : band == 4'd15) begin
-                unreachable <= 1'b1;
-                irq_event   <= 1'b1;
-                if (burst) state <= BURST_ARM;
-                else state <= SLEEP;
-              end else if (burst) begin
-                // walk after this burst
+            if (moved > $signed({3'b000, CODE_HIGH}) || moved < $signed({3'b000, CODE_LOW})) begin
+              // out of the window: walk, after the burst if one is due
+              walk_up          <= moved > $signed({3'b000, CODE_HIGH});
+              walk_best_band   <= band;
+              walk_best_centre <= centre;
+              walk_best_error  <= last_error;
+              if (burst) begin
                 walk_pending <= 1'b1;
                 state        <= BURST_ARM;
-              end else begin
-                walking   <= 1'b1;
-                band      <= moved < 11'sd0 ? band - 4'd1 : band + 4'd1;
-                code      <= '0;
-                bit_index <= 3'd7;
-                state     <= SAR;
-              end
-            end else begin
+              end else state <= WALK_START;
+            end else if (burst) state <= BURST_ARM;
+            else begin
               centre <= moved[7:0];
-              if (burst) state <= BURST_ARM;
-              else state <= SLEEP;
+              state  <= SLEEP;
             end
+
+          // Band walk. Band and centre move together, centre to the code that training
+          // or an earlier walk found in the new band, or else to an estimate from the
+          // band-search count at mid-code. Coarse counts then close in and one fine
+          // count ends it, and the pump gain is trained again for the new band.
+          WALK_START: begin
+            walking      <= 1'b1;
+            walk_pending <= 1'b0;
+            walk_fine    <= 1'b0;
+            walk_tries   <= '0;
+            if (walk_up ? band == 4'd15 : band == 4'd0) begin
+              unreachable <= 1'b1;
+              irq_event   <= 1'b1;
+              state       <= WALK_ABORT;
+            end else begin
+              band <= band_next;
+              if (band_known[band_next]) begin
+                centre <= band_code[band_next];
+                state  <= WALK_COUNT;
+              end else begin
+                numerator    <= 27'sd0 - (27'(band_error[band_next]) <<< 7);
+                divide_start <= 1'b1;
+                centre_base  <= 8'd128;
+                state        <= WALK_ESTIMATE;
+              end
+            end
+          end
+          WALK_ESTIMATE:
+            if (divide_done && !divide_start) begin
+              centre <= walk_past_low ? CODE_LOW : walk_past_high ? CODE_HIGH : base_moved[7:0];
+              state  <= WALK_COUNT;
+            end
+          WALK_COUNT:
+            if (!measure_busy && !measure_start) begin
+              walk_paused    <= 1'b0;
+              measure_start  <= 1'b1;
+              measure_mode   <= FREQ;
+              measure_window <= walk_fine ? WINDOW_FINE : WINDOW_COARSE;
+              measure_settle <= SETTLE_VCO;
+              state          <= WALK_WAIT;
+            end
+          WALK_WAIT:
+            if (measure_done) begin
+              if (!measure_ok) state <= WALK_ABORT;
+              else begin
+                numerator    <= walk_fine ? 27'(($signed({11'd0, TARGET_FINE}) - $signed({11'd0, count})) <<< 5)
+                                          : 27'(($signed({11'd0, TARGET_COARSE}) - $signed({11'd0, count})) <<< 7);
+                divide_start <= 1'b1;
+                centre_base  <= centre;
+                state        <= WALK_STEP;
+              end
+            end
+          WALK_STEP:
+            if (divide_done && !divide_start) begin
+              if (numerator_size < walk_best_error) begin
+                walk_best_band   <= band;
+                walk_best_centre <= centre;
+                walk_best_error  <= numerator_size;
+              end
+              if (walk_past_low || walk_past_high) begin
+                // this band cannot reach 4 GHz inside the window
+                if (walk_beyond) state <= WALK_START;
+                else begin
+                  unreachable <= 1'b1;
+                  irq_event   <= 1'b1;
+                  state       <= WALK_ABORT;
+                end
+              end else begin
+                centre <= base_moved[7:0];
+                if (walk_fine) begin
+                  band_code[band]        <= base_moved[7:0];
+                  band_known[band]       <= 1'b1;
+                  walking                <= 1'b0;
+                  walk_gain              <= 1'b1;
+                  code                   <= base_moved[7:0];
+                  second                 <= 1'b0;
+                  state                  <= GAIN;
+                end else begin
+                  if (quotient <= 10'sd2 && quotient >= -10'sd2 || walk_tries == WALK_COARSE_TRIES) walk_fine <= 1'b1;
+                  walk_tries <= walk_tries + 2'd1;
+                  state      <= WALK_COUNT;
+                end
+              end
+            end
+          // the walk gives up on the band whose last count was nearer 4 GHz
+          WALK_ABORT: begin
+            band         <= walk_best_band;
+            centre       <= walk_best_centre;
+            walking      <= 1'b0;
+            walk_paused  <= 1'b0;
+            walk_pending <= 1'b0;
+            state        <= SLEEP;
+          end
 
           RECENTRE:
             if (burst) state <= BURST_ARM;
@@ -450,6 +602,7 @@ module rx_sequencer (
                 band_timeout <= 1'b1;
                 state        <= FAIL;
               end else begin
+                band_error[band] <= search_error[11:0];
                 if (count_error_coarse < best_error) begin
                   best_error <= count_error_coarse;
                   best_band  <= band;
@@ -485,15 +638,8 @@ module rx_sequencer (
           SAR_WAIT:
             if (measure_done) begin
               if (!measure_ok) begin
-                if (walking) begin
-                  band    <= saved_band;
-                  centre  <= saved_centre;
-                  walking <= 1'b0;
-                  state   <= SLEEP;
-                end else begin
-                  centre_timeout <= 1'b1;
-                  state          <= FAIL;
-                end
+                centre_timeout <= 1'b1;
+                state          <= FAIL;
               end else begin
                 code <= code_next;
                 if (bit_index == 3'd0) begin
@@ -519,47 +665,20 @@ module rx_sequencer (
           FINE_WAIT:
             if (measure_done) begin
               if (!measure_ok) begin
-                if (walking) begin
-                  band    <= saved_band;
-                  centre  <= saved_centre;
-                  walking <= 1'b0;
-                  state   <= SLEEP;
-                end else begin
-                  centre_timeout <= 1'b1;
-                  state          <= FAIL;
-                end
+                centre_timeout <= 1'b1;
+                state          <= FAIL;
               end else if (!second && code != 8'd255) begin
                 count_first <= count;
                 second      <= 1'b1;
                 state       <= FINE;
               end else begin
-                centre <= fine_pick;
-                second <= 1'b0;
-                if (walking) begin
-                  if (pinned) begin
-                    // this band cannot reach either: try the next one
-                    if (walk_up ? band == 4'd15 : band == 4'd0) begin
-                      unreachable <= 1'b1;
-                      irq_event   <= 1'b1;
-                      walking     <= 1'b0;
-                      if (burst) state <= BURST_ARM;
-                      else state <= SLEEP;
-                    end else begin
-                      band      <= walk_up ? band + 4'd1 : band - 4'd1;
-                      code      <= '0;
-                      bit_index <= 3'd7;
-                      state     <= SAR;
-                    end
-                  end else begin
-                    walking <= 1'b0;
-                    if (burst) state <= BURST_ARM;
-                    else state <= SLEEP;
-                  end
-                end else begin
-                  code       <= fine_pick;
-                  step_timer <= '0;
-                  state      <= GAIN;
-                end
+                centre           <= fine_pick;
+                second           <= 1'b0;
+                band_code[band]  <= fine_pick;
+                band_known[band] <= 1'b1;
+                code             <= fine_pick;
+                step_timer       <= '0;
+                state            <= GAIN;
               end
             end
 
@@ -576,8 +695,15 @@ module rx_sequencer (
           GAIN_WAIT:
             if (measure_done) begin
               if (!measure_ok) begin
-                centre_timeout <= 1'b1;
-                state          <= FAIL;
+                if (walk_gain) begin
+                  // keep the old gain on the new band
+                  centre    <= code;
+                  walk_gain <= 1'b0;
+                  state     <= SLEEP;
+                end else begin
+                  centre_timeout <= 1'b1;
+                  state          <= FAIL;
+                end
               end else if (!second) begin
                 count_first <= count;
                 second      <= 1'b1;
@@ -600,7 +726,11 @@ module rx_sequencer (
             end
             gain_product <= gain_product + {5'd0, kvco, 3'd0} - {8'd0, kvco};
             gain_index   <= gain_index + 4'd1;
-            if (gain_index == 4'd15) begin
+            if (gain_index == 4'd15 && walk_gain) begin
+              cp_gain   <= gain_error < gain_best_error ? gain_index : gain_best;
+              walk_gain <= 1'b0;
+              state     <= SLEEP;
+            end else if (gain_index == 4'd15) begin
               cp_gain    <= gain_error < gain_best_error ? gain_index : gain_best;
               cal_short  <= 1'b1;
               slicer     <= '0;
@@ -684,7 +814,6 @@ module rx_sequencer (
             cal_short <= 1'b0;
             wake      <= 1'b0;
             preset    <= 1'b1;
-            walking   <= 1'b0;
             irq_event <= 1'b1;
             state     <= SLEEP;
           end
@@ -706,9 +835,16 @@ module rx_sequencer (
   // preset falls exactly one cycle after wake rises for a burst
   a_burst_timing: assert property (@(posedge ref_clk) disable iff (!rst_n)
     state == BURST_ARM |=> !preset);
-  // the band walk stays inside the search states
+  // a walk runs only in its own states, or pauses for a burst
   a_walk: assert property (@(posedge ref_clk) disable iff (!rst_n)
-    walking |-> state inside {SAR, SAR_WAIT, FINE, FINE_WAIT, FAIL});
+    walking && !walk_paused |-> state inside {WALK_START, WALK_ESTIMATE, WALK_COUNT, WALK_WAIT, WALK_STEP,
+                                              WALK_ABORT, MOVE_APPLY});
+  // a walk never leaves centre outside the ctrl window
+  a_walk_window: assert property (@(posedge ref_clk) disable iff (!rst_n)
+    state == WALK_COUNT |-> centre >= CODE_LOW && centre <= CODE_HIGH);
+  // the codes stay put while ready is high and a burst is due
+  a_ready: assert property (@(posedge ref_clk) disable iff (!rst_n)
+    state == BURST_ARM |=> $stable(band) && $stable(centre));
   // a bring-up step ends within its time-out
   a_step_bounded: assert property (@(posedge ref_clk) disable iff (!rst_n)
     bringup |-> step_timer <= timeout);

@@ -2,7 +2,7 @@
 // Reset test: unknown outputs of rx_digital after reset, inputs unknown or random
 module reset_tb;
   localparam int SEED = 1;
-  localparam int OUTPUT_BITS = 32 + 1 + 1 + 16 + 1 + 1 + 1 + 4 + 3 + 4 + 8 + 4 + 4 * 8;
+  localparam int OUTPUT_BITS = 32 + 1 + 1 + 16 + 1 + 1 + 1 + 1 + 4 + 3 + 4 + 8 + 4 + 4 * 8;
 
   logic        ref_clk = 1'b0, clk_1g = 1'b0;
   logic        rst_n, burst, psel, penable, pwrite;
@@ -13,7 +13,7 @@ module reset_tb;
   logic [31:0] prdata;
   logic        pready, pslverr;
   logic [15:0] word;
-  logic        word_valid, word_clk, irq, wake, preset, track_force, cal_short;
+  logic        word_valid, word_clk, irq, ready, wake, preset, track_force, cal_short;
   logic [2:0]  gear_at;
   logic [3:0]  band, cp_gain;
   logic [7:0]  centre, trim_d0, trim_d180, trim_e90, trim_e270;
@@ -25,13 +25,13 @@ module reset_tb;
   rx_digital dut (
     .ref_clk, .rst_n, .burst,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .word, .word_valid, .word_clk, .irq,
+    .word, .word_valid, .word_clk, .irq, .ready,
     .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
     .data, .edges, .clk_1g
   );
 
-  assign outputs = {prdata, pready, pslverr, word, word_valid, word_clk, irq,
+  assign outputs = {prdata, pready, pslverr, word, word_valid, word_clk, irq, ready,
                     wake, preset, track_force, cal_short, gear_at, band, cp_gain, centre,
                     trim_d0, trim_d180, trim_e90, trim_e270};
 
@@ -80,14 +80,14 @@ module reset_tb;
 
   // names of the bits, in the order of outputs from its top
   task automatic report();
-    string names[19] = '{"prdata", "pready", "pslverr", "word", "word_valid", "word_clk", "irq",
+    string names[20] = '{"prdata", "pready", "pslverr", "word", "word_valid", "word_clk", "irq", "ready",
                          "wake", "preset", "track_force", "cal_short", "gear_at", "band", "cp_gain",
                          "centre", "trim_d0", "trim_d180", "trim_e90", "trim_e270"};
-    int widths[19] = '{32, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1, 3, 4, 4, 8, 8, 8, 8, 8};
+    int widths[20] = '{32, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1, 1, 3, 4, 4, 8, 8, 8, 8, 8};
     int top, count;
     top = OUTPUT_BITS;
     count = 0;
-    for (int n = 0; n < 19; n++) begin
+    for (int n = 0; n < 20; n++) begin
       for (int i = 0; i < widths[n]; i++)
         if (unknown[top - widths[n] + i] !== 1'b0) begin
           $display("unknown: %s[%0d]", names[n], i);

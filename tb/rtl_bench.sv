@@ -40,7 +40,7 @@ module rtl_bench;
 
   // lane
   logic [15:0] word;
-  logic word_valid, word_clk, irq;
+  logic word_valid, word_clk, irq, ready;
   logic wake, preset, track, track_force, cal_short;
   logic [2:0] gear_at;
   logic [3:0] band, cp_gain;
@@ -52,7 +52,7 @@ module rtl_bench;
   rx_digital dut (
     .ref_clk, .rst_n, .burst,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .word, .word_valid, .word_clk, .irq,
+    .word, .word_valid, .word_clk, .irq, .ready,
     .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
     .data, .edges, .clk_1g

@@ -52,7 +52,7 @@ function automatic bit knobs_at_default();
          && model.knob_kvco_scale == 1.0 && model.knob_vco_offset_hz == 0.0
          && model.knob_offset_d0_v == 0.0 && model.knob_offset_d180_v == 0.0
          && model.knob_offset_e90_v == 0.0 && model.knob_offset_e270_v == 0.0
-         && model.knob_pd_stuck == 0;
+         && model.knob_pd_stuck == 0 && model.knob_pump_mismatch == 0.0;
 endfunction
 
 task automatic case_bringup();
@@ -636,7 +636,9 @@ task automatic run_case(string name);
   case_reasons = "";
   case_note = "";
   case_step = "start";
-  if (name == "arrival_sweep" || name == "drift_close_bursts") limit = 250000;
+  if (name == "drift_close_bursts") limit = 250000;
+  // every burst of the sweep ends with a 4096-cycle count at centre
+  if (name == "arrival_sweep") limit = 400000;
   if (name == "unreachable" || name == "band_edge") limit = 400000;
   // the bus and burst processes may still be busy in a case that timed out
   if (timed_out != "") begin

@@ -238,6 +238,7 @@ task automatic knobs_default();
   model.knob_offset_e90_v = 0.0;
   model.knob_offset_e270_v = 0.0;
   model.knob_pd_stuck = 0;
+  model.knob_pump_mismatch = 0.0;
 endtask
 
 // The far end holds a run of zeros between bursts, as the burst sequence asks.
@@ -438,6 +439,7 @@ typedef struct {
   bit saw_preset, saw_track;
   int model_acquisition;    // transitions the model's pump took at acquisition gain
   int replay_acquisition;   // transitions the logic's replay of the gear timer marked so
+  int ready_wait;           // reference cycles the link layer held the burst for ready
 } burst_t;
 
 // Transitions at acquisition gain, counted on both sides of the gain replay. The model
@@ -539,15 +541,19 @@ task automatic send_burst(real arrival_ui, real phase_ui, int payload_bits, bit 
   if (settle) settle_lane();
 endtask
 
-// after a burst the sequencer fetches its votes and moves centre, and the errors arrive
+// After a burst the sequencer fetches the last errors, counts the VCO at centre over
+// 4096 cycles after a 64-cycle settle and moves centre, about 4250 cycles in all.
+localparam int SETTLE_LIMIT = 4500;
+
 task automatic settle_lane();
   logic [31:0] status;
-  for (int i = 0; i < 100; i++) begin
+  real limit = $realtime + SETTLE_LIMIT * REF_PERIOD;
+  forever begin
     reg_read(STATUS, status);
-    if (!status[BUSY]) break;
-    cycles(4);
+    if (!status[BUSY] || $realtime > limit) break;
+    cycles(12);
   end
-  check(!status[BUSY], "sequencer still busy 400 cycles after a burst");
+  check(!status[BUSY], $sformatf("sequencer still busy %0d cycles after a burst", SETTLE_LIMIT));
 endtask
 
 initial forever begin
@@ -570,8 +576,15 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   track_before = track_rises;
   latency = model.u_line.half_step_delay() * 1e12;
 
-  @(posedge ref_clk);
-  #100 burst = 1'b1;
+  // the link layer holds the burst while the lane is not ready
+  result.ready_wait = 0;
+  forever begin
+    @(posedge ref_clk);
+    #100;
+    if (ready === 1'b1) break;
+    result.ready_wait++;
+  end
+  burst = 1'b1;
   @(posedge ref_clk);
   e0 = $realtime;
   e1 = e0 + REF_PERIOD;
