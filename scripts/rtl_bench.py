@@ -29,6 +29,10 @@ GROUPS = [
     ["offset_range", "band_timeout"],
     ["pd_stuck_up", "pd_stuck_dn"],
     ["kvco_1500", "kvco_2000", "kvco_2500"],
+    ["walk_up_traffic", "burst_in_walk", "recentre_walk"],
+    ["walk_down_traffic", "walk_no_band"],
+    ["centre_update"],
+    ["rerun_fail", "reset_sync"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")

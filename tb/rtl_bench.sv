@@ -67,6 +67,7 @@ module rtl_bench;
 
   `include "rtl_bench_tasks.sv"
   `include "rtl_bench_cases.sv"
+  `include "rtl_bench_sequencer.sv"
 
   // case list from +case=a,b,c
   initial begin

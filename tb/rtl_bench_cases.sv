@@ -640,6 +640,10 @@ task automatic run_case(string name);
   // every burst of the sweep ends with a 4096-cycle count at centre
   if (name == "arrival_sweep") limit = 400000;
   if (name == "unreachable" || name == "band_edge") limit = 400000;
+  if (name inside {"walk_up_traffic", "walk_down_traffic", "burst_in_walk", "recentre_walk", "walk_no_band"})
+    limit = 300000;
+  // a hundred bursts, each with its count at centre
+  if (name == "centre_update") limit = 600000;
   // the bus and burst processes may still be busy in a case that timed out
   if (timed_out != "") begin
     fail({"not run after the time-out of ", timed_out});
