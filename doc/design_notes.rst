@@ -1093,3 +1093,43 @@ Logic bench on the characterised set
   otherwise; the PRBS7 figures already average over both, so the model may
   count part of that difference twice, and the weights are only as good as
   that split. They were derived at tt.
+
+Sequencer
+---------
+
+Centre update from a count before ``preset`` rises
+  The revised plan asked for a count of the VCO at C1's own voltage after the
+  data stops and before ``preset`` rises. On the model that count cannot give the
+  code error. With the line idle and ``preset`` low, the pump's charge on each
+  decision without a transition (about -0.1 fC at tracking gain) moves C1 by
+  about 40 mV/us, so a 16-us count would see 1.3 GHz of slew. With data still on
+  the line, the loop holds the VCO at the data rate, which is 4 GHz whatever the
+  code. The count is now made at ``centre`` 64 reference cycles after ``preset``
+  rises, when C1 is back on the DAC, over 4096 cycles. Its error over the trained
+  step per code is the move that the burst's loop found, without the gain and
+  mismatch errors of the vote count. The 100-burst case with 5 % pump mismatch
+  ends on the right code (logic bench, centre_update, model at tt).
+
+Hand-off longer than the bench allowed
+  With that count every burst keeps the lane awake about 4250 reference cycles
+  after ``burst`` falls, where the vote fetch took 28. The bench's wait for
+  ``busy`` after a burst (400 cycles) failed in 15 of 21 cases. It now waits up to
+  4500 cycles, and the arrival sweep, whose 62 bursts each carry a count, has a
+  time-out of 400000 reference cycles instead of 250000. Note that the VCO and
+  CTLE now run for 17 us after each burst, which the energy figures of the
+  transistor lane (taken during the burst) do not include.
+
+Reset release on ``ref_clk``
+  ``rst_n`` went straight to every flip-flop of the reference domain, so a release
+  near a ``ref_clk`` edge could leave part of the sequencer in reset for one more
+  cycle than the rest. A two-flop synchroniser in ``rx_digital`` now releases them
+  all on the second edge after ``rst_n`` rises and still asserts at once. The
+  reset_sync case checks both for a release 1 ns after an edge and 0.2 ns before
+  one. With the synchroniser bypassed on a copy, that case failed both times.
+
+Training kept through a failed bring-up
+  A start cleared the status bits but not ``trained``, so after a rerun that ended
+  in a time-out the lane went on re-centring with the old ``kvco`` on a band that
+  had failed. A start now clears ``trained`` and the walk's table of band codes.
+  With the clear removed on a copy, the rerun_fail case saw ``trained`` still set
+  and one re-centring count in 3000 cycles.

@@ -41,6 +41,38 @@ in ``rx_cdc``, so the flow can constrain them in one place.
    * - ``rx_margin_scan``
      - Vertical margin scan on the two data slicers
 
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 50
+
+   * - Port
+     - Dir
+     - Description
+   * - ``ref_clk``, ``rst_n``
+     - in
+     - 250 MHz reference, and reset. ``rst_n`` asserts at once and releases on the second ``ref_clk`` edge after it rises.
+   * - ``burst``
+     - in
+     - From the link layer, on ``ref_clk``, only while ``ready`` is high
+   * - APB (``psel``, ``penable``, ``pwrite``, ``paddr[5:0]``, ``pwdata``, ``prdata``, ``pready``, ``pslverr``)
+     - in/out
+     - Registers
+   * - ``word[15:0]``, ``word_valid``, ``word_clk``
+     - out
+     - Received data at 500 MHz, ``word[0]`` oldest
+   * - ``irq``
+     - out
+     - Bring-up ended, or ``unreachable`` set
+   * - ``ready``
+     - out
+     - The lane can take a burst. Low during bring-up, for 64 reference cycles after ``band`` changes or ``centre`` jumps by more than 4 codes, and through the gain counts after a band walk.
+   * - Macro side
+     - in/out
+     - Every control and code input of ``narvo_rx``, and its ``data``, ``edges`` and ``clk_1g``
+
 Registers
 ---------
 
@@ -121,7 +153,7 @@ Writes to read-only registers are ignored.
 
 A write of ``ctrl`` with bit 0 set starts bring-up at the next moment the lane
 is asleep, and clears every status bit except ``scan_clipped``. ``busy`` is
-high during bring-up, re-centring, a band walk, the hand-off at the end of a
+high during bring-up, re-centring, a band walk, the hand-off and count at the end of a
 burst and a margin scan. ``irq`` rises when bring-up ends (done or failed) and
 when ``unreachable`` is set, and falls when ``status`` is read. Software may
 write the codes at any time, but bring-up overwrites them. ``gear_at`` and
@@ -157,7 +189,8 @@ flag and ``irq``, never a hang. After a band or centre change, and after
 covers the DAC's 200 ns settling with room for a 90 mV step.
 
 1. Band search. ``wake`` rises and ``centre`` is 128. Each band from 0 to 15 is
-   counted over 1024 cycles, and the band whose count is nearest 2048 is kept. If
+   counted over 1024 cycles, and the band whose count is nearest 2048 is kept.
+   Each band's error is kept as well, for a later band walk. If
    even that band is more than 163 counts (8 %, about 320 MHz) off, the centring
    DAC cannot reach 4 GHz in it, and the step ends in band time-out.
 2. Centring. A binary search of ``centre`` from the top bit down keeps each bit
@@ -181,7 +214,9 @@ covers the DAC's 200 ns settling with room for a 90 mV step.
    highest threshold (code -128), or still low at the lowest (code +127), sets
    ``offset_range`` and keeps that end code.
 
-Bring-up then sets ``done``, raises ``irq`` and puts the lane to sleep
+A start clears the status bits and the lane's trained state, so a bring-up that
+fails leaves neither re-centring nor the count after a burst running on stale
+codes. Bring-up then sets ``done``, raises ``irq`` and puts the lane to sleep
 (``wake`` low, ``preset`` high) until the first burst. On the model with the
 characterised tt set it takes 184 us of simulated time (model bench, bring-up
 mode).
@@ -259,16 +294,28 @@ one stray bit next to it, and a run of sixteen alternating bits after idle
 counts as well. ``gear`` bit 4 reads 1 when it found the preamble in the last
 burst, and it clears when the next burst's ``preset`` falls.
 
-When ``burst`` is sampled low, ``preset`` rises at once. The sequencer then
-fetches the burst's final vote sum through the handshake, makes the last centre
-move and only then drops ``wake``, about 28 reference cycles after ``burst``
-fell. A burst that is sampled high during this hand-off is E0 all the same:
-``wake`` is already high, and the next edge (E1) drops ``preset``. A final
-move that is ready at E0 is still made, a band walk waits until after the burst,
-and the rest of the hand-off is dropped, so the next burst starts from the centre that the
-polls of the last one had reached (see Votes). For example, with ``burst`` low
-for three reference edges between two bursts on the self-checking bench, the
-second burst saw ``preset`` fall exactly one period after E0 and locked. With ``ctrl.sleep`` low the lane runs in continuous mode:
+When ``burst`` is sampled low, ``preset`` rises at once and the sequencer fetches
+the last errors through the handshake. With bring-up done it then counts the VCO
+at ``centre``, 64 reference cycles after ``preset`` rose (C1 is back on the DAC
+after 12 time constants), over 4096 cycles, and moves ``centre`` by
+round(32 * (8192 - count) / ``kvco``). Only then does ``wake`` fall, about 4250
+reference cycles (17 us) after ``burst`` fell. The count measures the code error
+that the burst would have corrected, whatever the gains of its decisions and
+whatever the pump's mismatch, so it never accumulates over bursts (Design
+review, revised plan, finding 33). The 100 bursts of the centre_update case, with
+5 % pump mismatch and a 1 % supply step, left ``centre`` on the right code.
+
+A burst that is sampled high during this hand-off or count is E0 all the same:
+``wake`` is already high, and the next edge (E1) drops ``preset``. The count is
+dropped and the codes stay as they were, so the move waits for the next gap that
+is long enough. For example, with ``burst`` low for three reference edges between two
+bursts on the self-checking bench, the second burst saw ``preset`` fall exactly
+one period after E0 and locked.
+
+We do not count before ``preset`` rises, as the plan first had it. With the line
+idle and ``preset`` low the pump's charge on decisions without a transition moves
+C1 by about 40 mV/us on the model, and with data still on the line the loop holds
+the VCO at the data rate, which carries no news about the code. With ``ctrl.sleep`` low the lane runs in continuous mode:
 bring-up still leaves it asleep, but once a burst has started the lane stays
 awake with the loop closed when ``burst`` falls, and no centre move or
 re-centring is made. Setting ``ctrl.sleep`` ends it at the next sample of
@@ -328,33 +375,13 @@ weights and the earlier twofold gear, the sum matched the charge on C1 to within
 comparison has to be made again on a parameter set characterised with the
 threefold pump, because the committed tt set still holds the old pump's charges.
 
+The vote sum no longer moves ``centre``. It is still formed and fetched with the
+errors, and the rest of this section describes it as built.
+
 The sum is kept in 1/64 votes and rounded to whole votes. It is cleared when
 the pump starts and stops when ``preset`` rises, both seen through a
 synchroniser, so it covers the same words as the pump to within a word at each
 end.
-
-The sum times the charge of one vote is the charge that C1 took in the burst.
-With Kvco * Icp at its trained value, one vote at tracking gain moves the VCO by
-
-   Kvco * Icp_track * t_vote / C1 = 2 GHz/V * 22.2 uA * 97 ps / 16 pF = 270 kHz,
-
-with t_vote the charge per decision over the pump current. The loop
-characterisation measures 95 to 98 ps of it at every corner (about 0.78 UI,
-the charge per late or early decision on PRBS7 at gain code 7 over that code's
-current). That is 17.7 units of 15.26 kHz, which we round to 18, so ``centre``
-becomes the code it held when ``preset`` fell plus round(18 * votes / ``kvco``). Icp follows 1/R and C1
-the capacitor spread, so at ss and ff one vote moves the VCO about 0.7 and 1.6
-times as far as this, and each burst corrects that share of the drift it saw;
-the next bursts take the rest.
-
-We make that move from every poll of the sum during the burst as well as from
-the final fetch. The centring DAC is off C1 while ``preset`` is low, so a move
-during the burst only takes effect when ``preset`` rises, and by then ``centre``
-already holds all but the last poll interval (about 10 reference cycles) of the
-burst. This matters when the next burst arrives before the final fetch is done,
-because C1 is then held near the voltage the loop left it at, and the next
-burst's votes start from there. Polled moves stay inside 0 to 255, and only the
-final move walks the band. In continuous mode no polled move is made.
 
 Re-centring
 -----------
@@ -370,14 +397,43 @@ payload error. A burst that
 arrives during the count aborts it and leaves every code as it was, and the
 burst starts at once because ``wake`` is already high.
 
-When a move from votes or from re-centring would take ``centre`` past 0 or 255,
-``centre`` is held at that end and the sequencer walks to the adjacent band in
-the direction of the move, and searches ``centre`` again there (binary search
-and fine pick, as in bring-up). If the fine pick is still at the same end and
-the VCO still short of 4 GHz, it walks on. Past band 0 or 15 it sets
-``unreachable`` and raises ``irq``, leaving the end band and code. A burst during
-a walk aborts it, restores the band and the end code, and the walk starts again
-after the burst.
+Band walk
+---------
+
+``centre`` is kept between codes 28 and 173, where ``ctrl`` lies between 0.25 and
+0.44 V on the tt DAC table, because beyond it the charge pump runs out of headroom
+during an acquisition pulse (Design review, fourth review, finding 29, and revised
+plan, finding 31). A move after a burst or from re-centring that would leave that
+span is not made. The sequencer walks to the adjacent band instead, up when the
+move was upward.
+
+A walk moves band and ``centre`` together. ``centre`` goes to the code that
+bring-up or an earlier walk found for 4 GHz in the new band. For a band never
+centred it goes to 128 + round(-128 * e / ``kvco``), with e the band's error in
+counts of the bring-up band search at code 128, kept to the span. Coarse counts
+(1024 cycles) then move ``centre`` until a move is within 2 codes, at most four
+times, and one fine count (4096 cycles) makes the last move. The pump gain is
+then trained again as in bring-up step 3, which leaves ``kvco`` and ``cp_gain`` for
+the new band. A walk whose count would leave the span walks on in the same
+direction, and one past band 0 or 15, or one that the new band sends back the
+other way, sets ``unreachable``, raises ``irq`` and ends on the band and code whose last count
+was nearest 4 GHz. The pending flag of a walk that must wait for a burst clears when the walk starts or ends.
+
+A walk is paused by a burst, not abandoned. The burst runs on the codes C1 has
+settled to, because ``ready`` was high when the link layer raised it, and after the
+burst the walk repeats the count it was in. No count after the burst is made
+then. The gain counts sit 32 codes either side of the operating code, so ``ready``
+stays low through them (about 4700 cycles) and the link layer holds any burst
+until ``centre`` is back and settled. On the self-checking bench, with bursts
+every 24 us, a walk from band 5 to 6 and one from 5 to 4 each took two bursts
+as pauses and finished. Each walk was started once, and every burst after it
+locked within 1.8 MHz of 4 GHz at ``preset`` fall.
+
+``ready`` falls whenever ``band`` changes or ``centre`` differs by more than 4
+codes from the code it last settled to, and rises 64 reference cycles (256 ns)
+after the last such move, since a band step moves C1's target by up to 0.17 V and
+the DAC follows in about 0.2 us. It is also low during bring-up and while a walk
+moves the codes. It is low for 64 cycles after reset.
 
 Self-test and margin scan
 -------------------------
@@ -433,8 +489,12 @@ Timing constants
      - 3 codes of threshold (the trim code 3 lower)
    * - Wait for the other clock domain, each phase
      - 64 reference cycles
-   * - Vote, in 15.26 kHz units
-     - 18 at tracking gain, 54 at acquisition gain
+   * - Count after a burst: settle, window, target
+     - 64 cycles, 4096 cycles, 8192 counts
+   * - ``centre`` span of a walk, move and re-centring
+     - codes 28 to 173 (``ctrl`` 0.25 to 0.44 V)
+   * - ``ready`` after a band change or a jump of more than 4 codes
+     - 64 cycles
    * - Margin-scan dwell
      - 64 words after an 8-cycle settle, within a 48-cycle window
    * - ``gear_at`` at reset, and ``track`` after the first preamble edge on the model
@@ -456,9 +516,9 @@ that the self-checking bench must run for each.
    * - ``ref_clk`` is a permanent input. It clocks the sequencer, burst timing and registers at all times, and is the frequency reference only during bring-up and re-centring.
      - Everything outside the ``clk_1g`` domain runs on ``ref_clk``, and no state on ``ref_clk`` waits for ``clk_1g`` longer than 64 cycles. The ``clk_1g`` domain is held in reset while ``wake`` is low.
      - Several sleep and wake bursts after bring-up, checking ``preset`` and ``track`` timing and reading back ``errors``.
-   * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst moves ``centre`` by its net votes.
-     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(18 * votes / ``kvco``). A burst aborts a count and keeps the codes.
-     - Drift after training, with and without bursts closer than the re-centring period.
+   * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst updates ``centre`` without accumulating the gain or mismatch errors of its votes.
+     - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``), and a count at ``centre`` after each burst by round(32 * (8192 - count) / ``kvco``). A burst aborts a count and keeps the codes.
+     - Drift after training, with and without bursts closer than the re-centring period; 100 bursts with 5 % pump mismatch.
    * - The gear timer in the macro shifts gear 10 to 13 UI after the first preamble edge, and the logic sets its code and can force tracking gain.
      - ``gear_at`` resets to 1, and ``track_force`` follows the margin scan and ``gear`` bit 3. The votes take their gain from the replay of the timer.
      - Preamble arrival swept over the eight slots of a word and a whole ``ref_clk`` period, checking the model's ``track``; ``track_force`` during the margin scan.
@@ -474,9 +534,9 @@ that the self-checking bench must run for each.
    * - Kvco is measured to about 1 % and the pump current set within +-10 % of its target.
      - Counts over 2048 cycles 64 codes apart, and the 4-bit gain in 2 uA steps chosen by exact integer comparison.
      - The model's Kvco swept from 1.5 to 2.5 GHz/V, checking the trained step.
-   * - A move past an end of the DAC walks to the adjacent band, and a drift that no band reaches is flagged.
-     - The band walk, and ``unreachable`` with ``irq`` past band 0 or 15.
-     - The model's VCO drifted past a band edge, and beyond every band.
+   * - A move that would leave ``ctrl`` 0.25 to 0.44 V walks to the adjacent band, briefly and resumably under traffic, and a drift that no band reaches is flagged. The link layer holds ``burst`` while ``ready`` is low.
+     - The band walk, ``ready``, and ``unreachable`` with ``irq`` past band 0 or 15.
+     - Walks up and down with bursts every 24 us, a burst requested as a walk starts, re-centring that walks, no band in reach.
    * - The margin scan stops at the ends of the trim range, never wraps, and sets ``status.scan_clipped``.
      - Each step is checked on both data slicers before it is taken.
      - A data slicer 60 mV off on the fast-corner eye, which must give either the flag or the right height.
@@ -494,11 +554,12 @@ The model asserts that its ``track`` is low whenever ``preset`` is high.
 
 ``scripts/reset_bench.py`` compiles ``tb/reset_tb.sv`` with ``rtl/`` in Icarus
 Verilog, drives every input unknown and then random (seed 1) through reset and
-16 reference cycles after it, and prints ``unknown_outputs``, which is 0.
+16 reference cycles after it, and prints ``unknown_outputs``, which is 0 with
+``ready`` among the outputs.
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 21 cases. Its transmitter holds a run of zeros between
+line for each of its 29 cases. Its transmitter holds a run of zeros between
 bursts. The gear-shift and burst figures above come from it. The Verilator
 build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.

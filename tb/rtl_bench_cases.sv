@@ -327,7 +327,7 @@ task automatic case_drift_recentre();
 endtask
 
 // Bursts closer than the re-centring period while the drift moves in four steps, so only
-// the votes counted in each burst can keep centre right. From a re-centred drifted lane
+// the count after each burst can keep centre right. From a re-centred drifted lane
 // the steps lead back to nominal, else away from it.
 task automatic case_drift_close_bursts();
   codes_t codes;
