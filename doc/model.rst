@@ -77,7 +77,9 @@ data with the edge sample apart for 0.17 to 0.46 ns, so from the second such
 decision of a half in a row the pump gives UP alone, with the charge of a late
 decision alone. Its release, 0.1 to 0.25 ns after a valid state, is not
 modelled. The bench knob ``knob_pd_stuck`` makes every decision late (1) or early
-(2).
+(2). ``knob_pump_mismatch`` (m) scales every positive charge by 1 + m/2 and every
+negative one by 1 - m/2, so UP runs a fraction m stronger than DN (0.05 in the
+logic bench's centre_update case).
 
 Gear timer
 ----------

@@ -186,6 +186,7 @@ module rx_sequencer (
     // sent is the inverse, x ^ 8'h7F, and the idle squelch moves it down.
     offset_code = ones_high ? trial : code;
     squelched   = (offset_code >= 8'd253 ? 8'hFF : offset_code + SQUELCH) ^ 8'h7F;
+
     base_moved     = $signed({3'b000, centre_base}) + 11'(quotient);
     numerator_size = numerator[26] ? 20'(-numerator) : 20'(numerator);
     // band-search error at mid-code, held to 12 bits
@@ -200,11 +201,11 @@ module rx_sequencer (
     // C1 follows a band step or a jump of more than a few codes
     code_jump      = band != ready_band
                    || (centre > ready_centre ? centre - ready_centre : ready_centre - centre) > READY_CODES;
+    // bring-up, a walk's band step and the gain counts 32 codes off
     case (state)
       WALK_START, WALK_ESTIMATE, BAND, BAND_WAIT, SAR, SAR_WAIT, FINE, FINE_WAIT,
-      OFFSET, OFFSET_WAIT, NEXT_SLICER, DONE, FAIL: ready_hold = 1'b1;
-      GAIN, GAIN_WAIT, GAIN_PICK:                   ready_hold = 1'b1;
-      default:                                      ready_hold = 1'b0;
+      GAIN, GAIN_WAIT, GAIN_PICK, OFFSET, OFFSET_WAIT, NEXT_SLICER, DONE, FAIL: ready_hold = 1'b1;
+      default:                                                                 ready_hold = 1'b0;
     endcase
   end
 
@@ -540,20 +541,23 @@ module rx_sequencer (
               end else begin
                 centre <= base_moved[7:0];
                 if (walk_fine) begin
-                  band_code[band]        <= base_moved[7:0];
-                  band_known[band]       <= 1'b1;
-                  walking                <= 1'b0;
-                  walk_gain              <= 1'b1;
-                  code                   <= base_moved[7:0];
-                  second                 <= 1'b0;
-                  state                  <= GAIN;
+                  band_code[band]  <= base_moved[7:0];
+                  band_known[band] <= 1'b1;
+                  walking          <= 1'b0;
+                  walk_gain        <= 1'b1;
+                  code             <= base_moved[7:0];
+                  second           <= 1'b0;
+                  state            <= GAIN;
                 end else begin
-                  if (quotient <= 10'sd2 && quotient >= -10'sd2 || walk_tries == WALK_COARSE_TRIES) walk_fine <= 1'b1;
+                  // close enough, or out of coarse tries: the fine count is next
+                  if ((quotient <= 10'sd2 && quotient >= -10'sd2) || walk_tries == WALK_COARSE_TRIES)
+                    walk_fine <= 1'b1;
                   walk_tries <= walk_tries + 2'd1;
                   state      <= WALK_COUNT;
                 end
               end
             end
+
           // the walk gives up on the band whose last count was nearer 4 GHz
           WALK_ABORT: begin
             band         <= walk_best_band;
