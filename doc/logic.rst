@@ -559,7 +559,11 @@ Verilog, drives every input unknown and then random (seed 1) through reset and
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 29 cases. Its transmitter holds a run of zeros between
+line for each of its 29 cases. On copies of the logic with a walk that starts
+over after each burst and a ``ready`` that ignores code jumps, walk_up_traffic
+(17 walk starts) and burst_in_walk (a burst held 9 cycles, before C1 had
+settled) failed, as did rerun_fail and reset_sync on copies without the clear
+of ``trained`` and without the reset synchroniser. Its transmitter holds a run of zeros between
 bursts. The gear-shift and burst figures above come from it. The Verilator
 build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.
