@@ -1098,9 +1098,9 @@ Sequencer
 ---------
 
 Centre update from a count before ``preset`` rises
-  The revised plan asked for a count of the VCO at C1's own voltage after the
-  data stops and before ``preset`` rises. On the model that count cannot give the
-  code error. With the line idle and ``preset`` low, the pump's charge on each
+  The plan asked for a count of the VCO at C1's own voltage after the data stops
+  and before ``preset`` rises (Design review, review of the revised plan, finding
+  33). On the model that count cannot give the code error. With the line idle and ``preset`` low, the pump's charge on each
   decision without a transition (about -0.1 fC at tracking gain) moves C1 by
   about 40 mV/us, so a 16-us count would see 1.3 GHz of slew. With data still on
   the line, the loop holds the VCO at the data rate, which is 4 GHz whatever the

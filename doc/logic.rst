@@ -302,7 +302,7 @@ round(32 * (8192 - count) / ``kvco``). Only then does ``wake`` fall, about 4250
 reference cycles (17 us) after ``burst`` fell. The count measures the code error
 that the burst would have corrected, whatever the gains of its decisions and
 whatever the pump's mismatch, so it never accumulates over bursts (Design
-review, revised plan, finding 33). The 100 bursts of the centre_update case, with
+review, review of the revised plan, finding 33). The 100 bursts of the centre_update case, with
 5 % pump mismatch and a 1 % supply step, left ``centre`` on the right code.
 
 A burst that is sampled high during this hand-off or count is E0 all the same:
@@ -315,7 +315,9 @@ one period after E0 and locked.
 We do not count before ``preset`` rises, as the plan first had it. With the line
 idle and ``preset`` low the pump's charge on decisions without a transition moves
 C1 by about 40 mV/us on the model, and with data still on the line the loop holds
-the VCO at the data rate, which carries no news about the code. With ``ctrl.sleep`` low the lane runs in continuous mode:
+the VCO at the data rate, which carries no news about the code.
+
+With ``ctrl.sleep`` low the lane runs in continuous mode:
 bring-up still leaves it asleep, but once a burst has started the lane stays
 awake with the loop closed when ``burst`` falls, and no centre move or
 re-centring is made. Setting ``ctrl.sleep`` ends it at the next sample of
@@ -402,8 +404,8 @@ Band walk
 
 ``centre`` is kept between codes 28 and 173, where ``ctrl`` lies between 0.25 and
 0.44 V on the tt DAC table, because beyond it the charge pump runs out of headroom
-during an acquisition pulse (Design review, fourth review, finding 29, and revised
-plan, finding 31). A move after a burst or from re-centring that would leave that
+during an acquisition pulse (Design review, fourth review, finding 29, and review of
+the revised plan, finding 31). A move after a burst or from re-centring that would leave that
 span is not made. The sequencer walks to the adjacent band instead, up when the
 move was upward.
 
@@ -416,8 +418,9 @@ times, and one fine count (4096 cycles) makes the last move. The pump gain is
 then trained again as in bring-up step 3, which leaves ``kvco`` and ``cp_gain`` for
 the new band. A walk whose count would leave the span walks on in the same
 direction, and one past band 0 or 15, or one that the new band sends back the
-other way, sets ``unreachable``, raises ``irq`` and ends on the band and code whose last count
-was nearest 4 GHz. The pending flag of a walk that must wait for a burst clears when the walk starts or ends.
+other way, sets ``unreachable``, raises ``irq`` and ends on the band and code
+whose last count was nearest 4 GHz. The pending flag of a walk that must wait
+for a burst clears when the walk starts or ends.
 
 A walk is paused by a burst, not abandoned. The burst runs on the codes C1 has
 settled to, because ``ready`` was high when the link layer raised it, and after the
