@@ -30,6 +30,10 @@ GROUPS = [
     ["pd_stuck_up", "pd_stuck_dn"],
     ["kvco_1500", "kvco_2000", "kvco_2500"],
     ["scan_refused", "scan_poll_tie", "scan_short", "dwell_stall", "measure_stall", "step_timeout"],
+    ["walk_up_traffic", "burst_in_walk", "recentre_walk"],
+    ["walk_down_traffic", "walk_no_band"],
+    ["centre_update"],
+    ["rerun_fail", "reset_sync"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")

@@ -52,7 +52,7 @@ function automatic bit knobs_at_default();
          && model.knob_kvco_scale == 1.0 && model.knob_vco_offset_hz == 0.0
          && model.knob_offset_d0_v == 0.0 && model.knob_offset_d180_v == 0.0
          && model.knob_offset_e90_v == 0.0 && model.knob_offset_e270_v == 0.0
-         && model.knob_pd_stuck == 0;
+         && model.knob_pd_stuck == 0 && model.knob_pump_mismatch == 0.0;
 endfunction
 
 task automatic case_bringup();
@@ -335,7 +335,7 @@ task automatic case_drift_recentre();
 endtask
 
 // Bursts closer than the re-centring period while the drift moves in four steps, so only
-// the votes counted in each burst can keep centre right. From a re-centred drifted lane
+// the count after each burst can keep centre right. From a re-centred drifted lane
 // the steps lead back to nominal, else away from it.
 task automatic case_drift_close_bursts();
   codes_t codes;
@@ -644,8 +644,14 @@ task automatic run_case(string name);
   case_reasons = "";
   case_note = "";
   case_step = "start";
-  if (name == "arrival_sweep" || name == "drift_close_bursts") limit = 250000;
+  if (name == "drift_close_bursts") limit = 250000;
+  // every burst of the sweep ends with a 4096-cycle count at centre
+  if (name == "arrival_sweep") limit = 400000;
   if (name == "unreachable" || name == "band_edge") limit = 400000;
+  if (name inside {"walk_up_traffic", "walk_down_traffic", "burst_in_walk", "recentre_walk", "walk_no_band"})
+    limit = 300000;
+  // a hundred bursts, each with its count at centre
+  if (name == "centre_update") limit = 600000;
   // the bus and burst processes may still be busy in a case that timed out
   if (timed_out != "") begin
     fail({"not run after the time-out of ", timed_out});
