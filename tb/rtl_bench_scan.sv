@@ -31,6 +31,12 @@ task automatic watch_engine_start();
   engine_watch = 1'b1;
 endtask
 
+// a sequencer state that takes the engine's done as the answer to its request
+function automatic bit sequencer_waits_for_done();
+  string state = dut.u_sequencer.state.name();
+  return state == "BURST_VOTES" || (state.len() > 5 && state.substr(state.len() - 5, state.len() - 1) == "_WAIT");
+endfunction
+
 always @(negedge ref_clk) if (engine_watch) begin
   // both clients claiming the engine in one cycle
   if (dut.sequencer_start === 1'b1 && (dut.scan_start_measure === 1'b1
@@ -47,7 +53,7 @@ always @(negedge ref_clk) if (engine_watch) begin
       sequencer_open = 1'b0;
       sequencer_answers++;
     end else
-      check(dut.u_sequencer.polling !== 1'b1, "the sequencer took a done that it had not asked for");
+      check(!sequencer_waits_for_done(), "the sequencer took a done that it had not asked for");
   end
   if (dut.sequencer_abort === 1'b1) sequencer_open = 1'b0;
   if (dut.sequencer_start === 1'b1) begin
