@@ -155,8 +155,9 @@ module rx_apb_regs (
         endcase
       end
 
-      // errors: saturating, any write clears
-      if (write && index == ERRORS) errors <= '0;
+      // Errors saturate and any write clears them. An increment that lands with the
+      // clearing write is kept, because it belongs to words after the read.
+      if (write && index == ERRORS) errors <= errors_add ? {16'd0, errors_increment} : '0;
       else if (errors_add) errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
 
       if (irq_event) irq <= 1'b1;

@@ -20,8 +20,6 @@ module rx_cdc (
   input  logic        req,
   input  logic [1:0]  mode,
   input  logic [1:0]  slicer,
-  input  logic        self_test,
-  input  logic        prbs31,
   input  logic [2:0]  gear_at,
   input  logic        track_force,
   input  logic        scan_active,
@@ -38,8 +36,6 @@ module rx_cdc (
   output logic        req_1g,
   output logic [1:0]  mode_1g,
   output logic [1:0]  slicer_1g,
-  output logic        self_test_1g,
-  output logic        prbs31_1g,
   output logic [2:0]  gear_at_1g,
   output logic        force_1g,
   output logic        scan_1g,
@@ -77,9 +73,9 @@ module rx_cdc (
   rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req),        .q(req_1g));
   rx_sync2 #(.WIDTH(4)) u_mode      (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
                                      .q({mode_1g, slicer_1g}));
-  rx_sync2 #(.WIDTH(7)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
-                                     .d({self_test, prbs31, gear_at, track_force, scan_active}),
-                                     .q({self_test_1g, prbs31_1g, gear_at_1g, force_1g, scan_1g}));
+  rx_sync2 #(.WIDTH(5)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
+                                     .d({gear_at, track_force, scan_active}),
+                                     .q({gear_at_1g, force_1g, scan_1g}));
 
   // handshake and preamble flag back to ref_clk
   rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_ref));

@@ -2,10 +2,12 @@
 // Narvo receiver logic
 //
 // The sequencer, registers and burst timing run on ref_clk. The input words, the
-// replay of the macro's gear timer, the vote count, the 1:2 word, the PRBS checker
-// and the counting side of the measurement handshake run on clk_1g, which exists
-// only while wake is high. Every crossing between the two sits in rx_cdc. The gear
-// shift itself is the macro's, which takes gear_at and track_force from here.
+// replay of the macro's gear timer, the vote count and the counting side of the
+// measurement handshake run on clk_1g, which exists only while wake is high. The
+// 1:2 word and the PRBS checker run on word_clk, clk_1g divided by two in rx_word,
+// and hand their counts to clk_1g as a synchronous path. Every crossing between
+// ref_clk and clk_1g sits in rx_cdc. The gear shift itself is the macro's, which
+// takes gear_at and track_force from here.
 module rx_digital (
   input  logic        ref_clk,
   // The assertions' disable iff samples rst_n, which Verilator takes for a synchronous use.
@@ -78,7 +80,7 @@ module rx_digital (
   logic [7:0]  scan_d0, scan_d180, scan_low, scan_high;
 
   // clk_1g domain
-  logic        lane_rst_n, gear_run, vote_en, req_1g, self_test_1g, prbs31_1g, scan_1g;
+  logic        lane_rst_n, gear_run, vote_en, req_1g, scan_1g;
   logic [1:0]  mode_1g, slicer_1g;
   logic [2:0]  gear_at_1g;
   logic        force_1g, preamble_1g;
@@ -87,8 +89,8 @@ module rx_digital (
   logic [19:0] result_1g;
   logic [15:0] errors_1g;
   logic [7:0]  data_q, edge_q;
-  logic        word_tick, word_strobe, word_checked, checker_locked;
-  logic [4:0]  mismatches;
+  logic        word_tick, word_checked, checker_locked;
+  logic [5:0]  mismatches;
   logic signed [19:0] votes;
 
   rx_apb_regs u_regs (
@@ -150,17 +152,17 @@ module rx_digital (
 
   rx_cdc u_cdc (
     .ref_clk, .rst_n, .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
-    .self_test, .prbs31, .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
+    .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
     .errors_ref, .preamble_seen,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
-    .self_test_1g, .prbs31_1g, .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .ack_1g, .result_1g,
+    .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .ack_1g, .result_1g,
     .errors_1g
   );
 
   // clk_1g domain
   rx_word u_word (
     .clk_1g, .rst_n(lane_rst_n), .data, .edges, .data_q, .edge_q,
-    .word, .word_valid, .word_clk, .word_tick, .word_strobe
+    .word, .word_valid, .word_clk, .word_tick
   );
 
   rx_gear u_gear (
@@ -172,9 +174,10 @@ module rx_digital (
     .clk_1g, .rst_n(lane_rst_n), .data_q, .edge_q, .vote_en, .hold(scan_1g), .tracking, .votes
   );
 
+  // word_clk domain
   rx_prbs_check u_checker (
-    .clk_1g, .rst_n(lane_rst_n), .run(vote_en & self_test_1g), .prbs31(prbs31_1g),
-    .word_strobe, .word, .word_checked, .locked(checker_locked), .mismatches
+    .word_clk, .rst_n(lane_rst_n), .pump_run, .self_test, .prbs31_select(prbs31),
+    .word_valid, .word, .word_checked, .locked(checker_locked), .mismatches
   );
 
   rx_freq_counter u_counter (

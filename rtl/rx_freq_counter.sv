@@ -5,7 +5,8 @@
 // first 64 decisions of one slicer, or checker mismatches over the first 64 words.
 // When req falls we load the result, with the burst's vote sum in vote mode, and
 // the checker mismatches gathered since the last handshake, then raise ack. Ack
-// falls when req rises again.
+// falls when req rises again. The checker's outputs change on the falling edge of
+// word_clk and are taken once, in the clk_1g cycle after it, where word_tick is high.
 module rx_freq_counter (
   input  logic               clk_1g,
   input  logic               rst_n,
@@ -17,7 +18,7 @@ module rx_freq_counter (
   input  logic [7:0]         edge_q,
   input  logic               word_checked,
   input  logic               checker_locked,
-  input  logic [4:0]         mismatches,
+  input  logic [5:0]         mismatches,
   input  logic signed [19:0] votes,
   output logic               ack,
   output logic [19:0]        result,
@@ -27,13 +28,15 @@ module rx_freq_counter (
   localparam logic [6:0] DECISION_CYCLES = 7'd16;
   localparam logic [6:0] DWELL_WORDS = 7'd64;
 
-  logic        req_d;
+  logic        req_d, word_fresh;
   logic [15:0] count, residue, residue_next, add, add_q;
-  logic [4:0]  found_q;
+  logic [5:0]  found_q;
   logic [16:0] count_sum, residue_sum;
   logic [6:0]  samples;
   logic [3:0]  chosen;
   logic [2:0]  ones;
+
+  assign word_fresh = word_checked & word_tick;
 
   always_comb begin
     case (slicer)
@@ -51,7 +54,7 @@ module rx_freq_counter (
     case (mode)
       MODE_FREQ:  add = {15'd0, word_tick};
       MODE_ONES:  if (samples < DECISION_CYCLES) add = {13'd0, ones};
-      MODE_DWELL: if (word_checked && samples < DWELL_WORDS) add = checker_locked ? {11'd0, mismatches} : 16'd16;
+      MODE_DWELL: if (word_fresh && samples < DWELL_WORDS) add = checker_locked ? {10'd0, mismatches} : 16'd16;
       default: ;
     endcase
     count_sum = {1'b0, count} + {1'b0, add_q};
@@ -77,10 +80,10 @@ module rx_freq_counter (
     end else begin
       req_d   <= req;
       add_q   <= req && req_d ? add : '0;
-      found_q <= word_checked && checker_locked ? mismatches : 5'd0;
+      found_q <= word_fresh && checker_locked ? mismatches : 6'd0;
       residue <= residue_next;
 
-      if (req && req_d && (mode == MODE_ONES || (mode == MODE_DWELL && word_checked)))
+      if (req && req_d && (mode == MODE_ONES || (mode == MODE_DWELL && word_fresh)))
         if (samples != 7'h7F) samples <= samples + 7'd1;
 
       if (req && !req_d) begin

@@ -1,9 +1,11 @@
 `timescale 1ps/1fs
-// Input words, 1:2 word and the word clock
+// Input words, word_clk and the 1:2 word
 //
-// word_clk divides clk_1g by two. The 16-bit word changes on the clk_1g edge that
-// takes word_clk low, so a receiver has a full clk_1g cycle of setup and hold
-// around the rising edge of word_clk.
+// word_clk divides clk_1g by two. The 1:2 word runs on word_clk and takes the
+// macro's data straight from the pins, as data_q does, because a word_clk flop
+// that sampled data_q would race data_q's own update at the same clk_1g edge. The
+// word changes on the falling edge of word_clk, so a receiver on the rising edge
+// has a whole clk_1g cycle of setup and hold.
 module rx_word (
   input  logic        clk_1g,
   input  logic        rst_n,
@@ -14,37 +16,41 @@ module rx_word (
   output logic [15:0] word,
   output logic        word_valid,
   output logic        word_clk,
-  output logic        word_tick,
-  output logic        word_strobe
+  output logic        word_tick
 );
   logic [7:0] first_half, serial;
   logic       primed;
 
-  assign serial = {data_q[7], data_q[3], data_q[6], data_q[2], data_q[5], data_q[1], data_q[4], data_q[0]};
+  assign serial = {data[7], data[3], data[6], data[2], data[5], data[1], data[4], data[0]};
 
-  // rises once a word clock, on the cycle before word_clk rises
+  // high in the clk_1g cycle that ends on a rising edge of word_clk
   assign word_tick = ~word_clk;
 
+  // clk_1g side: input registers and the divider
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin
-      data_q      <= '0;
-      edge_q      <= '0;
-      first_half  <= '0;
-      word        <= '0;
-      word_valid  <= 1'b0;
-      primed      <= 1'b0;
-      word_clk    <= 1'b0;
-      word_strobe <= 1'b0;
+      data_q   <= '0;
+      edge_q   <= '0;
+      word_clk <= 1'b0;
     end else begin
-      data_q      <= data;
-      edge_q      <= edges;
-      word_clk    <= ~word_clk;
-      word_strobe <= word_clk;
-      if (!word_clk) first_half <= serial;
-      else begin
-        word       <= {serial, first_half};
-        primed     <= 1'b1;
-        word_valid <= primed;
-      end
+      data_q   <= data;
+      edge_q   <= edges;
+      word_clk <= ~word_clk;
+    end
+
+  // 1:2 word, older half on the rising edge
+  always_ff @(posedge word_clk or negedge rst_n)
+    if (!rst_n) first_half <= '0;
+    else first_half <= serial;
+
+  always_ff @(negedge word_clk or negedge rst_n)
+    if (!rst_n) begin
+      word       <= '0;
+      word_valid <= 1'b0;
+      primed     <= 1'b0;
+    end else begin
+      word       <= {serial, first_half};
+      primed     <= 1'b1;
+      word_valid <= primed;
     end
 endmodule
