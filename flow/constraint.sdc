@@ -34,29 +34,30 @@ set_input_delay -min 20 -clock clk_1g [get_ports {data[*] edges[*]}]
 # The word changes on the clk_1g edge that takes word_clk low, so a receiver
 # clocked on word_clk's rising edge has a whole clk_1g cycle of hold.
 #
-# word_clk is clk_1g divided by two in u_word's flop, whose output also feeds
-# logic inside the block. The tree builder crashes on a generated clock at a
-# divider's own output and the resizer on one at a port that it buffers, so the
-# clock is created on the flop's output once the tree is built, and until then
-# the word is timed against clk_1g with the same budget.
-set word_outputs [get_ports {word[*] word_valid}]
-if { [info exists ::clock_tree_built] && $::clock_tree_built } {
-  set word_pin [get_pins -of_objects [get_cells {u_word.word_clk*} -filter "ref_name=~DFF*"] \
-    -filter "direction==output"]
-  if { [llength $word_pin] != 1 } {
-    error "word_clk: expected one divider flop with one output"
-  }
-  create_generated_clock -name word_clk -source [get_ports clk_1g] -divide_by 2 $word_pin
-  set_clock_groups -asynchronous -group {ref_clk} -group {clk_1g word_clk}
-  set word_clock word_clk
-} else {
-  set word_clock clk_1g
+# word_clk is clk_1g divided by two in u_word's flop. Its output clocks the 1:2
+# word and the PRBS checker, feeds logic inside the block and leaves as a port, and
+# the checker's counts go back to clk_1g, so word_clk is timed with clk_1g as one
+# synchronous group. The tree builder crashes on a generated clock at a divider's
+# own output and the resizer on one at a port that it buffers, so until the tree
+# is built the flop's output carries an ideal clock of the same period and edges,
+# and the generated clock replaces it once the tree is built (post_cts.tcl).
+set word_pin [get_pins -of_objects [get_cells {u_word.word_clk*} -filter "ref_name=~DFF*"] \
+  -filter "direction==output"]
+if { [llength $word_pin] != 1 } {
+  error "word_clk: expected one divider flop with one output"
 }
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  create_generated_clock -name word_clk -source [get_ports clk_1g] -divide_by 2 $word_pin
+} else {
+  create_clock -name word_clk -period 2000 $word_pin
+}
+set_clock_groups -asynchronous -group {ref_clk} -group {clk_1g word_clk}
+
+set word_outputs [get_ports {word[*] word_valid}]
 set_output_delay -max 100 -clock clk_1g [get_ports word_clk]
 set_output_delay -min -100 -clock clk_1g [get_ports word_clk]
-set_output_delay -max 100 -clock $word_clock $word_outputs
-set_output_delay -min -100 -clock $word_clock $word_outputs
-set_multicycle_path -hold 1 -start -from [get_clocks clk_1g] -to $word_outputs
+set_output_delay -max 100 -clock word_clk $word_outputs
+set_output_delay -min -100 -clock word_clk $word_outputs
 
 set_load 5 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]

@@ -29,6 +29,8 @@ GROUPS = [
     ["offset_range", "band_timeout"],
     ["pd_stuck_up", "pd_stuck_dn"],
     ["kvco_1500", "kvco_2000", "kvco_2500"],
+    ["checker_long_lead", "checker_idle_tail", "dead_lane_zero", "dead_lane_one", "errors_clear_increment",
+     "long_lead_centre"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")

@@ -663,3 +663,219 @@ task automatic run_case(string name);
   else
     $display("case %s: FAIL %s", name, case_reasons);
 endtask
+
+// Checker cases: a long lead, an idle tail, a dead lane, and a clearing write of
+// errors that meets an increment. The lock is watched at the checker's own output.
+int checker_locks, checker_drops, checked_words, words_at_lock;
+real t_checker_lock, t_checker_drop;
+
+always @(posedge dut.u_checker.locked) begin
+  checker_locks++;
+  t_checker_lock = $realtime;
+  words_at_lock = checked_words;
+end
+
+// a drop is a lock that ends while the checker still runs
+always @(negedge dut.u_checker.locked)
+  if (dut.u_checker.run) begin
+    checker_drops++;
+    t_checker_drop = $realtime;
+  end
+
+always @(negedge word_clk)
+  if (dut.u_checker.word_checked === 1'b1) checked_words++;
+
+function automatic void checker_watch_clear();
+  checker_locks = 0;
+  checker_drops = 0;
+  checked_words = 0;
+  words_at_lock = 0;
+endfunction
+
+function automatic string checker_text();
+  return $sformatf("%0d locks, %0d drops, %0d words checked, %0d before the lock", checker_locks,
+                   checker_drops, checked_words, words_at_lock);
+endfunction
+
+// A lead of 160 UI, the sequence's 32 UI and four reference cycles of a link
+// layer's synchroniser, puts about 8 idle words into the running checker ahead of
+// the preamble. The checker must not lock on them, so it locks once, on the payload,
+// and each of the five flips is exactly one mismatch: the register reads 5. Each
+// burst starts from the trained centre, because the centre move after such a lead
+// is a case of its own below.
+task automatic case_checker_long_lead();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] count;
+  int flips[$] = '{300, 411, 523, 640, 777};
+  string mode;
+  nominal(codes);
+  for (int long = 0; long < 2; long++) begin
+    mode = long ? "PRBS31" : "PRBS7";
+    reg_write(CENTRE, codes.centre_code);
+    set_ctrl(TRAFFIC | (long << PRBS31));
+    read_errors(count);
+    checker_watch_clear();
+    send_burst(160.0, 0.0, 1016, long, flips, result);
+    check(result.bit_errors == 3 * flips.size(),
+          $sformatf("%s: bench saw %0d mismatches for %0d flips (%s)", mode, result.bit_errors, flips.size(),
+                    burst_text(result)));
+    reg_read(ERRORS, count);
+    check(count == flips.size(), $sformatf("%s: errors register %0d, want %0d", mode, count, flips.size()));
+    check(checker_locks == 1 && t_checker_lock > t_first_edge,
+          $sformatf("%s: %s, lock %.1f ns after the first edge", mode, checker_text(),
+                    (t_checker_lock - t_first_edge) / 1e3));
+    check(words_at_lock >= 8, $sformatf("%s: only %0d idle or preamble words checked before the lock", mode,
+                                         words_at_lock));
+    if (long == 0) case_note = checker_text();
+  end
+endtask
+
+// Two bursts with a 400-UI lead. The second must start within the preset budget,
+// so the centre move after the first may not be thrown off by its idle lead.
+task automatic case_long_lead_centre();
+  codes_t codes;
+  burst_t result;
+  nominal(codes);
+  set_ctrl(TRAFFIC);
+  send_burst(400.0, 0.0, 1016, 1'b0, no_flips, result);
+  send_burst(400.0, 0.0, 1016, 1'b0, no_flips, result);
+  check(result.vco_error_hz <= PRESET_HZ && result.vco_error_hz >= -PRESET_HZ,
+        $sformatf("second burst: VCO %.2f MHz at preset fall, centre %0d after training %0d",
+                  result.vco_error_hz / 1e6, centre, codes.centre_code));
+  check(locked(result), {"second burst did not lock: ", burst_text(result)});
+  case_note = $sformatf("second burst %s, centre %0d after training %0d", burst_text(result), centre,
+                        codes.centre_code);
+  reg_write(CENTRE, codes.centre_code);
+endtask
+
+// The transmitter idles at zero right after the payload and burst stays high 320 UI
+// longer. The checker drops its lock on the second all-zero word, and the zeros it
+// held back go with it, so the tail adds nothing: the register reads the 5 flips.
+task automatic case_checker_idle_tail();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] count;
+  int flips[$] = '{300, 411, 523, 640, 777};
+  real payload_end;
+  string mode;
+  nominal(codes);
+  for (int long = 0; long < 2; long++) begin
+    mode = long ? "PRBS31" : "PRBS7";
+    set_ctrl(TRAFFIC | (long << PRBS31));
+    read_errors(count);
+    checker_watch_clear();
+    tx_idle_tail = 1'b1;
+    burst_hold_ui = 256.0;
+    send_burst(10.0, 0.0, 1016, long, flips, result);
+    tx_idle_tail = 1'b0;
+    burst_hold_ui = 0.0;
+    payload_end = t_first_edge + (32 + 1016) * UI;
+    check(result.bit_errors == 3 * flips.size(),
+          $sformatf("%s: bench saw %0d mismatches for %0d flips", mode, result.bit_errors, flips.size()));
+    reg_read(ERRORS, count);
+    check(count == flips.size(), $sformatf("%s: errors register %0d, want %0d", mode, count, flips.size()));
+    check(checker_locks == 1 && checker_drops == 1 && t_checker_drop > payload_end,
+          $sformatf("%s: %s, drop %.1f ns after the payload", mode, checker_text(),
+                    (t_checker_drop - payload_end) / 1e3));
+    if (long == 0) case_note = $sformatf("%s, drop %.1f ns after the payload", checker_text(),
+                                         (t_checker_drop - payload_end) / 1e3);
+  end
+endtask
+
+// The macro's data outputs held at one level through a whole burst. Such a lane
+// reads as an unlocked checker: the checker runs on every word, never locks and
+// counts nothing, so the register reads 0 with no lock, in both modes.
+task automatic case_dead_lane(bit level);
+  codes_t codes;
+  burst_t result;
+  logic [31:0] count;
+  string mode;
+  nominal(codes);
+  for (int long = 0; long < 2; long++) begin
+    mode = long ? "PRBS31" : "PRBS7";
+    set_ctrl(TRAFFIC | (long << PRBS31));
+    read_errors(count);
+    checker_watch_clear();
+    if (level) force data = 8'hFF;
+    else force data = 8'h00;
+    send_burst(10.0, 0.0, 1016, long, no_flips, result);
+    release data;
+    reg_read(ERRORS, count);
+    check(count == 0 && checker_locks == 0,
+          $sformatf("%s: errors register %0d, %s", mode, count, checker_text()));
+    check(checked_words >= 64, $sformatf("%s: only %0d words checked", mode, checked_words));
+    if (long == 0) case_note = checker_text();
+  end
+  // the dead lane's votes moved centre
+  reg_write(CENTRE, codes.centre_code);
+endtask
+
+// A clearing write whose access phase falls in the cycle in which a handshake adds
+// a non-zero increment. The first such increment of the burst is taken, so nothing
+// was counted before it: right after the write the register holds exactly that
+// increment, and at the end of the burst all 5 flips.
+task automatic clear_on_increment(output int increment, output int held_before, output int held_after,
+                                  output bit hit);
+  hit = 1'b0;
+  increment = 0;
+  held_before = 0;
+  held_after = 0;
+  wait (burst === 1'b1);
+  while (!hit && burst === 1'b1) begin
+    @(posedge ref_clk);
+    #1;
+    if (dut.capture === 1'b1 && dut.u_cdc.errors_1g != 16'd0) begin
+      increment = dut.u_cdc.errors_1g;
+      psel = 1'b1;
+      penable = 1'b0;
+      pwrite = 1'b1;
+      paddr = ERRORS;
+      pwdata = 32'h0;
+      @(posedge ref_clk);
+      #1;
+      penable = 1'b1;
+      #1;
+      check(dut.measure_fresh === 1'b1 && dut.u_regs.write === 1'b1,
+            "the clearing write missed the cycle of the increment");
+      held_before = dut.u_regs.errors;
+      @(posedge ref_clk);
+      #1;
+      held_after = dut.u_regs.errors;
+      psel = 1'b0;
+      penable = 1'b0;
+      pwrite = 1'b0;
+      hit = 1'b1;
+    end
+  end
+endtask
+
+task automatic case_errors_clear_increment();
+  codes_t codes;
+  burst_t result;
+  logic [31:0] count;
+  int flips[$] = '{300, 411, 523, 640, 777};
+  int increment, held_before, held_after;
+  bit hit;
+  nominal(codes);
+  set_ctrl(TRAFFIC);
+  read_errors(count);
+  fork
+    send_burst(10.0, 0.0, 1016, 1'b0, flips, result);
+    clear_on_increment(increment, held_before, held_after, hit);
+  join
+  reg_read(ERRORS, count);
+  check(hit, "no non-zero increment during the burst");
+  check(held_before == 0 && held_after == increment,
+        $sformatf("register %0d before the clearing write, %0d after it, increment %0d", held_before, held_after,
+                  increment));
+  check(count == flips.size(), $sformatf("errors register %0d at the end, want %0d", count, flips.size()));
+  case_note = $sformatf("increment of %0d kept through the clear", increment);
+endtask
+
+`BENCH_CASE(41, "checker_long_lead", case_checker_long_lead())
+`BENCH_CASE(42, "checker_idle_tail", case_checker_idle_tail())
+`BENCH_CASE(43, "dead_lane_zero", case_dead_lane(1'b0))
+`BENCH_CASE(44, "dead_lane_one", case_dead_lane(1'b1))
+`BENCH_CASE(45, "errors_clear_increment", case_errors_clear_increment())
+`BENCH_CASE(46, "long_lead_centre", case_long_lead_centre())

@@ -400,7 +400,11 @@ endfunction
 // Transmitter: preamble, then PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) from an
 // all-ones register, with some payload bits flipped. It goes on sending the sequence after
 // the payload until tx_stop, so the lane sees data for as long as burst keeps it awake.
+// With tx_idle_tail set it idles at zero right after the payload instead, and
+// burst_hold_ui keeps burst high that much longer.
 bit tx_busy, tx_stop;
+bit tx_idle_tail;
+real burst_hold_ui;
 
 task automatic transmit(real start, int preamble_bits, int payload_bits, bit long, int flips[$]);
   logic [30:0] state = '1;
@@ -412,7 +416,7 @@ task automatic transmit(real start, int preamble_bits, int payload_bits, bit lon
     line = (k % 2 == 0);
     #(UI);
   end
-  for (int k = 0; k < payload_bits || !tx_stop; k++) begin
+  for (int k = 0; k < payload_bits || (!tx_stop && !tx_idle_tail); k++) begin
     bit value = long ? state[30] ^ state[27] : state[6] ^ state[5];
     state = {state[29:0], value};
     foreach (flips[i]) if (flips[i] == k) value = !value;
@@ -597,7 +601,7 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
 
   payload_start = first_edge + 32 * UI;
   payload_end = payload_start + payload_bits * UI;
-  #(payload_end + 64 * UI - $realtime);
+  #(payload_end + (64 + burst_hold_ui) * UI - $realtime);
   @(posedge ref_clk);
   #100 burst = 1'b0;
   recording = 1'b0;

@@ -11,15 +11,15 @@ word_valid takes x in reset, so the reset test must count exactly one more unkno
 
 --- a/rtl/rx_word.sv
 +++ b/rtl/rx_word.sv
-@@ -31,7 +31,7 @@
-       edge_q      <= '0;
-       first_half  <= '0;
-       word        <= '0;
--      word_valid  <= 1'b0;
-+      word_valid  <= 1'bx;
-       primed      <= 1'b0;
-       word_clk    <= 1'b0;
-       word_strobe <= 1'b0;
+@@ -46,7 +46,7 @@
+   always_ff @(negedge word_clk or negedge rst_n)
+     if (!rst_n) begin
+       word       <= '0;
+-      word_valid <= 1'b0;
++      word_valid <= 1'bx;
+       primed     <= 1'b0;
+     end else begin
+       word       <= {serial, first_half};
 """
 
 
