@@ -898,6 +898,43 @@ A constraint slip that stops the flow is no catch
   slip. It stays listed as a miss. A cap on the router's iterations left in the
   configuration is the layout fault that the route row catches (175 violations).
 
+PRBS checker and word clock
+---------------------------
+
+Checker locked on an idle line
+  The checker seeded from an all-zero history, which predicts zeros, so six
+  idle words seeded and qualified it, and its lock held until self-test
+  stopped. On the logic bench with a 160-UI lead it then counted 563 (PRBS7) and
+  505 (PRBS31) errors for a payload with 5 flips, an idle tail of 320 UI added
+  about 180, and a lane with ``data`` stuck at 0 locked it with no errors. The
+  checker now seeds only on a history that is not all zero, drops its lock after
+  two all-zero words or more than 64 mismatches in a 16-word block, and holds
+  back the mismatches of a trailing run of zeros until a one arrives, dropping
+  them with the lock. The same cases read exactly 5, 5 and 0 with no lock.
+
+Clearing write lost an increment
+  The clearing write of ``errors`` had priority over the increment of a
+  handshake in the same cycle, so that increment was lost. A write timed on the
+  bench to meet an increment of 2 left 3 of 5 flips. The write now loads the
+  increment, and the same case reads 5.
+
+Word flops racing the input registers
+  ``word_clk`` comes from a ``clk_1g`` flop, so its edges lag the ``clk_1g``
+  edges at which ``data_q`` changes. A ``word_clk`` flop that sampled ``data_q``
+  would take the new value in RTL simulation and, with hold met, the old one in
+  silicon. The 1:2 word samples the ``data`` pins instead, like ``data_q``, the
+  checker takes its controls through synchronisers of its own on ``word_clk``,
+  and the ``clk_1g`` counter takes the checker's outputs one cycle after the
+  ``word_clk`` edge that launched them.
+
+Centre after a long lead (open)
+  With a 400-UI lead the bench's second burst starts 15.2 MHz off at ``preset``
+  fall (centre 112 against 115 after training) and makes bit errors on PRBS31,
+  on the earlier logic as on the new. The centre move after the first burst
+  comes from its votes, and the idle lead is counted in them. The case
+  long_lead_centre stays in and fails until the centre update after a burst no
+  longer rests on the votes.
+
 Model
 -----
 

@@ -2,13 +2,17 @@ Logic
 =====
 
 The logic ``rx_digital`` (``rtl/``) trains the lane, times each burst, keeps
-the codes trained between bursts and checks the data. It runs on two clocks.
-``ref_clk`` (250 MHz) is always present and clocks the APB registers, the
-sequencer and the reference side of every count. ``clk_1g`` comes from the
-macro's dividers and exists only while ``wake`` is high. It clocks the input
-words, the replay of the macro's gear timer, the vote count, the 1:2 word, the
-PRBS checker and the counting side of the measurement handshake. Every crossing between the two is
-in ``rx_cdc``, so the flow can constrain them in one place.
+the codes trained between bursts and checks the data. ``ref_clk`` (250 MHz)
+is always present and clocks the APB registers, the sequencer and the reference
+side of every count. ``clk_1g`` comes from the macro's dividers and exists only
+while ``wake`` is high. It clocks the input words, the replay of the macro's
+gear timer, the vote count and the counting side of the measurement handshake.
+``word_clk`` is ``clk_1g`` divided by two in ``rx_word`` and clocks the 1:2 word
+and the PRBS checker, which therefore toggle at half the rate. It is a clock
+generated from ``clk_1g``, so the checker's counts reach the ``clk_1g`` counter
+on timed paths, not through a synchroniser. Every crossing between ``ref_clk``
+and ``clk_1g`` is in ``rx_cdc``, so the flow can constrain them in one place,
+and the checker synchronises its own three controls from ``ref_clk``.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +39,9 @@ in ``rx_cdc``, so the flow can constrain them in one place.
    * - ``rx_votes``
      - Net Alexander votes of a burst
    * - ``rx_word``
-     - Input registers, 1:2 word and ``word_clk``
+     - Input registers and ``word_clk`` on ``clk_1g``, and the 1:2 word on ``word_clk``
    * - ``rx_prbs_check``
-     - PRBS7 and PRBS31 checker
+     - PRBS7 and PRBS31 checker on ``word_clk``
    * - ``rx_margin_scan``
      - Vertical margin scan on the two data slicers
 
@@ -105,7 +109,7 @@ Writes to read-only registers are ignored.
      - 0
    * - 0x30
      - ``errors``
-     - [31:0] saturating PRBS error count, any write clears it
+     - [31:0] saturating PRBS error count, any write clears it (an increment that lands in the cycle of the clearing write is kept)
      - RO/W
      - 0
    * - 0x34
@@ -383,19 +387,54 @@ Self-test and margin scan
 -------------------------
 
 The 1:2 word holds two ``clk_1g`` words in serial order, ``word[0]`` the oldest.
-``word_clk`` is ``clk_1g`` divided by two in the logic, and ``word`` changes on
-the edge that takes ``word_clk`` low, so the receiver has a full ``clk_1g``
-cycle of setup and hold at the rising edge. ``word_valid`` rises with the first
-complete word after ``wake`` and falls with ``wake``.
+``word_clk`` is ``clk_1g`` divided by two in the logic. The older half is taken
+from the macro's ``data`` pins on the rising edge of ``word_clk`` and the whole
+word on the falling edge, so ``word`` changes on the ``clk_1g`` edge that takes
+``word_clk`` low and the receiver has a full ``clk_1g`` cycle of setup and hold
+at the rising edge. The word flops sample the pins rather than ``data_q``,
+because ``data_q`` changes at every ``clk_1g`` edge, including the ones at which
+``word_clk`` switches, and a ``word_clk`` flop would race it. ``word_valid``
+rises with the second complete word after ``wake`` and falls with ``wake``.
 
-The checker runs while self-test is enabled and the pump is running. It loads
-its register from two words, then predicts the sequence itself
-(b[n] = b[n-6] xor b[n-7] for PRBS7, b[n] = b[n-28] xor b[n-31] for PRBS31), so
-an error counts once. Four clean words after seeding lock it, and a mismatch
-before that seeds it again. Once locked it counts every mismatching bit until it
-stops. The counts reach ``errors`` with every handshake, and the sequencer polls
-the handshake continuously in a burst, so ``errors`` trails the checker by about
-10 reference cycles and is complete after the burst ends.
+The checker runs on the falling edge of ``word_clk`` while self-test is enabled
+and the pump is running. It loads its register from the received words, and
+once two words have filled it with a history that is not all zero it predicts
+the sequence itself (b[n] = b[n-6] xor b[n-7] for PRBS7, b[n] = b[n-28] xor
+b[n-31] for PRBS31), so an error counts once. Four clean words after seeding
+lock it, and a mismatch before that seeds it again. An idle line therefore never
+seeds it, and a line stuck at one never qualifies, because an all-ones register
+predicts zeros.
+
+A locked checker counts every mismatching bit, and drops its lock and seeds
+again in two cases:
+
+- Two all-zero words in a row. PRBS7 never gives an all-zero word and PRBS31's
+  longest run of zeros is 30 bits, so real data never gives two.
+- More than 64 mismatches in a block of 16 words (256 bits), that is a rate above
+  a quarter. The blocks are counted from the lock. A checker locked on the wrong
+  data sees about half its bits wrong and drops within a block, while a
+  marginal eye, whose error rate is orders of magnitude lower, stays locked.
+
+The mismatches in the run of zeros at the newest end of a word, and in an
+all-zero word after it, are held back until a word with a one arrives, and are
+then counted. When the run reaches two whole words they are dropped with the
+lock, and they are also dropped when the checker stops. The idle tail of a burst
+is therefore not counted. For example, in the logic bench's checker_idle_tail
+case (model at tt) a payload of 1016 bits with 5 flipped bits followed by 320 UI
+of idle line read exactly 5, and the lock dropped 10.8 ns after the payload's
+last bit. A dead lane, with
+``data`` stuck at 0 or 1, reads as an unlocked checker that counts nothing.
+Software cannot yet see the lock, so a zero count alone does not show that a
+burst was checked.
+
+The checker's outputs change on the falling edge of ``word_clk``, and the
+``clk_1g`` counter takes them once, in the cycle after that edge, where
+``word_tick`` is high. The counts reach ``errors`` with every handshake, and the
+sequencer polls the handshake continuously in a burst, so ``errors`` trails the
+checker by about 10 reference cycles and is complete after the burst ends. A
+write of ``errors`` clears it, and an increment that lands in the cycle of the
+clearing write is kept, because it counts words after the read that the write
+follows.
 
 The margin scan starts on ``ctrl`` bit 5 and waits for a burst. Both data trims
 step together away from their calibrated codes, one code a step. Each step
@@ -437,6 +476,8 @@ Timing constants
      - 18 at tracking gain, 54 at acquisition gain
    * - Margin-scan dwell
      - 64 words after an 8-cycle settle, within a 48-cycle window
+   * - Checker seed, qualify and drop
+     - 2 words with a non-zero history, 4 clean words, 2 all-zero words or more than 64 mismatches in a 16-word block
    * - ``gear_at`` at reset, and ``track`` after the first preamble edge on the model
      - 4, 10.5 to 12.5 UI
 
@@ -480,6 +521,9 @@ that the self-checking bench must run for each.
    * - The margin scan stops at the ends of the trim range, never wraps, and sets ``status.scan_clipped``.
      - Each step is checked on both data slicers before it is taken.
      - A data slicer 60 mV off on the fast-corner eye, which must give either the flag or the right height.
+   * - The PRBS checker never seeds or qualifies on an all-zero history, and drops its lock after two all-zero words or a mismatch rate above a quarter, so a dead or idle lane never reads as error-free.
+     - Seeding waits for a non-zero history, the lock drops as above, and an idle tail's mismatches are held back and dropped with the lock.
+     - A 160-UI lead, an idle tail after the payload and a lane with ``data`` stuck at 0 and at 1, each with its exact count, in both modes.
 
 Verification so far
 -------------------
@@ -498,7 +542,15 @@ Verilog, drives every input unknown and then random (seed 1) through reset and
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 21 cases. Its transmitter holds a run of zeros between
-bursts. The gear-shift and burst figures above come from it. The Verilator
+line for each of its 27 cases. Its transmitter holds a run of zeros between
+bursts. The gear-shift and burst figures above come from it. Its checker cases
+were also run once on a copy with the earlier checker on ``clk_1g``, to see that
+they catch it: the 160-UI lead read 563 (PRBS7) and 505 (PRBS31) instead of 5,
+the idle tail 182 and 184, the lane stuck at 0 locked the checker, and the
+clearing write lost an increment of 2 (3 instead of 5). One case fails on the
+new logic and the earlier logic alike: long_lead_centre, two bursts with a
+400-UI lead, where the second starts 15.2 MHz off at ``preset`` fall (see the
+design notes). The flow has not been run since the 1:2 word and the checker
+moved to ``word_clk``. The Verilator
 build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.
