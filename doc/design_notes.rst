@@ -929,9 +929,10 @@ Word flops racing the input registers
 
 Centre after a long lead (open)
   With a 400-UI lead the bench's second burst starts 15.2 MHz off at ``preset``
-  fall (centre 112 against 115 after training) and makes bit errors on PRBS31,
-  on the earlier logic as on the new. The centre move after the first burst
-  comes from its votes, and the idle lead is counted in them. The case
+  fall (centre 112 against 115 after training), on the earlier logic as on the
+  new, and a PRBS31 burst that started that far off had 35 of 928 bits wrong.
+  The centre move after the first burst comes from its votes, which include the
+  400 UI of idle decisions; the cause was not traced further. The case
   long_lead_centre stays in and fails until the centre update after a burst no
   longer rests on the votes.
 

@@ -540,6 +540,15 @@ The model asserts that its ``track`` is low whenever ``preset`` is high.
 Verilog, drives every input unknown and then random (seed 1) through reset and
 16 reference cycles after it, and prints ``unknown_outputs``, which is 0.
 
+``tests/test_prbs_check.py`` runs ``tb/prbs_check_tb.sv``, the checker alone in
+Icarus Verilog fed word by word, and checks counts worked out by hand: an idle
+line and a line stuck at one never lock, ten inverted words from the third
+locked word drop the lock with exactly 80 counted, an idle tail counts nothing
+and drops the lock at the second all-zero word, four lost bits and a lost word
+followed by data count their 10 lost ones, and PRBS31 from an all-ones register,
+whose single all-zero words reach the locked checker, counts nothing and keeps
+the lock.
+
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
 line for each of its 27 cases. Its transmitter holds a run of zeros between

@@ -96,7 +96,7 @@ module rx_prbs_check (
       mismatches   <= '0;
     end else begin
       word_checked <= run && word_valid;
-      locked       <= run && word_valid && state == LOCKED;
+      locked       <= run && state == LOCKED;
       mismatches   <= '0;
       if (!run) begin
         state       <= SEED;
