@@ -34,6 +34,8 @@ GROUPS = [
     ["walk_down_traffic", "walk_no_band"],
     ["centre_update"],
     ["rerun_fail", "reset_sync"],
+    ["checker_long_lead", "checker_idle_tail", "dead_lane_zero", "dead_lane_one", "errors_clear_increment",
+     "long_lead_centre"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")
