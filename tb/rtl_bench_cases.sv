@@ -12,7 +12,7 @@ bit all_in_reach[4] = '{0, 0, 0, 0};
 
 // What the lane holds between the cases of one run. A case that needs a lane trained at
 // nominal knobs reuses one, which saves a bring-up of about 45000 reference cycles.
-localparam int FRESH = 0, NOMINAL = 1, DRIFTED = 2, RECENTRED = 3, PERTURBED = 4;
+localparam int FRESH = 0, NOMINAL = 1, RECENTRED = 2, PERTURBED = 3;
 int lane_state;
 bit rtl_trained;
 
@@ -286,6 +286,8 @@ function automatic real drift_temp_c();
   return (narvo_model_pkg::vco_supply_slope * narvo_model_pkg::vco_temp_slope_per_c > 0.0) ? -40.0 : 40.0;
 endfunction
 
+// The count after the failed burst corrects centre for the drift, and on the tt set it
+// takes centre past code 173 and walks the band, so the lane left here is no longer drifted.
 task automatic case_drift_no_recentre();
   codes_t codes;
   burst_t result;
@@ -296,52 +298,58 @@ task automatic case_drift_no_recentre();
   model.knob_temp_delta_c = drift_temp_c();
   case_step = "sleep with drift";
   cycles(6000);
-  send_burst(12.0, -0.2, PAYLOAD, 1'b0, no_flips, result);
+  send_burst(12.0, -0.2, PAYLOAD, 1'b0, no_flips, result, -1.0, 1'b0);
+  settle_lane(WALK_SETTLE_LIMIT);
   check(sleep_counts == 0, $sformatf("%0d re-centring counts with re-centring off", sleep_counts));
   check(!locked(result), {"burst locked without re-centring: ", burst_text(result)});
-  case_note = {"no lock without re-centring, as expected: ", burst_text(result)};
-  lane_state = DRIFTED;
+  case_note = $sformatf("no lock without re-centring, as expected: %s, then band %0d centre %0d to band %0d centre %0d",
+                        burst_text(result), codes.band_code, codes.centre_code, band, centre);
+  lane_state = PERTURBED;
 endtask
 
-// the same drift with re-centring on, from the failed lane above when it is there
+// The same drift with re-centring on, from a lane trained at nominal knobs. The drift takes
+// centre past code 173, so the first count walks the band. The sleep covers two periods,
+// that count (256 + 1024 cycles and 208 of limits) and a walk, so the second count has
+// started: 2 * 1500 + 1488 + 15536 = 20024 cycles.
+localparam int RECENTRE_SLEEP = 2 * 1500 + (256 + 1024 + 3 * 64 + 16) + (WALK_SETTLE_LIMIT - SETTLE_LIMIT);
+
 task automatic case_drift_recentre();
   codes_t codes;
   burst_t result;
   logic [31:0] value;
-  int start_centre;
-  if (lane_state == DRIFTED) begin
-    reset_counts();
-    start_centre = centre;
-  end else begin
-    nominal(codes);
-    start_centre = codes.centre_code;
-    model.knob_vdd_rel = -0.02;
-    model.knob_temp_delta_c = drift_temp_c();
-  end
+  nominal(codes);
+  model.knob_vdd_rel = -0.02;
+  model.knob_temp_delta_c = drift_temp_c();
   reg_write(RECENTRE_PERIOD, 1500);
   set_ctrl(TRAFFIC | (1 << RECENTRE));
   read_errors(value);
   case_step = "sleep with drift";
-  cycles(6000);
+  cycles(RECENTRE_SLEEP);
   send_burst(12.0, -0.2, PAYLOAD, 1'b0, no_flips, result);
-  check(sleep_counts >= 2, $sformatf("%0d re-centring counts in 6000 cycles", sleep_counts));
+  check(sleep_counts >= 2, $sformatf("%0d re-centring counts in %0d cycles", sleep_counts, RECENTRE_SLEEP));
   check(result.vco_error_hz <= PRESET_HZ && result.vco_error_hz >= -PRESET_HZ,
         $sformatf("VCO %.2f MHz at preset fall", result.vco_error_hz / 1e6));
   check(locked(result), {"burst did not lock: ", burst_text(result)});
   reg_read(ERRORS, value);
   check(value == 0, $sformatf("errors register %0d", value));
-  case_note = $sformatf("centre %0d to %0d, %s", start_centre, centre, burst_text(result));
+  case_note = $sformatf("band %0d centre %0d to band %0d centre %0d, %0d re-centring counts, %s", codes.band_code,
+                        codes.centre_code, band, centre, sleep_counts, burst_text(result));
   lane_state = RECENTRED;
 endtask
 
 // Bursts closer than the re-centring period while the drift moves in four steps, so only
 // the count after each burst can keep centre right. From a re-centred drifted lane
-// the steps lead back to nominal, else away from it.
+// the steps lead back to nominal, else away from it, where the third step takes centre
+// past code 173 and the count after that burst walks the band.
+real t_wake_low;
+always @(negedge wake) t_wake_low = $realtime;
+
 task automatic case_drift_close_bursts();
   codes_t codes;
   burst_t result;
   logic [31:0] value;
   int start_centre;
+  real awake, awake_min = 1.0e12, awake_max = 0.0;
   bit back = (lane_state == RECENTRED);
   string failed = "";
   string direction;
@@ -362,7 +370,12 @@ task automatic case_drift_close_bursts();
     model.knob_vdd_rel = back ? -0.02 + 0.005 * step : -0.005 * step;
     model.knob_temp_delta_c = drift_temp_c() * (back ? 1.0 - 0.25 * step : 0.25 * step);
     cycles(800);
-    send_burst(4.0 * i, 0.1 * (i % 5) - 0.2, 1016, 1'b0, no_flips, result);
+    send_burst(4.0 * i, 0.1 * (i % 5) - 0.2, 1016, 1'b0, no_flips, result, -1.0, 1'b0);
+    settle_lane(back ? SETTLE_LIMIT : WALK_SETTLE_LIMIT);
+    if (wake === 1'b1) @(negedge wake);
+    awake = (t_wake_low - t_preset_rise) / 1.0e6;
+    if (awake < awake_min) awake_min = awake;
+    if (awake > awake_max) awake_max = awake;
     read_errors(value);
     if (!locked(result) || value != 0)
       failed = {failed, $sformatf("%sburst %0d: %s, errors register %0d", failed == "" ? "" : "; ", i,
@@ -371,8 +384,8 @@ task automatic case_drift_close_bursts();
   check(failed == "", failed);
   check(result.vco_error_hz <= PRESET_HZ && result.vco_error_hz >= -PRESET_HZ,
         $sformatf("last burst: VCO %.2f MHz at preset fall", result.vco_error_hz / 1e6));
-  case_note = $sformatf("steps %s nominal, centre %0d to %0d, %0d re-centring counts started, last burst %s",
-                        direction, start_centre, centre, sleep_counts, burst_text(result));
+  case_note = $sformatf("steps %s nominal, centre %0d to %0d, %0d re-centring counts started, wake high %.2f to %.2f us after preset rose, last burst %s",
+                        direction, start_centre, centre, sleep_counts, awake_min, awake_max, burst_text(result));
   lane_state = PERTURBED;
 endtask
 

@@ -17,7 +17,7 @@ bit engine_watch;
 int ties, sequencer_answers, scan_answers;
 bit sequencer_open, scan_open, scan_was_active;
 logic [1:0] sequencer_open_mode;
-int sequencer_waited, scan_waited;
+int sequencer_waited, scan_waited, sequencer_allowed;
 
 task automatic watch_engine_start();
   ties = 0;
@@ -61,6 +61,9 @@ always @(negedge ref_clk) if (engine_watch) begin
     sequencer_open = 1'b1;
     sequencer_open_mode = dut.sequencer_mode;
     sequencer_waited = 0;
+    // A vote poll (settle 0, window 4) gets the 400 cycles below. A longer request adds
+    // its own settle and window, so the count after a burst gets 396 + 64 + 4096 = 4556.
+    sequencer_allowed = 396 + dut.sequencer_settle + dut.sequencer_window;
   end else if (sequencer_open) sequencer_waited++;
 
   // answers to the scan
@@ -78,7 +81,8 @@ always @(negedge ref_clk) if (engine_watch) begin
   end else if (scan_open) scan_waited++;
 
   // a dwell and a poll with all their limits take under 400 cycles
-  if (sequencer_waited == 400) fail("a request of the sequencer went unanswered for 400 cycles");
+  if (sequencer_open && sequencer_waited == sequencer_allowed)
+    fail($sformatf("a request of the sequencer went unanswered for %0d cycles", sequencer_allowed));
   if (scan_waited == 400) fail("a request of the scan went unanswered for 400 cycles");
 end
 

@@ -552,15 +552,22 @@ endtask
 // 4096 cycles after a 64-cycle settle and moves centre, about 4250 cycles in all.
 localparam int SETTLE_LIMIT = 4500;
 
-task automatic settle_lane();
+// A count after the burst that takes centre out of codes 28 to 173 walks the band, with
+// up to four coarse counts, a fine count and two gain counts, each after a 256-cycle
+// settle and each allowed the engine's three 64-cycle handshake limits and 16 cycles
+// to divide and step: 4 * 1280 + 4352 + 2 * 2304 + 7 * 208 = 15536 cycles more.
+localparam int WALK_SETTLE_LIMIT = SETTLE_LIMIT + 4 * (256 + 1024) + (256 + 4096) + 2 * (256 + 2048)
+                                   + 7 * (3 * 64 + 16);
+
+task automatic settle_lane(input int cycles_allowed = SETTLE_LIMIT);
   logic [31:0] status;
-  real limit = $realtime + SETTLE_LIMIT * REF_PERIOD;
+  real limit = $realtime + cycles_allowed * REF_PERIOD;
   forever begin
     reg_read(STATUS, status);
     if (!status[BUSY] || $realtime > limit) break;
     cycles(12);
   end
-  check(!status[BUSY], $sformatf("sequencer still busy %0d cycles after a burst", SETTLE_LIMIT));
+  check(!status[BUSY], $sformatf("sequencer still busy %0d cycles after a burst", cycles_allowed));
 endtask
 
 initial forever begin
