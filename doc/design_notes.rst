@@ -1247,3 +1247,34 @@ Training kept through a failed bring-up
   had failed. A start now clears ``trained`` and the walk's table of band codes.
   With the clear removed on a copy, the rerun_fail case saw ``trained`` still set
   and one re-centring count in 3000 cycles.
+
+Drift cases on the count after a burst
+--------------------------------------
+
+Drifted lane corrected by its own burst
+  drift_no_recentre trains, lowers the supply 2 % and moves the temperature 40 C,
+  and its burst fails to lock as it should (-152 MHz at ``preset`` fall). The
+  count after that burst then reads 7879 against 8192, which asks for 57 codes
+  up from 144. That is past code 173, so the sequencer walks from band 3 to band 4
+  and ends on code 123. The walk outlasted the bench's 4500-cycle wait for
+  ``busy``, so the case failed, and it left the walk running into the next case.
+  drift_recentre took that lane as its drifted start, but the lane had already
+  been corrected and was still walking, so no re-centring count started in
+  6000 cycles. drift_close_bursts then met the rest of the walk after its first
+  burst and failed the same wait. The design was right in each. The wait after a
+  burst that may walk now allows a walk with every count's limits (20036 cycles
+  in all), drift_recentre trains a nominal lane and applies the drift itself, and
+  its sleep covers a count, a walk and a second count (20024 cycles), because
+  its own first count walks the band too. All three pass with their marks
+  unchanged (logic bench, model at tt). The drifted burst has 25 of 272 bits
+  wrong, the burst after re-centring starts 1.17 MHz off with no error, and the
+  last of the close bursts starts 0.36 MHz off.
+
+Engine watch against the count after a burst
+  scan_poll_tie checks that every request of the sequencer is answered within
+  400 cycles, which held for vote polls only. Its burst ends with the count
+  after a burst (64 + 4096 cycles) while the watch still runs, so the case
+  failed although the count was answered. A request of the sequencer now gets
+  396 cycles on top of its own settle and window, which leaves a poll its 400
+  and gives the count 4556. The case passes with one tie, and every poll
+  and dwell answered in the mode it asked for.

@@ -339,7 +339,11 @@ the last errors through the handshake. With bring-up done it then counts the VCO
 at ``centre``, 64 reference cycles after ``preset`` rose (C1 is back on the DAC
 after 12 time constants), over 4096 cycles, and moves ``centre`` by
 round(32 * (8192 - count) / ``kvco``). Only then does ``wake`` fall, about 4250
-reference cycles (17 us) after ``burst`` fell. The count measures the code error
+reference cycles (17 us) after ``burst`` fell. In the logic bench's
+drift_close_bursts case (model at tt) ``wake`` stayed high 16.78 to 16.79 us after
+``preset`` rose at each of the eight bursts. A move that leaves codes 28 to 173
+walks the band first, and then ``wake`` stays high until the walk ends, 63.2 us
+after the burst in the same case run from a nominal lane. The count measures the code error
 that the burst would have corrected, whatever the gains of its decisions and
 whatever the pump's mismatch, so it never accumulates over bursts (Design
 review, review of the revised plan, finding 33). The 100 bursts of the centre_update case, with
@@ -436,7 +440,9 @@ round(128 * (2048 - count) / ``kvco``) in one step. The logic bench's
 drift_recentre case trains on the model at tt, then lowers the supply 2 % and
 moves the temperature 40 C the way that adds to the supply's drift (colder on
 the present set, whose VCO speeds up with heat), and the burst after
-re-centring must lock with no payload error. A burst that
+re-centring must lock with no payload error. That drift is -152 MHz, which
+would take ``centre`` from 144 to about 201, so the first count walks from
+band 3 to band 4 (centre 123) and the burst starts 1.17 MHz off. A burst that
 arrives during the count aborts it and leaves every code as it was, and the
 burst starts at once because ``wake`` is already high.
 
