@@ -190,7 +190,7 @@ client's start until the engine is free again, and passes done and abort only
 to the client that owns the request. The scan wins a tie, so a vote poll can
 wait one dwell (about 60 cycles). In the logic bench's scan_poll_tie case the
 scan's first step meets a poll in the same cycle, the poll runs first, and all
-201 polls and 147 dwells of the burst are answered in the mode they asked for.
+410 polls and 114 dwells of the burst are answered in the mode they asked for.
 
 Counts and their units
 ----------------------
