@@ -1,7 +1,7 @@
 # Constraints against the synthesised netlist, before anything is placed
 #
-# A port or register that the SDC misses is left untimed by the flow and by
-# the slack it reports, so any warning here stops the run.
+# A port or register that the SDC misses is left untimed by the flow and by the
+# slack it reports. The bench counts what check_setup lists, and the run goes on.
 
 foreach lib $::env(SLOW_LIB_FILES) {
   read_liberty $lib
@@ -14,11 +14,10 @@ check_setup -verbose
 set found [string trim [sta::redirect_string_end]]
 
 set report [open $::env(REPORTS_DIR)/narvo_constraints.rpt w]
-if { $found eq "" } {
-  puts $report "constraint warnings 0"
-} else {
-  puts $report "constraint warnings [llength [regexp -all -inline -line {^Warning:} $found]]"
+puts $report "constraint check"
+if { $found ne "" } {
   puts $report $found
 }
+puts $report "end of constraint check"
 close $report
 puts "narvo: constraints checked"

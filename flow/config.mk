@@ -16,10 +16,10 @@ export HOLD_SLACK_MARGIN = 30
 export SETUP_SLACK_MARGIN = 40
 
 # floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN    = 2
-export PLACE_DENSITY  = 0.60
+export PLACE_DENSITY  = 0.50
 
 # Adders go to ABC as gates, which times them against the clock, because the
 # kit's full-adder cells ripple and miss 1 GHz at the slow corner.

@@ -31,6 +31,11 @@ sta::redirect_file_end
 if { $corner eq "typical" } {
   # OpenSTA's vectorless default: every input toggles in a tenth of its clock's cycles
   report_power -digits 6 >> $report
+
+  # the gate-level burst builds its cell models from the same views
+  set out [open $::env(REPORTS_DIR)/narvo_typical_libs.txt w]
+  puts $out [join $libs "\n"]
+  close $out
 } else {
   report_worst_slack -max -digits 4 >> $report
   report_worst_slack -min -digits 4 >> $report

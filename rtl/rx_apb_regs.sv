@@ -110,12 +110,33 @@ module rx_apb_regs (
 
   assign errors_sum = {1'b0, errors} + {17'd0, errors_increment};
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  // Gated clocks for the registers that hold between accesses, so that a lane in sleep
+  // or in a burst clocks only the strobes and irq on ref_clk.
+  // The gates also stay open in reset. A simulation that starts with rst_n low sees no
+  // falling edge, and the registers then take their reset values on a clock edge.
+  logic read_clk, config_clk, errors_clk, read_open, config_open, errors_open;
+
+  assign read_open   = setup || !rst_n;
+  assign config_open = write || !rst_n;
+  assign errors_open = (write && index == ERRORS) || errors_add || !rst_n;
+
+  rx_clock_gate u_read_gate   (.clk(ref_clk), .enable(read_open),   .clk_gated(read_clk));
+  rx_clock_gate u_config_gate (.clk(ref_clk), .enable(config_open), .clk_gated(config_clk));
+  rx_clock_gate u_errors_gate (.clk(ref_clk), .enable(errors_open), .clk_gated(errors_clk));
+
+  // setup phase loads the access phase's answer
+  always_ff @(posedge read_clk or negedge rst_n)
     if (!rst_n) begin
-      prdata          <= '0;
-      error_q         <= 1'b0;
-      start           <= 1'b0;
-      scan_start      <= 1'b0;
+      prdata  <= '0;
+      error_q <= 1'b0;
+    end else begin
+      prdata  <= mapped ? read_data : 32'd0;
+      error_q <= !mapped;
+    end
+
+  // configuration, loaded only by a write
+  always_ff @(posedge config_clk or negedge rst_n)
+    if (!rst_n) begin
       sleep           <= 1'b1;
       self_test       <= 1'b0;
       prbs31          <= 1'b0;
@@ -124,41 +145,39 @@ module rx_apb_regs (
       track_force     <= 1'b0;
       recentre_period <= RECENTRE_PERIOD_RESET;
       timeout         <= TIMEOUT_RESET;
-      errors          <= '0;
-      irq             <= 1'b0;
     end else begin
-      // setup phase loads the access phase's answer
-      if (setup) begin
-        prdata  <= mapped ? read_data : 32'd0;
-        error_q <= !mapped;
-      end
+      case (index)
+        CTRL: begin
+          sleep           <= pwdata[1];
+          self_test       <= pwdata[2];
+          prbs31          <= pwdata[3];
+          recentre_enable <= pwdata[4];
+        end
+        GEAR: begin
+          gear_at     <= pwdata[2:0];
+          track_force <= pwdata[3];
+        end
+        RECENTRE_PERIOD: recentre_period <= pwdata[15:0];
+        TIMEOUT:         timeout         <= pwdata[15:0];
+        default: ;
+      endcase
+    end
 
-      // self-clearing controls
+  // errors: saturating, any write clears
+  always_ff @(posedge errors_clk or negedge rst_n)
+    if (!rst_n) errors <= '0;
+    else if (write && index == ERRORS) errors <= '0;
+    else errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
+
+  // strobes and irq on the free-running clock
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      start      <= 1'b0;
+      scan_start <= 1'b0;
+      irq        <= 1'b0;
+    end else begin
       start      <= write && index == CTRL && pwdata[0];
       scan_start <= write && index == CTRL && pwdata[5];
-
-      if (write) begin
-        case (index)
-          CTRL: begin
-            sleep           <= pwdata[1];
-            self_test       <= pwdata[2];
-            prbs31          <= pwdata[3];
-            recentre_enable <= pwdata[4];
-          end
-          GEAR: begin
-            gear_at     <= pwdata[2:0];
-            track_force <= pwdata[3];
-          end
-          RECENTRE_PERIOD: recentre_period <= pwdata[15:0];
-          TIMEOUT:         timeout         <= pwdata[15:0];
-          default: ;
-        endcase
-      end
-
-      // errors: saturating, any write clears
-      if (write && index == ERRORS) errors <= '0;
-      else if (errors_add) errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
-
       if (irq_event) irq <= 1'b1;
       else if (read_status) irq <= 1'b0;
     end

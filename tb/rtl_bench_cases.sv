@@ -4,7 +4,9 @@ localparam logic [31:0] TRAFFIC = (1 << SLEEP) | (1 << SELF_TEST);
 localparam real CENTRING_HZ = 2.1e6;    // half a DAC step and one count
 localparam real PRESET_HZ = 5.0e6;      // preset budget
 localparam int PAYLOAD = 381;
+`ifndef GATE_NETLIST
 `define ERRORS_COUNTER dut.u_regs.errors
+`endif
 localparam int SCAN_PAYLOAD = 280000;
 
 int no_flips[$];
@@ -515,7 +517,9 @@ task automatic case_margin_scan();
       while (!finished && burst) begin
         cycles(64);
         // the scan holds tracking gain whatever the gear timer did
+`ifndef GATE_NETLIST
         if (dut.scan_active && track_force !== 1'b1) forced = 1'b0;
+`endif
         reg_read(CTRL, value);
         reg_read(STATUS, status);
         finished = !value[SCAN] && !status[BUSY];

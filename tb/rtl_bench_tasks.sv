@@ -457,11 +457,14 @@ task automatic watch_model_gain();
   end
 endtask
 
+// A routed netlist keeps none of these names, so its run skips the replay count.
+`ifndef GATE_NETLIST
 always @(negedge clk_1g)
   if (gain_watch && dut.u_gear.armed === 1'b1)
     for (int i = 0; i < 8; i++)
       if (dut.u_votes.data_serial[i] != dut.u_votes.data_serial[i + 1] && dut.u_gear.tracking[i] !== 1'b1)
         replay_acquisition++;
+`endif
 
 // first clk_1g rise at or after a time, from one rise and the VCO frequency
 function automatic real next_rise(real rise, real after);
@@ -517,6 +520,11 @@ endtask
 // the sampling edge, at a start phase against the edge samples, then drop burst after the
 // payload. The link layer's lead is the shortest the sequence allows. A clk_phase_ps of
 // zero or more sets where clk_1g rises against that edge.
+// +dump=FILE dumps the logic's switching in the first burst, for the flow's power
+string dump_file;
+real dump_from, dump_to;
+initial if (!$value$plusargs("dump=%s", dump_file)) dump_file = "";
+
 event burst_go, burst_done;
 real burst_arrival_ui, burst_phase_ui, burst_clk_phase_ps;
 int burst_payload_bits;
@@ -572,6 +580,11 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
 
   @(posedge ref_clk);
   #100 burst = 1'b1;
+  if (dump_file != "") begin
+    $dumpfile(dump_file);
+    $dumpvars(0, dut);
+    dump_from = $realtime;
+  end
   @(posedge ref_clk);
   e0 = $realtime;
   e1 = e0 + REF_PERIOD;
@@ -600,6 +613,7 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   #(payload_end + 64 * UI - $realtime);
   @(posedge ref_clk);
   #100 burst = 1'b0;
+  dump_to = $realtime;
   recording = 1'b0;
 
   // the line goes idle once preset is back
@@ -638,6 +652,14 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   result.bits = compared;
   result.bit_errors = errors;
   result.ones = ones;
+
+  // one burst is dumped, then the run ends
+  if (dump_file != "") begin
+    $display("dumped burst from %.0f ps to %.0f ps, %0d bits, %0d errors, %0d ones", dump_from, dump_to,
+             compared, errors, ones);
+    $dumpflush;
+    $finish;
+  end
 endtask
 
 // a burst that locked: enough payload, balanced, no mismatch
