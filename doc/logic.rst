@@ -40,6 +40,8 @@ in ``rx_cdc``, so the flow can constrain them in one place.
      - PRBS7 and PRBS31 checker
    * - ``rx_margin_scan``
      - Vertical margin scan on the two data slicers
+   * - ``rx_clock_gate``
+     - The kit's integrated clock gate (``ICGx1_ASAP7_75t_R``) in synthesis, a latch and an AND in simulation
 
 Registers
 ---------

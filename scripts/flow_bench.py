@@ -207,6 +207,13 @@ def route_violations(metrics):
     return counts
 
 
+def stage_cpu(log, stage):
+    """User and system CPU seconds of one flow stage, from the timing line that closes its log."""
+    user, system = one(rf"^Elapsed time: \S+\[h:\]min:sec\. CPU time: user ({NUMBER}) sys ({NUMBER}) \(",
+                       log, f"{stage} CPU time")
+    return float(user) + float(system)
+
+
 def figures(work):
     """Every figure of the bench from a finished flow run in work."""
     work = Path(work)
@@ -219,6 +226,7 @@ def figures(work):
     setup_fast, hold_fast = corner_slack(fast, "fast")
     power = power_uw(read(reports / "narvo_typical.rpt"))
     constraints = constraint_count(read(reports / "narvo_constraints.rpt"))
+    route_cpu = stage_cpu(read(logs / "5_2_route.log"), "detailed route")
     return {
         "constraint_warnings": constraints,
         "route_violations": counts["drc"] + counts["antenna"],
@@ -230,6 +238,7 @@ def figures(work):
         "hold_slack_fast_ns": hold_fast,
         "logic_power_uw": power,
         "logic_energy_pj": power * 1e-6 / BIT_RATE * 1e12,
+        "route_cpu_s": route_cpu,
     }
 
 

@@ -345,3 +345,21 @@ def test_cell_missing_from_liberty_fails():
     netlist = "module rx_digital (a);\n  BUFx2_ASAP7_75t_R _1_ (.A(a), .Y(b));\nendmodule\n"
     with pytest.raises(cell_models.CellError, match="no Liberty cell"):
         cell_models.models(netlist, ["library (x) { cell (OTHER) { } }"], "rx_digital")
+
+
+# detailed route's CPU
+def test_route_cpu_known_answer(run):
+    assert flow_bench.figures(run)["route_cpu_s"] == pytest.approx(1447.21 + 89.01)
+
+
+@pytest.mark.parametrize("old, new", [("user 1447.21", "user many"), ("CPU time", "CPU")])
+def test_route_cpu_garbled_fails(run, old, new):
+    edit(run / LOGS / "5_2_route.log", old, new)
+    with pytest.raises(flow_bench.FlowError, match="CPU time"):
+        flow_bench.figures(run)
+
+
+def test_route_log_missing_fails(run):
+    (run / LOGS / "5_2_route.log").unlink()
+    with pytest.raises(flow_bench.FlowError, match="cannot read"):
+        flow_bench.figures(run)
