@@ -144,7 +144,8 @@ def cell_powers(text):
 
 def breakdown(cells, clocks):
     """Power in uW of each clock's registers and of each block, from the cell report and the
-    register list. Unnamed cells are the synthesised logic between registers."""
+    register list. Cells outside a named block (the logic between registers, the clock tree,
+    buffers, fill) count as other."""
     domain = {}
     for line in clocks.splitlines():
         parts = line.split()
@@ -161,7 +162,7 @@ def breakdown(cells, clocks):
     for name, power in cells.items():
         if name in domain:
             by_clock[domain[name]] = by_clock.get(domain[name], 0.0) + power
-        block = name.split(".")[0] if "." in name else "other"
+        block = name.split(".")[0] if name.startswith("u_") and "." in name else "other"
         by_block[block] = by_block.get(block, 0.0) + power
     return by_clock, by_block
 
