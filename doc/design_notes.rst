@@ -898,6 +898,67 @@ A constraint slip that stops the flow is no catch
   slip. It stays listed as a miss. A cap on the router's iterations left in the
   configuration is the layout fault that the route row catches (175 violations).
 
+Logic power and routing time
+----------------------------
+
+A dump of the RTL names almost nothing in the netlist
+  OpenSTA matches a dump by instance pin. In the synthesised netlist only
+  183 of 8495 nets keep an RTL name, nearly all of them ports, because the
+  kit's flops drive ``QN`` onto unnamed nets. A dump of the RTL bench would
+  annotate the ports and leave every register and the clock tree to the
+  vectorless guess. The flow bench now simulates one burst of the logic bench
+  (the clean PRBS7 burst of ``prbs7_errors``) on the routed netlist, with
+  zero-delay cell models written from the kit's Liberty, and OpenSTA annotates
+  every pin from it (31906 of 31906 on the synthesised netlist, all pins on
+  the routed one). The routed netlist's burst locks with 928 bits and no
+  error. Built with ``-fno-inline`` the simulation took 231 CPU seconds, and
+  without it 7 s, so the gate-level build inlines the cells.
+
+Registers that missed their reset behind a clock gate
+  With the APB registers behind gates opened only by an access, 9 of the 21
+  cases of the logic bench failed on the first bring-up of each run with a band
+  time-out. The bench starts with ``rst_n`` low, so Verilator sees no falling
+  edge, and the gated registers never saw a clock edge in reset either.
+  ``timeout`` then read 0. The gates now also open while ``rst_n`` is low, and
+  all 21 cases pass.
+
+The edge-input slip is now a figure
+  The constraint check no longer stops the flow. The bench counts the ports,
+  endpoints and registers that ``check_setup`` lists, and the ``constraints``
+  row fails on any. With the slip on the edge inputs the check lists 8 input
+  ports without a delay and 8 unconstrained endpoints, 16 in all (checked on
+  the synthesised netlist of the first run below).
+
+Detailed routing time
+  Detailed routing of the 45 % floorplan took about 50 CPU minutes. Each run
+  below was a whole flow bench on three threads with nothing else of ours
+  running, and every one ended with no routing violation and every slack met.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 15 15 15
+
+     * - Floorplan and logic
+       - Route CPU
+       - Setup at slow
+       - Hold at fast
+     * - 45 % and 0.60 density, no clock gates (earlier runs)
+       - about 3000 s
+       -
+       -
+     * - 35 % and 0.50 density, no clock gates
+       - 1536 s
+       - 70 ps
+       - 25 ps
+     * - 35 % and 0.50 density, APB clock gates
+       - 1329 s
+       - 74 ps
+       - 22 ps
+
+  Most of the time goes to the first two passes, which on the 35 % floorplan
+  start from about 2000 violations. The route fault still stops the router
+  after its first pass.
+
 Model
 -----
 

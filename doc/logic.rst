@@ -483,6 +483,70 @@ that the self-checking bench must run for each.
      - Each step is checked on both data slicers before it is taken.
      - A data slicer 60 mV off on the fast-corner eye, which must give either the flag or the right height.
 
+Layout and power
+----------------
+
+The logic goes through the kit's stock OpenROAD flow (``flow/``). Synthesis
+runs at the slow corner, and timing is repaired at the slow and fast corners
+once the clock tree and ``word_clk`` exist. Before placement the flow checks the
+constraints on the synthesised netlist. Every port without a delay, every
+unconstrained endpoint and every unclocked register that ``check_setup`` lists
+counts, and the flow goes on so that the bench can report the count. After
+routing, each corner is timed in a session of its own on the extracted
+parasitics.
+
+Power is taken at tt in two ways. OpenSTA's vectorless estimate lets every
+input toggle in a tenth of its clock's cycles. The figure we judge comes from a
+burst instead. The flow bench builds the logic bench in Verilator around the
+routed netlist, with zero-delay models of the kit's cells written from their
+Liberty (``scripts/cell_models.py``), runs the case ``prbs7_errors`` up to the
+end of its first burst, and dumps that burst from ``burst`` rising to
+``burst`` falling. OpenSTA reads the dump pin by pin, so the registers, the
+clock tree and the gated clocks all carry the burst's own switching. The
+burst must lock on the routed netlist, or the bench fails.
+
+The APB registers hold still between accesses, so they sit behind clock gates
+(``rx_clock_gate``) that open only for a setup phase, a write or an error
+count, and also in reset. The sequencer's training registers (the divider,
+``numerator``, ``gain_product``, ``gain_best_error``, ``best_error``, ``kvco``,
+``count_first``, the codes and trims) hold still outside bring-up and are the
+next to gate, about 90 uW in a burst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Figure (flow bench on commit 4f370e8, routed and extracted)
+     - Value
+     - Row
+   * - Constraint items
+     - 0
+     - at most 0
+   * - Routing violations
+     - 0
+     - at most 0
+   * - Setup and hold slack, slow corner
+     - 74 ps, 70 ps
+     - at least 0
+   * - Setup and hold slack, fast corner
+     - 394 ps, 22 ps
+     - at least 0
+   * - Vectorless power at tt
+     - 3.79 mW
+     -
+   * - Power in a burst at tt
+     - 1.76 mW (0.22 pJ/bit)
+     - at most 1.2 mW
+   * - Of which ``clk_1g`` registers, ``ref_clk`` registers, clock tree
+     - 604 uW, 157 uW, 602 uW
+     -
+
+In a burst the vote count (269 uW), the sequencer (111 uW), the counter
+(109 uW), the checker (93 uW) and the word (84 uW) lead among the blocks. The
+burst row is not met yet. The vectorless figure rose by 0.64 mW with the APB
+gates, most of it in combinational logic, while the burst figure fell by
+52 uW, so we read only the burst figure.
+
 Verification so far
 -------------------
 
