@@ -930,9 +930,9 @@ The edge-input slip is now a figure
   the synthesised netlist of the first run below).
 
 Detailed routing time
-  Detailed routing of the 45 % floorplan took about 50 CPU minutes. Each run
-  below was a whole flow bench on three threads with nothing else of ours
-  running, and every one ended with no routing violation and every slack met.
+  Detailed routing of the 45 % floorplan took about 50 CPU minutes. Each later
+  run below was a whole flow bench on three threads with nothing else of ours
+  running, and each ended with no routing violation and every slack met.
 
   .. list-table::
      :header-rows: 1
@@ -954,10 +954,16 @@ Detailed routing time
        - 1329 s
        - 74 ps
        - 22 ps
+     * - 30 % and 0.45 density, APB clock gates
+       - 1343 s
+       - 71 ps
+       - 22 ps
 
-  Most of the time goes to the first two passes, which on the 35 % floorplan
-  start from about 2000 violations. The route fault still stops the router
-  after its first pass.
+  Most of the time goes to the first two passes, which start from about 2000
+  violations on either floorplan, most of them end-of-line and spacing on M2.
+  The 30 % floorplan saved no time and its longer wires cost 22 uW in the
+  burst, so the flow stays at 35 %. The route fault stops the router after
+  that first pass, which leaves 1913 violations on the gated 35 % floorplan.
 
 Model
 -----
