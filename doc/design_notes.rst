@@ -958,12 +958,20 @@ Detailed routing time
        - 1343 s
        - 71 ps
        - 22 ps
+     * - 35 % and 0.50 density, APB clock gates, M2 and M3 derated to 0.5 in global routing
+       - 1352 s
+       - 77 ps
+       - 22 ps
 
   Most of the time goes to the first two passes, which start from about 2000
   violations on either floorplan, most of them end-of-line and spacing on M2.
   The 30 % floorplan saved no time and its longer wires cost 22 uW in the
-  burst, so the flow stays at 35 %. The route fault stops the router after
-  that first pass, which leaves 1913 violations on the gated 35 % floorplan.
+  burst. Derating M2 and M3 further in global routing cut the first pass's
+  violations from 1913 to 1645 but not the CPU. The flow therefore stays at
+  35 % and 0.50 with the kit's own global routing. The route fault stops the
+  router after the first pass, which leaves 1913 violations on that floorplan.
+  The whole flow bench took 1789 CPU seconds, of which the gate-level burst
+  and its power session took about 100.
 
 Model
 -----

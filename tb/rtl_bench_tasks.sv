@@ -516,15 +516,15 @@ task automatic find_crossing_delay();
   if (crossing_delay < 0.0) $fatal(1, "rtl_bench: no crossing in the preamble");
 endtask
 
-// Raise burst, put the first preamble edge at the slicers arrival_ui after the edge after
-// the sampling edge, at a start phase against the edge samples, then drop burst after the
-// payload. The link layer's lead is the shortest the sequence allows. A clk_phase_ps of
-// zero or more sets where clk_1g rises against that edge.
 // +dump=FILE dumps the logic's switching in the first burst, for the flow's power
 string dump_file;
 real dump_from, dump_to;
 initial if (!$value$plusargs("dump=%s", dump_file)) dump_file = "";
 
+// Raise burst, put the first preamble edge at the slicers arrival_ui after the edge after
+// the sampling edge, at a start phase against the edge samples, then drop burst after the
+// payload. The link layer's lead is the shortest the sequence allows. A clk_phase_ps of
+// zero or more sets where clk_1g rises against that edge.
 event burst_go, burst_done;
 real burst_arrival_ui, burst_phase_ui, burst_clk_phase_ps;
 int burst_payload_bits;
