@@ -466,11 +466,14 @@ task automatic watch_model_gain();
   end
 endtask
 
+// A routed netlist keeps none of these names, so its run skips the replay count.
+`ifndef GATE_NETLIST
 always @(negedge clk_1g)
   if (gain_watch && dut.u_gear.armed === 1'b1)
     for (int i = 0; i < 8; i++)
       if (dut.u_votes.data_serial[i] != dut.u_votes.data_serial[i + 1] && dut.u_gear.tracking[i] !== 1'b1)
         replay_acquisition++;
+`endif
 
 // first clk_1g rise at or after a time, from one rise and the VCO frequency
 function automatic real next_rise(real rise, real after);
@@ -521,6 +524,11 @@ task automatic find_crossing_delay();
   end
   if (crossing_delay < 0.0) $fatal(1, "rtl_bench: no crossing in the preamble");
 endtask
+
+// +dump=FILE dumps the logic's switching in the first burst, for the flow's power
+string dump_file;
+real dump_from, dump_to;
+initial if (!$value$plusargs("dump=%s", dump_file)) dump_file = "";
 
 // Raise burst, put the first preamble edge at the slicers arrival_ui after the edge after
 // the sampling edge, at a start phase against the edge samples, then drop burst after the
@@ -599,6 +607,11 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
     result.ready_wait++;
   end
   burst = 1'b1;
+  if (dump_file != "") begin
+    $dumpfile(dump_file);
+    $dumpvars(0, dut);
+    dump_from = $realtime;
+  end
   @(posedge ref_clk);
   e0 = $realtime;
   e1 = e0 + REF_PERIOD;
@@ -627,6 +640,7 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   #(payload_end + (64 + burst_hold_ui) * UI - $realtime);
   @(posedge ref_clk);
   #100 burst = 1'b0;
+  dump_to = $realtime;
   recording = 1'b0;
 
   // the line goes idle once preset is back
@@ -671,6 +685,14 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   result.bits = compared;
   result.bit_errors = errors;
   result.ones = ones;
+
+  // one burst is dumped, then the run ends
+  if (dump_file != "") begin
+    $display("dumped burst from %.0f ps to %.0f ps, %0d bits, %0d errors, %0d ones", dump_from, dump_to,
+             compared, errors, ones);
+    $dumpflush;
+    $finish;
+  end
 endtask
 
 // a burst that locked: enough payload, balanced, no mismatch
