@@ -11,7 +11,11 @@ rctrl ctrl_drive ctrl 100
 cw_ctrl ctrl 0 {0.15f*cap_scale*wire_scale}
 
 xclk ctrl band0 band1 band2 band3 wake clk0 clk90 clk180 clk270 clk2g clk2gb clk_1g clk_1gb
-+ vdd 0 rx_clocking
++ clk_count vdd 0 rx_clocking
+* clk_count into a 2-fin inverter, the size of the logic's clock buffer input
+Ncount_p count_in clk_count vdd vdd pmos_lvt l=20n nfin=2
+Ncount_n count_in clk_count 0 0 nmos_lvt l=20n nfin=2
+Ccount_in count_in 0 1f
 
 .control
 set wr_singlescale

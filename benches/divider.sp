@@ -1,4 +1,4 @@
-* Divider from a 4 GHz clock: clk-to-output delays, clk pin charge and power
+* Divider from a 4 GHz clock: clk-to-output delays, clk_count edges, clk pin charge and power
 .include header.spice
 .include cells.spice
 
@@ -25,7 +25,7 @@ Cclk clk 0 5f
 Cw_clk clk 0 {2f*cap_scale*wire_scale}
 Vsense_clk clk clk_pin 0
 
-Xdiv clk_pin clk2g clk2gb clk1g clk1gb wake vdd_div 0 divider
+Xdiv clk_pin clk2g clk2gb clk1g clk1gb clk_count wake vdd_div 0 divider
 
 * four deserialiser clock inputs on each output, and wire
 Cdes2 clk2g 0 8f
@@ -37,12 +37,20 @@ Cw_clk2gb clk2gb 0 {2f*cap_scale*wire_scale}
 Cw_clk1g clk1g 0 {2f*cap_scale*wire_scale}
 Cw_clk1gb clk1gb 0 {2f*cap_scale*wire_scale}
 
-.tran 1p 4.6n uic
+* clk_count into a 2-fin inverter, the size of the logic's clock buffer input, and the macro's wire
+Cw_clk_count clk_count 0 {2f*cap_scale*wire_scale}
+Ncount_p count_in clk_count vdd_drv vdd_drv pmos_lvt l=20n nfin=2
+Ncount_n count_in clk_count 0 0 nmos_lvt l=20n nfin=2
+Ccount_in count_in 0 1f
+
+* three clk_count periods after wake
+.tran 1p 12.8n uic
 
 * clear state before the first clock edge
 .meas tran clk2g_wake_v find v(clk2g) at=480p
 .meas tran clk1g_wake_v find v(clk1g) at=480p
 .meas tran clk1gb_wake_v find v(clk1gb) at=480p
+.meas tran count_wake_v find v(clk_count) at=480p
 
 * clock edge at the pin
 .meas tran clk_rise_ps trig v(clk) val={0.2*vdd} rise=11 targ v(clk) val={0.8*vdd} rise=11
@@ -73,6 +81,23 @@ Cw_clk1gb clk1gb 0 {2f*cap_scale*wire_scale}
 .meas tran skew_2g_ps param='delay_clk2gb_ps-delay_clk2g_ps'
 .meas tran t_clk1g_prev when v(clk1g)='vdd/2' rise=2
 .meas tran period_clk1g_ps param='(t_clk1g_rise-t_clk1g_prev)*1e12'
+
+* clk_count rises after clk edges 1, 17, 33 and 49 and falls after 9, 25 and 41; the script
+* checks each edge against its clk edge. The delay skips the supply ramp, which wake holds.
+.meas tran t_clk_1 when v(clk)='vdd/2' rise=1
+.meas tran t_clk_9 when v(clk)='vdd/2' rise=9
+.meas tran t_clk_17 when v(clk)='vdd/2' rise=17
+.meas tran t_clk_25 when v(clk)='vdd/2' rise=25
+.meas tran t_clk_33 when v(clk)='vdd/2' rise=33
+.meas tran t_clk_41 when v(clk)='vdd/2' rise=41
+.meas tran t_clk_49 when v(clk)='vdd/2' rise=49
+.meas tran t_count_rise_1 when v(clk_count)='vdd/2' rise=1 td=400p
+.meas tran t_count_rise_2 when v(clk_count)='vdd/2' rise=2 td=400p
+.meas tran t_count_rise_3 when v(clk_count)='vdd/2' rise=3 td=400p
+.meas tran t_count_rise_4 when v(clk_count)='vdd/2' rise=4 td=400p
+.meas tran t_count_fall_1 when v(clk_count)='vdd/2' fall=1 td=400p
+.meas tran t_count_fall_2 when v(clk_count)='vdd/2' fall=2 td=400p
+.meas tran t_count_fall_3 when v(clk_count)='vdd/2' fall=3 td=400p
 
 * clk pin charge over one rising edge, from the middle of the low phase to the middle of the
 * high phase

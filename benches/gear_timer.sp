@@ -87,7 +87,7 @@ Xbuf1 s1p s1n clk0 clk180 vbench 0 clock_buffer
 Xbuf2 s2p s2n dummy2p dummy2n vbench 0 clock_buffer
 Xbuf3 s3p s3n clk90 clk270 vbench 0 clock_buffer
 Xbuf4 s4p s4n dummy4p dummy4n vbench 0 clock_buffer
-Xdiv clk0 clk2g clk2gb clk_1g clk_1gb wake vbench 0 divider
+Xdiv clk0 clk2g clk2gb clk_1g clk_1gb clk_count wake vbench 0 divider
 Cdummy2p dummy2p 0 {1.6f*cap_scale}
 Cdummy2n dummy2n 0 {1.6f*cap_scale}
 Cdummy4p dummy4p 0 {1.6f*cap_scale}
@@ -108,6 +108,11 @@ Cw_clk2g clk2g 0 {2f*cap_scale*wire_scale}
 Cw_clk2gb clk2gb 0 {2f*cap_scale*wire_scale}
 Cw_clk1g clk_1g 0 {2f*cap_scale*wire_scale}
 Cw_clk1gb clk_1gb 0 {2f*cap_scale*wire_scale}
+Cw_clk_count clk_count 0 {2f*cap_scale*wire_scale}
+* clk_count into a 2-fin inverter, the size of the logic's clock buffer input
+Ncount_p count_in clk_count vbench vbench pmos_lvt l=20n nfin=2
+Ncount_n count_in clk_count 0 0 nmos_lvt l=20n nfin=2
+Ccount_in count_in 0 1f
 Cw_dummy2p dummy2p 0 {2f*cap_scale*wire_scale}
 Cw_dummy2n dummy2n 0 {2f*cap_scale*wire_scale}
 Cw_dummy4p dummy4p 0 {2f*cap_scale*wire_scale}

@@ -19,7 +19,7 @@ xrx rxp rxn vdd 0 wake preset track_force gear_at0 gear_at1 gear_at2 cal_short
 + trim_e90_0 trim_e90_1 trim_e90_2 trim_e90_3 trim_e90_4 trim_e90_5 trim_e90_6 trim_e90_7
 + trim_e270_0 trim_e270_1 trim_e270_2 trim_e270_3 trim_e270_4 trim_e270_5 trim_e270_6 trim_e270_7
 + data0 data1 data2 data3 data4 data5 data6 data7
-+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_1g narvo_rx
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_1g clk_count narvo_rx
 
 * Logic inputs on the outputs
 cload_data0 data0 0 1f
@@ -39,6 +39,12 @@ cload_edge5 edge5 0 1f
 cload_edge6 edge6 0 1f
 cload_edge7 edge7 0 1f
 cload_clk1g clk_1g 0 2f
+
+* clk_count into a 2-fin inverter, the size of the logic's clock buffer input
+vcount vdd_count 0 {vdd}
+ncount_p count_in clk_count vdd_count vdd_count pmos_lvt l=20n nfin=2
+ncount_n count_in clk_count 0 0 nmos_lvt l=20n nfin=2
+ccount_in count_in 0 1f
 
 .control
 set wr_singlescale

@@ -26,7 +26,11 @@ xcp up0 dn0 up1 dn1 cp_gain0 cp_gain1 cp_gain2 cp_gain3 track preset vbn ctrl vd
 + charge_pump
 xlf ctrl dac preset vdd 0 loop_filter
 xclk ctrl band0 band1 band2 band3 wake clk0 clk90 clk180 clk270 clk2g clk2gb clk_1g
-+ clk_1gb vdd 0 rx_clocking
++ clk_1gb clk_count vdd 0 rx_clocking
+* clk_count into a 2-fin inverter, the size of the logic's clock buffer input
+Ncount_p count_in clk_count vdd vdd pmos_lvt l=20n nfin=2
+Ncount_n count_in clk_count 0 0 nmos_lvt l=20n nfin=2
+Ccount_in count_in 0 1f
 
 * Local wires, as in the macro
 cw_d0 d0 0 {0.15f*cap_scale*wire_scale}

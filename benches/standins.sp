@@ -90,11 +90,15 @@ boutp outp vss v=v(vdd)*u(v(inp)-v(inn))
 boutn outn vss v=v(vdd)-v(outp)
 .ends clock_buffer
 
-.subckt divider clk clk2g clk2gb clk1g clk1gb wake vdd vss
+.subckt divider clk clk2g clk2gb clk1g clk1gb clk_count wake vdd vss
 xhalf clk2gb clk clk2g vdd vss standin_dff
 bhalfb clk2gb vss v=v(vdd)-v(clk2g)
 xquarter clk1gb clk2g clk1g vdd vss standin_dff
 bquarterb clk1gb vss v=v(vdd)-v(clk1g)
+xeighth eighthb clk1g eighth vdd vss standin_dff
+beighthb eighthb vss v=v(vdd)-v(eighth)
+xsixteenth countb eighth clk_count vdd vss standin_dff
+bcountb countb vss v=v(vdd)-v(clk_count)
 .ends divider
 
 .subckt deser4 din sample_clk shift_clk cap_clk q0 q1 q2 q3 vdd vss

@@ -66,7 +66,7 @@ Cw_clk180 clk180 0 {2f*cap_scale*wire_scale}
 Cw_clk270 clk270 0 {2f*cap_scale*wire_scale}
 
 * divider on clk0, loaded by four deserialiser clock inputs on each output
-Xdiv clk0 clk2g clk2gb clk1g clk1gb wake vdd_div 0 divider
+Xdiv clk0 clk2g clk2gb clk1g clk1gb clk_count wake vdd_div 0 divider
 Cdes2 clk2g 0 8f
 Cdes2b clk2gb 0 8f
 Cdes1 clk1g 0 8f
@@ -75,6 +75,12 @@ Cw_clk2g clk2g 0 {2f*cap_scale*wire_scale}
 Cw_clk2gb clk2gb 0 {2f*cap_scale*wire_scale}
 Cw_clk1g clk1g 0 {2f*cap_scale*wire_scale}
 Cw_clk1gb clk1gb 0 {2f*cap_scale*wire_scale}
+Cw_clk_count clk_count 0 {2f*cap_scale*wire_scale}
+* clk_count into a 2-fin inverter, the size of the logic's clock buffer input
+Vcount vdd_count 0 pwl(0 0 100p {vdd})
+Ncount_p count_in clk_count vdd_count vdd_count pmos_lvt l=20n nfin=2
+Ncount_n count_in clk_count 0 0 nmos_lvt l=20n nfin=2
+Ccount_in count_in 0 1f
 
 .tran 1p 4.1n uic
 

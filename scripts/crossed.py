@@ -130,6 +130,39 @@ def divider_delays(get, setting):
     return f"{min(delays):.1f} to {max(delays):.1f} ps", min(delays) >= 10 and max(delays) <= 60
 
 
+# clk_count toggles on every eighth clk rise: rise k follows clk rise 16k-15, fall k clk rise 16k-7
+CLK_PERIOD_PS = 250
+COUNT_RISES = {1: 1, 2: 17, 3: 33, 4: 49}
+COUNT_FALLS = {1: 9, 2: 25, 3: 41}
+
+
+def count_edges(get, setting):
+    """clk_count low before the first edge, then each edge within one clk period of the clk
+    rise that makes it, so no edge is missed or added."""
+    level = get("count_wake_v")
+    delays = [(get(f"t_count_rise_{k}") - get(f"t_clk_{edge}")) * 1e12
+              for k, edge in COUNT_RISES.items()]
+    delays += [(get(f"t_count_fall_{k}") - get(f"t_clk_{edge}")) * 1e12
+               for k, edge in COUNT_FALLS.items()]
+    low = level <= 0.1 * setting["vdd"]
+    met = low and all(0 < delay < CLK_PERIOD_PS for delay in delays)
+    return (f"{'low' if low else f'{level:.3f} V'}, then {min(delays):.1f} to {max(delays):.1f} ps",
+            met)
+
+
+def count_periods(get, setting):
+    rises = [get(f"t_count_rise_{k}") * 1e12 for k in COUNT_RISES]
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    return (f"{min(periods):.1f} to {max(periods):.1f} ps",
+            all(abs(period - 16 * CLK_PERIOD_PS) <= 5 for period in periods))
+
+
+def count_duty(get, setting):
+    duties = [100 * (get(f"t_count_fall_{k}") - get(f"t_count_rise_{k}"))
+              / (get(f"t_count_rise_{k + 1}") - get(f"t_count_rise_{k}")) for k in COUNT_FALLS]
+    return f"{min(duties):.2f} to {max(duties):.2f} %", all(45 <= duty <= 55 for duty in duties)
+
+
 def deserialiser_errors(get, setting):
     errors, words = get("errors"), get("words")
     return f"{errors:g} in {16 * words:g} bits", errors == 0 and words == DESER_WORDS
@@ -298,6 +331,11 @@ BENCHES = {
         numeric("divider", "clk_1g period, 4 GHz in", "1000 ps ±5 ps", single("period_clk1g_ps"),
                 "ps", 1, 995, 1005),
         Check("divider", "output delay after clk, eight edges", "10 to 60 ps", divider_delays),
+        Check("divider", "clk_count edges after their clk edge, four rises and three falls",
+              "low before the first edge, then 0 to 250 ps", count_edges),
+        Check("divider", "clk_count period, 4 GHz in, three periods", "4000 ps ±5 ps",
+              count_periods),
+        Check("divider", "clk_count duty cycle, three periods", "45 to 55 %", count_duty),
         numeric("divider", "power", "0.4 mW", single("power_uw", 1e-3), "mW", 3, high=0.4,
                 typical_only=True),
     ]),

@@ -1,13 +1,15 @@
-* Divide-by-two and divide-by-four from clk0, both retimed to the 4 GHz clock
+* Divide-by-two and divide-by-four from clk0, both retimed to the 4 GHz clock, and a
+* rippled divide-by-sixteen clk_count for the frequency counter
 
-.subckt divider clk clk2g clk2gb clk1g clk1gb wake vdd vss
+.subckt divider clk clk2g clk2gb clk1g clk1gb clk_count wake vdd vss
 * junction geometry, which the kit's cards leave out: fin pitch times the diffusion
 * between gates for each fin, and the two ends once for each terminal
 .param fin_area=918e-18 fin_edge=54n end_edge=68n
 
 * Wake is the active-low clear. It forces every latch through NAND gates rather than
 * overpowering it, so clk2g and clk1g start low, clk2gb and clk1gb high, and sleep has a
-* single DC solution. The first clk edge after wake raises clk2g and clk1g together.
+* single DC solution. The first clk edge after wake raises clk2g and clk1g together, and
+* clk_count, which also starts low, follows through the two rippled stages.
 
 * inverted 4 GHz clock
 Nckp ckb clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: both flops and 2 fF wire
@@ -94,6 +96,68 @@ No1n clk1g drive1 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fi
 No1bp clk1gb drive1b vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}   $ 12 fins: 12 fF within a flop delay at ss
 No1bn clk1gb drive1b vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}   $ 12 fins: 12 fF within a flop delay at ss
 
+* divide-by-eight toggle flop, clocked by clk1g
+* The divide-by-two flop again, fed back from its own buffered qb. These two stages ripple
+* rather than retime to clk, which is fine because clk_count is a clock of its own in the logic.
+Neighth_inn eighth_in clk1gb ck500b vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: 500 ps to settle
+Neighth_inp eighth_in clk1g ck500b vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: 500 ps to settle
+Neighth_nap eighth_x eighth_in vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: 500 ps to settle
+Neighth_nwp eighth_x wake vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: clear only
+Neighth_nan eighth_x eighth_in eighth_mx vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: stacked with the clear
+Neighth_nwn eighth_mx wake vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: stacked with the clear
+Neighth_mp eighth_m eighth_x vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Neighth_mn eighth_m eighth_x vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Neighth_mbp eighth_mb eighth_m vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Neighth_mbn eighth_mb eighth_m vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Neighth_fbn eighth_in clk1g eighth_m vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: holds the master only
+Neighth_fbp eighth_in clk1gb eighth_m vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: holds the master only
+Neighth_sn eighth_q clk1g eighth_m vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: as the divide-by-two, ratioed against the keeper
+Neighth_sp eighth_q clk1gb eighth_m vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: as the divide-by-two, ratioed against the keeper
+Neighth_sbn eighth_qb clk1g eighth_mb vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: matches the other rail
+Neighth_sbp eighth_qb clk1gb eighth_mb vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: matches the other rail
+Neighth_kp eighth_q eighth_qb vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Neighth_kn eighth_q eighth_qb vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Neighth_kbp eighth_qb eighth_q vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Neighth_kwp eighth_qb wake vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: clear only
+Neighth_kbn eighth_qb eighth_q eighth_kx vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Neighth_kwn eighth_kx wake vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: clear only
+
+* 500 MHz clock for the last stage, both rails
+Nck500p ck500 eighth_qb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: a flop's clock pins and 2 fF wire
+Nck500n ck500 eighth_qb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: a flop's clock pins and 2 fF wire
+Nck500bp ck500b eighth_q vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: as ck500, and the feedback
+Nck500bn ck500b eighth_q vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: as ck500, and the feedback
+
+* divide-by-sixteen toggle flop, clocked by ck500
+Nsixteenth_inn sixteenth_in ck500b count_drive vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: 1 ns to settle
+Nsixteenth_inp sixteenth_in ck500 count_drive vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: 1 ns to settle
+Nsixteenth_nap sixteenth_x sixteenth_in vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: 1 ns to settle
+Nsixteenth_nwp sixteenth_x wake vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: clear only
+Nsixteenth_nan sixteenth_x sixteenth_in sixteenth_mx vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: stacked with the clear
+Nsixteenth_nwn sixteenth_mx wake vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: stacked with the clear
+Nsixteenth_mp sixteenth_m sixteenth_x vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Nsixteenth_mn sixteenth_m sixteenth_x vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Nsixteenth_mbp sixteenth_mb sixteenth_m vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Nsixteenth_mbn sixteenth_mb sixteenth_m vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}   $ 3 fins: drives a slave node through its transfer gate
+Nsixteenth_fbn sixteenth_in ck500 sixteenth_m vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: holds the master only
+Nsixteenth_fbp sixteenth_in ck500b sixteenth_m vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: holds the master only
+Nsixteenth_sn sixteenth_q ck500 sixteenth_m vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: as the divide-by-two, ratioed against the keeper
+Nsixteenth_sp sixteenth_q ck500b sixteenth_m vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: as the divide-by-two, ratioed against the keeper
+Nsixteenth_sbn sixteenth_qb ck500 sixteenth_mb vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: matches the other rail
+Nsixteenth_sbp sixteenth_qb ck500b sixteenth_mb vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: matches the other rail
+Nsixteenth_kp sixteenth_q sixteenth_qb vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Nsixteenth_kn sixteenth_q sixteenth_qb vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Nsixteenth_kbp sixteenth_qb sixteenth_q vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Nsixteenth_kwp sixteenth_qb wake vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: clear only
+Nsixteenth_kbn sixteenth_qb sixteenth_q sixteenth_kx vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: rvt keeper, weak against the master
+Nsixteenth_kwn sixteenth_kx wake vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}   $ 1 fin: clear only
+
+* 250 MHz output; count_drive is also the toggle feedback
+Nprecp count_drive sixteenth_q vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: fanout two into the driver
+Nprecn count_drive sixteenth_q vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}   $ 2 fins: fanout two into the driver
+Nocp clk_count count_drive vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}   $ 4 fins: 4 fF of wire and the logic's clock pin
+Nocn clk_count count_drive vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}   $ 4 fins: 4 fF of wire and the logic's clock pin
+
 * wire loads
 Cw_ckb ckb vss {2f*cap_scale*wire_scale}
 Cw_half_in half_in vss {0.15f*cap_scale*wire_scale}
@@ -121,5 +185,25 @@ Cw_drive1 drive1 vss {0.15f*cap_scale*wire_scale}
 Cw_drive1b drive1b vss {0.15f*cap_scale*wire_scale}
 Cw_clk1g clk1g vss {2f*cap_scale*wire_scale}
 Cw_clk1gb clk1gb vss {2f*cap_scale*wire_scale}
+Cw_eighth_in eighth_in vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_x eighth_x vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_mb eighth_mb vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_mx eighth_mx vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_m eighth_m vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_q eighth_q vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_qb eighth_qb vss {0.15f*cap_scale*wire_scale}
+Cw_eighth_kx eighth_kx vss {0.15f*cap_scale*wire_scale}
+Cw_ck500 ck500 vss {2f*cap_scale*wire_scale}
+Cw_ck500b ck500b vss {2f*cap_scale*wire_scale}
+Cw_sixteenth_in sixteenth_in vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_x sixteenth_x vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_mb sixteenth_mb vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_mx sixteenth_mx vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_m sixteenth_m vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_q sixteenth_q vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_qb sixteenth_qb vss {0.15f*cap_scale*wire_scale}
+Cw_sixteenth_kx sixteenth_kx vss {0.15f*cap_scale*wire_scale}
+Cw_count_drive count_drive vss {0.15f*cap_scale*wire_scale}
+Cw_clk_count clk_count vss {2f*cap_scale*wire_scale}
 
 .ends divider

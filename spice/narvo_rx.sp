@@ -2,13 +2,13 @@
 
 * Clock generation: ring, quadrature buffers with dummies, dividers
 .subckt rx_clocking ctrl band0 band1 band2 band3 wake clk0 clk90 clk180 clk270
-+ clk2g clk2gb clk_1g clk_1gb vdd vss
++ clk2g clk2gb clk_1g clk_1gb clk_count vdd vss
 xvco ctrl band0 band1 band2 band3 wake s1p s1n s2p s2n s3p s3n s4p s4n vdd vss vco
 xbuf1 s1p s1n clk0 clk180 vdd vss clock_buffer
 xbuf2 s2p s2n dummy2p dummy2n vdd vss clock_buffer
 xbuf3 s3p s3n clk90 clk270 vdd vss clock_buffer
 xbuf4 s4p s4n dummy4p dummy4n vdd vss clock_buffer
-xdiv clk0 clk2g clk2gb clk_1g clk_1gb wake vdd vss divider
+xdiv clk0 clk2g clk2gb clk_1g clk_1gb clk_count wake vdd vss divider
 
 * Dummy buffer loads, a slicer clock pin and two deserialiser clock pins
 cdummy2p dummy2p vss {1.6f*cap_scale}
@@ -33,6 +33,7 @@ cw_clk2g clk2g vss {2f*cap_scale*wire_scale}
 cw_clk2gb clk2gb vss {2f*cap_scale*wire_scale}
 cw_clk1g clk_1g vss {2f*cap_scale*wire_scale}
 cw_clk1gb clk_1gb vss {2f*cap_scale*wire_scale}
+cw_clk_count clk_count vss {2f*cap_scale*wire_scale}
 cw_dummy2p dummy2p vss {2f*cap_scale*wire_scale}
 cw_dummy2n dummy2n vss {2f*cap_scale*wire_scale}
 cw_dummy4p dummy4p vss {2f*cap_scale*wire_scale}
@@ -88,7 +89,7 @@ cw_dn1 dn1 vss {0.15f*cap_scale*wire_scale}
 + trim_e90_0 trim_e90_1 trim_e90_2 trim_e90_3 trim_e90_4 trim_e90_5 trim_e90_6 trim_e90_7
 + trim_e270_0 trim_e270_1 trim_e270_2 trim_e270_3 trim_e270_4 trim_e270_5 trim_e270_6 trim_e270_7
 + data0 data1 data2 data3 data4 data5 data6 data7
-+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_1g
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 clk_1g clk_count
 
 * Line input
 xfe rxp rxn fe_p fe_n cal_short vdd vss rx_frontend
@@ -111,7 +112,7 @@ xlf ctrl dac preset vdd vss loop_filter
 xdac centre0 centre1 centre2 centre3 centre4 centre5 centre6 centre7 dac vdd vss
 + centring_dac
 xclk ctrl band0 band1 band2 band3 wake clk0 clk90 clk180 clk270 clk2g clk2gb clk_1g
-+ clk_1gb vdd vss rx_clocking
++ clk_1gb clk_count vdd vss rx_clocking
 
 * Local wires
 cw_fe_p fe_p vss {0.15f*cap_scale*wire_scale}

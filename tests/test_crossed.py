@@ -225,7 +225,20 @@ def test_quadrature_worst_in_both_orders():
 def divider_log(period=1000.0, delays=(31,) * 8, levels=(0.0, 0.0, 0.7)):
     text = "clk2g_wake_v = {}\nclk1g_wake_v = {}\nclk1gb_wake_v = {}\n".format(*levels)
     text += "".join(f"{name} = {value}\n" for name, value in zip(crossed.DIVIDER_DELAYS, delays))
-    return text + f"period_clk1g_ps = {period}\npower_uw = 55\n"
+    return text + f"period_clk1g_ps = {period}\npower_uw = 55\n" + count_log()
+
+
+def count_log(rises=(92, 92, 92, 92), falls=(88, 88, 88), level=0.0, ratio=16):
+    """clk_count edges at the given delays after their clk edges, for a divide ratio."""
+    clk = {edge: 530 + 250 * (edge - 1) for edge in (1, 9, 17, 25, 33, 41, 49)}
+    text = f"count_wake_v = {level}\n"
+    text += "".join(f"t_clk_{edge} = {time * 1e-12}\n" for edge, time in clk.items())
+    step = 250 * ratio
+    text += "".join(f"t_count_rise_{k} = {(530 + step * (k - 1) + delay) * 1e-12}\n"
+                    for k, delay in enumerate(rises, 1))
+    text += "".join(f"t_count_fall_{k} = {(530 + step * (k - 1) + step / 2 + delay) * 1e-12}\n"
+                    for k, delay in enumerate(falls, 1))
+    return text
 
 
 def test_divider_divides():
@@ -240,6 +253,50 @@ def test_divider_divides():
         "output delay after clk, eight edges"].met
     assert not rows_of("divider", divider_log(levels=(0.0, 0.7, 0.0)))[
         "clk2g, clk1g, clk1gb before the first edge"].met
+
+
+def divider_with_count(**count):
+    rows = rows_of("divider", divider_log().replace(count_log(), count_log(**count)))
+    return {name: rows[name].met for name in (EDGES, PERIOD, DUTY)}
+
+
+EDGES = "clk_count edges after their clk edge, four rises and three falls"
+PERIOD = "clk_count period, 4 GHz in, three periods"
+DUTY = "clk_count duty cycle, three periods"
+
+
+def test_count_divides_by_sixteen():
+    rows = rows_of("divider", divider_log())
+    assert rows[EDGES].value == "low, then 88.0 to 92.0 ps"
+    assert rows[PERIOD].value == "4000.0 to 4000.0 ps"
+    assert rows[DUTY].value == "49.90 to 49.90 %"
+
+
+def test_count_wrong_ratio_fails():
+    # by 8 and by 32 miss the period, and their edges leave the clk edges they belong to
+    for ratio in (8, 32):
+        assert divider_with_count(ratio=ratio) == {EDGES: False, PERIOD: False, DUTY: True}
+
+
+def test_count_missed_or_late_edge_fails():
+    # a rise one clk period late, in either order of the rises, and a fall that came early
+    assert not divider_with_count(rises=(92, 342, 92, 92))[EDGES]
+    assert not divider_with_count(rises=(342, 92, 92, 92))[EDGES]
+    assert not divider_with_count(falls=(88, -10, 88))[EDGES]
+    assert not divider_with_count(level=0.7)[EDGES]
+
+
+def test_count_duty_both_ways():
+    assert not divider_with_count(falls=(88, 88, 88 + 250))[DUTY]
+    assert not divider_with_count(falls=(88 - 250, 88, 88))[DUTY]
+    assert divider_with_count(falls=(88, 88, 88 + 150))[DUTY]
+
+
+def test_count_missing_edge_fails():
+    log = divider_log().replace(count_log(), count_log().replace("t_count_rise_3", "t_other"))
+    rows = rows_of("divider", log)
+    assert not rows[EDGES].met and not rows[PERIOD].met
+    assert "no result: t_count_rise_3 missing" in rows[PERIOD].value
 
 
 @pytest.mark.parametrize("errors, words, met", [(0, 27, True), (1, 27, False), (0, 18, False)])
