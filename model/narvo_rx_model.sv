@@ -15,6 +15,7 @@ module narvo_rx_model (
   input  logic [7:0] trim_d0, trim_d180, trim_e90, trim_e270,
   output logic [7:0] data, edges,
   output logic       clk_1g,
+  output logic       clk_count,
   input  logic       line, line_on
 );
   import narvo_model_pkg::*;
@@ -95,7 +96,7 @@ module narvo_rx_model (
   rxm_slicer u_e270 ();
   rxm_pump   u_pump ();
   rxm_vco    u_vco ();
-  rxm_deser  u_deser (.data(data), .edges, .clk_1g(clk_1g));
+  rxm_deser  u_deser (.data(data), .edges, .clk_1g(clk_1g), .clk_count(clk_count));
 
   function automatic real frequency();
     return u_vco.frequency(band, u_vco.ctrl(), knob_kvco_scale, knob_vco_scale, knob_vdd_rel,

@@ -1,16 +1,17 @@
 `timescale 1ps/1fs
-// 1:4 deserialisers and the divide-by-four clk_1g
+// 1:4 deserialisers, the divide-by-four clk_1g and the divide-by-sixteen clk_count
 module rxm_deser (
   output logic [7:0] data,
   output logic [7:0] edges,
-  output logic       clk_1g
+  output logic       clk_1g,
+  output logic       clk_count
 );
   import narvo_model_pkg::*;
 
   localparam int DUE = 8;
   localparam real NEVER = 1.0;
   localparam real WORD_DELAY_S = 60e-12;
-  localparam int RISE = 0, FALL = 1, WORD = 2;
+  localparam int RISE = 0, FALL = 1, WORD = 2, COUNT_RISE = 3, COUNT_FALL = 4;
 
   logic [7:0] data_next = '0, edge_next = '0;
   int cycle = -1;
@@ -24,12 +25,14 @@ module rxm_deser (
     data = '0;
     edges = '0;
     clk_1g = 1'b0;
+    clk_count = 1'b0;
   end
 
   function automatic void restart();
     cycle = -1;
     count = 0;
     clk_1g = 1'b0;
+    clk_count = 1'b0;
   endfunction
 
   function automatic void queue(int kind, real t);
@@ -49,6 +52,9 @@ module rxm_deser (
     int slot;
     if (kind == 0) begin
       cycle++;
+      // clk_count toggles on every other clk_1g rise, after the same delay
+      if (cycle % 16 == 0) queue(COUNT_RISE, t + divider_delay_s);
+      else if (cycle % 16 == 8) queue(COUNT_FALL, t + divider_delay_s);
       if (cycle % 4 == 0) begin
         queue(RISE, t + divider_delay_s);
         if (cycle > 0) queue(WORD, t + divider_delay_s + WORD_DELAY_S);
@@ -75,6 +81,8 @@ module rxm_deser (
       case (due_kind[head])
         RISE: clk_1g = 1'b1;
         FALL: clk_1g = 1'b0;
+        COUNT_RISE: clk_count = 1'b1;
+        COUNT_FALL: clk_count = 1'b0;
         default: begin
           data = due_data[head];
           edges = due_edge[head];

@@ -1,11 +1,13 @@
 `timescale 1ps/1fs
-// Every crossing between ref_clk and clk_1g
+// Every crossing between ref_clk and the lane clocks clk_1g and clk_count
 //
 // Controls enter the clk_1g domain through two-flop synchronisers, and results
-// come back on the four-phase handshake of the measurement engine: the clk_1g side
+// come back on the four-phase handshake of the measurement engine: the lane side
 // holds result and errors while ack is high, and the reference side loads them on
-// capture. The clk_1g domain is held in reset while wake is low, because its clock
-// stops then and a synchroniser would otherwise keep a stale value into the next
+// capture. A frequency request goes to clk_count, synchronised once on each of its
+// edges, and every other request to clk_1g, so each side sees only its own. Both
+// lane domains are held in reset while wake is low, because their clocks stop
+// then and a synchroniser would otherwise keep a stale value into the next
 // wake. The gear chain clears at once when preset rises and releases on a falling
 // edge, so the gear replay is armed 1.5 cycles after preset falls. The preamble
 // flag comes back to ref_clk and is kept there until the next burst starts,
@@ -30,6 +32,13 @@ module rx_cdc (
   output logic [19:0] result_ref,
   output logic [15:0] errors_ref,
   output logic        preamble_seen,
+  // clk_count side
+  input  logic        clk_count,
+  output logic        count_rst_n,
+  output logic        req_rise,
+  output logic        req_fall,
+  input  logic        ack_count,
+  input  logic [15:0] result_count,
   // clk_1g side
   input  logic        clk_1g,
   output logic        lane_rst_n,
@@ -51,6 +60,11 @@ module rx_cdc (
   logic       lane_hold_n, gear_hold_n;
   logic [1:0] lane_sync;
   logic       gear_meta, preamble_ref, preset_q;
+  logic       count_mode, ack_1g_ref, ack_count_ref;
+  logic [1:0] count_sync, fall_sync;
+
+  // frequency requests go to clk_count; mode holds while req is high
+  assign count_mode = (mode == 2'd0);
 
   // clk_1g reset, held while the lane sleeps
   assign lane_hold_n = rst_n & wake;
@@ -60,6 +74,23 @@ module rx_cdc (
     else lane_sync <= {lane_sync[0], 1'b1};
 
   assign lane_rst_n = lane_sync[1];
+
+  // clk_count reset, held while the lane sleeps
+  always_ff @(posedge clk_count or negedge lane_hold_n)
+    if (!lane_hold_n) count_sync <= 2'b00;
+    else count_sync <= {count_sync[0], 1'b1};
+
+  assign count_rst_n = count_sync[1];
+
+  // request into clk_count, once on each edge
+  rx_sync2 #(.WIDTH(1)) u_req_rise (.clk(clk_count), .rst_n(count_rst_n), .d(req & count_mode),
+                                    .q(req_rise));
+
+  always_ff @(negedge clk_count or negedge count_rst_n)
+    if (!count_rst_n) fall_sync <= 2'b00;
+    else fall_sync <= {fall_sync[0], req & count_mode};
+
+  assign req_fall = fall_sync[1];
 
   // gear release, second stage on the falling edge
   assign gear_hold_n = rst_n & ~preset;
@@ -74,7 +105,8 @@ module rx_cdc (
 
   // controls into clk_1g
   rx_sync2 #(.WIDTH(1)) u_vote_en   (.clk(clk_1g), .rst_n(lane_rst_n), .d(pump_run),   .q(vote_en));
-  rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req),        .q(req_1g));
+  rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req & ~count_mode),
+                                     .q(req_1g));
   rx_sync2 #(.WIDTH(4)) u_mode      (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
                                      .q({mode_1g, slicer_1g}));
   rx_sync2 #(.WIDTH(7)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
@@ -82,7 +114,10 @@ module rx_cdc (
                                      .q({self_test_1g, prbs31_1g, gear_at_1g, force_1g, scan_1g}));
 
   // handshake and preamble flag back to ref_clk
-  rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_ref));
+  rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_1g_ref));
+  rx_sync2 #(.WIDTH(1)) u_ack_count (.clk(ref_clk), .rst_n, .d(ack_count), .q(ack_count_ref));
+
+  assign ack_ref = count_mode ? ack_count_ref : ack_1g_ref;
   rx_sync2 #(.WIDTH(1)) u_preamble (.clk(ref_clk), .rst_n, .d(preamble_1g), .q(preamble_ref));
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -95,13 +130,14 @@ module rx_cdc (
       else if (preamble_ref) preamble_seen <= 1'b1;
     end
 
-  // held data, loaded while ack is high
+  // Held data, loaded while ack is high. A frequency count brings no checker
+  // errors, so it loads none, to avoid adding the last errors from clk_1g twice.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       result_ref <= '0;
       errors_ref <= '0;
     end else if (capture) begin
-      result_ref <= result_1g;
-      errors_ref <= errors_1g;
+      result_ref <= count_mode ? {4'd0, result_count} : result_1g;
+      errors_ref <= count_mode ? '0 : errors_1g;
     end
 endmodule

@@ -3,9 +3,11 @@
 //
 // The sequencer, registers and burst timing run on ref_clk. The input words, the
 // replay of the macro's gear timer, the vote count, the 1:2 word, the PRBS checker
-// and the counting side of the measurement handshake run on clk_1g, which exists
-// only while wake is high. Every crossing between the two sits in rx_cdc. The gear
-// shift itself is the macro's, which takes gear_at and track_force from here.
+// and the ones and dwell side of the measurement handshake run on clk_1g. The
+// frequency count runs on clk_count (VCO/16), which stays within its timed
+// frequency in every band. Both exist only while wake is high, and every crossing
+// sits in rx_cdc. The gear shift itself is the macro's, which takes gear_at and
+// track_force from here.
 module rx_digital (
   input  logic        ref_clk,
   // The assertions' disable iff samples rst_n, which Verilator takes for a synchronous use.
@@ -43,7 +45,8 @@ module rx_digital (
   // macro outputs
   input  logic [7:0]  data,
   input  logic [7:0]  edges,
-  input  logic        clk_1g
+  input  logic        clk_1g,
+  input  logic        clk_count
 );
   localparam logic [1:0] DWELL = 2'd2;
   localparam logic [12:0] DWELL_WINDOW = 13'd48;   // 64 words need 32 cycles, plus the handshake
@@ -87,9 +90,13 @@ module rx_digital (
   logic [19:0] result_1g;
   logic [15:0] errors_1g;
   logic [7:0]  data_q, edge_q;
-  logic        word_tick, word_strobe, word_checked, checker_locked;
+  logic        word_strobe, word_checked, checker_locked;
   logic [4:0]  mismatches;
   logic signed [19:0] votes;
+
+  // clk_count domain
+  logic        count_rst_n, req_rise, req_fall, ack_count;
+  logic [15:0] result_count;
 
   rx_apb_regs u_regs (
     .ref_clk, .rst_n,
@@ -152,6 +159,7 @@ module rx_digital (
     .ref_clk, .rst_n, .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
     .self_test, .prbs31, .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
     .errors_ref, .preamble_seen,
+    .clk_count, .count_rst_n, .req_rise, .req_fall, .ack_count, .result_count,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
     .self_test_1g, .prbs31_1g, .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .ack_1g, .result_1g,
     .errors_1g
@@ -160,7 +168,7 @@ module rx_digital (
   // clk_1g domain
   rx_word u_word (
     .clk_1g, .rst_n(lane_rst_n), .data, .edges, .data_q, .edge_q,
-    .word, .word_valid, .word_clk, .word_tick, .word_strobe
+    .word, .word_valid, .word_clk, .word_strobe
   );
 
   rx_gear u_gear (
@@ -179,7 +187,12 @@ module rx_digital (
 
   rx_freq_counter u_counter (
     .clk_1g, .rst_n(lane_rst_n), .req(req_1g), .mode(mode_1g), .slicer(slicer_1g),
-    .word_tick, .data_q, .edge_q, .word_checked, .checker_locked, .mismatches, .votes,
+    .data_q, .edge_q, .word_checked, .checker_locked, .mismatches, .votes,
     .ack(ack_1g), .result(result_1g), .errors(errors_1g)
+  );
+
+  // clk_count domain
+  rx_vco_count u_vco_count (
+    .clk_count, .rst_n(count_rst_n), .req_rise, .req_fall, .ack(ack_count), .result(result_count)
   );
 endmodule

@@ -1,8 +1,9 @@
 `timescale 1ps/1fs
 // clk_1g side of the measurement handshake
 //
-// While req is high we count, by mode, word-clock cycles (VCO/8), ones among the
-// first 64 decisions of one slicer, or checker mismatches over the first 64 words.
+// While req is high we count, by mode, ones among the first 64 decisions of one
+// slicer or checker mismatches over the first 64 words. The frequency count runs
+// on clk_count in rx_vco_count, and this side never sees its requests.
 // When req falls we load the result, with the burst's vote sum in vote mode, and
 // the checker mismatches gathered since the last handshake, then raise ack. Ack
 // falls when req rises again.
@@ -12,7 +13,6 @@ module rx_freq_counter (
   input  logic               req,
   input  logic [1:0]         mode,
   input  logic [1:0]         slicer,
-  input  logic               word_tick,
   input  logic [7:0]         data_q,
   input  logic [7:0]         edge_q,
   input  logic               word_checked,
@@ -23,7 +23,7 @@ module rx_freq_counter (
   output logic [19:0]        result,
   output logic [15:0]        errors
 );
-  localparam logic [1:0] MODE_FREQ = 2'd0, MODE_ONES = 2'd1, MODE_DWELL = 2'd2;
+  localparam logic [1:0] MODE_ONES = 2'd1, MODE_DWELL = 2'd2;
   localparam logic [6:0] DECISION_CYCLES = 7'd16;
   localparam logic [6:0] DWELL_WORDS = 7'd64;
 
@@ -49,7 +49,6 @@ module rx_freq_counter (
   always_comb begin
     add = '0;
     case (mode)
-      MODE_FREQ:  add = {15'd0, word_tick};
       MODE_ONES:  if (samples < DECISION_CYCLES) add = {13'd0, ones};
       MODE_DWELL: if (word_checked && samples < DWELL_WORDS) add = checker_locked ? {11'd0, mismatches} : 16'd16;
       default: ;

@@ -14,16 +14,12 @@ module rx_word (
   output logic [15:0] word,
   output logic        word_valid,
   output logic        word_clk,
-  output logic        word_tick,
   output logic        word_strobe
 );
   logic [7:0] first_half, serial;
   logic       primed;
 
   assign serial = {data_q[7], data_q[3], data_q[6], data_q[2], data_q[5], data_q[1], data_q[4], data_q[0]};
-
-  // rises once a word clock, on the cycle before word_clk rises
-  assign word_tick = ~word_clk;
 
   always_ff @(posedge clk_1g or negedge rst_n)
     if (!rst_n) begin

@@ -27,17 +27,18 @@ module model_bench;
   logic [3:0] band, cp_gain;
   logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
   logic [7:0] data, edge_word;
-  logic clk_1g, line, line_on;
+  logic clk_1g, clk_count, line, line_on;
 
   rx_digital u_logic (
     .ref_clk, .rst_n, .burst, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .word, .word_valid, .word_clk, .irq, .wake, .preset, .gear_at, .track_force, .cal_short, .band,
-    .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g
+    .centre, .cp_gain, .trim_d0, .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g,
+    .clk_count
   );
 
   narvo_rx_model u_model (
     .wake, .preset, .gear_at, .track_force, .track, .cal_short, .band, .centre, .cp_gain, .trim_d0,
-    .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g, .line, .line_on
+    .trim_d180, .trim_e90, .trim_e270, .data, .edges(edge_word), .clk_1g, .clk_count, .line, .line_on
   );
 
   narvo_tx_model u_tx (.line, .line_on);

@@ -4,7 +4,7 @@ module reset_tb;
   localparam int SEED = 1;
   localparam int OUTPUT_BITS = 32 + 1 + 1 + 16 + 1 + 1 + 1 + 4 + 3 + 4 + 8 + 4 + 4 * 8;
 
-  logic        ref_clk = 1'b0, clk_1g = 1'b0;
+  logic        ref_clk = 1'b0, clk_1g = 1'b0, clk_count = 1'b0;
   logic        rst_n, burst, psel, penable, pwrite;
   logic [5:0]  paddr;
   logic [31:0] pwdata;
@@ -28,16 +28,17 @@ module reset_tb;
     .word, .word_valid, .word_clk, .irq,
     .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .edges, .clk_1g
+    .data, .edges, .clk_1g, .clk_count
   );
 
   assign outputs = {prdata, pready, pslverr, word, word_valid, word_clk, irq,
                     wake, preset, track_force, cal_short, gear_at, band, cp_gain, centre,
                     trim_d0, trim_d180, trim_e90, trim_e270};
 
-  // clocks: 250 MHz and about 1 GHz, unrelated
+  // clocks: 250 MHz, about 1 GHz and about 330 MHz, unrelated
   always #2000 ref_clk = ~ref_clk;
   always #497 clk_1g = ~clk_1g;
+  always #1511 clk_count = ~clk_count;
 
   // inputs change away from both clocks' edges
   always @(negedge ref_clk)

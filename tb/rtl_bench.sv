@@ -46,7 +46,7 @@ module rtl_bench;
   logic [3:0] band, cp_gain;
   logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
   logic [7:0] data, edges;
-  logic clk_1g;
+  logic clk_1g, clk_count;
   logic line = 1'b0, line_on = 1'b0;
 
   rx_digital dut (
@@ -55,13 +55,13 @@ module rtl_bench;
     .word, .word_valid, .word_clk, .irq,
     .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .edges, .clk_1g
+    .data, .edges, .clk_1g, .clk_count
   );
 
   narvo_rx_model model (
     .wake, .preset, .gear_at, .track_force, .track, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .edges, .clk_1g,
+    .data, .edges, .clk_1g, .clk_count,
     .line, .line_on
   );
 

@@ -1,0 +1,63 @@
+`timescale 1ps/1fs
+// clk_count side of the frequency count
+//
+// clk_count is VCO/16, so we count both of its edges and every count is one
+// VCO/8 cycle, as the sequencer's targets expect. Each edge has its own copy of
+// the request, synchronised on that edge, and its own counter. Two cycles after
+// the rising-edge request falls both counters have stopped, and we load their sum
+// and raise ack. Ack falls when the request rises again.
+module rx_vco_count (
+  input  logic        clk_count,
+  input  logic        rst_n,
+  input  logic        req_rise,
+  input  logic        req_fall,
+  output logic        ack,
+  output logic [15:0] result
+);
+  logic [15:0] rise_count, fall_count;
+  logic [16:0] total;
+  logic        rise_d, fall_d, closing;
+
+  assign total = {1'b0, rise_count} + {1'b0, fall_count};
+
+  // falling edges
+  always_ff @(negedge clk_count or negedge rst_n)
+    if (!rst_n) begin
+      fall_d     <= 1'b0;
+      fall_count <= '0;
+    end else begin
+      fall_d <= req_fall;
+      if (req_fall && !fall_d) fall_count <= 16'd1;
+      else if (req_fall && fall_count != 16'hFFFF) fall_count <= fall_count + 16'd1;
+    end
+
+  // rising edges, and the handshake
+  always_ff @(posedge clk_count or negedge rst_n)
+    if (!rst_n) begin
+      rise_d     <= 1'b0;
+      rise_count <= '0;
+      closing    <= 1'b0;
+      ack        <= 1'b0;
+      result     <= '0;
+    end else begin
+      rise_d  <= req_rise;
+      closing <= rise_d && !req_rise;
+      if (req_rise && !rise_d) begin
+        rise_count <= 16'd1;
+        ack        <= 1'b0;
+      end else if (req_rise && rise_count != 16'hFFFF) begin
+        rise_count <= rise_count + 16'd1;
+      end
+      if (closing) begin
+        result <= total[16] ? 16'hFFFF : total[15:0];
+        ack    <= 1'b1;
+      end
+    end
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // the result is loaded only once both counters have stopped
+  a_stopped: assert property (@(posedge clk_count) closing |-> !req_rise && !req_fall);
+`endif
+`endif
+endmodule
