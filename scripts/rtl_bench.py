@@ -29,6 +29,7 @@ GROUPS = [
     ["offset_range", "band_timeout"],
     ["pd_stuck_up", "pd_stuck_dn"],
     ["kvco_1500", "kvco_2000", "kvco_2500"],
+    ["band_top_9g"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")

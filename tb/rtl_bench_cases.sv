@@ -592,6 +592,60 @@ endtask
 // into one routine.
 int case_request;
 event case_go, case_done;
+// Band search with the top band at 9 GHz at mid-scale, where clk_count runs at 562.5 MHz.
+// The committed table's band 15 tops out near 6 GHz, so we stretch the whole table about
+// 4 GHz with the Kvco knob; that also stretches the gain, so only band search is judged.
+localparam real TOP_BAND_HZ = 9.0e9;
+localparam int  TOP_COUNT = 4608;      // VCO/8 cycles in the 1024-cycle coarse window
+int top_count;
+bit top_watch;
+
+task automatic case_band_top_9g();
+  logic [31:0] status;
+  real stretch, miss_hz, best_hz, next_hz, mid_v;
+  int want;
+  mid_v = dac_v[128];
+  stretch = (TOP_BAND_HZ - 4.0e9) / (table_hz(15, mid_v) - 4.0e9);
+
+  // the band the search must keep, and the premise that the next one is clearly farther
+  best_hz = 1.0e12;
+  next_hz = 1.0e12;
+  want = -1;
+  for (int b = 0; b < 16; b++) begin
+    miss_hz = stretch * (table_hz(b, mid_v) - 4.0e9);
+    if (miss_hz < 0.0) miss_hz = -miss_hz;
+    if (miss_hz < best_hz) begin
+      next_hz = best_hz;
+      best_hz = miss_hz;
+      want = b;
+    end else if (miss_hz < next_hz) next_hz = miss_hz;
+  end
+  check(next_hz - best_hz > 8.0e6, $sformatf("bands %.1f and %.1f MHz from 4 GHz, too close to tell",
+                                             best_hz / 1e6, next_hz / 1e6));
+
+  start_fresh();
+  model.knob_kvco_scale = stretch;
+  top_count = -1;
+  top_watch = 1'b1;
+  fork
+    while (top_watch) begin
+      @(posedge ref_clk);
+      if (dut.capture && dut.u_cdc.count_mode && band == 4'd15 && top_count < 0)
+        top_count = int'(dut.result_count);
+    end
+  join_none
+  set_ctrl(TRAFFIC);
+  bring_up(status);
+  top_watch = 1'b0;
+
+  check(!status[BAND_TIMEOUT], $sformatf("status 0x%02h, band time-out", status[7:0]));
+  check(band == want, $sformatf("band %0d, want %0d", band, want));
+  check(top_count >= TOP_COUNT - 2 && top_count <= TOP_COUNT + 2,
+        $sformatf("band 15 counted %0d, want %0d +-2", top_count, TOP_COUNT));
+  case_note = $sformatf("table stretched %.2f times about 4 GHz, band 15 counted %0d, band %0d kept (%.0f MHz off, next %.0f MHz), status 0x%02h",
+                        stretch, top_count, band, best_hz / 1e6, next_hz / 1e6, status[7:0]);
+endtask
+
 int case_ids[string];
 
 `define BENCH_CASE(ID, NAME, CALL) \
@@ -627,6 +681,7 @@ int case_ids[string];
 `BENCH_CASE(19, "margin_scan", case_margin_scan())
 `BENCH_CASE(20, "prbs7_errors", case_prbs_errors(1'b0))
 `BENCH_CASE(21, "prbs31_errors", case_prbs_errors(1'b1))
+`BENCH_CASE(22, "band_top_9g", case_band_top_9g())
 
 string timed_out;
 
