@@ -2,13 +2,17 @@ Logic
 =====
 
 The logic ``rx_digital`` (``rtl/``) trains the lane, times each burst, keeps
-the codes trained between bursts and checks the data. It runs on two clocks.
+the codes trained between bursts and checks the data. It runs on three clocks.
 ``ref_clk`` (250 MHz) is always present and clocks the APB registers, the
-sequencer and the reference side of every count. ``clk_1g`` comes from the
-macro's dividers and exists only while ``wake`` is high. It clocks the input
-words, the replay of the macro's gear timer, the vote count, the 1:2 word, the
-PRBS checker and the counting side of the measurement handshake. Every crossing between the two is
-in ``rx_cdc``, so the flow can constrain them in one place.
+sequencer and the reference side of every count. ``clk_1g`` and ``clk_count``
+come from the macro's divider and exist only while ``wake`` is high. ``clk_1g``
+(VCO/4) clocks the input words, the replay of the macro's gear timer, the vote
+count, the 1:2 word, the PRBS checker and the ones and dwell counts.
+``clk_count`` (VCO/16) clocks the frequency count alone. Band search runs the
+VCO in every band, up to about 9 GHz in band 15 at ff, which would take
+``clk_1g`` to 2.3 GHz. On ``clk_count`` the count stays at or below the
+frequency the flow times it at. Every crossing between the domains is in
+``rx_cdc``, so the flow can constrain them in one place.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +31,11 @@ in ``rx_cdc``, so the flow can constrain them in one place.
    * - ``rx_measure``
      - Reference side of the measurement handshake, with its time-outs
    * - ``rx_freq_counter``
-     - ``clk_1g`` side: frequency count, slicer ones, dwell errors, vote sum
+     - ``clk_1g`` side: slicer ones, dwell errors, vote sum
+   * - ``rx_vco_count``
+     - ``clk_count`` side: frequency count on both edges
    * - ``rx_cdc``, ``rx_sync2``
-     - Every synchroniser and the lane's ``clk_1g`` reset
+     - Every synchroniser and the resets of the ``clk_1g`` and ``clk_count`` domains
    * - ``rx_preamble``, ``rx_gear``
      - Preamble detector for status, and the replay of the gear timer that gives each vote its gain
    * - ``rx_votes``
@@ -131,13 +137,24 @@ into ``clk_1g`` bit by bit.
 Counts and their units
 ----------------------
 
-Every frequency measurement counts word-clock cycles (VCO/8) over a window of N
-reference cycles, so one count is 8/(N * 4 ns) of VCO frequency. At 4 GHz the
-target is 2048 counts over 1024 cycles (1.95 MHz a count), 8192 over 4096 cycles
-(0.49 MHz) and 4096 over 2048 cycles (0.98 MHz). The count is started and
-stopped by the reference side through a four-phase handshake, and both edges of
-the window pass the same synchroniser, so a count is exact to one word-clock
-cycle.
+Every frequency measurement counts both edges of ``clk_count`` over a window of
+N reference cycles. ``clk_count`` is VCO/16, so each edge is one VCO/8 cycle and
+one count is 8/(N * 4 ns) of VCO frequency. At 4 GHz the target is 2048 counts
+over 1024 cycles (1.95 MHz a count), 8192 over 4096 cycles (0.49 MHz) and 4096
+over 2048 cycles (0.98 MHz). Counting one edge only would halve every
+resolution (Design review, review of the revised plan, finding 34).
+
+The reference side starts and stops the count through a four-phase handshake.
+In ``rx_cdc`` the request passes one synchroniser on the rising edge of
+``clk_count`` and one on the falling edge, and ``rx_vco_count`` keeps a counter
+for each edge. Two ``clk_count`` cycles after the rising-edge request falls, both
+counters have stopped, and the sum is loaded with ``ack``. Each edge's counter
+starts and stops on its own edges, so the count is exact to one VCO/8 cycle. For
+example, in band 15 stretched to 9 GHz the logic bench counts 4608 over 1024
+cycles, which is 9 GHz exactly. A frequency request never reaches the
+``clk_1g`` side, and its capture loads no checker errors. Every other request
+goes to ``clk_1g`` as before, and ``ack`` is taken from the domain of the
+request's mode.
 
 Kvco is kept as ``kvco``, the count difference over 2048 cycles between two
 codes 64 apart. That is the VCO step of one DAC code in units of
@@ -151,7 +168,7 @@ Bring-up
 A start runs four steps with ``preset`` high, so the pump is off and C1 follows
 the centring DAC. Each step has its own step timer against ``timeout``, and each
 measurement waits at most 64 reference cycles for the other clock domain, so a
-VCO that never starts or a stopped ``clk_1g`` ends the step with its time-out
+VCO that never starts or a stopped ``clk_1g`` or ``clk_count`` ends the step with its time-out
 flag and ``irq``, never a hang. After a band or centre change, and after
 ``wake`` rises, we wait 256 reference cycles (1.02 us) before counting, which
 covers the DAC's 200 ns settling with room for a 90 mV step.
@@ -454,7 +471,7 @@ that the self-checking bench must run for each.
      - How the logic meets it
      - Bench case
    * - ``ref_clk`` is a permanent input. It clocks the sequencer, burst timing and registers at all times, and is the frequency reference only during bring-up and re-centring.
-     - Everything outside the ``clk_1g`` domain runs on ``ref_clk``, and no state on ``ref_clk`` waits for ``clk_1g`` longer than 64 cycles. The ``clk_1g`` domain is held in reset while ``wake`` is low.
+     - Everything outside the ``clk_1g`` and ``clk_count`` domains runs on ``ref_clk``, and no state on ``ref_clk`` waits for either longer than 64 cycles. Both domains are held in reset while ``wake`` is low.
      - Several sleep and wake bursts after bring-up, checking ``preset`` and ``track`` timing and reading back ``errors``.
    * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst moves ``centre`` by its net votes.
      - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``) and a burst end by round(18 * votes / ``kvco``). A burst aborts a count and keeps the codes.
@@ -471,6 +488,9 @@ that the self-checking bench must run for each.
    * - Bring-up and every count end with a time-out, never a hang, when ``clk_1g`` stops or the VCO cannot reach 4 GHz.
      - Each bring-up step has a timer against ``timeout``, each handshake phase a 64-cycle limit, and band search fails when no band is within 8 % at mid-code.
      - A calibration that cannot succeed, on the model.
+   * - The count never clocks the logic above its timed frequency (Design review, fourth review, finding 24).
+     - The frequency count runs on ``clk_count`` (VCO/16), which the flow times at the fastest band of the characterised tables.
+     - Band search with band 15 at 9 GHz at mid-scale, checking the band kept and the count of band 15.
    * - Kvco is measured to about 1 % and the pump current set within +-10 % of its target.
      - Counts over 2048 cycles 64 codes apart, and the 4-bit gain in 2 uA steps chosen by exact integer comparison.
      - The model's Kvco swept from 1.5 to 2.5 GHz/V, checking the trained step.
@@ -498,7 +518,7 @@ Verilog, drives every input unknown and then random (seed 1) through reset and
 
 ``scripts/rtl_bench.py`` runs the self-checking bench, ``rx_digital`` closed
 around the real-number model at the typical corner in Verilator, and prints one
-line for each of its 21 cases. Its transmitter holds a run of zeros between
+line for each of its 22 cases. Its transmitter holds a run of zeros between
 bursts. The gear-shift and burst figures above come from it. The Verilator
 build checks the assertions of the logic and the model, and none fired. The bring-up and re-centring figures come from an earlier directed bench
 with a behavioural stand-in for the macro.

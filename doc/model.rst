@@ -8,8 +8,8 @@ VCO phase and takes a sample every quarter VCO period, in the order D0, E90,
 D180, E270, so one data and one edge sample fall in each UI. The VCO frequency
 is piecewise constant between events, and the events are the samples, the
 starts and ends of pump pulses and the deserialiser's outputs, so the phase is
-integrated exactly. ``clk_1g`` is really VCO/4, which means the logic's counts
-against ``ref_clk`` see the model's own frequency. Every part reads its
+integrated exactly. ``clk_1g`` is really VCO/4 and ``clk_count`` VCO/16, which
+means the logic's counts against ``ref_clk`` see the model's own frequency. Every part reads its
 numbers from the parameter file named by ``+params=FILE`` at time 0. The format
 of that file and the meaning of each key are fixed in the shared interface
 notes, and ``scripts/model_params.py`` writes and reads it.
@@ -123,7 +123,7 @@ where F_b interpolates ``vco_freq_hz`` of band b linearly over ``vco_ctrl_v``
 temperature slopes, and s_K, s_f, δ_vdd, ΔT and f_off are the bench knobs
 ``knob_kvco_scale``, ``knob_vco_scale``, ``knob_vdd_rel``,
 ``knob_temp_delta_c`` and ``knob_vco_offset_hz``. With ``wake`` low the VCO
-stops and ``clk_1g`` stays low.
+stops and ``clk_1g`` and ``clk_count`` stay low.
 
 The characterisation takes each band's shape from stepped runs of the clocking
 with its clock loads, and reads the two bands nearest 4 GHz at the ``ctrl`` that
@@ -142,6 +142,12 @@ Deserialiser (``rxm_deser``)
 VCO periods later. The word of the four VCO cycles before that D0 appears on
 ``data`` and ``edges`` 60 ps after ``clk_1g`` rises, with ``data[3:0]`` the D0
 and ``data[7:4]`` the D180 decisions, oldest in bit 0.
+
+``clk_count`` rises ``divider_delay_s`` after every sixteenth D0 sample and
+falls eight VCO periods later, so it is VCO/16 as the macro's. The macro's
+``clk_count`` lags its clk0 edge by more than ``clk_1g`` does (92 ps against
+36 ps at tt), which the model leaves out, because the logic counts its edges and
+never samples on it.
 
 Observation
 -----------
