@@ -789,6 +789,42 @@ Bench run time
   deserialisers on the slicers are stood in for by their input stages, which
   took a 3.8-ns run from 105 to 66 s.
 
+Counting clock
+--------------
+
+The divider's ``clk_count`` is VCO/16 from two more toggle flops, the first
+clocked by ``clk1g`` and the second by its own 500 MHz output, both the
+divide-by-two flop with its ``wake`` clear. They ripple rather than retime to
+clk0, because the logic only counts the edges. A 4-fin driver takes the output
+through 2 fF of wire in the divider and 2 fF in the macro to the logic.
+
+Count above its timed clock
+  The frequency count ran on ``clk_1g``, which band search takes to 1.75 GHz in
+  band 15 at tt and about 2.3 GHz at ff, against the 1 GHz the flow times it at
+  (Design review, fourth review, finding 24). The count now runs on
+  ``clk_count`` in a domain of its own, with its own reset while ``wake`` is
+  low, and the flow times it at the fastest band of the characterised tables.
+
+Half the resolution on VCO/16
+  A count of ``clk_count`` cycles resolves 0.98 MHz over 4096 reference cycles,
+  twice the 0.5 MHz that centring needs (Design review, review of the revised
+  plan, finding 34). Both edges are counted, each on a synchroniser and counter
+  of its own, so one count is again one VCO/8 cycle and the sequencer's targets
+  hold. The logic bench's 21 earlier cases pass unchanged on it.
+
+Band search case on the typical table
+  The first case for a top band at 9 GHz scaled the whole committed tt table by
+  1.575. That table tops out at 6.1 GHz in band 15, so band 0 then ran at
+  4.4 GHz at mid-scale and band search rightly timed out. The case now
+  stretches the table about 4 GHz with the Kvco knob (2.92 times), which keeps
+  band 5 within 116 MHz of 4 GHz and puts band 15 at 9 GHz.
+
+Divider delay at ss with doubled wires
+  The first ripple flop's clock pins load ``clk1g``, which moved the divider's
+  worst output delay at ss with doubled wire loads from 63.3 to 63.5 ps (block
+  bench by hand), against the old 10 to 60 ps window. At tt, ss and ff it
+  moved by at most 0.2 ps, to 35.6 to 37.4, 49.9 to 52.5 and 25.3 to 27.6 ps.
+
 Logic
 -----
 

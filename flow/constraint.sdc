@@ -5,10 +5,16 @@ current_design rx_digital
 # clocks
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
 create_clock -name clk_1g -period 1000 [get_ports clk_1g]
+
+# clk_count is VCO/16 and is timed at the fastest band of the characterised tables:
+# band 15 at the top of the DAC range reaches 9.347 GHz at ff and 5.652 GHz at ss
+# (scripts/characterise.py at ff and ss by hand on this design's transistors), and
+# 16 / 9.347 GHz is 1711.7 ps, taken down to 1710.
+create_clock -name clk_count -period 1710 [get_ports clk_count]
 set_clock_uncertainty 20 [all_clocks]
 
 # every crossing is synchronised in the RTL
-set_clock_groups -asynchronous -group {ref_clk} -group {clk_1g}
+set_clock_groups -asynchronous -group {ref_clk} -group {clk_1g} -group {clk_count}
 
 # 5 % derate at every corner
 set_timing_derate -early 0.95
@@ -47,7 +53,7 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
     error "word_clk: expected one divider flop with one output"
   }
   create_generated_clock -name word_clk -source [get_ports clk_1g] -divide_by 2 $word_pin
-  set_clock_groups -asynchronous -group {ref_clk} -group {clk_1g word_clk}
+  set_clock_groups -asynchronous -group {ref_clk} -group {clk_1g word_clk} -group {clk_count}
   set word_clock word_clk
 } else {
   set word_clock clk_1g
