@@ -4,7 +4,8 @@
 // clk_count is VCO/16, so we count both of its edges and every count is one
 // VCO/8 cycle, as the sequencer's targets expect. Each edge has its own copy of
 // the request, synchronised on that edge, and its own counter. Two cycles after
-// the rising-edge request falls both counters have stopped, and we load their sum
+// the rising-edge request falls both counters have stopped. We then take the
+// falling-edge count onto a rising-edge register, and a cycle later load the sum
 // and raise ack. Ack falls when the request rises again.
 module rx_vco_count (
   input  logic        clk_count,
@@ -14,11 +15,13 @@ module rx_vco_count (
   output logic        ack,
   output logic [15:0] result
 );
-  logic [15:0] rise_count, fall_count;
+  logic [15:0] rise_count, fall_count, fall_held;
   logic [16:0] total;
-  logic        rise_d, fall_d, closing;
+  logic        rise_d, fall_d, closing, summing;
 
-  assign total = {1'b0, rise_count} + {1'b0, fall_count};
+  // The sum reads the falling-edge count a cycle after it was held, because a
+  // falling-to-rising path has only half a cycle, which the adder misses at ss.
+  assign total = {1'b0, rise_count} + {1'b0, fall_held};
 
   // falling edges
   always_ff @(negedge clk_count or negedge rst_n)
@@ -36,19 +39,23 @@ module rx_vco_count (
     if (!rst_n) begin
       rise_d     <= 1'b0;
       rise_count <= '0;
+      fall_held  <= '0;
       closing    <= 1'b0;
+      summing    <= 1'b0;
       ack        <= 1'b0;
       result     <= '0;
     end else begin
       rise_d  <= req_rise;
       closing <= rise_d && !req_rise;
+      summing <= closing;
+      if (closing) fall_held <= fall_count;
       if (req_rise && !rise_d) begin
         rise_count <= 16'd1;
         ack        <= 1'b0;
       end else if (req_rise && rise_count != 16'hFFFF) begin
         rise_count <= rise_count + 16'd1;
       end
-      if (closing) begin
+      if (summing) begin
         result <= total[16] ? 16'hFFFF : total[15:0];
         ack    <= 1'b1;
       end
