@@ -812,6 +812,14 @@ Half the resolution on VCO/16
   of its own, so one count is again one VCO/8 cycle and the sequencer's targets
   hold. The logic bench's 21 earlier cases pass unchanged on it.
 
+Half-cycle path into the sum
+  The first edge count added the falling-edge counter straight into the result
+  on the rising edge, which leaves the adder half a ``clk_count`` cycle (855 ps).
+  The flow bench (by hand on commit e4ff57d) missed it by 146.3 ps at the slow
+  corner, with 375.7 ps to spare at the fast one. The falling-edge count is now
+  held on a rising-edge register first and the sum loaded a cycle later, so the
+  adder has a whole cycle, and ``ack`` comes one ``clk_count`` cycle later.
+
 Band search case on the typical table
   The first case for a top band at 9 GHz scaled the whole committed tt table by
   1.575. That table tops out at 6.1 GHz in band 15, so band 0 then ran at
