@@ -2,17 +2,21 @@ Logic
 =====
 
 The logic ``rx_digital`` (``rtl/``) trains the lane, times each burst, keeps
-the codes trained between bursts and checks the data. ``ref_clk`` (250 MHz)
-is always present and clocks the APB registers, the sequencer and the reference
-side of every count. ``clk_1g`` comes from the macro's dividers and exists only
-while ``wake`` is high. It clocks the input words, the replay of the macro's
-gear timer, the vote count and the counting side of the measurement handshake.
-``word_clk`` is ``clk_1g`` divided by two in ``rx_word`` and clocks the 1:2 word
-and the PRBS checker, which therefore toggle at half the rate. It is a clock
-generated from ``clk_1g``, so the checker's counts reach the ``clk_1g`` counter
-on timed paths, not through a synchroniser. Every crossing between ``ref_clk``
-and ``clk_1g`` is in ``rx_cdc``, so the flow can constrain them in one place,
-and the checker synchronises its own three controls from ``ref_clk``.
+the codes trained between bursts and checks the data. It runs on four clocks.
+``ref_clk`` (250 MHz) is always present and clocks the APB registers, the
+sequencer and the reference side of every count. ``clk_1g`` and ``clk_count``
+come from the macro's divider and exist only while ``wake`` is high. ``clk_1g``
+(VCO/4) clocks the input words, the replay of the macro's gear timer, the vote
+count and the ones and dwell counts. ``word_clk`` is ``clk_1g`` divided by two in
+``rx_word`` and clocks the 1:2 word and the PRBS checker, which therefore toggle
+at half the rate. It is a clock generated from ``clk_1g``, so the checker's
+counts reach the ``clk_1g`` counter on timed paths, not through a synchroniser.
+``clk_count`` (VCO/16) clocks the frequency count alone. Band search runs the
+VCO in every band, up to about 9 GHz in band 15 at ff, which would take
+``clk_1g`` to 2.3 GHz. On ``clk_count`` the count stays at or below the
+frequency the flow times it at. Every crossing between ``ref_clk`` and the lane
+clocks is in ``rx_cdc``, so the flow can constrain them in one place, and the
+checker synchronises its own three controls from ``ref_clk``.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +35,11 @@ and the checker synchronises its own three controls from ``ref_clk``.
    * - ``rx_measure``
      - Reference side of the measurement handshake, with its time-outs
    * - ``rx_freq_counter``
-     - ``clk_1g`` side: frequency count, slicer ones, dwell errors, vote sum
+     - ``clk_1g`` side: slicer ones, dwell errors, vote sum
+   * - ``rx_vco_count``
+     - ``clk_count`` side: frequency count on both edges
    * - ``rx_cdc``, ``rx_sync2``
-     - Every synchroniser and the lane's ``clk_1g`` reset
+     - Every synchroniser and the resets of the ``clk_1g`` and ``clk_count`` domains
    * - ``rx_preamble``, ``rx_gear``
      - Preamble detector for status, and the replay of the gear timer that gives each vote its gain
    * - ``rx_votes``
@@ -197,13 +203,24 @@ scan's first step meets a poll in the same cycle, the poll runs first, and all
 Counts and their units
 ----------------------
 
-Every frequency measurement counts word-clock cycles (VCO/8) over a window of N
-reference cycles, so one count is 8/(N * 4 ns) of VCO frequency. At 4 GHz the
-target is 2048 counts over 1024 cycles (1.95 MHz a count), 8192 over 4096 cycles
-(0.49 MHz) and 4096 over 2048 cycles (0.98 MHz). The count is started and
-stopped by the reference side through a four-phase handshake, and both edges of
-the window pass the same synchroniser, so a count is exact to one word-clock
-cycle.
+Every frequency measurement counts both edges of ``clk_count`` over a window of
+N reference cycles. ``clk_count`` is VCO/16, so each edge is one VCO/8 cycle and
+one count is 8/(N * 4 ns) of VCO frequency. At 4 GHz the target is 2048 counts
+over 1024 cycles (1.95 MHz a count), 8192 over 4096 cycles (0.49 MHz) and 4096
+over 2048 cycles (0.98 MHz). Counting one edge only would halve every
+resolution (Design review, review of the revised plan, finding 34).
+
+The reference side starts and stops the count through a four-phase handshake.
+In ``rx_cdc`` the request passes one synchroniser on the rising edge of
+``clk_count`` and one on the falling edge, and ``rx_vco_count`` keeps a counter
+for each edge. Two ``clk_count`` cycles after the rising-edge request falls, both
+counters have stopped, and the sum is loaded with ``ack``. Each edge's counter
+starts and stops on its own edges, so the count is exact to one VCO/8 cycle. For
+example, in band 15 stretched to 9 GHz the logic bench counts 4608 over 1024
+cycles, which is 9 GHz exactly. A frequency request never reaches the
+``clk_1g`` side, and its capture loads no checker errors. Every other request
+goes to ``clk_1g`` as before, and ``ack`` is taken from the domain of the
+request's mode.
 
 Kvco is kept as ``kvco``, the count difference over 2048 cycles between two
 codes 64 apart. That is the VCO step of one DAC code in units of
@@ -218,7 +235,7 @@ A start runs four steps with ``preset`` high, so the pump is off and C1 follows
 the centring DAC. Each step has its own step timer against ``timeout``, and each
 measurement waits at most 64 reference cycles at each of its three waits for the
 other clock domain (see Measurement engine), so a VCO that never starts or a
-stopped ``clk_1g`` ends the step with its time-out flag and ``irq``, never a
+stopped ``clk_1g`` or ``clk_count`` ends the step with its time-out flag and ``irq``, never a
 hang. For example, the logic bench's measure_stall case stops ``clk_1g`` 300
 cycles into the first band count. The count ends with ok low 1089 cycles after
 ``req`` rose (the 1024-cycle window and the 64-cycle wait for ``ack``), the
@@ -616,7 +633,7 @@ that the self-checking bench must run for each.
      - How the logic meets it
      - Bench case
    * - ``ref_clk`` is a permanent input. It clocks the sequencer, burst timing and registers at all times, and is the frequency reference only during bring-up and re-centring.
-     - Everything outside the ``clk_1g`` domain runs on ``ref_clk``, and no state on ``ref_clk`` waits for ``clk_1g`` longer than 64 cycles. The ``clk_1g`` domain is held in reset while ``wake`` is low.
+     - Everything outside the ``clk_1g`` and ``clk_count`` domains runs on ``ref_clk``, and no state on ``ref_clk`` waits for either longer than 64 cycles. Both domains are held in reset while ``wake`` is low.
      - Several sleep and wake bursts after bring-up, checking ``preset`` and ``track`` timing and reading back ``errors``.
    * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst updates ``centre`` without accumulating the gain or mismatch errors of its votes.
      - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``), and a count at ``centre`` after each burst by round(32 * (8192 - count) / ``kvco``). A burst aborts a count and keeps the codes.
@@ -633,6 +650,9 @@ that the self-checking bench must run for each.
    * - Bring-up and every count end with a time-out, never a hang, when ``clk_1g`` stops or the VCO cannot reach 4 GHz.
      - Each bring-up step has a timer against ``timeout``, each handshake phase a 64-cycle limit, and band search fails when no band is within 8 % at mid-code.
      - A calibration that cannot succeed, on the model. ``clk_1g`` stopped in a band count and in a dwell, and a band search held past a short ``timeout``.
+   * - The count never clocks the logic above its timed frequency (Design review, fourth review, finding 24).
+     - The frequency count runs on ``clk_count`` (VCO/16), which the flow times at the fastest band of the characterised tables.
+     - Band search with band 15 at 9 GHz at mid-scale, checking the band kept and the count of band 15.
    * - Kvco is measured to about 1 % and the pump current set within +-10 % of its target.
      - Counts over 2048 cycles 64 codes apart, and the 4-bit gain in 2 uA steps chosen by exact integer comparison.
      - The model's Kvco swept from 1.5 to 2.5 GHz/V, checking the trained step.

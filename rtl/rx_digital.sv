@@ -2,12 +2,13 @@
 // Narvo receiver logic
 //
 // The sequencer, registers and burst timing run on ref_clk. The input words, the
-// replay of the macro's gear timer, the vote count and the counting side of the
-// measurement handshake run on clk_1g, which exists only while wake is high. The
-// 1:2 word and the PRBS checker run on word_clk, clk_1g divided by two in rx_word,
-// and hand their counts to clk_1g as a synchronous path. Every crossing between
-// ref_clk and clk_1g sits in rx_cdc. The gear shift itself is the macro's, which
-// takes gear_at and track_force from here.
+// replay of the macro's gear timer, the vote count and the ones and dwell side of
+// the measurement handshake run on clk_1g. The 1:2 word and the PRBS checker run
+// on clk_1g gated to every other cycle in rx_word, in step with word_clk, and hand
+// their counts to the clk_1g counter on timed paths. The frequency count runs on clk_count (VCO/16), which
+// stays within its timed frequency in every band. The lane clocks exist only while
+// wake is high, and every crossing with ref_clk sits in rx_cdc. The gear shift
+// itself is the macro's, which takes gear_at and track_force from here.
 module rx_digital (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -43,7 +44,8 @@ module rx_digital (
   // macro outputs
   input  logic [7:0]  data,
   input  logic [7:0]  edges,
-  input  logic        clk_1g
+  input  logic        clk_1g,
+  input  logic        clk_count
 );
   localparam logic [1:0] DWELL = 2'd2;
   localparam logic [12:0] DWELL_WINDOW = 13'd48;   // 64 words need 32 cycles, plus the handshake
@@ -97,9 +99,13 @@ module rx_digital (
   logic [19:0] result_1g;
   logic [15:0] errors_1g;
   logic [7:0]  data_q, edge_q;
-  logic        word_tick, word_checked, checker_locked;
+  logic        word_gclk, word_tick, word_checked, checker_locked;
   logic [5:0]  mismatches;
   logic signed [19:0] votes;
+
+  // clk_count domain
+  logic        count_rst_n, req_rise, req_fall, ack_count;
+  logic [15:0] result_count;
 
   // Reset asserts at once and releases on the second ref_clk edge, so every flop of the
   // reference domain leaves reset on the same edge. The clk_1g domain keeps its own
@@ -200,6 +206,7 @@ module rx_digital (
     .ref_clk, .rst_n(ref_rst_n), .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
     .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
     .errors_ref, .preamble_seen, .locked_ref,
+    .clk_count, .count_rst_n, .req_rise, .req_fall, .ack_count, .result_count,
     .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
     .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .locked_1g(checker_locked), .ack_1g, .result_1g,
     .errors_1g
@@ -208,7 +215,7 @@ module rx_digital (
   // clk_1g domain
   rx_word u_word (
     .clk_1g, .rst_n(lane_rst_n), .data, .edges, .data_q, .edge_q,
-    .word, .word_valid, .word_clk, .word_tick
+    .word, .word_valid, .word_clk, .word_gclk, .word_tick
   );
 
   rx_gear u_gear (
@@ -222,13 +229,18 @@ module rx_digital (
 
   // word_clk domain
   rx_prbs_check u_checker (
-    .word_clk, .rst_n(lane_rst_n), .pump_run, .self_test, .prbs31_select(prbs31),
+    .word_gclk, .rst_n(lane_rst_n), .pump_run, .self_test, .prbs31_select(prbs31),
     .word_valid, .word, .word_checked, .locked(checker_locked), .mismatches
   );
 
   rx_freq_counter u_counter (
     .clk_1g, .rst_n(lane_rst_n), .req(req_1g), .mode(mode_1g), .slicer(slicer_1g),
-    .word_tick, .data_q, .edge_q, .word_checked, .checker_locked, .mismatches, .votes,
+    .data_q, .edge_q, .word_tick, .word_checked, .checker_locked, .mismatches, .votes,
     .ack(ack_1g), .result(result_1g), .errors(errors_1g)
+  );
+
+  // clk_count domain
+  rx_vco_count u_vco_count (
+    .clk_count, .rst_n(count_rst_n), .req_rise, .req_fall, .ack(ack_count), .result(result_count)
   );
 endmodule

@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// PRBS7 and PRBS31 checker on the 16-bit word, on the falling edge of word_clk
+// PRBS7 and PRBS31 checker on the 16-bit word, on word_gclk
 //
 // The checker loads its register from the received words until two of them have
 // filled it with a history that is not all zero, then predicts the sequence on its
@@ -10,7 +10,7 @@
 // held back until a word with a one arrives; when the run reaches two whole words
 // they are dropped with the lock, so the idle tail of a burst is not counted.
 module rx_prbs_check (
-  input  logic        word_clk,
+  input  logic        word_gclk,
   input  logic        rst_n,
   // ref_clk levels, synchronised here
   input  logic        pump_run,
@@ -40,7 +40,7 @@ module rx_prbs_check (
   logic [7:0]  block_sum;
 
   // controls from ref_clk
-  always_ff @(negedge word_clk or negedge rst_n)
+  always_ff @(posedge word_gclk or negedge rst_n)
     if (!rst_n) begin
       control_meta <= '0;
       control      <= '0;
@@ -82,7 +82,7 @@ module rx_prbs_check (
   assign over_limit = block_sum > {1'b0, BLOCK_LIMIT};
 
   // seed, qualify, lock
-  always_ff @(negedge word_clk or negedge rst_n)
+  always_ff @(posedge word_gclk or negedge rst_n)
     if (!rst_n) begin
       state        <= SEED;
       words        <= '0;

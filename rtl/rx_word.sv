@@ -1,11 +1,13 @@
 `timescale 1ps/1fs
 // Input words, word_clk and the 1:2 word
 //
-// word_clk divides clk_1g by two. The 1:2 word runs on word_clk and takes the
-// macro's data straight from the pins, as data_q does, because a word_clk flop
-// that sampled data_q would race data_q's own update at the same clk_1g edge. The
-// word changes on the falling edge of word_clk, so a receiver on the rising edge
-// has a whole clk_1g cycle of setup and hold.
+// word_clk divides clk_1g by two and leaves as a port. Inside, the 1:2 word runs
+// on two gated copies of clk_1g, one pulse at each phase of word_clk, rather than
+// on word_clk itself, because the tree builder crashes on a clock rooted at a
+// flop's output. The word flops take the macro's data straight from the pins, as
+// data_q does, so they never race data_q's own update. The word changes at the
+// clk_1g edge that takes word_clk low, so a receiver on the rising edge has a
+// whole clk_1g cycle of setup and hold. word_gclk also clocks the checker.
 module rx_word (
   input  logic        clk_1g,
   input  logic        rst_n,
@@ -16,10 +18,11 @@ module rx_word (
   output logic [15:0] word,
   output logic        word_valid,
   output logic        word_clk,
+  output logic        word_gclk,
   output logic        word_tick
 );
   logic [7:0] first_half, serial;
-  logic       primed;
+  logic       primed, half_gclk;
 
   assign serial = {data[7], data[3], data[6], data[2], data[5], data[1], data[4], data[0]};
 
@@ -38,12 +41,16 @@ module rx_word (
       word_clk <= ~word_clk;
     end
 
-  // 1:2 word, older half on the rising edge
-  always_ff @(posedge word_clk or negedge rst_n)
+  // half-rate clocks: half_gclk where word_clk rises, word_gclk where it falls
+  rx_clock_gate u_half_gate (.clk(clk_1g), .enable(~word_clk), .clk_gated(half_gclk));
+  rx_clock_gate u_word_gate (.clk(clk_1g), .enable(word_clk), .clk_gated(word_gclk));
+
+  // 1:2 word, older half first
+  always_ff @(posedge half_gclk or negedge rst_n)
     if (!rst_n) first_half <= '0;
     else first_half <= serial;
 
-  always_ff @(negedge word_clk or negedge rst_n)
+  always_ff @(posedge word_gclk or negedge rst_n)
     if (!rst_n) begin
       word       <= '0;
       word_valid <= 1'b0;

@@ -36,6 +36,7 @@ GROUPS = [
     ["rerun_fail", "reset_sync"],
     ["checker_long_lead", "checker_idle_tail", "dead_lane_zero", "dead_lane_one", "errors_clear_increment",
      "long_lead_centre"],
+    ["band_top_9g"],
 ]
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)(?: (.+))?")

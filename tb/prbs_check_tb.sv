@@ -9,7 +9,7 @@ module prbs_check_tb;
   logic [5:0]  mismatches;
 
   rx_prbs_check dut (
-    .word_clk, .rst_n, .pump_run, .self_test, .prbs31_select, .word_valid, .word,
+    .word_gclk(~word_clk), .rst_n, .pump_run, .self_test, .prbs31_select, .word_valid, .word,
     .word_checked, .locked, .mismatches
   );
 

@@ -46,10 +46,11 @@ module rtl_bench;
   logic [3:0] band, cp_gain;
   logic [7:0] centre, trim_d0, trim_d180, trim_e90, trim_e270;
   logic [7:0] data, edges;
-  logic clk_1g;
-  // the stall cases hold the logic's clk_1g low while the model runs on
+  logic clk_1g, clk_count;
+  // the stall cases hold the logic's lane clocks low while the model runs on
   logic clk_1g_stop = 1'b0;
   wire  clk_1g_logic = clk_1g & ~clk_1g_stop;
+  wire  clk_count_logic = clk_count & ~clk_1g_stop;
   logic line = 1'b0, line_on = 1'b0;
 
   rx_digital dut (
@@ -58,13 +59,13 @@ module rtl_bench;
     .word, .word_valid, .word_clk, .irq, .ready,
     .wake, .preset, .gear_at, .track_force, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .edges, .clk_1g(clk_1g_logic)
+    .data, .edges, .clk_1g(clk_1g_logic), .clk_count(clk_count_logic)
   );
 
   narvo_rx_model model (
     .wake, .preset, .gear_at, .track_force, .track, .cal_short, .band, .centre, .cp_gain,
     .trim_d0, .trim_d180, .trim_e90, .trim_e270,
-    .data, .edges, .clk_1g,
+    .data, .edges, .clk_1g, .clk_count,
     .line, .line_on
   );
 

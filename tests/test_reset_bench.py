@@ -11,8 +11,8 @@ word_valid takes x in reset, so the reset test must count exactly one more unkno
 
 --- a/rtl/rx_word.sv
 +++ b/rtl/rx_word.sv
-@@ -46,7 +46,7 @@
-   always_ff @(negedge word_clk or negedge rst_n)
+@@ -53,7 +53,7 @@
+   always_ff @(posedge word_gclk or negedge rst_n)
      if (!rst_n) begin
        word       <= '0;
 -      word_valid <= 1'b0;
