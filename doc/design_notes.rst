@@ -819,6 +819,8 @@ Half-cycle path into the sum
   corner, with 375.7 ps to spare at the fast one. The falling-edge count is now
   held on a rising-edge register first and the sum loaded a cycle later, so the
   adder has a whole cycle, and ``ack`` comes one ``clk_count`` cycle later.
+  The flow bench on commit dd04dfe then gives ``clk_count`` 583.5 ps of setup
+  slack at slow and 735.0 ps at fast, and 84.4 and 29.5 ps of hold slack.
 
 Band search case on the typical table
   The first case for a top band at 9 GHz scaled the whole committed tt table by
