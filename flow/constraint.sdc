@@ -24,8 +24,8 @@ set_timing_derate -late 1.05
 set ref_inputs [get_ports {rst_n burst psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay -max 800 -clock ref_clk $ref_inputs
 set_input_delay -min 50 -clock ref_clk $ref_inputs
-set_output_delay -max 800 -clock ref_clk [get_ports {prdata[*] pready pslverr irq}]
-set_output_delay -min 0 -clock ref_clk [get_ports {prdata[*] pready pslverr irq}]
+set_output_delay -max 800 -clock ref_clk [get_ports {prdata[*] pready pslverr irq ready}]
+set_output_delay -min 0 -clock ref_clk [get_ports {prdata[*] pready pslverr irq ready}]
 
 # codes and controls into the macro, settled well inside a reference cycle
 set macro_controls [get_ports {wake preset cal_short gear_at[*] track_force band[*] centre[*] \
@@ -63,6 +63,18 @@ set_output_delay -min -100 -clock clk_1g [get_ports word_clk]
 set_output_delay -max 100 -clock $word_clock $word_outputs
 set_output_delay -min -100 -clock $word_clock $word_outputs
 set_multicycle_path -hold 1 -start -from [get_clocks clk_1g] -to $word_outputs
+
+# The word's flops and the checker take a clk_1g edge only every other cycle, through
+# the gates in u_word, so a path from the word into the checker or inside the checker
+# has two cycles. The checker's outputs reach the counter one cycle after they change,
+# which stays a single-cycle path.
+set checker_regs [get_cells {u_checker.*} -filter "ref_name=~DFF*"]
+set word_regs [get_cells {u_word.word[*]*} -filter "ref_name=~DFF*"]
+if { [llength $checker_regs] == 0 || [llength $word_regs] == 0 } {
+  error "checker or word registers not found"
+}
+set_multicycle_path -setup 2 -from [concat $word_regs $checker_regs] -to $checker_regs
+set_multicycle_path -hold 1 -from [concat $word_regs $checker_regs] -to $checker_regs
 
 set_load 5 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]

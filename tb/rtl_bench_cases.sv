@@ -652,6 +652,7 @@ task automatic case_band_top_9g();
   model.knob_kvco_scale = stretch;
   top_count = -1;
   top_watch = 1'b1;
+`ifndef GATE_NETLIST
   fork
     while (top_watch) begin
       @(posedge ref_clk);
@@ -659,6 +660,7 @@ task automatic case_band_top_9g();
         top_count = int'(dut.result_count);
     end
   join_none
+`endif
   set_ctrl(TRAFFIC);
   bring_up(status);
   top_watch = 1'b0;
@@ -754,6 +756,8 @@ task automatic run_case(string name);
     $display("case %s: FAIL %s", name, case_reasons);
 endtask
 
+// A routed netlist keeps none of the names these cases watch, so its build leaves them out.
+`ifndef GATE_NETLIST
 // Checker cases: a long lead, an idle tail, a dead lane, and a clearing write of
 // errors that meets an increment. The lock is watched at the checker's own output.
 int checker_locks, checker_drops, checked_words, words_at_lock;
@@ -969,3 +973,4 @@ endtask
 `BENCH_CASE(44, "dead_lane_one", case_dead_lane(1'b1))
 `BENCH_CASE(45, "errors_clear_increment", case_errors_clear_increment())
 `BENCH_CASE(46, "long_lead_centre", case_long_lead_centre())
+`endif
