@@ -6,8 +6,8 @@ the codes trained between bursts and checks the data. It runs on four clocks.
 ``ref_clk`` (250 MHz) is always present and clocks the APB registers, the
 sequencer and the reference side of every count. ``clk_1g`` and ``clk_count``
 come from the macro's divider and exist only while ``wake`` is high. ``clk_1g``
-(VCO/4) clocks the input words, the replay of the macro's gear timer, the vote
-count and the ones and dwell counts. ``word_clk`` is ``clk_1g`` divided by two in
+(VCO/4) clocks the input words, the preamble flag and the ones, dwell and error
+counts. ``word_clk`` is ``clk_1g`` divided by two in
 ``rx_word`` and clocks the 1:2 word and the PRBS checker, which therefore toggle
 at half the rate. It is a clock generated from ``clk_1g``, so the checker's
 counts reach the ``clk_1g`` counter on timed paths, not through a synchroniser.
@@ -35,15 +35,13 @@ checker synchronises its own three controls from ``ref_clk``.
    * - ``rx_measure``
      - Reference side of the measurement handshake, with its time-outs
    * - ``rx_freq_counter``
-     - ``clk_1g`` side: slicer ones, dwell errors, vote sum
+     - ``clk_1g`` side: slicer ones, dwell errors, checker errors since the last handshake
    * - ``rx_vco_count``
      - ``clk_count`` side: frequency count on both edges
    * - ``rx_cdc``, ``rx_sync2``
      - Every synchroniser and the resets of the ``clk_1g`` and ``clk_count`` domains
-   * - ``rx_preamble``, ``rx_gear``
-     - Preamble detector for status, and the replay of the gear timer that gives each vote its gain
-   * - ``rx_votes``
-     - Net Alexander votes of a burst
+   * - ``rx_preamble``
+     - Preamble detector for status
    * - ``rx_word``
      - Input registers and ``word_clk`` on ``clk_1g``, and the 1:2 word on ``word_clk``
    * - ``rx_prbs_check``
@@ -51,7 +49,7 @@ checker synchronises its own three controls from ``ref_clk``.
    * - ``rx_margin_scan``
      - Vertical margin scan on the two data slicers
    * - ``rx_clock_gate``
-     - The kit's integrated clock gate (``ICGx1_ASAP7_75t_R``) in synthesis, a latch and an AND in simulation
+     - The kit's integrated clock gate (``ICGx1_ASAP7_75t_R``) in synthesis, a latch and an AND in simulation. It gates the APB registers, the sequencer's training, move and trim registers, the divider, the input registers, the counter's groups and the 1:2 word.
 
 Ports
 -----
@@ -176,7 +174,7 @@ into ``clk_1g`` bit by bit.
 Measurement engine
 ------------------
 
-Every count, trial, vote poll and dwell goes through one engine, ``rx_measure``
+Every count, trial, error fetch and dwell goes through one engine, ``rx_measure``
 on ``ref_clk`` and ``rx_freq_counter`` on ``clk_1g``. A request waits its settle
 time, raises ``req`` once ``ack`` is high, holds it for its window and until
 ``ack`` has gone low, drops it and waits for ``ack`` to rise with the result. The
@@ -188,14 +186,14 @@ Only a handshake that the clk_1g side took up loads its result, so a stopped
 clock never delivers the previous result twice. In the logic bench's
 dwell_stall case ``clk_1g`` stops 10 cycles into a dwell inside a burst, where
 the lane is not reset. The dwell ends with ok low 113 cycles after ``req`` rose
-and fails the scan, the vote polls after it end with ok low within 66 cycles
+and fails the scan, the error fetches after it end with ok low within 66 cycles
 each, and the first poll after the clock returns waits for ``ack`` and is
 answered ok 11 cycles later.
 
 Two clients share the engine, the sequencer and the margin scan. ``rx_digital``
 grants the engine to one start at a time when it is idle, holds the other
 client's start until the engine is free again, and passes done and abort only
-to the client that owns the request. The scan wins a tie, so a vote poll can
+to the client that owns the request. The scan wins a tie, so an error fetch can
 wait one dwell (about 60 cycles). In the logic bench's scan_poll_tie case the
 scan's first step meets a poll in the same cycle, the poll runs first, and all
 410 polls and 114 dwells of the burst are answered in the mode they asked for.
@@ -325,36 +323,20 @@ whatever the timer did. It is gated with ``preset``, because the macro clears
 ``track`` while ``preset`` is high and the model checks that ``track`` is low
 then.
 
-The logic never sees ``track``, but the vote count must know the gain at which
-each decision was taken (see Votes). ``rx_gear`` therefore replays the timer on
-the ``clk_1g`` words, which hold exactly the decisions the timer saw. From the
-start it finds in a word, it marks the D0 decision ``gear_at`` + 1 half-rate
-cycles later as the first at tracking gain, which is the first decision the
-pump takes after ``track`` rises as long as the timer's latency stays under
-half a half-rate period (125 ps). A timer that adds whole half-rate cycles after
-its last count needs them in ``rx_gear``'s ``PIPELINE`` constant, which is 3
-for the macro's timer and the model that copies it. We chose the replay over a synchroniser on the
-macro's ``track`` because it needs no further output of the macro and gives the
-gain decision by decision, where a synchroniser would leave two or three words
-(16 to 24 decisions) in doubt. The synchronised ``track_force`` marks every
-decision as tracking. In the arrival sweep above the replay marked the same 11
-or 12 transitions at acquisition gain as the model's pump took, burst by burst.
-
-The replay clears asynchronously while ``preset`` is high. The release passes a
-rising-edge and then a falling-edge flip-flop, so the replay is armed 1.5
-``clk_1g`` cycles after ``preset`` falls. The words it looks at by then hold only
-idle decisions for an arrival at or after E1, so it never misses a start that
-the timer saw.
-
-The preamble detector on the words stays for status. It works back from the
+The logic never sees ``track``. A preamble detector on the ``clk_1g`` words
+serves status only. It works back from the
 newest bit over the alternating run and takes the first 1 of that run as the
 first preamble bit, provided that only zeros lie before the run apart from the
 one stray bit next to it, and a run of sixteen alternating bits after idle
 counts as well. ``gear`` bit 4 reads 1 when it found the preamble in the last
-burst, and it clears when the next burst's ``preset`` falls.
+burst, and it clears when the next burst's ``preset`` falls. The detector is
+cleared while ``preset`` is high and armed 1.5 ``clk_1g`` cycles after it
+falls, through a rising-edge and then a falling-edge flip-flop.
 
+Through a burst the sequencer fetches the checker's mismatches through the
+handshake, one fetch after the other, so that they keep reaching ``errors``.
 When ``burst`` is sampled low, ``preset`` rises at once and the sequencer fetches
-the last errors through the handshake. With bring-up done it then counts the VCO
+the last of them. With bring-up done it then counts the VCO
 at ``centre``, 64 reference cycles after ``preset`` rose (C1 is back on the DAC
 after 12 time constants), over 4096 cycles, and moves ``centre`` by
 round(32 * (8192 - count) / ``kvco``). Only then does ``wake`` fall, about 4250
@@ -385,68 +367,6 @@ bring-up still leaves it asleep, but once a burst has started the lane stays
 awake with the loop closed when ``burst`` falls, and no centre move or
 re-centring is made. Setting ``ctrl.sleep`` ends it at the next sample of
 ``burst`` low, as at a normal burst end.
-
-Votes
------
-
-In every ``clk_1g`` word the logic forms the eight Alexander decisions of the
-serial order, the first pairing the last bit of the previous word with the
-first of this one. Each decision adds a weight in 1/64 of a tracking vote, the
-charge that the pump's characterisation gives for that kind of decision over
-the mean of a late and an early one, and a decision that the replay marks as
-taken before ``track`` rose counts three times, because the pump runs at three
-times the tracking current then.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 20 20
-
-   * - Decision
-     - Charge at gain code 3, tracking (fC)
-     - Weight (1/64 vote)
-   * - late (UP)
-     - 1.68
-     - +63
-   * - early (DN)
-     - -1.73
-     - -65
-   * - late, right after a transition
-     - 2.19
-     - +82
-   * - early, right after a transition
-     - -2.23
-     - -84
-   * - no transition
-     - -0.08
-     - -3
-
-A transition right after another one (as in 1010) takes about 30 % more
-charge, because the detector's stale windows act differently there. Note that
-on the lane's channel the locked loop votes mostly early on such transitions
-and mostly late on those that end a run, so equal weights read a net late
-count while C1 stays put. On the model at tt that was about +40 votes in a
-1000-bit burst (10 MHz of false move), and bursts closer than the re-centring
-period then corrected only 14 MHz of a 38 MHz drift step each. The small
-charge on a decision with no transition is answered by the loop with extra
-late votes on a long burst, so it must be counted too. The ratios are the same
-at every gain code of the characterised tt set.
-
-The replay marks the decisions of the same word that the vote count looks at,
-so no delay has to be matched. The decisions are counted, weighed, netted and
-added to the sum in five cycles, the sum's high half a cycle after its low half,
-because the whole sum does not fit one cycle at 1 GHz at the slow corner. On overflow the sum holds at the end of its range. With the
-weights and the earlier twofold gear, the sum matched the charge on C1 to within
-0.7 mV (about half a DAC code) on every burst of the drift cases at tt. That
-comparison has to be made again on a parameter set characterised with the
-threefold pump, because the committed tt set still holds the old pump's charges.
-
-The vote sum no longer moves ``centre``. It is still formed and fetched with the
-errors, and the rest of this section describes it as built.
-
-The sum is kept in 1/64 votes and rounded to whole votes. It is cleared when
-the pump starts and stops when ``preset`` rises, both seen through a
-synchroniser, so it covers the same words as the pump to within a word at each
-end.
 
 Re-centring
 -----------
@@ -639,10 +559,10 @@ that the self-checking bench must run for each.
      - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``), and a count at ``centre`` after each burst by round(32 * (8192 - count) / ``kvco``). A burst aborts a count and keeps the codes.
      - Drift after training, with and without bursts closer than the re-centring period; 100 bursts with 5 % pump mismatch.
    * - The gear timer in the macro shifts gear 10 to 13 UI after the first preamble edge, and the logic sets its code and can force tracking gain.
-     - ``gear_at`` resets to 1, and ``track_force`` follows the margin scan and ``gear`` bit 3. The votes take their gain from the replay of the timer.
+     - ``gear_at`` resets to 1, and ``track_force`` follows the margin scan and ``gear`` bit 3.
      - Preamble arrival swept over the eight slots of a word and a whole ``ref_clk`` period, checking the model's ``track``; ``track_force`` during the margin scan.
    * - ``track`` is low while ``preset`` is high, so it never stays high from the last burst.
-     - The timer clears while ``preset`` is high, ``track_force`` is gated with ``preset``, and the replay clears with ``preset`` and is armed 1.5 ``clk_1g`` cycles after it falls.
+     - The timer clears while ``preset`` is high, and ``track_force`` is gated with ``preset``.
      - Both synchroniser extremes and two consecutive bursts, with the model's assertion on ``track``.
    * - The charge pump is off while ``preset`` is high, which the circuit already does, so band search and centring on an idle line see no pump current.
      - Every count of bring-up and re-centring is made with ``preset`` high, and ``cal_short`` is never high with ``preset`` low.

@@ -9,9 +9,8 @@
 // checker's lock flag comes back through a synchroniser of its own. Both lane
 // domains are held in reset while wake is low, because their clocks stop
 // then and a synchroniser would otherwise keep a stale value into the next
-// wake. The gear chain clears at once when preset rises and releases on a falling
-// edge, so the gear replay is armed 1.5 cycles after preset falls. The preamble
-// flag comes back to ref_clk and is kept there until the next burst starts,
+// wake. The preamble detector's arm clears at once when preset rises and releases
+// on a falling edge, 1.5 cycles after preset falls. The preamble flag comes back to ref_clk and is kept there until the next burst starts,
 // because the clk_1g domain is reset when the lane sleeps.
 module rx_cdc (
   // reference side
@@ -19,13 +18,9 @@ module rx_cdc (
   input  logic        rst_n,
   input  logic        wake,
   input  logic        preset,
-  input  logic        pump_run,
   input  logic        req,
   input  logic [1:0]  mode,
   input  logic [1:0]  slicer,
-  input  logic [2:0]  gear_at,
-  input  logic        track_force,
-  input  logic        scan_active,
   input  logic        capture,
   output logic        ack_ref,
   output logic [19:0] result_ref,
@@ -42,23 +37,19 @@ module rx_cdc (
   // clk_1g side
   input  logic        clk_1g,
   output logic        lane_rst_n,
-  output logic        gear_run,
-  output logic        vote_en,
+  output logic        preamble_armed,
   output logic        req_1g,
   output logic [1:0]  mode_1g,
   output logic [1:0]  slicer_1g,
-  output logic [2:0]  gear_at_1g,
-  output logic        force_1g,
-  output logic        scan_1g,
   input  logic        preamble_1g,
   input  logic        locked_1g,
   input  logic        ack_1g,
   input  logic [19:0] result_1g,
   input  logic [15:0] errors_1g
 );
-  logic       lane_hold_n, gear_hold_n;
+  logic       lane_hold_n, preamble_hold_n;
   logic [1:0] lane_sync;
-  logic       gear_meta, preamble_ref, preset_q;
+  logic       preamble_meta, preamble_ref, preset_q;
   logic       count_mode, ack_1g_ref, ack_count_ref;
   logic [1:0] count_sync, fall_sync;
 
@@ -91,26 +82,21 @@ module rx_cdc (
 
   assign req_fall = fall_sync[1];
 
-  // gear release, second stage on the falling edge
-  assign gear_hold_n = rst_n & ~preset;
+  // preamble detector's release, second stage on the falling edge
+  assign preamble_hold_n = rst_n & ~preset;
 
-  always_ff @(posedge clk_1g or negedge gear_hold_n)
-    if (!gear_hold_n) gear_meta <= 1'b0;
-    else gear_meta <= 1'b1;
+  always_ff @(posedge clk_1g or negedge preamble_hold_n)
+    if (!preamble_hold_n) preamble_meta <= 1'b0;
+    else preamble_meta <= 1'b1;
 
-  always_ff @(negedge clk_1g or negedge gear_hold_n)
-    if (!gear_hold_n) gear_run <= 1'b0;
-    else gear_run <= gear_meta;
+  always_ff @(negedge clk_1g or negedge preamble_hold_n)
+    if (!preamble_hold_n) preamble_armed <= 1'b0;
+    else preamble_armed <= preamble_meta;
 
   // controls into clk_1g
-  rx_sync2 #(.WIDTH(1)) u_vote_en   (.clk(clk_1g), .rst_n(lane_rst_n), .d(pump_run),   .q(vote_en));
-  rx_sync2 #(.WIDTH(1)) u_req       (.clk(clk_1g), .rst_n(lane_rst_n), .d(req & ~count_mode),
-                                     .q(req_1g));
-  rx_sync2 #(.WIDTH(4)) u_mode      (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
-                                     .q({mode_1g, slicer_1g}));
-  rx_sync2 #(.WIDTH(5)) u_config    (.clk(clk_1g), .rst_n(lane_rst_n),
-                                     .d({gear_at, track_force, scan_active}),
-                                     .q({gear_at_1g, force_1g, scan_1g}));
+  rx_sync2 #(.WIDTH(1)) u_req  (.clk(clk_1g), .rst_n(lane_rst_n), .d(req & ~count_mode), .q(req_1g));
+  rx_sync2 #(.WIDTH(4)) u_mode (.clk(clk_1g), .rst_n(lane_rst_n), .d({mode, slicer}),
+                                .q({mode_1g, slicer_1g}));
 
   // handshake, preamble and lock flags back to ref_clk
   rx_sync2 #(.WIDTH(1)) u_ack (.clk(ref_clk), .rst_n, .d(ack_1g), .q(ack_1g_ref));

@@ -2,13 +2,13 @@
 // Narvo receiver logic
 //
 // The sequencer, registers and burst timing run on ref_clk. The input words, the
-// replay of the macro's gear timer, the vote count and the ones and dwell side of
-// the measurement handshake run on clk_1g. The 1:2 word and the PRBS checker run
-// on clk_1g gated to every other cycle in rx_word, in step with word_clk, and hand
-// their counts to the clk_1g counter on timed paths. The frequency count runs on clk_count (VCO/16), which
-// stays within its timed frequency in every band. The lane clocks exist only while
-// wake is high, and every crossing with ref_clk sits in rx_cdc. The gear shift
-// itself is the macro's, which takes gear_at and track_force from here.
+// preamble flag and the ones, dwell and error side of the measurement handshake
+// run on clk_1g. The 1:2 word and the PRBS checker run on clk_1g gated to every
+// other cycle in rx_word, in step with word_clk, and hand their counts to the
+// clk_1g counter on timed paths. The frequency count runs on clk_count (VCO/16),
+// which stays within its timed frequency in every band. The lane clocks exist
+// only while wake is high, and every crossing with ref_clk sits in rx_cdc. The
+// gear shift is the macro's own, which takes gear_at and track_force from here.
 module rx_digital (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -47,7 +47,7 @@ module rx_digital (
   input  logic        clk_1g,
   input  logic        clk_count
 );
-  localparam logic [1:0] DWELL = 2'd2;
+  localparam logic [1:0] ONES = 2'd1, DWELL = 2'd2;
   localparam logic [12:0] DWELL_WINDOW = 13'd48;   // 64 words need 32 cycles, plus the handshake
   localparam logic [8:0]  DWELL_SETTLE = 9'd8;
 
@@ -90,18 +90,15 @@ module rx_digital (
   logic [7:0]  scan_d0, scan_d180, scan_low, scan_high;
 
   // clk_1g domain
-  logic        lane_rst_n, gear_run, vote_en, req_1g, scan_1g;
+  logic        lane_rst_n, preamble_armed, req_1g;
   logic [1:0]  mode_1g, slicer_1g;
-  logic [2:0]  gear_at_1g;
-  logic        force_1g, preamble_1g;
-  logic [7:0]  tracking;
+  logic        preamble_1g;
   logic        ack_1g;
   logic [19:0] result_1g;
   logic [15:0] errors_1g;
   logic [7:0]  data_q, edge_q;
   logic        word_gclk, word_tick, word_checked, checker_locked;
   logic [5:0]  mismatches;
-  logic signed [19:0] votes;
 
   // clk_count domain
   logic        count_rst_n, req_rise, req_fall, ack_count;
@@ -166,7 +163,7 @@ module rx_digital (
 
   // Engine arbitration. A start that finds the engine taken, or that ties with
   // the other client's, waits here and is granted when the engine is next idle.
-  // The scan wins a tie, because the sequencer's vote poll can wait a dwell. Done
+  // The scan wins a tie, because the sequencer's error fetch can wait a dwell. Done
   // and abort belong to the client that owns the request.
   assign sequencer_request = sequencer_start | sequencer_waiting;
   assign scan_request      = scan_start_measure | scan_waiting;
@@ -203,29 +200,22 @@ module rx_digital (
   );
 
   rx_cdc u_cdc (
-    .ref_clk, .rst_n(ref_rst_n), .wake, .preset, .pump_run, .req, .mode(req_mode), .slicer(sequencer_slicer),
-    .gear_at, .track_force, .scan_active, .capture, .ack_ref, .result_ref,
+    .ref_clk, .rst_n(ref_rst_n), .wake, .preset, .req, .mode(req_mode), .slicer(sequencer_slicer),
+    .capture, .ack_ref, .result_ref,
     .errors_ref, .preamble_seen, .locked_ref,
     .clk_count, .count_rst_n, .req_rise, .req_fall, .ack_count, .result_count,
-    .clk_1g, .lane_rst_n, .gear_run, .vote_en, .req_1g, .mode_1g, .slicer_1g,
-    .gear_at_1g, .force_1g, .scan_1g, .preamble_1g, .locked_1g(checker_locked), .ack_1g, .result_1g,
+    .clk_1g, .lane_rst_n, .preamble_armed, .req_1g, .mode_1g, .slicer_1g, .preamble_1g, .locked_1g(checker_locked), .ack_1g, .result_1g,
     .errors_1g
   );
 
   // clk_1g domain
   rx_word u_word (
-    .clk_1g, .rst_n(lane_rst_n), .data, .edges, .data_q, .edge_q,
+    .clk_1g, .rst_n(lane_rst_n), .data, .edges, .data_open(!preamble_1g || mode_1g == ONES),
+    .edge_open(mode_1g == ONES), .data_q, .edge_q,
     .word, .word_valid, .word_clk, .word_gclk, .word_tick
   );
 
-  rx_gear u_gear (
-    .clk_1g, .armed(gear_run), .data, .data_q, .gear_at(gear_at_1g), .force_track(force_1g),
-    .tracking, .preamble(preamble_1g)
-  );
-
-  rx_votes u_votes (
-    .clk_1g, .rst_n(lane_rst_n), .data_q, .edge_q, .vote_en, .hold(scan_1g), .tracking, .votes
-  );
+  rx_preamble u_preamble (.clk_1g, .armed(preamble_armed), .data, .data_q, .preamble(preamble_1g));
 
   // word_clk domain
   rx_prbs_check u_checker (
@@ -235,7 +225,7 @@ module rx_digital (
 
   rx_freq_counter u_counter (
     .clk_1g, .rst_n(lane_rst_n), .req(req_1g), .mode(mode_1g), .slicer(slicer_1g),
-    .data_q, .edge_q, .word_tick, .word_checked, .checker_locked, .mismatches, .votes,
+    .data_q, .edge_q, .word_tick, .word_checked, .checker_locked, .mismatches,
     .ack(ack_1g), .result(result_1g), .errors(errors_1g)
   );
 

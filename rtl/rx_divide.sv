@@ -1,5 +1,6 @@
 `timescale 1ps/1fs
-// Rounded signed division, one quotient bit a cycle, quotient clamped to +-511
+// Rounded signed division, one quotient bit a cycle, quotient clamped to +-511.
+// The divider is clocked only from start until done has fallen, and in reset.
 module rx_divide (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -14,13 +15,18 @@ module rx_divide (
   logic [15:0] divisor;
   logic [3:0]  index;
   logic [8:0]  bits;
+  logic        divide_clk, divide_open;
 
   // |n| + d/2, so the truncated quotient is the rounded one
   assign magnitude = (numerator[26] ? 28'(-{numerator[26], numerator}) : {1'b0, numerator})
                    + {13'd0, denominator[15:1]};
   assign shifted   = {12'd0, divisor} << index;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  assign divide_open = start || running || done || !rst_n;
+
+  rx_clock_gate u_gate (.clk(ref_clk), .enable(divide_open), .clk_gated(divide_clk));
+
+  always_ff @(posedge divide_clk or negedge rst_n)
     if (!rst_n) begin
       running   <= 1'b0;
       negative  <= 1'b0;

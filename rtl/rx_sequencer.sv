@@ -56,7 +56,7 @@ module rx_sequencer (
   input  logic [19:0] measure_result
 );
   // measurement modes
-  localparam logic [1:0] FREQ = 2'd0, ONES = 2'd1, VOTES = 2'd3;
+  localparam logic [1:0] FREQ = 2'd0, ONES = 2'd1, FETCH = 2'd3;
 
   // timing, in reference cycles
   localparam logic [8:0]  SETTLE_VCO  = 9'd256;   // after any band or centre change, and after wake
@@ -66,7 +66,7 @@ module rx_sequencer (
   localparam logic [12:0] WINDOW_GAIN   = 13'd2048;
   localparam logic [12:0] WINDOW_FINE   = 13'd4096;
   localparam logic [12:0] WINDOW_ONES   = 13'd32;   // the counter takes the first 16 clk_1g cycles
-  localparam logic [12:0] WINDOW_VOTES  = 13'd4;
+  localparam logic [12:0] WINDOW_FETCH  = 13'd4;
 
   // targets in word-clock (VCO/8) counts
   localparam logic [15:0] TARGET_COARSE = 16'd2048;
@@ -93,7 +93,7 @@ module rx_sequencer (
   localparam logic [19:0] MAJORITY = 20'd32;          // ones of 64 decisions
 
   typedef enum logic [4:0] {
-    SLEEP, BURST_ARM, BURST, BURST_END, BURST_VOTES, POST_COUNT, POST_WAIT, MOVE_DIVIDE, MOVE_APPLY,
+    SLEEP, BURST_ARM, BURST, BURST_END, BURST_FETCH, POST_COUNT, POST_WAIT, MOVE_DIVIDE, MOVE_APPLY,
     BAND, BAND_WAIT, SAR, SAR_WAIT, FINE, FINE_WAIT, GAIN, GAIN_WAIT, GAIN_PICK,
     OFFSET, OFFSET_WAIT, NEXT_SLICER, DONE, FAIL, RECENTRE, RECENTRE_WAIT,
     WALK_START, WALK_ESTIMATE, WALK_COUNT, WALK_WAIT, WALK_STEP, WALK_ABORT
@@ -146,6 +146,11 @@ module rx_sequencer (
   logic [3:0]  ready_band;
   logic [7:0]  ready_centre;
   logic        code_jump, ready_hold;
+
+  // gated clocks
+  logic        walk_interrupt, stepping;
+  logic        move_clk, train_clk, trim_clk, ready_clk;
+  logic        move_open, train_open, trim_open, ready_open;
 
   // helpers
   logic [15:0] count, count_error_coarse, count_error_fine, first_error_fine;
@@ -211,6 +216,12 @@ module rx_sequencer (
 
   assign ready = !ready_hold && !code_jump && ready_timer == '0;
 
+  // A burst during a walk's counts takes the sequencer to the burst; otherwise a step
+  // that has not timed out runs its state.
+  assign walk_interrupt = burst && (state == WALK_COUNT || state == WALK_WAIT || state == WALK_STEP
+                                    || (walk_gain && (state == GAIN || state == GAIN_WAIT || state == GAIN_PICK)));
+  assign stepping = !timed_out && !walk_interrupt;
+
   assign status   = {(state != SLEEP && state != BURST_ARM && state != BURST) || scan_active,
                      unreachable, offset_range, offset_timeout, centre_timeout, band_timeout, done};
   assign in_burst = (state == BURST);
@@ -231,10 +242,6 @@ module rx_sequencer (
       band            <= 4'd8;
       centre          <= 8'd128;
       cp_gain         <= 4'd6;
-      trim_d0         <= '0;
-      trim_d180       <= '0;
-      trim_e90        <= '0;
-      trim_e270       <= '0;
       done            <= 1'b0;
       band_timeout    <= 1'b0;
       centre_timeout  <= 1'b0;
@@ -256,33 +263,11 @@ module rx_sequencer (
       walk_fine       <= 1'b0;
       walk_gain       <= 1'b0;
       walk_tries      <= '0;
-      band_known      <= '0;
-      for (int b = 0; b < 16; b++) begin
-        band_code[b]  <= 8'd128;
-        band_error[b] <= '0;
-      end
-      walk_best_band   <= '0;
-      walk_best_centre <= '0;
-      walk_best_error  <= '0;
-      last_error      <= '0;
-      count_first     <= '0;
-      best_error      <= '0;
-      best_band       <= '0;
       slicer          <= '0;
       step_timer      <= '0;
       recentre_timer  <= '0;
-      kvco            <= KVCO_RESET;
-      gain_product    <= '0;
-      gain_best_error <= '0;
-      gain_index      <= '0;
-      gain_best       <= '0;
       divide_start    <= 1'b0;
-      numerator       <= '0;
-      moved           <= '0;
-      centre_base     <= 8'd128;
       ready_timer     <= READY_CYCLES;
-      ready_band      <= 4'd8;
-      ready_centre    <= 8'd128;
       measure_start   <= 1'b0;
       measure_mode    <= FREQ;
       measure_slicer  <= '0;
@@ -298,23 +283,13 @@ module rx_sequencer (
       if (step_timer != 16'hFFFF) step_timer <= step_timer + 16'd1;
 
       // C1 settling after a large move
-      if (code_jump) begin
-        ready_timer  <= READY_CYCLES;
-        ready_band   <= band;
-        ready_centre <= centre;
-      end else if (ready_timer != '0) ready_timer <= ready_timer - 7'd1;
+      if (code_jump) ready_timer <= READY_CYCLES;
+      else if (ready_timer != '0) ready_timer <= ready_timer - 7'd1;
 
       // software writes, overridden below by the sequencer's own
       if (write_band)    band      <= write_data[3:0];
-      if (write_centre) begin
-        centre      <= write_data;
-        centre_base <= write_data;
-      end
+      if (write_centre)  centre    <= write_data;
       if (write_cp_gain) cp_gain   <= write_data[3:0];
-      if (write_trim[0]) trim_d0   <= write_data;
-      if (write_trim[1]) trim_d180 <= write_data;
-      if (write_trim[2]) trim_e90  <= write_data;
-      if (write_trim[3]) trim_e270 <= write_data;
 
       if (timed_out) begin
         // bring-up step over its time
@@ -325,8 +300,7 @@ module rx_sequencer (
           default:     offset_timeout <= 1'b1;
         endcase
         state <= FAIL;
-      end else if (burst && (state == WALK_COUNT || state == WALK_WAIT || state == WALK_STEP
-                             || (walk_gain && (state == GAIN || state == GAIN_WAIT || state == GAIN_PICK)))) begin
+      end else if (walk_interrupt) begin
         // A burst pauses the walk and runs on the codes C1 has settled to. The walk
         // resumes with the interrupted count after it. The gain counts sit 32 codes
         // away, so ready is low through them and a burst there is the link layer's fault.
@@ -354,7 +328,6 @@ module rx_sequencer (
               offset_range   <= 1'b0;
               unreachable    <= 1'b0;
               trained        <= 1'b0;
-              band_known     <= '0;
               walking        <= 1'b0;
               walk_pending   <= 1'b0;
               walk_paused    <= 1'b0;
@@ -362,7 +335,6 @@ module rx_sequencer (
               wake           <= 1'b1;
               band           <= 4'd0;
               centre         <= 8'd128;
-              best_error     <= 16'hFFFF;
               step           <= STEP_BAND;
               step_timer     <= '0;
               state          <= BAND;
@@ -399,8 +371,8 @@ module rx_sequencer (
             end else if (!scan_active && !measure_busy && !measure_start) begin
               // keep the checker's errors flowing
               measure_start  <= 1'b1;
-              measure_mode   <= VOTES;
-              measure_window <= WINDOW_VOTES;
+              measure_mode   <= FETCH;
+              measure_window <= WINDOW_FETCH;
               measure_settle <= '0;
             end
 
@@ -410,12 +382,12 @@ module rx_sequencer (
             if (burst) state <= BURST_ARM;
             else if (!measure_busy && !measure_start) begin
               measure_start  <= 1'b1;
-              measure_mode   <= VOTES;
-              measure_window <= WINDOW_VOTES;
+              measure_mode   <= FETCH;
+              measure_window <= WINDOW_FETCH;
               measure_settle <= '0;
-              state          <= BURST_VOTES;
+              state          <= BURST_FETCH;
             end
-          BURST_VOTES:
+          BURST_FETCH:
             if (burst) state <= BURST_ARM;
             else if (measure_done) begin
               if (walk_paused || walk_pending) state <= SLEEP;
@@ -440,9 +412,7 @@ module rx_sequencer (
               state         <= BURST_ARM;
             end else if (measure_done) begin
               if (measure_ok) begin
-                numerator    <= 27'(($signed({11'd0, TARGET_FINE}) - $signed({11'd0, count})) <<< 5);
                 divide_start <= 1'b1;
-                centre_base  <= centre;
                 state        <= MOVE_DIVIDE;
               end else state <= SLEEP;
             end
@@ -450,18 +420,11 @@ module rx_sequencer (
           // centre moves after a burst and from re-centring, both from centre_base
           MOVE_DIVIDE:
             if (burst) state <= BURST_ARM;
-            else if (divide_done && !divide_start) begin
-              moved      <= base_moved;
-              last_error <= numerator_size;
-              state      <= MOVE_APPLY;
-            end
+            else if (divide_done && !divide_start) state <= MOVE_APPLY;
           MOVE_APPLY:
             if (moved > $signed({3'b000, CODE_HIGH}) || moved < $signed({3'b000, CODE_LOW})) begin
               // out of the window: walk, after the burst if one is due
-              walk_up          <= moved > $signed({3'b000, CODE_HIGH});
-              walk_best_band   <= band;
-              walk_best_centre <= centre;
-              walk_best_error  <= last_error;
+              walk_up <= moved > $signed({3'b000, CODE_HIGH});
               if (burst) begin
                 walk_pending <= 1'b1;
                 state        <= BURST_ARM;
@@ -491,9 +454,7 @@ module rx_sequencer (
                 centre <= band_code[band_next];
                 state  <= WALK_COUNT;
               end else begin
-                numerator    <= 27'sd0 - (27'(band_error[band_next]) <<< 7);
                 divide_start <= 1'b1;
-                centre_base  <= 8'd128;
                 state        <= WALK_ESTIMATE;
               end
             end
@@ -516,20 +477,12 @@ module rx_sequencer (
             if (measure_done) begin
               if (!measure_ok) state <= WALK_ABORT;
               else begin
-                numerator    <= walk_fine ? 27'(($signed({11'd0, TARGET_FINE}) - $signed({11'd0, count})) <<< 5)
-                                          : 27'(($signed({11'd0, TARGET_COARSE}) - $signed({11'd0, count})) <<< 7);
                 divide_start <= 1'b1;
-                centre_base  <= centre;
                 state        <= WALK_STEP;
               end
             end
           WALK_STEP:
             if (divide_done && !divide_start) begin
-              if (numerator_size < walk_best_error) begin
-                walk_best_band   <= band;
-                walk_best_centre <= centre;
-                walk_best_error  <= numerator_size;
-              end
               if (walk_past_low || walk_past_high) begin
                 // this band cannot reach 4 GHz inside the window
                 if (walk_beyond) state <= WALK_START;
@@ -541,8 +494,6 @@ module rx_sequencer (
               end else begin
                 centre <= base_moved[7:0];
                 if (walk_fine) begin
-                  band_code[band]  <= base_moved[7:0];
-                  band_known[band] <= 1'b1;
                   walking          <= 1'b0;
                   walk_gain        <= 1'b1;
                   code             <= base_moved[7:0];
@@ -584,9 +535,7 @@ module rx_sequencer (
               state         <= BURST_ARM;
             end else if (measure_done) begin
               if (measure_ok) begin
-                numerator    <= 27'(($signed({11'd0, TARGET_COARSE}) - $signed({11'd0, count})) <<< 7);
                 divide_start <= 1'b1;
-                centre_base  <= centre;
                 state        <= MOVE_DIVIDE;
               end else state <= SLEEP;
             end
@@ -606,11 +555,6 @@ module rx_sequencer (
                 band_timeout <= 1'b1;
                 state        <= FAIL;
               end else begin
-                band_error[band] <= search_error[11:0];
-                if (count_error_coarse < best_error) begin
-                  best_error <= count_error_coarse;
-                  best_band  <= band;
-                end
                 if (band != 4'd15) begin
                   band  <= band + 4'd1;
                   state <= BAND;
@@ -672,14 +616,11 @@ module rx_sequencer (
                 centre_timeout <= 1'b1;
                 state          <= FAIL;
               end else if (!second && code != 8'd255) begin
-                count_first <= count;
                 second      <= 1'b1;
                 state       <= FINE;
               end else begin
                 centre           <= fine_pick;
                 second           <= 1'b0;
-                band_code[band]  <= fine_pick;
-                band_known[band] <= 1'b1;
                 code             <= fine_pick;
                 step_timer       <= '0;
                 state            <= GAIN;
@@ -709,27 +650,14 @@ module rx_sequencer (
                   state          <= FAIL;
                 end
               end else if (!second) begin
-                count_first <= count;
-                second      <= 1'b1;
-                state       <= GAIN;
+                second <= 1'b1;
+                state  <= GAIN;
               end else begin
-                kvco            <= delta > 17'sd0 ? delta[15:0] : 16'd1;
-                gain_product    <= delta > 17'sd0 ? {2'd0, delta[15:0], 6'd0} + {4'd0, delta[15:0], 4'd0}
-                                                    + {5'd0, delta[15:0], 3'd0} : 24'd88;
-                gain_best_error <= 24'hFFFFFF;
-                gain_index      <= '0;
-                centre          <= code;
-                state           <= GAIN_PICK;
+                centre <= code;
+                state  <= GAIN_PICK;
               end
             end
           GAIN_PICK: begin
-            // Icp = 44 + 3.5*index uA, so counts*Icp*2 = counts*(88 + 7*index)
-            if (gain_error < gain_best_error) begin
-              gain_best_error <= gain_error;
-              gain_best       <= gain_index;
-            end
-            gain_product <= gain_product + {5'd0, kvco, 3'd0} - {8'd0, kvco};
-            gain_index   <= gain_index + 4'd1;
             if (gain_index == 4'd15 && walk_gain) begin
               cp_gain   <= gain_error < gain_best_error ? gain_index : gain_best;
               walk_gain <= 1'b0;
@@ -751,12 +679,6 @@ module rx_sequencer (
           // offset calibration, successive approximation on each slicer
           OFFSET:
             if (!measure_busy && !measure_start) begin
-              case (slicer)
-                2'd0:    trim_d0   <= (check_end ? 8'd0 : trial) ^ 8'h7F;
-                2'd1:    trim_d180 <= (check_end ? 8'd0 : trial) ^ 8'h7F;
-                2'd2:    trim_e90  <= (check_end ? 8'd0 : trial) ^ 8'h7F;
-                default: trim_e270 <= (check_end ? 8'd0 : trial) ^ 8'h7F;
-              endcase
               first_trim     <= 1'b0;
               measure_start  <= 1'b1;
               measure_mode   <= ONES;
@@ -785,15 +707,7 @@ module rx_sequencer (
               end else if (offset_code == 8'd0) begin
                 check_end <= 1'b1;
                 state     <= OFFSET;
-              end else begin
-                case (slicer)
-                  2'd0:    trim_d0   <= squelched;
-                  2'd1:    trim_d180 <= squelched;
-                  2'd2:    trim_e90  <= offset_code ^ 8'h7F;
-                  default: trim_e270 <= offset_code ^ 8'h7F;
-                endcase
-                state <= NEXT_SLICER;
-              end
+              end else state <= NEXT_SLICER;
             end
           NEXT_SLICER:
             if (slicer == 2'd3) state <= DONE;
@@ -825,6 +739,200 @@ module rx_sequencer (
           default: state <= SLEEP;
         endcase
       end
+    end
+
+  // Training, move and walk registers change only in their own states, so each group
+  // sits behind a clock gate that opens in those states (and in reset, as in the
+  // registers block). The assignments below are the state machine's own for these
+  // registers, under the same conditions.
+  always_comb begin
+    case (state)
+      POST_WAIT, RECENTRE_WAIT, MOVE_DIVIDE, MOVE_APPLY, WALK_START, WALK_WAIT, WALK_STEP: move_open = 1'b1;
+      default:                                                                            move_open = write_centre;
+    endcase
+    case (state)
+      BAND_WAIT, FINE_WAIT, GAIN_WAIT, GAIN_PICK, WALK_STEP: train_open = 1'b1;
+      SLEEP:                                                 train_open = start_pending;
+      default:                                               train_open = 1'b0;
+    endcase
+    trim_open = state == OFFSET || state == OFFSET_WAIT || write_trim != '0;
+    move_open  = move_open || !rst_n;
+    train_open = train_open || !rst_n;
+    trim_open  = trim_open || !rst_n;
+    ready_open = code_jump || !rst_n;
+  end
+
+  rx_clock_gate u_move_gate  (.clk(ref_clk), .enable(move_open),  .clk_gated(move_clk));
+  rx_clock_gate u_train_gate (.clk(ref_clk), .enable(train_open), .clk_gated(train_clk));
+  rx_clock_gate u_trim_gate  (.clk(ref_clk), .enable(trim_open),  .clk_gated(trim_clk));
+  rx_clock_gate u_ready_gate (.clk(ref_clk), .enable(ready_open), .clk_gated(ready_clk));
+
+  // centre moves and the band walk
+  always_ff @(posedge move_clk or negedge rst_n)
+    if (!rst_n) begin
+      numerator        <= '0;
+      centre_base      <= 8'd128;
+      moved            <= '0;
+      last_error       <= '0;
+      walk_best_band   <= '0;
+      walk_best_centre <= '0;
+      walk_best_error  <= '0;
+    end else begin
+      if (write_centre) centre_base <= write_data;
+      if (stepping)
+        case (state)
+          POST_WAIT:
+            if (!burst && measure_done && measure_ok) begin
+              numerator   <= 27'(($signed({11'd0, TARGET_FINE}) - $signed({11'd0, count})) <<< 5);
+              centre_base <= centre;
+            end
+          RECENTRE_WAIT:
+            if (!burst && measure_done && measure_ok) begin
+              numerator   <= 27'(($signed({11'd0, TARGET_COARSE}) - $signed({11'd0, count})) <<< 7);
+              centre_base <= centre;
+            end
+          MOVE_DIVIDE:
+            if (!burst && divide_done && !divide_start) begin
+              moved      <= base_moved;
+              last_error <= numerator_size;
+            end
+          MOVE_APPLY:
+            if (moved > $signed({3'b000, CODE_HIGH}) || moved < $signed({3'b000, CODE_LOW})) begin
+              walk_best_band   <= band;
+              walk_best_centre <= centre;
+              walk_best_error  <= last_error;
+            end
+          WALK_START:
+            if (!(walk_up ? band == 4'd15 : band == 4'd0) && !band_known[band_next]) begin
+              numerator   <= 27'sd0 - (27'(band_error[band_next]) <<< 7);
+              centre_base <= 8'd128;
+            end
+          WALK_WAIT:
+            if (measure_done && measure_ok) begin
+              numerator   <= walk_fine ? 27'(($signed({11'd0, TARGET_FINE}) - $signed({11'd0, count})) <<< 5)
+                                       : 27'(($signed({11'd0, TARGET_COARSE}) - $signed({11'd0, count})) <<< 7);
+              centre_base <= centre;
+            end
+          WALK_STEP:
+            if (divide_done && !divide_start && numerator_size < walk_best_error) begin
+              walk_best_band   <= band;
+              walk_best_centre <= centre;
+              walk_best_error  <= numerator_size;
+            end
+          default: ;
+        endcase
+    end
+
+  // band search, centring, loop gain and each band's code
+  always_ff @(posedge train_clk or negedge rst_n)
+    if (!rst_n) begin
+      band_known      <= '0;
+      for (int b = 0; b < 16; b++) begin
+        band_code[b]  <= 8'd128;
+        band_error[b] <= '0;
+      end
+      count_first     <= '0;
+      best_error      <= '0;
+      best_band       <= '0;
+      kvco            <= KVCO_RESET;
+      gain_product    <= '0;
+      gain_best_error <= '0;
+      gain_index      <= '0;
+      gain_best       <= '0;
+    end else if (stepping)
+      case (state)
+        SLEEP:
+          if (start_pending) begin
+            band_known <= '0;
+            best_error <= 16'hFFFF;
+          end
+        BAND_WAIT:
+          if (measure_done && measure_ok) begin
+            band_error[band] <= search_error[11:0];
+            if (count_error_coarse < best_error) begin
+              best_error <= count_error_coarse;
+              best_band  <= band;
+            end
+          end
+        FINE_WAIT:
+          if (measure_done && measure_ok) begin
+            if (!second && code != 8'd255) count_first <= count;
+            else begin
+              band_code[band]  <= fine_pick;
+              band_known[band] <= 1'b1;
+            end
+          end
+        GAIN_WAIT:
+          if (measure_done && measure_ok) begin
+            if (!second) count_first <= count;
+            else begin
+              kvco            <= delta > 17'sd0 ? delta[15:0] : 16'd1;
+              gain_product    <= delta > 17'sd0 ? {2'd0, delta[15:0], 6'd0} + {4'd0, delta[15:0], 4'd0}
+                                                  + {5'd0, delta[15:0], 3'd0} : 24'd88;
+              gain_best_error <= 24'hFFFFFF;
+              gain_index      <= '0;
+            end
+          end
+        GAIN_PICK: begin
+          // Icp = 44 + 3.5*index uA, so counts*Icp*2 = counts*(88 + 7*index)
+          if (gain_error < gain_best_error) begin
+            gain_best_error <= gain_error;
+            gain_best       <= gain_index;
+          end
+          gain_product <= gain_product + {5'd0, kvco, 3'd0} - {8'd0, kvco};
+          gain_index   <= gain_index + 4'd1;
+        end
+        WALK_STEP:
+          if (divide_done && !divide_start && !walk_past_low && !walk_past_high && walk_fine) begin
+            band_code[band]  <= base_moved[7:0];
+            band_known[band] <= 1'b1;
+          end
+        default: ;
+      endcase
+
+  // slicer trims, from software or the offset search
+  always_ff @(posedge trim_clk or negedge rst_n)
+    if (!rst_n) begin
+      trim_d0   <= '0;
+      trim_d180 <= '0;
+      trim_e90  <= '0;
+      trim_e270 <= '0;
+    end else begin
+      if (write_trim[0]) trim_d0   <= write_data;
+      if (write_trim[1]) trim_d180 <= write_data;
+      if (write_trim[2]) trim_e90  <= write_data;
+      if (write_trim[3]) trim_e270 <= write_data;
+      if (stepping)
+        case (state)
+          OFFSET:
+            if (!measure_busy && !measure_start)
+              case (slicer)
+                2'd0:    trim_d0   <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+                2'd1:    trim_d180 <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+                2'd2:    trim_e90  <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+                default: trim_e270 <= (check_end ? 8'd0 : trial) ^ 8'h7F;
+              endcase
+          OFFSET_WAIT:
+            if (measure_done && measure_ok && !check_end && bit_index == 3'd0
+                && offset_code != 8'd255 && offset_code != 8'd0)
+              case (slicer)
+                2'd0:    trim_d0   <= squelched;
+                2'd1:    trim_d180 <= squelched;
+                2'd2:    trim_e90  <= offset_code ^ 8'h7F;
+                default: trim_e270 <= offset_code ^ 8'h7F;
+              endcase
+          default: ;
+        endcase
+    end
+
+  // codes that C1 last settled to
+  always_ff @(posedge ready_clk or negedge rst_n)
+    if (!rst_n) begin
+      ready_band   <= 4'd8;
+      ready_centre <= 8'd128;
+    end else begin
+      ready_band   <= band;
+      ready_centre <= centre;
     end
 
 `ifndef SYNTHESIS

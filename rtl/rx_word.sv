@@ -7,12 +7,16 @@
 // flop's output. The word flops take the macro's data straight from the pins, as
 // data_q does, so they never race data_q's own update. The word changes at the
 // clk_1g edge that takes word_clk low, so a receiver on the rising edge has a
-// whole clk_1g cycle of setup and hold. word_gclk also clocks the checker.
+// whole clk_1g cycle of setup and hold. word_gclk also clocks the checker. The
+// input registers run only while something reads them: data_q until the preamble
+// flag is up and edge_q for a count of slicer ones.
 module rx_word (
   input  logic        clk_1g,
   input  logic        rst_n,
   input  logic [7:0]  data,
   input  logic [7:0]  edges,
+  input  logic        data_open,
+  input  logic        edge_open,
   output logic [7:0]  data_q,
   output logic [7:0]  edge_q,
   output logic [15:0] word,
@@ -22,24 +26,29 @@ module rx_word (
   output logic        word_tick
 );
   logic [7:0] first_half, serial;
-  logic       primed, half_gclk;
+  logic       primed, half_gclk, data_gclk, edge_gclk;
 
   assign serial = {data[7], data[3], data[6], data[2], data[5], data[1], data[4], data[0]};
 
   // high in the clk_1g cycle that ends on a rising edge of word_clk
   assign word_tick = ~word_clk;
 
-  // clk_1g side: input registers and the divider
+  // divider
   always_ff @(posedge clk_1g or negedge rst_n)
-    if (!rst_n) begin
-      data_q   <= '0;
-      edge_q   <= '0;
-      word_clk <= 1'b0;
-    end else begin
-      data_q   <= data;
-      edge_q   <= edges;
-      word_clk <= ~word_clk;
-    end
+    if (!rst_n) word_clk <= 1'b0;
+    else word_clk <= ~word_clk;
+
+  // input registers, open in reset too
+  rx_clock_gate u_data_gate (.clk(clk_1g), .enable(data_open || !rst_n), .clk_gated(data_gclk));
+  rx_clock_gate u_edge_gate (.clk(clk_1g), .enable(edge_open || !rst_n), .clk_gated(edge_gclk));
+
+  always_ff @(posedge data_gclk or negedge rst_n)
+    if (!rst_n) data_q <= '0;
+    else data_q <= data;
+
+  always_ff @(posedge edge_gclk or negedge rst_n)
+    if (!rst_n) edge_q <= '0;
+    else edge_q <= edges;
 
   // half-rate clocks: half_gclk where word_clk rises, word_gclk where it falls
   rx_clock_gate u_half_gate (.clk(clk_1g), .enable(~word_clk), .clk_gated(half_gclk));

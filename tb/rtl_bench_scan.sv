@@ -1,7 +1,7 @@
 // Margin-scan self-test, engine arbitration and engine stall cases of rtl_bench
 
 localparam int SCAN_REFUSED = 8, SCAN_SHORT = 9;
-localparam logic [1:0] MODE_FREQ = 2'd0, MODE_DWELL = 2'd2, MODE_VOTES = 2'd3;
+localparam logic [1:0] MODE_FREQ = 2'd0, MODE_DWELL = 2'd2, MODE_FETCH = 2'd3;
 localparam int HANDSHAKE_LIMIT = 64, LOCK_WAIT = 64;
 // a nominal lane's scan runs about 150 steps of 63 cycles
 localparam int SHORT_PAYLOAD = 8000, LONG_PAYLOAD = 40000, FULL_PAYLOAD = 360000;
@@ -34,7 +34,7 @@ endtask
 // a sequencer state that takes the engine's done as the answer to its request
 function automatic bit sequencer_waits_for_done();
   string state = dut.u_sequencer.state.name();
-  return state == "BURST_VOTES" || (state.len() > 5 && state.substr(state.len() - 5, state.len() - 1) == "_WAIT");
+  return state == "BURST_FETCH" || (state.len() > 5 && state.substr(state.len() - 5, state.len() - 1) == "_WAIT");
 endfunction
 
 always @(negedge ref_clk) if (engine_watch) begin
@@ -61,7 +61,7 @@ always @(negedge ref_clk) if (engine_watch) begin
     sequencer_open = 1'b1;
     sequencer_open_mode = dut.sequencer_mode;
     sequencer_waited = 0;
-    // A vote poll (settle 0, window 4) gets the 400 cycles below. A longer request adds
+    // An error fetch (settle 0, window 4) gets the 400 cycles below. A longer request adds
     // its own settle and window, so the count after a burst gets 396 + 64 + 4096 = 4556.
     sequencer_allowed = 396 + dut.sequencer_settle + dut.sequencer_window;
   end else if (sequencer_open) sequencer_waited++;
@@ -112,13 +112,13 @@ function automatic bit trims_at(codes_t codes);
 endfunction
 
 // Scan request from ctrl bit 5 once the checker has locked in the current burst,
-// waiting first for a vote poll to start when poll_first is set.
+// waiting first for an error fetch to start when poll_first is set.
 task automatic request_scan(bit poll_first);
   @(posedge track);
   #(200 * UI);
   if (poll_first)
     do @(negedge ref_clk);
-    while (!(dut.measure_start === 1'b1 && dut.measure_mode === MODE_VOTES) && burst);
+    while (!(dut.measure_start === 1'b1 && dut.measure_mode === MODE_FETCH) && burst);
   case_step = "margin scan";
   reg_write(CTRL, ctrl_bits | (1 << SCAN));
 endtask
@@ -171,7 +171,7 @@ task automatic case_scan_refused();
   set_ctrl(TRAFFIC);
 endtask
 
-// The scan's first step meets a vote poll at the engine: exactly one of them owns
+// The scan's first step meets an error fetch at the engine: exactly one of them owns
 // each request, the other waits, and the scan still ends with a result.
 task automatic case_scan_poll_tie();
   codes_t codes;
@@ -197,7 +197,7 @@ task automatic case_scan_poll_tie();
     end
   join
   engine_watch = 1'b0;
-  check(ties > 0, "the scan and a vote poll never claimed the engine in the same cycle");
+  check(ties > 0, "the scan and an error fetch never claimed the engine in the same cycle");
   check(!sequencer_open && !scan_open, "a request left unanswered at the end of the burst");
   reg_read(STATUS, status);
   check(status[9:0] == 10'h001, $sformatf("status 0x%03h, want 0x001 (done)", status[9:0]));

@@ -445,14 +445,13 @@ typedef struct {
   real clk_held_ps;         // the same rise had the VCO held its frequency at preset fall
   bit saw_preset, saw_track;
   int model_acquisition;    // transitions the model's pump took at acquisition gain
-  int replay_acquisition;   // transitions the logic's replay of the gear timer marked so
   int ready_wait;           // reference cycles the link layer held the burst for ready
 } burst_t;
 
-// Transitions at acquisition gain, counted on both sides of the gain replay. The model
-// side wakes on every sample, so it runs only while a burst does.
+// Transitions that the model's pump took at acquisition gain. The watch wakes on every
+// sample, so it runs only while a burst does.
 bit gain_watch;
-int model_acquisition, replay_acquisition;
+int model_acquisition;
 
 task automatic watch_model_gain();
   bit last = 1'b0;
@@ -465,15 +464,6 @@ task automatic watch_model_gain();
     end
   end
 endtask
-
-// A routed netlist keeps none of these names, so its run skips the replay count.
-`ifndef GATE_NETLIST
-always @(negedge clk_1g)
-  if (gain_watch && dut.u_gear.armed === 1'b1)
-    for (int i = 0; i < 8; i++)
-      if (dut.u_votes.data_serial[i] != dut.u_votes.data_serial[i + 1] && dut.u_gear.tracking[i] !== 1'b1)
-        replay_acquisition++;
-`endif
 
 // first clk_1g rise at or after a time, from one rise and the VCO frequency
 function automatic real next_rise(real rise, real after);
@@ -628,7 +618,6 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
   if (first_edge - latency < $realtime + 1.0)
     $fatal(1, "rtl_bench: slicer latency %.0f ps leaves no time to schedule", latency);
   model_acquisition = 0;
-  replay_acquisition = 0;
   gain_watch = 1'b1;
   fork
     transmit(first_edge - latency, 32, payload_bits, long, flips);
@@ -665,7 +654,6 @@ task automatic run_burst(real arrival_ui, real phase_ui, int payload_bits, bit l
     result.clk_held_ps = t_clk_before_preset + 4.0e12 / vco_at_preset_fall - t_preset_fall;
   gain_watch = 1'b0;
   result.model_acquisition = model_acquisition;
-  result.replay_acquisition = replay_acquisition;
 
   // bench PRBS check on words that can hold only payload bits
   errors = 0;
@@ -721,9 +709,6 @@ function automatic void check_timing(burst_t result, string label, bit from_slee
   check(result.saw_preset && result.preset_delay_ps >= REF_PERIOD
         && result.preset_delay_ps < REF_PERIOD + 500.0,
         $sformatf("%s: preset fell %.0f ps after the sampling edge", label, result.preset_delay_ps));
-  check(result.model_acquisition == result.replay_acquisition,
-        $sformatf("%s: the replay marks %0d transitions at acquisition gain, the model's pump took %0d", label,
-                  result.replay_acquisition, result.model_acquisition));
   check(result.saw_track && result.track_ui >= TRACK_EARLIEST_UI && result.track_ui <= TRACK_LATEST_UI,
         result.saw_track ? $sformatf("%s: track rose %.1f UI after the first edge", label, result.track_ui)
                          : $sformatf("%s: track never rose", label));
