@@ -31,7 +31,7 @@ module rx_measure #(
   state_t      state;
   logic [13:0] timer;
   logic [12:0] window_q;
-  logic        ack_low_seen, failed;
+  logic        ack_low_seen, failed, accept_clk;
 
   assign busy = (state != IDLE);
 
@@ -43,8 +43,6 @@ module rx_measure #(
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
-      window_q     <= '0;
-      mode_q       <= '0;
       req          <= 1'b0;
       ack_low_seen <= 1'b0;
       failed       <= 1'b0;
@@ -57,8 +55,6 @@ module rx_measure #(
       case (state)
         IDLE:
           if (start) begin
-            mode_q       <= mode;
-            window_q     <= window;
             timer        <= {5'd0, settle};
             ack_low_seen <= 1'b0;
             failed       <= 1'b0;
@@ -109,6 +105,18 @@ module rx_measure #(
         end
         default: state <= IDLE;
       endcase
+    end
+
+  // the request's mode and window, clocked only as it is accepted
+  rx_clock_gate u_accept_gate (.clk(ref_clk), .enable((state == IDLE && start) || !rst_n), .clk_gated(accept_clk));
+
+  always_ff @(posedge accept_clk or negedge rst_n)
+    if (!rst_n) begin
+      window_q <= '0;
+      mode_q   <= '0;
+    end else begin
+      window_q <= window;
+      mode_q   <= mode;
     end
 
 `ifndef SYNTHESIS

@@ -149,8 +149,11 @@ module rx_sequencer (
 
   // gated clocks
   logic        walk_interrupt, stepping;
-  logic        move_clk, train_clk, trim_clk, ready_clk;
-  logic        move_open, train_open, trim_open, ready_open;
+  logic        move_clk, train_clk, trim_clk, ready_clk, request_clk;
+  logic        move_open, train_open, trim_open, ready_open, launch;
+  logic [1:0]  request_mode;
+  logic [12:0] request_window;
+  logic [8:0]  request_settle;
 
   // helpers
   logic [15:0] count, count_error_coarse, count_error_fine, first_error_fine;
@@ -269,10 +272,6 @@ module rx_sequencer (
       divide_start    <= 1'b0;
       ready_timer     <= READY_CYCLES;
       measure_start   <= 1'b0;
-      measure_mode    <= FREQ;
-      measure_slicer  <= '0;
-      measure_window  <= WINDOW_COARSE;
-      measure_settle  <= SETTLE_VCO;
       measure_abort   <= 1'b0;
     end else begin
       irq_event     <= 1'b0;
@@ -371,9 +370,6 @@ module rx_sequencer (
             end else if (!scan_active && !measure_busy && !measure_start) begin
               // keep the checker's errors flowing
               measure_start  <= 1'b1;
-              measure_mode   <= FETCH;
-              measure_window <= WINDOW_FETCH;
-              measure_settle <= '0;
             end
 
           // A burst sampled during the hand-off or the count after it is E0 with wake
@@ -382,9 +378,6 @@ module rx_sequencer (
             if (burst) state <= BURST_ARM;
             else if (!measure_busy && !measure_start) begin
               measure_start  <= 1'b1;
-              measure_mode   <= FETCH;
-              measure_window <= WINDOW_FETCH;
-              measure_settle <= '0;
               state          <= BURST_FETCH;
             end
           BURST_FETCH:
@@ -401,9 +394,6 @@ module rx_sequencer (
             if (burst) state <= BURST_ARM;
             else if (!measure_busy && !measure_start) begin
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= WINDOW_FINE;
-              measure_settle <= SETTLE_POST;
               state          <= POST_WAIT;
             end
           POST_WAIT:
@@ -468,9 +458,6 @@ module rx_sequencer (
             if (!measure_busy && !measure_start) begin
               walk_paused    <= 1'b0;
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= walk_fine ? WINDOW_FINE : WINDOW_COARSE;
-              measure_settle <= SETTLE_VCO;
               state          <= WALK_WAIT;
             end
           WALK_WAIT:
@@ -523,9 +510,6 @@ module rx_sequencer (
             if (burst) state <= BURST_ARM;
             else if (!measure_busy && !measure_start) begin
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= WINDOW_COARSE;
-              measure_settle <= SETTLE_VCO;
               state          <= RECENTRE_WAIT;
             end
           RECENTRE_WAIT:
@@ -544,9 +528,6 @@ module rx_sequencer (
           BAND:
             if (!measure_busy && !measure_start) begin
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= WINDOW_COARSE;
-              measure_settle <= SETTLE_VCO;
               state          <= BAND_WAIT;
             end
           BAND_WAIT:
@@ -578,9 +559,6 @@ module rx_sequencer (
             if (!measure_busy && !measure_start) begin
               centre         <= trial;
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= WINDOW_COARSE;
-              measure_settle <= SETTLE_VCO;
               state          <= SAR_WAIT;
             end
           SAR_WAIT:
@@ -605,9 +583,6 @@ module rx_sequencer (
             if (!measure_busy && !measure_start) begin
               centre         <= second ? code + 8'd1 : code;
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= WINDOW_FINE;
-              measure_settle <= SETTLE_VCO;
               state          <= FINE_WAIT;
             end
           FINE_WAIT:
@@ -632,9 +607,6 @@ module rx_sequencer (
             if (!measure_busy && !measure_start) begin
               centre         <= second ? gain_low : gain_low + 8'd64;
               measure_start  <= 1'b1;
-              measure_mode   <= FREQ;
-              measure_window <= WINDOW_GAIN;
-              measure_settle <= SETTLE_VCO;
               state          <= GAIN_WAIT;
             end
           GAIN_WAIT:
@@ -681,10 +653,6 @@ module rx_sequencer (
             if (!measure_busy && !measure_start) begin
               first_trim     <= 1'b0;
               measure_start  <= 1'b1;
-              measure_mode   <= ONES;
-              measure_slicer <= slicer;
-              measure_window <= WINDOW_ONES;
-              measure_settle <= first_trim ? SETTLE_VCO : SETTLE_TRIM;
               state          <= OFFSET_WAIT;
             end
           OFFSET_WAIT:
@@ -761,6 +729,70 @@ module rx_sequencer (
     trim_open  = trim_open || !rst_n;
     ready_open = code_jump || !rst_n;
   end
+
+  // fields of each request to the measurement engine
+  always_comb begin
+    launch         = 1'b0;
+    request_mode   = FREQ;
+    request_window = WINDOW_COARSE;
+    request_settle = SETTLE_VCO;
+    if (stepping && !measure_busy && !measure_start)
+      case (state)
+        BURST: begin
+          launch         = (burst || !sleep) && !scan_active;
+          request_mode   = FETCH;
+          request_window = WINDOW_FETCH;
+          request_settle = '0;
+        end
+        BURST_END: begin
+          launch         = !burst;
+          request_mode   = FETCH;
+          request_window = WINDOW_FETCH;
+          request_settle = '0;
+        end
+        POST_COUNT: begin
+          launch         = !burst;
+          request_window = WINDOW_FINE;
+          request_settle = SETTLE_POST;
+        end
+        RECENTRE: launch = !burst;
+        WALK_COUNT: begin
+          launch         = 1'b1;
+          request_window = walk_fine ? WINDOW_FINE : WINDOW_COARSE;
+        end
+        BAND, SAR: launch = 1'b1;
+        FINE: begin
+          launch         = 1'b1;
+          request_window = WINDOW_FINE;
+        end
+        GAIN: begin
+          launch         = 1'b1;
+          request_window = WINDOW_GAIN;
+        end
+        OFFSET: begin
+          launch         = 1'b1;
+          request_mode   = ONES;
+          request_window = WINDOW_ONES;
+          request_settle = first_trim ? SETTLE_VCO : SETTLE_TRIM;
+        end
+        default: ;
+      endcase
+  end
+
+  rx_clock_gate u_request_gate (.clk(ref_clk), .enable(launch || !rst_n), .clk_gated(request_clk));
+
+  always_ff @(posedge request_clk or negedge rst_n)
+    if (!rst_n) begin
+      measure_mode   <= FREQ;
+      measure_slicer <= '0;
+      measure_window <= WINDOW_COARSE;
+      measure_settle <= SETTLE_VCO;
+    end else begin
+      measure_mode   <= request_mode;
+      measure_window <= request_window;
+      measure_settle <= request_settle;
+      if (state == OFFSET) measure_slicer <= slicer;
+    end
 
   rx_clock_gate u_move_gate  (.clk(ref_clk), .enable(move_open),  .clk_gated(move_clk));
   rx_clock_gate u_train_gate (.clk(ref_clk), .enable(train_open), .clk_gated(train_clk));
