@@ -71,8 +71,11 @@ module rtl_bench;
 
   `include "rtl_bench_tasks.sv"
   `include "rtl_bench_cases.sv"
+  // These cases watch names inside the logic, which a routed netlist does not keep.
+`ifndef GATE_NETLIST
   `include "rtl_bench_scan.sv"
   `include "rtl_bench_sequencer.sv"
+`endif
 
   // case list from +case=a,b,c
   initial begin

@@ -655,8 +655,10 @@ task automatic case_band_top_9g();
   fork
     while (top_watch) begin
       @(posedge ref_clk);
+`ifndef GATE_NETLIST
       if (dut.capture && dut.u_cdc.count_mode && band == 4'd15 && top_count < 0)
         top_count = int'(dut.result_count);
+`endif
     end
   join_none
   set_ctrl(TRAFFIC);
@@ -754,6 +756,7 @@ task automatic run_case(string name);
     $display("case %s: FAIL %s", name, case_reasons);
 endtask
 
+`ifndef GATE_NETLIST
 // Checker cases: a long lead, an idle tail, a dead lane, and a clearing write of
 // errors that meets an increment. The lock is watched at the checker's own output.
 int checker_locks, checker_drops, checked_words, words_at_lock;
@@ -969,3 +972,4 @@ endtask
 `BENCH_CASE(44, "dead_lane_one", case_dead_lane(1'b1))
 `BENCH_CASE(45, "errors_clear_increment", case_errors_clear_increment())
 `BENCH_CASE(46, "long_lead_centre", case_long_lead_centre())
+`endif
