@@ -42,7 +42,7 @@ module rx_margin_scan #(
   logic [6:0]        lock_timer;
   logic signed [7:0] offset, last_good, high_found;
   logic signed [8:0] next, next_d0, next_d180;
-  logic              in_range;
+  logic              in_range, scan_clk, scan_open;
 
   assign next      = upward ? {last_good[7], last_good} + 9'sd1 : {last_good[7], last_good} - 9'sd1;
   assign next_d0   = $signed({cal_d0[7], cal_d0}) + next;
@@ -54,7 +54,13 @@ module rx_margin_scan #(
 
   assign measure_abort = active && !allowed;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  // Outside a scan and its request every register holds, so the clock is gated
+  // there (and open in reset).
+  assign scan_open = start || pending || state != IDLE || measure_start || lock_timer != '0 || !rst_n;
+
+  rx_clock_gate u_gate (.clk(ref_clk), .enable(scan_open), .clk_gated(scan_clk));
+
+  always_ff @(posedge scan_clk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
       pending       <= 1'b0;

@@ -18,7 +18,7 @@ module rx_vco_count (
 );
   logic [15:0] rise_count, fall_count, fall_held;
   logic [16:0] total;
-  logic        rise_d, fall_d, closing, summing;
+  logic        rise_d, fall_d, closing, summing, rise_clk, rise_open;
 
   // The sum reads the falling-edge count a cycle after it was held, because a
   // falling-to-rising path has only half a cycle, which the adder misses at ss.
@@ -35,8 +35,14 @@ module rx_vco_count (
       else if (req_fall && fall_count != 16'hFFFF) fall_count <= fall_count + 16'd1;
     end
 
-  // rising edges, and the handshake
-  always_ff @(posedge clk_count or negedge rst_n)
+  // Rising edges, and the handshake. Between counts every register here holds, so
+  // the clock is gated there (and open in reset). The falling side is left
+  // ungated to keep the tree free of an inverted gate.
+  assign rise_open = req_rise || rise_d || closing || summing || !rst_n;
+
+  rx_clock_gate u_rise_gate (.clk(clk_count), .enable(rise_open), .clk_gated(rise_clk));
+
+  always_ff @(posedge rise_clk or negedge rst_n)
     if (!rst_n) begin
       rise_d     <= 1'b0;
       rise_count <= '0;
