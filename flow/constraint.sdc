@@ -64,5 +64,12 @@ set_output_delay -max 100 -clock $word_clock $word_outputs
 set_output_delay -min -100 -clock $word_clock $word_outputs
 set_multicycle_path -hold 1 -start -from [get_clocks clk_1g] -to $word_outputs
 
+# The checker and the whole word it reads are clocked by word_gclk, which passes
+# every other clk_1g edge, so a path between two of their registers has two
+# cycles. The checker's outputs go to clk_1g registers in one cycle.
+set word_registers [get_cells -regexp -filter "ref_name=~DFF*" {u_word\.word(\[[0-9]+\]|_valid).*|u_checker\..*}]
+set_multicycle_path -setup 2 -from $word_registers -to $word_registers
+set_multicycle_path -hold 1 -from $word_registers -to $word_registers
+
 set_load 5 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
