@@ -1054,6 +1054,65 @@ Detailed routing time
   The whole flow bench took 1789 CPU seconds, of which the gate-level burst
   and its power session took about 100.
 
+Vote pipeline and gear replay removed
+  Once ``centre`` moved by a count at ``centre`` after every burst (Design
+  review, review of the revised plan, finding 33), nothing read the weighted vote
+  sum, and the replay of the gear timer that marked each decision's gain fed only
+  that sum (fifth review, finding 44). Both went, with ``rx_gear`` down to the
+  preamble flag, which now sits in ``rx_preamble``. The sequencer's polls in a
+  burst became error fetches (mode 3), which bring only the checker's mismatches
+  and keep ``errors`` current as before. The logic bench's replay count went with
+  them, and the arrival sweep keeps the model's own count (11 to 12 transitions
+  at acquisition gain over 62 bursts).
+
+Clock gates on registers that hold still
+  The sequencer's groups now sit behind ``rx_clock_gate`` cells that open only
+  in the states that write them, and in reset: the move and walk registers
+  (``numerator``, ``centre_base``, ``moved``, ``last_error``, the walk's best
+  band, code and error), the training registers (``count_first``,
+  ``best_error``, ``best_band``, ``kvco``, the gain search, and each band's code
+  and search error), the four trims, the codes ``ready`` compares against and
+  the fields of each engine request. The divider is clocked from ``start`` until
+  ``done`` falls, and the engine holds a request's mode and window on a gate
+  that opens as it accepts one. ``step_timer`` and ``recentre_timer`` keep
+  counting on ``ref_clk``. On ``clk_1g`` the input registers run only while
+  something reads them (``data_q`` until the preamble flag rises or for a count
+  of slicer ones, ``edge_q`` only for such a count), and the counter's count,
+  mismatch and result groups only when they can change, so a fetch clocks
+  nothing but the handshake. The margin scan is clocked only from its request
+  until it ends, and the rising side of the frequency count on ``clk_count``
+  only from a request until its result is loaded. The falling side stays
+  ungated, because its gate would put an inverted clock into the tree.
+
+  We checked each step against the logic before it in lockstep. A copy of the
+  logic carried the ungated sequencer, divider and engine beside the gated ones,
+  fed from the same inputs, and stopped on the first difference in any output or
+  gated register. It ran all 42 cases of the logic bench (2132078 reference
+  cycles) without one. The same check of the counter and the preamble flag
+  against their ungated forms ran 8782670 ``clk_1g`` cycles, that of the margin
+  scan 2132078 reference cycles and that of the frequency count 2195767
+  ``clk_count`` cycles, and every case prints the same figures as before the
+  change.
+
+Checker paths timed in one ``clk_1g`` cycle
+  With the checker and the 1:2 word on ``word_gclk``, which passes every other
+  ``clk_1g`` edge, the flow still timed the paths between their registers in
+  one 1-ns cycle. The checker's 16-step prediction takes about 1.2 ns at the
+  slow corner, so setup failed by 292 ps on the merged logic (flow bench run on
+  commit 4ffb1cc) and by 365 ps after the changes above (first flow run below).
+  The constraints now give those paths two cycles, with hold at the launching
+  edge. The checker's outputs still reach the ``clk_1g`` counter in one cycle.
+  Read against the
+  routed design of the merged logic, the slow corner's worst setup slack went
+  from -292 ps to +71 ps with this change alone.
+
+Gate-level bench stopped on names inside the logic
+  The flow bench of the merged logic stopped in its gate-level build, because
+  the scan, sequencer and checker cases and the top-band probe watch signals
+  inside ``rx_digital`` that the routed netlist does not keep. Those cases and
+  the probe are now left out when the bench is built on the netlist, which runs
+  only ``prbs7_errors``.
+
 Model
 -----
 
