@@ -24,8 +24,8 @@ set_timing_derate -late 1.05
 set ref_inputs [get_ports {rst_n burst psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay -max 800 -clock ref_clk $ref_inputs
 set_input_delay -min 50 -clock ref_clk $ref_inputs
-set_output_delay -max 800 -clock ref_clk [get_ports {prdata[*] pready pslverr irq}]
-set_output_delay -min 0 -clock ref_clk [get_ports {prdata[*] pready pslverr irq}]
+set_output_delay -max 800 -clock ref_clk [get_ports {prdata[*] pready pslverr irq ready}]
+set_output_delay -min 0 -clock ref_clk [get_ports {prdata[*] pready pslverr irq ready}]
 
 # codes and controls into the macro, settled well inside a reference cycle
 set macro_controls [get_ports {wake preset cal_short gear_at[*] track_force band[*] centre[*] \
