@@ -1106,6 +1106,69 @@ Checker paths timed in one ``clk_1g`` cycle
   routed design of the merged logic, the slow corner's worst setup slack went
   from -292 ps to +71 ps with this change alone.
 
+Logic power in a burst
+  The table gives the power of one PRBS7 burst at tt on the routed and
+  extracted logic (flow bench, three threads). The first row is the figure
+  before the vote pipeline went. The flow bench run on the merged logic (commit
+  4ffb1cc) ended in its gate-level build (see below) and gave no burst figure,
+  only 6.06 mW vectorless and a slow-corner setup slack of -292 ps.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 10 20 10 10 10 10
+
+     * - Logic
+       - Burst
+       - ``clk_1g``, ``clk_count``, ``ref_clk`` registers
+       - Clock tree
+       - Vectorless
+       - Setup at slow
+       - Route CPU
+     * - Vote pipeline, APB gates only (commit 4f370e8)
+       - 1.76 mW
+       - 604 uW, (not listed), 157 uW
+       - 602 uW
+       - 3.79 mW
+       - 74 ps
+       - 1329 s
+     * - No vote pipeline, sequencer, divider, input and counter gates (commit b0c725e)
+       - 842 uW
+       - 129 uW, 56 uW, 78 uW
+       - 409 uW
+       - 2.41 mW
+       - -365 ps
+       - 2760 s
+     * - Margin scan and frequency count gated, checker paths in two cycles (commit a078213)
+       - 776 uW
+       - 136 uW, 18 uW, 60 uW
+       - 409 uW
+       - 4.02 mW
+       - 72 ps
+       - 2850 s
+
+  Removing the vote pipeline took ``u_votes``' 269 uW and about 170 ``clk_1g``
+  flip-flops off the tree. In the second run the checker drew 60 uW, the word
+  44 uW, the synchronisers 35 uW, the sequencer 33 uW, the counter 19 uW, the
+  frequency count 14 uW, the engine 9 uW, and the preamble flag, the registers
+  and the margin scan 2 uW or less each. The clock tree, at 409 uW, is now over
+  half of the burst. The vectorless figure rose from 2.41 to 4.02 mW between
+  the two runs; it lets every gate enable toggle in a tenth of the cycles, we
+  did not trace the rise, and we judge only the burst figure.
+
+  Both runs ended with no routing violation, and the second with every slack
+  met. The second run's constraint check listed ``ready``, which had no output
+  delay, twice (as a port and as an endpoint). The first run's check had read a
+  draft of the constraints that already gave it one, while the rest of that run
+  read the committed file. ``ready`` now has the 800-ps output delay of the
+  other ``ref_clk`` outputs. The constraint check rerun alone on the second
+  run's synthesized netlist then listed nothing, and the slow corner timed again
+  on its routed design gave the same slacks.
+
+  Detailed routing took about twice the CPU of the earlier runs. Its first pass
+  left 2439 violations on the first run, against about 2000 before, and the
+  machine carried other flow runs at the same time, which we did not separate
+  out.
+
 Gate-level bench stopped on names inside the logic
   The flow bench of the merged logic stopped in its gate-level build, because
   the scan, sequencer and checker cases and the top-band probe watch signals

@@ -611,47 +611,59 @@ end of its first burst, and dumps that burst from ``burst`` rising to
 clock tree and the gated clocks all carry the burst's own switching. The
 burst must lock on the routed netlist, or the bench fails.
 
-The APB registers hold still between accesses, so they sit behind clock gates
-(``rx_clock_gate``) that open only for a setup phase, a write or an error
-count, and also in reset. The sequencer's training registers (the divider,
-``numerator``, ``gain_product``, ``gain_best_error``, ``best_error``, ``kvco``,
-``count_first``, the codes and trims) hold still outside bring-up and are the
-next to gate, about 90 uW in a burst.
+Registers that hold still sit behind clock gates (``rx_clock_gate``), which
+also open in reset. The APB registers open only for a setup phase, a write or
+an error count. The sequencer's move, walk, training, trim and request
+registers open only in the states that write them, the divider from ``start``
+until ``done`` falls, and the margin scan from its request until it ends. On
+``clk_1g``, ``data_q`` runs until the preamble flag rises (and for a count of
+slicer ones), ``edge_q`` only for such a count, and the counter's groups only
+when they can change, so an error fetch in a burst clocks little more than the
+handshake. The rising side of the frequency count runs only from a request
+until its result is loaded. ``step_timer`` and ``recentre_timer`` count on
+``ref_clk`` all the time.
+
+The checker and the 1:2 word are clocked on ``word_gclk``, which passes every
+other ``clk_1g`` edge, so the paths between their registers are timed in two
+``clk_1g`` cycles, with hold at the launching edge.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15
 
-   * - Figure (flow bench on commit 4f370e8, routed and extracted)
+   * - Figure (flow bench on commit a078213, routed and extracted)
      - Value
      - Row
    * - Constraint items
-     - 0
+     - 2 (``ready`` without an output delay), 0 once it was given one
      - at most 0
    * - Routing violations
      - 0
      - at most 0
    * - Setup and hold slack, slow corner
-     - 74 ps, 70 ps
+     - 72 ps, 69 ps
      - at least 0
    * - Setup and hold slack, fast corner
-     - 394 ps, 22 ps
+     - 427 ps, 18 ps
      - at least 0
    * - Vectorless power at tt
-     - 3.79 mW
+     - 4.02 mW
      -
    * - Power in a burst at tt
-     - 1.76 mW (0.22 pJ/bit)
+     - 776 uW (0.097 pJ/bit)
      - at most 1.2 mW
-   * - Of which ``clk_1g`` registers, ``ref_clk`` registers, clock tree
-     - 604 uW, 157 uW, 602 uW
+   * - Of which ``clk_1g``, ``clk_count`` and ``ref_clk`` registers, clock tree
+     - 136 uW, 18 uW, 60 uW, 409 uW
      -
 
-In a burst the vote count (269 uW), the sequencer (111 uW), the counter
-(109 uW), the checker (93 uW) and the word (84 uW) lead among the blocks. The
-burst row is not met yet. The vectorless figure rose by 0.64 mW with the APB
-gates, most of it in combinational logic, while the burst figure fell by
-52 uW, so we read only the burst figure.
+In a burst the clock tree (409 uW) leads, and among the blocks the checker
+(60 uW), the word (44 uW), the synchronisers (35 uW) and the sequencer (33 uW).
+The burst figure was 1.76 mW with the vote pipeline and without these gates
+(flow bench on commit 4f370e8), and the design notes (Logic power and routing
+time) give each step. After that run ``ready`` got its output delay, the
+constraint check was rerun alone on the run's synthesized netlist and listed
+nothing, and the slow corner timed again on its routed design gave the same
+slacks. No whole flow has run since.
 
 Verification so far
 -------------------
