@@ -1056,6 +1056,128 @@ Detailed routing time
   The whole flow bench took 1789 CPU seconds, of which the gate-level burst
   and its power session took about 100.
 
+Vote pipeline and gear replay removed
+  Once ``centre`` moved by a count at ``centre`` after every burst (Design
+  review, review of the revised plan, finding 33), nothing read the weighted vote
+  sum, and the replay of the gear timer that marked each decision's gain fed only
+  that sum (fifth review, finding 44). Both went, with ``rx_gear`` down to the
+  preamble flag, which now sits in ``rx_preamble``. The sequencer's polls in a
+  burst became error fetches (mode 3), which bring only the checker's mismatches
+  and keep ``errors`` current as before. The logic bench's replay count went with
+  them, and the arrival sweep keeps the model's own count (11 to 12 transitions
+  at acquisition gain over 62 bursts).
+
+Clock gates on registers that hold still
+  The sequencer's groups now sit behind ``rx_clock_gate`` cells that open only
+  in the states that write them, and in reset: the move and walk registers
+  (``numerator``, ``centre_base``, ``moved``, ``last_error``, the walk's best
+  band, code and error), the training registers (``count_first``,
+  ``best_error``, ``best_band``, ``kvco``, the gain search, and each band's code
+  and search error), the four trims, the codes ``ready`` compares against and
+  the fields of each engine request. The divider is clocked from ``start`` until
+  ``done`` falls, and the engine holds a request's mode and window on a gate
+  that opens as it accepts one. ``step_timer`` and ``recentre_timer`` keep
+  counting on ``ref_clk``. On ``clk_1g`` the input registers run only while
+  something reads them (``data_q`` until the preamble flag rises or for a count
+  of slicer ones, ``edge_q`` only for such a count), and the counter's count,
+  mismatch and result groups only when they can change, so a fetch clocks
+  nothing but the handshake. The margin scan is clocked only from its request
+  until it ends, and the rising side of the frequency count on ``clk_count``
+  only from a request until its result is loaded. The falling side stays
+  ungated, because its gate would put an inverted clock into the tree.
+
+  We checked each step against the logic before it in lockstep. A copy of the
+  logic carried the ungated sequencer, divider and engine beside the gated ones,
+  fed from the same inputs, and stopped on the first difference in any output or
+  gated register. It ran all 42 cases of the logic bench (2132078 reference
+  cycles) without one. The same check of the counter and the preamble flag
+  against their ungated forms ran 8782670 ``clk_1g`` cycles, that of the margin
+  scan 2132078 reference cycles and that of the frequency count 2195767
+  ``clk_count`` cycles, and every case prints the same figures as before the
+  change.
+
+Checker paths timed in one ``clk_1g`` cycle
+  With the checker and the 1:2 word on ``word_gclk``, which passes every other
+  ``clk_1g`` edge, the flow still timed the paths between their registers in
+  one 1-ns cycle. The checker's 16-step prediction takes about 1.2 ns at the
+  slow corner, so setup failed by 292 ps on the merged logic (flow bench run on
+  commit 4ffb1cc) and by 365 ps after the changes above (first flow run below).
+  The constraints now give those paths two cycles, with hold at the launching
+  edge. The checker's outputs still reach the ``clk_1g`` counter in one cycle.
+  Read against the
+  routed design of the merged logic, the slow corner's worst setup slack went
+  from -292 ps to +71 ps with this change alone.
+
+Logic power in a burst
+  The table gives the power of one PRBS7 burst at tt on the routed and
+  extracted logic (flow bench, three threads). The first row is the figure
+  before the vote pipeline went. The flow bench run on the merged logic (commit
+  4ffb1cc) ended in its gate-level build (see below) and gave no burst figure,
+  only 6.06 mW vectorless and a slow-corner setup slack of -292 ps.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 10 20 10 10 10 10
+
+     * - Logic
+       - Burst
+       - ``clk_1g``, ``clk_count``, ``ref_clk`` registers
+       - Clock tree
+       - Vectorless
+       - Setup at slow
+       - Route CPU
+     * - Vote pipeline, APB gates only (commit 4f370e8)
+       - 1.76 mW
+       - 604 uW, (not listed), 157 uW
+       - 602 uW
+       - 3.79 mW
+       - 74 ps
+       - 1329 s
+     * - No vote pipeline, sequencer, divider, input and counter gates (commit b0c725e)
+       - 842 uW
+       - 129 uW, 56 uW, 78 uW
+       - 409 uW
+       - 2.41 mW
+       - -365 ps
+       - 2760 s
+     * - Margin scan and frequency count gated, checker paths in two cycles (commit a078213)
+       - 776 uW
+       - 136 uW, 18 uW, 60 uW
+       - 409 uW
+       - 4.02 mW
+       - 72 ps
+       - 2850 s
+
+  Removing the vote pipeline took ``u_votes``' 269 uW and about 170 ``clk_1g``
+  flip-flops off the tree. In the second run the checker drew 60 uW, the word
+  44 uW, the synchronisers 35 uW, the sequencer 33 uW, the counter 19 uW, the
+  frequency count 14 uW, the engine 9 uW, and the preamble flag, the registers
+  and the margin scan 2 uW or less each. The clock tree, at 409 uW, is now over
+  half of the burst. The vectorless figure rose from 2.41 to 4.02 mW between
+  the two runs; it lets every gate enable toggle in a tenth of the cycles, we
+  did not trace the rise, and we judge only the burst figure.
+
+  Both runs ended with no routing violation, and the second with every slack
+  met. The second run's constraint check listed ``ready``, which had no output
+  delay, twice (as a port and as an endpoint). The first run's check had read a
+  draft of the constraints that already gave it one, while the rest of that run
+  read the committed file. ``ready`` now has the 800-ps output delay of the
+  other ``ref_clk`` outputs. The constraint check rerun alone on the second
+  run's synthesized netlist then listed nothing, and the slow corner timed again
+  on its routed design gave the same slacks.
+
+  Detailed routing took about twice the CPU of the earlier runs. Its first pass
+  left 2439 violations on the first run, against about 2000 before, and the
+  machine carried other flow runs at the same time, which we did not separate
+  out.
+
+Gate-level bench stopped on names inside the logic
+  The flow bench of the merged logic stopped in its gate-level build, because
+  the scan, sequencer and checker cases and the top-band probe watch signals
+  inside ``rx_digital`` that the routed netlist does not keep. Those cases and
+  the probe are now left out when the bench is built on the netlist, which runs
+  only ``prbs7_errors``.
+
 Model
 -----
 

@@ -652,15 +652,15 @@ task automatic case_band_top_9g();
   model.knob_kvco_scale = stretch;
   top_count = -1;
   top_watch = 1'b1;
-`ifndef GATE_NETLIST
   fork
     while (top_watch) begin
       @(posedge ref_clk);
+`ifndef GATE_NETLIST
       if (dut.capture && dut.u_cdc.count_mode && band == 4'd15 && top_count < 0)
         top_count = int'(dut.result_count);
+`endif
     end
   join_none
-`endif
   set_ctrl(TRAFFIC);
   bring_up(status);
   top_watch = 1'b0;
@@ -756,7 +756,6 @@ task automatic run_case(string name);
     $display("case %s: FAIL %s", name, case_reasons);
 endtask
 
-// A routed netlist keeps none of the names these cases watch, so its build leaves them out.
 `ifndef GATE_NETLIST
 // Checker cases: a long lead, an idle tail, a dead lane, and a clearing write of
 // errors that meets an increment. The lock is watched at the checker's own output.
