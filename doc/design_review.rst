@@ -268,18 +268,18 @@ plan and the finding stays on ``signoff/pending``.
    * - 22
      - A band walk restarts after every burst, never finishes under traffic, and then walks a band too far.
      - high
-     - Short walks that resume, a pending flag cleared at start and end, and an abort that keeps the nearer band.
-     - Not built yet.
+     - Band and ``centre`` move together to the code found for the new band, then one fine count, and kvco and ``cp_gain`` are retrained. A burst pauses the walk, which resumes after it, an abort keeps the band whose last count was nearer 4 GHz, and the pending flag clears when a walk starts or ends.
+     - Logic-bench cases walk_up_traffic and walk_down_traffic (bursts every 24 us during a walk each way), burst_in_walk, walk_no_band and recentre_walk, on the model at tt. On copies with a walk that restarts after each burst, walk_up_traffic (17 walk starts) and burst_in_walk failed.
    * - 23
      - The PRBS checker seeds from an all-zero history, so a dead lane reads no errors.
      - high
-     - No seeding or qualifying on zeros, and lock dropped after two zero words or a mismatch rate above a quarter.
-     - Not built yet.
+     - The checker seeds only on a history that is not all zero, drops its lock after two all-zero words or more than 64 mismatches in a 16-word block, and holds back the mismatches of a trailing run of zeros, which go with the lock. It runs on clk_1g gated to every other cycle.
+     - Logic-bench cases checker_long_lead, checker_idle_tail, dead_lane_zero, dead_lane_one and errors_clear_increment with exact counts, and an Icarus bench of the checker alone with counts worked out by hand (``tests/test_prbs_check.py``). On a copy with the earlier checker the lead read 563 and the idle tail 182 instead of 5, and the lane stuck at 0 locked.
    * - 24
      - Band search clocks the counter on ``clk_1g`` at up to 2.3 GHz while the flow times it at 1 GHz.
      - high
-     - A VCO/16 output ``clk_count`` from the macro clocks the counter, timed at the fastest band.
-     - Not built yet.
+     - The divider's ``clk_count`` (VCO/16) clocks the frequency count on both edges, so a count is still one VCO/8 cycle. The flow times it at 1710 ps, band 15 at the top of the ff table.
+     - Divider block bench at tt, ss, ff and ss with doubled wire loads (edge, period and duty of ``clk_count``); the flow's slack on ``clk_count`` at slow and fast; logic-bench case band_top_9g.
    * - 25
      - The routed ``track`` leaves 0.34 ns after its edge, and a preamble detector on 8-UI words cannot shift gear before about 16 UI.
      - medium
@@ -288,23 +288,23 @@ plan and the finding stays on ``signoff/pending``.
    * - 26
      - A margin scan without self-test reads a full-range eye.
      - medium
-     - A dwell with fewer than 64 checked words fails the scan, and a scan is refused unless the checker is locked.
-     - Not built yet.
+     - A scan waits at most 64 reference cycles of the burst for the checker's lock and is otherwise refused with ``scan_refused``. A dwell short of 64 locked words fails it with ``scan_short`` and the calibrated trims.
+     - Logic-bench cases scan_refused, scan_short, scan_poll_tie, dwell_stall, measure_stall and step_timeout.
    * - 27
      - The logic's vectorless power is 3.46 mW, 0.43 pJ/bit, nearly three times the macro's.
      - medium
-     - Power from the switching activity of a burst, the checker and the 1:2 word on the word clock, idle training registers gated.
-     - Not built yet.
+     - The flow bench simulates one PRBS7 burst of the logic bench on the routed netlist and reads its activity into OpenSTA. The 1:2 word and the checker take every other clk_1g edge, and the register file and the sequencer's training registers sit behind the kit's clock-gate cell.
+     - The flow bench's ``logic_power_burst_uw`` against an own row of 1.2 mW, in the sign-off run. The routed logic drew 776 uW in a burst at tt, against 1.76 mW before the vote pipeline was removed and the sequencer gated (design notes, Logic power and routing time).
    * - 28
      - The logic bench runs on a committed parameter set that no longer follows the netlists.
      - medium
-     - The set records a digest of the netlists and scripts it came from, and a test compares it with the checkout.
-     - Not built yet.
+     - ``make params`` characterises at tt and writes the set with a digest of the 37 netlists, decks and scripts that the characterisation reads.
+     - ``tests/test_params_digest.py`` on the committed set, and the logic bench on the set made by ``make params`` from the netlists with ``clk_count``.
    * - 29
      - The charge pump runs out of headroom at the ends of the control range during a pulse, and its mismatch is measured only statically.
      - medium
-     - The pump's mismatch is measured with the pulse at the drain's extremes for ``ctrl`` 0.25 and 0.44 V. The logic's narrower span for ``centre`` is not built yet.
-     - The pulse mismatch bench (detector, pump, loop filter and VCO, C1 held at 0.25 and 0.44 V, codes 7 and 15 and tracking gain) at tt, ss, ff and the four crossings, and at ss with doubled wire loads (``make crossed``). The characterisation drives C1 through the loop resistor, so the model's charge per decision carries the same jump.
+     - The pump's mismatch is measured with the pulse at the drain's extremes for ``ctrl`` 0.25 and 0.44 V. The logic keeps ``centre`` within codes 28 to 173, which map to ``ctrl`` 0.25 to 0.44 V on the typical DAC table, and walks the band beyond them.
+     - The pulse mismatch bench (detector, pump, loop filter and VCO, C1 held at 0.25 and 0.44 V, codes 7 and 15 and tracking gain) at tt, ss, ff and the four crossings, and at ss with doubled wire loads (``make crossed``). The characterisation drives C1 through the loop resistor, so the model's charge per decision carries the same jump. The logic-bench walk cases start at the window's ends; the window comes from the typical table, not one taken at bring-up (``signoff/pending``).
    * - 30
      - The VCO table is taken with linear clock loads and stepped points, and the lane starts 7.5 MHz off 4 GHz at ff.
      - medium
@@ -323,18 +323,18 @@ plan and the finding stays on ``signoff/pending``.
    * - 33
      - Vote counting moves ``centre`` wrongly once the gains differ and the pump mismatches.
      - high
-     - An update that accumulates neither error, for example a count of the VCO at C1's own voltage after the data stops.
-     - Not built yet.
+     - A count of the VCO at ``centre`` once ``preset`` has risen after every burst, which moves ``centre`` by the error over kvco. A count at C1's voltage before ``preset`` rises was tried on the model and gives no code error, because an idle line slews C1 and a live one holds the VCO at the data rate (design notes, Sequencer).
+     - Logic-bench case centre_update: 100 bursts with random start phases, 5 % pump mismatch and a supply step end with ``centre`` on the right code; long_lead_centre and the drift cases.
    * - 34
      - VCO/16 halves every count's resolution.
      - medium
-     - Both edges of ``clk_count``, or doubled gate times.
-     - Not built yet.
+     - Both edges of ``clk_count`` are counted, so every window keeps its resolution.
+     - The logic bench's bring-up, centring and Kvco cases (kvco_1500, kvco_2000, kvco_2500) on the count.
    * - 35
      - A burst during a band walk starts far off frequency.
      - medium
-     - Band and ``centre`` move together, and ``ready`` stays low until C1 has settled.
-     - Not built yet.
+     - ``ready`` is low for 64 reference cycles after a band change or a jump of more than four codes, and the bench's link layer holds ``burst`` while it is low.
+     - Logic-bench case burst_in_walk (the burst held 74 cycles); on a copy whose ``ready`` ignored code jumps the burst was held 9 cycles and the case failed.
    * - 36
      - The gear timer's start spreads by 2 UI, and near half a UI the data slicers can read the same level and give no votes.
      - medium
