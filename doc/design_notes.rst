@@ -972,14 +972,36 @@ Word flops racing the input registers
   and the ``clk_1g`` counter takes the checker's outputs one cycle after the
   ``word_clk`` edge that launched them.
 
-Centre after a long lead (open)
-  With a 400-UI lead the bench's second burst starts 15.2 MHz off at ``preset``
-  fall (centre 112 against 115 after training), on the earlier logic as on the
-  new, and a PRBS31 burst that started that far off had 35 of 928 bits wrong.
-  The centre move after the first burst comes from its votes, which include the
-  400 UI of idle decisions; the cause was not traced further. The case
-  long_lead_centre stays in and fails until the centre update after a burst no
-  longer rests on the votes.
+Dead lane read as error-free
+  With the checker's new rules a dead lane reads as an unlocked checker with
+  ``errors`` at 0, but software saw only ``errors``, which reads 0 on a clean
+  lane too. ``status`` bit 10 now shows the checker's lock, the flag that the
+  margin scan already took through its synchroniser. The long-lead case reads
+  it high during the burst and the dead-lane cases never do; with the bit tied
+  low on a copy, the long-lead case failed.
+
+Centre after a long lead
+  With a 400-UI lead the bench's second burst started 15.2 MHz off at
+  ``preset`` fall (centre 112 against 115 after training), on the earlier logic
+  as on the new, and a PRBS31 burst that started that far off had 35 of 928 bits
+  wrong. The centre move after the first burst came from its votes, which
+  included the 400 UI of idle decisions. With the count at ``centre`` after
+  every burst (Sequencer) the case long_lead_centre passes: the second burst
+  starts 1.35 MHz off with ``centre`` back on its trained code 144 (logic bench
+  on the merged logic, commit 82396b1).
+
+Tree builder crash on word_clk
+  With the 1:2 word and the checker clocked by ``word_clk`` itself, the flow's
+  constraints put an ideal clock on the divider flop's output before the tree
+  was built, and the tree builder then stopped with a segmentation fault on the
+  merged logic (after ``Net "net2161" has 1 sinks``). The word and the checker
+  now take ``clk_1g`` through two cells of the kit's clock gate in ``rx_word``,
+  one passing the edge at which ``word_clk`` rises and one the edge at which it
+  falls, so they still toggle at half the rate but hang off the ``clk_1g``
+  tree. ``word_clk`` clocks nothing inside and is created as a generated clock
+  on the flop once the tree is built, as before the move. STA cannot see that a
+  gate passes every other edge, so the paths between the word's and the
+  checker's registers are given two cycles (Logic power and routing time).
 
 Logic power and routing time
 ----------------------------
@@ -1521,3 +1543,22 @@ Engine watch against the count after a burst
   396 cycles on top of its own settle and window, which leaves a poll its 400
   and gives the count 4556. The case passes with one tie, and every poll
   and dwell answered in the mode it asked for.
+
+Merging the logic repairs
+-------------------------
+
+Two cases on one id
+  The counting-clock case band_top_9g and the walk case walk_up_traffic were
+  both registered under case id 22, so a request for either started both, and
+  in a group the walk case printed the band case's note while burst_in_walk,
+  which followed, found bring-up never started (status 0x00). The band case now
+  has its own id, and the bench stops at its start with an error naming both
+  cases when an id is given twice.
+
+Frequency count's ack after reset
+  The measurement engine raises ``req`` only while ``ack`` is high, so that a
+  handshake left open by a stopped clock is never taken for a closed one. The
+  frequency count on ``clk_count`` reset its ``ack`` low, which would have
+  failed every count of bring-up after the two were merged. Its ``ack`` now
+  resets high like the ``clk_1g`` side's.
+

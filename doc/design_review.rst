@@ -274,7 +274,7 @@ plan and the finding stays on ``signoff/pending``.
      - The PRBS checker seeds from an all-zero history, so a dead lane reads no errors.
      - high
      - The checker seeds only on a history that is not all zero, drops its lock after two all-zero words or more than 64 mismatches in a 16-word block, and holds back the mismatches of a trailing run of zeros, which go with the lock. It runs on clk_1g gated to every other cycle.
-     - Logic-bench cases checker_long_lead, checker_idle_tail, dead_lane_zero, dead_lane_one and errors_clear_increment with exact counts, and an Icarus bench of the checker alone with counts worked out by hand (``tests/test_prbs_check.py``). On a copy with the earlier checker the lead read 563 and the idle tail 182 instead of 5, and the lane stuck at 0 locked.
+     - Logic-bench cases checker_long_lead, checker_idle_tail, dead_lane_zero, dead_lane_one and errors_clear_increment with exact counts, and an Icarus bench of the checker alone with counts worked out by hand (``tests/test_prbs_check.py``). On a copy with the earlier checker the lead read 563 and the idle tail 182 instead of 5, and the lane stuck at 0 locked. ``status.checker_locked`` reads high in the long-lead burst and never on the dead lane.
    * - 24
      - Band search clocks the counter on ``clk_1g`` at up to 2.3 GHz while the flow times it at 1 GHz.
      - high

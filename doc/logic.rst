@@ -142,7 +142,7 @@ Writes to read-only registers are ignored.
      - 0
    * - 0x2C
      - ``status``
-     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] unreachable, [7] busy, [8] ``scan_refused``, [9] ``scan_short``
+     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] unreachable, [7] busy, [8] ``scan_refused``, [9] ``scan_short``, [10] ``checker_locked`` (the PRBS checker's lock, synchronised to ``ref_clk``)
      - RO
      - 0
    * - 0x30

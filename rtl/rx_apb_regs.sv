@@ -44,7 +44,7 @@ module rx_apb_regs (
   input  logic [7:0]  trim_e90,
   input  logic [7:0]  trim_e270,
   // status and results
-  input  logic [9:0]  status,
+  input  logic [10:0] status,
   input  logic        irq_event,
   input  logic        errors_add,
   input  logic [15:0] errors_increment,
@@ -93,7 +93,7 @@ module rx_apb_regs (
       TRIM_D180:       read_data = {24'd0, trim_d180};
       TRIM_E90:        read_data = {24'd0, trim_e90};
       TRIM_E270:       read_data = {24'd0, trim_e270};
-      STATUS:          read_data = {22'd0, status};
+      STATUS:          read_data = {21'd0, status};
       ERRORS:          read_data = errors;
       SCAN_LOW:        read_data = {24'd0, scan_low};
       SCAN_HIGH:       read_data = {24'd0, scan_high};

@@ -65,7 +65,7 @@ module rx_digital (
   logic        write_band, write_centre, write_cp_gain;
   logic [3:0]  write_trim;
   logic [6:0]  sequencer_status;
-  logic [9:0]  status;
+  logic [10:0] status;
   logic        irq_event, in_burst, pump_run;
   logic [7:0]  cal_d0, cal_d180;
 
@@ -125,8 +125,8 @@ module rx_digital (
     .scan_low, .scan_high, .irq
   );
 
-  assign status = {scan_short, scan_refused, sequencer_status[6], sequencer_status[5], scan_clipped,
-                   sequencer_status[4:0]};
+  assign status = {locked_ref, scan_short, scan_refused, sequencer_status[6], sequencer_status[5],
+                   scan_clipped, sequencer_status[4:0]};
 
   rx_sequencer u_sequencer (
     .ref_clk, .rst_n(ref_rst_n), .burst,

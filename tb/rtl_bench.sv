@@ -12,7 +12,8 @@ module rtl_bench;
                          STATUS = 6'h2C, ERRORS = 6'h30, SCAN_LOW = 6'h34, SCAN_HIGH = 6'h38;
   localparam int START = 0, SLEEP = 1, SELF_TEST = 2, PRBS31 = 3, RECENTRE = 4, SCAN = 5;
   localparam int DONE = 0, BAND_TIMEOUT = 1, CENTRE_TIMEOUT = 2, OFFSET_TIMEOUT = 3,
-                 OFFSET_RANGE = 4, SCAN_CLIPPED = 5, UNREACHABLE = 6, BUSY = 7;
+                 OFFSET_RANGE = 4, SCAN_CLIPPED = 5, UNREACHABLE = 6, BUSY = 7,
+                 CHECKER_LOCKED = 10;
 
   // clocks and reset
   logic ref_clk = 1'b0;

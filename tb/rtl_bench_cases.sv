@@ -790,6 +790,26 @@ function automatic string checker_text();
                    checker_drops, checked_words, words_at_lock);
 endfunction
 
+// A burst with STATUS read over APB while burst is high, for the checker's lock bit.
+// The lane settles only once the reads have stopped, so the two never share the bus.
+task automatic burst_reading_lock(real arrival_ui, int payload_bits, bit long, int flips[$],
+                                  output burst_t result, output bit lock_seen);
+  logic [31:0] status;
+  lock_seen = 1'b0;
+  fork
+    send_burst(arrival_ui, 0.0, payload_bits, long, flips, result, -1.0, 1'b0);
+    begin
+      wait (burst === 1'b1);
+      while (burst === 1'b1) begin
+        reg_read(STATUS, status);
+        if (status[CHECKER_LOCKED]) lock_seen = 1'b1;
+        cycles(16);
+      end
+    end
+  join
+  settle_lane();
+endtask
+
 // A lead of 160 UI, the sequence's 32 UI and four reference cycles of a link
 // layer's synchroniser, puts about 8 idle words into the running checker ahead of
 // the preamble. The checker must not lock on them, so it locks once, on the payload,
@@ -799,6 +819,7 @@ endfunction
 task automatic case_checker_long_lead();
   codes_t codes;
   burst_t result;
+  bit lock_seen;
   logic [31:0] count;
   int flips[$] = '{300, 411, 523, 640, 777};
   string mode;
@@ -809,7 +830,8 @@ task automatic case_checker_long_lead();
     set_ctrl(TRAFFIC | (long << PRBS31));
     read_errors(count);
     checker_watch_clear();
-    send_burst(160.0, 0.0, 1016, long, flips, result);
+    burst_reading_lock(160.0, 1016, long, flips, result, lock_seen);
+    check(lock_seen, $sformatf("%s: status.checker_locked never read high in the burst", mode));
     check(result.bit_errors == 3 * flips.size(),
           $sformatf("%s: bench saw %0d mismatches for %0d flips (%s)", mode, result.bit_errors, flips.size(),
                     burst_text(result)));
@@ -882,6 +904,7 @@ endtask
 task automatic case_dead_lane(bit level);
   codes_t codes;
   burst_t result;
+  bit lock_seen;
   logic [31:0] count;
   string mode;
   nominal(codes);
@@ -892,11 +915,12 @@ task automatic case_dead_lane(bit level);
     checker_watch_clear();
     if (level) force data = 8'hFF;
     else force data = 8'h00;
-    send_burst(10.0, 0.0, 1016, long, no_flips, result);
+    burst_reading_lock(10.0, 1016, long, no_flips, result, lock_seen);
     release data;
     reg_read(ERRORS, count);
     check(count == 0 && checker_locks == 0,
           $sformatf("%s: errors register %0d, %s", mode, count, checker_text()));
+    check(!lock_seen, $sformatf("%s: status.checker_locked read high on a dead lane", mode));
     check(checked_words >= 64, $sformatf("%s: only %0d words checked", mode, checked_words));
     if (long == 0) case_note = checker_text();
   end
