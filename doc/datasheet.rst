@@ -122,6 +122,9 @@ written bit by bit in the netlist, bit 0 being the least significant.
    * - ``clk_1g``
      - out
      - 1 GHz clock from the dividers. ``data`` and ``edge`` settle within 140 ps of its rising edge
+   * - ``clk_count``
+     - out
+     - VCO/16 from the divider for the frequency count, low while ``wake`` is low
 
 Logic ``rx_digital``
 ~~~~~~~~~~~~~~~~~~~~
@@ -165,13 +168,16 @@ edge input is named ``edges`` because ``edge`` is a SystemVerilog keyword.
      - Received data, ``word[0]`` the oldest bit
    * - ``word_clk``
      - out
-     - 500 MHz, ``clk_1g`` divided by two. ``word`` changes on its falling edge
+     - 500 MHz, ``clk_1g`` divided by two. ``word`` changes on its falling edge. Inside the logic the word and the PRBS checker take every other ``clk_1g`` edge through clock gates in step with it
    * - ``word_valid``
      - out
      - High from the first complete word after ``wake`` rises until ``wake`` falls
    * - ``irq``
      - out
      - End of bring-up (done or failed), or ``unreachable`` set. Cleared by reading ``status``
+   * - ``ready``
+     - out
+     - Low from a move of ``band`` or of ``centre`` by more than four codes until C1 has settled (64 reference cycles), and during bring-up. The link layer holds ``burst`` while it is low
    * - ``wake``, ``preset``, ``gear_at[2:0]``, ``track_force``, ``cal_short``
      - out
      - Macro controls
@@ -187,6 +193,9 @@ edge input is named ``edges`` because ``edge`` is a SystemVerilog keyword.
    * - ``clk_1g``
      - in
      - Macro clock output, present only while ``wake`` is high
+   * - ``clk_count``
+     - in
+     - Macro counting clock (VCO/16), present only while ``wake`` is high
 
 Registers
 ---------
@@ -264,7 +273,7 @@ each field's use.
      - 0x00
    * - 0x2C
      - ``status``
-     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] ``unreachable``, [7] busy. A read clears ``irq``
+     - [0] done, [1] band time-out, [2] centring time-out, [3] offset time-out, [4] ``offset_range``, [5] ``scan_clipped``, [6] ``unreachable``, [7] busy, [8] ``scan_refused`` (a margin scan asked without a locked checker), [9] ``scan_short`` (a dwell of fewer than 64 checked words), [10] ``checker_locked`` (the PRBS checker is locked now). A read clears ``irq``
      - RO
      - 0x00
    * - 0x30
@@ -580,8 +589,9 @@ fast corners together. Each corner is then timed alone on the extracted
 parasitics of the routed block, with a 5 % derate (0.95 early, 1.05 late) and
 20 ps of clock uncertainty, because several corners in one session mix their
 clock latencies. Right after synthesis the script checks the constraints
-against the netlist and stops if any port lacks a delay or any register is left
-unclocked.
+against the netlist for any port without a delay or register left unclocked.
+The bench counts what the check lists, and an own row holds that count at 0,
+so the flow goes on and a slip of the constraints fails a row.
 
 .. list-table::
    :header-rows: 1
@@ -593,8 +603,10 @@ unclocked.
      - 4000 ps
    * - ``clk_1g``
      - 1000 ps, asynchronous to ``ref_clk``, every crossing synchronised in the RTL
+   * - ``clk_count``
+     - 1710 ps, band 15 at the top of the characterised ff table (9.347 GHz over 16), asynchronous to the other clocks
    * - ``word_clk``
-     - ``clk_1g`` divided by two in the logic, created on the divider flop once the clock tree is built
+     - ``clk_1g`` divided by two in the logic, created on the divider flop once the clock tree is built. The word and the checker behind the clock gates have two ``clk_1g`` cycles between their registers
    * - APB, ``burst``, ``rst_n``, ``irq`` and the macro's codes
      - 800 ps of the reference period outside the block
    * - ``data`` and ``edges`` from the macro
@@ -765,11 +777,13 @@ budgets and rows are not met:
   against 35 ps and the divider's delay 60.7 to 63.3 ps.
 * The transistor lane, the characterisation for the model, the model's line step
   and CI's time miss their budgets (``signoff/pending`` gives the figures).
-* The counting clock ``clk_count``, the logic's power from activity, and the
-  logic repairs of the fourth design review (band walk, centre update, PRBS
-  checker on an idle line, margin-scan self-test and smaller sequencing
-  faults) are planned and not built. The one-tap DFE and the multi-lane macro
-  are later work and not built.
+* After every burst the lane stays awake for about 16.8 us while the logic
+  counts the VCO at ``centre``, and up to 63 us when that count walks the band.
+  No energy figure here includes that time.
+* The band walk keeps ``centre`` inside codes 28 to 173, which map to ``ctrl``
+  0.25 to 0.44 V on the typical centring DAC table rather than on a table taken
+  at bring-up.
+* The one-tap DFE and the multi-lane macro are later work and not built.
 * The lane bench starts its static blocks from their operating point with the
   devices' internal nodes at zero, which lifts C1 0.5 to 3.6 mV over the DAC's
   output during the first nanoseconds. The model's VCO table is taken from the
