@@ -401,7 +401,7 @@ extracted layout of the OpenROAD flow, which times its own slow and fast corners
 in one run, so their figures stand in the tt column.
 
 The table is generated from the sign-off run of the ``.ci/run`` on commit
-a83b3c2 by ``doc/datasheet_table.py``. The transistor lane runs on the band,
+15ee8ac by ``doc/datasheet_table.py``. The transistor lane runs on the band,
 centring, gain and trim codes that the logic found on the model at the same
 corner, and ``track`` comes from the macro's gear timer. ngspice's devices are
 silent in transient, so a PRBS row shows that the eye and the lock hold over the
@@ -615,9 +615,11 @@ so the flow goes on and a slip of the constraints fails a row.
      - 100 ps setup and hold at the receiver, against ``word_clk``
 
 The flow figures below come from the ``flow`` bench of the sign-off run of the
-``.ci/run`` on commit a83b3c2 (``make flow`` runs the same), on the routed
+``.ci/run`` on commit 15ee8ac (``make flow`` runs the same), on the routed
 and extracted layout of the logic. The bench reads them from the flow's own
-reports.
+reports. The burst power comes from one PRBS7 burst of the logic bench
+simulated on the routed netlist, whose switching activity OpenSTA reads for
+every pin.
 
 .. list-table::
    :header-rows: 1
@@ -626,36 +628,48 @@ reports.
    * - Figure
      - Value
      - Limit
+   * - Ports and registers the constraint check lists
+     - 0
+     - 0 (own row)
    * - Routing violations (DRC and antenna)
      - 0
      - 0
    * - Setup slack, slow corner
-     - 0.066 ns
+     - 0.072 ns
      - at least 0
    * - Hold slack, slow corner
-     - 0.075 ns
+     - 0.069 ns
      - at least 0
    * - Setup slack, fast corner
-     - 0.354 ns
+     - 0.428 ns
      - at least 0
    * - Hold slack, fast corner
-     - 0.025 ns
+     - 0.019 ns
      - at least 0
+   * - Power of the logic at tt in a PRBS7 burst, from its activity
+     - 0.767 mW
+     - at most 1.2 mW (own row)
    * - Power of the logic at tt, vectorless
-     - 3.12 mW
+     - 3.78 mW
+     -
+   * - Energy per bit of the whole IP at tt, lane and logic
+     - 0.275 pJ/bit
      -
 
-The power is OpenSTA's vectorless estimate, with every input toggling in a
-tenth of its clock's cycles and ``clk_1g`` running throughout, so it bounds a
-lane that is awake. At 8 Gb/s it comes to 0.39 pJ/bit beside the lane's
-0.178 pJ/bit at tt. This is a figure of our own. The specification's energy
-row stays the macro's, and the logic's power from a burst's switching activity
-is not built yet.
+In the burst the clock tree draws 0.405 mW, the registers 0.211 mW
+(``clk_1g`` 0.136, ``ref_clk`` 0.060, ``clk_count`` 0.018) and the
+combinational logic 0.151 mW. At 8 Gb/s the logic's 0.767 mW is 0.096 pJ/bit,
+which with the transistor lane's 0.179 pJ/bit at tt from the same run gives
+0.275 pJ/bit for the whole IP. The specification's energy row stays the lane's.
+Neither figure includes the time the lane stays awake after a burst for the
+count at ``centre``. The vectorless estimate lets every input and gate enable
+toggle in a tenth of its clock's cycles with ``clk_1g`` running throughout, so
+it bounds a lane that is awake and says little of a burst.
 
 .. figure:: plots/layout.png
 
    Routing metals (M2 to M7) of the routed ``rx_digital``, from the flow bench
-   of the ``.ci/run`` on commit a83b3c2 by ``doc/plots/plot_layout.py``.
+   of the ``.ci/run`` on commit 15ee8ac by ``doc/plots/plot_layout.py`` (65.7 um square).
 
 Link budget
 -----------

@@ -168,23 +168,43 @@ ss.
 
 ### Logic
 
+The logic figures come from the sign-off run of one `.ci/run` on a fresh clone
+of commit 15ee8ac with an empty HOME (RTL, and the routed and extracted logic
+for the layout).
+
 | figure | result | limit |
 |---|---|---|
-| failed cases of the self-checking bench around the model at tt (`scripts/rtl_bench.py`) | 0 of 21 | 0 |
+| failed cases of the self-checking bench around the model at tt (`scripts/rtl_bench.py`) | 0 of 42 | 0 |
 | output bits unknown after reset in Icarus (`scripts/reset_bench.py`) | 0 | 0 |
 | Verilator lint with -Wall (`scripts/lint.sh`) | clean | |
-| `track` on the model after the first preamble edge, arrival sweep of 62 bursts (UI) | 10.5 to 12.2 | 10 to 13 planned |
+| `track` on the model after the first preamble edge, arrival sweep of 62 bursts (UI) | 10.5 to 12.1 | 10 to 13 planned |
 
 The logic drives the gear timer's code `gear_at` (1 at reset) and
-`track_force`, and replays the timer on the `clk_1g` words so that each vote is
-weighed by the gain it was taken at. The logic bench runs on the committed
-typical parameter set `tests/cases/model_params_tt.txt`, which names the
-characterisation run that made it and carries the gear timer's latency from its
-bench at tt. Its cases cover bring-up, a slicer offset beyond the trim range, a
-VCO that never reaches 4 GHz, sleep and wake bursts, arrival and word position
-sweeps, synchroniser extremes, re-centring against drift with and without
-bursts closer than its period, band walks, a stuck detector, Kvco from 1.5 to
-2.5 GHz/V, the margin scan, PRBS7 and PRBS31 error counts and an unmapped APB
+`track_force`. After every burst it counts the VCO at `centre` once `preset`
+has risen and moves `centre` by the error over the trained Kvco, so neither the
+gain at which a vote was taken nor the pump's mismatch accumulates in `centre`.
+A move that would take `centre` outside the codes for `ctrl` 0.25 to 0.44 V
+walks the band, band and `centre` together, and the walk resumes after a burst
+that comes during it. The output `ready` is low until C1 has settled after such
+a move, and the link layer holds `burst` while it is low. The frequency count
+runs on both edges of the macro's `clk_count` (VCO/16), so no count clocks the
+logic above the frequency the flow times it at. The PRBS checker never seeds or
+locks on an all-zero history and drops its lock on idle words or a high
+mismatch rate, so a dead lane reads as unlocked, and the margin scan is refused
+unless the checker is locked.
+
+The logic bench runs on the typical parameter set
+`tests/cases/model_params_tt.txt`, which `make params` makes from a tt
+characterisation and which records a digest of the netlists, decks and scripts
+it came from; `tests/test_params_digest.py` fails when the checkout's differ.
+Its cases cover bring-up, a slicer offset beyond the trim range, a VCO that
+never reaches 4 GHz and one whose top band runs at 9 GHz, sleep and wake
+bursts, arrival and word position sweeps, synchroniser extremes, re-centring
+against drift with and without bursts closer than its period, band walks up and
+down under bursts every 24 us and with no band in reach, 100 bursts with 5 %
+pump mismatch, a stuck detector, Kvco from 1.5 to 2.5 GHz/V, the margin scan and
+its refusal, PRBS7 and PRBS31 error counts with long leads, idle tails and a
+dead lane, a stopped `clk_1g`, a step held to its time-out and an unmapped APB
 address; `doc/logic.rst` gives the sequences.
 
 ### Logic layout
@@ -193,23 +213,30 @@ The `flow` bench (`scripts/flow_bench.py`, `make flow`) runs `flow/run.sh`:
 the stock OpenROAD flow on `rx_digital` with synthesis at the slow corner and
 timing repaired at slow and fast together, then each corner timed alone on the
 extracted parasitics of the routed block with a 5 % derate. A constraint check
-right after synthesis stops the run if any port lacks a delay or any register
-is unclocked. The figures are read from the flow's own reports of the routed
-layout.
+right after synthesis counts every port without a delay and every register left
+unclocked, and an own row holds that count at 0. The bench then simulates one
+PRBS7 burst of the logic bench on the routed netlist and reads its switching
+activity into OpenSTA for the power at tt. The figures are read from the flow's
+own reports of the routed layout.
 
 | figure | result | limit |
 |---|---|---|
+| ports and registers the constraint check lists | 0 | 0 (own row) |
 | routing violations, DRC and antenna | 0 | 0 |
-| setup slack, slow corner (ns) | 0.066 | at least 0 |
-| hold slack, slow corner (ns) | 0.075 | at least 0 |
-| setup slack, fast corner (ns) | 0.354 | at least 0 |
-| hold slack, fast corner (ns) | 0.025 | at least 0 |
-| power of the logic at tt, vectorless (mW) | 3.12 | |
-| wall and CPU time of the flow bench (s) | 1887, 5326 | |
+| setup slack, slow corner (ns) | 0.072 | at least 0 |
+| hold slack, slow corner (ns) | 0.069 | at least 0 |
+| setup slack, fast corner (ns) | 0.428 | at least 0 |
+| hold slack, fast corner (ns) | 0.019 | at least 0 |
+| power of the logic at tt in a PRBS7 burst, from its switching activity (mW) | 0.767 | at most 1.2 (own row) |
+| power of the logic at tt, vectorless (mW) | 3.78 | |
+| energy per bit of the whole IP at tt, lane and logic (pJ/bit) | 0.275 (0.179 + 0.096) | |
+| wall and CPU time of the flow bench (s) | 1169, 3696 | |
 
-The power is OpenSTA's vectorless estimate with `clk_1g` running, a figure of
-our own beside the macro's energy row; the logic's power from a burst's
-switching activity is not built yet.
+The energy of the whole IP adds the logic's burst power at 8 Gb/s to the
+transistor lane's energy at tt from the same run. Neither includes the time
+the lane stays awake after a burst for the count at `centre` (about 16.8 us).
+The vectorless figure assumes every input toggling in a tenth of its clock's
+cycles with `clk_1g` running throughout, so it bounds a lane that is awake.
 
 ### Blocks
 
