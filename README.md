@@ -293,7 +293,14 @@ gate switches of one slicer's negative trim bank wired from the code bits
 instead of their complements, aimed at the residual offset row; a cap on the
 detailed router's iterations left in the flow's configuration, aimed at the
 route row; and input delays that name only the `data` ports, leaving the
-`edges` inputs of the logic untimed, aimed at the flow's setup row. In that run the logic, residual-offset and route slips were caught. The pump slip leaves the lock at 18.0 UI at tt and 17.7 UI at ss, under the row (37.0 UI at ss in an earlier run, before the gear timer cleared on an equal pair), and the patched copy's characterisation at ff stops in an operating point, so the row gives no value there and the slip does not count as caught; the acquisition step's error moves from 5.5 to 21.6 % at tt. The constraint check stops the fifth slip after synthesis, so the bench gives no figure. Both stay on `signoff/pending` as listed misses, which lists every open item with its reason.
+`edges` inputs of the logic untimed, aimed at the constraint row. In the
+sign-off run on commit 15ee8ac the logic, residual-offset, route (295
+violations) and constraint (16 items) slips were caught. The pump slip leaves
+the lock at 16.1 UI at tt and 17.6 UI at ss, under the row, and the patched
+copy's characterisation at ff stops in an operating point, so the row gives no
+value there and the slip does not count as caught; the acquisition step's error
+moves from 4.9 to 22.1 % at tt. It stays on `signoff/pending` as a listed miss,
+which lists every open item with its reason.
 
 ### Corners beyond the sign-off
 
