@@ -7,10 +7,11 @@ the codes trained between bursts and checks the data. It runs on four clocks.
 sequencer and the reference side of every count. ``clk_1g`` and ``clk_count``
 come from the macro's divider and exist only while ``wake`` is high. ``clk_1g``
 (VCO/4) clocks the input words, the preamble flag and the ones, dwell and error
-counts. ``word_clk`` is ``clk_1g`` divided by two in
-``rx_word`` and clocks the 1:2 word and the PRBS checker, which therefore toggle
-at half the rate. It is a clock generated from ``clk_1g``, so the checker's
-counts reach the ``clk_1g`` counter on timed paths, not through a synchroniser.
+counts. ``word_clk`` is ``clk_1g`` divided by two in ``rx_word`` and leaves as
+a port. The 1:2 word and the PRBS checker take ``clk_1g`` through clock gates
+that pass every other edge in step with ``word_clk``, so they toggle at half the
+rate on the ``clk_1g`` tree, and the checker's counts reach the ``clk_1g``
+counter on timed paths, not through a synchroniser.
 ``clk_count`` (VCO/16) clocks the frequency count alone. Band search runs the
 VCO in every band, up to about 9 GHz in band 15 at ff, which would take
 ``clk_1g`` to 2.3 GHz. On ``clk_count`` the count stays at or below the
@@ -43,9 +44,9 @@ checker synchronises its own three controls from ``ref_clk``.
    * - ``rx_preamble``
      - Preamble detector for status
    * - ``rx_word``
-     - Input registers and ``word_clk`` on ``clk_1g``, and the 1:2 word on ``word_clk``
+     - Input registers and ``word_clk`` on ``clk_1g``, and the 1:2 word on the half-rate gated ``clk_1g``
    * - ``rx_prbs_check``
-     - PRBS7 and PRBS31 checker on ``word_clk``
+     - PRBS7 and PRBS31 checker on the half-rate gated ``clk_1g``
    * - ``rx_margin_scan``
      - Vertical margin scan on the two data slicers
    * - ``rx_clock_gate``
@@ -429,15 +430,16 @@ Self-test and margin scan
 
 The 1:2 word holds two ``clk_1g`` words in serial order, ``word[0]`` the oldest.
 ``word_clk`` is ``clk_1g`` divided by two in the logic. The older half is taken
-from the macro's ``data`` pins on the rising edge of ``word_clk`` and the whole
-word on the falling edge, so ``word`` changes on the ``clk_1g`` edge that takes
+from the macro's ``data`` pins at the ``clk_1g`` edge at which ``word_clk``
+rises and the whole word at the edge at which it falls, each through a clock
+gate of its own, so ``word`` changes on the ``clk_1g`` edge that takes
 ``word_clk`` low and the receiver has a full ``clk_1g`` cycle of setup and hold
 at the rising edge. The word flops sample the pins rather than ``data_q``,
-because ``data_q`` changes at every ``clk_1g`` edge, including the ones at which
-``word_clk`` switches, and a ``word_clk`` flop would race it. ``word_valid``
+because ``data_q`` changes at every ``clk_1g`` edge and is gated off once the
+preamble flag has risen. ``word_valid``
 rises with the second complete word after ``wake`` and falls with ``wake``.
 
-The checker runs on the falling edge of ``word_clk`` while self-test is enabled
+The checker runs on the gated edge at which ``word_clk`` falls while self-test is enabled
 and the pump is running. It loads its register from the received words, and
 once two words have filled it with a history that is not all zero it predicts
 the sequence itself (b[n] = b[n-6] xor b[n-7] for PRBS7, b[n] = b[n-28] xor
@@ -465,10 +467,10 @@ case (model at tt) a payload of 1016 bits with 5 flipped bits followed by 320 UI
 of idle line read exactly 5, and the lock dropped 10.8 ns after the payload's
 last bit. A dead lane, with
 ``data`` stuck at 0 or 1, reads as an unlocked checker that counts nothing.
-Software cannot yet see the lock, so a zero count alone does not show that a
-burst was checked.
+``status`` bit 10 shows the lock, so software can tell a checked burst with no
+error from a dead lane, which reads 0 with the bit low.
 
-The checker's outputs change on the falling edge of ``word_clk``, and the
+The checker's outputs change at the edge at which ``word_clk`` falls, and the
 ``clk_1g`` counter takes them once, in the cycle after that edge, where
 ``word_tick`` is high. The counts reach ``errors`` with every handshake, and the
 sequencer polls the handshake continuously in a burst, so ``errors`` trails the
