@@ -214,7 +214,7 @@ finding below has its fix in the plan and the run that covers it.
    * - 15
      - Re-centring by one code per 1024-cycle count is too coarse and too slow, and bursts closer than the re-centring period starve it.
      - high
-     - Centring ends on the nearer of two codes by a 4096-cycle count, re-centring moves ``centre`` by the measured error, and every burst moves ``centre`` by the charge C1 took, from the detector's net votes.
+     - Centring ends on the nearer of two codes by a 4096-cycle count, re-centring moves ``centre`` by the measured error, and every burst moved ``centre`` by the charge C1 took, from the detector's net votes. Since finding 33 a count of the VCO at ``centre`` after every burst does that instead.
      - Logic bench: training at nominal supply, then a burst at 2 % lower supply and 40 C away, with re-centring on and off, and with bursts closer than the re-centring period.
    * - 16
      - Re-centring walks ``centre`` to an end of the DAC and stops short with no status.
@@ -340,3 +340,66 @@ plan and the finding stays on ``signoff/pending``.
      - medium
      - A 10 to 13 UI window, and the model's sweep of start phases over the whole UI with a breaker if a start hangs.
      - The gear timer bench (10.2 to 12.3 UI over eight start phases, every corner and crossing) and the model bench's phase sweep at every corner in the sign-off run. With the pump refitted the wander burst at ff, which starts half a UI off, hung into the payload (0.39 UIpp), so the detector got a breaker that holds DN low once equal data meet an edge sample apart for about a half-rate cycle, and a bench case of that state (design notes, Half-UI hang breaker). A start 0.45 UI late at ss then misread the preamble after the timer had started and locked in 28.98 UI on the model, so the timer now clears its count on an equal pair before ``track``, with a doubled-bit case in its bench at every corner and crossing and a test of the model's timer (design notes, Equal pair before track).
+
+Fifth review
+------------
+
+The junction-loaded lane with its gear timer was read as circuits and model
+and run through block decks and a dense lock sweep on the parameter sets of a
+fresh sign-off run. Findings not built yet stay on ``signoff/pending`` or in
+the plan of later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 43
+     - ``ctrl`` can sit above the pump's window, where UP runs 19 to 35 % short at acquisition.
+     - high
+     - The logic keeps ``centre`` within codes 28 to 173 (``ctrl`` 0.25 to 0.44 V) and walks the band beyond them. The codes come from the typical DAC table, not one taken at bring-up, and the pump's charges at both ends of the window are not characterised yet (``signoff/pending``).
+     - Logic-bench cases recentre_walk (4 GHz eight codes above the window) and the walk cases.
+   * - 44
+     - The logic's replay of the gear timer lacks the equal-pair clear, and the breaker's UP is not counted, which moves ``centre`` by about 5 MHz.
+     - medium
+     - ``centre`` no longer rests on votes: a count at ``centre`` after every burst moves it, and the vote pipeline and the replay were removed.
+     - Logic-bench case centre_update (100 bursts, random start phases, 5 % pump mismatch), in the sign-off run on commit 15ee8ac.
+   * - 45
+     - The gear shift leaves a DN charge kick in every burst.
+     - medium
+     - Two thirds of the UP source fins gated by ``track``. Not built yet.
+     - Not built yet.
+   * - 46
+     - ``track_force`` falling stops the gear timer mid-burst.
+     - low
+     - The timer's clock held by its own ``timed``, or ``track`` latched until ``preset``. Not built yet.
+     - Not built yet.
+   * - 47
+     - The payload wander row fails on most noise seeds.
+     - high
+     - Acquisition by a threefold R and a third gear. Not built yet.
+     - The model bench's wander in the sign-off run (``signoff/pending``).
+   * - 48
+     - Model and lane agree on lock at one start phase only.
+     - high
+     - Agreement judged at four or more distinct starts. Not built yet.
+     - Not built yet.
+   * - 49
+     - At ss with doubled wires some bursts lock after 28 UI, and the lock window has 0.004 UI of margin at ss.
+     - high
+     - The third gear of finding 47 or a shorter loop delay, and a lock sweep that covers the lead. Not built yet.
+     - Not built yet.
+   * - 50
+     - The pump fault stops the characterisation at ff, and the lock row cannot catch it.
+     - medium
+     - Each pump code its own operating point, and a row on the acquisition step's error. Not built yet.
+     - The fault in the sign-off run stays a listed miss (``signoff/pending``).
+   * - 51
+     - The peaking formula takes Kpd from the random jitter alone.
+     - low
+     - The formula's Kpd from the whole phase error.
+     - The link budget's formula against the simulated bandwidth (design notes, link budget).
