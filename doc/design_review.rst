@@ -402,4 +402,4 @@ the plan of later work.
      - The peaking formula takes Kpd from the random jitter alone.
      - low
      - The formula's Kpd from the whole phase error.
-     - The link budget's bandwidth by the formula with Kpd over the whole phase error (104 to 109 MHz at tt and ss) beside the simulated transfer (136 and 144 MHz), from the run on commit a83b3c2 (Link budget document, loop table).
+     - The link budget's bandwidth by the formula with Kpd over the whole phase error (104 to 109 MHz at tt and ss) beside the simulated transfer (136 and 144 MHz), from the run on commit a83b3c2 (Link budget document, loop table), 20 to 28 % apart against the 15 % the review asks.
