@@ -1,10 +1,10 @@
-StrongARM slicer: offset before and after trim with 15 mV threshold mismatch
+StrongARM slicer: offset after the logic's trim search, one mismatch draw
 * Run from a corner folder holding header.spice and cells.spice (strongarm.sp copied in).
-* Every transistor of the slicer gets delvtrand from a fixed seed, 15 mV sigma. For each
-* seed we find the untrimmed offset by bisection, run the 8-bit successive approximation
-* that the calibration logic runs with the inputs shorted, and bisect again at the code it
-* ends on. The alter list names every transistor of strongarm.sp and must follow it.
-* Offsets are the value of inn - inp at which q flips.
+* scripts/offset.py writes one draw's delvtrand lines below the mismatch label; without
+* them the slicer is matched. Offsets are the value of inn - inp at which q flips. The
+* search runs on the logic's threshold code x, sent to the slicer as trim 127 - x, so the
+* offset falls as x rises. We print the untrimmed offset (trim 0), the code x the search
+* ends on and the offsets at x to x + 3, which hold the edge and the data slicers' codes.
 .include header.spice
 .include cells.spice
 
@@ -52,231 +52,49 @@ destroy all
 setplot const
 let vddv = $vddval
 let failures = 0
-let seeds = 8
-let untrimmed = vector(seeds)
-let codes = vector(seeds)
-let residual = vector(seeds)
 
-let seed = 0
-while seed < seeds
-  let seednumber = seed + 1
-  setseed $&seednumber
+* mismatch of the draw
 
-  * mismatch
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ntail[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nlatp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nlatn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nplp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.npln[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nrip[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nrin[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nrop[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nron[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsetp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsetn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nrstp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nrstn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nqup[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nqdn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nqbup[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nqbdn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nkeepqp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nkeepqn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nkeepbp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nkeepbn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nbiasref[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nbiasdiode[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nbiashi[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ndiodehi[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvp7[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.ninvn7[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsignp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsignn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nhalfp[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcp6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswp6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffp6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nhalfn[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nsrcn6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn0[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn1[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn2[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn3[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn4[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn5[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.nswn6[delvtrand] = val
-  let val = 0.015*sgauss(0)
-  alter @n.x1.noffn6[delvtrand] = val
+* Stage 0 bisects the untrimmed offset, 1 is the search at zero input, 2 bisects the
+* offsets at x to x + 3 and 3 is the end. One decision a pass.
+let stage = 0
+let n = 0
+let steps = 10
+let lo = -0.2
+let hi = 0.2
+let untrimmed = 0
+let code = 0
+let sarbit = 7
+let x = 0
+let count = 0
+let k = 0
+let low = 0
+let high = 0
+let wide = 0
+let offsets = vector(4)
 
-  * 12 bisection steps at code 0, 8 approximation steps at 0 V, 10 bisection steps at the result
-  let lo = -0.2
-  let hi = 0.2
-  let sar = 0
-  let n = 0
-  while n < 30
-    let code = 0
-    let mid = (lo + hi)/2
-    if n > 11
-      let weight = 2^(19 - n)
-      let code = sar + weight - 128
-      let mid = 0
-    end
-    if n = 20
-      let lo = -0.03
-      let hi = 0.03
-    end
-    if n > 19
-      let code = sar - 128
-      let mid = (lo + hi)/2
-    end
+while stage < 3
+  let now = stage
+  let xc = 127
+  let probe = (lo + hi)/2
+  if now = 1
+    let xc = code + 2^sarbit
+    let probe = 0
+  end
+  if now = 2
+    let xc = x + k
+  end
 
-    let u = code
-    if code < 0
-      let u = code + 256
-    end
-    let b = 0
-    while b < 8
-      let bit = u - 2*floor(u/2)
-      let u = floor(u/2)
-      let level = bit*vddv
+  * trim 127 - x as a two's complement byte onto t0..t7
+  let u = 127 - xc
+  if u < 0
+    let u = u + 256
+  end
+  let b = 0
+  while b < 8
+    let bit = u - 2*floor(u/2)
+    let u = floor(u/2)
+    let level = bit*vddv
     if b = 0
       alter vt0 dc = level
     end
@@ -301,70 +119,134 @@ while seed < seeds
     if b = 7
       alter vt7 dc = level
     end
-      let b = b + 1
-    end
-    alter vdp dc = 0.45 + mid/2
-    alter vdn dc = 0.45 - mid/2
+    let b = b + 1
+  end
+  alter vdp dc = 0.45 - probe/2
+  alter vdn dc = 0.45 + probe/2
 
-    * a transient that fails must count, not reuse the last decision
-    set qval = -1
-    set tend = 0
-    tran 1p 230p
-    let last = length(time) - 1
-    let tmp = v(q)[last]
-    set qval = $&tmp
-    let tmp = time[last]
-    set tend = $&tmp
-    destroy all
-    setplot const
-    let qv = $qval
-    let te = $tend
-    if te < 229e-12
-      let failures = failures + 1
-    end
+  * a transient that fails must count, not reuse the last decision
+  set qval = -1
+  set tend = 0
+  tran 1p 230p
+  let last = length(time) - 1
+  let tmp = v(q)[last]
+  set qval = $&tmp
+  let tmp = time[last]
+  set tend = $&tmp
+  destroy all
+  setplot const
+  let qv = $qval
+  let te = $tend
+  if te < 229e-12
+    let failures = failures + 1
+  end
 
-    if n < 12
-      if qv > vddv/2
-        let hi = mid
-      else
-        let lo = mid
-      end
-    end
-    if n = 11
-      let untrimmed[seed] = -500*(lo + hi)
-    end
-    if n > 11
-      if n < 20
-        if qv < vddv/2
-          let sar = sar + weight
-        end
-      end
-    end
-    if n > 19
-      if qv > vddv/2
-        let hi = mid
-      else
-        let lo = mid
-      end
+  * q high means the offset lies above the probe
+  if now <> 1
+    if qv > vddv/2
+      let lo = probe
+    else
+      let hi = probe
     end
     let n = n + 1
   end
-  let codes[seed] = sar - 128
-  let residual[seed] = -500*(lo + hi)
-  let value = untrimmed[seed]
-  echo "seed $&seednumber untrimmed_mv = $&value"
-  let value = codes[seed]
-  echo "seed $&seednumber code = $&value"
-  let value = residual[seed]
-  echo "seed $&seednumber residual_mv = $&value"
-  let seed = seed + 1
+
+  * untrimmed offset done, start the search
+  if now = 0 and n = steps
+    let untrimmed = (lo + hi)/2
+    let stage = 1
+  end
+
+  * search, bit 7 down to bit 0
+  if now = 1
+    if qv > vddv/2
+      let code = xc
+    end
+    let sarbit = sarbit - 1
+    if sarbit < 0
+      let x = code
+      let count = 256 - x
+      if count > 4
+        let count = 4
+      end
+      let low = 0
+      let high = 0.0128
+      let steps = 7
+      let wide = 0
+      * a search that ends at 0 or 255 leaves x to both roles, measured alone
+      if x = 0 or x = 255
+        let count = 1
+        let low = -0.2048
+        let high = 0.2048
+        let steps = 12
+        let wide = 1
+      end
+      let lo = low
+      let hi = high
+      let n = 0
+      let k = 0
+      let stage = 2
+    end
+  end
+
+  * x is bracketed over (0, 12.8 mV], x + 1 over [-12.8 mV, 0] and each later code over
+  * the 12.8 mV below the one before, 0.1 mV in 7 steps. The DAC's upper carries step by
+  * up to 20 mV, so a result at a bracket's far end (or at its near end, a step back) is
+  * bisected again over 204.8 mV.
+  if now = 2 and n = steps
+    let value = (lo + hi)/2
+    let n = 0
+    let again = 0
+    if wide = 0
+      if k = 0 and value > high - 0.0002
+        let again = 1
+        let lo = 0
+        let hi = 0.2048
+      end
+      if k > 0 and value < low + 0.0002
+        let again = 1
+        let lo = high - 0.2048
+        let hi = high
+      end
+      if k > 1 and value > high - 0.0002
+        let again = 1
+        let lo = high
+        let hi = high + 0.2048
+      end
+    end
+    if again = 1
+      let wide = 1
+      let steps = 11
+    else
+      let offsets[k] = value
+      let k = k + 1
+      let high = value
+      if k = 1
+        let high = 0
+      end
+      let low = high - 0.0128
+      let lo = low
+      let hi = high
+      let steps = 7
+      let wide = 0
+      if k = count
+        let stage = 3
+      end
+    end
+  end
 end
 
 * Results
-let value = sqrt(mean(untrimmed^2))
-echo "untrimmed_rms_mv = $&value"
-let value = vecmax(abs(residual))
-echo "residual_max_mv = $&value"
+let value = 1000*untrimmed
+echo "untrimmed_mv = $&value"
+echo "code = $&x"
+let k = 0
+while k < count
+  let xc = x + k
+  let value = 1000*offsets[k]
+  echo "offset_mv_at_$&xc = $&value"
+  let k = k + 1
+end
 echo "sim_failures = $&failures"
 .endc
 .end

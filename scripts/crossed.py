@@ -289,7 +289,8 @@ BENCHES = {
                 high=0),
     ]),
     "offset": Bench("strongarm_offset.sp", ["strongarm"], [
-        numeric("strongarm", f"residual offset after trim, worst of {offset.SEEDS} seeds",
+        numeric("strongarm", f"residual offset after trim, worst of {offset.SEEDS} seeds and "
+                "the carry draw",
                 "8 mV at most", single("residual_mv"), "mV", 2, high=8),
     ], crossings_only=True),
     "pd_cp_pulse": Bench("pd_cp_pulse.sp", ["bias", "alexander_pd", "charge_pump", "loop_filter",
@@ -494,8 +495,9 @@ def document(command, rows, cases, seconds, vco_blob):
     text += [
         "Each leaf block's bench was run at the locked corners and at the crossings of "
         f"supply, temperature and passives: {crossings}. The offset bench ran its "
-        f"{offset.SEEDS} fixed seeds at the crossings only. Power budgets hold at the typical "
-        "corner, so power is judged there alone. The VCO ran at the ends of its tuning range "
+        f"{offset.SEEDS} fixed seeds and its carry draw at the crossings only. Power budgets "
+        "hold at the typical corner, so power is judged there alone. The VCO ran at the ends "
+        "of its tuning range "
         f"(band {VCO_TOP[0]} at ctrl {VCO_TOP[1]} V and band {VCO_BOTTOM[0]} at ctrl "
         f"{VCO_BOTTOM[1]} V, the latter run to {VCO_BOTTOM_STOP[:-1]} ns so that a ring near 2 GHz "
         "still gives five periods) from spice/vco.sp as it stood at the start of the run "

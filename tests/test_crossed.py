@@ -156,7 +156,7 @@ def test_trim_transients_stopped_short():
 def test_offset_residual(residual, met):
     log = crossed.offset_log({"residual_mv": residual, "worst_signed_mv": -residual})
     rows = rows_of("offset", log, case="ss_passives_low")
-    assert rows["residual offset after trim, worst of 8 seeds"].met is met
+    assert rows["residual offset after trim, worst of 8 seeds and the carry draw"].met is met
 
 
 MISMATCH_FIGURE = "UP/DN mismatch with the pulse, codes 7, 15, track, ctrl 0.25 and 0.44 V"
