@@ -4,7 +4,7 @@ StrongARM slicer: offset after the logic's trim search, one mismatch draw
 * them the slicer is matched. Offsets are the value of inn - inp at which q flips. The
 * search runs on the logic's threshold code x, sent to the slicer as trim 127 - x, so the
 * offset falls as x rises. We print the untrimmed offset (trim 0), the code x the search
-* ends on and the offsets at x to x + 3, which hold the edge and the data slicers' codes.
+* ends on and the offsets from x to the data slicers' code, which hold both roles' codes.
 .include header.spice
 .include cells.spice
 
@@ -44,6 +44,12 @@ X1 inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 t7 vbn vdd 0 strongarm
 Cq q 0 2f
 Cqb qb 0 2f
 
+* The held q couples back into the latch, about 1 mV of threshold at ss, and a plain op
+* lands q on either side at random. Every transient starts with q and qb at mid-rail,
+* halfway between the two histories, as in the characterisation.
+.ic v(q)={vdd/2} v(qb)={vdd/2}
+.nodeset v(q)={vdd/2} v(qb)={vdd/2}
+
 .control
 op
 let tmp = v(vdd)
@@ -53,10 +59,14 @@ setplot const
 let vddv = $vddval
 let failures = 0
 
+* The data slicers' codes are x plus the sequencer's squelch, which the draw's lines
+* below set again from the sequencer.
+let window = 4
+
 * mismatch of the draw
 
 * Stage 0 bisects the untrimmed offset, 1 is the search at zero input, 2 bisects the
-* offsets at x to x + 3 and 3 is the end. One decision a pass.
+* offsets at x to x + window - 1 and 3 is the end. One decision a pass.
 let stage = 0
 let n = 0
 let steps = 10
@@ -71,7 +81,7 @@ let k = 0
 let low = 0
 let high = 0
 let wide = 0
-let offsets = vector(4)
+let offsets = vector(window)
 
 while stage < 3
   let now = stage
@@ -166,8 +176,8 @@ while stage < 3
     if sarbit < 0
       let x = code
       let count = 256 - x
-      if count > 4
-        let count = 4
+      if count > window
+        let count = window
       end
       let low = 0
       let high = 0.0128

@@ -21,8 +21,7 @@ SEEDS = 8
 SIGMA = 0.015
 # devices that a named draw leaves out take their values from this seed
 FILL_SEED = 100
-SQUELCH = 3
-WINDOW = 4
+SEQUENCER = ROOT / "rtl" / "rx_sequencer.sv"
 MARK = "* mismatch of the draw"
 
 
@@ -92,6 +91,7 @@ def deck(values):
         raise OffsetError(f"{DECK.name} needs the line '{MARK}' exactly once")
     lines = "".join(f"alter @n.x1.{name.lower()}[delvtrand] = {volts:.6g}\n"
                     for name, volts in values.items())
+    lines += f"let window = {squelch() + 1}\n"
     return re.sub(label, lambda match: match.group(0) + lines, text)
 
 
@@ -102,18 +102,32 @@ def trim(code):
     return 127 - code
 
 
-def data_code(code):
+def squelch(source=SEQUENCER):
+    """The idle squelch in threshold codes, as the sequencer declares it."""
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise OffsetError(f"cannot read the squelch: {error}") from None
+    found = re.findall(r"(?m)^\s*localparam\s+logic\s*\[7:0\]\s*SQUELCH\s*=\s*8'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise OffsetError(f"{Path(source).name} declares SQUELCH {len(found)} times, not once")
+    return int(found[0])
+
+
+def data_code(code, squelched=None):
     """The data slicers' squelched code; the search's ends stay as they are."""
+    squelched = squelch() if squelched is None else squelched
     if code in (0, 255):
         return code
-    return 255 if code >= 253 else code + SQUELCH
+    return min(code + squelched, 255)
 
 
-def window(code):
+def window(code, squelched=None):
     """Threshold codes the deck measures after a search that ends on code."""
+    squelched = squelch() if squelched is None else squelched
     if code in (0, 255):
         return [code]
-    return list(range(code, min(code + WINDOW, 256)))
+    return list(range(code, min(code + squelched + 1, 256)))
 
 
 # Logs

@@ -191,3 +191,26 @@ def test_deck_carries_the_draw():
     lines = text.split(offset.MARK + "\n")[1].splitlines()
     assert lines[:2] == ["alter @n.x1.ntail[delvtrand] = -0.0107",
                          "alter @n.x1.ninp[delvtrand] = 0.0123457"]
+
+
+def test_squelch_read_from_the_sequencer(tmp_path):
+    assert offset.squelch() == 3
+    source = tmp_path / "sequencer.sv"
+    source.write_text("  localparam logic [7:0]  SQUELCH = 8'd2;   // idle\n")
+    assert offset.squelch(source) == 2
+    assert offset.data_code(100, 2) == 102 and offset.window(100, 2) == [100, 101, 102]
+    assert offset.data_code(254, 2) == 255 and offset.window(254, 2) == [254, 255]
+
+
+@pytest.mark.parametrize("text", ["", "localparam logic [7:0] SQUELCH = 8'd2;\nlocalparam logic [7:0] SQUELCH = 8'd3;\n",
+                                  "localparam logic [7:0] SQUELCH = three;\n"])
+def test_squelch_missing_or_twice_fails(tmp_path, text):
+    source = tmp_path / "sequencer.sv"
+    source.write_text(text)
+    with pytest.raises(offset.OffsetError):
+        offset.squelch(source)
+
+
+def test_squelch_unreadable_fails(tmp_path):
+    with pytest.raises(offset.OffsetError):
+        offset.squelch(tmp_path / "none.sv")
