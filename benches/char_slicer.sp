@@ -71,15 +71,16 @@ let failures = 0
 * transient, so that the .ic above holds q and qb: a plain op can land the output keeper
 * on its metastable point, where the slvt drivers leak about 12 uA at ss and the current
 * steps back by that much between codes.
+* A few operating points find no solution at one corner or another, and a shunt on every
+* node with more iterations cures them while it breaks others, so the script runs a deck
+* again with shunt = 1 when it fails. 1 Tohm carries under 1 pA against microamps of trim
+* current.
+if shunt = 1
+  option itl1=500 rshunt=1e12
+end
+
 if mode = 1
   option noopiter
-  * A few codes' operating points find no solution at one corner or another, and a shunt
-  * on every node with more iterations cures them while it breaks others, so the script
-  * runs a group again with shunt = 1 when it fails. 1 Tohm carries under 1 pA against
-  * microamps of trim current.
-  if shunt = 1
-    option itl1=500 rshunt=1e12
-  end
   let c = code
   while c <= last
     alter vcode dc = c

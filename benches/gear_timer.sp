@@ -19,10 +19,13 @@ Narvo gear_timer testbench: the gear timer on the macro's clocks and data slicer
 .param ring_high=0.4
 
 * Bench parts
+* The output carries the next gate's load. Left bare, a word of these switching together
+* gave sub-picosecond edges that stopped the transient at ff.
 .subckt bench_logic_input a vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=2
 Nn y a vss vss nmos_lvt l=20n nfin=2
 Croute a vss {1f*cap_scale}
+Cnext y vss {1f*cap_scale}
 .ends bench_logic_input
 
 * A deserialiser as its pins load the slicer and the clocks: the 1-fin data inverter and the

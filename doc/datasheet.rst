@@ -49,7 +49,8 @@ Features
 * 50 ohm per side termination to ``vterm`` with a 150 fF pad and ESD, and
   switches that short the CTLE inputs for offset calibration.
 * Source-degenerated CTLE with a fixed boost of 7 to 9 dB at 4 GHz.
-* Four StrongARM slicers, each with an 8-bit signed current-DAC offset trim.
+* Four StrongARM slicers, each with an 8-bit signed current-DAC offset trim whose
+  bits are resistors under one cascode a bank, so mismatch moves only a bank's gain.
 * Alexander phase detector, charge pump with a 4-bit gain code, passive loop
   filter (R 1.2 kohm, C1 16 pF).
 * 1:4 deserialiser per slicer in transistors, then 1:2 in the logic to a 16-bit
@@ -782,12 +783,13 @@ budgets and rows are not met:
 * The centring DAC follows the supply and reaches only 0.521 V at ss against the
   0.55 V planned, and the logic still finds 4 GHz inside the 0.25 to 0.44 V
   window the pump's headroom allows.
-* The slicer's trim transfer is convex, 1.2 mV a code near zero at tt against
-  the 1.8 mV planned, so that it still reaches ±239 mV at ff with passives 20 %
-  high.
+* The slicer's trim transfer is convex, 1.17, 1.60 and 0.94 mV a code near zero
+  at tt, ss and ff against the 1.8 mV planned, so that it still reaches ±227 mV
+  at ff with passives 20 % high (threshold bisections and the trim-range bench
+  by hand on this design).
 * ``track`` divides the pump current by 3.04, 2.94 and 2.84 at codes 0, 7 and
   15 at tt rather than by exactly three.
-* At ss with every wire load doubled, the slicer's clock to Q is 36.5 ps
+* At ss with every wire load doubled, the slicer's clock to Q is 36.4 ps
   against 35 ps and the divider's delay 60.7 to 63.3 ps.
 * The transistor lane, the characterisation for the model, the model's line step
   and CI's time miss their budgets (``signoff/pending`` gives the figures).

@@ -317,26 +317,23 @@ SR latch memory
 Trim too weak or non-monotonic
   Switches on the drain side dumped charge into the integrating nodes, and
   current that acted only during evaluation lost out to the input pair, giving
-  about +-35 mV. The switches moved to the source side and the sinks stay on, with
-  the reset PMOS carrying their current while ``clk`` is low. A plain two's
-  complement DAC switched 255 units between codes -1 and 0, so the code is applied
-  as sign and magnitude with an always-on half unit.
+  about +-35 mV. The sinks were moved to act while ``clk`` is low, with the reset
+  PMOS carrying their current. A plain two's complement DAC switched 255 units
+  between codes -1 and 0, so the code is applied as sign and magnitude with a
+  half unit on the active bank.
 
 LSB over corners
-  An lvt mirror tracks only the resistor while the input pair's gm moves with
-  process and temperature, so the LSB spread about +-40 %. The high bits use an
-  rvt diode into slvt sources, giving 1.68 to 2.13 mV averaged over the range.
+  An lvt mirror for the trim tracked only the resistor while the input pair's gm
+  moved with process and temperature, so the LSB spread about +-40 %. An rvt
+  diode into slvt sources brought it to 1.68 to 2.13 mV averaged over the range.
 
 Residual offset at ss
   With 15 mV sigma on every device, the first trim DAC left 15.2 mV after the trim
-  search at ss on the worst of eight seeds, against 8 mV (5.5 mV at tt, 4.1 mV at
-  ff). Its low and high bits came from two bias chains in deep subthreshold, and
-  each source had no degeneration, so the hand-over to bit 3 was off by 30 to
-  40 %. The second DAC mirrors every bit from one slvt diode and puts about 0.1 V
-  of degeneration under each source, which brings one device's error under 10 %,
-  and switches each bit at its gate so no node floats and no code-dependent
-  capacitance hangs on the integrating nodes. It leaves 4.8, 4.2 and 3.8 mV at
-  tt, ss and ff, for 91 transistors instead of 77.
+  search at ss on the worst of eight seeds, against 8 mV. Its low and high bits
+  came from two bias chains in deep subthreshold without degeneration, so the
+  hand-over to bit 3 was off by 30 to 40 %. The second DAC mirrored every bit
+  from one slvt diode with about 0.1 V of degeneration under each source. That
+  was not enough (see Trim steps at the binary carries).
 
 Offset deck after a failed transient
   At ss and -40 C two of the offset bench's 240 transients lost their operating
@@ -349,16 +346,10 @@ Trim DAC switches
   On the drain side, the idle bank's shared node floated to 0.48 V and emptied
   into the integrating node during evaluation (code 0 came out 50 to 120 mV off).
   On the source side with leakers, off bits' source nodes dumped charge late in
-  evaluation (code 0 at -38 mV). PMOS gate switches could not hold the idle gates
-  at 0 V. Each bit gate now has an NMOS pass and an NMOS pull-down, and a 4 to
-  18 fF capacitor stops the drain swing from kicking it through Cgd.
-
-Degeneration and the step at zero
-  With 0.25 V across the source resistors the charged source nodes flattened or
-  reversed the small codes. At 0.1 V only the half unit was affected, so it is rvt
-  with a small resistor. The LSB now spreads more over corners than before (1.67,
-  2.15 and 1.47 mV averaged over +-64 codes at tt, ss and ff), and the transfer
-  bends upward above code 64, monotonic throughout.
+  evaluation (code 0 at -38 mV). The second DAC switched each bit at its gate,
+  with a capacitor against the drain kick. With 0.25 V across its source
+  resistors the charged source nodes flattened or reversed the small codes, so
+  it used 0.1 V.
 
 Clock to Q with junctions
   With junctions in, clock to Q at 20 mV rose from 21.6 to 33.3 ps at tt and
@@ -367,23 +358,79 @@ Clock to Q with junctions
   (19 fins on each integrating node), 7 ps on the latch and input devices and
   3 ps on the SR stage. A 20-fin tail and an 8-fin input pair, 4-fin latch NMOS,
   2-fin latch PMOS and 3-fin reset PMOS give 23.8, 32.4 and 17.7 ps at tt, ss and
-  ff and at most 31.1 ps at the crossings. At ss with doubled wires it is 36.5 ps,
+  ff and at most 31.1 ps at the crossings. At ss with doubled wires it was 36.5 ps,
   over the 35 ps planned, partly from the doubled clock wire's slower edge. The
-  next step would take the trim DAC's drains off the integrating nodes (a
-  cascode or one mirror device a bank), worth about 4 to 5 ps at ss.
+  trim DAC that followed has only its 8-fin bank switch on each integrating node
+  (see Trim steps at the binary carries).
 
 Trim range at ff with passives high
-  The trim current follows the resistors while the pair's gm follows process and
-  temperature, and the stronger pair lowered the trim gain, so the range at ff
-  with passives 20 % high fell to +-152 mV. Six uA into the trim diode (17 fins
-  on its source, 4 uA before) and the weaker reset PMOS, whose larger droop adds
-  trim gain, give +-239 mV there and reach the bench's +-450 mV search limit
-  everywhere else. The transfer is now strongly convex: 1.2 mV a code near zero
-  at tt, 2.5 mV averaged over +-64 codes, and 2.2 times less gain at ff with
-  passives high than at tt, so the 1.8 mV LSB holds only near code 0. A linear
-  DAC cannot give both that LSB at tt and +-200 mV at ff with passives high while
-  its current follows the resistors. A trim bias that tracks the pair's gm, from a
-  replica of the tail, would, and it is not built.
+  The trim current of the second DAC followed the resistors while the pair's gm
+  followed process and temperature, so the range at ff with passives 20 % high
+  fell to +-152 mV. More bias current and a weaker reset PMOS gave +-239 mV there,
+  at the price of a strongly convex transfer (1.2 mV a code near zero at tt,
+  2.5 mV averaged over +-64 codes, 2.2 times less gain at ff with passives high
+  than at tt).
+
+Held decision in the offset deck
+  The held ``q`` couples back into the latch, and on the trim DAC below the
+  threshold with ``q`` held high and held low differed by 2.1 mV at ss. The
+  offset deck let a plain operating point pick ``q``, so some bisections ended a
+  few millivolts off. It now starts every transient with ``q`` and ``qb`` at
+  mid-rail, as the characterisation does.
+
+Trim steps at the binary carries
+  The offset bench, once it ran the logic's own search and the data slicers'
+  squelch, left seed 2 9.65, 10.25 and 10.05 mV from balance at tt, ss and ff,
+  and the largest step between adjacent trim codes at the codes the search
+  reached was 11.6 mV, from code 15 to 16 (bench runs by hand on the second
+  DAC). Without mismatch the steps at tt were 1.0 to 1.4 mV a code, but 3.4 mV
+  from code 7 to 8, 3.8 mV from 15 to 16 and 4.8 mV from 31 to 32. There were
+  three causes. The source node of every bit discharged into the integrating
+  node late in the decision, the same charge for a 1-fin bit 0 as for a 1-fin
+  bit 3, which took about 0.6 mV off each of bits 0 to 2. The bias chain's
+  PMOS mirror ran at 0.36 uA a fin, so a 21 mV draw on it raised its current by
+  77 %, and bits 3 to 6, at the diode's density, followed while bits 0 to 2 and
+  the half unit did not. And each bit's own source device set its weight, about
+  10 % a device for 15 mV.
+
+  The present DAC takes every bit as a resistor from one cascode source a bank,
+  switched at its foot, so mismatch moves only the gain of a whole bank. Four
+  versions were simulated on the way. With the cascode gate held at a divider
+  of vdd, the cascode returned its source charge into the integrating node once
+  that fell below it, and code 0 sat 29.5 mV below code -1. Switching the
+  cascode gate from the divider with the clock sagged the divider by 36 mV under
+  a running clock, so a single decision and a running slicer disagreed. A PMOS
+  switch above the cascode held the range to 16 to 28 mV. With the gate switched
+  to vdd the steps were even, but the gain spread four times between ss with
+  passives low (2.6 mV a code) and ff with passives high (0.66 mV a code), and a
+  data slicer trimmed near code 24 at ss with passives low would sit 9.4 mV from
+  balance. So the bank is now cut from the integrating node by an NMOS on the
+  inverse clock, the cascode gate is static, and the cascode source sits at
+  Iref*Rreplica, where Iref comes from a PMOS with its gate near 0 V. The bit
+  currents then follow the reset devices' drive and not the resistors, and the
+  spread between those two crossings fell to about three times. The offset
+  bench on this DAC gives 4.15, 4.95 and 4.65 mV at tt, ss and ff (the data
+  slicers, with the squelch), at most 1.85 mV on the edge slicers and steps of
+  0.9 to 2.1 mV (bench runs by hand).
+
+Operating points of the resistor trim DAC
+  With the resistor trim DAC the characterisation's trim-current deck lost about
+  six operating points in 768 codes at tt, ss and ff (one for the second DAC),
+  and at tt both group runs of one group lost theirs, so the characterisation
+  stopped. The idle bank's cascode source, its bit nodes and its foot float on
+  leakage. A 2 Mohm from each bank's cascode source to ground halved the losses.
+  The rest depend on the operating points solved before them in the same run:
+  a code lost in a group run converges in a run of its own. The script now
+  solves each code of a group that failed plain and shunted in a run of its own,
+  first plain and then shunted.
+
+Word loads in the deserialiser and gear timer benches
+  With the resistor trim DAC, and equally with the second DAC and 2 fins of
+  extra load on its clock pin, the deserialiser bench at ff and the gear timer
+  bench at ff with passives high stopped with a time step too small, at the
+  ``clk_1g`` edge where the word's logic-input stand-ins switch together. Their
+  inverters drove nothing, so their outputs moved in well under a picosecond.
+  Each now drives 1 fF, the next gate's input, and both benches run through.
 
 Lost operating points in the slicer decks
   The benches feed the trim diode from an ideal 20 uA source, and an early Newton

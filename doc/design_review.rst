@@ -403,3 +403,8 @@ the plan of later work.
      - low
      - The formula's Kpd from the whole phase error.
      - The link budget's bandwidth by the formula with Kpd over the whole phase error (104 to 109 MHz at tt and ss) beside the simulated transfer (136 and 144 MHz), from the run on commit a83b3c2 (Link budget document, loop table), 20 to 28 % apart against the 15 % the review asks.
+   * - 52
+     - A draw of the 15 mV mismatch leaves an edge slicer 9 to 10 mV from balance at a binary carry of the trim DAC.
+     - high
+     - Resistor bits under one cascode a bank.
+     - The offset bench on the logic's search and squelch, and its ``trim_step`` row.

@@ -523,8 +523,8 @@ def bracket(code, thresholds, currents):
 # Characterisation
 
 def run_group(name):
-    """The CPU-time group of a slicer run's folder name: its code and any retry suffix dropped."""
-    return re.sub(r"_-?\d+(_shunted)?$", "", name)
+    """The CPU-time group of a slicer run's folder name: its codes and any retry suffix dropped."""
+    return re.sub(r"(_-?\d+)+(_shunted)?$", "", name)
 
 
 def measure_all(folder, header, netlist, vdd):
@@ -544,20 +544,46 @@ def measure_all(folder, header, netlist, vdd):
         return run(lane.stage(folder / name, SLICER_DECK, header, netlist, stimulus), "char_slicer_done",
                    group)
 
+    def lost_operating_point(name):
+        log = folder / name / "deck.log"
+        return log.is_file() and OP_FAILED in log.read_text(errors="replace")
+
     def trim_current(first, last):
         name = f"trim_current_{first}"
         try:
             return slicer(name, slicer_stimulus(1, vdd, first, last, q_start=0.0))
         except MeasureError:
-            log = folder / name / "deck.log"
-            if not log.is_file() or OP_FAILED not in log.read_text(errors="replace"):
+            if not lost_operating_point(name):
                 raise
         # the same codes once more, with every node shunted
-        return slicer(f"{name}_shunted", slicer_stimulus(1, vdd, first, last, q_start=0.0, shunt=True))
+        try:
+            return slicer(f"{name}_shunted", slicer_stimulus(1, vdd, first, last, q_start=0.0, shunt=True))
+        except MeasureError:
+            if not lost_operating_point(f"{name}_shunted"):
+                raise
+        # An operating point also depends on the ones solved before it in the same run, so
+        # a code lost in both group runs is solved in a run of its own, plain and then shunted.
+        texts = []
+        for code in range(first, last + 1):
+            single = f"{name}_{code}"
+            try:
+                texts.append(slicer(single, slicer_stimulus(1, vdd, code, code, q_start=0.0)))
+            except MeasureError:
+                if not lost_operating_point(single):
+                    raise
+                texts.append(slicer(f"{single}_shunted",
+                                    slicer_stimulus(1, vdd, code, code, q_start=0.0, shunt=True)))
+        return "".join(texts)
 
     def threshold(code, centre=0.0, span=SPAN, steps=FULL_STEPS):
-        stimulus = slicer_stimulus(0, vdd, code, centre=centre, span=span, steps=steps)
-        text = slicer(f"threshold_{code}", stimulus)
+        name = f"threshold_{code}"
+        try:
+            text = slicer(name, slicer_stimulus(0, vdd, code, centre=centre, span=span, steps=steps))
+        except MeasureError:
+            if not lost_operating_point(name):
+                raise
+            text = slicer(f"{name}_shunted", slicer_stimulus(0, vdd, code, centre=centre, span=span,
+                                                             steps=steps, shunt=True))
         value, resolution = read_threshold(text)
         return value, resolution
 

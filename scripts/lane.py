@@ -167,7 +167,7 @@ def codes(band, centre, gain, trims, vdd, band_steps=None, centre_steps=None,
 
 
 # clock pin loads at tt with the junctions in, from the charge of a full swing at 4 GHz
-CLOCK_PIN_FF = {"strongarm": 1.61, "deser4": 0.23}
+CLOCK_PIN_FF = {"strongarm": 1.76, "deser4": 0.23}
 CLOCK_LOADS_FF = {
     "clk0": CLOCK_PIN_FF["strongarm"] + CLOCK_PIN_FF["deser4"],
     "clk90": CLOCK_PIN_FF["strongarm"],

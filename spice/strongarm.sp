@@ -23,8 +23,8 @@ Npln outp outn vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area
 
 * Reset
 * 3 fins slvt: carries the trim current while clk is low. The droop it leaves on intp or
-* intn is part of the trim gain, so this size sets the trim range at ff with passives
-* high together with the bias below. 2 fins make the gain rise steeply with code.
+* intn is most of the trim gain, so this size sets the trim range at ff with passives
+* high together with the reference below. 2 fins make the gain rise steeply with code.
 Nrip intp clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
 Nrin intn clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_edge+end_edge} pdej={3*fin_edge+end_edge}
 * 1 fin: ample for the reset phase, and 2 fins slow the regeneration at ss
@@ -50,20 +50,27 @@ Nkeepqn q qb vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} p
 Nkeepbp qb q vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Nkeepbn qb q vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
-* Trim bias
-* vbn sees one static gate. Every trim source mirrors one local diode, so a threshold
-* error in the bias chain scales the whole DAC and leaves its steps alone.
-* 1 fin: 5 uA from the shared reference
-Nbiasref pbias vbn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-* 14 fins: 0.36 uA per mirror fin
-Nbiasdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_edge+end_edge} pdej={14*fin_edge+end_edge}
-* 17 fins: 6 uA into the diode, sets the trim range (about +-225 mV at ff with passives
-* high, the weakest case)
-Nbiashi bias pbias vdd vdd pmos_lvt l=20n nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_edge+end_edge} pdej={17*fin_edge+end_edge}
-* 1 fin slvt with 23 kohm: the type, density and drop of the bit 3 source
-Ndiodehi bias bias diode_src vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdiode diode_src vss {23k*res_scale}
-Cbias bias vss {10f*cap_scale}
+* Trim reference
+* The bit currents are the cascode source voltage over the bit resistors. That voltage is
+* Iref*Rreplica, and Iref comes from a PMOS with its gate at 0 V like the reset devices, so
+* the current follows their drive over process, temperature and supply and the resistor
+* spread cancels. The droop that turns the current into threshold scales with 1/drive, so
+* the trim step spreads less over the corners than a current set by a resistor alone.
+* 500 kohm and 1 fin: asleep is low while vbn is up, about 1.4 uA
+Rawake vdd asleep {500k*res_scale}
+Nawake asleep vbn vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+* 1 fin rvt: about 15 uA at tt, and none in sleep
+Nreference vcasc asleep vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+* 4 fins slvt with 20 kohm: the cascodes' density at mid scale, so their sources sit near
+* Iref*Rreplica there
+Nreplica vcasc vcasc replica_src vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Rreplica replica_src vss {20k*res_scale}
+Cvcasc vcasc vss {20f*cap_scale}
+
+* Clock inverse for the bank switches
+* 2 and 1 fins: the bank switches are open before intp and intn fall far
+Nclkbp clkb clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Nclkbn clkb clk vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
 * Code inverters
 Ninvp0 t0b t0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
@@ -83,116 +90,65 @@ Ninvn6 t6b t6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 Ninvp7 t7b t7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
-* Sign select
-* The code is applied as sign and magnitude: a positive code sinks from intp, a negative
-* code sinks the one's complement of t6..t0 from intn, and a half unit always sits on the
-* active side. Code -1 and code 0 then differ by one unit, with no major carry at zero.
-* The idle bank gets its bias pulled to vss, so none of its sources can conduct.
-* 1 fin: the bank bias nodes are static gates
-Nsignp bias_p t7 bias vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp bias_p t7 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Nsignn bias_n t7b bias vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn bias_n t7b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cbiasp bias_p vss {20f*cap_scale}
-Cbiasn bias_n vss {20f*cap_scale}
+* Trim banks
+* A positive code sinks from intp, a negative code sinks the one's complement of t6..t0
+* from intn, and the bank switch of the idle side is open. Each bit is a resistor from the
+* bank's cascode source, switched at its foot, so no transistor sets a bit's weight and
+* mismatch moves only the gain of a whole bank. The bank current flows only while clk is
+* low, where it droops intp or intn through the reset PMOS. In evaluation the bank is
+* cut off at the top: a cascode left on there returns its source charge into the
+* integrating node late in the decision, by an amount that depends on the code.
+* The resistors of bits 0 to 2 make up for their smaller share of switch resistance.
 
-* Trim sources into intp
-* Every source has about 0.15 V across its resistor, so a 15 mV threshold error moves its
-* current by under 10 % instead of the 30 to 40 % of a bare subthreshold source. More drop
-* is worse: the charged source nodes then empty into intp late in evaluation and flatten
-* the steps around code 0 (at 0.15 V the step from 0 to 1 is already half the one from
-* -1 to 0 at tt).
-* Bits 3 to 6 run 6.5 uA a fin at tt and scale in fins and resistance. Bits 0 to 2 are
-* single slvt fins at a lower density. The half unit is rvt, because a slvt fin would need
-* so much resistance that its charged source node cancels its current, and the step from
-* code -1 to code 0 then disappears. The resistors of the half unit and bits 0 to 2 are
-* set by simulation for binary weight at tt, within 22 % at ss and ff.
-Nhalfp intp bias_p halfp vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rhalfp halfp vss {320k*res_scale}
-Nsrcp0 intp gatep0 srcp0 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegp0 srcp0 vss {350k*res_scale}
-Nsrcp1 intp gatep1 srcp1 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegp1 srcp1 vss {152k*res_scale}
-Nsrcp2 intp gatep2 srcp2 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegp2 srcp2 vss {63k*res_scale}
-Nsrcp3 intp gatep3 srcp3 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegp3 srcp3 vss {24k*res_scale}
-Nsrcp4 intp gatep4 srcp4 vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
-Rdegp4 srcp4 vss {12k*res_scale}
-Nsrcp5 intp gatep5 srcp5 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
-Rdegp5 srcp5 vss {6k*res_scale}
-Nsrcp6 intp gatep6 srcp6 vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
-Rdegp6 srcp6 vss {3k*res_scale}
+* Bank into intp
+* 8 fins slvt: passes the full bank current from a drooped intp at ff with passives high
+Nisop intp clkb casc_p vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+* 12 fins slvt: its source falls from 0.45 to 0.23 V over the codes at tt, and fewer fins
+* cost the range at ff with passives high
+Ncascp casc_p vcasc sink_p vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
+* a quarter of bit 0: the bank that switches at zero adds the rest of that step
+Rhalfp sink_p foot_p {1200k*res_scale}
+* 2 Mohm: holds the source of an idle bank, which would otherwise float on leakage and
+* cost operating points
+Rkeepp sink_p vss {2meg*res_scale}
+* 16 fins: carries the whole bank, 25 mV at full scale
+Nbankp foot_p t7b vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
+* bit switches of 1 fin up to bit 2, then 2 fins per 8 units: 7 % of the bit resistor
+Rbitp0 sink_p bit_p0 {315k*res_scale}
+Nbitp0 bit_p0 t0 foot_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Rbitp1 sink_p bit_p1 {155k*res_scale}
+Nbitp1 bit_p1 t1 foot_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Rbitp2 sink_p bit_p2 {75k*res_scale}
+Nbitp2 bit_p2 t2 foot_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Rbitp3 sink_p bit_p3 {37.5k*res_scale}
+Nbitp3 bit_p3 t3 foot_p vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Rbitp4 sink_p bit_p4 {18.75k*res_scale}
+Nbitp4 bit_p4 t4 foot_p vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Rbitp5 sink_p bit_p5 {9.38k*res_scale}
+Nbitp5 bit_p5 t5 foot_p vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Rbitp6 sink_p bit_p6 {4.69k*res_scale}
+Nbitp6 bit_p6 t6 foot_p vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
 
-* Gate switches for intp
-* Each bit is switched at its gate. A switch in the source would leave an off bit's
-* source node floating near the bias, and its charge would reach intp the same way.
-* The gate capacitors hold the bias against the intp swing coupled through Cgd. Without
-* them the on bits lose current during evaluation and the range shrinks by about 13 %.
-* 4 to 18 fF: 2 fF per source fin plus 2 fF for the wire and switch
-* 1 fin: static gates
-Nswp0 gatep0 t0 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp0 gatep0 t0b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep0 gatep0 vss {4f*cap_scale}
-Nswp1 gatep1 t1 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp1 gatep1 t1b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep1 gatep1 vss {4f*cap_scale}
-Nswp2 gatep2 t2 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp2 gatep2 t2b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep2 gatep2 vss {4f*cap_scale}
-Nswp3 gatep3 t3 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp3 gatep3 t3b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep3 gatep3 vss {4f*cap_scale}
-Nswp4 gatep4 t4 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp4 gatep4 t4b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep4 gatep4 vss {6f*cap_scale}
-Nswp5 gatep5 t5 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp5 gatep5 t5b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep5 gatep5 vss {10f*cap_scale}
-Nswp6 gatep6 t6 bias_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffp6 gatep6 t6b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgatep6 gatep6 vss {18f*cap_scale}
-
-* Trim sources into intn
-Nhalfn intn bias_n halfn vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rhalfn halfn vss {320k*res_scale}
-Nsrcn0 intn gaten0 srcn0 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegn0 srcn0 vss {350k*res_scale}
-Nsrcn1 intn gaten1 srcn1 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegn1 srcn1 vss {152k*res_scale}
-Nsrcn2 intn gaten2 srcn2 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegn2 srcn2 vss {63k*res_scale}
-Nsrcn3 intn gaten3 srcn3 vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Rdegn3 srcn3 vss {24k*res_scale}
-Nsrcn4 intn gaten4 srcn4 vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
-Rdegn4 srcn4 vss {12k*res_scale}
-Nsrcn5 intn gaten5 srcn5 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
-Rdegn5 srcn5 vss {6k*res_scale}
-Nsrcn6 intn gaten6 srcn6 vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
-Rdegn6 srcn6 vss {3k*res_scale}
-
-* Gate switches for intn
-Nswn0 gaten0 t0b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn0 gaten0 t0 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten0 gaten0 vss {4f*cap_scale}
-Nswn1 gaten1 t1b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn1 gaten1 t1 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten1 gaten1 vss {4f*cap_scale}
-Nswn2 gaten2 t2b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn2 gaten2 t2 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten2 gaten2 vss {4f*cap_scale}
-Nswn3 gaten3 t3b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn3 gaten3 t3 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten3 gaten3 vss {4f*cap_scale}
-Nswn4 gaten4 t4b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn4 gaten4 t4 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten4 gaten4 vss {6f*cap_scale}
-Nswn5 gaten5 t5b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn5 gaten5 t5 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten5 gaten5 vss {10f*cap_scale}
-Nswn6 gaten6 t6b bias_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Noffn6 gaten6 t6 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
-Cgaten6 gaten6 vss {18f*cap_scale}
+* Bank into intn
+Nison intn clkb casc_n vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Ncascn casc_n vcasc sink_n vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
+Rhalfn sink_n foot_n {1200k*res_scale}
+Rkeepn sink_n vss {2meg*res_scale}
+Nbankn foot_n t7 vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
+Rbitn0 sink_n bit_n0 {315k*res_scale}
+Nbitn0 bit_n0 t0b foot_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Rbitn1 sink_n bit_n1 {155k*res_scale}
+Nbitn1 bit_n1 t1b foot_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Rbitn2 sink_n bit_n2 {75k*res_scale}
+Nbitn2 bit_n2 t2b foot_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Rbitn3 sink_n bit_n3 {37.5k*res_scale}
+Nbitn3 bit_n3 t3b foot_n vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Rbitn4 sink_n bit_n4 {18.75k*res_scale}
+Nbitn4 bit_n4 t4b foot_n vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Rbitn5 sink_n bit_n5 {9.38k*res_scale}
+Nbitn5 bit_n5 t5b foot_n vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Rbitn6 sink_n bit_n6 {4.69k*res_scale}
+Nbitn6 bit_n6 t6b foot_n vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
 
 * Wire loads
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
@@ -204,11 +160,10 @@ Cw_set_q set_q vss {0.15f*cap_scale*wire_scale}
 Cw_reset_q reset_q vss {0.15f*cap_scale*wire_scale}
 Cw_q q vss {0.15f*cap_scale*wire_scale}
 Cw_qb qb vss {0.15f*cap_scale*wire_scale}
-Cw_pbias pbias vss {0.15f*cap_scale*wire_scale}
-Cw_bias bias vss {0.15f*cap_scale*wire_scale}
-Cw_diode_src diode_src vss {0.15f*cap_scale*wire_scale}
-Cw_bias_p bias_p vss {0.15f*cap_scale*wire_scale}
-Cw_bias_n bias_n vss {0.15f*cap_scale*wire_scale}
+Cw_asleep asleep vss {0.15f*cap_scale*wire_scale}
+Cw_vcasc vcasc vss {0.15f*cap_scale*wire_scale}
+Cw_replica_src replica_src vss {0.15f*cap_scale*wire_scale}
+Cw_clkb clkb vss {0.15f*cap_scale*wire_scale}
 Cw_t0b t0b vss {0.15f*cap_scale*wire_scale}
 Cw_t1b t1b vss {0.15f*cap_scale*wire_scale}
 Cw_t2b t2b vss {0.15f*cap_scale*wire_scale}
@@ -217,35 +172,25 @@ Cw_t4b t4b vss {0.15f*cap_scale*wire_scale}
 Cw_t5b t5b vss {0.15f*cap_scale*wire_scale}
 Cw_t6b t6b vss {0.15f*cap_scale*wire_scale}
 Cw_t7b t7b vss {0.15f*cap_scale*wire_scale}
-Cw_halfp halfp vss {0.15f*cap_scale*wire_scale}
-Cw_srcp0 srcp0 vss {0.15f*cap_scale*wire_scale}
-Cw_srcp1 srcp1 vss {0.15f*cap_scale*wire_scale}
-Cw_srcp2 srcp2 vss {0.15f*cap_scale*wire_scale}
-Cw_srcp3 srcp3 vss {0.15f*cap_scale*wire_scale}
-Cw_srcp4 srcp4 vss {0.15f*cap_scale*wire_scale}
-Cw_srcp5 srcp5 vss {0.15f*cap_scale*wire_scale}
-Cw_srcp6 srcp6 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep0 gatep0 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep1 gatep1 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep2 gatep2 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep3 gatep3 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep4 gatep4 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep5 gatep5 vss {0.15f*cap_scale*wire_scale}
-Cw_gatep6 gatep6 vss {0.15f*cap_scale*wire_scale}
-Cw_halfn halfn vss {0.15f*cap_scale*wire_scale}
-Cw_srcn0 srcn0 vss {0.15f*cap_scale*wire_scale}
-Cw_srcn1 srcn1 vss {0.15f*cap_scale*wire_scale}
-Cw_srcn2 srcn2 vss {0.15f*cap_scale*wire_scale}
-Cw_srcn3 srcn3 vss {0.15f*cap_scale*wire_scale}
-Cw_srcn4 srcn4 vss {0.15f*cap_scale*wire_scale}
-Cw_srcn5 srcn5 vss {0.15f*cap_scale*wire_scale}
-Cw_srcn6 srcn6 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten0 gaten0 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten1 gaten1 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten2 gaten2 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten3 gaten3 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten4 gaten4 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten5 gaten5 vss {0.15f*cap_scale*wire_scale}
-Cw_gaten6 gaten6 vss {0.15f*cap_scale*wire_scale}
+Cw_casc_p casc_p vss {0.15f*cap_scale*wire_scale}
+Cw_sink_p sink_p vss {0.15f*cap_scale*wire_scale}
+Cw_foot_p foot_p vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p0 bit_p0 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p1 bit_p1 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p2 bit_p2 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p3 bit_p3 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p4 bit_p4 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p5 bit_p5 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_p6 bit_p6 vss {0.15f*cap_scale*wire_scale}
+Cw_casc_n casc_n vss {0.15f*cap_scale*wire_scale}
+Cw_sink_n sink_n vss {0.15f*cap_scale*wire_scale}
+Cw_foot_n foot_n vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n0 bit_n0 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n1 bit_n1 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n2 bit_n2 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n3 bit_n3 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n4 bit_n4 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n5 bit_n5 vss {0.15f*cap_scale*wire_scale}
+Cw_bit_n6 bit_n6 vss {0.15f*cap_scale*wire_scale}
 
 .ends strongarm

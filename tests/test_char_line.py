@@ -372,6 +372,8 @@ def test_no_prediction_outside_the_measured_codes():
 def test_run_group_drops_code_and_retry():
     assert char_line.run_group("trim_current_-64") == "trim_current"
     assert char_line.run_group("trim_current_-64_shunted") == "trim_current"
+    assert char_line.run_group("trim_current_-128_-79") == "trim_current"
+    assert char_line.run_group("trim_current_-128_-79_shunted") == "trim_current"
     assert char_line.run_group("threshold_127") == "threshold"
     assert char_line.run_group("clk_to_q") == "clk_to_q"
 

@@ -276,9 +276,12 @@ carries the cubic term that the characterisation fits. The centring DAC reaches
 only 0.521 V at ss against 0.55 V planned, and the logic still finds 4 GHz
 inside its range.
 
-The residual slicer offset after trim is 3.66, 1.08 and 3.60 mV at tt, ss and ff (worst of
-eight seeds of 15 mV threshold mismatch on every device of one slicer cell,
-`scripts/offset.py`), against 8 mV. Two rows of our own keep the fixed cases of
+The residual slicer offset after trim is 4.35, 4.85 and 4.45 mV at tt, ss and ff (offset bench runs by hand on this design), worst of
+eight seeds and a named carry draw of 15 mV threshold mismatch on every device of one slicer cell,
+each taken through the logic's own trim search and left on the edge slicers' code and on the
+data slicers' squelched code (`scripts/offset.py`), against 8 mV. A row of our own holds the
+largest threshold step between adjacent trim codes where the search leaves those draws
+(1.85, 2.15 and 1.80 mV, at most 8 mV). Two rows of our own keep the fixed cases of
 the second plan review: the CTLE input residual during offset calibration with
 the far end driving a static level (98 uV at ss, at most 1 mV) and the pump
 current into `ctrl` while `preset` is high (12.7 nA at ss, at most 100
@@ -310,7 +313,7 @@ make target:
 - `make crossed`: every leaf block's bench at the three corners, at four
   crossings of the ranges (ss at -40 C, ff at 125 C and 0.665 V, ss with
   resistors and capacitors 20 % low, ff with them 20 % high) and at ss with
-  doubled wire loads. The table in `doc/corners_table.rst` is from the run before the pump's new currents and the gear timer, where 180 of 192 figures met their block budgets; the pump and the gear timer were run again by hand at every case, and `doc/corners.rst` gives their figures. The CTLE's peaking misses at four crossings after three recorded designs, at ss with doubled wire loads the slicer's clock to Q (36.5 ps) and the divider's delay (60.7 to 63.3 ps) miss, and the gear timer starts on an idle line at four of its eight cases, all listed on `signoff/pending`. The pump's mismatch with the pulse is now at most 4.37 % at the corners and crossings and 2.89 % at ss with doubled wire loads.
+  doubled wire loads. The table in `doc/corners_table.rst` is from the run before the pump's new currents and the gear timer, where 180 of 192 figures met their block budgets; the pump and the gear timer were run again by hand at every case, and `doc/corners.rst` gives their figures. The CTLE's peaking misses at four crossings after three recorded designs, at ss with doubled wire loads the slicer's clock to Q (36.4 ps) and the divider's delay (60.7 to 63.3 ps) miss, and the gear timer starts on an idle line at four of its eight cases, all listed on `signoff/pending`. The pump's mismatch with the pulse is now at most 4.37 % at the corners and crossings and 2.89 % at ss with doubled wire loads.
 - `make phases` on commit 813c300 (the circuits, model and lane bench of the
   sign-off run): no errors at any of the eight start phases at tt and ss, eye
   244 mV at tt and 275 mV at ss, lock on the transistor lane 2.6 to 10.0 UI
