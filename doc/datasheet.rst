@@ -17,7 +17,8 @@ right frequency and only corrects phase. The charge-pump current is set from a
 measured Kvco, so the loop gain is the same at every corner. And the pump runs
 at three times its tracking current until a gear timer in the macro, started by
 the preamble on the data slicers, raises ``track`` 10 to 13 UI after the first
-preamble edge, so the loop slews fast on the preamble and still filters jitter
+preamble edge from most start phases, later from a start near half a UI (Known
+limitations), so the loop slews fast on the preamble and still filters jitter
 on the payload.
 
 ::
@@ -741,8 +742,10 @@ static line or while ``preset`` is high.
 
 The start-phase sweep of the Corners document ran the transistor lane from
 eight start phases at tt and ss (``make phases`` on commit 813c300, whose
-circuits, model and lane bench are those of the sign-off run): no errors, and
-a lock of at most 10.0 UI at tt and 13.0 UI at ss. Its
+circuits, model and lane bench are those of the sign-off run): no errors. Its
+eight arrivals repeat four start phases a corner, two UI apart, and the lock
+took at most 10.0 UI at tt and 13.0 UI at ss from those four. A start near
+half a UI locks later than that (Known limitations). Its
 doubled-wire and supply-drift sweeps are from an earlier design and have not
 been run again.
 
@@ -772,8 +775,10 @@ budgets and rows are not met:
 * Near a start phase of half a UI the two data slicers can read the same level
   on the preamble. The detector's breaker then lets UP fire alone after about a
   half-rate cycle, so the loop leaves that start, but the gear timer still
-  starts late there (``track`` up to 17.8 UI after the first edge at ss with
-  doubled wire loads in the model's start-phase sweep).
+  starts late there, so ``track`` rises later than 13 UI after the first edge.
+  The model's start-phase sweep shows it, and so does the transistor lane at
+  every corner with nominal wire loads. The lane still locks within the
+  preamble there.
 * The CTLE compresses 1.97, 2.01 and 1.42 dB at tt, ss and ff on a 0.5 Vppd
   4 GHz sine against its 1 dB budget, although on the channel's PRBS7 output its
   eye height stays within 0.17 dB of the linear prediction at ss. Its peaking at

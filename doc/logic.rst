@@ -125,7 +125,7 @@ Writes to read-only registers are ignored.
      - ``gear``
      - [2:0] ``gear_at``, half-rate cycles from the gear timer's start to ``track``; [3] ``track_force``; [4] preamble seen in the last burst (read-only)
      - RW
-     - 0x04
+     - 0x01
    * - 0x14
      - ``recentre_period``
      - [15:0] reference cycles of sleep between re-centring counts
@@ -540,7 +540,7 @@ Timing constants
    * - Checker seed, qualify and drop
      - 2 words with a non-zero history, 4 clean words, 2 all-zero words or more than 64 mismatches in a 16-word block
    * - ``gear_at`` at reset, and ``track`` after the first preamble edge on the model
-     - 4, 10.5 to 12.5 UI
+     - 1, 10.5 to 12.5 UI
 
 Review rules
 ------------
@@ -561,7 +561,7 @@ that the self-checking bench must run for each.
    * - During sleep the sequencer re-centres the VCO against ``ref_clk`` with ``preset`` high, by the measured error over the frequency per code, and every burst updates ``centre`` without accumulating the gain or mismatch errors of its votes.
      - Re-centring moves ``centre`` by round(128 * (2048 - count) / ``kvco``), and a count at ``centre`` after each burst by round(32 * (8192 - count) / ``kvco``). A burst aborts a count and keeps the codes.
      - Drift after training, with and without bursts closer than the re-centring period; 100 bursts with 5 % pump mismatch.
-   * - The gear timer in the macro shifts gear 10 to 13 UI after the first preamble edge, and the logic sets its code and can force tracking gain.
+   * - The gear timer in the macro shifts gear 10 to 13 UI after the first preamble edge from most start phases, and the logic sets its code and can force tracking gain.
      - ``gear_at`` resets to 1, and ``track_force`` follows the margin scan and ``gear`` bit 3.
      - Preamble arrival swept over the eight slots of a word and a whole ``ref_clk`` period, checking the model's ``track``; ``track_force`` during the margin scan.
    * - ``track`` is low while ``preset`` is high, so it never stays high from the last burst.

@@ -22,7 +22,8 @@ held at its trained voltage through sleep by the centring DAC, so the loop start
 at the right frequency and only corrects phase. The charge-pump current is set
 from a measured Kvco, and the loop runs at three times its tracking gain until
 a gear timer in the macro, started by the preamble on the data slicers, raises
-`track` 10 to 13 UI after the first preamble edge, which divides the pump
+`track` 10 to 13 UI after the first preamble edge from most start phases (later
+from a start near half a UI, see the model section), which divides the pump
 current by three.
 
 The logic `rx_digital` (`rtl/`, `doc/logic.rst`) trains the lane at power-up
@@ -135,7 +136,8 @@ holds a static level before the preamble); the model keeps it as the stated
 limit of a design without signal detect. Near a start of half a UI the two
 data slicers can read the same level, and the detector's breaker then lets UP
 fire alone after about a half-rate cycle, so the loop leaves that start; the
-gear timer still starts later there, as the sweep's latest `track` shows, and
+gear timer still starts later there, as the sweep's latest `track` shows (the
+transistor lane shows it too, at every corner with nominal wire loads), and
 an equal pair read between its start and `track` starts its count again, so
 the loop keeps acquisition gain while the preamble is misread (design notes,
 Gear timer, Equal pair before track). The
@@ -317,9 +319,10 @@ make target:
 - `make phases` on commit 813c300 (the circuits, model and lane bench of the
   sign-off run): no errors at any of the eight start phases at tt and ss, eye
   244 mV at tt and 275 mV at ss, lock on the transistor lane 2.6 to 10.0 UI
-  at tt and 0 to 13.0 UI at ss (worst 13.0 UI, beside the model's worst over
-  start phases of 19.1 and 18.8 UI in the table above); a start half a UI off
-  locks in 12.1 UI at ss.
+  at tt and 0 to 13.0 UI at ss over the four start phases that the eight
+  arrivals repeat (beside the model's worst over start phases of 19.1 and
+  18.8 UI in the table above); a start half a UI off locks in 12.1 UI at ss,
+  and starts near half a UI can lock later than the sweep shows.
 - `make wires` and `make drift` were not run again on the junction-loaded
   circuits with the gear timer. Their tables in `doc/corners.rst` are from an
   earlier design, and say so. The doubled-wire lane above stands in for
