@@ -788,10 +788,9 @@ budgets and rows are not met:
 * The centring DAC follows the supply and reaches only 0.521 V at ss against the
   0.55 V planned, and the logic still finds 4 GHz inside the 0.25 to 0.44 V
   window the pump's headroom allows.
-* The slicer's trim transfer is convex, 1.17, 1.60 and 0.94 mV a code near zero
-  at tt, ss and ff against the 1.8 mV planned, so that it still reaches ±227 mV
-  at ff with passives 20 % high (threshold bisections and the trim-range bench
-  by hand on this design).
+* The slicer's trim transfer is convex, 1.18, 1.61 and 0.96 mV a code near zero
+  at tt, ss and ff against the 1.8 mV planned, so that it still reaches ±279 mV
+  at ff with passives 20 % high (threshold bisections by hand on this design).
 * ``track`` divides the pump current by 3.04, 2.94 and 2.84 at codes 0, 7 and
   15 at tt rather than by exactly three.
 * At ss with every wire load doubled, the slicer's clock to Q is 36.4 ps

@@ -360,8 +360,8 @@ Clock to Q with junctions
   2-fin latch PMOS and 3-fin reset PMOS give 23.8, 32.4 and 17.7 ps at tt, ss and
   ff and at most 31.1 ps at the crossings. At ss with doubled wires it was 36.5 ps,
   over the 35 ps planned, partly from the doubled clock wire's slower edge. The
-  trim DAC that followed has only its 8-fin bank switch on each integrating node
-  (see Trim steps at the binary carries).
+  trim DAC that followed has only the 8-fin top switch of its bank on each
+  integrating node (see Trim steps at the binary carries).
 
 Trim range at ff with passives high
   The trim current of the second DAC followed the resistors while the pair's gm
@@ -409,20 +409,28 @@ Trim steps at the binary carries
   Iref*Rreplica, where Iref comes from a PMOS with its gate near 0 V. The bit
   currents then follow the reset devices' drive and not the resistors, and the
   spread between those two crossings fell to about three times. The offset
-  bench on this DAC gives 4.15, 4.95 and 4.65 mV at tt, ss and ff (the data
+  bench on this DAC gives 6.55, 5.65 and 5.75 mV at tt, ss and ff (the data
   slicers, with the squelch), at most 1.85 mV on the edge slicers and steps of
-  0.9 to 2.1 mV (bench runs by hand).
+  0.95 to 2.45 mV (bench runs by hand). A data slicer whose balance falls just
+  above a code is left three steps away, which is where those figures come
+  from.
 
 Operating points of the resistor trim DAC
-  With the resistor trim DAC the characterisation's trim-current deck lost about
-  six operating points in 768 codes at tt, ss and ff (one for the second DAC),
-  and at tt both group runs of one group lost theirs, so the characterisation
-  stopped. The idle bank's cascode source, its bit nodes and its foot float on
-  leakage. A 2 Mohm from each bank's cascode source to ground halved the losses.
-  The rest depend on the operating points solved before them in the same run:
-  a code lost in a group run converges in a run of its own. The script now
-  solves each code of a group that failed plain and shunted in a run of its own,
-  first plain and then shunted.
+  The first resistor trim DAC selected its bank with a 16-fin switch at the
+  bank's foot. The idle bank's cascode source, bit nodes and foot then floated
+  on leakage, and the characterisation's decks lost operating points: about six
+  in 768 trim-current codes at tt, ss and ff (one for the second DAC), and 13 of
+  51 threshold bisections over +-0.45 V at tt, ss and ff (none for the second
+  DAC), so the characterisation stopped at tt and ff. A 2 Mohm keeper on each
+  cascode source helped a little. The bank is now selected at its cascode gate,
+  which the idle side holds at 0 V, so every node of the idle bank rests at
+  ground, and the foot switches are gone. That left 4 of the 51 bisections
+  losing an operating point and none of the five that had stopped the
+  characterisation. The losses also depend on the operating points solved
+  before them in the same run: a trim-current code lost in a group run
+  converges in a run of its own. The script now solves each code of a group
+  that failed plain and shunted in a run of its own, and reruns a threshold
+  bisection that lost an operating point with the shunts.
 
 Word loads in the deserialiser and gear timer benches
   With the resistor trim DAC, and equally with the second DAC and 2 fins of

@@ -280,7 +280,7 @@ characterised tt set it takes 184 us of simulated time (model bench, bring-up
 mode).
 
 The two data slicers are left 3 codes of threshold above their balance point (2.9 to
-6.2 mV over the offset bench's draws at tt, ss and ff),
+7.2 mV over the offset bench's draws at tt, ss and ff),
 so a line idling at 0 V differential reads 0 on both. Without it the residual
 offsets can split D0 and D180 and make such a line look like 1010 to the gear
 timer, which would then start before the preamble. The far end is meant to hold

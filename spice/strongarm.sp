@@ -67,8 +67,8 @@ Nreplica vcasc vcasc replica_src vss nmos_slvt l=20n nfin=4 asej={4*fin_area} ad
 Rreplica replica_src vss {20k*res_scale}
 Cvcasc vcasc vss {20f*cap_scale}
 
-* Clock inverse for the bank switches
-* 2 and 1 fins: the bank switches are open before intp and intn fall far
+* Clock inverse for the bank's top switches
+* 2 and 1 fins: the top switches open before intp and intn fall far
 Nclkbp clkb clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
 Nclkbn clkb clk vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
@@ -90,11 +90,20 @@ Ninvn6 t6b t6 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 Ninvp7 t7b t7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 
+* Bank select
+* The idle bank's cascode gate is held at 0 V, so its source, bit nodes and resistors rest at
+* ground. A bank cut at its foot instead floated on leakage and lost operating points.
+* 1 fin each: static gates
+Nselp vcasc_p t7 vcasc vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffp vcasc_p t7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nseln vcasc_n t7b vcasc vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Noffn vcasc_n t7b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+
 * Trim banks
 * A positive code sinks from intp, a negative code sinks the one's complement of t6..t0
-* from intn, and the bank switch of the idle side is open. Each bit is a resistor from the
-* bank's cascode source, switched at its foot, so no transistor sets a bit's weight and
-* mismatch moves only the gain of a whole bank. The bank current flows only while clk is
+* from intn, and the idle bank's cascode is off. Each bit is a resistor from the bank's
+* cascode source, switched at its foot, so no transistor sets a bit's weight and mismatch
+* moves only the gain of a whole bank. The bank current flows only while clk is
 * low, where it droops intp or intn through the reset PMOS. In evaluation the bank is
 * cut off at the top: a cascode left on there returns its source charge into the
 * integrating node late in the decision, by an amount that depends on the code.
@@ -103,52 +112,45 @@ Ninvn7 t7b t7 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 * Bank into intp
 * 8 fins slvt: passes the full bank current from a drooped intp at ff with passives high
 Nisop intp clkb casc_p vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
-* 12 fins slvt: its source falls from 0.45 to 0.23 V over the codes at tt, and fewer fins
-* cost the range at ff with passives high
-Ncascp casc_p vcasc sink_p vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
+* 12 fins slvt: its source falls by about half over the codes, and fewer fins cost the
+* range at ff with passives high
+Ncascp casc_p vcasc_p sink_p vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
 * a quarter of bit 0: the bank that switches at zero adds the rest of that step
-Rhalfp sink_p foot_p {1200k*res_scale}
-* 2 Mohm: holds the source of an idle bank, which would otherwise float on leakage and
-* cost operating points
-Rkeepp sink_p vss {2meg*res_scale}
-* 16 fins: carries the whole bank, 25 mV at full scale
-Nbankp foot_p t7b vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
+Rhalfp sink_p vss {1200k*res_scale}
 * bit switches of 1 fin up to bit 2, then 2 fins per 8 units: 7 % of the bit resistor
 Rbitp0 sink_p bit_p0 {315k*res_scale}
-Nbitp0 bit_p0 t0 foot_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nbitp0 bit_p0 t0 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rbitp1 sink_p bit_p1 {155k*res_scale}
-Nbitp1 bit_p1 t1 foot_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nbitp1 bit_p1 t1 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rbitp2 sink_p bit_p2 {75k*res_scale}
-Nbitp2 bit_p2 t2 foot_p vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nbitp2 bit_p2 t2 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rbitp3 sink_p bit_p3 {37.5k*res_scale}
-Nbitp3 bit_p3 t3 foot_p vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Nbitp3 bit_p3 t3 vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
 Rbitp4 sink_p bit_p4 {18.75k*res_scale}
-Nbitp4 bit_p4 t4 foot_p vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Nbitp4 bit_p4 t4 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
 Rbitp5 sink_p bit_p5 {9.38k*res_scale}
-Nbitp5 bit_p5 t5 foot_p vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nbitp5 bit_p5 t5 vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
 Rbitp6 sink_p bit_p6 {4.69k*res_scale}
-Nbitp6 bit_p6 t6 foot_p vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
+Nbitp6 bit_p6 t6 vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
 
 * Bank into intn
 Nison intn clkb casc_n vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
-Ncascn casc_n vcasc sink_n vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
-Rhalfn sink_n foot_n {1200k*res_scale}
-Rkeepn sink_n vss {2meg*res_scale}
-Nbankn foot_n t7 vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
+Ncascn casc_n vcasc_n sink_n vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_edge+end_edge} pdej={12*fin_edge+end_edge}
+Rhalfn sink_n vss {1200k*res_scale}
 Rbitn0 sink_n bit_n0 {315k*res_scale}
-Nbitn0 bit_n0 t0b foot_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nbitn0 bit_n0 t0b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rbitn1 sink_n bit_n1 {155k*res_scale}
-Nbitn1 bit_n1 t1b foot_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nbitn1 bit_n1 t1b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rbitn2 sink_n bit_n2 {75k*res_scale}
-Nbitn2 bit_n2 t2b foot_n vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
+Nbitn2 bit_n2 t2b vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_edge+end_edge} pdej={1*fin_edge+end_edge}
 Rbitn3 sink_n bit_n3 {37.5k*res_scale}
-Nbitn3 bit_n3 t3b foot_n vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
+Nbitn3 bit_n3 t3b vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_edge+end_edge} pdej={2*fin_edge+end_edge}
 Rbitn4 sink_n bit_n4 {18.75k*res_scale}
-Nbitn4 bit_n4 t4b foot_n vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
+Nbitn4 bit_n4 t4b vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_edge+end_edge} pdej={4*fin_edge+end_edge}
 Rbitn5 sink_n bit_n5 {9.38k*res_scale}
-Nbitn5 bit_n5 t5b foot_n vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
+Nbitn5 bit_n5 t5b vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_edge+end_edge} pdej={8*fin_edge+end_edge}
 Rbitn6 sink_n bit_n6 {4.69k*res_scale}
-Nbitn6 bit_n6 t6b foot_n vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
+Nbitn6 bit_n6 t6b vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_edge+end_edge} pdej={16*fin_edge+end_edge}
 
 * Wire loads
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
@@ -162,6 +164,8 @@ Cw_q q vss {0.15f*cap_scale*wire_scale}
 Cw_qb qb vss {0.15f*cap_scale*wire_scale}
 Cw_asleep asleep vss {0.15f*cap_scale*wire_scale}
 Cw_vcasc vcasc vss {0.15f*cap_scale*wire_scale}
+Cw_vcasc_p vcasc_p vss {0.15f*cap_scale*wire_scale}
+Cw_vcasc_n vcasc_n vss {0.15f*cap_scale*wire_scale}
 Cw_replica_src replica_src vss {0.15f*cap_scale*wire_scale}
 Cw_clkb clkb vss {0.15f*cap_scale*wire_scale}
 Cw_t0b t0b vss {0.15f*cap_scale*wire_scale}
@@ -174,7 +178,6 @@ Cw_t6b t6b vss {0.15f*cap_scale*wire_scale}
 Cw_t7b t7b vss {0.15f*cap_scale*wire_scale}
 Cw_casc_p casc_p vss {0.15f*cap_scale*wire_scale}
 Cw_sink_p sink_p vss {0.15f*cap_scale*wire_scale}
-Cw_foot_p foot_p vss {0.15f*cap_scale*wire_scale}
 Cw_bit_p0 bit_p0 vss {0.15f*cap_scale*wire_scale}
 Cw_bit_p1 bit_p1 vss {0.15f*cap_scale*wire_scale}
 Cw_bit_p2 bit_p2 vss {0.15f*cap_scale*wire_scale}
@@ -184,7 +187,6 @@ Cw_bit_p5 bit_p5 vss {0.15f*cap_scale*wire_scale}
 Cw_bit_p6 bit_p6 vss {0.15f*cap_scale*wire_scale}
 Cw_casc_n casc_n vss {0.15f*cap_scale*wire_scale}
 Cw_sink_n sink_n vss {0.15f*cap_scale*wire_scale}
-Cw_foot_n foot_n vss {0.15f*cap_scale*wire_scale}
 Cw_bit_n0 bit_n0 vss {0.15f*cap_scale*wire_scale}
 Cw_bit_n1 bit_n1 vss {0.15f*cap_scale*wire_scale}
 Cw_bit_n2 bit_n2 vss {0.15f*cap_scale*wire_scale}

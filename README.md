@@ -278,12 +278,12 @@ carries the cubic term that the characterisation fits. The centring DAC reaches
 only 0.521 V at ss against 0.55 V planned, and the logic still finds 4 GHz
 inside its range.
 
-The residual slicer offset after trim is 4.35, 4.85 and 4.45 mV at tt, ss and ff (offset bench runs by hand on this design), worst of
+The residual slicer offset after trim is 6.55, 5.65 and 5.75 mV at tt, ss and ff (offset bench runs by hand on this design), worst of
 eight seeds and a named carry draw of 15 mV threshold mismatch on every device of one slicer cell,
 each taken through the logic's own trim search and left on the edge slicers' code and on the
 data slicers' squelched code (`scripts/offset.py`), against 8 mV. A row of our own holds the
 largest threshold step between adjacent trim codes where the search leaves those draws
-(1.85, 2.15 and 1.80 mV, at most 8 mV). Two rows of our own keep the fixed cases of
+(2.25, 2.45 and 2.15 mV, at most 8 mV). Two rows of our own keep the fixed cases of
 the second plan review: the CTLE input residual during offset calibration with
 the far end driving a static level (98 uV at ss, at most 1 mV) and the pump
 current into `ctrl` while `preset` is high (12.7 nA at ss, at most 100
