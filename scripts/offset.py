@@ -53,11 +53,11 @@ def named(path, names):
     values = seeded(FILL_SEED, names)
     cell = {name.lower(): name for name in names}
     given = set()
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    for row, line in enumerate(Path(path).read_text().splitlines(), start=1):
         words = line.split("#")[0].split()
         if not words:
             continue
-        where = f"{Path(path).name} line {number}"
+        where = f"{Path(path).name} line {row}"
         if len(words) != 2:
             raise OffsetError(f"{where}: expected a device and its shift in mV")
         device, text = words[0].lower(), words[1]
@@ -65,13 +65,7 @@ def named(path, names):
             raise OffsetError(f"{where}: the strongarm cell has no {words[0]}")
         if device in given:
             raise OffsetError(f"{where}: {words[0]} is given twice")
-        try:
-            shift = float(text)
-        except ValueError:
-            raise OffsetError(f"{where}: {text!r} is not a shift in mV") from None
-        if not math.isfinite(shift):
-            raise OffsetError(f"{where}: {text!r} is not a shift in mV")
-        values[cell[device]] = shift * 1e-3
+        values[cell[device]] = number(text, f"{where}: the shift of {words[0]}") * 1e-3
         given.add(device)
     return values
 
