@@ -892,6 +892,19 @@ Divider delay at ss with doubled wires
 Logic
 -----
 
+Margin scan height with unequal trims
+  The logic bench's margin-scan case, whose D0 carries an offset and calibrates
+  to trim +33 while D180 sits at -3, gave 201.0 mV against the model's 250.1 mV
+  eye on the second trim DAC and 197.5 mV on the resistor DAC, against a 20 %
+  bound. The scan steps both trims by the same codes and stops each direction
+  at the first slicer to see errors, but the height was taken as the mean of the
+  two slicers' spans. On a convex trim table the slicer at +33 moves further for
+  the same codes, so it ends the upward scan and D180 ends the downward one, and
+  the mean counts neither edge in full. The height now takes, in each
+  direction, the slicer that moved furthest: 248.8 mV in that case (logic bench
+  by hand). The model bench and the lane calibrate both data slicers to the same
+  code, where the two rules agree.
+
 Trim sign between the logic and the slicer
   The logic searched the trims as if a positive code raised the slicer's
   threshold, and the first model did the same. The slicer benches give the

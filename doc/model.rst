@@ -204,7 +204,7 @@ the other modes.
    * - ``wander``
      - A PRBS7 payload with 0.02 UI rms random jitter at the transmitter after lock: the recovered clock's phase peak to peak about its mean over the payload.
    * - ``scan``
-     - A long PRBS7 burst with self-test on. The model's eye is taken from the CTLE output at the data sampling instants over 1024 UI, and then the logic's margin scan runs. The scan codes become millivolts through the trim table.
+     - A long PRBS7 burst with self-test on. The model's eye is taken from the CTLE output at the data sampling instants over 1024 UI, and then the logic's margin scan runs. The scan codes become millivolts through the trim table, and each direction takes the data slicer that moved furthest, because the scan stops at the first slicer to see errors.
    * - ``burst``
      - One burst of the preamble and 200 bits of PRBS7 whose first edge leaves the transmitter a given time after ``preset`` falls, written as the sampling phase of each UI (``burst_phase.txt``) for comparison with the transistor lane. Its lock time takes the settled phase over the last whole PRBS7 period (127 UI), as the lane does, because the clock follows the pattern by a few hundredths of a UI. It also gives the time ``track`` rose, which the lane bench prints beside its own.
 

@@ -411,7 +411,12 @@ def peaking_formula_db(params, codes, kvco):
 
 
 def scan_height_mv(params, codes, low, high):
-    """Eye height from the scan: mean over D0 and D180 of trim(cal + high) - trim(cal + low)."""
+    """Eye height from the scan, in mV through the trim table.
+
+    Both data trims step by the same codes, and each direction stops at the first slicer
+    to see errors. On a convex table two slicers calibrated to different codes move by
+    different millivolts, so each direction takes the slicer that moved furthest.
+    """
     table = params["trim_threshold_v"]
 
     def threshold(code):
@@ -420,8 +425,10 @@ def scan_height_mv(params, codes, low, high):
             raise RunError(f"scan reaches trim code {code}")
         return table[code + 128]
 
-    heights = [threshold(codes[name] + high) - threshold(codes[name] + low) for name in ("trim_d0", "trim_d180")]
-    return 1e3 * sum(heights) / 2
+    names = ("trim_d0", "trim_d180")
+    up = max(threshold(codes[name] + high) - threshold(codes[name]) for name in names)
+    down = max(threshold(codes[name]) - threshold(codes[name] + low) for name in names)
+    return 1e3 * (up + down)
 
 
 def eye_figures(rows, latency):

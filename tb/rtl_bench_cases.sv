@@ -514,7 +514,7 @@ task automatic case_margin_scan();
   burst_t result;
   logic [31:0] status, value;
   int low, high, steps;
-  real scan_v, model_v, error;
+  real scan_v, scan_up, scan_down, model_v, error;
   bit finished, forced;
   start_fresh();
   model.knob_offset_d0_v = 0.06;
@@ -555,8 +555,14 @@ task automatic case_margin_scan();
   high = signed_code(value[7:0]);
   model_v = eye_one_min[0] - eye_zero_max[0];
   if (eye_one_min[1] - eye_zero_max[1] < model_v) model_v = eye_one_min[1] - eye_zero_max[1];
-  scan_v = 0.5 * (trim_v(codes.trims[0] + high) - trim_v(codes.trims[0] + low)
-                  + trim_v(codes.trims[1] + high) - trim_v(codes.trims[1] + low));
+  // each direction stops at the first slicer to see errors, the one that moved furthest
+  scan_up = trim_v(codes.trims[0] + high) - trim_v(codes.trims[0]);
+  if (trim_v(codes.trims[1] + high) - trim_v(codes.trims[1]) > scan_up)
+    scan_up = trim_v(codes.trims[1] + high) - trim_v(codes.trims[1]);
+  scan_down = trim_v(codes.trims[0]) - trim_v(codes.trims[0] + low);
+  if (trim_v(codes.trims[1]) - trim_v(codes.trims[1] + low) > scan_down)
+    scan_down = trim_v(codes.trims[1]) - trim_v(codes.trims[1] + low);
+  scan_v = scan_up + scan_down;
   error = scan_v / model_v - 1.0;
   check(low <= 0 && high >= 0, $sformatf("scan limits %0d and %0d around the calibrated codes", low, high));
   check(forced, "track_force low during the scan");

@@ -155,6 +155,20 @@ def test_scan_height_in_millivolts():
         model_run.scan_height_mv(params, {"trim_d0": 100, "trim_d180": 0}, -58, 52)
 
 
+def test_scan_height_takes_the_slicer_that_moved_furthest():
+    params = nominal_params()
+    # a convex table, 1 mV a code near zero and steeper further out
+    params["trim_threshold_v"] = [1e-3 * (k + k * abs(k) / 64) for k in range(-128, 128)]
+    table = lambda k: params["trim_threshold_v"][k + 128]
+    up = table(33 + 38) - table(33)
+    down = table(-3) - table(-3 - 55)
+    for codes in ({"trim_d0": 33, "trim_d180": -3}, {"trim_d0": -3, "trim_d180": 33}):
+        assert model_run.scan_height_mv(params, codes, -55, 38) == pytest.approx(1e3 * (up + down))
+    # the mean over the slicers would give less
+    mean = (table(71) - table(-22) + table(35) - table(-58)) / 2
+    assert 1e3 * (up + down) > 1e3 * mean + 20
+
+
 def test_half_step_delay():
     params = nominal_params()
     params["line_step_v"] = [0.0, 0.1, 0.2, 0.2]
